@@ -1,0 +1,62 @@
+# imslice: the verbs a user types. `make help` lists them.
+SHELL      := /bin/bash
+VENV       := .venv
+PY         := $(VENV)/bin/python
+BUILD      := build
+JOBS       ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+KIT_PY     ?= /opt/eda/bin/python
+
+.PHONY: all help setup build cells test drc lvs magic-drc magic-lvs pex char block report bench clean
+
+all: setup build cells ## set up the venv, compile the generator, build every cell and view
+
+help: ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+
+# ---- set-up: everything a fresh machine needs, said as it happens -------------------------
+setup: $(VENV)/.stamp
+$(VENV)/.stamp: requirements.txt
+	@echo "[setup] creating Python venv in $(VENV) and installing requirements.txt (z3-solver, klayout, ortools, pytest...)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@command -v cmake >/dev/null || { echo "[setup] installing cmake and g++ from Debian"; apt-get update -qq && apt-get install -y -qq cmake g++; }
+	touch $@
+
+# ---- C++ generator -------------------------------------------------------------------------
+build: setup ## compile the C++ generator (build/bin/imslice) and its unit tests
+	@Z3_ROOT=$$($(PY) -c 'import z3, os; print(os.path.dirname(z3.__file__))'); \
+	cmake -S . -B $(BUILD) -DZ3_ROOT=$$Z3_ROOT -DCMAKE_BUILD_TYPE=Release >/dev/null && \
+	cmake --build $(BUILD) -j $(JOBS)
+
+cells: build ## generate every cell's layout and views into build/cells
+	@if [ -f layout/build_cells.py ]; then $(PY) layout/build_cells.py --out $(BUILD)/cells; \
+	else echo "[cells] no cell generator yet"; fi
+
+# ---- tests -------------------------------------------------------------------------------
+test: all ## run every test: C++ unit tests (ctest), then the flow tests (pytest)
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+	$(PY) -m pytest -q tests
+
+# ---- sign-off on any GDS: make drc GDS=file.gds CELL=top  (default: every built cell) -----
+drc: setup ## kit KLayout DRC (--no_density): make drc [GDS=.. CELL=..]
+	$(PY) signoff/drc.py $(if $(GDS),--gds $(GDS) --cell $(CELL),--all $(BUILD)/cells)
+
+lvs: setup ## kit KLayout LVS, judged from the lvsdb: make lvs [GDS=.. CELL=.. NETLIST=..]
+	$(PY) signoff/lvs.py $(if $(GDS),--gds $(GDS) --cell $(CELL) --netlist $(NETLIST),--all $(BUILD)/cells)
+
+magic-drc: setup ## Magic full DRC as a second opinion: make magic-drc [GDS=.. CELL=..]
+	$(PY) signoff/magic_drc.py $(if $(GDS),--gds $(GDS) --cell $(CELL),--all $(BUILD)/cells)
+
+magic-lvs: setup ## Magic extraction + netgen LVS: make magic-lvs [GDS=.. CELL=.. NETLIST=..]
+	$(PY) signoff/magic_lvs.py $(if $(GDS),--gds $(GDS) --cell $(CELL) --netlist $(NETLIST),--all $(BUILD)/cells)
+
+pex char block report: ## (not built yet: see the open issues)
+	@echo "make $@: not built yet (see issues 5 and 6)"; exit 1
+
+bench: build ## benchmarks (speed ratios side by side), written to reports/
+	@for b in bench/*.sh; do [ -f $$b ] && bash $$b; done; true
+
+clean: ## remove build outputs (keeps the venv)
+	rm -rf $(BUILD)

@@ -1,0 +1,57 @@
+# imslice
+
+A C++17 generator of pitch-matched, full-custom differential logic slices for IHP SG13G2 (130 nm):
+static DCVS (cross-coupled pMOS latch over complementary nMOS trees) and DSL (differential
+split-level). All devices are sg13_lv_nmos / sg13_lv_pmos at 1.2 V, L = 0.13 um.
+What to build comes from `../shared/docs/mission.md` and the thesis beside it.
+
+## Quick start
+
+    make          # sets up .venv (pip: requirements.txt), compiles build/bin/imslice, builds every cell and view
+    make test     # C++ unit tests (ctest), then the flow tests (pytest)
+
+`make` says what it installs as it goes: a Python venv in `.venv` with the pinned packages of
+`requirements.txt`, and cmake/g++ from Debian only if they are missing. `make help` lists every target.
+The kit's own tools are used where they lie (`$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`,
+`magic`, `netgen`, `ngspice`, `klayout`, `openroad`); none of their files is copied here.
+
+**z3:** the C++ API comes from the PyPI wheel `z3-solver` (it ships `libz3.so` and `z3++.h`);
+CMake links that copy, found in `.venv`, never a system z3. OR-Tools (PyPI `ortools`) is the
+fallback solver. Geometry is written with `klayout.db` (PyPI `klayout`).
+Package substitutions: none so far.
+
+## Slice template
+
+One machine-readable source, `tech/slice_template.tech`, read by the generator (`tech/tech.hpp`),
+the Python writers and the OpenROAD scripts (`tech/tech.py`). Kit rule values live only in
+`tech/sg13g2_rules.tech`, each beside its kit rule name; layers in `tech/layers.tech`.
+
+| item | value | why |
+|---|---|---|
+| bit pitch (cell height) | 5.04 um = 12 tracks of 0.42 um | one bit per slice; a 32-bit datapath is 161 um tall |
+| horizontal tracks | y = 0.42 k, k = 0..12; 0 and 12 are rails | Metal1 0.16 + 0.18 (M1.a + M1.b) fits a 0.42 pitch with margin |
+| column grid | 0.48 um, centres at x = 0.24 + 0.48 i | Metal2 tracks and gates sit on column centres; Mn.a + Mn.b = 0.41 fits |
+| cell width | a whole number of columns | cells abut on the column grid in any order |
+| VSS rail | Metal1, 0.44 wide, centred on the bottom edge (y = 0) | half (0.22) lies in each abutting row, so flipped rows share it |
+| VDD rail | Metal1, 0.44 wide, centred on the top edge (y = 5.04) | as VSS; OpenROAD adds Metal1 follow-pins of the same width |
+| NWell | from y = 2.94 to 0.31 past the VDD edge | pMOS latch in the upper half; flipped rows merge NWell under the shared VDD |
+| pSD | from y = 2.94 up (logic cells) | one straight P+/N+ edge; nMOS Activ stays below 2.63 (NW.d), pMOS above 3.25 (NW.c) |
+| signal pins | Metal2, on column centres | the router reaches them from Metal2/Metal3 without blocking Metal1 |
+| differential pins | true on column i, complement on column i + 1 | pairs stay adjacent so their wires can run together |
+| Vref | Metal3, 0.20 wide, on track 6 (y = 2.52, row centre) | never on a rail; the same y in flipped rows, so one stripe per row serves both |
+| cell boundary | prBoundary (189/4), the cell's width x 5.04 | as the kit's cells draw it; LEF SIZE is read from it |
+| row flipping | odd rows mirrored about x (MX; LEF SYMMETRY Y) | rails, NWell and pSD edges then abut |
+| taps | a tap cell (NWell tie to VDD, substrate tie to VSS) in every slice, at most 38.4 um (80 columns) apart | every Activ then lies within 19.2 um of a tie: LU.a, LU.b = 20 um |
+| site | imslice_site, 0.48 x 5.04, CLASS CORE | OpenROAD rows on the column grid |
+
+## Layout of the repository
+
+| folder | stage |
+|---|---|
+| `tech/` | rules, layers, slice template (the only place for technology numbers) |
+| `synthesis/` | differential tree synthesiser (K-map, tabular), switch-network verifier |
+| `netlists/`, `placement/`, `routing/`, `layout/` | cell description to transistor netlist, z3 placement, z3 routing, GDS |
+| `signoff/` | wrappers around the kit's KLayout DRC/LVS and Magic/netgen |
+| `characterisation/`, `views/`, `flow/`, `demonstrators/` | ngspice, LEF/Liberty/Verilog, OpenROAD, chains and registers |
+| `tests/` | tests; `tests/cases/` inputs the project writes, `tests/fixtures/` inputs taken from elsewhere |
+| `reports/` | short Markdown reports |
