@@ -1,0 +1,4 @@
+#pragma once
+namespace imslice::synth {
+int synth_main(int argc, char** argv);  // argv excludes "imslice synth"
+}
