@@ -60,7 +60,8 @@ class Result:
         word = "PASS" if self.passed else "FAIL"
         if self.tool in ("DRC", "MAGIC-DRC"):
             head = f"{self.tool} {word} {self.cell} {self.count} errors"
-            body = "".join(f"\n  {k}: {v}" for k, v in sorted(self.details.items()))
+            unit = " boxes" if self.tool == "MAGIC-DRC" else ""
+            body = "".join(f"\n  {k}: {v}{unit}" for k, v in sorted(self.details.items()))
             if self.reason and not self.passed and self.count < 0:
                 head += f" ({self.reason})"
             return head + body
@@ -144,7 +145,7 @@ def read_lyrdb(path):
     counts = Counter()
     for item in db.each_item():
         cat = db.category_by_id(item.category_id())
-        counts[cat.path() if cat is not None else "?"] += 1
+        counts[cat.name().strip("'\"") if cat is not None else "?"] += 1
     total = sum(counts.values())
     if total != n_items:
         raise RuntimeError(f"{path}: {n_items} <item> entries but klayout.rdb reads {total}")
@@ -196,8 +197,15 @@ def read_lvsdb(path, cell):
     for cp in pairs:
         a, b = cp.first(), cp.second()
         name = (a or b).name
-        if (a and a.name == cell) or (b and b.name == cell):
+        if (a and a.name.lower() == cell.lower()) or (b and b.name.lower() == cell.lower()):
             top_seen = True
+        if a is not None and b is not None and name.lower() == cell.lower():
+            # strict port mode (flag_missing_ports): a schematic pin with no layout pin fails
+            for pp in xref.each_pin_pair(cp):
+                if pp.first() is None or pp.second() is None:
+                    side = "layout" if pp.first() is None else "schematic"
+                    bad.append(f"circuit {name}: pin {nm(pp.second() or pp.first())} has no {side} pin "
+                               f"(port missing or not connected)")
         if cp.status() in ok_states:
             continue
         if a is None or b is None:
@@ -208,16 +216,17 @@ def read_lvsdb(path, cell):
             if np_.status() not in ok_states:
                 bad.append(f"  net layout {nm(np_.first())} / schematic {nm(np_.second())}: {np_.status()}")
         for dp in xref.each_device_pair(cp):
-            if dp.status() not in ok_states:
+            if dp.status() != X.Match:  # MatchWithWarning on a device: parameters (W, L) differ
                 def dev(d):
                     if d is None:
                         return "(none)"
                     ps = ",".join(f"{p.name}={d.parameter(p.id()):.3g}" for p in d.device_class().parameter_definitions()
                                   if p.name in ("W", "L", "w", "l"))
                     return f"{d.expanded_name()}[{ps}]"
-                bad.append(f"  device layout {dev(dp.first())} / schematic {dev(dp.second())}: {dp.status()}")
+                st = "parameters differ" if dp.status() == X.MatchWithWarning else str(dp.status())
+                bad.append(f"  device layout {dev(dp.first())} / schematic {dev(dp.second())}: {st}")
         for pp in xref.each_pin_pair(cp):
-            if pp.status() not in ok_states:
+            if pp.status() not in ok_states and pp.first() is not None and pp.second() is not None:
                 bad.append(f"  pin layout {nm(pp.first())} / schematic {nm(pp.second())}: {pp.status()}")
     if not pairs:
         bad.append("no circuits compared")
@@ -348,6 +357,24 @@ def cdl_to_spice(cdl_text):
     return "\n".join(out) + "\n"
 
 
+def _netgen_property_lines(js):
+    """'  layout <dev> w=.. / reference <dev> w=..' lines from netgen's -json report."""
+    import json
+    try:
+        data = json.loads(js.read_text())
+    except (OSError, ValueError):
+        return []
+    out = []
+    for entry in data if isinstance(data, list) else []:
+        for pair in entry.get("properties") or []:
+            if len(pair) == 2:
+                (da, pa), (db_, pb) = pair
+                fa = " ".join(f"{k}={v}" for k, v in pa)
+                fb = " ".join(f"{k}={v}" for k, v in pb)
+                out.append(f"  layout {da} {fa} / reference {db_} {fb}")
+    return out[:20]
+
+
 def read_netgen(path):
     """(passed, reasons) from a netgen report."""
     text = Path(path).read_text(errors="replace")
@@ -357,9 +384,7 @@ def read_netgen(path):
         reasons.append("final result: " + (final[-1].strip() if final else "none (netgen did not finish)"))
     if "Property errors were found" in text:
         reasons.append("property errors were found")
-        for m in re.finditer(r"^(.*(?:mismatch|Mismatch).*)$", text, re.M):
-            if len(reasons) < 10:
-                reasons.append("  " + m.group(1).strip())
+        reasons += _netgen_property_lines(Path(str(path).rsplit(".", 1)[0] + ".json"))
     if re.search(r"failed pin matching|pins? .*do not match", text, re.I):
         reasons.append("pin matching failed")
     for m in re.finditer(r"^(Netlists do not match.*|Cells have no pins in common.*)$", text, re.M):
