@@ -388,7 +388,9 @@ def read_netgen(path):
     if re.search(r"failed pin matching|pins? .*do not match", text, re.I):
         reasons.append("pin matching failed")
     for m in re.finditer(r"^(Netlists do not match.*|Cells have no pins in common.*)$", text, re.M):
-        reasons.append(m.group(1).strip())
+        line = m.group(1).strip()
+        if not any(line in r for r in reasons):
+            reasons.append(line)
     return not reasons, reasons
 
 
