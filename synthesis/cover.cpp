@@ -2,40 +2,47 @@
 
 #include <algorithm>
 #include <map>
+#include <vector>
 #include <set>
 
 namespace imslice::synth::cover {
 
 uint64_t cells_of(const Cube& c, int m) {
+  // enumerate the free variables' values only
+  const uint32_t freev = ((1u << m) - 1) & ~c.mask;
   uint64_t s = 0;
-  for (uint32_t x = 0; x < (1u << m); ++x)
-    if ((x & c.mask) == c.val) s |= uint64_t(1) << x;
+  for (uint32_t y = freev;; y = (y - 1) & freev) {
+    s |= uint64_t(1) << (c.val | y);
+    if (y == 0) break;
+  }
   return s;
 }
 
 int literals(const Cube& c) { return __builtin_popcount(c.mask); }
 
 std::vector<Cube> kmap_primes(uint64_t cells, int m) {
-  // inside[mask][val]: loop lies wholly on the given cells
+  // inside[mask << m | val]: the loop (mask, val) lies wholly on the given cells
   const uint32_t full = (1u << m) - 1;
-  std::map<std::pair<uint32_t, uint32_t>, bool> inside;
+  std::vector<char> inside(size_t(1) << (2 * m), 0);
   for (uint32_t mask = 0; mask <= full; ++mask)
     for (uint32_t val = mask;; val = (val - 1) & mask) {
-      uint64_t cs = cells_of({mask, val}, m);
-      inside[{mask, val}] = (cs & ~cells) == 0;
+      inside[mask << m | val] = (cells_of({mask, val}, m) & ~cells) == 0;
       if (val == 0) break;
     }
   std::vector<Cube> out;
-  for (auto& [k, in] : inside) {
-    if (!in) continue;
-    bool prime = true;
-    for (int j = 0; j < m && prime; ++j)
-      if (k.first >> j & 1) {
-        uint32_t bit = 1u << j;
-        if (inside[{k.first & ~bit, k.second & ~bit}]) prime = false;
+  for (uint32_t mask = 0; mask <= full; ++mask)
+    for (uint32_t val = mask;; val = (val - 1) & mask) {
+      if (inside[mask << m | val]) {
+        bool prime = true;
+        for (int j = 0; j < m && prime; ++j)
+          if (mask >> j & 1) {
+            uint32_t b = 1u << j;
+            if (inside[(mask & ~b) << m | (val & ~b)]) prime = false;
+          }
+        if (prime) out.push_back({mask, val});
       }
-    if (prime) out.push_back({k.first, k.second});
-  }
+      if (val == 0) break;
+    }
   return out;
 }
 
@@ -72,9 +79,9 @@ std::vector<Cube> tabular_primes(uint64_t cells, int m) {
 
 namespace {
 struct BB {
-  uint64_t cells;
+  uint64_t cells = 0;
   std::vector<uint64_t> cov;
-  int cap;
+  int cap = 1;
   long nodes = 0, node_limit = 400000;
   int best = 1 << 30;
   std::set<std::vector<int>> sols;
@@ -123,7 +130,9 @@ struct BB {
 }  // namespace
 
 std::vector<std::vector<int>> min_covers_bb(uint64_t cells, int m, const std::vector<Cube>& primes, int cap) {
-  BB bb{cells, {}, cap};
+  BB bb;
+  bb.cells = cells;
+  bb.cap = cap;
   for (auto& p : primes) bb.cov.push_back(cells_of(p, m) & cells);
   bb.run(cells);
   return {bb.sols.begin(), bb.sols.end()};

@@ -148,7 +148,8 @@ std::vector<std::string> names_for(int n, const std::vector<std::string>& vars) 
 }  // namespace
 
 Function parse_expr(const std::string& expr, const std::vector<std::string>& vars) {
-  Parser p{expr};
+  Parser p;
+  p.s = expr;
   p.ws();
   if (p.i >= expr.size()) throw SynthError("empty expression");
   Fn f = p.parse_or();

@@ -70,16 +70,17 @@ std::vector<Lit> branch(const Cube& c, const std::vector<int>& vars) {
 }
 
 int longest(const Builder& b, int from) {
-  std::map<int, std::vector<int>> down;
+  // devices only ever point from a node to a lower node, so this is a longest path in a DAG
+  const int nn = b.names.size();
+  std::vector<int> memo(nn, -1);
+  std::vector<std::vector<int>> down(nn);
   for (auto& d : b.devs) down[d.drain].push_back(d.source);
-  std::map<int, int> memo;
   std::function<int(int)> go = [&](int n) -> int {
     if (n == 0) return 0;
-    auto m = memo.find(n);
-    if (m != memo.end()) return m->second;
+    if (memo[n] >= 0) return memo[n];
     int best = -1000000;
     for (int s : down[n]) best = std::max(best, 1 + go(s));
-    return memo[n] = best;
+    return memo[n] = std::max(best, -1000000);
   };
   return go(from);
 }

@@ -1,6 +1,7 @@
 // Exhaustive / random sweep: synthesise every function by kmap, tabular and disjoint, run the
 // independent verifier on each, check shared <= disjoint, and print (or write) statistics.
-//   imslice_synth_sweep [--all N]... [--random N COUNT]... [--seed S] [--report FILE]
+//   imslice_synth_sweep [--all N]... [--random N COUNT]... [--density] [--seed S] [--report FILE]
+//   --density: each random function gets its own density of ones; --plant drop|pad: planted faults
 #include <chrono>
 #include <cstring>
 #include <fstream>
@@ -15,7 +16,7 @@ using namespace imslice::synth;
 
 namespace {
 struct Stat {
-  long count = 0, dev = 0, lev = 0, maxdev = 0, maxlev = 0, fewer = 0, fallback = 0, deeper = 0;
+  long count = 0, ok = 0, dev = 0, lev = 0, maxdev = 0, maxlev = 0, fewer = 0, fallback = 0, deeper = 0;
   double secs = 0;
 };
 struct Set { std::string label; int n; long funcs = 0; std::map<std::string, Stat> by; long tab_vs_kmap_more = 0, tab_vs_kmap_less = 0; };
@@ -30,13 +31,16 @@ std::vector<std::string> names(int n) {
 int main(int argc, char** argv) {
   std::vector<std::pair<int, long>> jobs;  // (n, count; -1 = all)
   unsigned seed = 1;
-  std::string report;
+  std::string report, plant;
+  bool density = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     auto need = [&](int k) { if (i + k >= argc) { std::cerr << "imslice_synth_sweep: error: " << a << " needs " << k << " value(s)\n"; exit(2); } };
     if (a == "--all") { need(1); jobs.push_back({atoi(argv[++i]), -1}); }
     else if (a == "--random") { need(2); int n = atoi(argv[++i]); jobs.push_back({n, atol(argv[++i])}); }
     else if (a == "--seed") { need(1); seed = atoi(argv[++i]); }
+    else if (a == "--density") density = true;
+    else if (a == "--plant") { need(1); plant = argv[++i]; if (plant != "drop" && plant != "pad") { std::cerr << "imslice_synth_sweep: error: --plant drop|pad\n"; return 2; } }
     else if (a == "--report") { need(1); report = argv[++i]; }
     else { std::cerr << "imslice_synth_sweep: error: unknown option '" << a << "'\n"; return 2; }
   }
@@ -60,6 +64,11 @@ int main(int argc, char** argv) {
     for (long k = 0; k < total; ++k) {
       std::vector<bool> f(sz);
       uint64_t bits = cnt < 0 ? (uint64_t)k : rng();
+      if (cnt >= 0 && density) {  // each function its own density of ones, so sparse and dense ones appear
+        double p = std::uniform_real_distribution<double>(0, 1)(rng);
+        bits = 0;
+        for (size_t x = 0; x < sz; ++x) bits |= uint64_t(std::bernoulli_distribution(p)(rng)) << x;
+      }
       for (size_t x = 0; x < sz; ++x) f[x] = bits >> x & 1;
       bool c1 = true, c0 = true;
       for (bool v : f) (v ? c0 : c1) = false;
@@ -70,6 +79,9 @@ int main(int argc, char** argv) {
         Info info;
         auto t0 = std::chrono::steady_clock::now();
         Trees t = synthesize_ex(f, nm, m, Options{}, &info);
+        // planted faults for the sweep's own checks: a dropped device (verifier), a parallel copy (size check)
+        if (m == Method::KMap && plant == "drop") t.devices.pop_back();
+        if (m == Method::KMap && plant == "pad") t.devices.push_back(t.devices.front());
         std::string why;
         bool ok = verify(t, f, &why);
         auto& st = s.by[method_name(m)];
@@ -78,6 +90,7 @@ int main(int argc, char** argv) {
           if (++failures <= 10) std::cerr << "FAIL " << method_name(m) << " n=" << n << " f=0x" << std::hex << bits << std::dec << ": " << why << "\n";
         }
         ++st.count;
+        st.ok += ok;
         st.dev += t.devices.size();
         st.lev += t.levels;
         st.maxdev = std::max<long>(st.maxdev, t.devices.size());
@@ -99,14 +112,14 @@ int main(int argc, char** argv) {
     sets.push_back(s);
   }
   std::ostringstream o;
-  o << "| functions | method | verified | mean devices | max devices | mean levels | max levels | fewer devices than disjoint | more levels than disjoint | disjoint kept | time (s) |\n";
+  o << "| functions | method | verified by the switch-network check | mean devices | max devices | mean levels | max levels | fewer devices than disjoint | more levels than disjoint | disjoint kept | time (s) |\n";
   o << "|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (auto& s : sets)
     for (const char* m : {"disjoint", "kmap", "tabular"}) {
       auto& st = s.by[m];
       char buf[512];
       bool dis = !strcmp(m, "disjoint");
-      snprintf(buf, sizeof buf, "| %s | %s | %ld | %.3f | %ld | %.3f | %ld | %s | %s | %s | %.2f |\n", s.label.c_str(), m, st.count,
+      snprintf(buf, sizeof buf, "| %s | %s | %ld of %ld | %.3f | %ld | %.3f | %ld | %s | %s | %s | %.2f |\n", s.label.c_str(), m, st.ok, st.count,
                double(st.dev) / st.count, st.maxdev, double(st.lev) / st.count, st.maxlev,
                dis ? "-" : std::to_string(st.fewer).c_str(), dis ? "-" : std::to_string(st.deeper).c_str(),
                dis ? "-" : std::to_string(st.fallback).c_str(), st.secs);
