@@ -177,3 +177,26 @@ def change_w(cdl, cell, out_cdl, device, new_w):
         raise FaultError(f"{cdl}: cell {cell}: W of {device} already {new_w}")
     Path(out_cdl).write_text(new)
     return {"device": device, "w": new_w}
+
+
+def abutted_array(gds, cell, out_gds, nx=2, ny=2, name=None):
+    """An nx x ny array of `cell` abutted on its prBoundary, odd rows mirrored about x (rails
+    shared), as a new top cell that instantiates the original one (hierarchy kept)."""
+    ly, child = _load(gds, cell)
+    bl = _li(ly, "prBoundary")
+    bb = kdb.Region(child.begin_shapes_rec(bl)).bbox()
+    if bb.empty():
+        raise FaultError(f"{gds}: cell {cell}: no prBoundary to abut on")
+    top = ly.create_cell(name or f"{cell}_array{nx}x{ny}")
+    for j in range(ny):
+        for i in range(nx):
+            x = bb.left + i * bb.width() - bb.left
+            if j % 2 == 0:
+                t = kdb.Trans(kdb.Trans.R0, x, j * bb.height())
+            else:
+                t = kdb.Trans(kdb.Trans.M0, x, (j + 1) * bb.height())
+            top.insert(kdb.CellInstArray(child.cell_index(), t))
+    opt = kdb.SaveLayoutOptions()
+    opt.add_cell(top.cell_index())
+    ly.write(str(out_gds), opt)
+    return top.name

@@ -42,6 +42,10 @@ def cases():
     c["cont"] = faults.remove_only_contact(gds, NAND, OUT / "fault_contact.gds", "A")
     c["gate"] = faults.cut_gate(gds, NAND, OUT / "fault_gatecut.gds", "B")
     c["w"] = faults.change_w(cdl, NAND, OUT / "fault_w.cdl", "MN0", "1.00u")
+    # hierarchy: a 2x2 abutted, row-mirrored array of the kit cell, and a copy with a top-level
+    # Metal1 box closer than M1.b to the rail of an instance
+    c["array"] = faults.abutted_array(gds, NAND, OUT / "array.gds")
+    c["array_m1"] = faults.m1_spacing_cut(OUT / "array.gds", c["array"], OUT / "fault_array_m1b.gds")
     return c
 
 
@@ -58,6 +62,9 @@ def runs(cases):
         jobs[("magic_lvs", n)] = (so.magic_lvs, gds[n], n, cdl[n])
     jobs[("drc", "m1")] = (so.drc, OUT / "fault_m1b.gds", NAND)
     jobs[("magic_drc", "m1")] = (so.magic_drc, OUT / "fault_m1b.gds", NAND)
+    for tag, g in (("array", OUT / "array.gds"), ("array_m1", OUT / "fault_array_m1b.gds")):
+        jobs[("drc", tag)] = (so.drc, g, cases["array"])
+        jobs[("magic_drc", tag)] = (so.magic_drc, g, cases["array"])
     for tool, fn in (("lvs", so.lvs), ("magic_lvs", so.magic_lvs)):
         jobs[(tool, "cont")] = (fn, OUT / "fault_contact.gds", NAND, cdl[NAND])
         jobs[(tool, "gate")] = (fn, OUT / "fault_gatecut.gds", NAND, cdl[NAND])
@@ -100,6 +107,13 @@ def test_magic_netgen_kit_cell_matches(runs, cell):
     r = runs[("magic_lvs", cell)]
     assert r.passed, r.reason
     assert (r.run_dir / "netgen.out").read_text().count("Circuits match uniquely") >= 1
+
+
+@pytest.mark.parametrize("tool", ["drc", "magic_drc"])
+def test_abutted_array_is_clean_and_a_cross_hierarchy_m1b_cut_fails(runs, tool):
+    clean, bad = runs[(tool, "array")], runs[(tool, "array_m1")]
+    assert clean.passed and clean.count == 0, clean.line()
+    assert not bad.passed and any("M1.b" in k for k in bad.details), bad.line()
 
 
 # ---- planted faults fail, for the right reason ---------------------------------------------
