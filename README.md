@@ -55,3 +55,33 @@ the Python writers and the OpenROAD scripts (`tech/tech.py`). Kit rule values li
 | `characterisation/`, `views/`, `flow/`, `demonstrators/` | ngspice, LEF/Liberty/Verilog, OpenROAD, chains and registers |
 | `tests/` | tests; `tests/cases/` inputs the project writes, `tests/fixtures/` inputs taken from elsewhere |
 | `reports/` | short Markdown reports |
+
+## Sign-off
+
+Four checks, each run by the IHP SG13G2 kit's own tools; results go to build/signoff/<tool>/<cell>-<hash>/.
+
+    make drc       [GDS=x.gds CELL=x]                 # kit run_drc.py --no_density --mp=1
+    make lvs       [GDS=x.gds CELL=x NETLIST=x.cdl]   # kit run_lvs.py --run_mode=deep
+    make magic-drc [GDS=x.gds CELL=x]                 # Magic drc(full)
+    make magic-lvs [GDS=x.gds CELL=x NETLIST=x.cdl]   # Magic extraction + netgen
+
+Without GDS=, each target runs every build/cells/*.gds (top cell = file stem; LVS pairs X.gds
+with X.cdl), several at a time, printing "[n of N, t s]" lines and a final "k of N PASS".
+Exit 0 = PASS, 1 = FAIL, 2 = bad input (the message names the file and the cell).
+
+What PASS means:
+- DRC PASS: the kit's KLayout deck (never --disable_extra_rules, density checks off) reports 0
+  items in the lyrdb. FAIL lists every rule name with its count.
+- LVS PASS: the kit's deck always exits 0, so the wrapper reads the result itself. PASS only if the
+  lvsdb says every circuit, net and device matches, every top-level schematic pin has a layout pin,
+  no device has a W/L mismatch, and the log says "Netlists match". (With the only contact of a
+  pin removed, the kit's lvsdb still says "match": only the pin table and log show it.)
+- MAGIC-DRC PASS: "drc list count total" is 0 after drc check/catchup in style drc(full).
+- MAGIC-LVS PASS: netgen (with the kit's setup file) says "Circuits match uniquely" and no
+  "Property errors were found"; the CDL reference is converted to X-call SPICE first.
+A tool that crashes or leaves no result file is a FAIL ("tool error"), never a PASS.
+
+Proof: `tests/test_signoff.py` (about 1 min on 2 cores) checks kit cells (nand2_1, inv_1,
+dfrbp_1, and a 2x2 abutted array), extracted into build/ at test time, and planted faults made
+by code: a Metal1 gap below M1.b, the only gate contact of a node removed, a cut gate poly, and a
+changed W in the netlist. Each must fail for its named reason in both tool chains.
