@@ -1,0 +1,1 @@
+"""ngspice characterisation of imslice cells (benches, sizing sweeps)."""

@@ -1,0 +1,102 @@
+"""ngspice bench infrastructure: corners as data, deck writing, batch runs, .meas parsing.
+
+A deck is plain SPICE text. run() writes it into a run dir under build/, copies the kit's
+.spiceinit beside it, runs `ngspice -b` with PDK_ROOT/PDK exported, and returns the .meas
+values (None for a measurement ngspice could not make).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = "ihp-sg13g2"
+KIT = Path(PDK_ROOT) / PDK
+SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+REPO = Path(__file__).resolve().parents[1]
+BUILD = REPO / "build"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str      # section of cornerMOSlv.lib
+    temp: float   # deg C
+    vdd: float    # V
+
+
+# The only place corners are defined.
+CORNERS = {
+    "typ": Corner("typ", "mos_tt", 27.0, 1.2),
+    "slow": Corner("slow", "mos_ss", 125.0, 1.08),
+}
+
+
+def header(corner: Corner, title: str = "imslice bench") -> str:
+    """Model library, temperature and options for a deck at `corner`."""
+    return (f"* {title} -- corner {corner.name}: {corner.lib} {corner.temp:g} C {corner.vdd:g} V\n"
+            f".lib cornerMOSlv.lib {corner.lib}\n"
+            f".temp {corner.temp:g}\n"
+            f".option reltol=1e-4 abstol=1e-13 vntol=1e-7\n"
+            f".param vdd={corner.vdd:g}\n")
+
+
+_MEAS_DECL = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.I | re.M)
+_MEAS_VAL = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
+
+
+def meas_names(deck: str) -> list[str]:
+    return [m.lower() for m in _MEAS_DECL.findall(deck)]
+
+
+def parse_meas(stdout: str, names: list[str]) -> dict[str, float | None]:
+    """Values of the named measurements in ngspice's batch output; None where absent or failed."""
+    found: dict[str, float] = {}
+    for name, val in _MEAS_VAL.findall(stdout):
+        if name.lower() in names:
+            try:
+                found[name.lower()] = float(val)
+            except ValueError:
+                pass
+    return {n: found.get(n) for n in names}
+
+
+@dataclass
+class Result:
+    meas: dict[str, float | None]
+    rc: int
+    run_dir: Path
+    log: str = field(repr=False, default="")
+
+    @property
+    def ok(self) -> bool:
+        return self.rc == 0 and all(v is not None for v in self.meas.values())
+
+    def __getitem__(self, k: str) -> float | None:
+        return self.meas[k.lower()]
+
+
+def run(deck: str, run_dir: Path | str, name: str = "bench", timeout: float = 600) -> Result:
+    """Write `deck` to run_dir/name.sp, run ngspice in batch mode there, parse the .meas lines."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if not deck.rstrip().lower().endswith(".end"):
+        deck = deck.rstrip() + "\n.end\n"
+    sp = run_dir / f"{name}.sp"
+    sp.write_text(deck)
+    shutil.copy(SPICEINIT, run_dir / ".spiceinit")
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", sp.name], cwd=run_dir, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + "\n" + p.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    return Result(parse_meas(p.stdout, meas_names(deck)), p.returncode, run_dir, log)
+
+
+def run_dir_for(*parts: str) -> Path:
+    return BUILD.joinpath("char", *parts)

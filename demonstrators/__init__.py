@@ -1,0 +1,1 @@
+"""Demonstrators: NAND chains after the thesis, later the scan register."""
