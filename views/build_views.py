@@ -1,0 +1,114 @@
+"""Write every view of every built cell: block LEF (+ the site LEF), Verilog and Liberty.
+
+    python views/build_views.py --cells build/cells --out views/lib
+        [--desc cells] [--chardata views/chardata] [--physical-data]
+
+Cells are those with a GDS in --cells; each must have a description in --desc (cells/*.cell).
+Outputs in --out: imslice_site.lef, imslice.lef (one MACRO per cell), imslice.v, and
+imslice_<corner>.lib for every corner directory in --chardata (cells with data only: the DCVS
+logic cells and the physical-only cells). --physical-data first writes the physical-only data
+files (area from the GDS prBoundary) of tap/fill/end-cap cells into every corner directory.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from views import lef, liberty, verilog  # noqa: E402
+from views.cellspec import ViewError, read_cell  # noqa: E402
+from views.gdsshapes import read_shapes  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[1]
+CORNERS = ("typ", "slow")
+
+
+def log(msg):
+    print(f"[views] {msg}", flush=True)
+
+
+def specs_for(gds_dir, desc_dir):
+    specs = {}
+    for f in sorted(Path(desc_dir).glob("*.cell")):
+        s = read_cell(f)
+        specs[s.name] = s
+    gds = sorted(Path(gds_dir).glob("*.gds"))
+    out = []
+    for g in gds:
+        if g.stem not in specs:
+            raise ViewError(f"{g}:0: {g.stem}: no cell description {desc_dir}/{g.stem}.cell")
+        out.append((specs[g.stem], g))
+    return out, specs
+
+
+def write_if_changed(path: Path, text: str):
+    old = path.read_text() if path.is_file() else None
+    if old != text:
+        path.write_text(text)
+    return old != text
+
+
+def physical_data(spec, shapes, corner) -> dict:
+    area = round(shapes.width * shapes.dbu * shapes.height * shapes.dbu, 6)
+    return {"cell": spec.name, "corner": corner, "area": area, "physical_only": True,
+            "source": {"area": "GDS prBoundary (views/build_views.py --physical-data)"}}
+
+
+def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    pairs, _ = specs_for(gds_dir, desc_dir)
+    if not pairs:
+        raise ViewError(f"{gds_dir}:0: ?: no cell GDS found")
+    written = []
+    macros = []
+    t0 = time.time()
+    for k, (spec, g) in enumerate(pairs, 1):
+        shapes = read_shapes(g, spec.name)
+        macros.append(lef.macro_lef(spec, shapes))
+        log(f"LEF {k}/{len(pairs)} {spec.name} ({shapes.width * shapes.dbu:g} x {shapes.height * shapes.dbu:g} um, "
+            f"{len(shapes.pins)} pins)")
+        if physical and spec.is_physical:
+            for c in CORNERS:
+                f = Path(chardata_dir) / c / f"{spec.name}.json"
+                f.parent.mkdir(parents=True, exist_ok=True)
+                write_if_changed(f, json.dumps(physical_data(spec, shapes, c), indent=1) + "\n")
+    files = {"imslice_site.lef": lef.site_lef(), "imslice.lef": lef.library_lef(macros),
+             "imslice.v": verilog.library([s for s, _ in pairs], chardata_dir)}
+    for c in CORNERS:
+        cdir = Path(chardata_dir) / c
+        data = liberty.gather(desc_dir, chardata_dir, c) if cdir.is_dir() else []
+        if any(not d.get("physical_only") for _, d in data):
+            files[f"imslice_{c}.lib"] = liberty.library(c, data)
+            log(f"Liberty {c}: {len(data)} cells")
+        else:
+            log(f"Liberty {c}: no characterised logic cell in {cdir}; not written")
+    for name, text in files.items():
+        changed = write_if_changed(out_dir / name, text)
+        written.append(out_dir / name)
+        log(f"{'wrote' if changed else 'unchanged'} {out_dir / name}")
+    log(f"{len(pairs)} cells in {time.time() - t0:.1f} s")
+    return written
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cells", default=str(REPO / "build/cells"), help="directory of built <cell>.gds")
+    ap.add_argument("--out", default=str(REPO / "views/lib"))
+    ap.add_argument("--desc", default=str(REPO / "cells"), help="directory of cell descriptions")
+    ap.add_argument("--chardata", default=str(REPO / "views/chardata"))
+    ap.add_argument("--physical-data", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        build(a.cells, a.out, a.desc, a.chardata, a.physical_data)
+    except ViewError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
