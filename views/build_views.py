@@ -3,7 +3,7 @@
     python views/build_views.py --cells build/cells --out views/lib
         [--desc cells] [--chardata views/chardata] [--physical-data]
 
-Cells are those with a GDS in --cells; each must have a description in --desc (cells/*.cell).
+Cells are those described in --desc (cells/*.cell); each must have <cell>.gds in --cells.
 Outputs in --out: imslice_site.lef, imslice.lef (one MACRO per cell), imslice.v, and
 imslice_<corner>.lib for every corner directory in --chardata (cells with data only: the DCVS
 logic cells and the physical-only cells). --physical-data first writes the physical-only data
@@ -35,12 +35,12 @@ def specs_for(gds_dir, desc_dir):
     for f in sorted(Path(desc_dir).glob("*.cell")):
         s = read_cell(f)
         specs[s.name] = s
-    gds = sorted(Path(gds_dir).glob("*.gds"))
     out = []
-    for g in gds:
-        if g.stem not in specs:
-            raise ViewError(f"{g}:0: {g.stem}: no cell description {desc_dir}/{g.stem}.cell")
-        out.append((specs[g.stem], g))
+    for name, s in specs.items():
+        g = Path(gds_dir) / f"{name}.gds"
+        if not g.is_file():
+            raise ViewError(f"{s.file}:{s.line_of.get('name', 0)}: {name}: no GDS {g} (run `make cells`)")
+        out.append((s, g))
     return out, specs
 
 

@@ -84,9 +84,9 @@ def read_cell(path) -> CellSpec:
         key, _, rest = line.partition(" ")
         rest = rest.strip()
         if key in spec.keys:
-            raise ViewError(f"{path}:{lineno}: {spec.name or '?'}: '{key}' given twice")
+            raise ViewError(f"{path}:{lineno}: {spec.keys.get('name', '?')}: '{key}' given twice")
         if not rest:
-            raise ViewError(f"{path}:{lineno}: {spec.name or '?'}: '{key}' has no value")
+            raise ViewError(f"{path}:{lineno}: {spec.keys.get('name', '?')}: '{key}' has no value")
         spec.keys[key] = rest
         spec.line_of[key] = lineno
     for need in ("name", "style"):
@@ -231,7 +231,8 @@ def to_text(t, style: str) -> str:
     if op == "const":
         return ("1'b%d" % t[1]) if style == "verilog" else str(t[1])
     if op == "not":
-        return f"{neg}({to_text(t[1], style)})" if t[1][0] not in ("var", "const") else f"{neg}{to_text(t[1], style)}"
+        inner = to_text(t[1], style)
+        return f"{neg}{inner}" if t[1][0] in ("var", "const", "and", "or", "xor") else f"{neg}({inner})"
     sym = {"and": "&", "or": "|", "xor": "^"}[op]
     return f"({to_text(t[1], style)} {sym} {to_text(t[2], style)})"
 
