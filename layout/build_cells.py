@@ -1,0 +1,143 @@
+"""`make cells`: every cell description in cells/ -> CDL, GDS, PNG, placement report, in --out.
+
+Also writes LVS/DRC wrappers (each logic cell between two taps, flattened: NAME_tt.gds/.cdl) and the
+abutment array (array.gds/.cdl: every cell side by side in two rows, the second mirrored about x,
+between end caps and taps). Progress: one line per cell (n of N, step, time).
+"""
+import argparse
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from layout import write_gds as wg  # noqa: E402
+import klayout.db as db  # noqa: E402
+
+TOOL = ROOT / "build/bin/imslice_cell"
+
+
+def cdl_body(cdl_text):
+    """(pins, device lines) of a one-subckt CDL written by imslice_cell."""
+    pins, devs = [], []
+    for line in cdl_text.splitlines():
+        if line.startswith(".SUBCKT"):
+            pins = line.split()[2:]
+        elif line[:1] == "M":
+            devs.append(line)
+    return pins, devs
+
+
+def build(cells_dir, out, only=None, png=True):
+    out.mkdir(parents=True, exist_ok=True)
+    files = sorted(Path(cells_dir).glob("*.cell"))
+    if only:
+        files = [f for f in files if f.stem in only]
+    n = len(files)
+    results = {}
+    for i, f in enumerate(files, 1):
+        t0 = time.time()
+        r = subprocess.run([str(TOOL), str(f), "--out", str(out)], capture_output=True, text=True)
+        if r.returncode != 0:
+            print(f"[cells] {i}/{n} {f.stem}: generate FAILED ({time.time()-t0:.1f}s)\n{r.stderr.strip()}", flush=True)
+            raise SystemExit(1)
+        t1 = time.time()
+        ly = wg.new_layout()
+        rects = out / f"{f.stem}.rects"
+        name = rects.read_text().split()[1]
+        wg.read_rects(rects, ly)
+        wg.save(ly, out / f"{name}.gds")
+        t2 = time.time()
+        if png:
+            wg.png(out / f"{name}.gds", name, out / f"{name}.png")
+        t3 = time.time()
+        info = json.loads((out / f"{name}.place.json").read_text())
+        results[name] = info
+        print(f"[cells] {i}/{n} {name}: generate+place+route {t1-t0:.1f}s ({info.get('placer')}), gds {t2-t1:.1f}s, "
+              f"png {t3-t2:.1f}s, {info['width_um']} um wide", flush=True)
+    return results
+
+
+def wrapper(out, name, tap="tap"):
+    """NAME_tt: tap | NAME | tap, flattened, with the same devices and pins as NAME."""
+    ly = wg.new_layout()
+    ly.read(str(out / f"{tap}.gds"))
+    ly.read(str(out / f"{name}.gds"))
+    t, c = ly.cell(tap), ly.cell(name)
+    top, _ = wg.flat_row(ly, f"{name}_tt", [t, c, t])
+    top.flatten(True)  # flat: the taps' NWell/substrate ties join the cell's wells in one circuit
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    opt.select_cell(top.cell_index())
+    ly.write(str(out / f"{name}_tt.gds"), opt)
+    pins, devs = cdl_body((out / f"{name}.cdl").read_text())
+    (out / f"{name}_tt.cdl").write_text(
+        f"* {name}_tt: {name} between two taps (netlist-stage devices)\n.SUBCKT {name}_tt {' '.join(pins)}\n"
+        + "\n".join(devs) + "\n.ENDS\n")
+
+
+def array(out, names, tap="tap"):
+    """array: two rows (second mirrored about x, sharing VDD), each endcap_left tap cells... tap endcap_right."""
+    ly = wg.new_layout()
+    for nm in ["endcap_left", "endcap_right", tap] + names:
+        ly.read(str(out / f"{nm}.gds"))
+    seq = [ly.cell("endcap_left"), ly.cell(tap)]
+    for nm in names:
+        seq += [ly.cell(nm), ly.cell(tap)]
+    seq.append(ly.cell("endcap_right"))
+    top = ly.create_cell("array")
+    h = ly.cell(names[0]).bbox_per_layer(ly.layer(189, 4)).height()
+    lines = ["* array: every cell side by side in two rows (row 1 mirrored about x), netlist-stage subckts"]
+    sub = {}
+    for nm in names:
+        pins, devs = cdl_body((out / f"{nm}.cdl").read_text())
+        sub[nm] = pins
+        lines += [f".SUBCKT {nm} {' '.join(pins)}"] + devs + [".ENDS"]
+    lines.append(".SUBCKT array VDD VSS")
+    k = 0
+    for row in range(2):
+        x = 0
+        for c in seq:
+            w = wg.cell_width(c)
+            tr = db.Trans(db.Trans.M0, x, 2 * h) if row else db.Trans(x, 0)
+            top.insert(db.CellInstArray(c.cell_index(), tr))
+            if c.name in sub:
+                nets = [p if p in ("VDD", "VSS") else f"r{row}_{c.name}_{p}" for p in sub[c.name]]
+                lines.append(f"X{k} {' '.join(nets)} {c.name}")
+                k += 1
+            x += w
+    lines.append(".ENDS")
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    ly.write(str(out / "array.gds"), opt)
+    (out / "array.cdl").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", default=str(ROOT / "build/cells"))
+    ap.add_argument("--cells", default=str(ROOT / "cells"))
+    ap.add_argument("--only", nargs="*")
+    ap.add_argument("--no-png", action="store_true")
+    a = ap.parse_args()
+    out = Path(a.out)
+    t0 = time.time()
+    res = build(a.cells, out, a.only, not a.no_png)
+    logic = sorted(k for k, v in res.items() if "nmos" in v)
+    if "tap" in res:
+        for nm in logic:
+            wrapper(out, nm)
+        if all(x in res for x in ("endcap_left", "endcap_right")):
+            fills = sorted(k for k in res if k.startswith("fill_"))
+            array(out, logic + fills)
+            print(f"[cells] wrappers ({len(logic)}) and array.gds written", flush=True)
+    (out / "summary.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    print(f"[cells] done: {len(res)} cells in {time.time()-t0:.1f}s -> {out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+// imslice_cell CELLFILE --out DIR [--placer z3|greedy]
+// Reads one cell description, builds the netlist (CDL), places (greedy and z3), routes (z3) and
+// writes DIR/NAME.cdl, DIR/NAME.rects (rectangles for layout/write_gds.py) and DIR/NAME.place.json.
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+
+#include "layout/geom.hpp"
+
+using namespace imslice;
+
+int main(int argc, char** argv) {
+  std::string file, out = ".", placer = "z3";
+  for (int i = 1; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a == "--out" && i + 1 < argc) out = argv[++i];
+    else if (a == "--placer" && i + 1 < argc) placer = argv[++i];
+    else if (file.empty() && a[0] != '-') file = a;
+    else { std::cerr << "usage: imslice_cell CELLFILE --out DIR [--placer z3|greedy]\n"; return 2; }
+  }
+  if (file.empty()) { std::cerr << "usage: imslice_cell CELLFILE --out DIR\n"; return 2; }
+  try {
+    auto spec = netlist::read_cell(file);
+    layout::Cell cell;
+    std::ofstream js(out + "/" + spec.name + ".place.json");
+    if (spec.style == "dcvs") {
+      auto n = netlist::build_netlist(spec);
+      std::ofstream(out + "/" + spec.name + ".cdl") << netlist::to_cdl(n);
+      auto g = place::greedy(n);
+      auto p = placer == "greedy" ? g : place::z3_place(n, g.width, spec.budget_s);
+      auto d = layout::dims();
+      int wn = (int)(spec.wn * 1000 + 0.5), wp = (int)(spec.wp * 1000 + 0.5);
+      auto rg = layout::router_geometry(d, wn, wp);
+      auto r = route::route(n, p, rg, spec.budget_s, 4);
+      if (r.nets.empty()) {
+        std::cerr << file << ": " << spec.name << ": routing failed (" << r.status << ") at widths " << p.width
+                  << ".." << p.width + 4 << " on tracks " << rg.track_lo << ".." << rg.track_hi << "\n";
+        return 1;
+      }
+      cell = layout::dcvs_cell(n, p, r, wn, wp);
+      int nn = 0, np = 0;
+      for (auto& dv : n.devices) (dv.pmos ? np : nn)++;
+      js << "{\"cell\": \"" << spec.name << "\", \"nmos\": " << nn << ", \"pmos\": " << np << ", \"levels\": " << n.levels
+         << ", \"greedy_columns\": " << g.width << ", \"greedy_wiring\": " << g.wiring
+         << ", \"placed_columns\": " << p.width << ", \"placed_wiring\": " << p.wiring << ", \"placer\": \"" << p.solver
+         << "\", \"place_seconds\": " << p.seconds << ", \"route_status\": \"" << r.status << "\", \"route_seconds\": "
+         << r.seconds << ", \"tracks\": [" << rg.track_lo << ", " << rg.track_hi << "], \"columns\": " << r.width
+         << ", \"width_um\": " << cell.width / 1000.0 << ", \"height_um\": " << cell.height / 1000.0 << "}\n";
+    } else {
+      cell = layout::support_cell(spec);
+      std::ofstream(out + "/" + spec.name + ".cdl")
+          << "* " << spec.name << ": no devices\n.SUBCKT " << spec.name << " VDD VSS\n.ENDS\n";
+      js << "{\"cell\": \"" << spec.name << "\", \"columns\": " << spec.columns << ", \"width_um\": " << cell.width / 1000.0
+         << ", \"height_um\": " << cell.height / 1000.0 << ", \"placer\": \"none\"}\n";
+    }
+    std::ofstream(out + "/" + spec.name + ".rects") << layout::to_text(cell);
+  } catch (const std::exception& e) {
+    std::cerr << e.what() << "\n";
+    return 1;
+  }
+  return 0;
+}

@@ -1,0 +1,60 @@
+"""Run the kit DRC (--no_density), Magic full DRC and kit LVS on every built cell, in parallel.
+
+Logic cells are checked as NAME_tt (between two taps); tap, fill and end caps alone; then the array.
+Writes OUT/signoff.json: {target: {"drc": {rule: n}, "magic": n, "lvs": bool|null}}.
+"""
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from layout import check  # noqa: E402
+
+
+def targets(out):
+    s = json.loads((out / "summary.json").read_text())
+    t = []
+    for name, info in sorted(s.items()):
+        if "nmos" in info:
+            t.append((f"{name}_tt", True))
+        else:
+            t.append((name, False))
+    if (out / "array.gds").exists():
+        t.append(("array", True))
+    return t
+
+
+def one(out, name, with_lvs):
+    t0 = time.time()
+    gds = out / f"{name}.gds"
+    res = {"drc": check.drc(gds, name, out / "signoff" / name / "drc")}
+    res["magic"], _ = check.magic_drc(gds, name, out / "signoff" / name / "magic")
+    res["lvs"] = check.lvs(gds, out / f"{name}.cdl", name, out / "signoff" / name / "lvs")[0] if with_lvs else None
+    res["seconds"] = round(time.time() - t0, 1)
+    print(f"[signoff] {name}: DRC {sum(res['drc'].values())} {res['drc'] or ''} magic {res['magic']} "
+          f"LVS {res['lvs']} ({res['seconds']}s)", flush=True)
+    return name, res
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", default=str(ROOT / "build/cells"))
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--only", nargs="*")
+    a = ap.parse_args()
+    out = Path(a.out)
+    ts = [x for x in targets(out) if not a.only or x[0] in a.only]
+    with ThreadPoolExecutor(a.jobs) as ex:
+        res = dict(ex.map(lambda x: one(out, *x), ts))
+    (out / "signoff.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    bad = [k for k, v in res.items() if v["drc"] or v["magic"] != 0 or v["lvs"] is False]
+    print(f"[signoff] {len(res) - len(bad)}/{len(res)} clean; failing: {bad}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

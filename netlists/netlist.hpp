@@ -1,0 +1,48 @@
+// Cell description (cells/*.cell) -> transistor netlist -> CDL.
+// A cell file is a list of "key value..." lines; '#' starts a comment. Keys:
+//   name NAME | style dcvs|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
+//   inputs A B ... (each input X gives the differential pin pair X, X_N) | outputs Y Y_N
+//   drive N | wn UM (nMOS tree W) | wp UM (pMOS latch W) | columns N (tap/fill/endcap width)
+//   method kmap|tabular|disjoint | budget_s S (z3 placement budget)
+#pragma once
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace imslice::netlist {
+
+struct CellError : std::runtime_error { using std::runtime_error::runtime_error; };
+
+struct CellSpec {
+  std::string file, name, style, function, method = "kmap";
+  std::vector<std::string> inputs, outputs;
+  int drive = 1, columns = 0;
+  double wn = 0, wp = 0, budget_s = 20;
+  std::map<std::string, int> line_of;  // key -> line number, for error messages
+};
+
+// Throws CellError "FILE:LINE: CELL: message" on any malformed or missing entry.
+CellSpec read_cell(const std::string& path);
+
+struct Device {
+  std::string name;
+  bool pmos;
+  std::string gate, drain, source;
+  int w_nm;
+};
+
+struct Netlist {
+  std::string name;
+  std::vector<std::string> pins;  // in CDL order: inputs (X, X_N)..., outputs, VDD, VSS
+  std::vector<Device> devices;
+  std::string q, qb;              // output net names (Q = function, QB = complement)
+  int levels = 0;
+};
+
+// Builds the static DCVS netlist: synthesised nMOS tree pair (foot = VSS) under a cross-coupled
+// sg13_lv_pmos latch. Throws CellError if the trees fail the switch-network verifier.
+Netlist build_netlist(const CellSpec& spec);
+std::string to_cdl(const Netlist& n);  // kit CDL card format (sg13_lv_nmos/pmos, w, l=130.00n)
+
+}  // namespace imslice::netlist

@@ -1,0 +1,44 @@
+// Device placement in two rows: nMOS trees in the lower row, the pMOS latch in the upper row.
+// Columns are 0.48 um; a gate takes one column, a contacted source/drain one column, and a shared
+// diffusion that connects nothing but the two abutting devices takes none. A diffusion break costs
+// two contact columns (the contacts move apart by a few nm so Act.b is met; see layout).
+#pragma once
+#include <string>
+#include <vector>
+
+#include "netlists/netlist.hpp"
+
+namespace imslice::place {
+
+struct Item {           // one column of a row
+  int col;
+  bool gate;            // gate column, else contacted diffusion column
+  std::string net;
+  int dev = -1;         // device index (gate columns)
+};
+struct Region { int col_lo, col_hi; };  // one Activ strip: contact columns at both ends
+
+struct Row {
+  std::vector<Item> items;
+  std::vector<Region> regions;
+  int width = 0;        // columns used (from column 0)
+};
+
+struct Placement {
+  Row nrow, prow;
+  int width = 0;        // cell columns
+  int wiring = 0;       // sum over routed nets of (max col - min col)
+  std::string solver;   // "greedy", "z3", "z3-timeout->greedy", ...
+  double seconds = 0;
+};
+
+// Sequence form: device order and orientation in each row (flip: source on the left).
+struct Seq { std::vector<int> dev; std::vector<bool> flip; };
+
+bool needs_contact(const netlist::Netlist& n, const std::string& net);
+Placement realise(const netlist::Netlist& n, const Seq& nseq, const Seq& pseq, int p_offset);
+Placement greedy(const netlist::Netlist& n);
+// z3: minimise columns, then wiring; never wider than `bound` columns. budget in seconds.
+Placement z3_place(const netlist::Netlist& n, int bound, double budget_s);
+
+}  // namespace imslice::place
