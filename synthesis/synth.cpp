@@ -28,68 +28,67 @@ struct Lit { int var; bool neg; };
 
 // Trie of series branches rooted at F. Nodes are ints: 0 = F, then terminals and internal nodes.
 struct Builder {
-  std::vector<std::string> names{"F"};
-  std::map<std::tuple<int, int, bool>, int> edge;  // (lower node, var, neg) -> upper node
+  int nn = 1;  // node count; node 0 is F
+  struct T { int at, var; bool neg; int up; };
+  std::vector<T> trie;  // trie edges: (lower node, literal) -> upper node
   struct E { int var; bool neg; int drain, source; };
   std::vector<E> devs;
-  std::set<int> terms;  // Q, QB and the junction nodes: branches end there
-  int node(const std::string& n) { names.push_back(n); return names.size() - 1; }
-  int terminal(const std::string& n) { int id = node(n); terms.insert(id); return id; }
-  // literals given bottom (F side) first. Returns false if the branch ran into a terminal early.
+  std::vector<int> terms;  // Q, QB and the junction nodes: branches end there
+  int node(const std::string&) { return nn++; }
+  int terminal(const std::string& n) { int id = node(n); terms.push_back(id); return id; }
+  bool is_term(int id) const { return std::find(terms.begin(), terms.end(), id) != terms.end(); }
+  // literals given bottom (F side) first
   void add(const std::vector<Lit>& lits, int terminal) {
     int at = 0;
     for (size_t i = 0; i < lits.size(); ++i) {
       bool last = i + 1 == lits.size();
-      auto key = std::make_tuple(at, lits[i].var, lits[i].neg);
-      auto it = edge.find(key);
-      if (it != edge.end()) {
-        if (last && it->second != terminal)
+      const T* hit = nullptr;
+      for (auto& e : trie)
+        if (e.at == at && e.var == lits[i].var && e.neg == lits[i].neg) { hit = &e; break; }
+      if (hit) {
+        if (last && hit->up != terminal)
           throw std::logic_error("synth: branch ends on a shared internal node");
-        at = it->second;
-        if (!last && terms.count(at)) {
+        at = hit->up;
+        if (!last && is_term(at)) {
           if (at == terminal) return;  // absorbed by a larger loop of the same type
           throw std::logic_error("synth: branch runs through another tree's terminal");
         }
         continue;
       }
       int up = last ? terminal : node("");
-      edge[key] = up;
+      trie.push_back({at, lits[i].var, lits[i].neg, up});
       devs.push_back({lits[i].var, lits[i].neg, up, at});
       at = up;
     }
   }
 };
 
-std::vector<Lit> branch(const Cube& c, const std::vector<int>& vars) {
+std::vector<Lit> branch(const Cube& c, const std::vector<int>& vars, bool from_top = false) {
   // cube over local variables; vars[j] = global index. Bottom first = descending global index.
   std::vector<Lit> out;
   for (int j = 0; j < (int)vars.size(); ++j)
     if (c.mask >> j & 1) out.push_back({vars[j], !(c.val >> j & 1)});
-  std::sort(out.begin(), out.end(), [](const Lit& a, const Lit& b) { return a.var > b.var; });
+  std::sort(out.begin(), out.end(), [&](const Lit& a, const Lit& b) { return from_top ? a.var < b.var : a.var > b.var; });
   return out;
 }
 
 int longest(const Builder& b, int from) {
-  // devices only ever point from a node to a lower node, so this is a longest path in a DAG
-  const int nn = b.names.size();
-  std::vector<int> memo(nn, -1);
-  std::vector<std::vector<int>> down(nn);
-  for (auto& d : b.devs) down[d.drain].push_back(d.source);
-  std::function<int(int)> go = [&](int n) -> int {
-    if (n == 0) return 0;
-    if (memo[n] >= 0) return memo[n];
-    int best = -1000000;
-    for (int s : down[n]) best = std::max(best, 1 + go(s));
-    return memo[n] = std::max(best, -1000000);
-  };
-  return go(from);
+  // devices only ever point from a node to a lower node: relax longest distances to F
+  std::vector<int> dist(b.nn, -1000000);
+  dist[0] = 0;
+  for (bool changed = true; changed;) {
+    changed = false;
+    for (auto& d : b.devs)
+      if (dist[d.source] + 1 > dist[d.drain]) { dist[d.drain] = dist[d.source] + 1; changed = true; }
+  }
+  return dist[from];
 }
 
-struct Choice { int devices, levels; };
-
 // Choose, among the minimum covers, the one adding fewest devices (then fewest levels).
+// With `private_top`, each cover may instead be built as its own trie hanging from the terminal
+// (branches share their upper parts; its internal nodes are shared with nothing else).
 void place_cover(Builder& b, uint64_t cells, int m, const std::vector<int>& vars, int terminal,
-                 Method meth, const std::vector<int>& tops) {
+                 Method meth, const std::vector<int>& tops, bool from_top = false, bool private_top = false) {
   if (!cells) return;
   auto primes = meth == Method::Tabular ? cover::tabular_primes(cells, m) : cover::kmap_primes(cells, m);
   auto covers = meth == Method::Tabular ? cover::min_covers_petrick(cells, m, primes, 24)
@@ -103,11 +102,24 @@ void place_cover(Builder& b, uint64_t cells, int m, const std::vector<int>& vars
     // thesis: branches of smaller loops (more literals) are constructed first
     std::stable_sort(cs.begin(), cs.end(), [](const Cube& a, const Cube& c) { return cover::literals(a) > cover::literals(c); });
     Builder t = b;
-    for (auto& c : cs) t.add(branch(c, vars), terminal);
+    for (auto& c : cs) t.add(branch(c, vars, from_top), terminal);
     int lv = 0;
     for (int top : tops) lv = std::max(lv, longest(t, top));
     std::pair<int, int> k{(int)t.devs.size(), lv};
     if (k < bestk) { bestk = k; best = t; }
+    if (!private_top) continue;
+    Builder r;  // node 0 stands for the terminal while building
+    int f = r.terminal("F");
+    for (auto& c : cs) r.add(branch(c, vars, true), f);
+    Builder u = b;
+    std::vector<int> id(r.nn);
+    for (int i = 1; i < r.nn; ++i) id[i] = (int)i == f ? 0 : u.node("");
+    id[0] = terminal;
+    for (auto& d : r.devs) u.devs.push_back({d.var, d.neg, id[d.source], id[d.drain]});
+    lv = 0;
+    for (int top : tops) lv = std::max(lv, longest(u, top));
+    k = {(int)u.devs.size(), lv};
+    if (k < bestk) { bestk = k; best = u; }
   }
   b = best;
 }
@@ -132,26 +144,41 @@ Trees finish(const Builder& b, const std::vector<std::string>& names, int q, int
   return t;
 }
 
+// One tree alone (disjoint construction), as the smaller of two tries: branches sharing their
+// lower parts (rooted at F) or their upper parts (rooted at the output). Node 0 = F, 1 = output.
+Builder single(uint64_t cells, int n, const std::string& out) {
+  std::vector<int> vars(n);
+  for (int i = 0; i < n; ++i) vars[i] = i;
+  Builder low;
+  int o = low.terminal(out);
+  place_cover(low, cells, n, vars, o, Method::KMap, {o});
+  Builder r;  // rooted at the output: node 0 is the output while building
+  int f = r.terminal("F");
+  place_cover(r, cells, n, vars, f, Method::KMap, {f}, true);
+  Builder high;
+  high.terminal(out);
+  auto id = [&](int k) { return k == 0 ? 1 : k == f ? 0 : k; };
+  for (int k = 2; k < r.nn; ++k) high.node("");
+  for (auto& d : r.devs) high.devs.push_back({d.var, d.neg, id(d.source), id(d.drain)});
+  auto key = [&](const Builder& b) { return std::make_pair(b.devs.size(), longest(b, 1)); };
+  return key(high) < key(low) ? high : low;
+}
+
 Trees disjoint(const std::vector<bool>& f, const std::vector<std::string>& names) {
   int n = names.size();
   uint64_t ones = 0, zeros = 0;
   for (size_t x = 0; x < f.size(); ++x) (f[x] ? ones : zeros) |= uint64_t(1) << x;
-  std::vector<int> vars(n);
-  for (int i = 0; i < n; ++i) vars[i] = i;
-  Builder b;
-  int q = b.terminal("Q"), qb = b.terminal("QB");
-  Builder one = b, zero = b;  // separate tries: no branch is shared between the 1- and 0-tree
-  place_cover(one, ones, n, vars, qb, Method::KMap, {qb});
-  place_cover(zero, zeros, n, vars, q, Method::KMap, {q});
-  // merge: zero's internal node ids shifted past one's
+  // no branch is shared between the 1- and the 0-tree; they meet only at F
+  Builder one = single(ones, n, "QB"), zero = single(zeros, n, "Q");
   Builder all = one;
-  std::map<int, int> remap{{0, 0}, {q, q}, {qb, qb}};
-  for (size_t i = 3; i < zero.names.size(); ++i) remap[i] = all.node("");
+  int q = all.terminal("Q");
+  std::map<int, int> remap{{0, 0}, {1, q}};
+  for (int i = 2; i < zero.nn; ++i) remap[i] = all.node("");
   for (auto& d : zero.devs) all.devs.push_back({d.var, d.neg, remap[d.drain], remap[d.source]});
-  return finish(all, names, q, qb);
+  return finish(all, names, q, 1);
 }
 
-Trees four_step(const std::vector<bool>& f, const std::vector<std::string>& names, Method meth, int s, Info* info) {
+Trees four_step(const std::vector<bool>& f, const std::vector<std::string>& names, Method meth, int s, bool priv, Info* info) {
   int n = names.size(), m = n - 1;
   std::vector<int> vars;
   for (int i = 0; i < n; ++i)
@@ -186,12 +213,12 @@ Trees four_step(const std::vector<bool>& f, const std::vector<std::string>& name
     // 01: x1 from Q, x1-bar from QB. 10: x1-bar from Q, x1 from QB.
     b.devs.push_back({s, ten, q, j});
     b.devs.push_back({s, !ten, qb, j});
-    if (j) place_cover(b, cells, m, vars, j, meth, {q, qb});
+    if (j) place_cover(b, cells, m, vars, j, meth, {q, qb}, false, priv);
   };
   junction(c01, false);  // step 2
   junction(c10, true);   // step 3
-  place_cover(b, c1, m, vars, qb, meth, {q, qb});  // step 4
-  place_cover(b, c0, m, vars, q, meth, {q, qb});
+  place_cover(b, c1, m, vars, qb, meth, {q, qb}, false, priv);  // step 4
+  place_cover(b, c0, m, vars, q, meth, {q, qb}, false, priv);
   return finish(b, names, q, qb);
 }
 
@@ -221,13 +248,15 @@ Trees synthesize_ex(const std::vector<bool>& truth, const std::vector<std::strin
   bool have = false;
   for (int s = 0; s < n; ++s) {
     if (opt.split >= 0 && s != opt.split) continue;
+    for (bool priv : {false, true}) {
     Info in;
-    Trees t = four_step(truth, var_names, m, s, &in);
+    Trees t = four_step(truth, var_names, m, s, priv, &in);
     if (!have || t.devices.size() < best.devices.size() ||
         (t.devices.size() == best.devices.size() && t.levels < best.levels)) {
       best = t;
       bi = in;
       have = true;
+    }
     }
   }
   if (opt.fallback_disjoint && dis.devices.size() < best.devices.size()) {

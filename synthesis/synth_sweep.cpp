@@ -1,7 +1,8 @@
 // Exhaustive / random sweep: synthesise every function by kmap, tabular and disjoint, run the
 // independent verifier on each, check shared <= disjoint, and print (or write) statistics.
 //   imslice_synth_sweep [--all N]... [--random N COUNT]... [--density] [--seed S] [--report FILE]
-//   --density: each random function gets its own density of ones; --plant drop|pad: planted faults
+//   --only kmap|tabular: run one shared method (disjoint is always run for the comparison)
+//   --density (after a --random job): each of its functions gets its own density of ones; --plant drop|pad: planted faults
 #include <chrono>
 #include <cstring>
 #include <fstream>
@@ -29,18 +30,19 @@ std::vector<std::string> names(int n) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  std::vector<std::pair<int, long>> jobs;  // (n, count; -1 = all)
+  struct Job { int first; long second; bool density; };
+  std::vector<Job> jobs;  // (n, count; -1 = all)
   unsigned seed = 1;
-  std::string report, plant;
-  bool density = false;
+  std::string report, plant, only;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     auto need = [&](int k) { if (i + k >= argc) { std::cerr << "imslice_synth_sweep: error: " << a << " needs " << k << " value(s)\n"; exit(2); } };
-    if (a == "--all") { need(1); jobs.push_back({atoi(argv[++i]), -1}); }
-    else if (a == "--random") { need(2); int n = atoi(argv[++i]); jobs.push_back({n, atol(argv[++i])}); }
+    if (a == "--all") { need(1); jobs.push_back({atoi(argv[++i]), -1, false}); }
+    else if (a == "--random") { need(2); int n = atoi(argv[++i]); jobs.push_back({n, atol(argv[++i]), false}); }
     else if (a == "--seed") { need(1); seed = atoi(argv[++i]); }
-    else if (a == "--density") density = true;
+    else if (a == "--density") { if (jobs.empty() || jobs.back().second < 0) { std::cerr << "imslice_synth_sweep: error: --density follows a --random job\n"; return 2; } jobs.back().density = true; }
     else if (a == "--plant") { need(1); plant = argv[++i]; if (plant != "drop" && plant != "pad") { std::cerr << "imslice_synth_sweep: error: --plant drop|pad\n"; return 2; } }
+    else if (a == "--only") { need(1); only = argv[++i]; if (only != "kmap" && only != "tabular") { std::cerr << "imslice_synth_sweep: error: --only kmap|tabular\n"; return 2; } }
     else if (a == "--report") { need(1); report = argv[++i]; }
     else { std::cerr << "imslice_synth_sweep: error: unknown option '" << a << "'\n"; return 2; }
   }
@@ -53,11 +55,11 @@ int main(int argc, char** argv) {
   std::mt19937_64 rng(seed);
   std::vector<Set> sets;
   long failures = 0;
-  for (auto [n, cnt] : jobs) {
+  for (auto [n, cnt, density] : jobs) {
     Set s;
     s.n = n;
     s.label = cnt < 0 ? "all " + std::to_string(1L << (1 << n)) + " " + std::to_string(n) + "-input"
-                      : std::to_string(cnt) + " random " + std::to_string(n) + "-input";
+                      : std::to_string(cnt) + " random " + std::to_string(n) + "-input" + (density ? " (varied density)" : "");
     auto nm = names(n);
     const long total = cnt < 0 ? (1L << (1 << n)) : cnt;
     const size_t sz = size_t(1) << n;
@@ -76,6 +78,7 @@ int main(int argc, char** argv) {
       ++s.funcs;
       std::map<std::string, Trees> got;
       for (Method m : {Method::Disjoint, Method::KMap, Method::Tabular}) {
+        if (!only.empty() && m != Method::Disjoint && only != method_name(m)) continue;
         Info info;
         auto t0 = std::chrono::steady_clock::now();
         Trees t = synthesize_ex(f, nm, m, Options{}, &info);
@@ -116,6 +119,7 @@ int main(int argc, char** argv) {
   o << "|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (auto& s : sets)
     for (const char* m : {"disjoint", "kmap", "tabular"}) {
+      if (!s.by.count(m)) continue;
       auto& st = s.by[m];
       char buf[512];
       bool dis = !strcmp(m, "disjoint");
@@ -125,8 +129,9 @@ int main(int argc, char** argv) {
                dis ? "-" : std::to_string(st.fallback).c_str(), st.secs);
       o << buf;
     }
-  o << "\n| functions | tabular more devices than kmap | tabular fewer than kmap |\n|---|---|---|\n";
-  for (auto& s : sets) o << "| " << s.label << " | " << s.tab_vs_kmap_more << " | " << s.tab_vs_kmap_less << " |\n";
+  if (only.empty()) o << "\n| functions | tabular more devices than kmap | tabular fewer than kmap |\n|---|---|---|\n";
+  if (only.empty())
+    for (auto& s : sets) o << "| " << s.label << " | " << s.tab_vs_kmap_more << " | " << s.tab_vs_kmap_less << " |\n";
   std::cout << o.str();
   std::cout << (failures ? "FAILURES: " + std::to_string(failures) : std::string("all verified, shared <= disjoint everywhere")) << "\n";
   if (!report.empty()) {
