@@ -1,0 +1,137 @@
+"""The committed views (views/lib) equal what their sources regenerate; OpenSTA reads the
+committed Liberty with no warning; the LEF pins sit on their GDS shapes; the characterisation data
+is current (netlist hash, area) and one arc of every cell re-simulates within 10 % of its table.
+Planted faults on copies of the committed files: a delay halved, a LEF pin moved off its shape.
+
+Liberty needs only cells/ and views/chardata. LEF, the freshness and re-simulation checks need the
+built cells (build/cells, `make cells`); without them those tests skip and say so."""
+import json
+import hashlib
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+sys.path.insert(0, str(REPO / "tests"))
+
+from views import build_views, check_lef, check_resim, lef, liberty, verilog  # noqa: E402
+from views.cellspec import read_cell  # noqa: E402
+from test_views import sta_messages  # noqa: E402
+
+LIB = REPO / "views/lib"
+CHAR = REPO / "views/chardata"
+CELLS = REPO / "cells"
+BUILT = REPO / "build/cells"
+CORNERS = ("typ", "slow")
+SPECS = [read_cell(f) for f in sorted(CELLS.glob("*.cell"))]
+DCVS = [s for s in SPECS if s.style == "dcvs"]
+
+
+def need_build():
+    missing = [s.name for s in SPECS if not (BUILT / f"{s.name}.gds").is_file()]
+    if missing:
+        pytest.skip(f"build/cells lacks {' '.join(missing[:4])}...: run `make cells`")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_dcvs_cell_has_data(corner):
+    for s in DCVS:
+        assert (CHAR / corner / f"{s.name}.json").is_file(), f"no {corner} data for {s.name}: run `make char`"
+    for s in SPECS:
+        if s.is_physical:
+            assert (CHAR / corner / f"{s.name}.json").is_file(), f"no physical data for {s.name}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_regenerates_byte_equal(corner):
+    want = liberty.library(corner, liberty.gather(CELLS, CHAR, corner))
+    assert (LIB / f"imslice_{corner}.lib").read_text() == want, \
+        f"views/lib/imslice_{corner}.lib differs from views/chardata: run `make views`"
+
+
+def test_verilog_and_site_lef_regenerate_byte_equal():
+    assert (LIB / "imslice.v").read_text() == verilog.library(SPECS, CHAR)
+    assert (LIB / "imslice_site.lef").read_text() == lef.site_lef()
+
+
+def test_sta_reads_committed_liberty_without_warning(tmp_path):
+    assert sta_messages([LIB / f"imslice_{c}.lib" for c in CORNERS], tmp_path) == []
+
+
+def test_committed_liberty_matches_data_and_catches_halved_delay(tmp_path):
+    lib = LIB / "imslice_typ.lib"
+    data = sorted((CHAR / "typ").glob("*.json"))
+    assert liberty.compare_liberty(lib, data) == []
+    text = lib.read_text()
+    m = re.search(r"cell_fall \(delay_template_\d+x\d+\) \{.*?values \( \\\n\s+\"([0-9.e-]+), ([0-9.e-]+)", text, re.S)
+    bad = tmp_path / "halved.lib"
+    bad.write_text(text[:m.start(2)] + liberty.num(float(m.group(2)) / 2) + text[m.end(2):])
+    d = liberty.compare_liberty(bad, data, rel_tol=0.10)
+    assert len(d) == 1 and "cell_fall[0][1]" in d[0], d
+
+
+def test_lef_regenerates_byte_equal_and_pins_on_shapes():
+    need_build()
+    macros = [lef.macro_lef(s, build_views.read_shapes(BUILT / f"{s.name}.gds", s.name)) for s in SPECS]
+    assert (LIB / "imslice.lef").read_text() == lef.library_lef(macros), \
+        "views/lib/imslice.lef differs from the built GDS: run `make views`"
+    assert check_lef.check(LIB / "imslice.lef", BUILT) == []
+
+
+def test_committed_lef_planted_pin_moved_is_caught(tmp_path):
+    need_build()
+    text = (LIB / "imslice.lef").read_text()
+    m = re.search(r"MACRO (dcvs_\w+).*?PIN A\n.*?RECT ([0-9.-]+) ", text, re.S)
+    x = float(m.group(2))
+    bad = tmp_path / "moved.lef"
+    bad.write_text(text[:m.start(2)] + f"{x + 0.48:g}" + text[m.end(2):])
+    d = check_lef.check(bad, BUILT, [m.group(1)])
+    assert any("pin A on Metal2" in s for s in d), d
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_chardata_is_current(corner):
+    need_build()
+    for s in SPECS:
+        f = CHAR / corner / f"{s.name}.json"
+        if not f.is_file():
+            continue
+        d = json.loads(f.read_text())
+        sh = build_views.read_shapes(BUILT / f"{s.name}.gds", s.name)
+        assert abs(d["area"] - sh.width * sh.dbu * sh.height * sh.dbu) < 1e-6, f"{s.name}: area is stale"
+        if s.style == "dcvs":
+            sha = hashlib.sha256((BUILT / f"{s.name}.cdl").read_bytes()).hexdigest()
+            assert d["source"]["netlist_sha256"] == sha, f"{s.name}: netlist changed since characterisation"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_per_cell_resimulates_within_10_percent(corner):
+    need_build()
+    assert check_resim.check(LIB / f"imslice_{corner}.lib", corner, CELLS, BUILT, jobs=2) == []
+
+
+def test_resim_catches_halved_delay(tmp_path):
+    need_build()
+    s = DCVS[0]
+    lib = (LIB / "imslice_typ.lib").read_text()
+    tabs = check_resim.lib_tables(lib)
+    i1, i2, vals = tabs[(s.name, s.out_true, s.inputs[0], "cell_rise")]
+    mi, mj = len(i1) // 2, len(i2) // 2
+    k = lib.index(f"cell ({s.name})")
+    k = lib.index(f"pin ({s.out_true})", k)
+    k = lib.index(f'related_pin : "{s.inputs[0]}"', k)
+    k = lib.index("cell_rise (", k)
+    k = lib.index("values ( \\\n", k) + len("values ( \\\n")
+    lines = lib[k:].split("\n")
+    nums = lines[mi].split('"')[1].split(", ")
+    nums[mj] = liberty.num(float(nums[mj]) / 2)
+    lines[mi] = lines[mi].split('"')[0] + '"' + ", ".join(nums) + '"' + lines[mi].split('"', 2)[2]
+    bad = tmp_path / "halved.lib"
+    bad.write_text(lib[:k] + "\n".join(lines))
+    assert check_resim.lib_tables(bad.read_text())[(s.name, s.out_true, s.inputs[0], "cell_rise")][2][mi][mj] == float(nums[mj])
+    d = check_resim.check(bad, "typ", CELLS, BUILT, only=[s.name], jobs=1)
+    assert any("cell_rise" in x for x in d), d

@@ -1,0 +1,288 @@
+"""NLDM characterisation of the DCVS cells with ngspice -> views/chardata/<corner>/<cell>.json.
+
+    python views/characterise.py [--cells cells] [--gds-dir build/cells] [--corners typ slow]
+        [--only dcvs_nand2_x1 ...] [--netlist CELL=path.spice ...] [--jobs N] [--out views/chardata]
+
+The netlist is the cell's schematic CDL (build/cells/<cell>.cdl, written from the description, not
+the layout) unless --netlist names another file (e.g. an extracted netlist with the same subckt
+name and pins). Decks go through characterisation/spice.py (helper-4's corners, model library and
+.spiceinit); every simulation runs on a process pool with progress lines.
+
+Bench (one transient per input X, slew s, load c): the other inputs hold the first vector that
+makes the output depend on X; X and X_N are ideal complementary ramps (0-100 % time = s / 0.6, so
+s is the 20-80 % slew); Y and Y_N each carry c. X rises, settles, falls. Measured per edge:
+delay 50 % X -> 50 % output, output 20-80 % transition, supply energy over the edge less static
+leakage and less the c V^2 the supply puts on the rising output (internal energy, split half to
+the Y arc, half to the Y_N arc), and the charge the X source delivers (input capacitance, taken at
+the centre point of the grid). Arcs from X_N are the same events seen from the complement pin:
+same tables, opposite timing_sense. Leakage: supply current at every input vector, held static.
+Each run checks the output levels against the cell's function before any number is kept.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+from characterisation import pool, spice  # noqa: E402
+from views.cellspec import ViewError, read_cell, unateness  # noqa: E402
+from views.gdsshapes import read_shapes  # noqa: E402
+
+SLEWS_NS = [0.02, 0.08, 0.32]       # 20-80 % input slew
+LOADS_PF = [0.001, 0.004, 0.016]    # on each output
+TD = 0.3e-9
+SETTLE = 2.5e-9                     # plus SETTLE_PER_PF x load: the slow x1 latch needs ~2.3 ns at 16 fF
+SETTLE_PER_PF = 400e-9
+THRESH = {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80}
+
+
+def ngspice_subckt(cdl_text: str) -> tuple[str, str, list]:
+    """CDL (M cards on the kit's subckt models) -> ngspice text (X cards), name, pins."""
+    out, name, pins = [], None, []
+    for line in cdl_text.splitlines():
+        s = line.strip()
+        if s.upper().startswith(".SUBCKT"):
+            parts = s.split()
+            name, pins = parts[1], parts[2:]
+            out.append(s)
+        elif s[:1] in ("M", "m"):
+            out.append("X" + s)
+        elif s.upper().startswith(".ENDS"):
+            out.append(".ends")
+        elif s.startswith("*") or not s:
+            continue
+        else:
+            out.append(s)
+    if name is None:
+        raise ViewError("no .SUBCKT in netlist")
+    return "\n".join(out) + "\n", name, pins
+
+
+def sensitise(spec, x):
+    """First vector of the other inputs for which the function depends on x: ({inp: v}, f0, f1)."""
+    for vec, f in spec.truth_table():
+        if vec[x] == 0:
+            f1 = int(spec.evaluate(dict(vec, **{x: 1})))
+            if f1 != f:
+                return {k: v for k, v in vec.items() if k != x}, f, f1
+    raise ViewError(f"{spec.where('function')}: output does not depend on input {x}")
+
+
+def _inst(pins, conn, sub):
+    return "Xdut " + " ".join(conn[p] for p in pins) + f" {sub}\n"
+
+
+def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf):
+    v = corner.vdd
+    others, f0, f1 = sensitise(spec, x)
+    tr = slew_ns * 1e-9 / 0.6
+    pw = SETTLE + SETTLE_PER_PF * load_pf
+    t_r, t_f = TD, TD + tr + pw
+    tstop = t_f + tr + pw
+    conn = {"VDD": "vdd", "VSS": "0", spec.out_true: "y", spec.out_comp: "yn", x: "x", x + "_N": "xn"}
+    src = [f"Vdd vdd 0 {v:g}",
+           f"Vx x 0 pulse(0 {v:g} {TD:.5g} {tr:.5g} {tr:.5g} {pw:.5g} 1)",
+           f"Vxn xn 0 pulse({v:g} 0 {TD:.5g} {tr:.5g} {tr:.5g} {pw:.5g} 1)"]
+    for o, val in others.items():
+        conn[o] = "vdd" if val else "0"
+        conn[o + "_N"] = "0" if val else "vdd"
+    missing = [p for p in pins if p not in conn]
+    if missing:
+        raise ViewError(f"{spec.where()}: netlist pins {missing} are not cell pins")
+    lo, hi, mid = 0.2 * v, 0.8 * v, 0.5 * v
+    meas = []
+    for tag, t0, xd in (("r", t_r, "rise"), ("f", t_f, "fall")):
+        y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
+        for node, rises in (("y", y_rises), ("yn", not y_rises)):
+            d = "rise" if rises else "fall"
+            a, b = (lo, hi) if rises else (hi, lo)
+            meas.append(f".meas tran d_{node}_{tag} trig v(x) val={mid:g} {xd}=1 td={t0:.5g} "
+                        f"targ v({node}) val={mid:g} {d}=1 td={t0:.5g}")
+            meas.append(f".meas tran t_{node}_{tag} trig v({node}) val={a:g} {d}=1 td={t0:.5g} "
+                        f"targ v({node}) val={b:g} {d}=1 td={t0:.5g}")
+        w_end = t0 + tr + pw - 0.1e-9
+        meas.append(f".meas tran q_{tag} integ i(vdd) from={t0:.5g} to={w_end:.5g}")
+        meas.append(f".meas tran ql_{tag} avg i(vdd) from={w_end - 0.3e-9:.5g} to={w_end:.5g}")
+        meas.append(f".meas tran qx_{tag} integ i(vx) from={t0:.5g} to={w_end:.5g}")
+        meas.append(f".meas tran qxn_{tag} integ i(vxn) from={t0:.5g} to={w_end:.5g}")
+        meas.append(f".meas tran y_{tag} find v(y) at={w_end:.5g}")
+        meas.append(f".meas tran w_{tag} param='{w_end - t0:.5g}'")
+    deck = (spice.header(corner, f"NLDM arc {spec.name} {x} slew {slew_ns}n load {load_pf}p")
+            + sub_text + "\n".join(src) + "\n" + _inst(pins, conn, sub)
+            + f"Cy y 0 {load_pf}p\nCyn yn 0 {load_pf}p\n"
+            + f".tran {max(0.5e-12, tr / 50):.4g} {tstop:.5g}\n" + "\n".join(meas) + "\n.end\n")
+    return deck, f0, f1
+
+
+def leak_deck(spec, sub_text, sub, pins, corner, vec):
+    v = corner.vdd
+    conn = {"VDD": "vdd", "VSS": "0", spec.out_true: "y", spec.out_comp: "yn"}
+    for o, val in vec.items():
+        conn[o] = "vdd" if val else "0"
+        conn[o + "_N"] = "0" if val else "vdd"
+    return (spice.header(corner, f"leakage {spec.name} {vec}") + sub_text + f"Vdd vdd 0 {v:g}\n"
+            + _inst(pins, conn, sub)
+            + ".tran 10p 3n\n.meas tran il avg i(vdd) from=2n to=3n\n"
+            + ".meas tran vy find v(y) at=3n\n.meas tran vyn find v(yn) at=3n\n.end\n")
+
+
+def _run(task):
+    kind, name, corner_name, deck, run_dir = task
+    res = spice.run(deck, run_dir, kind)
+    return {"meas": res.meas, "rc": res.rc, "dir": str(run_dir)}
+
+
+def characterise(spec, cdl_path, gds_path, corner_name, jobs=None, run_root=None) -> dict:
+    """Tasks for one cell and corner -> chardata dict (raises ViewError on a failed run)."""
+    return characterise_many([(spec, cdl_path, gds_path)], [corner_name], jobs, run_root)[(spec.name, corner_name)]
+
+
+def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
+    run_root = Path(run_root or spice.run_dir_for("views"))
+    tasks, meta = [], []
+    subs = {}
+    for spec, cdl, gds in items:
+        subs[spec.name] = ngspice_subckt(Path(cdl).read_text())
+        for cn in corners:
+            corner = spice.CORNERS[cn]
+            text, sub, pins = subs[spec.name]
+            for x in spec.inputs:
+                for i, s in enumerate(SLEWS_NS):
+                    for j, c in enumerate(LOADS_PF):
+                        deck, f0, f1 = arc_deck(spec, text, sub, pins, corner, x, s, c)
+                        tasks.append(("arc", spec.name, cn, deck, run_root / cn / spec.name / f"{x}_s{i}_c{j}"))
+                        meta.append(("arc", spec, cn, x, i, j, f0, f1))
+            for k, (vec, f) in enumerate(spec.truth_table()):
+                tasks.append(("leak", spec.name, cn, leak_deck(spec, text, sub, pins, corner, vec),
+                              run_root / cn / spec.name / f"leak{k}"))
+                meta.append(("leak", spec, cn, vec, f))
+    print(f"[char] {len(tasks)} ngspice runs for {len(items)} cells x {len(corners)} corners", flush=True)
+    results = pool.run_all(_run, tasks, jobs, label="char")
+    out = {}
+    n1, n2 = len(SLEWS_NS), len(LOADS_PF)
+    grid = lambda: [[None] * n2 for _ in range(n1)]  # noqa: E731
+    for spec, cdl, gds in items:
+        shapes = read_shapes(gds, spec.name)
+        area = round(shapes.width * shapes.dbu * shapes.height * shapes.dbu, 6)
+        for cn in corners:
+            corner = spice.CORNERS[cn]
+            v = corner.vdd
+            tabs = {x: {k: grid() for k in ("y_r", "y_f", "yn_r", "yn_f", "ty_r", "ty_f", "tyn_r", "tyn_f",
+                                               "e_r", "e_f")} for x in spec.inputs}
+            caps = {}
+            leak = []
+            for (kind, *m), r in zip(meta, results):
+                if m[0].name != spec.name or m[1] != cn:
+                    continue
+                me = r["meas"]
+                bad = [k for k, val in me.items() if val is None]
+                if r["rc"] != 0 or bad:
+                    raise ViewError(f"{spec.file}:0: {spec.name}: ngspice {kind} run failed "
+                                    f"(rc {r['rc']}, no {bad}) in {r['dir']}")
+                if kind == "leak":
+                    vec, f = m[2], m[3]
+                    ok = (me["vy"] > 0.9 * v and me["vyn"] < 0.1 * v) if f else (me["vy"] < 0.1 * v and me["vyn"] > 0.9 * v)
+                    if not ok:
+                        raise ViewError(f"{spec.file}:0: {spec.name}: outputs wrong at {vec} ({r['dir']})")
+                    leak.append({"when": vec, "value": round(-me["il"] * v * 1e9, 6)})
+                    continue
+                x, i, j, f0, f1 = m[2:]
+                want = {"r": f1, "f": f0}
+                for tag in ("r", "f"):
+                    y_end = me[f"y_{tag}"]
+                    if not (y_end > 0.9 * v if want[tag] else y_end < 0.1 * v):
+                        raise ViewError(f"{spec.file}:0: {spec.name}: Y = {y_end:.3g} V, not settled to "
+                                        f"{want[tag]} after X {tag} ({r['dir']})")
+                t = tabs[x]
+                for tag in ("r", "f"):
+                    y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
+                    # output edge direction -> which table
+                    t["y_r" if y_rises else "y_f"][i][j] = me[f"d_y_{tag}"]
+                    t["yn_f" if y_rises else "yn_r"][i][j] = me[f"d_yn_{tag}"]
+                    t["ty_r" if y_rises else "ty_f"][i][j] = me[f"t_y_{tag}"]
+                    t["tyn_f" if y_rises else "tyn_r"][i][j] = me[f"t_yn_{tag}"]
+                    c = LOADS_PF[j] * 1e-12
+                    e = -me[f"q_{tag}"] * v + me[f"ql_{tag}"] * v * me[f"w_{tag}"] - c * v * v
+                    t["e_r" if y_rises else "e_f"][i][j] = e   # event energy, keyed by Y's edge
+                if i == n1 // 2 and j == n2 // 2:
+                    cr = abs(me["qx_r"]) / v
+                    cf = abs(me["qx_f"]) / v
+                    cnr = abs(me["qxn_f"]) / v   # X_N rises when X falls
+                    cnf = abs(me["qxn_r"]) / v
+                    caps[x] = {"capacitance": (cr + cf) / 2 * 1e12, "rise_capacitance": cr * 1e12,
+                               "fall_capacitance": cf * 1e12}
+                    caps[x + "_N"] = {"capacitance": (cnr + cnf) / 2 * 1e12, "rise_capacitance": cnr * 1e12,
+                                      "fall_capacitance": cnf * 1e12}
+            ns = lambda g: [[round(val * 1e9, 6) for val in row] for row in g]      # noqa: E731
+            pj = lambda g: [[round(val * 1e12 / 2, 7) for val in row] for row in g]  # noqa: E731
+            arcs = []
+            flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+            for out_pin, key in ((spec.out_true, "y"), (spec.out_comp, "yn")):
+                for x in spec.inputs:
+                    t = tabs[x]
+                    sense = unateness(spec, x)
+                    if key == "yn":
+                        sense = flip[sense]
+                    # the Y_N edge energy: Y_N rises when Y falls
+                    er, ef = (t["e_r"], t["e_f"]) if key == "y" else (t["e_f"], t["e_r"])
+                    for pin, sn in ((x, sense), (x + "_N", flip[sense])):
+                        arcs.append({"related_pin": pin, "pin": out_pin, "timing_sense": sn,
+                                     "cell_rise": ns(t[f"{key}_r"]), "cell_fall": ns(t[f"{key}_f"]),
+                                     "rise_transition": ns(t[f"t{key}_r"]), "fall_transition": ns(t[f"t{key}_f"]),
+                                     "rise_power": pj(er), "fall_power": pj(ef)})
+            capsr = {p: {k: round(val, 7) for k, val in c.items()} for p, c in caps.items()}
+            out[(spec.name, cn)] = {
+                "cell": spec.name, "corner": cn, "area": area,
+                "conditions": {"process": corner.lib, "temperature": corner.temp, "voltage": corner.vdd},
+                "thresholds": THRESH, "index_1": SLEWS_NS, "index_2": LOADS_PF,
+                "pins": {p: capsr[p] for p in spec.input_pins}, "leakage": leak, "arcs": arcs,
+                "source": {"netlist_sha256": hashlib.sha256(Path(cdl).read_bytes()).hexdigest(),
+                           "netlist": str(Path(cdl).resolve().relative_to(REPO)) if Path(cdl).resolve().is_relative_to(REPO) else str(cdl),
+                           "tool": "ngspice via characterisation/spice.py; views/characterise.py",
+                           "bench": "ideal complementary ramps, equal load on Y and Y_N"}}
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cells", default=str(REPO / "cells"))
+    ap.add_argument("--gds-dir", default=str(REPO / "build/cells"))
+    ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
+    ap.add_argument("--only", nargs="*")
+    ap.add_argument("--netlist", nargs="*", default=[], help="CELL=path: simulate this netlist instead of the CDL")
+    ap.add_argument("--jobs", type=int)
+    ap.add_argument("--out", default=str(REPO / "views/chardata"))
+    a = ap.parse_args(argv)
+    try:
+        over = dict(x.split("=", 1) for x in a.netlist)
+        items = []
+        for f in sorted(Path(a.cells).glob("*.cell")):
+            spec = read_cell(f)
+            if spec.style != "dcvs" or (a.only and spec.name not in a.only):
+                continue
+            cdl = Path(over.get(spec.name, Path(a.gds_dir) / f"{spec.name}.cdl"))
+            if not cdl.is_file():
+                raise ViewError(f"{f}:0: {spec.name}: no netlist {cdl} (run `make cells`)")
+            items.append((spec, cdl, Path(a.gds_dir) / f"{spec.name}.gds"))
+        t0 = time.time()
+        data = characterise_many(items, a.corners, a.jobs)
+        for (name, cn), d in sorted(data.items()):
+            p = Path(a.out) / cn / f"{name}.json"
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text(json.dumps(d, indent=1) + "\n")
+            print(f"[char] wrote {p}", flush=True)
+        print(f"[char] done in {time.time() - t0:.0f} s", flush=True)
+    except ViewError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
