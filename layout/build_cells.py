@@ -110,9 +110,44 @@ def array(out, names, tap="tap"):
                 k += 1
             x += w
     lines.append(".ENDS")
+    # array_flat: the same array flattened, pin labels renamed per instance (r<row>_<cell>_<pin>),
+    # so the kit LVS sees the taps' well ties and the cells' wells in one circuit.
+    flat = ly.create_cell("array_flat")
+    flines = [f"* array_flat: flat netlist-stage devices of every cell in the array", ".SUBCKT array_flat VDD VSS"]
+    text_layers = {ly.layer(*wg.tech.layer(n)) for n in ("Metal1.text", "Metal2.text")}
+    k = 0
+    for inst in top.each_inst():
+        c = ly.cell(inst.cell_index)
+        tr = inst.trans
+        row = 1 if tr.is_mirror() else 0
+        pre = f"r{row}_{c.name}_"
+        for li in ly.layer_indexes():
+            for sh in c.shapes(li).each():
+                if sh.is_text():
+                    t = sh.text.transformed(tr)
+                    if t.string not in ("VDD", "VSS"):
+                        t.string = pre + t.string
+                    flat.shapes(li).insert(t)
+                else:
+                    flat.shapes(li).insert(sh, tr)
+        if c.name in sub:
+            _, devs = cdl_body((out / f"{c.name}.cdl").read_text())
+            for d in devs:
+                w = d.split()
+                nets = [x if x in ("VDD", "VSS") else pre + x for x in w[1:5]]
+                flines.append(" ".join([f"M{k}_{w[0]}"] + nets + w[5:]))
+            k += 1
+    flines.append(".ENDS")
+    (out / "array_flat.cdl").write_text("\n".join(flines) + "\n")
+    optf = db.SaveLayoutOptions()
+    optf.format = "GDS2"
+    optf.gds2_write_timestamps = False
+    optf.select_cell(flat.cell_index())
+    ly.write(str(out / "array_flat.gds"), optf)
     opt = db.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.gds2_write_timestamps = False
+    opt.select_cell(top.cell_index())
     ly.write(str(out / "array.gds"), opt)
     (out / "array.cdl").write_text("\n".join(lines) + "\n")
 

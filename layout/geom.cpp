@@ -185,6 +185,11 @@ Cell support_cell(const netlist::CellSpec& s) {
   c.height = d.height;
   if (s.style != "tap") {
     common(c, d, true);  // fill and end caps: rails, NWell and pSD continue through them
+    // A cell narrower than NW.a widens its NWell past both edges (it merges with the neighbours').
+    long grow = std::max(0L, ((long)nm(rule("NW.a")) - c.width + 1) / 2);
+    grow = (grow + 4) / 5 * 5;
+    for (auto& r : c.rects)
+      if (r.layer == "NWell") { r.x1 -= grow; r.x2 += grow; }
     return c;
   }
   common(c, d, false);
@@ -196,7 +201,8 @@ Cell support_cell(const netlist::CellSpec& s) {
   long cnt = d.cnt, ca = d.cnt_act;
   long m1c1 = nm(rule("M1.c1"));
   // substrate tie
-  long sc = d.rail_half;                      // contact centre y: on the rail's inner edge
+  // tie contact centres: the tie Activ keeps Act.b/2 from the row edge (flipped rows abut there)
+  long sc = nm(rule("Act.b")) / 2 + cnt / 2 + ca;
   long s_lo = sc - cnt / 2 - ca, s_hi = sc + cnt / 2 + ca;
   c.rects.push_back({"Activ", xm - half, s_lo, xm + half, s_hi});
   long p1 = nm(rule("pSD.c1"));
@@ -206,7 +212,7 @@ Cell support_cell(const netlist::CellSpec& s) {
   c.rects.push_back({"Cont", xm - cnt / 2, sc - cnt / 2, xm + cnt / 2, sc + cnt / 2});
   c.rects.push_back({"Metal1", xm - cnt / 2 - m1c1, 0, xm + cnt / 2 + m1c1, sc + cnt / 2 + m1c1});
   // NWell tie
-  long nc = d.height - d.rail_half;
+  long nc = d.height - sc;
   long n_lo = nc - cnt / 2 - ca, n_hi = nc + cnt / 2 + ca;
   c.rects.push_back({"Activ", xm - half, n_lo, xm + half, n_hi});
   c.rects.push_back({"Cont", xm - cnt / 2, nc - cnt / 2, xm + cnt / 2, nc + cnt / 2});

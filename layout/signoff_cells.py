@@ -24,7 +24,8 @@ def targets(out):
         else:
             t.append((name, False))
     if (out / "array.gds").exists():
-        t.append(("array", True))
+        t.append(("array", False))       # hierarchical: DRC
+        t.append(("array_flat", True))   # flat, per-instance pin names: LVS (and DRC again)
     return t
 
 
