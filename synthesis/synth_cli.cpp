@@ -59,6 +59,11 @@ int synth_main(int argc, char** argv) {
     Options opt;
     opt.split = split;
     if (split >= (int)fn.names.size()) throw SynthError("--split " + std::to_string(split) + " but the function has " + std::to_string(fn.names.size()) + " inputs");
+    std::ofstream cdl_out;
+    if (!cdl.empty()) {
+      cdl_out.open(cdl);
+      if (!cdl_out) throw SynthError("cannot write CDL file '" + cdl + "'");
+    }
     Info info;
     Trees t = synthesize_ex(fn.truth, fn.names, m, opt, &info);
     std::cout << "function:";
@@ -78,9 +83,7 @@ int synth_main(int argc, char** argv) {
     bool ok = verify(t, fn.truth, &why);
     std::cout << "verify: " << (ok ? "PASS" : "FAIL") << " (" << (ok ? "all " + std::to_string(fn.truth.size()) + " input vectors" : why) << ")\n";
     if (!cdl.empty()) {
-      std::ofstream o(cdl);
-      if (!o) throw SynthError("cannot write CDL file '" + cdl + "'");
-      o << to_cdl(t, name, w);
+      cdl_out << to_cdl(t, name, w);
       std::cout << "cdl: " << cdl << "\n";
     }
     return ok ? 0 : 1;

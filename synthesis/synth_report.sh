@@ -38,10 +38,24 @@ row() {  # label, thesis text, args...
   echo
   echo "## All functions: shared against disjoint"
   echo
-  echo "kmap and tabular try each variable as x1 and keep the smallest result (fewest devices, then fewest levels);"
-  echo "'disjoint kept' counts functions where the plain disjoint trees were smaller (never, so far)."
+  echo "disjoint: 1-loops and 0-loops covered separately (minimal covers), each tree alone; its branches share either their"
+  echo "lower or their upper parts, whichever gives fewer devices. kmap and tabular: the four steps, trying each variable as x1,"
+  echo "and each cover either sharing lower parts with the other cell types' branches or hanging alone from its node; the"
+  echo "smallest result is kept (fewest devices, then fewest levels). 'disjoint kept' counts functions where the disjoint trees"
+  echo "were still smaller and were returned instead (the guarantee shared <= disjoint). 'varied density': each random function"
+  echo "draws its own probability of ones, so sparse and dense functions appear."
   echo
-  $BIN/imslice_synth_sweep --all 3 --all 4 --random 5 10000 --random 6 10000 --seed 1
+  $BIN/imslice_synth_sweep --all 3 --all 4 --random 5 10000 --random 6 10000 --random 6 2000 --density --seed 1
+  echo
+  echo "## Notes"
+  echo
+  echo "| item | note |"
+  echo "|---|---|"
+  echo "| Fig. 3.16 | the thesis states no device count for it in the text (the figure is an image); ours, 10, follows its steps 1-3 with the minimal 10-cover |"
+  echo "| K-map in software | every rectangular loop inside a cell class is enumerated, the maximal ones kept; minimum covers by branch and bound |"
+  echo "| tabular | Quine-McCluskey merging for the primes; essential primes, then Petrick's method on the cyclic core |"
+  echo "| kmap vs tabular | same primes (cross-checked in test_synth); they differ on a few 5/6-input functions because at most 24 minimum covers per cell class are compared for sharing |"
+  echo "| levels | sharing costs depth: shared trees are deeper than disjoint ones in the 'more levels' column, as the thesis warns for Fig. 3.13 |"
 } > $OUT.tmp
 mv $OUT.tmp $OUT
 echo "synth_report: wrote $OUT"

@@ -77,3 +77,9 @@ def test_bad_input(args, msg):
 def test_unknown_command():
     r = run("placify")
     assert r.returncode != 0 and "unknown command 'placify'" in r.stderr
+
+
+def test_cdl_unwritable(tmp_path):
+    r = run("synth", "--expr", "ab", "--cdl", str(tmp_path / "no" / "such" / "x.cdl"))
+    assert r.returncode != 0 and r.stdout == ""
+    assert len(r.stderr.strip().splitlines()) == 1 and "cannot write CDL file" in r.stderr
