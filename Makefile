@@ -52,7 +52,10 @@ magic-drc: setup ## Magic full DRC as a second opinion: make magic-drc [GDS=.. C
 magic-lvs: setup ## Magic extraction + netgen LVS: make magic-lvs [GDS=.. CELL=.. NETLIST=..]
 	$(PY) signoff/magic_lvs.py $(if $(GDS),--gds $(GDS) --cell $(CELL) --netlist $(NETLIST),--all $(BUILD)/cells)
 
-pex char block report: ## (not built yet: see the open issues)
+report: build ## regenerate the reports in reports/ (synthesis statistics, ...)
+	bash synthesis/synth_report.sh
+
+pex char block: ## (not built yet: see the open issues)
 	@echo "make $@: not built yet (see issues 5 and 6)"; exit 1
 
 bench: build ## benchmarks (speed ratios side by side), written to reports/
