@@ -16,7 +16,8 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
-LOGIC_STYLES = ("dcvs",)
+LOGIC_STYLES = ("dcvs",)          # characterised into Liberty
+DIFF_STYLES = ("dcvs", "dsl")     # differential logic: Y = f, Y_N = !f (Verilog)
 PHYSICAL_STYLES = ("tap", "fill", "endcap_left", "endcap_right")
 
 
@@ -97,12 +98,12 @@ def read_cell(path) -> CellSpec:
     spec.function = spec.keys.get("function", "")
     spec.inputs = spec.keys.get("inputs", "").split()
     spec.outputs = spec.keys.get("outputs", "").split()
-    if spec.is_logic:
+    if spec.is_logic or (spec.function and spec.outputs):
         for need in ("function", "inputs", "outputs"):
             if need not in spec.keys:
                 raise ViewError(f"{spec.where()}: style {spec.style} needs '{need}'")
         if len(spec.outputs) != 2:
-            raise ViewError(f"{spec.where('outputs')}: a DCVS cell has two outputs (true, complement)")
+            raise ViewError(f"{spec.where('outputs')}: a differential cell has two outputs (true, complement)")
         try:
             spec.expr = parse_expr(spec.function, spec.inputs)
         except ViewError as e:

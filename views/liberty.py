@@ -34,7 +34,10 @@ LIB_PREFIX = "imslice"
 
 
 def num(x) -> str:
-    s = f"{x:.6g}"
+    """Shortest text that reads back as the same float (the Liberty holds the data exactly)."""
+    s = repr(float(x))
+    if s.endswith(".0"):
+        s = s[:-2]
     return "0" if s == "-0" else s
 
 

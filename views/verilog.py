@@ -26,8 +26,14 @@ def _centre(tab):
 
 
 def module(spec: CellSpec, chardata: dict | None = None) -> str:
-    if spec.is_physical or not spec.expr:
+    if spec.is_physical:
         return f"// {spec.name}: physical cell ({spec.style}), no logic\nmodule {spec.name} ();\nendmodule\n"
+    if not spec.expr:
+        ports = spec.inputs + spec.outputs
+        return (f"// {spec.name}: style {spec.style} has no behavioural model yet (outputs undriven)\n"
+                f"module {spec.name} ({', '.join(ports)});\n"
+                + (f"  input {', '.join(spec.inputs)};\n" if spec.inputs else "")
+                + (f"  output {', '.join(spec.outputs)};\n" if spec.outputs else "") + "endmodule\n")
     ins = spec.input_pins
     yt, yc = spec.out_true, spec.out_comp
     ports = ", ".join(ins + [yt, yc])

@@ -1,0 +1,31 @@
+# views: LEF, Verilog, Liberty from the one cell description
+
+| file | from | written by |
+|---|---|---|
+| `lib/imslice_site.lef` | `tech/slice_template.tech` (site.name, column.pitch, slice.height) | `lef.site_lef` |
+| `lib/imslice.lef` | `build/cells/<cell>.gds` (prBoundary, pin shapes, other metal as OBS) + `cells/<cell>.cell` (directions, class) | `lef.py` |
+| `lib/imslice.v` | `cells/*.cell` (function, pins) + typ delays from `chardata/typ` | `verilog.py` |
+| `lib/imslice_<corner>.lib` | `chardata/<corner>/*.json` + `cells/*.cell` (functions) | `liberty.py` |
+| `chardata/<corner>/<cell>.json` | ngspice on `build/cells/<cell>.cdl` (schematic) or a given netlist | `characterise.py` |
+
+Commands:
+- `python views/characterise.py [--only CELL..] [--corners typ slow] [--netlist CELL=file]` -> `views/chardata`
+  (process pool, progress lines; ~2.5 min for the six DCVS cells x two corners on 2 cores).
+- `python views/build_views.py --cells build/cells --out views/lib --physical-data` -> every view.
+- `python -m views.check_lef --lef views/lib/imslice.lef --gds-dir build/cells` -> every LEF pin on its GDS shape.
+- `python views/check_resim.py --lib views/lib/imslice_typ.lib --corner typ [--netlist CELL=extracted.spice]`
+  -> one arc per cell re-simulated, within 10 % of its table.
+- `views.liberty.compare_liberty(lib, chardata, rel_tol)` -> list of differences (tolerance is the caller's).
+
+Conventions:
+- LEF: a pin is the `<layer>.pin` shapes under its label (signal pins Metal2, VDD/VSS Metal1 rails with
+  `SHAPE ABUTMENT`, VREF Metal3 `USE POWER`); where a label has no `.pin` shape, the merged drawn polygon under
+  it. All other Metal1-3 is OBS. Classes: tap `CORE WELLTAP`, fill `CORE SPACER`, end caps `ENDCAP PRE/POST`.
+- Liberty: units 1ns / 1pF / 1V / 1nW / 1pJ; `pg_pin` VDD/VSS; tap/fill/end caps `is_physical_only`,
+  `dont_use` with area only. DSL cells get no Liberty (datasheet instead).
+- Differential inputs: the Verilog model computes Y = f(true inputs), Y_N = !f, and drives both outputs X when
+  any X/X_N pair is not complementary. Liberty has arcs from both X and X_N (same tables: one event; opposite
+  timing_sense).
+- Characterisation bench: ideal complementary ramps on X/X_N (20-80 % slew = index_1), the same load on Y and
+  Y_N (index_2), other inputs at the first sensitising vector; internal energy = supply energy of the edge less
+  static leakage less c V^2 for the rising output, half to each output's arc.
