@@ -135,3 +135,45 @@ def test_resim_catches_halved_delay(tmp_path):
     assert check_resim.lib_tables(bad.read_text())[(s.name, s.out_true, s.inputs[0], "cell_rise")][2][mi][mj] == float(nums[mj])
     d = check_resim.check(bad, "typ", CELLS, BUILT, only=[s.name], jobs=1)
     assert any("cell_rise" in x for x in d), d
+
+
+def test_sta_times_a_chain_through_differential_pins(tmp_path):
+    """nand2 -> xor2 on the committed typ Liberty: a constrained path exists through both cells."""
+    (tmp_path / "chain.v").write_text(
+        "module chain (a, a_n, b, b_n, y, y_n);\n  input a, a_n, b, b_n; output y, y_n;\n  wire m, m_n;\n"
+        "  dcvs_nand2_x1 u1 (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .Y(m), .Y_N(m_n));\n"
+        "  dcvs_xor2_x1 u2 (.A(m), .A_N(m_n), .B(b), .B_N(b_n), .Y(y), .Y_N(y_n));\nendmodule\n")
+    (tmp_path / "t.tcl").write_text(
+        f"read_liberty {LIB / 'imslice_typ.lib'}\nread_verilog {tmp_path / 'chain.v'}\nlink_design chain\n"
+        "create_clock -name v -period 2\nset_input_transition 0.08 [all_inputs]\nset_load 0.004 [all_outputs]\n"
+        "set_input_delay 0 -clock v [all_inputs]\nset_output_delay 0 -clock v [all_outputs]\n"
+        "report_checks -path_delay max\nexit\n")
+    import subprocess
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "t.tcl")],
+                         capture_output=True, text=True, timeout=120).stdout
+    assert "u1/" in out and "u2/" in out and "slack (MET)" in out, out
+    assert not re.search(r"warning|error", out, re.I), out
+
+
+def test_committed_verilog_matches_every_description(tmp_path):
+    """Exhaustive truth table of every differential cell in views/lib/imslice.v against cells/*.cell."""
+    import subprocess
+    if shutil.which("iverilog") is None:
+        pytest.skip("iverilog not installed")
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    body = []
+    for k, s in enumerate(x for x in SPECS if x.expr):
+        ins = s.inputs
+        tb.append(f"  reg [{len(ins) - 1}:0] v{k}; wire y{k}, yn{k};")
+        conn = ", ".join(f".{x}(v{k}[{i}]), .{x}_N(~v{k}[{i}])" for i, x in enumerate(ins))
+        tb.append(f"  {s.name} u{k} ({conn}, .{s.out_true}(y{k}), .{s.out_comp}(yn{k}));")
+        for vec, f in s.truth_table():
+            bits = sum(vec[x] << i for i, x in enumerate(ins))
+            body.append(f"    v{k} = {bits}; #5; if (y{k} !== 1'b{f} || yn{k} !== 1'b{1 - f}) "
+                        f"$display(\"FAIL {s.name} {vec} %b %b\", y{k}, yn{k});")
+    tb += ["  initial begin"] + body + ["    $display(\"DONE\");", "    $finish;", "  end", "endmodule"]
+    (tmp_path / "tb.v").write_text("\n".join(tb) + "\n")
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(LIB / "imslice.v"),
+                    str(tmp_path / "tb.v")], check=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True).stdout
+    assert "DONE" in out and "FAIL" not in out, out
