@@ -25,9 +25,20 @@ class FuncRow:
     ok: bool
 
 
+def sequence(spec) -> list[dict]:
+    """Every input vector, each preceded by a vector of the opposite output, so that the latch's
+    memory can never supply a right answer that the tree failed to force."""
+    vecs = list(vectors(spec))
+    seq = []
+    for v in vecs:
+        other = next(u for u in vecs if bool(spec.func(**u)) != bool(spec.func(**v)))
+        seq += [other, v]
+    return seq
+
+
 def functional_deck(model: GateModel, corner: spice.Corner, load_ff: float = 2.0) -> tuple[str, list]:
     spec = model.spec
-    vecs = list(vectors(spec))
+    vecs = sequence(spec)
     v = corner.vdd
     src = []
     for inp in spec.inputs:
@@ -56,7 +67,8 @@ def functional_deck(model: GateModel, corner: spice.Corner, load_ff: float = 2.0
 
 
 def functional(model: GateModel, corner: spice.Corner, run_dir: Path) -> tuple[bool, list[FuncRow]]:
-    """Every input vector: Q = f and QB = not f, each within 10 % of its rail."""
+    """Every input vector (after one of the opposite output): Q = f and QB = not f, each within
+    10 % of its rail. Every window is checked."""
     deck, vecs = functional_deck(model, corner)
     res = spice.run(deck, run_dir, "func")
     v = corner.vdd
@@ -67,7 +79,7 @@ def functional(model: GateModel, corner: spice.Corner, run_dir: Path) -> tuple[b
         ok = q is not None and qb is not None and (
             (q >= (1 - SWING) * v and qb <= SWING * v) if want else (q <= SWING * v and qb >= (1 - SWING) * v))
         rows.append(FuncRow(vec, want, q, qb, ok))
-    return res.rc == 0 and all(r.ok for r in rows), rows
+    return res.rc == 0 and len(rows) > 0 and all(r.ok for r in rows), rows
 
 
 # ---------------------------------------------------------------- DCVS stage wiring
