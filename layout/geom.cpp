@@ -146,11 +146,11 @@ Cell dcvs_cell(const netlist::Netlist& n, const place::Placement& p, const route
         long y2 = pm ? g.top + nm(rule("Gat.c")) : ty + d.pad / 2;
         c.rects.push_back({"GatPoly", x - d.gate_half, y1, x + d.gate_half, y2});
         c.rects.push_back({"GatPoly", x - d.pad / 2, ty - d.pad / 2, x + d.pad / 2, ty + d.pad / 2});
-        c.rects.push_back({"Cont", x - d.cnt / 2, ty - d.cnt / 2, x + d.cnt / 2, ty + d.cnt / 2});
+        c.rects.push_back({"Cont", x - d.cnt / 2, ty - d.cnt / 2, x + d.cnt / 2, ty + d.cnt / 2, "gcont:" + it.net});
         continue;
       }
       long xc = x + shift[it.col];
-      for (int cy : g.cont_y) c.rects.push_back({"Cont", xc - d.cnt / 2, cy - d.cnt / 2, xc + d.cnt / 2, cy + d.cnt / 2});
+      for (int cy : g.cont_y) c.rects.push_back({"Cont", xc - d.cnt / 2, cy - d.cnt / 2, xc + d.cnt / 2, cy + d.cnt / 2, "dcont:" + it.net});
       long s1 = g.strip_lo, s2 = g.strip_hi;
       if (it.net == "VSS") s1 = 0;
       if (it.net == "VDD") s2 = d.height;
@@ -165,7 +165,7 @@ Cell dcvs_cell(const netlist::Netlist& n, const place::Placement& p, const route
   }
   for (auto& [net, nr] : r.nets) {
     long ty = Y(nr.track);
-    c.rects.push_back({"Metal1", X(nr.lo) - d.wire_end, ty - d.wire_w / 2, X(nr.hi) + d.wire_end, ty + d.wire_w / 2});
+    c.rects.push_back({"Metal1", X(nr.lo) - d.wire_end, ty - d.wire_w / 2, X(nr.hi) + d.wire_end, ty + d.wire_w / 2, "wire:" + net});
     if (nr.pin >= 0) {
       long x = X(nr.pin);
       c.rects.push_back({"Via1", x - 95, ty - 95, x + 95, ty + 95});
@@ -228,7 +228,8 @@ Cell support_cell(const netlist::CellSpec& s) {
 std::string to_text(const Cell& c) {
   std::ostringstream o;
   o << "CELL " << c.name << " " << c.width << " " << c.height << "\n";
-  for (auto& r : c.rects) o << "R " << r.layer << " " << r.x1 << " " << r.y1 << " " << r.x2 << " " << r.y2 << "\n";
+  for (auto& r : c.rects)
+    o << "R " << r.layer << " " << r.x1 << " " << r.y1 << " " << r.x2 << " " << r.y2 << (r.tag.empty() ? "" : " " + r.tag) << "\n";
   for (auto& l : c.labels) o << "T " << l.layer << " " << l.x << " " << l.y << " " << l.text << "\n";
   return o.str();
 }

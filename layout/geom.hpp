@@ -10,7 +10,7 @@
 
 namespace imslice::layout {
 
-struct Rect { std::string layer; long x1, y1, x2, y2; };
+struct Rect { std::string layer; long x1, y1, x2, y2; std::string tag = ""; };  // tag: what it is (for tests)
 struct Label { std::string layer; long x, y; std::string text; };
 struct Cell { std::string name; long width = 0, height = 0; std::vector<Rect> rects; std::vector<Label> labels; };
 

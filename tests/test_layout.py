@@ -1,0 +1,218 @@
+"""Layout generator (issue 4): every cell and the abutment array pass the kit DRC (--no_density),
+Magic full DRC and the kit LVS against the netlist-stage CDL; planted faults are caught; rebuilds
+are deterministic; z3 is never wider than greedy; no cell equals a kit cell (XOR of Activ, GatPoly,
+Metal1); malformed descriptions fail with one clear error."""
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from layout import build_cells, check  # noqa: E402
+from layout import write_gds as wg  # noqa: E402
+from layout import signoff_cells  # noqa: E402
+
+PY = sys.executable
+TOOL = ROOT / "build/bin/imslice_cell"
+KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+pytestmark = pytest.mark.skipif(not TOOL.exists(), reason="build/bin/imslice_cell not built (run make)")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--out", str(out)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return out, r.stdout
+
+
+@pytest.fixture(scope="module")
+def signoff(built):
+    out, _ = built
+    r = subprocess.run([PY, str(ROOT / "layout/signoff_cells.py"), "--out", str(out), "--jobs", "2"],
+                       capture_output=True, text=True)
+    print(r.stdout)
+    return json.loads((out / "signoff.json").read_text())
+
+
+def test_progress_per_cell(built):
+    out, log = built
+    n = len(list((ROOT / "cells").glob("*.cell")))
+    lines = [l for l in log.splitlines() if l.startswith("[cells] ") and "/" in l.split()[1]]
+    assert len(lines) == n and lines[0].split()[1] == f"1/{n}" and "s" in lines[0]
+
+
+def test_every_cell_has_views(built):
+    out, _ = built
+    for f in (ROOT / "cells").glob("*.cell"):
+        name = f.stem
+        for ext in ("gds", "cdl", "png", "place.json"):
+            assert (out / f"{name}.{ext}").exists(), f"{name}.{ext}"
+
+
+@pytest.mark.parametrize("target", [f.stem + ("_tt" if f.stem.startswith("dcvs") else "")
+                                    for f in sorted((ROOT / "cells").glob("*.cell"))] + ["array", "array_flat"])
+def test_signoff_clean(signoff, target):
+    r = signoff[target]
+    assert r["drc"] == {}, f"kit DRC: {r['drc']}"
+    assert r["magic"] == 0, f"Magic full DRC: {r['magic']} errors"
+    if target.startswith("dcvs") or target == "array_flat":
+        assert r["lvs"] is True, "kit LVS does not match the CDL"
+
+
+def test_z3_never_wider_than_greedy(built):
+    out, _ = built
+    s = json.loads((out / "summary.json").read_text())
+    logic = {k: v for k, v in s.items() if "nmos" in v}
+    assert len(logic) >= 6
+    for k, v in logic.items():
+        assert v["placed_columns"] <= v["greedy_columns"], k
+
+
+def test_rebuild_is_deterministic(built, tmp_path):
+    out, _ = built
+    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--out", str(tmp_path), "--no-png"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    for g in sorted(out.glob("*.gds")):
+        assert (tmp_path / g.name).read_bytes() == g.read_bytes(), g.name
+
+
+def _regions(layout, cell, names):
+    out = {}
+    for n in names:
+        li = layout.find_layer(*wg.tech.layer(n))
+        reg = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+        bb = cell.bbox()
+        out[n] = reg.merged().moved(-bb.left, -bb.bottom)
+    return out
+
+
+def test_no_cell_equals_a_kit_cell(built):
+    out, _ = built
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    layers = ("Activ", "GatPoly", "Metal1")
+    kit_regs = [(c.name, _regions(kit, c, layers)) for c in kit.each_cell() if c.name.startswith("sg13g2_")]
+    assert len(kit_regs) > 50
+    for g in sorted(out.glob("*.gds")):
+        ly = db.Layout()
+        ly.read(str(g))
+        top = ly.top_cell()
+        mine = _regions(ly, top, layers)
+        for kname, kr in kit_regs:
+            assert any(not (mine[n] ^ kr[n]).is_empty() for n in layers), f"{top.name} equals kit cell {kname}"
+
+
+def test_xor_check_catches_a_copy():
+    """Planted fault for the XOR test: a kit cell compared with itself is found equal."""
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    c = kit.cell("sg13g2_nand2_1")
+    a, b = _regions(kit, c, ("Activ", "GatPoly", "Metal1")), _regions(kit, c, ("Activ", "GatPoly", "Metal1"))
+    assert all((a[n] ^ b[n]).is_empty() for n in a)
+
+
+@pytest.mark.parametrize("case,what", [("layout_bad_key.cell", "unknown key 'colour'"),
+                                       ("layout_bad_width.cell", "'wn' needs a positive number")])
+def test_bad_description_is_one_clear_error(tmp_path, case, what):
+    f = ROOT / "tests/cases" / case
+    r = subprocess.run([str(TOOL), str(f), "--out", str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode != 0
+    err = r.stderr.strip()
+    assert len(err.splitlines()) == 1 and str(f) in err and what in err
+    name = [l.split()[1] for l in f.read_text().splitlines() if l.startswith("name")][0]
+    assert name in err
+    line = [i for i, l in enumerate(f.read_text().splitlines(), 1) if l.split() and l.split()[0] in
+            ("colour", "wn")][0]
+    assert f":{line}:" in err
+
+
+# ---- planted faults: each must make the check fail ------------------------------------------
+CELL = "dcvs_nand2_x1"
+
+
+def _faulted(built, tmp_path, edit):
+    """Rebuild CELL from its .rects with `edit(lines) -> lines`, wrap it between taps, return dir."""
+    out, _ = built
+    for f in ("tap.gds", f"{CELL}.cdl"):
+        shutil.copy(out / f, tmp_path / f)
+    lines = edit((out / f"{CELL}.rects").read_text().splitlines())
+    (tmp_path / f"{CELL}.rects").write_text("\n".join(lines) + "\n")
+    ly = wg.new_layout()
+    wg.read_rects(tmp_path / f"{CELL}.rects", ly)
+    wg.save(ly, tmp_path / f"{CELL}.gds")
+    build_cells.wrapper(tmp_path, CELL)
+    return tmp_path
+
+
+def _rect(line):
+    w = line.split()
+    return w[1], [int(x) for x in w[2:6]], (w[6] if len(w) > 6 else "")
+
+
+def _lvs(d):
+    ok, _ = check.lvs(d / f"{CELL}_tt.gds", d / f"{CELL}_tt.cdl", f"{CELL}_tt", d / "lvs")
+    return ok
+
+
+def test_fault_spacing_below_rule(built, tmp_path):
+    def edit(lines):
+        wires = [(i, _rect(l)) for i, l in enumerate(lines) if l.startswith("R Metal1") and " wire:" in l]
+        for i, (_, a, _) in wires:
+            for j, (_, b, _) in wires:
+                if b[1] - a[3] == 210 and min(a[2], b[2]) > max(a[0], b[0]):  # adjacent tracks, overlapping
+                    w = lines[i].split()
+                    w[5] = str(a[3] + 50)  # 0.16 um left: below M1.b = 0.18
+                    lines[i] = " ".join(w)
+                    return lines
+        raise AssertionError("no adjacent wires to push together")
+    d = _faulted(built, tmp_path, edit)
+    res = check.drc(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / "drc")
+    assert res.get("M1.b", 0) >= 1, res
+
+
+def test_fault_only_contact_removed(built, tmp_path):
+    def edit(lines):
+        hits = [l for l in lines if l.endswith(" gcont:A")]
+        assert len(hits) == 1  # input A reaches its only gate through this one contact
+        return [l for l in lines if l not in hits]
+    assert not _lvs(_faulted(built, tmp_path, edit))
+
+
+def test_fault_inputs_swapped(built, tmp_path):
+    def edit(lines):
+        sw = {"A": "B", "B": "A"}
+        res = []
+        for l in lines:
+            w = l.split()
+            if w[0] == "T" and w[1] == "Metal2.text" and w[4] in sw:
+                w[4] = sw[w[4]]
+            res.append(" ".join(w))
+        return res
+    assert not _lvs(_faulted(built, tmp_path, edit))
+
+
+def test_fault_inner_node_cut(built, tmp_path):
+    def edit(lines):
+        i, (layer, r, tag) = [(i, _rect(l)) for i, l in enumerate(lines) if l.endswith(" wire:n_n1")][0]
+        xs = sorted({(a[0] + a[2]) // 2 for _, a, _ in map(_rect, [l for l in lines if l.startswith("R Via1") or
+                     l.startswith("R Cont")]) if a[1] < (r[1] + r[3]) // 2 < a[3] and r[0] <= (a[0] + a[2]) // 2 <= r[2]})
+        assert len(xs) >= 2
+        cut = (xs[0] + xs[1]) // 2
+        lines[i] = f"R Metal1 {r[0]} {r[1]} {cut - 50} {r[3]}"
+        lines.insert(i + 1, f"R Metal1 {cut + 50} {r[1]} {r[2]} {r[3]}")
+        return lines
+    assert not _lvs(_faulted(built, tmp_path, edit))
+
+
+def test_unfaulted_copy_passes(built, tmp_path):
+    """Control for the fault tests: the same path with no edit matches."""
+    assert _lvs(_faulted(built, tmp_path, lambda lines: lines))
