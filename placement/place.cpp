@@ -115,6 +115,43 @@ static Seq greedy_seq(const Netlist& n, const std::vector<int>& devs) {
   return s;
 }
 
+std::string check(const Netlist& n, const Placement& p) {
+  std::vector<int> seen(n.devices.size(), 0);
+  for (int pm = 0; pm < 2; ++pm) {
+    const Row& row = pm ? p.prow : p.nrow;
+    std::map<int, const Item*> at;
+    for (auto& it : row.items) {
+      if (it.col < 0 || it.col >= p.width) return "item outside the cell at column " + std::to_string(it.col);
+      if (at.count(it.col)) return "two items on column " + std::to_string(it.col);
+      at[it.col] = &it;
+    }
+    for (auto& [col, it] : at) {
+      if (!it->gate) continue;
+      if (it->dev < 0 || it->dev >= (int)n.devices.size()) return "gate without device";
+      auto& d = n.devices[it->dev];
+      if (d.pmos != (pm == 1)) return d.name + " in the wrong row";
+      if (d.gate != it->net) return d.name + " gate column carries " + it->net + ", not " + d.gate;
+      seen[it->dev]++;
+      std::string side[2];
+      for (int k = 0; k < 2; ++k) {
+        int c2 = col + (k ? 1 : -1);
+        if (!at.count(c2)) return d.name + " has no neighbour on column " + std::to_string(c2);
+        const Item* nb = at[c2];
+        if (!nb->gate) { side[k] = nb->net; continue; }
+        auto& e = n.devices[nb->dev];  // abutting gate: the shared node is uncontacted
+        for (auto* x : {&d.drain, &d.source})
+          if ((*x == e.drain || *x == e.source) && !needs_contact(n, *x)) side[k] = *x;
+        if (side[k].empty()) return d.name + " abuts " + e.name + " without a shareable node";
+      }
+      if (!((side[0] == d.drain && side[1] == d.source) || (side[0] == d.source && side[1] == d.drain)))
+        return d.name + " sits between " + side[0] + " and " + side[1] + ", not its drain/source";
+    }
+  }
+  for (size_t i = 0; i < seen.size(); ++i)
+    if (seen[i] != 1) return n.devices[i].name + " placed " + std::to_string(seen[i]) + " times";
+  return "";
+}
+
 Placement greedy(const Netlist& n) {
   auto t0 = std::chrono::steady_clock::now();
   std::vector<int> nd, pd;

@@ -38,6 +38,10 @@ struct Seq { std::vector<int> dev; std::vector<bool> flip; };
 bool needs_contact(const netlist::Netlist& n, const std::string& net);
 Placement realise(const netlist::Netlist& n, const Seq& nseq, const Seq& pseq, int p_offset);
 Placement greedy(const netlist::Netlist& n);
+// Independent consistency check of a placement: every device once, in its own row, each gate
+// between its own drain and source (a shared uncontacted node only where needs_contact is false),
+// columns in range. Returns "" when consistent, else what is wrong.
+std::string check(const netlist::Netlist& n, const Placement& p);
 // z3: minimise columns, then wiring; never wider than `bound` columns. budget in seconds.
 Placement z3_place(const netlist::Netlist& n, int bound, double budget_s);
 

@@ -67,13 +67,24 @@ def test_signoff_clean(signoff, target):
         assert r["lvs"] is True, "kit LVS does not match the CDL"
 
 
+def _wider_than_greedy(summary):
+    return [k for k, v in summary.items() if "nmos" in v and v["placed_columns"] > v["greedy_columns"]]
+
+
 def test_z3_never_wider_than_greedy(built):
     out, _ = built
     s = json.loads((out / "summary.json").read_text())
-    logic = {k: v for k, v in s.items() if "nmos" in v}
-    assert len(logic) >= 6
-    for k, v in logic.items():
-        assert v["placed_columns"] <= v["greedy_columns"], k
+    assert len([k for k, v in s.items() if "nmos" in v]) >= 6
+    assert _wider_than_greedy(s) == []
+
+
+def test_width_check_catches_a_wider_placement():
+    assert _wider_than_greedy({"c": {"nmos": 4, "placed_columns": 10, "greedy_columns": 9}}) == ["c"]
+
+
+def _gds_differences(a, b):
+    names = sorted(g.name for g in Path(a).glob("*.gds"))
+    return [n for n in names if not (Path(b) / n).exists() or (Path(b) / n).read_bytes() != (Path(a) / n).read_bytes()]
 
 
 def test_rebuild_is_deterministic(built, tmp_path):
@@ -81,8 +92,14 @@ def test_rebuild_is_deterministic(built, tmp_path):
     r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--out", str(tmp_path), "--no-png"],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    for g in sorted(out.glob("*.gds")):
-        assert (tmp_path / g.name).read_bytes() == g.read_bytes(), g.name
+    assert len(list(out.glob("*.gds"))) >= 12
+    assert _gds_differences(out, tmp_path) == []
+    # planted fault: one changed byte in one GDS must be seen
+    g = sorted(tmp_path.glob("dcvs_*.gds"))[0]
+    b = bytearray(g.read_bytes())
+    b[len(b) // 2] ^= 1
+    g.write_bytes(bytes(b))
+    assert _gds_differences(out, tmp_path) == [g.name]
 
 
 def _regions(layout, cell, names):

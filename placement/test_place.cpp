@@ -1,0 +1,42 @@
+// Unit test: greedy and z3 placements of every DCVS cell are consistent (place::check), z3 is never
+// wider than greedy, and planted faults (a wrong diffusion net, a device dropped) make check fail.
+#include <cstdio>
+#include <filesystem>
+#include <string>
+
+#include "placement/place.hpp"
+
+using namespace imslice;
+
+static int fails = 0;
+#define EXPECT(c, msg) do { if (!(c)) { std::printf("FAIL %s: %s\n", msg, #c); ++fails; } } while (0)
+
+int main() {
+  std::filesystem::path cells = std::filesystem::path(IMSLICE_TECH_DIR).parent_path() / "cells";
+  int n_cells = 0;
+  for (auto& f : std::filesystem::directory_iterator(cells)) {
+    if (f.path().extension() != ".cell") continue;
+    auto spec = netlist::read_cell(f.path().string());
+    if (spec.style != "dcvs") continue;
+    ++n_cells;
+    auto n = netlist::build_netlist(spec);
+    auto g = place::greedy(n);
+    auto z = place::z3_place(n, g.width, spec.budget_s);
+    std::string eg = place::check(n, g), ez = place::check(n, z);
+    EXPECT(eg.empty(), (spec.name + " greedy: " + eg).c_str());
+    EXPECT(ez.empty(), (spec.name + " z3: " + ez).c_str());
+    EXPECT(z.width <= g.width, spec.name.c_str());
+    std::printf("%s: greedy %d columns, %s %d columns (%.2fs)\n", spec.name.c_str(), g.width, z.solver.c_str(), z.width, z.seconds);
+    // planted faults
+    auto bad = z;
+    for (auto& it : bad.nrow.items) if (!it.gate && it.net != "VSS") { it.net = "VSS"; break; }
+    EXPECT(!place::check(n, bad).empty(), "fault: wrong diffusion net not caught");
+    auto bad2 = z;
+    for (size_t k = 0; k < bad2.nrow.items.size(); ++k)
+      if (bad2.nrow.items[k].gate) { bad2.nrow.items.erase(bad2.nrow.items.begin() + k); break; }
+    EXPECT(!place::check(n, bad2).empty(), "fault: dropped device not caught");
+  }
+  EXPECT(n_cells >= 6, "cells found");
+  std::printf("%s\n", fails ? "FAILED" : "ok");
+  return fails ? 1 : 0;
+}
