@@ -27,6 +27,13 @@ int main() {
     EXPECT(ez.empty(), (spec.name + " z3: " + ez).c_str());
     EXPECT(z.width <= g.width, spec.name.c_str());
     std::printf("%s: greedy %d columns, %s %d columns (%.2fs)\n", spec.name.c_str(), g.width, z.solver.c_str(), z.width, z.seconds);
+    // a budget far too small: the placer must say so and still give a valid, not wider placement
+    auto tiny = place::z3_place(n, g.width, 0.001);
+    EXPECT(place::check(n, tiny).empty(), (spec.name + " tiny budget: invalid placement").c_str());
+    EXPECT(tiny.width <= g.width, (spec.name + " tiny budget: wider").c_str());
+    if (spec.name.find("maj3") != std::string::npos)
+      EXPECT(tiny.solver != "z3", (spec.name + " 1 ms budget reported as a finished z3 solve").c_str());
+    std::printf("  1 ms budget: %s, %d columns\n", tiny.solver.c_str(), tiny.width);
     // planted faults
     auto bad = z;
     for (auto& it : bad.nrow.items) if (!it.gate && it.net != "VSS") { it.net = "VSS"; break; }
