@@ -43,6 +43,27 @@ def build(cells_dir, out, only=None, png=True):
         if r.returncode != 0:
             print(f"[cells] {i}/{n} {f.stem}: generate FAILED ({time.time()-t0:.1f}s)\n{r.stderr.strip()}", flush=True)
             raise SystemExit(1)
+        info = json.loads((out / f"{f.stem}.place.json").read_text()) if (out / f"{f.stem}.place.json").exists() else {}
+        if "budget" in info.get("placer", ""):
+            # z3 ran out of budget: OR-Tools CP-SAT (never wider than greedy), re-checked by the C++ side
+            seq = out / f"{f.stem}.ortools.seq"
+            t_or = time.time()
+            o = subprocess.run([sys.executable, str(ROOT / "placement/ortools_place.py"), str(out / f"{info['cell']}.cdl"),
+                                "--bound", str(info["greedy_columns"]), "--pseq", info["greedy_pseq"], "--out", str(seq)],
+                               capture_output=True, text=True)
+            if o.returncode == 0:
+                r = subprocess.run([str(TOOL), str(f), "--out", str(out), "--placement", str(seq)],
+                                   capture_output=True, text=True)
+                if r.returncode != 0:
+                    print(f"[cells] {i}/{n} {f.stem}: OR-Tools placement rejected\n{r.stderr.strip()}", flush=True)
+                    raise SystemExit(1)
+                pj = out / f"{info['cell']}.place.json"
+                new = json.loads(pj.read_text())
+                new["placer"] = "ortools (z3 budget hit)"
+                new["place_seconds"] = round(info["place_seconds"] + time.time() - t_or, 3)
+                pj.write_text(json.dumps(new) + "\n")
+            else:
+                print(f"[cells] {i}/{n} {f.stem}: OR-Tools fallback failed ({o.stderr.strip()}); keeping greedy", flush=True)
         t1 = time.time()
         ly = wg.new_layout()
         rects = out / f"{f.stem}.rects"

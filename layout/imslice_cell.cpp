@@ -4,17 +4,20 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <map>
+#include <sstream>
 
 #include "layout/geom.hpp"
 
 using namespace imslice;
 
 int main(int argc, char** argv) {
-  std::string file, out = ".", placer = "z3";
+  std::string file, out = ".", placer = "z3", placement_file;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--out" && i + 1 < argc) out = argv[++i];
     else if (a == "--placer" && i + 1 < argc) placer = argv[++i];
+    else if (a == "--placement" && i + 1 < argc) placement_file = argv[++i];
     else if (file.empty() && a[0] != '-') file = a;
     else { std::cerr << "usage: imslice_cell CELLFILE --out DIR [--placer z3|greedy]\n"; return 2; }
   }
@@ -27,11 +30,39 @@ int main(int argc, char** argv) {
       auto n = netlist::build_netlist(spec);
       std::ofstream(out + "/" + spec.name + ".cdl") << netlist::to_cdl(n);
       auto g = place::greedy(n);
-      auto p = placer == "greedy" ? g : place::z3_place(n, g.width, spec.budget_s);
+      place::Placement p;
+      if (!placement_file.empty()) {  // e.g. the OR-Tools fallback (placement/ortools_place.py)
+        std::ifstream pf(placement_file);
+        if (!pf) throw std::runtime_error(placement_file + ": cannot open");
+        std::map<std::string, std::vector<std::string>> rows;
+        for (std::string line; std::getline(pf, line);) {
+          std::istringstream ss(line);
+          std::string k, w;
+          ss >> k;
+          while (ss >> w) rows[k].push_back(w);
+        }
+        int po = rows.count("poffset") ? std::stoi(rows["poffset"].at(0)) : 0;
+        p = place::realise(n, place::seq_parse(n, rows["nrow"]), place::seq_parse(n, rows["prow"]), po);
+        p.solver = "ortools";
+        if (p.width > g.width) throw std::runtime_error(placement_file + ": placement wider than greedy");
+      } else {
+        p = placer == "greedy" ? g : place::z3_place(n, g.width, spec.budget_s);
+      }
+      std::string bad = place::check(n, p);
+      if (!bad.empty()) throw std::runtime_error(file + ": " + spec.name + ": placement inconsistent: " + bad);
       auto d = layout::dims();
       int wn = (int)(spec.wn * 1000 + 0.5), wp = (int)(spec.wp * 1000 + 0.5);
       auto rg = layout::router_geometry(d, wn, wp);
-      auto r = route::route(n, p, rg, spec.budget_s, 4);
+      auto r = route::route(n, p, rg, spec.route_budget_s, 4);
+      if (r.nets.empty() && p.solver != "greedy") {  // try the greedy placement before giving up
+        auto r2 = route::route(n, g, rg, spec.route_budget_s, 4);
+        if (!r2.nets.empty()) {
+          g.solver = p.solver + " (unroutable) -> greedy";
+          g.seconds = p.seconds;
+          p = g;
+          r = r2;
+        }
+      }
       if (r.nets.empty()) {
         std::cerr << file << ": " << spec.name << ": routing failed (" << r.status << ") at widths " << p.width
                   << ".." << p.width + 4 << " on tracks " << rg.track_lo << ".." << rg.track_hi << "\n";
@@ -43,7 +74,7 @@ int main(int argc, char** argv) {
       js << "{\"cell\": \"" << spec.name << "\", \"nmos\": " << nn << ", \"pmos\": " << np << ", \"levels\": " << n.levels
          << ", \"greedy_columns\": " << g.width << ", \"greedy_wiring\": " << g.wiring
          << ", \"placed_columns\": " << p.width << ", \"placed_wiring\": " << p.wiring << ", \"placer\": \"" << p.solver
-         << "\", \"place_seconds\": " << p.seconds << ", \"route_status\": \"" << r.status << "\", \"route_seconds\": "
+         << "\", \"greedy_pseq\": \"" << place::seq_text(n, g.pseq, ',') << "\", \"place_seconds\": " << p.seconds << ", \"route_status\": \"" << r.status << "\", \"route_seconds\": "
          << r.seconds << ", \"tracks\": [" << rg.track_lo << ", " << rg.track_hi << "], \"columns\": " << r.width
          << ", \"width_um\": " << cell.width / 1000.0 << ", \"height_um\": " << cell.height / 1000.0 << "}\n";
     } else {

@@ -70,6 +70,8 @@ CellSpec read_cell(const std::string& path) {
       s.wp = num(ln, w);
     } else if (k == "columns") {
       s.columns = (int)num(ln, w);
+    } else if (k == "route_budget_s") {
+      s.route_budget_s = num(ln, w);
     } else if (k == "budget_s") {
       s.budget_s = num(ln, w);
     } else if (k == "method") {

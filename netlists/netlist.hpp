@@ -3,7 +3,7 @@
 //   name NAME | style dcvs|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
 //   inputs A B ... (each input X gives the differential pin pair X, X_N) | outputs Y Y_N
 //   drive N | wn UM (nMOS tree W) | wp UM (pMOS latch W) | columns N (tap/fill/endcap width)
-//   method kmap|tabular|disjoint | budget_s S (z3 placement budget)
+//   method kmap|tabular|disjoint | budget_s S (z3 placement budget) | route_budget_s S (z3 router)
 #pragma once
 #include <map>
 #include <stdexcept>
@@ -18,7 +18,7 @@ struct CellSpec {
   std::string file, name, style, function, method = "kmap";
   std::vector<std::string> inputs, outputs;
   int drive = 1, columns = 0;
-  double wn = 0, wp = 0, budget_s = 20;
+  double wn = 0, wp = 0, budget_s = 20, route_budget_s = 30;
   std::map<std::string, int> line_of;  // key -> line number, for error messages
 };
 

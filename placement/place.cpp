@@ -68,6 +68,7 @@ static int wiring_of(const Placement& p) {
 
 Placement realise(const Netlist& n, const Seq& nseq, const Seq& pseq, int p_offset) {
   Placement p;
+  p.nseq = nseq; p.pseq = pseq; p.poff = p_offset;
   fill_row(n, nseq, 0, p.nrow);
   fill_row(n, pseq, p_offset, p.prow);
   p.width = std::max(p.nrow.width, p.prow.width);
@@ -111,6 +112,27 @@ static Seq greedy_seq(const Netlist& n, const std::vector<int>& devs) {
         break;
       }
     }
+  }
+  return s;
+}
+
+std::string seq_text(const Netlist& n, const Seq& s, char sep) {
+  std::string o;
+  for (size_t k = 0; k < s.dev.size(); ++k)
+    o += (k ? std::string(1, sep) : "") + n.devices[s.dev[k]].name + ":" + (s.flip[k] ? "1" : "0");
+  return o;
+}
+
+Seq seq_parse(const Netlist& n, const std::vector<std::string>& words) {
+  Seq s;
+  for (auto& w : words) {
+    auto c = w.find(':');
+    std::string name = w.substr(0, c);
+    int idx = -1;
+    for (size_t i = 0; i < n.devices.size(); ++i) if (n.devices[i].name == name) idx = (int)i;
+    if (idx < 0 || c == std::string::npos) throw std::runtime_error("placement names unknown device '" + w + "'");
+    s.dev.push_back(idx);
+    s.flip.push_back(w.substr(c + 1) == "1");
   }
   return s;
 }

@@ -24,20 +24,25 @@ struct Row {
   int width = 0;        // columns used (from column 0)
 };
 
+// Sequence form: device order and orientation in each row (flip: source on the left).
+struct Seq { std::vector<int> dev; std::vector<bool> flip; };
+
 struct Placement {
   Row nrow, prow;
+  Seq nseq, pseq;       // the sequences this placement was realised from
+  int poff = 0;         // pMOS row start column
   int width = 0;        // cell columns
   int wiring = 0;       // sum over routed nets of (max col - min col)
   std::string solver;   // "greedy", "z3", "z3-timeout->greedy", ...
   double seconds = 0;
 };
 
-// Sequence form: device order and orientation in each row (flip: source on the left).
-struct Seq { std::vector<int> dev; std::vector<bool> flip; };
-
 bool needs_contact(const netlist::Netlist& n, const std::string& net);
 Placement realise(const netlist::Netlist& n, const Seq& nseq, const Seq& pseq, int p_offset);
 Placement greedy(const netlist::Netlist& n);
+// "MN3:0 MN1:1 ..." <-> Seq (device names of the netlist; throws std::runtime_error on unknown names)
+std::string seq_text(const netlist::Netlist& n, const Seq& s, char sep);
+Seq seq_parse(const netlist::Netlist& n, const std::vector<std::string>& words);
 // Independent consistency check of a placement: every device once, in its own row, each gate
 // between its own drain and source (a shared uncontacted node only where needs_contact is false),
 // columns in range. Returns "" when consistent, else what is wrong.

@@ -82,6 +82,15 @@ def test_width_check_catches_a_wider_placement():
     assert _wider_than_greedy({"c": {"nmos": 4, "placed_columns": 10, "greedy_columns": 9}}) == ["c"]
 
 
+def test_z3_budget_hit_falls_back_to_ortools(tmp_path):
+    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--cells", str(ROOT / "tests/cases/layout_budget"),
+                        "--out", str(tmp_path), "--no-png"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    v = json.loads((tmp_path / "dcvs_maj3_budget.place.json").read_text())
+    assert v["placer"] == "ortools (z3 budget hit)" and "(ortools" in r.stdout
+    assert v["placed_columns"] <= v["greedy_columns"]
+
+
 def _gds_differences(a, b):
     names = sorted(g.name for g in Path(a).glob("*.gds"))
     return [n for n in names if not (Path(b) / n).exists() or (Path(b) / n).read_bytes() != (Path(a) / n).read_bytes()]
