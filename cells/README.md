@@ -13,7 +13,8 @@ every file here (`layout/build_cells.py` calls `build/bin/imslice_cell FILE --ou
 | `drive` | dcvs | 1 or 2 (informative; the sizes below make x2 real: wider devices) |
 | `wn`, `wp` | dcvs | W in um of every nMOS tree device / of both latch pMOS (L is always Gat.a = 0.13) |
 | `method` | dcvs | tree synthesis: `kmap` (default), `tabular`, `disjoint` |
-| `budget_s` | dcvs | z3 budget (s) for placement and for routing; past it the greedy placement is used |
+| `budget_s` | dcvs | z3 placement budget (s, default 20); past it `make cells` runs the OR-Tools CP-SAT placer (placement/ortools_place.py, never wider than greedy, re-checked in C++), else keeps greedy |
+| `route_budget_s` | dcvs | z3 router budget (s, default 30); an unroutable z3 placement falls back to the greedy one |
 | `columns` | tap/fill/endcap | width in 0.48 um columns |
 
 A malformed file stops the build with one line `FILE:LINE: CELL: what is wrong` and exit 1.
