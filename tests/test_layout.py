@@ -203,6 +203,8 @@ def test_fault_spacing_below_rule(built, tmp_path):
     d = _faulted(built, tmp_path, edit)
     res = check.drc(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / "drc")
     assert res.get("M1.b", 0) >= 1, res
+    n_magic, _ = check.magic_drc(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / "magic")
+    assert n_magic >= 1, "Magic full DRC missed the spacing fault"
 
 
 def test_fault_only_contact_removed(built, tmp_path):
