@@ -20,6 +20,7 @@ sys.path.insert(0, str(REPO / "tests"))
 
 from views import build_views, check_lef, check_resim, lef, liberty, verilog  # noqa: E402
 from views.cellspec import read_cell  # noqa: E402
+from views.characterise import netlist_for  # noqa: E402
 from test_views import sta_messages  # noqa: E402
 
 LIB = REPO / "views/lib"
@@ -94,7 +95,7 @@ def test_committed_lef_planted_pin_moved_is_caught(tmp_path):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_chardata_is_current(corner):
+def test_chardata_is_current(corner, tmp_path):
     need_build()
     for s in SPECS:
         f = CHAR / corner / f"{s.name}.json"
@@ -104,8 +105,11 @@ def test_chardata_is_current(corner):
         sh = build_views.read_shapes(BUILT / f"{s.name}.gds", s.name)
         assert abs(d["area"] - sh.width * sh.dbu * sh.height * sh.dbu) < 1e-6, f"{s.name}: area is stale"
         if s.style == "dcvs":
-            sha = hashlib.sha256((BUILT / f"{s.name}.cdl").read_bytes()).hexdigest()
-            assert d["source"]["netlist_sha256"] == sha, f"{s.name}: netlist changed since characterisation"
+            src = "schematic" if d["source"]["netlist"].startswith("schematic") else "extracted"
+            net = netlist_for(s, BUILT, src, pex_dir=tmp_path)
+            sha = hashlib.sha256(net.read_bytes()).hexdigest()
+            assert d["source"]["netlist_sha256"] == sha, \
+                f"{s.name}: {src} netlist changed since characterisation: run `make char`"
 
 
 @pytest.mark.parametrize("corner", CORNERS)

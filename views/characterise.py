@@ -3,9 +3,10 @@
     python views/characterise.py [--cells cells] [--gds-dir build/cells] [--corners typ slow]
         [--only dcvs_nand2_x1 ...] [--netlist CELL=path.spice ...] [--jobs N] [--out views/chardata]
 
-The netlist is the cell's schematic CDL (build/cells/<cell>.cdl, written from the description, not
-the layout) unless --netlist names another file (e.g. an extracted netlist with the same subckt
-name and pins). Decks go through characterisation/spice.py (helper-4's corners, model library and
+The netlist (--source) is by default the Magic extraction of the cell's GDS with parasitic
+capacitance (views/extract.py, written to build/char/pex/<cell>_pex.spice); --source schematic uses
+the schematic CDL (build/cells/<cell>.cdl); --netlist CELL=file names any other netlist with the
+same subckt name and pins. The data file records which, with the netlist's sha256. Decks go through characterisation/spice.py (helper-4's corners, model library and
 .spiceinit); every simulation runs on a process pool with progress lines.
 
 Bench (one transient per input X, slew s, load c): the other inputs hold the first vector that
@@ -32,6 +33,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from characterisation import pool, spice  # noqa: E402
 from views.cellspec import ViewError, read_cell, unateness  # noqa: E402
+from views.extract import extract  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
 
 SLEWS_NS = [0.02, 0.08, 0.32]       # 20-80 % input slew
@@ -74,15 +76,25 @@ def sensitise(spec, x):
     raise ViewError(f"{spec.where('function')}: output does not depend on input {x}")
 
 
+def describe(netlist) -> str:
+    """How a netlist was made, for the data file: 'extracted', 'schematic' or its path."""
+    first = Path(netlist).read_text().splitlines()[:1]
+    if first and "Magic extraction" in first[0]:
+        return "extracted: views/extract.py (Magic, C only) of build/cells/<cell>.gds"
+    if Path(netlist).suffix == ".cdl":
+        return "schematic: build/cells/<cell>.cdl"
+    return str(netlist)
+
+
 def _inst(pins, conn, sub):
     return "Xdut " + " ".join(conn[p] for p in pins) + f" {sub}\n"
 
 
-def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf):
+def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, settle_factor=1):
     v = corner.vdd
     others, f0, f1 = sensitise(spec, x)
     tr = slew_ns * 1e-9 / 0.6
-    pw = SETTLE + SETTLE_PER_PF * load_pf
+    pw = (SETTLE + SETTLE_PER_PF * load_pf) * settle_factor
     t_r, t_f = TD, TD + tr + pw
     tstop = t_f + tr + pw
     conn = {"VDD": "vdd", "VSS": "0", spec.out_true: "y", spec.out_comp: "yn", x: "x", x + "_N": "xn"}
@@ -132,8 +144,27 @@ def leak_deck(spec, sub_text, sub, pins, corner, vec):
             + ".meas tran vy find v(y) at=3n\n.meas tran vyn find v(yn) at=3n\n.end\n")
 
 
+SETTLE_RETRIES = (1, 3, 9)   # window factors: an edge that has not settled is re-run with a longer window
+
+
+def settled(me, f0, f1, v) -> bool:
+    """Every measurement made and Y at the end of each window within 10 % of the rail it must reach."""
+    if any(val is None for val in me.values()):
+        return False
+    return all((me[f"y_{tag}"] > 0.9 * v) if want else (me[f"y_{tag}"] < 0.1 * v)
+               for tag, want in (("r", f1), ("f", f0)))
+
+
 def _run(task):
     kind, name, corner_name, deck, run_dir = task
+    if kind == "arc":    # deck = arc_deck arguments; lengthen the window until the edges settle
+        args = deck
+        for factor in SETTLE_RETRIES:
+            text, f0, f1 = arc_deck(*args, settle_factor=factor)
+            res = spice.run(text, run_dir, kind)
+            if res.rc == 0 and settled(res.meas, f0, f1, args[4].vdd):
+                break
+        return {"meas": res.meas, "rc": res.rc, "dir": str(run_dir), "settle_factor": factor}
     res = spice.run(deck, run_dir, kind)
     return {"meas": res.meas, "rc": res.rc, "dir": str(run_dir)}
 
@@ -155,8 +186,9 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
             for x in spec.inputs:
                 for i, s in enumerate(SLEWS_NS):
                     for j, c in enumerate(LOADS_PF):
-                        deck, f0, f1 = arc_deck(spec, text, sub, pins, corner, x, s, c)
-                        tasks.append(("arc", spec.name, cn, deck, run_root / cn / spec.name / f"{x}_s{i}_c{j}"))
+                        _, f0, f1 = arc_deck(spec, text, sub, pins, corner, x, s, c)
+                        tasks.append(("arc", spec.name, cn, (spec, text, sub, pins, corner, x, s, c),
+                                      run_root / cn / spec.name / f"{x}_s{i}_c{j}"))
                         meta.append(("arc", spec, cn, x, i, j, f0, f1))
             for k, (vec, f) in enumerate(spec.truth_table()):
                 tasks.append(("leak", spec.name, cn, leak_deck(spec, text, sub, pins, corner, vec),
@@ -198,7 +230,7 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                     y_end = me[f"y_{tag}"]
                     if not (y_end > 0.9 * v if want[tag] else y_end < 0.1 * v):
                         raise ViewError(f"{spec.file}:0: {spec.name}: Y = {y_end:.3g} V, not settled to "
-                                        f"{want[tag]} after X {tag} ({r['dir']})")
+                                        f"{want[tag]} after X {tag} even with a window x{SETTLE_RETRIES[-1]} ({r['dir']})")
                 t = tabs[x]
                 for tag in ("r", "f"):
                     y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
@@ -243,10 +275,23 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                 "thresholds": THRESH, "index_1": SLEWS_NS, "index_2": LOADS_PF,
                 "pins": {p: capsr[p] for p in spec.input_pins}, "leakage": leak, "arcs": arcs,
                 "source": {"netlist_sha256": hashlib.sha256(Path(cdl).read_bytes()).hexdigest(),
-                           "netlist": str(Path(cdl).resolve().relative_to(REPO)) if Path(cdl).resolve().is_relative_to(REPO) else str(cdl),
+                           "netlist": describe(cdl),
                            "tool": "ngspice via characterisation/spice.py; views/characterise.py",
                            "bench": "ideal complementary ramps, equal load on Y and Y_N"}}
     return out
+
+
+def netlist_for(spec, gds_dir, source="extracted", given=None, pex_dir=None) -> Path:
+    """The netlist to simulate for `spec`: given, the schematic CDL, or a fresh Magic extraction."""
+    if given:
+        return Path(given)
+    cdl = Path(gds_dir) / f"{spec.name}.cdl"
+    if not cdl.is_file():
+        raise ViewError(f"{spec.file}:0: {spec.name}: no netlist {cdl} (run `make cells`)")
+    if source == "schematic":
+        return cdl
+    pex_dir = Path(pex_dir or spice.run_dir_for("pex"))
+    return extract(Path(gds_dir) / f"{spec.name}.gds", spec.name, cdl, pex_dir / f"{spec.name}_pex.spice")
 
 
 def main(argv=None):
@@ -255,7 +300,8 @@ def main(argv=None):
     ap.add_argument("--gds-dir", default=str(REPO / "build/cells"))
     ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
     ap.add_argument("--only", nargs="*")
-    ap.add_argument("--netlist", nargs="*", default=[], help="CELL=path: simulate this netlist instead of the CDL")
+    ap.add_argument("--source", choices=("extracted", "schematic"), default="extracted")
+    ap.add_argument("--netlist", nargs="*", default=[], help="CELL=path: simulate this netlist instead")
     ap.add_argument("--jobs", type=int)
     ap.add_argument("--out", default=str(REPO / "views/chardata"))
     a = ap.parse_args(argv)
@@ -266,9 +312,7 @@ def main(argv=None):
             spec = read_cell(f)
             if spec.style != "dcvs" or (a.only and spec.name not in a.only):
                 continue
-            cdl = Path(over.get(spec.name, Path(a.gds_dir) / f"{spec.name}.cdl"))
-            if not cdl.is_file():
-                raise ViewError(f"{f}:0: {spec.name}: no netlist {cdl} (run `make cells`)")
+            cdl = netlist_for(spec, a.gds_dir, a.source, over.get(spec.name))
             items.append((spec, cdl, Path(a.gds_dir) / f"{spec.name}.gds"))
         t0 = time.time()
         data = characterise_many(items, a.corners, a.jobs)

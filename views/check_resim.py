@@ -4,10 +4,10 @@
         [--netlist CELL=extracted.spice ...] [--tol 0.10] [--jobs N]
 
 For every cell: input = the first input, grid point = the centre of the table (slew index_1[mid],
-load index_2[mid]); the bench is views/characterise.py's arc_deck, run on the schematic CDL or on
-the netlist given (e.g. Magic or klayout-pex extraction). The four Y/Y_N delays and transitions
-of that point are compared with the Liberty tables by compare_liberty's rule
-|lib - sim| <= tol * |sim|. Exit 1 on any difference.
+load index_2[mid]); the bench is views/characterise.py's arc_deck, run on a fresh Magic extraction
+(views/extract.py, default), the schematic CDL (--source schematic) or the netlist given. The
+Y and Y_N delays and transitions of that point are compared with the Liberty tables by
+compare_liberty's rule |lib - sim| <= tol * |sim|. Exit 1 on any difference.
 """
 from __future__ import annotations
 
@@ -20,13 +20,12 @@ sys.path.insert(0, str(REPO))
 from characterisation import pool, spice  # noqa: E402
 from views import libparse  # noqa: E402
 from views.cellspec import ViewError, read_cell  # noqa: E402
-from views.characterise import arc_deck, ngspice_subckt  # noqa: E402
+from views.characterise import _run, arc_deck, netlist_for, ngspice_subckt  # noqa: E402
 
 
 def _task(t):
-    deck, run_dir = t
-    r = spice.run(deck, run_dir, "resim")
-    return r.meas, r.rc, str(run_dir)
+    r = _run(t)
+    return r["meas"], r["rc"], r["dir"]
 
 
 def lib_tables(lib_text):
@@ -43,7 +42,8 @@ def lib_tables(lib_text):
     return out
 
 
-def check(lib, corner_name, cells_dir, gds_dir, only=None, netlists=None, tol=0.10, jobs=None) -> list:
+def check(lib, corner_name, cells_dir, gds_dir, only=None, netlists=None, tol=0.10, jobs=None,
+          source="extracted") -> list:
     tabs = lib_tables(Path(lib).read_text())
     corner = spice.CORNERS[corner_name]
     netlists = netlists or {}
@@ -58,10 +58,12 @@ def check(lib, corner_name, cells_dir, gds_dir, only=None, netlists=None, tol=0.
             raise ViewError(f"{f}:0: {spec.name}: no {x}->{spec.out_true} arc in {lib}")
         i1, i2, _ = tabs[key]
         mi, mj = len(i1) // 2, len(i2) // 2
-        cdl = Path(netlists.get(spec.name, Path(gds_dir) / f"{spec.name}.cdl"))
+        cdl = netlist_for(spec, gds_dir, source, netlists.get(spec.name),
+                          spice.run_dir_for("views_resim", "pex"))
         text, sub, pins = ngspice_subckt(cdl.read_text())
-        deck, f0, f1 = arc_deck(spec, text, sub, pins, corner, x, i1[mi], i2[mj])
-        tasks.append((deck, spice.run_dir_for("views_resim", corner_name, spec.name)))
+        args = (spec, text, sub, pins, corner, x, i1[mi], i2[mj])
+        _, f0, f1 = arc_deck(*args)
+        tasks.append(("arc", spec.name, corner_name, args, spice.run_dir_for("views_resim", corner_name, spec.name)))
         meta.append((spec, x, mi, mj, f0, f1, cdl))
     diffs = []
     for (spec, x, mi, mj, f0, f1, cdl), (me, rc, rdir) in zip(meta, pool.run_all(_task, tasks, jobs, "resim")):
@@ -93,11 +95,13 @@ def main(argv=None):
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--netlist", nargs="*", default=[])
     ap.add_argument("--tol", type=float, default=0.10)
+    ap.add_argument("--source", choices=("extracted", "schematic"), default="extracted",
+                    help="netlist to re-simulate when --netlist does not name one")
     ap.add_argument("--jobs", type=int)
     a = ap.parse_args(argv)
     try:
         d = check(a.lib, a.corner, a.cells, a.gds_dir, a.only, dict(x.split("=", 1) for x in a.netlist),
-                  a.tol, a.jobs)
+                  a.tol, a.jobs, a.source)
     except ViewError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
