@@ -340,6 +340,15 @@ def label(gds, out_gds, top, defpath, fault=None):
         li = ly.layer(*tech.layer("Metal2"))
         cell.shapes(li).insert(kdb.DBox(1.0, 1.0, 1.2, 3.0))
         cell.shapes(li).insert(kdb.DBox(1.3, 1.0, 1.5, 3.0))
+    # flat top cell for LVS: the cells' rails and wells join only across instances
+    for c in ly.each_cell():
+        if c.cell_index() != cell.cell_index():
+            for li in ly.layer_indexes():
+                for s in list(c.shapes(li).each(kdb.Shapes.STexts)):
+                    c.shapes(li).erase(s)
+    cell.flatten(-1, True)
+    for c in [c for c in ly.each_cell() if c.cell_index() != cell.cell_index()]:
+        ly.delete_cell(c.cell_index())
     ly.write(str(out_gds))
     return n
 
@@ -457,6 +466,8 @@ def main(argv=None):
             from signoff import common as so
             from concurrent.futures import ThreadPoolExecutor
             log("kit DRC (--no_density) and LVS on the merged GDS, side by side")
+            for d_ in (out / "drc", out / "lvs"):
+                shutil.rmtree(d_, ignore_errors=True)
             with ThreadPoolExecutor(2) as ex:
                 fd = ex.submit(so.drc, gds, a.top, out / "drc")
                 fl = ex.submit(so.lvs, gds, a.top, out / f"{a.top}.cdl", out / "lvs")

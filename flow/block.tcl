@@ -30,7 +30,29 @@ foreach layer $P(kit_track_layers) { make_tracks $layer }
 
 step "end caps and taps (distance $P(tap_distance) um)"
 place_endcaps -left_edge $P(endcap_left) -right_edge $P(endcap_right)
-place_tapcells -master $P(tap) -distance $P(tap_distance)
+# One tap in every slice (row), evenly spread so that no point of a row is further than half the
+# tap spacing from a tap (place_tapcells staggers taps and leaves every other row without one).
+set block [ord::get_db_block]
+set tapm [[ord::get_db] findMaster $P(tap)]
+set col [ord::microns_to_dbu $P(col_pitch)]
+set corex [ord::microns_to_dbu $P(margin)]
+set corew [ord::microns_to_dbu $P(core_w)]
+set ntap [expr {int(ceil(double($P(core_w)) / $P(tap_distance)))}]
+set k 0
+foreach row [$block getRows] {
+  set y [lindex [$row getOrigin] 1]
+  set orient [$row getOrient]
+  for {set i 0} {$i < $ntap} {incr i} {
+    set xc [expr {$corex + ($i + 0.5) * $corew / $ntap}]
+    set x [expr {$corex + round(($xc - [$tapm getWidth] / 2.0 - $corex) / $col) * $col}]
+    set inst [odb::dbInst_create $block $tapm "TAP_$k"]
+    $inst setOrient $orient
+    $inst setLocation $x $y
+    $inst setPlacementStatus FIRM
+    incr k
+  }
+}
+puts "placed $k taps ($ntap per row)"
 
 step "IO pins on $P(pin_ver_layer), top and bottom edges"
 place_pins -hor_layers $P(pin_hor_layer) -ver_layers $P(pin_ver_layer) \
