@@ -9,12 +9,12 @@ wiring = sum of net column spans); a budget hit falls back to the greedy Euler p
 
 | cell | nMOS/pMOS | stack | greedy cols (wiring) | z3 cols (wiring) | solver | place s | route s | width um | area um2 | kit cells for Y and Y_N | kit area um2 | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dcvs_maj3_x1 | 8/2 | 3 | 18 (68) | 17 (43) | z3 | 1.88 | 0.29 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_maj3_x2 | 8/2 | 3 | 18 (68) | 17 (43) | z3 | 2.31 | 0.38 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_nand2_x1 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.14 | 0.08 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_nand2_x2 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.13 | 0.07 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_xor2_x1 | 6/2 | 2 | 13 (32) | 13 (29) | z3 | 0.61 | 0.06 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
-| dcvs_xor2_x2 | 6/2 | 2 | 13 (32) | 13 (29) | z3 | 0.50 | 0.05 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
+| dcvs_maj3_x1 | 8/2 | 3 | 18 (68) | 17 (43) | z3 | 1.78 | 0.22 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_maj3_x2 | 8/2 | 3 | 18 (68) | 17 (43) | z3 | 1.58 | 0.32 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_nand2_x1 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.12 | 0.06 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_nand2_x2 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.11 | 0.06 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_xor2_x1 | 6/2 | 2 | 13 (32) | 13 (29) | z3 | 0.63 | 0.06 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
+| dcvs_xor2_x2 | 6/2 | 2 | 13 (32) | 13 (29) | z3 | 0.68 | 0.06 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
 
 Kit areas are LEF SIZE (3.78 um rows). Our cells are 5.04 um tall and take true and complement
 inputs, so a DCVS cell replaces both polarities of a function; the x1 cells are not smaller than the kit's.
