@@ -23,6 +23,9 @@ Final cell width may exceed the placement width when the router needs an extra c
 ## Sign-off (kit KLayout DRC --no_density, Magic drc(full), kit KLayout LVS)
 
 Logic cells are checked as NAME_tt (tap | cell | tap, flattened): the cells carry no well ties.
+Checked alone (no neighbours, measured once on dcvs_nand2_x1) the kit deck reports LU.a 2, LU.b 1 (no ties,
+by design), NW.c 1 and pSD.c 1 (pMOS Activ sits 0.105 um from the cell edge and relies on the neighbour's
+NWell/pSD, which every imslice cell, tap, fill and end cap provides), and LVS fails (floating NWell).
 `array` is every cell side by side in two rows (second row mirrored about x, sharing VDD), between
 end caps, with a tap after each cell; `array_flat` is the same flattened with per-instance pin names for LVS.
 
