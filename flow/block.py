@@ -11,7 +11,7 @@ check passes: 0 routing DRC, check_power_grid on VDD/VSS/VREF, STA with no unres
 corners, merged-GDS DRC 0 errors and LVS match.
 
 --fault plants one fault (tests only): vref_off (Vref stripes off track 6), vref_float (Vref
-stripes not joined to the ring), cut_net (a signal wire
+stripes stop short of the ring), cut_net (a signal wire
 removed from the merged GDS before LVS), m2_short_gap (a Metal2 notch below M2.b added before DRC).
 """
 from __future__ import annotations
@@ -222,8 +222,11 @@ def openroad(out, reuse=False):
     res = {"rc": rc}
     m = re.search(r"^ROUTE_DRC (\d+)", text, re.M)
     res["route_drc"] = int(m.group(1)) if m else None
-    res["pg"] = {n: ("PASS" if f"PGCHECK {n} PASS" in text and f"PGCHECK_ROUTED {n} PASS" in text else "FAIL")
+    res["pg"] = {n: ("PASS" if re.search(rf"^PGCHECK\S* {n} PASS", text, re.M)
+                     and not re.search(rf"^PGCHECK\S* {n} FAIL", text, re.M) else "FAIL")
                  for n in ("VDD", "VSS", "VREF")}
+    if "PGCHECK_ROUTED" not in text and "stopped after the power grid check" not in text:
+        res["pg"] = {n: "FAIL" for n in res["pg"]}  # the routed design was never checked
     res["pg_msgs"] = re.findall(r"^PGCHECK\S* \S+ FAIL.*$", text, re.M)
     res["errors"] = re.findall(r"^\[ERROR [^\n]*", text, re.M)
     m = re.search(r"Found (\d+) net violations", text)
@@ -327,10 +330,10 @@ def label(gds, out_gds, top, defpath, fault=None):
         li = ly.layer(*tech.layer("Metal2"))
         best = None
         for s in cell.shapes(li).each():
-            b = s.dbox
-            if b.height() > 3 and b.width() < 0.4 and (best is None or b.height() > best.dbox.height()):
+            b = s.dbbox()
+            if b.height() > 3 and b.width() < 0.4 and (best is None or b.height() > best.dbbox().height()):
                 best = s
-        b = best.dbox
+        b = best.dbbox()
         yc = b.center().y
         cell.shapes(li).erase(best)
         cell.shapes(li).insert(kdb.DBox(b.left, b.bottom, b.right, yc - 0.3))

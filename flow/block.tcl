@@ -71,13 +71,22 @@ add_pdn_stripe -grid core -layer Metal1 -width $P(rail_width) -followpins -exten
 add_pdn_stripe -grid core -layer $P(vref_layer) -width $P(vref_width) -pitch $P(row_h) \
   -offset $P(vref_offset) -nets {VREF} -extend_to_core_ring
 add_pdn_connect -grid core -layers [list Metal1 $P(ring_vlayer)]
-if {$P(fault) ne "vref_float"} {
-  add_pdn_connect -grid core -layers [list $P(vref_layer) $P(ring_vlayer)]
-} else {
-  step "PLANTED FAULT: Vref stripes not joined to the ring"
-}
+add_pdn_connect -grid core -layers [list $P(vref_layer) $P(ring_vlayer)]
 add_pdn_connect -grid core -layers $P(ring_layers)
 pdngen
+if {$P(fault) eq "vref_float"} {
+  # Planted fault (tests only): remove the vias that join the Vref stripes to the ring.
+  set n 0
+  foreach sw [[$block findNet VREF] getSWires] {
+    foreach w [$sw getWires] {
+      if {![$w isVia]} continue
+      set v [$w getTechVia]
+      if {$v eq "NULL"} { set v [$w getBlockVia] }
+      if {[[$v getBottomLayer] getName] eq $P(vref_layer)} { odb::dbSBox_destroy $w; incr n }
+    }
+  }
+  step "PLANTED FAULT: $n vias between the Vref stripes and the ring removed"
+}
 
 step "placement (global, $P(threads) threads; no timing-driven mode: the library has no buffer)"
 set_thread_count $P(threads)
@@ -102,7 +111,7 @@ foreach net {VDD VSS VREF} {
   }
 }
 
-if {$P(stop) eq "pg"} { puts "PG_OK $pg_ok"; step "stopped after the power grid check"; exit }
+if {$P(stop) eq "pg"} { write_db $P(out)/pdn.odb; puts "PG_OK $pg_ok"; step "stopped after the power grid check"; exit }
 step "global routing"
 global_route -congestion_report_file $P(out)/congestion.rpt
 step "detailed routing"
