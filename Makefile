@@ -55,7 +55,23 @@ magic-lvs: setup ## Magic extraction + netgen LVS: make magic-lvs [GDS=.. CELL=.
 report: build ## regenerate the reports in reports/ (synthesis statistics, ...)
 	bash synthesis/synth_report.sh
 
-pex char block: ## (not built yet: see the open issues)
+# ---- parasitic extraction: Magic (C, R+C) and klayout-pex 2.5D (in its own Python 3.12 venv) ----
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV  := .venv-kpex
+
+kpex-setup: $(KPEX_VENV)/.stamp ## klayout-pex venv (.venv-kpex, Python 3.12, requirements-kpex.txt)
+$(KPEX_VENV)/.stamp: requirements-kpex.txt
+	@if [ ! -x $(KPEX_PYTHON) ]; then \
+	  echo "[kpex-setup] SKIPPED: $(KPEX_PYTHON) is missing; klayout-pex needs Python 3.12. The kpex extraction path will be skipped (make pex says so)."; \
+	else \
+	  echo "[kpex-setup] creating $(KPEX_VENV) with $(KPEX_PYTHON), installing requirements-kpex.txt (klayout-pex)"; \
+	  $(KPEX_PYTHON) -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt && touch $@; \
+	fi
+
+pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and klayout-pex; writes reports/extraction.md
+	$(PY) extraction/run_all.py --func -j $(JOBS)
+
+char block: ## (not built yet: see the open issues)
 	@echo "make $@: not built yet (see issues 5 and 6)"; exit 1
 
 bench: build ## benchmarks (speed ratios side by side), written to reports/

@@ -1,0 +1,154 @@
+"""`make pex`: extract every build/cells/dcvs_*.gds with Magic (C, R+C) and klayout-pex (2.5D C, R+C)
+in a process pool, check the extracted devices against the CDL, and write reports/extraction.md.
+
+    python extraction/run_all.py [--cells build/cells] [--report reports/extraction.md] [-j N]
+        [--func]   also run the functional check (typ, slow) on every extracted netlist
+
+Exit 1 when any extraction fails or any device check fails (a missing extractor is reported, not
+failed: the report says it was skipped). Numbers in the report are trends named by extractor,
+never pass marks; the device check and the functional check are real checks.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from extraction import pex  # noqa: E402
+
+CONFIGS = [("magic", "C"), ("magic", "RC"), ("kpex", "C"), ("kpex", "RC")]
+ENGINE_NAME = {"magic": "Magic", "kpex": "klayout-pex 2.5D"}
+
+
+def one(gds: str, cell: str, engine: str, mode: str, func: bool) -> dict:
+    t0 = time.time()
+    r = {"cell": cell, "engine": engine, "mode": mode, "status": "ok", "why": ""}
+    try:
+        p = pex.extract(gds, cell, engine, mode)
+    except pex.PexUnavailable as e:
+        r.update(status="skipped", why=str(e), seconds=time.time() - t0)
+        return r
+    except pex.PexError as e:
+        r.update(status="error", why=str(e), seconds=time.time() - t0)
+        return r
+    cdl = Path(gds).with_suffix(".cdl")
+    ok, why = pex.check_devices(p, cdl, cell)
+    devs = pex.devices(p, cell)
+    caps = pex.net_caps(p, cell)
+    r.update(path=str(p), extractor=pex.extractor_of(p), dev_ok=ok, dev_why=why, n_dev=len(devs),
+             sizes=sorted({(m, round(w, 3), round(l_, 3)) for m, *_x, w, l_ in devs}),
+             caps={k: caps.get(k) for k in ("Y", "Y_N")},
+             n_r=sum(1 for l_ in Path(p).read_text().splitlines() if l_.startswith("R")),
+             n_c=sum(1 for l_ in Path(p).read_text().splitlines() if l_.startswith("C")))
+    if not ok:
+        r["status"] = "device mismatch"
+    if func:
+        r["func"] = {}
+        for corner in ("typ", "slow"):
+            fok, rows = pex.functional(p, cell, corner)
+            r["func"][corner] = (fok, len(rows))
+            if not fok:
+                r["status"] = "functional FAIL"
+    r["seconds"] = time.time() - t0
+    return r
+
+
+def fmt_sizes(sizes):
+    out = []
+    for m, w, l_ in sizes:
+        out.append(f"{'n' if 'nmos' in m else 'p'} {w:g}/{l_:g}")
+    return ", ".join(out)
+
+
+def report(results, path: Path, func: bool, secs: float):
+    cells = sorted({r["cell"] for r in results})
+    by = {(r["cell"], r["engine"], r["mode"]): r for r in results}
+    L = ["# Parasitic extraction of the DCVS cells",
+         "",
+         "Written by `make pex` (extraction/run_all.py, extraction/pex.py). Every number names its extractor:",
+         "**Magic** (kit magicrc; C = `ext2spice cthresh 0`, R+C = `extresist all` + `ext2spice extresist on`) and",
+         "**klayout-pex 2.5D** (kpex `--2.5D --mode CC` or `RC`). Capacitances are *trends*, never pass marks:",
+         "the two engines model different field solvers and do not agree (Magic counts the substrate/well",
+         "area caps in R+C mode to global node 0, which pex.py maps to VSS, so its R+C totals are larger).",
+         "The device check (extracted devices vs the CDL in count, W and L, grouped by model and gate net)",
+         "is a real check" + (", as is the functional check (every input vector, Q and QB within 10 % of the rails, typ and slow)." if func else "."),
+         "",
+         "C(Y), C(Y_N): total capacitance in fF on the output net (every C card touching the net or one of its",
+         "resistor sub-nodes, couplings counted in full; wells tied to their rail, substrate = VSS).",
+         "",
+         "| cell | extractor | mode | devices | sizes W/L (um) | device check | C(Y) fF | C(Y_N) fF | R cards | C cards |"
+         + (" functional typ / slow |" if func else ""),
+         "|---|---|---|---|---|---|---|---|---|---|" + ("---|" if func else "")]
+    notes = []
+    for c in cells:
+        for e, m in CONFIGS:
+            r = by.get((c, e, m))
+            if r is None:
+                continue
+            name = ENGINE_NAME[e]
+            mode = "C" if m == "C" else "R+C"
+            if r["status"] in ("skipped", "error"):
+                L.append(f"| {c} | {name} | {mode} | {r['status']} | | | | | | |" + (" |" if func else ""))
+                notes.append(f"- {c} {name} {mode}: {r['status']}: {r['why']}")
+                continue
+            cy, cyn = r["caps"]["Y"], r["caps"]["Y_N"]
+            dc = "match" if r["dev_ok"] else "MISMATCH"
+            if not r["dev_ok"]:
+                notes.append(f"- {c} {name} {mode}: device mismatch: " + "; ".join(r["dev_why"]))
+            row = (f"| {c} | {name} | {mode} | {r['n_dev']} | {fmt_sizes(r['sizes'])} | {dc} | "
+                   f"{cy:.3f} | {cyn:.3f} | {r['n_r']} | {r['n_c']} |")
+            if func:
+                f = r.get("func", {})
+                row += " " + " / ".join(("pass" if f[k][0] else "FAIL") + f" ({f[k][1]} windows)" for k in ("typ", "slow")) + " |"
+            L.append(row)
+    L += ["", f"{len(results)} extractions of {len(cells)} cells in {secs:.0f} s."]
+    if notes:
+        L += ["", "## Notes", ""] + notes
+    L += ["", "Extracted netlists: build/extraction/<engine>_<mode>/<cell>.spice (not committed).", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cells", default=str(ROOT / "build/cells"))
+    ap.add_argument("--report", default=str(ROOT / "reports/extraction.md"))
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--func", action="store_true", help="also run the functional check at typ and slow")
+    a = ap.parse_args(argv)
+    gdss = sorted(Path(a.cells).glob("dcvs_*.gds"))
+    if not gdss:
+        print(f"pex: no dcvs_*.gds in {a.cells} (run `make cells`)", file=sys.stderr)
+        return 2
+    ok, why = pex.kpex_available()
+    if not ok:
+        print(f"pex: klayout-pex path SKIPPED: {why}", flush=True)
+    jobs = [(str(g), g.stem, e, m) for g in gdss for e, m in CONFIGS]
+    n, t0, results = len(jobs), time.time(), []
+    print(f"pex: {len(gdss)} cells x {len(CONFIGS)} extractions = {n} jobs, {a.jobs} at a time", flush=True)
+    with ProcessPoolExecutor(max_workers=a.jobs) as ex:
+        futs = {ex.submit(one, *j, a.func): j for j in jobs}
+        for k, f in enumerate(as_completed(futs), 1):
+            r = f.result()
+            results.append(r)
+            extra = ""
+            if r["status"] not in ("skipped", "error"):
+                extra = f" C(Y)={r['caps']['Y']:.3f} fF C(Y_N)={r['caps']['Y_N']:.3f} fF devices {r['n_dev']}"
+            print(f"[{k} of {n}, {time.time() - t0:.1f} s] {r['cell']} {r['engine']} {r['mode']}: {r['status']}"
+                  f"{extra} ({r['seconds']:.1f} s)" + (f" -- {r['why']}" if r["why"] and r["status"] == "error" else ""),
+                  flush=True)
+    report(results, Path(a.report), a.func, time.time() - t0)
+    print(f"pex: wrote {a.report}")
+    bad = [r for r in results if r["status"] not in ("ok", "skipped")]
+    for r in bad:
+        print(f"pex: FAIL {r['cell']} {r['engine']} {r['mode']}: {r['status']} {r.get('why', '')} {r.get('dev_why', '')}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,230 @@
+"""Parasitic extraction (extraction/pex.py): pin order, substrate and wells, the functional check of the
+extracted dcvs_nand2_x1 with both engines at typ and slow, the device check on every DCVS cell, and
+planted faults that each check must catch:
+  * Y's pin label removed, or moved onto Y_N's wire     -> extraction fails: CDL pin Y has no port
+  * Y's nMOS drain contact removed                       -> functional check fails (Y never pulled low)
+  * a W changed / a device dropped in a copy of the CDL  -> device check fails
+"""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from extraction import pex  # noqa: E402
+
+CELLS = REPO / "build" / "cells"
+CELL = "dcvs_nand2_x1"
+GDS, CDL = CELLS / f"{CELL}.gds", CELLS / f"{CELL}.cdl"
+
+need_cells = pytest.mark.skipif(not GDS.is_file(), reason="build/cells not built (make cells)")
+need_magic = pytest.mark.skipif(not pex.magic_available()[0], reason="magic not installed")
+need_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+
+def engine_param(engine):
+    ok, why = pex.kpex_available() if engine == "kpex" else pex.magic_available()
+    return pytest.param(engine, marks=pytest.mark.skipif(not ok, reason=why))
+
+
+ENGINES = [engine_param("magic"), engine_param("kpex")]
+
+
+def out(tmp_path, tag):
+    return dict(out=tmp_path / f"{tag}.spice", run_dir=tmp_path / f"run_{tag}")
+
+
+# ---------------------------------------------------------------- normalisation, no tools
+RAW_KPEX = """* like klayout-pex
+.SUBCKT c1 VSS Y B A VDD sub!
+X$1 Y A \\$4 sub! sg13_lv_nmos w=5e-07 l=1.3e-07
+X$2 \\$4 B VSS sub! sg13_lv_nmos w=5e-07 l=1.3e-07
+X$3 Y A VDD \\$11 sg13_lv_pmos w=3e-07 l=1.3e-07
+Rext_1 Y Y.$2.Metal1 9
+Rext_2 Y Y.P0.nSD 17
+Cext_1 \\$11 Y.$2.Metal1 0.2f
+Cext_2 Y sub! 0.1f
+Cext_3 \\$4 VSS 0f
+.ENDS c1
+"""
+
+
+def test_normalise_orders_pins_maps_substrate_and_wells():
+    t = pex.normalise(RAW_KPEX, "c1", ["A", "B", "Y", "VDD", "VSS"], "kpex", "RC")
+    lines = t.splitlines()
+    assert ".subckt c1 A B Y VDD VSS" in lines
+    body = "\n".join(l for l in lines if not l.startswith("*"))
+    for bad in ("sub!", "$", "\\", "#"):
+        assert bad not in body
+    assert "XM2 Y A VDD VDD sg13_lv_pmos" in body       # floating well $11 tied to VDD
+    assert "XM0 Y A n4 VSS sg13_lv_nmos" in body         # substrate -> VSS, $4 -> n4
+    assert "C1 Y VSS 0.1f" in body and "0f" not in body  # zero caps dropped
+    assert "C0 VDD Y__n2_Metal1 0.2f" in body
+    p = Path("/tmp") / "pex_norm_test.spice"
+    p.write_text(t)
+    caps = pex.net_caps(p, "c1")
+    assert caps["Y"] == pytest.approx(0.3)               # both Y sub-node caps counted on Y
+
+
+def test_normalise_refuses_missing_pin():
+    with pytest.raises(pex.PexError, match=r"CDL pin\(s\) Y_N have no extracted port"):
+        pex.normalise(RAW_KPEX, "c1", ["A", "B", "Y", "Y_N", "VDD", "VSS"], "kpex", "C")
+
+
+def test_normalise_refuses_shared_well():
+    raw = RAW_KPEX.replace("\\$4 B VSS sub!", "\\$4 B VSS \\$11")
+    with pytest.raises(pex.PexError, match="bulk of both nMOS and pMOS"):
+        pex.normalise(raw, "c1", ["A", "B", "Y", "VDD", "VSS"], "kpex", "C")
+
+
+def test_bad_engine_and_mode():
+    with pytest.raises(ValueError):
+        pex.extract(GDS, CELL, engine="calibre")
+    with pytest.raises(ValueError):
+        pex.extract(GDS, CELL, mode="RLC")
+
+
+# ---------------------------------------------------------------- extraction + functional check
+@need_cells
+@need_ngspice
+@pytest.mark.parametrize("mode", ["C", "RC"])
+@pytest.mark.parametrize("engine", ENGINES)
+def test_extracted_nand2_functional(engine, mode, tmp_path):
+    p = pex.extract(GDS, CELL, engine, mode, **out(tmp_path, f"{engine}_{mode}"))
+    text = p.read_text()
+    assert text.splitlines()[0].startswith(f"* {CELL}: extracted by {engine}")
+    assert pex.subckt_pins(text, CELL) == pex.subckt_pins(CDL.read_text(), CELL)
+    models = {d[0] for d in pex.devices(p, CELL)}
+    assert models == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    ok, why = pex.check_devices(p, CDL, CELL)
+    assert ok, why
+    caps = pex.net_caps(p, CELL)
+    assert caps["Y"] > 0.1 and caps["Y_N"] > 0.1    # trend, not a pass mark: there is some C
+    for corner in ("typ", "slow"):
+        fok, rows = pex.functional(p, CELL, corner, run_dir=tmp_path / f"func_{corner}")
+        assert len(rows) == 8                        # 4 vectors, each after one of the opposite output
+        assert fok, [(r.vector, r.want, r.q, r.qb) for r in rows if not r.ok]
+
+
+# ---------------------------------------------------------------- device check on every cell
+DCVS = sorted(g.stem for g in CELLS.glob("dcvs_*.gds"))
+
+
+@need_cells
+@pytest.mark.parametrize("engine", ENGINES)
+def test_devices_match_cdl_every_cell(engine, tmp_path):
+    assert DCVS, "no dcvs cells built"
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(cell):   # each extraction is a subprocess: two side by side
+        p = pex.extract(CELLS / f"{cell}.gds", cell, engine, "C", **out(tmp_path, cell))
+        return cell, pex.check_devices(p, CELLS / f"{cell}.cdl", cell)
+    with ThreadPoolExecutor(2) as ex:
+        bad = {cell: why for cell, (ok, why) in ex.map(one, DCVS) if not ok}
+    assert not bad, bad
+
+
+@need_cells
+@need_magic
+def test_fault_device_check_changed_width(tmp_path):
+    p = pex.extract(GDS, CELL, "magic", "C", **out(tmp_path, "ok"))
+    cdl = tmp_path / "w.cdl"
+    text = CDL.read_text()
+    assert "MN0 Y A n_n1 VSS sg13_lv_nmos m=1 w=500.00n" in text
+    cdl.write_text(text.replace("MN0 Y A n_n1 VSS sg13_lv_nmos m=1 w=500.00n",
+                                "MN0 Y A n_n1 VSS sg13_lv_nmos m=1 w=600.00n"))
+    ok, why = pex.check_devices(p, cdl, CELL)
+    assert not ok
+    assert any("gate A W=0.6u" in w and "extracted 0" in w for w in why), why
+
+
+@need_cells
+@need_magic
+def test_fault_device_check_dropped_device(tmp_path):
+    p = pex.extract(GDS, CELL, "magic", "C", **out(tmp_path, "ok"))
+    cdl = tmp_path / "d.cdl"
+    cdl.write_text("\n".join(l for l in CDL.read_text().splitlines() if not l.startswith("MN3 ")) + "\n")
+    ok, why = pex.check_devices(p, cdl, CELL)
+    assert not ok and "device count: CDL 5, extracted 6" in why
+
+
+# ---------------------------------------------------------------- layout faults in copies of the GDS
+def _gds_copy(tmp_path, edit):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(GDS))
+    edit(ly, ly.cell(CELL))
+    g = tmp_path / f"{CELL}.gds"
+    ly.write(str(g))
+    return g
+
+
+def _texts(ly, cell, name):
+    for li in ly.layer_indexes():
+        for s in cell.shapes(li).each():
+            if s.is_text() and s.text_string == name:
+                yield li, s
+
+
+def _y_nmos_drain_contact():
+    """The Cont box tagged dcont:Y in the .rects file that lies in the nMOS half (below the NWell)."""
+    rects = (CELLS / f"{CELL}.rects").read_text().splitlines()
+    nwell_y = min(int(l.split()[3]) for l in rects if l.startswith("R NWell "))
+    hits = [tuple(int(x) for x in l.split()[2:6]) for l in rects
+            if l.startswith("R Cont ") and l.endswith(" dcont:Y") and int(l.split()[5]) < nwell_y]
+    assert len(hits) == 1, hits   # Y's only contact to the nMOS drain
+    return hits[0]
+
+
+@need_cells
+@pytest.mark.parametrize("engine", ENGINES)
+def test_fault_pin_label_removed(engine, tmp_path):
+    def edit(ly, cell):
+        hits = list(_texts(ly, cell, "Y"))
+        assert hits
+        for _, s in hits:
+            s.delete()
+    g = _gds_copy(tmp_path, edit)
+    with pytest.raises(pex.PexError, match=r"CDL pin\(s\) Y have no extracted port"):
+        pex.extract(g, CELL, engine, "C", cdl=CDL, **out(tmp_path, "f"))
+
+
+@need_cells
+@pytest.mark.parametrize("engine", ENGINES)
+def test_fault_pin_label_moved(engine, tmp_path):
+    """Y's label moved onto Y_N's Metal2 wire (beside Y_N's own label): Y's net loses its port."""
+    import klayout.db as kdb
+
+    def edit(ly, cell):
+        (_, y), = list(_texts(ly, cell, "Y"))
+        (_, yn), = list(_texts(ly, cell, "Y_N"))
+        t = yn.text
+        y.text = kdb.Text("Y", kdb.Trans(t.trans.disp.x, t.trans.disp.y + 100))
+    g = _gds_copy(tmp_path, edit)
+    with pytest.raises(pex.PexError, match=r"have no extracted port"):
+        pex.extract(g, CELL, engine, "C", cdl=CDL, **out(tmp_path, "f"))
+
+
+@need_cells
+@need_ngspice
+@pytest.mark.parametrize("engine", ENGINES)
+def test_fault_output_contact_removed(engine, tmp_path):
+    """Y's nMOS drain contact removed: extraction still works and the devices still match the CDL,
+    but the tree can no longer pull Y low, so the functional check fails on the vectors with Y = 0."""
+    import klayout.db as kdb
+    box = kdb.Box(*_y_nmos_drain_contact())
+
+    def edit(ly, cell):
+        li = ly.find_layer(6, 0)
+        gone = [s for s in cell.shapes(li).each() if s.is_box() and s.box == box]
+        assert len(gone) == 1
+        gone[0].delete()
+    g = _gds_copy(tmp_path, edit)
+    p = pex.extract(g, CELL, engine, "C", cdl=CDL, **out(tmp_path, "f"))
+    ok, rows = pex.functional(p, CELL, "typ", run_dir=tmp_path / "func")
+    assert not ok
+    failed = [r for r in rows if not r.ok]
+    assert failed and all(r.want is False for r in failed), [(r.vector, r.want, r.q, r.qb) for r in failed]
