@@ -181,3 +181,18 @@ def test_committed_verilog_matches_every_description(tmp_path):
                     str(tmp_path / "tb.v")], check=True)
     out = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True).stdout
     assert "DONE" in out and "FAIL" not in out, out
+
+
+def test_openroad_reads_committed_lef_and_liberty(tmp_path):
+    import subprocess
+    from test_views import KIT_TECH_LEF
+    if shutil.which("openroad") is None or not KIT_TECH_LEF.is_file():
+        pytest.skip("openroad or the kit tech LEF not installed")
+    (tmp_path / "r.tcl").write_text(
+        f"read_lef {KIT_TECH_LEF}\nread_lef {LIB / 'imslice_site.lef'}\nread_lef {LIB / 'imslice.lef'}\n"
+        + "".join(f"read_liberty {LIB / f'imslice_{c}.lib'}\n" for c in CORNERS) + "exit\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "r.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and f"created {len(SPECS)} library cells" in out, out
+    assert not re.search(r"warning|error", out, re.I), out

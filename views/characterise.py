@@ -294,6 +294,20 @@ def netlist_for(spec, gds_dir, source="extracted", given=None, pex_dir=None) -> 
     return extract(Path(gds_dir) / f"{spec.name}.gds", spec.name, cdl, pex_dir / f"{spec.name}_pex.spice")
 
 
+def is_stale(spec, netlist, gds, corners, out_dir) -> bool:
+    sha = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+    sh = read_shapes(gds, spec.name)
+    area = round(sh.width * sh.dbu * sh.height * sh.dbu, 6)
+    for cn in corners:
+        f = Path(out_dir) / cn / f"{spec.name}.json"
+        if not f.is_file():
+            return True
+        d = json.loads(f.read_text())
+        if d.get("source", {}).get("netlist_sha256") != sha or abs(d.get("area", -1) - area) > 1e-6:
+            return True
+    return False
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", default=str(REPO / "cells"))
@@ -302,6 +316,8 @@ def main(argv=None):
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--source", choices=("extracted", "schematic"), default="extracted")
     ap.add_argument("--netlist", nargs="*", default=[], help="CELL=path: simulate this netlist instead")
+    ap.add_argument("--stale", action="store_true",
+                    help="only cells whose data is missing or whose netlist sha256 or area changed")
     ap.add_argument("--jobs", type=int)
     ap.add_argument("--out", default=str(REPO / "views/chardata"))
     a = ap.parse_args(argv)
@@ -313,7 +329,14 @@ def main(argv=None):
             if spec.style != "dcvs" or (a.only and spec.name not in a.only):
                 continue
             cdl = netlist_for(spec, a.gds_dir, a.source, over.get(spec.name))
-            items.append((spec, cdl, Path(a.gds_dir) / f"{spec.name}.gds"))
+            gds = Path(a.gds_dir) / f"{spec.name}.gds"
+            if a.stale and not is_stale(spec, cdl, gds, a.corners, a.out):
+                print(f"[char] {spec.name}: data current, skipped", flush=True)
+                continue
+            items.append((spec, cdl, gds))
+        if not items:
+            print("[char] nothing to do", flush=True)
+            return 0
         t0 = time.time()
         data = characterise_many(items, a.corners, a.jobs)
         for (name, cn), d in sorted(data.items()):

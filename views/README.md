@@ -6,15 +6,16 @@
 | `lib/imslice.lef` | `build/cells/<cell>.gds` (prBoundary, pin shapes, other metal as OBS) + `cells/<cell>.cell` (directions, class) | `lef.py` |
 | `lib/imslice.v` | `cells/*.cell` (function, pins) + typ delays from `chardata/typ` | `verilog.py` |
 | `lib/imslice_<corner>.lib` | `chardata/<corner>/*.json` + `cells/*.cell` (functions) | `liberty.py` |
-| `chardata/<corner>/<cell>.json` | ngspice on `build/cells/<cell>.cdl` (schematic) or a given netlist | `characterise.py` |
+| `chardata/<corner>/<cell>.json` | ngspice on the Magic C-only extraction of `build/cells/<cell>.gds` (`extract.py`; `--source schematic` for the CDL, `--netlist` for any other) | `characterise.py` |
 
 Commands:
 - `python views/characterise.py [--only CELL..] [--corners typ slow] [--netlist CELL=file]` -> `views/chardata`
-  (process pool, progress lines; ~2.5 min for the six DCVS cells x two corners on 2 cores).
+  (process pool, progress lines; 3-6 min for the six DCVS cells x two corners on 2 cores). An edge that has
+  not settled to within 10 % of its rail is re-run with a 3x, then 9x longer window; then it is an error.
 - `python views/build_views.py --cells build/cells --out views/lib --physical-data` -> every view.
 - `python -m views.check_lef --lef views/lib/imslice.lef --gds-dir build/cells` -> every LEF pin on its GDS shape.
 - `python views/check_resim.py --lib views/lib/imslice_typ.lib --corner typ [--netlist CELL=extracted.spice]`
-  -> one arc per cell re-simulated, within 10 % of its table.
+  -> one arc per cell re-simulated (fresh extraction by default), within 10 % of its table.
 - `views.liberty.compare_liberty(lib, chardata, rel_tol)` -> list of differences (tolerance is the caller's).
 
 Conventions:
