@@ -247,7 +247,6 @@ set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]
 set_input_transition {slew} [all_inputs]
 set_load {load} [all_outputs]
-puts "UNRESOLVED [llength [get_cells -hier * -filter {{is_hierarchical == true}}]]"
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_worst_slack -max -digits 4
 report_tns
@@ -261,6 +260,7 @@ def sta(out, top, v, corner, spef, period=10.0):
                                   spef=f"read_spef {spef}" if spef else "", period=period,
                                   slew=0.05, load=0.005))
     rc, text = run([STA, "-no_init", "-no_splash", "-exit", tcl], out / f"sta_{corner}.log")
+    # an unresolved cell shows as "module X not found. Creating black box" (a warning): any warning fails
     warn = [l for l in text.splitlines() if re.search(r"warning|error|black box|not found|unknown", l, re.I)]
     wns = re.search(r"^worst slack max (\S+)", text, re.M)
     arr = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
@@ -328,10 +328,12 @@ def label(gds, out_gds, top, defpath, fault=None):
     if fault == "cut_net":
         # a 0.6 um gap in the longest top-level Metal2 wire of a signal route
         li = ly.layer(*tech.layer("Metal2"))
+        margin_y = 2 * tech.template("slice.height")
         best = None
         for s in cell.shapes(li).each():
             b = s.dbbox()
-            if b.height() > 3 and b.width() < 0.4 and (best is None or b.height() > best.dbbox().height()):
+            inner = b.bottom > margin_y and b.top < cell.dbbox().top - margin_y  # not an IO pin's wire
+            if inner and b.height() > 3 and b.width() < 0.4 and (best is None or b.height() > best.dbbox().height()):
                 best = s
         b = best.dbbox()
         yc = b.center().y
