@@ -134,7 +134,8 @@ def array(out, names, tap="tap"):
     # array_flat: the same array flattened, pin labels renamed per instance (r<row>_<cell>_<pin>),
     # so the kit LVS sees the taps' well ties and the cells' wells in one circuit.
     flat = ly.create_cell("array_flat")
-    flines = [f"* array_flat: flat netlist-stage devices of every cell in the array", ".SUBCKT array_flat VDD VSS"]
+    flines = ["* array_flat: flat netlist-stage devices of every cell in the array"]
+    ports = ["VDD", "VSS"]
     text_layers = {ly.layer(*wg.tech.layer(n)) for n in ("Metal1.text", "Metal2.text")}
     k = 0
     for inst in top.each_inst():
@@ -152,12 +153,15 @@ def array(out, names, tap="tap"):
                 else:
                     flat.shapes(li).insert(sh, tr)
         if c.name in sub:
+            # every labelled cell pin is a port of the flat array, in the schematic as in the layout
+            ports += [pre + p for p in sub[c.name] if p not in ("VDD", "VSS")]
             _, devs = cdl_body((out / f"{c.name}.cdl").read_text())
             for d in devs:
                 w = d.split()
                 nets = [x if x in ("VDD", "VSS") else pre + x for x in w[1:5]]
                 flines.append(" ".join([f"M{k}_{w[0]}"] + nets + w[5:]))
             k += 1
+    flines.insert(1, ".SUBCKT array_flat " + " ".join(ports))
     flines.append(".ENDS")
     (out / "array_flat.cdl").write_text("\n".join(flines) + "\n")
     optf = db.SaveLayoutOptions()

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from layout import check  # noqa: E402
+from signoff import common as so  # noqa: E402
 
 
 def targets(out):
@@ -32,9 +32,11 @@ def targets(out):
 def one(out, name, with_lvs):
     t0 = time.time()
     gds = out / f"{name}.gds"
-    res = {"drc": check.drc(gds, name, out / "signoff" / name / "drc")}
-    res["magic"], _ = check.magic_drc(gds, name, out / "signoff" / name / "magic")
-    res["lvs"] = check.lvs(gds, out / f"{name}.cdl", name, out / "signoff" / name / "lvs")[0] if with_lvs else None
+    drc = so.drc(gds, name, out / "signoff" / name / "drc")
+    # a DRC that did not run is a failure, never an empty (clean) rule table
+    res = {"drc": drc.details if drc.details or drc.passed else {"tool error": 1}}
+    res["magic"] = so.magic_drc(gds, name, out / "signoff" / name / "magic").count
+    res["lvs"] = so.lvs(gds, name, out / f"{name}.cdl", out / "signoff" / name / "lvs").passed if with_lvs else None
     res["seconds"] = round(time.time() - t0, 1)
     print(f"[signoff] {name}: DRC {sum(res['drc'].values())} {res['drc'] or ''} magic {res['magic']} "
           f"LVS {res['lvs']} ({res['seconds']}s)", flush=True)

@@ -14,7 +14,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from layout import build_cells, check  # noqa: E402
+from layout import build_cells  # noqa: E402
+from signoff import common as so  # noqa: E402
 from layout import write_gds as wg  # noqa: E402
 from layout import signoff_cells  # noqa: E402
 
@@ -185,8 +186,7 @@ def _rect(line):
 
 
 def _lvs(d):
-    ok, _ = check.lvs(d / f"{CELL}_tt.gds", d / f"{CELL}_tt.cdl", f"{CELL}_tt", d / "lvs")
-    return ok
+    return so.lvs(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / f"{CELL}_tt.cdl", d / "lvs").passed
 
 
 def test_fault_spacing_below_rule(built, tmp_path):
@@ -201,10 +201,10 @@ def test_fault_spacing_below_rule(built, tmp_path):
                     return lines
         raise AssertionError("no adjacent wires to push together")
     d = _faulted(built, tmp_path, edit)
-    res = check.drc(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / "drc")
-    assert res.get("M1.b", 0) >= 1, res
-    n_magic, _ = check.magic_drc(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / "magic")
-    assert n_magic >= 1, "Magic full DRC missed the spacing fault"
+    res = so.drc(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / "drc")
+    assert res.details.get("M1.b", 0) >= 1, res.line()
+    magic = so.magic_drc(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / "magic")
+    assert not magic.passed and magic.count >= 1, "Magic full DRC missed the spacing fault"
 
 
 def test_fault_only_contact_removed(built, tmp_path):
