@@ -428,6 +428,8 @@ def main(argv=None):
         o = openroad(out, a.reuse)
         res["openroad"] = o
         res["openroad_s"] = round(time.time() - t, 1)
+        if a.reuse and (out / "result.json").is_file():
+            res["openroad_s"] = json.loads((out / "result.json").read_text()).get("openroad_s", res["openroad_s"])
         if o["rc"] != 0 or not (out / f"{a.top}.def").is_file():
             raise FlowError(f"openroad exit {o['rc']}: {o['errors'][:3]} (see {out / 'openroad.log'})")
         log(f"route DRC {o['route_drc']}, power grid {o['pg']}")
@@ -541,6 +543,15 @@ def write_report(res, path, gds, top):
     for c in CORNERS:
         s = res["sta"][c]
         L.append(f"| worst slack {c} (period {s['period']} ns, worst arrival {s['arrival']} ns) | {s['wns']} ns |")
+    try:
+        src = subprocess.run(["git", "-C", str(REPO), "log", "-1", "--format=%h %cd", "--date=short", "--",
+                              "views/chardata"], capture_output=True, text=True).stdout.strip() or "uncommitted"
+        dirty = subprocess.run(["git", "-C", str(REPO), "status", "--porcelain", "--", "views/chardata"],
+                               capture_output=True, text=True).stdout.strip()
+    except OSError:
+        src, dirty = "unknown", ""
+    L.append(f"| Liberty data | views/chardata at {src}{' + local changes' if dirty else ''} "
+             "(virtual clock; the period is a reference, not a target) |")
     L += [f"| parasitics | {'OpenROAD extract_parasitics (kit rcx patterns), SPEF' if res['spef'] else 'none (no SPEF)'} |",
           f"| merged-GDS DRC (kit, --no_density) | {res.get('drc', {}).get('reason', 'not run')} |",
           f"| merged-GDS LVS (kit) | {res.get('lvs', {}).get('reason', 'not run')[:200]} |",

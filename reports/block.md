@@ -11,12 +11,13 @@
 | routed wire length (signal) | 1954.81 um |
 | routing DRC / antenna | 0 / 0 |
 | check_power_grid VDD / VSS / VREF | PASS / PASS / PASS |
-| worst slack typ (period 10.0 ns, worst arrival 4.151 ns) | 5.8494 ns |
-| worst slack slow (period 10.0 ns, worst arrival 7.896 ns) | 2.1035 ns |
+| worst slack typ (period 10.0 ns, worst arrival 6.999 ns) | 3.0009 ns |
+| worst slack slow (period 10.0 ns, worst arrival 14.795 ns) | -4.7953 ns |
+| Liberty data | views/chardata at cad1aee 2026-12-16 + local changes (virtual clock; the period is a reference, not a target) |
 | parasitics | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
 | merged-GDS DRC (kit, --no_density) | 0 errors |
 | merged-GDS LVS (kit) | netlists match |
-| openroad run time | 0.0 s |
+| openroad run time | 98.9 s |
 
 True/complement routed length mismatch over 48 differential pairs: median 6 %, worst 40 % (|Lt - Lc| / max). The router does not pair nets. Worst five:
 
