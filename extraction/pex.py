@@ -464,3 +464,26 @@ def functional(path, cell, corner="typ", run_dir=None):
     c = spice.CORNERS[corner]
     d = Path(run_dir) if run_dir else OUT / "func" / Path(path).parent.name / f"{cell}_{corner}"
     return benches.functional(gate_model(path, cell), c, d)
+
+
+def schematic_model(cdl, cell, run_dir=None):
+    """The CDL itself as a GateModel (M cards -> X calls to the kit models, by signoff.common's
+    cdl_to_spice): the pre-layout reference the extracted results are set beside."""
+    sys.path.insert(0, str(ROOT))
+    from characterisation import cells as chcells
+    from signoff.common import cdl_to_spice
+    text = Path(cdl).read_text(errors="replace")
+    d = Path(run_dir) if run_dir else OUT / "schematic"
+    d.mkdir(parents=True, exist_ok=True)
+    sp = d / f"{cell}.spice"
+    sp.write_text(cdl_to_spice(text))
+    m = chcells.dcvs_extracted(dcvs_kind(cell), sp, cell, [LOGICAL.get(p, p) for p in subckt_pins(text, cell)])
+    m.note = f"schematic {Path(cdl).name} (no parasitics)"
+    return m
+
+
+def functional_schematic(cdl, cell, corner="typ", run_dir=None):
+    """The same functional bench on the CDL with no parasitics. Returns (ok, rows)."""
+    from characterisation import benches, spice
+    d = Path(run_dir) if run_dir else OUT / "func" / "schematic" / f"{cell}_{corner}"
+    return benches.functional(schematic_model(cdl, cell), spice.CORNERS[corner], d)

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from extraction import pex  # noqa: E402
 
 CONFIGS = [("magic", "C"), ("magic", "RC"), ("kpex", "C"), ("kpex", "RC")]
-ENGINE_NAME = {"magic": "Magic", "kpex": "klayout-pex 2.5D"}
+ENGINE_NAME = {"magic": "Magic", "kpex": "klayout-pex 2.5D", "schematic": "schematic"}
 
 
 def one(gds: str, cell: str, engine: str, mode: str, func: bool) -> dict:
@@ -58,6 +58,18 @@ def one(gds: str, cell: str, engine: str, mode: str, func: bool) -> dict:
     return r
 
 
+def schematic(gds: str, cell: str) -> dict:
+    t0 = time.time()
+    r = {"cell": cell, "engine": "schematic", "mode": "-", "status": "ok", "why": "", "func": {}}
+    for corner in ("typ", "slow"):
+        ok, rows = pex.functional_schematic(Path(gds).with_suffix(".cdl"), cell, corner)
+        r["func"][corner] = (ok, len(rows))
+        if not ok:
+            r["status"] = "functional FAIL (schematic)"
+    r["seconds"] = time.time() - t0
+    return r
+
+
 def fmt_sizes(sizes):
     out = []
     for m, w, l_ in sizes:
@@ -86,6 +98,11 @@ def report(results, path: Path, func: bool, secs: float):
          "|---|---|---|---|---|---|---|---|---|---|" + ("---|" if func else "")]
     notes = []
     for c in cells:
+        rs = by.get((c, "schematic", "-"))
+        if rs is not None:
+            f = rs["func"]
+            L.append(f"| {c} | schematic (CDL, no parasitics) | - | | | | | | | | "
+                     + " / ".join(("pass" if f[k][0] else "FAIL") + f" ({f[k][1]} windows)" for k in ("typ", "slow")) + " |")
         for e, m in CONFIGS:
             r = by.get((c, e, m))
             if r is None:
@@ -129,21 +146,39 @@ def main(argv=None):
     if not ok:
         print(f"pex: klayout-pex path SKIPPED: {why}", flush=True)
     jobs = [(str(g), g.stem, e, m) for g in gdss for e, m in CONFIGS]
+    if a.func:
+        jobs += [(str(g), g.stem, "schematic", "-") for g in gdss]
     n, t0, results = len(jobs), time.time(), []
     print(f"pex: {len(gdss)} cells x {len(CONFIGS)} extractions = {n} jobs, {a.jobs} at a time", flush=True)
     with ProcessPoolExecutor(max_workers=a.jobs) as ex:
-        futs = {ex.submit(one, *j, a.func): j for j in jobs}
+        futs = {(ex.submit(schematic, *j[:2]) if j[2] == "schematic" else ex.submit(one, *j, a.func)): j
+                for j in jobs}
         for k, f in enumerate(as_completed(futs), 1):
             r = f.result()
             results.append(r)
             extra = ""
-            if r["status"] not in ("skipped", "error"):
+            if r["engine"] == "schematic":
+                extra = " functional typ/slow " + "/".join("pass" if r["func"][k][0] else "FAIL" for k in ("typ", "slow"))
+            elif r["status"] not in ("skipped", "error"):
                 extra = f" C(Y)={r['caps']['Y']:.3f} fF C(Y_N)={r['caps']['Y_N']:.3f} fF devices {r['n_dev']}"
             print(f"[{k} of {n}, {time.time() - t0:.1f} s] {r['cell']} {r['engine']} {r['mode']}: {r['status']}"
                   f"{extra} ({r['seconds']:.1f} s)" + (f" -- {r['why']}" if r["why"] and r["status"] == "error" else ""),
                   flush=True)
     report(results, Path(a.report), a.func, time.time() - t0)
     print(f"pex: wrote {a.report}")
+    fails = [r for r in results if r.get("func") and not all(v[0] for v in r["func"].values())]
+    if fails:
+        path = Path(a.report)
+        L = path.read_text().splitlines()
+        L += ["## Functional failures", "",
+              "The functional check is a real check (every input vector, each after one of the opposite output,",
+              "held 1.5 ns; Q and QB within 10 % of the rails). It failed on:", ""]
+        for r in sorted(fails, key=lambda r: (r["cell"], r["engine"], r["mode"])):
+            bad_c = [k for k, v in r["func"].items() if not v[0]]
+            L.append(f"- {r['cell']} {ENGINE_NAME.get(r['engine'], r['engine'])} {r['mode']}: {', '.join(bad_c)}")
+        L += ["", "Where the schematic row fails too, the cause is the cell's sizing (the latch pMOS against the",
+              "nMOS stack at that corner), not the layout's parasitics.", ""]
+        path.write_text("\n".join(L))
     bad = [r for r in results if r["status"] not in ("ok", "skipped")]
     for r in bad:
         print(f"pex: FAIL {r['cell']} {r['engine']} {r['mode']}: {r['status']} {r.get('why', '')} {r.get('dev_why', '')}")
