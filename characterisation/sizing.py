@@ -15,6 +15,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -25,7 +26,10 @@ from .pool import jobs_default, run_all
 
 WN = [0.3, 0.5, 0.74, 1.0, 1.5, 2.0, 3.0]
 WP = [0.15, 0.22, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0]
-FAIL_WN = [0.5, 1.5]
+FAIL_WN = [0.74]
+RATIO_MAX = 2.0   # sweep points with Wp/Wn above this are not run: the bisection finds the failure lower
+# maj3 (3-high stack, 9 gates of 8 devices per bench) is the slowest to simulate: a coarser grid
+GRID = {"dcvs_maj3": ([0.5, 0.74, 1.0, 1.5, 2.0], 1.5)}
 CELLS = list(DCVS)
 OUT = spice.BUILD / "char" / "sizing"
 REPORT = spice.REPO / "reports" / "sizing.md"
@@ -47,7 +51,7 @@ def task_fo4(t):
 
 def task_fail(t):
     cell, corner, wn = t
-    lo, hi = benches.failure_ratio(cell, wn, spice.CORNERS[corner], OUT / corner / cell / f"fail_wn{wn:g}")
+    lo, hi = benches.failure_ratio(cell, wn, spice.CORNERS[corner], OUT / corner / cell / f"fail_wn{wn:g}", steps=6)
     return dict(kind="fail", cell=cell, corner=corner, wn=wn, pass_ratio=lo,
                 fail_ratio=None if math.isinf(hi) else hi)
 
@@ -73,8 +77,19 @@ def load_sizes() -> dict:
     return json.loads(SIZES_JSON.read_text())
 
 
-def sweep(jobs: int) -> list[dict]:
-    tasks = [(c, k, wn, wp) for c in CELLS for k in spice.CORNERS for wn in WN for wp in WP]
+def grid():
+    out = []
+    for c in CELLS:
+        wns, rmax = GRID.get(c, (WN, RATIO_MAX))
+        out += [(c, k, wn, wp) for k in spice.CORNERS for wn in wns for wp in WP if wp / wn <= rmax + 1e-9]
+    return out
+
+
+def sweep(jobs: int, phase: str = "all") -> list[dict]:
+    tasks = grid()
+    t0 = time.time()
+    if phase == "sweep":
+        return run_all(task_fo4, tasks, jobs, "Wp x Wn sweep")
     sizes = load_sizes()["cells"]
     chosen = []
     for c in CELLS:
@@ -85,7 +100,6 @@ def sweep(jobs: int) -> list[dict]:
                 chosen.append((c, k, s, wn, wp, None))
                 if s == "x2":
                     chosen.append((c, k, s, wn, wp, x1))
-    t0 = time.time()
     res = run_all(task_kit, list(spice.CORNERS), jobs, "kit")
     res += run_all(task_chosen, chosen, jobs, "chosen sizes")
     res += run_all(task_fail, [(c, k, wn) for c in CELLS for k in spice.CORNERS for wn in FAIL_WN], jobs,
@@ -215,9 +229,9 @@ def report(res: list[dict]):
             for wn in WN:
                 row = []
                 for wp in WP:
-                    r = next(r for r in res if r["kind"] == "fo4" and r["cell"] == c and r["corner"] == k
-                             and r["wn"] == wn and r["wp"] == wp)
-                    row.append(f"{ps(r['avg'])}/{uw(r['power'])}" if r["ok"] else "fail")
+                    r = next((r for r in res if r["kind"] == "fo4" and r["cell"] == c and r["corner"] == k
+                              and r["wn"] == wn and r["wp"] == wp), None)
+                    row.append("n/r" if r is None else f"{ps(r['avg'])}/{uw(r['power'])}" if r["ok"] else "fail")
                 L.append(f"| {wn:g} | " + " | ".join(row) + " |")
             L.append("")
     L += ["### Q rise / Q fall (ps) at typ", ""]
@@ -227,9 +241,9 @@ def report(res: list[dict]):
         for wn in WN:
             row = []
             for wp in WP:
-                r = next(r for r in res if r["kind"] == "fo4" and r["cell"] == c and r["corner"] == "typ"
-                         and r["wn"] == wn and r["wp"] == wp)
-                row.append(f"{ps(r['q_rise'])}/{ps(r['q_fall'])}" if r["ok"] else "fail")
+                r = next((r for r in res if r["kind"] == "fo4" and r["cell"] == c and r["corner"] == "typ"
+                          and r["wn"] == wn and r["wp"] == wp), None)
+                row.append("n/r" if r is None else f"{ps(r['q_rise'])}/{ps(r['q_fall'])}" if r["ok"] else "fail")
             L.append(f"| {wn:g} | " + " | ".join(row) + " |")
         L.append("")
     REPORT.write_text("\n".join(L) + "\n")
@@ -250,14 +264,20 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--jobs", type=int, default=jobs_default())
     ap.add_argument("--report-only", action="store_true", help="rewrite the report from results.json")
+    ap.add_argument("--phase", choices=["all", "sweep"], default="all",
+                    help="sweep: only the Wp x Wn grid (no report)")
     a = ap.parse_args(argv)
+    os.environ["CHAR_REUSE"] = "1"   # runs whose deck is unchanged are parsed, not re-run
     OUT.mkdir(parents=True, exist_ok=True)
     rj = OUT / "results.json"
     if a.report_only:
         res = json.loads(rj.read_text())
     else:
-        res = sweep(a.jobs)
+        res = sweep(a.jobs, a.phase)
         rj.write_text(json.dumps(res, indent=1))
+        if a.phase != "all":
+            print(f"[sizing] phase {a.phase}: {len(res)} results in {rj}")
+            return
     report(res)
     print(f"[sizing] wrote {REPORT.relative_to(spice.REPO)} and {PLOT.relative_to(spice.REPO)}")
 

@@ -81,20 +81,33 @@ class Result:
         return self.meas[k.lower()]
 
 
-def run(deck: str, run_dir: Path | str, name: str = "bench", timeout: float = 600) -> Result:
-    """Write `deck` to run_dir/name.sp, run ngspice in batch mode there, parse the .meas lines."""
+def run(deck: str, run_dir: Path | str, name: str = "bench", timeout: float = 600,
+        reuse: bool | None = None) -> Result:
+    """Write `deck` to run_dir/name.sp, run ngspice in batch mode there, parse the .meas lines.
+    reuse: when run_dir already holds this very deck and its log, parse that log instead."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     if not deck.rstrip().lower().endswith(".end"):
         deck = deck.rstrip() + "\n.end\n"
     sp = run_dir / f"{name}.sp"
+    if reuse is None:
+        reuse = os.environ.get("CHAR_REUSE") == "1"
+    lg, rcf = run_dir / f"{name}.log", run_dir / f"{name}.rc"
+    if reuse and sp.exists() and lg.exists() and sp.read_text() == deck:
+        log = lg.read_text()
+        if rcf.exists():
+            rc = int(rcf.read_text())
+        else:
+            rc = 0 if "Total analysis time" in log else 1
+        return Result(parse_meas(log, meas_names(deck)), rc, run_dir, log)
     sp.write_text(deck)
     shutil.copy(SPICEINIT, run_dir / ".spiceinit")
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", sp.name], cwd=run_dir, env=env,
                        capture_output=True, text=True, timeout=timeout)
     log = p.stdout + "\n" + p.stderr
-    (run_dir / f"{name}.log").write_text(log)
+    lg.write_text(log)
+    rcf.write_text(str(p.returncode))
     return Result(parse_meas(p.stdout, meas_names(deck)), p.returncode, run_dir, log)
 
 

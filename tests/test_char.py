@@ -11,6 +11,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from characterisation import benches, cells, spice  # noqa: E402
+from characterisation.pool import run_all  # noqa: E402
 from characterisation.sizing import load_sizes  # noqa: E402
 from demonstrators import chains  # noqa: E402
 
@@ -93,30 +94,38 @@ def test_bench_kit_inverter_live():
 
 
 SIZES = [(c, s) for c in cells.DCVS for s in ("x1", "x2")]
+JOBS = 2   # make test runs on 2 cores
+
+
+def _func_case(t):
+    cell, wn, wp, drop, corner, tag = t
+    ok, rows = benches.functional(cells.dcvs_schematic(cell, wn, wp, drop=drop), spice.CORNERS[corner],
+                                  rd("func", corner, cell, tag))
+    return ok, len(rows), [(r.vector, r.want, r.q, r.qb) for r in rows if not r.ok]
 
 
 @need_ngspice
-@pytest.mark.parametrize("corner", list(spice.CORNERS))
-@pytest.mark.parametrize("cell,size", SIZES)
-def test_dcvs_functional_full_swing(cell, size, corner):
-    """Every input vector (each after one of the opposite output): Q = f, QB = not f, within 10 %
-    of the rails, at the chosen sizes."""
-    e = load_sizes()["cells"][cell][size]
-    ok, rows = benches.functional(cells.dcvs_schematic(cell, e["wn"], e["wp"]), spice.CORNERS[corner],
-                                  rd("func", corner, cell, size))
-    assert ok, [r for r in rows if not r.ok]
-    assert len(rows) == 2 * 2 ** len(cells.DCVS[cell].inputs)
+def test_dcvs_functional_full_swing():
+    """Every DCVS schematic at its chosen x1 and x2 sizes, both corners, every input vector (each
+    after one of the opposite output): Q = f, QB = not f, within 10 % of the rails."""
+    sizes = load_sizes()["cells"]
+    tasks = [(c, sizes[c][s]["wn"], sizes[c][s]["wp"], None, k, s)
+             for c, s in SIZES for k in spice.CORNERS]
+    out = run_all(_func_case, tasks, JOBS, "test functional")
+    for t, (ok, n, bad) in zip(tasks, out):
+        assert ok, (t, bad)
+        assert n == 2 * 2 ** len(cells.DCVS[t[0]].inputs)
 
 
 @need_ngspice
-@pytest.mark.parametrize("cell", list(cells.DCVS))
-def test_planted_fault_tree_device_removed(cell):
-    """Planted fault: each tree device removed in turn -> the functional check fails."""
-    e = load_sizes()["cells"][cell]["x1"]
-    for d in range(len(cells.DCVS[cell].tree)):
-        ok, _ = benches.functional(cells.dcvs_schematic(cell, e["wn"], e["wp"], drop=d),
-                                   spice.CORNERS["typ"], rd("fault", cell, f"drop{d}"))
-        assert not ok, f"{cell} with MN{d} removed passed"
+def test_planted_fault_tree_device_removed():
+    """Planted fault: each tree device of each cell removed in turn -> the functional check fails."""
+    sizes = load_sizes()["cells"]
+    tasks = [(c, sizes[c]["x1"]["wn"], sizes[c]["x1"]["wp"], d, "typ", f"drop{d}")
+             for c in cells.DCVS for d in range(len(cells.DCVS[c].tree))]
+    out = run_all(_func_case, tasks, JOBS, "test faults")
+    passed = [(t[0], f"MN{t[3]}") for t, (ok, _, _) in zip(tasks, out) if ok]
+    assert not passed, f"removed device not caught: {passed}"
 
 
 @need_ngspice
