@@ -61,8 +61,16 @@ def library_cells(desc_dir):
 
 
 def build_views(cells_dir, out):
+    """Views of every described cell that has a built GDS (cells still being written are left out
+    and reported)."""
     from views import build_views as bv
-    return bv.build(cells_dir, out, REPO / "cells", REPO / "views/chardata", physical=False)
+    desc = Path(out) / "desc"
+    shutil.rmtree(desc, ignore_errors=True)
+    desc.mkdir(parents=True)
+    for f in sorted((REPO / "cells").glob("*.cell")):
+        if (Path(cells_dir) / f"{f.stem}.gds").is_file():
+            (desc / f.name).symlink_to(f)
+    return bv.build(cells_dir, out, desc, REPO / "views/chardata", physical=False)
 
 
 def lef_sizes(lef_text):
@@ -392,6 +400,9 @@ def main(argv=None):
     ap.add_argument("--netlist", default=str(REPO / "tests/cases/block_adder8.v"))
     ap.add_argument("--top", default=None)
     ap.add_argument("--cells", default=str(REPO / "build/cells"))
+    ap.add_argument("--views", default=str(REPO / "views/lib") if (REPO / "views/lib/imslice.lef").is_file()
+                    else "build", help="directory of imslice.lef/imslice_site.lef/imslice_<corner>.lib, "
+                    "or 'build' to regenerate them from build/cells into --out/views")
     ap.add_argument("--out", default=str(REPO / "build/block"))
     ap.add_argument("--rows", type=int, default=6)
     ap.add_argument("--util", type=float, default=0.5)
@@ -410,14 +421,23 @@ def main(argv=None):
         bad = check_pairs_true_to_true(insts)
         if bad:
             raise FlowError("pairs not wired true to true: " + "; ".join(bad))
-        lib = library_cells(REPO / "cells")
-        logic = sorted(n for n, s in lib.items() if not s.is_physical)
-        unused = sorted(set(logic) - {c for c, _, _ in insts})
-        res["unused_cells"] = unused
-        log("views (LEF, site LEF, Liberty typ/slow) into " + str(out / "views"))
-        build_views(a.cells, out / "views")
-        v = out / "views"
+        if a.views == "build":
+            v = out / "views"
+            log("views (LEF, site LEF, Liberty typ/slow) regenerated into " + str(v))
+            build_views(a.cells, v)
+        else:
+            v = Path(a.views).resolve()
+            log(f"views: {v} (committed LEF, site LEF, Liberty typ/slow)")
+        res["views"] = str(v.relative_to(REPO)) if v.is_relative_to(REPO) else str(v)
         sizes, classes = lef_sizes((v / "imslice.lef").read_text())
+        missing_gds = [c for c in sizes if not (Path(a.cells) / f"{c}.gds").is_file()]
+        if missing_gds:
+            raise FlowError(f"no GDS in {a.cells} for {missing_gds} (run `make cells`)")
+        logic = sorted(c for c, k in classes.items() if k == "CORE")
+        res["unused_cells"] = sorted(set(logic) - {c for c, _, _ in insts})
+        res["cells_without_views"] = sorted(set(library_cells(REPO / "cells")) - set(sizes))
+        if res["cells_without_views"]:
+            log(f"described cells not in the views yet (not in this block): {res['cells_without_views']}")
         core_w, core_h, margin, area = floorplan(insts, sizes, a.rows, a.util)
         P = params_tcl(a, v, out, core_w, core_h, margin, a.fault)
         vref_pins = [c for c in sizes if re.search(rf"MACRO {c}\b.*?PIN VREF.*?END {c}",
@@ -543,14 +563,18 @@ def write_report(res, path, gds, top):
     for c in CORNERS:
         s = res["sta"][c]
         L.append(f"| worst slack {c} (period {s['period']} ns, worst arrival {s['arrival']} ns) | {s['wns']} ns |")
+    src_dir = res["views"] if not Path(res["views"]).is_absolute() else "views/chardata"
+    if src_dir.startswith("build"):
+        src_dir = "views/chardata"
     try:
         src = subprocess.run(["git", "-C", str(REPO), "log", "-1", "--format=%h %cd", "--date=short", "--",
-                              "views/chardata"], capture_output=True, text=True).stdout.strip() or "uncommitted"
-        dirty = subprocess.run(["git", "-C", str(REPO), "status", "--porcelain", "--", "views/chardata"],
+                              src_dir], capture_output=True, text=True).stdout.strip() or "uncommitted"
+        dirty = subprocess.run(["git", "-C", str(REPO), "status", "--porcelain", "--", src_dir],
                                capture_output=True, text=True).stdout.strip()
     except OSError:
         src, dirty = "unknown", ""
-    L.append(f"| Liberty data | views/chardata at {src}{' + local changes' if dirty else ''} "
+    L.append(f"| views | {res['views']} |")
+    L.append(f"| LEF/Liberty source | {src_dir} at {src}{' + local changes' if dirty else ''} "
              "(virtual clock; the period is a reference, not a target) |")
     L += [f"| parasitics | {'OpenROAD extract_parasitics (kit rcx patterns), SPEF' if res['spef'] else 'none (no SPEF)'} |",
           f"| merged-GDS DRC (kit, --no_density) | {res.get('drc', {}).get('reason', 'not run')} |",
@@ -567,6 +591,8 @@ def write_report(res, path, gds, top):
           "VREF; " + (f"cells with a VREF pin: {', '.join(res['vref_pin_cells'])}." if res["vref_pin_cells"] else
                       "no cell of the library has a VREF pin yet, so check_power_grid on VREF checks only that the "
                       "stripes are joined to the ring (no instance connects)."),
+          *([f"Cells described in cells/ but not yet in the views (so not in this block): "
+             f"{', '.join(res['cells_without_views'])}."] if res.get("cells_without_views") else []),
           "No buffers on the slice site: repair_design, CTS and timing-driven placement are skipped.", "",
           f"![routed block]({png.name})", ""]
     path.write_text("\n".join(L))

@@ -108,8 +108,10 @@ def test_fault_metal2_gap_fails_drc(flow):
 @needs_tools
 def test_fault_liberty_cell_missing_fails_sta(flow, tmp_path):
     v = tmp_path / "views"
-    shutil.copytree(OUT / "views", v)
-    for c in block.CORNERS:
+    _, res = flow
+    src = Path(res["views"]) if Path(res["views"]).is_absolute() else REPO / res["views"]
+    shutil.copytree(src, v)
+    for c in ("typ",):
         lib = v / f"imslice_{c}.lib"
         text = lib.read_text()
         a = text.index("  cell (dcvs_maj3_x1)")

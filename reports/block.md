@@ -13,11 +13,12 @@
 | check_power_grid VDD / VSS / VREF | PASS / PASS / PASS |
 | worst slack typ (period 10.0 ns, worst arrival 6.999 ns) | 3.0009 ns |
 | worst slack slow (period 10.0 ns, worst arrival 14.795 ns) | -4.7953 ns |
-| Liberty data | views/chardata at cad1aee 2026-12-16 + local changes (virtual clock; the period is a reference, not a target) |
+| views | views/lib |
+| LEF/Liberty source | views/lib at cad1aee 2026-12-16 + local changes (virtual clock; the period is a reference, not a target) |
 | parasitics | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
 | merged-GDS DRC (kit, --no_density) | 0 errors |
 | merged-GDS LVS (kit) | netlists match |
-| openroad run time | 98.9 s |
+| openroad run time | 88.6 s |
 
 True/complement routed length mismatch over 48 differential pairs: median 6 %, worst 40 % (|Lt - Lc| / max). The router does not pair nets. Worst five:
 
@@ -30,6 +31,7 @@ True/complement routed length mismatch over 48 differential pairs: median 6 %, w
 | pa45 | pa45_n | 6.3 | 4.8 | 24 % |
 
 Vref: the Metal3 stripe on track 6 of every row and the Metal4/Metal5 ring are built as the special net VREF; no cell of the library has a VREF pin yet, so check_power_grid on VREF checks only that the stripes are joined to the ring (no instance connects).
+Cells described in cells/ but not yet in the views (so not in this block): cmos2diff, diff2cmos, dsl_load, dsl_maj3_x1, dsl_nand2_x1, dsl_xor2_x1, vref_bias.
 No buffers on the slice site: repair_design, CTS and timing-driven placement are skipped.
 
 ![routed block](block.png)
