@@ -49,9 +49,12 @@ def test_block_flow_clean(flow):
 
 def test_netlist_uses_every_logic_cell_true_to_true():
     _, ports, insts = block.parse_netlist(NETLIST)
-    lib = block.library_cells(REPO / "cells")
-    logic = {n for n, s in lib.items() if not s.is_physical}
-    assert logic <= {c for c, _, _ in insts}
+    lef = REPO / "views/lib/imslice.lef"
+    if not lef.is_file():
+        pytest.skip("no committed views/lib/imslice.lef")
+    _, classes = block.lef_sizes(lef.read_text())
+    logic = {c for c, k in classes.items() if k == "CORE"}
+    assert logic and logic <= {c for c, _, _ in insts}
     assert block.check_pairs_true_to_true(insts) == []
 
 
