@@ -228,3 +228,14 @@ def test_fault_output_contact_removed(engine, tmp_path):
     assert not ok
     failed = [r for r in rows if not r.ok]
     assert failed and all(r.want is False for r in failed), [(r.vector, r.want, r.q, r.qb) for r in failed]
+
+
+@need_cells
+def test_missing_kpex_is_said_not_silent(monkeypatch, tmp_path):
+    """Without the kpex venv the kpex path raises PexUnavailable naming the set-up step (make pex
+    then prints 'klayout-pex path SKIPPED' and the report lists the rows as skipped)."""
+    monkeypatch.setattr(pex, "KPEX", tmp_path / "no-such-venv" / "bin" / "kpex")
+    ok, why = pex.kpex_available()
+    assert not ok and "make kpex-setup" in why
+    with pytest.raises(pex.PexUnavailable, match="make kpex-setup"):
+        pex.extract(GDS, CELL, "kpex", "C", **out(tmp_path, "k"))
