@@ -6,6 +6,7 @@ Planted faults on copies of the committed files: a delay halved, a LEF pin moved
 Liberty needs only cells/ and views/chardata. LEF, the freshness and re-simulation checks need the
 built cells (build/cells, `make cells`); without them those tests skip and say so."""
 import json
+import os
 import hashlib
 import re
 import shutil
@@ -26,7 +27,7 @@ from test_views import sta_messages  # noqa: E402
 LIB = REPO / "views/lib"
 CHAR = REPO / "views/chardata"
 CELLS = REPO / "cells"
-BUILT = REPO / "build/cells"
+BUILT = Path(os.environ.get("VIEWS_BUILT_CELLS", REPO / "build/cells"))  # where `make cells` wrote the GDS/CDL
 CORNERS = ("typ", "slow")
 SPECS = [read_cell(f) for f in sorted(CELLS.glob("*.cell"))]
 DCVS = [s for s in SPECS if s.style == "dcvs"]
@@ -169,11 +170,16 @@ def test_committed_verilog_matches_every_description(tmp_path):
     for k, s in enumerate(x for x in SPECS if x.expr):
         ins = s.inputs
         tb.append(f"  reg [{len(ins) - 1}:0] v{k}; wire y{k}, yn{k};")
-        conn = ", ".join(f".{x}(v{k}[{i}]), .{x}_N(~v{k}[{i}])" for i, x in enumerate(ins))
-        tb.append(f"  {s.name} u{k} ({conn}, .{s.out_true}(y{k}), .{s.out_comp}(yn{k}));")
+        if s.single_ended_inputs:
+            conn = ", ".join(f".{x}(v{k}[{i}])" for i, x in enumerate(ins))
+        else:
+            conn = ", ".join(f".{x}(v{k}[{i}]), .{x}_N(~v{k}[{i}])" for i, x in enumerate(ins))
+        outs = f".{s.out_true}(y{k})" + (f", .{s.out_comp}(yn{k})" if s.out_comp else "")
+        tb.append(f"  {s.name} u{k} ({conn}, {outs});")
         for vec, f in s.truth_table():
             bits = sum(vec[x] << i for i, x in enumerate(ins))
-            body.append(f"    v{k} = {bits}; #5; if (y{k} !== 1'b{f} || yn{k} !== 1'b{1 - f}) "
+            comp = f" || yn{k} !== 1'b{1 - f}" if s.out_comp else ""
+            body.append(f"    v{k} = {bits}; #5; if (y{k} !== 1'b{f}{comp}) "
                         f"$display(\"FAIL {s.name} {vec} %b %b\", y{k}, yn{k});")
     tb += ["  initial begin"] + body + ["    $display(\"DONE\");", "    $finish;", "  end", "endmodule"]
     (tmp_path / "tb.v").write_text("\n".join(tb) + "\n")

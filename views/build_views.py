@@ -6,8 +6,9 @@
 Cells are those described in --desc (cells/*.cell); each must have <cell>.gds in --cells.
 Outputs in --out: imslice_site.lef, imslice.lef (one MACRO per cell), imslice.v, and
 imslice_<corner>.lib for every corner directory in --chardata (cells with data only: the DCVS
-logic cells and the physical-only cells). --physical-data first writes the physical-only data
-files (area from the GDS prBoundary) of tap/fill/end-cap cells into every corner directory.
+logic cells, the physical-only cells and the untimed ones). --physical-data first writes the
+geometry-only data files (area from the GDS prBoundary, supply pins from the GDS labels) of the
+tap/fill/end-cap cells and of every cell that is not characterised (not dcvs) into every corner.
 """
 from __future__ import annotations
 
@@ -51,10 +52,17 @@ def write_if_changed(path: Path, text: str):
     return old != text
 
 
-def physical_data(spec, shapes, corner) -> dict:
+def physical_data(spec, shapes, corner) -> dict | None:
+    """Geometry-only data: physical-only cells, and untimed cells (no characterisation: not dcvs)."""
     area = round(shapes.width * shapes.dbu * shapes.height * shapes.dbu, 6)
-    return {"cell": spec.name, "corner": corner, "area": area, "physical_only": True,
-            "source": {"area": "GDS prBoundary (views/build_views.py --physical-data)"}}
+    src = {"area": "GDS prBoundary (views/build_views.py --physical-data)"}
+    if spec.is_physical:
+        return {"cell": spec.name, "corner": corner, "area": area, "physical_only": True, "source": src}
+    if spec.style != "dcvs":
+        pg = [p for p in ("VDD", "VSS", "VREF") if p in shapes.pins]
+        return {"cell": spec.name, "corner": corner, "area": area, "untimed": True, "pg_pins": pg,
+                "source": dict(src, pg_pins="GDS labels")}
+    return None
 
 
 def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
@@ -71,7 +79,7 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
         macros.append(lef.macro_lef(spec, shapes))
         log(f"LEF {k}/{len(pairs)} {spec.name} ({shapes.width * shapes.dbu:g} x {shapes.height * shapes.dbu:g} um, "
             f"{len(shapes.pins)} pins)")
-        if physical and spec.is_physical:
+        if physical and physical_data(spec, shapes, "typ") is not None:
             for c in CORNERS:
                 f = Path(chardata_dir) / c / f"{spec.name}.json"
                 f.parent.mkdir(parents=True, exist_ok=True)
@@ -81,7 +89,7 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
     for c in CORNERS:
         cdir = Path(chardata_dir) / c
         data = liberty.gather(desc_dir, chardata_dir, c) if cdir.is_dir() else []
-        if any(not d.get("physical_only") for _, d in data):
+        if any(not d.get("physical_only") and not d.get("untimed") for _, d in data):
             files[f"imslice_{c}.lib"] = liberty.library(c, data)
             log(f"Liberty {c}: {len(data)} cells")
         else:

@@ -19,6 +19,11 @@ from pathlib import Path
 LOGIC_STYLES = ("dcvs",)          # characterised into Liberty
 DIFF_STYLES = ("dcvs", "dsl")     # differential logic: Y = f, Y_N = !f (Verilog)
 PHYSICAL_STYLES = ("tap", "fill", "endcap_left", "endcap_right")
+# Interface cells whose function is fixed by the style (cells/README.md): the true output follows
+# input A. cmos2diff: single-ended A -> Y = A, Y_N = !A; diff2cmos: the pair A/A_N -> Y = A;
+# dsl_load: the pair A/A_N (open drains of the last DSL stage) -> Y = A, Y_N = !A.
+STYLE_FUNCTION = {"cmos2diff": "A", "diff2cmos": "A", "dsl_load": "A"}
+SINGLE_ENDED_IN = ("cmos2diff",)
 
 
 class ViewError(ValueError):
@@ -50,8 +55,14 @@ class CellSpec:
         return self.style in PHYSICAL_STYLES
 
     @property
+    def single_ended_inputs(self):
+        return self.style in SINGLE_ENDED_IN
+
+    @property
     def input_pins(self):
-        """Differential input pins in pin order: A, A_N, B, B_N, ..."""
+        """Input pins in pin order: A, A_N, B, B_N, ... (cmos2diff: A, B, ... single-ended)."""
+        if self.single_ended_inputs:
+            return list(self.inputs)
         return [p for x in self.inputs for p in (x, x + "_N")]
 
     @property
@@ -60,7 +71,8 @@ class CellSpec:
 
     @property
     def out_comp(self):
-        return self.outputs[1] if len(self.outputs) > 1 else self.out_true + "_N"
+        """The complement output, or None for a single-ended output (diff2cmos)."""
+        return self.outputs[1] if len(self.outputs) > 1 else None
 
     def evaluate(self, values: dict) -> bool:
         return _eval(self.expr, values)
@@ -98,6 +110,11 @@ def read_cell(path) -> CellSpec:
     spec.function = spec.keys.get("function", "")
     spec.inputs = spec.keys.get("inputs", "").split()
     spec.outputs = spec.keys.get("outputs", "").split()
+    if spec.style in STYLE_FUNCTION and not spec.function:
+        if spec.inputs != ["A"]:
+            raise ViewError(f"{spec.where('inputs')}: style {spec.style} has the one input A")
+        spec.expr = ("var", "A")
+        return spec
     if spec.is_logic or (spec.function and spec.outputs):
         for need in ("function", "inputs", "outputs"):
             if need not in spec.keys:

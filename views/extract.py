@@ -6,7 +6,8 @@ the characterisation can simulate in place of the schematic CDL.
 Magic (kit magicrc) runs `extract all` + `ext2spice cthresh 0`; the flat result is wrapped in
 `.subckt X <pins in the CDL's order>`. A cell without its own tie has floating wells: non-port nodes
 used only as a pMOS bulk are tied to VDD and those used only as an nMOS bulk to VSS (the tap does
-this in a row). Magic's "**FLOATING" remarks are dropped. Output is deterministic for one GDS.
+this in a row). Magic's "**FLOATING" remarks are dropped; capacitors (listed by Magic in an order that varies from
+run to run) are sorted and renumbered, so the output is the same for the same GDS.
 """
 from __future__ import annotations
 
@@ -62,9 +63,15 @@ def wrap(flat: str, cell: str, pins: list) -> str:
     out = [f"* {cell}: Magic extraction (C only) wrapped by views/extract.py; wells tied: "
            + (", ".join(f"{k}->{v}" for k, v in sorted(tie.items())) or "none"),
            f".subckt {cell} " + " ".join(pins)]
+    caps = []
     for c in cards:
-        t = c.split()
-        out.append(" ".join(tie.get(x, x) for x in t))
+        t = [tie.get(x, x) for x in c.split()]
+        if t[0][:1] in "Cc" and len(t) == 4:
+            caps.append((*sorted(t[1:3]), t[3]))
+        else:
+            out.append(" ".join(t))
+    # Magic lists the same capacitors in a varying order: sort and renumber them
+    out += [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(caps))]
     out.append(".ends")
     return "\n".join(out) + "\n"
 

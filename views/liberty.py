@@ -12,6 +12,10 @@ Characterisation data: one JSON file per cell and corner, views/chardata/<corner
              "rise_power": [[pJ]], "fall_power": [[pJ]]}, ...],
    "source": {...}}                       # free text: netlist, tool, date
 Physical-only cells (tap, fill, end caps) have {"cell", "corner", "area", "physical_only": true}.
+Cells with no characterisation (DSL gates, dsl_load, cmos2diff, diff2cmos, vref_bias: the DSL cells
+get a datasheet instead) have {"cell", "corner", "area", "untimed": true, "pg_pins": [...]}: the
+Liberty then carries area, pg_pins (VREF as pg_type internal_power), pin directions and the
+function, and no timing, power or capacitance number, so a block flow can place them untimed.
 Units: time 1ns, capacitance 1pF, voltage 1V, leakage 1nW, internal energy 1pJ.
 Functions come from the cell description (cells/*.cell), never from the data file.
 
@@ -54,6 +58,10 @@ def load_chardata(path) -> dict:
             raise ViewError(f"{path}:0: {name}: missing '{k}'")
     if d.get("physical_only"):
         return d
+    if d.get("untimed"):
+        if "pg_pins" not in d:
+            raise ViewError(f"{path}:0: {name}: missing 'pg_pins'")
+        return d
     for k in ("conditions", "thresholds", "index_1", "index_2", "pins", "arcs", "leakage"):
         if k not in d:
             raise ViewError(f"{path}:0: {name}: missing '{k}'")
@@ -89,12 +97,36 @@ def _pg_pins():
             "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n")
 
 
+PG_TYPE = {"VDD": "primary_power", "VSS": "primary_ground", "VREF": "internal_power"}
+
+
+def _untimed(spec: CellSpec, d: dict) -> str:
+    o = [f"  cell ({spec.name}) {{\n", f"    area : {num(d['area'])};\n", "    dont_touch : true;\n"]
+    for pg in d["pg_pins"]:
+        if pg not in PG_TYPE:
+            raise ViewError(f"{d['_file']}:0: {spec.name}: unknown supply pin {pg}")
+        o.append(f"    pg_pin ({pg}) {{\n      voltage_name : {pg};\n      pg_type : {PG_TYPE[pg]};\n    }}\n")
+    for p in spec.input_pins:
+        o.append(f"    pin ({p}) {{\n      direction : input;\n"
+                 f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n    }}\n")
+    fn = to_text(spec.expr, "liberty") if spec.expr else None
+    for k, out in enumerate(spec.outputs):
+        o.append(f"    pin ({out}) {{\n      direction : output;\n")
+        if fn:
+            o.append(f"      function : \"{fn if k == 0 else '!(' + fn + ')'}\";\n")
+        o.append("      related_power_pin : VDD;\n      related_ground_pin : VSS;\n    }\n")
+    o.append("  }\n")
+    return "".join(o)
+
+
 def cell_liberty(spec: CellSpec, d: dict) -> str:
     o = [f"  cell ({spec.name}) {{\n", f"    area : {num(d['area'])};\n"]
     if d.get("physical_only"):
         o += ["    is_physical_only : true;\n", "    dont_touch : true;\n", "    dont_use : true;\n",
               _pg_pins(), "  }\n"]
         return "".join(o)
+    if d.get("untimed"):
+        return _untimed(spec, d)
     if not spec.is_logic:
         raise ViewError(f"{spec.where('style')}: characterisation data {d['_file']} for a cell of style {spec.style}")
     n1, n2 = len(d["index_1"]), len(d["index_2"])
@@ -150,7 +182,7 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
 
 def library(corner: str, pairs: list) -> str:
     """Liberty text for one corner; pairs = [(CellSpec, chardata dict)], sorted by cell name."""
-    logic = [d for _, d in pairs if not d.get("physical_only")]
+    logic = [d for _, d in pairs if not d.get("physical_only") and not d.get("untimed")]
     if not logic:
         raise ViewError(f"views/chardata/{corner}:0: ?: no characterised logic cell for corner {corner}")
     ref = logic[0]
@@ -175,7 +207,7 @@ def library(corner: str, pairs: list) -> str:
          f"  slew_upper_threshold_pct_rise : {num(t['slew_upper'])};\n  slew_upper_threshold_pct_fall : {num(t['slew_upper'])};\n",
          "  slew_derate_from_library : 1;\n",
          "  default_cell_leakage_power : 0;\n  default_fanout_load : 1;\n",
-         "  default_inout_pin_cap : 0.001;\n  default_input_pin_cap : 0.001;\n  default_output_pin_cap : 0;\n",
+         "  default_inout_pin_cap : 0;\n  default_input_pin_cap : 0;\n  default_output_pin_cap : 0;\n",
          "  default_leakage_power_density : 0;\n",
          f"  default_max_transition : {num(max(d['index_1'][-1] for d in logic))};\n",
          "  nom_process : 1;\n",
@@ -240,7 +272,7 @@ def compare_liberty(lib, chardata, rel_tol: float = 0.0, abs_tol: float = 1e-9) 
             continue
         if not close(float(cg.attr("area", "nan")), d["area"]):
             diffs.append(f"{name}: area {cg.attr('area')} vs {d['area']}")
-        if d.get("physical_only"):
+        if d.get("physical_only") or d.get("untimed"):
             continue
         for p, caps in d["pins"].items():
             pg = cg.sub("pin", p)

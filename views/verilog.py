@@ -1,12 +1,14 @@
 """Behavioural Verilog with specify blocks, from the cell descriptions (cells/*.cell).
 
-Model of a differential cell (documented choice): Y = f(true inputs), Y_N = !f. The complement
+Model of a differential cell (documented choice): Y = f(true inputs), Y_N = !f (dcvs, dsl;
+cmos2diff: Y = A, Y_N = !A from the single-ended A; diff2cmos: Y = A from the pair A/A_N). The complement
 inputs are checked, not used for the function: when any pair X/X_N is not complementary (equal,
 X or Z) both outputs go to X, so a testbench that drives a pair inconsistently sees it at once.
 Specify paths run from every input pin (X and X_N) to both outputs; delays (rise, fall) are the
 centre entry of the typ Liberty tables (views/chardata/typ) when data exists, otherwise unit
 delays of 0.1 ns (marked as such in the file). Physical cells (tap, fill, end caps) get empty
-modules so a netlist that instantiates them elaborates.
+modules so a netlist that instantiates them elaborates. Analog cells with no logic function
+(dsl_load, vref_bias) get their ports only, outputs undriven, and say so in the file.
 """
 from __future__ import annotations
 
@@ -36,8 +38,8 @@ def module(spec: CellSpec, chardata: dict | None = None) -> str:
                 + (f"  output {', '.join(spec.outputs)};\n" if spec.outputs else "") + "endmodule\n")
     ins = spec.input_pins
     yt, yc = spec.out_true, spec.out_comp
-    ports = ", ".join(ins + [yt, yc])
-    ok = " & ".join(f"({x} ^ {x}_N)" for x in spec.inputs)
+    outs = [yt] + ([yc] if yc else [])
+    ports = ", ".join(ins + outs)
     fn = to_text(spec.expr, "verilog")
     delays = {}
     if chardata:
@@ -46,15 +48,21 @@ def module(spec: CellSpec, chardata: dict | None = None) -> str:
         src = f"centre entry of the {chardata.get('corner', 'typ')} Liberty tables"
     else:
         src = f"unit delays ({UNIT_DELAY} ns): no characterisation data"
-    o = [f"// {spec.name}: {yt} = {spec.function}, {yc} = !({spec.function}); delays: {src}\n",
+    what = f"{yt} = {spec.function or fn}" + (f", {yc} = its complement" if yc else "")
+    o = [f"// {spec.name} ({spec.style}): {what}; delays: {src}\n",
          f"module {spec.name} ({ports});\n",
-         f"  input {', '.join(ins)};\n", f"  output {yt}, {yc};\n",
-         f"  wire f = {fn};\n",
-         f"  wire pairs_ok = {ok};  // every X/X_N pair complementary\n",
-         f"  assign {yt} = (pairs_ok === 1'b1) ? f : 1'bx;\n",
-         f"  assign {yc} = (pairs_ok === 1'b1) ? ~f : 1'bx;\n",
-         "  specify\n"]
-    for out in (yt, yc):
+         f"  input {', '.join(ins)};\n", f"  output {', '.join(outs)};\n",
+         f"  wire f = {fn};\n"]
+    if spec.single_ended_inputs:
+        o.append("  wire pairs_ok = 1'b1;  // single-ended inputs\n")
+    else:
+        ok = " & ".join(f"({x} ^ {x}_N)" for x in spec.inputs)
+        o.append(f"  wire pairs_ok = {ok};  // every X/X_N pair complementary\n")
+    o.append(f"  assign {yt} = (pairs_ok === 1'b1) ? f : 1'bx;\n")
+    if yc:
+        o.append(f"  assign {yc} = (pairs_ok === 1'b1) ? ~f : 1'bx;\n")
+    o.append("  specify\n")
+    for out in outs:
         for p in ins:
             r, f = delays.get((p, out), (UNIT_DELAY, UNIT_DELAY))
             o.append(f"    ({p} => {out}) = ({r:.4g}, {f:.4g});\n")
