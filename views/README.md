@@ -12,7 +12,11 @@ Commands:
 - `python views/characterise.py [--only CELL..] [--corners typ slow] [--netlist CELL=file]` -> `views/chardata`
   (process pool, progress lines; 3-6 min for the six DCVS cells x two corners on 2 cores). An edge that has
   not settled to within 10 % of its rail is re-run with a 3x, then 9x longer window; then it is an error.
-- `python views/build_views.py --cells build/cells --out views/lib --physical-data` -> every view.
+- `python views/build_views.py --cells build/cells --out views/lib --physical-data` -> every view (and the
+  geometry-only data files of the cells that are not characterised).
+- `python views/extract.py --gds G --cell C --cdl CDL --out F` -> Magic C-only extraction as a subckt.
+- Tests: `tests/test_views.py` (toy cells in tests/cases/views_tiny, planted faults) and
+  `tests/test_views_lib.py` (committed views; `VIEWS_BUILT_CELLS=dir` points at another build).
 - `python -m views.check_lef --lef views/lib/imslice.lef --gds-dir build/cells` -> every LEF pin on its GDS shape.
 - `python views/check_resim.py --lib views/lib/imslice_typ.lib --corner typ [--netlist CELL=extracted.spice]`
   -> one arc per cell re-simulated (fresh extraction by default), within 10 % of its table.
@@ -23,7 +27,11 @@ Conventions:
   `SHAPE ABUTMENT`, VREF Metal3 `USE POWER`); where a label has no `.pin` shape, the merged drawn polygon under
   it. All other Metal1-3 is OBS. Classes: tap `CORE WELLTAP`, fill `CORE SPACER`, end caps `ENDCAP PRE/POST`.
 - Liberty: units 1ns / 1pF / 1V / 1nW / 1pJ; `pg_pin` VDD/VSS; tap/fill/end caps `is_physical_only`,
-  `dont_use` with area only. DSL cells get no Liberty (datasheet instead).
+  `dont_use` with area only. Only the DCVS cells are characterised. The others (DSL gates, dsl_load,
+  cmos2diff, diff2cmos, vref_bias; DSL gets a datasheet instead) are untimed stubs: area, pg_pins (VREF as
+  `pg_type : internal_power`), directions and function, no number that was not measured.
+- Interface cells take their function from the style: cmos2diff Y = A (single-ended A), Y_N = !A;
+  diff2cmos Y = A (pair A/A_N); dsl_load Y = A, Y_N = !A (pair A/A_N). vref_bias has no logic.
 - Differential inputs: the Verilog model computes Y = f(true inputs), Y_N = !f, and drives both outputs X when
   any X/X_N pair is not complementary. Liberty has arcs from both X and X_N (same tables: one event; opposite
   timing_sense).
