@@ -103,7 +103,9 @@ def parse_netlist(path):
             else:
                 ports.append((n, m.group(1)))
     insts = []
-    for m in re.finditer(r"^\s*(\w+)\s+(\w+)\s*\((\s*\..*?)\)\s*;", body, re.S | re.M):
+    for m in re.finditer(r"^\s*(\w+)\s+(\w+)\s*\((\s*(?:\..*?)?)\)\s*;", body, re.S | re.M):
+        if m.group(1) in ("input", "output", "inout", "wire", "module", "assign"):
+            continue
         conns = dict((p, n.strip()) for p, n in re.findall(r"\.(\w+)\s*\(\s*([^)]*?)\s*\)", m.group(3)))
         insts.append((m.group(1), m.group(2), conns))
     return top, ports, insts
@@ -144,11 +146,12 @@ def write_cdl(top, ports, insts, cells_dir, out):
         pinorder[c] = m.group(1).split()
         lines.append(text.strip())
         lines.append("")
-    names = [p for p, _ in ports] + ["VDD", "VSS"]
+    supplies = ["VDD", "VSS"] + (["VREF"] if any("VREF" in p for p in pinorder.values()) else [])
+    names = [p for p, _ in ports] + supplies
     lines.append(f".SUBCKT {top} " + " ".join(names))
     for c, name, conns in insts:
-        nets = [conns.get(p, p) if p not in ("VDD", "VSS") else p for p in pinorder[c]]
-        missing = [p for p in pinorder[c] if p not in conns and p not in ("VDD", "VSS")]
+        nets = [conns.get(p, p) if p not in supplies else p for p in pinorder[c]]
+        missing = [p for p in pinorder[c] if p not in conns and p not in supplies]
         if missing:
             raise FlowError(f"instance {name} ({c}): pins {missing} not connected")
         lines.append(f"X{name} " + " ".join(nets) + f" {c}")
@@ -171,7 +174,7 @@ def floorplan(insts, sizes, rows, util):
     return core_w, round(rows * row_h, 3), unit, area
 
 
-def params_tcl(a, v, out, core_w, core_h, margin, fault):
+def params_tcl(a, v, out, core_w, core_h, margin, fault, stop_pg=False):
     t = tech.template
     row_h = t("slice.height")
     vref_y = tech.track_y(int(t("vref.track")))
@@ -196,7 +199,7 @@ def params_tcl(a, v, out, core_w, core_h, margin, fault):
         # ring in the margin: Metal5 horizontal, Metal4 vertical (kit preferred directions)
         "ring_layers": "Metal5 Metal4", "ring_vlayer": "Metal4", "ring_width": 1.0, "ring_spacing": 0.6,
         "ring_offset": 0.84,
-        "route_layers": "Metal2-Metal5", "fault": fault or "none", "stop": "pg" if fault in ("vref_off", "vref_float") else "none", "threads": 2, "density": a.util + 0.1,
+        "route_layers": "Metal2-Metal5", "fault": fault or "none", "stop": "pg" if stop_pg else "none", "threads": 2, "density": a.util + 0.1,
     }
     lines = [f"set P({k}) {{{val}}}" for k, val in P.items()]
     (out / "params.tcl").write_text("\n".join(lines) + "\n")
@@ -397,7 +400,8 @@ def render_png(gds, top, png, max_px=900):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--netlist", default=str(REPO / "tests/cases/block_adder8.v"))
+    ap.add_argument("--netlist", default=str(REPO / "tests/cases/block_mixed.v"),
+                    help="block_mixed.v uses every cell (DCVS, DSL, interface, Vref bias); block_adder8.v the DCVS cells")
     ap.add_argument("--top", default=None)
     ap.add_argument("--cells", default=str(REPO / "build/cells"))
     ap.add_argument("--views", default=str(REPO / "views/lib") if (REPO / "views/lib/imslice.lef").is_file()
@@ -408,6 +412,7 @@ def main(argv=None):
     ap.add_argument("--util", type=float, default=0.5)
     ap.add_argument("--report", default=None, help="write the Markdown report (and PNG beside it)")
     ap.add_argument("--skip-signoff", action="store_true")
+    ap.add_argument("--stop-after-pg", action="store_true", help="stop after the power-grid check (tests)")
     ap.add_argument("--reuse", action="store_true", help="keep the routed result of an earlier run in --out")
     ap.add_argument("--fault", choices=("vref_off", "vref_float", "cut_net", "m2_short_gap"))
     a = ap.parse_args(argv)
@@ -439,7 +444,7 @@ def main(argv=None):
         if res["cells_without_views"]:
             log(f"described cells not in the views yet (not in this block): {res['cells_without_views']}")
         core_w, core_h, margin, area = floorplan(insts, sizes, a.rows, a.util)
-        P = params_tcl(a, v, out, core_w, core_h, margin, a.fault)
+        P = params_tcl(a, v, out, core_w, core_h, margin, a.fault, a.stop_after_pg)
         vref_pins = [c for c in sizes if re.search(rf"MACRO {c}\b.*?PIN VREF.*?END {c}",
                                                       (v / "imslice.lef").read_text(), re.S)]
         res["vref_pin_cells"] = vref_pins
@@ -466,6 +471,13 @@ def main(argv=None):
             res["sta"][c] = s
             log(f"STA {c}: worst slack {s['wns']} ns (arrival {s['arrival']} ns, period {s['period']} ns), "
                 f"{len(s['warnings'])} warnings")
+        lib_text = (v / "imslice_typ.lib").read_text()
+        untimed = []
+        for c in sorted({c for c, _, _ in insts}):
+            m = re.search(rf"^  cell \({c}\) \{{(.*?)^  \}}", lib_text, re.S | re.M)
+            if m and "timing ()" not in m.group(1):
+                untimed.append(c)
+        res["untimed_cells"] = untimed
         lens, placed = wire_lengths(out)
         res["wirelength"] = round(sum(lens.values()), 2)
         res["pairs"] = []
@@ -548,7 +560,7 @@ def write_report(res, path, gds, top):
     rows.sort(key=lambda r: -r[4])
     mism = [r[4] for r in rows]
     L = [f"# OpenROAD block: {top}", "",
-         f"`make block` (flow/block.py, flow/block.tcl); netlist tests/cases/{top}.v. Generated; numbers from "
+         f"`make block` (flow/block.py, flow/block.tcl); netlist tests/cases/{top}.v (every cell of the library). Generated; numbers from "
          f"build/block/result.json.", "",
          "| item | value |", "|---|---|",
          f"| cells (logic / all placed) | {sum(v for k, v in res['cell_counts'].items() if k.startswith('dcvs'))} / "
@@ -588,11 +600,13 @@ def write_report(res, path, gds, top):
         L += [f"| {t} | {c} | {lt:.1f} | {lc:.1f} | {m:.0f} % |" for t, c, lt, lc, m in rows[:5]]
         L.append("")
     L += ["Vref: the Metal3 stripe on track 6 of every row and the Metal4/Metal5 ring are built as the special net "
-          "VREF; " + (f"cells with a VREF pin: {', '.join(res['vref_pin_cells'])}." if res["vref_pin_cells"] else
+          "VREF; " + (f"cells with a VREF pin (all joined, checked by check_power_grid): {', '.join(res['vref_pin_cells'])}." if res["vref_pin_cells"] else
                       "no cell of the library has a VREF pin yet, so check_power_grid on VREF checks only that the "
                       "stripes are joined to the ring (no instance connects)."),
           *([f"Cells described in cells/ but not yet in the views (so not in this block): "
              f"{', '.join(res['cells_without_views'])}."] if res.get("cells_without_views") else []),
+          *([f"Cells with no timing arcs in the Liberty (DSL: datasheet instead), so paths through them are not "
+             f"timed: {', '.join(res['untimed_cells'])}."] if res.get("untimed_cells") else []),
           "No buffers on the slice site: repair_design, CTS and timing-driven placement are skipped.", "",
           f"![routed block]({png.name})", ""]
     path.write_text("\n".join(L))

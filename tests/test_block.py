@@ -14,17 +14,22 @@ sys.path.insert(0, str(REPO / "flow"))
 import block  # noqa: E402
 
 OUT = REPO / "build" / "test_block"
-NETLIST = REPO / "tests" / "cases" / "block_adder8.v"
-TOP = "block_adder8"
+NETLIST = REPO / "tests" / "cases" / "block_mixed.v"  # every cell of the library
+TOP = "block_mixed"
+# Optional overrides (defaults: build/cells and the committed views/lib, as `make block` uses)
+import os  # noqa: E402
+CELLS = os.environ.get("BLOCK_CELLS", str(REPO / "build" / "cells"))
+VIEWS = os.environ.get("BLOCK_VIEWS", str(REPO / "views" / "lib"))
+COMMON = ["--cells", CELLS, "--views", VIEWS]
 
-needs_tools = pytest.mark.skipif(not (Path(block.OPENROAD).exists() and (REPO / "build/cells/tap.gds").is_file()),
+needs_tools = pytest.mark.skipif(not (Path(block.OPENROAD).exists() and (Path(CELLS) / "tap.gds").is_file()),
                                  reason="openroad or build/cells missing (run `make cells`)")
 
 
 @pytest.fixture(scope="module")
 def flow():
     shutil.rmtree(OUT, ignore_errors=True)
-    rc = block.main(["--netlist", str(NETLIST), "--out", str(OUT)])
+    rc = block.main(["--netlist", str(NETLIST), "--out", str(OUT)] + COMMON)
     res = json.loads((OUT / "result.json").read_text())
     return rc, res
 
@@ -49,7 +54,7 @@ def test_block_flow_clean(flow):
 
 def test_netlist_uses_every_logic_cell_true_to_true():
     _, ports, insts = block.parse_netlist(NETLIST)
-    lef = REPO / "views/lib/imslice.lef"
+    lef = Path(VIEWS) / "imslice.lef"
     if not lef.is_file():
         pytest.skip("no committed views/lib/imslice.lef")
     _, classes = block.lef_sizes(lef.read_text())
@@ -70,22 +75,45 @@ def test_fault_pair_crossed_is_caught(tmp_path):
 @needs_tools
 def test_fault_vref_stripe_floating_fails_power_grid(flow):
     out = OUT / "fault_vref_float"
-    block.main(["--netlist", str(NETLIST), "--out", str(out), "--fault", "vref_float", "--skip-signoff"])
+    block.main(["--netlist", str(NETLIST), "--out", str(out), "--fault", "vref_float", "--stop-after-pg"] + COMMON)
     res = json.loads((out / "result.json").read_text())
     assert res["openroad"]["pg"]["VREF"] == "FAIL"
     assert res["openroad"]["pg"]["VDD"] == "PASS"
 
 
-@needs_tools
-def test_fault_vref_stripe_off_track_fails_power_grid(flow):
+def _views_with_tap_vref_pin(flow, dst):
+    """The views themselves when a cell already has a VREF pin; otherwise a TEST-ONLY copy of the views in which the tap carries a Metal3 VREF pin on track 6 (what a
+    Vref-carrying tap or bias cell will have). No library cell has a VREF pin yet; this copy only
+    proves that the flow connects such pins and that check_power_grid catches a misplaced stripe."""
     _, res = flow
-    if not res["vref_pin_cells"]:
-        pytest.skip("no cell has a VREF pin yet: a stripe off its track touches no pin to miss "
-                    "(the floating-stripe fault above is the VREF check that bites today)")
-    out = OUT / "fault_vref_off"
-    block.main(["--netlist", str(NETLIST), "--out", str(out), "--fault", "vref_off", "--skip-signoff"])
+    src = Path(res["views"]) if Path(res["views"]).is_absolute() else REPO / res["views"]
+    if res["vref_pin_cells"]:
+        return src
+    shutil.copytree(src, dst)
+    lef = dst / "imslice.lef"
+    text = lef.read_text()
+    m = re.search(r"MACRO tap\b.*?SIZE ([\d.]+) BY", text, re.S)
+    y = block.tech.track_y(int(block.tech.template("vref.track")))
+    w = block.tech.rule("Mn.a") / 2
+    pin = (f"  PIN VREF\n    DIRECTION INOUT ;\n    USE POWER ;\n    PORT\n      LAYER Metal3 ;\n"
+           f"        RECT 0 {y - w:.3f} {m.group(1)} {y + w:.3f} ;\n    END\n  END VREF\n")
+    i = text.index("  END VSS\n", m.start()) + len("  END VSS\n")
+    lef.write_text(text[:i] + pin + text[i:])
+    return dst
+
+
+@needs_tools
+@pytest.mark.parametrize("fault,expect", [(None, "PASS"), ("vref_off", "FAIL")])
+def test_vref_pins_connect_and_stripe_off_track_fails(flow, tmp_path, fault, expect):
+    v = _views_with_tap_vref_pin(flow, tmp_path / "views")
+    out = tmp_path / "run"
+    block.main(["--netlist", str(NETLIST), "--out", str(out), "--views", str(v), "--stop-after-pg",
+                "--cells", CELLS]
+               + (["--fault", fault] if fault else []))
     res = json.loads((out / "result.json").read_text())
-    assert res["openroad"]["pg"]["VREF"] == "FAIL"
+    assert res["vref_pin_cells"]
+    assert res["openroad"]["pg"]["VREF"] == expect
+    assert res["openroad"]["pg"]["VDD"] == "PASS"
 
 
 def _faulty_gds(fault):
