@@ -412,13 +412,14 @@ def main(argv=None):
     ap.add_argument("--util", type=float, default=0.5)
     ap.add_argument("--report", default=None, help="write the Markdown report (and PNG beside it)")
     ap.add_argument("--skip-signoff", action="store_true")
+    ap.add_argument("--note", default="", help="a sentence added to the report (e.g. where the inputs came from)")
     ap.add_argument("--stop-after-pg", action="store_true", help="stop after the power-grid check (tests)")
     ap.add_argument("--reuse", action="store_true", help="keep the routed result of an earlier run in --out")
     ap.add_argument("--fault", choices=("vref_off", "vref_float", "cut_net", "m2_short_gap"))
     a = ap.parse_args(argv)
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    res = {"fault": a.fault}
+    res = {"fault": a.fault, "note": a.note}
     try:
         top, ports, insts = parse_netlist(a.netlist)
         a.top = a.top or top
@@ -434,6 +435,8 @@ def main(argv=None):
             v = Path(a.views).resolve()
             log(f"views: {v} (committed LEF, site LEF, Liberty typ/slow)")
         res["views"] = str(v.relative_to(REPO)) if v.is_relative_to(REPO) else str(v)
+        cd = Path(a.cells).resolve()
+        res["cells"] = str(cd.relative_to(REPO)) if cd.is_relative_to(REPO) else str(cd)
         sizes, classes = lef_sizes((v / "imslice.lef").read_text())
         missing_gds = [c for c in sizes if not (Path(a.cells) / f"{c}.gds").is_file()]
         if missing_gds:
@@ -478,6 +481,7 @@ def main(argv=None):
             if m and "timing ()" not in m.group(1):
                 untimed.append(c)
         res["untimed_cells"] = untimed
+        res["n_insts"] = len(insts)
         lens, placed = wire_lengths(out)
         res["wirelength"] = round(sum(lens.values()), 2)
         res["pairs"] = []
@@ -563,7 +567,7 @@ def write_report(res, path, gds, top):
          f"`make block` (flow/block.py, flow/block.tcl); netlist tests/cases/{top}.v (every cell of the library). Generated; numbers from "
          f"build/block/result.json.", "",
          "| item | value |", "|---|---|",
-         f"| cells (logic / all placed) | {sum(v for k, v in res['cell_counts'].items() if k.startswith('dcvs'))} / "
+         f"| cells (netlist / all placed incl. taps, end caps, fills) | {res['n_insts']} / "
          f"{sum(res['cell_counts'].values())} |",
          "| cell mix | " + ", ".join(f"{k} {v}" for k, v in sorted(res['cell_counts'].items())) + " |",
          f"| core | {res['core'][0]} x {res['core'][1]} um ({res['core_area']} um2) |",
@@ -585,7 +589,7 @@ def write_report(res, path, gds, top):
                                capture_output=True, text=True).stdout.strip()
     except OSError:
         src, dirty = "unknown", ""
-    L.append(f"| views | {res['views']} |")
+    L.append(f"| views (LEF/Liberty) / cell GDS+CDL | {res['views']} / {res['cells']} |")
     L.append(f"| LEF/Liberty source | {src_dir} at {src}{' + local changes' if dirty else ''} "
              "(virtual clock; the period is a reference, not a target) |")
     L += [f"| parasitics | {'OpenROAD extract_parasitics (kit rcx patterns), SPEF' if res['spef'] else 'none (no SPEF)'} |",
@@ -608,6 +612,7 @@ def write_report(res, path, gds, top):
           *([f"Cells with no timing arcs in the Liberty (DSL: datasheet instead), so paths through them are not "
              f"timed: {', '.join(res['untimed_cells'])}."] if res.get("untimed_cells") else []),
           "No buffers on the slice site: repair_design, CTS and timing-driven placement are skipped.", "",
+          *([res["note"]] if res.get("note") else []), "",
           f"![routed block]({png.name})", ""]
     path.write_text("\n".join(L))
 
