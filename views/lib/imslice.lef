@@ -2,6 +2,75 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO cmos2diff
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cmos2diff 0 0 ;
+  SIZE 3.84 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 1.32 2.26 2.04 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.74 0.82 2.46 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 0.9 1.3 1.62 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 3.84 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.995 0.865 2.205 ;
+      RECT 0.135 0.4 0.375 0.775 ;
+      RECT 0.575 1.575 1.825 1.785 ;
+      RECT 1.055 1.155 3.745 1.365 ;
+      RECT 1.065 0.22 1.305 0.775 ;
+      RECT 1.56 4.265 1.8 4.64 ;
+      RECT 1.575 0.4 1.815 0.775 ;
+      RECT 2.015 1.575 3.265 1.785 ;
+      RECT 2.52 0.22 2.76 0.775 ;
+      RECT 2.52 4.265 2.76 4.82 ;
+      RECT 3.465 0.4 3.705 0.775 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 2.245 ;
+      RECT 1.58 0.4 1.78 4.64 ;
+      RECT 3.5 0.4 3.7 1.405 ;
+  END
+END cmos2diff
+
 MACRO dcvs_maj3_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -674,6 +743,457 @@ MACRO dcvs_xor2_x2
   END
 END dcvs_xor2_x2
 
+MACRO diff2cmos
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN diff2cmos 0 0 ;
+  SIZE 3.84 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.32 1.3 2.04 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 0.9 1.78 1.62 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 0.9 0.82 1.62 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 3.84 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.155 0.865 1.365 ;
+      RECT 0.135 0.4 0.375 0.775 ;
+      RECT 0.135 4.265 0.375 4.64 ;
+      RECT 0.575 2.835 2.785 3.045 ;
+      RECT 1.055 1.155 1.825 1.365 ;
+      RECT 1.055 1.575 3.265 1.785 ;
+      RECT 1.08 0.22 1.32 0.775 ;
+      RECT 1.08 4.265 1.32 4.82 ;
+      RECT 2.015 2.415 3.265 2.625 ;
+      RECT 2.025 0.4 2.265 0.775 ;
+      RECT 2.025 4.265 2.265 4.64 ;
+      RECT 2.535 0.4 2.775 0.775 ;
+      RECT 2.535 4.265 2.775 4.64 ;
+      RECT 3.465 0.22 3.705 0.775 ;
+      RECT 3.465 4.265 3.705 4.82 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 2.06 0.4 2.26 4.64 ;
+      RECT 2.54 0.4 2.74 4.64 ;
+  END
+END diff2cmos
+
+MACRO dsl_load
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dsl_load 0 0 ;
+  SIZE 3.36 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 3.42 1.3 4.14 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 0.9 1.78 1.62 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 1.32 2.26 2.04 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.54 0.9 2.74 1.62 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 3.36 5.26 ;
+    END
+  END VDD
+  PIN VREF
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 2.42 3.36 2.62 ;
+    END
+  END VREF
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.575 2.305 1.785 ;
+      RECT 0.095 2.415 0.865 2.625 ;
+      RECT 0.135 0.4 0.375 0.775 ;
+      RECT 0.6 4.265 0.84 4.64 ;
+      RECT 1.055 1.155 1.825 1.365 ;
+      RECT 1.055 3.675 2.305 3.885 ;
+      RECT 1.065 0.4 1.305 0.775 ;
+      RECT 1.56 4.265 1.8 4.82 ;
+      RECT 1.575 0.4 1.815 0.775 ;
+      RECT 2.015 2.415 3.265 2.625 ;
+      RECT 2.495 1.155 3.265 1.365 ;
+      RECT 2.52 0.4 2.76 0.775 ;
+      RECT 2.52 4.265 2.76 4.64 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 1.825 ;
+      RECT 0.14 2.16 0.34 2.88 ;
+      RECT 0.62 1.535 0.82 4.64 ;
+      RECT 1.1 0.4 1.3 3.42 ;
+      RECT 1.58 0.4 1.78 0.9 ;
+      RECT 2.54 0.4 2.74 0.9 ;
+      RECT 2.54 1.62 2.74 4.64 ;
+      RECT 3.02 2.16 3.22 2.88 ;
+  END
+END dsl_load
+
+MACRO dsl_nand2_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dsl_nand2_x1 0 0 ;
+  SIZE 10.08 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.42 2.58 5.62 3.3 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.9 3.42 6.1 4.14 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.26 0.9 9.46 1.62 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.74 2.58 9.94 3.3 ;
+    END
+  END B_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 0.9 0.82 1.62 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.74 1.3 2.46 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 10.08 5.26 ;
+    END
+  END VDD
+  PIN VREF
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 2.42 10.08 2.62 ;
+    END
+  END VREF
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 10.08 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.155 0.865 1.365 ;
+      RECT 0.135 0.4 0.375 0.775 ;
+      RECT 0.575 2.415 4.705 2.625 ;
+      RECT 1.055 1.155 4.225 1.365 ;
+      RECT 1.055 1.995 3.265 2.205 ;
+      RECT 1.08 0.4 1.32 0.775 ;
+      RECT 1.535 3.255 8.545 3.465 ;
+      RECT 2.04 0.22 2.28 0.775 ;
+      RECT 2.495 1.575 9.025 1.785 ;
+      RECT 3 0.4 3.24 0.775 ;
+      RECT 3.455 1.995 7.105 2.205 ;
+      RECT 3.945 0.4 4.185 0.775 ;
+      RECT 4.44 4.265 4.68 4.64 ;
+      RECT 4.455 0.4 4.695 0.775 ;
+      RECT 4.895 2.415 5.665 2.625 ;
+      RECT 4.895 3.675 6.145 3.885 ;
+      RECT 5.375 2.835 7.585 3.045 ;
+      RECT 5.385 0.4 5.625 0.775 ;
+      RECT 5.4 4.265 5.64 4.82 ;
+      RECT 5.855 1.155 9.505 1.365 ;
+      RECT 5.895 0.4 6.135 0.775 ;
+      RECT 6.335 2.415 7.585 2.625 ;
+      RECT 6.345 4.265 6.585 4.64 ;
+      RECT 6.825 0.4 7.065 0.775 ;
+      RECT 6.855 4.265 7.095 4.64 ;
+      RECT 7.335 0.4 7.575 0.775 ;
+      RECT 7.775 2.415 8.545 2.625 ;
+      RECT 7.785 4.265 8.025 4.82 ;
+      RECT 8.265 0.4 8.505 0.775 ;
+      RECT 8.295 4.265 8.535 4.64 ;
+      RECT 8.735 2.415 9.505 2.625 ;
+      RECT 8.735 2.835 9.985 3.045 ;
+      RECT 8.775 0.4 9.015 0.775 ;
+      RECT 9.24 4.265 9.48 4.82 ;
+      RECT 9.705 0.4 9.945 0.775 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 1.405 ;
+      RECT 1.1 0.4 1.3 1.405 ;
+      RECT 3.02 0.4 3.22 2.245 ;
+      RECT 3.98 0.4 4.18 1.405 ;
+      RECT 4.46 0.4 4.66 4.64 ;
+      RECT 4.94 2.16 5.14 2.88 ;
+      RECT 5.42 0.4 5.62 2.58 ;
+      RECT 5.9 0.4 6.1 3.42 ;
+      RECT 6.38 1.535 6.58 4.64 ;
+      RECT 6.86 0.4 7.06 4.64 ;
+      RECT 7.34 0.4 7.54 1.405 ;
+      RECT 7.34 2.16 7.54 2.88 ;
+      RECT 7.82 2.16 8.02 2.88 ;
+      RECT 8.3 0.4 8.5 4.64 ;
+      RECT 8.78 0.4 8.98 1.825 ;
+      RECT 8.78 2.16 8.98 2.88 ;
+      RECT 9.74 0.4 9.94 2.58 ;
+  END
+END dsl_nand2_x1
+
+MACRO dsl_xor2_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dsl_xor2_x1 0 0 ;
+  SIZE 12.48 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.82 0.9 8.02 1.62 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 8.3 0.9 8.5 1.62 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 11.18 3 11.38 3.72 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 11.66 3.42 11.86 4.14 ;
+    END
+  END B_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 3.42 1.3 4.14 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 2.58 1.78 3.3 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 12.48 5.26 ;
+    END
+  END VDD
+  PIN VREF
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 2.42 12.48 2.62 ;
+    END
+  END VREF
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 12.48 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 3.255 4.225 3.465 ;
+      RECT 0.135 0.4 0.375 0.775 ;
+      RECT 0.575 1.575 10.465 1.785 ;
+      RECT 1.055 2.835 1.825 3.045 ;
+      RECT 1.055 3.675 3.265 3.885 ;
+      RECT 1.08 0.4 1.32 0.775 ;
+      RECT 1.535 1.995 9.025 2.205 ;
+      RECT 2.015 1.155 6.145 1.365 ;
+      RECT 2.04 0.4 2.28 0.775 ;
+      RECT 3 0.4 3.24 0.775 ;
+      RECT 3.96 0.4 4.2 0.775 ;
+      RECT 4.415 3.675 10.945 3.885 ;
+      RECT 4.92 0.22 5.16 0.775 ;
+      RECT 5.375 2.835 10.945 3.045 ;
+      RECT 5.855 2.415 7.105 2.625 ;
+      RECT 5.865 0.4 6.105 0.775 ;
+      RECT 6.375 0.4 6.615 0.775 ;
+      RECT 6.84 4.265 7.08 4.64 ;
+      RECT 7.295 1.155 8.065 1.365 ;
+      RECT 7.295 3.255 11.425 3.465 ;
+      RECT 7.305 0.4 7.545 0.775 ;
+      RECT 7.785 4.265 8.025 4.82 ;
+      RECT 7.815 0.4 8.055 0.775 ;
+      RECT 8.255 1.155 9.505 1.365 ;
+      RECT 8.255 2.415 9.505 2.625 ;
+      RECT 8.295 4.265 8.535 4.64 ;
+      RECT 8.745 0.4 8.985 0.775 ;
+      RECT 9.24 4.265 9.48 4.82 ;
+      RECT 9.255 0.4 9.495 0.775 ;
+      RECT 9.695 2.415 10.465 2.625 ;
+      RECT 10.185 0.4 10.425 0.775 ;
+      RECT 10.185 4.265 10.425 4.64 ;
+      RECT 10.695 0.4 10.935 0.775 ;
+      RECT 10.695 4.265 10.935 4.64 ;
+      RECT 11.135 2.415 12.385 2.625 ;
+      RECT 11.135 3.675 11.905 3.885 ;
+      RECT 11.64 0.4 11.88 0.775 ;
+      RECT 11.64 4.265 11.88 4.82 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 3.505 ;
+      RECT 1.1 0.4 1.3 3.085 ;
+      RECT 2.06 0.4 2.26 1.405 ;
+      RECT 3.02 0.4 3.22 3.925 ;
+      RECT 3.98 0.4 4.18 3.505 ;
+      RECT 5.9 0.4 6.1 1.405 ;
+      RECT 5.9 2.16 6.1 2.88 ;
+      RECT 6.38 0.4 6.58 3.925 ;
+      RECT 6.86 1.535 7.06 4.64 ;
+      RECT 7.34 0.4 7.54 3.505 ;
+      RECT 7.82 0.4 8.02 0.9 ;
+      RECT 8.3 1.955 8.5 4.64 ;
+      RECT 8.78 0.4 8.98 2.245 ;
+      RECT 9.26 0.4 9.46 1.405 ;
+      RECT 9.26 2.16 9.46 2.88 ;
+      RECT 9.74 2.16 9.94 2.88 ;
+      RECT 10.22 0.4 10.42 1.825 ;
+      RECT 10.22 2.795 10.42 4.64 ;
+      RECT 10.7 0.4 10.9 3.085 ;
+      RECT 10.7 3.635 10.9 4.64 ;
+      RECT 11.66 0.4 11.86 3.42 ;
+      RECT 12.14 2.16 12.34 2.88 ;
+  END
+END dsl_xor2_x1
+
 MACRO endcap_left
   CLASS ENDCAP PRE ;
   ORIGIN 0 0 ;
@@ -840,5 +1360,54 @@ MACRO tap
       RECT 0.59 4.655 0.85 4.82 ;
   END
 END tap
+
+MACRO vref_bias
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN vref_bias 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.4 5.26 ;
+    END
+  END VDD
+  PIN VREF
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 2.42 2.4 2.62 ;
+    END
+  END VREF
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 2.415 0.865 2.625 ;
+      RECT 0.135 0.4 0.375 0.775 ;
+      RECT 0.135 4.265 0.375 4.64 ;
+      RECT 1.055 1.155 1.825 1.365 ;
+      RECT 1.08 0.4 1.32 0.775 ;
+      RECT 1.08 4.265 1.32 4.82 ;
+      RECT 2.025 0.22 2.265 0.775 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 0.62 2.16 0.82 2.88 ;
+      RECT 1.1 0.4 1.3 1.405 ;
+  END
+END vref_bias
 
 END LIBRARY
