@@ -69,7 +69,7 @@ $(KPEX_VENV)/.stamp: requirements-kpex.txt
 	fi
 
 pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and klayout-pex; writes reports/extraction.md
-	$(PY) extraction/run_all.py --func -j $(JOBS)
+	$(PY) extraction/run_all.py --func --timing -j $(JOBS)
 
 char block: ## (not built yet: see the open issues)
 	@echo "make $@: not built yet (see issues 5 and 6)"; exit 1

@@ -435,6 +435,12 @@ def net_caps(path, cell) -> dict[str, float]:
     return dict(tot)
 
 
+def pair_cap(path, cell, a, b) -> float:
+    """Capacitance in fF between net a and net b (sub-nodes included)."""
+    _, _, _, cs = read_subckt(Path(path).read_text(errors="replace"), cell)
+    return sum(_num(v) for _, x, y, v in cs if {x.split("__")[0], y.split("__")[0]} == {a, b}) * 1e15
+
+
 LOGICAL = {"Y": "Q", "Y_N": "QB"}
 
 

@@ -11,6 +11,7 @@ never pass marks; the device check and the functional check are real checks.
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import sys
 import time
@@ -43,6 +44,7 @@ def one(gds: str, cell: str, engine: str, mode: str, func: bool) -> dict:
     r.update(path=str(p), extractor=pex.extractor_of(p), dev_ok=ok, dev_why=why, n_dev=len(devs),
              sizes=sorted({(m, round(w, 3), round(l_, 3)) for m, *_x, w, l_ in devs}),
              caps={k: caps.get(k) for k in ("Y", "Y_N")},
+             gnd={k: pex.pair_cap(p, cell, k, "VSS") for k in ("Y", "Y_N")},
              n_r=sum(1 for l_ in Path(p).read_text().splitlines() if l_.startswith("R")),
              n_c=sum(1 for l_ in Path(p).read_text().splitlines() if l_.startswith("C")))
     if not ok:
@@ -70,6 +72,24 @@ def schematic(gds: str, cell: str) -> dict:
     return r
 
 
+def timing(gds: str, cell: str, engine: str, mode: str) -> dict:
+    """FO4 delay trend at typ (helper-4's dcvs_fo4: every stage, driver and loads is the same netlist)."""
+    from characterisation import benches, spice
+    t0 = time.time()
+    r = {"cell": cell, "engine": engine, "mode": mode, "kind": "fo4", "status": "ok", "why": ""}
+    try:
+        if engine == "schematic":
+            m = pex.schematic_model(Path(gds).with_suffix(".cdl"), cell)
+        else:
+            m = pex.gate_model(pex.OUT / f"{engine}_{mode}" / f"{cell}.spice", cell)
+        tm = benches.dcvs_fo4(m, spice.CORNERS["typ"], pex.OUT / "fo4" / f"{engine}_{mode}" / cell)
+        r.update(avg=tm.avg, ok=tm.ok, power=tm.power, vmin=tm.vmin, vmax=tm.vmax)
+    except (pex.PexError, OSError) as e:
+        r.update(status="error", why=str(e))
+    r["seconds"] = time.time() - t0
+    return r
+
+
 def fmt_sizes(sizes):
     out = []
     for m, w, l_ in sizes:
@@ -77,7 +97,7 @@ def fmt_sizes(sizes):
     return ", ".join(out)
 
 
-def report(results, path: Path, func: bool, secs: float):
+def report(results, path: Path, func: bool, secs: float, fo4=()):
     cells = sorted({r["cell"] for r in results})
     by = {(r["cell"], r["engine"], r["mode"]): r for r in results}
     L = ["# Parasitic extraction of the DCVS cells",
@@ -93,15 +113,18 @@ def report(results, path: Path, func: bool, secs: float):
          "C(Y), C(Y_N): total capacitance in fF on the output net (every C card touching the net or one of its",
          "resistor sub-nodes, couplings counted in full; wells tied to their rail, substrate = VSS).",
          "",
-         "| cell | extractor | mode | devices | sizes W/L (um) | device check | C(Y) fF | C(Y_N) fF | R cards | C cards |"
+         "C(Y,VSS): the part of C(Y) that goes to VSS (substrate and ground). Magic R+C lumps much more here than",
+         "Magic C does (its extresist sub-node caps to node 0), so Magic R+C totals run high: read them with care.",
+         "",
+         "| cell | extractor | mode | devices | sizes W/L (um) | device check | C(Y) fF | C(Y_N) fF | C(Y,VSS) fF | R cards | C cards |"
          + (" functional typ / slow |" if func else ""),
-         "|---|---|---|---|---|---|---|---|---|---|" + ("---|" if func else "")]
+         "|---|---|---|---|---|---|---|---|---|---|---|" + ("---|" if func else "")]
     notes = []
     for c in cells:
         rs = by.get((c, "schematic", "-"))
         if rs is not None:
             f = rs["func"]
-            L.append(f"| {c} | schematic (CDL, no parasitics) | - | | | | | | | | "
+            L.append(f"| {c} | schematic (CDL, no parasitics) | - | | | | | | | | | "
                      + " / ".join(("pass" if f[k][0] else "FAIL") + f" ({f[k][1]} windows)" for k in ("typ", "slow")) + " |")
         for e, m in CONFIGS:
             r = by.get((c, e, m))
@@ -110,7 +133,7 @@ def report(results, path: Path, func: bool, secs: float):
             name = ENGINE_NAME[e]
             mode = "C" if m == "C" else "R+C"
             if r["status"] in ("skipped", "error"):
-                L.append(f"| {c} | {name} | {mode} | {r['status']} | | | | | | |" + (" |" if func else ""))
+                L.append(f"| {c} | {name} | {mode} | {r['status']} | | | | | | | |" + (" |" if func else ""))
                 notes.append(f"- {c} {name} {mode}: {r['status']}: {r['why']}")
                 continue
             cy, cyn = r["caps"]["Y"], r["caps"]["Y_N"]
@@ -118,11 +141,34 @@ def report(results, path: Path, func: bool, secs: float):
             if not r["dev_ok"]:
                 notes.append(f"- {c} {name} {mode}: device mismatch: " + "; ".join(r["dev_why"]))
             row = (f"| {c} | {name} | {mode} | {r['n_dev']} | {fmt_sizes(r['sizes'])} | {dc} | "
-                   f"{cy:.3f} | {cyn:.3f} | {r['n_r']} | {r['n_c']} |")
+                   f"{cy:.3f} | {cyn:.3f} | {r['gnd']['Y']:.3f} | {r['n_r']} | {r['n_c']} |")
             if func:
                 f = r.get("func", {})
                 row += " " + " / ".join(("pass" if f[k][0] else "FAIL") + f" ({f[k][1]} windows)" for k in ("typ", "slow")) + " |"
             L.append(row)
+    if fo4:
+        fb = {(r["cell"], r["engine"], r["mode"]): r for r in fo4}
+        heads = [("schematic", "-")] + CONFIGS
+        L += ["", "## FO4 delay trend at typ (mos_tt, 27 C, 1.2 V)", "",
+              "characterisation/benches.dcvs_fo4: ideal source -> two stages -> DUT at fan-out 4 (3 dummies) -> 4 loads,",
+              "every instance the same netlist; average of the four Q/QB edges, in ps. The schematic has no parasitics",
+              "and no junction areas (the CDL carries no ad/as), so it is the lower bound. A trend, not a pass mark.", "",
+              "| cell | " + " | ".join("schematic" if e == "schematic" else f"{ENGINE_NAME[e]} {'C' if m == 'C' else 'R+C'}"
+                                       for e, m in heads) + " |",
+              "|---|" + "---|" * len(heads)]
+        for c in sorted({r["cell"] for r in fo4}):
+            cellv = []
+            for e, m in heads:
+                r = fb.get((c, e, m))
+                if r is None:
+                    cellv.append("-")
+                elif not r.get("avg"):
+                    sw = (f" (DUT output {r['vmin']:.2f}..{r['vmax']:.2f} V)"
+                          if r.get("vmin") is not None and r.get("vmax") is not None else "")
+                    cellv.append("no switching" + sw)
+                else:
+                    cellv.append(f"{r['avg'] * 1e12:.1f}" + ("" if r.get("ok") else " (not full swing)"))
+            L.append(f"| {c} | " + " | ".join(cellv) + " |")
     L += ["", f"{len(results)} extractions of {len(cells)} cells in {secs:.0f} s."]
     if notes:
         L += ["", "## Notes", ""] + notes
@@ -137,7 +183,17 @@ def main(argv=None):
     ap.add_argument("--report", default=str(ROOT / "reports/extraction.md"))
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--func", action="store_true", help="also run the functional check at typ and slow")
+    ap.add_argument("--report-only", action="store_true",
+                    help="rewrite the report from build/extraction/results.json of the last run")
+    ap.add_argument("--timing", action="store_true",
+                    help="also an FO4 delay trend at typ for the cells without _tt (after the extractions)")
     a = ap.parse_args(argv)
+    saved = pex.OUT / "results.json"
+    if a.report_only:
+        d = json.loads(saved.read_text())
+        report(d["results"], Path(a.report), d["func"], d["seconds"], d["fo4"])
+        print(f"pex: wrote {a.report} from {saved}")
+        return 0
     gdss = sorted(Path(a.cells).glob("dcvs_*.gds"))
     if not gdss:
         print(f"pex: no dcvs_*.gds in {a.cells} (run `make cells`)", file=sys.stderr)
@@ -164,13 +220,31 @@ def main(argv=None):
             print(f"[{k} of {n}, {time.time() - t0:.1f} s] {r['cell']} {r['engine']} {r['mode']}: {r['status']}"
                   f"{extra} ({r['seconds']:.1f} s)" + (f" -- {r['why']}" if r["why"] and r["status"] == "error" else ""),
                   flush=True)
-    report(results, Path(a.report), a.func, time.time() - t0)
+    fo4 = []
+    if a.timing:
+        tj = [(str(g), g.stem, e, m) for g in gdss if not g.stem.endswith("_tt")
+              for e, m in [("schematic", "-")] + CONFIGS]
+        done = {(r["cell"], r["engine"], r["mode"]) for r in results if r["status"] not in ("skipped", "error")}
+        tj = [j for j in tj if j[2] == "schematic" or (j[1], j[2], j[3]) in done]
+        print(f"pex: FO4 delay trend at typ, {len(tj)} runs", flush=True)
+        with ProcessPoolExecutor(max_workers=a.jobs) as ex:
+            futs = [ex.submit(timing, *j) for j in tj]
+            for k, f in enumerate(as_completed(futs), 1):
+                r = f.result()
+                fo4.append(r)
+                v = f"{r['avg'] * 1e12:.1f} ps" if r.get("avg") else f"none ({r['why']})"
+                print(f"[fo4 {k} of {len(tj)}, {time.time() - t0:.1f} s] {r['cell']} {r['engine']} {r['mode']}: "
+                      f"avg delay {v} ({r['seconds']:.1f} s)", flush=True)
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_text(json.dumps({"results": results, "func": a.func, "seconds": time.time() - t0, "fo4": fo4},
+                                indent=1, default=str))
+    report(results, Path(a.report), a.func, time.time() - t0, fo4)
     print(f"pex: wrote {a.report}")
     fails = [r for r in results if r.get("func") and not all(v[0] for v in r["func"].values())]
     if fails:
         path = Path(a.report)
         L = path.read_text().splitlines()
-        L += ["## Functional failures", "",
+        L += ["", "## Functional failures", "",
               "The functional check is a real check (every input vector, each after one of the opposite output,",
               "held 1.5 ns; Q and QB within 10 % of the rails). It failed on:", ""]
         for r in sorted(fails, key=lambda r: (r["cell"], r["engine"], r["mode"])):
