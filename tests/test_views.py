@@ -246,3 +246,24 @@ def test_extract_wrap_ties_wells_and_rejects_shared_bulk():
     bad = flat.replace("X1 Y A VSS sub", "X1 Y A VSS w_1#")      # planted: one well under both types
     with pytest.raises(ViewError, match="bulk of both"):
         wrap(bad, "c", ["A", "Y", "Y_N", "VDD", "VSS"])
+
+
+def test_build_views_missing_gds_named(tmp_path):
+    (tmp_path / "gds").mkdir()
+    r = subprocess.run([sys.executable, "views/build_views.py", "--cells", str(tmp_path / "gds"), "--out",
+                        str(tmp_path / "out"), "--desc", str(CASE / "cells"), "--chardata", str(CASE / "chardata")],
+                       cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "views_tnand.cell:2: views_tnand: no GDS" in r.stderr, r.stderr
+
+
+def test_lef_label_off_any_shape_named(tmp_path):
+    import klayout.db as db
+    gds = make_gds.make(tmp_path / "gds")
+    ly = db.Layout()
+    ly.read(str(gds / "views_tnand.gds"))
+    c = ly.cell("views_tnand")
+    c.shapes(ly.layer(10, 25)).insert(db.Text("Q", 100, 100))     # planted: a label on no Metal2
+    ly.write(str(gds / "views_tnand.gds"))
+    with pytest.raises(ViewError, match="views_tnand: label 'Q' on Metal2 lies on no Metal2 shape"):
+        build_views.read_shapes(gds / "views_tnand.gds", "views_tnand")
