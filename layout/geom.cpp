@@ -96,6 +96,7 @@ route::Geometry router_geometry(const Dims& d, int wn, int wp) {
   g.m2_space = nm(rule("Mn.b"));
   g.m2_end = d.m2_end;
   g.pin_half = d.pin_half;
+  g.vref_track = (int)std::lround(slice_num("vref.track"));
   return g;
 }
 
@@ -140,7 +141,8 @@ Cell dcvs_cell(const netlist::Netlist& n, const place::Placement& p, const route
     for (auto& it : row.items) {
       long x = X(it.col);
       if (it.gate) {
-        const auto& nr = r.nets.at(it.net);
+        std::string sub = it.net + "#" + std::to_string(it.col);  // VREF: one wire per gate
+        const auto& nr = r.nets.count(sub) ? r.nets.at(sub) : r.nets.at(it.net);
         long ty = Y(nr.track);
         long y1 = pm ? ty - d.pad / 2 : g.bot - nm(rule("Gat.c"));
         long y2 = pm ? g.top + nm(rule("Gat.c")) : ty + d.pad / 2;
@@ -163,13 +165,26 @@ Cell dcvs_cell(const netlist::Netlist& n, const place::Placement& p, const route
       c.rects.push_back({"Metal2", x - d.m2_w / 2, std::min(vy, ty) - d.m2_end, x + d.m2_w / 2, std::max(vy, ty) + d.m2_end});
     }
   }
+  bool vref_done = false;
   for (auto& [net, nr] : r.nets) {
     long ty = Y(nr.track);
-    c.rects.push_back({"Metal1", X(nr.lo) - d.wire_end, ty - d.wire_w / 2, X(nr.hi) + d.wire_end, ty + d.wire_w / 2, "wire:" + net});
+    c.rects.push_back({"Metal1", X(nr.lo) - d.wire_end, ty - d.wire_w / 2, X(nr.hi) + d.wire_end, ty + d.wire_w / 2, "wire:" + net.substr(0, net.find('#'))});
     if (nr.pin >= 0) {
       long x = X(nr.pin);
       c.rects.push_back({"Via1", x - 95, ty - 95, x + 95, ty + 95});
       c.rects.push_back({"Metal2", x - d.m2_w / 2, ty - d.pin_half, x + d.m2_w / 2, ty + d.pin_half});
+      if (net == "VREF" || net.rfind("VREF#", 0) == 0) {
+        // VREF pin: the Metal3 stripe on the Vref track across the cell, Via2 down to the stub
+        long m3h = nm(rule("Mn.a")) / 2, v2 = nm(rule("Vn.a")) / 2;
+        c.rects.push_back({"Via2", x - v2, ty - v2, x + v2, ty + v2, "vref_via2"});
+        if (!vref_done) {
+          c.rects.push_back({"Metal3", 0, ty - m3h, c.width, ty + m3h, "vref_strap"});
+          c.rects.push_back({"Metal3.pin", 0, ty - m3h, c.width, ty + m3h});
+          c.labels.push_back({"Metal3.text", x, ty, "VREF"});
+          vref_done = true;
+        }
+        continue;
+      }
       c.rects.push_back({"Metal2.pin", x - d.m2_w / 2, ty - d.pin_half, x + d.m2_w / 2, ty + d.pin_half});
       c.labels.push_back({"Metal2.text", x, ty, net});
     }

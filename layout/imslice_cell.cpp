@@ -1,6 +1,7 @@
 // imslice_cell CELLFILE --out DIR [--placer z3|greedy]
 // Reads one cell description, builds the netlist (CDL), places (greedy and z3), routes (z3) and
 // writes DIR/NAME.cdl, DIR/NAME.rects (rectangles for layout/write_gds.py) and DIR/NAME.place.json.
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -26,7 +27,7 @@ int main(int argc, char** argv) {
     auto spec = netlist::read_cell(file);
     layout::Cell cell;
     std::ofstream js(out + "/" + spec.name + ".place.json");
-    if (spec.style == "dcvs") {
+    if (!netlist::build_netlist(spec).devices.empty()) {  // every style with devices
       auto n = netlist::build_netlist(spec);
       std::ofstream(out + "/" + spec.name + ".cdl") << netlist::to_cdl(n);
       auto g = place::greedy(n);
@@ -46,7 +47,15 @@ int main(int argc, char** argv) {
         p.solver = "ortools";
         if (p.width > g.width) throw std::runtime_error(placement_file + ": placement wider than greedy");
       } else {
-        p = placer == "greedy" ? g : place::z3_place(n, g.width, spec.budget_s);
+        // non-DCVS styles (DSL etc.: many nets) also bound the nets crossing a column by the tracks
+        // free for wires (the Vref track is kept for the VREF drops)
+        int max_tracks = 0;
+        if (spec.style != "dcvs") {
+          auto rg0 = layout::router_geometry(layout::dims(), (int)(spec.wn * 1000 + 0.5), (int)(spec.wp * 1000 + 0.5));
+          bool vref = std::find(n.pins.begin(), n.pins.end(), "VREF") != n.pins.end();
+          max_tracks = rg0.track_hi - rg0.track_lo + 1 - (vref ? 1 : 0);
+        }
+        p = placer == "greedy" ? g : place::z3_place(n, g.width, spec.budget_s, max_tracks);
       }
       std::string bad = place::check(n, p);
       if (!bad.empty()) throw std::runtime_error(file + ": " + spec.name + ": placement inconsistent: " + bad);

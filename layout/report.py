@@ -29,6 +29,47 @@ def lef_sizes():
     return sizes
 
 
+def dc_section(out):
+    """Vref bias DC and DSL swing against Vref (schematic level, netlists/dc_bench.py)."""
+    need = ["vref_bias", "cmos2diff", "dsl_load", "diff2cmos"]
+    gates = {"dsl_nand2_x1": lambda x: 1 - (x[0] & x[1]), "dsl_xor2_x1": lambda x: x[0] ^ x[1]}
+    if not all((out / f"{k}.cdl").exists() for k in need):
+        return []
+    sys.path.insert(0, str(ROOT))
+    from characterisation import spice
+    from netlists import dc_bench as b
+    run = ROOT / "build/dc_bench"
+    L = ["", "## Vref bias and DSL cells: DC at schematic level (netlists/dc_bench.py, tests/test_dsl.py)", "",
+         "| corner | V(VREF) of vref_bias | window (VDD/2+0.10 .. VDD-0.20) | static current |", "|---|---|---|---|"]
+    cdl = (out / "vref_bias.cdl").read_text()
+    for c in ("typ", "slow"):
+        v = b.vref_dc(cdl, "vref_bias", c, run / f"vb_{c}")
+        lo, hi = b.vref_window(spice.CORNERS[c])
+        L.append(f"| {c} | {v:.3f} V | {lo:.2f} .. {hi:.2f} V | see cells/vref_bias.cell (about 0.09 uA typ, 0.05 uA slow) |")
+    L += ["", "DSL chain per input vector: cmos2diff per input -> gate -> dsl_load -> diff2cmos. Swing = DSL output",
+          "pair high minus low (worst vector); full = load outputs beyond 80 % / 20 % of VDD; logic = diff2cmos output.", "",
+          "| gate | corner | Vref V | worst DSL swing V | worst high level V | all vectors pass |", "|---|---|---|---|---|---|"]
+    cd = {k: (out / f"{k}.cdl").read_text() for k in need}
+    for g, f in gates.items():
+        if not (out / f"{g}.cdl").exists():
+            continue
+        cd[g] = (out / f"{g}.cdl").read_text()
+        for c in ("typ", "slow"):
+            vdd = spice.CORNERS[c].vdd
+            for vr in (vdd / 2, 0.60, 0.65, 0.70, 0.80, 0.90, 1.00, vdd):
+                if vr > vdd + 1e-9:
+                    continue
+                res = b.dsl_chain(cd, g, ["A", "B"], c, vr, run / f"{g}_{c}_{vr:.2f}")
+                bad = b.check_dsl(res, f, vdd)
+                sw = min(abs(r["y"] - r["y_n"]) for r in res if r["y"] is not None)
+                hi = min(max(r["y"], r["y_n"]) for r in res if r["y"] is not None)
+                L.append(f"| {g} | {c} | {vr:.2f} | {sw:.3f} | {hi:.3f} | {'yes' if not bad else 'NO (' + str(len(bad)) + ' failures)'} |")
+    L += ["", "The DSL high level is about Vref - Vthn: at Vref = VDD/2 it is too low to turn the next load's pMOS",
+          "off, so the logic fails there; the cells are stated to work from Vref = 0.70 V (typ) / 0.65 V (slow)",
+          "up to VDD, and the vref_bias cell sits inside that range at both corners."]
+    return L
+
+
 def main(out=ROOT / "build/cells"):
     s = json.loads((out / "summary.json").read_text())
     so = json.loads((out / "signoff.json").read_text()) if (out / "signoff.json").exists() else {}
@@ -38,20 +79,25 @@ def main(out=ROOT / "build/cells"):
          "(`make cells`, then `.venv/bin/python layout/signoff_cells.py`). Cell height 5.04 um (slice template).",
          "Placement columns are 0.48 um. `z3` = z3 C++ API optimum found within the budget (columns first, then",
          "wiring = sum of net column spans); a budget hit falls back to the greedy Euler placement and says so.",
-         "", "## DCVS cells: greedy Euler vs z3 placement, area beside the kit cells for both polarities", "",
+         "For the non-DCVS styles (DSL, interfaces, Vref bias) the z3 placement also bounds the nets crossing a",
+         "column by the free tracks and stops on z3's deterministic resource limit (`z3(resource limit: best found)`).",
+         "", "## Logic cells: greedy Euler vs z3 placement, area beside the kit cells for both polarities", "",
          "| cell | nMOS/pMOS | stack | greedy cols (wiring) | z3 cols (wiring) | solver | place s | route s | width um | area um2 | kit cells for Y and Y_N | kit area um2 | ratio |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for k in sorted(s):
         v = s[k]
         if "nmos" not in v:
             continue
-        fn = k.split("_")[1]
-        cells, desc = KIT_EQUIV[fn]
+        parts = k.split("_")
+        fn = parts[1] if len(parts) > 1 and parts[0] in ("dcvs", "dsl") else ""
+        cells, desc = KIT_EQUIV.get(fn, ([], "-"))
         ka = sum(sizes[c][0] * sizes[c][1] for c in cells)
         a = v["width_um"] * v["height_um"]
+        ratio = f"{a / ka:.2f}" if ka else "-"
+        kas = f"{ka:.2f}" if ka else "-"
         L.append(f"| {k} | {v['nmos']}/{v['pmos']} | {v['levels']} | {v['greedy_columns']} ({v['greedy_wiring']}) | "
                  f"{v['placed_columns']} ({v['placed_wiring']}) | {v['placer']} | {v['place_seconds']:.2f} | "
-                 f"{v['route_seconds']:.2f} | {v['width_um']:.2f} | {a:.2f} | {desc} | {ka:.2f} | {a / ka:.2f} |")
+                 f"{v['route_seconds']:.2f} | {v['width_um']:.2f} | {a:.2f} | {desc} | {kas} | {ratio} |")
     L += ["", "Kit areas are LEF SIZE (3.78 um rows). Our cells are 5.04 um tall and take true and complement",
           "inputs, so a DCVS cell replaces both polarities of a function; the x1 cells are not smaller than the kit's.",
           "Final cell width may exceed the placement width when the router needs an extra column (columns = width/0.48).",
@@ -69,6 +115,7 @@ def main(out=ROOT / "build/cells"):
         det = f" {v['drc']}" if drc else ""
         lvs = {True: "match", False: "MISMATCH", None: "-"}[v["lvs"]]
         L.append(f"| {k} | {drc}{det} | {v['magic']} | {lvs} |")
+    L += dc_section(out)
     (ROOT / "reports/layout.md").write_text("\n".join(L) + "\n")
     print("wrote reports/layout.md")
 

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <algorithm>
 #include <set>
 #include <sstream>
 
@@ -53,7 +54,8 @@ CellSpec read_cell(const std::string& path) {
       if (w.size() != 2) throw CellError(where(s, ln) + "name takes one word");
     } else if (k == "style") {
       s.style = w[1];
-      static const std::set<std::string> ok{"dcvs", "tap", "fill", "endcap_left", "endcap_right"};
+      static const std::set<std::string> ok{"dcvs", "dsl", "dsl_load", "cmos2diff", "diff2cmos", "vref_bias",
+                                            "tap", "fill", "endcap_left", "endcap_right"};
       if (!ok.count(s.style) || w.size() != 2) throw CellError(where(s, ln) + "unknown style '" + w[1] + "'");
     } else if (k == "function") {
       for (size_t i = 1; i < w.size(); ++i) s.function += w[i];
@@ -61,7 +63,10 @@ CellSpec read_cell(const std::string& path) {
       s.inputs.assign(w.begin() + 1, w.end());
     } else if (k == "outputs") {
       s.outputs.assign(w.begin() + 1, w.end());
-      if (s.outputs.size() != 2) throw CellError(where(s, ln) + "outputs needs two names (true, complement)");
+      if (s.outputs.size() != 2 && s.style != "diff2cmos")
+        throw CellError(where(s, ln) + "outputs needs two names (true, complement)");
+      if (s.outputs.size() != 1 && s.style == "diff2cmos")
+        throw CellError(where(s, ln) + "diff2cmos has one (single-ended) output");
     } else if (k == "drive") {
       s.drive = (int)num(ln, w);
     } else if (k == "wn") {
@@ -85,12 +90,27 @@ CellSpec read_cell(const std::string& path) {
   };
   need("name");
   need("style");
-  if (s.style == "dcvs") {
-    for (auto k : {"function", "inputs", "outputs", "wn", "wp"}) need(k);
+  // Keys each style needs (a key a style does not use is an error, so a typo is never ignored).
+  static const std::map<std::string, std::vector<std::string>> needs{
+      {"dcvs", {"function", "inputs", "outputs", "wn", "wp"}},
+      {"dsl", {"function", "inputs", "outputs", "wn", "wp"}},
+      {"dsl_load", {"inputs", "outputs", "wn", "wp"}},
+      {"cmos2diff", {"inputs", "outputs", "wn", "wp"}},
+      {"diff2cmos", {"inputs", "outputs", "wn", "wp"}},
+      {"vref_bias", {"wn", "wp"}}};
+  static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s"};
+  auto it = needs.find(s.style);
+  if (it != needs.end()) {
+    for (auto& k : it->second) need(k);
+    for (auto& [k, ln] : s.line_of)
+      if (!common.count(k) && std::find(it->second.begin(), it->second.end(), k) == it->second.end())
+        throw CellError(where(s, ln) + "style " + s.style + " does not use '" + k + "'");
+    if ((s.style == "dsl_load" || s.style == "cmos2diff" || s.style == "diff2cmos") && s.inputs.size() != 1)
+      throw CellError(where(s, s.line_of["inputs"]) + "style " + s.style + " takes exactly one input");
     // W must hold one contact: Cnt.a plus Cnt.c on both sides.
     double wmin = tech::rule("Cnt.a") + 2 * tech::rule("Cnt.c");
-    if (s.wn < wmin - 1e-9) throw CellError(where(s, s.line_of["wn"]) + "wn below " + std::to_string(wmin));
-    if (s.wp < wmin - 1e-9) throw CellError(where(s, s.line_of["wp"]) + "wp below " + std::to_string(wmin));
+    for (auto [k, v] : {std::pair<const char*, double>{"wn", s.wn}, {"wp", s.wp}})
+      if (s.line_of.count(k) && v < wmin - 1e-9) throw CellError(where(s, s.line_of[k]) + k + " below " + std::to_string(wmin));
   } else {
     need("columns");
   }
@@ -99,10 +119,7 @@ CellSpec read_cell(const std::string& path) {
 
 static int to_nm(double um) { return (int)std::lround(um * 1000.0); }
 
-Netlist build_netlist(const CellSpec& s) {
-  Netlist n;
-  n.name = s.name;
-  if (s.style != "dcvs") return n;  // tap/fill/endcap: no devices
+static void add_trees(const CellSpec& s, Netlist& n, int wn, const std::string& gate_prefix) {
   synth::Trees t;
   std::vector<bool> truth;
   try {
@@ -115,32 +132,84 @@ Netlist build_netlist(const CellSpec& s) {
   }
   std::string why;
   if (!synth::verify(t, truth, &why)) throw CellError(where(s, s.line_of.at("function")) + "trees fail verify: " + why);
-  n.q = s.outputs[0];
-  n.qb = s.outputs[1];
   n.levels = t.levels;
-  for (auto& x : s.inputs) {
-    n.pins.push_back(x);
-    n.pins.push_back(x + "_N");
-  }
-  n.pins.push_back(n.q);
-  n.pins.push_back(n.qb);
-  n.pins.push_back("VDD");
-  n.pins.push_back("VSS");
   auto rename = [&](const std::string& net) {
     if (net == t.q) return n.q;
     if (net == t.qb) return n.qb;
     if (net == t.foot) return std::string("VSS");
     return "n_" + net;  // internal tree node
   };
-  int wn = to_nm(s.wn), wp = to_nm(s.wp);
   int i = 0;
   for (auto& d : t.devices) {
-    std::string g = s.inputs.at(d.var) + (d.negated ? "_N" : "");
+    std::string g = gate_prefix + s.inputs.at(d.var) + (d.negated ? "_N" : "");
     n.devices.push_back({"MN" + std::to_string(i++), false, g, rename(d.drain), rename(d.source), wn});
   }
-  // Cross-coupled latch: the pMOS on Q is gated by QB and the other way round.
-  n.devices.push_back({"MP0", true, n.qb, n.q, "VDD", wp});
-  n.devices.push_back({"MP1", true, n.q, n.qb, "VDD", wp});
+}
+
+Netlist build_netlist(const CellSpec& s) {
+  Netlist n;
+  n.name = s.name;
+  const std::string& st = s.style;
+  if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias")
+    return n;  // tap/fill/endcap: no devices
+  int wn = to_nm(s.wn), wp = to_nm(s.wp), wc = wn;  // one nMOS W per row: cascodes as wide as the tree
+  auto dev = [&](const std::string& name, bool pm, const std::string& g, const std::string& d, const std::string& src, int w) {
+    n.devices.push_back({name, pm, g, d, src, w});
+  };
+  if (st == "vref_bias") {
+    n.q = "VREF";
+    n.pins = {"VREF", "VDD", "VSS"};
+    dev("MP0", true, "VREF", "VREF", "VDD", wp);      // diode-connected pMOS from VDD
+    dev("MN0", false, "VREF", "VREF", "n_mid", wn);   // two diode-connected nMOS to VSS
+    dev("MN1", false, "n_mid", "n_mid", "VSS", wn);
+    return n;
+  }
+  if (st != "cmos2diff")
+    for (auto& x : s.inputs) {
+      n.pins.push_back(x);
+      n.pins.push_back(x + "_N");
+    }
+  else
+    n.pins.push_back(s.inputs[0]);  // single-ended CMOS input
+  n.q = s.outputs[0];
+  n.qb = s.outputs.size() > 1 ? s.outputs[1] : "";
+  n.pins.push_back(n.q);
+  if (!n.qb.empty()) n.pins.push_back(n.qb);
+  if (st == "dsl" || st == "dsl_load") n.pins.push_back("VREF");
+  n.pins.push_back("VDD");
+  n.pins.push_back("VSS");
+  if (st == "dcvs") {
+    add_trees(s, n, wn, "");
+    // Cross-coupled latch: the pMOS on Q is gated by QB and the other way round.
+    dev("MP0", true, n.qb, n.q, "VDD", wp);
+    dev("MP1", true, n.q, n.qb, "VDD", wp);
+  } else if (st == "dsl" || st == "dsl_load") {
+    // Input loads (thesis appendix D, m1..m4): node gX follows X at full swing.
+    int k = 0;
+    for (auto& x : s.inputs) {
+      std::string g = st == "dsl" ? "g_" + x : n.q, gn = st == "dsl" ? "g_" + x + "_N" : n.qb;
+      dev("MP" + std::to_string(k), true, x + "_N", g, "VDD", wp);
+      dev("MP" + std::to_string(k + 1), true, x, gn, "VDD", wp);
+      dev("MC" + std::to_string(k), false, "VREF", g, x, wc);
+      dev("MC" + std::to_string(k + 1), false, "VREF", gn, x + "_N", wc);
+      k += 2;
+    }
+    if (st == "dsl") add_trees(s, n, wn, "g_");
+  } else if (st == "cmos2diff") {
+    const std::string& a = s.inputs[0];
+    dev("MPI", true, a, "n_inv", "VDD", wp);          // inverter: n_inv = !A
+    dev("MNI", false, a, "n_inv", "VSS", wn);
+    dev("MN0", false, "n_inv", n.q, "VSS", wn);       // Q low when A = 0 (open drain)
+    dev("MN1", false, a, n.qb, "VSS", wn);            // QB low when A = 1 (open drain)
+  } else {  // diff2cmos
+    const std::string& a = s.inputs[0];
+    dev("MN0", false, a + "_N", "n_t", "VSS", wn);    // DCVS buffer: n_t = A, n_c = !A
+    dev("MN1", false, a, "n_c", "VSS", wn);
+    dev("MP0", true, "n_c", "n_t", "VDD", wp);
+    dev("MP1", true, "n_t", "n_c", "VDD", wp);
+    dev("MPO", true, "n_c", n.q, "VDD", wp);          // output inverter: Y = !n_c = A
+    dev("MNO", false, "n_c", n.q, "VSS", wn);
+  }
   return n;
 }
 
@@ -158,7 +227,7 @@ std::string to_cdl(const Netlist& n) {
   for (auto& p : n.pins) o << " " << p;
   o << "\n*.PININFO";
   for (auto& p : n.pins) {
-    const char* dir = (p == "VDD" || p == "VSS") ? "B" : (p == n.q || p == n.qb) ? "O" : "I";
+    const char* dir = (p == "VDD" || p == "VSS") ? "B" : (p == n.q || p == n.qb) ? "O" : "I";  // VREF: I (O in vref_bias)
     o << " " << p << ":" << dir;
   }
   o << "\n";

@@ -1,6 +1,6 @@
 // Cell description (cells/*.cell) -> transistor netlist -> CDL.
 // A cell file is a list of "key value..." lines; '#' starts a comment. Keys:
-//   name NAME | style dcvs|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
+//   name NAME | style dcvs|dsl|dsl_load|cmos2diff|diff2cmos|vref_bias|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
 //   inputs A B ... (each input X gives the differential pin pair X, X_N) | outputs Y Y_N
 //   drive N | wn UM (nMOS tree W) | wp UM (pMOS latch W) | columns N (tap/fill/endcap width)
 //   method kmap|tabular|disjoint | budget_s S (z3 placement budget) | route_budget_s S (z3 router)
@@ -40,8 +40,15 @@ struct Netlist {
   int levels = 0;
 };
 
-// Builds the static DCVS netlist: synthesised nMOS tree pair (foot = VSS) under a cross-coupled
-// sg13_lv_pmos latch. Throws CellError if the trees fail the switch-network verifier.
+// Builds the cell's netlist (see cells/README.md for each style):
+//   dcvs: synthesised nMOS tree pair (foot = VSS) under a cross-coupled sg13_lv_pmos latch.
+//   dsl: per input X a cross-coupled nMOS-pMOS load (pMOS VDD->gX gated by X_N, cascode nMOS gX->X
+//        gated by VREF, and the mirror for X_N); the synthesised trees, gated by the full-swing gX/gX_N,
+//        have open drains Y/Y_N (thesis fig 4.4 and appendix D).
+//   dsl_load: that input load alone (DSL end load); outputs are its full-swing nodes.
+//   cmos2diff: inverter + two open-drain nMOS (thesis fig 4.5); diff2cmos: DCVS buffer + inverter.
+//   vref_bias: diode-connected pMOS over two diode-connected nMOS; VREF between them.
+// Throws CellError if the trees fail the switch-network verifier.
 Netlist build_netlist(const CellSpec& spec);
 std::string to_cdl(const Netlist& n);  // kit CDL card format (sg13_lv_nmos/pmos, w, l=130.00n)
 

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cstdlib>
 #include <map>
 #include <set>
 #include <z3++.h>
@@ -184,7 +185,11 @@ Placement greedy(const Netlist& n) {
   return p;
 }
 
-Placement z3_place(const Netlist& n, int bound, double budget_s) {
+// z3 resource units per second of budget (measured on the build machine: dsl_xor2_x1 spends about
+// this many units in one second of search).
+static constexpr double kRlimitPerSecond = 1.0e6;
+
+Placement z3_place(const Netlist& n, int bound, double budget_s, int max_tracks) {
   auto t0 = std::chrono::steady_clock::now();
   std::vector<int> nd, pd;
   split(n, nd, pd);
@@ -198,8 +203,22 @@ Placement z3_place(const Netlist& n, int bound, double budget_s) {
   z3::optimize opt(c);
   z3::params prm(c);
   prm.set("timeout", (unsigned)(budget_s * 1000));
+  // With the track bound (non-DCVS styles) the search stops on z3's deterministic resource count
+  // instead, so a rebuild gives the same placement on a loaded machine; the timeout stays as a guard.
+  if (max_tracks > 0) {
+    const char* rl = std::getenv("IMSLICE_RLIMIT");
+    prm.set("rlimit", (unsigned)(rl ? std::atof(rl) : budget_s * kRlimitPerSecond));
+    prm.set("timeout", (unsigned)(3 * budget_s * 1000));
+  }
   opt.set(prm);
   auto I = [&](int v) { return c.int_val(v); };
+  // A net whose terminals are all VREF gates is not wired along the row (each gate drops from the
+  // Metal3 stripe, see routing/route.hpp): it takes no span in the wiring or the track count.
+  auto local_net = [&](const std::string& name) {
+    if (name != "VREF") return false;
+    for (auto& d : n.devices) if (d.drain == name || d.source == name) return false;
+    return true;
+  };
 
   // One row as a sequence of slots: perm[s] = device, flip[s]; returns per-slot left/right/gate net
   // ids and the gate column of each slot and the contact columns (or -1 if uncontacted).
@@ -253,8 +272,9 @@ Placement z3_place(const Netlist& n, int bound, double budget_s) {
   opt.add(width >= nr.width && width >= pr.width && width <= bound);
   // wiring: per routed net, its column span over both rows
   z3::expr wsum = I(0);
+  std::vector<std::pair<z3::expr, z3::expr>> spans;
   for (auto& [name, id] : nid) {
-    if (is_rail(name)) continue;
+    if (is_rail(name) || local_net(name)) continue;
     z3::expr lo = c.int_const(("lo_" + name).c_str()), hi = c.int_const(("hi_" + name).c_str());
     for (RowVars* rv : {&nr, &pr})
       for (size_t s = 0; s < rv->G.size(); ++s) {
@@ -264,7 +284,16 @@ Placement z3_place(const Netlist& n, int bound, double budget_s) {
       }
     opt.add(hi >= lo);
     wsum = wsum + (hi - lo);
+    spans.push_back({lo, hi});
   }
+  // Routability: each routed net owns one horizontal wire, so no column may be crossed by more
+  // nets than there are tracks (the router then has a chance; it still decides).
+  if (max_tracks > 0)
+    for (int x = 0; x < bound; ++x) {
+      z3::expr cnt = I(0);
+      for (auto& [lo, hi] : spans) cnt = cnt + z3::ite(lo <= x && hi >= x, I(1), I(0));
+      opt.add(cnt <= max_tracks);
+    }
   // symmetry: the first slot of each row is the lower-numbered of the two end devices is not
   // imposed (ends differ in nets); columns first, wiring second.
   opt.minimize(width);
@@ -289,7 +318,7 @@ Placement z3_place(const Netlist& n, int bound, double budget_s) {
   }
   if (got) {
     p = realise(n, ns, ps, po);
-    p.solver = res == z3::sat ? "z3" : "z3(budget hit: best found)";
+    p.solver = res == z3::sat ? "z3" : max_tracks > 0 ? "z3(resource limit: best found)" : "z3(budget hit: best found)";
     if (p.width > bound) got = false;
   }
   if (!got) {

@@ -48,6 +48,7 @@ Seq seq_parse(const netlist::Netlist& n, const std::vector<std::string>& words);
 // columns in range. Returns "" when consistent, else what is wrong.
 std::string check(const netlist::Netlist& n, const Placement& p);
 // z3: minimise columns, then wiring; never wider than `bound` columns. budget in seconds.
-Placement z3_place(const netlist::Netlist& n, int bound, double budget_s);
+// max_tracks > 0: no column is spanned by more routed nets than that (routability).
+Placement z3_place(const netlist::Netlist& n, int bound, double budget_s, int max_tracks = 0);
 
 }  // namespace imslice::place

@@ -18,6 +18,22 @@ static Routing try_width(const netlist::Netlist& n, const place::Placement& p, c
     for (auto& it : (pm ? p.prow : p.nrow).items)
       if (!is_rail(it.net)) terms[it.net].push_back({it.col, pm, it.gate});
   for (auto& pin : n.pins) if (!is_rail(pin)) terms[pin];  // pins with no terminal still get a wire
+  // VREF reaches every gate from the Metal3 stripe above it: when all its terminals are gates, each
+  // gate gets its own short wire "VREF#<col>" on the Vref track with its own Via1/Via2 drop.
+  std::set<std::string> pins(n.pins.begin(), n.pins.end());
+  if (terms.count("VREF") && g.vref_track >= 0 && terms["VREF"].size() > 1) {
+    bool gates = true;
+    for (auto& x : terms["VREF"]) gates = gates && x.gate;
+    if (gates) {
+      for (auto& x : terms["VREF"]) {
+        std::string k = "VREF#" + std::to_string(x.col);
+        terms[k].push_back(x);
+        pins.insert(k);
+      }
+      terms.erase("VREF");
+      pins.erase("VREF");
+    }
+  }
 
   z3::context c;
   z3::optimize opt(c);
@@ -26,13 +42,13 @@ static Routing try_width(const netlist::Netlist& n, const place::Placement& p, c
   opt.set(prm);
   std::map<std::string, z3::expr> T, LO, HI, PIN;
   auto I = [&](int v) { return c.int_val(v); };
-  std::set<std::string> pins(n.pins.begin(), n.pins.end());
   for (auto& [net, ts] : terms) {
     T.emplace(net, c.int_const(("t_" + net).c_str()));
     LO.emplace(net, c.int_const(("lo_" + net).c_str()));
     HI.emplace(net, c.int_const(("hi_" + net).c_str()));
     z3::expr t = T.at(net), lo = LO.at(net), hi = HI.at(net);
     opt.add(t >= g.track_lo && t <= g.track_hi);
+    if ((net == "VREF" || net.rfind("VREF#", 0) == 0) && g.vref_track >= 0) opt.add(t == g.vref_track);
     opt.add(lo >= 0 && hi <= width - 1 && hi >= lo + 1);  // >= 2 columns: Metal1 area (M1.d)
     for (auto& x : ts) opt.add(lo <= x.col && hi >= x.col);
     if (pins.count(net)) {

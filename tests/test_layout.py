@@ -58,13 +58,20 @@ def test_every_cell_has_views(built):
             assert (out / f"{name}.{ext}").exists(), f"{name}.{ext}"
 
 
-@pytest.mark.parametrize("target", [f.stem + ("_tt" if f.stem.startswith("dcvs") else "")
+def _has_devices(f):
+    """Cells with devices (every style but tap, fill, end caps) are signed off between taps, with LVS."""
+    import re
+    m = re.search(r"^style\s+(\S+)", f.read_text(), re.M)
+    return m is not None and m.group(1) not in ("tap", "fill", "endcap_left", "endcap_right")
+
+
+@pytest.mark.parametrize("target", [f.stem + ("_tt" if _has_devices(f) else "")
                                     for f in sorted((ROOT / "cells").glob("*.cell"))] + ["array", "array_flat"])
 def test_signoff_clean(signoff, target):
     r = signoff[target]
     assert r["drc"] == {}, f"kit DRC: {r['drc']}"
     assert r["magic"] == 0, f"Magic full DRC: {r['magic']} errors"
-    if target.startswith("dcvs") or target == "array_flat":
+    if target.endswith("_tt") or target == "array_flat":
         assert r["lvs"] is True, "kit LVS does not match the CDL"
 
 

@@ -1,0 +1,113 @@
+"""DC tests of the cells with no Liberty model (netlists/dc_bench.py), with planted faults.
+
+- vref_bias: V(VREF) within the stated window at typ and slow, on the netlist-stage CDL and on the
+  KLayout extraction of its layout; planted: divider pMOS removed from the netlist, the output
+  strap (Via2 to the Metal3 VREF track) cut in a copy of the layout.
+- DSL gates: every input vector through cmos2diff -> gate -> dsl_load -> diff2cmos at typ and slow,
+  Vref at 0.70 V (typ) / 0.65 V (slow), at the bias cell's own Vref and at VDD: logic right, DSL pair
+  apart by the stated swing, load outputs full swing. Planted: the end load (dsl_load) removed.
+"""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from characterisation import spice  # noqa: E402
+from layout import build_cells  # noqa: E402
+from layout import write_gds as wg  # noqa: E402
+from netlists import dc_bench as b  # noqa: E402
+from signoff import common as so  # noqa: E402
+
+PY = sys.executable
+CELLS = ["vref_bias", "dsl_nand2_x1", "dsl_xor2_x1", "dsl_load", "cmos2diff", "diff2cmos", "tap"]
+GATES = {"dsl_nand2_x1": (["A", "B"], lambda x: 1 - (x[0] & x[1])),
+         "dsl_xor2_x1": (["A", "B"], lambda x: x[0] ^ x[1])}
+VREF_MIN = {"typ": 0.70, "slow": 0.65}   # lowest Vref at which the DSL cells are stated to work
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("dslcells")
+    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--out", str(out), "--no-png", "--only", *CELLS],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return out
+
+
+def _cdl(built, name):
+    return (built / f"{name}.cdl").read_text()
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_vref_bias_dc_schematic(built, tmp_path, corner):
+    v = b.vref_dc(_cdl(built, "vref_bias"), "vref_bias", corner, tmp_path)
+    lo, hi = b.vref_window(spice.CORNERS[corner])
+    assert v is not None and lo <= v <= hi, (v, lo, hi)
+
+
+def test_vref_bias_fault_divider_removed(built, tmp_path):
+    text = "\n".join(l for l in _cdl(built, "vref_bias").splitlines() if not l.startswith("MP0 "))
+    assert text != _cdl(built, "vref_bias")
+    v = b.vref_dc(text, "vref_bias", "typ", tmp_path)
+    lo, hi = b.vref_window(spice.CORNERS["typ"])
+    assert v is None or not lo <= v <= hi, v
+
+
+def _extracted_vref(built, tmp_path, cut):
+    """Kit LVS extraction of vref_bias between taps (optionally with the Via2 strap removed) -> V(VREF)."""
+    rects = (built / "vref_bias.rects").read_text().splitlines()
+    if cut:
+        n = len(rects)
+        rects = [l for l in rects if not l.endswith(" vref_via2")]
+        assert len(rects) == n - 1
+    d = tmp_path / "cells"
+    d.mkdir(parents=True)
+    (d / "vref_bias.rects").write_text("\n".join(rects) + "\n")
+    ly = wg.new_layout()
+    wg.read_rects(d / "vref_bias.rects", ly)
+    wg.save(ly, d / "vref_bias.gds")
+    for f in ("tap.gds", "vref_bias.cdl"):
+        (d / f).write_bytes((built / f).read_bytes())
+    build_cells.wrapper(d, "vref_bias")
+    run = tmp_path / "lvs"
+    res = so.lvs(d / "vref_bias_tt.gds", "vref_bias_tt", d / "vref_bias_tt.cdl", run)
+    cir = next(run.glob("*_extracted.cir"))
+    return res.passed, b.vref_dc(cir.read_text(), "vref_bias_tt", "typ", tmp_path / "dc")
+
+
+def test_vref_bias_dc_layout_and_strap_cut(built, tmp_path):
+    lo, hi = b.vref_window(spice.CORNERS["typ"])
+    ok, v = _extracted_vref(built, tmp_path / "good", cut=False)
+    assert ok and v is not None and lo <= v <= hi, (ok, v)
+    ok, v = _extracted_vref(built, tmp_path / "cut", cut=True)
+    assert v is None or not lo <= v <= hi, v   # the DC test fails on the cut strap
+    assert not ok                              # and LVS sees it too
+
+
+def _vrefs(built, tmp_path, corner):
+    vdd = spice.CORNERS[corner].vdd
+    vb = b.vref_dc(_cdl(built, "vref_bias"), "vref_bias", corner, tmp_path / "vb")
+    return [VREF_MIN[corner], round(vb, 3), vdd]
+
+
+@pytest.mark.parametrize("gate", sorted(GATES))
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_dsl_gate_all_vectors(built, tmp_path, gate, corner):
+    ins, f = GATES[gate]
+    cdls = {k: _cdl(built, k) for k in (gate, "cmos2diff", "dsl_load", "diff2cmos")}
+    for vr in _vrefs(built, tmp_path, corner):
+        res = b.dsl_chain(cdls, gate, ins, corner, vr, tmp_path / f"v{vr}")
+        bad = b.check_dsl(res, f, spice.CORNERS[corner].vdd)
+        assert not bad, (vr, bad)
+
+
+def test_dsl_fault_end_load_removed(built, tmp_path):
+    gate = "dsl_nand2_x1"
+    ins, f = GATES[gate]
+    cdls = {k: _cdl(built, k) for k in (gate, "cmos2diff", "dsl_load", "diff2cmos")}
+    res = b.dsl_chain(cdls, gate, ins, "typ", 0.9, tmp_path, with_load=False)
+    bad = b.check_dsl(res, f, 1.2)
+    assert any("swing" in x for x in bad), bad
