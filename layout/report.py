@@ -43,9 +43,9 @@ def dc_section(out):
          "| corner | V(VREF) of vref_bias | window (VDD/2+0.10 .. VDD-0.20) | static current |", "|---|---|---|---|"]
     cdl = (out / "vref_bias.cdl").read_text()
     for c in ("typ", "slow"):
-        v = b.vref_dc(cdl, "vref_bias", c, run / f"vb_{c}")
+        v, i = b.vref_dc(cdl, "vref_bias", c, run / f"vb_{c}", current=True)
         lo, hi = b.vref_window(spice.CORNERS[c])
-        L.append(f"| {c} | {v:.3f} V | {lo:.2f} .. {hi:.2f} V | see cells/vref_bias.cell (about 0.09 uA typ, 0.05 uA slow) |")
+        L.append(f"| {c} | {v:.3f} V | {lo:.2f} .. {hi:.2f} V | {i * 1e9:.0f} nA |")
     L += ["", "DSL chain per input vector: cmos2diff per input -> gate -> dsl_load -> diff2cmos. Swing = DSL output",
           "pair high minus low (worst vector); full = load outputs beyond 80 % / 20 % of VDD; logic = diff2cmos output.", "",
           "| gate | corner | Vref V | worst DSL swing V | worst high level V | all vectors pass |", "|---|---|---|---|---|---|"]
@@ -56,7 +56,7 @@ def dc_section(out):
         cd[g] = (out / f"{g}.cdl").read_text()
         for c in ("typ", "slow"):
             vdd = spice.CORNERS[c].vdd
-            for vr in (vdd / 2, 0.60, 0.65, 0.70, 0.80, 0.90, 1.00, vdd):
+            for vr in sorted({round(vdd / 2, 2), 0.60, 0.65, 0.70, 0.80, 0.90, 1.00, vdd}):
                 if vr > vdd + 1e-9:
                     continue
                 res = b.dsl_chain(cd, g, ["A", "B"], c, vr, run / f"{g}_{c}_{vr:.2f}")
@@ -66,7 +66,10 @@ def dc_section(out):
                 L.append(f"| {g} | {c} | {vr:.2f} | {sw:.3f} | {hi:.3f} | {'yes' if not bad else 'NO (' + str(len(bad)) + ' failures)'} |")
     L += ["", "The DSL high level is about Vref - Vthn: at Vref = VDD/2 it is too low to turn the next load's pMOS",
           "off, so the logic fails there; the cells are stated to work from Vref = 0.70 V (typ) / 0.65 V (slow)",
-          "up to VDD, and the vref_bias cell sits inside that range at both corners."]
+          "up to VDD, and the vref_bias cell sits inside that range at both corners.", "",
+          "Not in the library yet: dsl_maj3_x1 (12 + 8 nMOS, 6 pMOS: the router proves no solution on tracks 3..9",
+          "at widths 36..40 even with the per-column track bound) and the DSL x2 cells (wn 0.7..1.0 leaves tracks",
+          "4..9: unroutable for dsl_nand2/xor2). They need a second Metal2 routing layer or two-row DSL cells."]
     return L
 
 

@@ -69,25 +69,31 @@ def pins_of(text: str, cell: str) -> list[str]:
     raise ValueError(f"no subckt {cell}")
 
 
-def _op(deck: str, run_dir: Path, names: list[str]) -> dict:
-    deck += ".control\nop\n" + "".join(f"print v({n})\n" for n in names) + ".endc\n.end\n"
+def _op(deck: str, run_dir: Path, names: list[str], currents: list[str] = ()) -> dict:
+    deck += ".control\nop\n" + "".join(f"print v({n})\n" for n in names)
+    deck += "".join(f"print i({n})\n" for n in currents) + ".endc\n.end\n"
     r = spice.run(deck, run_dir, "dc")
     got = {}
     for n in names:
         m = re.search(rf"^v\({re.escape(n.lower())}\)\s*=\s*([-+0-9.eE]+)", r.log, re.M)
         got[n] = float(m.group(1)) if m else None
+    for n in currents:
+        m = re.search(rf"^i\({re.escape(n.lower())}\)\s*=\s*([-+0-9.eE]+)", r.log, re.M)
+        got["i_" + n] = -float(m.group(1)) if m else None
     return got
 
 
-def vref_dc(text: str, cell: str, corner_name: str, run_dir: Path) -> float | None:
-    """V(VREF) of the bias cell (schematic or extracted subckt `cell`) at a corner."""
+def vref_dc(text: str, cell: str, corner_name: str, run_dir: Path, current: bool = False):
+    """V(VREF) of the bias cell (schematic or extracted subckt `cell`) at a corner;
+    current=True: (V(VREF), static supply current in A)."""
     c = spice.CORNERS[corner_name]
     pins = pins_of(text, cell)
     conn = {"VDD": "vdd", "VSS": "0", "VREF": "vref"}
     deck = spice.header(c, f"{cell} DC") + to_spice(text)
     deck += "Vdd vdd 0 {vdd}\n"
     deck += "X1 " + " ".join(conn.get(p, f"nc_{p}") for p in pins) + f" {cell}\n"
-    return _op(deck, run_dir, ["vref"])["vref"]
+    got = _op(deck, run_dir, ["vref"], currents=["vdd"] if current else [])
+    return (got["vref"], got.get("i_vdd")) if current else got["vref"]
 
 
 def dsl_chain(cdls: dict, gate: str, inputs: list[str], corner_name: str, vref: float, run_dir: Path,
