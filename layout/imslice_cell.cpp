@@ -74,7 +74,7 @@ int main(int argc, char** argv) {
       }
       if (r.nets.empty()) {
         std::cerr << file << ": " << spec.name << ": routing failed (" << r.status << ") at widths " << p.width
-                  << ".." << p.width + 4 << " on tracks " << rg.track_lo << ".." << rg.track_hi << "\n";
+                  << ".." << p.width + 4 << " on tracks " << rg.track_lo << ".." << rg.track_hi << " (placement: " << p.solver << ")\n";
         return 1;
       }
       cell = layout::dcvs_cell(n, p, r, wn, wp);

@@ -111,3 +111,47 @@ def test_dsl_fault_end_load_removed(built, tmp_path):
     res = b.dsl_chain(cdls, gate, ins, "typ", 0.9, tmp_path, with_load=False)
     bad = b.check_dsl(res, f, 1.2)
     assert any("swing" in x for x in bad), bad
+
+
+def _vref_pin_problems(gds, cell):
+    """'' when the cell's VREF pin is a Metal3 pin shape across the cell on the template Vref track,
+    labelled VREF on Metal3 and nowhere else; else what is wrong."""
+    import klayout.db as db
+    from tech import tech
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    y = round(tech.track_y(int(tech.template("vref.track"))) * 1000)
+    half = round(tech.rule("Mn.a") * 1000) // 2
+    width = c.bbox_per_layer(ly.layer(*tech.layer("prBoundary"))).width()
+    pins = [s.box for s in c.shapes(ly.layer(*tech.layer("Metal3.pin"))).each() if s.is_box()]
+    if not any(b.left <= 0 and b.right >= width and b.bottom <= y - half and b.top >= y + half for b in pins):
+        return f"no Metal3 pin across the cell on y = {y} nm"
+    for name in ("Metal1.text", "Metal2.text"):
+        if any(s.is_text() and s.text.string == "VREF" for s in c.shapes(ly.layer(*tech.layer(name))).each()):
+            return f"VREF labelled on {name}"
+    if not any(s.is_text() and s.text.string == "VREF" and abs(s.text.y - y) <= half
+               for s in c.shapes(ly.layer(*tech.layer("Metal3.text"))).each()):
+        return "no VREF label on the Metal3 track"
+    return ""
+
+
+@pytest.mark.parametrize("cell", ["vref_bias", "dsl_nand2_x1", "dsl_xor2_x1", "dsl_load"])
+def test_vref_pin_on_metal3_track(built, cell):
+    assert "VREF" in b.pins_of(_cdl(built, cell), cell)
+    assert _vref_pin_problems(built / f"{cell}.gds", cell) == ""
+
+
+def test_vref_pin_check_catches_a_moved_strap(built, tmp_path):
+    """Planted fault: the strap and its pin one track up (a copy of the rectangles)."""
+    lines = []
+    for l in (built / "dsl_load.rects").read_text().splitlines():
+        w = l.split()
+        if w[0] == "R" and w[1] in ("Metal3", "Metal3.pin"):
+            w[3], w[5] = str(int(w[3]) + 420), str(int(w[5]) + 420)
+        lines.append(" ".join(w))
+    (tmp_path / "dsl_load.rects").write_text("\n".join(lines) + "\n")
+    ly = wg.new_layout()
+    wg.read_rects(tmp_path / "dsl_load.rects", ly)
+    wg.save(ly, tmp_path / "dsl_load.gds")
+    assert "no Metal3 pin" in _vref_pin_problems(tmp_path / "dsl_load.gds", "dsl_load")
