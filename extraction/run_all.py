@@ -169,6 +169,14 @@ def report(results, path: Path, func: bool, secs: float, fo4=()):
                 else:
                     cellv.append(f"{r['avg'] * 1e12:.1f}" + ("" if r.get("ok") else " (not full swing)"))
             L.append(f"| {c} | " + " | ".join(cellv) + " |")
+    ratios = []
+    for c in cells:
+        a_, b_ = by.get((c, "kpex", "C")), by.get((c, "magic", "C"))
+        if a_ and b_ and a_.get("caps") and b_.get("caps"):
+            ratios += [a_["caps"][k] / b_["caps"][k] for k in ("Y", "Y_N") if b_["caps"][k]]
+    if ratios:
+        L += ["", f"klayout-pex 2.5D C / Magic C on the output nets: {min(ratios):.2f} to {max(ratios):.2f} "
+              f"(mean {sum(ratios) / len(ratios):.2f}, {len(ratios)} nets): the engines disagree by this much."]
     L += ["", f"{len(results)} extractions of {len(cells)} cells in {secs:.0f} s."]
     if notes:
         L += ["", "## Notes", ""] + notes
