@@ -51,7 +51,7 @@ def task_fo4(t):
 
 def task_fail(t):
     cell, corner, wn = t
-    lo, hi = benches.failure_ratio(cell, wn, spice.CORNERS[corner], OUT / corner / cell / f"fail_wn{wn:g}", steps=6)
+    lo, hi = benches.failure_ratio(cell, wn, spice.ALL_CORNERS[corner], OUT / corner / cell / f"fail_wn{wn:g}", steps=6)
     return dict(kind="fail", cell=cell, corner=corner, wn=wn, pass_ratio=lo,
                 fail_ratio=None if math.isinf(hi) else hi)
 
@@ -90,6 +90,8 @@ def sweep(jobs: int, phase: str = "all") -> list[dict]:
     t0 = time.time()
     if phase == "sweep":
         return run_all(task_fo4, tasks, jobs, "Wp x Wn sweep")
+    if phase == "extra":
+        tasks = []
     sizes = load_sizes()["cells"]
     chosen = []
     for c in CELLS:
@@ -102,9 +104,10 @@ def sweep(jobs: int, phase: str = "all") -> list[dict]:
                     chosen.append((c, k, s, wn, wp, x1))
     res = run_all(task_kit, list(spice.CORNERS), jobs, "kit")
     res += run_all(task_chosen, chosen, jobs, "chosen sizes")
-    res += run_all(task_fail, [(c, k, wn) for c in CELLS for k in spice.CORNERS for wn in FAIL_WN], jobs,
+    res += run_all(task_fail, [(c, k, wn) for c in CELLS for k in spice.ALL_CORNERS for wn in FAIL_WN], jobs,
                    "failure ratio")
-    res += run_all(task_fo4, tasks, jobs, "Wp x Wn sweep")
+    if tasks:
+        res += run_all(task_fo4, tasks, jobs, "Wp x Wn sweep")
     print(f"[sizing] {len(res)} results in {time.time() - t0:.0f} s", file=sys.stderr)
     return res
 
@@ -126,12 +129,12 @@ def plot(res: list[dict]):
     for j, c in enumerate(CELLS):
         for i, k in enumerate(spice.CORNERS):
             ax = axes[i][j]
-            for wn in WN:
+            for iw, wn in enumerate(WN):
                 pts = sorted((r["wp"] / wn, r["avg"] * 1e12) for r in res
                              if r["kind"] == "fo4" and r["cell"] == c and r["corner"] == k
                              and r["wn"] == wn and r["ok"])
                 if pts:
-                    ax.plot(*zip(*pts), marker=".", label=f"Wn={wn:g}")
+                    ax.plot(*zip(*pts), marker=".", color=f"C{iw}", label=f"Wn={wn:g}")
             ax.set_xscale("log")
             ax.set_title(f"{c} {k}", fontsize=9)
             ax.grid(True, which="both", alpha=.3)
@@ -172,18 +175,28 @@ def report(res: list[dict]):
          "- Failure ratio: for fixed Wn, the largest Wp/Wn at which the tree still flips the latch "
          "to full swing on every input vector (ideal inputs, 1.5 ns per vector), bisected between "
          "0.5 and 64.",
-         f"- Corners: " + ", ".join(f"{c.name} = {c.lib} {c.temp:g} C {c.vdd:g} V" for c in spice.CORNERS.values()) + ".",
+         f"- Corners: " + ", ".join(f"{c.name} = {c.lib} {c.temp:g} C {c.vdd:g} V" for c in spice.CORNERS.values())
+         + "; the failure ratio also at " + ", ".join(f"{c.name} = {c.lib} {c.temp:g} C {c.vdd:g} V"
+                                                     for c in spice.FIGHT_CORNERS.values())
+         + " (slow nMOS tree against fast pMOS latch: the worst case for the fight).",
          ""]
     # chosen
     L += ["## Chosen sizes", "",
           f"Per-finger limits from the slice template: nMOS Activ {WN_FINGER_MAX} um "
           f"(y 0.30 to {tech_n()}), pMOS Activ {WP_FINGER_MAX} um (y {tech_p()} to 4.80).", "",
-          "| cell | size | Wn (um) x ng | Wp (um) x ng | reason |", "|---|---|---|---|---|"]
+          f"Rule: {sizes.get('rule', '')}", "",
+          "| cell | size | Wn (um) x ng | Wp (um) x ng | Wp/Wn | failure ratio typ / slow / sf | reason |",
+          "|---|---|---|---|---|---|---|"]
     for c in CELLS:
+        fr = []
+        for k in spice.ALL_CORNERS:
+            f = next((r for r in res if r["kind"] == "fail" and r["cell"] == c and r["corner"] == k), None)
+            fr.append("-" if f is None else f"{f['pass_ratio']:.2f}")
         for s in ("x1", "x2"):
             e = sizes["cells"][c][s]
             L.append(f"| {c} | {s} | {e['wn']:g} x {fingers(e['wn'], WN_FINGER_MAX)} | "
-                     f"{e['wp']:g} x {fingers(e['wp'], WP_FINGER_MAX)} | {e['reason']} |")
+                     f"{e['wp']:g} x {fingers(e['wp'], WP_FINGER_MAX)} | {e['wp'] / e['wn']:.2f} | "
+                     f"{' / '.join(fr)} | {e['reason']} |")
     L += ["", "Chosen sizes measured (Q rise / Q fall / avg in ps, power in uW at "
           f"{1 / benches.PERIOD / 1e6:.0f} MHz):", "",
           "| cell | size | load | corner | Q rise | Q fall | QB rise | QB fall | avg | power | ok |",
@@ -264,12 +277,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--jobs", type=int, default=jobs_default())
     ap.add_argument("--report-only", action="store_true", help="rewrite the report from results.json")
-    ap.add_argument("--phase", choices=["all", "sweep"], default="all",
-                    help="sweep: only the Wp x Wn grid (no report)")
+    ap.add_argument("--phase", choices=["all", "sweep", "extra"], default="all",
+                    help="sweep: only the Wp x Wn grid; extra: all but the grid (no report)")
     a = ap.parse_args(argv)
     os.environ["CHAR_REUSE"] = "1"   # runs whose deck is unchanged are parsed, not re-run
     OUT.mkdir(parents=True, exist_ok=True)
-    rj = OUT / "results.json"
+    rj = OUT / ("results.json" if a.phase == "all" else f"results_{a.phase}.json")
     if a.report_only:
         res = json.loads(rj.read_text())
     else:

@@ -35,6 +35,12 @@ CORNERS = {
     "typ": Corner("typ", "mos_tt", 27.0, 1.2),
     "slow": Corner("slow", "mos_ss", 125.0, 1.08),
 }
+# Skewed corner for the DCVS latch fight only (slow nMOS tree against fast pMOS latch), hot and
+# low supply as the slow corner: used for the latch failure ratio, not for timing.
+FIGHT_CORNERS = {
+    "sf": Corner("sf", "mos_sf", 125.0, 1.08),
+}
+ALL_CORNERS = {**CORNERS, **FIGHT_CORNERS}
 
 
 def header(corner: Corner, title: str = "imslice bench") -> str:

@@ -177,7 +177,10 @@ def report(rows: list[dict], path: Path = REPORT):
                      f"{rd} | {nw(s['p_static'])} | {nw(d['p_static'])} | {rp} |")
     L += ["", "Reading: the thesis found static DCVS about 2.1 to 2.4 times slower than static CMOS "
           "with comparable static power (1.4 to 1.8 times). The ratios above are the same "
-          "comparison on this kit; they are reported as found.", ""]
+          "comparison on this kit; they are reported as found. Each chain gate drives one input "
+          "only, so the DCVS gate's own latch and second output dominate its load; at fan-out 4 "
+          "the gap is smaller (reports/sizing.md: dcvs_nand2 x1 against sg13g2_nand2_1 + "
+          "sg13g2_inv_1).", ""]
     path.write_text("\n".join(L) + "\n")
 
 
