@@ -4,6 +4,8 @@ planted faults that each check must catch:
   * Y's pin label removed, or moved onto Y_N's wire     -> extraction fails: CDL pin Y has no port
   * Y's nMOS drain contact removed                       -> functional check fails (Y never pulled low)
   * a W changed / a device dropped in a copy of the CDL  -> device check fails
+  * A's gate stripe widened to L=0.20 um in a copy of the GDS -> device check fails (gate A, L)
+  * the kpex venv missing                                -> PexUnavailable naming `make kpex-setup`
 """
 import shutil
 import sys
@@ -239,3 +241,31 @@ def test_missing_kpex_is_said_not_silent(monkeypatch, tmp_path):
     assert not ok and "make kpex-setup" in why
     with pytest.raises(pex.PexUnavailable, match="make kpex-setup"):
         pex.extract(GDS, CELL, "kpex", "C", **out(tmp_path, "k"))
+
+
+@need_cells
+@pytest.mark.parametrize("engine", ENGINES)
+def test_fault_device_check_gate_lengthened(engine, tmp_path):
+    """Layout-side fault for the device check: the gate stripe of input A (the GatPoly under A's only
+    gate contact, across the nMOS Activ) widened from 0.13 to 0.20 um in a copy of the GDS. The
+    extraction still runs; the device check must report gate A with L=0.2u against the CDL's 0.13u."""
+    import klayout.db as kdb
+    rects = (CELLS / f"{CELL}.rects").read_text().splitlines()
+    gc = [tuple(int(x) for x in l.split()[2:6]) for l in rects if l.startswith("R Cont ") and l.endswith(" gcont:A")]
+    assert len(gc) == 1
+    cx = (gc[0][0] + gc[0][2]) // 2
+    stripes = [tuple(int(x) for x in l.split()[2:6]) for l in rects if l.startswith("R GatPoly ")]
+    stripe = [r for r in stripes if r[2] - r[0] == 130 and r[0] < cx < r[2] and r[1] < gc[0][1]]
+    assert len(stripe) == 1, stripe
+    box = kdb.Box(*stripe[0])
+
+    def edit(ly, cell):
+        li = ly.find_layer(5, 0)
+        hit = [s for s in cell.shapes(li).each() if s.is_box() and s.box == box]
+        assert len(hit) == 1
+        hit[0].box = kdb.Box(box.left, box.bottom, box.right + 70, box.top)
+    g = _gds_copy(tmp_path, edit)
+    p = pex.extract(g, CELL, engine, "C", cdl=CDL, **out(tmp_path, "f"))
+    ok, why = pex.check_devices(p, CDL, CELL)
+    assert not ok
+    assert any("gate A W=0.5u L=0.2u: CDL 0, extracted 1" in w for w in why), why
