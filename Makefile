@@ -7,9 +7,9 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 KIT_PY     ?= /opt/eda/bin/python
 
-.PHONY: all help setup build cells test drc lvs magic-drc magic-lvs pex char block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char block report bench clean
 
-all: setup build cells ## set up the venv, compile the generator, build every cell and view
+all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -34,8 +34,13 @@ cells: build ## generate every cell's layout and views into build/cells
 	@if [ -f layout/build_cells.py ]; then $(PY) layout/build_cells.py --out $(BUILD)/cells; \
 	else echo "[cells] no cell generator yet"; fi
 
+build-views: cells ## LEF, Verilog and Liberty of every cell into build/views (views/lib holds the committed copy)
+	$(PY) views/build_views.py --cells $(BUILD)/cells --out $(BUILD)/views --physical-data
+
+include views/views.mk
+
 # ---- tests -------------------------------------------------------------------------------
-test: all ## run every test: C++ unit tests (ctest), then the flow tests (pytest)
+test: all kpex-setup ## run every test: C++ unit tests (ctest), then the flow tests (pytest)
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 	$(PY) -m pytest -q tests
 
@@ -71,7 +76,10 @@ $(KPEX_VENV)/.stamp: requirements-kpex.txt
 pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and klayout-pex; writes reports/extraction.md
 	$(PY) extraction/run_all.py --func --timing -j $(JOBS)
 
-char block: ## (not built yet: see the open issues)
+block: cells ## OpenROAD block (every cell): place, route, STA typ/slow, merged-GDS DRC/LVS -> reports/block.md
+	$(PY) flow/block.py --report reports/block.md
+
+char: ## (not built yet: see the open issues)
 	@echo "make $@: not built yet (see issues 5 and 6)"; exit 1
 
 bench: build ## benchmarks (speed ratios side by side), written to reports/
