@@ -12,7 +12,7 @@ KIT_PY     ?= /opt/eda/bin/python
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
 help: ## list the targets
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
 
 # ---- set-up: everything a fresh machine needs, said as it happens -------------------------
 setup: $(VENV)/.stamp
