@@ -254,20 +254,15 @@ def normalise(raw: str, cell: str, cdl_pins: list[str], engine: str, mode: str, 
            f"* written by extraction/pex.py: pins in CDL order, substrate -> {vss}; wells tied: "
            + (", ".join(f"{k}->{v}" for k, v in sorted(tie.items())) or "none"),
            f".subckt {cell} " + " ".join(cdl_pins)]
-    for i, (_, d, g, s, b, model, p) in enumerate(devs):
-        ps = " ".join(f"{k}={v}" for k, v in p.items())
-        out.append(f"XM{i} {m(d)} {m(g)} {m(s)} {m(b)} {model.lower()} {ps}")
-    nr = nc = 0
-    for _, a, b_, v in rs:
-        a, b_ = m(a), m(b_)
-        if a != b_:
-            out.append(f"R{nr} {a} {b_} {v}")
-            nr += 1
-    for _, a, b_, v in cs:
-        a, b_ = m(a), m(b_)
-        if a != b_ and _num(v) != 0:
-            out.append(f"C{nc} {a} {b_} {v}")
-            nc += 1
+    # Magic lists the same devices, resistors and capacitors in a varying order from run to run:
+    # sort each kind (ends sorted too) and number it afterwards, so one GDS gives one netlist text.
+    dl = sorted(f"{m(d)} {m(g)} {m(s)} {m(b)} {model.lower()} " + " ".join(f"{k}={v}" for k, v in p.items())
+                for _, d, g, s, b, model, p in devs)
+    out += [f"XM{i} {t}" for i, t in enumerate(dl)]
+    rl = sorted((*sorted((m(a), m(b_))), v) for _, a, b_, v in rs)
+    out += [f"R{i} {a} {b_} {v}" for i, (a, b_, v) in enumerate(x for x in rl if x[0] != x[1])]
+    cl = sorted((*sorted((m(a), m(b_))), v) for _, a, b_, v in cs)
+    out += [f"C{i} {a} {b_} {v}" for i, (a, b_, v) in enumerate(x for x in cl if x[0] != x[1] and _num(x[2]) != 0)]
     out.append(f".ends {cell}")
     return "\n".join(out) + "\n"
 

@@ -236,18 +236,6 @@ def test_verilog_planted_wrong_function_fails(built, tmp_path):
     assert not all(good)
 
 
-def test_extract_wrap_ties_wells_and_rejects_shared_bulk():
-    from views.extract import wrap
-    flat = ("* magic\nX0 Y Y_N VDD w_1# sg13_lv_pmos w=0.3u l=0.13u\n"
-            "X1 Y A VSS sub sg13_lv_nmos w=0.5u l=0.13u\nC0 Y w_1# 0.1f **FLOATING\n")
-    w = wrap(flat, "c", ["A", "Y", "Y_N", "VDD", "VSS"])
-    assert ".subckt c A Y Y_N VDD VSS" in w and "X0 Y Y_N VDD VDD sg13_lv_pmos" in w
-    assert "X1 Y A VSS VSS sg13_lv_nmos" in w and "C0 VDD Y 0.1f\n" in w
-    bad = flat.replace("X1 Y A VSS sub", "X1 Y A VSS w_1#")      # planted: one well under both types
-    with pytest.raises(ViewError, match="bulk of both"):
-        wrap(bad, "c", ["A", "Y", "Y_N", "VDD", "VSS"])
-
-
 def test_build_views_missing_gds_named(tmp_path):
     (tmp_path / "gds").mkdir()
     r = subprocess.run([sys.executable, "views/build_views.py", "--cells", str(tmp_path / "gds"), "--out",

@@ -4,7 +4,7 @@
         [--only dcvs_nand2_x1 ...] [--netlist CELL=path.spice ...] [--jobs N] [--out views/chardata]
 
 The netlist (--source) is by default the Magic extraction of the cell's GDS with parasitic
-capacitance (views/extract.py, written to build/char/pex/<cell>_pex.spice); --source schematic uses
+capacitance (extraction/pex.py, written to build/char/pex/<cell>_pex.spice); --source schematic uses
 the schematic CDL (build/cells/<cell>.cdl); --netlist CELL=file names any other netlist with the
 same subckt name and pins. The data file records which, with the netlist's sha256. Decks go through characterisation/spice.py (helper-4's corners, model library and
 .spiceinit); every simulation runs on a process pool with progress lines.
@@ -33,7 +33,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from characterisation import pool, spice  # noqa: E402
 from views.cellspec import ViewError, read_cell, unateness  # noqa: E402
-from views.extract import extract  # noqa: E402
+from extraction import pex  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
 
 SLEWS_NS = [0.02, 0.08, 0.32]       # 20-80 % input slew
@@ -79,8 +79,8 @@ def sensitise(spec, x):
 def describe(netlist) -> str:
     """How a netlist was made, for the data file: 'extracted', 'schematic' or its path."""
     first = Path(netlist).read_text().splitlines()[:1]
-    if first and "Magic extraction" in first[0]:
-        return "extracted: views/extract.py (Magic, C only) of build/cells/<cell>.gds"
+    if first and "extracted by magic (C only)" in first[0]:
+        return "extracted: extraction/pex.py (Magic, C only) of build/cells/<cell>.gds"
     if Path(netlist).suffix == ".cdl":
         return "schematic: build/cells/<cell>.cdl"
     return str(netlist)
@@ -291,7 +291,11 @@ def netlist_for(spec, gds_dir, source="extracted", given=None, pex_dir=None) -> 
     if source == "schematic":
         return cdl
     pex_dir = Path(pex_dir or spice.run_dir_for("pex"))
-    return extract(Path(gds_dir) / f"{spec.name}.gds", spec.name, cdl, pex_dir / f"{spec.name}_pex.spice")
+    try:
+        return pex.extract(Path(gds_dir) / f"{spec.name}.gds", spec.name, "magic", "C", cdl=cdl,
+                           out=pex_dir / f"{spec.name}_pex.spice", run_dir=pex_dir / "runs" / spec.name)
+    except pex.PexError as e:
+        raise ViewError(f"{spec.file}:0: {spec.name}: extraction failed: {e}") from e
 
 
 def is_stale(spec, netlist, gds, corners, out_dir) -> bool:

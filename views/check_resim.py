@@ -5,7 +5,7 @@
 
 For every cell: input = the first input, grid point = the centre of the table (slew index_1[mid],
 load index_2[mid]); the bench is views/characterise.py's arc_deck, run on a fresh Magic extraction
-(views/extract.py, default), the schematic CDL (--source schematic) or the netlist given. The
+(extraction/pex.py, Magic C, default), the schematic CDL (--source schematic) or the netlist given. The
 Y and Y_N delays and transitions of that point are compared with the Liberty tables by
 compare_liberty's rule |lib - sim| <= tol * |sim|. Exit 1 on any difference.
 """

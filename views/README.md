@@ -6,7 +6,7 @@
 | `lib/imslice.lef` | `build/cells/<cell>.gds` (prBoundary, pin shapes, other metal as OBS) + `cells/<cell>.cell` (directions, class) | `lef.py` |
 | `lib/imslice.v` | `cells/*.cell` (function, pins) + typ delays from `chardata/typ` | `verilog.py` |
 | `lib/imslice_<corner>.lib` | `chardata/<corner>/*.json` + `cells/*.cell` (functions) | `liberty.py` |
-| `chardata/<corner>/<cell>.json` | ngspice on the Magic C-only extraction of `build/cells/<cell>.gds` (`extract.py`; `--source schematic` for the CDL, `--netlist` for any other) | `characterise.py` |
+| `chardata/<corner>/<cell>.json` | ngspice on the Magic C-only extraction of `build/cells/<cell>.gds` (`extraction/pex.py`, Magic C; `--source schematic` for the CDL, `--netlist` for any other) | `characterise.py` |
 
 Commands:
 - `python views/characterise.py [--only CELL..] [--corners typ slow] [--netlist CELL=file]` -> `views/chardata`
@@ -14,7 +14,6 @@ Commands:
   not settled to within 10 % of its rail is re-run with a 3x, then 9x longer window; then it is an error.
 - `python views/build_views.py --cells build/cells --out views/lib --physical-data` -> every view (and the
   geometry-only data files of the cells that are not characterised).
-- `python views/extract.py --gds G --cell C --cdl CDL --out F` -> Magic C-only extraction as a subckt.
 - Tests: `tests/test_views.py` (toy cells in tests/cases/views_tiny, planted faults) and
   `tests/test_views_lib.py` (committed views; `VIEWS_BUILT_CELLS=dir` points at another build).
 - `python -m views.check_lef --lef views/lib/imslice.lef --gds-dir build/cells` -> every LEF pin on its GDS shape.
