@@ -107,8 +107,9 @@ def measure(models: list[GateModel], corner: spice.Corner, style: str, run_dir: 
     ok_v = all(x is not None for x in lv)
     v_low = min(lv) if ok_v else None
     v_high = max(lv) if ok_v else None
-    # o9 must sit within 10 % of a rail in each quiet state, opposite in the two
-    ok_v = ok_v and v_low <= 0.1 * v and v_high >= 0.9 * v
+    # every gate inverts: with the input high (state a) o9 must be low, with it low o9 high,
+    # each within 10 % of its rail
+    ok_v = ok_v and lv[0] <= 0.1 * v and lv[1] >= 0.9 * v
     return ChainResult(td, tr if ok_t else None, tf if ok_t else None, p, v_low, v_high,
                        res.rc == 0 and ok_t and ok_v)
 
@@ -150,7 +151,8 @@ def report(rows: list[dict], path: Path = REPORT):
          f"- Static power P_ss: the ten gates have their own supply; its mean current over the last "
          f"{QUIET * 1e9:g} ns of each {HALF * 1e9:g} ns input state, averaged over the two states, "
          "times VDD (leakage only).",
-         "- V_l, V_h: gate 9's output at the end of the two quiet states.",
+         "- V_l, V_h: gate 9's output at the end of the two quiet states; a chain counts only if "
+         "gate 9 is low with the input high and high with it low, each within 10 % of its rail.",
          "- Static: sg13g2_nand2_1 / sg13g2_nand2_2 from the kit's spice netlist, signal on A (the "
          "nMOS next to the output). DCVS: dcvs_nand2 at the sizes of characterisation/dcvs_sizes.json.",
          "- Corners: " + ", ".join(f"{c.name} = {c.lib} {c.temp:g} C {c.vdd:g} V" for c in spice.CORNERS.values()) + ".",

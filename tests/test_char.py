@@ -167,3 +167,26 @@ def test_chain_good_and_broken_stage(style):
     models[4] = bad_m
     bad = chains.measure(models, c, style, rd("chain", style, "bad"))
     assert not bad.ok and bad.td is None
+
+
+@need_ngspice
+def test_chain_netlist_source_is_pluggable():
+    """A dcvs_nand2 from a file with its own pin order (as an extracted netlist would come) gives
+    the same chain as the schematic; a wrong pin order given for it breaks the chain."""
+    e = load_sizes()["cells"]["dcvs_nand2"]["x1"]
+    c = spice.CORNERS["typ"]
+    sch = cells.dcvs_schematic("dcvs_nand2", e["wn"], e["wp"])
+    order = ["VSS", "QB", "Q", "B_N", "B", "A_N", "A", "VDD"]
+    text = sch.text.replace(".subckt dcvs_nand2 " + " ".join(sch.pins), ".subckt ext_nand2 " + " ".join(order))
+    f = rd("plug") / "ext_nand2.spice"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(text)
+    ref = chains.measure([sch] * 10, c, "dcvs", rd("plug", "sch"))
+    ext = chains.measure([cells.dcvs_extracted("dcvs_nand2", f, "ext_nand2", order)] * 10, c, "dcvs",
+                         rd("plug", "ext"))
+    assert ref.ok and ext.ok and ext.td == pytest.approx(ref.td, rel=1e-3)
+    swapped = order[:]
+    swapped[1], swapped[2] = swapped[2], swapped[1]     # planted fault: Q and QB swapped
+    bad = chains.measure([cells.dcvs_extracted("dcvs_nand2", f, "ext_nand2", swapped)] * 10, c, "dcvs",
+                         rd("plug", "bad"))
+    assert not bad.ok

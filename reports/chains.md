@@ -7,7 +7,7 @@ Written by `python -m demonstrators.chains` (`make char`). Schematic level: no l
 - Ten gates in a row; each has input B tied high (DCVS: B to VDD, B_N to VSS) and input A on the previous gate's output (DCVS: A/A_N on Q/QB). Gate 1 is driven by an ideal source (30 ps edges, DCVS: a complementary pair); gate 10 is unloaded, as in the thesis.
 - Delay t_d: from gate 1's output to gate 9's output at VDD/2 (8 gate delays), mean of the rising and falling edge (each also shown). DCVS: the true output Q.
 - Static power P_ss: the ten gates have their own supply; its mean current over the last 1 ns of each 5 ns input state, averaged over the two states, times VDD (leakage only).
-- V_l, V_h: gate 9's output at the end of the two quiet states.
+- V_l, V_h: gate 9's output at the end of the two quiet states; a chain counts only if gate 9 is low with the input high and high with it low, each within 10 % of its rail.
 - Static: sg13g2_nand2_1 / sg13g2_nand2_2 from the kit's spice netlist, signal on A (the nMOS next to the output). DCVS: dcvs_nand2 at the sizes of characterisation/dcvs_sizes.json.
 - Corners: typ = mos_tt 27 C 1.2 V, slow = mos_ss 125 C 1.08 V.
 
