@@ -83,6 +83,16 @@ DCVS = {
          ("QB", "A", "nm"), ("Q", "A_N", "nm")),           # level 3: A (shared node nm)
         {"B": 1, "C": 0}, False),
 }
+# Trees as the synthesiser shares them (the layout cells use these): checked against the sizes.
+DCVS_SHARED = {
+    "dcvs_nand2_shared": DcvsSpec(
+        "dcvs_nand2_shared", ("A", "B"), f_nand2,
+        (("Q", "A", "n1"), ("QB", "A_N", "n1"), ("n1", "B", "VSS"),   # B shared at the bottom
+         ("QB", "B_N", "VSS")),
+        {"B": 1}, True),
+}
+ALL_DCVS = {**DCVS, **DCVS_SHARED}
+
 # maj3 puts the switching input A at the top of the stack (nearest the outputs), as the fastest.
 
 
@@ -145,7 +155,7 @@ class GateModel:
 
 def dcvs_schematic(cell: str, wn: float, wp: float, drop: int | None = None,
                    tag: str = "") -> GateModel:
-    spec = DCVS[cell]
+    spec = ALL_DCVS[cell]
     name = cell + (tag or "")
     return GateModel(name, dcvs_pins(spec), text=dcvs_subckt(spec, wn, wp, name, drop), spec=spec,
                      note=f"schematic Wn={wn:g} Wp={wp:g}" + (f" (MN{drop} removed)" if drop is not None else ""))

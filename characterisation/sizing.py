@@ -21,7 +21,7 @@ import time
 from pathlib import Path
 
 from . import benches, spice
-from .cells import DCVS, WN_FINGER_MAX, WP_FINGER_MAX, dcvs_schematic, fingers
+from .cells import DCVS, DCVS_SHARED, WN_FINGER_MAX, WP_FINGER_MAX, dcvs_schematic, fingers
 from .pool import jobs_default, run_all
 
 WN = [0.3, 0.5, 0.74, 1.0, 1.5, 2.0, 3.0]
@@ -73,6 +73,18 @@ def task_chosen(t):
                 load="8 x1 inputs" if load else "4 own inputs (FO4)", **_t2d(r))
 
 
+SHARED_POINTS = [(0.5, 0.3), (0.74, 0.3), (0.74, 0.4), (0.74, 0.5), (1.5, 0.8)]
+
+
+def task_shared(t):
+    """The synthesiser's shared nand2 tree (B at the bottom shared by both outputs), as the layout
+    cells use it: FO4 at a few sizes, to check that the chosen sizes hold for it too."""
+    cell, corner, wn, wp = t
+    r = benches.dcvs_fo4(dcvs_schematic(cell, wn, wp), spice.CORNERS[corner],
+                         OUT / corner / cell / f"wn{wn:g}_wp{wp:g}")
+    return dict(kind="shared", cell=cell, corner=corner, wn=wn, wp=wp, **_t2d(r))
+
+
 def load_sizes() -> dict:
     return json.loads(SIZES_JSON.read_text())
 
@@ -104,8 +116,10 @@ def sweep(jobs: int, phase: str = "all") -> list[dict]:
                     chosen.append((c, k, s, wn, wp, x1))
     res = run_all(task_kit, list(spice.CORNERS), jobs, "kit")
     res += run_all(task_chosen, chosen, jobs, "chosen sizes")
-    res += run_all(task_fail, [(c, k, wn) for c in CELLS for k in spice.ALL_CORNERS for wn in FAIL_WN], jobs,
-                   "failure ratio")
+    res += run_all(task_fail, [(c, k, wn) for c in CELLS + list(DCVS_SHARED)
+                               for k in spice.ALL_CORNERS for wn in FAIL_WN], jobs, "failure ratio")
+    res += run_all(task_shared, [(c, k, wn, wp) for c in DCVS_SHARED for k in spice.CORNERS
+                                 for wn, wp in SHARED_POINTS], jobs, "shared tree")
     if tasks:
         res += run_all(task_fo4, tasks, jobs, "Wp x Wn sweep")
     print(f"[sizing] {len(res)} results in {time.time() - t0:.0f} s", file=sys.stderr)
@@ -231,6 +245,19 @@ def report(res: list[dict]):
         if r["kind"] == "fail":
             L.append(f"| {r['cell']} | {r['corner']} | {r['wn']:g} | {r['pass_ratio']:.2f} | "
                      f"{'none up to 64' if r['fail_ratio'] is None else format(r['fail_ratio'], '.2f')} |")
+    sh = [r for r in res if r["kind"] == "shared"]
+    if sh:
+        L += ["", "## The synthesiser's shared nand2 tree", "",
+              "The layout cells use the synthesised nand2 tree: B at the bottom shared by both "
+              "outputs, A over it to Q and A_N over it to QB, B_N alone to QB (4 devices; QB also "
+              "sees a 2-high stack). Same bench; its failure ratio is in the table above "
+              "(dcvs_nand2_shared).", "",
+              "| Wn | Wp | typ avg (ps) | slow avg (ps) | typ power (uW) | ok |", "|---|---|---|---|---|---|"]
+        for wn, wp in SHARED_POINTS:
+            t = next(r for r in sh if r["corner"] == "typ" and r["wn"] == wn and r["wp"] == wp)
+            sl = next(r for r in sh if r["corner"] == "slow" and r["wn"] == wn and r["wp"] == wp)
+            L.append(f"| {wn:g} | {wp:g} | {ps(t['avg'])} | {ps(sl['avg'])} | {uw(t['power'])} | "
+                     f"{'yes' if t['ok'] and sl['ok'] else 'NO'} |")
     # sweep tables
     L += ["", "## Sweep: average delay at FO4 (ps); rows Wn, columns Wp (um)", "",
           "![avg delay against Wp/Wn](sizing_delay.png)", ""]

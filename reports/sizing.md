@@ -74,6 +74,21 @@ Static pair: Y = NAND from sg13g2_nand2_1 (B tied high), YB = AND from sg13g2_in
 | dcvs_maj3 | typ | 0.74 | 0.68 | 0.73 |
 | dcvs_maj3 | slow | 0.74 | 0.54 | 0.58 |
 | dcvs_maj3 | sf | 0.74 | 0.54 | 0.58 |
+| dcvs_nand2_shared | typ | 0.74 | 1.07 | 1.15 |
+| dcvs_nand2_shared | slow | 0.74 | 0.85 | 0.92 |
+| dcvs_nand2_shared | sf | 0.74 | 0.92 | 0.99 |
+
+## The synthesiser's shared nand2 tree
+
+The layout cells use the synthesised nand2 tree: B at the bottom shared by both outputs, A over it to Q and A_N over it to QB, B_N alone to QB (4 devices; QB also sees a 2-high stack). Same bench; its failure ratio is in the table above (dcvs_nand2_shared).
+
+| Wn | Wp | typ avg (ps) | slow avg (ps) | typ power (uW) | ok |
+|---|---|---|---|---|---|
+| 0.5 | 0.3 | 260 | 439 | 11.1 | yes |
+| 0.74 | 0.3 | 252 | 406 | 12.7 | yes |
+| 0.74 | 0.4 | 245 | 398 | 14.6 | yes |
+| 0.74 | 0.5 | 255 | 429 | 17.2 | yes |
+| 1.5 | 0.8 | 227 | 361 | 27.8 | yes |
 
 ## Sweep: average delay at FO4 (ps); rows Wn, columns Wp (um)
 
