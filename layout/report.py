@@ -73,6 +73,23 @@ def dc_section(out):
     return L
 
 
+def sizes_section():
+    """Device sizes of every cell with wn/wp, and the reason written above them in its cell file."""
+    L = ["", "## Device sizes and why (from the cell files; sweep in reports/sizing.md)", "",
+         "| cell | Wn um | Wp um | why |", "|---|---|---|---|"]
+    for f in sorted((ROOT / "cells").glob("*.cell")):
+        kv, why = {}, []
+        for line in f.read_text().splitlines():
+            if line.startswith("#") and not kv.get("wn"):
+                why.append(line.lstrip("# ").strip())
+            elif line.split() and line.split()[0] in ("wn", "wp"):
+                kv[line.split()[0]] = line.split()[1]
+        reason = " ".join(w for w in why[2:] if w)  # lines 1-2 are the cell's title and pin note
+        if "wn" in kv:
+            L.append(f"| {f.stem} | {kv['wn']} | {kv.get('wp', '-')} | {reason or '-'} |")
+    return L
+
+
 def main(out=ROOT / "build/cells"):
     s = json.loads((out / "summary.json").read_text())
     so = json.loads((out / "signoff.json").read_text()) if (out / "signoff.json").exists() else {}
@@ -118,6 +135,7 @@ def main(out=ROOT / "build/cells"):
         det = f" {v['drc']}" if drc else ""
         lvs = {True: "match", False: "MISMATCH", None: "-"}[v["lvs"]]
         L.append(f"| {k} | {drc}{det} | {v['magic']} | {lvs} |")
+    L += sizes_section()
     L += dc_section(out)
     (ROOT / "reports/layout.md").write_text("\n".join(L) + "\n")
     print("wrote reports/layout.md")

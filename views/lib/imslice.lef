@@ -83,7 +83,7 @@ MACRO dcvs_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.06 1.74 2.26 2.46 ;
+        RECT 1.58 1.32 1.78 2.04 ;
     END
   END A
   PIN A_N
@@ -91,7 +91,7 @@ MACRO dcvs_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.54 2.16 2.74 2.88 ;
+        RECT 2.06 2.16 2.26 2.88 ;
     END
   END A_N
   PIN B
@@ -99,7 +99,7 @@ MACRO dcvs_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.46 1.32 4.66 2.04 ;
+        RECT 4.46 1.74 4.66 2.46 ;
     END
   END B
   PIN B_N
@@ -107,7 +107,7 @@ MACRO dcvs_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.94 1.74 5.14 2.46 ;
+        RECT 4.94 2.16 5.14 2.88 ;
     END
   END B_N
   PIN C
@@ -115,7 +115,7 @@ MACRO dcvs_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.38 0.9 6.58 1.62 ;
+        RECT 6.38 3 6.58 3.72 ;
     END
   END C
   PIN C_N
@@ -123,7 +123,7 @@ MACRO dcvs_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.86 0.9 7.06 1.62 ;
+        RECT 6.86 1.32 7.06 2.04 ;
     END
   END C_N
   PIN Y
@@ -131,7 +131,7 @@ MACRO dcvs_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 3.42 1.3 4.14 ;
+        RECT 0.62 3.42 0.82 4.14 ;
     END
   END Y
   PIN Y_N
@@ -139,7 +139,7 @@ MACRO dcvs_maj3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.58 2.58 1.78 3.3 ;
+        RECT 1.1 3 1.3 3.72 ;
     END
   END Y_N
   PIN VDD
@@ -162,41 +162,41 @@ MACRO dcvs_maj3_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 3.255 6.145 3.465 ;
-      RECT 0.135 0.4 0.375 0.775 ;
-      RECT 0.575 1.575 4.705 1.785 ;
+      RECT 0.095 2.835 6.145 3.045 ;
+      RECT 0.135 0.4 0.375 1.34 ;
+      RECT 0.575 1.995 4.705 2.205 ;
+      RECT 0.575 3.675 3.265 3.885 ;
       RECT 0.6 4.265 0.84 4.82 ;
-      RECT 1.055 2.835 2.305 3.045 ;
-      RECT 1.055 3.675 3.265 3.885 ;
-      RECT 1.08 0.4 1.32 0.775 ;
-      RECT 1.535 1.995 2.305 2.205 ;
+      RECT 1.055 1.575 1.825 1.785 ;
+      RECT 1.055 3.255 2.305 3.465 ;
+      RECT 1.08 0.4 1.32 1.34 ;
       RECT 1.545 4.265 1.785 4.64 ;
-      RECT 2.015 1.155 5.185 1.365 ;
+      RECT 2.015 1.575 5.185 1.785 ;
       RECT 2.015 2.415 2.785 2.625 ;
-      RECT 2.04 0.4 2.28 0.775 ;
+      RECT 2.04 0.4 2.28 1.34 ;
       RECT 2.055 4.265 2.295 4.64 ;
-      RECT 3 0.4 3.24 0.775 ;
+      RECT 3 0.4 3.24 1.34 ;
       RECT 3 4.265 3.24 4.82 ;
-      RECT 3.455 1.995 5.665 2.205 ;
-      RECT 3.935 2.415 8.065 2.625 ;
-      RECT 3.96 0.4 4.2 0.775 ;
-      RECT 4.92 0.4 5.16 0.775 ;
-      RECT 5.855 1.155 6.625 1.365 ;
-      RECT 5.88 0.4 6.12 0.775 ;
-      RECT 6.815 1.155 7.585 1.365 ;
-      RECT 6.84 0.22 7.08 0.775 ;
-      RECT 7.785 0.4 8.025 0.775 ;
+      RECT 3.455 2.415 5.665 2.625 ;
+      RECT 3.935 3.675 8.065 3.885 ;
+      RECT 3.96 0.4 4.2 1.34 ;
+      RECT 4.92 0.4 5.16 1.34 ;
+      RECT 5.88 0.4 6.12 1.34 ;
+      RECT 6.335 3.255 7.105 3.465 ;
+      RECT 6.815 1.575 7.585 1.785 ;
+      RECT 6.84 0.22 7.08 1.34 ;
+      RECT 7.785 0.4 8.025 1.34 ;
     LAYER Metal2 ;
-      RECT 0.14 0.4 0.34 3.505 ;
-      RECT 1.1 0.4 1.3 3.085 ;
+      RECT 0.14 0.4 0.34 3.085 ;
+      RECT 1.1 0.4 1.3 3 ;
       RECT 1.58 3.635 1.78 4.64 ;
-      RECT 2.06 0.4 2.26 1.405 ;
-      RECT 2.06 2.795 2.26 4.64 ;
+      RECT 2.06 0.4 2.26 1.825 ;
+      RECT 2.06 3.215 2.26 4.64 ;
       RECT 3.02 0.4 3.22 3.925 ;
-      RECT 3.98 0.4 4.18 2.665 ;
-      RECT 4.94 0.4 5.14 1.405 ;
-      RECT 5.9 0.4 6.1 3.505 ;
-      RECT 7.82 0.4 8.02 2.665 ;
+      RECT 3.98 0.4 4.18 3.925 ;
+      RECT 4.94 0.4 5.14 1.825 ;
+      RECT 5.9 0.4 6.1 3.085 ;
+      RECT 7.82 0.4 8.02 3.925 ;
   END
 END dcvs_maj3_x1
 
@@ -341,107 +341,6 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 1.74 3.22 2.46 ;
-    END
-  END A
-  PIN A_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal2 ;
-        RECT 3.5 2.16 3.7 2.88 ;
-    END
-  END A_N
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal2 ;
-        RECT 1.1 1.32 1.3 2.04 ;
-    END
-  END B
-  PIN B_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal2 ;
-        RECT 1.58 3 1.78 3.72 ;
-    END
-  END B_N
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal2 ;
-        RECT 2.06 3.42 2.26 4.14 ;
-    END
-  END Y
-  PIN Y_N
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal2 ;
-        RECT 2.54 2.58 2.74 3.3 ;
-    END
-  END Y_N
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 4.82 4.32 5.26 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.095 1.155 3.265 1.365 ;
-      RECT 0.135 0.4 0.375 0.775 ;
-      RECT 0.575 1.575 1.345 1.785 ;
-      RECT 1.08 0.22 1.32 0.775 ;
-      RECT 1.535 3.255 2.305 3.465 ;
-      RECT 1.56 4.265 1.8 4.82 ;
-      RECT 2.015 2.835 3.265 3.045 ;
-      RECT 2.015 3.675 4.225 3.885 ;
-      RECT 2.04 0.4 2.28 0.775 ;
-      RECT 2.495 2.415 3.745 2.625 ;
-      RECT 2.505 4.265 2.745 4.64 ;
-      RECT 2.975 1.995 3.745 2.205 ;
-      RECT 3 0.4 3.24 0.775 ;
-      RECT 3.015 4.265 3.255 4.64 ;
-      RECT 3.945 0.4 4.185 0.775 ;
-      RECT 3.945 4.265 4.185 4.82 ;
-    LAYER Metal2 ;
-      RECT 0.14 0.4 0.34 1.405 ;
-      RECT 2.06 0.4 2.26 3.085 ;
-      RECT 2.54 3.635 2.74 4.64 ;
-      RECT 3.02 0.4 3.22 1.405 ;
-      RECT 3.02 2.795 3.22 4.64 ;
-      RECT 3.98 0.4 4.18 3.925 ;
-  END
-END dcvs_nand2_x1
-
-MACRO dcvs_nand2_x2
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN dcvs_nand2_x2 0 0 ;
-  SIZE 4.32 BY 5.04 ;
-  SYMMETRY X Y ;
-  SITE imslice_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal2 ;
         RECT 3.5 1.32 3.7 2.04 ;
     END
   END A
@@ -507,19 +406,19 @@ MACRO dcvs_nand2_x2
     LAYER Metal1 ;
       RECT 0.095 1.575 0.865 1.785 ;
       RECT 0.095 1.995 3.265 2.205 ;
-      RECT 0.135 0.4 0.375 1.34 ;
+      RECT 0.135 0.4 0.375 1 ;
       RECT 1.055 1.575 1.825 1.785 ;
-      RECT 1.08 0.22 1.32 1.34 ;
+      RECT 1.08 0.22 1.32 1 ;
       RECT 1.56 4.265 1.8 4.82 ;
       RECT 2.015 2.835 3.265 3.045 ;
-      RECT 2.04 0.4 2.28 1.34 ;
+      RECT 2.04 0.4 2.28 1 ;
       RECT 2.495 2.415 4.225 2.625 ;
       RECT 2.495 3.255 4.225 3.465 ;
       RECT 2.505 4.265 2.745 4.64 ;
       RECT 2.975 1.575 3.745 1.785 ;
-      RECT 3 0.4 3.24 1.34 ;
+      RECT 3 0.4 3.24 1 ;
       RECT 3.015 4.265 3.255 4.64 ;
-      RECT 3.945 0.4 4.185 1.34 ;
+      RECT 3.945 0.4 4.185 1 ;
       RECT 3.945 4.265 4.185 4.82 ;
     LAYER Metal2 ;
       RECT 0.14 0.4 0.34 2.245 ;
@@ -528,6 +427,107 @@ MACRO dcvs_nand2_x2
       RECT 3.02 0.4 3.22 2.245 ;
       RECT 3.02 3.3 3.22 4.64 ;
       RECT 3.98 0.4 4.18 2.665 ;
+  END
+END dcvs_nand2_x1
+
+MACRO dcvs_nand2_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvs_nand2_x2 0 0 ;
+  SIZE 5.28 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.46 1.74 4.66 2.46 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.94 2.16 5.14 2.88 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 3 0.82 3.72 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 2.16 1.3 2.88 ;
+    END
+  END B_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.54 3 2.74 3.72 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.02 2.58 3.22 3.3 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 5.28 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.995 3.265 2.205 ;
+      RECT 0.135 0.4 0.375 1.68 ;
+      RECT 0.575 3.255 1.345 3.465 ;
+      RECT 1.055 2.415 1.825 2.625 ;
+      RECT 1.08 0.22 1.32 1.68 ;
+      RECT 1.56 4.04 1.8 4.82 ;
+      RECT 2.015 2.835 3.265 3.045 ;
+      RECT 2.04 0.4 2.28 1.68 ;
+      RECT 2.495 2.415 5.185 2.625 ;
+      RECT 2.495 3.255 4.225 3.465 ;
+      RECT 2.505 4.04 2.745 4.64 ;
+      RECT 3 0.4 3.24 1.68 ;
+      RECT 3.015 4.04 3.255 4.64 ;
+      RECT 3.455 1.995 4.705 2.205 ;
+      RECT 3.96 0.4 4.2 1.68 ;
+      RECT 3.96 4.04 4.2 4.82 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 2.245 ;
+      RECT 2.06 0.4 2.26 3.085 ;
+      RECT 2.54 3.72 2.74 4.64 ;
+      RECT 3.02 0.4 3.22 2.245 ;
+      RECT 3.02 3.3 3.22 4.64 ;
+      RECT 3.98 0.4 4.18 3.505 ;
   END
 END dcvs_nand2_x2
 
@@ -543,7 +543,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.98 1.74 4.18 2.46 ;
+        RECT 4.46 1.32 4.66 2.04 ;
     END
   END A
   PIN A_N
@@ -551,7 +551,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.46 1.32 4.66 2.04 ;
+        RECT 4.94 3 5.14 3.72 ;
     END
   END A_N
   PIN B
@@ -559,7 +559,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 2.58 0.82 3.3 ;
+        RECT 0.62 3 0.82 3.72 ;
     END
   END B
   PIN B_N
@@ -567,7 +567,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 1.32 1.3 2.04 ;
+        RECT 1.1 3.42 1.3 4.14 ;
     END
   END B_N
   PIN Y
@@ -575,7 +575,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 2.58 3.22 3.3 ;
+        RECT 3.02 3.42 3.22 4.14 ;
     END
   END Y
   PIN Y_N
@@ -583,7 +583,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 3 3.7 3.72 ;
+        RECT 3.5 2.16 3.7 2.88 ;
     END
   END Y_N
   PIN VDD
@@ -606,34 +606,34 @@ MACRO dcvs_xor2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 1.155 4.225 1.365 ;
-      RECT 0.135 0.4 0.375 0.775 ;
-      RECT 0.575 1.575 1.345 1.785 ;
-      RECT 0.575 2.835 1.825 3.045 ;
-      RECT 1.08 0.22 1.32 0.775 ;
-      RECT 2.015 2.415 6.145 2.625 ;
-      RECT 2.04 0.4 2.28 0.775 ;
-      RECT 2.495 1.995 4.705 2.205 ;
+      RECT 0.095 2.835 4.225 3.045 ;
+      RECT 0.135 0.4 0.375 1 ;
+      RECT 0.575 3.255 1.825 3.465 ;
+      RECT 0.575 3.675 1.345 3.885 ;
+      RECT 1.08 0.22 1.32 1 ;
+      RECT 2.015 1.995 6.145 2.205 ;
+      RECT 2.04 0.4 2.28 1 ;
+      RECT 2.495 1.575 4.705 1.785 ;
       RECT 2.52 4.265 2.76 4.82 ;
-      RECT 2.975 2.835 4.225 3.045 ;
-      RECT 3 0.4 3.24 0.775 ;
-      RECT 3.455 1.575 5.665 1.785 ;
-      RECT 3.455 3.255 5.185 3.465 ;
+      RECT 2.975 3.675 4.225 3.885 ;
+      RECT 3 0.4 3.24 1 ;
+      RECT 3.455 2.415 5.185 2.625 ;
+      RECT 3.455 3.255 5.665 3.465 ;
       RECT 3.465 4.265 3.705 4.64 ;
-      RECT 3.96 0.4 4.2 0.775 ;
+      RECT 3.96 0.4 4.2 1 ;
       RECT 3.975 4.265 4.215 4.64 ;
-      RECT 4.92 0.4 5.16 0.775 ;
+      RECT 4.92 0.4 5.16 1 ;
       RECT 4.92 4.265 5.16 4.82 ;
-      RECT 5.865 0.4 6.105 0.775 ;
+      RECT 5.865 0.4 6.105 1 ;
     LAYER Metal2 ;
-      RECT 0.14 0.4 0.34 1.405 ;
-      RECT 2.06 0.4 2.26 2.665 ;
-      RECT 3.02 0.4 3.22 2.58 ;
-      RECT 3.5 3.72 3.7 4.64 ;
-      RECT 3.98 0.4 4.18 1.405 ;
-      RECT 3.98 2.795 4.18 4.64 ;
-      RECT 4.94 0.4 5.14 3.505 ;
-      RECT 5.9 0.4 6.1 2.665 ;
+      RECT 0.14 0.4 0.34 3.085 ;
+      RECT 2.06 0.4 2.26 2.245 ;
+      RECT 3.02 0.4 3.22 3.42 ;
+      RECT 3.5 2.88 3.7 4.64 ;
+      RECT 3.98 0.4 4.18 3.085 ;
+      RECT 3.98 3.635 4.18 4.64 ;
+      RECT 4.94 0.4 5.14 2.665 ;
+      RECT 5.9 0.4 6.1 2.245 ;
   END
 END dcvs_xor2_x1
 
