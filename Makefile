@@ -7,7 +7,7 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 KIT_PY     ?= /opt/eda/bin/python
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -30,7 +30,7 @@ build: setup ## compile the C++ generator (build/bin/imslice) and its unit tests
 	cmake -S . -B $(BUILD) -DZ3_ROOT=$$Z3_ROOT -DCMAKE_BUILD_TYPE=Release >/dev/null && \
 	cmake --build $(BUILD) -j $(JOBS)
 
-cells: build ## generate every cell's layout and views into build/cells
+cells: build ## generate every cell's layout, CDL and PNG into build/cells (progress per cell)
 	@if [ -f layout/build_cells.py ]; then $(PY) layout/build_cells.py --out $(BUILD)/cells; \
 	else echo "[cells] no cell generator yet"; fi
 
@@ -57,8 +57,10 @@ magic-drc: setup ## Magic full DRC as a second opinion: make magic-drc [GDS=.. C
 magic-lvs: setup ## Magic extraction + netgen LVS: make magic-lvs [GDS=.. CELL=.. NETLIST=..]
 	$(PY) signoff/magic_lvs.py $(if $(GDS),--gds $(GDS) --cell $(CELL) --netlist $(NETLIST),--all $(BUILD)/cells)
 
-report: build ## regenerate the reports in reports/ (synthesis statistics, ...)
+report: cells ## regenerate the reports that need no long run: synthesis statistics, layout, sizing tables
 	bash synthesis/synth_report.sh
+	$(PY) layout/signoff_cells.py --jobs $(JOBS) && $(PY) layout/report.py
+	$(PY) -m characterisation.sizing --report-only
 
 # ---- parasitic extraction: Magic (C, R+C) and klayout-pex 2.5D (in its own Python 3.12 venv) ----
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
@@ -79,8 +81,11 @@ pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and kla
 block: cells ## OpenROAD block (every cell): place, route, STA typ/slow, merged-GDS DRC/LVS -> reports/block.md
 	$(PY) flow/block.py --report reports/block.md
 
-char: ## (not built yet: see the open issues)
-	@echo "make $@: not built yet (see issues 5 and 6)"; exit 1
+char: views-char ## characterise the library (Liberty typ/slow from extracted netlists) and the ten-stage NAND chains
+	$(PY) -m demonstrators.chains --jobs $(JOBS)
+
+sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
+	$(PY) -m characterisation.sizing --jobs $(JOBS)
 
 bench: build ## benchmarks (speed ratios side by side), written to reports/
 	@for b in bench/*.sh; do [ -f $$b ] && bash $$b; done; true
