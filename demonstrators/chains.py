@@ -129,7 +129,7 @@ def dcvs_models(args) -> list[tuple[str, GateModel]]:
             for s in ("x1", "x2")]
 
 
-def report(rows: list[dict], path: Path = REPORT):
+def report(rows: list[dict], path: Path = REPORT, source: str = ""):
     def ns(x):
         return "none" if x is None else f"{x * 1e9:.3f}"
 
@@ -139,9 +139,10 @@ def report(rows: list[dict], path: Path = REPORT):
     def v3(x):
         return "-" if x is None else f"{x:.3f}"
     L = ["# Ten-stage NAND chains (thesis section 4.2, fig. 4.1)", "",
-         "Written by `python -m demonstrators.chains` (`make char`). Schematic level: no layout "
-         "parasitics yet; the DCVS netlist source is pluggable (`--dcvs-netlist`), so an extracted "
-         "dcvs_nand2 can replace the schematic.", "",
+         "Written by `python -m demonstrators.chains` (`make char`). "
+         + (f"DCVS netlist: `{source}` (its first line names the extractor); static: the kit's schematic."
+            if source else "Schematic level: no layout parasitics (the extracted chain is in "
+            "reports/chains_extracted.md, from `--dcvs-netlist`)."), "",
          "## Method", "",
          "- Ten gates in a row; each has input B tied high (DCVS: B to VDD, B_N to VSS) and input A "
          "on the previous gate's output (DCVS: A/A_N on Q/QB). Gate 1 is driven by an ideal source "
@@ -156,7 +157,7 @@ def report(rows: list[dict], path: Path = REPORT):
          "- Static: sg13g2_nand2_1 / sg13g2_nand2_2 from the kit's spice netlist, signal on A (the "
          "nMOS next to the output). DCVS: dcvs_nand2 at the sizes of characterisation/dcvs_sizes.json.",
          "- Corners: " + ", ".join(f"{c.name} = {c.lib} {c.temp:g} C {c.vdd:g} V" for c in spice.CORNERS.values()) + ".",
-         "", "## Results (this work, SG13G2 sg13_lv, schematic)", "",
+         "", "## Results (this work, SG13G2 sg13_lv, " + ("DCVS from the given netlist" if source else "schematic") + ")", "",
          "| corner | style | cell | t_d (ns) | t_d rise | t_d fall | P_ss (nW) | V_l (V) | V_h (V) | ok |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -204,7 +205,7 @@ def main(argv=None):
     rows = run_all(_task, tasks, a.jobs, "chains")
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "results.json").write_text(json.dumps(rows, indent=1))
-    report(rows, a.report)
+    report(rows, a.report, a.dcvs_netlist or "")
     print(f"[chains] wrote {a.report}")
     bad = [r["label"] + "@" + r["corner"] for r in rows if not r["ok"]]
     if bad:

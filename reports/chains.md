@@ -1,6 +1,6 @@
 # Ten-stage NAND chains (thesis section 4.2, fig. 4.1)
 
-Written by `python -m demonstrators.chains` (`make char`). Schematic level: no layout parasitics yet; the DCVS netlist source is pluggable (`--dcvs-netlist`), so an extracted dcvs_nand2 can replace the schematic.
+Written by `python -m demonstrators.chains` (`make char`). Schematic level: no layout parasitics (the extracted chain is in reports/chains_extracted.md, from `--dcvs-netlist`).
 
 ## Method
 
