@@ -18,7 +18,27 @@ The kit's own tools are used where they lie (`$PDK_ROOT/ihp-sg13g2`, `/opt/eda/b
 **z3:** the C++ API comes from the PyPI wheel `z3-solver` (it ships `libz3.so` and `z3++.h`);
 CMake links that copy, found in `.venv`, never a system z3. OR-Tools (PyPI `ortools`) is the
 fallback solver. Geometry is written with `klayout.db` (PyPI `klayout`).
-Package substitutions: none so far.
+klayout-pex (PyPI, Python 3.12 only) lives in its own venv `.venv-kpex`, made by `make kpex-setup`
+(part of `make test`) from the machine's pyenv Python 3.12; where that Python is missing the kpex path
+says SKIPPED and Magic extraction still runs. Package substitutions: none (every package the mission
+names is served).
+
+## What is built, and how it stands
+
+| stage | command | state (measured; see reports/) |
+|---|---|---|
+| tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
+| cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff, diff2cmos, vref_bias; tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
+| not yet built | | dsl_maj3 and DSL x2 (the router finds no single-row layout), a real x2 of dcvs_maj3 and dcvs_xor2 (needs folded devices), the flip-flops of mission step 4, the scan register |
+| sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
+| extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
+| views | `make views`, `make char` | LEF, site LEF, Verilog with specify, Liberty typ/slow from ngspice on Magic-extracted netlists (`views/lib`); DSL cells untimed in Liberty |
+| chains | `make char` | ten-stage NAND chains, schematic (`reports/chains.md`) and extracted DCVS (`reports/chains_extracted.md`) |
+| block | `make block` | OpenROAD block with every cell: 0 routing DRC, power grid clean on VDD/VSS/VREF, merged DRC 0, LVS match (`reports/block.md`) |
+
+Honest ratios: a DCVS cell is 1.1 to 2.1 times the area of the kit cells that give both polarities,
+and its ten-stage chain is 2.8 times (schematic) to 6 times (Magic-extracted) slower than
+sg13g2_nand2_1's at typ. The DSL cells need Vref at 0.70 V or more (typ); at VDD/2 they fail.
 
 ## Slice template
 
