@@ -16,66 +16,66 @@ Magic C does (its extresist sub-node caps to node 0), so Magic R+C totals run hi
 
 | cell | extractor | mode | devices | sizes W/L (um) | device check | C(Y) fF | C(Y_N) fF | C(Y,VSS) fF | R cards | C cards | functional typ / slow |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dcvs_maj3_x1 | schematic (CDL, no parasitics) | - | | | | | | | | | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1 | Magic | C | 10 | n 0.5/0.13, p 0.3/0.13 | match | 1.851 | 1.680 | 0.160 | 0 | 77 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1 | Magic | R+C | 10 | n 0.5/0.13, p 0.3/0.13 | match | 2.688 | 2.502 | 1.918 | 27 | 67 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1 | klayout-pex 2.5D | C | 10 | n 0.5/0.13, p 0.3/0.13 | match | 1.204 | 1.126 | 0.130 | 0 | 86 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1 | klayout-pex 2.5D | R+C | 10 | n 0.5/0.13, p 0.3/0.13 | match | 1.204 | 1.126 | 0.130 | 98 | 534 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1_tt | schematic (CDL, no parasitics) | - | | | | | | | | | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1_tt | Magic | C | 10 | n 0.5/0.13, p 0.3/0.13 | match | 1.851 | 1.680 | 0.147 | 0 | 60 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1_tt | Magic | R+C | 10 | n 0.5/0.13, p 0.3/0.13 | match | 2.834 | 2.643 | 1.854 | 46 | 65 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1_tt | klayout-pex 2.5D | C | 10 | n 0.5/0.13, p 0.3/0.13 | match | 1.202 | 1.125 | 0.114 | 0 | 75 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x1_tt | klayout-pex 2.5D | R+C | 10 | n 0.5/0.13, p 0.3/0.13 | match | 1.202 | 1.125 | 0.114 | 101 | 529 | pass (16 windows) / FAIL (16 windows) |
+| dcvs_maj3_x1 | schematic (CDL, no parasitics) | - | | | | | | | | | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1 | Magic | C | 10 | n 1/0.13, p 0.3/0.13 | match | 1.869 | 1.913 | 0.158 | 0 | 79 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1 | Magic | R+C | 10 | n 1/0.13, p 0.3/0.13 | match | 2.877 | 2.983 | 1.941 | 26 | 67 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1 | klayout-pex 2.5D | C | 10 | n 1/0.13, p 0.3/0.13 | match | 1.240 | 1.233 | 0.130 | 0 | 85 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1 | klayout-pex 2.5D | R+C | 10 | n 1/0.13, p 0.3/0.13 | match | 1.240 | 1.233 | 0.130 | 132 | 609 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1_tt | schematic (CDL, no parasitics) | - | | | | | | | | | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1_tt | Magic | C | 10 | n 1/0.13, p 0.3/0.13 | match | 1.869 | 1.913 | 0.144 | 0 | 61 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1_tt | Magic | R+C | 10 | n 1/0.13, p 0.3/0.13 | match | 3.026 | 3.121 | 1.872 | 45 | 64 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1_tt | klayout-pex 2.5D | C | 10 | n 1/0.13, p 0.3/0.13 | match | 1.239 | 1.232 | 0.113 | 0 | 76 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x1_tt | klayout-pex 2.5D | R+C | 10 | n 1/0.13, p 0.3/0.13 | match | 1.239 | 1.232 | 0.113 | 135 | 603 | pass (16 windows) / pass (16 windows) |
 | dcvs_maj3_x2 | schematic (CDL, no parasitics) | - | | | | | | | | | pass (16 windows) / pass (16 windows) |
-| dcvs_maj3_x2 | Magic | C | 10 | n 1/0.13, p 0.58/0.13 | match | 1.846 | 1.891 | 0.157 | 0 | 79 | pass (16 windows) / pass (16 windows) |
-| dcvs_maj3_x2 | Magic | R+C | 10 | n 1/0.13, p 0.58/0.13 | match | 2.868 | 2.966 | 1.918 | 26 | 67 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x2 | klayout-pex 2.5D | C | 10 | n 1/0.13, p 0.58/0.13 | match | 1.215 | 1.210 | 0.130 | 0 | 85 | pass (16 windows) / pass (16 windows) |
-| dcvs_maj3_x2 | klayout-pex 2.5D | R+C | 10 | n 1/0.13, p 0.58/0.13 | match | 1.215 | 1.210 | 0.130 | 132 | 613 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x2 | Magic | C | 10 | n 1.05/0.13, p 0.32/0.13 | match | 1.869 | 1.912 | 0.158 | 0 | 79 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x2 | Magic | R+C | 10 | n 1.05/0.13, p 0.32/0.13 | match | 2.877 | 2.984 | 1.941 | 26 | 67 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x2 | klayout-pex 2.5D | C | 10 | n 1.05/0.13, p 0.32/0.13 | match | 1.240 | 1.233 | 0.130 | 0 | 85 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x2 | klayout-pex 2.5D | R+C | 10 | n 1.05/0.13, p 0.32/0.13 | match | 1.240 | 1.233 | 0.130 | 132 | 612 | pass (16 windows) / pass (16 windows) |
 | dcvs_maj3_x2_tt | schematic (CDL, no parasitics) | - | | | | | | | | | pass (16 windows) / pass (16 windows) |
-| dcvs_maj3_x2_tt | Magic | C | 10 | n 1/0.13, p 0.58/0.13 | match | 1.846 | 1.891 | 0.144 | 0 | 61 | pass (16 windows) / pass (16 windows) |
-| dcvs_maj3_x2_tt | Magic | R+C | 10 | n 1/0.13, p 0.58/0.13 | match | 2.981 | 3.079 | 1.849 | 45 | 64 | pass (16 windows) / FAIL (16 windows) |
-| dcvs_maj3_x2_tt | klayout-pex 2.5D | C | 10 | n 1/0.13, p 0.58/0.13 | match | 1.213 | 1.209 | 0.113 | 0 | 76 | pass (16 windows) / pass (16 windows) |
-| dcvs_maj3_x2_tt | klayout-pex 2.5D | R+C | 10 | n 1/0.13, p 0.58/0.13 | match | 1.213 | 1.209 | 0.113 | 135 | 607 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x2_tt | Magic | C | 10 | n 1.05/0.13, p 0.32/0.13 | match | 1.869 | 1.913 | 0.144 | 0 | 61 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x2_tt | Magic | R+C | 10 | n 1.05/0.13, p 0.32/0.13 | match | 3.024 | 3.120 | 1.871 | 45 | 64 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x2_tt | klayout-pex 2.5D | C | 10 | n 1.05/0.13, p 0.32/0.13 | match | 1.239 | 1.231 | 0.113 | 0 | 76 | pass (16 windows) / pass (16 windows) |
+| dcvs_maj3_x2_tt | klayout-pex 2.5D | R+C | 10 | n 1.05/0.13, p 0.32/0.13 | match | 1.239 | 1.231 | 0.113 | 135 | 606 | pass (16 windows) / pass (16 windows) |
 | dcvs_nand2_x1 | schematic (CDL, no parasitics) | - | | | | | | | | | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x1 | Magic | C | 6 | n 0.5/0.13, p 0.3/0.13 | match | 1.488 | 1.593 | 0.308 | 0 | 46 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x1 | Magic | R+C | 6 | n 0.5/0.13, p 0.3/0.13 | match | 2.466 | 2.681 | 1.551 | 19 | 50 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x1 | klayout-pex 2.5D | C | 6 | n 0.5/0.13, p 0.3/0.13 | match | 1.033 | 1.081 | 0.279 | 0 | 49 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x1 | klayout-pex 2.5D | R+C | 6 | n 0.5/0.13, p 0.3/0.13 | match | 1.033 | 1.081 | 0.279 | 63 | 314 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x1 | Magic | C | 6 | n 0.74/0.13, p 0.4/0.13 | match | 1.906 | 1.822 | 0.374 | 0 | 41 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x1 | Magic | R+C | 6 | n 0.74/0.13, p 0.4/0.13 | match | 3.097 | 3.068 | 1.976 | 19 | 47 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x1 | klayout-pex 2.5D | C | 6 | n 0.74/0.13, p 0.4/0.13 | match | 1.283 | 1.199 | 0.345 | 0 | 48 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x1 | klayout-pex 2.5D | R+C | 6 | n 0.74/0.13, p 0.4/0.13 | match | 1.283 | 1.199 | 0.345 | 68 | 332 | pass (8 windows) / pass (8 windows) |
 | dcvs_nand2_x1_tt | schematic (CDL, no parasitics) | - | | | | | | | | | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x1_tt | Magic | C | 6 | n 0.5/0.13, p 0.3/0.13 | match | 1.488 | 1.593 | 0.276 | 0 | 32 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x1_tt | Magic | R+C | 6 | n 0.5/0.13, p 0.3/0.13 | match | 2.620 | 2.783 | 1.489 | 34 | 46 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x1_tt | klayout-pex 2.5D | C | 6 | n 0.5/0.13, p 0.3/0.13 | match | 1.032 | 1.080 | 0.242 | 0 | 42 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x1_tt | klayout-pex 2.5D | R+C | 6 | n 0.5/0.13, p 0.3/0.13 | match | 1.032 | 1.080 | 0.242 | 66 | 319 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x1_tt | Magic | C | 6 | n 0.74/0.13, p 0.4/0.13 | match | 1.906 | 1.822 | 0.347 | 0 | 29 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x1_tt | Magic | R+C | 6 | n 0.74/0.13, p 0.4/0.13 | match | 3.208 | 3.141 | 1.911 | 34 | 43 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x1_tt | klayout-pex 2.5D | C | 6 | n 0.74/0.13, p 0.4/0.13 | match | 1.282 | 1.197 | 0.315 | 0 | 40 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x1_tt | klayout-pex 2.5D | R+C | 6 | n 0.74/0.13, p 0.4/0.13 | match | 1.282 | 1.197 | 0.315 | 71 | 333 | pass (8 windows) / pass (8 windows) |
 | dcvs_nand2_x2 | schematic (CDL, no parasitics) | - | | | | | | | | | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x2 | Magic | C | 6 | n 1/0.13, p 0.58/0.13 | match | 1.925 | 1.857 | 0.381 | 0 | 41 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x2 | Magic | R+C | 6 | n 1/0.13, p 0.58/0.13 | match | 3.122 | 3.134 | 1.996 | 19 | 47 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x2 | klayout-pex 2.5D | C | 6 | n 1/0.13, p 0.58/0.13 | match | 1.296 | 1.220 | 0.351 | 0 | 48 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x2 | klayout-pex 2.5D | R+C | 6 | n 1/0.13, p 0.58/0.13 | match | 1.296 | 1.220 | 0.351 | 78 | 353 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x2 | Magic | C | 6 | n 1.5/0.13, p 0.8/0.13 | match | 1.688 | 1.756 | 0.252 | 0 | 45 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x2 | Magic | R+C | 6 | n 1.5/0.13, p 0.8/0.13 | match | 2.834 | 2.898 | 1.754 | 19 | 50 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x2 | klayout-pex 2.5D | C | 6 | n 1.5/0.13, p 0.8/0.13 | match | 1.145 | 1.177 | 0.221 | 0 | 47 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x2 | klayout-pex 2.5D | R+C | 6 | n 1.5/0.13, p 0.8/0.13 | match | 1.145 | 1.177 | 0.221 | 97 | 406 | pass (8 windows) / pass (8 windows) |
 | dcvs_nand2_x2_tt | schematic (CDL, no parasitics) | - | | | | | | | | | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x2_tt | Magic | C | 6 | n 1/0.13, p 0.58/0.13 | match | 1.925 | 1.857 | 0.356 | 0 | 29 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x2_tt | Magic | R+C | 6 | n 1/0.13, p 0.58/0.13 | match | 3.217 | 3.167 | 1.930 | 34 | 43 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x2_tt | klayout-pex 2.5D | C | 6 | n 1/0.13, p 0.58/0.13 | match | 1.295 | 1.218 | 0.323 | 0 | 40 | pass (8 windows) / pass (8 windows) |
-| dcvs_nand2_x2_tt | klayout-pex 2.5D | R+C | 6 | n 1/0.13, p 0.58/0.13 | match | 1.295 | 1.218 | 0.323 | 81 | 354 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x2_tt | Magic | C | 6 | n 1.5/0.13, p 0.8/0.13 | match | 1.688 | 1.756 | 0.237 | 0 | 31 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x2_tt | Magic | R+C | 6 | n 1.5/0.13, p 0.8/0.13 | match | 2.953 | 2.900 | 1.689 | 34 | 45 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x2_tt | klayout-pex 2.5D | C | 6 | n 1.5/0.13, p 0.8/0.13 | match | 1.143 | 1.175 | 0.203 | 0 | 39 | pass (8 windows) / pass (8 windows) |
+| dcvs_nand2_x2_tt | klayout-pex 2.5D | R+C | 6 | n 1.5/0.13, p 0.8/0.13 | match | 1.143 | 1.175 | 0.203 | 100 | 401 | pass (8 windows) / pass (8 windows) |
 | dcvs_xor2_x1 | schematic (CDL, no parasitics) | - | | | | | | | | | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x1 | Magic | C | 8 | n 0.5/0.13, p 0.3/0.13 | match | 1.762 | 1.645 | 0.186 | 0 | 54 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x1 | Magic | R+C | 8 | n 0.5/0.13, p 0.3/0.13 | match | 2.678 | 2.642 | 1.831 | 23 | 53 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x1 | klayout-pex 2.5D | C | 8 | n 0.5/0.13, p 0.3/0.13 | match | 1.162 | 1.103 | 0.157 | 0 | 61 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x1 | klayout-pex 2.5D | R+C | 8 | n 0.5/0.13, p 0.3/0.13 | match | 1.162 | 1.103 | 0.157 | 77 | 403 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x1 | Magic | C | 8 | n 0.74/0.13, p 0.4/0.13 | match | 1.625 | 2.310 | 0.144 | 0 | 57 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x1 | Magic | R+C | 8 | n 0.74/0.13, p 0.4/0.13 | match | 2.644 | 3.389 | 1.694 | 23 | 56 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x1 | klayout-pex 2.5D | C | 8 | n 0.74/0.13, p 0.4/0.13 | match | 1.055 | 1.459 | 0.117 | 0 | 62 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x1 | klayout-pex 2.5D | R+C | 8 | n 0.74/0.13, p 0.4/0.13 | match | 1.055 | 1.459 | 0.117 | 90 | 453 | pass (8 windows) / pass (8 windows) |
 | dcvs_xor2_x1_tt | schematic (CDL, no parasitics) | - | | | | | | | | | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x1_tt | Magic | C | 8 | n 0.5/0.13, p 0.3/0.13 | match | 1.762 | 1.645 | 0.176 | 0 | 40 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x1_tt | Magic | R+C | 8 | n 0.5/0.13, p 0.3/0.13 | match | 2.828 | 2.823 | 1.767 | 40 | 50 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x1_tt | klayout-pex 2.5D | C | 8 | n 0.5/0.13, p 0.3/0.13 | match | 1.161 | 1.102 | 0.145 | 0 | 52 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x1_tt | klayout-pex 2.5D | R+C | 8 | n 0.5/0.13, p 0.3/0.13 | match | 1.161 | 1.102 | 0.145 | 80 | 404 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x1_tt | Magic | C | 8 | n 0.74/0.13, p 0.4/0.13 | match | 1.625 | 2.310 | 0.137 | 0 | 41 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x1_tt | Magic | R+C | 8 | n 0.74/0.13, p 0.4/0.13 | match | 2.748 | 3.476 | 1.628 | 40 | 51 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x1_tt | klayout-pex 2.5D | C | 8 | n 0.74/0.13, p 0.4/0.13 | match | 1.053 | 1.458 | 0.108 | 0 | 53 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x1_tt | klayout-pex 2.5D | R+C | 8 | n 0.74/0.13, p 0.4/0.13 | match | 1.053 | 1.458 | 0.108 | 93 | 453 | pass (8 windows) / pass (8 windows) |
 | dcvs_xor2_x2 | schematic (CDL, no parasitics) | - | | | | | | | | | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x2 | Magic | C | 8 | n 1/0.13, p 0.58/0.13 | match | 1.680 | 2.346 | 0.141 | 0 | 57 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x2 | Magic | R+C | 8 | n 1/0.13, p 0.58/0.13 | match | 2.736 | 3.434 | 1.751 | 23 | 56 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x2 | klayout-pex 2.5D | C | 8 | n 1/0.13, p 0.58/0.13 | match | 1.082 | 1.482 | 0.111 | 0 | 62 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x2 | klayout-pex 2.5D | R+C | 8 | n 1/0.13, p 0.58/0.13 | match | 1.082 | 1.482 | 0.111 | 104 | 486 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x2 | Magic | C | 8 | n 1.05/0.13, p 0.57/0.13 | match | 1.682 | 2.348 | 0.140 | 0 | 57 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x2 | Magic | R+C | 8 | n 1.05/0.13, p 0.57/0.13 | match | 2.740 | 3.436 | 1.754 | 23 | 56 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x2 | klayout-pex 2.5D | C | 8 | n 1.05/0.13, p 0.57/0.13 | match | 1.084 | 1.483 | 0.110 | 0 | 62 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x2 | klayout-pex 2.5D | R+C | 8 | n 1.05/0.13, p 0.57/0.13 | match | 1.084 | 1.483 | 0.110 | 104 | 486 | pass (8 windows) / pass (8 windows) |
 | dcvs_xor2_x2_tt | schematic (CDL, no parasitics) | - | | | | | | | | | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x2_tt | Magic | C | 8 | n 1/0.13, p 0.58/0.13 | match | 1.680 | 2.346 | 0.134 | 0 | 41 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x2_tt | Magic | R+C | 8 | n 1/0.13, p 0.58/0.13 | match | 2.818 | 3.504 | 1.682 | 40 | 51 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x2_tt | klayout-pex 2.5D | C | 8 | n 1/0.13, p 0.58/0.13 | match | 1.081 | 1.480 | 0.102 | 0 | 53 | pass (8 windows) / pass (8 windows) |
-| dcvs_xor2_x2_tt | klayout-pex 2.5D | R+C | 8 | n 1/0.13, p 0.58/0.13 | match | 1.081 | 1.480 | 0.102 | 107 | 486 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x2_tt | Magic | C | 8 | n 1.05/0.13, p 0.57/0.13 | match | 1.682 | 2.348 | 0.133 | 0 | 41 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x2_tt | Magic | R+C | 8 | n 1.05/0.13, p 0.57/0.13 | match | 2.822 | 3.507 | 1.684 | 40 | 51 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x2_tt | klayout-pex 2.5D | C | 8 | n 1.05/0.13, p 0.57/0.13 | match | 1.083 | 1.482 | 0.101 | 0 | 53 | pass (8 windows) / pass (8 windows) |
+| dcvs_xor2_x2_tt | klayout-pex 2.5D | R+C | 8 | n 1.05/0.13, p 0.57/0.13 | match | 1.083 | 1.482 | 0.101 | 107 | 486 | pass (8 windows) / pass (8 windows) |
 
 ## FO4 delay trend at typ (mos_tt, 27 C, 1.2 V)
 
@@ -85,15 +85,15 @@ and no junction areas (the CDL carries no ad/as), so it is the lower bound. A tr
 
 | cell | schematic | Magic C | Magic R+C | klayout-pex 2.5D C | klayout-pex 2.5D R+C |
 |---|---|---|---|---|---|
-| dcvs_maj3_x1 | 528.7 | no switching (DUT output -0.09..0.13 V) | no switching (DUT output -0.01..0.01 V) | 752.5 | 747.1 |
-| dcvs_maj3_x2 | 405.9 | 583.0 | 704.1 | 527.0 | 554.2 |
-| dcvs_nand2_x1 | 260.5 | 572.2 | 706.6 | 465.6 | 477.3 |
-| dcvs_nand2_x2 | 236.5 | 363.9 | 427.8 | 324.9 | 333.6 |
-| dcvs_xor2_x1 | 303.7 | 662.9 | 787.2 | 537.1 | 547.1 |
-| dcvs_xor2_x2 | 292.1 | 442.3 | 498.6 | 398.2 | 407.3 |
+| dcvs_maj3_x1 | 381.9 | 571.4 | 674.6 | 511.0 | 524.5 |
+| dcvs_maj3_x2 | 379.1 | 557.8 | 656.8 | 500.8 | 514.8 |
+| dcvs_nand2_x1 | 244.5 | 424.0 | 508.7 | 368.3 | 376.4 |
+| dcvs_nand2_x2 | 227.0 | 339.0 | 395.3 | 300.8 | 311.3 |
+| dcvs_xor2_x1 | 303.3 | 518.5 | 592.6 | 454.9 | 463.2 |
+| dcvs_xor2_x2 | 295.8 | 441.4 | 496.0 | 398.6 | 407.8 |
 
-klayout-pex 2.5D C / Magic C on the output nets: 0.63 to 0.69 (mean 0.66, 24 nets): the engines disagree by this much.
+klayout-pex 2.5D C / Magic C on the output nets: 0.63 to 0.68 (mean 0.65, 24 nets): the engines disagree by this much.
 
-60 extractions of 12 cells in 515 s.
+60 extractions of 12 cells in 242 s.
 
 Extracted netlists: build/extraction/<engine>_<mode>/<cell>.spice (not committed).
