@@ -184,7 +184,37 @@ def report(rows: list[dict], path: Path = REPORT, source: str = ""):
           "only, so the DCVS gate's own latch and second output dominate its load; at fan-out 4 "
           "the gap is smaller (reports/sizing.md: dcvs_nand2 x1 against sg13g2_nand2_1 + "
           "sg13g2_inv_1).", ""]
+    L += area_section()
     path.write_text("\n".join(L) + "\n")
+
+
+def lef_area(lef: Path, macro: str) -> float | None:
+    """SIZE W BY H of one MACRO in a LEF file, as um2 (None if the macro is not there)."""
+    inside = False
+    for line in lef.read_text().splitlines():
+        t = line.split()
+        if t[:2] == ["MACRO", macro]:
+            inside = True
+        elif inside and t[:1] == ["SIZE"]:
+            return float(t[1]) * float(t[3])
+        elif inside and t[:2] == ["END", macro]:
+            return None
+    return None
+
+
+def area_section() -> list[str]:
+    """Area per chain stage: the kit's LEF SIZE against ours (a DCVS stage gives both polarities)."""
+    kit = spice.KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    ours = spice.REPO / "views/lib/imslice.lef"
+    rows = [("static", "sg13g2_nand2_1", kit), ("static", "sg13g2_nand2_2", kit),
+            ("dcvs", "dcvs_nand2_x1", ours), ("dcvs", "dcvs_nand2_x2", ours)]
+    L = ["## Area per stage (LEF SIZE; taps not counted: one tap of 3 columns serves up to 80 columns)", "",
+         "| style | cell | area um2 | ten stages um2 |", "|---|---|---|---|"]
+    for style, cell, lef in rows:
+        a = lef_area(lef, cell) if lef.is_file() else None
+        L.append(f"| {style} | {cell} | {'-' if a is None else f'{a:.2f}'} | "
+                 f"{'-' if a is None else f'{10 * a:.1f}'} |")
+    return L + [""]
 
 
 def main(argv=None):

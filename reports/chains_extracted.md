@@ -35,3 +35,12 @@ Thesis: 1.5 um n-well CMOS, 5 V, spice3e level-2 models, 27 C (tables 4.1 and 4.
 
 Reading: the thesis found static DCVS about 2.1 to 2.4 times slower than static CMOS with comparable static power (1.4 to 1.8 times). The ratios above are the same comparison on this kit; they are reported as found. Each chain gate drives one input only, so the DCVS gate's own latch and second output dominate its load; at fan-out 4 the gap is smaller (reports/sizing.md: dcvs_nand2 x1 against sg13g2_nand2_1 + sg13g2_inv_1).
 
+## Area per stage (LEF SIZE; taps not counted: one tap of 3 columns serves up to 80 columns)
+
+| style | cell | area um2 | ten stages um2 |
+|---|---|---|---|
+| static | sg13g2_nand2_1 | 7.26 | 72.6 |
+| static | sg13g2_nand2_2 | 10.89 | 108.9 |
+| dcvs | dcvs_nand2_x1 | 21.77 | 217.7 |
+| dcvs | dcvs_nand2_x2 | 26.61 | 266.1 |
+
