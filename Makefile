@@ -6,6 +6,8 @@ BUILD      := build
 JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 KIT_PY     ?= /opt/eda/bin/python
+# ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
+export OMP_WAIT_POLICY := passive
 
 .PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean
 

@@ -108,7 +108,9 @@ def run(deck: str, run_dir: Path | str, name: str = "bench", timeout: float = 60
         return Result(parse_meas(log, meas_names(deck)), rc, run_dir, log)
     sp.write_text(deck)
     shutil.copy(SPICEINIT, run_dir / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_NUM_THREADS="1")
+    # OMP_WAIT_POLICY=passive: with the kit's OSDI models, two ngspice runs on two cores spin-wait
+    # on each other and a 0.2 s transient took 61 s (measured under taskset -c 6,7); passive: 0.3 s.
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     p = subprocess.run(["ngspice", "-b", sp.name], cwd=run_dir, env=env,
                        capture_output=True, text=True, timeout=timeout)
     log = p.stdout + "\n" + p.stderr
