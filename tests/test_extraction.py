@@ -7,6 +7,7 @@ planted faults that each check must catch:
   * A's gate stripe widened to L=0.20 um in a copy of the GDS -> device check fails (gate A, L)
   * the kpex venv missing                                -> PexUnavailable naming `make kpex-setup`
 """
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -61,9 +62,10 @@ def test_normalise_orders_pins_maps_substrate_and_wells():
     body = "\n".join(l for l in lines if not l.startswith("*"))
     for bad in ("sub!", "$", "\\", "#"):
         assert bad not in body
-    assert "XM2 Y A VDD VDD sg13_lv_pmos" in body       # floating well $11 tied to VDD
-    assert "XM0 Y A n4 VSS sg13_lv_nmos" in body         # substrate -> VSS, $4 -> n4
-    assert "C1 Y VSS 0.1f" in body and "0f" not in body  # zero caps dropped
+    # cards are sorted (Magic lists them in a varying order) and numbered after sorting
+    assert "XM0 Y A VDD VDD sg13_lv_pmos" in body       # floating well $11 tied to VDD
+    assert "XM1 Y A n4 VSS sg13_lv_nmos" in body         # substrate -> VSS, $4 -> n4
+    assert "C1 VSS Y 0.1f" in body and "0f" not in body  # zero caps dropped; ends sorted
     assert "C0 VDD Y__n2_Metal1 0.2f" in body
     p = Path("/tmp") / "pex_norm_test.spice"
     p.write_text(t)
@@ -135,12 +137,13 @@ def test_fault_device_check_changed_width(tmp_path):
     p = pex.extract(GDS, CELL, "magic", "C", **out(tmp_path, "ok"))
     cdl = tmp_path / "w.cdl"
     text = CDL.read_text()
-    assert "MN0 Y A n_n1 VSS sg13_lv_nmos m=1 w=500.00n" in text
-    cdl.write_text(text.replace("MN0 Y A n_n1 VSS sg13_lv_nmos m=1 w=500.00n",
-                                "MN0 Y A n_n1 VSS sg13_lv_nmos m=1 w=600.00n"))
+    card = next(l for l in text.splitlines() if l.startswith("MN0 Y A "))   # a tree device on gate A
+    w = re.search(r"w=([0-9.]+)n", card).group(1)
+    wider = float(w) + 100                                                  # planted: 0.1 um wider
+    cdl.write_text(text.replace(card, card.replace(f"w={w}n", f"w={wider:.2f}n")))
     ok, why = pex.check_devices(p, cdl, CELL)
     assert not ok
-    assert any("gate A W=0.6u" in w and "extracted 0" in w for w in why), why
+    assert any(f"gate A W={wider / 1000:g}u" in w_ and "extracted 0" in w_ for w_ in why), why
 
 
 @need_cells
@@ -171,14 +174,15 @@ def _texts(ly, cell, name):
                 yield li, s
 
 
-def _y_nmos_drain_contact():
-    """The Cont box tagged dcont:Y in the .rects file that lies in the nMOS half (below the NWell)."""
+def _y_nmos_drain_contacts():
+    """The Cont boxes tagged dcont:Y in the .rects file that lie in the nMOS half (below the NWell):
+    a wide device has a column of them on one drain."""
     rects = (CELLS / f"{CELL}.rects").read_text().splitlines()
     nwell_y = min(int(l.split()[3]) for l in rects if l.startswith("R NWell "))
     hits = [tuple(int(x) for x in l.split()[2:6]) for l in rects
             if l.startswith("R Cont ") and l.endswith(" dcont:Y") and int(l.split()[5]) < nwell_y]
-    assert len(hits) == 1, hits   # Y's only contact to the nMOS drain
-    return hits[0]
+    assert hits and len({h[0] for h in hits}) == 1, hits   # one drain column of Y in the nMOS row
+    return hits
 
 
 @need_cells
@@ -214,16 +218,17 @@ def test_fault_pin_label_moved(engine, tmp_path):
 @need_ngspice
 @pytest.mark.parametrize("engine", ENGINES)
 def test_fault_output_contact_removed(engine, tmp_path):
-    """Y's nMOS drain contact removed: extraction still works and the devices still match the CDL,
+    """Y's nMOS drain contacts removed: extraction still works and the devices still match the CDL,
     but the tree can no longer pull Y low, so the functional check fails on the vectors with Y = 0."""
     import klayout.db as kdb
-    box = kdb.Box(*_y_nmos_drain_contact())
+    boxes = {kdb.Box(*b) for b in _y_nmos_drain_contacts()}
 
     def edit(ly, cell):
         li = ly.find_layer(6, 0)
-        gone = [s for s in cell.shapes(li).each() if s.is_box() and s.box == box]
-        assert len(gone) == 1
-        gone[0].delete()
+        gone = [s for s in cell.shapes(li).each() if s.is_box() and s.box in boxes]
+        assert len(gone) == len(boxes)
+        for g_ in gone:
+            g_.delete()
     g = _gds_copy(tmp_path, edit)
     p = pex.extract(g, CELL, engine, "C", cdl=CDL, **out(tmp_path, "f"))
     ok, rows = pex.functional(p, CELL, "typ", run_dir=tmp_path / "func")
@@ -268,4 +273,5 @@ def test_fault_device_check_gate_lengthened(engine, tmp_path):
     p = pex.extract(g, CELL, engine, "C", cdl=CDL, **out(tmp_path, "f"))
     ok, why = pex.check_devices(p, CDL, CELL)
     assert not ok
-    assert any("gate A W=0.5u L=0.2u: CDL 0, extracted 1" in w for w in why), why
+    wn = [l.split()[1] for l in (REPO / "cells" / f"{CELL}.cell").read_text().splitlines() if l.startswith("wn ")][0]
+    assert any(f"gate A W={float(wn):g}u L=0.2u: CDL 0, extracted 1" in w for w in why), why
