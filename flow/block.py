@@ -383,17 +383,9 @@ def wire_lengths(out):
 
 
 def render_png(gds, top, png, max_px=900):
-    import klayout.lay as lay
-    lv = lay.LayoutView()
-    lv.set_config("background-color", "#ffffff")
-    lv.set_config("grid-visible", "false")
-    lv.load_layout(str(gds), True)
-    lyp = PLATFORM / "sg13g2.lyp"
-    if lyp.is_file():
-        lv.load_layer_props(str(lyp))
-    lv.max_hier()
-    lv.zoom_fit()
-    lv.save_image(str(png), max_px, int(max_px * 0.6))
+    sys.path.insert(0, str(REPO))
+    from layout import write_gds
+    write_gds.png(gds, top, png, max_px, aspect=0.6)
 
 
 # ------------------------------------------------------------------------------------------------

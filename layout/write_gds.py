@@ -68,7 +68,8 @@ def flat_row(ly, name, cells, flip=False):
     return top, x
 
 
-def png(gds, cell, out, size=800):
+def png(gds, cell, out, size=800, aspect=0.8):
+    """PNG of a GDS with the kit's layer colours (cells here, the routed block in flow/)."""
     import klayout.lay as lay
     v = lay.LayoutView()
     v.set_config("background-color", "#ffffff")
@@ -79,7 +80,7 @@ def png(gds, cell, out, size=800):
         v.load_layer_props(str(lyp))
     v.max_hier()
     v.zoom_fit()
-    v.save_image(str(out), size, int(size * 0.8))
+    v.save_image(str(out), size, int(size * aspect))
 
 
 def tech_dir_kit():
