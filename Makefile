@@ -9,7 +9,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet sizing block report bench clean
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -85,6 +85,9 @@ block: cells ## OpenROAD block (every cell): place, route, STA typ/slow, merged-
 
 char: views-char ## characterise the library (Liberty typ/slow from extracted netlists) and the ten-stage NAND chains
 	$(PY) -m demonstrators.chains --jobs $(JOBS)
+
+datasheet: cells ## DSL datasheet: Magic-extracted DSL cells at typ/slow/fast against Vref (2 jobs) -> reports/dsl_datasheet.*
+	$(PY) -m characterisation.dsl_datasheet --jobs 2
 
 sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)

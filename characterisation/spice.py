@@ -41,6 +41,9 @@ FIGHT_CORNERS = {
     "sf": Corner("sf", "mos_sf", 125.0, 1.08),
 }
 ALL_CORNERS = {**CORNERS, **FIGHT_CORNERS}
+# The DSL datasheet adds the fast corner (fast n and p, cold, high supply): where Vthn is lowest
+# and the DSL high level Vref - Vthn the highest.
+DSL_CORNERS = {**CORNERS, "fast": Corner("fast", "mos_ff", -40.0, 1.32)}
 
 
 def header(corner: Corner, title: str = "imslice bench") -> str:

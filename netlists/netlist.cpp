@@ -55,7 +55,7 @@ CellSpec read_cell(const std::string& path) {
     } else if (k == "style") {
       s.style = w[1];
       static const std::set<std::string> ok{"dcvs", "dsl", "dsl_load", "cmos2diff", "diff2cmos", "vref_bias",
-                                            "tap", "fill", "endcap_left", "endcap_right"};
+                                            "vref_trim", "tap", "fill", "endcap_left", "endcap_right"};
       if (!ok.count(s.style) || w.size() != 2) throw CellError(where(s, ln) + "unknown style '" + w[1] + "'");
     } else if (k == "function") {
       for (size_t i = 1; i < w.size(); ++i) s.function += w[i];
@@ -97,7 +97,8 @@ CellSpec read_cell(const std::string& path) {
       {"dsl_load", {"inputs", "outputs", "wn", "wp"}},
       {"cmos2diff", {"inputs", "outputs", "wn", "wp"}},
       {"diff2cmos", {"inputs", "outputs", "wn", "wp"}},
-      {"vref_bias", {"wn", "wp"}}};
+      {"vref_bias", {"wn", "wp"}},
+      {"vref_trim", {"inputs", "wn", "wp"}}};
   static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s"};
   auto it = needs.find(s.style);
   if (it != needs.end()) {
@@ -107,6 +108,8 @@ CellSpec read_cell(const std::string& path) {
         throw CellError(where(s, ln) + "style " + s.style + " does not use '" + k + "'");
     if ((s.style == "dsl_load" || s.style == "cmos2diff" || s.style == "diff2cmos") && s.inputs.size() != 1)
       throw CellError(where(s, s.line_of["inputs"]) + "style " + s.style + " takes exactly one input");
+    if (s.style == "vref_trim" && (s.inputs.size() < 1 || s.inputs.size() > 4))
+      throw CellError(where(s, s.line_of["inputs"]) + "style vref_trim takes 1 to 4 trim bits");
     // W must hold one contact: Cnt.a plus Cnt.c on both sides.
     double wmin = tech::rule("Cnt.a") + 2 * tech::rule("Cnt.c");
     for (auto [k, v] : {std::pair<const char*, double>{"wn", s.wn}, {"wp", s.wp}})
@@ -150,6 +153,7 @@ Netlist build_netlist(const CellSpec& s) {
   Netlist n;
   n.name = s.name;
   const std::string& st = s.style;
+  if (st == "vref_trim") return build_vref_trim(s);  // netlists/vref_trim.cpp
   if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias")
     return n;  // tap/fill/endcap: no devices
   int wn = to_nm(s.wn), wp = to_nm(s.wp), wc = wn;  // one nMOS W per row: cascodes as wide as the tree

@@ -1,6 +1,6 @@
 // Cell description (cells/*.cell) -> transistor netlist -> CDL.
 // A cell file is a list of "key value..." lines; '#' starts a comment. Keys:
-//   name NAME | style dcvs|dsl|dsl_load|cmos2diff|diff2cmos|vref_bias|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
+//   name NAME | style dcvs|dsl|dsl_load|cmos2diff|diff2cmos|vref_bias|vref_trim|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
 //   inputs A B ... (each input X gives the differential pin pair X, X_N) | outputs Y Y_N
 //   drive N | wn UM (nMOS tree W) | wp UM (pMOS latch W) | columns N (tap/fill/endcap width)
 //   method kmap|tabular|disjoint | budget_s S (z3 placement budget) | route_budget_s S (z3 router)
@@ -50,6 +50,7 @@ struct Netlist {
 //   vref_bias: diode-connected pMOS over two diode-connected nMOS; VREF between them.
 // Throws CellError if the trees fail the switch-network verifier.
 Netlist build_netlist(const CellSpec& spec);
+Netlist build_vref_trim(const CellSpec& spec);  // style vref_trim (netlists/vref_trim.cpp)
 std::string to_cdl(const Netlist& n);  // kit CDL card format (sg13_lv_nmos/pmos, w, l=130.00n)
 
 }  // namespace imslice::netlist
