@@ -25,6 +25,9 @@ from views.gdsshapes import read_shapes  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 CORNERS = ("typ", "slow")
+# Standing supply current of untimed cells that draw one (the Vref bias cells), measured by
+# characterisation/vref_trim.py on the extracted layout: {cell: {corner: [{"when", "value" nW}]}}.
+STANDING = REPO / "views/chardata/standing_current.json"
 
 
 def log(msg):
@@ -60,8 +63,13 @@ def physical_data(spec, shapes, corner) -> dict | None:
         return {"cell": spec.name, "corner": corner, "area": area, "physical_only": True, "source": src}
     if spec.style != "dcvs":
         pg = [p for p in ("VDD", "VSS", "VREF") if p in shapes.pins]
-        return {"cell": spec.name, "corner": corner, "area": area, "untimed": True, "pg_pins": pg,
-                "source": dict(src, pg_pins="GDS labels")}
+        d = {"cell": spec.name, "corner": corner, "area": area, "untimed": True, "pg_pins": pg,
+             "source": dict(src, pg_pins="GDS labels")}
+        standing = json.loads(STANDING.read_text()) if STANDING.is_file() else {}
+        if corner in standing.get(spec.name, {}):
+            d["leakage"] = standing[spec.name][corner]
+            d["source"]["leakage"] = f"{STANDING.relative_to(REPO)} ({standing['_source']})"
+        return d
     return None
 
 

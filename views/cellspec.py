@@ -23,7 +23,7 @@ PHYSICAL_STYLES = ("tap", "fill", "endcap_left", "endcap_right")
 # input A. cmos2diff: single-ended A -> Y = A, Y_N = !A; diff2cmos: the pair A/A_N -> Y = A;
 # dsl_load: the pair A/A_N (open drains of the last DSL stage) -> Y = A, Y_N = !A.
 STYLE_FUNCTION = {"cmos2diff": "A", "diff2cmos": "A", "dsl_load": "A"}
-SINGLE_ENDED_IN = ("cmos2diff",)
+SINGLE_ENDED_IN = ("cmos2diff", "vref_trim")   # vref_trim: full-swing CMOS trim bits
 
 
 class ViewError(ValueError):
