@@ -9,7 +9,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim sizing block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc sizing block report bench clean
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -91,6 +91,9 @@ datasheet: cells ## DSL datasheet: Magic-extracted DSL cells at typ/slow/fast ag
 
 vref-trim: cells ## trimmable Vref: every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, sign-off -> reports/vref_trim.*
 	$(PY) -m characterisation.vref_trim --jobs 2
+
+dsl-mc: cells ## Monte Carlo (kit mismatch models) of the DSL low levels and swing, 200 samples at typ and slow -> reports/dsl_mc.*
+	$(PY) -m characterisation.dsl_mc --samples 200 --jobs 2
 
 sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)
