@@ -9,7 +9,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc sizing block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report bench clean
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -94,6 +94,11 @@ vref-trim: cells ## trimmable Vref: every code at typ/slow/fast (extracted), out
 
 dsl-mc: cells ## Monte Carlo (kit mismatch models) of the DSL low levels and swing, 200 samples at typ and slow -> reports/dsl_mc.*
 	$(PY) -m characterisation.dsl_mc --samples 200 --jobs 2
+
+chains-extracted: cells ## ten-stage chains after Magic extraction: DCVS (per cell), DSL (one abutted row, signed off) beside the kit's static -> reports/chains_extracted.md
+	$(PY) -c "import sys; sys.path.insert(0, '.'); from extraction import pex; pex.extract('$(BUILD)/cells/dcvs_nand2_x1.gds', 'dcvs_nand2_x1', 'magic', 'C')"
+	$(PY) -m demonstrators.chains --jobs 2 --dcvs-netlist $(BUILD)/extraction/magic_C/dcvs_nand2_x1.spice \
+	  --dcvs-subckt dcvs_nand2_x1 --dcvs-pins "A A_N B B_N Q QB VDD VSS" --report reports/chains_extracted.md --dsl-row
 
 sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)

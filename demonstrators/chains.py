@@ -225,6 +225,8 @@ def main(argv=None):
     ap.add_argument("--dcvs-pins", default="A A_N B B_N Q QB VDD VSS",
                     help="the subckt's pin order in logical names")
     ap.add_argument("--report", type=Path, default=REPORT)
+    ap.add_argument("--dsl-row", action="store_true",
+                    help="add the ten-stage DSL chain, one abutted row extracted whole (demonstrators/dsl_chain.py)")
     a = ap.parse_args(argv)
     tasks = []
     for corner in spice.CORNERS:
@@ -236,8 +238,16 @@ def main(argv=None):
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "results.json").write_text(json.dumps(rows, indent=1))
     report(rows, a.report, a.dcvs_netlist or "")
-    print(f"[chains] wrote {a.report}")
     bad = [r["label"] + "@" + r["corner"] for r in rows if not r["ok"]]
+    if a.dsl_row:
+        from demonstrators import dsl_chain
+        d = dsl_chain.run()
+        dsl_chain.JSON.write_text(json.dumps(d, indent=1) + "\n")
+        text = a.report.read_text()
+        cut = text.index("## Beside the thesis")
+        a.report.write_text(text[:cut] + "\n".join(dsl_chain.section(d, rows)) + "\n" + text[cut:])
+        bad += [f"dsl row@{r['corner']} Vref {r['vref']:g}" for r in d["rows"] if not r["ok"]]
+    print(f"[chains] wrote {a.report}")
     if bad:
         print("[chains] no valid result for: " + ", ".join(bad), file=sys.stderr)
         return 1

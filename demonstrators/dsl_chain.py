@@ -34,6 +34,7 @@ ROW = "dsl_chain_row"
 RAILS = ("VDD", "VSS", "VREF")
 OUT = spice.BUILD / "char" / "dsl_chain"
 DATASHEET = ROOT / "reports/dsl_datasheet.json"
+JSON = ROOT / "reports/dsl_chain.json"     # the numbers of the chain report's DSL section
 
 
 def sequence() -> list[tuple[str, str]]:
@@ -211,15 +212,15 @@ def run(cells_dir: Path = ROOT / "build/cells", corners=("typ", "slow"), extra_v
                 extractor=extractor_of(p), rows=rows)
 
 
-def section(data: dict) -> list[str]:
-    """Markdown for the chain report."""
+def section(data: dict, others: list[dict] = ()) -> list[str]:
+    """Markdown for the chain report; `others`: chains.py's rows (static, DCVS) for the ratios."""
     so = data["signoff"]
 
     def ns(x):
         return "none" if x is None else f"{x * 1e9:.3f}"
 
     def nw(x):
-        return "-" if x is None else f"{x * 1e9:.1f}"
+        return "-" if x is None else f"{x * 1e6:.2f}"
 
     def v3(x):
         return "-" if x is None else f"{x:.3f}"
@@ -232,8 +233,8 @@ def section(data: dict) -> list[str]:
          "Vref: the datasheet's fastest for dsl_nand2_x1 at that corner (reports/dsl_datasheet.md), and VDD.", "",
          "Power: the row's one supply (cmos2diff + ten gates + dsl_load), in both quiet states: at DC (.op) "
          "and averaged over the last 1 ns of each 5 ns state (as the static and DCVS chains).", "",
-         "| corner | Vref (V) | t_d (ns) | t_d rise | t_d fall | P DC, input high (nW) | P DC, input low (nW) | "
-         "P 4-5 ns after the edge, high (nW) | same, low (nW) | gate 9 pair (V) | ok |",
+         "| corner | Vref (V) | t_d (ns) | t_d rise | t_d fall | P DC, input high (uW) | P DC, input low (uW) | "
+         "P 4-5 ns after the edge, high (uW) | same, low (uW) | gate 9 pair (V) | ok |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in data["rows"]:
         L.append(f"| {r['corner']} | {r['vref']:.2f}{' (fastest)' if r['fastest'] else ''} | {ns(r['td'])} | "
@@ -241,4 +242,16 @@ def section(data: dict) -> list[str]:
                  f"{nw(r['p5_a'])} | {nw(r['p5_b'])} | "
                  f"{v3(r['d9_a'])}/{v3(r['d9_b'])} | "
                  f"{'yes' if r['ok'] else 'NO: ' + '; '.join(r['problems'])} |")
+    L.append("")
+    for r in data["rows"]:
+        if not r["fastest"] or r["td"] is None:
+            continue
+        ref = {o["style"]: o for o in others if o["corner"] == r["corner"] and o["td"]
+               and o["label"] in ("sg13g2_nand2_1",) + tuple(x["label"] for x in others if x["style"] == "dcvs")}
+        parts = [f"{st} {ref[st]['label']} {ref[st]['td'] * 1e9:.3f} ns ({r['td'] / ref[st]['td']:.2f} x)"
+                 for st in ("static", "dcvs") if st in ref]
+        p5 = (r["p5_a"] + r["p5_b"]) / 2
+        pdc = (r["pdc_a"] + r["pdc_b"]) / 2
+        L.append(f"- {r['corner']}, Vref {r['vref']:.2f} V: DSL t_d {r['td'] * 1e9:.3f} ns against " + ", ".join(parts)
+                 + f". Its power 4-5 ns after an edge is {p5 / pdc:.0f} times its DC power.")
     return L + [""]

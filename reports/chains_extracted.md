@@ -22,6 +22,22 @@ Written by `python -m demonstrators.chains` (`make char`). DCVS netlist: `build/
 | slow | static | sg13g2_nand2_2 | 0.425 | 0.424 | 0.425 | 10.74 | 0.000 | 1.080 | yes |
 | slow | dcvs | dcvs_nand2 (given netlist) | 3.419 | 3.404 | 3.433 | 14014.78 | 0.000 | 1.080 | yes |
 
+## DSL chain: one abutted row, extracted whole
+
+`dsl_chain_row`: endcap_left, tap, cmos2diff, dsl_nand2_x1, dsl_nand2_x1, tap, dsl_nand2_x1, dsl_nand2_x1, dsl_nand2_x1, tap, dsl_nand2_x1, dsl_nand2_x1, dsl_nand2_x1, tap, dsl_nand2_x1, dsl_nand2_x1, dsl_load, tap, endcap_right. VDD, VSS and the Metal3 VREF stripe are shared as drawn; the inter-cell signal wires are joined in the bench (not drawn, no wire parasitics). Kit DRC 0 items, kit LVS match; netlist `build/char/dsl_chain/dsl_chain_row_magic_C.spice` (magic C only [Magic 8.3.629]). Same bench as above: input edges 5 ns apart, t_d from gate 1's output to gate 9's (differential zero crossings), B held high (B_N to VSS). Vref: the datasheet's fastest for dsl_nand2_x1 at that corner (reports/dsl_datasheet.md), and VDD.
+
+Power: the row's one supply (cmos2diff + ten gates + dsl_load), in both quiet states: at DC (.op) and averaged over the last 1 ns of each 5 ns state (as the static and DCVS chains).
+
+| corner | Vref (V) | t_d (ns) | t_d rise | t_d fall | P DC, input high (uW) | P DC, input low (uW) | P 4-5 ns after the edge, high (uW) | same, low (uW) | gate 9 pair (V) | ok |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.85 (fastest) | 1.335 | 1.298 | 1.371 | 12.03 | 12.01 | 144.52 | 142.28 | -0.433/0.440 | yes |
+| typ | 1.20 | 2.113 | 2.036 | 2.191 | 0.02 | 0.02 | 5.95 | 5.85 | -0.763/0.772 | yes |
+| slow | 0.79 (fastest) | 2.046 | 1.971 | 2.121 | 3.64 | 3.64 | 62.86 | 62.49 | -0.380/0.389 | yes |
+| slow | 1.08 | 3.493 | 3.362 | 3.625 | 0.04 | 0.04 | 34.50 | 24.60 | -0.596/0.620 | yes |
+
+- typ, Vref 0.85 V: DSL t_d 1.335 ns against static sg13g2_nand2_1 0.317 ns (4.21 x), dcvs dcvs_nand2 (given netlist) 1.966 ns (0.68 x). Its power 4-5 ns after an edge is 12 times its DC power.
+- slow, Vref 0.79 V: DSL t_d 2.046 ns against static sg13g2_nand2_1 0.510 ns (4.01 x), dcvs dcvs_nand2 (given netlist) 3.419 ns (0.60 x). Its power 4-5 ns after an edge is 17 times its DC power.
+
 ## Beside the thesis (trends only, never pass marks)
 
 Thesis: 1.5 um n-well CMOS, 5 V, spice3e level-2 models, 27 C (tables 4.1 and 4.2).
