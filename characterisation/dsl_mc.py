@@ -140,6 +140,21 @@ def stats(samples: list[dict]) -> dict:
     return out
 
 
+def problems(samples: list[dict], min_resolved: float = 1.0) -> list[str]:
+    """Why a Monte Carlo run cannot stand (empty: it stands): every sample simulated, the mismatch
+    models in effect (the samples differ), and the resolved fraction at least `min_resolved`."""
+    bad = []
+    if any(s["swing"] is None for s in samples):
+        bad.append(f"{sum(s['swing'] is None for s in samples)} samples without an operating point")
+    good = [s for s in samples if s["swing"] is not None]
+    if len(good) > 1 and len({round(s["swing"], 9) for s in good}) == 1:
+        bad.append("no spread: every sample gives the same swing (the mismatch models are not in effect)")
+    frac = sum(s["resolved"] for s in samples) / max(1, len(samples))
+    if frac < min_resolved:
+        bad.append(f"resolved fraction {frac:.1%} < {min_resolved:.0%}")
+    return bad
+
+
 def plot(data: dict, path: Path):
     import matplotlib
     matplotlib.use("Agg")

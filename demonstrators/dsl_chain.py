@@ -153,13 +153,14 @@ def chain_deck(row_spice: Path, corner: spice.Corner, vref: float, with_load: bo
     deck += (f"Vdd vdd 0 {v:g}\nVref vref 0 {vref:g}\n"
              f"Vin in 0 pulse(0 {v:g} {T0:g} {SLEW:g} {SLEW:g} {HALF - SLEW:.4g} {per:.4g})\n")
     deck += "Xrow " + " ".join(net[p] for p in pins) + f" {ROW}\n"
-    deck += f"Bd1 d1 0 V=v(o1)-v(o1b)\nBd9 d9 0 V=v(o9)-v(o9b)\n"
+    deck += f"Bd1 d1 0 V=v(o1)-v(o1b)\nBd9 d9 0 V=v(o9)-v(o9b)\nBd10 d10 0 V=v(o10)-v(o10b)\n"
     meas = []
     for name, td in (("td_fall", T0), ("td_rise", T0 + HALF)):
         meas.append(f".meas tran {name} trig v(d1) val=0 cross=1 td={td:.4g} targ v(d9) val=0 cross=1 td={td:.4g}")
     for k, t_end in (("a", T0 + HALF), ("b", T0 + 2 * HALF)):
         meas += [f".meas tran i_{k} avg i(vdd) from={t_end - QUIET:.4g} to={t_end - 0.01e-9:.4g}",
-                 f".meas tran d9_{k} find v(d9) at={t_end - 0.01e-9:.4g}"]
+                 f".meas tran d9_{k} find v(d9) at={t_end - 0.01e-9:.4g}",
+                 f".meas tran d10_{k} find v(d10) at={t_end - 0.01e-9:.4g}"]
     deck += f".tran 5p {T0 + 2 * HALF:.4g} 0 20p\n" + "\n".join(meas) + "\n"
     # DC: the two quiet states
     deck += ".control\nrun\n"
@@ -181,6 +182,7 @@ def measure(row_spice: Path, corner_name: str, vref: float, run_dir: Path, with_
         i = r[f"i_{k}"]
         out[f"p5_{k}"] = None if i is None else -i * c.vdd
         out[f"d9_{k}"] = r[f"d9_{k}"]
+        out[f"d10_{k}"] = r[f"d10_{k}"]
         m = re.search(rf"@dc {k}\n.*?^i\(vdd\)\s*=\s*([-+0-9.eE]+).*?^v\(d9\)\s*=\s*([-+0-9.eE]+)", r.log, re.S | re.M)
         out[f"pdc_{k}"] = -float(m.group(1)) * c.vdd if m else None
         out[f"d9dc_{k}"] = float(m.group(2)) if m else None
@@ -189,9 +191,11 @@ def measure(row_spice: Path, corner_name: str, vref: float, run_dir: Path, with_
     if not ok_t:
         bad.append("no delay: gate 9's pair does not cross after both edges")
     for k, sign in (("a", -1), ("b", 1)):
-        d = out[f"d9_{k}"]
-        if d is None or d * sign < MIN_SWING:
-            bad.append(f"swing: gate 9 pair {d if d is None else round(d, 3)} V in state {k} (needs {sign * MIN_SWING:+} V)")
+        for g, sg in ((9, sign), (10, -sign)):   # gate 10's pair needs the end load
+            d = out[f"d{g}_{k}"]
+            if d is None or d * sg < MIN_SWING:
+                bad.append(f"swing: gate {g} pair {d if d is None else round(d, 3)} V in state {k} "
+                           f"(needs {sg * MIN_SWING:+} V)")
     out["problems"] = bad
     out["ok"] = r.rc == 0 and not bad
     return out
@@ -234,13 +238,13 @@ def section(data: dict, others: list[dict] = ()) -> list[str]:
          "Power: the row's one supply (cmos2diff + ten gates + dsl_load), in both quiet states: at DC (.op) "
          "and averaged over the last 1 ns of each 5 ns state (as the static and DCVS chains).", "",
          "| corner | Vref (V) | t_d (ns) | t_d rise | t_d fall | P DC, input high (uW) | P DC, input low (uW) | "
-         "P 4-5 ns after the edge, high (uW) | same, low (uW) | gate 9 pair (V) | ok |",
+         "P 4-5 ns after the edge, high (uW) | same, low (uW) | gate 9 / gate 10 pair, input high (V) | ok |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in data["rows"]:
         L.append(f"| {r['corner']} | {r['vref']:.2f}{' (fastest)' if r['fastest'] else ''} | {ns(r['td'])} | "
                  f"{ns(r['td_rise'])} | {ns(r['td_fall'])} | {nw(r['pdc_a'])} | {nw(r['pdc_b'])} | "
                  f"{nw(r['p5_a'])} | {nw(r['p5_b'])} | "
-                 f"{v3(r['d9_a'])}/{v3(r['d9_b'])} | "
+                 f"{v3(r['d9_a'])} / {v3(r['d10_a'])} | "
                  f"{'yes' if r['ok'] else 'NO: ' + '; '.join(r['problems'])} |")
     L.append("")
     for r in data["rows"]:

@@ -1410,4 +1410,123 @@ MACRO vref_bias
   END
 END vref_bias
 
+MACRO vref_trim
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN vref_trim 0 0 ;
+  SIZE 13.44 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN T0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 3 1.3 3.72 ;
+    END
+  END T0
+  PIN T1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 3 2.26 3.72 ;
+    END
+  END T1
+  PIN T2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.9 3.42 6.1 4.14 ;
+    END
+  END T2
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 13.44 5.26 ;
+    END
+  END VDD
+  PIN VREF
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 2.42 13.44 2.62 ;
+    END
+  END VREF
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 13.44 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 2.415 13.345 2.625 ;
+      RECT 0.135 0.4 0.375 0.775 ;
+      RECT 0.135 4.265 0.375 4.82 ;
+      RECT 0.575 3.255 1.345 3.465 ;
+      RECT 1.56 0.22 1.8 0.775 ;
+      RECT 1.56 4.265 1.8 4.64 ;
+      RECT 2.015 3.255 5.185 3.465 ;
+      RECT 2.495 1.155 4.705 1.365 ;
+      RECT 2.495 2.835 4.705 3.045 ;
+      RECT 2.52 0.4 2.76 0.775 ;
+      RECT 2.52 4.265 2.76 4.64 ;
+      RECT 3.48 0.4 3.72 0.775 ;
+      RECT 3.48 4.265 3.72 4.82 ;
+      RECT 4.44 0.4 4.68 0.775 ;
+      RECT 4.44 4.265 4.68 4.64 ;
+      RECT 5.4 0.22 5.64 0.775 ;
+      RECT 5.4 4.265 5.64 4.64 ;
+      RECT 5.855 3.675 12.865 3.885 ;
+      RECT 6.335 1.155 12.385 1.365 ;
+      RECT 6.335 1.995 12.385 2.205 ;
+      RECT 6.36 0.4 6.6 0.775 ;
+      RECT 6.36 4.265 6.6 4.64 ;
+      RECT 7.32 0.4 7.56 0.775 ;
+      RECT 7.32 4.265 7.56 4.82 ;
+      RECT 8.28 0.4 8.52 0.775 ;
+      RECT 8.28 4.265 8.52 4.64 ;
+      RECT 9.24 0.22 9.48 0.775 ;
+      RECT 9.24 4.265 9.48 4.64 ;
+      RECT 10.2 0.4 10.44 0.775 ;
+      RECT 10.2 4.265 10.44 4.64 ;
+      RECT 11.16 0.4 11.4 0.775 ;
+      RECT 11.16 4.265 11.4 4.82 ;
+      RECT 12.12 0.4 12.36 0.775 ;
+      RECT 12.12 4.265 12.36 4.64 ;
+      RECT 13.065 0.22 13.305 0.775 ;
+      RECT 13.065 4.265 13.305 4.64 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 2.665 ;
+      RECT 1.58 2.375 1.78 4.64 ;
+      RECT 2.54 0.4 2.74 1.405 ;
+      RECT 2.54 2.795 2.74 4.64 ;
+      RECT 3.5 0.4 3.7 2.665 ;
+      RECT 4.46 0.4 4.66 1.405 ;
+      RECT 4.46 2.795 4.66 4.64 ;
+      RECT 5.42 2.375 5.62 4.64 ;
+      RECT 6.38 0.4 6.58 1.405 ;
+      RECT 6.38 1.955 6.58 4.64 ;
+      RECT 7.34 0.4 7.54 2.665 ;
+      RECT 8.3 0.4 8.5 1.405 ;
+      RECT 8.3 1.955 8.5 4.64 ;
+      RECT 9.26 2.16 9.46 4.64 ;
+      RECT 10.22 0.4 10.42 1.405 ;
+      RECT 10.22 1.955 10.42 4.64 ;
+      RECT 11.18 0.4 11.38 2.665 ;
+      RECT 12.14 0.4 12.34 1.405 ;
+      RECT 12.14 1.955 12.34 4.64 ;
+      RECT 13.1 2.375 13.3 4.64 ;
+  END
+END vref_trim
+
 END LIBRARY

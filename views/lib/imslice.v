@@ -276,3 +276,10 @@ module vref_bias ();
 endmodule
 `endcelldefine
 
+`celldefine
+// vref_trim: style vref_trim has no behavioural model yet (outputs undriven)
+module vref_trim (T0, T1, T2);
+  input T0, T1, T2;
+endmodule
+`endcelldefine
+

@@ -28,17 +28,21 @@ names is served).
 | stage | command | state (measured; see reports/) |
 |---|---|---|
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
-| cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff, diff2cmos, vref_bias; tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
-| not yet built | | dsl_maj3 and DSL x2 (the router finds no single-row layout), a real x2 of dcvs_maj3 and dcvs_xor2 (needs folded devices), the flip-flops of mission step 4, the scan register |
+| cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff, diff2cmos, vref_bias, vref_trim (3-bit trimmable Vref); tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
+| not yet built | | dsl_maj3 and DSL x2 (the router finds no single-row layout; the datasheet picks them up once built), a real x2 of dcvs_maj3 and dcvs_xor2 (needs folded devices), the flip-flops of mission step 4, the scan register |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
 | views | `make views`, `make char` | LEF, site LEF, Verilog with specify, Liberty typ/slow from ngspice on Magic-extracted netlists (`views/lib`); DSL cells untimed in Liberty |
 | chains | `make char` | ten-stage NAND chains, schematic (`reports/chains.md`) and extracted DCVS (`reports/chains_extracted.md`) |
+| DSL datasheet | `make datasheet` | dsl_nand2_x1, dsl_xor2_x1 Magic-extracted at typ/slow/fast, Vref VDD/2..VDD in 0.05 V: swing, levels, current at DC and 5/25 ns after an edge, delay, max toggle rate; where each cell stops working (`reports/dsl_datasheet.md`) |
+| trimmable Vref | `make vref-trim` | vref_trim every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, kit DRC/LVS; standing current as Liberty leakage (`reports/vref_trim.md`) |
+| DSL Monte Carlo | `make dsl-mc` | kit mismatch models, 200 samples at typ and slow: low levels, swing, fraction resolved (`reports/dsl_mc.md`) |
+| extracted chains | `make chains-extracted` | DCVS per cell and the DSL chain as one abutted, signed-off row beside the kit's static (`reports/chains_extracted.md`) |
 | block | `make block` | OpenROAD block with every cell: 0 routing DRC, power grid clean on VDD/VSS/VREF, merged DRC 0, LVS match (`reports/block.md`) |
 
 Honest ratios: a DCVS cell is 1.1 to 2.1 times the area of the kit cells that give both polarities,
 and its ten-stage chain is 2.8 times (schematic) to 6 times (Magic-extracted) slower than
-sg13g2_nand2_1's at typ. The DSL cells need Vref at 0.70 V or more (typ); at VDD/2 they fail.
+sg13g2_nand2_1's at typ. The DSL cells need Vref at 0.75 V (nand2) / 0.80 V (xor2) or more at typ, 0.74 / 0.79 V slow and 0.81 V fast, measured after extraction in the transient (`reports/dsl_datasheet.md`); at VDD/2 they fail. The extracted ten-stage DSL chain at its fastest Vref is 4.2 times slower than the kit nand2_1 chain and 0.68 times the extracted DCVS one (typ), and 4-5 ns after an edge it draws 12 times its DC power.
 
 ## Slice template
 

@@ -6,9 +6,9 @@ every file here (`layout/build_cells.py` calls `build/bin/imslice_cell FILE --ou
 | key | cells | meaning |
 |---|---|---|
 | `name` | all | cell name (GDS top cell, CDL subckt) |
-| `style` | all | `dcvs` (static DCVS logic), `dsl` (DSL logic), `dsl_load` (DSL end load), `cmos2diff`, `diff2cmos`, `vref_bias`, `tap`, `fill`, `endcap_left`, `endcap_right` |
+| `style` | all | `dcvs` (static DCVS logic), `dsl` (DSL logic), `dsl_load` (DSL end load), `cmos2diff`, `diff2cmos`, `vref_bias`, `vref_trim`, `tap`, `fill`, `endcap_left`, `endcap_right` |
 | `function` | dcvs, dsl | Boolean expression over the inputs (synthesis/expr.cpp grammar: `! & \| ^ ( )`) |
-| `inputs` | dcvs, dsl, dsl_load, cmos2diff, diff2cmos | input names; each input X is the differential pin pair `X` / `X_N` (cmos2diff: the single CMOS pin `X`; dsl_load/cmos2diff/diff2cmos take one input) |
+| `inputs` | dcvs, dsl, dsl_load, cmos2diff, diff2cmos, vref_trim | input names; each input X is the differential pin pair `X` / `X_N` (cmos2diff: the single CMOS pin `X`; dsl_load/cmos2diff/diff2cmos take one input) |
 | `outputs` | dcvs, dsl, dsl_load, cmos2diff, diff2cmos | two names: true output (= function) and complement, e.g. `Y Y_N`; diff2cmos: one name (single-ended) |
 | `drive` | dcvs | 1 or 2 (informative; the sizes below make x2 real: wider devices) |
 | `wn`, `wp` | all with devices | W in um of every nMOS (tree, DSL cascode, diode) / of every pMOS (latch, DSL load, diode) (L is always Gat.a = 0.13) |
@@ -41,6 +41,7 @@ dropped by Via2/Via1 onto a short Metal1 wire on track 6 at each VREF gate. Rail
 | `cmos2diff` | thesis fig 4.5: an inverter makes !A, two open-drain nMOS pull Y low when A = 0 and Y_N low when A = 1; drives a DSL gate's open-source inputs | A, Y, Y_N, VDD, VSS |
 | `diff2cmos` | DCVS buffer (nMOS gated by A_N / A under a cross-coupled pMOS latch) and an output inverter: Y = A at full swing | A, A_N, Y, VDD, VSS |
 | `vref_bias` | diode-connected pMOS VDD->VREF over two diode-connected nMOS VREF->n_mid->VSS | VREF (output), VDD, VSS |
+| `vref_trim` | trimmable Vref (netlists/vref_trim.cpp): trim bit Tk owns 2^k legs; Tk low: two series pMOS VDD->u_k->VREF (gated by Tk) pull up; Tk high: diode nMOS VREF->d_k over a switch d_k->VSS pull down. Code c leaves 2^n-1-c legs up, c down: VREF falls with c in ~VDD/12 steps; code 0 = VDD, the top code = off (reports/vref_trim.md) | T0 .. T(n-1) (full-swing CMOS, 1 to 4 bits), VREF (output), VDD, VSS |
 
 DSL signal convention: a DSL node is high (about Vref - Vthn) for 1 and pulled low for 0; a DSL
 output pair needs a load: the next DSL gate's inputs or a `dsl_load`. DC behaviour and the stated

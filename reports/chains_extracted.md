@@ -28,12 +28,12 @@ Written by `python -m demonstrators.chains` (`make char`). DCVS netlist: `build/
 
 Power: the row's one supply (cmos2diff + ten gates + dsl_load), in both quiet states: at DC (.op) and averaged over the last 1 ns of each 5 ns state (as the static and DCVS chains).
 
-| corner | Vref (V) | t_d (ns) | t_d rise | t_d fall | P DC, input high (uW) | P DC, input low (uW) | P 4-5 ns after the edge, high (uW) | same, low (uW) | gate 9 pair (V) | ok |
+| corner | Vref (V) | t_d (ns) | t_d rise | t_d fall | P DC, input high (uW) | P DC, input low (uW) | P 4-5 ns after the edge, high (uW) | same, low (uW) | gate 9 / gate 10 pair, input high (V) | ok |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.85 (fastest) | 1.335 | 1.298 | 1.371 | 12.03 | 12.01 | 144.52 | 142.28 | -0.433/0.440 | yes |
-| typ | 1.20 | 2.113 | 2.036 | 2.191 | 0.02 | 0.02 | 5.95 | 5.85 | -0.763/0.772 | yes |
-| slow | 0.79 (fastest) | 2.046 | 1.971 | 2.121 | 3.64 | 3.64 | 62.86 | 62.49 | -0.380/0.389 | yes |
-| slow | 1.08 | 3.493 | 3.362 | 3.625 | 0.04 | 0.04 | 34.50 | 24.60 | -0.596/0.620 | yes |
+| typ | 0.85 (fastest) | 1.335 | 1.298 | 1.371 | 12.03 | 12.01 | 144.52 | 142.28 | -0.433 / 0.444 | yes |
+| typ | 1.20 | 2.113 | 2.036 | 2.191 | 0.02 | 0.02 | 5.95 | 5.85 | -0.763 / 0.773 | yes |
+| slow | 0.79 (fastest) | 2.046 | 1.971 | 2.121 | 3.64 | 3.64 | 62.86 | 62.49 | -0.380 / 0.391 | yes |
+| slow | 1.08 | 3.493 | 3.362 | 3.625 | 0.04 | 0.04 | 34.50 | 24.60 | -0.596 / 0.582 | yes |
 
 - typ, Vref 0.85 V: DSL t_d 1.335 ns against static sg13g2_nand2_1 0.317 ns (4.21 x), dcvs dcvs_nand2 (given netlist) 1.966 ns (0.68 x). Its power 4-5 ns after an edge is 12 times its DC power.
 - slow, Vref 0.79 V: DSL t_d 2.046 ns against static sg13g2_nand2_1 0.510 ns (4.01 x), dcvs dcvs_nand2 (given netlist) 3.419 ns (0.60 x). Its power 4-5 ns after an edge is 17 times its DC power.

@@ -27,30 +27,30 @@ Written by `make datasheet` (`python -m characterisation.dsl_datasheet`); number
 
 | cell | corner | code | VREF (V) | standing current (uA) |
 |---|---|---|---|---|
-| vref_trim | typ | 0 | 1.200 | 0.06 |
-| vref_trim | typ | 1 | 1.097 | 50.06 |
-| vref_trim | typ | 2 | 0.991 | 76.66 |
-| vref_trim | typ | 3 | 0.889 | 81.67 |
-| vref_trim | typ | 4 | 0.794 | 71.15 |
-| vref_trim | typ | 5 | 0.703 | 51.57 |
+| vref_trim | typ | 0 | 1.200 | 0.00 |
+| vref_trim | typ | 1 | 1.097 | 50.01 |
+| vref_trim | typ | 2 | 0.991 | 76.62 |
+| vref_trim | typ | 3 | 0.889 | 81.64 |
+| vref_trim | typ | 4 | 0.794 | 71.13 |
+| vref_trim | typ | 5 | 0.703 | 51.55 |
 | vref_trim | typ | 6 | 0.607 | 27.20 |
-| vref_trim | typ | 7 | 0.280 | 0.00 |
-| vref_trim | slow | 0 | 1.080 | 0.05 |
-| vref_trim | slow | 1 | 0.998 | 26.56 |
-| vref_trim | slow | 2 | 0.910 | 41.18 |
-| vref_trim | slow | 3 | 0.823 | 44.31 |
-| vref_trim | slow | 4 | 0.740 | 38.85 |
-| vref_trim | slow | 5 | 0.660 | 28.25 |
-| vref_trim | slow | 6 | 0.572 | 14.93 |
-| vref_trim | slow | 7 | 0.249 | 0.00 |
-| vref_trim | fast | 0 | 1.320 | 0.07 |
-| vref_trim | fast | 1 | 1.207 | 84.70 |
-| vref_trim | fast | 2 | 1.087 | 132.59 |
-| vref_trim | fast | 3 | 0.968 | 144.21 |
-| vref_trim | fast | 4 | 0.854 | 127.50 |
-| vref_trim | fast | 5 | 0.745 | 93.16 |
+| vref_trim | typ | 7 | 0.280 | 0.03 |
+| vref_trim | slow | 0 | 1.080 | 0.00 |
+| vref_trim | slow | 1 | 0.998 | 26.51 |
+| vref_trim | slow | 2 | 0.910 | 41.14 |
+| vref_trim | slow | 3 | 0.823 | 44.28 |
+| vref_trim | slow | 4 | 0.740 | 38.83 |
+| vref_trim | slow | 5 | 0.660 | 28.24 |
+| vref_trim | slow | 6 | 0.572 | 14.92 |
+| vref_trim | slow | 7 | 0.249 | 0.03 |
+| vref_trim | fast | 0 | 1.320 | 0.00 |
+| vref_trim | fast | 1 | 1.207 | 84.65 |
+| vref_trim | fast | 2 | 1.087 | 132.55 |
+| vref_trim | fast | 3 | 0.968 | 144.18 |
+| vref_trim | fast | 4 | 0.854 | 127.48 |
+| vref_trim | fast | 5 | 0.745 | 93.15 |
 | vref_trim | fast | 6 | 0.630 | 49.33 |
-| vref_trim | fast | 7 | 0.284 | 0.00 |
+| vref_trim | fast | 7 | 0.284 | 0.04 |
 
 ## dsl_nand2_x1
 
