@@ -1,12 +1,15 @@
 // block_mixed: block_adder8 (static DCVS) plus a DSL flag path, so that every cell of the library is used:
 // en -> cmos2diff -> dsl_nand2 (with prop) -> dsl_xor2 (with cout) -> dsl_load -> diff2cmos -> flag,
-// and vref_bias driving the Vref net of the DSL cells (Metal3 track 6 stripes join every VREF pin).
+// and vref_bias driving the Vref net of the DSL cells (Metal3 track 6 stripes join every VREF pin), with
+// vref_trim (trim bits from the ports) on the same net: a structural test that places and routes every
+// cell; a real block has one bias cell per VREF net.
 // Written by hand for the OpenROAD block flow (flow/); every logic cell of the library is used.
 // Every differential pair is wired true to true: net x drives/feeds pin X, net x_n pin X_N.
 // Nand tree over the propagate pairs: pa01 = !(p0&p1), pa03 = !(pa01&pa23) = p0p1|p2p3, prop = !(pa03&pa47).
-module block_mixed (a, a_n, b, b_n, cin, cin_n, en, s, s_n, cout, cout_n, prop, prop_n, flag);
+module block_mixed (a, a_n, b, b_n, cin, cin_n, en, trim, s, s_n, cout, cout_n, prop, prop_n, flag);
   input  [7:0] a, a_n, b, b_n;
   input  cin, cin_n, en;
+  input  [2:0] trim;
   output [7:0] s, s_n;
   output cout, cout_n, prop, prop_n, flag;
   wire en_d, en_d_n, dn, dn_n, dx, dx_n, dl, dl_n;
@@ -50,4 +53,5 @@ module block_mixed (a, a_n, b, b_n, cin, cin_n, en, s, s_n, cout, cout_n, prop, 
   dsl_load u_dl (.A(dx), .A_N(dx_n), .Y(dl), .Y_N(dl_n));
   diff2cmos u_d2c (.A(dl), .A_N(dl_n), .Y(flag));
   vref_bias u_vb ();
+  vref_trim u_vt (.T0(trim[0]), .T1(trim[1]), .T2(trim[2]));
 endmodule
