@@ -196,6 +196,9 @@ def report(data: dict, md: Path = MD):
     L = ["# DSL datasheet (swing, static current, delay, toggle rate against Vref)", "",
          "Written by `make datasheet` (`python -m characterisation.dsl_datasheet`); numbers in "
          "`reports/dsl_datasheet.json`. Netlists: " + data["netlists"] + ".", "",
+         "Cells: every DSL logic cell the layout engine builds (`build/cells/dsl_*_x*.gds`): "
+         + ", ".join(sorted({r["cell"] for r in rows})) + ". dsl_maj3 and the x2 drives are not built yet "
+         "(README: the router finds no single-row layout); they join this sheet when they are.", "",
          "## Bench", "",
          "- `CMOS source -> cmos2diff -> cell -> dsl_load`, one cmos2diff per input; the cell has its own "
          "supply, so its current is that of its input loads (as in a chain). Y/Y_N are read at the cell's "
@@ -243,7 +246,11 @@ def report(data: dict, md: Path = MD):
                      f"{'; '.join(r['problems'])} |")
     L += ["", "Reading: the DC levels alone would flatter DSL twice over. Below the window the DC pair is "
           "still apart but the transient pair collapses; and the current 5 ns after an edge is many times "
-          "the DC value because the cascode-charged nodes creep for tens of ns. Both are in the tables.", ""]
+          "the DC value because the cascode-charged nodes creep for tens of ns. Both are in the tables.",
+          "", "A stage inside a DSL chain sees the previous stage's creeping pair, not cmos2diff's: the "
+          "extracted ten-stage row (reports/chains_extracted.md) is the check on these single-stage delays. "
+          "Delay is lowest near the bottom of the window, while the toggle rate keeps rising with Vref and the "
+          "current falls: the fastest Vref is not the best for every use.", ""]
     md.write_text("\n".join(L) + "\n")
 
 

@@ -2,6 +2,8 @@
 
 Written by `make datasheet` (`python -m characterisation.dsl_datasheet`); numbers in `reports/dsl_datasheet.json`. Netlists: Magic C extraction (magic C only [Magic 8.3.629]) of build/cells/*.gds.
 
+Cells: every DSL logic cell the layout engine builds (`build/cells/dsl_*_x*.gds`): dsl_nand2_x1, dsl_xor2_x1. dsl_maj3 and the x2 drives are not built yet (README: the router finds no single-row layout); they join this sheet when they are.
+
 ## Bench
 
 - `CMOS source -> cmos2diff -> cell -> dsl_load`, one cmos2diff per input; the cell has its own supply, so its current is that of its input loads (as in a chain). Y/Y_N are read at the cell's open drains, held up by the load's cascodes.
@@ -147,4 +149,6 @@ Written by `make datasheet` (`python -m characterisation.dsl_datasheet`); number
 | fast | 1.32 | yes | 1.114 | 1.114 | 0.000 | 0.946 | 0.00328 | 0.626 | 0.236 | 186/177 | 935 |  |
 
 Reading: the DC levels alone would flatter DSL twice over. Below the window the DC pair is still apart but the transient pair collapses; and the current 5 ns after an edge is many times the DC value because the cascode-charged nodes creep for tens of ns. Both are in the tables.
+
+A stage inside a DSL chain sees the previous stage's creeping pair, not cmos2diff's: the extracted ten-stage row (reports/chains_extracted.md) is the check on these single-stage delays. Delay is lowest near the bottom of the window, while the toggle rate keeps rising with Vref and the current falls: the fastest Vref is not the best for every use.
 
