@@ -9,7 +9,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report release tools bench clean
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -42,9 +42,9 @@ build-views: cells ## LEF, Verilog and Liberty of every cell into build/views (v
 include views/views.mk
 
 # ---- tests -------------------------------------------------------------------------------
-test: all kpex-setup ## run every test: C++ unit tests (ctest), then the flow tests (pytest)
+test: all kpex-setup tools ## run every test: C++ unit tests (ctest), then the flow tests (pytest)
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -ra --durations=30 tests
 
 # ---- sign-off on any GDS: make drc GDS=file.gds CELL=top  (default: every built cell) -----
 drc: setup ## kit KLayout DRC (--no_density): make drc [GDS=.. CELL=..]
@@ -63,19 +63,34 @@ report: cells ## regenerate the reports that need no long run: synthesis statist
 	bash synthesis/synth_report.sh
 	$(PY) layout/signoff_cells.py --jobs $(JOBS) && $(PY) layout/report.py
 	$(PY) -m characterisation.sizing --report-only
+	$(PY) -m signoff.targets --render
+
+release: $(if $(wildcard $(PY)),,setup) ## cut a release: refuses (exit 1) and prints the list while reports/unmet.md has a row
+	$(PY) -m signoff.targets --release
 
 # ---- parasitic extraction: Magic (C, R+C) and klayout-pex 2.5D (in its own Python 3.12 venv) ----
-KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python $(HOME)/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12))
 KPEX_VENV  := .venv-kpex
 
 kpex-setup: $(KPEX_VENV)/.stamp ## klayout-pex venv (.venv-kpex, Python 3.12, requirements-kpex.txt)
 $(KPEX_VENV)/.stamp: requirements-kpex.txt
-	@if [ ! -x $(KPEX_PYTHON) ]; then \
-	  echo "[kpex-setup] SKIPPED: $(KPEX_PYTHON) is missing; klayout-pex needs Python 3.12. The kpex extraction path will be skipped (make pex says so)."; \
-	else \
-	  echo "[kpex-setup] creating $(KPEX_VENV) with $(KPEX_PYTHON), installing requirements-kpex.txt (klayout-pex)"; \
-	  $(KPEX_PYTHON) -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt && touch $@; \
+	@if [ -z "$(KPEX_PYTHON)" ] || [ ! -x "$(KPEX_PYTHON)" ]; then \
+	  echo "[kpex-setup] ERROR: klayout-pex needs Python 3.12 and none was found (looked in ~/.pyenv/versions/3.12*, python3.12 on PATH)."; \
+	  echo "[kpex-setup] Install one (e.g. 'pyenv install 3.12') or give it: make KPEX_PYTHON=/path/to/python3.12"; \
+	  exit 1; \
 	fi
+	@echo "[kpex-setup] creating $(KPEX_VENV) with $(KPEX_PYTHON), installing requirements-kpex.txt (klayout-pex)"
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt && touch $@
+
+# the sign-off and simulation tools the tests use: missing ones are installed from Debian where it has a
+# usable package (iverilog), else make stops here naming the tool (no test is ever skipped for it)
+tools: ## check the EDA tools the tests need (installs iverilog from Debian if missing)
+	@command -v iverilog >/dev/null || { echo "[tools] installing iverilog from Debian"; apt-get update -qq && apt-get install -y -qq iverilog; }
+	@miss=""; for t in klayout magic netgen ngspice openroad sta iverilog vvp $(KIT_PY); do \
+	  command -v $$t >/dev/null || miss="$$miss $$t"; done; \
+	[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || miss="$$miss PDK_ROOT/ihp-sg13g2($(PDK_ROOT))"; \
+	if [ -n "$$miss" ]; then echo "[tools] ERROR: missing:$$miss (the kit's tools are set up with the machine; see README)"; exit 1; fi; \
+	echo "[tools] klayout magic netgen ngspice openroad sta iverilog, $(KIT_PY) and the kit: found"
 
 pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and klayout-pex; writes reports/extraction.md
 	$(PY) extraction/run_all.py --func --timing -j $(JOBS)

@@ -22,7 +22,7 @@ CELLS = os.environ.get("BLOCK_CELLS", str(REPO / "build" / "cells"))
 VIEWS = os.environ.get("BLOCK_VIEWS", str(REPO / "views" / "lib"))
 COMMON = ["--cells", CELLS, "--views", VIEWS]
 
-needs_tools = pytest.mark.skipif(not (Path(block.OPENROAD).exists() and (Path(CELLS) / "tap.gds").is_file()),
+needs_tools = pytest.mark.requires(not (Path(block.OPENROAD).exists() and (Path(CELLS) / "tap.gds").is_file()),
                                  reason="openroad or build/cells missing (run `make cells`)")
 
 
@@ -56,7 +56,7 @@ def test_netlist_uses_every_logic_cell_true_to_true():
     _, ports, insts = block.parse_netlist(NETLIST)
     lef = Path(VIEWS) / "imslice.lef"
     if not lef.is_file():
-        pytest.skip("no committed views/lib/imslice.lef")
+        pytest.fail("no committed views/lib/imslice.lef")
     _, classes = block.lef_sizes(lef.read_text())
     logic = {c for c, k in classes.items() if k == "CORE"}
     assert logic and logic <= {c for c, _, _ in insts}

@@ -16,7 +16,7 @@ from characterisation.sizing import load_sizes  # noqa: E402
 from demonstrators import chains  # noqa: E402
 
 CASES = REPO / "tests" / "cases"
-need_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not spice.SPICEINIT.exists(),
+need_ngspice = pytest.mark.requires(shutil.which("ngspice") is None or not spice.SPICEINIT.exists(),
                                   reason="ngspice or the kit is missing")
 
 

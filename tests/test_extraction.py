@@ -23,14 +23,14 @@ CELLS = REPO / "build" / "cells"
 CELL = "dcvs_nand2_x1"
 GDS, CDL = CELLS / f"{CELL}.gds", CELLS / f"{CELL}.cdl"
 
-need_cells = pytest.mark.skipif(not GDS.is_file(), reason="build/cells not built (make cells)")
-need_magic = pytest.mark.skipif(not pex.magic_available()[0], reason="magic not installed")
-need_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+need_cells = pytest.mark.requires(not GDS.is_file(), reason="build/cells not built (make cells)")
+need_magic = pytest.mark.requires(not pex.magic_available()[0], reason="magic not installed")
+need_ngspice = pytest.mark.requires(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 def engine_param(engine):
     ok, why = pex.kpex_available() if engine == "kpex" else pex.magic_available()
-    return pytest.param(engine, marks=pytest.mark.skipif(not ok, reason=why))
+    return pytest.param(engine, marks=pytest.mark.requires(not ok, reason=why))
 
 
 ENGINES = [engine_param("magic"), engine_param("kpex")]

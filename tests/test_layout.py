@@ -23,7 +23,7 @@ PY = sys.executable
 TOOL = ROOT / "build/bin/imslice_cell"
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
-pytestmark = pytest.mark.skipif(not TOOL.exists(), reason="build/bin/imslice_cell not built (run make)")
+pytestmark = pytest.mark.requires(not TOOL.exists(), reason="build/bin/imslice_cell not built (run make)")
 
 
 @pytest.fixture(scope="module")

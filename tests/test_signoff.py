@@ -28,7 +28,7 @@ CELLS = ["sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_dfrbp_1"]
 NAND = "sg13g2_nand2_1"
 POOL = int(os.environ.get("SIGNOFF_TEST_JOBS", "2"))
 
-pytestmark = pytest.mark.skipif(not so.KIT.is_dir(), reason=f"kit not found at {so.KIT}")
+pytestmark = pytest.mark.requires(not so.KIT.is_dir(), reason=f"kit not found at {so.KIT}")
 
 
 @pytest.fixture(scope="session")

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOOL = ROOT / "build" / "bin" / "imslice"
 CASES = ROOT / "tests" / "cases" / "synth_functions.txt"
 
-pytestmark = pytest.mark.skipif(not TOOL.exists(), reason="build/bin/imslice not built (run make build)")
+pytestmark = pytest.mark.requires(not TOOL.exists(), reason="build/bin/imslice not built (run make build)")
 
 
 def run(*args):

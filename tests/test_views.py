@@ -84,7 +84,7 @@ def test_planted_lef_pin_dropped_and_size_changed(built, tmp_path):
     assert any("Y_N on Metal2 missing" in x for x in check_lef.check(bad, built["gds"]))
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None or not KIT_TECH_LEF.is_file(),
+@pytest.mark.requires(shutil.which("openroad") is None or not KIT_TECH_LEF.is_file(),
                     reason="openroad or the kit tech LEF not installed")
 def test_openroad_reads_lef_and_liberty(built, tmp_path):
     o = built["out"]
@@ -205,7 +205,7 @@ endmodule
 """
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+@pytest.mark.requires(shutil.which("iverilog") is None, reason="iverilog not installed")
 def test_verilog_truth_table_delay_and_pair_check(built, tmp_path):
     v = (built["out"] / "imslice.v").read_text()
     assert "specify" in v and "(A => Y) = (0.074, 0.056);" in v   # centre of the typ tables

@@ -4,7 +4,7 @@ is current (netlist hash, area) and one arc of every cell re-simulates within 10
 Planted faults on copies of the committed files: a delay halved, a LEF pin moved off its shape.
 
 Liberty needs only cells/ and views/chardata. LEF, the freshness and re-simulation checks need the
-built cells (build/cells, `make cells`); without them those tests skip and say so."""
+built cells (build/cells, `make cells`); without them those tests fail and say so."""
 import json
 import os
 import hashlib
@@ -36,7 +36,7 @@ DCVS = [s for s in SPECS if s.style == "dcvs"]
 def need_build():
     missing = [s.name for s in SPECS if not (BUILT / f"{s.name}.gds").is_file()]
     if missing:
-        pytest.skip(f"build/cells lacks {' '.join(missing[:4])}...: run `make cells`")
+        pytest.fail(f"build/cells lacks {' '.join(missing[:4])}...: run `make cells`")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -164,7 +164,7 @@ def test_committed_verilog_matches_every_description(tmp_path):
     """Exhaustive truth table of every differential cell in views/lib/imslice.v against cells/*.cell."""
     import subprocess
     if shutil.which("iverilog") is None:
-        pytest.skip("iverilog not installed")
+        pytest.fail("iverilog not installed")
     tb = ["`timescale 1ns/1ps", "module tb;"]
     body = []
     for k, s in enumerate(x for x in SPECS if x.expr):
@@ -193,7 +193,7 @@ def test_openroad_reads_committed_lef_and_liberty(tmp_path):
     import subprocess
     from test_views import KIT_TECH_LEF
     if shutil.which("openroad") is None or not KIT_TECH_LEF.is_file():
-        pytest.skip("openroad or the kit tech LEF not installed")
+        pytest.fail("openroad or the kit tech LEF not installed")
     (tmp_path / "r.tcl").write_text(
         f"read_lef {KIT_TECH_LEF}\nread_lef {LIB / 'imslice_site.lef'}\nread_lef {LIB / 'imslice.lef'}\n"
         + "".join(f"read_liberty {LIB / f'imslice_{c}.lib'}\n" for c in CORNERS) + "exit\n")

@@ -1,0 +1,29 @@
+"""Shared pytest set-up for every test file.
+
+No test may skip (mission: "nothing else may be skipped"): a skip, from a skip mark, pytest.skip() or
+importorskip, is turned into a failure that prints the skip's reason. A missing tool is an install
+step of `make`/`make test`, or a failure with a clear message, never a silent pass.
+"""
+import pytest
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.skipped and not hasattr(rep, "wasxfail"):
+        why = rep.longrepr[2] if isinstance(rep.longrepr, tuple) else str(rep.longrepr)
+        rep.outcome = "failed"
+        rep.longrepr = f"SKIP IS A FAILURE in imslice (no test may skip): {why}"
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "requires(missing, reason): fail the test with reason when missing is true "
+                                       "(what pytest.mark.skipif would have skipped)")
+
+
+def pytest_runtest_setup(item):
+    for m in item.iter_markers("requires"):
+        missing = m.args[0] if m.args else m.kwargs.get("missing", False)
+        if missing:
+            pytest.fail(f"missing tool or build step: {m.kwargs.get('reason', '')}", pytrace=False)

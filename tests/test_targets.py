@@ -1,0 +1,140 @@
+"""The one list of figures not yet met (reports/targets.json -> reports/unmet.md, signoff/targets.py).
+
+The committed list is true both ways: every figure that misses its target is listed, and no listed
+figure is met. Planted faults, each caught for its named reason: a miss taken off the list, a met
+figure put on it, a report whose number moves past the target, a stale unmet.md, a source that names
+a column that is not there; `make release` refuses while the list has a row.
+"""
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from signoff import targets as t  # noqa: E402
+
+
+def _figs():
+    return t.load(t.TARGETS)
+
+
+def _copy_root(tmp_path):
+    """A copy of what the sources read (reports/ and cells/), to damage."""
+    for d in ("reports", "cells"):
+        shutil.copytree(ROOT / d, tmp_path / d)
+    return tmp_path
+
+
+def _by_id(figs, fid):
+    (f,) = [f for f in figs if f["id"] == fid]
+    return f
+
+
+def test_committed_list_is_true_both_ways_and_rendered():
+    figs = _figs()
+    assert t.problems(figs) == []
+    assert t.UNMET_MD.read_text() == t.render(figs), "reports/unmet.md is stale: run make report"
+    listed = [f["id"] for f in figs if f["unmet"]]
+    assert listed and all(f"| {i} |" in t.UNMET_MD.read_text() for i in listed)
+
+
+def test_every_figure_is_measured_from_a_source_not_a_copy():
+    """Measured values are read from a report, a cell file or the kit, never written into the list."""
+    for f in _figs():
+        assert isinstance(f["measured"], dict), f["id"]
+        assert (ROOT / f["report"]).is_file() or f["unmet"], f"{f['id']}: report {f['report']} missing but not listed"
+
+
+def test_fault_a_miss_taken_off_the_list():
+    figs = _figs()
+    _by_id(figs, "area.dcvs_nand2_x1")["unmet"] = False
+    (p,) = t.problems(figs)
+    assert p.startswith("figure area.dcvs_nand2_x1: misses its target") and "21.77 <= 12.7" in p and "not listed" in p
+
+
+def test_fault_a_met_figure_put_on_the_list():
+    figs = _figs()
+    f = _by_id(figs, "drive.dcvs_nand2_x2")
+    assert not f["unmet"]
+    f["unmet"] = True
+    (p,) = t.problems(figs)
+    assert p.startswith("figure drive.dcvs_nand2_x2: is listed as unmet but is met") and ">= 2" in p
+
+
+def test_fault_report_number_moves_past_the_target(tmp_path):
+    """The layout report shows dcvs_nand2_x1 at 12.00 um2: the listed area figure is then met, and the
+    list is untrue until the row comes off."""
+    root = _copy_root(tmp_path)
+    md = root / "reports/layout.md"
+    txt = md.read_text()
+    row = next(l for l in txt.splitlines() if l.startswith("| dcvs_nand2_x1 |"))
+    new = row.replace("| 21.77 |", "| 12.00 |", 1)
+    assert new != row
+    md.write_text(txt.replace(row, new))
+    (p,) = t.problems(_figs(), root)
+    assert p.startswith("figure area.dcvs_nand2_x1: is listed as unmet but is met") and "12 <= 12.7" in p
+
+
+def test_fault_a_cell_that_appears_is_measured(tmp_path):
+    """A flip-flop cell file appears: its area figure stops being 'not measured' and must be read."""
+    root = _copy_root(tmp_path)
+    (root / "cells/dff_r.cell").write_text("name dff_r\n")
+    with pytest.raises(t.TargetError, match=r"figure ff.dff_r.area: reports/layout.md: no table with column "
+                                            r"'area um2' and a row \{'cell': 'dff_r'\}"):
+        t.problems(_figs(), root)
+
+
+def test_fault_stale_unmet_md(tmp_path):
+    md = tmp_path / "unmet.md"
+    md.write_text(t.UNMET_MD.read_text().replace("21.77", "20.00"))
+    r = subprocess.run([sys.executable, "-m", "signoff.targets", "--check", "--unmet-md", str(md)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 1 and "is not the rendering of" in r.stdout and "make report" in r.stdout, r.stdout
+
+
+def test_fault_source_names_a_missing_column(tmp_path):
+    figs = _figs()
+    _by_id(figs, "area.dcvs_xor2_x1")["measured"]["column"] = "area (um2)"
+    with pytest.raises(t.TargetError, match=r"figure area.dcvs_xor2_x1: reports/layout.md: no table with column "
+                                            r"'area \(um2\)'"):
+        t.problems(figs)
+
+
+def test_fault_bad_targets_file_names_file_and_figure(tmp_path):
+    figs = json.loads(t.TARGETS.read_text())
+    figs["figures"][1]["compare"] = "=<"
+    p = tmp_path / "targets.json"
+    p.write_text(json.dumps(figs))
+    with pytest.raises(t.TargetError, match=r"targets.json: figure 2 \(area.dcvs_xor2_x1\): compare '=<'"):
+        t.load(p)
+
+
+def test_release_refuses_while_the_list_has_a_row():
+    r = subprocess.run(["make", "-s", "release"], cwd=ROOT, capture_output=True, text=True)
+    n = sum(f["unmet"] for f in _figs())
+    assert r.returncode != 0, r.stdout
+    assert f"[release] REFUSED: {n} figure(s) not yet met" in r.stdout
+    assert "area.dcvs_nand2_x1" in r.stdout and "21.77 um2" in r.stdout   # the list itself is printed
+
+
+def test_release_goes_ahead_on_an_empty_list(tmp_path):
+    """Control: with only met figures the same command exits 0 (so the refusal above is the list's)."""
+    figs = json.loads(t.TARGETS.read_text())
+    figs["figures"] = [f for f in figs["figures"] if not f["unmet"]]
+    assert figs["figures"]
+    p = tmp_path / "targets.json"
+    p.write_text(json.dumps(figs))
+    r = subprocess.run([sys.executable, "-m", "signoff.targets", "--release", "--targets", str(p)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0 and "a release may be cut" in r.stdout, r.stdout
+
+
+def test_ci_prints_the_list_after_the_test_runner():
+    """.ci/run prints the list after `make test` and fails on skipped tests (the runner's line is read)."""
+    run = (ROOT / ".ci/run").read_text()
+    assert run.index("make test") < run.index("signoff.targets --print")
+    assert "skipped" in run
