@@ -206,6 +206,11 @@ def read_lvsdb(path, cell):
                     side = "layout" if pp.first() is None else "schematic"
                     bad.append(f"circuit {name}: pin {nm(pp.second() or pp.first())} has no {side} pin "
                                f"(port missing or not connected)")
+                elif nm(pp.first()).lower() != nm(pp.second()).lower():
+                    # the kit's strict port mode pairs pins by topology: a pair with two names is a
+                    # swapped or mislabelled pin (its lvsdb still says Match)
+                    bad.append(f"circuit {name}: pin layout {nm(pp.first())} / schematic {nm(pp.second())}: "
+                               f"port mismatch (pins swapped or mislabelled)")
         if cp.status() in ok_states:
             continue
         if a is None or b is None:
