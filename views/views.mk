@@ -3,10 +3,12 @@
 
 views: cells ## LEF (+ site LEF), Verilog and Liberty of every cell into views/lib
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
+	$(PY) -m signoff.view_sources --write --cells $(BUILD)/cells
 
 views-char: cells ## NLDM characterisation (extracted netlists, typ + slow) of cells whose data is stale, then views
 	$(PY) views/characterise.py --gds-dir $(BUILD)/cells --jobs $(JOBS) --stale
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
+	$(PY) -m signoff.view_sources --write --cells $(BUILD)/cells
 
 views-check: cells ## LEF pins on their GDS shapes; one arc per cell re-simulated within 10 %
 	$(PY) -m views.check_lef --lef views/lib/imslice.lef --gds-dir $(BUILD)/cells
