@@ -83,15 +83,19 @@ def _op(deck: str, run_dir: Path, names: list[str], currents: list[str] = ()) ->
     return got
 
 
-def vref_dc(text: str, cell: str, corner_name: str, run_dir: Path, current: bool = False):
+def vref_dc(text: str, cell: str, corner_name: str, run_dir: Path, current: bool = False, meter_ohm=None):
     """V(VREF) of the bias cell (schematic or extracted subckt `cell`) at a corner;
-    current=True: (V(VREF), static supply current in A)."""
+    current=True: (V(VREF), static supply current in A). meter_ohm: a resistor from VREF to VSS, as a
+    voltmeter would load it, so that a VREF cut off from the divider reads 0 V instead of leaving the
+    simulation with a floating node."""
     c = spice.CORNERS[corner_name]
     pins = pins_of(text, cell)
     conn = {"VDD": "vdd", "VSS": "0", "VREF": "vref"}
     deck = spice.header(c, f"{cell} DC") + to_spice(text)
     deck += "Vdd vdd 0 {vdd}\n"
     deck += "X1 " + " ".join(conn.get(p, f"nc_{p}") for p in pins) + f" {cell}\n"
+    if meter_ohm:
+        deck += f"Rmeter vref 0 {meter_ohm:g}\n"
     got = _op(deck, run_dir, ["vref"], currents=["vdd"] if current else [])
     return (got["vref"], got.get("i_vdd")) if current else got["vref"]
 

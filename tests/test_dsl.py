@@ -57,7 +57,8 @@ def test_vref_bias_fault_divider_removed(built, tmp_path):
 
 
 def _extracted_vref(built, tmp_path, cut):
-    """Kit LVS extraction of vref_bias between taps (optionally with the Via2 strap removed) -> V(VREF)."""
+    """Kit LVS extraction of vref_bias between taps (optionally with the Via2 strap removed) ->
+    (LVS passed, V(VREF) read through a 1 GOhm meter, extracted netlist text)."""
     rects = (built / "vref_bias.rects").read_text().splitlines()
     if cut:
         n = len(rects)
@@ -74,17 +75,26 @@ def _extracted_vref(built, tmp_path, cut):
     build_cells.wrapper(d, "vref_bias")
     run = tmp_path / "lvs"
     res = so.lvs(d / "vref_bias_tt.gds", "vref_bias_tt", d / "vref_bias_tt.cdl", run)
-    cir = next(run.glob("*_extracted.cir"))
-    return res.passed, b.vref_dc(cir.read_text(), "vref_bias_tt", "typ", tmp_path / "dc")
+    cir = next(run.glob("*_extracted.cir")).read_text()
+    return res, b.vref_dc(cir, "vref_bias_tt", "typ", tmp_path / "dc", meter_ohm=1e9), cir
+
+
+def _vref_devices(cir):
+    """Device cards of the extracted netlist that touch net VREF."""
+    return [l for l in cir.splitlines() if l[:1] in "MX" and not l.startswith(".") and " VREF " in f" {l} "]
 
 
 def test_vref_bias_dc_layout_and_strap_cut(built, tmp_path):
     lo, hi = b.vref_window(spice.CORNERS["typ"])
-    ok, v = _extracted_vref(built, tmp_path / "good", cut=False)
-    assert ok and v is not None and lo <= v <= hi, (ok, v)
-    ok, v = _extracted_vref(built, tmp_path / "cut", cut=True)
-    assert v is None or not lo <= v <= hi, v   # the DC test fails on the cut strap
-    assert not ok                              # and LVS sees it too
+    res, v, cir = _extracted_vref(built, tmp_path / "good", cut=False)
+    assert res.passed and v is not None and lo <= v <= hi, (res.reason, v)
+    assert _vref_devices(cir)
+    res, v, cir = _extracted_vref(built, tmp_path / "cut", cut=True)
+    # the simulation ran and read VREF, and VREF fails because it floats: no device reaches the pin
+    assert v is not None, "the DC simulation of the cut cell did not run"
+    assert v < 0.05 < lo, f"VREF reads {v} V through the meter: it is not floating"
+    assert _vref_devices(cir) == [], _vref_devices(cir)
+    assert not res.passed and "VREF" in res.reason, res.reason   # LVS names the net too
 
 
 def _vrefs(built, tmp_path, corner):

@@ -129,29 +129,50 @@ def _regions(layout, cell, names):
     return out
 
 
+XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+
+
+def _kit_regions():
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    return [(c.name, _regions(kit, c, XOR_LAYERS)) for c in kit.each_cell() if c.name.startswith("sg13g2_")]
+
+
+def _equal_kit_cells(gds, kit_regs):
+    """Kit cells whose Activ, GatPoly and Metal1 (each moved to the origin) XOR to nothing with the top cell of gds."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    mine = _regions(ly, top, XOR_LAYERS)
+    return [k for k, kr in kit_regs if all((mine[n] ^ kr[n]).is_empty() for n in XOR_LAYERS)]
+
+
 def test_no_cell_equals_a_kit_cell(built):
     out, _ = built
-    kit = db.Layout()
-    kit.read(str(KIT_GDS))
-    layers = ("Activ", "GatPoly", "Metal1")
-    kit_regs = [(c.name, _regions(kit, c, layers)) for c in kit.each_cell() if c.name.startswith("sg13g2_")]
+    kit_regs = _kit_regions()
     assert len(kit_regs) > 50
     for g in sorted(out.glob("*.gds")):
-        ly = db.Layout()
-        ly.read(str(g))
-        top = ly.top_cell()
-        mine = _regions(ly, top, layers)
-        for kname, kr in kit_regs:
-            assert any(not (mine[n] ^ kr[n]).is_empty() for n in layers), f"{top.name} equals kit cell {kname}"
+        assert _equal_kit_cells(g, kit_regs) == [], f"{g.stem} equals a kit cell"
 
 
-def test_xor_check_catches_a_copy():
-    """Planted fault for the XOR test: a kit cell compared with itself is found equal."""
+def test_xor_check_catches_a_renamed_moved_copy(tmp_path):
+    """Planted fault for the XOR test: sg13g2_nand2_1 copied under one of our names, flattened and moved
+    by (3.0, -1.5) um, with a Metal2 pin added, is written to a file of its own and must be found equal
+    to the kit cell it came from, and to no other."""
     kit = db.Layout()
     kit.read(str(KIT_GDS))
-    c = kit.cell("sg13g2_nand2_1")
-    a, b = _regions(kit, c, ("Activ", "GatPoly", "Metal1")), _regions(kit, c, ("Activ", "GatPoly", "Metal1"))
-    assert all((a[n] ^ b[n]).is_empty() for n in a)
+    ly = db.Layout()
+    ly.dbu = kit.dbu
+    fake = ly.create_cell("dcvs_nand2_x1")
+    src = kit.cell("sg13g2_nand2_1")
+    for li in kit.layer_indexes():
+        info = kit.get_info(li)
+        reg = db.Region(src.begin_shapes_rec(li)).moved(3000, -1500)
+        fake.shapes(ly.layer(info)).insert(reg)
+    fake.shapes(ly.layer(*wg.tech.layer("Metal2"))).insert(db.Box(0, 0, 200, 2000))
+    g = tmp_path / "dcvs_nand2_x1.gds"
+    ly.write(str(g))
+    assert _equal_kit_cells(g, _kit_regions()) == ["sg13g2_nand2_1"]
 
 
 @pytest.mark.parametrize("case,what", [("layout_bad_key.cell", "unknown key 'colour'"),
@@ -193,7 +214,7 @@ def _rect(line):
 
 
 def _lvs(d):
-    return so.lvs(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / f"{CELL}_tt.cdl", d / "lvs").passed
+    return so.lvs(d / f"{CELL}_tt.gds", f"{CELL}_tt", d / f"{CELL}_tt.cdl", d / "lvs")
 
 
 def test_fault_spacing_below_rule(built, tmp_path):
@@ -219,7 +240,8 @@ def test_fault_only_contact_removed(built, tmp_path):
         hits = [l for l in lines if l.endswith(" gcont:A")]
         assert len(hits) == 1  # input A reaches its only gate through this one contact
         return [l for l in lines if l not in hits]
-    assert not _lvs(_faulted(built, tmp_path, edit))
+    r = _lvs(_faulted(built, tmp_path, edit))
+    assert not r.passed and "pin A has no layout pin" in r.reason, r.reason   # A reaches its gate no more
 
 
 def test_fault_inputs_swapped(built, tmp_path):
@@ -232,7 +254,11 @@ def test_fault_inputs_swapped(built, tmp_path):
                 w[4] = sw[w[4]]
             res.append(" ".join(w))
         return res
-    assert not _lvs(_faulted(built, tmp_path, edit))
+    r = _lvs(_faulted(built, tmp_path, edit))
+    # dcvs_nand2_x1 is asymmetric in structure (A next to Y, B next to VSS): the kit pairs the pins by
+    # topology and names both
+    assert not r.passed, r.reason
+    assert "pin layout A / schematic B: port mismatch" in r.reason and "pin layout B / schematic A" in r.reason, r.reason
 
 
 def test_fault_inner_node_cut(built, tmp_path):
@@ -245,9 +271,11 @@ def test_fault_inner_node_cut(built, tmp_path):
         lines[i] = f"R Metal1 {r[0]} {r[1]} {cut - 50} {r[3]}"
         lines.insert(i + 1, f"R Metal1 {cut + 50} {r[1]} {r[2]} {r[3]}")
         return lines
-    assert not _lvs(_faulted(built, tmp_path, edit))
+    r = _lvs(_faulted(built, tmp_path, edit))
+    assert not r.passed and "schematic N_N1: Mismatch" in r.reason, r.reason   # the cut inner node, named
 
 
 def test_unfaulted_copy_passes(built, tmp_path):
     """Control for the fault tests: the same path with no edit matches."""
-    assert _lvs(_faulted(built, tmp_path, lambda lines: lines))
+    r = _lvs(_faulted(built, tmp_path, lambda lines: lines))
+    assert r.passed, r.reason
