@@ -120,13 +120,16 @@ def test_rebuild_is_deterministic(built, tmp_path):
 
 
 def _regions(layout, cell, names):
-    out = {}
+    """The layers `names` of cell, merged, moved so that their joint bounding box starts at the origin
+    (shapes on other layers, e.g. an added pin, do not shift the comparison)."""
+    regs = {}
     for n in names:
         li = layout.find_layer(*wg.tech.layer(n))
-        reg = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
-        bb = cell.bbox()
-        out[n] = reg.merged().moved(-bb.left, -bb.bottom)
-    return out
+        regs[n] = (db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()).merged()
+    bb = db.Box()
+    for r in regs.values():
+        bb += r.bbox()
+    return {n: r.moved(-bb.left, -bb.bottom) for n, r in regs.items()}
 
 
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
