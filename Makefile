@@ -4,6 +4,8 @@ VENV       := .venv
 PY         := $(VENV)/bin/python
 BUILD      := build
 JOBS       ?= $(shell nproc)
+# pytest workers: test files run side by side, each file on one worker (its session fixtures once)
+TEST_WORKERS ?= 2
 export PDK_ROOT ?= /opt/pdk
 KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
@@ -44,7 +46,7 @@ include views/views.mk
 # ---- tests -------------------------------------------------------------------------------
 test: all kpex-setup tools ## run every test: C++ unit tests (ctest), then the flow tests (pytest)
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
-	$(PY) -m pytest -q -ra --durations=30 tests
+	$(PY) -m pytest -q -ra -n $(TEST_WORKERS) --dist loadfile --durations=30 tests
 
 # ---- sign-off on any GDS: make drc GDS=file.gds CELL=top  (default: every built cell) -----
 drc: setup ## kit KLayout DRC (--no_density): make drc [GDS=.. CELL=..]

@@ -19,8 +19,8 @@ The kit's own tools are used where they lie (`$PDK_ROOT/ihp-sg13g2`, `/opt/eda/b
 CMake links that copy, found in `.venv`, never a system z3. OR-Tools (PyPI `ortools`) is the
 fallback solver. Geometry is written with `klayout.db` (PyPI `klayout`).
 klayout-pex (PyPI, Python 3.12 only) lives in its own venv `.venv-kpex`, made by `make kpex-setup`
-(part of `make test`) from the machine's pyenv Python 3.12; where that Python is missing the kpex path
-says SKIPPED and Magic extraction still runs. Package substitutions: none (every package the mission
+(part of `make test`) from the machine's Python 3.12 (`~/.pyenv/versions/3.12*` or `python3.12`, or
+`make KPEX_PYTHON=...`); where none is found `make kpex-setup` stops with an error naming what to install. Package substitutions: none (every package the mission
 names is served).
 
 ## What is built, and how it stands
@@ -63,6 +63,31 @@ the Python writers and the OpenROAD scripts (`tech/tech.py`). Kit rule values li
 | row flipping | odd rows mirrored about x (MX; LEF SYMMETRY Y) | rails, NWell and pSD edges then abut |
 | taps | a tap cell (NWell tie to VDD, substrate tie to VSS) in every slice, at most 38.4 um (80 columns) apart | every Activ then lies within 19.2 um of a tie: LU.a, LU.b = 20 um |
 | site | imslice_site, 0.48 x 5.04, CLASS CORE | OpenROAD rows on the column grid |
+
+## Proof, CI and the list of figures not yet met
+
+`make test` (= `bash .ci/run` on a clean clone) builds everything, runs ctest, then pytest with `-ra`.
+No test may skip: `tests/conftest.py` turns any skip into a failure that prints its reason, a missing
+tool is an install step (`make tools`, `make kpex-setup`) or a failure that names it, and `.ci/run`
+fails if pytest's closing line shows a skip. After the test runner's closing line CI prints the one
+list of figures not yet met.
+
+- **The list:** `reports/targets.json` (format in `signoff/targets.py`: figure, target, comparison, and
+  where the measured value is read: a report table, a JSON, a cell file or the kit LEF) rendered to
+  `reports/unmet.md` by `make report`. `tests/test_targets.py` fails while a figure that misses is not
+  listed, or a listed figure is met. `make release` refuses and prints the list while it has a row.
+- **LVS against an independent reference:** `signoff/reference.py` writes each cell's transistor
+  netlist from its function (a BDD tree builder sharing no code with `netlists/` or `synthesis/`; the
+  interface cells by hand); `tests/test_reference_lvs.py` checks every cell against it with the kit LVS
+  and netgen, and catches a latch pMOS made diode-connected in `netlists/netlist.cpp` (a rebuilt copy),
+  swapped inputs of asymmetric cells and a Via1 removed from an output, each by name.
+- **After extraction:** `tests/test_postlayout.py` simulates every DCVS and DSL cell, Magic-extracted,
+  at typ and slow against the committed Verilog model run by iverilog.
+- **Views current:** `views/lib/sources.json` holds the netlist and GDS digest each cell's views were
+  made from (`make views` rewrites it); a W changed in `cells/*.cell` without new views fails by name.
+- **Rules:** `signoff/kit_rules.py` checks every value in `tech/sg13g2_rules.tech` against the kit's own.
+
+CI time (`taskset -c 0,1 bash .ci/run`, 2 cores, clean clone): CI_TIME_PLACEHOLDER
 
 ## Layout of the repository
 
