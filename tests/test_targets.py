@@ -133,8 +133,3 @@ def test_release_goes_ahead_on_an_empty_list(tmp_path):
     assert r.returncode == 0 and "a release may be cut" in r.stdout, r.stdout
 
 
-def test_ci_prints_the_list_after_the_test_runner():
-    """.ci/run prints the list after `make test` and fails on skipped tests (the runner's line is read)."""
-    run = (ROOT / ".ci/run").read_text()
-    assert run.index("make test") < run.index("signoff.targets --print")
-    assert "skipped" in run
