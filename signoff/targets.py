@@ -28,6 +28,7 @@ A SOURCE says where the number is read, never a copy of it:
     {"cell": "cells/dcvs_maj3_x2.cell", "key": "wn"}        a key of a cell description
     {"exists": "cells/dff_r.cell"}                          1 if the file exists, else 0
     {"kit_area": ["sg13g2_nand2_1", "sg13g2_inv_1"]}        sum of the kit cells' LEF SIZE areas (um2)
+    {"has_row": {"table": "reports/chains.md", "row": {"style": "dsl"}}}   1 if such a row exists, else 0
     {..., "until": "cells/dff_r.cell"}                      any source: not measured while that file is missing
     {"ratio": [SOURCE, SOURCE]}                             first / second
     {"sum": [SOURCE, ...]}
@@ -130,6 +131,14 @@ def read_source(src, fid, root=ROOT, want_text=False):
         return sum(read_source(s, fid, root) for s in src["sum"])
     if "kit_area" in src:
         return round(sum(kit_lef_area(c, fid) for c in src["kit_area"]), 2)
+    if "has_row" in src:
+        t = src["has_row"]
+        p = Path(root) / t["table"]
+        if not p.is_file():
+            return 0
+        row = t["row"]
+        return int(any(all(k in head and r[head.index(k)] == str(v) for k, v in row.items())
+                       for head, rows in markdown_tables(p.read_text()) for r in rows if len(r) == len(head)))
     if "exists" in src:
         return 1 if (Path(root) / src["exists"]).is_file() else 0
     if "table" in src:

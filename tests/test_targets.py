@@ -133,3 +133,15 @@ def test_release_goes_ahead_on_an_empty_list(tmp_path):
     assert r.returncode == 0 and "a release may be cut" in r.stdout, r.stdout
 
 
+
+
+def test_fault_a_missing_row_appears(tmp_path):
+    """A DSL row lands in the extracted chain report: the 'not yet in the report' figure is met, and the
+    list is untrue until it comes off."""
+    root = _copy_root(tmp_path)
+    md = root / "reports/chains_extracted.md"
+    txt = md.read_text()
+    row = next(l for l in txt.splitlines() if l.startswith("| typ | dcvs |"))
+    md.write_text(txt.replace(row, row + "\n" + row.replace("| typ | dcvs |", "| typ | dsl |", 1), 1))
+    (p,) = t.problems(_figs(), root)
+    assert p.startswith("figure chain.dsl.extracted: is listed as unmet but is met"), p
