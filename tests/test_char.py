@@ -131,9 +131,12 @@ def test_planted_fault_tree_device_removed():
 @need_ngspice
 def test_planted_fault_latch_too_strong():
     """Planted fault: a latch 16 times the tree width -> the tree cannot flip it; check fails."""
-    ok, _ = benches.functional(cells.dcvs_schematic("dcvs_nand2", 0.5, 8.0), spice.CORNERS["typ"],
-                               rd("fault", "strong_latch"))
+    ok, rows = benches.functional(cells.dcvs_schematic("dcvs_nand2", 0.5, 8.0), spice.CORNERS["typ"],
+                                  rd("fault", "strong_latch"))
     assert not ok
+    # it fails because the latch holds its state, not because the simulation did not run
+    assert rows and all(r.q is not None and r.qb is not None for r in rows)
+    assert any(not r.ok for r in rows) and any(r.ok for r in rows), [(r.vector, r.want, r.q) for r in rows]
 
 
 @need_ngspice

@@ -51,9 +51,10 @@ def test_vref_bias_dc_schematic(built, tmp_path, corner):
 def test_vref_bias_fault_divider_removed(built, tmp_path):
     text = "\n".join(l for l in _cdl(built, "vref_bias").splitlines() if not l.startswith("MP0 "))
     assert text != _cdl(built, "vref_bias")
-    v = b.vref_dc(text, "vref_bias", "typ", tmp_path)
+    v = b.vref_dc(text, "vref_bias", "typ", tmp_path, meter_ohm=1e9)
     lo, hi = b.vref_window(spice.CORNERS["typ"])
-    assert v is None or not lo <= v <= hi, v
+    # the simulation ran, and with no pull-up VREF falls below the window (not a failed run)
+    assert v is not None and v < lo, (v, lo)
 
 
 def _extracted_vref(built, tmp_path, cut):
