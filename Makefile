@@ -71,18 +71,25 @@ release: $(if $(wildcard $(PY)),,setup) ## cut a release: refuses (exit 1) and p
 	$(PY) -m signoff.targets --release
 
 # ---- parasitic extraction: Magic (C, R+C) and klayout-pex 2.5D (in its own Python 3.12 venv) ----
-KPEX_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python $(HOME)/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12))
+# klayout-pex needs Python >= 3.12: the machine's pyenv 3.12, else python3.12/3.13 on PATH, else Debian's
+# python3.13 (installed here by apt-get when missing); the project's own set-up, never a skip
+KPEX_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python $(HOME)/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12 python3.13))
 KPEX_VENV  := .venv-kpex
 
-kpex-setup: $(KPEX_VENV)/.stamp ## klayout-pex venv (.venv-kpex, Python 3.12, requirements-kpex.txt)
+kpex-setup: $(KPEX_VENV)/.stamp ## klayout-pex venv (.venv-kpex, Python >= 3.12, requirements-kpex.txt)
 $(KPEX_VENV)/.stamp: requirements-kpex.txt
-	@if [ -z "$(KPEX_PYTHON)" ] || [ ! -x "$(KPEX_PYTHON)" ]; then \
-	  echo "[kpex-setup] ERROR: klayout-pex needs Python 3.12 and none was found (looked in ~/.pyenv/versions/3.12*, python3.12 on PATH)."; \
-	  echo "[kpex-setup] Install one (e.g. 'pyenv install 3.12') or give it: make KPEX_PYTHON=/path/to/python3.12"; \
+	@py="$(KPEX_PYTHON)"; \
+	if [ -z "$$py" ] || [ ! -x "$$py" ]; then \
+	  echo "[kpex-setup] no Python >= 3.12 found: installing Debian's python3.13 and python3.13-venv"; \
+	  apt-get update -qq && apt-get install -y -qq python3.13 python3.13-venv >/dev/null; py=$$(command -v python3.13); \
+	fi; \
+	if [ -z "$$py" ] || [ ! -x "$$py" ]; then \
+	  echo "[kpex-setup] ERROR: klayout-pex needs Python >= 3.12 and none could be found or installed."; \
+	  echo "[kpex-setup] Install one (e.g. 'apt-get install python3.13-venv') or give it: make KPEX_PYTHON=/path/to/python3"; \
 	  exit 1; \
-	fi
-	@echo "[kpex-setup] creating $(KPEX_VENV) with $(KPEX_PYTHON), installing requirements-kpex.txt (klayout-pex)"
-	$(KPEX_PYTHON) -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt && touch $@
+	fi; \
+	echo "[kpex-setup] creating $(KPEX_VENV) with $$py, installing requirements-kpex.txt (klayout-pex)"; \
+	$$py -m venv $(KPEX_VENV) && $(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt && touch $@
 
 # the sign-off and simulation tools the tests use: missing ones are installed from Debian where it has a
 # usable package (iverilog), else make stops here naming the tool (no test is ever skipped for it)

@@ -18,9 +18,10 @@ The kit's own tools are used where they lie (`$PDK_ROOT/ihp-sg13g2`, `/opt/eda/b
 **z3:** the C++ API comes from the PyPI wheel `z3-solver` (it ships `libz3.so` and `z3++.h`);
 CMake links that copy, found in `.venv`, never a system z3. OR-Tools (PyPI `ortools`) is the
 fallback solver. Geometry is written with `klayout.db` (PyPI `klayout`).
-klayout-pex (PyPI, Python 3.12 only) lives in its own venv `.venv-kpex`, made by `make kpex-setup`
-(part of `make test`) from the machine's Python 3.12 (`~/.pyenv/versions/3.12*` or `python3.12`, or
-`make KPEX_PYTHON=...`); where none is found `make kpex-setup` stops with an error naming what to install. Package substitutions: none (every package the mission
+klayout-pex (PyPI, Python >= 3.12) lives in its own venv `.venv-kpex`, made by `make kpex-setup`
+(part of `make test`) from the machine's pyenv 3.12, else `python3.12`/`python3.13`, else Debian's
+`python3.13` + `python3.13-venv`, which it installs (klayout-pex 0.6.12 extracts and passes the
+device and functional checks under 3.13 too); if even that fails it stops with an error, never a skip. Package substitutions: none (every package the mission
 names is served).
 
 ## What is built, and how it stands
