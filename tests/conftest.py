@@ -27,3 +27,14 @@ def pytest_runtest_setup(item):
         missing = m.args[0] if m.args else m.kwargs.get("missing", False)
         if missing:
             pytest.fail(f"missing tool or build step: {m.kwargs.get('reason', '')}", pytrace=False)
+
+
+# Longest files first: `make test` runs one file per worker (pytest-xdist --dist loadfile), and a long
+# file started last would run alone at the end (measured: test_layout.py ~15 min, test_signoff.py ~4,
+# test_block.py ~3.5, test_extraction.py ~4 on 2 busy cores). Other files keep their order.
+LONG_FIRST = ["test_layout.py", "test_extraction.py", "test_signoff.py", "test_block.py", "test_reference_lvs.py"]
+
+
+def pytest_collection_modifyitems(config, items):
+    rank = {n: i for i, n in enumerate(LONG_FIRST)}
+    items.sort(key=lambda it: rank.get(it.path.name, len(LONG_FIRST)))
