@@ -88,7 +88,16 @@ list of figures not yet met.
   made from (`make views` rewrites it); a W changed in `cells/*.cell` without new views fails by name.
 - **Rules:** `signoff/kit_rules.py` checks every value in `tech/sg13g2_rules.tech` against the kit's own.
 
-CI time (`taskset -c 0,1 bash .ci/run`, 2 cores, clean clone): CI_TIME_PLACEHOLDER
+CI time, measured with `CI=true taskset -c 6,7 bash .ci/run` on a clean clone (venvs, build, ctest and
+pytest; two cores of a machine shared with other jobs, load about 10 on 8 cores):
+
+| run | minutes | tests | note |
+|---|---|---|---|
+| clean clone, 2 cores | 18.5 | 271 passed, 0 skipped | pytest 16.0 min on 2 xdist workers (one file per worker, longest first) |
+| before (make test, 2 cores, serial pytest) | 30.8 | 189 passed | pytest 28.6 min |
+
+The longest single piece is `tests/test_layout.py`'s sign-off of every cell (kit DRC, Magic DRC, LVS:
+about 9 min of one worker).
 
 ## Layout of the repository
 
