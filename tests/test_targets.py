@@ -23,9 +23,10 @@ def _figs():
 
 
 def _copy_root(tmp_path):
-    """A copy of what the sources read (reports/ and cells/), to damage."""
+    """A copy of what the sources read (reports/, cells/, README.md), to damage."""
     for d in ("reports", "cells"):
         shutil.copytree(ROOT / d, tmp_path / d)
+    shutil.copy(ROOT / "README.md", tmp_path / "README.md")
     return tmp_path
 
 
