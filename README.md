@@ -18,9 +18,10 @@ The kit's own tools are used where they lie (`$PDK_ROOT/ihp-sg13g2`, `/opt/eda/b
 **z3:** the C++ API comes from the PyPI wheel `z3-solver` (it ships `libz3.so` and `z3++.h`);
 CMake links that copy, found in `.venv`, never a system z3. OR-Tools (PyPI `ortools`) is the
 fallback solver. Geometry is written with `klayout.db` (PyPI `klayout`).
-klayout-pex (PyPI, Python 3.12 only) lives in its own venv `.venv-kpex`, made by `make kpex-setup`
-(part of `make test`) from the machine's pyenv Python 3.12; where that Python is missing the kpex path
-says SKIPPED and Magic extraction still runs. Package substitutions: none (every package the mission
+klayout-pex (PyPI, Python >= 3.12) lives in its own venv `.venv-kpex`, made by `make kpex-setup`
+(part of `make test`) from the machine's pyenv 3.12, else `python3.12`/`python3.13`, else Debian's
+`python3.13` + `python3.13-venv`, which it installs (klayout-pex 0.6.12 extracts and passes the
+device and functional checks under 3.13 too); if even that fails it stops with an error, never a skip. Package substitutions: none (every package the mission
 names is served).
 
 ## What is built, and how it stands
@@ -67,6 +68,40 @@ the Python writers and the OpenROAD scripts (`tech/tech.py`). Kit rule values li
 | row flipping | odd rows mirrored about x (MX; LEF SYMMETRY Y) | rails, NWell and pSD edges then abut |
 | taps | a tap cell (NWell tie to VDD, substrate tie to VSS) in every slice, at most 38.4 um (80 columns) apart | every Activ then lies within 19.2 um of a tie: LU.a, LU.b = 20 um |
 | site | imslice_site, 0.48 x 5.04, CLASS CORE | OpenROAD rows on the column grid |
+
+## Proof, CI and the list of figures not yet met
+
+`make test` (= `bash .ci/run` on a clean clone) builds everything, runs ctest, then pytest with `-ra`.
+No test may skip: `tests/conftest.py` turns any skip into a failure that prints its reason, a missing
+tool is an install step (`make tools`, `make kpex-setup`) or a failure that names it, and `.ci/run`
+fails if pytest's closing line shows a skip. After the test runner's closing line CI prints the one
+list of figures not yet met.
+
+- **The list:** `reports/targets.json` (format in `signoff/targets.py`: figure, target, comparison, and
+  where the measured value is read: a report table, a JSON, a cell file or the kit LEF) rendered to
+  `reports/unmet.md` by `make report`. `tests/test_targets.py` fails while a figure that misses is not
+  listed, or a listed figure is met. `make release` refuses and prints the list while it has a row.
+- **LVS against an independent reference:** `signoff/reference.py` writes each cell's transistor
+  netlist from its function (a BDD tree builder sharing no code with `netlists/` or `synthesis/`; the
+  interface cells by hand); `tests/test_reference_lvs.py` checks every cell against it with the kit LVS
+  and netgen, and catches a latch pMOS made diode-connected in `netlists/netlist.cpp` (a rebuilt copy),
+  swapped inputs of asymmetric cells and a Via1 removed from an output, each by name.
+- **After extraction:** `tests/test_postlayout.py` simulates every DCVS and DSL cell, Magic-extracted,
+  at typ and slow against the committed Verilog model run by iverilog.
+- **Views current:** `views/lib/sources.json` holds the netlist and GDS digest each cell's views were
+  made from (`make views` rewrites it); a W changed in `cells/*.cell` without new views fails by name.
+- **Rules:** `signoff/kit_rules.py` checks every value in `tech/sg13g2_rules.tech` against the kit's own.
+
+CI time, measured with `CI=true taskset -c 6,7 bash .ci/run` on a clean clone (venvs, build, ctest and
+pytest; two cores of a machine shared with other jobs, load about 10 on 8 cores):
+
+| run | minutes | tests | note |
+|---|---|---|---|
+| clean clone, 2 cores | 18.5 | 271 passed, 0 skipped | pytest 16.0 min on 2 xdist workers (one file per worker, longest first) |
+| before (make test, 2 cores, serial pytest) | 30.8 | 189 passed | pytest 28.6 min |
+
+The longest single piece is `tests/test_layout.py`'s sign-off of every cell (kit DRC, Magic DRC, LVS:
+about 9 min of one worker).
 
 ## Layout of the repository
 
