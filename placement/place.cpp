@@ -202,13 +202,11 @@ Placement z3_place(const Netlist& n, int bound, double budget_s, int max_tracks)
   z3::context c;
   z3::optimize opt(c);
   z3::params prm(c);
-  prm.set("timeout", (unsigned)(budget_s * 1000));
-  // With the track bound (non-DCVS styles) the search stops on z3's deterministic resource count
-  // instead, so a rebuild gives the same placement on a loaded machine; the timeout stays as a guard.
-  if (max_tracks > 0) {
+  // Every style stops on z3's deterministic resource count (never wall-clock time), so a rebuild
+  // gives the same placement on a loaded machine.
+  {
     const char* rl = std::getenv("IMSLICE_RLIMIT");
     prm.set("rlimit", (unsigned)(rl ? std::atof(rl) : budget_s * kRlimitPerSecond));
-    prm.set("timeout", (unsigned)(3 * budget_s * 1000));
   }
   opt.set(prm);
   auto I = [&](int v) { return c.int_val(v); };

@@ -38,7 +38,8 @@ static Routing try_width(const netlist::Netlist& n, const place::Placement& p, c
   z3::context c;
   z3::optimize opt(c);
   z3::params prm(c);
-  prm.set("timeout", (unsigned)(budget_s * 1000));
+  // deterministic resource limit (z3 rlimit units, about 1e6 per second here), never wall-clock time
+  prm.set("rlimit", (unsigned)(budget_s * 1.0e6));
   opt.set(prm);
   std::map<std::string, z3::expr> T, LO, HI, PIN;
   auto I = [&](int v) { return c.int_val(v); };
