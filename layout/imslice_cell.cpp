@@ -8,6 +8,7 @@
 #include <map>
 #include <sstream>
 
+#include "layout/engine2.hpp"
 #include "layout/geom.hpp"
 
 using namespace imslice;
@@ -31,6 +32,13 @@ int main(int argc, char** argv) {
       auto n = netlist::build_netlist(spec);
       std::ofstream(out + "/" + spec.name + ".cdl") << netlist::to_cdl(n);
       auto g = place::greedy(n);
+      if (spec.engine == "v2" && placement_file.empty()) {  // engine v2: several rows, folds, grid router
+        auto v2 = engine2::build(spec, n, g.width);
+        if (!v2.ok) { std::cerr << file << ": " << v2.error << "\n"; return 1; }
+        js << v2.json;
+        std::ofstream(out + "/" + spec.name + ".rects") << layout::to_text(v2.cell);
+        return 0;
+      }
       place::Placement p;
       if (!placement_file.empty()) {  // e.g. the OR-Tools fallback (placement/ortools_place.py)
         std::ifstream pf(placement_file);

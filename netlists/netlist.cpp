@@ -81,6 +81,12 @@ CellSpec read_cell(const std::string& path) {
       s.budget_s = num(ln, w);
     } else if (k == "method") {
       s.method = w[1];
+    } else if (k == "engine") {
+      s.engine = w[1];
+      if (w.size() != 2 || (s.engine != "v1" && s.engine != "v2"))
+        throw CellError(where(s, ln) + "engine must be v1 or v2, got '" + w[1] + "'");
+    } else if (k == "rlimit") {
+      s.rlimit = num(ln, w);
     } else {
       throw CellError(where(s, ln) + "unknown key '" + k + "'");
     }
@@ -98,7 +104,7 @@ CellSpec read_cell(const std::string& path) {
       {"cmos2diff", {"inputs", "outputs", "wn", "wp"}},
       {"diff2cmos", {"inputs", "outputs", "wn", "wp"}},
       {"vref_bias", {"wn", "wp"}}};
-  static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s"};
+  static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s", "engine", "rlimit"};
   auto it = needs.find(s.style);
   if (it != needs.end()) {
     for (auto& k : it->second) need(k);

@@ -4,6 +4,7 @@
 //   inputs A B ... (each input X gives the differential pin pair X, X_N) | outputs Y Y_N
 //   drive N | wn UM (nMOS tree W) | wp UM (pMOS latch W) | columns N (tap/fill/endcap width)
 //   method kmap|tabular|disjoint | budget_s S (z3 placement budget) | route_budget_s S (z3 router)
+//   engine v1|v2 (layout engine; v2: folded devices, several rows, grid router) | rlimit N (v2: z3 resource units per solve)
 #pragma once
 #include <map>
 #include <stdexcept>
@@ -19,6 +20,8 @@ struct CellSpec {
   std::vector<std::string> inputs, outputs;
   int drive = 1, columns = 0;
   double wn = 0, wp = 0, budget_s = 20, route_budget_s = 30;
+  std::string engine = "v1";
+  double rlimit = 0;                   // 0: the engine's default
   std::map<std::string, int> line_of;  // key -> line number, for error messages
 };
 

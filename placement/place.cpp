@@ -117,6 +117,14 @@ static Seq greedy_seq(const Netlist& n, const std::vector<int>& devs) {
   return s;
 }
 
+Row realise_row(const Netlist& n, const Seq& s, int offset) {
+  Row r;
+  if (!s.dev.empty()) fill_row(n, s, offset, r);
+  return r;
+}
+
+Seq greedy_row(const Netlist& n, const std::vector<int>& devs) { return greedy_seq(n, devs); }
+
 std::string seq_text(const Netlist& n, const Seq& s, char sep) {
   std::string o;
   for (size_t k = 0; k < s.dev.size(); ++k)

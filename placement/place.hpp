@@ -39,6 +39,10 @@ struct Placement {
 
 bool needs_contact(const netlist::Netlist& n, const std::string& net);
 Placement realise(const netlist::Netlist& n, const Seq& nseq, const Seq& pseq, int p_offset);
+// One row of devices from its sequence, starting at column `offset` (engine v2 stacks several).
+Row realise_row(const netlist::Netlist& n, const Seq& s, int offset);
+// Greedy Euler-path order of the given devices (the bound z3 never exceeds).
+Seq greedy_row(const netlist::Netlist& n, const std::vector<int>& devs);
 Placement greedy(const netlist::Netlist& n);
 // "MN3:0 MN1:1 ..." <-> Seq (device names of the netlist; throws std::runtime_error on unknown names)
 std::string seq_text(const netlist::Netlist& n, const Seq& s, char sep);

@@ -1,0 +1,574 @@
+#include "layout/engine2.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <cmath>
+#include <functional>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "placement/place2.hpp"
+#include "routing/grid_route.hpp"
+#include "tech/tech.hpp"
+
+namespace imslice::engine2 {
+using layout::Cell;
+using layout::Rect;
+using netlist::Netlist;
+using tech::rule;
+using tech::slice_num;
+
+static long nm(double um) { return std::lround(um * 1000.0); }
+static long up5(long v) { return (v + 4) / 5 * 5; }
+
+// ---- numbers, all from tech/*.tech ----------------------------------------------------------
+struct R {
+  long col, off, trk, H, rail;
+  long m1b, m1h, m1pad, m2b, m2h, m2end, v1h;          // Metal1 / Metal2 / Via1
+  long ph, ppad, gatb, gatc, gatd, cnte, cntf, ch, cntc, cntb, m1c1, m1d_h;  // GatPoly, Cont
+  long actb, n_lo, n_hi, p_lo, p_hi, cont_lo, cont_hi, pedge, brk, nedge;
+  long nwell_y, nwell_over, psd_y;
+  int K;
+};
+
+static R numbers() {
+  R r{};
+  r.col = nm(slice_num("column.pitch"));
+  r.off = nm(slice_num("column.offset"));
+  r.trk = nm(slice_num("track.pitch.y"));
+  r.H = nm(slice_num("slice.height"));
+  r.rail = nm(slice_num("rail.width")) / 2;
+  r.K = (int)(r.H / r.trk) + 1;
+  r.m1b = nm(rule("M1.b"));
+  r.v1h = nm(rule("V1.a")) / 2;
+  r.m1h = r.v1h + nm(rule("V1.c"));                  // Metal1 wire half width: holds Via1 (V1.c)
+  r.m1pad = r.v1h + nm(rule("V1.c1"));               // Metal1 pad half length over a cut (V1.c1)
+  r.m2b = nm(rule("Mn.b"));
+  r.m2end = r.v1h + nm(rule("Mn.c1"));               // Metal2 end cap past Via1 (Mn.c1)
+  // Metal2 wire width: a two-node wire (one track pitch plus both end caps) meets Mn.d
+  r.m2h = std::max(nm(rule("Mn.a")), up5((long)std::ceil(rule("Mn.d") * 1e6 / (r.trk + 2 * r.m2end)))) / 2;
+  r.m2h = up5(r.m2h);
+  r.ph = nm(rule("Gat.a")) / 2;
+  r.ch = nm(rule("Cnt.a")) / 2;
+  r.ppad = r.ch + nm(rule("Cnt.d"));
+  r.gatb = nm(rule("Gat.b"));
+  r.gatc = nm(rule("Gat.c"));
+  r.gatd = nm(rule("Gat.d"));
+  r.cnte = nm(rule("Cnt.e"));
+  r.cntf = nm(rule("Cnt.f"));
+  r.cntc = nm(rule("Cnt.c"));
+  r.cntb = nm(rule("Cnt.b"));
+  r.m1c1 = nm(rule("M1.c1"));
+  r.m1d_h = up5((long)std::ceil(rule("M1.d") * 1e6 / (2 * r.m1h)));  // strip length meeting M1.d
+  r.actb = nm(rule("Act.b"));
+  r.nwell_y = nm(slice_num("nwell.y"));
+  r.nwell_over = nm(slice_num("nwell.overhang"));
+  r.psd_y = nm(slice_num("psd.y"));
+  // Activ regions: nMOS below the NWell edge by NW.d, pMOS inside by NW.c; towards the rails a
+  // gate end cap (Gat.c) keeps Gat.b/2 from the mirrored row's, and Activ Act.b/2.
+  long edge = std::max(r.actb / 2, r.gatc + r.gatb / 2);
+  r.n_lo = edge;
+  r.n_hi = r.nwell_y - nm(rule("NW.d"));
+  r.p_lo = r.nwell_y + nm(rule("NW.c"));
+  r.p_hi = r.H - edge;
+  // diffusion contacts: their Metal1 strip keeps M1.b from the rails
+  r.cont_lo = r.rail + r.m1b + r.m1c1;
+  r.cont_hi = r.H - r.cont_lo;
+  long act_half = r.ch + r.cntc;
+  // pMOS Activ at a cell edge keeps NW.c from it (the NWell ends at the edge next to an empty
+  // site): the end contact moves inwards, as far as Cnt.f to the next gate allows.
+  r.pedge = up5(std::max(0L, nm(rule("NW.c")) - (r.off - act_half)));
+  if (r.col - r.ph - (r.off + r.pedge + r.ch) < r.cntf - 0 && false) r.pedge = 0;
+  r.nedge = up5(std::max(0L, r.actb / 2 - (r.off - act_half)));
+  r.brk = up5(std::max(0L, (r.actb - (r.col - 2 * act_half) + 1) / 2));
+  return r;
+}
+
+struct Box { long x1, y1, x2, y2; };
+static bool overlap(const Box& a, const Box& b) { return a.x1 < b.x2 && b.x1 < a.x2 && a.y1 < b.y2 && b.y1 < a.y2; }
+static long dist(const Box& a, const Box& b) {  // Euclidean distance between rectangles (0 if touching/overlapping)
+  long dx = std::max({0L, b.x1 - a.x2, a.x1 - b.x2}), dy = std::max({0L, b.y1 - a.y2, a.y1 - b.y2});
+  return (long)std::ceil(std::sqrt((double)dx * dx + (double)dy * dy));
+}
+
+enum Layer { POLY = 0, M1 = 1, M2 = 2 };
+
+struct Band { bool pmos; long bot, top; int row; std::vector<long> conts; long node_y; };
+
+struct Fixed { int layer; Box b; int net; int term; };  // layer: POLY, M1, or -1 Activ, -2 diffusion Cont
+
+// ---- band plan: y of each row's Activ -------------------------------------------------------
+// Candidates snap each band next to a track (gate contacts there) or centre it on one; the plan
+// with gate access for every row and the most free tracks wins.
+static std::vector<std::vector<long>> plan_bands(const R& r, const std::vector<std::pair<bool, long>>& rows) {
+  int n = (int)rows.size();
+  std::vector<std::vector<long>> cand(n);
+  for (int i = 0; i < n; ++i) {
+    long h = rows[i].second, lo = rows[i].first ? r.p_lo : r.n_lo, hi = (rows[i].first ? r.p_hi : r.n_hi) - h;
+    std::set<long> s{lo, hi};
+    for (int k = 0; k < r.K; ++k) {
+      long y = k * r.trk;
+      for (long b : {y + r.ppad + r.gatd, y + r.ch + r.cnte, y - r.ppad - r.gatd - h, y - r.ch - r.cnte - h, y - h / 2})
+        s.insert(up5(std::max(b, b)));
+    }
+    for (long b : s) if (b >= lo && b <= hi) cand[i].push_back(b);
+  }
+  long gap_min = 2 * r.gatc + r.gatb;  // facing gate end caps
+  long access = std::max(r.ppad + r.gatd, r.ch + r.cnte);
+  long m1lo = r.rail + r.m1b + r.m1h, m1hi = r.H - m1lo;  // a Metal1 pad clears the rails
+  std::vector<std::pair<long, std::vector<long>>> scored;
+  std::vector<long> cur(n);
+  auto has_node = [&](long bot, long top) {  // a track inside the contact span
+    long lo = std::max(bot + r.cntc, r.cont_lo) + r.ch, hi = std::min(top - r.cntc, r.cont_hi) - r.ch;
+    for (int k = 0; k < r.K; ++k) if (k * r.trk >= lo && k * r.trk <= hi) return true;
+    return false;
+  };
+  std::function<void(int)> rec = [&](int i) {
+    if (i == n) {
+      long score = 0;
+      for (int j = 0; j < n; ++j) {
+        long bot = cur[j], top = cur[j] + rows[j].second;
+        long below_lo = j ? cur[j - 1] + rows[j - 1].second + access : m1lo, below_hi = bot - access;
+        long above_lo = top + access, above_hi = j + 1 < n ? cur[j + 1] - access : m1hi;
+        int sides = 0, nodes = 0;
+        for (int k = 0; k < r.K; ++k) {
+          long y = k * r.trk;
+          if (y >= below_lo && y <= below_hi) nodes++;
+          if (y >= above_lo && y <= above_hi) nodes++;
+        }
+        for (auto [a, b] : {std::pair{below_lo, below_hi}, {above_lo, above_hi}})
+          for (int k = 0; k < r.K; ++k) if (k * r.trk >= a && k * r.trk <= b) { sides++; break; }
+        if (!sides) return;
+        score += sides * 1000 + nodes * 10;
+      }
+      scored.push_back({-score, cur});
+      return;
+    }
+    for (long b : cand[i]) {
+      if (i && b - (cur[i - 1] + rows[i - 1].second) < gap_min) continue;
+      if (!has_node(b, b + rows[i].second)) continue;
+      cur[i] = b;
+      rec(i + 1);
+    }
+  };
+  rec(0);
+  std::stable_sort(scored.begin(), scored.end(), [](auto& a, auto& b) { return a.first < b.first; });
+  std::vector<std::vector<long>> out;
+  for (auto& [s, v] : scored) {
+    if (out.size() >= 4) break;
+    out.push_back(v);
+  }
+  return out;
+}
+
+// ---- one attempt: placement + band plan + columns -> routed cell ----------------------------
+struct Attempt {
+  bool ok = false;
+  Cell cell;
+  std::string status, why;
+  groute::Solution sol;
+  int columns = 0;
+};
+
+static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const place2::Placement& pl,
+                       const std::vector<long>& bots, int C, unsigned rlimit) {
+  (void)spec;
+  R r = numbers();
+  Attempt at;
+  at.columns = C;
+  auto X = [&](int c) { return r.off + c * r.col; };
+  auto Y = [&](int k) { return k * r.trk; };
+  const int K = r.K;
+  long W = C * r.col;
+  // nets
+  std::map<std::string, int> nid;
+  std::vector<std::string> nets;
+  auto net_of = [&](const std::string& s) {
+    auto it = nid.find(s);
+    if (it != nid.end()) return it->second;
+    nid[s] = (int)nets.size();
+    nets.push_back(s);
+    return (int)nets.size() - 1;
+  };
+  for (auto& p : n.pins) net_of(p);
+  for (auto& d : n.devices) { net_of(d.gate); net_of(d.drain); net_of(d.source); }
+  std::vector<Fixed> fx;
+  std::vector<std::vector<int>> term_cols;  // columns a terminal touches (for net boxes)
+  int nterm = 0;
+  auto add_term = [&](int layer, Box b, int net, std::vector<int> cols) {
+    fx.push_back({layer, b, net, nterm++});
+    term_cols.push_back(cols);
+  };
+  std::vector<int> allc(C);
+  for (int c = 0; c < C; ++c) allc[c] = c;
+  add_term(M1, {0, -r.rail, W, r.rail}, net_of("VSS"), allc);
+  add_term(M1, {0, r.H - r.rail, W, r.H + r.rail}, net_of("VDD"), allc);
+  Cell& cell = at.cell;
+  cell.name = n.name;
+  cell.width = W;
+  cell.height = r.H;
+  std::vector<Band> bands;
+  for (size_t i = 0; i < pl.rows.size(); ++i) {
+    auto& row = pl.rows[i];
+    Band b{row.pmos, bots[i], bots[i] + row.width_nm, (int)i, {}, -1};
+    // contacts: one on a track inside the span, the rest at Cont pitch from it
+    long lo = std::max(b.bot + r.cntc, r.cont_lo) + r.ch, hi = std::min(b.top - r.cntc, r.cont_hi) - r.ch;
+    for (int k = 0; k < K; ++k) if (Y(k) >= lo && Y(k) <= hi) { b.node_y = Y(k); break; }
+    if (b.node_y < 0) { at.why = "row " + std::to_string(i) + " has no track in its contact span"; return at; }
+    long pitch = 2 * r.ch + r.cntb;
+    for (long y = b.node_y; y >= lo; y -= pitch) b.conts.push_back(y);
+    for (long y = b.node_y + pitch; y <= hi; y += pitch) b.conts.push_back(y);
+    std::sort(b.conts.begin(), b.conts.end());
+    bands.push_back(b);
+    // Activ per region, contact shifts at breaks and cell edges (as v1)
+    std::vector<int> is_ct(C + 2, 0);
+    std::vector<long> shift(C + 2, 0);
+    for (auto& it : row.row.items) if (!it.gate) is_ct[it.col] = 1;
+    long eshift = row.pmos ? std::max(r.pedge, r.nedge) : r.nedge;
+    for (auto& reg : row.row.regions) {
+      if (reg.col_lo > 0 && is_ct[reg.col_lo - 1]) shift[reg.col_lo] = r.brk;
+      if (is_ct[reg.col_hi + 1]) shift[reg.col_hi] = -r.brk;
+      if (reg.col_lo == 0) shift[0] = std::max(shift[0], eshift);
+      if (reg.col_hi == C - 1) shift[reg.col_hi] = std::min(shift[reg.col_hi], -eshift);
+    }
+    long ah = r.ch + r.cntc;
+    for (auto& reg : row.row.regions) {
+      Box a{X(reg.col_lo) + shift[reg.col_lo] - ah, b.bot, X(reg.col_hi) + shift[reg.col_hi] + ah, b.top};
+      fx.push_back({-1, a, -1, -1});
+      cell.rects.push_back({"Activ", a.x1, a.y1, a.x2, a.y2});
+    }
+    for (auto& it : row.row.items) {
+      int net = net_of(it.net);
+      if (it.gate) {
+        Box g{X(it.col) - r.ph, b.bot - r.gatc, X(it.col) + r.ph, b.top + r.gatc};
+        add_term(POLY, g, net, {it.col});
+        cell.rects.push_back({"GatPoly", g.x1, g.y1, g.x2, g.y2});
+        continue;
+      }
+      long xc = X(it.col) + shift[it.col];
+      for (long y : b.conts) {
+        Box cb{xc - r.ch, y - r.ch, xc + r.ch, y + r.ch};
+        fx.push_back({-2, cb, net, -1});
+        cell.rects.push_back({"Cont", cb.x1, cb.y1, cb.x2, cb.y2, "dcont:" + it.net});
+      }
+      long y1 = b.conts.front() - r.ch - r.m1c1, y2 = b.conts.back() + r.ch + r.m1c1;
+      y1 = std::min(y1, b.node_y - r.m1h);
+      y2 = std::max(y2, b.node_y + r.m1h);
+      if (y2 - y1 < r.m1d_h) {  // M1.d: grow away from the nearer rail
+        if (b.pmos) y1 = y2 - r.m1d_h; else y2 = y1 + r.m1d_h;
+      }
+      Box bar{xc - r.m1h, y1, xc + r.m1h, y2};
+      add_term(M1, bar, net, {it.col});
+      cell.rects.push_back({"Metal1", bar.x1, bar.y1, bar.x2, bar.y2, "strip:" + it.net});
+    }
+  }
+  // ---- grid nodes -----------------------------------------------------------------------------
+  const int NN = 3 * K * C;
+  auto id = [&](int L, int k, int c) { return (L * K + k) * C + c; };
+  auto pad = [&](int L, int k, int c) -> Box {
+    long x = X(c), y = Y(k);
+    if (L == POLY) return {x - r.ppad, y - r.ppad, x + r.ppad, y + r.ppad};
+    if (L == M1) return {x - r.m1pad, y - r.m1h, x + r.m1pad, y + r.m1h};
+    return {x - r.m2h, y - r.m2end, x + r.m2h, y + r.m2end};
+  };
+  long spc[3] = {r.gatb, r.m1b, r.m2b};
+  // which nets a shape on layer L may carry, and which terminals it touches
+  const int ANY = -1, NONE = -2;
+  auto judge = [&](int L, const Box& b, std::vector<int>* terms) {
+    int only = ANY;
+    auto restrict_to = [&](int net) {
+      if (only == NONE) return;
+      if (only == ANY) only = net;
+      else if (only != net) only = NONE;
+    };
+    for (auto& f : fx) {
+      if (L == POLY && f.layer == -1) {  // Activ: Gat.d for poly, Cnt.e for a contact on it
+        if (overlap(b, f.b) || dist(b, f.b) < r.gatd) return NONE;
+        continue;
+      }
+      if (L == POLY && f.layer == -2) { if (dist(b, f.b) < r.cntf) return NONE; continue; }
+      if (f.layer != L) continue;
+      if (overlap(b, f.b)) { restrict_to(f.net); if (terms && f.term >= 0) terms->push_back(f.term); }
+      else if (dist(b, f.b) < spc[L]) restrict_to(f.net);
+    }
+    return only;
+  };
+  groute::Problem P;
+  P.n_nodes = NN;
+  P.nets = nets;
+  P.node_nets.assign(NN, {});
+  P.node_needs_wire.assign(NN, 0);
+  // net boxes: columns a net may use (its terminals +- 2, pins anywhere within)
+  std::vector<int> nlo(nets.size(), C), nhi(nets.size(), -1);
+  for (auto& f : fx)
+    if (f.term >= 0)
+      for (int c : term_cols[f.term]) { nlo[f.net] = std::min(nlo[f.net], c); nhi[f.net] = std::max(nhi[f.net], c); }
+  for (size_t i = 0; i < nets.size(); ++i) {
+    if (nhi[i] < 0) { nlo[i] = 0; nhi[i] = C - 1; }
+    nlo[i] = std::max(0, nlo[i] - 2);
+    nhi[i] = std::min(C - 1, nhi[i] + 2);
+  }
+  std::vector<std::vector<int>> node_terms(NN);
+  auto nets_for = [&](int only, int c) {
+    std::vector<int> v;
+    if (only == NONE) return v;
+    for (int i = 0; i < (int)nets.size(); ++i)
+      if ((only == ANY || only == i) && c >= nlo[i] && c <= nhi[i]) v.push_back(i);
+    return v;
+  };
+  for (int L = 0; L < 3; ++L)
+    for (int k = 0; k < K; ++k)
+      for (int c = 0; c < C; ++c) {
+        int v = id(L, k, c);
+        Box b = pad(L, k, c);
+        // nothing of ours crosses the top/bottom cell edge but the rails (mirrored rows abut there)
+        if (L == M2 && (b.y1 < r.m2b / 2 || b.y2 > r.H - r.m2b / 2)) continue;
+        if (L == POLY && (b.y1 < r.gatb / 2 || b.y2 > r.H - r.gatb / 2)) continue;
+        int only = judge(L, b, &node_terms[v]);
+        P.node_nets[v] = nets_for(only, c);
+        P.node_needs_wire[v] = (L != POLY) && node_terms[v].empty();
+      }
+  // ---- edges ----------------------------------------------------------------------------------
+  struct EG { int L; int v, w; Box wire; };
+  std::vector<EG> geo;  // geometry of each edge (for drawing)
+  auto common_nets = [&](int v, int w, int only) {
+    std::vector<int> out;
+    for (int a : P.node_nets[v])
+      if ((only == ANY || only == a) && std::find(P.node_nets[w].begin(), P.node_nets[w].end(), a) != P.node_nets[w].end())
+        out.push_back(a);
+    return out;
+  };
+  auto add_edge = [&](int L, int v, int w, Box wire, int cost, bool is_wire, bool check) {
+    int only = check ? judge(L, wire, nullptr) : ANY;
+    if (only == NONE) return;
+    auto ns = common_nets(v, w, only);
+    if (ns.empty()) return;
+    P.edges.push_back({v, w, cost, is_wire, ns});
+    geo.push_back({L, v, w, wire});
+  };
+  for (int k = 0; k < K; ++k)
+    for (int c = 0; c < C; ++c) {
+      long x = X(c), y = Y(k);
+      if (c + 1 < C) add_edge(M1, id(M1, k, c), id(M1, k, c + 1), {x, y - r.m1h, X(c + 1), y + r.m1h}, 4, true, true);
+      if (k + 1 < K) {
+        add_edge(M1, id(M1, k, c), id(M1, k + 1, c), {x - r.m1h, y, x + r.m1h, Y(k + 1)}, 4, true, true);
+        add_edge(M2, id(M2, k, c), id(M2, k + 1, c), {x - r.m2h, y, x + r.m2h, Y(k + 1)}, 3, true, false);
+        add_edge(POLY, id(POLY, k, c), id(POLY, k + 1, c), {x - r.ph, y, x + r.ph, Y(k + 1)}, 6, true, true);
+      }
+      add_edge(-3, id(M1, k, c), id(M2, k, c), {x - r.v1h, y - r.v1h, x + r.v1h, y + r.v1h}, 2, false, false);   // Via1
+      add_edge(-4, id(POLY, k, c), id(M1, k, c), {x - r.ch, y - r.ch, x + r.ch, y + r.ch}, 2, false, false);    // Cont
+    }
+  // access edges: a node touching a terminal's fixed shape
+  for (int v = 0; v < NN; ++v)
+    for (int t : node_terms[v]) {
+      int tn = -1;
+      for (auto& f : fx) if (f.term == t) tn = f.net;
+      if (std::find(P.node_nets[v].begin(), P.node_nets[v].end(), tn) == P.node_nets[v].end()) continue;
+      P.edges.push_back({v, NN + t, 0, true, {tn}});
+      geo.push_back({-5, v, NN + t, {}});
+    }
+  P.terms.assign(nterm, {});
+  for (auto& f : fx) if (f.term >= 0) P.terms[f.term] = {f.net};
+  // spacing conflicts between nodes of one layer
+  for (int L = 0; L < 3; ++L)
+    for (int k = 0; k < K; ++k)
+      for (int c = 0; c < C; ++c)
+        for (int dk = 0; dk <= 2; ++dk)
+          for (int dc = -1; dc <= 1; ++dc) {
+            if (dk == 0 && dc <= 0) continue;
+            int k2 = k + dk, c2 = c + dc;
+            if (k2 >= K || c2 < 0 || c2 >= C) continue;
+            if (dist(pad(L, k, c), pad(L, k2, c2)) < spc[L]) P.conflicts.push_back({id(L, k, c), id(L, k2, c2)});
+          }
+  // pins on Metal2 edges; true/complement on adjacent columns; Y and Y_N switch oppositely
+  std::map<std::string, int> pin_of;
+  for (auto& p : n.pins) {
+    if (p == "VDD" || p == "VSS") continue;
+    groute::Pin pin{nid[p], {}, {}};
+    for (size_t i = 0; i < P.edges.size(); ++i)
+      if (geo[i].L == M2) { pin.edges.push_back((int)i); pin.col.push_back(geo[i].v % C); }
+    pin_of[p] = (int)P.pins.size();
+    P.pins.push_back(pin);
+  }
+  for (auto& [p, i] : pin_of)
+    if (pin_of.count(p + "_N")) P.pin_pairs.push_back({i, pin_of[p + "_N"]});
+  if (!n.q.empty() && !n.qb.empty() && pin_of.count(n.q) && pin_of.count(n.qb)) {
+    if (n.qb != n.q + "_N") P.pin_pairs.push_back({pin_of[n.q], pin_of[n.qb]});
+    P.opposite.push_back({nid[n.q], nid[n.qb]});
+  }
+  for (int L : {M1, M2})
+    for (int k = 0; k < K; ++k)
+      for (int c = 0; c < C; ++c) {
+        if (c + 1 < C) P.neighbours.push_back({id(L, k, c), id(L, k, c + 1)});
+        if (k + 1 < K && L == M1) P.neighbours.push_back({id(L, k, c), id(L, k + 1, c)});
+      }
+  {  // a terminal nothing can reach makes the problem unsat: say which
+    std::vector<int> acc(nterm, 0);
+    for (auto& e : P.edges) if (e.b >= NN) acc[e.b - NN]++;
+    for (auto& f : fx)
+      if (f.term >= 0 && !acc[f.term]) {
+        at.why = "no grid node reaches the " + std::string(f.layer == POLY ? "gate" : "strip") + " of " + nets[f.net] +
+                 " at x " + std::to_string(f.b.x1) + " y " + std::to_string(f.b.y1) + ".." + std::to_string(f.b.y2);
+        return at;
+      }
+  }
+  at.sol = groute::maze(P, 400);
+  (void)rlimit;
+  at.status = at.sol.status;
+  if (!at.sol.ok) { at.why = "router: " + at.sol.status; return at; }
+  // ---- draw ------------------------------------------------------------------------------------
+  auto& S = at.sol;
+  std::vector<char> via(NN, 0), cont(NN, 0);
+  for (size_t i = 0; i < P.edges.size(); ++i) {
+    if (S.edge_net[i] < 0) continue;
+    if (geo[i].L == -3) via[geo[i].v] = via[geo[i].w] = 1;
+    if (geo[i].L == -4) cont[geo[i].v] = cont[geo[i].w] = 1;
+  }
+  struct NR { int L; Box b; int net; };
+  std::vector<NR> drawn;
+  for (int L = 0; L < 3; ++L)
+    for (int k = 0; k < K; ++k)
+      for (int c = 0; c < C; ++c) {
+        int v = id(L, k, c), net = S.node_net[v];
+        if (net < 0) continue;
+        long x = X(c), y = Y(k);
+        if (L == POLY) drawn.push_back({POLY, cont[v] ? pad(POLY, k, c) : Box{x - r.ph, y - r.ph, x + r.ph, y + r.ph}, net});
+        if (L == M1) drawn.push_back({M1, (via[v] || cont[v]) ? pad(M1, k, c) : Box{x - r.m1h, y - r.m1h, x + r.m1h, y + r.m1h}, net});
+        if (L == M2) drawn.push_back({M2, pad(M2, k, c), net});
+        if (L == M1 && via[v]) cell.rects.push_back({"Via1", x - r.v1h, y - r.v1h, x + r.v1h, y + r.v1h});
+        if (L == POLY && cont[v])
+          cell.rects.push_back({"Cont", x - r.ch, y - r.ch, x + r.ch, y + r.ch, "gcont:" + nets[net]});
+      }
+  for (size_t i = 0; i < P.edges.size(); ++i) {
+    int net = S.edge_net[i];
+    if (net < 0) continue;
+    auto& g = geo[i];
+    if (g.L == M1 || g.L == M2 || g.L == POLY) drawn.push_back({g.L, g.wire, net});
+    if (g.L == -5) {  // access: join the node to its terminal's shape
+      int v = g.v, L = v / (K * C);
+      if (L != POLY) continue;  // Metal1 nodes overlap their strip or rail already
+      const Fixed* f = nullptr;
+      for (auto& q : fx) if (q.term == g.w - NN) f = &q;
+      long x = X(v % C), y = Y((v / C) % K);
+      long y1 = std::min(y, f->b.y2), y2 = std::max(y, f->b.y1);
+      if (y1 < y2) drawn.push_back({POLY, {x - r.ph, y1, x + r.ph, y2}, net});
+    }
+  }
+  // same-net shapes closer than their spacing are joined (no notch, no same-net gap)
+  for (auto& f : fx) if (f.layer == M1 || f.layer == POLY) drawn.push_back({f.layer, f.b, f.net});
+  for (int L = 0; L < 3; ++L) {
+    std::vector<NR*> v;
+    for (auto& d : drawn) if (d.L == L) v.push_back(&d);
+    std::vector<NR> add;
+    for (size_t a = 0; a < v.size(); ++a)
+      for (size_t b = a + 1; b < v.size(); ++b) {
+        if (v[a]->net != v[b]->net) continue;
+        const Box &A = v[a]->b, &B = v[b]->b;
+        if (overlap(A, B)) continue;
+        long ox1 = std::max(A.x1, B.x1), ox2 = std::min(A.x2, B.x2), oy1 = std::max(A.y1, B.y1), oy2 = std::min(A.y2, B.y2);
+        if (ox1 < ox2 && oy2 <= oy1 && oy1 - oy2 < spc[L]) add.push_back({L, {ox1, oy2, ox2, oy1}, v[a]->net});
+        if (oy1 < oy2 && ox2 <= ox1 && ox1 - ox2 < spc[L]) add.push_back({L, {ox2, oy1, ox1, oy2}, v[a]->net});
+      }
+    for (auto& a : add) drawn.push_back(a);
+  }
+  const char* lname[3] = {"GatPoly", "Metal1", "Metal2"};
+  size_t nfixed = 0;
+  for (auto& f : fx) if (f.layer == M1 || f.layer == POLY) ++nfixed;
+  (void)nfixed;
+  for (auto& d : drawn) cell.rects.push_back({lname[d.L], d.b.x1, d.b.y1, d.b.x2, d.b.y2, d.L == M1 ? "wire:" + nets[d.net] : ""});
+  for (size_t k = 0; k < P.pins.size() && k < S.pin_edge.size(); ++k) {
+    auto& g = geo[S.pin_edge[k]];
+    long x = X(g.v % C), y1 = Y((g.v / C) % K), y2 = Y((g.w / C) % K);
+    std::string pn = nets[P.pins[k].net];
+    cell.rects.push_back({"Metal2.pin", x - r.m2h, y1 - r.m2end, x + r.m2h, y2 + r.m2end});
+    cell.labels.push_back({"Metal2.text", x, (y1 + y2) / 2, pn});
+  }
+  // boundary, rails, wells (as every logic cell)
+  cell.rects.push_back({"prBoundary", 0, 0, W, r.H});
+  cell.rects.push_back({"Metal1", 0, -r.rail, W, r.rail});
+  cell.rects.push_back({"Metal1", 0, r.H - r.rail, W, r.H + r.rail});
+  cell.rects.push_back({"Metal1.pin", 0, -r.rail, W, r.rail});
+  cell.rects.push_back({"Metal1.pin", 0, r.H - r.rail, W, r.H + r.rail});
+  cell.labels.push_back({"Metal1.text", W / 2, 0, "VSS"});
+  cell.labels.push_back({"Metal1.text", W / 2, r.H, "VDD"});
+  cell.rects.push_back({"NWell", 0, r.nwell_y, W, r.H + r.nwell_over});
+  cell.rects.push_back({"pSD", 0, r.psd_y, W, r.H});
+  at.ok = true;
+  return at;
+}
+
+Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_columns) {
+  auto t0 = std::chrono::steady_clock::now();
+  Result res;
+  R r = numbers();
+  unsigned rl = spec.rlimit > 0 ? (unsigned)spec.rlimit : 20000000U;
+  // Row heights: one nMOS row holds up to the whole nMOS region; two rows share it. Devices wider
+  // than the row fold into fingers.
+  long n_room = r.n_hi - r.n_lo, p_room = std::min(r.p_hi, r.cont_hi + r.cntc) - r.p_lo;
+  struct Opt { int nrows; long wn_max; };
+  std::vector<Opt> opts;
+  long wmax_dev = 0;
+  for (auto& d : n0.devices) if (!d.pmos) wmax_dev = std::max<long>(wmax_dev, d.w_nm);
+  long wp_max = p_room - (r.ppad + r.gatd) - r.trk / 2;
+  // two nMOS rows first (unfolded, then folded in 2, 3, 4), then one row
+  for (int f = 1; f <= 4; ++f) opts.push_back({2, up5((wmax_dev + f - 1) / f)});
+  for (int f = 1; f <= 4; ++f) opts.push_back({1, up5((wmax_dev + f - 1) / f)});
+  (void)n_room;
+  std::ostringstream log;
+  Attempt best;
+  place2::Placement bestp;
+  Netlist bestn;
+  int tries = 0;
+  for (auto& o : opts) {
+    if (std::getenv("IMSLICE_V2_ROWS") && std::atoi(std::getenv("IMSLICE_V2_ROWS")) != o.nrows) continue;
+    std::vector<int> orig;
+    Netlist n = place2::fold(n0, (int)o.wn_max, (int)wp_max, &orig);
+    auto g = place2::greedy(n, o.nrows);
+    if (g.width > greedy_v1_columns) continue;  // the v1 greedy bound
+    auto z = place2::z3_place(n, g, rl);
+    if (best.ok && z.width >= best.columns) continue;
+    std::vector<std::pair<bool, long>> rows;
+    for (auto& row : z.rows) rows.push_back({row.pmos, row.width_nm});
+    auto plans = plan_bands(r, rows);
+    if (plans.empty()) continue;
+    log << o.nrows << "n rows: " << plans.size() << " plans; ";
+    bool done = false;
+    for (int extra = 0; extra <= 2 && !done; ++extra) {
+      int C = z.width + extra;
+      if (best.ok && C >= best.columns) break;
+      if (C > greedy_v1_columns) break;
+      for (auto& pb : plans) {
+        ++tries;
+        auto a = attempt(spec, n, z, pb, C, rl);
+        log << C << " cols [";
+        for (long b : pb) log << b << " ";
+        log << "] " << a.sol.seconds << "s "  << (a.ok ? "routed" : a.why) << "; ";
+        if (a.ok) { best = a; bestp = z; bestn = n; done = true; break; }
+      }
+    }
+  }
+  double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  if (std::getenv("IMSLICE_V2_LOG")) std::fprintf(stderr, "%s: %s\n", n0.name.c_str(), log.str().c_str());
+  if (!best.ok) { res.error = n0.name + ": engine v2 found no routed layout (" + log.str() + ")"; return res; }
+  res.ok = true;
+  res.cell = best.cell;
+  int nn = 0, np = 0, fingers = (int)bestn.devices.size();
+  for (auto& d : n0.devices) (d.pmos ? np : nn)++;
+  std::ostringstream js;
+  js << "{\"cell\": \"" << n0.name << "\", \"engine\": \"v2\", \"nmos\": " << nn << ", \"pmos\": " << np << ", \"fingers\": " << fingers
+     << ", \"levels\": " << n0.levels << ", \"rows\": " << bestp.rows.size()
+     << ", \"greedy_columns\": " << greedy_v1_columns << ", \"greedy_wiring\": 0"
+     << ", \"placed_columns\": " << bestp.width << ", \"placed_wiring\": " << bestp.wiring << ", \"placer\": \"" << bestp.solver
+     << "\", \"place_rlimit\": " << bestp.rlimit << ", \"place_seconds\": " << bestp.seconds
+     << ", \"route_status\": \"" << best.status << "\", \"route_cost\": " << best.sol.cost << ", \"route_coupling\": " << best.sol.coupling
+     << ", \"route_rounds\": " << best.sol.rounds << ", \"route_seconds\": " << best.sol.seconds << ", \"attempts\": " << tries
+     << ", \"solver_seconds\": " << secs << ", \"rlimit\": " << rl
+     << ", \"columns\": " << best.columns << ", \"width_um\": " << best.cell.width / 1000.0 << ", \"height_um\": " << best.cell.height / 1000.0 << "}\n";
+  res.json = js.str();
+  return res;
+}
+
+}  // namespace imslice::engine2

@@ -1,0 +1,276 @@
+#include "placement/place2.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <map>
+#include <set>
+#include <z3++.h>
+
+namespace imslice::place2 {
+using netlist::Netlist;
+
+static bool is_rail(const std::string& n) { return n == "VDD" || n == "VSS"; }
+
+Netlist fold(const Netlist& n, int wmax_n, int wmax_p, std::vector<int>* orig) {
+  Netlist f = n;
+  f.devices.clear();
+  if (orig) orig->clear();
+  for (size_t i = 0; i < n.devices.size(); ++i) {
+    auto& d = n.devices[i];
+    int wmax = d.pmos ? wmax_p : wmax_n;
+    int k = std::max(1, (d.w_nm + wmax - 1) / wmax);
+    if (k == 1) {
+      f.devices.push_back(d);
+      if (orig) orig->push_back((int)i);
+      continue;
+    }
+    int units = d.w_nm / 5, base = units / k, extra = units % k;  // 5 nm grid, sum = W
+    for (int j = 0; j < k; ++j) {
+      auto g = d;
+      g.name = d.name + "_f" + std::to_string(j);
+      g.w_nm = 5 * (base + (j < extra ? 1 : 0));
+      f.devices.push_back(g);
+      if (orig) orig->push_back((int)i);
+    }
+  }
+  return f;
+}
+
+static int row_width(const Netlist& n, const std::vector<int>& devs) {
+  if (devs.empty()) return 0;
+  return place::realise_row(n, place::greedy_row(n, devs), 0).width;
+}
+
+// nets (not rails) touched by both sides of a split
+static int cut_nets(const Netlist& n, const std::vector<int>& a, const std::vector<int>& b) {
+  auto nets = [&](const std::vector<int>& v) {
+    std::set<std::string> s;
+    for (int i : v) for (auto* x : {&n.devices[i].gate, &n.devices[i].drain, &n.devices[i].source}) if (!is_rail(*x)) s.insert(*x);
+    return s;
+  };
+  auto A = nets(a), B = nets(b);
+  int k = 0;
+  for (auto& x : A) k += B.count(x);
+  return k;
+}
+
+// Split devs into k rows: exhaustive below 15 devices (device 0 fixed in row 0), else a
+// deterministic pass of single moves. Score: widest row, then cut nets, then imbalance.
+static std::vector<std::vector<int>> split(const Netlist& n, const std::vector<int>& devs, int k) {
+  if (k <= 1 || devs.size() < 2) return {devs};
+  auto score = [&](const std::vector<int>& side) {
+    std::vector<int> a, b;
+    for (size_t i = 0; i < devs.size(); ++i) (side[i] ? b : a).push_back(devs[i]);
+    if (a.empty() || b.empty()) return 1L << 40;
+    int wa = row_width(n, a), wb = row_width(n, b);
+    return (long)std::max(wa, wb) * 100000 + cut_nets(n, a, b) * 100 + std::abs(wa - wb);
+  };
+  std::vector<int> best(devs.size(), 0);
+  long bs = 1L << 41;
+  if (devs.size() < 15) {
+    for (long m = 0; m < (1L << (devs.size() - 1)); ++m) {
+      std::vector<int> side(devs.size(), 0);
+      for (size_t i = 1; i < devs.size(); ++i) side[i] = (m >> (i - 1)) & 1;
+      long sc = score(side);
+      if (sc < bs) { bs = sc; best = side; }
+    }
+  } else {
+    for (size_t i = 0; i < devs.size(); ++i) best[i] = i >= devs.size() / 2;
+    bs = score(best);
+    for (bool better = true; better;) {
+      better = false;
+      for (size_t i = 0; i < devs.size(); ++i) {
+        best[i] ^= 1;
+        long sc = score(best);
+        if (sc < bs) { bs = sc; better = true; } else best[i] ^= 1;
+      }
+    }
+  }
+  std::vector<std::vector<int>> rows(2);
+  for (size_t i = 0; i < devs.size(); ++i) rows[best[i]].push_back(devs[i]);
+  return rows;
+}
+
+static int wiring(const Placement& p) {
+  std::map<std::string, std::pair<int, int>> span;
+  for (auto& r : p.rows)
+    for (auto& it : r.row.items) {
+      if (is_rail(it.net)) continue;
+      auto [i, ok] = span.emplace(it.net, std::make_pair(it.col, it.col));
+      if (!ok) { i->second.first = std::min(i->second.first, it.col); i->second.second = std::max(i->second.second, it.col); }
+    }
+  int w = 0;
+  for (auto& [k, v] : span) w += v.second - v.first;
+  return w;
+}
+
+static void finish(const Netlist& n, Placement& p) {
+  p.width = 0;
+  for (auto& r : p.rows) {
+    r.row = place::realise_row(n, r.seq, 0);
+    r.width_nm = 0;
+    for (int d : r.devs) r.width_nm = std::max(r.width_nm, n.devices[d].w_nm);
+    p.width = std::max(p.width, r.row.width);
+  }
+  p.wiring = wiring(p);
+}
+
+Placement greedy(const Netlist& n, int n_rows_n) {
+  auto t0 = std::chrono::steady_clock::now();
+  std::vector<int> nd, pd;
+  for (size_t i = 0; i < n.devices.size(); ++i) (n.devices[i].pmos ? pd : nd).push_back((int)i);
+  Placement p;
+  // nMOS rows bottom-up: the row holding the most VSS terminals sits next to the VSS rail
+  auto rows = split(n, nd, n_rows_n);
+  auto vss = [&](const std::vector<int>& r) { int k = 0; for (int d : r) k += (n.devices[d].source == "VSS") + (n.devices[d].drain == "VSS"); return k; };
+  std::stable_sort(rows.begin(), rows.end(), [&](auto& a, auto& b) { return vss(a) > vss(b); });
+  for (auto& r : rows) if (!r.empty()) p.rows.push_back({false, r, place::greedy_row(n, r), {}, 0});
+  if (!pd.empty()) p.rows.push_back({true, pd, place::greedy_row(n, pd), {}, 0});
+  finish(n, p);
+  p.solver = "greedy";
+  p.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return p;
+}
+
+// z3: per row a permutation with flips; each row is placed from column 0 and shifted later by the
+// router's column offset (rows share no diffusion). Minimise the widest row, then the net spans.
+Placement z3_place(const Netlist& n, const Placement& bound, unsigned long rlimit) {
+  auto t0 = std::chrono::steady_clock::now();
+  std::map<std::string, int> nid;
+  for (auto& d : n.devices)
+    for (auto* x : {&d.gate, &d.drain, &d.source}) if (!nid.count(*x)) nid.emplace(*x, (int)nid.size());
+  z3::context c;
+  z3::optimize opt(c);
+  z3::params prm(c);
+  prm.set("rlimit", (unsigned)std::min<unsigned long>(rlimit, 4000000000UL));
+  opt.set(prm);
+  auto I = [&](int v) { return c.int_val(v); };
+  struct RV { std::vector<z3::expr> perm, flip, L, R, G, gcol, lcol, rcol; z3::expr width; };
+  std::vector<RV> rv;
+  for (size_t r = 0; r < bound.rows.size(); ++r) {
+    auto& devs = bound.rows[r].devs;
+    int m = (int)devs.size();
+    std::string tag = "r" + std::to_string(r) + "_";
+    RV x{{}, {}, {}, {}, {}, {}, {}, {}, I(0)};
+    z3::expr_vector dv(c);
+    for (int s = 0; s < m; ++s) {
+      x.perm.push_back(c.int_const((tag + "p" + std::to_string(s)).c_str()));
+      x.flip.push_back(c.bool_const((tag + "f" + std::to_string(s)).c_str()));
+      opt.add(x.perm[s] >= 0 && x.perm[s] < m);
+      dv.push_back(x.perm[s]);
+    }
+    if (m > 1) opt.add(z3::distinct(dv));
+    for (int s = 0; s < m; ++s) {
+      z3::expr l = I(-1), rr = I(-1), g = I(-1);
+      for (int k = 0; k < m; ++k) {
+        auto& d = n.devices[devs[k]];
+        z3::expr is = x.perm[s] == k;
+        l = z3::ite(is, z3::ite(x.flip[s], I(nid[d.source]), I(nid[d.drain])), l);
+        rr = z3::ite(is, z3::ite(x.flip[s], I(nid[d.drain]), I(nid[d.source])), rr);
+        g = z3::ite(is, I(nid[d.gate]), g);
+      }
+      x.L.push_back(l); x.R.push_back(rr); x.G.push_back(g);
+    }
+    std::vector<z3::expr> cost;
+    for (int s = 0; s + 1 < m; ++s) {
+      z3::expr nc = c.bool_val(false);
+      for (auto& [name, id] : nid) if (place::needs_contact(n, name)) nc = nc || x.R[s] == id;
+      cost.push_back(z3::ite(x.R[s] == x.L[s + 1], z3::ite(nc, I(1), I(0)), I(2)));
+    }
+    z3::expr col = I(1);
+    for (int s = 0; s < m; ++s) {
+      x.gcol.push_back(col);
+      x.lcol.push_back(s == 0 ? col - 1 : z3::ite(cost[s - 1] == 0, I(-1), col - 1));
+      x.rcol.push_back(s + 1 == m ? col + 1 : z3::ite(cost[s] == 0, I(-1), col + 1));
+      if (s + 1 < m) col = col + 1 + cost[s];
+    }
+    x.width = col + 2;
+    rv.push_back(x);
+  }
+  z3::expr width = c.int_const("width");
+  for (auto& x : rv) opt.add(width >= x.width);
+  opt.add(width <= bound.width);
+  z3::expr wsum = I(0);
+  for (auto& [name, id] : nid) {
+    if (is_rail(name)) continue;
+    z3::expr lo = c.int_const(("lo_" + name).c_str()), hi = c.int_const(("hi_" + name).c_str());
+    for (auto& x : rv)
+      for (size_t s = 0; s < x.G.size(); ++s) {
+        opt.add(z3::implies(x.G[s] == id, lo <= x.gcol[s] && hi >= x.gcol[s]));
+        opt.add(z3::implies(x.L[s] == id && x.lcol[s] >= 0, lo <= x.lcol[s] && hi >= x.lcol[s]));
+        opt.add(z3::implies(x.R[s] == id && x.rcol[s] >= 0, lo <= x.rcol[s] && hi >= x.rcol[s]));
+      }
+    opt.add(hi >= lo);
+    wsum = wsum + (hi - lo);
+  }
+  opt.minimize(width);
+  opt.minimize(wsum);
+  auto res = opt.check();
+  Placement p = bound;
+  bool got = false;
+  if (res == z3::sat || res == z3::unknown) {
+    try {
+      z3::model m = opt.get_model();
+      for (size_t r = 0; r < bound.rows.size(); ++r) {
+        auto& devs = bound.rows[r].devs;
+        place::Seq s;
+        std::set<int> seen;
+        for (size_t k = 0; k < devs.size(); ++k) {
+          int v = m.eval(rv[r].perm[k], true).get_numeral_int();
+          if (v < 0 || v >= (int)devs.size()) throw z3::exception("bad model");
+          s.dev.push_back(devs[v]);
+          s.flip.push_back(m.eval(rv[r].flip[k], true).is_true());
+          seen.insert(v);
+        }
+        if (seen.size() != devs.size()) throw z3::exception("bad model");
+        p.rows[r].seq = s;
+      }
+      finish(n, p);
+      got = p.width <= bound.width && check(n, p).empty();
+    } catch (const z3::exception&) { got = false; }
+  }
+  if (!got) { p = bound; p.solver = "z3 rlimit hit -> greedy"; }
+  else p.solver = res == z3::sat ? "z3" : "z3 (rlimit: best found)";
+  auto st = opt.statistics();
+  for (unsigned k = 0; k < st.size(); ++k)
+    if (st.key(k) == "rlimit count") p.rlimit = (unsigned long)(st.is_uint(k) ? st.uint_value(k) : st.double_value(k));
+  p.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return p;
+}
+
+std::string check(const Netlist& n, const Placement& p) {
+  std::vector<int> seen(n.devices.size(), 0);
+  for (auto& r : p.rows) {
+    std::map<int, const place::Item*> at;
+    for (auto& it : r.row.items) {
+      if (it.col < 0 || it.col >= p.width) return "item outside the cell at column " + std::to_string(it.col);
+      if (at.count(it.col)) return "two items on column " + std::to_string(it.col);
+      at[it.col] = &it;
+    }
+    for (auto& [col, it] : at) {
+      if (!it->gate) continue;
+      auto& d = n.devices.at(it->dev);
+      if (d.pmos != r.pmos) return d.name + " in the wrong row";
+      if (d.gate != it->net) return d.name + " gate column carries " + it->net;
+      seen[it->dev]++;
+      std::string side[2];
+      for (int k = 0; k < 2; ++k) {
+        int c2 = col + (k ? 1 : -1);
+        if (!at.count(c2)) return d.name + " has no neighbour on column " + std::to_string(c2);
+        const place::Item* nb = at[c2];
+        if (!nb->gate) { side[k] = nb->net; continue; }
+        auto& e = n.devices[nb->dev];
+        for (auto* x : {&d.drain, &d.source})
+          if ((*x == e.drain || *x == e.source) && !place::needs_contact(n, *x)) side[k] = *x;
+        if (side[k].empty()) return d.name + " abuts " + e.name + " without a shareable node";
+      }
+      if (!((side[0] == d.drain && side[1] == d.source) || (side[0] == d.source && side[1] == d.drain)))
+        return d.name + " sits between " + side[0] + " and " + side[1];
+    }
+  }
+  for (size_t i = 0; i < seen.size(); ++i)
+    if (seen[i] != 1) return n.devices[i].name + " placed " + std::to_string(seen[i]) + " times";
+  return "";
+}
+
+}  // namespace imslice::place2
