@@ -1,6 +1,7 @@
 #include "layout/engine2.hpp"
 
 #include <algorithm>
+#include <array>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
@@ -126,25 +127,46 @@ static std::vector<std::vector<long>> plan_bands(const R& r, const std::vector<s
     for (int k = 0; k < r.K; ++k) if (k * r.trk >= lo && k * r.trk <= hi) return true;
     return false;
   };
+  // gate contacts: a band reaches a track in the gap below or above it. A track serves the lower
+  // band if its pad clears the upper band's gate end cap by Gat.b, and the other way round; two
+  // bands sharing a gap need tracks a pad plus Gat.b apart.
+  long endcap_clear = r.gatc + r.gatb + r.ppad;
   std::function<void(int)> rec = [&](int i) {
     if (i == n) {
-      long score = 0;
+      auto top = [&](int j) { return cur[j] + rows[j].second; };
+      // per band and side: usable tracks (y)
+      std::vector<std::array<std::vector<long>, 2>> acc(n);
+      long total = 0;
       for (int j = 0; j < n; ++j) {
-        long bot = cur[j], top = cur[j] + rows[j].second;
-        long below_lo = j ? cur[j - 1] + rows[j - 1].second + access : m1lo, below_hi = bot - access;
-        long above_lo = top + access, above_hi = j + 1 < n ? cur[j + 1] - access : m1hi;
-        int sides = 0, nodes = 0;
-        for (int k = 0; k < r.K; ++k) {
-          long y = k * r.trk;
-          if (y >= below_lo && y <= below_hi) nodes++;
-          if (y >= above_lo && y <= above_hi) nodes++;
+        for (int sd = 0; sd < 2; ++sd) {
+          long lo, hi;
+          if (sd == 0) { lo = j ? top(j - 1) + endcap_clear : m1lo; hi = cur[j] - access; }
+          else { lo = top(j) + access; hi = j + 1 < n ? cur[j + 1] - endcap_clear : m1hi; }
+          for (int k = 0; k < r.K; ++k) if (k * r.trk >= lo && k * r.trk <= hi) acc[j][sd].push_back(k * r.trk);
+          total += acc[j][sd].size();
         }
-        for (auto [a, b] : {std::pair{below_lo, below_hi}, {above_lo, above_hi}})
-          for (int k = 0; k < r.K; ++k) if (k * r.trk >= a && k * r.trk <= b) { sides++; break; }
-        if (!sides) return;
-        score += sides * 1000 + nodes * 10;
       }
-      scored.push_back({-score, cur});
+      // choose a side per band so that shared gaps hold both
+      bool ok = false;
+      for (int m = 0; m < (1 << n) && !ok; ++m) {
+        bool good = true;
+        for (int j = 0; j < n && good; ++j) if (acc[j][(m >> j) & 1].empty()) good = false;
+        for (int j = 0; j + 1 < n && good; ++j) {
+          if (!((m >> j) & 1) || ((m >> (j + 1)) & 1)) continue;  // j above, j+1 below: they share gap j
+          long ylo = acc[j][1].front(), yhi = acc[j + 1][0].back();
+          if (yhi - ylo < 2 * r.ppad + r.gatb) good = false;
+        }
+        ok = good;
+      }
+      if (!ok) return;
+      long free_tracks = 0;
+      for (int k = 0; k < r.K; ++k) {
+        long y = k * r.trk;
+        bool inband = false;
+        for (int j = 0; j < n; ++j) if (y > cur[j] - access && y < top(j) + access) inband = true;
+        free_tracks += !inband && y >= m1lo && y <= m1hi;
+      }
+      scored.push_back({-(total * 10 + free_tracks * 15), cur});
       return;
     }
     for (long b : cand[i]) {
@@ -158,7 +180,7 @@ static std::vector<std::vector<long>> plan_bands(const R& r, const std::vector<s
   std::stable_sort(scored.begin(), scored.end(), [](auto& a, auto& b) { return a.first < b.first; });
   std::vector<std::vector<long>> out;
   for (auto& [s, v] : scored) {
-    if (out.size() >= 4) break;
+    if (out.size() >= 8) break;
     out.push_back(v);
   }
   return out;
@@ -174,7 +196,7 @@ struct Attempt {
 };
 
 static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const place2::Placement& pl,
-                       const std::vector<long>& bots, int C, unsigned rlimit) {
+                       const std::vector<long>& bots, int C, unsigned rlimit, int pin_variant) {
   (void)spec;
   R r = numbers();
   Attempt at;
@@ -308,8 +330,8 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
       for (int c : term_cols[f.term]) { nlo[f.net] = std::min(nlo[f.net], c); nhi[f.net] = std::max(nhi[f.net], c); }
   for (size_t i = 0; i < nets.size(); ++i) {
     if (nhi[i] < 0) { nlo[i] = 0; nhi[i] = C - 1; }
-    nlo[i] = std::max(0, nlo[i] - 2);
-    nhi[i] = std::min(C - 1, nhi[i] + 2);
+    nlo[i] = 0;  // the maze router needs no box; kept for a z3 model, where it bounds the size
+    nhi[i] = C - 1;
   }
   std::vector<std::vector<int>> node_terms(NN);
   auto nets_for = [&](int only, int c) {
@@ -353,6 +375,8 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
     for (int c = 0; c < C; ++c) {
       long x = X(c), y = Y(k);
       if (c + 1 < C) add_edge(M1, id(M1, k, c), id(M1, k, c + 1), {x, y - r.m1h, X(c + 1), y + r.m1h}, 4, true, true);
+      // Metal2 straps: horizontal Metal2 between column centres (its ends are node pads)
+      if (c + 1 < C) add_edge(M2, id(M2, k, c), id(M2, k, c + 1), {x, y - r.m2h, X(c + 1), y + r.m2h}, 5, true, false);
       if (k + 1 < K) {
         add_edge(M1, id(M1, k, c), id(M1, k + 1, c), {x - r.m1h, y, x + r.m1h, Y(k + 1)}, 4, true, true);
         add_edge(M2, id(M2, k, c), id(M2, k + 1, c), {x - r.m2h, y, x + r.m2h, Y(k + 1)}, 3, true, false);
@@ -389,7 +413,7 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
     if (p == "VDD" || p == "VSS") continue;
     groute::Pin pin{nid[p], {}, {}};
     for (size_t i = 0; i < P.edges.size(); ++i)
-      if (geo[i].L == M2) { pin.edges.push_back((int)i); pin.col.push_back(geo[i].v % C); }
+      if (geo[i].L == M2 && geo[i].w - geo[i].v == C) { pin.edges.push_back((int)i); pin.col.push_back(geo[i].v % C); }
     pin_of[p] = (int)P.pins.size();
     P.pins.push_back(pin);
   }
@@ -415,7 +439,39 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
         return at;
       }
   }
-  at.sol = groute::maze(P, 400);
+  if (const char* dn = std::getenv("IMSLICE_V2_NET")) {  // debug: where may this net go
+    int q = nid.count(dn) ? nid[dn] : -1;
+    for (int L = 2; L >= 0; --L) {
+      std::fprintf(stderr, "%s layer %d\n", dn, L);
+      for (int k = K - 1; k >= 0; --k) {
+        for (int c = 0; c < C; ++c) {
+          int v = id(L, k, c);
+          bool ok = std::find(P.node_nets[v].begin(), P.node_nets[v].end(), q) != P.node_nets[v].end();
+          std::fprintf(stderr, "%c", !node_terms[v].empty() ? (ok ? 'T' : 't') : ok ? 'o' : '.');
+        }
+        std::fprintf(stderr, "\n");
+      }
+    }
+  }
+  // pin columns, fixed before routing: each pin near its net's terminals, a pair on columns c, c+1
+  // (variant 1 and 2 move every pair one column left / right)
+  if (pin_variant >= 0) {
+    std::vector<double> mean(nets.size(), 0.0), cnt(nets.size(), 0.0);
+    for (auto& f : fx)
+      if (f.term >= 0 && term_cols[f.term].size() == 1) { mean[f.net] += term_cols[f.term][0]; cnt[f.net] += 1; }
+    for (size_t i = 0; i < nets.size(); ++i) mean[i] = cnt[i] > 0 ? mean[i] / cnt[i] : (C - 1) / 2.0;
+    P.pin_col.assign(P.pins.size(), -1);
+    int shift = pin_variant == 1 ? -1 : pin_variant == 2 ? 1 : 0;
+    for (auto [i, j] : P.pin_pairs) {
+      double m = (mean[P.pins[i].net] + mean[P.pins[j].net] - 1) / 2.0;
+      int c = std::clamp((int)std::lround(m) + shift, 0, C - 2);
+      P.pin_col[i] = c;
+      P.pin_col[j] = c + 1;
+    }
+    for (size_t k = 0; k < P.pins.size(); ++k)
+      if (P.pin_col[k] < 0) P.pin_col[k] = std::clamp((int)std::lround(mean[P.pins[k].net]), 0, C - 1);
+  }
+  at.sol = groute::maze(P, std::getenv("IMSLICE_MAZE_ROUNDS") ? std::atoi(std::getenv("IMSLICE_MAZE_ROUNDS")) : 400);
   (void)rlimit;
   at.status = at.sol.status;
   if (!at.sol.ok) { at.why = "router: " + at.sol.status; return at; }
@@ -436,7 +492,15 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
         if (net < 0) continue;
         long x = X(c), y = Y(k);
         if (L == POLY) drawn.push_back({POLY, cont[v] ? pad(POLY, k, c) : Box{x - r.ph, y - r.ph, x + r.ph, y + r.ph}, net});
-        if (L == M1) drawn.push_back({M1, (via[v] || cont[v]) ? pad(M1, k, c) : Box{x - r.m1h, y - r.m1h, x + r.m1h, y + r.m1h}, net});
+        if (L == M1) {
+          Box b = (via[v] || cont[v]) ? pad(M1, k, c) : Box{x - r.m1h, y - r.m1h, x + r.m1h, y + r.m1h};
+          // on a contact strip moved off the column (cell edge, diffusion break) the pad spans the
+          // strip too, so the two never meet in a narrow neck (M1.a)
+          for (int t : node_terms[v])
+            for (auto& f : fx)
+              if (f.term == t && f.layer == M1 && f.b.x2 - f.b.x1 < W) { b.x1 = std::min(b.x1, f.b.x1); b.x2 = std::max(b.x2, f.b.x2); }
+          drawn.push_back({M1, b, net});
+        }
         if (L == M2) drawn.push_back({M2, pad(M2, k, c), net});
         if (L == M1 && via[v]) cell.rects.push_back({"Via1", x - r.v1h, y - r.v1h, x + r.v1h, y + r.v1h});
         if (L == POLY && cont[v])
@@ -534,6 +598,12 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
     for (auto& row : z.rows) rows.push_back({row.pmos, row.width_nm});
     auto plans = plan_bands(r, rows);
     if (plans.empty()) continue;
+    if (std::getenv("IMSLICE_V2_LOG"))
+      for (auto& row : z.rows) {
+        std::fprintf(stderr, "row %s:", row.pmos ? "p" : "n");
+        for (auto& it : row.row.items) std::fprintf(stderr, " %s%s", it.gate ? "[" : "", (it.net + (it.gate ? "]" : "")).c_str());
+        std::fprintf(stderr, "\n");
+      }
     log << o.nrows << "n rows: " << plans.size() << " plans; ";
     bool done = false;
     for (int extra = 0; extra <= 2 && !done; ++extra) {
@@ -541,8 +611,14 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
       if (best.ok && C >= best.columns) break;
       if (C > greedy_v1_columns) break;
       for (auto& pb : plans) {
+        if (std::getenv("IMSLICE_V2_PLAN") && std::atol(std::getenv("IMSLICE_V2_PLAN")) != pb[0] * 10000 + pb[1]) continue;
         ++tries;
-        auto a = attempt(spec, n, z, pb, C, rl);
+        Attempt a;
+        for (int pv : {0, 1, 2, -1}) {  // pin columns fixed first (three variants), then chosen after routing
+          a = attempt(spec, n, z, pb, C, rl, pv);
+          if (a.ok) break;
+          log << "(pins " << pv << ": " << a.why << ") ";
+        }
         log << C << " cols [";
         for (long b : pb) log << b << " ";
         log << "] " << a.sol.seconds << "s "  << (a.ok ? "routed" : a.why) << "; ";

@@ -63,7 +63,11 @@ static std::vector<std::vector<int>> split(const Netlist& n, const std::vector<i
     for (size_t i = 0; i < devs.size(); ++i) (side[i] ? b : a).push_back(devs[i]);
     if (a.empty() || b.empty()) return 1L << 40;
     int wa = row_width(n, a), wb = row_width(n, b);
-    return (long)std::max(wa, wb) * 100000 + cut_nets(n, a, b) * 100 + std::abs(wa - wb);
+    // the row with more VSS terminals sits on the VSS rail; the other row's VSS terminals must be
+    // wired down to it, as costly as two nets shared between the rows
+    auto vss = [&](const std::vector<int>& r) { int k = 0; for (int d : r) k += (n.devices[d].source == "VSS") + (n.devices[d].drain == "VSS"); return k; };
+    int away = std::min(vss(a), vss(b));
+    return (long)std::max(wa, wb) * 100000 + (cut_nets(n, a, b) + 2 * away) * 100 + std::abs(wa - wb);
   };
   std::vector<int> best(devs.size(), 0);
   long bs = 1L << 41;

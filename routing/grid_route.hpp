@@ -35,6 +35,7 @@ struct Problem {
   std::vector<std::pair<int, int>> neighbours;  // node pairs that couple (same layer, adjacent)
   std::vector<std::pair<int, int>> opposite;    // net pairs switching in opposite directions (Y, Y_N)
   int coupling_cost = 3;
+  std::vector<int> pin_col;  // maze: column fixed for each pin before routing (empty: chosen after)
 };
 
 struct Solution {

@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <cstdio>
+#include <cstdlib>
 #include <chrono>
 #include <climits>
 #include <queue>
@@ -32,10 +34,12 @@ Solution maze(const Problem& p, int max_rounds) {
   std::vector<int> pin_edge(p.pins.size(), -1);
   auto is_cut = [&](int i) { return !p.edges[i].wire; };
   double pres = 0.5;
+  const double hist_step = std::getenv("IMSLICE_MAZE_HIST") ? std::atof(std::getenv("IMSLICE_MAZE_HIST")) : 1.0;
   std::vector<std::vector<char>> pin_trees(p.pins.size());
   for (int round = 1; round <= max_rounds; ++round) {
     out.rounds = round;
-    for (int n = 0; n < N; ++n) {
+    for (int nn = 0; nn < N; ++nn) {
+      int n = (nn + round) % N;  // a different net first each round (deterministic)
       // rip up
       for (int i : tree_edges[n])
         for (int v : {p.edges[i].a, p.edges[i].b})
@@ -59,7 +63,7 @@ Solution maze(const Problem& p, int max_rounds) {
       std::vector<int> used_edges;
       auto dijkstra = [&](const std::vector<char>& target) -> int {
         // state: vertex * 2 + (entered by a cut)
-        std::vector<double> dist(2 * V, 1e18);
+        std::vector<double> dist(2 * V, 1e300);
         std::vector<int> prev(2 * V, -1), pedge(2 * V, -1);
         using Q = std::pair<double, int>;
         std::priority_queue<Q, std::vector<Q>, std::greater<Q>> q;
@@ -96,6 +100,39 @@ Solution maze(const Problem& p, int max_rounds) {
         todo.erase(std::find(todo.begin(), todo.end(), got));
       }
       if (fail) { out.status = "net " + p.nets[n] + " cannot reach all its terminals"; return out; }
+      if (pin >= 0 && !p.pin_col.empty()) {
+        // the pin's column is fixed: reach a Metal2 node there that starts a candidate pin edge,
+        // unless the tree already holds one
+        auto& P = p.pins[pin];
+        std::set<int> te(tree_edges[n].begin(), tree_edges[n].end());
+        int chosen = -1;
+        for (size_t j = 0; j < P.edges.size(); ++j) if (P.col[j] == p.pin_col[pin] && te.count(P.edges[j])) chosen = P.edges[j];
+        if (chosen < 0) {
+          std::vector<char> target(V, 0);
+          std::vector<std::vector<int>> at(V);
+          for (size_t j = 0; j < P.edges.size(); ++j) {
+            int e = P.edges[j];
+            if (P.col[j] != p.pin_col[pin] || !eok[e][n]) continue;
+            target[p.edges[e].a] = target[p.edges[e].b] = 1;
+            at[p.edges[e].a].push_back(e);
+            at[p.edges[e].b].push_back(e);
+          }
+          used_edges.clear();
+          int got = dijkstra(target);
+          if (got < 0) { out.status = "pin " + p.nets[n] + " cannot reach column " + std::to_string(p.pin_col[pin]); return out; }
+          for (int i : used_edges) { tree_edges[n].push_back(i); in_tree[p.edges[i].a] = in_tree[p.edges[i].b] = 1; }
+          double bc = 1e300;
+          for (int e : at[got]) {
+            int o = p.edges[e].a == got ? p.edges[e].b : p.edges[e].a;
+            double cc = in_tree[o] ? 0 : node_cost(o);
+            if (cc < bc) { bc = cc; chosen = e; }
+          }
+          tree_edges[n].push_back(chosen);
+          in_tree[p.edges[chosen].a] = in_tree[p.edges[chosen].b] = 1;
+        }
+        pin_edge[pin] = chosen;
+        pin_needed = false;
+      }
       if (pin_needed) {
         // distances from the tree to every Metal2 edge start of this pin (the pair is chosen below)
         pin_trees[pin] = in_tree;
@@ -105,7 +142,7 @@ Solution maze(const Problem& p, int max_rounds) {
           if (v < p.n_nodes) { auto& u = node_users[v]; if (std::find(u.begin(), u.end(), n) == u.end()) u.push_back(n); }
     }
     // pins: for each pin (pairs jointly) the cheapest Metal2 edge reachable from its net's tree
-    for (size_t k = 0; k < p.pins.size(); ++k) {
+    for (size_t k = 0; k < p.pins.size() && p.pin_col.empty() && !std::getenv("IMSLICE_MAZE_NOPINS"); ++k) {
       if (side[k] == 1) continue;  // done with its partner
       std::vector<int> group{(int)k};
       if (partner[k] >= 0) group.push_back(partner[k]);
@@ -125,7 +162,7 @@ Solution maze(const Problem& p, int max_rounds) {
           for (int w : confl[v]) for (int u : node_users[w]) if (u != n) ++others;
           return 1.0 + hist[v] + pres * others * 20.0;
         };
-        std::vector<double> dist(2 * V, 1e18);
+        std::vector<double> dist(2 * V, 1e300);
         std::vector<int> prev(2 * V, -1), pedge(2 * V, -1);
         using Q = std::pair<double, int>;
         std::priority_queue<Q, std::vector<Q>, std::greater<Q>> q;
@@ -143,8 +180,15 @@ Solution maze(const Problem& p, int max_rounds) {
             if (nd < dist[s2]) { dist[s2] = nd; prev[s2] = st; pedge[s2] = i; q.push({nd, s2}); }
           }
         }
+        if (std::getenv("IMSLICE_MAZE_DBG")) {
+          int fin = 0; for (int x = 0; x < 2 * V; ++x) fin += dist[x] < 1e299;
+          int st = 0; for (int v = 0; v < V; ++v) st += in_tree[v];
+          fprintf(stderr, "pin %s: tree %d vertices, %d states reached:", p.nets[n].c_str(), st, fin);
+          for (int x = 0; x < 2 * p.n_nodes; ++x) if (dist[x] < 1e299) fprintf(stderr, " %d%s", x / 2, x % 2 ? "c" : "");
+          fprintf(stderr, "\n");
+        }
         auto& P = p.pins[pk];
-        cost[g].assign(P.edges.size(), 1e18);
+        cost[g].assign(P.edges.size(), 1e300);
         path[g].assign(P.edges.size(), {});
         for (size_t j = 0; j < P.edges.size(); ++j) {
           int e = P.edges[j];
@@ -153,7 +197,7 @@ Solution maze(const Problem& p, int max_rounds) {
           bool in_a = in_tree[a], in_b = in_tree[b];
           std::set<int> te(tree_edges[n].begin(), tree_edges[n].end());
           if (te.count(e)) { cost[g][j] = 0; continue; }
-          double best = 1e18; int bs = -1;
+          double best = 1e300; int bs = -1;
           for (int x : {a, b}) for (int f : {0, 1}) if (dist[2 * x + f] < best) { best = dist[2 * x + f]; bs = 2 * x + f; }
           if (bs < 0) continue;
           int other = bs / 2 == a ? b : a;
@@ -168,20 +212,31 @@ Solution maze(const Problem& p, int max_rounds) {
             if (v < p.n_nodes) { auto& u = node_users[v]; if (std::find(u.begin(), u.end(), n) == u.end()) u.push_back(n); }
       }
       // choose: single pin -> cheapest; pair -> cheapest with column(partner) = column + 1
-      double best = 1e18;
+      double best = 1e300;
       int bj = -1, bj2 = -1;
       auto& P0 = p.pins[group[0]];
       for (size_t j = 0; j < P0.edges.size(); ++j) {
-        if (cost[0][j] >= 1e17) continue;
+        if (cost[0][j] >= 1e299) continue;
         if (group.size() == 1) { if (cost[0][j] < best) { best = cost[0][j]; bj = (int)j; } continue; }
         auto& P1 = p.pins[group[1]];
         for (size_t j2 = 0; j2 < P1.edges.size(); ++j2) {
-          if (cost[1][j2] >= 1e17 || P1.col[j2] != P0.col[j] + 1) continue;
+          if (cost[1][j2] >= 1e299 || P1.col[j2] != P0.col[j] + 1) continue;
           // the two pin edges may not be the same nodes
           if (cost[0][j] + cost[1][j2] < best) { best = cost[0][j] + cost[1][j2]; bj = (int)j; bj2 = (int)j2; }
         }
       }
-      if (bj < 0) { out.status = "pin " + p.nets[P0.net] + " unreachable"; return out; }
+      if (bj < 0) {
+        out.status = "pin " + p.nets[P0.net] + " unreachable (";
+        for (size_t g = 0; g < group.size(); ++g) {
+          std::set<int> cols;
+          for (size_t j = 0; j < cost[g].size(); ++j) if (cost[g][j] < 1e299) cols.insert(p.pins[group[g]].col[j]);
+          out.status += p.nets[p.pins[group[g]].net] + " round " + std::to_string(round) + " columns";
+          for (int c : cols) out.status += " " + std::to_string(c);
+          out.status += "; ";
+        }
+        out.status += ")";
+        return out;
+      }
       for (size_t g = 0; g < group.size(); ++g) {
         int j = g == 0 ? bj : bj2, pk = group[g], n = p.pins[pk].net;
         pin_edge[pk] = p.pins[pk].edges[j];
@@ -198,14 +253,23 @@ Solution maze(const Problem& p, int max_rounds) {
       bool bad = node_users[v].size() > 1;
       for (int w : confl[v])
         for (int a : node_users[v]) for (int b : node_users[w]) if (a != b) bad = true;
-      if (bad) { ++over; hist[v] += 1.0; }
+      if (bad) { ++over; hist[v] += hist_step; }
+    }
+    if (std::getenv("IMSLICE_MAZE_OVER") && round == max_rounds) {
+      for (int v = 0; v < p.n_nodes; ++v) {
+        std::string who;
+        for (int a : node_users[v]) who += p.nets[a] + " ";
+        bool bad = node_users[v].size() > 1;
+        for (int w : confl[v]) for (int a : node_users[v]) for (int b : node_users[w]) if (a != b) bad = true;
+        if (bad) fprintf(stderr, "over: node %d users %s\n", v, who.c_str());
+      }
     }
     if (over == 0) {
       out.ok = true;
       out.status = "maze: legal after " + std::to_string(round) + " rounds";
       break;
     }
-    pres *= 1.6;
+    pres = std::min(pres * 1.6, 1000.0);
     out.status = "maze: " + std::to_string(over) + " nodes still overused";
   }
   out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

@@ -1,0 +1,110 @@
+"""Layout engine v2 (issue 9) on the cells of tests/cases/engine_v2: each cell between taps passes the
+kit DRC (--no_density), Magic full DRC and kit LVS (folded fingers add up to the netlist's W); no
+cell is wider than the greedy Euler placement; a rebuild gives the same GDS; a planted fault (one
+Via1 removed) makes LVS fail; a bad `engine` key is one clear error."""
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from layout import build_cells  # noqa: E402
+from layout import write_gds as wg  # noqa: E402
+from signoff import common as so  # noqa: E402
+
+PY = sys.executable
+TOOL = ROOT / "build/bin/imslice_cell"
+CASES = ROOT / "tests/cases/engine_v2"
+V2 = sorted(f.stem for f in CASES.glob("*.cell") if f.stem != "tap")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("v2")
+    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--cells", str(CASES), "--out", str(out), "--no-png"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def signoff(built):
+    r = subprocess.run([PY, str(ROOT / "layout/signoff_cells.py"), "--out", str(built), "--jobs", "2"],
+                       capture_output=True, text=True)
+    print(r.stdout)
+    return json.loads((built / "signoff.json").read_text())
+
+
+@pytest.mark.parametrize("cell", V2)
+def test_v2_cell_clean(signoff, cell):
+    r = signoff[f"{cell}_tt"]
+    assert r["drc"] == {}, f"kit DRC: {r['drc']}"
+    assert r["magic"] == 0, f"Magic full DRC: {r['magic']} errors"
+    assert r["lvs"] is True, "kit LVS does not match the CDL"
+
+
+def test_v2_cells_are_v2_and_folded(built):
+    s = json.loads((built / "summary.json").read_text())
+    assert all(s[c]["engine"] == "v2" for c in V2)
+    # the real x2 carries twice the x1 tree W in folded fingers (LVS above adds the fingers up)
+    x2 = s["dcvs_xor2_x2_v2"]
+    assert x2["fingers"] > x2["nmos"] + x2["pmos"]
+    w = [float(l.split("w=")[1].split("n")[0].rstrip("u")) for l in (built / "dcvs_xor2_x2_v2.cdl").read_text().splitlines()
+         if l.startswith("MN")]
+    assert all(abs(x - 1.48) < 1e-6 for x in w), w
+
+
+def _wider_than_greedy(summary):
+    return [k for k, v in summary.items() if "nmos" in v and v["columns"] > v["greedy_columns"]]
+
+
+def test_v2_never_wider_than_greedy(built):
+    s = json.loads((built / "summary.json").read_text())
+    assert len(V2) >= 5 and _wider_than_greedy(s) == []
+
+
+def test_width_check_catches_a_wider_cell():
+    assert _wider_than_greedy({"c": {"nmos": 4, "columns": 10, "greedy_columns": 9}}) == ["c"]
+
+
+def test_v2_rebuild_is_deterministic(built, tmp_path):
+    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--cells", str(CASES), "--out", str(tmp_path), "--no-png"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    diff = [c for c in V2 if (tmp_path / f"{c}.gds").read_bytes() != (built / f"{c}.gds").read_bytes()]
+    assert diff == []
+
+
+def test_v2_fault_via_removed_fails_lvs(built, tmp_path):
+    cell = "dcvs_nand2_x1_v2"
+    for f in ("tap.gds", f"{cell}.cdl"):
+        shutil.copy(built / f, tmp_path / f)
+    lines = (built / f"{cell}.rects").read_text().splitlines()
+    # control: unfaulted copy matches
+    (tmp_path / f"{cell}.rects").write_text("\n".join(lines) + "\n")
+    ly = wg.new_layout()
+    wg.read_rects(tmp_path / f"{cell}.rects", ly)
+    wg.save(ly, tmp_path / f"{cell}.gds")
+    build_cells.wrapper(tmp_path, cell)
+    assert so.lvs(tmp_path / f"{cell}_tt.gds", f"{cell}_tt", tmp_path / f"{cell}_tt.cdl", tmp_path / "lvs0").passed
+    # fault: every Via1 gone (Metal2 pins and straps float)
+    lines = [l for l in lines if not l.startswith("R Via1 ")]
+    (tmp_path / f"{cell}.rects").write_text("\n".join(lines) + "\n")
+    ly = wg.new_layout()
+    wg.read_rects(tmp_path / f"{cell}.rects", ly)
+    wg.save(ly, tmp_path / f"{cell}.gds")
+    build_cells.wrapper(tmp_path, cell)
+    assert not so.lvs(tmp_path / f"{cell}_tt.gds", f"{cell}_tt", tmp_path / f"{cell}_tt.cdl", tmp_path / "lvs1").passed
+
+
+def test_bad_engine_is_one_clear_error(tmp_path):
+    f = ROOT / "tests/cases/layout_bad_engine.cell"
+    r = subprocess.run([str(TOOL), str(f), "--out", str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode != 0
+    err = r.stderr.strip()
+    line = [i for i, l in enumerate(f.read_text().splitlines(), 1) if l.startswith("engine")][0]
+    assert len(err.splitlines()) == 1 and f"{f}:{line}:" in err and "engine must be v1 or v2" in err
