@@ -606,10 +606,11 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
       }
     log << o.nrows << "n rows: " << plans.size() << " plans; ";
     bool done = false;
-    for (int extra = 0; extra <= 2 && !done; ++extra) {
+    // routing columns past the placement: up to 2 for small cells, a quarter more for large ones
+    int max_extra = std::max(2, z.width / 4);
+    for (int extra = 0; extra <= max_extra && !done; extra += std::max(1, max_extra / 4)) {
       int C = z.width + extra;
       if (best.ok && C >= best.columns) break;
-      if (C > greedy_v1_columns) break;
       for (auto& pb : plans) {
         if (std::getenv("IMSLICE_V2_PLAN") && std::atol(std::getenv("IMSLICE_V2_PLAN")) != pb[0] * 10000 + pb[1]) continue;
         ++tries;

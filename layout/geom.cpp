@@ -208,35 +208,40 @@ Cell support_cell(const netlist::CellSpec& s) {
     return c;
   }
   common(c, d, false);
-  // Tap: an N+ NWell tie under VDD and a P+ substrate tie over VSS, in the middle column(s).
-  // The ties keep NW.e (tie in NWell) and pSD.d/pSD.d1 clear of the neighbours; pSD covers the
-  // upper half except a hole around the NWell tie (pSD.d1), so the neighbours' pMOS stay enclosed.
+  // Tap: an N+ NWell tie under VDD and a P+ substrate tie over VSS, in the middle column. Every
+  // pSD edge of the tap stays inside it and clear of the rows it shares rails with, so mirrored rows
+  // whose taps sit at any column offset meet only plain pSD edges (pSD.a/pSD.b/pSD.l):
+  //  - the substrate tie's pSD island keeps pSD.b/2 from the VSS edge (the mirrored row's island
+  //    keeps as much on its side);
+  //  - the NWell tie sits in a hole of the upper pSD that keeps a pSD.a strip to the VDD edge.
   long W = c.width, xm = W / 2;
   long half = d.col_pitch / 2;  // tie Activ is one column wide
   long cnt = d.cnt, ca = d.cnt_act;
   long m1c1 = nm(rule("M1.c1"));
+  long act_h = cnt + 2 * ca;
   // substrate tie
-  // tie contact centres: the tie Activ keeps Act.b/2 from the row edge (flipped rows abut there)
-  long sc = nm(rule("Act.b")) / 2 + cnt / 2 + ca;
-  long s_lo = sc - cnt / 2 - ca, s_hi = sc + cnt / 2 + ca;
-  c.rects.push_back({"Activ", xm - half, s_lo, xm + half, s_hi});
   long p1 = nm(rule("pSD.c1"));
-  long pw = 2 * (half + p1);  // pSD box: encloses the tie by pSD.c1, meets pSD.a and the area pSD.k
-  long ph = std::max({s_hi + p1, (long)nm(rule("pSD.a")), (long)up5((int)std::ceil(rule("pSD.k") * 1e6 / pw))});
-  c.rects.push_back({"pSD", xm - half - p1, 0, xm + half + p1, ph});
+  long isl_lo = up5((int)nm(rule("pSD.b")) / 2 + 1);
+  long s_lo = isl_lo + p1, s_hi = s_lo + act_h, sc = s_lo + act_h / 2;
+  c.rects.push_back({"Activ", xm - half, s_lo, xm + half, s_hi});
+  long pw = 2 * (half + p1);  // pSD island: encloses the tie by pSD.c1, meets pSD.a and the area pSD.k
+  long ph = std::max({s_hi + p1 - isl_lo, (long)nm(rule("pSD.a")), (long)up5((int)std::ceil(rule("pSD.k") * 1e6 / pw))});
+  c.rects.push_back({"pSD", xm - half - p1, isl_lo, xm + half + p1, isl_lo + ph});
   c.rects.push_back({"Cont", xm - cnt / 2, sc - cnt / 2, xm + cnt / 2, sc + cnt / 2});
   c.rects.push_back({"Metal1", xm - cnt / 2 - m1c1, 0, xm + cnt / 2 + m1c1, sc + cnt / 2 + m1c1});
-  // NWell tie
-  long nc = d.height - sc;
-  long n_lo = nc - cnt / 2 - ca, n_hi = nc + cnt / 2 + ca;
+  // NWell tie in a pSD hole: pSD.d1 around the tie, a pSD.a strip above the hole
+  long q = nm(rule("pSD.d1"));
+  long hole_hi = d.height - nm(rule("pSD.a"));
+  long n_hi = hole_hi - q, n_lo = n_hi - act_h, nc = n_lo + act_h / 2;
   c.rects.push_back({"Activ", xm - half, n_lo, xm + half, n_hi});
   c.rects.push_back({"Cont", xm - cnt / 2, nc - cnt / 2, xm + cnt / 2, nc + cnt / 2});
   c.rects.push_back({"Metal1", xm - cnt / 2 - m1c1, nc - cnt / 2 - m1c1, xm + cnt / 2 + m1c1, d.height});
-  long q = nm(rule("pSD.d1"));
-  long hx1 = xm - half - q, hx2 = xm + half + q, hy = n_lo - q;
+  long hx1 = xm - half - q, hx2 = xm + half + q;
+  long hole_lo = std::min(n_lo - q, hole_hi - up5((int)std::ceil(rule("pSD.l") * 1e6 / (hx2 - hx1))));  // pSD.l
   c.rects.push_back({"pSD", 0, d.psd_y, hx1, d.height});
   c.rects.push_back({"pSD", hx2, d.psd_y, W, d.height});
-  c.rects.push_back({"pSD", hx1, d.psd_y, hx2, hy});
+  c.rects.push_back({"pSD", hx1, d.psd_y, hx2, hole_lo});
+  c.rects.push_back({"pSD", hx1, hole_hi, hx2, d.height});
   return c;
 }
 

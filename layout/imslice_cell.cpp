@@ -1,7 +1,9 @@
 // imslice_cell CELLFILE --out DIR [--placer z3|greedy]
+// imslice_cell --cdl NETLIST.cdl --out DIR   (any transistor netlist, laid out by engine v2)
 // Reads one cell description, builds the netlist (CDL), places (greedy and z3), routes (z3) and
 // writes DIR/NAME.cdl, DIR/NAME.rects (rectangles for layout/write_gds.py) and DIR/NAME.place.json.
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -12,6 +14,66 @@
 #include "layout/geom.hpp"
 
 using namespace imslice;
+
+// One .SUBCKT of sg13_lv_nmos/pmos M cards (the netlist stage's CDL format) -> engine v2.
+static int from_cdl(const std::string& file, const std::string& out) {
+  std::ifstream in(file);
+  if (!in) { std::cerr << file << ":0: cannot open\n"; return 1; }
+  netlist::Netlist n;
+  std::vector<std::string> outs;
+  int ln = 0;
+  try {
+    for (std::string line; std::getline(in, line);) {
+      ++ln;
+      std::istringstream ss(line);
+      std::vector<std::string> w;
+      for (std::string t; ss >> t;) w.push_back(t);
+      if (w.empty() || (w[0][0] == '*' && w[0] != "*.PININFO")) continue;
+      auto where = file + ":" + std::to_string(ln) + ": " + (n.name.empty() ? "?" : n.name) + ": ";
+      if (w[0] == ".SUBCKT" || w[0] == ".subckt") {
+        if (w.size() < 2) throw std::runtime_error(where + ".SUBCKT without a name");
+        n.name = w[1];
+        n.pins.assign(w.begin() + 2, w.end());
+      } else if (w[0] == "*.PININFO") {
+        for (size_t i = 1; i < w.size(); ++i)
+          if (w[i].size() > 2 && w[i].substr(w[i].size() - 2) == ":O") outs.push_back(w[i].substr(0, w[i].size() - 2));
+      } else if (w[0][0] == 'M' || w[0][0] == 'm') {
+        if (w.size() < 6) throw std::runtime_error(where + "device card needs D G S B MODEL");
+        bool pm = w[5] == "sg13_lv_pmos";
+        if (!pm && w[5] != "sg13_lv_nmos") throw std::runtime_error(where + "unknown device model '" + w[5] + "'");
+        int wn = -1;
+        for (auto& t : w)
+          if (t.rfind("w=", 0) == 0) {
+            double v = std::stod(t.substr(2));
+            char u = t.back();
+            wn = (int)std::lround(u == 'u' ? v * 1000 : u == 'n' ? v : v * 1e9);
+          }
+        if (wn <= 0) throw std::runtime_error(where + "device " + w[0] + " has no w=");
+        n.devices.push_back({w[0], pm, w[2], w[1], w[3], wn});
+      } else if (w[0] == ".ENDS" || w[0] == ".ends") {
+        break;
+      } else {
+        throw std::runtime_error(where + "unexpected card '" + w[0] + "'");
+      }
+    }
+    if (n.devices.empty()) throw std::runtime_error(file + ":" + std::to_string(ln) + ": no devices");
+    if (outs.size() == 2) { n.q = outs[0]; n.qb = outs[1]; }
+    netlist::CellSpec spec;
+    spec.name = n.name;
+    spec.file = file;
+    spec.engine = "v2";
+    auto g = place::greedy(n);
+    auto v2 = engine2::build(spec, n, g.width);
+    if (!v2.ok) { std::cerr << file << ": " << v2.error << "\n"; return 1; }
+    std::ofstream(out + "/" + n.name + ".cdl") << netlist::to_cdl(n);
+    std::ofstream(out + "/" + n.name + ".place.json") << v2.json;
+    std::ofstream(out + "/" + n.name + ".rects") << layout::to_text(v2.cell);
+  } catch (const std::exception& e) {
+    std::cerr << e.what() << "\n";
+    return 1;
+  }
+  return 0;
+}
 
 int main(int argc, char** argv) {
   std::string file, out = ".", placer = "z3", placement_file;
@@ -24,6 +86,7 @@ int main(int argc, char** argv) {
     else { std::cerr << "usage: imslice_cell CELLFILE --out DIR [--placer z3|greedy]\n"; return 2; }
   }
   if (file.empty()) { std::cerr << "usage: imslice_cell CELLFILE --out DIR\n"; return 2; }
+  if (file.size() > 4 && file.substr(file.size() - 4) == ".cdl") return from_cdl(file, out);
   try {
     auto spec = netlist::read_cell(file);
     layout::Cell cell;

@@ -34,6 +34,7 @@ Solution maze(const Problem& p, int max_rounds) {
   std::vector<int> pin_edge(p.pins.size(), -1);
   auto is_cut = [&](int i) { return !p.edges[i].wire; };
   double pres = 0.5;
+  int best_over = 1 << 30, best_round = 0;
   const double hist_step = std::getenv("IMSLICE_MAZE_HIST") ? std::atof(std::getenv("IMSLICE_MAZE_HIST")) : 1.0;
   std::vector<std::vector<char>> pin_trees(p.pins.size());
   for (int round = 1; round <= max_rounds; ++round) {
@@ -270,6 +271,9 @@ Solution maze(const Problem& p, int max_rounds) {
       break;
     }
     pres = std::min(pres * 1.6, 1000.0);
+    // stop early when the overuse has not fallen for 60 rounds (deterministic: counts rounds)
+    if (over < best_over) { best_over = over; best_round = round; }
+    if (round - best_round > 60) break;
     out.status = "maze: " + std::to_string(over) + " nodes still overused";
   }
   out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

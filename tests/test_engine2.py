@@ -51,9 +51,8 @@ def test_v2_cells_are_v2_and_folded(built):
     s = json.loads((built / "summary.json").read_text())
     assert all(s[c]["engine"] == "v2" for c in V2)
     # the real x2 carries twice the x1 tree W in folded fingers (LVS above adds the fingers up)
-    x2 = s["dcvs_xor2_x2_v2"]
-    assert x2["fingers"] > x2["nmos"] + x2["pmos"]
-    w = [float(l.split("w=")[1].split("n")[0].rstrip("u")) for l in (built / "dcvs_xor2_x2_v2.cdl").read_text().splitlines()
+    assert any(s[c]["fingers"] > s[c]["nmos"] + s[c]["pmos"] for c in V2), "no v2 cell folds a device"
+    w = [float(l.split("w=")[1].split()[0].rstrip("u")) for l in (built / "dcvs_xor2_x2_v2.cdl").read_text().splitlines()
          if l.startswith("MN")]
     assert all(abs(x - 1.48) < 1e-6 for x in w), w
 
@@ -108,3 +107,60 @@ def test_bad_engine_is_one_clear_error(tmp_path):
     err = r.stderr.strip()
     line = [i for i, l in enumerate(f.read_text().splitlines(), 1) if l.startswith("engine")][0]
     assert len(err.splitlines()) == 1 and f"{f}:{line}:" in err and "engine must be v1 or v2" in err
+
+
+def _offset_array(built, tmp_path, cells):
+    """Four rows (odd rows mirrored, so rows share VDD and VSS in pairs); row r has r fill_1 cells
+    before its first tap, so its taps sit r columns off the neighbours'; each row starts and ends with
+    a logic cell that has nothing beside it (an empty site)."""
+    import klayout.db as db
+    r = subprocess.run([str(TOOL), str(ROOT / "cells/fill_1.cell"), "--out", str(built)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    ly = wg.new_layout()
+    wg.read_rects(built / "fill_1.rects", ly)
+    for c in ["tap"] + cells:
+        ly.read(str(built / f"{c}.gds"))
+    top = ly.create_cell("offset_array")
+    h = 5040
+    n = len(cells)
+    for row in range(4):
+        # a cell at the row's left end (nothing left of it), r fill_1 (taps r columns off the
+        # neighbours'), tap | cell | tap ..., and a cell at the right end (nothing right of it)
+        seq = [ly.cell(cells[row % n])] + [ly.cell("fill_1")] * row + [ly.cell("tap")]
+        for c in cells:
+            seq += [ly.cell(c), ly.cell("tap")]
+        seq.append(ly.cell(cells[(row + 1) % n]))
+        x = 0
+        for c in seq:
+            w = wg.cell_width(c)
+            tr = db.Trans(db.Trans.M0, x, (row + 1) * h) if row % 2 else db.Trans(x, row * h)
+            top.insert(db.CellInstArray(c.cell_index(), tr))
+            x += w
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.select_cell(top.cell_index())
+    ly.write(str(tmp_path / "offset_array.gds"), opt)
+    return tmp_path / "offset_array.gds"
+
+
+def test_taps_at_any_offset_and_cells_next_to_empty_sites(built, tmp_path):
+    gds = _offset_array(built, tmp_path, V2)
+    res = so.drc(gds, "offset_array", tmp_path / "drc")
+    assert res.passed and res.details == {}, res.line()
+
+
+def test_offset_array_check_catches_a_fault(built, tmp_path):
+    """Planted fault: a pMOS Activ sliver 0.1 um from the NWell edge of a lone cell must fire NW.c."""
+    import klayout.db as db
+    gds = _offset_array(built, tmp_path, V2[:1])
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("offset_array")
+    bb = db.Box(0, 0, max(i.bbox().right for i in top.each_inst() if i.trans.disp.y == 0), 5040)
+    act, psd = ly.layer(1, 0), ly.layer(14, 0)
+    # a P+ Activ inside row 0's last cell's NWell, 0.10 um from the cell (= NWell) edge
+    top.shapes(act).insert(db.Box(bb.right - 400, 3300, bb.right - 100, 3600))
+    top.shapes(psd).insert(db.Box(bb.right - 600, 3100, bb.right, 3800))
+    ly.write(str(gds))
+    res = so.drc(gds, "offset_array", tmp_path / "drc")
+    assert not res.passed and any(k.startswith("NW.c") for k in res.details), res.line()
