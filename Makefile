@@ -9,7 +9,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean engine-v2
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -59,10 +59,15 @@ magic-drc: setup ## Magic full DRC as a second opinion: make magic-drc [GDS=.. C
 magic-lvs: setup ## Magic extraction + netgen LVS: make magic-lvs [GDS=.. CELL=.. NETLIST=..]
 	$(PY) signoff/magic_lvs.py $(if $(GDS),--gds $(GDS) --cell $(CELL) --netlist $(NETLIST),--all $(BUILD)/cells)
 
-report: cells ## regenerate the reports that need no long run: synthesis statistics, layout, sizing tables
+report: cells engine-v2 ## regenerate the reports that need no long run: synthesis statistics, layout, sizing, reports/cells.json
 	bash synthesis/synth_report.sh
 	$(PY) layout/signoff_cells.py --jobs $(JOBS) && $(PY) layout/report.py
+	$(PY) layout/cells_report.py --dir $(BUILD)/cells --dir $(BUILD)/engine_v2 --out reports/cells.json
 	$(PY) -m characterisation.sizing --report-only
+
+engine-v2: build ## layout engine v2 cells (tests/cases/engine_v2) into build/engine_v2, signed off between taps
+	$(PY) layout/build_cells.py --cells tests/cases/engine_v2 --out $(BUILD)/engine_v2
+	$(PY) layout/signoff_cells.py --out $(BUILD)/engine_v2 --jobs $(JOBS)
 
 # ---- parasitic extraction: Magic (C, R+C) and klayout-pex 2.5D (in its own Python 3.12 venv) ----
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python

@@ -60,6 +60,21 @@ def rows(dirs):
     return out
 
 
+def markdown(r):
+    head = ("| cell | engine | columns | area um2 | kit both polarities um2 | met | devices (fingers) | rows | solver | "
+            "solver s | kit DRC | Magic DRC | LVS |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n")
+    lines = []
+    for k, v in sorted(r.items()):
+        ka = "" if v["kit_area_um2"] is None else f"{v['kit_area_um2']} ({v['kit_cells']})"
+        met = "" if v["area_met"] is None else ("yes" if v["area_met"] else "**no**")
+        lines.append(f"| {k} | {v['engine']} | {v['columns']} | {v['area_um2']} | {ka} | {met} | {v['devices']} ({v['fingers']}) | "
+                     f"{v['rows']} | {v['solver']} | {v['solver_seconds']} | {v['kit_drc_errors']} | {v['magic_drc_errors']} | "
+                     f"{'match' if v['lvs'] else v['lvs']} |")
+    return ("# Cells: area, solver, sign-off\n\nFrom reports/cells.json (`make report`). Rows counts device rows "
+            "(nMOS rows + the pMOS row); solver seconds are wall time of placement + routing (budgets are z3 rlimit counts, "
+            "the maze router's are rounds). Kit DRC / Magic DRC / LVS: the cell between two taps.\n\n" + head + "\n".join(lines) + "\n")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--dir", action="append", required=True)
@@ -67,6 +82,7 @@ def main():
     a = ap.parse_args()
     r = rows(a.dir)
     Path(a.out).write_text(json.dumps(r, indent=1, sort_keys=True) + "\n")
+    Path(a.out).with_suffix(".md").write_text(markdown(r))
     miss = [f"{k}: {v['area_um2']} > {v['kit_area_um2']}" for k, v in r.items() if v["area_met"] is False]
     print(f"[cells_report] {len(r)} cells -> {a.out}; area not met: {miss}")
 

@@ -471,8 +471,12 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
     for (size_t k = 0; k < P.pins.size(); ++k)
       if (P.pin_col[k] < 0) P.pin_col[k] = std::clamp((int)std::lround(mean[P.pins[k].net]), 0, C - 1);
   }
-  at.sol = groute::maze(P, std::getenv("IMSLICE_MAZE_ROUNDS") ? std::atoi(std::getenv("IMSLICE_MAZE_ROUNDS")) : 400);
-  (void)rlimit;
+  // The router: the negotiated maze router. IMSLICE_ROUTER=z3 runs the z3 model of the same problem
+  // instead (routing/grid_route.cpp; it does not reach a connected solution within its rlimit on
+  // these cells yet, see reports/cells.md).
+  const char* which = std::getenv("IMSLICE_ROUTER");
+  if (which && std::string(which) == "z3") at.sol = groute::solve(P, rlimit, 6UL * rlimit);
+  else at.sol = groute::maze(P, std::getenv("IMSLICE_MAZE_ROUNDS") ? std::atoi(std::getenv("IMSLICE_MAZE_ROUNDS")) : 400);
   at.status = at.sol.status;
   if (!at.sol.ok) { at.why = "router: " + at.sol.status; return at; }
   // ---- draw ------------------------------------------------------------------------------------
