@@ -66,8 +66,8 @@ report: cells engine-v2 ## regenerate the reports that need no long run: synthes
 	$(PY) -m characterisation.sizing --report-only
 
 engine-v2: build ## layout engine v2 cells (tests/cases/engine_v2) into build/engine_v2, signed off between taps
-	$(PY) layout/build_cells.py --cells tests/cases/engine_v2 --out $(BUILD)/engine_v2
-	$(PY) layout/signoff_cells.py --out $(BUILD)/engine_v2 --jobs $(JOBS)
+	$(PY) layout/build_cells.py --cells tests/cases/engine_v2 --out $(CURDIR)/$(BUILD)/engine_v2
+	$(PY) layout/signoff_cells.py --out $(CURDIR)/$(BUILD)/engine_v2 --jobs $(JOBS)
 
 # ---- parasitic extraction: Magic (C, R+C) and klayout-pex 2.5D (in its own Python 3.12 venv) ----
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python

@@ -1356,8 +1356,8 @@ MACRO tap
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.59 0.22 0.85 0.385 ;
-      RECT 0.59 4.655 0.85 4.82 ;
+      RECT 0.59 0.22 0.85 0.47 ;
+      RECT 0.59 4.42 0.85 4.82 ;
   END
 END tap
 
