@@ -29,7 +29,7 @@ names is served).
 |---|---|---|
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
 | cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff, diff2cmos, vref_bias; tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
-| layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router, z3 row ordering under rlimit. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; `reports/cells.md`. Not yet: x1 area at the kit's (needs the two-row 5-column nand2 to route), the 44-device register `tests/cases/engine_v2_msreg3.cdl` (does not route), z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
+| layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router, z3 row ordering under rlimit. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; dcvs_xor2_x1_v2 is 8 columns (19.35 um2, under the kit's 19.96); `reports/cells.md`. Not yet: nand2 x1 and maj3 x1 at the kit's area (the two-row 5-column nand2 does not route), the 44-device register `tests/cases/engine_v2_msreg3.cdl` (does not route), z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
 | not yet built | | dsl_maj3 and DSL x2 (the router finds no single-row layout), a real x2 of dcvs_maj3 and dcvs_xor2 (needs folded devices), the flip-flops of mission step 4, the scan register |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
