@@ -117,6 +117,14 @@ static Seq greedy_seq(const Netlist& n, const std::vector<int>& devs) {
   return s;
 }
 
+Row realise_row(const Netlist& n, const Seq& s, int offset) {
+  Row r;
+  if (!s.dev.empty()) fill_row(n, s, offset, r);
+  return r;
+}
+
+Seq greedy_row(const Netlist& n, const std::vector<int>& devs) { return greedy_seq(n, devs); }
+
 std::string seq_text(const Netlist& n, const Seq& s, char sep) {
   std::string o;
   for (size_t k = 0; k < s.dev.size(); ++k)
@@ -202,13 +210,11 @@ Placement z3_place(const Netlist& n, int bound, double budget_s, int max_tracks)
   z3::context c;
   z3::optimize opt(c);
   z3::params prm(c);
-  prm.set("timeout", (unsigned)(budget_s * 1000));
-  // With the track bound (non-DCVS styles) the search stops on z3's deterministic resource count
-  // instead, so a rebuild gives the same placement on a loaded machine; the timeout stays as a guard.
-  if (max_tracks > 0) {
+  // Every style stops on z3's deterministic resource count (never wall-clock time), so a rebuild
+  // gives the same placement on a loaded machine.
+  {
     const char* rl = std::getenv("IMSLICE_RLIMIT");
     prm.set("rlimit", (unsigned)(rl ? std::atof(rl) : budget_s * kRlimitPerSecond));
-    prm.set("timeout", (unsigned)(3 * budget_s * 1000));
   }
   opt.set(prm);
   auto I = [&](int v) { return c.int_val(v); };
