@@ -7,6 +7,7 @@
 #include <set>
 #include <sstream>
 
+#include "netlists/flipflop.hpp"
 #include "synthesis/synth.hpp"
 #include "tech/tech.hpp"
 
@@ -55,7 +56,7 @@ CellSpec read_cell(const std::string& path) {
     } else if (k == "style") {
       s.style = w[1];
       static const std::set<std::string> ok{"dcvs", "dsl", "dsl_load", "cmos2diff", "diff2cmos", "vref_bias",
-                                            "tap", "fill", "endcap_left", "endcap_right"};
+                                            "tap", "fill", "endcap_left", "endcap_right", "dcvs_ff"};
       if (!ok.count(s.style) || w.size() != 2) throw CellError(where(s, ln) + "unknown style '" + w[1] + "'");
     } else if (k == "function") {
       for (size_t i = 1; i < w.size(); ++i) s.function += w[i];
@@ -79,6 +80,15 @@ CellSpec read_cell(const std::string& path) {
       s.route_budget_s = num(ln, w);
     } else if (k == "budget_s") {
       s.budget_s = num(ln, w);
+    } else if (k == "topology") {  // dcvs_ff
+      if (w.size() != 2) throw CellError(where(s, ln) + "'topology' takes one word");
+      s.topology = w[1];
+    } else if (k == "reset" || k == "set") {  // dcvs_ff: active-low asynchronous pin name
+      if (w.size() != 2) throw CellError(where(s, ln) + "'" + k + "' takes one pin name");
+      (k == "reset" ? s.reset : s.set) = w[1];
+    } else if (k == "wns" || k == "wps" || k == "wfoot" || k == "wcn" || k == "wcp" || k == "wbn" || k == "wbp" ||
+               k == "wt" || k == "wxn" || k == "wpre" || k == "wsh" || k == "wdn" || k == "wdp" || k == "wk") {
+      s.sizes[k] = num(ln, w);  // dcvs_ff optional sizes (um)
     } else if (k == "method") {
       s.method = w[1];
     } else {
@@ -97,19 +107,23 @@ CellSpec read_cell(const std::string& path) {
       {"dsl_load", {"inputs", "outputs", "wn", "wp"}},
       {"cmos2diff", {"inputs", "outputs", "wn", "wp"}},
       {"diff2cmos", {"inputs", "outputs", "wn", "wp"}},
-      {"vref_bias", {"wn", "wp"}}};
+      {"vref_bias", {"wn", "wp"}},
+      {"dcvs_ff", {"function", "inputs", "outputs", "wn", "wp"}}};
+  static const std::set<std::string> ff_optional{"topology", "wt", "wxn", "wpre", "wsh", "wdn", "wdp", "wk", "reset", "set", "wns", "wps", "wfoot", "wcn", "wcp", "wbn", "wbp"};
   static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s"};
   auto it = needs.find(s.style);
   if (it != needs.end()) {
     for (auto& k : it->second) need(k);
     for (auto& [k, ln] : s.line_of)
-      if (!common.count(k) && std::find(it->second.begin(), it->second.end(), k) == it->second.end())
+      if (!common.count(k) && !(s.style == "dcvs_ff" && ff_optional.count(k)) && std::find(it->second.begin(), it->second.end(), k) == it->second.end())
         throw CellError(where(s, ln) + "style " + s.style + " does not use '" + k + "'");
     if ((s.style == "dsl_load" || s.style == "cmos2diff" || s.style == "diff2cmos") && s.inputs.size() != 1)
       throw CellError(where(s, s.line_of["inputs"]) + "style " + s.style + " takes exactly one input");
     // W must hold one contact: Cnt.a plus Cnt.c on both sides.
     double wmin = tech::rule("Cnt.a") + 2 * tech::rule("Cnt.c");
-    for (auto [k, v] : {std::pair<const char*, double>{"wn", s.wn}, {"wp", s.wp}})
+    std::vector<std::pair<std::string, double>> ws{{"wn", s.wn}, {"wp", s.wp}};
+    for (auto& [k, v] : s.sizes) ws.push_back({k, v});
+    for (auto [k, v] : ws)
       if (s.line_of.count(k) && v < wmin - 1e-9) throw CellError(where(s, s.line_of[k]) + k + " below " + std::to_string(wmin));
   } else {
     need("columns");
@@ -150,6 +164,7 @@ Netlist build_netlist(const CellSpec& s) {
   Netlist n;
   n.name = s.name;
   const std::string& st = s.style;
+  if (st == "dcvs_ff") return build_flipflop(s);
   if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias")
     return n;  // tap/fill/endcap: no devices
   int wn = to_nm(s.wn), wp = to_nm(s.wp), wc = wn;  // one nMOS W per row: cascodes as wide as the tree

@@ -20,6 +20,9 @@ struct CellSpec {
   int drive = 1, columns = 0;
   double wn = 0, wp = 0, budget_s = 20, route_budget_s = 30;
   std::map<std::string, int> line_of;  // key -> line number, for error messages
+  // dcvs_ff (flipflop.hpp): active-low asynchronous pins, optional sizes wns wps wfoot wcn wcp wbn wbp
+  std::string reset, set, topology = "sa";  // dcvs_ff topology: sa (sense amplifier + SR latch) | ms (master-slave)
+  std::map<std::string, double> sizes;
 };
 
 // Throws CellError "FILE:LINE: CELL: message" on any malformed or missing entry.

@@ -1,0 +1,327 @@
+"""Flip-flop bench (ngspice): one bench for our flip-flops and the kit's (sg13g2_dfrbp_1, sg13g2_sdfbbp_1).
+
+CLK and D are ideal sources with 18.6 ps 20-80 % edges (the first Liberty slew index; a linear
+ramp of 31 ps 0-100 %); D_N (and every differential complement) switches with its true pin.
+Q drives four sg13g2_inv_1 (FO4) on their own supply; Q_N is unloaded, for every cell.
+Unused pins are held inactive: RESET_B = SET_B = 1, SE = 0 (the D path), EN = 1, SI = 0.
+
+Measured (all 50 % to 50 %):
+  clk->Q rise and fall, with D settled 1 ns before the edge;
+  setup: the D->CLK offset at which clk->Q has grown 10 % (bisection, 1 ps); hold: the CLK->D
+  offset (D changing back after the edge) at which clk->Q has grown 10 % or Q is wrong;
+  each for a rising and a falling D, the constraint is the larger;
+  energy per clock cycle, all sources (VDD, CLK, D and complements; not the load inverters'
+  supply) at activity 0 (D constant) and 1 (Q toggles every cycle), over 6 cycles of 2 ns;
+  leakage (VDD current x VDD) in the four states CLK 0/1 x Q 0/1.
+"""
+from __future__ import annotations
+
+import hashlib
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spice
+
+SLEW_2080 = 18.6e-12
+RAMP = SLEW_2080 / 0.6          # 0-100 % of a linear ramp
+PERIOD = 2e-9
+SETTLE = 1e-9                   # D settled this long before the nominal clk->Q edges
+GROWTH = 1.10                   # setup/hold: clk->Q grown by 10 %
+RES = 1e-12                     # bisection resolution
+
+# logical pin -> value when not exercised
+INACTIVE = {"RESET_B": 1, "SET_B": 1, "SE": 0, "EN": 1, "SI": 0}
+
+
+@dataclass
+class FFModel:
+    """A flip-flop's subckt and its pins in logical names (D, D_N, CLK, RESET_B, SET_B, SE, SE_N,
+    SI, SI_N, EN, EN_N, Q, Q_N, VDD, VSS). text: subckt to paste; include: file to .include."""
+    name: str
+    subckt: str
+    pins: list[str]
+    text: str | None = None
+    include: Path | None = None
+    note: str = ""
+    area_um2: float | None = None
+    devices: int | None = None
+
+    def definition(self) -> str:
+        return self.text if self.text is not None else f'.include "{self.include}"\n'
+
+
+def _pin_order(cdl_pins: list[str], rename: dict) -> list[str]:
+    return [rename.get(p, p) for p in cdl_pins]
+
+
+def kit_model(cell: str) -> FFModel:
+    """Kit flip-flop from the kit's stdcell SPICE (included where it lies, never copied)."""
+    text = spice.STDCELL_SPICE.read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"{spice.STDCELL_SPICE}: no subckt {cell}")
+    pins = _pin_order(m.group(1).split(), {"SCD": "SI", "SCE": "SE"})
+    body = text[m.end():text.lower().index(".ends", m.end())]
+    ndev = sum(1 for ln in body.splitlines() if ln[:1] in "XxMm")
+    lef = (spice.KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef").read_text()
+    mm = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef, re.S)
+    area = float(mm.group(1)) * float(mm.group(2)) if mm else None
+    return FFModel(cell, cell, pins, include=spice.STDCELL_SPICE, note="kit stdcell spice (schematic, with the kit's ad/as/pd/ps)",
+                   area_um2=area, devices=ndev)
+
+
+def cdl_to_spice(cdl: str, diffusion_um: float = 0.34) -> tuple[str, str, list[str], int]:
+    """imslice CDL -> ngspice subckt (X calls to the kit's device subckts). Each device gets the
+    drain/source areas the kit's own schematic netlists carry for one contacted diffusion
+    (ad = as = W x 0.34 um, pd = ps = 2 (W + 0.34 um)) so both sides are compared on equal terms."""
+    out, name, pins, n = [], "", [], 0
+    for ln in cdl.splitlines():
+        if ln.startswith(".SUBCKT"):
+            name, pins = ln.split()[1], ln.split()[2:]
+            out.append(ln)
+        elif ln[:1] == "M":
+            f = ln.split()
+            w = float(re.search(r"w=([\d.]+)([nu])", ln).group(1)) * (1e-3 if "n" in re.search(r"w=([\d.]+)([nu])", ln).group(2) else 1)
+            a, p = w * diffusion_um * 1e-12, 2 * (w + diffusion_um) * 1e-6
+            out.append(f"X{f[0]} {f[1]} {f[2]} {f[3]} {f[4]} {f[5]} w={w:.4g}u l=0.13u ng=1 "
+                       f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g} m=1")
+            n += 1
+        elif ln.startswith(".ENDS"):
+            out.append(".ENDS")
+    return "\n".join(out) + "\n", name, pins, n
+
+
+def cdl_model(cdl_path: Path, note: str = "schematic (netlist stage)", area_um2: float | None = None) -> FFModel:
+    text, name, pins, n = cdl_to_spice(Path(cdl_path).read_text())
+    return FFModel(name, name, pins, text=text, note=note, area_um2=area_um2, devices=n)
+
+
+def extracted_model(path: Path, subckt: str, pins: list[str], note: str) -> FFModel:
+    return FFModel(subckt, subckt, pins, include=Path(path).resolve(), note=note)
+
+
+# ------------------------------------------------------------------ deck writing
+def _pwl(edges: list[tuple[float, int]], v: float, init: int) -> str:
+    """PWL from (time of the edge's start, new level) pairs."""
+    pts = [f"0 {v * init:g}"]
+    lvl = init
+    for t, new in edges:
+        if new == lvl:
+            continue
+        pts.append(f"{t:.5g} {v * lvl:g}")
+        pts.append(f"{t + RAMP:.5g} {v * new:g}")
+        lvl = new
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def clock_edges(n: int, period: float = PERIOD, t0: float = 0.5e-9) -> list[tuple[float, int]]:
+    """n rising edges at t0 + k period - RAMP/2 (the 50 % point lands on t0 + k period), falls half a period later."""
+    e = []
+    for k in range(n):
+        tr = t0 + k * period
+        e += [(tr - RAMP / 2, 1), (tr + period / 2 - RAMP / 2, 0)]
+    return e
+
+
+def deck(model: FFModel, corner: spice.Corner, waves: dict[str, tuple[list, int]], tstop: float,
+         meas: list[str], title: str, loads: int = 4, power: bool = False) -> str:
+    """waves: logical input pin -> (edges, initial level). Pins not in waves are held at INACTIVE;
+    each X_N is the complement of X."""
+    v = corner.vdd
+    lines = [spice.header(corner, title), model.definition(),
+             f'.include "{spice.STDCELL_SPICE}"\n' if model.include != spice.STDCELL_SPICE else "",
+             f"Vdd vdd 0 {v:g}", f"Vload vload 0 {v:g}"]
+    conn = []
+    srcs = []
+    for p in model.pins:
+        if p == "VDD":
+            conn.append("vdd")
+        elif p == "VSS":
+            conn.append("0")
+        elif p in ("Q", "Q_N"):
+            conn.append(p.lower())
+        else:
+            base, neg = (p[:-2], True) if p.endswith("_N") else (p, False)
+            edges, init = waves.get(base, ([], INACTIVE.get(base, 0)))
+            if neg:
+                edges, init = [(t, 1 - x) for t, x in edges], 1 - init
+            net = p.lower()
+            conn.append(net)
+            srcs.append(f"V{net} {net} 0 {_pwl(edges, v, init)}")
+            if power:
+                srcs.append(f"B{net}p p_{net} 0 v=-v({net})*i(V{net})")
+    lines += srcs
+    lines.append(f"Xdut {' '.join(conn)} {model.subckt}")
+    for k in range(loads):
+        lines.append(f"Xld{k} ld{k} q vload 0 sg13g2_inv_1")
+    if power:
+        lines.append("Bvddp p_vdd 0 v=-v(vdd)*i(Vdd)")
+    lines.append(f".tran 2p {tstop:.5g}")
+    lines += meas
+    return "\n".join(lines) + "\n.end\n"
+
+
+def _run(d: str, tag: str) -> spice.Result:
+    h = hashlib.sha1(d.encode()).hexdigest()[:12]
+    return spice.run(d, spice.run_dir_for("ff", tag + "-" + h), "bench", reuse=True)
+
+
+# ------------------------------------------------------------------ clk->Q at one D->CLK offset
+def clkq(model: FFModel, corner: spice.Corner, edge: str, setup: float = SETTLE, hold: float | None = None,
+         clk_slew: float | None = None) -> float | None:
+    """clk->Q (s) of the `edge` ('rise': Q 0 -> 1, 'fall') at the second clock edge; D changes to the
+    new value `setup` before that edge and (hold) back `hold` after it. None: Q did not change
+    or ended wrong. The first edge loads the opposite value."""
+    v = corner.vdd
+    new = 1 if edge == "rise" else 0
+    t_edge = 0.5e-9 + PERIOD                           # 50 % of the second rising CLK edge
+    d_edges = [(t_edge - setup - RAMP / 2, new)]
+    if hold is not None:
+        d_edges.append((t_edge + hold - RAMP / 2, 1 - new))
+    waves = {"CLK": (clock_edges(2), 0), "D": (d_edges, 1 - new)}
+    td = t_edge - 0.2e-9
+    meas = [f".meas tran t_clk when v(clk)={v / 2:g} rise=1 td={td:.5g}",
+            f".meas tran t_q when v(q)={v / 2:g} {edge}=1 td={td:.5g}",
+            f".meas tran q_end find v(q) at={t_edge + PERIOD / 2 - 0.05e-9:.5g}",
+            f".meas tran q_before find v(q) at={td:.5g}"]
+    r = _run(deck(model, corner, waves, t_edge + PERIOD / 2, meas, f"clk->Q {edge} of {model.name}"), f"{model.name}-{corner.name}")
+    if r.rc != 0 or r["t_clk"] is None:
+        raise RuntimeError(f"ngspice failed on {model.name} ({r.run_dir})")
+    ok_before = r["q_before"] is not None and (r["q_before"] < 0.1 * v if new else r["q_before"] > 0.9 * v)
+    ok_end = r["q_end"] is not None and (r["q_end"] > 0.9 * v if new else r["q_end"] < 0.1 * v)
+    if not ok_before or not ok_end or r["t_q"] is None:
+        return None
+    return r["t_q"] - r["t_clk"]
+
+
+def _bisect(good, lo: float, hi: float) -> float:
+    """Smallest x in [lo, hi] with good(x), good monotone (False below, True above)."""
+    if not good(hi):
+        return float("nan")
+    if good(lo):
+        return lo
+    while hi - lo > RES:
+        mid = (lo + hi) / 2
+        if good(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def setup_time(model, corner, edge, nominal) -> float:
+    lim = GROWTH * nominal
+    return _bisect(lambda s: (lambda d: d is not None and d <= lim)(clkq(model, corner, edge, setup=s)), -300e-12, 500e-12)
+
+
+def hold_time(model, corner, edge, nominal) -> float:
+    lim = GROWTH * nominal
+    return _bisect(lambda h: (lambda d: d is not None and d <= lim)(clkq(model, corner, edge, hold=h)), -300e-12, 500e-12)
+
+
+# ------------------------------------------------------------------ energy and leakage
+def energy(model: FFModel, corner: spice.Corner, activity: int) -> float:
+    """Energy per clock cycle (J), all sources but the load inverters' supply, over cycles 2..7."""
+    n = 8
+    ce = clock_edges(n)
+    if activity:
+        d_edges = [(0.5e-9 + k * PERIOD - PERIOD / 2 - RAMP / 2, k % 2) for k in range(1, n)]
+    else:
+        d_edges = []
+    waves = {"CLK": (ce, 0), "D": (d_edges, 0)}
+    t1, t2 = 0.5e-9 + 1.75 * PERIOD, 0.5e-9 + 7.75 * PERIOD
+    d = deck(model, corner, waves, t2 + 0.1e-9, [], f"energy a={activity} of {model.name}", power=True)
+    nets = ["p_vdd"] + [m.lower() for m in re.findall(r"^B(\w+)p ", d, re.M)]
+    nets = ["p_vdd"] + ["p_" + x for x in re.findall(r"^B(\w+)p ", d, re.M) if x != "vdd"]
+    meas = [f".meas tran e{k} integ v({nt}) from={t1:.5g} to={t2:.5g}" for k, nt in enumerate(nets)]
+    d = d.replace("\n.end\n", "\n" + "\n".join(meas) + "\n.end\n")
+    r = _run(d, f"{model.name}-{corner.name}")
+    vals = [r[f"e{k}"] for k in range(len(nets))]
+    if r.rc != 0 or any(x is None for x in vals):
+        raise RuntimeError(f"energy run failed for {model.name} ({r.run_dir})")
+    return sum(vals) / 6
+
+
+def leakage(model: FFModel, corner: spice.Corner) -> dict[str, float]:
+    """Static power (W) from VDD in states CLK=c, Q=q, D=q (after the state is clocked in)."""
+    out = {}
+    v = corner.vdd
+    for q in (0, 1):
+        for c in (0, 1):
+            ce = clock_edges(2)
+            if c:
+                ce = ce[:-1]   # stay high after the last rising edge
+            waves = {"CLK": (ce, 0), "D": ([(0.1e-9, q)], 1 - q)}
+            tm = 0.5e-9 + PERIOD + 3e-9
+            meas = [f".meas tran il avg i(Vdd) from={tm - 0.5e-9:.5g} to={tm:.5g}",
+                    f".meas tran qv find v(q) at={tm:.5g}"]
+            r = _run(deck(model, corner, waves, tm, meas, f"leakage of {model.name}"), f"{model.name}-{corner.name}")
+            if r.rc != 0 or r["il"] is None or r["qv"] is None or (r["qv"] > v / 2) != bool(q):
+                raise RuntimeError(f"leakage run failed or wrong state for {model.name} ({r.run_dir})")
+            out[f"CLK={c} Q={q}"] = -r["il"] * v
+    return out
+
+
+@dataclass
+class FFResult:
+    cell: str
+    corner: str
+    clkq_rise: float
+    clkq_fall: float
+    setup_rise: float
+    setup_fall: float
+    hold_rise: float
+    hold_fall: float
+    e0: float
+    e1: float
+    leak: dict = field(default_factory=dict)
+
+    @property
+    def clkq(self):
+        return max(self.clkq_rise, self.clkq_fall)
+
+    @property
+    def setup(self):
+        return max(self.setup_rise, self.setup_fall)
+
+    @property
+    def hold(self):
+        return max(self.hold_rise, self.hold_fall)
+
+
+def measure_task(task) -> dict:
+    """One piece of the full measurement, for a process pool: (model, corner name, what, edge)."""
+    model, cname, what, edge = task
+    c = spice.CORNERS[cname]
+    if what == "clkq":
+        return {"clkq_" + edge: clkq(model, c, edge)}
+    if what in ("setup", "hold"):
+        nom = clkq(model, c, edge)
+        if nom is None:
+            return {f"{what}_{edge}": float("nan")}
+        f = setup_time if what == "setup" else hold_time
+        return {f"{what}_{edge}": f(model, c, edge, nom)}
+    if what == "energy":
+        return {"e0": energy(model, c, 0), "e1": energy(model, c, 1)}
+    if what == "leak":
+        return {"leak": leakage(model, c)}
+    raise ValueError(what)
+
+
+def tasks_for(model: FFModel, cname: str, full: bool = True) -> list:
+    t = [(model, cname, "clkq", e) for e in ("rise", "fall")]
+    t += [(model, cname, w, e) for w in ("setup", "hold") for e in ("rise", "fall")]
+    if full:
+        t += [(model, cname, "energy", None), (model, cname, "leak", None)]
+    return t
+
+
+def assemble(model: FFModel, cname: str, parts: list[dict]) -> FFResult:
+    d = {}
+    for p in parts:
+        d.update(p)
+    nan = float("nan")
+    return FFResult(model.name, cname, d.get("clkq_rise") or nan, d.get("clkq_fall") or nan,
+                    d.get("setup_rise", nan), d.get("setup_fall", nan), d.get("hold_rise", nan),
+                    d.get("hold_fall", nan), d.get("e0", nan), d.get("e1", nan), d.get("leak", {}))
