@@ -102,16 +102,20 @@ def extracted_model(path: Path, subckt: str, pins: list[str], note: str) -> FFMo
 
 
 # ------------------------------------------------------------------ deck writing
-def _pwl(edges: list[tuple[float, int]], v: float, init: int) -> str:
-    """PWL from (time of the edge's start, new level) pairs."""
+def _pwl(edges: list[tuple[float, int]], v: float, init: int, ramp: float = RAMP) -> str:
+    """PWL from (time of the edge's start, new level) pairs; ramp: 0-100 % edge time."""
     pts = [f"0 {v * init:g}"]
     lvl = init
-    for t, new in edges:
+    last = 0.0
+    for t, new in sorted(edges):
+        if new != lvl and t < last:
+            raise ValueError(f"overlapping edges at {t:.4g} s")
         if new == lvl:
             continue
         pts.append(f"{t:.5g} {v * lvl:g}")
-        pts.append(f"{t + RAMP:.5g} {v * new:g}")
+        pts.append(f"{t + ramp:.5g} {v * new:g}")
         lvl = new
+        last = t + ramp
     return "pwl(" + " ".join(pts) + ")"
 
 
@@ -124,10 +128,24 @@ def clock_edges(n: int, period: float = PERIOD, t0: float = 0.5e-9) -> list[tupl
     return e
 
 
+@dataclass(frozen=True)
+class Cond:
+    """Bench conditions: 20-80 % slews of CLK and of the data/async inputs; Q load (None: four
+    sg13g2_inv_1, else a capacitance in F on Q and on Q_N)."""
+    clk_slew: float = SLEW_2080
+    d_slew: float = SLEW_2080
+    load: float | None = None
+
+
+FO4 = Cond()
+
+
 def deck(model: FFModel, corner: spice.Corner, waves: dict[str, tuple[list, int]], tstop: float,
-         meas: list[str], title: str, loads: int = 4, power: bool = False) -> str:
-    """waves: logical input pin -> (edges, initial level). Pins not in waves are held at INACTIVE;
-    each X_N is the complement of X."""
+         meas: list[str], title: str, loads: int = 4, power: bool = False, cond: Cond = FO4,
+         tmax: float | None = None) -> str:
+    """waves: logical input pin -> (edges, initial level); edges are placed for a RAMP-long ramp and
+    re-centred for the condition's slews. Pins not in waves are held at INACTIVE; each X_N is the
+    complement of X."""
     v = corner.vdd
     lines = [spice.header(corner, title), model.definition(),
              f'.include "{spice.STDCELL_SPICE}"\n' if model.include != spice.STDCELL_SPICE else "",
@@ -144,20 +162,26 @@ def deck(model: FFModel, corner: spice.Corner, waves: dict[str, tuple[list, int]
         else:
             base, neg = (p[:-2], True) if p.endswith("_N") else (p, False)
             edges, init = waves.get(base, ([], INACTIVE.get(base, 0)))
+            ramp = (cond.clk_slew if base == "CLK" else cond.d_slew) / 0.6
+            edges = [(t + RAMP / 2 - ramp / 2, x) for t, x in edges]   # keep the 50 % point
             if neg:
                 edges, init = [(t, 1 - x) for t, x in edges], 1 - init
             net = p.lower()
             conn.append(net)
-            srcs.append(f"V{net} {net} 0 {_pwl(edges, v, init)}")
+            srcs.append(f"V{net} {net} 0 {_pwl(edges, v, init, ramp)}")
             if power:
                 srcs.append(f"B{net}p p_{net} 0 v=-v({net})*i(V{net})")
     lines += srcs
     lines.append(f"Xdut {' '.join(conn)} {model.subckt}")
-    for k in range(loads):
-        lines.append(f"Xld{k} ld{k} q vload 0 sg13g2_inv_1")
+    if cond.load is None:
+        for k in range(loads):
+            lines.append(f"Xld{k} ld{k} q vload 0 sg13g2_inv_1")
+    else:
+        lines += [f"Cq q 0 {cond.load:.4g}", f"Cqn q_n 0 {cond.load:.4g}"]
     if power:
         lines.append("Bvddp p_vdd 0 v=-v(vdd)*i(Vdd)")
-    lines.append(f".tran 2p {tstop:.5g}")
+    # tmax: long runs (functional checks) otherwise stalled at an async edge ("timestep too small")
+    lines.append(f".tran 2p {tstop:.5g}" + (f" 0 {tmax:.3g}" if tmax else ""))
     lines += meas
     return "\n".join(lines) + "\n.end\n"
 
@@ -169,7 +193,7 @@ def _run(d: str, tag: str) -> spice.Result:
 
 # ------------------------------------------------------------------ clk->Q at one D->CLK offset
 def clkq(model: FFModel, corner: spice.Corner, edge: str, setup: float = SETTLE, hold: float | None = None,
-         clk_slew: float | None = None) -> float | None:
+         cond: Cond = FO4, pin: str = "D", out: str = "q") -> float | None:
     """clk->Q (s) of the `edge` ('rise': Q 0 -> 1, 'fall') at the second clock edge; D changes to the
     new value `setup` before that edge and (hold) back `hold` after it. None: Q did not change
     or ended wrong. The first edge loads the opposite value."""
@@ -179,13 +203,20 @@ def clkq(model: FFModel, corner: spice.Corner, edge: str, setup: float = SETTLE,
     d_edges = [(t_edge - setup - RAMP / 2, new)]
     if hold is not None:
         d_edges.append((t_edge + hold - RAMP / 2, 1 - new))
-    waves = {"CLK": (clock_edges(2), 0), "D": (d_edges, 1 - new)}
+    waves = {"CLK": (clock_edges(2), 0), pin: (d_edges, 1 - new)}
+    if pin == "SI":
+        waves["SE"] = ([], 1)
+    if pin == "EN":   # D already new, Q holds the old value with EN = 0; EN rises `setup` before the edge
+        waves = {"CLK": (clock_edges(2), 0), "D": ([(t_edge - PERIOD / 2, new)], 1 - new),
+                 "EN": ([(0.5e-9 + PERIOD / 4, 0), (t_edge - setup - RAMP / 2, 1)]
+                        + ([(t_edge + hold - RAMP / 2, 0)] if hold is not None else []), 1)}
     td = t_edge - 0.2e-9
     meas = [f".meas tran t_clk when v(clk)={v / 2:g} rise=1 td={td:.5g}",
-            f".meas tran t_q when v(q)={v / 2:g} {edge}=1 td={td:.5g}",
-            f".meas tran q_end find v(q) at={t_edge + PERIOD / 2 - 0.05e-9:.5g}",
-            f".meas tran q_before find v(q) at={td:.5g}"]
-    r = _run(deck(model, corner, waves, t_edge + PERIOD / 2, meas, f"clk->Q {edge} of {model.name}"), f"{model.name}-{corner.name}")
+            f".meas tran t_q when v({out})={v / 2:g} {edge}=1 td={td:.5g}",
+            f".meas tran q_end find v({out}) at={t_edge + PERIOD / 2 - 0.05e-9:.5g}",
+            f".meas tran q_before find v({out}) at={td:.5g}"]
+    r = _run(deck(model, corner, waves, t_edge + PERIOD / 2, meas, f"clk->Q {edge} of {model.name}", cond=cond),
+             f"{model.name}-{corner.name}")
     if r.rc != 0 or r["t_clk"] is None:
         raise RuntimeError(f"ngspice failed on {model.name} ({r.run_dir})")
     ok_before = r["q_before"] is not None and (r["q_before"] < 0.1 * v if new else r["q_before"] > 0.9 * v)
@@ -210,14 +241,16 @@ def _bisect(good, lo: float, hi: float) -> float:
     return hi
 
 
-def setup_time(model, corner, edge, nominal) -> float:
+def setup_time(model, corner, edge, nominal, cond: Cond = FO4, pin: str = "D") -> float:
     lim = GROWTH * nominal
-    return _bisect(lambda s: (lambda d: d is not None and d <= lim)(clkq(model, corner, edge, setup=s)), -300e-12, 500e-12)
+    return _bisect(lambda s: (lambda d: d is not None and d <= lim)(clkq(model, corner, edge, setup=s, cond=cond, pin=pin)),
+                   -300e-12, 500e-12)
 
 
-def hold_time(model, corner, edge, nominal) -> float:
+def hold_time(model, corner, edge, nominal, cond: Cond = FO4, pin: str = "D") -> float:
     lim = GROWTH * nominal
-    return _bisect(lambda h: (lambda d: d is not None and d <= lim)(clkq(model, corner, edge, hold=h)), -300e-12, 500e-12)
+    return _bisect(lambda h: (lambda d: d is not None and d <= lim)(clkq(model, corner, edge, hold=h, cond=cond, pin=pin)),
+                   -300e-12, 500e-12)
 
 
 # ------------------------------------------------------------------ energy and leakage

@@ -80,6 +80,7 @@ void build_sense_amp(const CellSpec& s, Netlist& n, const std::string& next, boo
   const int wt = size("wt", 2 * s.wn), wxn = size("wxn", s.wn), wpre = size("wpre", s.wp), wsh = size("wsh", s.wp);
   const int wdn = size("wdn", s.wn), wdp = size("wdp", s.wp), wk = size("wk", s.wp);
   const int wcn = size("wcn", s.wn), wcp = size("wcp", s.wp);
+  const int wrs = size("wrs", s.wn);   // async pull-downs on rb / sb (the set pair is two in series: twice as wide)
   auto dev = [&](const std::string& name, bool pm, const std::string& g, const std::string& d, const std::string& src, int w) {
     n.devices.push_back({name, pm, g, d, src, w});
   };
@@ -134,10 +135,10 @@ void build_sense_amp(const CellSpec& s, Netlist& n, const std::string& next, boo
   dev("MPK1", true, n.q, n.qb, "VDD", wk);
   dev("MNK1", false, n.q, n.qb, "VSS", wk);
   const bool has_r = !s.reset.empty(), has_s = !s.set.empty();
-  if (has_r) dev("MNRS", false, "rst", "rb", "VSS", wn);
+  if (has_r) dev("MNRS", false, "rst", "rb", "VSS", wrs);
   if (has_s) {
-    if (has_r) { dev("MNSS", false, "set", "sb", "n_set", wn); dev("MNSR", false, s.reset, "n_set", "VSS", wn); }
-    else dev("MNSS", false, "set", "sb", "VSS", wn);
+    if (has_r) { dev("MNSS", false, "set", "sb", "n_set", 2 * wrs); dev("MNSR", false, s.reset, "n_set", "VSS", 2 * wrs); }
+    else dev("MNSS", false, "set", "sb", "VSS", wrs);
   }
 }
 

@@ -87,7 +87,7 @@ CellSpec read_cell(const std::string& path) {
       if (w.size() != 2) throw CellError(where(s, ln) + "'" + k + "' takes one pin name");
       (k == "reset" ? s.reset : s.set) = w[1];
     } else if (k == "wns" || k == "wps" || k == "wfoot" || k == "wcn" || k == "wcp" || k == "wbn" || k == "wbp" ||
-               k == "wt" || k == "wxn" || k == "wpre" || k == "wsh" || k == "wdn" || k == "wdp" || k == "wk") {
+               k == "wt" || k == "wxn" || k == "wpre" || k == "wsh" || k == "wdn" || k == "wdp" || k == "wk" || k == "wrs") {
       s.sizes[k] = num(ln, w);  // dcvs_ff optional sizes (um)
     } else if (k == "method") {
       s.method = w[1];
@@ -109,7 +109,7 @@ CellSpec read_cell(const std::string& path) {
       {"diff2cmos", {"inputs", "outputs", "wn", "wp"}},
       {"vref_bias", {"wn", "wp"}},
       {"dcvs_ff", {"function", "inputs", "outputs", "wn", "wp"}}};
-  static const std::set<std::string> ff_optional{"topology", "wt", "wxn", "wpre", "wsh", "wdn", "wdp", "wk", "reset", "set", "wns", "wps", "wfoot", "wcn", "wcp", "wbn", "wbp"};
+  static const std::set<std::string> ff_optional{"topology", "wrs", "wt", "wxn", "wpre", "wsh", "wdn", "wdp", "wk", "reset", "set", "wns", "wps", "wfoot", "wcn", "wcp", "wbn", "wbp"};
   static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s"};
   auto it = needs.find(s.style);
   if (it != needs.end()) {
