@@ -9,7 +9,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean ff-netlists ff-study ff-char scanreg
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -88,6 +88,22 @@ char: views-char ## characterise the library (Liberty typ/slow from extracted ne
 
 sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)
+
+# ---- flip-flops (cells/seq: netlist stage only until the layout engine can place them) -----------
+ff-netlists: build ## CDL of every flip-flop in cells/seq into build/ffcells (no layout yet)
+	@mkdir -p $(BUILD)/ffcells; for f in cells/seq/*.cell; do $(BUILD)/bin/imslice_netlist $$f --out $(BUILD)/ffcells || exit 1; done
+
+ff-study: build ## flip-flop topology study, typ + slow, beside the kit's -> reports/flipflops_study.md (about 30 min on 2 cores)
+	$(PY) -m characterisation.ffstudy --jobs $(JOBS)
+
+ff-char: build ## flip-flop Liberty (typ, slow) and Verilog from ngspice -> views/chardata_ff, views/lib/imslice_ff_*.lib, imslice_ff.v
+	$(PY) -m characterisation.ffchar --jobs $(JOBS)
+	$(PY) -m views.liberty_ff --corner typ --out views/lib/imslice_ff_typ.lib
+	$(PY) -m views.liberty_ff --corner slow --out views/lib/imslice_ff_slow.lib
+	$(PY) -m views.verilog_ff --out views/lib/imslice_ff.v
+
+scanreg: build ## 4-bit scan register (4 x sdff) beside 4 x sg13g2_sdfbbp_1: pattern and max shift frequency -> reports/scanreg.md
+	$(PY) -m demonstrators.scanreg --jobs $(JOBS)
 
 bench: build ## benchmarks (speed ratios side by side), written to reports/
 	@for b in bench/*.sh; do [ -f $$b ] && bash $$b; done; true

@@ -358,3 +358,116 @@ def assemble(model: FFModel, cname: str, parts: list[dict]) -> FFResult:
     return FFResult(model.name, cname, d.get("clkq_rise") or nan, d.get("clkq_fall") or nan,
                     d.get("setup_rise", nan), d.get("setup_fall", nan), d.get("hold_rise", nan),
                     d.get("hold_fall", nan), d.get("e0", nan), d.get("e1", nan), d.get("leak", {}))
+
+
+# ------------------------------------------------------------------ Liberty measurements
+def clk_arc(model: FFModel, corner: spice.Corner, edge: str, cond: Cond) -> dict | None:
+    """CLK rising -> Q `edge` and Q_N the other way: delays (50/50) and 20-80 % transitions."""
+    v = corner.vdd
+    new = 1 if edge == "rise" else 0
+    t_edge = 0.5e-9 + PERIOD
+    waves = {"CLK": (clock_edges(2), 0), "D": ([(t_edge - SETTLE - RAMP / 2, new)], 1 - new)}
+    qn_edge = "fall" if new else "rise"
+    td = t_edge - 0.2e-9
+    meas = [f".meas tran t_clk when v(clk)={v / 2:g} rise=1 td={td:.5g}",
+            f".meas tran t_q when v(q)={v / 2:g} {edge}=1 td={td:.5g}",
+            f".meas tran t_qn when v(q_n)={v / 2:g} {qn_edge}=1 td={td:.5g}",
+            f".meas tran tr_q trig v(q) val={v * (0.2 if new else 0.8):g} {edge}=1 td={td:.5g} "
+            f"targ v(q) val={v * (0.8 if new else 0.2):g} {edge}=1 td={td:.5g}",
+            f".meas tran tr_qn trig v(q_n) val={v * (0.8 if new else 0.2):g} {qn_edge}=1 td={td:.5g} "
+            f"targ v(q_n) val={v * (0.2 if new else 0.8):g} {qn_edge}=1 td={td:.5g}"]
+    r = _run(deck(model, corner, waves, t_edge + PERIOD / 2, meas, f"clk arc {edge} of {model.name}", cond=cond),
+             f"{model.name}-{corner.name}")
+    if r.rc != 0 or any(r[k] is None for k in ("t_clk", "t_q", "t_qn", "tr_q", "tr_qn")):
+        return None
+    return {"q": r["t_q"] - r["t_clk"], "qn": r["t_qn"] - r["t_clk"], "q_tran": r["tr_q"], "qn_tran": r["tr_qn"]}
+
+
+def async_arc(model: FFModel, corner: spice.Corner, pin: str, cond: Cond) -> dict | None:
+    """RESET_B (SET_B) falling -> Q falls (rises), Q_N the other way, with CLK low and Q at the
+    opposite value: delays and transitions."""
+    v = corner.vdd
+    new = 0 if pin == "RESET_B" else 1
+    t_a = 0.5e-9 + PERIOD
+    waves = {"CLK": (clock_edges(1), 0), "D": ([], 1 - new), pin: ([(t_a - RAMP / 2, 0), (t_a + 0.8e-9, 1)], 1)}
+    e, en = ("rise", "fall") if new else ("fall", "rise")
+    td = t_a - 0.2e-9
+    meas = [f".meas tran t_a when v({pin.lower()})={v / 2:g} fall=1 td={td:.5g}",
+            f".meas tran t_q when v(q)={v / 2:g} {e}=1 td={td:.5g}",
+            f".meas tran t_qn when v(q_n)={v / 2:g} {en}=1 td={td:.5g}",
+            f".meas tran tr_q trig v(q) val={v * (0.2 if new else 0.8):g} {e}=1 td={td:.5g} "
+            f"targ v(q) val={v * (0.8 if new else 0.2):g} {e}=1 td={td:.5g}",
+            f".meas tran tr_qn trig v(q_n) val={v * (0.8 if new else 0.2):g} {en}=1 td={td:.5g} "
+            f"targ v(q_n) val={v * (0.2 if new else 0.8):g} {en}=1 td={td:.5g}"]
+    r = _run(deck(model, corner, waves, t_a + 1.2e-9, meas, f"{pin} arc of {model.name}", cond=cond),
+             f"{model.name}-{corner.name}")
+    if r.rc != 0 or any(r[k] is None for k in ("t_a", "t_q", "t_qn", "tr_q", "tr_qn")):
+        return None
+    return {"q": r["t_q"] - r["t_a"], "qn": r["t_qn"] - r["t_a"], "q_tran": r["tr_q"], "qn_tran": r["tr_qn"]}
+
+
+def release(model: FFModel, corner: spice.Corner, pin: str, offset: float, cond: Cond = FO4) -> float | None:
+    """RESET_B (SET_B) held low, released `offset` before the CLK edge (negative: after it), D the
+    opposite value. Returns clk->Q if the edge loaded D, None if Q kept the forced value."""
+    v = corner.vdd
+    forced = 0 if pin == "RESET_B" else 1
+    t_edge = 0.5e-9 + PERIOD
+    waves = {"CLK": ([(t_edge - RAMP / 2, 1), (t_edge + PERIOD / 2 - RAMP / 2, 0)], 0), "D": ([], 1 - forced),
+             pin: ([(0.2e-9, 0), (t_edge - offset - RAMP / 2, 1)], 1)}
+    e = "fall" if forced else "rise"
+    td = t_edge - 0.2e-9
+    meas = [f".meas tran t_clk when v(clk)={v / 2:g} rise=1 td={td:.5g}",
+            f".meas tran t_q when v(q)={v / 2:g} {e}=1 td={td:.5g}",
+            f".meas tran q_end find v(q) at={t_edge + PERIOD / 2 - 0.05e-9:.5g}"]
+    r = _run(deck(model, corner, waves, t_edge + PERIOD / 2, meas, f"{pin} release of {model.name}", cond=cond),
+             f"{model.name}-{corner.name}")
+    if r.rc != 0 or r["t_clk"] is None:
+        raise RuntimeError(f"ngspice failed on {model.name} ({r.run_dir})")
+    loaded = r["q_end"] is not None and ((r["q_end"] > v / 2) != bool(forced))
+    if not loaded or r["t_q"] is None:
+        return None
+    return r["t_q"] - r["t_clk"]
+
+
+def recovery_time(model, corner, pin, cond: Cond = FO4) -> float:
+    nom = release(model, corner, pin, SETTLE, cond)
+    if nom is None:
+        return float("nan")
+    return _bisect(lambda o: (lambda d: d is not None and d <= GROWTH * nom)(release(model, corner, pin, o, cond)),
+                   -300e-12, 500e-12)
+
+
+def removal_time(model, corner, pin, cond: Cond = FO4) -> float:
+    """Smallest time the async pin must stay low after the CLK edge for the edge to be ignored."""
+    return _bisect(lambda h: release(model, corner, pin, -h, cond) is None, -300e-12, 500e-12)
+
+
+def pin_caps(model: FFModel, corner: spice.Corner) -> dict[str, float]:
+    """Input capacitance (F) of every input pin: charge from its source over a 0 -> VDD edge / VDD,
+    CLK held low (the other pins at their inactive values)."""
+    v = corner.vdd
+    ins = [p for p in model.pins if p not in ("Q", "Q_N", "VDD", "VSS")]
+    waves, meas, t = {}, [], 0.3e-9
+    windows = {}
+    for p in ins:
+        base = p[:-2] if p.endswith("_N") else p
+        if base in waves:
+            continue
+        init = INACTIVE.get(base, 0)
+        waves[base] = ([(t, 1 - init), (t + 0.6e-9, init)], init)
+        windows[base] = t
+        t += 1.2e-9
+    d = deck(model, corner, waves, t + 0.2e-9, [], f"pin capacitance of {model.name}")
+    for p in ins:
+        base = p[:-2] if p.endswith("_N") else p
+        t1 = windows[base]
+        meas.append(f".meas tran q_{p.lower()} integ i(V{p.lower()}) from={t1:.5g} to={t1 + 0.5e-9:.5g}")
+    d = d.replace("\n.end\n", "\n" + "\n".join(meas) + "\n.end\n")
+    r = _run(d, f"{model.name}-{corner.name}")
+    out = {}
+    for p in ins:
+        q = r[f"q_{p.lower()}"]
+        if q is None:
+            raise RuntimeError(f"pin capacitance run failed for {model.name} ({r.run_dir})")
+        out[p] = abs(q) / v
+    return out

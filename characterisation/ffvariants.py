@@ -26,7 +26,10 @@ def netlist(cell_file: Path, out: Path) -> Path:
 
 def variant(base: str, name: str, **sizes) -> ffbench.FFModel:
     """cells/seq/BASE.cell with its name and the given size keys replaced (None removes a key)."""
-    text = (REPO / "cells/seq" / f"{base}.cell").read_text()
+    src = REPO / "cells/seq" / f"{base}.cell"
+    if not src.exists():
+        src = REPO / "cells/seq/study" / f"{base}.cell"
+    text = src.read_text()
     lines = [ln for ln in text.splitlines()]
     keys = dict(sizes)
     out = []
