@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import hashlib
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -187,8 +188,15 @@ def deck(model: FFModel, corner: spice.Corner, waves: dict[str, tuple[list, int]
 
 
 def _run(d: str, tag: str) -> spice.Result:
+    """Run (or reuse) a deck. ngspice with the kit's OSDI models now and then stops at a source
+    breakpoint with "Timestep too small"; such a run is repeated once with a 5 ps maximum step."""
     h = hashlib.sha1(d.encode()).hexdigest()[:12]
-    return spice.run(d, spice.run_dir_for("ff", tag + "-" + h), "bench", reuse=True)
+    r = spice.run(d, spice.run_dir_for("ff", tag + "-" + h), "bench", reuse=True)
+    if r.rc != 0 and "Timestep too small" in r.log:
+        d2 = re.sub(r"^\.tran 2p (\S+)$", r".tran 2p \1 0 5p", d, flags=re.M)
+        if d2 != d:
+            r = spice.run(d2, spice.run_dir_for("ff", tag + "-" + h + "-tmax"), "bench", reuse=True)
+    return r
 
 
 # ------------------------------------------------------------------ clk->Q at one D->CLK offset
@@ -324,7 +332,16 @@ class FFResult:
 
 
 def measure_task(task) -> dict:
-    """One piece of the full measurement, for a process pool: (model, corner name, what, edge)."""
+    """One piece of the full measurement, for a process pool: (model, corner name, what, edge).
+    A failed simulation gives {"error": ...} (the report shows the entry as missing), not a crash."""
+    try:
+        return _measure_task(task)
+    except RuntimeError as e:
+        print(f"[ffbench] {e}", file=sys.stderr, flush=True)
+        return {"error": str(e)}
+
+
+def _measure_task(task) -> dict:
     model, cname, what, edge = task
     c = spice.CORNERS[cname]
     if what == "clkq":

@@ -57,6 +57,14 @@ def tasks_for(cell: str, cname: str) -> list[tuple]:
 
 
 def run_task(task):
+    try:
+        return _run_task(task)
+    except RuntimeError as e:
+        print(f"[ffchar] {task[:3]}: {e}", file=sys.stderr, flush=True)
+        return None
+
+
+def _run_task(task):
     cell, cname, kind, args = task
     m, c = model_for(cell), spice.CORNERS[cname]
     if kind == "clk":

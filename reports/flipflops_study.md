@@ -1,0 +1,35 @@
+# Flip-flop topology study (schematic, ngspice)
+Written by `python -m characterisation.ffstudy` (numbers: `reports/flipflops_study.json`). One bench for every candidate (characterisation/ffbench.py): CLK and D ideal sources with 18.6 ps 20-80 % edges (D_N, SI_N ... switch with their true pins), Q loaded by four sg13g2_inv_1 on their own supply, Q_N unloaded; clk->Q 50 %/50 %; setup and hold = the D->CLK offset (CLK->D for hold) at which clk->Q grows 10 %, the larger of D rising and falling; energy per cycle from every source (VDD, CLK, D pair) over 6 cycles of 2 ns at activity 0 (D constant) and 1 (Q toggles every cycle); leakage = VDD current x VDD in the four CLK/Q states. Kit cells: the kit's stdcell SPICE (with its ad/as/pd/ps); ours: the netlist stage's CDL with the same ad/as/pd/ps per device (W x 0.34 um). Schematic only: no layout exists yet, so no wire capacitance on either side. Typical: mos_tt 27 C 1.2 V; slow: mos_ss 125 C 1.08 V.
+
+## typ
+
+| candidate | kind | clk->Q rise / fall (ps) | setup (ps) | hold (ps) | clk->Q + setup (ps) | energy/cycle a=0 / a=1 (fJ) | leakage CLK0Q0 / CLK0Q1 / CLK1Q0 / CLK1Q1 (nW) | devices | total W (um) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | kit | 212 / 186 | 119 | -23 | **330** | 21.4 / 59.3 | 0.48 / 8.38 / 5.75 / 5.75 | 35 | – | 52.62 |
+| sg13g2_sdfbbp_1 | kit | 312 / 262 | 173 | -91 | **485** | 21.1 / 62.5 | 0.75 / 7.67 / 12.71 / 15.02 | 49 | – | 63.50 |
+| ms_base | ms | 335 / 447 | 306 | 28 | **753** | 8.3 / 110.1 | 13.49 / 14.07 / 13.89 / 14.03 | 26 | 17.2 | no layout |
+| ms_buf | ms | 154 / 318 | 216 | 49 | **534** | 10.6 / 77.6 | 19.32 / 19.55 / 18.71 / 18.90 | 30 | 26.28 | no layout |
+| sa_base | sa | 163 / 176 | -26 | 88 | **150** | 22.4 / 43.7 | 53.25 / 53.27 / 0.36 / 0.49 | 27 | 13.78 | no layout |
+| sa_sdff_base | sa | 230 / 233 | -43 | 133 | **190** | 28.1 / 50.4 | 166.13 / 164.57 / 0.34 / 0.44 | 28 | 15.3 | no layout |
+| sa_sdff_t15 | sa | 198 / 206 | -38 | 127 | **168** | 38.2 / 61.4 | 230.53 / 227.35 / 0.45 / 0.55 | 28 | 20.48 | no layout |
+| sa_sdff_t2 | sa | 175 / 186 | -34 | 109 | **153** | 46.3 / 69.3 | 344.75 / 337.48 / 0.45 / 0.55 | 28 | 23.98 | no layout |
+| sa_small | sa | 187 / 195 | -27 | 92 | **168** | 17.7 / 37.9 | 37.75 / 37.82 / 0.30 / 0.41 | 27 | 11.12 | no layout |
+| sa_t15 | sa | 140 / 154 | -22 | 87 | **132** | 30.5 / 52.5 | 75.51 / 75.45 / 0.49 / 0.63 | 27 | 18.72 | no layout |
+| sa_t2 | sa | 126 / 144 | -20 | 75 | **124** | 34.9 / 56.3 | 107.85 / 107.59 / 0.49 / 0.65 | 27 | 20.72 | no layout |
+
+## slow
+
+| candidate | kind | clk->Q rise / fall (ps) | setup (ps) | hold (ps) | clk->Q + setup (ps) | energy/cycle a=0 / a=1 (fJ) | leakage CLK0Q0 / CLK0Q1 / CLK1Q0 / CLK1Q1 (nW) | devices | total W (um) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | kit | 327 / 292 | 203 | -32 | **530** | 17.1 / 47.0 | 2.34 / 11.93 / 8.30 / 8.97 | 35 | – | 52.62 |
+| sg13g2_sdfbbp_1 | kit | 488 / 411 | 281 | -151 | **770** | 16.9 / 49.6 | 3.40 / 11.49 / 17.16 / 20.30 | 49 | – | 63.50 |
+| ms_base | ms | – / – | – | – | **–** | 6.7 / 38.2 | – | 26 | 17.2 | no layout |
+| ms_buf | ms | 242 / 510 | 359 | 86 | **870** | 8.5 / 64.2 | 1.66 / 2.06 / 21.40 / 21.87 | 30 | 26.28 | no layout |
+| sa_base | sa | 258 / 283 | -37 | 136 | **246** | 18.0 / 34.6 | 60.61 / 60.48 / 1.67 / 1.81 | 27 | 13.78 | no layout |
+| sa_sdff_base | sa | 368 / 377 | -63 | 202 | **314** | 22.5 / 39.9 | 187.90 / 184.90 / 1.51 / 1.53 | 28 | 15.3 | no layout |
+| sa_sdff_t15 | sa | 315 / 330 | -57 | 195 | **273** | 30.4 / 48.6 | 264.75 / 258.64 / 2.04 / 2.06 | 28 | 20.48 | no layout |
+| sa_sdff_t2 | sa | 275 / 296 | -50 | 166 | **246** | 37.0 / 55.0 | 404.68 / 390.35 / 2.04 / 2.06 | 28 | 23.98 | no layout |
+| sa_small | sa | 299 / 317 | -39 | 141 | **278** | 14.2 / 29.9 | 42.88 / 42.85 / 1.39 / 1.49 | 27 | 11.12 | no layout |
+| sa_t15 | sa | 220 / 246 | -34 | 132 | **212** | 24.5 / 41.6 | 86.98 / 86.66 / 2.35 / 2.56 | 27 | 18.72 | no layout |
+| sa_t2 | sa | 196 / 229 | -30 | 113 | **198** | 28.0 / 44.8 | 124.80 / 124.09 / 2.35 / 2.70 | 27 | 20.72 | no layout |
+
