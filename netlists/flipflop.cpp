@@ -20,10 +20,9 @@ std::string where(const CellSpec& s, const std::string& key) {
 
 int nm(double um) { return (int)std::lround(um * 1000.0); }
 
-// A literal of the latch: variable name (a letter for the synthesiser) and polarity.
-struct Lit { std::string var; bool neg; };
-struct Dev { Lit g; std::string d, s; int w; };
+}  // namespace
 
+namespace detail {
 // Exhaustive switch-network check of one latch: for every vector of its gate variables exactly one
 // of the outputs has a conducting path to VSS, and it is the true output exactly when f = 0.
 bool check_latch(const std::vector<Dev>& devs, const std::vector<std::string>& vars,
@@ -58,7 +57,11 @@ bool check_latch(const std::vector<Dev>& devs, const std::vector<std::string>& v
   }
   return true;
 }
+}  // namespace detail
 
+namespace {
+using detail::Dev;
+using detail::check_latch;
 
 // Topology sa: a precharged clocked DCVS stage (StrongARM sense amplifier) whose input pair is the
 // synthesised tree pair of NEXT, then a symmetric SR latch (Nikolic et al.).

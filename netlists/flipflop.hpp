@@ -11,9 +11,23 @@
 // output low, a SET-gated nMOS (in series with RESET_B) pulls the complement low. The whole
 // latch (core + peel) is then checked exhaustively as a switch network (check_latch).
 #pragma once
+#include <functional>
+#include <map>
+
 #include "netlists/netlist.hpp"
 
 namespace imslice::netlist {
+
+namespace detail {
+// A latch device: gate literal (variable letter, negated), drain, source, W (nm).
+struct Lit { std::string var; bool neg; };
+struct Dev { Lit g; std::string d, s; int w; };
+// Exhaustive switch-network check of one latch: for every vector of `vars` exactly one of q / qb has
+// a conducting path to VSS, and it is q exactly when f = 0. On failure *why names the vector.
+bool check_latch(const std::vector<Dev>& devs, const std::vector<std::string>& vars,
+                 const std::function<bool(const std::map<std::string, bool>&)>& f, const std::string& q,
+                 const std::string& qb, std::string* why);
+}  // namespace detail
 
 Netlist build_flipflop(const CellSpec& spec);
 

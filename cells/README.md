@@ -58,3 +58,24 @@ windows are tested in tests/test_dsl.py (netlists/dc_bench.py); see reports/layo
 | `array.gds` | every cell in two rows (row 1 mirrored about x, sharing VDD), end caps, a tap after every cell |
 | `array_flat.gds/.cdl` | the same, flat, pin labels renamed `r<row>_<cell>_<pin>`, for LVS |
 | `summary.json`, `signoff.json` | per-cell results (`layout/signoff_cells.py` writes the second) |
+
+## Flip-flops (`cells/seq/`, style `dcvs_ff`)
+
+`make cells` reads only `cells/*.cell`; the flip-flops live in `cells/seq/` because the layout engine
+cannot place a cell of 27-35 devices yet (reports/flipflops.md has the exact failure). `make ff-netlists`
+writes their CDL (`build/bin/imslice_netlist`); the study, Liberty and scan-register benches read them.
+`cells/seq/study/` holds study candidates that are not library cells (the master-slave form).
+
+| key | meaning |
+|---|---|
+| `function` | next state over the data inputs and `Q` (the present state, for edff): e.g. `(SE&SI)\|(!SE&D)` |
+| `inputs` | data inputs; each is the differential pair `X` / `X_N`. `CLK` is single-ended and always present |
+| `reset`, `set` | optional active-low asynchronous pins (`RESET_B`, `SET_B`); reset wins |
+| `topology` | `sa` (default): precharged clocked DCVS stage (StrongARM) whose tree pair the synthesiser makes from `function`, then a symmetric SR latch. `ms`: master-slave of two clocked static DCVS latches (`!CLK & NEXT \| CLK & M`, `CLK & M \| !CLK & S`, one local clock inverter) |
+| `wn`, `wp` | sa: tree nMOS, cross-coupled pMOS; ms: latch trees, latch pMOS |
+| `wt wxn wpre wsh wdn wdp wk wcn wcp wrs` | sa: tail, cross-coupled nMOS, precharge pMOS, always-on x1-x2 nMOS, SR-latch pull-down / pull-up, keepers, inverters n / p, async pull-downs (the series set pair is 2 x wrs) |
+| `wns wps wfoot wbn wbp` | ms: slave tree / pMOS, RESET_B/SET_B foot, output inverters (both or neither) |
+
+Pins (CDL order): data pairs, `CLK`, `RESET_B`, `SET_B`, `Q`, `Q_N`, `VDD`, `VSS`.
+Every latch of the ms form is checked exhaustively as a switch network (with the asynchronous peel)
+before its netlist is written; the sa form's trees pass the synthesiser's verifier.
