@@ -9,7 +9,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean ff-netlists ff-study ff-char scanreg
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean ff-netlists ff-study ff-char scanreg ff-layout-try
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -101,6 +101,9 @@ ff-char: build ## flip-flop Liberty (typ, slow) and Verilog from ngspice -> view
 	$(PY) -m views.liberty_ff --corner typ --out views/lib/imslice_ff_typ.lib
 	$(PY) -m views.liberty_ff --corner slow --out views/lib/imslice_ff_slow.lib
 	$(PY) -m views.verilog_ff --out views/lib/imslice_ff.v
+
+ff-layout-try: build ## try the layout engine on every flip-flop; the outcome (or exact failure) -> reports/flipflops_layout.md
+	$(PY) layout/try_flipflops.py
 
 scanreg: build ## 4-bit scan register (4 x sdff) beside 4 x sg13g2_sdfbbp_1: pattern and max shift frequency -> reports/scanreg.md
 	$(PY) -m demonstrators.scanreg --jobs $(JOBS)
