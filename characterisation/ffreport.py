@@ -123,3 +123,44 @@ dff_rs / sdff_rs was needed: at 0.74 um the set pulse left Q at 1.04 V (below 90
 Numbers are schematic (netlist stage, same ad/as/pd/ps convention as the kit's SPICE). Extracted numbers
 wait for the layouts.
 """
+
+
+def render_cells(data: dict, scan: dict | None) -> str:
+    """reports/flipflops.md: the six library flip-flops beside the kit's, targets, state."""
+    out = ["# Flip-flops (issue 10): state and numbers\n\n",
+           "The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a precharged clocked DCVS "
+           "stage whose tree pair the synthesiser makes from the cell's next-state function (scan mux, enable hold "
+           "path inside the tree), then a symmetric SR latch; RESET_B / SET_B act on the amplifier's outputs. "
+           "Why this topology and these sizes: `reports/flipflops_study.md`. Numbers below are **schematic** "
+           "(the layout engine cannot place them yet: `reports/flipflops_layout.md`), on the study's bench "
+           "(18.6 ps slews, Q loaded by four sg13g2_inv_1), kit cells on the same bench.\n"]
+    for cn in ("typ", "slow"):
+        out.append(f"\n## {cn}\n\n" + HEAD)
+        for kind in ("kit", "cell"):
+            for name, d in sorted(data.items()):
+                if d.get("kind") == kind:
+                    r = row(name, d, cn)
+                    if r:
+                        out.append(r[0] + "\n")
+    out.append("\n" + targets(data))
+    if scan:
+        out.append("\n## 4-bit scan register (schematic; `reports/scanreg.md`)\n\n"
+                   "| register | corner | pattern at 2 ns | max shift frequency (GHz) |\n|---|---|---|---|\n")
+        for k, r in sorted(scan.items()):
+            cell, cn = k.split("/")
+            f = "–" if r["fmax_hz"] is None else f"{r['fmax_hz'] / 1e9:.2f}"
+            out.append(f"| 4 x {cell} | {cn} | {'correct' if r['ok_2ns'] else 'WRONG'} | {f} |\n")
+    out.append("""
+## Done-when items of issue 10
+
+| item | state |
+|---|---|
+| six flip-flops and the register: kit DRC, kit LVS, Magic DRC | **not done**: no layout (engine: `reports/flipflops_layout.md`) |
+| table at typ and slow beside the kit's, extracted | schematic only (above); extracted waits for layouts |
+| targets: clk->Q + setup below the kit's | met at schematic level (above) |
+| area per bit <= 52.62 / 63.50 um2 | **not measured** (no layout) |
+| extracted register shifts the pattern at typ and slow, max shift frequency beside the kit's | schematic register does (above); extracted waits for layouts |
+| planted faults: SE/D swapped in sdff, SET_B/RESET_B swapped in dff_rs, missing clock inversion in the slave latch | caught, each for its named reason (`tests/test_flipflops.py`); the clock-inversion fault is planted in the master-slave form (`cells/seq/study/dff_r_ms.cell`): the chosen sa form has no slave clock |
+| Liberty arcs re-simulate within 10 % | one clk->Q and one setup entry per flip-flop, rotating over the tables, at typ (`views/check_resim_ff.py`); Liberty from schematic netlists |
+""")
+    return "".join(out)

@@ -94,6 +94,8 @@ def fj(x):
 def report(data: dict) -> None:
     from . import ffreport
     MD_OUT.write_text(ffreport.render(data))
+    scan = REPO / "reports/scanreg.json"
+    (REPO / "reports/flipflops.md").write_text(ffreport.render_cells(data, json.loads(scan.read_text()) if scan.exists() else None))
     print(f"[ffstudy] wrote {MD_OUT}", file=sys.stderr)
 
 

@@ -16,6 +16,12 @@ Written by `python -m characterisation.ffstudy` (numbers: `reports/flipflops_stu
 | sa_small | sa | 187 / 195 | -27 | 92 | **168** | 17.7 / 37.9 | 37.75 / 37.82 / 0.30 / 0.41 | 27 | 11.12 | no layout |
 | sa_t15 | sa | 140 / 154 | -22 | 87 | **132** | 30.5 / 52.5 | 75.51 / 75.45 / 0.49 / 0.63 | 27 | 18.72 | no layout |
 | sa_t2 | sa | 126 / 144 | -20 | 75 | **124** | 34.9 / 56.3 | 107.85 / 107.59 / 0.49 / 0.65 | 27 | 20.72 | no layout |
+| dff_r | cell | 163 / 176 | -26 | 88 | **150** | 22.4 / 43.7 | 53.25 / 53.27 / 0.36 / 0.49 | 27 | 13.78 | no layout |
+| dff_rs | cell | 179 / 170 | -26 | 98 | **153** | 22.4 / 44.7 | 53.32 / 53.50 / 0.44 / 0.51 | 31 | 17.44 | no layout |
+| dff_s | cell | 175 / 165 | -25 | 95 | **150** | 21.5 / 43.7 | 53.17 / 53.35 / 0.38 / 0.46 | 27 | 13.78 | no layout |
+| edff | cell | 234 / 230 | -43 | 134 | **191** | 28.1 / 51.6 | 153.12 / 151.70 / 0.36 / 0.46 | 28 | 15.3 | no layout |
+| sdff | cell | 230 / 233 | -43 | 133 | **190** | 28.1 / 50.4 | 166.13 / 164.57 / 0.34 / 0.44 | 28 | 15.3 | no layout |
+| sdff_rs | cell | 246 / 236 | -44 | 145 | **203** | 29.1 / 51.9 | 166.50 / 165.07 / 0.44 / 0.51 | 35 | 20.4 | no layout |
 
 ## slow
 
@@ -32,17 +38,23 @@ Written by `python -m characterisation.ffstudy` (numbers: `reports/flipflops_stu
 | sa_small | sa | 299 / 317 | -39 | 141 | **278** | 14.2 / 29.9 | 42.88 / 42.85 / 1.39 / 1.49 | 27 | 11.12 | no layout |
 | sa_t15 | sa | 220 / 246 | -34 | 132 | **212** | 24.5 / 41.6 | 86.98 / 86.66 / 2.35 / 2.56 | 27 | 18.72 | no layout |
 | sa_t2 | sa | 196 / 229 | -30 | 113 | **198** | 28.0 / 44.8 | 124.80 / 124.09 / 2.35 / 2.70 | 27 | 20.72 | no layout |
+| dff_r | cell | 258 / 283 | -37 | 136 | **246** | 18.0 / 34.6 | 60.61 / 60.48 / 1.67 / 1.81 | 27 | 13.78 | no layout |
+| dff_rs | cell | 286 / 273 | -37 | 155 | **249** | 18.0 / 35.4 | 61.08 / 61.23 / 2.15 / 1.97 | 31 | 17.44 | no layout |
+| dff_s | cell | 279 / 263 | -36 | 147 | **243** | 17.2 / 34.6 | 60.47 / 60.62 / 1.79 / 1.68 | 27 | 13.78 | no layout |
+| edff | cell | 375 / 372 | -63 | 204 | **312** | 22.5 / 40.8 | 173.42 / 171.27 / 1.51 / 1.53 | 28 | 15.3 | no layout |
+| sdff | cell | 368 / 377 | -63 | 202 | **314** | 22.5 / 39.9 | 187.90 / 184.90 / 1.51 / 1.53 | 28 | 15.3 | no layout |
+| sdff_rs | cell | 397 / 382 | -65 | 225 | **333** | 23.3 / 41.1 | 189.12 / 186.35 / 2.15 / 1.97 | 35 | 20.4 | no layout |
 
 ## Targets (issue 10)
 
 | figure | target | measured | met |
 |---|---|---|---|
-| dff_r clk->Q + setup, typ | below sg13g2_dfrbp_1's 330 ps | – | – |
-| dff_r clk->Q + setup, slow | below sg13g2_dfrbp_1's 530 ps | – | – |
-| sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | – | – |
-| sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | – | – |
-| sdff_rs clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | – | – |
-| sdff_rs clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | – | – |
+| dff_r clk->Q + setup, typ | below sg13g2_dfrbp_1's 330 ps | 150 ps | yes (schematic; extracted not yet) |
+| dff_r clk->Q + setup, slow | below sg13g2_dfrbp_1's 530 ps | 246 ps | yes (schematic; extracted not yet) |
+| sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 190 ps | yes (schematic; extracted not yet) |
+| sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 314 ps | yes (schematic; extracted not yet) |
+| sdff_rs clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 203 ps | yes (schematic; extracted not yet) |
+| sdff_rs clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 333 ps | yes (schematic; extracted not yet) |
 | dff_r area per bit | <= 52.62 um2 | no layout (the engine cannot place it yet) | NO (not measured) |
 | sdff area per bit | <= 63.50 um2 | no layout | NO (not measured) |
 
