@@ -41,6 +41,15 @@ The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a p
 | dff_r area per bit | <= 52.62 um2 | no layout (the engine cannot place it yet) | NO (not measured) |
 | sdff area per bit | <= 63.50 um2 | no layout | NO (not measured) |
 
+## 4-bit scan register (schematic; `reports/scanreg.md`)
+
+| register | corner | pattern at 2 ns | max shift frequency (GHz) |
+|---|---|---|---|
+| 4 x sdff | slow | correct | 1.66 |
+| 4 x sdff | typ | correct | 2.70 |
+| 4 x sg13g2_sdfbbp_1 | slow | correct | 1.35 |
+| 4 x sg13g2_sdfbbp_1 | typ | correct | 2.16 |
+
 ## Done-when items of issue 10
 
 | item | state |
