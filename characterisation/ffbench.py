@@ -17,6 +17,7 @@ Measured (all 50 % to 50 %):
 from __future__ import annotations
 
 import hashlib
+import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -191,11 +192,12 @@ def _run(d: str, tag: str) -> spice.Result:
     """Run (or reuse) a deck. ngspice with the kit's OSDI models now and then stops at a source
     breakpoint with "Timestep too small"; such a run is repeated once with a 5 ps maximum step."""
     h = hashlib.sha1(d.encode()).hexdigest()[:12]
-    r = spice.run(d, spice.run_dir_for("ff", tag + "-" + h), "bench", reuse=True)
+    reuse = os.environ.get("FF_REUSE", "1") == "1"   # FF_REUSE=0: run again even if this deck ran before
+    r = spice.run(d, spice.run_dir_for("ff", tag + "-" + h), "bench", reuse=reuse)
     if r.rc != 0 and "Timestep too small" in r.log:
         d2 = re.sub(r"^\.tran 2p (\S+)$", r".tran 2p \1 0 5p", d, flags=re.M)
         if d2 != d:
-            r = spice.run(d2, spice.run_dir_for("ff", tag + "-" + h + "-tmax"), "bench", reuse=True)
+            r = spice.run(d2, spice.run_dir_for("ff", tag + "-" + h + "-tmax"), "bench", reuse=reuse)
     return r
 
 

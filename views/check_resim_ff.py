@@ -80,8 +80,18 @@ def check_one(task) -> list[str]:
 
 
 def run(lib: Path, corner: str, jobs: int = 2, cells: list[str] | None = None) -> list[str]:
-    es = entries(Path(lib).read_text(), cells or ffchar.CELLS)
-    res = pool.run_all(check_one, [(e, corner) for e in es], jobs=jobs, label="resim_ff")
+    """Problems found (empty: every entry within 10 %). Every run is simulated afresh (FF_REUSE=0)."""
+    import os
+    old = os.environ.get("FF_REUSE")
+    os.environ["FF_REUSE"] = "0"
+    try:
+        es = entries(Path(lib).read_text(), cells or ffchar.CELLS)
+        res = pool.run_all(check_one, [(e, corner) for e in es], jobs=jobs, label="resim_ff")
+    finally:
+        if old is None:
+            os.environ.pop("FF_REUSE")
+        else:
+            os.environ["FF_REUSE"] = old
     return [b for r in res for b in r]
 
 
