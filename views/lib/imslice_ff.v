@@ -1,0 +1,165 @@
+// imslice flip-flops: behavioural models with specify (typ numbers). Do not edit.
+`timescale 1ns/1ps
+
+// dff_r: flip-flop (cells/seq/dff_r.cell), next state D; written by views/verilog_ff.py
+module dff_r (D, D_N, CLK, RESET_B, Q, Q_N);
+  input D, D_N, CLK, RESET_B;
+  output reg Q;
+  output Q_N;
+  assign Q_N = ~Q;
+  wire pairs_ok = (D_N === ~D);
+  wire next_q = D;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else Q <= pairs_ok ? next_q : 1'bx;
+  specify
+    (posedge CLK => (Q +: next_q)) = (0.169, 0.178);
+    (posedge CLK => (Q_N -: next_q)) = (0.181, 0.168);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.154, 0.154);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.170, 0.170);
+    $recovery(posedge RESET_B, posedge CLK, 0.161);
+    $removal(posedge RESET_B, posedge CLK, 0.000);
+    $setup(D, posedge CLK, 0.000);
+    $hold(posedge CLK, D, 0.088);
+    $setup(D_N, posedge CLK, 0.000);
+    $hold(posedge CLK, D_N, 0.088);
+  endspecify
+endmodule
+
+// dff_s: flip-flop (cells/seq/dff_s.cell), next state D; written by views/verilog_ff.py
+module dff_s (D, D_N, CLK, SET_B, Q, Q_N);
+  input D, D_N, CLK, SET_B;
+  output reg Q;
+  output Q_N;
+  assign Q_N = ~Q;
+  wire pairs_ok = (D_N === ~D);
+  wire next_q = D;
+  always @(posedge CLK or negedge SET_B)
+    if (!SET_B) Q <= 1'b1;
+    else Q <= pairs_ok ? next_q : 1'bx;
+  specify
+    (posedge CLK => (Q +: next_q)) = (0.181, 0.168);
+    (posedge CLK => (Q_N -: next_q)) = (0.169, 0.178);
+    (negedge SET_B => (Q +: 1'b1)) = (0.170, 0.170);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.154, 0.154);
+    $recovery(posedge SET_B, posedge CLK, 0.159);
+    $removal(posedge SET_B, posedge CLK, 0.000);
+    $setup(D, posedge CLK, 0.000);
+    $hold(posedge CLK, D, 0.095);
+    $setup(D_N, posedge CLK, 0.000);
+    $hold(posedge CLK, D_N, 0.095);
+  endspecify
+endmodule
+
+// dff_rs: flip-flop (cells/seq/dff_rs.cell), next state D; written by views/verilog_ff.py
+module dff_rs (D, D_N, CLK, RESET_B, SET_B, Q, Q_N);
+  input D, D_N, CLK, RESET_B, SET_B;
+  output reg Q;
+  output Q_N;
+  assign Q_N = ~Q;
+  wire pairs_ok = (D_N === ~D);
+  wire next_q = D;
+  always @(posedge CLK or negedge RESET_B or negedge SET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else if (!SET_B) Q <= 1'b1;
+    else Q <= pairs_ok ? next_q : 1'bx;
+  specify
+    (posedge CLK => (Q +: next_q)) = (0.186, 0.173);
+    (posedge CLK => (Q_N -: next_q)) = (0.175, 0.182);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.154, 0.154);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.170, 0.170);
+    $recovery(posedge RESET_B, posedge CLK, 0.166);
+    $removal(posedge RESET_B, posedge CLK, 0.000);
+    (negedge SET_B => (Q +: 1'b1)) = (0.178, 0.178);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.164, 0.164);
+    $recovery(posedge SET_B, posedge CLK, 0.183);
+    $removal(posedge SET_B, posedge CLK, 0.000);
+    $setup(D, posedge CLK, 0.000);
+    $hold(posedge CLK, D, 0.098);
+    $setup(D_N, posedge CLK, 0.000);
+    $hold(posedge CLK, D_N, 0.098);
+  endspecify
+endmodule
+
+// edff: flip-flop (cells/seq/edff.cell), next state (EN&D)|(!EN&Q); written by views/verilog_ff.py
+module edff (D, D_N, EN, EN_N, CLK, Q, Q_N);
+  input D, D_N, EN, EN_N, CLK;
+  output reg Q;
+  output Q_N;
+  assign Q_N = ~Q;
+  wire pairs_ok = (D_N === ~D) & (EN_N === ~EN);
+  wire next_q = (EN&D)|(~EN&Q);
+  always @(posedge CLK)
+    Q <= pairs_ok ? next_q : 1'bx;
+  specify
+    (posedge CLK => (Q +: next_q)) = (0.243, 0.230);
+    (posedge CLK => (Q_N -: next_q)) = (0.243, 0.230);
+    $setup(D, posedge CLK, 0.000);
+    $hold(posedge CLK, D, 0.134);
+    $setup(D_N, posedge CLK, 0.000);
+    $hold(posedge CLK, D_N, 0.134);
+    $setup(EN, posedge CLK, 0.000);
+    $hold(posedge CLK, EN, 0.121);
+    $setup(EN_N, posedge CLK, 0.000);
+    $hold(posedge CLK, EN_N, 0.121);
+  endspecify
+endmodule
+
+// sdff: flip-flop (cells/seq/sdff.cell), next state (SE&SI)|(!SE&D); written by views/verilog_ff.py
+module sdff (D, D_N, SI, SI_N, SE, SE_N, CLK, Q, Q_N);
+  input D, D_N, SI, SI_N, SE, SE_N, CLK;
+  output reg Q;
+  output Q_N;
+  assign Q_N = ~Q;
+  wire pairs_ok = (D_N === ~D) & (SI_N === ~SI) & (SE_N === ~SE);
+  wire next_q = (SE&SI)|(~SE&D);
+  always @(posedge CLK)
+    Q <= pairs_ok ? next_q : 1'bx;
+  specify
+    (posedge CLK => (Q +: next_q)) = (0.239, 0.235);
+    (posedge CLK => (Q_N -: next_q)) = (0.243, 0.229);
+    $setup(D, posedge CLK, 0.000);
+    $hold(posedge CLK, D, 0.133);
+    $setup(D_N, posedge CLK, 0.000);
+    $hold(posedge CLK, D_N, 0.133);
+    $setup(SI, posedge CLK, 0.000);
+    $hold(posedge CLK, SI, 0.133);
+    $setup(SI_N, posedge CLK, 0.000);
+    $hold(posedge CLK, SI_N, 0.133);
+  endspecify
+endmodule
+
+// sdff_rs: flip-flop (cells/seq/sdff_rs.cell), next state (SE&SI)|(!SE&D); written by views/verilog_ff.py
+module sdff_rs (D, D_N, SI, SI_N, SE, SE_N, CLK, RESET_B, SET_B, Q, Q_N);
+  input D, D_N, SI, SI_N, SE, SE_N, CLK, RESET_B, SET_B;
+  output reg Q;
+  output Q_N;
+  assign Q_N = ~Q;
+  wire pairs_ok = (D_N === ~D) & (SI_N === ~SI) & (SE_N === ~SE);
+  wire next_q = (SE&SI)|(~SE&D);
+  always @(posedge CLK or negedge RESET_B or negedge SET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else if (!SET_B) Q <= 1'b1;
+    else Q <= pairs_ok ? next_q : 1'bx;
+  specify
+    (posedge CLK => (Q +: next_q)) = (0.256, 0.238);
+    (posedge CLK => (Q_N -: next_q)) = (0.247, 0.244);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.154, 0.154);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.172, 0.172);
+    $recovery(posedge RESET_B, posedge CLK, 0.165);
+    $removal(posedge RESET_B, posedge CLK, 0.000);
+    (negedge SET_B => (Q +: 1'b1)) = (0.179, 0.179);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.165, 0.165);
+    $recovery(posedge SET_B, posedge CLK, 0.181);
+    $removal(posedge SET_B, posedge CLK, 0.000);
+    $setup(D, posedge CLK, 0.000);
+    $hold(posedge CLK, D, 0.145);
+    $setup(D_N, posedge CLK, 0.000);
+    $hold(posedge CLK, D_N, 0.145);
+    $setup(SI, posedge CLK, 0.000);
+    $hold(posedge CLK, SI, 0.145);
+    $setup(SI_N, posedge CLK, 0.000);
+    $hold(posedge CLK, SI_N, 0.145);
+  endspecify
+endmodule
+
