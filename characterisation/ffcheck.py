@@ -100,8 +100,10 @@ def check(model: ffbench.FFModel, cell_file: Path, corner: spice.Corner, period:
     for pin, phase in events:
         # before each event, load the opposite value with a clock edge where possible
         t_edge = t0 + k * period
-        ts = t_edge + (0.3e-9 if phase == "high" else period / 2 + 0.3e-9)
-        te = ts + 0.4e-9
+        # 0.8 ns pulses inside one 1 ns CLK phase: the slow corner needs them (SET_B while CLK high
+        # took 0.35 ns to bring Q past 0.76 V with four inverters on Q)
+        ts = t_edge + (0.1e-9 if phase == "high" else period / 2 + 0.1e-9)
+        te = ts + 0.8e-9
         pins = ["RESET_B", "SET_B"] if pin == "both" else [pin]
         for p in pins:
             async_edges[p] += [(ts, 0), (te, 1)]

@@ -45,7 +45,10 @@ def read_pattern(path: Path = PATTERN) -> tuple[list[int], list[int]]:
     return shift, par
 
 
-def deck(model: ffbench.FFModel, corner: spice.Corner, period: float, shift: list[int], par: list[int]) -> tuple[str, list]:
+def deck(model: ffbench.FFModel, corner: spice.Corner, period: float, shift: list[int], par: list[int],
+         want_par: list[int] | None = None) -> tuple[str, list]:
+    """Deck and expectations; want_par (default par) is what Q0..Q3 must read after the load (a
+    different want_par plants a fault in the expectation, to prove the comparison can fail)."""
     v = corner.vdd
     t0 = 0.2e-9 + period   # first rising edge: SI's first bit is set half a period before it
     n_shift = len(shift) + BITS          # shift the pattern in and all of it out of Q3
@@ -86,14 +89,14 @@ def deck(model: ffbench.FFModel, corner: spice.Corner, period: float, shift: lis
         if 0 <= j < len(shift):
             expect.append((f"q{BITS - 1}", t0 + (k + 1) * period - period * 0.05, shift[j], f"shift edge {k}: Q3"))
     for i in range(BITS):
-        expect.append((f"q{i}", t0 + (n_shift + 1) * period - period * 0.05, par[i], f"parallel load: Q{i}"))
+        expect.append((f"q{i}", t0 + (n_shift + 1) * period - period * 0.05, (want_par or par)[i], f"parallel load: Q{i}"))
     meas = [f".meas tran m{k} find v({net}) at={t:.5g}" for k, (net, t, _, _) in enumerate(expect)]
     lines.append(f".tran 2p {t0 + (n + 0.5) * period:.5g} 0 {min(10e-12, period / 20):.3g}")
     return "\n".join(lines + meas) + "\n.end\n", expect
 
 
-def shift_ok(model, corner, period, shift, par) -> tuple[bool, list[str]]:
-    d, expect = deck(model, corner, period, shift, par)
+def shift_ok(model, corner, period, shift, par, want_par=None) -> tuple[bool, list[str]]:
+    d, expect = deck(model, corner, period, shift, par, want_par)
     h = hashlib.sha1(d.encode()).hexdigest()[:12]
     r = spice.run(d, spice.run_dir_for("scanreg", f"{model.name}-{corner.name}-{h}"), "bench", reuse=True)
     if r.rc != 0:

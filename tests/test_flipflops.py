@@ -131,8 +131,8 @@ def test_scan_register_catches_a_wrong_pattern_bit():
     flipped[3] ^= 1
     _, want2 = scanreg.deck(ours, spice.CORNERS["typ"], 2e-9, flipped, parw)
     assert [e[2] for e in expect] != [e[2] for e in want2]
-    ok, bad = scanreg.shift_ok(ours, spice.CORNERS["typ"], 2e-9, shift, [1 - b for b in parw])
-    assert not ok and all(b.startswith("parallel load") for b in bad)
+    ok, bad = scanreg.shift_ok(ours, spice.CORNERS["typ"], 2e-9, shift, parw, want_par=[1 - b for b in parw])
+    assert not ok and len(bad) == 4 and all(b.startswith("parallel load") for b in bad), bad
 
 
 # ------------------------------------------------------------------ views
