@@ -131,6 +131,16 @@ def models() -> list[ffbench.FFModel]:
     return [ours, ffbench.kit_model("sg13g2_sdfbbp_1")]
 
 
+NOTE = """
+What limits our register (seen at typ: correct at 371 ps, at 360 ps Q3 still reads 0.67-0.70 V at the end of
+two cycles where it falls): the SR latch's drivers act only while CLK is high (sb / rb return to the
+precharged state when CLK falls), so a Q edge that has not finished by the falling CLK edge is completed by
+the 0.30 um keepers alone, too slowly for a four-inverter load. With 50 % duty the CLK-high phase must cover
+clk->Q plus most of Q's transition; the clk->Q + setup sum (190 ps at typ) is not the limit. Stronger keepers,
+or a clock with a longer high phase, would raise the frequency; neither is tried yet.
+"""
+
+
 def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=2)
@@ -152,6 +162,7 @@ def main() -> None:
         fmax = "–" if r["fmax_hz"] is None else f"{r['fmax_hz'] / 1e9:.2f}"
         status = "correct" if r["ok_2ns"] else "WRONG: " + "; ".join(r["fails"][:3])
         out.append(f"| 4 x {m.name} | {cn} | {status} | {tmin} | {fmax} |\n")
+    out.append(NOTE)
     (REPO / "reports/scanreg.md").write_text("".join(out))
     print("".join(out))
 
