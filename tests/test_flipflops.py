@@ -167,8 +167,9 @@ endmodule
     assert re.search(r"\$setup\(D, posedge CLK", out.read_text()) and "$recovery(posedge RESET_B" in out.read_text()
 
 
-def test_ff_liberty_resimulates_within_10_percent():
-    bad = check_resim_ff.run(LIB / "imslice_ff_typ.lib", "typ", JOBS)
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_ff_liberty_resimulates_within_10_percent(corner):
+    bad = check_resim_ff.run(LIB / f"imslice_ff_{corner}.lib", corner, JOBS)
     assert bad == [], bad
 
 

@@ -29,7 +29,7 @@ names is served).
 |---|---|---|
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
 | cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff, diff2cmos, vref_bias; tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
-| flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Schematic only (no layout yet): clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.39 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive and CLK-low leakage 10-50 x the kit's (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty `views/lib/imslice_ff_{typ,slow}.lib` from schematic netlists |
+| flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Schematic only (no layout yet): clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.39 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-145 ps at typ) and CLK-low leakage 53-190 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty `views/lib/imslice_ff_{typ,slow}.lib` from schematic netlists |
 | not yet built | | dsl_maj3 and DSL x2 (the router finds no single-row layout), a real x2 of dcvs_maj3 and dcvs_xor2 (needs folded devices), layouts of the flip-flops (mission step 4) and of the scan register |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |

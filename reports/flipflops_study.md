@@ -81,7 +81,7 @@ check reads Q = 0 after D = 1 was clocked). Buffering Q (ms_buf) halves clk->Q r
 
 **Why sa won.** Nothing fights during evaluation: the precharge devices are off when the tail turns on, and
 the cross-coupled pair amplifies the tree's differential current from the precharged state. The data only
-has to be valid when the tail turns on, so setup is negative (-20 to -43 ps); clk->Q is the sense
+has to be valid when the tail turns on, so setup is negative (-20 to -65 ps); clk->Q is the sense
 amplifier's resolution plus one SR-latch stage (Q rises from sb through one pMOS; Q falls one inverter
 later from rb). Scan, enable, set and reset cost no extra stage: the scan mux and the enable hold path are
 in the synthesised tree (SE/SE_N share the tree's branch points), the asynchronous pins act on sb/rb.
@@ -90,8 +90,8 @@ clk->Q + setup of sa_base is 150 ps against the kit's 330 ps at typ (246 against
 
 **What sa costs (said plainly).** Hold is positive (88 ps dff, 133 ps sdff at typ; the kit's is negative):
 the inputs must stay until the amplifier has resolved. Scan chains still work (clk->Q exceeds hold at both
-corners, reports/scanreg.md), but a hold margin must be kept. Leakage with CLK low is 40-350 nW against the
-kit's 0.5-8 nW: the clocked tail is off with almost the full supply across it while the precharged tree
+corners, reports/scanreg.md), but a hold margin must be kept. Leakage with CLK low is 38-405 nW (53-190 nW for
+the six cells) against the kit's 0.5-15 nW: the clocked tail is off with almost the full supply across it while the precharged tree
 conducts, and sg13_lv is the only device allowed; with CLK high it is 0.3-0.6 nW. Energy per cycle at
 activity 0 equals the kit's (the stage precharges every cycle), at activity 1 it is 26 % lower.
 
