@@ -189,3 +189,22 @@ def test_ff_resim_catches_a_halved_delay(tmp_path):
     p.write_text(bad_text)
     bad = check_resim_ff.run(p, "typ", JOBS, cells=["dff_r"])
     assert any("dff_r: clk->Q rise" in b for b in bad), bad
+
+
+# ------------------------------------------------------------------ committed report numbers
+def test_study_numbers_resimulate():
+    """One point of reports/flipflops_study.json re-simulated: clk->Q rise of dff_r and of the kit's dfrbp_1 (typ)."""
+    data = json.loads((REPO / "reports/flipflops_study.json").read_text())
+    for name, m in (("dff_r", model(SEQ / "dff_r.cell")), ("sg13g2_dfrbp_1", ffbench.kit_model("sg13g2_dfrbp_1"))):
+        want = data[name]["typ"]["clkq_rise"]
+        got = ffbench.clkq(m, spice.CORNERS["typ"], "rise")
+        assert got == pytest.approx(want, rel=0.02), (name, got, want)
+
+
+def test_scan_register_fmax_resimulates():
+    """reports/scanreg.json: ours shifts right at its reported shortest period and fails 3 % below it (typ)."""
+    r = json.loads((REPO / "reports/scanreg.json").read_text())["sdff/typ"]
+    shift, parw = scanreg.read_pattern()
+    ours = scanreg.models()[0]
+    assert scanreg.shift_ok(ours, spice.CORNERS["typ"], r["tmin_s"], shift, parw)[0]
+    assert not scanreg.shift_ok(ours, spice.CORNERS["typ"], 0.97 * r["tmin_s"], shift, parw)[0]
