@@ -19,17 +19,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from views.liberty import num  # noqa: E402
+from characterisation.ffcheck import cell_keys  # noqa: E402
 
 CELLS = ["dff_r", "dff_s", "dff_rs", "edff", "sdff", "sdff_rs"]
 
 
 def keys(cell: str) -> dict:
-    out = {}
-    for ln in (ROOT / "cells/seq" / f"{cell}.cell").read_text().splitlines():
-        w = ln.split("#")[0].split()
-        if w:
-            out[w[0]] = w[1:]
-    return out
+    """The flip-flop's description, read by the one Python reader of cells/seq (ffcheck.cell_keys)."""
+    return cell_keys(ROOT / "cells/seq" / f"{cell}.cell")
 
 
 def lib_function(expr: str) -> str:
