@@ -203,17 +203,21 @@ def _run(d: str, tag: str) -> spice.Result:
 
 # ------------------------------------------------------------------ clk->Q at one D->CLK offset
 def clkq(model: FFModel, corner: spice.Corner, edge: str, setup: float = SETTLE, hold: float | None = None,
-         cond: Cond = FO4, pin: str = "D", out: str = "q") -> float | None:
+         cond: Cond = FO4, pin: str = "D", out: str = "q", high: float | None = None) -> float | None:
     """clk->Q (s) of the `edge` ('rise': Q 0 -> 1, 'fall') at the second clock edge; D changes to the
     new value `setup` before that edge and (hold) back `hold` after it. None: Q did not change
-    or ended wrong. The first edge loads the opposite value."""
+    or ended wrong. The first edge loads the opposite value. high: CLK high time of the second pulse
+    (50 % to 50 %; default half the period)."""
     v = corner.vdd
     new = 1 if edge == "rise" else 0
     t_edge = 0.5e-9 + PERIOD                           # 50 % of the second rising CLK edge
     d_edges = [(t_edge - setup - RAMP / 2, new)]
     if hold is not None:
         d_edges.append((t_edge + hold - RAMP / 2, 1 - new))
-    waves = {"CLK": (clock_edges(2), 0), pin: (d_edges, 1 - new)}
+    ck = clock_edges(2)
+    if high is not None:
+        ck[-1] = (t_edge + high - RAMP / 2, 0)
+    waves = {"CLK": (ck, 0), pin: (d_edges, 1 - new)}
     if pin == "SI":
         waves["SE"] = ([], 1)
     if pin == "EN":   # D already new, Q holds the old value with EN = 0; EN rises `setup` before the edge
@@ -459,6 +463,16 @@ def recovery_time(model, corner, pin, cond: Cond = FO4) -> float:
 def removal_time(model, corner, pin, cond: Cond = FO4) -> float:
     """Smallest time the async pin must stay low after the CLK edge for the edge to be ignored."""
     return _bisect(lambda h: release(model, corner, pin, -h, cond) is None, -300e-12, 500e-12)
+
+
+def min_high(model: FFModel, corner: spice.Corner, edge: str, cond: Cond = FO4) -> float:
+    """Shortest CLK high time (50 % to 50 %) at which clk->Q has grown by at most 10 % and Q ends
+    right: the SR latch's drivers act only while CLK is high (sb, rb precharge when it falls)."""
+    nom = clkq(model, corner, edge, cond=cond)
+    if nom is None:
+        return float("nan")
+    return _bisect(lambda w: (lambda d: d is not None and d <= GROWTH * nom)(clkq(model, corner, edge, cond=cond, high=w)),
+                   40e-12, PERIOD / 2 - 50e-12)
 
 
 def pin_caps(model: FFModel, corner: spice.Corner) -> dict[str, float]:

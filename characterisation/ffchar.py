@@ -52,6 +52,7 @@ def tasks_for(cell: str, cname: str) -> list[tuple]:
             continue   # SE's constraint is not characterised (said in the Liberty): it selects SI over D
         for kind in ("setup", "hold"):
             t += [(cell, cname, kind, (p, e, s)) for e in ("rise", "fall") for s in SLEWS]
+    t += [(cell, cname, "minhigh", (e,)) for e in ("rise", "fall")]
     t += [(cell, cname, "caps", ()), (cell, cname, "leak", ())]
     return t
 
@@ -85,6 +86,8 @@ def _run_task(task):
             return float("nan")
         f = ffbench.setup_time if kind == "setup" else ffbench.hold_time
         return f(m, c, e, nom, cond=cond, pin=p)
+    if kind == "minhigh":
+        return ffbench.min_high(m, c, args[0])
     if kind == "caps":
         return ffbench.pin_caps(m, c)
     if kind == "leak":
@@ -128,6 +131,8 @@ def assemble(cell: str, cname: str, tasks: list, res: list) -> dict:
             p, e, s = args
             t = d["constraints"].setdefault(p, {}).setdefault(f"{kind}/{e}", [None] * len(SLEWS))
             t[SLEWS.index(s)] = ns(r)
+        elif kind == "minhigh":
+            d["constraints"].setdefault("CLK", {})[f"min_high/{args[0]}"] = ns(r)
         elif kind == "caps":
             d["caps_pf"] = {p: round(v * 1e12, 7) for p, v in r.items()}
         elif kind == "leak":
@@ -140,12 +145,13 @@ def main() -> None:
     ap.add_argument("--cells", default=",".join(CELLS))
     ap.add_argument("--corners", default="typ,slow")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--only", help="measure only this kind (e.g. minhigh) and update the existing JSON")
     a = ap.parse_args()
     cells, corners = a.cells.split(","), a.corners.split(",")
     tasks, spans = [], []
     for cell in cells:
         for cn in corners:
-            t = tasks_for(cell, cn)
+            t = [x for x in tasks_for(cell, cn) if not a.only or x[2] == a.only]
             spans.append((cell, cn, len(tasks), len(t)))
             tasks += t
     print(f"[ffchar] {len(cells)} cells x {len(corners)} corners: {len(tasks)} measurement tasks", file=sys.stderr)
@@ -154,6 +160,11 @@ def main() -> None:
     for cell, cn, s, n in spans:
         d = assemble(cell, cn, tasks[s:s + n], res[s:s + n])
         p = OUT / cn / f"{cell}.json"
+        if a.only:   # merge the new measurements into the existing data
+            old = json.loads(p.read_text())
+            for k, v in d["constraints"].items():
+                old["constraints"].setdefault(k, {}).update(v)
+            d = old
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(json.dumps(d, indent=1) + "\n")
         print(f"[ffchar] wrote {p}", file=sys.stderr)

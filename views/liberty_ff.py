@@ -7,6 +7,7 @@ comment say so; the numbers come from schematic netlists). Each cell has an ff (
 next_state is the cell's `function` (Q read as IQ), clocked_on CLK, clear "!RESET_B" / preset
 "!SET_B" (clear wins: clear_preset_var1 L, clear_preset_var2 H). Data pins X and X_N carry the same
 setup/hold tables (the pair switches together). SE has no constraint table (not characterised).
+CLK carries min_pulse_width_high: Q is driven only while CLK is high.
 """
 from __future__ import annotations
 
@@ -91,6 +92,10 @@ def cell_text(cell: str, d: dict) -> str:
         o.append(inpin(p, body))
         o.append(inpin(p + "_N", body))
     clk_body = f"{I}  clock : true;\n"
+    mh = d["constraints"].get("CLK", {})
+    if mh:   # the SR latch drives Q only while CLK is high
+        check_table(cell, "CLK min_pulse_width_high", [[mh["min_high/rise"], mh["min_high/fall"]]])
+        clk_body += f"{I}  min_pulse_width_high : {num(max(mh['min_high/rise'], mh['min_high/fall']))};\n"
     o.append(inpin("CLK", clk_body))
     for p in (reset, setp):
         if not p:

@@ -5,7 +5,8 @@
 Behaviour: Q loads the cell's `function` (Q = the present state) on the rising CLK edge; active-low
 RESET_B / SET_B act at once (reset wins); a data pair that is not complementary (X_N !== ~X) loads x.
 specify: CLK -> Q / Q_N and RESET_B / SET_B -> Q / Q_N delays (typ, 18.6 ps input slew, 10 fF),
-$setup / $hold of every characterised data pin (and its _N), $recovery / $removal of RESET_B / SET_B.
+$setup / $hold of every characterised data pin (and its _N), $recovery / $removal of RESET_B / SET_B,
+$width of the CLK high pulse.
 """
 from __future__ import annotations
 
@@ -71,6 +72,9 @@ def module(cell: str, d: dict | None) -> str:
             cons = d["constraints"][p]
             sp.append(f"    $recovery(posedge {p}, posedge CLK, {vc(cons['recovery'])});\n")
             sp.append(f"    $removal(posedge {p}, posedge CLK, {vc(cons['removal'])});\n")
+        mh = d["constraints"].get("CLK")
+        if mh:
+            sp.append(f"    $width(posedge CLK, {vc(max(mh['min_high/rise'], mh['min_high/fall']))});\n")
         for p in ins:
             cons = d["constraints"].get(p)
             if not cons:

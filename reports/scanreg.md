@@ -14,4 +14,6 @@ two cycles where it falls): the SR latch's drivers act only while CLK is high (s
 precharged state when CLK falls), so a Q edge that has not finished by the falling CLK edge is completed by
 the 0.30 um keepers alone, too slowly for a four-inverter load. With 50 % duty the CLK-high phase must cover
 clk->Q plus most of Q's transition; the clk->Q + setup sum (190 ps at typ) is not the limit. Stronger keepers,
-or a clock with a longer high phase, would raise the frequency; neither is tried yet.
+or a clock with a longer high phase, would raise the frequency; neither is tried yet. The Liberty says the
+same: sdff's CLK min_pulse_width_high is 191 ps at typ and 312 ps at slow (views/lib/imslice_ff_*.lib), about
+half of the shortest periods found here (371 / 603 ps).
