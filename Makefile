@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -131,6 +131,25 @@ chains-extracted: cells ## ten-stage chains after Magic extraction: DCVS (per ce
 
 sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)
+
+# ---- flip-flops (cells/seq: netlist stage only until the layout engine can place them) -----------
+ff-netlists: build ## CDL of every flip-flop in cells/seq into build/ffcells (no layout yet)
+	@mkdir -p $(BUILD)/ffcells; for f in cells/seq/*.cell; do $(BUILD)/bin/imslice_netlist $$f --out $(BUILD)/ffcells || exit 1; done
+
+ff-study: build ## flip-flop topology study, typ + slow, beside the kit's -> reports/flipflops_study.md (about 30 min on 2 cores)
+	$(PY) -m characterisation.ffstudy --jobs $(JOBS)
+
+ff-char: build ## flip-flop Liberty (typ, slow) and Verilog from ngspice -> views/chardata_ff, views/lib/imslice_ff_*.lib, imslice_ff.v
+	$(PY) -m characterisation.ffchar --jobs $(JOBS)
+	$(PY) -m views.liberty_ff --corner typ --out views/lib/imslice_ff_typ.lib
+	$(PY) -m views.liberty_ff --corner slow --out views/lib/imslice_ff_slow.lib
+	$(PY) -m views.verilog_ff --out views/lib/imslice_ff.v
+
+ff-layout-try: build ## try the layout engine on every flip-flop; the outcome (or exact failure) -> reports/flipflops_layout.md
+	$(PY) layout/try_flipflops.py
+
+scanreg: build ## 4-bit scan register (4 x sdff) beside 4 x sg13g2_sdfbbp_1: pattern and max shift frequency -> reports/scanreg.md
+	$(PY) -m demonstrators.scanreg --jobs $(JOBS)
 
 bench: build ## benchmarks (speed ratios side by side), written to reports/
 	@for b in bench/*.sh; do [ -f $$b ] && bash $$b; done; true

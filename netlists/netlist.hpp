@@ -23,6 +23,9 @@ struct CellSpec {
   std::string engine = "v1";
   double rlimit = 0;                   // 0: the engine's default
   std::map<std::string, int> line_of;  // key -> line number, for error messages
+  // dcvs_ff (flipflop.hpp): active-low asynchronous pins, optional sizes wns wps wfoot wcn wcp wbn wbp
+  std::string reset, set, topology = "sa";  // dcvs_ff topology: sa (sense amplifier + SR latch) | ms (master-slave)
+  std::map<std::string, double> sizes;
 };
 
 // Throws CellError "FILE:LINE: CELL: message" on any malformed or missing entry.
