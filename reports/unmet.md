@@ -23,11 +23,11 @@ at its end; `make release` refuses while it has a row.
 | dsl.vref_half.dsl_xor2_x1.typ | 12 | dsl_xor2_x1 passes every vector at Vref = VDD/2 (0.60 V), typ, schematic DC | == yes | NO (6 failures) | reports/layout.md | DSL high level is about Vref - Vthn: too low at VDD/2 to turn the next load's pMOS off |
 | dsl.vref_half.dsl_xor2_x1.slow | 12 | dsl_xor2_x1 passes every vector at Vref = VDD/2 (0.54 V), slow, schematic DC | == yes | NO (10 failures) | reports/layout.md | DSL high level is about Vref - Vthn: too low at VDD/2 to turn the next load's pMOS off |
 | cells.flipflops | 10 | the six DCVS flip-flops exist: dff_r, dff_s, dff_rs, edff, sdff, sdff_rs | == 6 cells | 0 cells | reports/flipflops.md | issue 10 |
-| ff.dff_r.clkq_setup.typ | 10 | dff_r clk->Q + setup below sg13g2_dfrbp_1's, typ, extracted, same bench | < (not measured: reports/flipflops.md missing) | not measured | reports/flipflops.md | issue 10: no flip-flop yet |
+| ff.dff_r.clkq_setup.typ | 10 | dff_r clk->Q + setup below sg13g2_dfrbp_1's, typ, extracted, same bench | < (not measured: reports/flipflops_extracted.md missing) | not measured | reports/flipflops.md | schematic only so far (reports/flipflops.md, typ): 150 ps beside 330 ps; no layout yet, so no extracted figure |
 | ff.dff_r.area | 10 | dff_r area per bit at most sg13g2_dfrbp_1's LEF area | <= 52.62 um2 | not measured: cells/dff_r.cell missing | reports/layout.md | issue 10: no flip-flop yet (the row appears in reports/layout.md once the cell exists) |
-| ff.sdff.clkq_setup.typ | 10 | sdff clk->Q + setup below sg13g2_sdfbbp_1's, typ, extracted, same bench | < (not measured: reports/flipflops.md missing) | not measured | reports/flipflops.md | issue 10: no flip-flop yet |
+| ff.sdff.clkq_setup.typ | 10 | sdff clk->Q + setup below sg13g2_sdfbbp_1's, typ, extracted, same bench | < (not measured: reports/flipflops_extracted.md missing) | not measured | reports/flipflops.md | schematic only so far (reports/flipflops.md, typ): 190 ps beside 485 ps; no layout yet, so no extracted figure |
 | ff.sdff.area | 10 | sdff area per bit at most sg13g2_sdfbbp_1's LEF area | <= 63.5 um2 | not measured: cells/sdff.cell missing | reports/layout.md | issue 10: no flip-flop yet (the row appears in reports/layout.md once the cell exists) |
-| scanreg.shift | 10 | extracted 4-bit scan register shifts the pattern of tests/cases at typ and slow | == 1 report | 0 report | reports/scan_register.md | issue 10 |
+| scanreg.shift | 10 | extracted 4-bit scan register shifts the pattern of tests/cases at typ and slow | == 1 report | 0 report | reports/scanreg.md | the schematic register shifts and loads correctly at typ and slow (reports/scanreg.md); no layout yet |
 | carry.cin_cout.typ | 11 | 8-bit clocked DCVS carry slice cin->cout per bit below the kit-cell adder's, typ, extracted | < (not measured: reports/carry.md missing) | not measured | reports/carry.md | issue 11: no clocked cell yet |
 | chain.dsl.extracted | 12 | extracted ten-stage DSL NAND row at its fastest Vref against the sg13g2_nand2_1 chain, t_d ratio, typ | <= 1 ratio | 4.211 ratio | reports/chains_extracted.md | DSL row 1.335 ns against 0.317 ns; the kit chain in that report is not extracted the same way yet |
 | cells.clocked | 11 | clocked (precharged) DCVS nand2, xor2, maj3 exist (x1) | == 3 cells | 0 cells | reports/carry.md | issue 11 (cell names cdcvs_*: adjust the row to the names chosen) |
