@@ -137,12 +137,16 @@ def test_release_goes_ahead_on_an_empty_list(tmp_path):
 
 
 def test_fault_a_missing_row_appears(tmp_path):
-    """A DSL row lands in the extracted chain report: the 'not yet in the report' figure is met, and the
-    list is untrue until it comes off."""
+    """A figure that waits for a row (has_row): while the row is missing the figure is rightly listed; a
+    planted row makes it met, and the list is untrue until it comes off."""
+    fig = {"id": "probe.dsl_row", "issue": 14, "description": "a DSL row in the extracted chain table",
+           "unit": "rows", "compare": "==", "target": 1, "report": "reports/chains_extracted.md", "unmet": True,
+           "measured": {"has_row": {"table": "reports/chains_extracted.md", "row": {"corner": "typ", "style": "dsl"}}}}
     root = _copy_root(tmp_path)
+    assert t.problems(_figs() + [fig], root) == []          # control: row missing, figure listed
     md = root / "reports/chains_extracted.md"
     txt = md.read_text()
     row = next(l for l in txt.splitlines() if l.startswith("| typ | dcvs |"))
     md.write_text(txt.replace(row, row + "\n" + row.replace("| typ | dcvs |", "| typ | dsl |", 1), 1))
-    (p,) = t.problems(_figs(), root)
-    assert p.startswith("figure chain.dsl.extracted: is listed as unmet but is met"), p
+    (p,) = t.problems(_figs() + [fig], root)
+    assert p.startswith("figure probe.dsl_row: is listed as unmet but is met"), p
