@@ -1,4 +1,5 @@
 #include "netlists/netlist.hpp"
+#include "netlists/interface_cells.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -55,6 +56,7 @@ CellSpec read_cell(const std::string& path) {
     } else if (k == "style") {
       s.style = w[1];
       static const std::set<std::string> ok{"dcvs", "dsl", "dsl_load", "cmos2diff", "diff2cmos", "vref_bias",
+                                            "cmos2dcvs", "dcvs_buf",
                                             "tap", "fill", "endcap_left", "endcap_right"};
       if (!ok.count(s.style) || w.size() != 2) throw CellError(where(s, ln) + "unknown style '" + w[1] + "'");
     } else if (k == "function") {
@@ -73,6 +75,8 @@ CellSpec read_cell(const std::string& path) {
       s.wn = num(ln, w);
     } else if (k == "wp") {
       s.wp = num(ln, w);
+    } else if (k == "fingers") {
+      s.fingers = (int)num(ln, w);
     } else if (k == "columns") {
       s.columns = (int)num(ln, w);
     } else if (k == "route_budget_s") {
@@ -97,7 +101,9 @@ CellSpec read_cell(const std::string& path) {
       {"dsl_load", {"inputs", "outputs", "wn", "wp"}},
       {"cmos2diff", {"inputs", "outputs", "wn", "wp"}},
       {"diff2cmos", {"inputs", "outputs", "wn", "wp"}},
-      {"vref_bias", {"wn", "wp"}}};
+      {"vref_bias", {"wn", "wp"}},
+      {"cmos2dcvs", {"inputs", "outputs", "wn", "wp"}},
+      {"dcvs_buf", {"inputs", "outputs", "wn", "wp", "fingers"}}};
   static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s"};
   auto it = needs.find(s.style);
   if (it != needs.end()) {
@@ -105,7 +111,8 @@ CellSpec read_cell(const std::string& path) {
     for (auto& [k, ln] : s.line_of)
       if (!common.count(k) && std::find(it->second.begin(), it->second.end(), k) == it->second.end())
         throw CellError(where(s, ln) + "style " + s.style + " does not use '" + k + "'");
-    if ((s.style == "dsl_load" || s.style == "cmos2diff" || s.style == "diff2cmos") && s.inputs.size() != 1)
+    if ((s.style == "dsl_load" || s.style == "cmos2diff" || s.style == "diff2cmos" || is_interface_style(s.style)) &&
+        s.inputs.size() != 1)
       throw CellError(where(s, s.line_of["inputs"]) + "style " + s.style + " takes exactly one input");
     // W must hold one contact: Cnt.a plus Cnt.c on both sides.
     double wmin = tech::rule("Cnt.a") + 2 * tech::rule("Cnt.c");
@@ -150,9 +157,14 @@ Netlist build_netlist(const CellSpec& s) {
   Netlist n;
   n.name = s.name;
   const std::string& st = s.style;
-  if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias")
+  if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias" &&
+      !is_interface_style(st))
     return n;  // tap/fill/endcap: no devices
   int wn = to_nm(s.wn), wp = to_nm(s.wp), wc = wn;  // one nMOS W per row: cascodes as wide as the tree
+  if (is_interface_style(st)) {  // netlists/interface_cells.cpp
+    build_interface(s, n, wn, wp);
+    return n;
+  }
   auto dev = [&](const std::string& name, bool pm, const std::string& g, const std::string& d, const std::string& src, int w) {
     n.devices.push_back({name, pm, g, d, src, w});
   };

@@ -1,6 +1,6 @@
 // Cell description (cells/*.cell) -> transistor netlist -> CDL.
 // A cell file is a list of "key value..." lines; '#' starts a comment. Keys:
-//   name NAME | style dcvs|dsl|dsl_load|cmos2diff|diff2cmos|vref_bias|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
+//   name NAME | style dcvs|dsl|dsl_load|cmos2diff|diff2cmos|cmos2dcvs|dcvs_buf|vref_bias|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
 //   inputs A B ... (each input X gives the differential pin pair X, X_N) | outputs Y Y_N
 //   drive N | wn UM (nMOS tree W) | wp UM (pMOS latch W) | columns N (tap/fill/endcap width)
 //   method kmap|tabular|disjoint | budget_s S (z3 placement budget) | route_budget_s S (z3 router)
@@ -17,7 +17,7 @@ struct CellError : std::runtime_error { using std::runtime_error::runtime_error;
 struct CellSpec {
   std::string file, name, style, function, method = "kmap";
   std::vector<std::string> inputs, outputs;
-  int drive = 1, columns = 0;
+  int drive = 1, columns = 0, fingers = 1;  // fingers: parallel devices per device (dcvs_buf)
   double wn = 0, wp = 0, budget_s = 20, route_budget_s = 30;
   std::map<std::string, int> line_of;  // key -> line number, for error messages
 };
