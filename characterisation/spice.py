@@ -34,6 +34,8 @@ class Corner:
 CORNERS = {
     "typ": Corner("typ", "mos_tt", 27.0, 1.2),
     "slow": Corner("slow", "mos_ss", 125.0, 1.08),
+    # fast: as the kit's fast_1p32V_m40C Liberty (mos_ff, -40 C, 1.32 V)
+    "fast": Corner("fast", "mos_ff", -40.0, 1.32),
 }
 # Skewed corner for the DCVS latch fight only (slow nMOS tree against fast pMOS latch), hot and
 # low supply as the slow corner: used for the latch failure ratio, not for timing.

@@ -30,6 +30,9 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from tech import tech  # noqa: E402
+sys.path.insert(0, str(REPO / "flow"))
+import block_checks as checks  # noqa: E402
+import block_sim  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
@@ -39,7 +42,7 @@ TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 OPENROAD = shutil.which("openroad") or "/usr/local/bin/openroad"
 STA = shutil.which("sta") or "/usr/local/bin/sta"
 KLAYOUT = shutil.which("klayout") or "/usr/local/bin/klayout"
-CORNERS = ("typ", "slow")
+CORNERS = ("typ", "slow", "fast")  # fast: mos_ff, -40 C, 1.32 V (the kit's fast_1p32V_m40C)
 
 T0 = time.time()
 
@@ -163,15 +166,31 @@ def write_cdl(top, ports, insts, cells_dir, out):
 # OpenROAD
 
 def floorplan(insts, sizes, rows, util):
+    """Core from the netlist's cell area (at utilisation util) and its widest cell: rows (when not
+    given) make the core about square; then columns are added until the gap between two taps
+    (one tap per tap.max.spacing, the same columns in every row) and next to an end cap holds the
+    widest cell with a column to spare (else detailed placement fails, DPL-0036)."""
     pitch = tech.template("column.pitch")
     row_h = tech.template("slice.height")
     area = sum(sizes[c][0] * sizes[c][1] for c, _, _ in insts)
+    widest = max(sizes[c][0] for c, _, _ in insts)
+    if not rows:
+        rows = max(2, round(math.sqrt(area / util) / row_h))
     cols = math.ceil(area / util / (rows * row_h) / pitch)
+    tap_w = sizes["tap"][0]
+    cap_w = max(sizes["endcap_left"][0], sizes["endcap_right"][0])
+    while True:
+        core_w = cols * pitch
+        ntap = math.ceil(core_w / tech.template("tap.max.spacing"))
+        end_seg = core_w / ntap / 2 - tap_w / 2 - cap_w  # between the end cap and the first tap
+        if end_seg >= widest + pitch:
+            break
+        cols += 1
     core_w = round(cols * pitch, 3)
     # margin for the core ring: a whole number of columns that is also a whole number of
     # 0.42 tracks and of rows (10.08 um = 21 x 0.48 = 24 x 0.42 = 2 x 5.04)
     unit = row_h * 2
-    return core_w, round(rows * row_h, 3), unit, area
+    return core_w, round(rows * row_h, 3), unit, area, rows, widest
 
 
 def params_tcl(a, v, out, core_w, core_h, margin, fault, stop_pg=False):
@@ -184,6 +203,7 @@ def params_tcl(a, v, out, core_w, core_h, margin, fault, stop_pg=False):
         "top": a.top, "tech_lef": TECH_LEF, "site_lef": v / "imslice_site.lef", "cell_lef": v / "imslice.lef",
         "lib_typ": v / "imslice_typ.lib", "verilog": Path(a.netlist).resolve(), "out": out,
         "site": t("site.name"), "row_h": row_h, "rows": a.rows,
+        "has_vref": 1 if a.has_vref else 0, "pg_nets": "VDD VSS VREF" if a.has_vref else "VDD VSS",
         "core_w": core_w, "core_h": core_h, "margin": margin,
         "die_w": round(core_w + 2 * margin, 3), "die_h": round(core_h + 2 * margin, 3),
         "grid_layers": "Metal1 Metal2 Metal3 Metal4 Metal5", "kit_track_layers": "TopMetal1 TopMetal2",
@@ -233,9 +253,10 @@ def openroad(out, reuse=False):
     res = {"rc": rc}
     m = re.search(r"^ROUTE_DRC (\d+)", text, re.M)
     res["route_drc"] = int(m.group(1)) if m else None
+    nets = ("VDD", "VSS", "VREF") if re.search(r"^PGCHECK\S* VREF", text, re.M) else ("VDD", "VSS")
     res["pg"] = {n: ("PASS" if re.search(rf"^PGCHECK\S* {n} PASS", text, re.M)
                      and not re.search(rf"^PGCHECK\S* {n} FAIL", text, re.M) else "FAIL")
-                 for n in ("VDD", "VSS", "VREF")}
+                 for n in nets}
     if "PGCHECK_ROUTED" not in text and "stopped after the power grid check" not in text:
         res["pg"] = {n: "FAIL" for n in res["pg"]}  # the routed design was never checked
     res["pg_msgs"] = re.findall(r"^PGCHECK\S* \S+ FAIL.*$", text, re.M)
@@ -275,8 +296,14 @@ def sta(out, top, v, corner, spef, period=10.0):
     warn = [l for l in text.splitlines() if re.search(r"warning|error|black box|not found|unknown", l, re.I)]
     wns = re.search(r"^worst slack max (\S+)", text, re.M)
     arr = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
-    return {"rc": rc, "warnings": warn, "wns": float(wns.group(1)) if wns else None,
-            "arrival": float(arr.group(1)) if arr else None, "period": period}
+    wns_v = float(wns.group(1)) if wns else None
+    # a block with no timed path ("No paths found", worst slack INF) is a failure, not a pass
+    no_paths = "No paths found" in text or arr is None or wns_v is None or math.isinf(wns_v)
+    start = re.search(r"^Startpoint: (\S+)", text, re.M)
+    end = re.search(r"^Endpoint: (\S+)", text, re.M)
+    return {"rc": rc, "warnings": warn, "wns": None if wns_v is None or math.isinf(wns_v) else wns_v,
+            "arrival": float(arr.group(1)) if arr else None, "period": period, "no_paths": no_paths,
+            "path": f"{start.group(1)} -> {end.group(1)}" if start and end else None}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -299,7 +326,7 @@ def merge(out, top, gds_list, lefs):
     return gds
 
 
-def label(gds, out_gds, top, defpath, fault=None):
+def label(gds, out_gds, top, defpath, fault=None, flat=True):
     """Top-level net names for LVS: every IO pin's name on its pin layer's text datatype, and
     VDD/VSS/VREF on one of their special wires (from the routed DEF)."""
     import klayout.db as kdb
@@ -356,7 +383,10 @@ def label(gds, out_gds, top, defpath, fault=None):
         li = ly.layer(*tech.layer("Metal2"))
         cell.shapes(li).insert(kdb.DBox(1.0, 1.0, 1.2, 3.0))
         cell.shapes(li).insert(kdb.DBox(1.3, 1.0, 1.5, 3.0))
-    # flat top cell for LVS: the cells' rails and wells join only across instances
+    if not flat:  # hierarchical: the cells stay subcircuits with their own pin labels
+        ly.write(str(out_gds))
+        return n
+    # flat top cell (extraction for simulation): the cells' rails and wells join only across instances
     for c in ly.each_cell():
         if c.cell_index() != cell.cell_index():
             for li in ly.layer_indexes():
@@ -393,66 +423,80 @@ def render_png(gds, top, png, max_px=900):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--netlist", default=str(REPO / "tests/cases/block_mixed.v"),
-                    help="block_mixed.v uses every cell (DCVS, DSL, interface, Vref bias); block_adder8.v the DCVS cells")
+                    help="any structural Verilog netlist of library cells (block_mixed.v uses every cell)")
     ap.add_argument("--top", default=None)
     ap.add_argument("--cells", default=str(REPO / "build/cells"))
     ap.add_argument("--views", default=str(REPO / "views/lib") if (REPO / "views/lib/imslice.lef").is_file()
                     else "build", help="directory of imslice.lef/imslice_site.lef/imslice_<corner>.lib, "
                     "or 'build' to regenerate them from build/cells into --out/views")
-    ap.add_argument("--out", default=str(REPO / "build/block"))
-    ap.add_argument("--rows", type=int, default=6)
+    ap.add_argument("--out", default=None, help="default build/block/<top>")
+    ap.add_argument("--rows", type=int, default=0, help="rows (0: from the cell area, about square)")
     ap.add_argument("--util", type=float, default=0.5)
     ap.add_argument("--report", default=None, help="write the Markdown report (and PNG beside it)")
     ap.add_argument("--skip-signoff", action="store_true")
+    ap.add_argument("--vectors", default=None, help="vector file for the post-layout simulation "
+                    "(default: the netlist's name with .vec, when it exists)")
+    ap.add_argument("--sim-corners", nargs="*", default=["typ", "slow"])
     ap.add_argument("--note", default="", help="a sentence added to the report (e.g. where the inputs came from)")
     ap.add_argument("--stop-after-pg", action="store_true", help="stop after the power-grid check (tests)")
     ap.add_argument("--reuse", action="store_true", help="keep the routed result of an earlier run in --out")
-    ap.add_argument("--fault", choices=("vref_off", "vref_float", "cut_net", "m2_short_gap"))
+    ap.add_argument("--fault", choices=("vref_off", "vref_float", "cut_net", "m2_short_gap", "tap_shift"))
     a = ap.parse_args(argv)
-    out = Path(a.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    res = {"fault": a.fault, "note": a.note}
+    res = {"fault": a.fault, "note": a.note, "netlist": _rel(Path(a.netlist).resolve())}
+    out = None
     try:
         top, ports, insts = parse_netlist(a.netlist)
         a.top = a.top or top
+        out = Path(a.out or REPO / "build/block" / a.top).resolve()
+        out.mkdir(parents=True, exist_ok=True)
+        res["top"] = a.top
         log(f"netlist {a.netlist}: {len(insts)} instances, {len(ports)} ports")
         bad = check_pairs_true_to_true(insts)
         if bad:
             raise FlowError("pairs not wired true to true: " + "; ".join(bad))
         if a.views == "build":
             v = out / "views"
-            log("views (LEF, site LEF, Liberty typ/slow) regenerated into " + str(v))
+            log("views (LEF, site LEF, Liberty typ/slow/fast) regenerated into " + str(v))
             build_views(a.cells, v)
         else:
             v = Path(a.views).resolve()
-            log(f"views: {v} (committed LEF, site LEF, Liberty typ/slow)")
-        res["views"] = str(v.relative_to(REPO)) if v.is_relative_to(REPO) else str(v)
+            log(f"views: {v} (committed LEF, site LEF, Liberty)")
+        res["views"] = _rel(v)
         cd = Path(a.cells).resolve()
-        res["cells"] = str(cd.relative_to(REPO)) if cd.is_relative_to(REPO) else str(cd)
-        sizes, classes = lef_sizes((v / "imslice.lef").read_text())
-        missing_gds = [c for c in sizes if not (Path(a.cells) / f"{c}.gds").is_file()]
+        res["cells"] = _rel(cd)
+        lef_text = (v / "imslice.lef").read_text()
+        sizes, classes = lef_sizes(lef_text)
+        used = sorted({c for c, _, _ in insts})
+        unknown = [c for c in used if c not in sizes]
+        if unknown:
+            raise FlowError(f"{a.netlist}: cells {unknown} are not in the library ({v / 'imslice.lef'})")
+        missing_gds = [c for c in set(used) | {"tap", "endcap_left", "endcap_right", "fill_1", "fill_2", "fill_4"}
+                       if not (Path(a.cells) / f"{c}.gds").is_file()]
         if missing_gds:
-            raise FlowError(f"no GDS in {a.cells} for {missing_gds} (run `make cells`)")
-        logic = sorted(c for c, k in classes.items() if k == "CORE")
-        res["unused_cells"] = sorted(set(logic) - {c for c, _, _ in insts})
+            raise FlowError(f"no GDS in {a.cells} for {sorted(missing_gds)} (run `make cells`)")
         res["cells_without_views"] = sorted(set(library_cells(REPO / "cells")) - set(sizes))
-        if res["cells_without_views"]:
-            log(f"described cells not in the views yet (not in this block): {res['cells_without_views']}")
-        core_w, core_h, margin, area = floorplan(insts, sizes, a.rows, a.util)
-        P = params_tcl(a, v, out, core_w, core_h, margin, a.fault, a.stop_after_pg)
-        vref_pins = [c for c in sizes if re.search(rf"MACRO {c}\b.*?PIN VREF.*?END {c}",
-                                                      (v / "imslice.lef").read_text(), re.S)]
+        core_w, core_h, margin, area, rows, widest = floorplan(insts, sizes, a.rows, a.util)
+        a.rows = rows
+        vref_pins = [c for c in used if re.search(rf"MACRO {c}\n.*?PIN VREF.*?END {c}\n", lef_text, re.S)]
+        a.has_vref = bool(vref_pins)
         res["vref_pin_cells"] = vref_pins
-        log(f"openroad: core {core_w} x {core_h} um, die {P['die_w']} x {P['die_h']} um")
+        res["floorplan"] = {"rows": rows, "widest_cell_um": widest, "core": [core_w, core_h]}
+        P = params_tcl(a, v, out, core_w, core_h, margin, a.fault, a.stop_after_pg)
+        log(f"openroad: {rows} rows, core {core_w} x {core_h} um (widest cell {widest} um), die {P['die_w']} x "
+            f"{P['die_h']} um, Vref stripes: {'yes (' + ', '.join(vref_pins) + ')' if vref_pins else 'none (no VREF pin)'}")
         t = time.time()
         o = openroad(out, a.reuse)
         res["openroad"] = o
         res["openroad_s"] = round(time.time() - t, 1)
         if a.reuse and (out / "result.json").is_file():
             res["openroad_s"] = json.loads((out / "result.json").read_text()).get("openroad_s", res["openroad_s"])
+        if a.stop_after_pg:
+            raise Stop()
         if o["rc"] != 0 or not (out / f"{a.top}.def").is_file():
             raise FlowError(f"openroad exit {o['rc']}: {o['errors'][:3]} (see {out / 'openroad.log'})")
         log(f"route DRC {o['route_drc']}, power grid {o['pg']}")
+        res["taps"] = checks.taps_aligned(out / f"{a.top}.def")
+        log(f"taps: {res['taps']['reason']}")
         # parasitics for STA: OpenROAD's extractor with the kit's pattern rules where they lie
         spef = out / f"{a.top}.spef"
         rcx = PLATFORM / "IHP_rcx_patterns.rules"
@@ -464,24 +508,16 @@ def main(argv=None):
         for c in CORNERS:
             s = sta(out, a.top, v, c, spef if res["spef"] else None)
             res["sta"][c] = s
-            log(f"STA {c}: worst slack {s['wns']} ns (arrival {s['arrival']} ns, period {s['period']} ns), "
-                f"{len(s['warnings'])} warnings")
+            log(f"STA {c}: " + ("NO TIMED PATH" if s["no_paths"] else
+                                f"worst slack {s['wns']} ns (arrival {s['arrival']} ns, {s['path']})")
+                + f", {len(s['warnings'])} warnings")
         lib_text = (v / "imslice_typ.lib").read_text()
-        untimed = []
-        for c in sorted({c for c, _, _ in insts}):
-            m = re.search(rf"^  cell \({c}\) \{{(.*?)^  \}}", lib_text, re.S | re.M)
-            if m and "timing ()" not in m.group(1):
-                untimed.append(c)
-        res["untimed_cells"] = untimed
+        res["untimed_cells"] = [c for c in used if (m := re.search(rf"^  cell \({c}\) \{{(.*?)^  \}}", lib_text, re.S | re.M))
+                                and "timing ()" not in m.group(1)]
         res["n_insts"] = len(insts)
         lens, placed = wire_lengths(out)
         res["wirelength"] = round(sum(lens.values()), 2)
-        res["pairs"] = []
-        for t_, c_ in pairs_of(ports, insts):
-            lt, lc = lens.get(t_), lens.get(c_)
-            if lt is None or lc is None:
-                continue
-            res["pairs"].append((t_, c_, lt, lc))
+        res["pairs"] = [(t_, c_, lens[t_], lens[c_]) for t_, c_ in pairs_of(ports, insts) if t_ in lens and c_ in lens]
         counts = {}
         for _, m, _ in placed:
             counts[m] = counts.get(m, 0) + 1
@@ -491,58 +527,106 @@ def main(argv=None):
         res["util"] = round(area / (core_w * core_h), 4)
         res["core"] = (core_w, core_h)
         write_cdl(a.top, ports, insts, a.cells, out / f"{a.top}.cdl")
-        used = sorted({m for _, m, _ in placed})
-        gds0 = merge(out, a.top, [Path(a.cells) / f"{c}.gds" for c in used],
+        placed_masters = sorted({m for _, m, _ in placed})
+        gds0 = merge(out, a.top, [Path(a.cells) / f"{c}.gds" for c in placed_masters],
                      [TECH_LEF, v / "imslice_site.lef", v / "imslice.lef"])
         gds = out / f"{a.top}_lvs.gds"
-        nl = label(gds0, gds, a.top, out / f"{a.top}.def", a.fault)
-        log(f"merged GDS {gds} ({nl} labels)")
+        nl = label(gds0, gds, a.top, out / f"{a.top}.def", a.fault, flat=False)
+        log(f"merged GDS {gds} ({nl} labels), hierarchical")
         if not a.skip_signoff:
             from signoff import common as so
             from concurrent.futures import ThreadPoolExecutor
-            log("kit DRC (--no_density) and LVS on the merged GDS, side by side")
-            for d_ in (out / "drc", out / "lvs"):
-                shutil.rmtree(d_, ignore_errors=True)
+            log("kit DRC (--no_density), kit LVS and Magic/netgen LVS (hierarchical) on the merged GDS, side by side")
+            for d_ in ("drc", "lvs", "lvs_netgen"):
+                shutil.rmtree(out / d_, ignore_errors=True)
             with ThreadPoolExecutor(2) as ex:
                 fd = ex.submit(so.drc, gds, a.top, out / "drc")
-                fl = ex.submit(so.lvs, gds, a.top, out / f"{a.top}.cdl", out / "lvs")
-                d, l_ = fd.result(), fl.result()
+                fl = ex.submit(checks.lvs_kit, gds, a.top, out / f"{a.top}.cdl", out / "lvs")
+                d = fd.result()
+                l_ = fl.result()
+                n_ = checks.lvs_netgen(gds, a.top, out / f"{a.top}.cdl", out / "lvs_netgen")
             res["drc"] = {"passed": d.passed, "count": d.count, "reason": d.reason}
             res["lvs"] = {"passed": l_.passed, "reason": l_.reason}
-            log(d.line())
-            log(l_.line())
+            res["lvs_netgen"] = {"passed": n_.passed, "reason": n_.reason}
+            for r_ in (d, l_, n_):
+                log(r_.line())
+            vec = Path(a.vectors) if a.vectors else Path(a.netlist).with_suffix(".vec")
+            if vec.is_file():
+                res["vectors"] = _rel(vec.resolve())
+                res["sim"] = block_sim.run(gds, a.top, ports, a.netlist, vec, out / "sim", a.sim_corners, log=log)
+            else:
+                res["vectors"] = None
         if a.report:
             write_report(res, Path(a.report), gds, a.top)
-    except FlowError as e:
+    except Stop:
+        pass
+    except (FlowError, block_sim.SimError) as e:
         res["error"] = str(e)
         log(f"ERROR {e}")
-    (out / "result.json").write_text(json.dumps(res, indent=1, default=str) + "\n")
     ok = verdict(res)
-    log(("PASS" if not ok else "FAIL: " + "; ".join(ok)) + f" (result {out / 'result.json'})")
-    return 0 if not ok else 1
+    res["checks"] = ok
+    if out is not None:
+        (out / "result.json").write_text(json.dumps(res, indent=1, default=str) + "\n")
+    for name, (state, why) in ok.items():
+        log(f"{name:<24} {state}  {why}")
+    failed = [k for k, (s, _) in ok.items() if s == "FAIL"]
+    log(("PASS" if not failed else "FAIL: " + ", ".join(failed)) + (f" (result {out / 'result.json'})" if out else ""))
+    return 0 if not failed else 1
+
+
+class Stop(Exception):
+    """--stop-after-pg: the run ends after the power-grid check."""
+
+
+def _rel(p):
+    p = Path(p)
+    return str(p.relative_to(REPO)) if p.is_relative_to(REPO) else str(p)
 
 
 def verdict(res):
-    bad = []
+    """One verdict per check: {check: ("PASS" | "FAIL" | "n/a", reason)}. A check that could not run
+    because an earlier step failed is a FAIL naming that step."""
+    v = {}
     if "error" in res:
-        return [res["error"]]
-    o = res["openroad"]
-    if o["route_drc"] != 0:
-        bad.append(f"routing DRC {o['route_drc']}")
+        v["flow"] = ("FAIL", res["error"])
+    o = res.get("openroad")
+    if o is None:
+        v.setdefault("flow", ("FAIL", "openroad did not run"))
+        return v
     for n, s in o["pg"].items():
-        if s != "PASS":
-            bad.append(f"check_power_grid {n}")
-    for c, s in res["sta"].items():
-        if s["rc"] != 0 or s["wns"] is None or s["warnings"]:
-            bad.append(f"STA {c}: {s['warnings'][:3] or 'no result'}")
-    if res.get("unused_cells"):
-        bad.append(f"cells not used: {res['unused_cells']}")
-    for k in ("drc", "lvs"):
-        if k in res and not res[k]["passed"]:
-            bad.append(f"{k.upper()}: {res[k]['reason'][:300]}")
-    if "drc" not in res:
-        bad.append("sign-off skipped")
-    return bad
+        v[f"power grid {n}"] = (s, "check_power_grid" + (": " + "; ".join(m for m in o.get("pg_msgs", []) if f" {n} " in m)[:200]
+                                                         if s != "PASS" else ""))
+    if "VREF" not in o["pg"]:
+        v["power grid VREF"] = ("n/a", "no cell with a VREF pin: no Vref stripe")
+    if "route_drc" not in o or o.get("route_drc") is None:
+        if "sta" in res or "error" in res:
+            v["routing DRC"] = ("FAIL", "no routing result")
+        return v
+    v["routing DRC"] = ("PASS" if o["route_drc"] == 0 else "FAIL", f"{o['route_drc']} violations")
+    if "taps" in res:
+        v["taps aligned"] = ("PASS" if res["taps"]["passed"] else "FAIL", res["taps"]["reason"])
+    for c, s in res.get("sta", {}).items():
+        if s["rc"] != 0 or s["warnings"]:
+            v[f"STA {c}"] = ("FAIL", f"{len(s['warnings'])} warnings: {s['warnings'][:3]}")
+        elif s.get("no_paths", s["wns"] is None):
+            v[f"STA {c}"] = ("FAIL", "no timed path (OpenSTA: No paths found / worst slack INF): "
+                             + (f"cells without arcs: {', '.join(res.get('untimed_cells', []))}" if res.get("untimed_cells")
+                                else "the Liberty has no arcs for the cells on every path"))
+        else:
+            v[f"STA {c}"] = ("PASS", f"worst slack {s['wns']} ns, arrival {s['arrival']} ns ({s.get('path')})")
+    for k, name in (("drc", "merged DRC (kit)"), ("lvs", "LVS kit (hierarchical)"), ("lvs_netgen", "LVS netgen (hierarchical)")):
+        if k in res:
+            v[name] = ("PASS" if res[k]["passed"] else "FAIL", res[k]["reason"][:300])
+        elif "sta" in res:
+            v[name] = ("FAIL", "sign-off skipped")
+    sim = res.get("sim")
+    if sim:
+        for c, s in sim["corners"].items():
+            v[f"post-layout sim {c}"] = ("PASS" if s["passed"] else "FAIL", s["reason"])
+        v["Verilog reference"] = ("PASS" if sim["reference"]["passed"] else "FAIL", sim["reference"]["reason"])
+    elif "drc" in res:
+        v["post-layout sim"] = ("n/a", "no vector file beside the netlist")
+    return v
 
 
 def write_report(res, path, gds, top):
@@ -555,56 +639,52 @@ def write_report(res, path, gds, top):
         rows.append((t_, c_, lt, lc, abs(lt - lc) / mx * 100 if mx else 0.0))
     rows.sort(key=lambda r: -r[4])
     mism = [r[4] for r in rows]
+    ok = verdict(res)
+    failed = [k for k, (s, _) in ok.items() if s == "FAIL"]
     L = [f"# OpenROAD block: {top}", "",
-         f"`make block` (flow/block.py, flow/block.tcl); netlist tests/cases/{top}.v (every cell of the library). Generated; numbers from "
-         f"build/block/result.json.", "",
-         "| item | value |", "|---|---|",
-         f"| cells (netlist / all placed incl. taps, end caps, fills) | {res['n_insts']} / "
-         f"{sum(res['cell_counts'].values())} |",
-         "| cell mix | " + ", ".join(f"{k} {v}" for k, v in sorted(res['cell_counts'].items())) + " |",
-         f"| core | {res['core'][0]} x {res['core'][1]} um ({res['core_area']} um2) |",
-         f"| utilisation (logic cells / core) | {res['util'] * 100:.1f} % |",
-         f"| routed wire length (signal) | {res['wirelength']} um |",
-         f"| routing DRC / antenna | {o['route_drc']} / {o['antenna']} |",
-         f"| check_power_grid VDD / VSS / VREF | {o['pg']['VDD']} / {o['pg']['VSS']} / {o['pg']['VREF']} |",
-         ]
+         f"`make block NETLIST={res['netlist']}` (flow/block.py, flow/block.tcl). Generated; numbers from "
+         f"build/block/{top}/result.json. Verdict: **{'PASS' if not failed else 'FAIL (' + ', '.join(failed) + ')'}**.", "",
+         "| check | verdict | detail |", "|---|---|---|"]
+    L += [f"| {k} | {s} | {why.replace('|', '/')[:240]} |" for k, (s, why) in ok.items()]
+    L += ["", "| item | value |", "|---|---|",
+          f"| netlist | {res['netlist']} |",
+          f"| cells (netlist / all placed incl. taps, end caps, fills) | {res['n_insts']} / "
+          f"{sum(res['cell_counts'].values())} |",
+          "| cell mix | " + ", ".join(f"{k} {v}" for k, v in sorted(res['cell_counts'].items())) + " |",
+          f"| floorplan | {res['floorplan']['rows']} rows, core {res['core'][0]} x {res['core'][1]} um "
+          f"({res['core_area']} um2), widest cell {res['floorplan']['widest_cell_um']} um |",
+          f"| utilisation (logic cells / core) | {res['util'] * 100:.1f} % |",
+          f"| routed wire length (signal) | {res['wirelength']} um |",
+          f"| routing DRC / antenna (OpenROAD check_antennas) | {o['route_drc']} / {o['antenna']} |"]
     for c in CORNERS:
         s = res["sta"][c]
-        L.append(f"| worst slack {c} (period {s['period']} ns, worst arrival {s['arrival']} ns) | {s['wns']} ns |")
-    src_dir = res["views"] if not Path(res["views"]).is_absolute() else "views/chardata"
-    if src_dir.startswith("build"):
-        src_dir = "views/chardata"
-    try:
-        src = subprocess.run(["git", "-C", str(REPO), "log", "-1", "--format=%h %cd", "--date=short", "--",
-                              src_dir], capture_output=True, text=True).stdout.strip() or "uncommitted"
-        dirty = subprocess.run(["git", "-C", str(REPO), "status", "--porcelain", "--", src_dir],
-                               capture_output=True, text=True).stdout.strip()
-    except OSError:
-        src, dirty = "unknown", ""
-    L.append(f"| views (LEF/Liberty) / cell GDS+CDL | {res['views']} / {res['cells']} |")
-    L.append(f"| LEF/Liberty source | {src_dir} at {src}{' + local changes' if dirty else ''} "
-             "(virtual clock; the period is a reference, not a target) |")
-    L += [f"| parasitics | {'OpenROAD extract_parasitics (kit rcx patterns), SPEF' if res['spef'] else 'none (no SPEF)'} |",
-          f"| merged-GDS DRC (kit, --no_density) | {res.get('drc', {}).get('reason', 'not run')} |",
-          f"| merged-GDS LVS (kit) | {res.get('lvs', {}).get('reason', 'not run')[:200]} |",
-          f"| openroad run time | {res['openroad_s']} s |", ""]
+        L.append(f"| STA {c} (virtual clock {s['period']} ns) | " + ("no timed path" if s.get("no_paths") else
+                 f"arrival {s['arrival']} ns, slack {s['wns']} ns, {s.get('path')}") + " |")
+    L += [f"| views (LEF/Liberty) / cell GDS+CDL | {res['views']} / {res['cells']} |",
+          f"| parasitics for STA | {'OpenROAD extract_parasitics (kit rcx patterns), SPEF' if res['spef'] else 'none (no SPEF)'} |",
+          f"| openroad run time | {res['openroad_s']} s |"]
+    sim = res.get("sim")
+    if sim:
+        L.append(f"| post-layout simulation | {sim['extraction']}; vectors {res['vectors']} ({sim['n_vectors']}), "
+                 f"{sim['period_ns']} ns each; reference: {sim['reference']['tool']} on the Verilog netlist |")
+    L.append("")
+    if sim:
+        for c, s in sim["corners"].items():
+            if s.get("mismatches"):
+                L += [f"Post-layout simulation at {c}: first mismatches:", "",
+                      "| vector | expected | simulated |", "|---|---|---|"]
+                L += [f"| {m['inputs']} | {m['expected']} | {m['got']} |" for m in s["mismatches"][:8]]
+                L.append("")
     if mism:
         L += [f"True/complement routed length mismatch over {len(rows)} differential pairs: median "
               f"{sorted(mism)[len(mism) // 2]:.0f} %, worst {mism[0]:.0f} % (|Lt - Lc| / max). "
-              "The router does not pair nets. Worst five:", "",
-              "| true | complement | L true (um) | L compl. (um) | mismatch |", "|---|---|---|---|---|"]
-        L += [f"| {t} | {c} | {lt:.1f} | {lc:.1f} | {m:.0f} % |" for t, c, lt, lc, m in rows[:5]]
-        L.append("")
-    L += ["Vref: the Metal3 stripe on track 6 of every row and the Metal4/Metal5 ring are built as the special net "
-          "VREF; " + (f"cells with a VREF pin (all joined, checked by check_power_grid): {', '.join(res['vref_pin_cells'])}." if res["vref_pin_cells"] else
-                      "no cell of the library has a VREF pin yet, so check_power_grid on VREF checks only that the "
-                      "stripes are joined to the ring (no instance connects)."),
-          *([f"Cells described in cells/ but not yet in the views (so not in this block): "
-             f"{', '.join(res['cells_without_views'])}."] if res.get("cells_without_views") else []),
+              "The router does not pair nets.", ""]
+    L += [("Vref: Metal3 stripe on track 6 of every row and the core ring as the special net VREF, joining the VREF "
+           f"pins of {', '.join(res['vref_pin_cells'])}." if res["vref_pin_cells"] else
+           "Vref: no cell of this netlist has a VREF pin, so no Vref stripe or ring is built."),
           *([f"Cells with no timing arcs in the Liberty (DSL: datasheet instead), so paths through them are not "
              f"timed: {', '.join(res['untimed_cells'])}."] if res.get("untimed_cells") else []),
-          "No buffers on the slice site: repair_design, CTS and timing-driven placement are skipped.", "",
-          *([res["note"]] if res.get("note") else []), "",
+          "", *([res["note"], ""] if res.get("note") else []),
           f"![routed block]({png.name})", ""]
     path.write_text("\n".join(L))
 

@@ -52,26 +52,40 @@ foreach row [$block getRows] {
     incr k
   }
 }
-puts "placed $k taps ($ntap per row)"
+puts "placed $k taps ($ntap per row, the same columns in every row)"
+if {$P(fault) eq "tap_shift"} {
+  # Planted fault (tests only): one tap of the second row moved one column right.
+  set inst [$block findInst "TAP_$ntap"]
+  set loc [$inst getLocation]
+  $inst setLocation [expr {[lindex $loc 0] + $col}] [lindex $loc 1]
+  step "PLANTED FAULT: TAP_$ntap moved one column"
+}
 
 step "IO pins on $P(pin_ver_layer), top and bottom edges"
 place_pins -hor_layers $P(pin_hor_layer) -ver_layers $P(pin_ver_layer) \
   -exclude left:* -exclude right:* -min_distance 2 -min_distance_in_tracks
 
-step "power grid: Metal1 follow-pins VDD/VSS, Vref stripe on Metal3 track $P(vref_track), core ring"
+step "power grid: Metal1 follow-pins VDD/VSS, core ring[expr {$P(has_vref) ? ", Vref stripe on Metal3 track $P(vref_track)" : " (no cell has a VREF pin: no Vref stripe)"}]"
 add_global_connection -net VDD  -pin_pattern {^VDD$}  -power
 add_global_connection -net VSS  -pin_pattern {^VSS$}  -ground
-add_global_connection -net VREF -pin_pattern {^VREF$} -power
-global_connect
-set_voltage_domain -name CORE -power VDD -ground VSS -secondary_power VREF
+if {$P(has_vref)} {
+  add_global_connection -net VREF -pin_pattern {^VREF$} -power
+  global_connect
+  set_voltage_domain -name CORE -power VDD -ground VSS -secondary_power VREF
+} else {
+  global_connect
+  set_voltage_domain -name CORE -power VDD -ground VSS
+}
 define_pdn_grid -name core -voltage_domains CORE
 add_pdn_ring -grid core -layers $P(ring_layers) -widths $P(ring_width) -spacings $P(ring_spacing) \
-  -core_offsets $P(ring_offset) -nets {VDD VSS VREF}
+  -core_offsets $P(ring_offset) -nets $P(pg_nets)
 add_pdn_stripe -grid core -layer Metal1 -width $P(rail_width) -followpins -extend_to_core_ring
-add_pdn_stripe -grid core -layer $P(vref_layer) -width $P(vref_width) -pitch $P(row_h) \
-  -offset $P(vref_offset) -nets {VREF} -extend_to_core_ring
+if {$P(has_vref)} {
+  add_pdn_stripe -grid core -layer $P(vref_layer) -width $P(vref_width) -pitch $P(row_h) \
+    -offset $P(vref_offset) -nets {VREF} -extend_to_core_ring
+  add_pdn_connect -grid core -layers [list $P(vref_layer) $P(ring_vlayer)]
+}
 add_pdn_connect -grid core -layers [list Metal1 $P(ring_vlayer)]
-add_pdn_connect -grid core -layers [list $P(vref_layer) $P(ring_vlayer)]
 add_pdn_connect -grid core -layers $P(ring_layers)
 pdngen
 if {$P(fault) eq "vref_float"} {
@@ -102,7 +116,7 @@ check_placement -verbose
 
 step "power grid check (VDD, VSS, VREF)"
 set pg_ok 1
-foreach net {VDD VSS VREF} {
+foreach net $P(pg_nets) {
   if {[catch {check_power_grid -net $net -dont_require_terminals -error_file $P(out)/pg_$net.rpt} msg]} {
     puts "PGCHECK $net FAIL $msg"
     set pg_ok 0
@@ -120,7 +134,7 @@ step "routing done"
 set f [open $P(out)/route_drc.rpt r]; set n [regexp -all -line {^\s*violation type} [read $f]]; close $f
 puts "ROUTE_DRC $n"
 check_antennas
-foreach net {VDD VSS VREF} {
+foreach net $P(pg_nets) {
   if {[catch {check_power_grid -net $net -dont_require_terminals -error_file $P(out)/pg_routed_$net.rpt} msg]} { puts "PGCHECK_ROUTED $net FAIL $msg"; set pg_ok 0 } \
   else { puts "PGCHECK_ROUTED $net PASS" }
 }

@@ -24,7 +24,7 @@ from views.cellspec import ViewError, read_cell  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
-CORNERS = ("typ", "slow")
+CORNERS = ("typ", "slow", "fast")
 
 
 def log(msg):
@@ -58,7 +58,7 @@ def physical_data(spec, shapes, corner) -> dict | None:
     src = {"area": "GDS prBoundary (views/build_views.py --physical-data)"}
     if spec.is_physical:
         return {"cell": spec.name, "corner": corner, "area": area, "physical_only": True, "source": src}
-    if spec.style != "dcvs":
+    if not spec.is_logic:
         pg = [p for p in ("VDD", "VSS", "VREF") if p in shapes.pins]
         return {"cell": spec.name, "corner": corner, "area": area, "untimed": True, "pg_pins": pg,
                 "source": dict(src, pg_pins="GDS labels")}
@@ -83,7 +83,16 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
             for c in CORNERS:
                 f = Path(chardata_dir) / c / f"{spec.name}.json"
                 f.parent.mkdir(parents=True, exist_ok=True)
-                write_if_changed(f, json.dumps(physical_data(spec, shapes, c), indent=1) + "\n")
+                new = physical_data(spec, shapes, c)
+                if f.is_file() and not spec.is_physical:  # keep what views/untimed_char.py measured
+                    old = json.loads(f.read_text())
+                    if abs(old.get("area", -1) - new["area"]) < 1e-6:
+                        for k in ("pins", "leakage", "conditions"):
+                            if k in old:
+                                new[k] = old[k]
+                        if "pins_leakage" in old.get("source", {}):
+                            new["source"]["pins_leakage"] = old["source"]["pins_leakage"]
+                write_if_changed(f, json.dumps(new, indent=1) + "\n")
     files = {"imslice_site.lef": lef.site_lef(), "imslice.lef": lef.library_lef(macros),
              "imslice.v": verilog.library([s for s, _ in pairs], chardata_dir)}
     for c in CORNERS:

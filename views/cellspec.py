@@ -16,14 +16,17 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
-LOGIC_STYLES = ("dcvs",)          # characterised into Liberty
+# characterised into Liberty (NLDM arcs): the DCVS logic, the DCVS buffer and the full-swing
+# interface cells cmos2dcvs and diff2cmos
+LOGIC_STYLES = ("dcvs", "dcvs_buf", "cmos2dcvs", "diff2cmos")
 DIFF_STYLES = ("dcvs", "dsl")     # differential logic: Y = f, Y_N = !f (Verilog)
 PHYSICAL_STYLES = ("tap", "fill", "endcap_left", "endcap_right")
 # Interface cells whose function is fixed by the style (cells/README.md): the true output follows
 # input A. cmos2diff: single-ended A -> Y = A, Y_N = !A; diff2cmos: the pair A/A_N -> Y = A;
 # dsl_load: the pair A/A_N (open drains of the last DSL stage) -> Y = A, Y_N = !A.
-STYLE_FUNCTION = {"cmos2diff": "A", "diff2cmos": "A", "dsl_load": "A"}
-SINGLE_ENDED_IN = ("cmos2diff",)
+# cmos2dcvs: single-ended A -> full-swing Y = A, Y_N = !A; dcvs_buf: the pair A/A_N -> Y = A, Y_N = !A.
+STYLE_FUNCTION = {"cmos2diff": "A", "diff2cmos": "A", "dsl_load": "A", "cmos2dcvs": "A", "dcvs_buf": "A"}
+SINGLE_ENDED_IN = ("cmos2diff", "cmos2dcvs")
 
 
 class ViewError(ValueError):

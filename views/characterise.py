@@ -86,6 +86,11 @@ def describe(netlist) -> str:
     return str(netlist)
 
 
+def _outs(spec):
+    """Output pin -> bench node: Y -> y, and Y_N -> yn where the cell has a complement output."""
+    return {spec.out_true: "y", **({spec.out_comp: "yn"} if spec.out_comp else {})}
+
+
 def _inst(pins, conn, sub):
     return "Xdut " + " ".join(conn[p] for p in pins) + f" {sub}\n"
 
@@ -97,13 +102,16 @@ def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, settle_fact
     pw = (SETTLE + SETTLE_PER_PF * load_pf) * settle_factor
     t_r, t_f = TD, TD + tr + pw
     tstop = t_f + tr + pw
-    conn = {"VDD": "vdd", "VSS": "0", spec.out_true: "y", spec.out_comp: "yn", x: "x", x + "_N": "xn"}
+    conn = {"VDD": "vdd", "VSS": "0", **_outs(spec), x: "x"}
+    if not spec.single_ended_inputs:
+        conn[x + "_N"] = "xn"
     src = [f"Vdd vdd 0 {v:g}",
            f"Vx x 0 pulse(0 {v:g} {TD:.5g} {tr:.5g} {tr:.5g} {pw:.5g} 1)",
            f"Vxn xn 0 pulse({v:g} 0 {TD:.5g} {tr:.5g} {tr:.5g} {pw:.5g} 1)"]
     for o, val in others.items():
         conn[o] = "vdd" if val else "0"
-        conn[o + "_N"] = "0" if val else "vdd"
+        if not spec.single_ended_inputs:
+            conn[o + "_N"] = "0" if val else "vdd"
     missing = [p for p in pins if p not in conn]
     if missing:
         raise ViewError(f"{spec.where()}: netlist pins {missing} are not cell pins")
@@ -111,7 +119,7 @@ def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, settle_fact
     meas = []
     for tag, t0, xd in (("r", t_r, "rise"), ("f", t_f, "fall")):
         y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
-        for node, rises in (("y", y_rises), ("yn", not y_rises)):
+        for node, rises in (("y", y_rises), ("yn", not y_rises))[:len(_outs(spec))]:
             d = "rise" if rises else "fall"
             a, b = (lo, hi) if rises else (hi, lo)
             meas.append(f".meas tran d_{node}_{tag} trig v(x) val={mid:g} {xd}=1 td={t0:.5g} "
@@ -134,14 +142,16 @@ def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, settle_fact
 
 def leak_deck(spec, sub_text, sub, pins, corner, vec):
     v = corner.vdd
-    conn = {"VDD": "vdd", "VSS": "0", spec.out_true: "y", spec.out_comp: "yn"}
+    conn = {"VDD": "vdd", "VSS": "0", **_outs(spec)}
     for o, val in vec.items():
         conn[o] = "vdd" if val else "0"
-        conn[o + "_N"] = "0" if val else "vdd"
+        if not spec.single_ended_inputs:
+            conn[o + "_N"] = "0" if val else "vdd"
     return (spice.header(corner, f"leakage {spec.name} {vec}") + sub_text + f"Vdd vdd 0 {v:g}\n"
             + _inst(pins, conn, sub)
             + ".tran 10p 3n\n.meas tran il avg i(vdd) from=2n to=3n\n"
-            + ".meas tran vy find v(y) at=3n\n.meas tran vyn find v(yn) at=3n\n.end\n")
+            + ".meas tran vy find v(y) at=3n\n" + (".meas tran vyn find v(yn) at=3n\n" if spec.out_comp else "")
+            + ".end\n")
 
 
 SETTLE_RETRIES = (1, 3, 9)   # window factors: an edge that has not settled is re-run with a longer window
@@ -219,7 +229,8 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                                     f"(rc {r['rc']}, no {bad}) in {r['dir']}")
                 if kind == "leak":
                     vec, f = m[2], m[3]
-                    ok = (me["vy"] > 0.9 * v and me["vyn"] < 0.1 * v) if f else (me["vy"] < 0.1 * v and me["vyn"] > 0.9 * v)
+                    vyn = me.get("vyn", v - me["vy"])  # single-ended output: Y alone
+                    ok = (me["vy"] > 0.9 * v and vyn < 0.1 * v) if f else (me["vy"] < 0.1 * v and vyn > 0.9 * v)
                     if not ok:
                         raise ViewError(f"{spec.file}:0: {spec.name}: outputs wrong at {vec} ({r['dir']})")
                     leak.append({"when": vec, "value": round(-me["il"] * v * 1e9, 6)})
@@ -236,9 +247,11 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                     y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
                     # output edge direction -> which table
                     t["y_r" if y_rises else "y_f"][i][j] = me[f"d_y_{tag}"]
-                    t["yn_f" if y_rises else "yn_r"][i][j] = me[f"d_yn_{tag}"]
+                    if spec.out_comp:
+                        t["yn_f" if y_rises else "yn_r"][i][j] = me[f"d_yn_{tag}"]
                     t["ty_r" if y_rises else "ty_f"][i][j] = me[f"t_y_{tag}"]
-                    t["tyn_f" if y_rises else "tyn_r"][i][j] = me[f"t_yn_{tag}"]
+                    if spec.out_comp:
+                        t["tyn_f" if y_rises else "tyn_r"][i][j] = me[f"t_yn_{tag}"]
                     c = LOADS_PF[j] * 1e-12
                     e = -me[f"q_{tag}"] * v + me[f"ql_{tag}"] * v * me[f"w_{tag}"] - c * v * v
                     t["e_r" if y_rises else "e_f"][i][j] = e   # event energy, keyed by Y's edge
@@ -249,13 +262,14 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                     cnf = abs(me["qxn_r"]) / v
                     caps[x] = {"capacitance": (cr + cf) / 2 * 1e12, "rise_capacitance": cr * 1e12,
                                "fall_capacitance": cf * 1e12}
-                    caps[x + "_N"] = {"capacitance": (cnr + cnf) / 2 * 1e12, "rise_capacitance": cnr * 1e12,
-                                      "fall_capacitance": cnf * 1e12}
+                    if not spec.single_ended_inputs:
+                        caps[x + "_N"] = {"capacitance": (cnr + cnf) / 2 * 1e12, "rise_capacitance": cnr * 1e12,
+                                          "fall_capacitance": cnf * 1e12}
             ns = lambda g: [[round(val * 1e9, 6) for val in row] for row in g]      # noqa: E731
             pj = lambda g: [[round(val * 1e12 / 2, 7) for val in row] for row in g]  # noqa: E731
             arcs = []
             flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
-            for out_pin, key in ((spec.out_true, "y"), (spec.out_comp, "yn")):
+            for out_pin, key in ((spec.out_true, "y"), (spec.out_comp, "yn"))[:len(_outs(spec))]:
                 for x in spec.inputs:
                     t = tabs[x]
                     sense = unateness(spec, x)
@@ -263,7 +277,7 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                         sense = flip[sense]
                     # the Y_N edge energy: Y_N rises when Y falls
                     er, ef = (t["e_r"], t["e_f"]) if key == "y" else (t["e_f"], t["e_r"])
-                    for pin, sn in ((x, sense), (x + "_N", flip[sense])):
+                    for pin, sn in ((x, sense), (x + "_N", flip[sense]))[:1 if spec.single_ended_inputs else 2]:
                         arcs.append({"related_pin": pin, "pin": out_pin, "timing_sense": sn,
                                      "cell_rise": ns(t[f"{key}_r"]), "cell_fall": ns(t[f"{key}_f"]),
                                      "rise_transition": ns(t[f"t{key}_r"]), "fall_transition": ns(t[f"t{key}_f"]),
@@ -330,7 +344,7 @@ def main(argv=None):
         items = []
         for f in sorted(Path(a.cells).glob("*.cell")):
             spec = read_cell(f)
-            if spec.style != "dcvs" or (a.only and spec.name not in a.only):
+            if not spec.is_logic or (a.only and spec.name not in a.only):
                 continue
             cdl = netlist_for(spec, a.gds_dir, a.source, over.get(spec.name))
             gds = Path(a.gds_dir) / f"{spec.name}.gds"

@@ -50,7 +50,7 @@ def check(lib, corner_name, cells_dir, gds_dir, only=None, netlists=None, tol=0.
     tasks, meta = [], []
     for f in sorted(Path(cells_dir).glob("*.cell")):
         spec = read_cell(f)
-        if spec.style != "dcvs" or (only and spec.name not in only):
+        if not spec.is_logic or (only and spec.name not in only):
             continue
         x = spec.inputs[0]
         key = (spec.name, spec.out_true, x, "cell_rise")
@@ -72,7 +72,7 @@ def check(lib, corner_name, cells_dir, gds_dir, only=None, netlists=None, tol=0.
             continue
         for tag in ("r", "f"):
             y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
-            for node, pin, rises in (("y", spec.out_true, y_rises), ("yn", spec.out_comp, not y_rises)):
+            for node, pin, rises in (("y", spec.out_true, y_rises), ("yn", spec.out_comp, not y_rises))[:2 if spec.out_comp else 1]:
                 for kind, m in ((("cell_rise" if rises else "cell_fall"), f"d_{node}_{tag}"),
                                 (("rise_transition" if rises else "fall_transition"), f"t_{node}_{tag}")):
                     table = tabs[(spec.name, pin, x, kind)][2][mi][mj]

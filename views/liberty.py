@@ -88,7 +88,9 @@ def _when(spec: CellSpec, vec: dict) -> str:
     terms = []
     for x in spec.inputs:
         v = vec[x]
-        terms += [x if v else f"!{x}", f"!{x}_N" if v else f"{x}_N"]
+        terms += [x if v else f"!{x}"]
+        if not spec.single_ended_inputs:
+            terms += [f"!{x}_N" if v else f"{x}_N"]
     return "&".join(terms)
 
 
@@ -106,9 +108,24 @@ def _untimed(spec: CellSpec, d: dict) -> str:
         if pg not in PG_TYPE:
             raise ViewError(f"{d['_file']}:0: {spec.name}: unknown supply pin {pg}")
         o.append(f"    pg_pin ({pg}) {{\n      voltage_name : {pg};\n      pg_type : {PG_TYPE[pg]};\n    }}\n")
+    # measured by views/untimed_char.py: standing current and input capacitance (no arcs)
+    leak = d.get("leakage") or []
+    if leak:
+        o.append(f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};\n")
+        for x in leak:
+            if x["when"]:
+                o.append(f"    leakage_power () {{\n      when : \"{_when(spec, x['when'])}\";\n"
+                         f"      value : {num(x['value'])};\n      related_pg_pin : VDD;\n    }}\n")
+    caps = d.get("pins") or {}
     for p in spec.input_pins:
+        if caps and p not in caps:
+            raise ViewError(f"{d['_file']}:0: {spec.name}: no capacitance for input {p}")
         o.append(f"    pin ({p}) {{\n      direction : input;\n"
-                 f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n    }}\n")
+                 f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n")
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if p in caps and k in caps[p]:
+                o.append(f"      {k} : {num(caps[p][k])};\n")
+        o.append("    }\n")
     fn = to_text(spec.expr, "liberty") if spec.expr else None
     for k, out in enumerate(spec.outputs):
         o.append(f"    pin ({out}) {{\n      direction : output;\n")
@@ -153,13 +170,13 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
                 o.append(f"      {k} : {num(c[k])};\n")
         o.append("    }\n")
     fn = to_text(spec.expr, "liberty")
-    funcs = {spec.out_true: fn, spec.out_comp: f"!({fn})"}
+    funcs = {spec.out_true: fn, **({spec.out_comp: f"!({fn})"} if spec.out_comp else {})}
     known = set(spec.input_pins)
     for arc in d["arcs"]:
         if arc["pin"] not in funcs or arc["related_pin"] not in known:
             raise ViewError(f"{d['_file']}:0: {spec.name}: arc {arc['related_pin']}->{arc['pin']} "
                             f"does not match the cell's pins")
-    for out in (spec.out_true, spec.out_comp):
+    for out in funcs:
         o.append(f"    pin ({out}) {{\n      direction : output;\n      function : \"{funcs[out]}\";\n"
                  f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
                  f"      max_capacitance : {num(d['index_2'][-1])};\n")
@@ -272,7 +289,7 @@ def compare_liberty(lib, chardata, rel_tol: float = 0.0, abs_tol: float = 1e-9) 
             continue
         if not close(float(cg.attr("area", "nan")), d["area"]):
             diffs.append(f"{name}: area {cg.attr('area')} vs {d['area']}")
-        if d.get("physical_only") or d.get("untimed"):
+        if d.get("physical_only") or (d.get("untimed") and "pins" not in d):
             continue
         for p, caps in d["pins"].items():
             pg = cg.sub("pin", p)
@@ -284,7 +301,11 @@ def compare_liberty(lib, chardata, rel_tol: float = 0.0, abs_tol: float = 1e-9) 
                 if got is None or not close(float(got), v):
                     diffs.append(f"{name}: pin {p} {k} {got} vs {v}")
         leaks = [float(g.attr("value")) for g in cg.sub("leakage_power")]
-        want = [x["value"] for x in d["leakage"]]
+        want = [x["value"] for x in d["leakage"] if x["when"] or not d.get("untimed")]
+        if d.get("untimed") and d["leakage"]:
+            avg = sum(x["value"] for x in d["leakage"]) / len(d["leakage"])
+            if not close(float(cg.attr("cell_leakage_power", "nan")), avg):
+                diffs.append(f"{name}: cell_leakage_power {cg.attr('cell_leakage_power')} vs {avg}")
         if len(leaks) != len(want) or not all(close(a, b) for a, b in zip(leaks, want)):
             diffs.append(f"{name}: leakage {leaks} vs {want}")
         for arc in d.get("arcs", []):

@@ -1,0 +1,62 @@
+// block_add8_io: 8-bit ripple-carry adder of dcvs_xor2 / dcvs_maj3 as a user writes it: single-ended
+// CMOS inputs through cmos2dcvs, sums and carry out through diff2cmos. s = a + b + cin, cout the carry.
+// Written by hand for the block flow (make block NETLIST=tests/cases/block_add8_io.v); vectors in
+// tests/cases/block_add8_io.vec.
+module block_add8_io (a, b, cin, s, cout);
+  input  [7:0] a, b;
+  input  cin;
+  output [7:0] s;
+  output cout;
+  wire [7:0] at, at_n, bt, bt_n, p, p_n, st, st_n;
+  wire [8:0] c, c_n;
+  cmos2dcvs ia0 (.A(a[0]), .Y(at[0]), .Y_N(at_n[0]));
+  cmos2dcvs ib0 (.A(b[0]), .Y(bt[0]), .Y_N(bt_n[0]));
+  cmos2dcvs ia1 (.A(a[1]), .Y(at[1]), .Y_N(at_n[1]));
+  cmos2dcvs ib1 (.A(b[1]), .Y(bt[1]), .Y_N(bt_n[1]));
+  cmos2dcvs ia2 (.A(a[2]), .Y(at[2]), .Y_N(at_n[2]));
+  cmos2dcvs ib2 (.A(b[2]), .Y(bt[2]), .Y_N(bt_n[2]));
+  cmos2dcvs ia3 (.A(a[3]), .Y(at[3]), .Y_N(at_n[3]));
+  cmos2dcvs ib3 (.A(b[3]), .Y(bt[3]), .Y_N(bt_n[3]));
+  cmos2dcvs ia4 (.A(a[4]), .Y(at[4]), .Y_N(at_n[4]));
+  cmos2dcvs ib4 (.A(b[4]), .Y(bt[4]), .Y_N(bt_n[4]));
+  cmos2dcvs ia5 (.A(a[5]), .Y(at[5]), .Y_N(at_n[5]));
+  cmos2dcvs ib5 (.A(b[5]), .Y(bt[5]), .Y_N(bt_n[5]));
+  cmos2dcvs ia6 (.A(a[6]), .Y(at[6]), .Y_N(at_n[6]));
+  cmos2dcvs ib6 (.A(b[6]), .Y(bt[6]), .Y_N(bt_n[6]));
+  cmos2dcvs ia7 (.A(a[7]), .Y(at[7]), .Y_N(at_n[7]));
+  cmos2dcvs ib7 (.A(b[7]), .Y(bt[7]), .Y_N(bt_n[7]));
+  cmos2dcvs ic (.A(cin), .Y(c[0]), .Y_N(c_n[0]));
+  dcvs_xor2_x1 xp0 (.A(at[0]), .A_N(at_n[0]), .B(bt[0]), .B_N(bt_n[0]), .Y(p[0]), .Y_N(p_n[0]));
+  dcvs_xor2_x1 xs0 (.A(p[0]), .A_N(p_n[0]), .B(c[0]), .B_N(c_n[0]), .Y(st[0]), .Y_N(st_n[0]));
+  dcvs_maj3_x1 mc0 (.A(at[0]), .A_N(at_n[0]), .B(bt[0]), .B_N(bt_n[0]), .C(c[0]), .C_N(c_n[0]), .Y(c[1]), .Y_N(c_n[1]));
+  diff2cmos os0 (.A(st[0]), .A_N(st_n[0]), .Y(s[0]));
+  dcvs_xor2_x1 xp1 (.A(at[1]), .A_N(at_n[1]), .B(bt[1]), .B_N(bt_n[1]), .Y(p[1]), .Y_N(p_n[1]));
+  dcvs_xor2_x1 xs1 (.A(p[1]), .A_N(p_n[1]), .B(c[1]), .B_N(c_n[1]), .Y(st[1]), .Y_N(st_n[1]));
+  dcvs_maj3_x1 mc1 (.A(at[1]), .A_N(at_n[1]), .B(bt[1]), .B_N(bt_n[1]), .C(c[1]), .C_N(c_n[1]), .Y(c[2]), .Y_N(c_n[2]));
+  diff2cmos os1 (.A(st[1]), .A_N(st_n[1]), .Y(s[1]));
+  dcvs_xor2_x1 xp2 (.A(at[2]), .A_N(at_n[2]), .B(bt[2]), .B_N(bt_n[2]), .Y(p[2]), .Y_N(p_n[2]));
+  dcvs_xor2_x1 xs2 (.A(p[2]), .A_N(p_n[2]), .B(c[2]), .B_N(c_n[2]), .Y(st[2]), .Y_N(st_n[2]));
+  dcvs_maj3_x1 mc2 (.A(at[2]), .A_N(at_n[2]), .B(bt[2]), .B_N(bt_n[2]), .C(c[2]), .C_N(c_n[2]), .Y(c[3]), .Y_N(c_n[3]));
+  diff2cmos os2 (.A(st[2]), .A_N(st_n[2]), .Y(s[2]));
+  dcvs_xor2_x1 xp3 (.A(at[3]), .A_N(at_n[3]), .B(bt[3]), .B_N(bt_n[3]), .Y(p[3]), .Y_N(p_n[3]));
+  dcvs_xor2_x1 xs3 (.A(p[3]), .A_N(p_n[3]), .B(c[3]), .B_N(c_n[3]), .Y(st[3]), .Y_N(st_n[3]));
+  dcvs_maj3_x1 mc3 (.A(at[3]), .A_N(at_n[3]), .B(bt[3]), .B_N(bt_n[3]), .C(c[3]), .C_N(c_n[3]), .Y(c[4]), .Y_N(c_n[4]));
+  diff2cmos os3 (.A(st[3]), .A_N(st_n[3]), .Y(s[3]));
+  dcvs_xor2_x1 xp4 (.A(at[4]), .A_N(at_n[4]), .B(bt[4]), .B_N(bt_n[4]), .Y(p[4]), .Y_N(p_n[4]));
+  dcvs_xor2_x1 xs4 (.A(p[4]), .A_N(p_n[4]), .B(c[4]), .B_N(c_n[4]), .Y(st[4]), .Y_N(st_n[4]));
+  dcvs_maj3_x1 mc4 (.A(at[4]), .A_N(at_n[4]), .B(bt[4]), .B_N(bt_n[4]), .C(c[4]), .C_N(c_n[4]), .Y(c[5]), .Y_N(c_n[5]));
+  diff2cmos os4 (.A(st[4]), .A_N(st_n[4]), .Y(s[4]));
+  dcvs_xor2_x1 xp5 (.A(at[5]), .A_N(at_n[5]), .B(bt[5]), .B_N(bt_n[5]), .Y(p[5]), .Y_N(p_n[5]));
+  dcvs_xor2_x1 xs5 (.A(p[5]), .A_N(p_n[5]), .B(c[5]), .B_N(c_n[5]), .Y(st[5]), .Y_N(st_n[5]));
+  dcvs_maj3_x1 mc5 (.A(at[5]), .A_N(at_n[5]), .B(bt[5]), .B_N(bt_n[5]), .C(c[5]), .C_N(c_n[5]), .Y(c[6]), .Y_N(c_n[6]));
+  diff2cmos os5 (.A(st[5]), .A_N(st_n[5]), .Y(s[5]));
+  dcvs_xor2_x1 xp6 (.A(at[6]), .A_N(at_n[6]), .B(bt[6]), .B_N(bt_n[6]), .Y(p[6]), .Y_N(p_n[6]));
+  dcvs_xor2_x1 xs6 (.A(p[6]), .A_N(p_n[6]), .B(c[6]), .B_N(c_n[6]), .Y(st[6]), .Y_N(st_n[6]));
+  dcvs_maj3_x1 mc6 (.A(at[6]), .A_N(at_n[6]), .B(bt[6]), .B_N(bt_n[6]), .C(c[6]), .C_N(c_n[6]), .Y(c[7]), .Y_N(c_n[7]));
+  diff2cmos os6 (.A(st[6]), .A_N(st_n[6]), .Y(s[6]));
+  dcvs_xor2_x1 xp7 (.A(at[7]), .A_N(at_n[7]), .B(bt[7]), .B_N(bt_n[7]), .Y(p[7]), .Y_N(p_n[7]));
+  dcvs_xor2_x1 xs7 (.A(p[7]), .A_N(p_n[7]), .B(c[7]), .B_N(c_n[7]), .Y(st[7]), .Y_N(st_n[7]));
+  dcvs_maj3_x1 mc7 (.A(at[7]), .A_N(at_n[7]), .B(bt[7]), .B_N(bt_n[7]), .C(c[7]), .C_N(c_n[7]), .Y(c[8]), .Y_N(c_n[8]));
+  diff2cmos os7 (.A(st[7]), .A_N(st_n[7]), .Y(s[7]));
+  diff2cmos oc (.A(c[8]), .A_N(c_n[8]), .Y(cout));
+endmodule
