@@ -137,16 +137,35 @@ def check_pairs_true_to_true(insts):
     return bad
 
 
-def write_cdl(top, ports, insts, cells_dir, out):
+def write_cdl(top, ports, insts, cells_dir, out, bulk_pins=False):
     """The block's netlist expanded with the cells' CDL (logic cells only: tap/fill/end caps have
-    no devices and no signal pins)."""
+    no devices and no signal pins).
+
+    bulk_pins=True (the hierarchical LVS reference): a cell has no well tie of its own (the tap
+    cell ties NWell to VDD and the substrate to VSS in every row), so each cell's extracted
+    subcircuit has its NWell and substrate as two more pins. The reference says the same: every
+    pMOS bulk on the cell pin NW, every nMOS bulk on SUB, and the block joins NW to VDD and SUB to
+    VSS, as the taps do. A row whose wells were not tied would then not match."""
     used = sorted({c for c, _, _ in insts})
-    lines = [f"* {top}: written by flow/block.py from the Verilog netlist and build/cells/*.cdl", ""]
-    pinorder = {}
+    lines = [f"* {top}: written by flow/block.py from the Verilog netlist and build/cells/*.cdl"
+             + (" (cells with bulk pins NW, SUB for hierarchical LVS)" if bulk_pins else ""), ""]
+    pinorder, has_dev = {}, {}
     for c in used:
         text = (Path(cells_dir) / f"{c}.cdl").read_text()
         m = re.search(rf"^\.SUBCKT\s+{c}\s+([^\n]*)", text, re.M | re.I)
         pinorder[c] = m.group(1).split()
+        has_dev[c] = bool(re.search(r"^M", text, re.M))
+        if bulk_pins and has_dev[c]:
+            body = []
+            for line in text.strip().splitlines():
+                w = line.split()
+                if w and w[0].upper() == ".SUBCKT":
+                    line += " NW SUB"
+                elif w and w[0][:1] in "Mm":
+                    w[4] = "NW" if "pmos" in w[5] else "SUB"
+                    line = " ".join(w)
+                body.append(line)
+            text = "\n".join(body)
         lines.append(text.strip())
         lines.append("")
     supplies = ["VDD", "VSS"] + (["VREF"] if any("VREF" in p for p in pinorder.values()) else [])
@@ -157,6 +176,8 @@ def write_cdl(top, ports, insts, cells_dir, out):
         missing = [p for p in pinorder[c] if p not in conns and p not in supplies]
         if missing:
             raise FlowError(f"instance {name} ({c}): pins {missing} not connected")
+        if bulk_pins and has_dev[c]:
+            nets += ["VDD", "VSS"]
         lines.append(f"X{name} " + " ".join(nets) + f" {c}")
     lines.append(".ENDS")
     Path(out).write_text("\n".join(lines) + "\n")
@@ -362,6 +383,10 @@ def label(gds, out_gds, top, defpath, fault=None, flat=True):
         y1 = int(w.group(5)) if w.group(5) != "*" else y0
         li = ly.layer(*tech.layer(f"{layer}.text"))
         cell.shapes(li).insert(kdb.DText(net, kdb.DTrans((x0 + x1) / 2 / units, (y0 + y1) / 2 / units)))
+        # a pin shape under the label (on the wire, half its width square) so that Magic makes the
+        # supply a port of the block as the kit deck does from the label
+        xc, yc, hw = (x0 + x1) / 2 / units, (y0 + y1) / 2 / units, int(w.group(1)) / units / 4
+        cell.shapes(ly.layer(*tech.layer(f"{layer}.pin"))).insert(kdb.DBox(xc - hw, yc - hw, xc + hw, yc + hw))
         n += 1
     if fault == "cut_net":
         # a 0.6 um gap in the longest top-level Metal2 wire of a signal route
@@ -527,6 +552,7 @@ def main(argv=None):
         res["util"] = round(area / (core_w * core_h), 4)
         res["core"] = (core_w, core_h)
         write_cdl(a.top, ports, insts, a.cells, out / f"{a.top}.cdl")
+        write_cdl(a.top, ports, insts, a.cells, out / f"{a.top}_lvs.cdl", bulk_pins=True)
         placed_masters = sorted({m for _, m, _ in placed})
         gds0 = merge(out, a.top, [Path(a.cells) / f"{c}.gds" for c in placed_masters],
                      [TECH_LEF, v / "imslice_site.lef", v / "imslice.lef"])
@@ -541,21 +567,20 @@ def main(argv=None):
                 shutil.rmtree(out / d_, ignore_errors=True)
             with ThreadPoolExecutor(2) as ex:
                 fd = ex.submit(so.drc, gds, a.top, out / "drc")
-                fl = ex.submit(checks.lvs_kit, gds, a.top, out / f"{a.top}.cdl", out / "lvs")
+                fl = ex.submit(checks.lvs_kit, gds, a.top, out / f"{a.top}_lvs.cdl", out / "lvs")
                 d = fd.result()
                 l_ = fl.result()
-                n_ = checks.lvs_netgen(gds, a.top, out / f"{a.top}.cdl", out / "lvs_netgen")
+                n_ = checks.lvs_netgen(gds, a.top, out / f"{a.top}_lvs.cdl", out / "lvs_netgen")
             res["drc"] = {"passed": d.passed, "count": d.count, "reason": d.reason}
             res["lvs"] = {"passed": l_.passed, "reason": l_.reason}
             res["lvs_netgen"] = {"passed": n_.passed, "reason": n_.reason}
             for r_ in (d, l_, n_):
                 log(r_.line())
-            vec = Path(a.vectors) if a.vectors else Path(a.netlist).with_suffix(".vec")
-            if vec.is_file():
-                res["vectors"] = _rel(vec.resolve())
-                res["sim"] = block_sim.run(gds, a.top, ports, a.netlist, vec, out / "sim", a.sim_corners, log=log)
-            else:
-                res["vectors"] = None
+        vec = Path(a.vectors) if a.vectors else Path(a.netlist).with_suffix(".vec")
+        res["vectors"] = _rel(vec.resolve()) if vec.is_file() else None
+        if vec.is_file() and a.sim_corners:
+            res["sim"] = block_sim.run(gds, a.top, ports, a.netlist, vec, out / "sim", a.sim_corners,
+                                       lib_v=v / "imslice.v", log=log)
         if a.report:
             write_report(res, Path(a.report), gds, a.top)
     except Stop:

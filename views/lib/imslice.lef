@@ -2,6 +2,72 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO cmos2dcvs
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cmos2dcvs 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.74 0.82 2.46 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.74 1.3 2.46 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 1.32 1.78 2.04 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.4 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.575 1.825 1.785 ;
+      RECT 0.095 1.995 0.865 2.205 ;
+      RECT 0.135 0.4 0.375 1 ;
+      RECT 0.135 3.7 0.375 4.64 ;
+      RECT 1.055 1.995 2.305 2.205 ;
+      RECT 1.08 0.22 1.32 1 ;
+      RECT 1.08 3.7 1.32 4.82 ;
+      RECT 2.025 0.4 2.265 1 ;
+      RECT 2.025 3.7 2.265 4.64 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 2.06 0.4 2.26 4.64 ;
+  END
+END cmos2dcvs
+
 MACRO cmos2diff
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -70,6 +136,162 @@ MACRO cmos2diff
       RECT 3.5 0.4 3.7 1.405 ;
   END
 END cmos2diff
+
+MACRO dcvs_buf_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvs_buf_x2 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.74 0.82 2.46 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.32 1.3 2.04 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 2.58 1.78 3.3 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 2.16 2.26 2.88 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.4 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 2.835 1.825 3.045 ;
+      RECT 0.135 0.4 0.375 1.34 ;
+      RECT 0.135 4.265 0.375 4.64 ;
+      RECT 0.575 1.575 1.345 1.785 ;
+      RECT 0.575 1.995 1.825 2.205 ;
+      RECT 0.575 2.415 2.305 2.625 ;
+      RECT 1.08 0.22 1.32 1.34 ;
+      RECT 1.08 4.265 1.32 4.82 ;
+      RECT 2.025 0.4 2.265 1.34 ;
+      RECT 2.025 4.265 2.265 4.64 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 2.06 0.4 2.26 2.16 ;
+      RECT 2.06 2.88 2.26 4.64 ;
+  END
+END dcvs_buf_x2
+
+MACRO dcvs_buf_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvs_buf_x4 0 0 ;
+  SIZE 4.32 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 1.32 1.78 2.04 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 1.32 2.26 2.04 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 2.58 0.82 3.3 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 2.16 1.3 2.88 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 4.32 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.135 0.22 0.375 1.34 ;
+      RECT 0.135 4.265 0.375 4.82 ;
+      RECT 0.575 1.575 1.825 1.785 ;
+      RECT 0.575 2.835 3.265 3.045 ;
+      RECT 1.055 2.415 3.745 2.625 ;
+      RECT 1.08 0.4 1.32 1.34 ;
+      RECT 1.08 4.265 1.32 4.64 ;
+      RECT 2.015 1.575 3.745 1.785 ;
+      RECT 2.04 0.22 2.28 1.34 ;
+      RECT 2.04 4.265 2.28 4.82 ;
+      RECT 3 0.4 3.24 1.34 ;
+      RECT 3 4.265 3.24 4.64 ;
+      RECT 3.945 0.22 4.185 1.34 ;
+      RECT 3.945 4.265 4.185 4.82 ;
+    LAYER Metal2 ;
+      RECT 1.1 0.4 1.3 2.16 ;
+      RECT 1.1 2.88 1.3 4.64 ;
+      RECT 3.02 0.4 3.22 4.64 ;
+  END
+END dcvs_buf_x4
 
 MACRO dcvs_maj3_x1
   CLASS CORE ;

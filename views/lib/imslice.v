@@ -2,6 +2,22 @@
 `timescale 1ns/1ps
 
 `celldefine
+// cmos2dcvs (cmos2dcvs): Y = A, Y_N = its complement; delays: centre entry of the typ Liberty tables
+module cmos2dcvs (A, Y, Y_N);
+  input A;
+  output Y, Y_N;
+  wire f = A;
+  wire pairs_ok = 1'b1;  // single-ended inputs
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.1088, 0.1191);
+    (A => Y_N) = (0.07159, 0.06301);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // cmos2diff (cmos2diff): Y = A, Y_N = its complement; delays: centre entry of the typ Liberty tables
 module cmos2diff (A, Y, Y_N);
   input A;
@@ -13,6 +29,42 @@ module cmos2diff (A, Y, Y_N);
   specify
     (A => Y) = (0.1, 0.1);
     (A => Y_N) = (0.1, 0.1);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// dcvs_buf_x2 (dcvs_buf): Y = A, Y_N = its complement; delays: centre entry of the typ Liberty tables
+module dcvs_buf_x2 (A, A_N, Y, Y_N);
+  input A, A_N;
+  output Y, Y_N;
+  wire f = A;
+  wire pairs_ok = (A ^ A_N);  // every X/X_N pair complementary
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.1402, 0.05788);
+    (A_N => Y) = (0.1402, 0.05788);
+    (A => Y_N) = (0.1429, 0.05845);
+    (A_N => Y_N) = (0.1429, 0.05845);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// dcvs_buf_x4 (dcvs_buf): Y = A, Y_N = its complement; delays: centre entry of the typ Liberty tables
+module dcvs_buf_x4 (A, A_N, Y, Y_N);
+  input A, A_N;
+  output Y, Y_N;
+  wire f = A;
+  wire pairs_ok = (A ^ A_N);  // every X/X_N pair complementary
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.1149, 0.0519);
+    (A_N => Y) = (0.1149, 0.0519);
+    (A => Y_N) = (0.1152, 0.05214);
+    (A_N => Y_N) = (0.1152, 0.05214);
   endspecify
 endmodule
 `endcelldefine
@@ -166,8 +218,8 @@ module diff2cmos (A, A_N, Y);
   wire pairs_ok = (A ^ A_N);  // every X/X_N pair complementary
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   specify
-    (A => Y) = (0.1, 0.1);
-    (A_N => Y) = (0.1, 0.1);
+    (A => Y) = (0.1795, 0.2341);
+    (A_N => Y) = (0.1795, 0.2341);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,155 @@
+"""Blocks as a user builds them (issue 13): flow/block.py on netlists written under tests/cases,
+one run per netlist (module fixtures), then planted faults each caught for its named reason.
+
+- block_add8_io: 8-bit ripple adder of dcvs_xor2/dcvs_maj3, CMOS in through cmos2dcvs, out through
+  diff2cmos: every check passes, exit 0; post-layout simulation adds every vector at typ and slow.
+- block_dsl4: four dsl_xor2 in a chain, cmos2diff in, dsl_load + diff2cmos out, vref_bias.
+- faults: cmos2diff in front of a DCVS gate (post-layout simulation), a DCVS pair crossed in the
+  netlist (simulation and both LVS), a tap moved one column in one row (DRC), a Liberty file with
+  no arcs (STA).
+About 8 min on 2 cores (three routing runs, two full sign-offs).
+"""
+import json
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+sys.path.insert(0, str(REPO / "flow"))
+import block  # noqa: E402
+import block_sim  # noqa: E402
+
+CASES = REPO / "tests" / "cases"
+OUT = REPO / "build" / "test_blocks"
+CELLS = REPO / "build" / "cells"
+
+
+def _run(netlist, out, *extra):
+    shutil.rmtree(out, ignore_errors=True)
+    rc = block.main(["--netlist", str(netlist), "--out", str(out), "--cells", str(CELLS), "--views", "build",
+                     *extra])
+    return rc, json.loads((out / "result.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def adder():
+    return _run(CASES / "block_add8_io.v", OUT / "add8")
+
+
+@pytest.fixture(scope="module")
+def dsl():
+    return _run(CASES / "block_dsl4.v", OUT / "dsl4")
+
+
+def test_adder_every_check_passes(adder):
+    rc, res = adder
+    bad = {k: v for k, v in res["checks"].items() if v[0] == "FAIL"}
+    assert not bad, bad
+    assert rc == 0
+    assert res["netlist"] == "tests/cases/block_add8_io.v"
+    assert res["openroad"]["route_drc"] == 0
+    assert res["drc"]["passed"] and res["lvs"]["passed"] and res["lvs_netgen"]["passed"]
+    for c in ("typ", "slow", "fast"):
+        s = res["sta"][c]
+        assert not s["no_paths"] and s["arrival"] > 0 and not s["warnings"], (c, s)
+    assert res["sta"]["slow"]["arrival"] > res["sta"]["typ"]["arrival"] > res["sta"]["fast"]["arrival"]
+    assert res["vref_pin_cells"] == [] and "VREF" not in res["openroad"]["pg"]  # no Vref stripe without a VREF pin
+    for c in ("typ", "slow"):
+        assert res["sim"]["corners"][c]["passed"], res["sim"]["corners"][c]["reason"]
+    assert res["sim"]["reference"]["passed"]
+    assert res["taps"]["passed"]
+
+
+def test_dsl_datapath(dsl):
+    rc, res = dsl
+    ck = res["checks"]
+    for k in ("routing DRC", "taps aligned", "merged DRC (kit)", "LVS kit (hierarchical)",
+              "LVS netgen (hierarchical)", "post-layout sim typ", "post-layout sim slow", "Verilog reference",
+              "power grid VREF"):
+        assert ck[k][0] == "PASS", (k, ck[k])
+    assert res["vref_pin_cells"]
+    # DSL cells have no arcs (their delays are in the datasheet): STA finds no path, and says so as
+    # a failure (listed among the figures not met), never as a pass
+    for c in ("typ", "slow", "fast"):
+        assert ck[f"STA {c}"][0] == "FAIL" and "no timed path" in ck[f"STA {c}"][1]
+    assert rc == 1
+
+
+def test_floorplan_holds_the_widest_cell():
+    """A block of one wide cell and a short netlist: the gap between taps and end caps holds it."""
+    sizes = {"dsl_xor2_x1": (12.48, 5.04), "tap": (1.44, 5.04), "endcap_left": (0.48, 5.04), "endcap_right": (0.48, 5.04)}
+    insts = [("dsl_xor2_x1", "g", {})]
+    core_w, _, _, _, rows, widest = block.floorplan(insts, sizes, 6, 0.5)
+    ntap = -(-core_w // block.tech.template("tap.max.spacing"))
+    end_seg = core_w / ntap / 2 - 1.44 / 2 - 0.48
+    assert widest == 12.48 and end_seg >= widest
+
+
+def test_pair_crossed_caught_by_netlist_check_sim_and_both_lvs(adder, tmp_path):
+    """xs3's p pair crossed (A <- p_n[3], A_N <- p[3]): the netlist check names it; the layout of
+    the correct netlist does not match the crossed schematic in either LVS (hierarchical: the XOR
+    trees are symmetric, the instance pins are not); the crossed schematic does not add."""
+    _, res = adder
+    text = (CASES / "block_add8_io.v").read_text()
+    bad = text.replace(".A(p[3]), .A_N(p_n[3])", ".A(p_n[3]), .A_N(p[3])")
+    assert bad != text
+    f = tmp_path / "block_add8_io.v"
+    f.write_text(bad)
+    top, ports, insts = block.parse_netlist(f)
+    assert any("p_n[3]" in b for b in block.check_pairs_true_to_true(insts))
+    out = OUT / "add8"
+    cdl = tmp_path / "crossed_lvs.cdl"
+    block.write_cdl(top, ports, insts, CELLS, cdl, bulk_pins=True)
+    import block_checks as checks
+    k = checks.lvs_kit(out / f"{top}_lvs.gds", top, cdl, tmp_path / "lvs")
+    n = checks.lvs_netgen(out / f"{top}_lvs.gds", top, cdl, tmp_path / "netgen")
+    assert not k.passed and "match" in k.reason, k.reason
+    assert not n.passed, n.reason
+    # simulation of the crossed block (schematic, kit models) against the adder's vectors
+    sch = tmp_path / "crossed.cdl"
+    block.write_cdl(top, ports, insts, CELLS, sch)
+    sub = tmp_path / "crossed.spice"
+    sub.write_text(re.sub(r"^M", "XM", sch.read_text(), flags=re.M))
+    period, ins, outs, rows = block_sim.read_vectors(CASES / "block_add8_io.vec", ports)
+    pins = [p for p, _ in ports] + ["VDD", "VSS"]
+    s = block_sim.simulate(sub, top, pins, "typ", period, ins, outs, rows, tmp_path / "sim")
+    assert not s["passed"] and "vectors wrong" in s["reason"], s["reason"]
+
+
+def test_fault_cmos2diff_before_dcvs_fails_post_layout_sim():
+    rc, res = _run(CASES / "fault_cmos2diff_dcvs.v", OUT / "fault_cmos2diff", "--skip-signoff",
+                   "--sim-corners", "typ")
+    assert res["sim"]["reference"]["passed"], "the Verilog models say the block works"
+    s = res["sim"]["corners"]["typ"]
+    assert not s["passed"] and "vectors wrong" in s["reason"], s["reason"]
+    assert res["checks"]["post-layout sim typ"][0] == "FAIL" and rc == 1
+
+
+def test_fault_tap_moved_one_column_fails_drc():
+    rc, res = _run(CASES / "fault_cmos2diff_dcvs.v", OUT / "fault_tap", "--fault", "tap_shift",
+                   "--rows", "4", "--sim-corners")
+    assert not res["taps"]["passed"] and "other columns" in res["taps"]["reason"]
+    assert not res["drc"]["passed"], res["drc"]["reason"]
+    assert rc == 1
+
+
+def test_fault_liberty_without_arcs_fails_sta(adder, tmp_path):
+    _, res = adder
+    v = OUT / "add8" / "views"
+    text = (v / "imslice_typ.lib").read_text()
+    no_arcs = re.sub(r"\n      timing \(\) \{.*?\n      \}\n", "\n", text, flags=re.S)
+    no_arcs = re.sub(r"\n      internal_power \(\) \{.*?\n      \}\n", "\n", no_arcs, flags=re.S)
+    assert "timing ()" in text and "timing ()" not in no_arcs
+    lib = tmp_path / "views"
+    lib.mkdir()
+    (lib / "imslice_typ.lib").write_text(no_arcs)
+    shutil.copy(OUT / "add8" / "block_add8_io.routed.v", tmp_path / "block_add8_io.routed.v")
+    s = block.sta(tmp_path, "block_add8_io", lib, "typ", None)
+    assert s["no_paths"]
+    v_ = block.verdict({"openroad": {"route_drc": 0, "pg": {"VDD": "PASS", "VSS": "PASS"}}, "sta": {"typ": s},
+                        "untimed_cells": []})
+    assert v_["STA typ"][0] == "FAIL" and "no timed path" in v_["STA typ"][1]
