@@ -80,8 +80,9 @@ $(KPEX_VENV)/.stamp: requirements-kpex.txt
 pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and klayout-pex; writes reports/extraction.md
 	$(PY) extraction/run_all.py --func --timing -j $(JOBS)
 
-block: cells ## OpenROAD block (every cell): place, route, STA typ/slow, merged-GDS DRC/LVS -> reports/block.md
-	$(PY) flow/block.py --report reports/block.md
+block: cells ## any netlist of library cells: make block [NETLIST=tests/cases/x.v TOP=x] -> reports/x.md (default: every cell, reports/block.md) (exit 0 only if every check passes)
+	$(PY) flow/block.py $(if $(NETLIST),--netlist $(NETLIST)) $(if $(TOP),--top $(TOP)) \
+	  --report reports/$(if $(NETLIST),$(basename $(notdir $(NETLIST))),block).md
 
 char: views-char ## characterise the library (Liberty typ/slow from extracted netlists) and the ten-stage NAND chains
 	$(PY) -m demonstrators.chains --jobs $(JOBS)

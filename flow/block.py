@@ -505,6 +505,7 @@ def main(argv=None):
         vref_pins = [c for c in used if re.search(rf"MACRO {c}\n.*?PIN VREF.*?END {c}\n", lef_text, re.S)]
         a.has_vref = bool(vref_pins)
         res["vref_pin_cells"] = vref_pins
+        res["antenna_lef_pins"] = len(re.findall(r"ANTENNA(?:GATE|DIFF)AREA", lef_text))
         res["floorplan"] = {"rows": rows, "widest_cell_um": widest, "core": [core_w, core_h]}
         P = params_tcl(a, v, out, core_w, core_h, margin, a.fault, a.stop_after_pg)
         log(f"openroad: {rows} rows, core {core_w} x {core_h} um (widest cell {widest} um), die {P['die_w']} x "
@@ -628,6 +629,13 @@ def verdict(res):
             v["routing DRC"] = ("FAIL", "no routing result")
         return v
     v["routing DRC"] = ("PASS" if o["route_drc"] == 0 else "FAIL", f"{o['route_drc']} violations")
+    if o.get("antenna") is not None or "taps" in res:
+        n_ant = o.get("antenna")
+        v["antenna (check_antennas)"] = (
+            ("FAIL", "the LEF has no ANTENNAGATEAREA/ANTENNADIFFAREA: check_antennas has nothing to check")
+            if not res.get("antenna_lef_pins") else
+            ("FAIL", "no check_antennas result") if n_ant is None else
+            ("PASS" if n_ant == 0 else "FAIL", f"{n_ant} net violations ({res['antenna_lef_pins']} antenna values in the LEF)"))
     if "taps" in res:
         v["taps aligned"] = ("PASS" if res["taps"]["passed"] else "FAIL", res["taps"]["reason"])
     for c, s in res.get("sta", {}).items():

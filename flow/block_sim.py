@@ -30,6 +30,9 @@ from characterisation import spice  # noqa: E402
 from extraction import pex  # noqa: E402
 
 EDGE_NS = 0.05
+# ngspice's default tolerances (reltol 1e-3) and the KLU solver: logic levels at the end of a
+# vector need no more, and the block's matrix is large and sparse
+SIM_OPTIONS = ".option reltol=1e-3 abstol=1e-12 vntol=1e-6 klu"
 HI, LO = 0.8, 0.2
 
 
@@ -109,7 +112,8 @@ def deck(sub_path, top, pins, corner, period, ins, outs, rows):
     v = c.vdd
     T, e = period * 1e-9, EDGE_NS * 1e-9
     text = pex.cards(Path(sub_path).read_text())
-    L = [spice.header(c, f"post-layout simulation of {top}"), "\n".join(text), f"Vdd vdd 0 {v:g}"]
+    # SIM_OPTIONS after the header's: a whole block at the header's reltol 1e-4 took 4.3 min for 120 ns
+    L = [spice.header(c, f"post-layout simulation of {top}"), SIM_OPTIONS, "\n".join(text), f"Vdd vdd 0 {v:g}"]
     bits_in = [b for _, names in ins for b in names]
     for b in bits_in:
         pts, prev = [], None
@@ -225,8 +229,10 @@ def run(gds_hier, top, ports, netlist, vec, out, corners, lib_v=None, log=print)
     pins = pex.subckt_pins(sub.read_text(), top)
     res = {"extraction": "Magic C (extraction/pex.py) of the flattened merged GDS", "n_vectors": len(rows),
            "period_ns": period, "reference": ref, "corners": {}}
-    for c in corners:
-        s = simulate(sub, top, pins, c, period, ins, outs, rows, out / c)
-        res["corners"][c] = s
-        log(f"post-layout simulation {c}: {s['reason']}")
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:  # the corners side by side (one ngspice each)
+        futs = {c: ex.submit(simulate, sub, top, pins, c, period, ins, outs, rows, out / c) for c in corners}
+        for c in corners:
+            res["corners"][c] = futs[c].result()
+            log(f"post-layout simulation {c}: {res['corners'][c]['reason']}")
     return res

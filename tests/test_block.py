@@ -45,7 +45,7 @@ def test_block_flow_clean(flow):
     assert res["sta"]["slow"]["arrival"] > res["sta"]["typ"]["arrival"]
     assert res["drc"]["passed"], res["drc"]["reason"]
     assert res["lvs"]["passed"], res["lvs"]["reason"]
-    assert res["unused_cells"] == []
+    assert res["checks"]["taps aligned"][0] == "PASS"
     # one tap in every row, every physical cell kind placed
     for kind in ("tap", "endcap_left", "endcap_right"):
         assert res["cell_counts"][kind] >= 6
@@ -118,14 +118,14 @@ def test_vref_pins_connect_and_stripe_off_track_fails(flow, tmp_path, fault, exp
 
 def _faulty_gds(fault):
     g = OUT / f"{TOP}_{fault}.gds"
-    block.label(OUT / f"{TOP}.gds", g, TOP, OUT / f"{TOP}.def", fault)
+    block.label(OUT / f"{TOP}.gds", g, TOP, OUT / f"{TOP}.def", fault, flat=False)
     return g
 
 
 @needs_tools
 def test_fault_cut_net_fails_lvs(flow):
     from signoff import common as so
-    r = so.lvs(_faulty_gds("cut_net"), TOP, OUT / f"{TOP}.cdl", OUT / "lvs_cut_net")
+    r = so.lvs(_faulty_gds("cut_net"), TOP, OUT / f"{TOP}_lvs.cdl", OUT / "lvs_cut_net")
     assert not r.passed, r.reason
 
 
@@ -153,11 +153,11 @@ def test_fault_liberty_cell_missing_fails_sta(flow, tmp_path):
     assert s["warnings"], "STA accepted a netlist with a cell missing from the Liberty"
     res = {"openroad": {"route_drc": 0, "pg": {}}, "sta": {"typ": s}, "drc": {"passed": True},
            "lvs": {"passed": True}}
-    assert any("STA typ" in b for b in block.verdict(res))
+    assert block.verdict(res)["STA typ"][0] == "FAIL"
 
 
 def test_fault_routing_violation_fails_verdict():
     """The routing-DRC count is read from the router's report; one violation fails the block."""
     res = {"openroad": {"route_drc": 1, "pg": {"VDD": "PASS", "VSS": "PASS", "VREF": "PASS"}},
            "sta": {}, "drc": {"passed": True}, "lvs": {"passed": True}}
-    assert any("routing DRC" in b for b in block.verdict(res))
+    assert block.verdict(res)["routing DRC"][0] == "FAIL"

@@ -19,7 +19,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from views import lef, liberty, verilog  # noqa: E402
+from views import antenna, lef, liberty, verilog  # noqa: E402
 from views.cellspec import ViewError, read_cell  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
 
@@ -76,7 +76,9 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
     t0 = time.time()
     for k, (spec, g) in enumerate(pairs, 1):
         shapes = read_shapes(g, spec.name)
-        macros.append(lef.macro_lef(spec, shapes))
+        cdl = g.with_suffix(".cdl")
+        ant = antenna.pin_areas(cdl.read_text(), spec.input_pins + spec.outputs) if cdl.is_file() else None
+        macros.append(lef.macro_lef(spec, shapes, ant))
         log(f"LEF {k}/{len(pairs)} {spec.name} ({shapes.width * shapes.dbu:g} x {shapes.height * shapes.dbu:g} um, "
             f"{len(shapes.pins)} pins)")
         if physical and physical_data(spec, shapes, "typ") is not None:

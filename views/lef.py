@@ -57,7 +57,8 @@ def pin_direction(spec: CellSpec, net: str):
     raise ViewError(f"{spec.where('inputs')}: GDS pin '{net}' is neither an input, an output nor a rail")
 
 
-def macro_lef(spec: CellSpec, shapes: CellShapes) -> str:
+def macro_lef(spec: CellSpec, shapes: CellShapes, antenna: dict | None = None) -> str:
+    """antenna: {pin: (gate area, diffusion area)} (views/antenna.py) for ANTENNAGATEAREA/DIFFAREA."""
     dbu = shapes.dbu
     for need in ("VDD", "VSS"):
         if need not in shapes.pins:
@@ -77,6 +78,12 @@ def macro_lef(spec: CellSpec, shapes: CellShapes) -> str:
         o.append(f"  PIN {net}\n    DIRECTION {d} ;\n    USE {use} ;\n")
         if abut:
             o.append("    SHAPE ABUTMENT ;\n")
+        if antenna and net in antenna and use == "SIGNAL":
+            ga, da = antenna[net]
+            if ga > 0:
+                o.append(f"    ANTENNAGATEAREA {ga:g} ;\n")
+            if da > 0:
+                o.append(f"    ANTENNADIFFAREA {da:g} ;\n")
         o.append("    PORT\n")
         for layer in sorted(shapes.pins[net]):
             o.append(f"      LAYER {layer} ;\n")

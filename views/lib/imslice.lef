@@ -12,6 +12,7 @@ MACRO cmos2dcvs
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2262 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.74 0.82 2.46 ;
@@ -20,6 +21,7 @@ MACRO cmos2dcvs
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4002 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.74 1.3 2.46 ;
@@ -28,6 +30,8 @@ MACRO cmos2dcvs
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2262 ;
+    ANTENNADIFFAREA 0.4002 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -78,6 +82,7 @@ MACRO cmos2diff
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.169 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.32 2.26 2.04 ;
@@ -86,6 +91,7 @@ MACRO cmos2diff
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.74 0.82 2.46 ;
@@ -94,6 +100,7 @@ MACRO cmos2diff
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 0.9 1.3 1.62 ;
@@ -147,6 +154,7 @@ MACRO dcvs_buf_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.74 0.82 2.46 ;
@@ -155,6 +163,7 @@ MACRO dcvs_buf_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -163,6 +172,8 @@ MACRO dcvs_buf_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0754 ;
+    ANTENNADIFFAREA 0.3634 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 2.58 1.78 3.3 ;
@@ -171,6 +182,8 @@ MACRO dcvs_buf_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0754 ;
+    ANTENNADIFFAREA 0.3634 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 2.16 2.26 2.88 ;
@@ -223,6 +236,7 @@ MACRO dcvs_buf_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -231,6 +245,7 @@ MACRO dcvs_buf_x4
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.32 2.26 2.04 ;
@@ -239,6 +254,8 @@ MACRO dcvs_buf_x4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1508 ;
+    ANTENNADIFFAREA 0.7268 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 2.58 0.82 3.3 ;
@@ -247,6 +264,8 @@ MACRO dcvs_buf_x4
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1508 ;
+    ANTENNADIFFAREA 0.7268 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 2.16 1.3 2.88 ;
@@ -303,6 +322,7 @@ MACRO dcvs_maj3_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -311,6 +331,7 @@ MACRO dcvs_maj3_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 2.16 2.26 2.88 ;
@@ -319,6 +340,7 @@ MACRO dcvs_maj3_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.74 4.66 2.46 ;
@@ -327,6 +349,7 @@ MACRO dcvs_maj3_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -335,6 +358,7 @@ MACRO dcvs_maj3_x1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 6.38 3 6.58 3.72 ;
@@ -343,6 +367,7 @@ MACRO dcvs_maj3_x1
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 6.86 1.32 7.06 2.04 ;
@@ -351,6 +376,8 @@ MACRO dcvs_maj3_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3.42 0.82 4.14 ;
@@ -359,6 +386,8 @@ MACRO dcvs_maj3_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3 1.3 3.72 ;
@@ -432,6 +461,7 @@ MACRO dcvs_maj3_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -440,6 +470,7 @@ MACRO dcvs_maj3_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 2.16 2.26 2.88 ;
@@ -448,6 +479,7 @@ MACRO dcvs_maj3_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.74 4.66 2.46 ;
@@ -456,6 +488,7 @@ MACRO dcvs_maj3_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -464,6 +497,7 @@ MACRO dcvs_maj3_x2
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 6.38 3 6.58 3.72 ;
@@ -472,6 +506,7 @@ MACRO dcvs_maj3_x2
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 6.86 1.32 7.06 2.04 ;
@@ -480,6 +515,8 @@ MACRO dcvs_maj3_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0416 ;
+    ANTENNADIFFAREA 0.5566 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3.42 0.82 4.14 ;
@@ -488,6 +525,8 @@ MACRO dcvs_maj3_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0416 ;
+    ANTENNADIFFAREA 0.5566 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3 1.3 3.72 ;
@@ -561,6 +600,7 @@ MACRO dcvs_nand2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 1.32 3.7 2.04 ;
@@ -569,6 +609,7 @@ MACRO dcvs_nand2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 3.98 3 4.18 3.72 ;
@@ -577,6 +618,7 @@ MACRO dcvs_nand2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.32 0.82 2.04 ;
@@ -585,6 +627,7 @@ MACRO dcvs_nand2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -593,6 +636,8 @@ MACRO dcvs_nand2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.2622 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 2.16 2.74 2.88 ;
@@ -601,6 +646,8 @@ MACRO dcvs_nand2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 2.58 3.22 3.3 ;
@@ -662,6 +709,7 @@ MACRO dcvs_nand2_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.74 4.66 2.46 ;
@@ -670,6 +718,7 @@ MACRO dcvs_nand2_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -678,6 +727,7 @@ MACRO dcvs_nand2_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3 0.82 3.72 ;
@@ -686,6 +736,7 @@ MACRO dcvs_nand2_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 2.16 1.3 2.88 ;
@@ -694,6 +745,8 @@ MACRO dcvs_nand2_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.104 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 3 2.74 3.72 ;
@@ -702,6 +755,8 @@ MACRO dcvs_nand2_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.104 ;
+    ANTENNADIFFAREA 0.874 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 2.58 3.22 3.3 ;
@@ -763,6 +818,7 @@ MACRO dcvs_xor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1924 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.32 4.66 2.04 ;
@@ -771,6 +827,7 @@ MACRO dcvs_xor2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1924 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 3 5.14 3.72 ;
@@ -779,6 +836,7 @@ MACRO dcvs_xor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3 0.82 3.72 ;
@@ -787,6 +845,7 @@ MACRO dcvs_xor2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -795,6 +854,8 @@ MACRO dcvs_xor2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 3.42 3.22 4.14 ;
@@ -803,6 +864,8 @@ MACRO dcvs_xor2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 2.16 3.7 2.88 ;
@@ -869,6 +932,7 @@ MACRO dcvs_xor2_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.32 4.66 2.04 ;
@@ -877,6 +941,7 @@ MACRO dcvs_xor2_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 3 5.14 3.72 ;
@@ -885,6 +950,7 @@ MACRO dcvs_xor2_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3 0.82 3.72 ;
@@ -893,6 +959,7 @@ MACRO dcvs_xor2_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -901,6 +968,8 @@ MACRO dcvs_xor2_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0741 ;
+    ANTENNADIFFAREA 0.6141 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 3.42 3.22 4.14 ;
@@ -909,6 +978,8 @@ MACRO dcvs_xor2_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0741 ;
+    ANTENNADIFFAREA 0.6141 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 2.16 3.7 2.88 ;
@@ -975,6 +1046,7 @@ MACRO diff2cmos
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.065 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -983,6 +1055,7 @@ MACRO diff2cmos
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.065 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 0.9 1.78 1.62 ;
@@ -991,6 +1064,7 @@ MACRO diff2cmos
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 0.9 0.82 1.62 ;
@@ -1048,6 +1122,8 @@ MACRO dsl_load
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -1056,6 +1132,8 @@ MACRO dsl_load
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 0.9 1.78 1.62 ;
@@ -1064,6 +1142,7 @@ MACRO dsl_load
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.32 2.26 2.04 ;
@@ -1072,6 +1151,7 @@ MACRO dsl_load
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 0.9 2.74 1.62 ;
@@ -1140,6 +1220,8 @@ MACRO dsl_nand2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 2.58 5.62 3.3 ;
@@ -1148,6 +1230,8 @@ MACRO dsl_nand2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 5.9 3.42 6.1 4.14 ;
@@ -1156,6 +1240,8 @@ MACRO dsl_nand2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 9.26 0.9 9.46 1.62 ;
@@ -1164,6 +1250,8 @@ MACRO dsl_nand2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 9.74 2.58 9.94 3.3 ;
@@ -1172,6 +1260,7 @@ MACRO dsl_nand2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 0.9 0.82 1.62 ;
@@ -1180,6 +1269,7 @@ MACRO dsl_nand2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.74 1.3 2.46 ;
@@ -1279,6 +1369,8 @@ MACRO dsl_xor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 7.82 0.9 8.02 1.62 ;
@@ -1287,6 +1379,8 @@ MACRO dsl_xor2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 8.3 0.9 8.5 1.62 ;
@@ -1295,6 +1389,8 @@ MACRO dsl_xor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 11.18 3 11.38 3.72 ;
@@ -1303,6 +1399,8 @@ MACRO dsl_xor2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 11.66 3.42 11.86 4.14 ;
@@ -1311,6 +1409,7 @@ MACRO dsl_xor2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -1319,6 +1418,7 @@ MACRO dsl_xor2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 2.58 1.78 3.3 ;

@@ -6,7 +6,7 @@ every file here (`layout/build_cells.py` calls `build/bin/imslice_cell FILE --ou
 | key | cells | meaning |
 |---|---|---|
 | `name` | all | cell name (GDS top cell, CDL subckt) |
-| `style` | all | `dcvs` (static DCVS logic), `dsl` (DSL logic), `dsl_load` (DSL end load), `cmos2diff`, `diff2cmos`, `vref_bias`, `tap`, `fill`, `endcap_left`, `endcap_right` |
+| `style` | all | `dcvs` (static DCVS logic), `dsl` (DSL logic), `dsl_load` (DSL end load), `cmos2diff`, `cmos2dcvs`, `diff2cmos`, `dcvs_buf`, `vref_bias`, `tap`, `fill`, `endcap_left`, `endcap_right` |
 | `function` | dcvs, dsl | Boolean expression over the inputs (synthesis/expr.cpp grammar: `! & \| ^ ( )`) |
 | `inputs` | dcvs, dsl, dsl_load, cmos2diff, diff2cmos | input names; each input X is the differential pin pair `X` / `X_N` (cmos2diff: the single CMOS pin `X`; dsl_load/cmos2diff/diff2cmos take one input) |
 | `outputs` | dcvs, dsl, dsl_load, cmos2diff, diff2cmos | two names: true output (= function) and complement, e.g. `Y Y_N`; diff2cmos: one name (single-ended) |
@@ -16,6 +16,7 @@ every file here (`layout/build_cells.py` calls `build/bin/imslice_cell FILE --ou
 | `budget_s` | all with devices | z3 placement budget (s, default 20); dcvs: past it `make cells` runs the OR-Tools CP-SAT placer (placement/ortools_place.py, never wider than greedy, re-checked in C++), else keeps greedy. Other styles: the z3 placement also bounds the nets crossing any column by the free tracks, and stops on z3's deterministic resource limit `rlimit` = budget_s x 1e6 (same result on a loaded machine; the best placement found is kept, placer `z3(resource limit: best found)`; the timeout 3 x budget_s stays as a guard) |
 | `route_budget_s` | dcvs | z3 router budget (s, default 30); an unroutable z3 placement falls back to the greedy one |
 | `columns` | tap/fill/endcap | width in 0.48 um columns |
+| `fingers` | dcvs_buf | parallel devices per device (x4 = 2 fingers of the x2 W: one 2 um device leaves no routing track) |
 
 A key the style does not use is an error too. A malformed file stops the build with one line `FILE:LINE: CELL: what is wrong` and exit 1.
 
@@ -38,7 +39,9 @@ dropped by Via2/Via1 onto a short Metal1 wire on track 6 at each VREF gate. Rail
 |---|---|---|
 | `dsl` | per input X a cross-coupled nMOS-pMOS load (thesis appendix D, m1..m4): MP VDD->g_X gated by X_N, MP VDD->g_X_N gated by X, cascode MC g_X->X and g_X_N->X_N gated by VREF; the synthesised trees (same synthesiser as dcvs), gated by the full-swing g_X / g_X_N, with open drains Y / Y_N and foot VSS | X, X_N ..., Y, Y_N, VREF, VDD, VSS |
 | `dsl_load` | the load of one input pair alone: the DSL end load (termination) after the last gate; Y / Y_N are its full-swing nodes (Y follows A) | A, A_N, Y, Y_N, VREF, VDD, VSS |
-| `cmos2diff` | thesis fig 4.5: an inverter makes !A, two open-drain nMOS pull Y low when A = 0 and Y_N low when A = 1; drives a DSL gate's open-source inputs | A, Y, Y_N, VDD, VSS |
+| `cmos2diff` | **the DSL input cell** (thesis fig 4.5): an inverter makes !A, two open-drain nMOS pull Y low when A = 0 and Y_N low when A = 1; drives a DSL gate's open-source inputs only (a DCVS input is never pulled up by it: the post-layout simulation of tests/cases/fault_cmos2diff_dcvs.v fails) | A, Y, Y_N, VDD, VSS |
+| `cmos2dcvs` | **the DCVS input cell** (netlists/interface_cells.cpp): two inverters in a chain, Y_N = !A, Y = A, both full swing; drives DCVS and clocked DCVS tree inputs | A, Y, Y_N, VDD, VSS |
+| `dcvs_buf` | DCVS buffer and differential clock buffer (x2, x4): one nMOS per output (gated by A_N / A) under a cross-coupled pMOS latch, each device `fingers` times in parallel | A, A_N, Y, Y_N, VDD, VSS |
 | `diff2cmos` | DCVS buffer (nMOS gated by A_N / A under a cross-coupled pMOS latch) and an output inverter: Y = A at full swing | A, A_N, Y, VDD, VSS |
 | `vref_bias` | diode-connected pMOS VDD->VREF over two diode-connected nMOS VREF->n_mid->VSS | VREF (output), VDD, VSS |
 
