@@ -330,7 +330,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", default=str(REPO / "cells"))
     ap.add_argument("--gds-dir", default=str(REPO / "build/cells"))
-    ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
+    ap.add_argument("--corners", nargs="+", default=list(spice.CORNERS))
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--source", choices=("extracted", "schematic"), default="extracted")
     ap.add_argument("--netlist", nargs="*", default=[], help="CELL=path: simulate this netlist instead")

@@ -28,13 +28,13 @@ names is served).
 | stage | command | state (measured; see reports/) |
 |---|---|---|
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
-| cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff, diff2cmos, vref_bias; tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
+| cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dcvs_buf_x2/x4 (also the differential clock buffer); dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff (DSL input cell), cmos2dcvs (DCVS input cell), diff2cmos, vref_bias; tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
 | not yet built | | dsl_maj3 and DSL x2 (the router finds no single-row layout), a real x2 of dcvs_maj3 and dcvs_xor2 (needs folded devices), the flip-flops of mission step 4, the scan register |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
-| views | `make views`, `make char` | LEF, site LEF, Verilog with specify, Liberty typ/slow from ngspice on Magic-extracted netlists (`views/lib`); DSL cells untimed in Liberty |
+| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; input capacitance and leakage (vref_bias's standing current) for the DSL cells, dsl_load, cmos2diff and vref_bias, whose delays stay in the DSL datasheet |
 | chains | `make char` | ten-stage NAND chains, schematic (`reports/chains.md`) and extracted DCVS (`reports/chains_extracted.md`) |
-| block | `make block` | OpenROAD block with every cell: 0 routing DRC, power grid clean on VDD/VSS/VREF, merged DRC 0, LVS match (`reports/block.md`) |
+| block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: STA finds no timed path, the DSL cells have no arcs), `reports/block.md` (every cell); see flow/README.md |
 
 Honest ratios: a DCVS cell is 1.1 to 2.1 times the area of the kit cells that give both polarities,
 and its ten-stage chain is 2.8 times (schematic) to 6 times (Magic-extracted) slower than

@@ -1,31 +1,48 @@
-# flow: OpenROAD block flow (issue 6)
+# flow: OpenROAD block flow (issues 6, 13)
 
-    make block        # = python flow/block.py --report reports/block.md   (needs `make cells`)
-    python -m pytest -q tests/test_block.py   # whole flow once + planted faults, about 2.5 min on 2 cores
-    # options: --netlist tests/cases/block_adder8.v (DCVS cells only), --cells DIR, --views DIR|build,
-    #          BLOCK_CELLS=DIR BLOCK_VIEWS=DIR for the tests
+    make block                                   # every cell (tests/cases/block_mixed.v) -> reports/block.md
+    make block NETLIST=tests/cases/block_add8_io.v [TOP=block_add8_io]   # any netlist -> reports/block_add8_io.md
+    python flow/block.py --netlist X.v [--top T] [--out DIR] [--rows N] [--util 0.5] [--vectors X.vec]
+                         [--sim-corners typ slow] [--views DIR|build] [--skip-signoff] [--report R.md]
+    python -m pytest -q tests/test_blocks.py     # adder + DSL datapath + planted faults (about 8 min on 2 cores)
+    python -m pytest -q tests/test_block.py      # every-cell block + power-grid/Vref faults
 
-Netlists: `tests/cases/block_mixed.v` (default; every cell: an 8-bit DCVS adder with a propagate
-tree, plus en -> cmos2diff -> dsl_nand2 -> dsl_xor2 -> dsl_load -> diff2cmos -> flag and a
-vref_bias) and `tests/cases/block_adder8.v` (the DCVS cells only). The flow fails when a logic
-cell of the LEF is not used, when a pair is not wired true to true, or when any check fails.
-Ring sizes (Metal4/5, 1.0 um wide) are flow choices, not template numbers.
+Any structural Verilog netlist of library cells (one module, named port connections) goes through;
+the report names the netlist given. Exit 0 only when every check passes. One verdict per check,
+printed at the end and written to `result.json` ("checks") and the report:
+
+| check | how | fails when |
+|---|---|---|
+| power grid VDD / VSS (/ VREF) | check_power_grid before and after routing | a rail, stripe or pin is not joined; VREF is checked only when a cell of the netlist has a VREF pin, else `n/a` (no Vref stripe or ring is built) |
+| routing DRC | detailed_route's report | any violation |
+| antenna | check_antennas with ANTENNAGATEAREA/ANTENNADIFFAREA from the LEF (views/antenna.py) | a violation, or a LEF without antenna data |
+| taps aligned | the routed DEF: tap x positions of every row | any row with a tap in another column (LU.a/LU.b/pSD.l follow) |
+| STA typ / slow / fast | OpenSTA with the SPEF of extract_parasitics, virtual clock 10 ns | a warning (unresolved cell, ...), or **no timed path** ("No paths found", worst slack INF: e.g. only untimed DSL cells on every path) |
+| merged DRC (kit) | run_drc.py --no_density on the merged GDS | any violation |
+| LVS kit / LVS netgen (hierarchical) | the merged GDS keeps the cells as subcells; reference = the Verilog netlist with each cell's CDL as a .SUBCKT with two bulk pins (NW, SUB) that the block ties to VDD/VSS as the taps do | any mismatch; a symmetric XOR tree cannot be paired the wrong way: instance pins are compared pin by pin |
+| post-layout sim typ / slow | flow/block_sim.py: Magic C extraction of the flattened merged GDS, ngspice with the vectors of `<netlist>.vec` (tests/cases), every output bit beyond 80 % / below 20 % of VDD | any bit wrong or between the rails |
+| Verilog reference | iverilog on the same netlist with views/lib/imslice.v models, same vectors | a wrong vector (then the vector file or a model is wrong) |
+
+Floorplan: rows (unless `--rows`) make the core about square at `--util`; then columns are added
+until the stretch between an end cap and the first tap holds the widest cell of the netlist (else
+detailed placement fails with DPL-0036). Taps: one every `tap.max.spacing` at the same columns in
+every row (flow/block.tcl; OpenROAD's place_tapcells staggers them, and the merged layout then
+fails LU.a, LU.b and pSD.l).
 
 | step | tool | where |
 |---|---|---|
-| views (LEF, site LEF, Liberty typ/slow) | views/build_views.py | build/block/views |
-| floorplan on imslice_site, tracks on the column/track grid, end caps, one tap per row (spacing <= tap.max.spacing), IO pins on Metal2 | openroad (flow/block.tcl) | |
-| PDN: Metal1 follow-pins VDD/VSS (rail.width), Vref Metal3 stripe on track vref.track of every row, Metal4/5 core ring for VDD/VSS/VREF | pdngen | |
-| check_power_grid VDD/VSS/VREF (before and after routing) | psm | |
-| global placement (2 threads), detailed placement, fillers, global + detailed routing | gpl, dpl, grt, drt | build/block/*.def, *.odb |
-| parasitics | extract_parasitics with the kit's rcx patterns ($FLOW_HOME platform) | build/block/*.spef |
-| timing at typ and slow (virtual clock, 10 ns) | sta | build/block/sta_*.log |
-| DEF + cell GDS merge | $FLOW_HOME/util/def2stream.py | build/block/block_adder8.gds |
-| labels from the DEF pins, flattened top for LVS | klayout.db | build/block/block_adder8_lvs.gds |
-| DRC (--no_density), LVS vs the Verilog expanded with the cells' CDL | signoff/ (kit decks) | build/block/drc, lvs |
+| views (LEF, site LEF, Liberty typ/slow/fast) | views/build_views.py (`--views build`) or the committed views/lib | build/block/<top>/views |
+| floorplan, tracks on the column/track grid, end caps, aligned taps, IO pins on Metal2 | openroad (flow/block.tcl) | |
+| PDN: Metal1 follow-pins VDD/VSS, Vref Metal3 stripe on track vref.track (only with a VREF pin), Metal4/5 ring | pdngen | |
+| global/detailed placement, fillers, global/detailed routing, check_antennas | gpl, dpl, grt, drt, ant | build/block/<top>/*.def, *.odb |
+| parasitics, STA typ/slow/fast | extract_parasitics (kit rcx patterns), sta | sta_*.log |
+| DEF + cell GDS merge, labels | $FLOW_HOME/util/def2stream.py, klayout.db | <top>_lvs.gds (hierarchical) |
+| DRC, LVS kit + netgen | signoff/ (kit decks), flow/block_checks.py | drc/, lvs/, lvs_netgen/ |
+| post-layout simulation + Verilog reference | flow/block_sim.py (Magic, ngspice, iverilog) | sim/ |
 
-Every technology number comes from tech/tech.py; flow/block.py writes them into
-build/block/params.tcl, which flow/block.tcl reads. Exit status 0 only when every check passes.
-No buffer exists on the slice site, so repair_design, CTS and timing-driven placement are skipped.
-`--fault vref_float|vref_off|cut_net|m2_short_gap` plants a fault (tests only): Vref stripe-to-ring vias
-removed, Vref stripes one track off their pins, a routed Metal2 wire cut, a Metal2 gap below M2.b.
+`--fault` plants a fault (tests only): `vref_float` (stripe-to-ring vias removed), `vref_off` (stripes
+one track off), `cut_net` (a routed Metal2 wire cut), `m2_short_gap` (a Metal2 gap below M2.b),
+`tap_shift` (one tap of the second row moved one column).
+Every technology number comes from tech/tech.py via build/block/<top>/params.tcl. No single-input
+buffer exists on the slice site (dcvs_buf_x2/x4 are differential), so repair_design, CTS and
+timing-driven placement are not run.
