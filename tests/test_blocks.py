@@ -137,19 +137,54 @@ def test_fault_tap_moved_one_column_fails_drc():
     assert rc == 1
 
 
-def test_fault_liberty_without_arcs_fails_sta(adder, tmp_path):
-    _, res = adder
-    v = OUT / "add8" / "views"
-    text = (v / "imslice_typ.lib").read_text()
-    no_arcs = re.sub(r"\n      timing \(\) \{.*?\n      \}\n", "\n", text, flags=re.S)
-    no_arcs = re.sub(r"\n      internal_power \(\) \{.*?\n      \}\n", "\n", no_arcs, flags=re.S)
+def test_fault_liberty_without_arcs_fails_sta(tmp_path):
+    """The committed typ Liberty times a cmos2dcvs -> dcvs_xor2 -> diff2cmos path; the same Liberty
+    with every timing group removed leaves STA with no path, and the verdict says so as a FAIL."""
+    text = (LIB / "imslice_typ.lib").read_text()
+    no_arcs = re.sub(r"^      (timing|internal_power) \(\) \{.*?^      \}\n", "", text, flags=re.S | re.M)
     assert "timing ()" in text and "timing ()" not in no_arcs
-    lib = tmp_path / "views"
-    lib.mkdir()
-    (lib / "imslice_typ.lib").write_text(no_arcs)
-    shutil.copy(OUT / "add8" / "block_add8_io.routed.v", tmp_path / "block_add8_io.routed.v")
-    s = block.sta(tmp_path, "block_add8_io", lib, "typ", None)
-    assert s["no_paths"]
-    v_ = block.verdict({"openroad": {"route_drc": 0, "pg": {"VDD": "PASS", "VSS": "PASS"}}, "sta": {"typ": s},
-                        "untimed_cells": []})
+    v = (CASES / "fault_cmos2diff_dcvs.v").read_text().replace("cmos2diff i", "cmos2dcvs i")
+    for name, lib in (("good", text), ("no_arcs", no_arcs)):
+        d = tmp_path / name
+        (d / "views").mkdir(parents=True)
+        (d / "views" / "imslice_typ.lib").write_text(lib)
+        (d / "fault_cmos2diff_dcvs.routed.v").write_text(v)
+    good = block.sta(tmp_path / "good", "fault_cmos2diff_dcvs", tmp_path / "good" / "views", "typ", None)
+    bad = block.sta(tmp_path / "no_arcs", "fault_cmos2diff_dcvs", tmp_path / "no_arcs" / "views", "typ", None)
+    assert not good["no_paths"] and good["arrival"] > 0, good
+    assert bad["no_paths"] and not bad["warnings"], bad
+    pg = {"openroad": {"route_drc": 0, "pg": {"VDD": "PASS", "VSS": "PASS"}}, "untimed_cells": []}
+    assert block.verdict(dict(pg, sta={"typ": good}))["STA typ"][0] == "PASS"
+    v_ = block.verdict(dict(pg, sta={"typ": bad}))
     assert v_["STA typ"][0] == "FAIL" and "no timed path" in v_["STA typ"][1]
+
+LIB = REPO / "views" / "lib"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_liberty_corner_complete_and_read_without_warning(corner, tmp_path):
+    """Every cell with pins has an input capacitance on every input; the full-swing interface
+    cells and the buffers have arcs; vref_bias's standing current is its leakage; OpenSTA reads
+    the corner with no warning."""
+    from views import libparse
+    from views.cellspec import read_cell
+    text = (LIB / f"imslice_{corner}.lib").read_text()
+    cells = {g.args[0]: g for g in libparse.parse(text).sub("cell")}
+    for f in sorted((REPO / "cells").glob("*.cell")):
+        s = read_cell(f)
+        if s.is_physical:
+            continue
+        g = cells[s.name]
+        for p in s.input_pins:
+            c = g.sub("pin", p)[0].attr("capacitance")
+            assert c is not None and float(c) > 0, (corner, s.name, p)
+        if s.style in ("dcvs", "dcvs_buf", "cmos2dcvs", "diff2cmos"):
+            assert g.sub("pin", s.out_true)[0].sub("timing"), (corner, s.name)
+        assert float(g.attr("cell_leakage_power", "0")) > 0, (corner, s.name)
+    vb = float(cells["vref_bias"].attr("cell_leakage_power"))
+    assert 20 < vb < 2000, vb  # nW: 89 nA x 1.2 V at typ, 413 nA x 1.32 V at fast, 45 nA x 1.08 V at slow
+    import subprocess
+    (tmp_path / "r.tcl").write_text(f"read_liberty {LIB / f'imslice_{corner}.lib'}\nexit\n")
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "r.tcl")],
+                         capture_output=True, text=True, timeout=120)
+    assert not re.search(r"warning|error", out.stdout + out.stderr, re.I), out.stdout + out.stderr

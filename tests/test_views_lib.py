@@ -28,7 +28,7 @@ LIB = REPO / "views/lib"
 CHAR = REPO / "views/chardata"
 CELLS = REPO / "cells"
 BUILT = Path(os.environ.get("VIEWS_BUILT_CELLS", REPO / "build/cells"))  # where `make cells` wrote the GDS/CDL
-CORNERS = ("typ", "slow")
+CORNERS = ("typ", "slow", "fast")
 SPECS = [read_cell(f) for f in sorted(CELLS.glob("*.cell"))]
 DCVS = [s for s in SPECS if s.style == "dcvs"]
 
