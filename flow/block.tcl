@@ -57,7 +57,9 @@ if {$P(fault) eq "tap_shift"} {
   # Planted fault (tests only): one tap of the second row moved one column right.
   set inst [$block findInst "TAP_$ntap"]
   set loc [$inst getLocation]
+  $inst setPlacementStatus PLACED
   $inst setLocation [expr {[lindex $loc 0] + $col}] [lindex $loc 1]
+  $inst setPlacementStatus FIRM
   step "PLANTED FAULT: TAP_$ntap moved one column"
 }
 

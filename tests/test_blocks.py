@@ -133,8 +133,9 @@ def test_fault_tap_moved_one_column_fails_drc():
     rc, res = _run(CASES / "fault_cmos2diff_dcvs.v", OUT / "fault_tap", "--fault", "tap_shift",
                    "--rows", "4", "--sim-corners")
     assert not res["taps"]["passed"] and "other columns" in res["taps"]["reason"]
-    assert not res["drc"]["passed"], res["drc"]["reason"]
-    assert rc == 1
+    # the shifted tap breaks the straight pSD edge between the tap and its neighbours
+    assert not res["drc"]["passed"] and re.search(r"\b(pSD|LU)\.", res["drc"]["reason"]), res["drc"]["reason"]
+    assert res["checks"]["merged DRC (kit)"][0] == "FAIL" and rc == 1
 
 
 def test_fault_liberty_without_arcs_fails_sta(tmp_path):
