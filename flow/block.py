@@ -186,17 +186,20 @@ def write_cdl(top, ports, insts, cells_dir, out, bulk_pins=False):
 # ------------------------------------------------------------------------------------------------
 # OpenROAD
 
+ASPECT = 3.0  # core width / height when the rows are not given
+
+
 def floorplan(insts, sizes, rows, util):
     """Core from the netlist's cell area (at utilisation util) and its widest cell: rows (when not
-    given) make the core about square; then columns are added until the gap between two taps
+    given) make the core ASPECT times as wide as tall; then columns are added until the gap between two taps
     (one tap per tap.max.spacing, the same columns in every row) and next to an end cap holds the
     widest cell with a column to spare (else detailed placement fails, DPL-0036)."""
     pitch = tech.template("column.pitch")
     row_h = tech.template("slice.height")
     area = sum(sizes[c][0] * sizes[c][1] for c, _, _ in insts)
     widest = max(sizes[c][0] for c, _, _ in insts)
-    if not rows:
-        rows = max(2, round(math.sqrt(area / util) / row_h))
+    if not rows:  # a core three times as wide as tall: block_mixed routed in 4 min on 6 rows, not in 12 on 10
+        rows = max(2, round(math.sqrt(area / util / ASPECT) / row_h))
     cols = math.ceil(area / util / (rows * row_h) / pitch)
     tap_w = sizes["tap"][0]
     cap_w = max(sizes["endcap_left"][0], sizes["endcap_right"][0])

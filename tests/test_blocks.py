@@ -105,8 +105,11 @@ def test_pair_crossed_caught_by_netlist_check_sim_and_both_lvs(adder, tmp_path):
     cdl = tmp_path / "crossed_lvs.cdl"
     block.write_cdl(top, ports, insts, CELLS, cdl, bulk_pins=True)
     import block_checks as checks
-    k = checks.lvs_kit(out / f"{top}_lvs.gds", top, cdl, tmp_path / "lvs")
-    n = checks.lvs_netgen(out / f"{top}_lvs.gds", top, cdl, tmp_path / "netgen")
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:
+        fk = ex.submit(checks.lvs_kit, out / f"{top}_lvs.gds", top, cdl, tmp_path / "lvs")
+        fn = ex.submit(checks.lvs_netgen, out / f"{top}_lvs.gds", top, cdl, tmp_path / "netgen")
+        k, n = fk.result(), fn.result()
     assert not k.passed and "match" in k.reason, k.reason
     assert not n.passed, n.reason
     # simulation of the crossed block (schematic, kit models) against the adder's vectors
@@ -116,7 +119,8 @@ def test_pair_crossed_caught_by_netlist_check_sim_and_both_lvs(adder, tmp_path):
     sub.write_text(re.sub(r"^M", "XM", sch.read_text(), flags=re.M))
     period, ins, outs, rows = block_sim.read_vectors(CASES / "block_add8_io.vec", ports)
     pins = [p for p, _ in ports] + ["VDD", "VSS"]
-    s = block_sim.simulate(sub, top, pins, "typ", period, ins, outs, rows, tmp_path / "sim")
+    # the first two vectors suffice: s[3] = p[3] ^ c[3] comes out inverted in every vector
+    s = block_sim.simulate(sub, top, pins, "typ", period, ins, outs, rows[:2], tmp_path / "sim")
     assert not s["passed"] and "vectors wrong" in s["reason"], s["reason"]
 
 

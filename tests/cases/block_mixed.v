@@ -1,14 +1,16 @@
 // block_mixed: block_adder8 (static DCVS) plus a DSL flag path, so that every cell of the library is used:
 // en -> cmos2diff -> dsl_nand2 (with prop) -> dsl_xor2 (with cout) -> dsl_load -> diff2cmos -> flag,
-// and vref_bias driving the Vref net of the DSL cells (Metal3 track 6 stripes join every VREF pin).
+// and vref_bias driving the Vref net of the DSL cells (Metal3 track 6 stripes join every VREF pin),
+// and g -> cmos2dcvs -> dcvs_buf_x2 -> dcvs_buf_x4 -> gb / gb_n (the DCVS input cell and buffers).
 // Written by hand for the OpenROAD block flow (flow/); every logic cell of the library is used.
 // Every differential pair is wired true to true: net x drives/feeds pin X, net x_n pin X_N.
 // Nand tree over the propagate pairs: pa01 = !(p0&p1), pa03 = !(pa01&pa23) = p0p1|p2p3, prop = !(pa03&pa47).
-module block_mixed (a, a_n, b, b_n, cin, cin_n, en, s, s_n, cout, cout_n, prop, prop_n, flag);
+module block_mixed (a, a_n, b, b_n, cin, cin_n, en, g, s, s_n, cout, cout_n, prop, prop_n, flag, gb, gb_n);
   input  [7:0] a, a_n, b, b_n;
-  input  cin, cin_n, en;
+  input  cin, cin_n, en, g;
   output [7:0] s, s_n;
-  output cout, cout_n, prop, prop_n, flag;
+  output cout, cout_n, prop, prop_n, flag, gb, gb_n;
+  wire g1, g1_n, g2, g2_n;
   wire en_d, en_d_n, dn, dn_n, dx, dx_n, dl, dl_n;
   wire [7:1] c, c_n;
   wire [7:0] p, p_n;
@@ -50,4 +52,7 @@ module block_mixed (a, a_n, b, b_n, cin, cin_n, en, s, s_n, cout, cout_n, prop, 
   dsl_load u_dl (.A(dx), .A_N(dx_n), .Y(dl), .Y_N(dl_n));
   diff2cmos u_d2c (.A(dl), .A_N(dl_n), .Y(flag));
   vref_bias u_vb ();
+  cmos2dcvs u_c2v (.A(g), .Y(g1), .Y_N(g1_n));
+  dcvs_buf_x2 u_b2 (.A(g1), .A_N(g1_n), .Y(g2), .Y_N(g2_n));
+  dcvs_buf_x4 u_b4 (.A(g2), .A_N(g2_n), .Y(gb), .Y_N(gb_n));
 endmodule

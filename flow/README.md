@@ -23,7 +23,7 @@ printed at the end and written to `result.json` ("checks") and the report:
 | post-layout sim typ / slow | flow/block_sim.py: Magic C extraction of the flattened merged GDS, ngspice with the vectors of `<netlist>.vec` (tests/cases), every output bit beyond 80 % / below 20 % of VDD | any bit wrong or between the rails |
 | Verilog reference | iverilog on the same netlist with views/lib/imslice.v models, same vectors | a wrong vector (then the vector file or a model is wrong) |
 
-Floorplan: rows (unless `--rows`) make the core about square at `--util`; then columns are added
+Floorplan: rows (unless `--rows`) make the core three times as wide as tall at `--util` (block_mixed routed in 4 min on 6 rows and not in 12 min on 10); then columns are added
 until the stretch between an end cap and the first tap holds the widest cell of the netlist (else
 detailed placement fails with DPL-0036). Taps: one every `tap.max.spacing` at the same columns in
 every row (flow/block.tcl; OpenROAD's place_tapcells staggers them, and the merged layout then
