@@ -9,10 +9,10 @@
 | power grid VREF | n/a | no cell with a VREF pin: no Vref stripe |
 | routing DRC | PASS | 0 violations |
 | antenna (check_antennas) | PASS | 0 net violations (100 antenna values in the LEF) |
-| taps aligned | PASS | 2 taps per row in the same columns in all 10 rows |
-| STA typ | PASS | worst slack 5.3987 ns, arrival 4.601 ns (cin -> cout) |
-| STA slow | PASS | worst slack 2.4023 ns, arrival 7.598 ns (cin -> cout) |
-| STA fast | PASS | worst slack 6.9507 ns, arrival 3.049 ns (cin -> cout) |
+| taps aligned | PASS | 3 taps per row in the same columns in all 6 rows |
+| STA typ | PASS | worst slack 5.5164 ns, arrival 4.484 ns (cin -> cout) |
+| STA slow | PASS | worst slack 2.5993 ns, arrival 7.401 ns (cin -> cout) |
+| STA fast | PASS | worst slack 7.0279 ns, arrival 2.972 ns (cin -> cout) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -23,21 +23,21 @@
 | item | value |
 |---|---|
 | netlist | tests/cases/block_add8_io.v |
-| cells (netlist / all placed incl. taps, end caps, fills) | 50 / 226 |
-| cell mix | cmos2dcvs 17, dcvs_maj3_x1 8, dcvs_xor2_x1 16, diff2cmos 9, endcap_left 10, endcap_right 10, fill_1 19, fill_2 29, fill_4 88, tap 20 |
-| floorplan | 10 rows, core 48.48 x 50.4 um (2443.392 um2), widest cell 8.16 um |
-| utilisation (logic cells / core) | 49.6 % |
-| routed wire length (signal) | 1855.21 um |
+| cells (netlist / all placed incl. taps, end caps, fills) | 50 / 207 |
+| cell mix | cmos2dcvs 17, dcvs_maj3_x1 8, dcvs_xor2_x1 16, diff2cmos 9, endcap_left 6, endcap_right 6, fill_1 13, fill_2 17, fill_4 97, tap 18 |
+| floorplan | 6 rows, core 80.16 x 30.24 um (2424.038 um2), widest cell 8.16 um |
+| utilisation (logic cells / core) | 50.0 % |
+| routed wire length (signal) | 1702.15 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 4.601 ns, slack 5.3987 ns, cin -> cout |
-| STA slow (virtual clock 10.0 ns) | arrival 7.598 ns, slack 2.4023 ns, cin -> cout |
-| STA fast (virtual clock 10.0 ns) | arrival 3.049 ns, slack 6.9507 ns, cin -> cout |
+| STA typ (virtual clock 10.0 ns) | arrival 4.484 ns, slack 5.5164 ns, cin -> cout |
+| STA slow (virtual clock 10.0 ns) | arrival 7.401 ns, slack 2.5993 ns, cin -> cout |
+| STA fast (virtual clock 10.0 ns) | arrival 2.972 ns, slack 7.0279 ns, cin -> cout |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 3.0 s |
+| openroad run time | 3.7 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_add8_io.vec (8), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
-True/complement routed length mismatch over 41 differential pairs: median 15 %, worst 41 % (|Lt - Lc| / max). The router does not pair nets.
+True/complement routed length mismatch over 41 differential pairs: median 11 %, worst 58 % (|Lt - Lc| / max). The router does not pair nets.
 
 Vref: no cell of this netlist has a VREF pin, so no Vref stripe or ring is built.
 
