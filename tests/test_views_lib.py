@@ -78,7 +78,7 @@ def test_committed_liberty_matches_data_and_catches_halved_delay(tmp_path):
 
 def test_lef_regenerates_byte_equal_and_pins_on_shapes():
     need_build()
-    macros = [lef.macro_lef(s, build_views.read_shapes(BUILT / f"{s.name}.gds", s.name)) for s in SPECS]
+    macros = [build_views.lef_macro(s, BUILT / f"{s.name}.gds") for s in SPECS]
     assert (LIB / "imslice.lef").read_text() == lef.library_lef(macros), \
         "views/lib/imslice.lef differs from the built GDS: run `make views`"
     assert check_lef.check(LIB / "imslice.lef", BUILT) == []

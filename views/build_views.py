@@ -45,6 +45,14 @@ def specs_for(gds_dir, desc_dir):
     return out, specs
 
 
+def lef_macro(spec, gds, shapes=None) -> str:
+    """The cell's LEF macro: shapes from its GDS, antenna areas from the CDL beside it."""
+    shapes = shapes or read_shapes(gds, spec.name)
+    cdl = Path(gds).with_suffix(".cdl")
+    ant = antenna.pin_areas(cdl.read_text(), spec.input_pins + spec.outputs) if cdl.is_file() else None
+    return lef.macro_lef(spec, shapes, ant)
+
+
 def write_if_changed(path: Path, text: str):
     old = path.read_text() if path.is_file() else None
     if old != text:
@@ -76,9 +84,7 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
     t0 = time.time()
     for k, (spec, g) in enumerate(pairs, 1):
         shapes = read_shapes(g, spec.name)
-        cdl = g.with_suffix(".cdl")
-        ant = antenna.pin_areas(cdl.read_text(), spec.input_pins + spec.outputs) if cdl.is_file() else None
-        macros.append(lef.macro_lef(spec, shapes, ant))
+        macros.append(lef_macro(spec, g, shapes))
         log(f"LEF {k}/{len(pairs)} {spec.name} ({shapes.width * shapes.dbu:g} x {shapes.height * shapes.dbu:g} um, "
             f"{len(shapes.pins)} pins)")
         if physical and physical_data(spec, shapes, "typ") is not None:
