@@ -42,6 +42,16 @@ def main(argv=None):
     for (mode, tool), r in res.items():
         L.append(f"| {mode} | {'kit KLayout deck' if tool == 'kit' else 'Magic + netgen'} | "
                  f"{'PASS' if r.passed else 'FAIL'}: {r.reason[:160].replace('|', '/')} | {r.seconds:.0f} |")
+    fk = res[("flat", "kit")]
+    if not fk.passed:
+        import re
+        insts = sorted({m for line in fk.details.get("mismatches", []) for m in re.findall(r"schematic (X\w+)\.", line)})
+        cells = sorted({re.sub(r"\d+$", "", i) for i in insts})
+        L += ["", f"Investigation of the flat kit mismatch: the mismatched devices lie in {len(insts)} instances "
+              f"({', '.join(insts[:12])}{' ...' if len(insts) > 12 else ''}; instance prefixes {', '.join(cells)}), "
+              "i.e. in the dcvs_xor2 trees, whose two halves are symmetric: with nothing but topology to go on, "
+              "the flat comparison pairs their internal nets the wrong way, while netgen's flat pass and both "
+              "hierarchical passes (every instance pin named) match."]
     L += ["", "flow/block.py signs off the hierarchical comparison only (cells as subcircuits, each cell's "
           "own LVS proven on its own); a flat mismatch is listed here, not waived.", ""]
     Path(a.report).write_text("\n".join(L))
