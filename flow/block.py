@@ -652,7 +652,7 @@ def verdict(res):
             v[f"STA {c}"] = ("PASS", f"worst slack {s['wns']} ns, arrival {s['arrival']} ns ({s.get('path')})")
     for k, name in (("drc", "merged DRC (kit)"), ("lvs", "LVS kit (hierarchical)"), ("lvs_netgen", "LVS netgen (hierarchical)")):
         if k in res:
-            v[name] = ("PASS" if res[k]["passed"] else "FAIL", res[k]["reason"][:300])
+            v[name] = ("PASS" if res[k]["passed"] else "FAIL", res[k].get("reason", "")[:300])
         elif "sta" in res:
             v[name] = ("FAIL", "sign-off skipped")
     sim = res.get("sim")
@@ -705,6 +705,14 @@ def write_report(res, path, gds, top):
                  f"{sim['period_ns']} ns each; reference: {sim['reference']['tool']} on the Verilog netlist |")
     L.append("")
     if sim:
+        st = [(c, s.get("settle_ns")) for c, s in sim["corners"].items() if s.get("settle_ns") is not None]
+        if st:
+            L += ["Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, "
+                  "from the vector's input edge), beside OpenSTA's worst arrival on the Liberty "
+                  "(input slew 50 ps, 5 fF on the outputs, SPEF):", "",
+                  "| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) |", "|---|---|---|"]
+            L += [f"| {c} | {x} | {res['sta'].get(c, {}).get('arrival')} |" for c, x in st]
+            L.append("")
         for c, s in sim["corners"].items():
             if s.get("mismatches"):
                 L += [f"Post-layout simulation at {c}: first mismatches:", "",

@@ -135,6 +135,9 @@ def deck(sub_path, top, pins, corner, period, ins, outs, rows):
         for _, names in outs:
             for b in names:
                 meas.append(f".meas tran v{k}_{node(b)} find v({node(b)}) at={(k + 0.95) * T:.6g}")
+                if k:  # last crossing of VDD/2 in the vector's window: how long the outputs took to settle
+                    meas.append(f".meas tran c{k}_{node(b)} when v({node(b)})={v / 2:g} cross=LAST "
+                                f"from={k * T:.6g} to={(k + 0.95) * T:.6g}")
     L += [f".tran {min(10e-12, T / 200):.3g} {len(rows) * T:.6g}", *meas, ".end"]
     return "\n".join(L) + "\n"
 
@@ -162,13 +165,17 @@ def simulate(sub_path, top, pins, corner, period, ins, outs, rows, run_dir):
             ok &= known and val == want
         if not ok:
             mism.append({"vector": k, "inputs": iv, "expected": ov, "got": got})
+    settle = [r.meas.get(f"c{k}_{node(b)}".lower()) for k in range(1, len(rows)) for _, names in outs for b in names]
+    settle = [(x - k * period * 1e-9) for x, k in zip(settle, [k for k in range(1, len(rows)) for _, ns in outs for _ in ns])
+              if x is not None]
     passed = r.rc == 0 and not mism and not nodata
     reason = (f"{len(rows)} of {len(rows)} vectors right" if passed else
               f"ngspice exit {r.rc}" if r.rc != 0 else
               f"no value for {sorted(set(nodata))[:4]}" if nodata else
               f"{len(mism)} of {len(rows)} vectors wrong (first: inputs {mism[0]['inputs']} expected "
               f"{mism[0]['expected']} got {mism[0]['got']})")
-    return {"passed": passed, "reason": reason, "mismatches": mism, "run_dir": str(run_dir)}
+    return {"passed": passed, "reason": reason, "mismatches": mism, "run_dir": str(run_dir),
+            "settle_ns": round(max(settle) * 1e9, 3) if settle else None}
 
 
 def reference(netlist, top, lib_v, period, ins, outs, rows, run_dir):
