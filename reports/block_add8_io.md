@@ -34,8 +34,15 @@
 | STA fast (virtual clock 10.0 ns) | arrival 2.972 ns, slack 7.0279 ns, cin -> cout |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 3.7 s |
+| openroad run time | 2.7 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_add8_io.vec (8), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
+
+Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
+
+| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) |
+|---|---|---|
+| typ | 5.451 | 4.484 |
+| slow | 9.114 | 7.401 |
 
 True/complement routed length mismatch over 41 differential pairs: median 11 %, worst 58 % (|Lt - Lc| / max). The router does not pair nets.
 

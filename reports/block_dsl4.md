@@ -37,6 +37,13 @@
 | openroad run time | 1.7 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_dsl4.vec (16), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
+Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
+
+| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) |
+|---|---|---|
+| typ | 2.991 | None |
+| slow | 6.309 | None |
+
 True/complement routed length mismatch over 10 differential pairs: median 19 %, worst 29 % (|Lt - Lc| / max). The router does not pair nets.
 
 Vref: Metal3 stripe on track 6 of every row and the core ring as the special net VREF, joining the VREF pins of dsl_load, dsl_xor2_x1, vref_bias.
