@@ -7,7 +7,7 @@ one run per netlist (module fixtures), then planted faults each caught for its n
 - faults: cmos2diff in front of a DCVS gate (post-layout simulation), a DCVS pair crossed in the
   netlist (simulation and both LVS), a tap moved one column in one row (DRC), a Liberty file with
   no arcs (STA).
-About 8 min on 2 cores (three routing runs, two full sign-offs).
+Measured 6.1 min (8 shared cores, 2 jobs): three routing runs, three sign-offs, four post-layout simulations.
 """
 import json
 import re
