@@ -1,4 +1,5 @@
 #include "netlists/netlist.hpp"
+#include "netlists/interface_cells.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -56,7 +57,8 @@ CellSpec read_cell(const std::string& path) {
     } else if (k == "style") {
       s.style = w[1];
       static const std::set<std::string> ok{"dcvs", "dsl", "dsl_load", "cmos2diff", "diff2cmos", "vref_bias",
-                                            "vref_trim", "tap", "fill", "endcap_left", "endcap_right", "dcvs_ff"};
+                                            "vref_trim", "tap", "fill", "endcap_left", "endcap_right", "dcvs_ff",
+                                            "cmos2dcvs", "dcvs_buf"};
       if (!ok.count(s.style) || w.size() != 2) throw CellError(where(s, ln) + "unknown style '" + w[1] + "'");
     } else if (k == "function") {
       for (size_t i = 1; i < w.size(); ++i) s.function += w[i];
@@ -74,6 +76,8 @@ CellSpec read_cell(const std::string& path) {
       s.wn = num(ln, w);
     } else if (k == "wp") {
       s.wp = num(ln, w);
+    } else if (k == "fingers") {
+      s.fingers = (int)num(ln, w);
     } else if (k == "columns") {
       s.columns = (int)num(ln, w);
     } else if (k == "route_budget_s") {
@@ -115,7 +119,9 @@ CellSpec read_cell(const std::string& path) {
       {"diff2cmos", {"inputs", "outputs", "wn", "wp"}},
       {"vref_bias", {"wn", "wp"}},
       {"vref_trim", {"inputs", "wn", "wp"}},
-      {"dcvs_ff", {"function", "inputs", "outputs", "wn", "wp"}}};
+      {"dcvs_ff", {"function", "inputs", "outputs", "wn", "wp"}},
+      {"cmos2dcvs", {"inputs", "outputs", "wn", "wp"}},
+      {"dcvs_buf", {"inputs", "outputs", "wn", "wp", "fingers"}}};
   static const std::set<std::string> ff_optional{"topology", "wrs", "wt", "wxn", "wpre", "wsh", "wdn", "wdp", "wk", "reset", "set", "wns", "wps", "wfoot", "wcn", "wcp", "wbn", "wbp"};
   static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s", "engine", "rlimit"};
   auto it = needs.find(s.style);
@@ -124,7 +130,8 @@ CellSpec read_cell(const std::string& path) {
     for (auto& [k, ln] : s.line_of)
       if (!common.count(k) && !(s.style == "dcvs_ff" && ff_optional.count(k)) && std::find(it->second.begin(), it->second.end(), k) == it->second.end())
         throw CellError(where(s, ln) + "style " + s.style + " does not use '" + k + "'");
-    if ((s.style == "dsl_load" || s.style == "cmos2diff" || s.style == "diff2cmos") && s.inputs.size() != 1)
+    if ((s.style == "dsl_load" || s.style == "cmos2diff" || s.style == "diff2cmos" || is_interface_style(s.style)) &&
+        s.inputs.size() != 1)
       throw CellError(where(s, s.line_of["inputs"]) + "style " + s.style + " takes exactly one input");
     if (s.style == "vref_trim" && (s.inputs.size() < 1 || s.inputs.size() > 4))
       throw CellError(where(s, s.line_of["inputs"]) + "style vref_trim takes 1 to 4 trim bits");
@@ -175,9 +182,14 @@ Netlist build_netlist(const CellSpec& s) {
   const std::string& st = s.style;
   if (st == "vref_trim") return build_vref_trim(s);  // netlists/vref_trim.cpp
   if (st == "dcvs_ff") return build_flipflop(s);
-  if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias")
+  if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias" &&
+      !is_interface_style(st))
     return n;  // tap/fill/endcap: no devices
   int wn = to_nm(s.wn), wp = to_nm(s.wp), wc = wn;  // one nMOS W per row: cascodes as wide as the tree
+  if (is_interface_style(st)) {  // netlists/interface_cells.cpp
+    build_interface(s, n, wn, wp);
+    return n;
+  }
   auto dev = [&](const std::string& name, bool pm, const std::string& g, const std::string& d, const std::string& src, int w) {
     n.devices.push_back({name, pm, g, d, src, w});
   };

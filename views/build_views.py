@@ -19,12 +19,12 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from views import lef, liberty, verilog  # noqa: E402
+from views import antenna, lef, liberty, verilog  # noqa: E402
 from views.cellspec import ViewError, read_cell  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
-CORNERS = ("typ", "slow")
+CORNERS = ("typ", "slow", "fast")
 # Standing supply current of untimed cells that draw one (the Vref bias cells), measured by
 # characterisation/vref_trim.py on the extracted layout: {cell: {corner: [{"when", "value" nW}]}}.
 STANDING = REPO / "views/chardata/standing_current.json"
@@ -48,6 +48,14 @@ def specs_for(gds_dir, desc_dir):
     return out, specs
 
 
+def lef_macro(spec, gds, shapes=None) -> str:
+    """The cell's LEF macro: shapes from its GDS, antenna areas from the CDL beside it."""
+    shapes = shapes or read_shapes(gds, spec.name)
+    cdl = Path(gds).with_suffix(".cdl")
+    ant = antenna.pin_areas(cdl.read_text(), spec.input_pins + spec.outputs) if cdl.is_file() else None
+    return lef.macro_lef(spec, shapes, ant)
+
+
 def write_if_changed(path: Path, text: str):
     old = path.read_text() if path.is_file() else None
     if old != text:
@@ -61,7 +69,7 @@ def physical_data(spec, shapes, corner) -> dict | None:
     src = {"area": "GDS prBoundary (views/build_views.py --physical-data)"}
     if spec.is_physical:
         return {"cell": spec.name, "corner": corner, "area": area, "physical_only": True, "source": src}
-    if spec.style != "dcvs":
+    if not spec.is_logic:
         pg = [p for p in ("VDD", "VSS", "VREF") if p in shapes.pins]
         d = {"cell": spec.name, "corner": corner, "area": area, "untimed": True, "pg_pins": pg,
              "source": dict(src, pg_pins="GDS labels")}
@@ -84,14 +92,23 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
     t0 = time.time()
     for k, (spec, g) in enumerate(pairs, 1):
         shapes = read_shapes(g, spec.name)
-        macros.append(lef.macro_lef(spec, shapes))
+        macros.append(lef_macro(spec, g, shapes))
         log(f"LEF {k}/{len(pairs)} {spec.name} ({shapes.width * shapes.dbu:g} x {shapes.height * shapes.dbu:g} um, "
             f"{len(shapes.pins)} pins)")
         if physical and physical_data(spec, shapes, "typ") is not None:
             for c in CORNERS:
                 f = Path(chardata_dir) / c / f"{spec.name}.json"
                 f.parent.mkdir(parents=True, exist_ok=True)
-                write_if_changed(f, json.dumps(physical_data(spec, shapes, c), indent=1) + "\n")
+                new = physical_data(spec, shapes, c)
+                if f.is_file() and not spec.is_physical:  # keep what views/untimed_char.py measured
+                    old = json.loads(f.read_text())
+                    if abs(old.get("area", -1) - new["area"]) < 1e-6:
+                        for k in ("pins", "leakage", "conditions"):
+                            if k in old:
+                                new[k] = old[k]
+                        if "pins_leakage" in old.get("source", {}):
+                            new["source"]["pins_leakage"] = old["source"]["pins_leakage"]
+                write_if_changed(f, json.dumps(new, indent=1) + "\n")
     files = {"imslice_site.lef": lef.site_lef(), "imslice.lef": lef.library_lef(macros),
              "imslice.v": verilog.library([s for s, _ in pairs], chardata_dir)}
     for c in CORNERS:

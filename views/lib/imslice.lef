@@ -2,6 +2,76 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO cmos2dcvs
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cmos2dcvs 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.2262 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.74 0.82 2.46 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4002 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.74 1.3 2.46 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.2262 ;
+    ANTENNADIFFAREA 0.4002 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 1.32 1.78 2.04 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.4 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.575 1.825 1.785 ;
+      RECT 0.095 1.995 0.865 2.205 ;
+      RECT 0.135 0.4 0.375 1 ;
+      RECT 0.135 3.7 0.375 4.64 ;
+      RECT 1.055 1.995 2.305 2.205 ;
+      RECT 1.08 0.22 1.32 1 ;
+      RECT 1.08 3.7 1.32 4.82 ;
+      RECT 2.025 0.4 2.265 1 ;
+      RECT 2.025 3.7 2.265 4.64 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 2.06 0.4 2.26 4.64 ;
+  END
+END cmos2dcvs
+
 MACRO cmos2diff
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -12,6 +82,7 @@ MACRO cmos2diff
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.169 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.32 2.26 2.04 ;
@@ -20,6 +91,7 @@ MACRO cmos2diff
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.74 0.82 2.46 ;
@@ -28,6 +100,7 @@ MACRO cmos2diff
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 0.9 1.3 1.62 ;
@@ -71,6 +144,174 @@ MACRO cmos2diff
   END
 END cmos2diff
 
+MACRO dcvs_buf_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvs_buf_x2 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.74 0.82 2.46 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.32 1.3 2.04 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.0754 ;
+    ANTENNADIFFAREA 0.3634 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 2.58 1.78 3.3 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.0754 ;
+    ANTENNADIFFAREA 0.3634 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 2.16 2.26 2.88 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.4 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 2.835 1.825 3.045 ;
+      RECT 0.135 0.4 0.375 1.34 ;
+      RECT 0.135 4.265 0.375 4.64 ;
+      RECT 0.575 1.575 1.345 1.785 ;
+      RECT 0.575 1.995 1.825 2.205 ;
+      RECT 0.575 2.415 2.305 2.625 ;
+      RECT 1.08 0.22 1.32 1.34 ;
+      RECT 1.08 4.265 1.32 4.82 ;
+      RECT 2.025 0.4 2.265 1.34 ;
+      RECT 2.025 4.265 2.265 4.64 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 2.06 0.4 2.26 2.16 ;
+      RECT 2.06 2.88 2.26 4.64 ;
+  END
+END dcvs_buf_x2
+
+MACRO dcvs_buf_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvs_buf_x4 0 0 ;
+  SIZE 4.32 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 1.32 1.78 2.04 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 1.32 2.26 2.04 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1508 ;
+    ANTENNADIFFAREA 0.7268 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 2.58 0.82 3.3 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1508 ;
+    ANTENNADIFFAREA 0.7268 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 2.16 1.3 2.88 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 4.32 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.135 0.22 0.375 1.34 ;
+      RECT 0.135 4.265 0.375 4.82 ;
+      RECT 0.575 1.575 1.825 1.785 ;
+      RECT 0.575 2.835 3.265 3.045 ;
+      RECT 1.055 2.415 3.745 2.625 ;
+      RECT 1.08 0.4 1.32 1.34 ;
+      RECT 1.08 4.265 1.32 4.64 ;
+      RECT 2.015 1.575 3.745 1.785 ;
+      RECT 2.04 0.22 2.28 1.34 ;
+      RECT 2.04 4.265 2.28 4.82 ;
+      RECT 3 0.4 3.24 1.34 ;
+      RECT 3 4.265 3.24 4.64 ;
+      RECT 3.945 0.22 4.185 1.34 ;
+      RECT 3.945 4.265 4.185 4.82 ;
+    LAYER Metal2 ;
+      RECT 1.1 0.4 1.3 2.16 ;
+      RECT 1.1 2.88 1.3 4.64 ;
+      RECT 3.02 0.4 3.22 4.64 ;
+  END
+END dcvs_buf_x4
+
 MACRO dcvs_maj3_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -81,6 +322,7 @@ MACRO dcvs_maj3_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -89,6 +331,7 @@ MACRO dcvs_maj3_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 2.16 2.26 2.88 ;
@@ -97,6 +340,7 @@ MACRO dcvs_maj3_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.74 4.66 2.46 ;
@@ -105,6 +349,7 @@ MACRO dcvs_maj3_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -113,6 +358,7 @@ MACRO dcvs_maj3_x1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 6.38 3 6.58 3.72 ;
@@ -121,6 +367,7 @@ MACRO dcvs_maj3_x1
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 6.86 1.32 7.06 2.04 ;
@@ -129,6 +376,8 @@ MACRO dcvs_maj3_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3.42 0.82 4.14 ;
@@ -137,6 +386,8 @@ MACRO dcvs_maj3_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3 1.3 3.72 ;
@@ -210,6 +461,7 @@ MACRO dcvs_maj3_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -218,6 +470,7 @@ MACRO dcvs_maj3_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 2.16 2.26 2.88 ;
@@ -226,6 +479,7 @@ MACRO dcvs_maj3_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.74 4.66 2.46 ;
@@ -234,6 +488,7 @@ MACRO dcvs_maj3_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -242,6 +497,7 @@ MACRO dcvs_maj3_x2
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 6.38 3 6.58 3.72 ;
@@ -250,6 +506,7 @@ MACRO dcvs_maj3_x2
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 6.86 1.32 7.06 2.04 ;
@@ -258,6 +515,8 @@ MACRO dcvs_maj3_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0416 ;
+    ANTENNADIFFAREA 0.5566 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3.42 0.82 4.14 ;
@@ -266,6 +525,8 @@ MACRO dcvs_maj3_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0416 ;
+    ANTENNADIFFAREA 0.5566 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3 1.3 3.72 ;
@@ -339,6 +600,7 @@ MACRO dcvs_nand2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 1.32 3.7 2.04 ;
@@ -347,6 +609,7 @@ MACRO dcvs_nand2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 3.98 3 4.18 3.72 ;
@@ -355,6 +618,7 @@ MACRO dcvs_nand2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.32 0.82 2.04 ;
@@ -363,6 +627,7 @@ MACRO dcvs_nand2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -371,6 +636,8 @@ MACRO dcvs_nand2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.2622 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 2.16 2.74 2.88 ;
@@ -379,6 +646,8 @@ MACRO dcvs_nand2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 2.58 3.22 3.3 ;
@@ -440,6 +709,7 @@ MACRO dcvs_nand2_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.74 4.66 2.46 ;
@@ -448,6 +718,7 @@ MACRO dcvs_nand2_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -456,6 +727,7 @@ MACRO dcvs_nand2_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3 0.82 3.72 ;
@@ -464,6 +736,7 @@ MACRO dcvs_nand2_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 2.16 1.3 2.88 ;
@@ -472,6 +745,8 @@ MACRO dcvs_nand2_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.104 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 3 2.74 3.72 ;
@@ -480,6 +755,8 @@ MACRO dcvs_nand2_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.104 ;
+    ANTENNADIFFAREA 0.874 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 2.58 3.22 3.3 ;
@@ -541,6 +818,7 @@ MACRO dcvs_xor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1924 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.32 4.66 2.04 ;
@@ -549,6 +827,7 @@ MACRO dcvs_xor2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1924 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 3 5.14 3.72 ;
@@ -557,6 +836,7 @@ MACRO dcvs_xor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3 0.82 3.72 ;
@@ -565,6 +845,7 @@ MACRO dcvs_xor2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -573,6 +854,8 @@ MACRO dcvs_xor2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 3.42 3.22 4.14 ;
@@ -581,6 +864,8 @@ MACRO dcvs_xor2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 2.16 3.7 2.88 ;
@@ -647,6 +932,7 @@ MACRO dcvs_xor2_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.32 4.66 2.04 ;
@@ -655,6 +941,7 @@ MACRO dcvs_xor2_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 3 5.14 3.72 ;
@@ -663,6 +950,7 @@ MACRO dcvs_xor2_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3 0.82 3.72 ;
@@ -671,6 +959,7 @@ MACRO dcvs_xor2_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -679,6 +968,8 @@ MACRO dcvs_xor2_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0741 ;
+    ANTENNADIFFAREA 0.6141 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 3.42 3.22 4.14 ;
@@ -687,6 +978,8 @@ MACRO dcvs_xor2_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0741 ;
+    ANTENNADIFFAREA 0.6141 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 2.16 3.7 2.88 ;
@@ -753,6 +1046,7 @@ MACRO diff2cmos
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.065 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -761,6 +1055,7 @@ MACRO diff2cmos
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.065 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 0.9 1.78 1.62 ;
@@ -769,6 +1064,7 @@ MACRO diff2cmos
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 0.9 0.82 1.62 ;
@@ -826,6 +1122,8 @@ MACRO dsl_load
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -834,6 +1132,8 @@ MACRO dsl_load
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 0.9 1.78 1.62 ;
@@ -842,6 +1142,7 @@ MACRO dsl_load
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.32 2.26 2.04 ;
@@ -850,6 +1151,7 @@ MACRO dsl_load
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 0.9 2.74 1.62 ;
@@ -918,6 +1220,8 @@ MACRO dsl_nand2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 2.58 5.62 3.3 ;
@@ -926,6 +1230,8 @@ MACRO dsl_nand2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 5.9 3.42 6.1 4.14 ;
@@ -934,6 +1240,8 @@ MACRO dsl_nand2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 9.26 0.9 9.46 1.62 ;
@@ -942,6 +1250,8 @@ MACRO dsl_nand2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 9.74 2.58 9.94 3.3 ;
@@ -950,6 +1260,7 @@ MACRO dsl_nand2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 0.9 0.82 1.62 ;
@@ -958,6 +1269,7 @@ MACRO dsl_nand2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.74 1.3 2.46 ;
@@ -1057,6 +1369,8 @@ MACRO dsl_xor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 7.82 0.9 8.02 1.62 ;
@@ -1065,6 +1379,8 @@ MACRO dsl_xor2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 8.3 0.9 8.5 1.62 ;
@@ -1073,6 +1389,8 @@ MACRO dsl_xor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 11.18 3 11.38 3.72 ;
@@ -1081,6 +1399,8 @@ MACRO dsl_xor2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 11.66 3.42 11.86 4.14 ;
@@ -1089,6 +1409,7 @@ MACRO dsl_xor2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -1097,6 +1418,7 @@ MACRO dsl_xor2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 2.58 1.78 3.3 ;
