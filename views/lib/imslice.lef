@@ -1742,6 +1742,7 @@ MACRO vref_trim
   PIN T0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.117 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3 1.3 3.72 ;
@@ -1750,6 +1751,7 @@ MACRO vref_trim
   PIN T1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.234 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 3 2.26 3.72 ;
@@ -1758,6 +1760,7 @@ MACRO vref_trim
   PIN T2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.468 ;
     PORT
       LAYER Metal2 ;
         RECT 5.9 3.42 6.1 4.14 ;
