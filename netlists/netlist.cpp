@@ -7,6 +7,7 @@
 #include <set>
 #include <sstream>
 
+#include "netlists/clocked.hpp"
 #include "synthesis/synth.hpp"
 #include "tech/tech.hpp"
 
@@ -55,7 +56,7 @@ CellSpec read_cell(const std::string& path) {
     } else if (k == "style") {
       s.style = w[1];
       static const std::set<std::string> ok{"dcvs", "dsl", "dsl_load", "cmos2diff", "diff2cmos", "vref_bias",
-                                            "tap", "fill", "endcap_left", "endcap_right"};
+                                            "tap", "fill", "endcap_left", "endcap_right", "clocked"};
       if (!ok.count(s.style) || w.size() != 2) throw CellError(where(s, ln) + "unknown style '" + w[1] + "'");
     } else if (k == "function") {
       for (size_t i = 1; i < w.size(); ++i) s.function += w[i];
@@ -79,6 +80,16 @@ CellSpec read_cell(const std::string& path) {
       s.route_budget_s = num(ln, w);
     } else if (k == "budget_s") {
       s.budget_s = num(ln, w);
+    } else if (k == "foot") {
+      if (w.size() != 2 || (w[1] != "clocked" && w[1] != "none"))
+        throw CellError(where(s, ln) + "foot takes 'clocked' or 'none'");
+      s.foot = w[1] == "clocked";
+    } else if (k == "foot_fingers") {
+      s.foot_fingers = (int)num(ln, w);
+    } else if (k == "inv_fingers") {
+      s.inv_fingers = (int)num(ln, w);
+    } else if (k == "inv_n_stack") {
+      s.inv_n_stack = (int)num(ln, w);
     } else if (k == "method") {
       s.method = w[1];
     } else {
@@ -93,6 +104,7 @@ CellSpec read_cell(const std::string& path) {
   // Keys each style needs (a key a style does not use is an error, so a typo is never ignored).
   static const std::map<std::string, std::vector<std::string>> needs{
       {"dcvs", {"function", "inputs", "outputs", "wn", "wp"}},
+      {"clocked", {"function", "inputs", "outputs", "wn", "wp", "foot", "foot_fingers", "inv_fingers", "inv_n_stack"}},
       {"dsl", {"function", "inputs", "outputs", "wn", "wp"}},
       {"dsl_load", {"inputs", "outputs", "wn", "wp"}},
       {"cmos2diff", {"inputs", "outputs", "wn", "wp"}},
@@ -150,6 +162,7 @@ Netlist build_netlist(const CellSpec& s) {
   Netlist n;
   n.name = s.name;
   const std::string& st = s.style;
+  if (st == "clocked") return build_clocked(s);
   if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias")
     return n;  // tap/fill/endcap: no devices
   int wn = to_nm(s.wn), wp = to_nm(s.wp), wc = wn;  // one nMOS W per row: cascodes as wide as the tree

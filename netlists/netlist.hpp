@@ -3,6 +3,7 @@
 //   name NAME | style dcvs|dsl|dsl_load|cmos2diff|diff2cmos|vref_bias|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
 //   inputs A B ... (each input X gives the differential pin pair X, X_N) | outputs Y Y_N
 //   drive N | wn UM (nMOS tree W) | wp UM (pMOS latch W) | columns N (tap/fill/endcap width)
+//   clocked: foot clocked|none | foot_fingers N | inv_fingers N | inv_n_stack N
 //   method kmap|tabular|disjoint | budget_s S (z3 placement budget) | route_budget_s S (z3 router)
 #pragma once
 #include <map>
@@ -19,6 +20,10 @@ struct CellSpec {
   std::vector<std::string> inputs, outputs;
   int drive = 1, columns = 0;
   double wn = 0, wp = 0, budget_s = 20, route_budget_s = 30;
+  // style clocked (netlists/clocked.cpp): foot device present, its fingers, output inverter pMOS
+  // fingers, output inverter nMOS stack height
+  bool foot = true;
+  int foot_fingers = 1, inv_fingers = 1, inv_n_stack = 1;
   std::map<std::string, int> line_of;  // key -> line number, for error messages
 };
 

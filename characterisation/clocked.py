@@ -1,0 +1,283 @@
+"""ngspice benches for the clocked (precharged) DCVS cells (style `clocked`, netlists/clocked.cpp).
+
+Signal convention (domino): CLK low = precharge, both outputs low; CLK high = evaluate, exactly one
+output of a pair rises. Inputs are return-to-zero pairs: both rails low in precharge, one rail rises
+in evaluate (what a clocked cell's outputs give the next clocked cell).
+
+One bench, `run_cell`, drives a cell (schematic CDL or an extracted subckt) with every ordered pair
+of input vectors (u then v), so that the internal tree nodes are left in the worst state of u when v
+evaluates, and measures per cycle:
+  precharge  Y, Y_N below 10 % VDD at the end of the precharge phase;
+  evaluate   the right output above 90 % VDD, the other below 10 %, at the end of evaluate;
+  hold       (optional) the last cycle's evaluate is held for `hold_ns`; the low output must stay low
+             (the keeper holds the undischarged node against leakage and charge sharing);
+  droop      the lowest voltage of the dynamic node that must stay high (charge sharing), and the
+             internal tree node voltages at that moment;
+  delays     CLK rise -> output 50 % (inputs set up before the edge) and input 50 % -> output 50 %
+             (inputs arriving in evaluate).
+Each output is loaded by the inputs of `fanout` copies of the same cell (their other inputs low).
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+SLEW = 30e-12
+SWING = 0.10
+
+
+@dataclass
+class CellNet:
+    """A cell netlist to simulate: the file holding .subckt NAME and its pin list."""
+    name: str
+    path: Path
+    pins: list
+    function: str = ""
+    inputs: list = field(default_factory=list)
+
+    def func(self, vec: dict) -> bool:
+        expr = self.function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+        return bool(eval(expr, {}, {k: bool(v) for k, v in vec.items()}))  # noqa: S307 (cell file text)
+
+
+def read_pins(path: Path, name: str) -> list:
+    text = Path(path).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.I | re.M)
+    if not m:
+        raise ValueError(f"{path}: no .subckt {name}")
+    return m.group(1).split()
+
+
+def cell_net(cell_file: Path, netlist: Path) -> CellNet:
+    """CellNet from a cells/NAME.cell (function, inputs) and a netlist file holding the subckt."""
+    keys = {}
+    for ln in Path(cell_file).read_text().splitlines():
+        w = ln.split("#")[0].split()
+        if w:
+            keys[w[0]] = w[1:]
+    name = keys["name"][0]
+    return CellNet(name, Path(netlist), read_pins(netlist, name), "".join(keys["function"]), keys["inputs"])
+
+
+def cdl_as_spice(cdl: Path, out: Path, drop: tuple = ()) -> Path:
+    """The CDL's M cards as X calls to the kit's subckt models (what ngspice simulates), devices named
+    in `drop` left out (planted faults)."""
+    lines = []
+    for ln in Path(cdl).read_text().splitlines():
+        w = ln.split()
+        if w and w[0].startswith("M") and not ln.startswith("*"):
+            if w[0] in drop:
+                continue
+            ln = "X" + ln.replace(" m=1 ", " ").replace(" ng=1", "")
+        lines.append(ln)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def vectors(inputs):
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+@dataclass
+class Timing:
+    pre_ns: float = 1.0     # precharge phase (CLK low)
+    eval_ns: float = 1.0    # evaluate phase (CLK high)
+    setup_ps: float = 100   # inputs rise this long before CLK rises (clk->out cycles)
+    late_ps: float = 150    # inputs rise this long after CLK rises (in->out cycles)
+    hold_ns: float = 0.0    # last cycle: evaluate held this long (keeper check)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5g} {v:.4g}" for t, v in points) + ")"
+
+
+def build_deck(cn: CellNet, corner, seq, tm: Timing, fanout=2, late=False, title="clocked bench",
+               probe_nodes=()):
+    """Deck and the cycle table [(t_clk_rise, t_eval_end, vector, t_input)]."""
+    v = corner.vdd
+    T = (tm.pre_ns + tm.eval_ns) * 1e-9
+    cyc, clk = [], [(0, 0)]
+    for k, vec in enumerate(seq):
+        t0 = k * T
+        tr = t0 + tm.pre_ns * 1e-9
+        ev = tm.eval_ns * 1e-9 + (tm.hold_ns * 1e-9 if k == len(seq) - 1 else 0)
+        tin = tr + (tm.late_ps if late else -tm.setup_ps) * 1e-12
+        cyc.append((tr, tr + ev, vec, tin))
+        clk += [(tr, 0), (tr + SLEW, v), (tr + ev, v), (tr + ev + SLEW, 0)]
+    t_end = cyc[-1][1] + tm.pre_ns * 1e-9
+    src = [f"VCLK clk 0 {pwl(clk + [(t_end, 0)])}"]
+    for x in cn.inputs:
+        pt, pc = [(0, 0)], [(0, 0)]
+        for tr, te, vec, tin in cyc:
+            rail = pt if vec[x] else pc
+            rail += [(tin, 0), (tin + SLEW, v), (te, v), (te + SLEW, 0)]
+        src.append(f"V{x} in_{x.lower()} 0 {pwl(pt + [(t_end, 0)])}")
+        src.append(f"V{x}_N in_{x.lower()}_n 0 {pwl(pc + [(t_end, 0)])}")
+    conn = {"CLK": "clk", "VDD": "vdd", "VSS": "0"}
+    for x in cn.inputs:
+        conn[x], conn[x + "_N"] = f"in_{x.lower()}", f"in_{x.lower()}_n"
+    outs = [p for p in cn.pins if p not in conn]
+    yt, yc = outs[0], outs[1]
+    conn[yt], conn[yc] = "y", "y_n"
+    dut = "XDUT " + " ".join(conn[p] for p in cn.pins) + f" {cn.name}"
+    loads = []
+    a0 = cn.inputs[0]
+    for i in range(fanout):
+        lc = {p: "0" for p in cn.pins}
+        lc.update(CLK="clk", VDD="vdd", VSS="0")
+        lc[a0], lc[a0 + "_N"] = "y", "y_n"
+        for o in (yt, yc):
+            lc[o] = f"lo{i}_{o.lower()}"
+        loads.append(f"XL{i} " + " ".join(lc[p] for p in cn.pins) + f" {cn.name}")
+    nodes = ["clk", "y", "y_n"] + [f"in_{x.lower()}" for x in cn.inputs] + [f"in_{x.lower()}_n" for x in cn.inputs]
+    nodes += [f"xdut.{n}" for n in probe_nodes]
+    deck = (spice.header(corner, f"{title}: {cn.name}")
+            + f".include {cn.path}\nVDD vdd 0 {v:g}\n" + "\n".join(src) + "\n" + dut + "\n" + "\n".join(loads) + "\n"
+            + f".tran 5p {t_end:.5g}\n.control\nrun\nwrdata wave.txt " + " ".join(f"v({n})" for n in nodes)
+            + "\n.endc\n")
+    return deck, cyc, nodes
+
+
+def read_wave(path: Path, nodes):
+    raw = np.loadtxt(path)
+    t = raw[:, 0]
+    return t, {n: raw[:, 2 * i + 1] for i, n in enumerate(nodes)}
+
+
+def cross(t, y, level, t_from, t_to, rising=True):
+    m = (t >= t_from) & (t <= t_to)
+    tt, yy = t[m], y[m]
+    s = (yy[:-1] < level) & (yy[1:] >= level) if rising else (yy[:-1] > level) & (yy[1:] <= level)
+    idx = np.nonzero(s)[0]
+    if not len(idx):
+        return None
+    i = idx[0]
+    return float(tt[i] + (level - yy[i]) * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]))
+
+
+def at(t, y, when):
+    return float(np.interp(when, t, y))
+
+
+@dataclass
+class CycleResult:
+    vec: dict
+    want: bool
+    pre_ok: bool
+    eval_ok: bool
+    y: float
+    y_n: float
+    delay: float | None     # s, from CLK (or the input) 50 % to the rising output 50 %
+    droop: float            # lowest V of the dynamic node that must stay high, during evaluate
+    glitch: float           # highest V of the output that must stay low, during evaluate
+
+
+@dataclass
+class BenchResult:
+    cell: str
+    corner: str
+    cycles: list
+    hold_ok: bool | None = None
+    hold_v: float | None = None
+    internal: dict = field(default_factory=dict)   # node -> V at the worst droop
+    worst: tuple = ()                               # (prev vector, vector) of the worst droop
+    log: str = ""
+
+    @property
+    def ok(self):
+        return all(c.pre_ok and c.eval_ok for c in self.cycles) and self.hold_ok is not False
+
+    def failures(self):
+        out = []
+        for c in self.cycles:
+            if not c.pre_ok:
+                out.append(f"precharge {c.vec}: Y {c.y:.2f} Y_N {c.y_n:.2f}")
+            if not c.eval_ok:
+                out.append(f"evaluate {c.vec}: want Y={int(c.want)}, Y {c.y:.2f} Y_N {c.y_n:.2f}")
+        if self.hold_ok is False:
+            out.append(f"hold: low output rose to {self.hold_v:.2f} V")
+        return out
+
+
+def internal_nodes(cn: CellNet):
+    text = cn.path.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cn.name)}\b.*?^\.ends", text, re.I | re.M | re.S)
+    return sorted({w for w in re.findall(r"\b(n_n\d+|n_foot)\b", m.group(0))})
+
+
+def run_cell(cn: CellNet, corner, tm: Timing = Timing(), late=False, pairs=True, fanout=2, tag="") -> BenchResult:
+    vecs = vectors(cn.inputs)
+    seq = [x for u, w in itertools.product(vecs, vecs) for x in (u, w)] if pairs else list(vecs)
+    probe = ["dp", "dn"] + internal_nodes(cn)
+    deck, cyc, nodes = build_deck(cn, corner, seq, tm, fanout, late, probe_nodes=probe)
+    d = spice.run_dir_for("clocked", f"{cn.name}_{corner.name}{tag}{'_late' if late else ''}")
+    r = spice.run(deck, d, "bench")
+    res = BenchResult(cn.name, corner.name, [], log=r.log[-2000:])
+    if r.rc != 0 or not (d / "wave.txt").exists():
+        raise RuntimeError(f"{cn.name} {corner.name}: ngspice failed (see {d}/bench.log)")
+    t, w = read_wave(d / "wave.txt", nodes)
+    v = corner.vdd
+    worst = (v + 1, None)
+    for k, (tr, te, vec, tin) in enumerate(cyc):
+        want = cn.func(vec)
+        ypre, ynpre = at(t, w["y"], tr - 10e-12), at(t, w["y_n"], tr - 10e-12)
+        te_chk = min(te, tr + tm.eval_ns * 1e-9) - 10e-12
+        y, yn = at(t, w["y"], te_chk), at(t, w["y_n"], te_chk)
+        pre_ok = ypre < SWING * v and ynpre < SWING * v
+        hi, lo = (y, yn) if want else (yn, y)
+        eval_ok = hi > (1 - SWING) * v and lo < SWING * v
+        rise = "y" if want else "y_n"
+        tref = tin + SLEW / 2 if late else tr + SLEW / 2
+        tc = cross(t, w[rise], v / 2, tr, te_chk)
+        stay = "xdut.dp" if not want else "xdut.dn"    # dp falls when f = 1; dn when f = 0
+        m = (t >= tr) & (t <= te_chk)
+        droop = float(w[stay][m].min())
+        glitch = float(w["y_n" if want else "y"][m].max())
+        res.cycles.append(CycleResult(vec, want, pre_ok, eval_ok, y, yn, None if tc is None else tc - tref, droop, glitch))
+        if k % 2 == 1 and droop < worst[0]:
+            i = int(np.argmin(np.where(m, w[stay], 9)))
+            worst = (droop, (seq[k - 1], vec), {n[5:]: float(w[n][i]) for n in nodes if n.startswith("xdut.")})
+    if worst[1]:
+        res.worst, res.internal = worst[1], worst[2]
+    if tm.hold_ns > 0:
+        tr, te, vec, tin = cyc[-1]
+        low = "y_n" if cn.func(vec) else "y"
+        res.hold_v = at(t, w[low], te - 10e-12)
+        res.hold_ok = res.hold_v < SWING * v
+    return res
+
+
+def inverter_trip(cn: CellNet, corner) -> float:
+    """Switching threshold of the output inverter (dp -> Y), from a DC sweep of dp with the cell's
+    own devices: CLK high, inputs low, so only the inverter and keeper act on Y."""
+    # the inverter alone: the cell's MPO/MNO cards on dp, taken from the netlist
+    text = cn.path.read_text()
+    body = re.search(rf"^\.subckt\s+{re.escape(cn.name)}\b.*?^\.ends", text, re.I | re.M | re.S).group(0)
+    inv = [ln for ln in body.splitlines() if re.match(r"^X(MPO|MNO)", ln) and " dp " in f" {ln} "]
+    if not inv:
+        raise RuntimeError(f"{cn.name}: no output inverter cards on dp in {cn.path}")
+    y = cn.pins[len(cn.inputs) * 2 + 1]
+    deck = (spice.header(corner, f"inverter trip of {cn.name}")
+            + ".subckt invtrip dp Y VDD VSS\n" + "\n".join(inv).replace(f" {y} ", " Y ") + "\n.ends\n"
+            + f"VDD vdd 0 {corner.vdd:g}\nVIN dp 0 0\nX1 dp y vdd 0 invtrip\n"
+            + f".dc VIN 0 {corner.vdd:g} 1m\n.meas dc vm when v(y)=v(dp)\n")
+    r = spice.run(deck, spice.run_dir_for("clocked", f"{cn.name}_{corner.name}_trip"), "trip")
+    return r["vm"]
+
+
+def resize(spice_path: Path, out: Path, wn_um: float, wp_um: float, name: str) -> Path:
+    """Copy of a schematic netlist with every nMOS at W = wn_um and every pMOS at wp_um (sizing sweep
+    on the generator's own netlist: the structure stays the generator's)."""
+    text = Path(spice_path).read_text()
+    text = re.sub(r"(sg13_lv_nmos\s+w=)\S+", rf"\g<1>{wn_um:g}u", text)
+    text = re.sub(r"(sg13_lv_pmos\s+w=)\S+", rf"\g<1>{wp_um:g}u", text)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
