@@ -1,0 +1,326 @@
+"""8-bit carry slice: the clocked DCVS adder (one bit per slice row) beside the same adder of kit cells.
+
+    python -m demonstrators.adder8 [--source schematic|cells|block] [--corners typ slow] [--report]
+
+Clocked slice, bit i (rows of the column, tests/cases/adder8_clk.v is the same netlist for OpenROAD):
+    p_i   = clk_xor2_x1(a_i, b_i)        propagate (footed: its inputs may come from flip-flops)
+    s_i   = clk_xor2_x1(p_i, c_i)        sum
+    c_i+1 = clk_maj3_x1(a_i, b_i, c_i)   carry (footless: all its inputs are clocked, low in precharge)
+Generate/propagate lookahead is not used: the carry is one maj3 stage per bit, the fewest stages a
+domino carry can have; a g/p form would add a stage (p, g) before the same ripple.
+
+Kit adder, as a synthesis tool maps a ripple adder onto sg13g2_stdcell with one inverting gate per
+bit on the carry path (no kit full-adder cell is used; the kit's xor2/xnor2/nand2/and2/a21oi/o21ai):
+    p_i = xor2(a_i, b_i); even bits (carry in true):  !c_i+1 = a21oi(p_i, c_i, g_i),  g_i = and2(a_i, b_i),
+                                                        s_i = xor2(p_i, c_i)
+                          odd bits (carry in inverted): c_i+1 = o21ai(!p_i, !c_i, !g_i), !p_i = xnor2,
+                                                        !g_i = nand2(a_i, b_i), s_i = xnor2(p_i, !c_i)
+
+Bench (same for both): every add of tests/cases/adder8_vectors.txt in turn (>= 64, 0xFF + 0x01
+among them), each sum bit and the carry checked; then two timing experiments on the critical paths:
+cin -> cout with a = 0xFF, b = 0x00 (all propagate) and a0 -> s7 with a = 0xFE | a0, b = 0x01.
+Clocked adder: CLK low = precharge (inputs low), inputs rise PRE_SETUP before CLK rises; cin (or a0)
+arrives LATE after CLK rises, so the measured delay is the chain's alone ('precharge excluded');
+'included' adds the precharge phase the next add must wait for. Kit adder: inputs switch, the
+delay from the input's 50 % to the output's 50 %. Energy per add: integral of VDD x I(VDD) over the
+vector run divided by the number of adds (same period for both).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+from characterisation import clocked as ck  # noqa: E402
+from characterisation import spice  # noqa: E402
+
+VECTORS = REPO / "tests/cases/adder8_vectors.txt"
+KIT = spice.KIT / "libs.ref/sg13g2_stdcell"
+KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_nand2_1", "sg13g2_and2_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1")
+SLEW = 30e-12
+PRE_NS, EVAL_NS = 1.0, 2.0        # clocked adder phases (typ and slow alike: the chain fits in 2 ns)
+PRE_SETUP = 100e-12               # operands rise this long before CLK
+LATE = 200e-12                    # the timed input rises this long after CLK
+OUT = REPO / "build/clocked/adder8"
+
+
+def read_vectors(path=VECTORS):
+    rows = []
+    for k, ln in enumerate(Path(path).read_text().splitlines(), 1):
+        w = ln.split("#")[0].split()
+        if not w:
+            continue
+        if len(w) != 3:
+            raise ValueError(f"{path}:{k}: want 'a b cin' (hex hex 0/1), got {ln!r}")
+        rows.append((int(w[0], 16), int(w[1], 16), int(w[2])))
+    return rows
+
+
+# ------------------------------------------------------------------------------------------ netlists
+
+CLK_PORTS = ([f"{x}{i}{n}" for x in "ab" for i in range(8) for n in ("", "_n")] + ["cin", "cin_n", "clk"]
+             + [f"s{i}{n}" for i in range(8) for n in ("", "_n")] + ["cout", "cout_n"])
+
+
+def clocked_instances():
+    """(cell, instance, {pin: net}) of the clocked slice, bit by bit (row i = bit i)."""
+    inst = []
+    c = lambda i, n="": "cin" + n if i == 0 else ("cout" + n if i == 8 else f"c{i}{n}")  # noqa: E731
+    for i in range(8):
+        a, b = f"a{i}", f"b{i}"
+        inst.append(("clk_xor2_x1", f"xp{i}", {"A": a, "A_N": a + "_n", "B": b, "B_N": b + "_n", "CLK": "clk",
+                                               "Y": f"p{i}", "Y_N": f"p{i}_n"}))
+        # the carry (the late input) on A: the synthesised maj3 tree has A at the top of the stack,
+        # next to the dynamic node, so the nodes below are already discharged when it arrives
+        inst.append(("clk_maj3_x1", f"xc{i}", {"A": c(i), "A_N": c(i, "_n"), "B": a, "B_N": a + "_n", "C": b,
+                                               "C_N": b + "_n", "CLK": "clk", "Y": c(i + 1), "Y_N": c(i + 1, "_n")}))
+        inst.append(("clk_xor2_x1", f"xs{i}", {"A": f"p{i}", "A_N": f"p{i}_n", "B": c(i), "B_N": c(i, "_n"),
+                                               "CLK": "clk", "Y": f"s{i}", "Y_N": f"s{i}_n"}))
+    return inst
+
+
+def verilog_clocked():
+    """The slice as structural Verilog for the OpenROAD block flow (tests/cases/adder8_clk.v)."""
+    lines = ["// adder8_clk: 8-bit clocked DCVS carry slice, written by demonstrators/adder8.py (do not edit).",
+             "// Bit i: p_i = xor2(a_i, b_i), s_i = xor2(p_i, c_i), c_i+1 = maj3(a_i, b_i, c_i); all clocked (domino).",
+             f"module adder8_clk ({', '.join(CLK_PORTS)});"]
+    ins = [p for p in CLK_PORTS if p[0] in "abc" and not p.startswith("cout")]
+    outs = [p for p in CLK_PORTS if p[0] == "s" or p.startswith("cout")]
+    lines += [f"  input {', '.join(ins)};", f"  output {', '.join(outs)};"]
+    wires = sorted({n for _, _, cn in clocked_instances() for n in cn.values()} - set(CLK_PORTS))
+    lines.append(f"  wire {', '.join(wires)};")
+    for cell, name, cn in clocked_instances():
+        lines.append(f"  {cell} {name} (" + ", ".join(f".{p}({n})" for p, n in cn.items()) + ");")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def spice_clocked(cells: dict, out: Path) -> tuple[Path, str, list]:
+    """adder8_clk subckt over cell netlists {cell: spice file}; returns (file, subckt, pins)."""
+    pins = {c: ck.read_pins(p, c) for c, p in cells.items()}
+    lines = [f".include {Path(p).resolve()}" for p in sorted(set(map(str, cells.values())))]
+    lines.append(".subckt adder8_clk " + " ".join(CLK_PORTS) + " VDD VSS")
+    for cell, name, cn in clocked_instances():
+        lines.append(f"X{name} " + " ".join(cn.get(p, p) for p in pins[cell]) + f" {cell}")
+    lines.append(".ends")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out, "adder8_clk", CLK_PORTS + ["VDD", "VSS"]
+
+
+KIT_PORTS = [f"{x}{i}" for x in "ab" for i in range(8)] + ["cin"] + [f"s{i}" for i in range(8)] + ["cout"]
+
+
+def kit_instances():
+    inst = []
+    for i in range(8):
+        a, b = f"a{i}", f"b{i}"
+        cin = "cin" if i == 0 else f"k{i}"       # k_i: carry into bit i, true on even bits, inverted on odd
+        cout = "cout" if i == 7 else f"k{i + 1}"
+        inst.append(("sg13g2_xor2_1", f"xp{i}", {"A": a, "B": b, "X": f"p{i}"}))
+        if i % 2 == 0:
+            inst.append(("sg13g2_and2_1", f"xg{i}", {"A": a, "B": b, "X": f"g{i}"}))
+            inst.append(("sg13g2_a21oi_1", f"xc{i}", {"A1": f"p{i}", "A2": cin, "B1": f"g{i}", "Y": cout}))
+            inst.append(("sg13g2_xor2_1", f"xs{i}", {"A": f"p{i}", "B": cin, "X": f"s{i}"}))
+        else:
+            inst.append(("sg13g2_xnor2_1", f"xq{i}", {"A": a, "B": b, "Y": f"pn{i}"}))
+            inst.append(("sg13g2_nand2_1", f"xg{i}", {"A": a, "B": b, "Y": f"gn{i}"}))
+            inst.append(("sg13g2_o21ai_1", f"xc{i}", {"A1": f"pn{i}", "A2": cin, "B1": f"gn{i}", "Y": cout}))
+            inst.append(("sg13g2_xnor2_1", f"xs{i}", {"A": f"p{i}", "B": cin, "Y": f"s{i}"}))
+    return inst
+
+
+def spice_kit(cells: dict, out: Path):
+    pins = {c: ck.read_pins(p, c) for c, p in cells.items()}
+    lines = [f".include {Path(p).resolve()}" for p in sorted(set(map(str, cells.values())))]
+    lines.append(".subckt adder8_kit " + " ".join(KIT_PORTS) + " VDD VSS")
+    for cell, name, cn in kit_instances():
+        lines.append(f"X{name} " + " ".join(cn.get(p, p) for p in pins[cell]) + f" {cell}")
+    lines.append(".ends")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out, "adder8_kit", KIT_PORTS + ["VDD", "VSS"]
+
+
+# ------------------------------------------------------------------------------------------ benches
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def bits(x, i):
+    return (x >> i) & 1
+
+
+def clocked_schedule(adds, timed=None):
+    """Per cycle: (t_clk_rise, t_eval_end, {port: (level, t_rise)}) for the clocked adder. timed: the
+    port ('cin' or 'a0') that rises LATE after CLK instead of PRE_SETUP before it."""
+    T = (PRE_NS + EVAL_NS) * 1e-9
+    sched = []
+    for k, (a, b, c) in enumerate(adds):
+        tr = k * T + PRE_NS * 1e-9
+        lv = {f"a{i}": bits(a, i) for i in range(8)}
+        lv.update({f"b{i}": bits(b, i) for i in range(8)})
+        lv["cin"] = c
+        ev = {}
+        for p, x in lv.items():
+            t_in = tr + LATE if p == timed else tr - PRE_SETUP
+            ev[p if x else p + "_n"] = t_in
+        sched.append((tr, tr + EVAL_NS * 1e-9, ev))
+    return sched
+
+
+def deck_clocked(dut, corner, adds, timed=None):
+    f, sub, pins = dut
+    v = corner.vdd
+    sched = clocked_schedule(adds, timed)
+    t_end = sched[-1][1] + PRE_NS * 1e-9
+    src = {p: [(0, 0)] for p in pins if p not in ("clk", "VDD", "VSS") and p[0] in "abc" and not p.startswith("cout")}
+    clk = [(0, 0)]
+    for tr, te, ev in sched:
+        clk += [(tr, 0), (tr + SLEW, v), (te, v), (te + SLEW, 0)]
+        for p, t_in in ev.items():
+            src[p] += [(t_in, 0), (t_in + SLEW, v), (te, v), (te + SLEW, 0)]
+    lines = [spice.header(corner, f"adder8 clocked bench ({sub})"), f".include {Path(f).resolve()}", f"VDD vdd 0 {v:g}",
+             f"VCLK clk 0 {pwl(clk + [(t_end, 0)])}"]
+    lines += [f"V_{p} {p} 0 {pwl(pts + [(t_end, 0)])}" for p, pts in src.items()]
+    # outputs loaded as in the slice column: s by the pin of one clocked xor2 input, cout by one maj3
+    lines += [f"XDUT " + " ".join({"VDD": "vdd", "VSS": "0"}.get(p, p) for p in pins) + f" {sub}"]
+    lines += [f"C_{p} {p} 0 2f" for p in pins if p[0] == "s" or p.startswith("cout")]
+    probe = ["clk"] + [p for p in pins if p[0] == "s" or p.startswith("cout")] + ["a0", "a0_n", "cin", "cin_n"]
+    lines += [f".tran 5p {t_end:.6g}", ".control", "run",
+              "wrdata wave.txt " + " ".join(f"v({p})" for p in probe) + " i(VDD)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", sched, probe
+
+
+def deck_kit(dut, corner, adds):
+    f, sub, pins = dut
+    v = corner.vdd
+    T = (PRE_NS + EVAL_NS) * 1e-9
+    src = {p: [] for p in KIT_PORTS if p[0] in "abc" and p != "cout"}
+    for k, (a, b, c) in enumerate(adds):
+        lv = {f"a{i}": bits(a, i) for i in range(8)}
+        lv.update({f"b{i}": bits(b, i) for i in range(8)})
+        lv["cin"] = c
+        for p, x in lv.items():
+            src[p] += [(k * T + (SLEW if k else 0), v * x), (k * T + T, v * x)]
+    t_end = len(adds) * T
+    lines = [spice.header(corner, "adder8 kit-cell bench"), f".include {Path(f).resolve()}", f"VDD vdd 0 {v:g}"]
+    for p, pts in src.items():
+        fixed = [pts[0]] + [(t + (1e-13 if i % 2 == 0 else 0), y) for i, (t, y) in enumerate(pts[1:], 1)]
+        lines.append(f"V_{p} {p} 0 {pwl(fixed)}")
+    lines.append("XDUT " + " ".join({"VDD": "vdd", "VSS": "0"}.get(p, p) for p in pins) + f" {sub}")
+    lines += [f"C_{p} {p} 0 2f" for p in KIT_PORTS if p[0] == "s" or p == "cout"]
+    probe = [p for p in KIT_PORTS if p[0] == "s" or p == "cout"] + ["a0", "cin"]
+    lines += [f".tran 5p {t_end:.6g}", ".control", "run",
+              "wrdata wave.txt " + " ".join(f"v({p})" for p in probe) + " i(VDD)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", T, probe
+
+
+def _wave(d, probe):
+    raw = np.loadtxt(d / "wave.txt")
+    t = raw[:, 0]
+    w = {p: raw[:, 2 * i + 1] for i, p in enumerate(probe)}
+    w["i_vdd"] = raw[:, 2 * len(probe) + 1]
+    return t, w
+
+
+def check_clocked(t, w, sched, adds, v):
+    """Every add: each sum pair and the carry pair settled to the right rail at the end of evaluate,
+    and both rails low at the end of the precharge before it."""
+    bad = []
+    for (tr, te, _), (a, b, c) in zip(sched, adds):
+        total = a + b + c
+        for i in list(range(8)) + ["cout"]:
+            p = f"s{i}" if i != "cout" else "cout"
+            want = (total >> i) & 1 if i != "cout" else total >> 8
+            hi, lo = (p, p + "_n") if want else (p + "_n", p)
+            vh, vl = np.interp(te - 20e-12, t, w[hi]), np.interp(te - 20e-12, t, w[lo])
+            pre = max(np.interp(tr - 20e-12, t, w[p]), np.interp(tr - 20e-12, t, w[p + "_n"]))
+            if not (vh > 0.9 * v and vl < 0.1 * v):
+                bad.append(f"{a:02X}+{b:02X}+{c}: {p} want {want} ({hi} {vh:.2f} V, {lo} {vl:.2f} V)")
+            if pre > 0.1 * v:
+                bad.append(f"{a:02X}+{b:02X}+{c}: {p} pair not precharged low ({pre:.2f} V)")
+    return bad
+
+
+def check_kit(t, w, T, adds, v):
+    bad = []
+    for k, (a, b, c) in enumerate(adds):
+        total = a + b + c
+        te = (k + 1) * T - 20e-12
+        for i in list(range(8)) + ["cout"]:
+            p = f"s{i}" if i != "cout" else "cout"
+            want = (total >> i) & 1 if i != "cout" else total >> 8
+            x = np.interp(te, t, w[p])
+            if (x > 0.9 * v) != bool(want) or 0.1 * v < x < 0.9 * v:
+                bad.append(f"{a:02X}+{b:02X}+{c}: {p} want {want}, {x:.2f} V")
+    return bad
+
+
+def energy_per_add(t, w, v, n):
+    return float(-np.trapezoid(w["i_vdd"], t) * v / n)
+
+
+def run_clocked(dut, corner, adds, tag):
+    d = OUT / f"{tag}_{corner.name}"
+    deck, sched, probe = deck_clocked(dut, corner, adds)
+    r = spice.run(deck, d, "bench", timeout=3000)
+    if r.rc != 0:
+        raise RuntimeError(f"ngspice failed: {d}/bench.log")
+    t, w = _wave(d, probe)
+    res = {"bad": check_clocked(t, w, sched, adds, corner.vdd), "adds": len(adds),
+           "energy_fj": energy_per_add(t, w, corner.vdd, len(adds)) * 1e15}
+    # timing: cin -> cout (a = FF, b = 00: all propagate), a0 -> s7 (a = FE|a0, b = 01)
+    for name, timed, runs, outp in (("cin_cout", "cin", [(0xFF, 0x00, 1), (0xFF, 0x00, 0)], "cout"),
+                                    ("a0_s7", "a0", [(0xFF, 0x01, 0), (0xFE, 0x01, 0)], "s7")):
+        dd = OUT / f"{tag}_{corner.name}_{name}"
+        deck, sched, probe = deck_clocked(dut, corner, runs, timed)
+        r = spice.run(deck, dd, "bench", timeout=3000)
+        t, w = _wave(dd, probe)
+        ds = []
+        for (tr, te, ev), (a, b, c) in zip(sched, runs):
+            src = [p for p in ev if p.startswith(timed)][0]
+            total = a + b + c
+            want = total >> 8 if outp == "cout" else (total >> 7) & 1
+            o = outp if want else outp + "_n"
+            t_in = ck.cross(t, w[src], corner.vdd / 2, tr, te)
+            t_out = ck.cross(t, w[o], corner.vdd / 2, tr, te)
+            ds.append(None if t_in is None or t_out is None else t_out - t_in)
+        res[name] = ds
+    return res
+
+
+def run_kit(dut, corner, adds, tag="kit"):
+    d = OUT / f"{tag}_{corner.name}"
+    deck, T, probe = deck_kit(dut, corner, adds)
+    r = spice.run(deck, d, "bench", timeout=3000)
+    if r.rc != 0:
+        raise RuntimeError(f"ngspice failed: {d}/bench.log")
+    t, w = _wave(d, probe)
+    res = {"bad": check_kit(t, w, T, adds, corner.vdd), "adds": len(adds),
+           "energy_fj": energy_per_add(t, w, corner.vdd, len(adds)) * 1e15}
+    for name, runs, src, outp in (("cin_cout", [(0xFF, 0x00, 0), (0xFF, 0x00, 1), (0xFF, 0x00, 0)], "cin", "cout"),
+                                  ("a0_s7", [(0xFE, 0x01, 0), (0xFF, 0x01, 0), (0xFE, 0x01, 0)], "a0", "s7")):
+        dd = OUT / f"{tag}_{corner.name}_{name}"
+        deck, T, probe = deck_kit(dut, corner, runs)
+        spice.run(deck, dd, "bench", timeout=3000)
+        t, w = _wave(dd, probe)
+        ds = []
+        for k in (1, 2):
+            rising = k == 1
+            t_in = ck.cross(t, w[src], corner.vdd / 2, k * T - 1e-12, (k + 1) * T, rising)
+            t_out = None
+            for r_ in (True, False):
+                x = ck.cross(t, w[outp], corner.vdd / 2, k * T - 1e-12, (k + 1) * T, r_)
+                if x is not None:
+                    t_out = x if t_out is None else min(t_out, x)
+            ds.append(None if t_in is None or t_out is None else t_out - t_in)
+        res[name] = ds
+    return res
