@@ -99,7 +99,7 @@ def pwl(points):
 
 
 def build_deck(cn: CellNet, corner, seq, tm: Timing, fanout=2, late=False, title="clocked bench",
-               probe_nodes=()):
+               probe_nodes=(), cload_f=0.0, static_in=None):
     """Deck and the cycle table [(t_clk_rise, t_eval_end, vector, t_input)]."""
     v = corner.vdd
     T = (tm.pre_ns + tm.eval_ns) * 1e-9
@@ -118,6 +118,14 @@ def build_deck(cn: CellNet, corner, seq, tm: Timing, fanout=2, late=False, title
         for tr, te, vec, tin in cyc:
             rail = pt if vec[x] else pc
             rail += [(tin, 0), (tin + SLEW, v), (te, v), (te + SLEW, 0)]
+        if static_in and x in static_in:
+            # a static (non-return-to-zero) input, as from a flip-flop: high in the precharge before
+            # each cycle, it falls (and its complement rises) at tin of cycles whose vector has x = 0
+            pt, pc = [(0, v)], [(0, 0)]
+            for tr, te, vec, tin in cyc:
+                if not vec[x]:
+                    pt += [(tin, v), (tin + SLEW, 0), (te, 0), (te + SLEW, v)]
+                    pc += [(tin, 0), (tin + SLEW, v), (te, v), (te + SLEW, 0)]
         src.append(f"V{x} in_{x.lower()} 0 {pwl(pt + [(t_end, 0)])}")
         src.append(f"V{x}_N in_{x.lower()}_n 0 {pwl(pc + [(t_end, 0)])}")
     conn = {"CLK": "clk", "VDD": "vdd", "VSS": "0"}
@@ -127,7 +135,7 @@ def build_deck(cn: CellNet, corner, seq, tm: Timing, fanout=2, late=False, title
     yt, yc = outs[0], outs[1]
     conn[yt], conn[yc] = "y", "y_n"
     dut = "XDUT " + " ".join(conn[p] for p in cn.pins) + f" {cn.name}"
-    loads = []
+    loads = [f"CLY y 0 {cload_f:g}f", f"CLYN y_n 0 {cload_f:g}f"] if cload_f else []
     a0 = cn.inputs[0]
     for i in range(fanout):
         lc = {p: "0" for p in cn.pins}
@@ -139,7 +147,7 @@ def build_deck(cn: CellNet, corner, seq, tm: Timing, fanout=2, late=False, title
     nodes = ["clk", "y", "y_n"] + [f"in_{x.lower()}" for x in cn.inputs] + [f"in_{x.lower()}_n" for x in cn.inputs]
     nodes += [f"xdut.{n}" for n in probe_nodes]
     deck = (spice.header(corner, f"{title}: {cn.name}")
-            + f".include {cn.path}\nVDD vdd 0 {v:g}\n" + "\n".join(src) + "\n" + dut + "\n" + "\n".join(loads) + "\n"
+            + f".include {Path(cn.path).resolve()}\nVDD vdd 0 {v:g}\n" + "\n".join(src) + "\n" + dut + "\n" + "\n".join(loads) + "\n"
             + f".tran 5p {t_end:.5g}\n.control\nrun\nwrdata wave.txt " + " ".join(f"v({n})" for n in nodes)
             + "\n.endc\n")
     return deck, cyc, nodes
@@ -177,6 +185,11 @@ class CycleResult:
     delay: float | None     # s, from CLK (or the input) 50 % to the rising output 50 %
     droop: float            # lowest V of the dynamic node that must stay high, during evaluate
     glitch: float           # highest V of the output that must stay low, during evaluate
+    slew: float | None = None       # rising output 20-80 %
+    t90: float | None = None        # CLK (or input) 50 % -> rising output 90 %
+    fall: float | None = None       # CLK fall 50 % -> that output 50 % (precharge reset)
+    fall_slew: float | None = None  # its 80-20 %
+    t_pre: float | None = None      # CLK fall 50 % -> discharged dynamic node back at 90 % VDD and output below 10 %
 
 
 @dataclass
@@ -212,11 +225,14 @@ def internal_nodes(cn: CellNet):
     return sorted({w for w in re.findall(r"\b(n_n\d+|n_foot)\b", m.group(0))})
 
 
-def run_cell(cn: CellNet, corner, tm: Timing = Timing(), late=False, pairs=True, fanout=2, tag="") -> BenchResult:
+def run_cell(cn: CellNet, corner, tm: Timing = Timing(), late=False, pairs=True, fanout=2, tag="",
+             cload_f=0.0, static_in=None, seq=None) -> BenchResult:
     vecs = vectors(cn.inputs)
-    seq = [x for u, w in itertools.product(vecs, vecs) for x in (u, w)] if pairs else list(vecs)
+    if seq is None:
+        seq = [x for u, w in itertools.product(vecs, vecs) for x in (u, w)] if pairs else list(vecs)
     probe = ["dp", "dn"] + internal_nodes(cn)
-    deck, cyc, nodes = build_deck(cn, corner, seq, tm, fanout, late, probe_nodes=probe)
+    deck, cyc, nodes = build_deck(cn, corner, seq, tm, fanout, late, probe_nodes=probe, cload_f=cload_f,
+                                  static_in=static_in)
     d = spice.run_dir_for("clocked", f"{cn.name}_{corner.name}{tag}{'_late' if late else ''}")
     r = spice.run(deck, d, "bench")
     res = BenchResult(cn.name, corner.name, [], log=r.log[-2000:])
@@ -240,7 +256,22 @@ def run_cell(cn: CellNet, corner, tm: Timing = Timing(), late=False, pairs=True,
         m = (t >= tr) & (t <= te_chk)
         droop = float(w[stay][m].min())
         glitch = float(w["y_n" if want else "y"][m].max())
-        res.cycles.append(CycleResult(vec, want, pre_ok, eval_ok, y, yn, None if tc is None else tc - tref, droop, glitch))
+        cr = CycleResult(vec, want, pre_ok, eval_ok, y, yn, None if tc is None else tc - tref, droop, glitch)
+        t2, t8 = cross(t, w[rise], 0.2 * v, tr, te_chk), cross(t, w[rise], 0.8 * v, tr, te_chk)
+        t9 = cross(t, w[rise], 0.9 * v, tr, te_chk)
+        cr.slew = None if t2 is None or t8 is None else t8 - t2
+        cr.t90 = None if t9 is None else t9 - tref
+        tf = te + SLEW / 2
+        t_nx = cyc[k + 1][0] if k + 1 < len(cyc) else t[-1]
+        f5 = cross(t, w[rise], 0.5 * v, tf, t_nx, rising=False)
+        f8, f2 = cross(t, w[rise], 0.8 * v, tf, t_nx, False), cross(t, w[rise], 0.2 * v, tf, t_nx, False)
+        f1 = cross(t, w[rise], 0.1 * v, tf, t_nx, False)
+        dyn = "xdut.dp" if want else "xdut.dn"     # the node that fell
+        d9 = cross(t, w[dyn], 0.9 * v, tf, t_nx, True)
+        cr.fall = None if f5 is None else f5 - tf
+        cr.fall_slew = None if f8 is None or f2 is None else f2 - f8
+        cr.t_pre = None if f1 is None or d9 is None else max(f1, d9) - tf
+        res.cycles.append(cr)
         if k % 2 == 1 and droop < worst[0]:
             i = int(np.argmin(np.where(m, w[stay], 9)))
             worst = (droop, (seq[k - 1], vec), {n[5:]: float(w[n][i]) for n in nodes if n.startswith("xdut.")})
@@ -281,3 +312,74 @@ def resize(spice_path: Path, out: Path, wn_um: float, wp_um: float, name: str) -
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
+
+
+def input_cap(cn: CellNet, corner, pin: str) -> float:
+    """Input capacitance of `pin` (F): charge drawn from a 0 -> VDD ramp on it, CLK high, other inputs
+    low, divided by VDD."""
+    v = corner.vdd
+    conn = {p: "0" for p in cn.pins}
+    conn.update(CLK="vdd", VDD="vdd", VSS="0")
+    conn[pin] = "pin"
+    outs = [p for p in cn.pins if p not in ("CLK", "VDD", "VSS") and not any(p in (x, x + "_N") for x in cn.inputs)]
+    for o in outs:
+        conn[o] = o.lower()
+    deck = (spice.header(corner, f"input capacitance of {cn.name}.{pin}") + f".include {Path(cn.path).resolve()}\n"
+            + f"VDD vdd 0 {v:g}\nVIN pin 0 pwl(0 0 100p 0 200p {v:g})\n"
+            + "XDUT " + " ".join(conn[p] for p in cn.pins) + f" {cn.name}\n"
+            + ".tran 1p 400p\n.meas tran q integ i(VIN) from=50p to=400p\n")
+    r = spice.run(deck, spice.run_dir_for("clocked", f"{cn.name}_{corner.name}_cin_{pin}"), "cin")
+    return abs(r["q"]) / v
+
+
+def setup_time(cn: CellNet, corner, pin: str, lo=-300e-12, hi=400e-12, steps=8) -> float:
+    """Setup of a static input to the evaluate edge (footed cells): `pin` is high through the
+    precharge and falls `s` before CLK rises; the smallest s (binary search) at which the cell still
+    evaluates right (the output that must stay low stays below 10 % VDD and the dynamic node that
+    must stay high does not droop below VDD / 2). Vector: the one where the
+    early-high input would discharge the wrong side (pin = 0, others chosen so f flips with pin)."""
+    vecs = vectors(cn.inputs)
+    vec = next(u for u in vecs if not u[pin] and cn.func(u) != cn.func(dict(u, **{pin: 1})))
+    def ok(s):
+        tm = Timing(pre_ns=1.0, eval_ns=1.0, setup_ps=s * 1e12)
+        r = run_cell(cn, corner, tm, seq=[vec, vec], fanout=2, static_in=[pin], tag=f"_setup_{pin}")
+        return r.ok and all(c.glitch < SWING * corner.vdd and c.droop > 0.5 * corner.vdd for c in r.cycles)
+    if not ok(hi):
+        raise RuntimeError(f"{cn.name} {corner.name}: wrong even with {hi * 1e12:g} ps setup")
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if ok(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def characterise(cn: CellNet, corner, loads_f=(2.0, 8.0), footed=True) -> dict:
+    """Liberty numbers of one clocked cell at one corner (worst over the input vectors), per load."""
+    d = {"cell": cn.name, "corner": corner.name, "loads_ff": list(loads_f), "footed": footed,
+         "netlist": str(cn.path), "clk_rise": [], "clk_rise_slew": [], "clk_fall": [], "clk_fall_slew": [],
+         "in_rise": [], "in_rise_slew": [], "t90": [], "t_pre": []}
+    for cl in loads_f:
+        for late in (False, True):
+            r = run_cell(cn, corner, Timing(pre_ns=1.0, eval_ns=1.0), late=late, pairs=False, fanout=0,
+                         cload_f=cl, tag=f"_c{cl:g}")
+            if not r.ok:
+                raise RuntimeError(f"{cn.name} {corner.name} load {cl} fF: fails {r.failures()[:3]}")
+            mx = lambda k: max(getattr(c, k) for c in r.cycles)  # noqa: E731
+            if late:
+                d["in_rise"].append(mx("delay"))
+                d["in_rise_slew"].append(mx("slew"))
+            else:
+                d["clk_rise"].append(mx("delay"))
+                d["clk_rise_slew"].append(mx("slew"))
+                d["clk_fall"].append(mx("fall"))
+                d["clk_fall_slew"].append(mx("fall_slew"))
+                d["t90"].append(mx("t90"))
+                d["t_pre"].append(mx("t_pre"))
+    d["min_pulse_low"] = max(d["t_pre"])     # precharge: the dynamic node back up, outputs reset
+    d["min_pulse_high"] = max(d["t90"])      # evaluate: the output up at 90 % at the larger load
+    d["cap"] = {p: input_cap(cn, corner, p) for p in cn.pins if p not in ("VDD", "VSS") and
+                (p == "CLK" or any(p in (x, x + "_N") for x in cn.inputs))}
+    d["setup"] = {x: setup_time(cn, corner, x) for x in cn.inputs} if footed else {}
+    return d
