@@ -9,7 +9,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char sizing block report bench clean clocked-cells clocked-signoff clocked-char clocked-report carry-slice
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -91,6 +91,26 @@ sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (a
 
 bench: build ## benchmarks (speed ratios side by side), written to reports/
 	@for b in bench/*.sh; do [ -f $$b ] && bash $$b; done; true
+
+# ---- clocked (precharged) DCVS cells and the 8-bit carry slice (issue 11; reports/clocked.md) ----
+clocked-cells: build ## build cells/clocked/*.cell (+ tap/fill/end caps) into build/clocked/cells
+	$(PY) layout/build_clocked.py
+
+clocked-signoff: ## kit DRC, Magic DRC, kit LVS of every clocked cell and their array
+	$(PY) layout/signoff_cells.py --out $(BUILD)/clocked/cells --jobs 2
+
+clocked-char: ## clocked cells: maj3 sizing sweep, Magic-C Liberty data, charge sharing, keeper hold; views
+	$(PY) -m characterisation.clocked_run sizing --jobs 2
+	$(PY) -m characterisation.clocked_run char --jobs 2
+	$(PY) -m characterisation.clocked_run share --jobs 2
+	$(PY) -m characterisation.clocked_run hold --jobs 2
+	$(PY) -m views.clocked_views --out views/lib_clocked
+
+carry-slice: ## 8-bit clocked carry slice: OpenROAD block, sign-off, extraction, bench beside the kit-cell adder
+	$(PY) -m demonstrators.adder8 --block --report
+
+clocked-report: ## reports/clocked.md from the committed data of clocked-char and carry-slice
+	$(PY) -m characterisation.clocked_run report
 
 clean: ## remove build outputs (keeps the venv)
 	rm -rf $(BUILD)

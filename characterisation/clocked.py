@@ -30,6 +30,9 @@ from . import spice
 
 SLEW = 30e-12
 SWING = 0.10
+# ngspice takes TMAX = min(TSTEP, TSTOP/50) by default: 5 ps steps through a 5 us hold. The step is
+# bounded here instead; the error control still shortens it at every edge (delays move by 1.5 ps or less against a 5 ps bound).
+TMAX = "20p"
 
 
 @dataclass
@@ -92,6 +95,7 @@ class Timing:
     setup_ps: float = 100   # inputs rise this long before CLK rises (clk->out cycles)
     late_ps: float = 150    # inputs rise this long after CLK rises (in->out cycles)
     hold_ns: float = 0.0    # last cycle: evaluate held this long (keeper check)
+    tmax: str = ""          # ngspice step bound (default TMAX; a long hold can take longer steps)
 
 
 def pwl(points):
@@ -148,7 +152,7 @@ def build_deck(cn: CellNet, corner, seq, tm: Timing, fanout=2, late=False, title
     nodes += [f"xdut.{n}" for n in probe_nodes]
     deck = (spice.header(corner, f"{title}: {cn.name}")
             + f".include {Path(cn.path).resolve()}\nVDD vdd 0 {v:g}\n" + "\n".join(src) + "\n" + dut + "\n" + "\n".join(loads) + "\n"
-            + f".tran 5p {t_end:.5g}\n.control\nrun\nwrdata wave.txt " + " ".join(f"v({n})" for n in nodes)
+            + f".tran 5p {t_end:.5g} 0 {tm.tmax or TMAX}\n.control\nrun\nwrdata wave.txt " + " ".join(f"v({n})" for n in nodes)
             + "\n.endc\n")
     return deck, cyc, nodes
 
@@ -362,7 +366,9 @@ def characterise(cn: CellNet, corner, loads_f=(2.0, 8.0), footed=True) -> dict:
          "in_rise": [], "in_rise_slew": [], "t90": [], "t_pre": []}
     for cl in loads_f:
         for late in (False, True):
-            r = run_cell(cn, corner, Timing(pre_ns=1.0, eval_ns=1.0), late=late, pairs=False, fanout=0,
+            # footless: inputs rise with CLK (high in precharge they would fight the precharge pMOS)
+            tm = Timing(pre_ns=1.0, eval_ns=1.0, setup_ps=100 if footed else 0)
+            r = run_cell(cn, corner, tm, late=late, pairs=False, fanout=0,
                          cload_f=cl, tag=f"_c{cl:g}")
             if not r.ok:
                 raise RuntimeError(f"{cn.name} {corner.name} load {cl} fF: fails {r.failures()[:3]}")

@@ -28,6 +28,7 @@ vector run divided by the number of adds (same period for both).
 from __future__ import annotations
 
 import argparse
+import time
 import json
 import re
 import sys
@@ -45,7 +46,8 @@ KIT = spice.KIT / "libs.ref/sg13g2_stdcell"
 KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_nand2_1", "sg13g2_and2_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1")
 SLEW = 30e-12
 PRE_NS, EVAL_NS = 1.0, 2.0        # clocked adder phases (typ and slow alike: the chain fits in 2 ns)
-PRE_SETUP = 100e-12               # operands rise this long before CLK
+PRE_SETUP = 0.0                   # operands rise with CLK: the maj3 is footless, and an input high
+                                  # while CLK is still low would fight the precharge pMOS
 LATE = 200e-12                    # the timed input rises this long after CLK
 OUT = REPO / "build/clocked/adder8"
 
@@ -194,7 +196,7 @@ def deck_clocked(dut, corner, adds, timed=None):
     lines += [f"XDUT " + " ".join({"VDD": "vdd", "VSS": "0"}.get(p, p) for p in pins) + f" {sub}"]
     lines += [f"C_{p} {p} 0 2f" for p in pins if p[0] == "s" or p.startswith("cout")]
     probe = ["clk"] + [p for p in pins if p[0] == "s" or p.startswith("cout")] + ["a0", "a0_n", "cin", "cin_n"]
-    lines += [f".tran 5p {t_end:.6g}", ".control", "run",
+    lines += [f".tran 5p {t_end:.6g} 0 {ck.TMAX}", ".control", "run",
               "wrdata wave.txt " + " ".join(f"v({p})" for p in probe) + " i(VDD)", ".endc", ".end"]
     return "\n".join(lines) + "\n", sched, probe
 
@@ -218,7 +220,7 @@ def deck_kit(dut, corner, adds):
     lines.append("XDUT " + " ".join({"VDD": "vdd", "VSS": "0"}.get(p, p) for p in pins) + f" {sub}")
     lines += [f"C_{p} {p} 0 2f" for p in KIT_PORTS if p[0] == "s" or p == "cout"]
     probe = [p for p in KIT_PORTS if p[0] == "s" or p == "cout"] + ["a0", "cin"]
-    lines += [f".tran 5p {t_end:.6g}", ".control", "run",
+    lines += [f".tran 5p {t_end:.6g} 0 {ck.TMAX}", ".control", "run",
               "wrdata wave.txt " + " ".join(f"v({p})" for p in probe) + " i(VDD)", ".endc", ".end"]
     return "\n".join(lines) + "\n", T, probe
 
@@ -324,3 +326,124 @@ def run_kit(dut, corner, adds, tag="kit"):
             ds.append(None if t_in is None or t_out is None else t_out - t_in)
         res[name] = ds
     return res
+
+
+# ------------------------------------------------------------------------------------------ driver
+
+CELLS = REPO / "build/clocked/cells"
+BLOCK = REPO / "build/clocked/block"
+DATA = REPO / "reports/clocked"
+VERILOG = REPO / "tests/cases/adder8_clk.v"
+
+
+def log(msg):
+    print(f"[adder8] {msg}", flush=True)
+
+
+def block_flow(report=None):
+    """OpenROAD block of the slice column (bit i in row i), sign-off by flow/block.py."""
+    from flow import block as fb
+    from views import clocked_views
+    VERILOG.write_text(verilog_clocked())
+    views = REPO / "build/clocked/views_adder"
+    clocked_views.build(CELLS, REPO / "views/chardata_clocked", views, only=["clk_xor2_x1", "clk_maj3_x1"])
+    BLOCK.mkdir(parents=True, exist_ok=True)
+    rows = " ".join("{%d %s}" % (i, " ".join(f"x{k}{i}" for k in "pcs")) for i in range(8))
+    (BLOCK / "rows.tcl").write_text(f"set ::slice_rows {{{rows}}}\nsource {REPO / 'flow/slice_rows.tcl'}\n")
+    args = ["--netlist", str(VERILOG), "--cells", str(CELLS), "--views", str(views), "--out", str(BLOCK),
+            "--rows", "8", "--util", "0.6", "--place-tcl", str(BLOCK / "rows.tcl"),
+            "--note", "8-bit clocked DCVS carry slice, one bit per row (demonstrators/adder8.py)"]
+    if report:
+        args += ["--report", str(report)]
+    rc = fb.main(args)
+    return rc, json.loads((BLOCK / "result.json").read_text())
+
+
+def extract_block():
+    from extraction import pex
+    gds, cdl = BLOCK / "adder8_clk_lvs.gds", BLOCK / "adder8_clk.cdl"
+    return pex.extract(gds, "adder8_clk", "magic", "C", cdl=cdl, out=REPO / "build/clocked/magic_C/adder8_clk.spice")
+
+
+def cell_netlists(kind):
+    """{cell: spice} for the clocked adder: 'schematic' (CDL) or 'cells' (each cell Magic-C extracted,
+    no wiring between cells: the same terms as the kit adder below)."""
+    from characterisation import clocked_run as cr
+    f = cr.schematic if kind == "schematic" else cr.extracted
+    return {c: f(c) for c in ("clk_xor2_x1", "clk_maj3_x1")}
+
+
+def kit_netlists():
+    from extraction import pex
+    return {c: pex.extract(KIT / "gds/sg13g2_stdcell.gds", c, "magic", "C", cdl=KIT / "cdl/sg13g2_stdcell.cdl",
+                           out=REPO / f"build/clocked/kit/{c}.spice") for c in KIT_CELLS}
+
+
+def lef_area(lef_path, cells):
+    text = Path(lef_path).read_text()
+    out = 0.0
+    for c in cells:
+        m = re.search(rf"MACRO {c}\b.*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)
+        out += float(m.group(1)) * float(m.group(2))
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--block", action="store_true", help="run the OpenROAD block flow and extract the block")
+    ap.add_argument("--corners", nargs="*", default=["typ", "slow"])
+    ap.add_argument("--sources", nargs="*", default=["block", "cells", "kit"],
+                    help="block (extracted block), cells (per-cell extracted), schematic, kit")
+    ap.add_argument("--report", action="store_true", help="write reports/clocked/adder8.json")
+    a = ap.parse_args(argv)
+    adds = read_vectors()
+    log(f"{len(adds)} adds from {VERILOG.parent / VECTORS.name}")
+    res = {"adds": len(adds), "vectors": str(VECTORS.relative_to(REPO))}
+    if a.block:
+        rc, br = block_flow(REPO / "reports/clocked_block.md")
+        res["block"] = {k: br.get(k) for k in ("drc", "lvs", "openroad", "core", "logic_area", "core_area", "util")}
+        res["block"]["rc"] = rc
+        log(f"block flow exit {rc}: DRC {br.get('drc')}, LVS {br.get('lvs')}")
+    duts = {}
+    if "block" in a.sources:
+        p = extract_block()
+        duts["block"] = (p, "adder8_clk", read_pins_any(p, "adder8_clk"))
+    if "cells" in a.sources:
+        duts["cells"] = spice_clocked(cell_netlists("cells"), REPO / "build/clocked/adder8/adder8_cells.spice")
+    if "schematic" in a.sources:
+        duts["schematic"] = spice_clocked(cell_netlists("schematic"), REPO / "build/clocked/adder8/adder8_sch.spice")
+    if "kit" in a.sources:
+        duts["kit"] = spice_kit(kit_netlists(), REPO / "build/clocked/adder8/adder8_kit.spice")
+    res["runs"] = {}
+    jobs = [(s, c) for s in duts for c in a.corners]
+    for k, (s, c) in enumerate(jobs, 1):
+        t = time.time()
+        corner = spice.CORNERS[c]
+        r = run_kit(duts[s], corner, adds) if s == "kit" else run_clocked(duts[s], corner, adds, s)
+        res["runs"][f"{s}_{c}"] = r
+        log(f"{k} of {len(jobs)}: {s} {c}: {len(adds) - len({b.split(':')[0] for b in r['bad']})} of {len(adds)} adds right, "
+            f"cin->cout {[round(x * 1e12) if x else None for x in r['cin_cout']]} ps, "
+            f"a0->s7 {[round(x * 1e12) if x else None for x in r['a0_s7']]} ps ({time.time() - t:.0f} s)")
+    clk_cells = [c for c, _, _ in clocked_instances()]
+    res["area_cells_um2"] = {"clocked": lef_area(REPO / "build/clocked/views_adder/imslice.lef", clk_cells)
+                             if (REPO / "build/clocked/views_adder/imslice.lef").is_file() else None,
+                             "kit": lef_area(KIT / "lef/sg13g2_stdcell.lef", [c for c, _, _ in kit_instances()])}
+    res["pre_ns"], res["eval_ns"] = PRE_NS, EVAL_NS
+    if a.report:
+        DATA.mkdir(parents=True, exist_ok=True)
+        old = json.loads((DATA / "adder8.json").read_text()) if (DATA / "adder8.json").is_file() else {}
+        old.update({k: v for k, v in res.items() if k != "runs"})
+        old.setdefault("runs", {}).update(res["runs"])
+        (DATA / "adder8.json").write_text(json.dumps(old, indent=1, default=str) + "\n")
+    bad = [k for k, r in res["runs"].items() if r["bad"]]
+    log("every add right in every run" if not bad else f"wrong adds in {bad}")
+    return 1 if bad or res.get("block", {}).get("rc") else 0
+
+
+def read_pins_any(path, name):
+    return ck.read_pins(path, name)
+
+
+if __name__ == "__main__":
+    import time
+    sys.exit(main())

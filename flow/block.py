@@ -199,6 +199,7 @@ def params_tcl(a, v, out, core_w, core_h, margin, fault, stop_pg=False):
         # ring in the margin: Metal5 horizontal, Metal4 vertical (kit preferred directions)
         "ring_layers": "Metal5 Metal4", "ring_vlayer": "Metal4", "ring_width": 1.0, "ring_spacing": 0.6,
         "ring_offset": 0.84,
+        "place_tcl": getattr(a, "place_tcl", None) or "",
         "route_layers": "Metal2-Metal5", "fault": fault or "none", "stop": "pg" if stop_pg else "none", "threads": 2, "density": a.util + 0.1,
     }
     lines = [f"set P({k}) {{{val}}}" for k, val in P.items()]
@@ -408,6 +409,8 @@ def main(argv=None):
     ap.add_argument("--stop-after-pg", action="store_true", help="stop after the power-grid check (tests)")
     ap.add_argument("--reuse", action="store_true", help="keep the routed result of an earlier run in --out")
     ap.add_argument("--fault", choices=("vref_off", "vref_float", "cut_net", "m2_short_gap"))
+    ap.add_argument("--place-tcl", help="Tcl that places the instances instead of global placement "
+                    "(e.g. flow/slice_rows.tcl: one bit per row)")
     a = ap.parse_args(argv)
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)

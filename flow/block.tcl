@@ -91,10 +91,17 @@ if {$P(fault) eq "vref_float"} {
 step "placement (global, $P(threads) threads; no timing-driven mode: the library has no buffer)"
 set_thread_count $P(threads)
 set_routing_layers -signal $P(route_layers)
+if {$P(place_tcl) ne ""} {
+  # Placement given by the design (e.g. one bit per row, flow/slice_rows.tcl): source it, then pins.
+  source $P(place_tcl)
+  place_pins -hor_layers $P(pin_hor_layer) -ver_layers $P(pin_ver_layer) \
+    -exclude left:* -exclude right:* -min_distance 2 -min_distance_in_tracks
+} else {
 global_placement -density $P(density) -skip_io
 place_pins -hor_layers $P(pin_hor_layer) -ver_layers $P(pin_ver_layer) \
   -exclude left:* -exclude right:* -min_distance 2 -min_distance_in_tracks
 global_placement -density $P(density)
+}
 detailed_placement
 check_placement -verbose
 filler_placement $P(fillers)
