@@ -97,7 +97,7 @@ clocked-cells: build ## build cells/clocked/*.cell (+ tap/fill/end caps) into bu
 	$(PY) layout/build_clocked.py
 
 clocked-signoff: ## kit DRC, Magic DRC, kit LVS of every clocked cell and their array
-	$(PY) layout/signoff_cells.py --out $(BUILD)/clocked/cells --jobs 2
+	$(PY) layout/signoff_cells.py --out $(abspath $(BUILD))/clocked/cells --jobs 2
 
 clocked-char: ## clocked cells: maj3 sizing sweep, Magic-C Liberty data, charge sharing, keeper hold; views
 	$(PY) -m characterisation.clocked_run sizing --jobs 2

@@ -121,6 +121,8 @@ def build_deck(cn: CellNet, corner, seq, tm: Timing, fanout=2, late=False, title
         pt, pc = [(0, 0)], [(0, 0)]
         for tr, te, vec, tin in cyc:
             rail = pt if vec[x] else pc
+            if static_in and x not in static_in:
+                tin = tr - 100e-12   # setup bench: the other inputs are valid before the edge
             rail += [(tin, 0), (tin + SLEW, v), (te, v), (te + SLEW, 0)]
         if static_in and x in static_in:
             # a static (non-return-to-zero) input, as from a flip-flop: high in the precharge before
@@ -338,18 +340,25 @@ def input_cap(cn: CellNet, corner, pin: str) -> float:
 
 def setup_time(cn: CellNet, corner, pin: str, lo=-300e-12, hi=400e-12, steps=8) -> float:
     """Setup of a static input to the evaluate edge (footed cells): `pin` is high through the
-    precharge and falls `s` before CLK rises; the smallest s (binary search) at which the cell still
-    evaluates right (the output that must stay low stays below 10 % VDD and the dynamic node that
-    must stay high does not droop below VDD / 2). Vector: the one where the
-    early-high input would discharge the wrong side (pin = 0, others chosen so f flips with pin)."""
+    precharge and falls `s` before CLK rises (the other inputs valid before the edge); the smallest s
+    (binary search) at which the cell still evaluates right, the output that must stay low stays below
+    10 % VDD, and the dynamic node that must stay high droops no more than 5 % VDD below its droop with
+    the input settled long before (`hi`: what charge sharing alone gives). Vector: pin = 0 with the
+    others chosen so that f flips with pin (the early-high input would discharge the wrong side)."""
     vecs = vectors(cn.inputs)
     vec = next(u for u in vecs if not u[pin] and cn.func(u) != cn.func(dict(u, **{pin: 1})))
-    def ok(s):
+
+    def run(s):
         tm = Timing(pre_ns=1.0, eval_ns=1.0, setup_ps=s * 1e12)
-        r = run_cell(cn, corner, tm, seq=[vec, vec], fanout=2, static_in=[pin], tag=f"_setup_{pin}")
-        return r.ok and all(c.glitch < SWING * corner.vdd and c.droop > 0.5 * corner.vdd for c in r.cycles)
-    if not ok(hi):
-        raise RuntimeError(f"{cn.name} {corner.name}: wrong even with {hi * 1e12:g} ps setup")
+        return run_cell(cn, corner, tm, seq=[vec, vec], fanout=2, static_in=[pin], tag=f"_setup_{pin}")
+    ref = run(hi)
+    if not ref.ok:
+        raise RuntimeError(f"{cn.name} {corner.name}: wrong even with {hi * 1e12:g} ps setup: {ref.failures()[:2]}")
+    floor = min(c.droop for c in ref.cycles) - 0.05 * corner.vdd
+
+    def ok(s):
+        r = run(s)
+        return r.ok and all(c.glitch < SWING * corner.vdd and c.droop > floor for c in r.cycles)
     for _ in range(steps):
         mid = (lo + hi) / 2
         if ok(mid):
@@ -389,3 +398,60 @@ def characterise(cn: CellNet, corner, loads_f=(2.0, 8.0), footed=True) -> dict:
                 (p == "CLK" or any(p in (x, x + "_N") for x in cn.inputs))}
     d["setup"] = {x: setup_time(cn, corner, x) for x in cn.inputs} if footed else {}
     return d
+
+
+def _devices(text: str, cell: str):
+    """[(name, d, g, s, model)] of the subckt (M or X cards)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", text, re.I | re.M | re.S)
+    out = []
+    for ln in m.group(0).splitlines():
+        w = ln.split()
+        if w and w[0][0] in "MX" and len(w) > 5 and "sg13_lv" in ln:
+            model = next(x for x in w if x.startswith("sg13_lv"))
+            out.append((w[0], w[1], w[2], w[3], model))
+    return out
+
+
+def name_nodes(extracted: Path, cdl: Path, cell: str, out: Path) -> Path:
+    """Copy of an extracted netlist with its internal nodes given the CDL's names (dp, dn, n_foot,
+    n_n1, ...), found by device connectivity from the pins inward, so the benches can probe them."""
+    text = Path(extracted).read_text()
+    ex, sc = _devices(text, cell), _devices(Path(cdl).read_text(), cell)
+    pins = read_pins(cdl, cell)
+    known = {p: p for p in pins}             # CDL net -> extracted net
+    used = set()
+    changed = True
+    while changed:
+        changed = False
+        for name, d, g, s, model in sc:
+            if name in used or g not in known and g not in ("dp", "dn"):
+                continue
+            for en, ed, eg, es, em in ex:
+                if em != model or en in used:
+                    continue
+                if g in known and eg != known[g]:
+                    continue
+                pairs = [((d, s), (ed, es)), ((d, s), (es, ed))]
+                for (a, b), (x, y) in pairs:
+                    if a in known and known[a] == x and (b not in known or known[b] == y) and (g in known):
+                        if b not in known:
+                            known[b] = y
+                        used.add(name)
+                        used.add(en)
+                        changed = True
+                        break
+                if name in used:
+                    break
+        # the dynamic nodes: the gate of the output inverter (a device with Y / Y_N on a terminal)
+        for q, dyn in ((pins[-4], "dp"), (pins[-3], "dn")):
+            if dyn not in known:
+                for en, ed, eg, es, em in ex:
+                    if known[q] in (ed, es) and eg not in known.values():
+                        known[dyn] = eg
+                        changed = True
+                        break
+    ren = {v: k for k, v in known.items() if k != v}
+    body = re.sub(r"[^\s]+", lambda m: ren.get(m.group(0), m.group(0)), text)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(body)
+    return out

@@ -65,7 +65,7 @@ def extracted(cell: str) -> Path:
     ok, why = pex.check_devices(p, CELLS / f"{cell}.cdl", cell)
     if not ok:
         raise RuntimeError(f"{cell}: extracted devices differ from the CDL: {why}")
-    return p
+    return ck.name_nodes(p, CELLS / f"{cell}.cdl", cell, p)
 
 
 def pmap(fn, items, jobs):
