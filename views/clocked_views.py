@@ -95,6 +95,23 @@ PG = ("    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_po
       "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n")
 
 
+def rails_of(spec: ClockedSpec, true_out: bool) -> list:
+    """Input rails whose rise can make the output rise in evaluate: X when the output's function
+    needs X = 1 for some vector, X_N when it needs X = 0 (Y follows f, Y_N follows !f)."""
+    out = []
+    for x in spec.inputs:
+        for rail, val in ((x, 1), (x + "_N", 0)):
+            for vec, _ in spec.truth_table():
+                if vec[x] != val:
+                    continue
+                f1 = bool(spec.evaluate(vec)) == true_out
+                f0 = bool(spec.evaluate(dict(vec, **{x: 1 - val}))) == true_out
+                if f1 and not f0:
+                    out.append(rail)
+                    break
+    return out
+
+
 def cell_lib(spec: ClockedSpec, d: dict, area: float) -> str:
     o = [f"  cell ({spec.name}) {{\n", f"    area : {n(area)};\n", PG]
     clk = d["cap"]["CLK"]
@@ -123,7 +140,7 @@ def cell_lib(spec: ClockedSpec, d: dict, area: float) -> str:
         o.append('      timing () {\n        related_pin : "CLK";\n        timing_type : falling_edge;\n'
                  + table("cell_fall", d["clk_fall"], "        ") + table("fall_transition", d["clk_fall_slew"], "        ")
                  + "      }\n")
-        for p in [q for x in spec.inputs for q in (x, x + "_N")]:
+        for p in rails_of(spec, k == 0):
             o.append(f'      timing () {{\n        related_pin : "{p}";\n        timing_sense : positive_unate;\n'
                      + table("cell_rise", d["in_rise"], "        ") + table("rise_transition", d["in_rise_slew"], "        ")
                      + "      }\n")
