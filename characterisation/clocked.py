@@ -8,7 +8,8 @@ One bench, `run_cell`, drives a cell (schematic CDL or an extracted subckt) with
 of input vectors (u then v), so that the internal tree nodes are left in the worst state of u when v
 evaluates, and measures per cycle:
   precharge  Y, Y_N below 10 % VDD at the end of the precharge phase;
-  evaluate   the right output above 90 % VDD, the other below 10 %, at the end of evaluate;
+  evaluate   the right output above 90 % VDD and the other below 10 % at the end of evaluate, and
+             the other never above 10 % during evaluate (a domino output only rises);
   hold       (optional) the last cycle's evaluate is held for `hold_ns`; the low output must stay low
              (the keeper holds the undischarged node against leakage and charge sharing);
   droop      the lowest voltage of the dynamic node that must stay high (charge sharing), and the
@@ -219,7 +220,8 @@ class BenchResult:
             if not c.pre_ok:
                 out.append(f"precharge {c.vec}: Y {c.y:.2f} Y_N {c.y_n:.2f}")
             if not c.eval_ok:
-                out.append(f"evaluate {c.vec}: want Y={int(c.want)}, Y {c.y:.2f} Y_N {c.y_n:.2f}")
+                out.append(f"evaluate {c.vec}: want Y={int(c.want)}, Y {c.y:.2f} Y_N {c.y_n:.2f}, "
+                           f"wrong output up to {c.glitch:.2f}")
         if self.hold_ok is False:
             out.append(f"hold: low output rose to {self.hold_v:.2f} V")
         return out
@@ -254,14 +256,16 @@ def run_cell(cn: CellNet, corner, tm: Timing = Timing(), late=False, pairs=True,
         y, yn = at(t, w["y"], te_chk), at(t, w["y_n"], te_chk)
         pre_ok = ypre < SWING * v and ynpre < SWING * v
         hi, lo = (y, yn) if want else (yn, y)
-        eval_ok = hi > (1 - SWING) * v and lo < SWING * v
+        m = (t >= tr) & (t <= te_chk)
+        glitch = float(w["y_n" if want else "y"][m].max())
+        # a domino output only rises in evaluate: the one that must stay low may never pass 10 % VDD
+        # (the next clocked cell would already have taken it as a 1), and the other ends high
+        eval_ok = hi > (1 - SWING) * v and lo < SWING * v and glitch < SWING * v
         rise = "y" if want else "y_n"
         tref = tin + SLEW / 2 if late else tr + SLEW / 2
         tc = cross(t, w[rise], v / 2, tr, te_chk)
         stay = "xdut.dp" if not want else "xdut.dn"    # dp falls when f = 1; dn when f = 0
-        m = (t >= tr) & (t <= te_chk)
         droop = float(w[stay][m].min())
-        glitch = float(w["y_n" if want else "y"][m].max())
         cr = CycleResult(vec, want, pre_ok, eval_ok, y, yn, None if tc is None else tc - tref, droop, glitch)
         t2, t8 = cross(t, w[rise], 0.2 * v, tr, te_chk), cross(t, w[rise], 0.8 * v, tr, te_chk)
         t9 = cross(t, w[rise], 0.9 * v, tr, te_chk)

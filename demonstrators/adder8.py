@@ -45,7 +45,8 @@ VECTORS = REPO / "tests/cases/adder8_vectors.txt"
 KIT = spice.KIT / "libs.ref/sg13g2_stdcell"
 KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_nand2_1", "sg13g2_and2_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1")
 SLEW = 30e-12
-PRE_NS, EVAL_NS = 1.0, 2.0        # clocked adder phases (typ and slow alike: the chain fits in 2 ns)
+PRE_NS, EVAL_NS = 1.0, 5.0        # clocked adder phases, typ and slow alike: the extracted block's 8-bit
+                                  # ripple takes 2.3 ns at typ (reports/clocked.md); 5 ns leaves room at slow
 PRE_SETUP = 0.0                   # operands rise with CLK: the maj3 is footless, and an input high
                                   # while CLK is still low would fight the precharge pMOS
 LATE = 200e-12                    # the timed input rises this long after CLK
@@ -245,8 +246,11 @@ def check_clocked(t, w, sched, adds, v):
             hi, lo = (p, p + "_n") if want else (p + "_n", p)
             vh, vl = np.interp(te - 20e-12, t, w[hi]), np.interp(te - 20e-12, t, w[lo])
             pre = max(np.interp(tr - 20e-12, t, w[p]), np.interp(tr - 20e-12, t, w[p + "_n"]))
-            if not (vh > 0.9 * v and vl < 0.1 * v):
-                bad.append(f"{a:02X}+{b:02X}+{c}: {p} want {want} ({hi} {vh:.2f} V, {lo} {vl:.2f} V)")
+            m = (t >= tr) & (t <= te)
+            up = float(w[lo][m].max())   # a domino rail only rises: the wrong one never passes 10 %
+            if not (vh > 0.9 * v and vl < 0.1 * v and up < 0.1 * v):
+                bad.append(f"{a:02X}+{b:02X}+{c}: {p} want {want} ({hi} {vh:.2f} V, {lo} {vl:.2f} V, "
+                           f"{lo} up to {up:.2f} V)")
             if pre > 0.1 * v:
                 bad.append(f"{a:02X}+{b:02X}+{c}: {p} pair not precharged low ({pre:.2f} V)")
     return bad
@@ -395,6 +399,7 @@ def main(argv=None):
     ap.add_argument("--sources", nargs="*", default=["block", "cells", "kit"],
                     help="block (extracted block), cells (per-cell extracted), schematic, kit")
     ap.add_argument("--report", action="store_true", help="write reports/clocked/adder8.json")
+    ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     adds = read_vectors()
     log(f"{len(adds)} adds from {VERILOG.parent / VECTORS.name}")
@@ -416,14 +421,21 @@ def main(argv=None):
         duts["kit"] = spice_kit(kit_netlists(), REPO / "build/clocked/adder8/adder8_kit.spice")
     res["runs"] = {}
     jobs = [(s, c) for s in duts for c in a.corners]
-    for k, (s, c) in enumerate(jobs, 1):
+    done = []
+
+    def one(job):
+        s, c = job
         t = time.time()
         corner = spice.CORNERS[c]
         r = run_kit(duts[s], corner, adds) if s == "kit" else run_clocked(duts[s], corner, adds, s)
         res["runs"][f"{s}_{c}"] = r
-        log(f"{k} of {len(jobs)}: {s} {c}: {len(adds) - len({b.split(':')[0] for b in r['bad']})} of {len(adds)} adds right, "
-            f"cin->cout {[round(x * 1e12) if x else None for x in r['cin_cout']]} ps, "
+        done.append(job)
+        log(f"{len(done)} of {len(jobs)}: {s} {c}: {len(adds) - len({b.split(':')[0] for b in r['bad']})} of "
+            f"{len(adds)} adds right, cin->cout {[round(x * 1e12) if x else None for x in r['cin_cout']]} ps, "
             f"a0->s7 {[round(x * 1e12) if x else None for x in r['a0_s7']]} ps ({time.time() - t:.0f} s)")
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(a.jobs) as ex:
+        list(ex.map(one, jobs))
     clk_cells = [c for c, _, _ in clocked_instances()]
     res["area_cells_um2"] = {"clocked": lef_area(REPO / "build/clocked/views_adder/imslice.lef", clk_cells)
                              if (REPO / "build/clocked/views_adder/imslice.lef").is_file() else None,

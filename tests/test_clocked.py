@@ -1,0 +1,187 @@
+"""Clocked (precharged) DCVS cells and the 8-bit carry slice (issue 11): structure, function at typ
+and slow, the planted faults (precharge device removed, keeper removed, a maj3 branch dropped), the
+committed Liberty data against a re-simulation of one arc, and the committed adder results.
+
+The long runs (sizing, every-pair charge sharing, the OpenROAD block and its 66-add bench) are make
+targets (`make clocked-char carry-slice`) whose data is committed under reports/clocked/; here one
+point of each is re-simulated."""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from characterisation import clocked as ck
+from characterisation import spice
+
+REPO = Path(__file__).resolve().parents[1]
+TOOL = REPO / "build/bin/imslice_cell"
+CELLS = REPO / "cells/clocked"
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """clk_nand2_x1 (footed), clk_xor2_x1 and clk_maj3_x1 (footless) generated, placed, routed."""
+    out = tmp_path_factory.mktemp("clocked")
+    for c in ("clk_nand2_x1", "clk_xor2_x1", "clk_maj3_x1"):
+        r = subprocess.run([str(TOOL), str(CELLS / f"{c}.cell"), "--out", str(out)], capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
+    return out
+
+
+def cdl_devices(path):
+    devs = {}
+    for ln in Path(path).read_text().splitlines():
+        w = ln.split()
+        if w and w[0].startswith("M"):
+            devs[w[0]] = {"d": w[1], "g": w[2], "s": w[3], "pmos": "pmos" in w[5]}
+    return devs
+
+
+def net(built, cell, drop=()):
+    p = ck.cdl_as_spice(built / f"{cell}.cdl", built / f"{cell}_{'_'.join(drop) or 'ok'}.spice", drop)
+    return ck.cell_net(CELLS / f"{cell}.cell", p)
+
+
+# ------------------------------------------------------------------------------ structure
+
+def test_structure(built):
+    for cell, foot in (("clk_nand2_x1", True), ("clk_maj3_x1", False)):
+        d = cdl_devices(built / f"{cell}.cdl")
+        pre = {k: v for k, v in d.items() if v["pmos"] and v["g"] == "CLK"}
+        assert sorted(v["d"] for v in pre.values()) == ["dn", "dp"], f"{cell}: precharge pMOS on both dynamic nodes"
+        keep = {v["d"]: v["g"] for v in d.values() if v["pmos"] and v["g"] in ("dp", "dn") and v["d"] in ("dp", "dn")}
+        assert keep == {"dp": "dn", "dn": "dp"}, f"{cell}: cross-coupled keepers"
+        feet = [v for v in d.values() if not v["pmos"] and v["g"] == "CLK"]
+        assert (len(feet) == 1) == foot, f"{cell}: foot {'expected' if foot else 'not expected'}"
+        if not foot:
+            assert "n_foot" not in Path(built / f"{cell}.cdl").read_text()
+        inv = [v for v in d.values() if v["g"] in ("dp", "dn") and v["d"] in ("Y", "Y_N")]
+        assert len(inv) == 4, f"{cell}: two output inverters"
+    pins = Path(built / "clk_maj3_x1.cdl").read_text().split("\n")[1].split()[2:]
+    assert pins == ["A", "A_N", "B", "B_N", "C", "C_N", "CLK", "Y", "Y_N", "VDD", "VSS"]
+
+
+def test_bad_foot_names_file_and_line(tmp_path):
+    bad = tmp_path / "bad.cell"
+    bad.write_text((CELLS / "clk_nand2_x1.cell").read_text().replace("foot         clocked", "foot         sometimes"))
+    r = subprocess.run([str(TOOL), str(bad), "--out", str(tmp_path)], capture_output=True, text=True)
+    line = next(i for i, ln in enumerate(bad.read_text().splitlines(), 1) if ln.startswith("foot "))
+    assert r.returncode == 1 and f"{bad}:{line}: clk_nand2_x1: foot takes 'clocked' or 'none'" in r.stderr
+
+
+# ------------------------------------------------------------------------------ function and faults
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", ["clk_nand2_x1", "clk_xor2_x1", "clk_maj3_x1"])
+def test_functional(built, cell, corner):
+    """Every vector: outputs low after precharge, the right one high and the other low in evaluate."""
+    cn = net(built, cell)
+    footed = "foot         clocked" in (CELLS / f"{cell}.cell").read_text()
+    r = ck.run_cell(cn, spice.CORNERS[corner], ck.Timing(setup_ps=100 if footed else 0), pairs=False,
+                    tag="_test")
+    assert r.ok, r.failures()
+    assert len(r.cycles) == 2 ** len(cn.inputs)
+
+
+def test_fault_precharge_removed(built):
+    """MPC0 (precharge of dp) removed: dp stays low after the first f = 1, so Y is wrong when f = 0."""
+    r = ck.run_cell(net(built, "clk_maj3_x1", ("MPC0",)), spice.CORNERS["typ"], ck.Timing(setup_ps=0),
+                    pairs=False, tag="_nopre")
+    ev = [f for f in r.failures() if f.startswith("evaluate")]
+    assert ev, f"evaluate check must fail: {r.failures()}"
+    assert all("want Y=0" in f for f in ev), ev
+
+
+def test_fault_keeper_removed(built):
+    """MPK0 (keeper of dp) removed: the 10 us hold at slow lets the low output rise; with it, it holds."""
+    from characterisation import clocked_run as cr
+    f = CELLS / "clk_maj3_x1.cell"
+    good = cr.hold_check(f, net(built, "clk_maj3_x1").path, "slow")
+    bad_net = net(built, "clk_maj3_x1", ("MPK0",))
+    bad = cr.hold_check(f, bad_net.path, "slow")
+    assert good.hold_ok is True and good.ok
+    assert bad.hold_ok is False and any(x.startswith("hold: low output rose") for x in bad.failures()), bad.failures()
+    assert all(c.eval_ok for c in bad.cycles[:-1]), "only the hold may fail"
+
+
+def test_fault_maj3_branch_dropped(built):
+    """MN6 (dp -B- n_n2: the branch of the shared f = 1 tree that B = C = 1 needs) dropped: exactly the two
+    vectors with B = C = 1 fail to evaluate (A = B = 1, C = 0 still finds its path through MN1, MN5)."""
+    d = cdl_devices(built / "clk_maj3_x1.cdl")
+    assert d["MN6"] == {"d": "dp", "g": "B", "s": "n_n2", "pmos": False}, "tree changed: update the fault"
+    r = ck.run_cell(net(built, "clk_maj3_x1", ("MN6",)), spice.CORNERS["typ"], ck.Timing(setup_ps=0),
+                    pairs=False, tag="_nobranch")
+    ev = [f for f in r.failures() if f.startswith("evaluate")]
+    assert sorted(f[:len("evaluate {'A': 0, 'B': 1, 'C': 1}")] for f in ev) == [
+        "evaluate {'A': 0, 'B': 1, 'C': 1}", "evaluate {'A': 1, 'B': 1, 'C': 1}"], r.failures()
+    assert all("want Y=1" in f for f in ev)
+
+
+# ------------------------------------------------------------------------------ committed views and data
+
+def test_liberty_reads_and_one_arc_resimulates(built):
+    """OpenSTA reads the committed clocked Liberty with no warning; the maj3 clk->Y at 2 fF re-simulated
+    on a fresh Magic-C extraction is within 10 % of the committed table."""
+    for c in ("typ", "slow"):
+        lib = REPO / f"views/lib_clocked/imslice_{c}.lib"
+        tcl = built / f"sta_{c}.tcl"
+        tcl.write_text(f"read_liberty {lib}\nreport_lib_cell imslice_clocked_{c}/clk_maj3_x1\nexit\n")
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+        assert r.returncode == 0 and not re.search(r"warning|error", r.stdout + r.stderr, re.I), r.stdout + r.stderr
+        assert "min_pulse_width" not in r.stdout  # (sanity: report lists arcs, not attributes)
+        assert re.search(r"CLK -> Y\s+Reg Clk to Q", r.stdout)
+    from extraction import pex
+    from klayout import db  # noqa: F401  (klayout.db writes the GDS below)
+    from layout import write_gds as wg
+    ly = wg.new_layout()
+    wg.read_rects(built / "clk_maj3_x1.rects", ly)
+    wg.save(ly, built / "clk_maj3_x1.gds")
+    p = pex.extract(built / "clk_maj3_x1.gds", "clk_maj3_x1", "magic", "C", cdl=built / "clk_maj3_x1.cdl",
+                    out=built / "clk_maj3_x1_magic.spice", run_dir=built / "pex")
+    p = ck.name_nodes(p, built / "clk_maj3_x1.cdl", "clk_maj3_x1", p)
+    cn = ck.cell_net(CELLS / "clk_maj3_x1.cell", p)
+    want = json.loads((REPO / "views/chardata_clocked/typ/clk_maj3_x1.json").read_text())
+    r = ck.run_cell(cn, spice.CORNERS["typ"], ck.Timing(setup_ps=0), pairs=False, fanout=0, cload_f=2.0,
+                    tag="_resim")
+    got = max(c.delay for c in r.cycles)
+    assert abs(got - want["clk_rise"][0]) / want["clk_rise"][0] < 0.10, (got, want["clk_rise"][0])
+    lib = (REPO / "views/lib_clocked/imslice_typ.lib").read_text()
+    m = re.search(r"cell \(clk_maj3_x1\).*?min_pulse_width_low : ([\d.e-]+);", lib, re.S)
+    assert abs(float(m.group(1)) - want["min_pulse_low"] * 1e9) < 1e-6
+
+
+def test_adder_verilog_is_generated():
+    from demonstrators import adder8 as ad
+    assert (REPO / "tests/cases/adder8_clk.v").read_text() == ad.verilog_clocked()
+    adds = ad.read_vectors()
+    assert len(adds) >= 64 and (0xFF, 0x01, 0) in adds
+
+
+def test_adder_committed_results():
+    """The committed bench of the extracted block: every add right at typ and slow."""
+    d = json.loads((REPO / "reports/clocked/adder8.json").read_text())
+    for c in ("typ", "slow"):
+        r = d["runs"][f"block_{c}"]
+        assert r["adds"] >= 64 and r["bad"] == [], r["bad"][:3]
+        assert all(x is not None for x in r["cin_cout"] + r["a0_s7"])
+    assert d["block"]["drc"]["passed"] and d["block"]["lvs"]["passed"]
+
+
+def test_adder_resim_one_add(built):
+    """0xFF + 0x01 on the schematic slice at typ: sum 0x00, carry 1 (the full ripple), and a planted
+    wrong carry cell (maj3 branch dropped) is caught by the same check."""
+    from demonstrators import adder8 as ad
+    cells = {c: ck.cdl_as_spice(built / f"{c}.cdl", built / f"{c}_ad.spice") for c in ("clk_xor2_x1", "clk_maj3_x1")}
+    dut = ad.spice_clocked(cells, built / "adder8_sch.spice")
+    r = ad.run_clocked(dut, spice.CORNERS["typ"], [(0xFF, 0x01, 0), (0x00, 0x00, 0)], "test_sch")
+    assert r["bad"] == [], r["bad"]
+    cells["clk_maj3_x1"] = ck.cdl_as_spice(built / "clk_maj3_x1.cdl", built / "clk_maj3_x1_nobr.spice", ("MN6",))
+    dut = ad.spice_clocked(cells, built / "adder8_bad.spice")
+    r = ad.run_clocked(dut, spice.CORNERS["typ"], [(0x01, 0x01, 0)], "test_bad")
+    assert any("cout" in b or "s1" in b for b in r["bad"]), r["bad"]

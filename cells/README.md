@@ -58,3 +58,21 @@ windows are tested in tests/test_dsl.py (netlists/dc_bench.py); see reports/layo
 | `array.gds` | every cell in two rows (row 1 mirrored about x, sharing VDD), end caps, a tap after every cell |
 | `array_flat.gds/.cdl` | the same, flat, pin labels renamed `r<row>_<cell>_<pin>`, for LVS |
 | `summary.json`, `signoff.json` | per-cell results (`layout/signoff_cells.py` writes the second) |
+
+## Clocked (precharged) DCVS cells: `cells/clocked/`, style `clocked`
+
+Kept in their own folder so that `make cells`, the library views and the mixed OpenROAD block stay
+as they are; `make clocked-cells` builds them (with tap, fill and end caps) into build/clocked/cells,
+`make clocked-signoff` signs them off. Netlist: netlists/clocked.cpp. Report: reports/clocked.md.
+
+| key | meaning |
+|---|---|
+| `function`, `inputs`, `outputs`, `wn`, `wp`, `method`, `budget_s` | as for `dcvs`; every nMOS (trees, foot, inverter nMOS) is `wn`, every pMOS (precharge, keepers, inverter pMOS) `wp` |
+| `foot` | `clocked`: an nMOS foot gated by CLK under both trees (inputs may be high in precharge); `none`: no foot (every input comes from a clocked cell, low in precharge) |
+| `foot_fingers` | parallel foot devices (strength without a second W) |
+| `inv_fingers` | parallel pMOS in each output inverter |
+| `inv_n_stack` | nMOS in series in each output inverter (weakens it; it only resets the output in precharge) |
+
+Pins: `X`, `X_N` per input, `CLK`, `Y`, `Y_N`, `VDD`, `VSS`. Devices: the synthesised trees on the
+dynamic nodes `dp` (falls when f = 1) and `dn` (falls when f = 0); precharge pMOS MPC0/MPC1 gated by
+CLK; cross-coupled keepers MPK0 (on dp, gated by dn) and MPK1; output inverters Y = !dp, Y_N = !dn.
