@@ -243,6 +243,10 @@ def run_cell(cn: CellNet, corner, tm: Timing = Timing(), late=False, pairs=True,
                                   static_in=static_in)
     d = spice.run_dir_for("clocked", f"{cn.name}_{corner.name}{tag}{'_late' if late else ''}")
     r = spice.run(deck, d, "bench")
+    if r.rc != 0 and "Timestep too small" in r.log:
+        # trapezoidal integration lost the step on a stiff edge (seen once, maj3 at slow): Gear instead
+        deck = deck.replace(".include ", ".option method=gear\n.include ", 1)
+        r = spice.run(deck, d, "bench")
     res = BenchResult(cn.name, corner.name, [], log=r.log[-2000:])
     if r.rc != 0 or not (d / "wave.txt").exists():
         raise RuntimeError(f"{cn.name} {corner.name}: ngspice failed (see {d}/bench.log)")

@@ -42,11 +42,11 @@ def cells_section():
         s = so.get(f"{f.stem}_tt", {})
         drc = "-" if not s else (sum(s["drc"].values()) if s["drc"] else 0)
         if pj:
-            row = (f"| {f.stem} | {''.join(k['function'])} | {k['foot'][0]} | {k['wn'][0]} / {k['wp'][0]} | "
+            row = (f"| {f.stem} | {''.join(k['function']).replace('|', chr(92) + '|')} | {k['foot'][0]} | {k['wn'][0]} / {k['wp'][0]} | "
                    f"{pj['nmos']} n + {pj['pmos']} p | {pj['width_um']} | {pj['placer']} | {drc} | "
                    f"{s.get('magic', '-')} | {s.get('lvs', '-')} |")
         else:
-            row = (f"| {f.stem} | {''.join(k['function'])} | {k['foot'][0]} | {k['wn'][0]} / {k['wp'][0]} | - | "
+            row = (f"| {f.stem} | {''.join(k['function']).replace('|', chr(92) + '|')} | {k['foot'][0]} | {k['wn'][0]} / {k['wp'][0]} | - | "
                    "not built | - | - | - | - |")
         o.append(row)
     if "array_flat" in so:

@@ -146,7 +146,7 @@ def share(jobs):
         cn = ck.cell_net(f, nets[f.stem])
         tm = ck.Timing(setup_ps=100 if footed(f) else 0)
         r = ck.run_cell(cn, spice.CORNERS[c], tm, pairs=True, tag="_share")
-        trip = ck.inverter_trip(cn, spice.CORNERS[c])
+        trip = ck.inverter_trip(ck.cell_net(f, schematic(f.stem)), spice.CORNERS[c])  # DC: devices only
         worst = min(r.cycles[1::2], key=lambda cy: cy.droop)
         glitch = max(cy.glitch for cy in r.cycles)
         log(f"share {f.stem} {c}: worst droop {worst.droop:.3f} V, trip {trip:.3f} V ({time.time() - t:.1f} s)")

@@ -1,0 +1,49 @@
+## Why the sizes are what they are
+
+- The layout engine draws one W per row (every nMOS `wn`, every pMOS `wp`). A domino output inverter
+  wants a strong pMOS and a weak nMOS; here its nMOS is as wide as the tree's. Tried instead: a
+  2-high nMOS stack in the inverter (`inv_n_stack 2`: the dynamic node then drives two gates, 12-15 %
+  slower in the sweep, so 1) and a 2-finger inverter pMOS (`inv_fingers 2`: no routable placement for
+  nand2 or maj3 in one row).
+- wp sets precharge, keepers and the inverter pMOS at once. The sweep favours wp 0.5-0.8 with wn
+  0.8-1.0; in layout maj3 does not route with wn 0.8 (wp 0.5) or wp 0.8 (wn 0.6 or 1.0), so x1 is
+  wn 0.6 / wp 0.5 (about 5 % from the best routable point of the sweep at typ).
+- The foot: nand2 and xor2 keep a CLK foot (their inputs may come from flip-flops, high in
+  precharge). A footed maj3 did not route at any size tried (wn 0.6-1.0, wp 0.3-0.5, z3 budget 20 and
+  100); the maj3 cells are footless, which the carry chain allows (every maj3 input comes from a
+  clocked cell or from operands that rise with CLK, low in precharge). Footless inputs must never be
+  high while CLK is low: they would fight the precharge pMOS (stated in the cell file and the Liberty
+  header; no timing check can express it).
+- x2: the engine found no single-row layout for nand2 or maj3 with wn 0.8-1.0 or wp 0.8; their x2 is
+  wn 0.6 / wp 0.6 (only the pMOS side grows, so the output drive grows by about 20 %, not 2x). xor2_x2 is
+  wn 1.0 / wp 0.5 (stronger trees). A real x2 needs folded devices (the engine rewrite).
+- Keepers: cross-coupled (MPK0 on dp gated by dn). While both nodes are high both keepers are off, so
+  they never fight the falling side and need no ratio; they hold the high side once the other side has
+  fallen. Without MPK0 the maj3 loses its low output in a 10 us evaluate at slow (hold table).
+
+## Where the speed goes
+
+- Schematic, the clocked maj3 chain is 110-125 ps per bit at typ (two clocked loads per carry). Each
+  cell extracted alone (Magic C) it is 196 ps per bit; in the routed block 283 ps per bit. The cells'
+  own wiring (dp, dn and the inputs run across 17-22 columns on Metal1/Metal2) costs about 50 %; the
+  carry wire to the next row and the sum xor's input cost the rest.
+- The kit ripple adder (xor2/xnor2/and2/nand2/a21oi/o21ai, one inverting gate per bit on the carry)
+  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ. Against it on
+  equal terms (cells extracted, no wires) the clocked slice is 1.5 times slower; the routed block is
+  2.2 times slower than the unrouted kit adder. The target (cin->cout per bit below the kit adder's at
+  typ) is missed.
+- Not done here, and what would help most: a 2-bit generate/propagate carry (c_i+2 = G | P c_i in one
+  clocked ao21; G, P from the operands off the carry path) halves the stages on cin->cout; folded or
+  per-device widths in the layout engine (a weak keeper, a strong inverter pMOS); and a placed and
+  routed kit adder, so that both sides carry their wires.
+
+## Charge sharing: what remains
+
+- The worst case in the maj3 tree is 010 -> 011: after 010 discharged dn through A_N, B, C_N, the
+  nodes n_n1 and n_n3 are still low when 011 evaluates, A_N = 1 connects dn to them, and dn drops to
+  0.66 V (typ) / 0.56 V (slow) before the keeper MPK1 (turned on by the falling dp) pulls it back. The
+  output inverter's trip point is 0.58 / 0.52 V, so 81 mV (typ) and 37 mV (slow) of margin remain; the
+  output that must stay low peaks at 32 mV. Thin at slow. The remedy the thesis's clocked form leaves
+  open is a precharge pMOS on n_n1 (one more device, and a net more to route); not done.
+- Energy: 855 fJ per add in the routed block against 215 fJ for the kit adder (4x): every clocked
+  node is precharged and one rail of every pair discharges every cycle, and CLK drives 24 cells.
