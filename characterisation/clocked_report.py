@@ -148,8 +148,12 @@ def adder_section():
          "the kit adder); the clocked slice needs taps besides (one per row).", ""]
     if d.get("block"):
         b = d["block"]
-        o += [f"Block (OpenROAD, one bit per row): kit DRC {b.get('drc')}, LVS {b.get('lvs')}, "
-              f"core {b.get('core')} um, logic area {b.get('logic_area')} um2. Report: reports/clocked_block.md.", ""]
+        drc, lvs = b.get("drc") or {}, b.get("lvs") or {}
+        core = b.get("core") or ("?", "?")
+        o += [f"Block (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC {drc.get('reason')}, kit LVS "
+              f"{lvs.get('reason')}, routing DRC {(b.get('openroad') or {}).get('route_drc')}; core {core[0]} x {core[1]} um, "
+              f"cell area {b.get('logic_area')} um2. Flow report: reports/clocked_block.md; picture "
+              "reports/clocked_block.png. Extracted as one block with Magic (C) for the bench.", ""]
     pre = {}
     for c in ("typ", "slow"):
         vals = [j(CHAR / c / f"{x}.json") for x in ("clk_xor2_x1", "clk_maj3_x1")]

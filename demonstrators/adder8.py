@@ -409,6 +409,10 @@ def main(argv=None):
         res["block"] = {k: br.get(k) for k in ("drc", "lvs", "openroad", "core", "logic_area", "core_area", "util")}
         res["block"]["rc"] = rc
         log(f"block flow exit {rc}: DRC {br.get('drc')}, LVS {br.get('lvs')}")
+    elif (BLOCK / "result.json").is_file():   # the block of an earlier --block run, as it was signed off
+        br = json.loads((BLOCK / "result.json").read_text())
+        res["block"] = {k: br.get(k) for k in ("drc", "lvs", "openroad", "core", "logic_area", "core_area", "util")}
+        res["block"]["rc"] = 0 if not br.get("error") and br.get("drc", {}).get("passed") and br.get("lvs", {}).get("passed") else 1
     duts = {}
     if "block" in a.sources:
         p = extract_block()

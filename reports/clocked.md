@@ -95,6 +95,8 @@ precharge: both columns are its delay. Energy per add: VDD x charge from VDD ove
 vector run, divided by the adds (same period for both). Area: the cells' LEF sizes (kit LEF for
 the kit adder); the clocked slice needs taps besides (one per row).
 
+Block (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC 0 errors, kit LVS netlists match, routing DRC 0; core 51.36 x 40.32 um, cell area 1238.63 um2. Flow report: reports/clocked_block.md; picture reports/clocked_block.png. Extracted as one block with Magic (C) for the bench.
+
 | adder (netlist) | corner | adds right | cin->cout (ps) | per bit excl. / incl. precharge (ps) | a0->s7 (ps) | a0->s7 incl. precharge (ps) | energy/add (fJ) | cell area (um2) |
 |---|---|---|---|---|---|---|---|---|
 | clocked slice (block, Magic C) | typ | 66 of 66 | 2268 | 283 / 308 | 2191 | 2387 | 855 | 1238.6 |
