@@ -142,33 +142,37 @@ def adder_section():
          "a0 -> s7 with a = 0xFE | a0, b = 0x01, both output edges (the worse is in the table).",
          f"Clocked: precharge {d['pre_ns']:g} ns, evaluate {d['eval_ns']:g} ns; 'excluded' is the chain delay from the late",
          "input in evaluate; 'included' adds the clocked cells' precharge time (the largest Liberty",
-         "min_pulse_width_low of the two cells), which every add must also wait for. The kit adder has no",
+         "min_pulse_width_low of the x1 cells), which every add must also wait for. The kit adder has no",
          "precharge: both columns are its delay. Energy per add: VDD x charge from VDD over the whole",
          "vector run, divided by the adds (same period for both). Area: the cells' LEF sizes (kit LEF for",
          "the kit adder); the clocked slice needs taps besides (one per row).", ""]
-    if d.get("block"):
-        b = d["block"]
+    for bk, what in (("block", "ripple carry"), ("la_block", "2-bit lookahead carry")):
+        if not d.get(bk):
+            continue
+        b = d[bk]
         drc, lvs = b.get("drc") or {}, b.get("lvs") or {}
         core = b.get("core") or ("?", "?")
-        o += [f"Block (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC {drc.get('reason')}, kit LVS "
+        o += [f"Block, {what} (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC {drc.get('reason')}, kit LVS "
               f"{lvs.get('reason')}, routing DRC {(b.get('openroad') or {}).get('route_drc')}; core {core[0]} x {core[1]} um, "
-              f"cell area {b.get('logic_area')} um2. Flow report: reports/clocked_block.md; picture "
-              "reports/clocked_block.png. Extracted as one block with Magic (C) for the bench.", ""]
+              f"cell area {b.get('logic_area')} um2. Flow report: reports/clocked_block{'' if bk == 'block' else '_lookahead'}.md "
+              "(and .png). Extracted as one block with Magic (C) for the bench.", ""]
     pre = {}
     for c in ("typ", "slow"):
-        vals = [j(CHAR / c / f"{x}.json") for x in ("clk_xor2_x1", "clk_maj3_x1")]
-        pre[c] = max(v["min_pulse_low"] for v in vals) if all(vals) else None
+        vals = [j(f) for f in sorted((CHAR / c).glob("*_x1.json"))] if (CHAR / c).is_dir() else []
+        pre[c] = max(v["min_pulse_low"] for v in vals) if vals else None
     o += ["| adder (netlist) | corner | adds right | cin->cout (ps) | per bit excl. / incl. precharge (ps) | "
           "a0->s7 (ps) | a0->s7 incl. precharge (ps) | energy/add (fJ) | cell area (um2) |",
           "|---|---|---|---|---|---|---|---|---|"]
-    names = {"block": "clocked slice (block, Magic C)", "cells": "clocked slice (cells Magic C, no wires)",
-             "schematic": "clocked slice (schematic)", "kit": "kit cells (cells Magic C, no wires)"}
+    names = {"block": "clocked, ripple (block, Magic C)", "cells": "clocked, ripple (cells Magic C, no wires)",
+             "schematic": "clocked, ripple (schematic)", "kit": "kit cells (cells Magic C, no wires)",
+             "la_block": "clocked, 2-bit lookahead (block, Magic C)",
+             "la_cells": "clocked, 2-bit lookahead (cells Magic C, no wires)"}
     for key, r in d["runs"].items():
         src, c = key.rsplit("_", 1)
         cc = max(x for x in r["cin_cout"] if x) if any(r["cin_cout"]) else None
         a7 = max(x for x in r["a0_s7"] if x) if any(r["a0_s7"]) else None
         p = 0.0 if src == "kit" else (pre.get(c) or 0.0)
-        area = d["area_cells_um2"]["kit" if src == "kit" else "clocked"]
+        area = d["area_cells_um2"].get("kit" if src == "kit" else ("la_clocked" if src.startswith("la_") else "clocked"))
         wrong = len({b.split(":")[0] for b in r["bad"]})
         o.append(f"| {names.get(src, src)} | {c} | {r['adds'] - wrong} of {r['adds']} | {ps(cc)} | "
                  f"{ps(cc / 8 if cc else None)} / {ps((cc + p) / 8 if cc else None)} | {ps(a7)} | "

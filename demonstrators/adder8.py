@@ -1,13 +1,14 @@
 """8-bit carry slice: the clocked DCVS adder (one bit per slice row) beside the same adder of kit cells.
 
-    python -m demonstrators.adder8 [--source schematic|cells|block] [--corners typ slow] [--report]
+    python -m demonstrators.adder8 [--carry ripple|lookahead] [--block] [--sources block cells schematic kit]
+                                   [--corners typ slow] [--report]
 
-Clocked slice, bit i (rows of the column, tests/cases/adder8_clk.v is the same netlist for OpenROAD):
+Clocked slice, ripple carry (adder8_clk; bit i in row i; tests/cases/adder8_clk.v for OpenROAD):
     p_i   = clk_xor2_x1(a_i, b_i)        propagate (footed: its inputs may come from flip-flops)
     s_i   = clk_xor2_x1(p_i, c_i)        sum
-    c_i+1 = clk_maj3_x1(a_i, b_i, c_i)   carry (footless: all its inputs are clocked, low in precharge)
-Generate/propagate lookahead is not used: the carry is one maj3 stage per bit, the fewest stages a
-domino carry can have; a g/p form would add a stage (p, g) before the same ripple.
+    c_i+1 = clk_maj3_x1(c_i, a_i, b_i)   carry (footless: all its inputs are clocked, low in precharge)
+Clocked slice, 2-bit generate/propagate carry (adder8_la, tests/cases/adder8_la.v): see
+lookahead_instances(); cin -> cout crosses 4 clocked ao21 instead of 8 maj3.
 
 Kit adder, as a synthesis tool maps a ripple adder onto sg13g2_stdcell with one inverting gate per
 bit on the carry path (no kit full-adder cell is used; the kit's xor2/xnor2/nand2/and2/a21oi/o21ai):
@@ -88,33 +89,87 @@ def clocked_instances():
     return inst
 
 
-def verilog_clocked():
-    """The slice as structural Verilog for the OpenROAD block flow (tests/cases/adder8_clk.v)."""
-    lines = ["// adder8_clk: 8-bit clocked DCVS carry slice, written by demonstrators/adder8.py (do not edit).",
-             "// Bit i: p_i = xor2(a_i, b_i), s_i = xor2(p_i, c_i), c_i+1 = maj3(a_i, b_i, c_i); all clocked (domino).",
-             f"module adder8_clk ({', '.join(CLK_PORTS)});"]
+def lookahead_instances():
+    """The 2-bit generate/propagate form (radix-2 lookahead): per bit pair (i, i+1), i even,
+        p_k = xor2(a_k, b_k), g_k = and2(a_k, b_k)                     (operands: footed cells)
+        G = ao21(A=g_i+1, B=p_i+1, C=g_i),  P = and2(p_i+1, p_i)          (off the carry path)
+        c_i+2 = ao21(A=G, B=c_i, C=P)   (carry on B: the top of the synthesised A | B C tree)
+        c_i+1 = maj3(A=c_i, B=a_i, C=b_i), s_k = xor2(p_k, c_k)
+    so cin -> cout crosses 4 clocked ao21 instead of 8 maj3."""
+    inst = []
+    c = lambda i, n="": "cin" + n if i == 0 else ("cout" + n if i == 8 else f"c{i}{n}")  # noqa: E731
+    pair = lambda t, tn: {"Y": t, "Y_N": tn}  # noqa: E731
+    for i in range(8):
+        a, b = f"a{i}", f"b{i}"
+        inst.append(("clk_xor2_x1", f"xp{i}", {"A": a, "A_N": a + "_n", "B": b, "B_N": b + "_n", "CLK": "clk",
+                                               **pair(f"p{i}", f"p{i}_n")}))
+        inst.append(("clk_and2_x1", f"xg{i}", {"A": a, "A_N": a + "_n", "B": b, "B_N": b + "_n", "CLK": "clk",
+                                               **pair(f"g{i}", f"g{i}_n")}))
+    for i in range(0, 8, 2):
+        j = i + 1
+        inst.append(("clk_ao21_x1", f"xgg{i}", {"A": f"g{j}", "A_N": f"g{j}_n", "B": f"p{j}", "B_N": f"p{j}_n",
+                                                "C": f"g{i}", "C_N": f"g{i}_n", "CLK": "clk", **pair(f"gg{i}", f"gg{i}_n")}))
+        inst.append(("clk_and2_x1", f"xpp{i}", {"A": f"p{j}", "A_N": f"p{j}_n", "B": f"p{i}", "B_N": f"p{i}_n",
+                                                "CLK": "clk", **pair(f"pp{i}", f"pp{i}_n")}))
+        inst.append(("clk_ao21_x1", f"xc{i + 2}", {"A": f"gg{i}", "A_N": f"gg{i}_n", "B": c(i), "B_N": c(i, "_n"),
+                                                   "C": f"pp{i}", "C_N": f"pp{i}_n", "CLK": "clk",
+                                                   **pair(c(i + 2), c(i + 2, "_n"))}))
+        inst.append(("clk_maj3_x1", f"xc{j}", {"A": c(i), "A_N": c(i, "_n"), "B": f"a{i}", "B_N": f"a{i}_n",
+                                               "C": f"b{i}", "C_N": f"b{i}_n", "CLK": "clk", **pair(c(j), c(j, "_n"))}))
+    for i in range(8):
+        inst.append(("clk_xor2_x1", f"xs{i}", {"A": f"p{i}", "A_N": f"p{i}_n", "B": c(i), "B_N": c(i, "_n"),
+                                               "CLK": "clk", **pair(f"s{i}", f"s{i}_n")}))
+    return inst
+
+
+def slice_instances(carry="ripple"):
+    return clocked_instances() if carry == "ripple" else lookahead_instances()
+
+
+TOPS = {"ripple": "adder8_clk", "lookahead": "adder8_la"}
+HEAD = {"ripple": "Bit i: p_i = xor2(a_i, b_i), s_i = xor2(p_i, c_i), c_i+1 = maj3(a_i, b_i, c_i); all clocked (domino).",
+        "lookahead": "2-bit generate/propagate: c_i+2 = ao21(G, c_i, P), G = ao21(g_i+1, p_i+1, g_i), P = and2(p_i+1, p_i)."}
+
+
+def rows_of(carry="ripple"):
+    """Instances per slice row (row i = bit i), left to right."""
+    if carry == "ripple":
+        return [[f"xp{i}", f"xc{i}", f"xs{i}"] for i in range(8)]
+    rows = []
+    for i in range(0, 8, 2):
+        rows.append([f"xp{i}", f"xg{i}", f"xgg{i}", f"xc{i + 1}", f"xs{i}"])
+        rows.append([f"xp{i + 1}", f"xg{i + 1}", f"xpp{i}", f"xc{i + 2}", f"xs{i + 1}"])
+    return rows
+
+
+def verilog_clocked(carry="ripple"):
+    """The slice as structural Verilog for the OpenROAD block flow (tests/cases/<top>.v)."""
+    top = TOPS[carry]
+    lines = [f"// {top}: 8-bit clocked DCVS carry slice, written by demonstrators/adder8.py (do not edit).",
+             f"// {HEAD[carry]}",
+             f"module {top} ({', '.join(CLK_PORTS)});"]
     ins = [p for p in CLK_PORTS if p[0] in "abc" and not p.startswith("cout")]
     outs = [p for p in CLK_PORTS if p[0] == "s" or p.startswith("cout")]
     lines += [f"  input {', '.join(ins)};", f"  output {', '.join(outs)};"]
-    wires = sorted({n for _, _, cn in clocked_instances() for n in cn.values()} - set(CLK_PORTS))
+    wires = sorted({n for _, _, cn in slice_instances(carry) for n in cn.values()} - set(CLK_PORTS))
     lines.append(f"  wire {', '.join(wires)};")
-    for cell, name, cn in clocked_instances():
+    for cell, name, cn in slice_instances(carry):
         lines.append(f"  {cell} {name} (" + ", ".join(f".{p}({n})" for p, n in cn.items()) + ");")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
-def spice_clocked(cells: dict, out: Path) -> tuple[Path, str, list]:
+def spice_clocked(cells: dict, out: Path, carry="ripple") -> tuple[Path, str, list]:
     """adder8_clk subckt over cell netlists {cell: spice file}; returns (file, subckt, pins)."""
     pins = {c: ck.read_pins(p, c) for c, p in cells.items()}
     lines = [f".include {Path(p).resolve()}" for p in sorted(set(map(str, cells.values())))]
-    lines.append(".subckt adder8_clk " + " ".join(CLK_PORTS) + " VDD VSS")
-    for cell, name, cn in clocked_instances():
+    lines.append(f".subckt {TOPS[carry]} " + " ".join(CLK_PORTS) + " VDD VSS")
+    for cell, name, cn in slice_instances(carry):
         lines.append(f"X{name} " + " ".join(cn.get(p, p) for p in pins[cell]) + f" {cell}")
     lines.append(".ends")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
-    return out, "adder8_clk", CLK_PORTS + ["VDD", "VSS"]
+    return out, TOPS[carry], CLK_PORTS + ["VDD", "VSS"]
 
 
 KIT_PORTS = [f"{x}{i}" for x in "ab" for i in range(8)] + ["cin"] + [f"s{i}" for i in range(8)] + ["cout"]
@@ -335,46 +390,52 @@ def run_kit(dut, corner, adds, tag="kit"):
 # ------------------------------------------------------------------------------------------ driver
 
 CELLS = REPO / "build/clocked/cells"
-BLOCK = REPO / "build/clocked/block"
 DATA = REPO / "reports/clocked"
-VERILOG = REPO / "tests/cases/adder8_clk.v"
 
 
 def log(msg):
     print(f"[adder8] {msg}", flush=True)
 
 
-def block_flow(report=None):
-    """OpenROAD block of the slice column (bit i in row i), sign-off by flow/block.py."""
+def paths(carry):
+    top = TOPS[carry]
+    return top, REPO / f"tests/cases/{top}.v", REPO / f"build/clocked/block_{carry}"
+
+
+def block_flow(carry="ripple", report=None):
+    """OpenROAD block of the slice column (bit i in row i, rows_of), sign-off by flow/block.py."""
     from flow import block as fb
     from views import clocked_views
-    VERILOG.write_text(verilog_clocked())
-    views = REPO / "build/clocked/views_adder"
-    clocked_views.build(CELLS, REPO / "views/chardata_clocked", views, only=["clk_xor2_x1", "clk_maj3_x1"])
-    BLOCK.mkdir(parents=True, exist_ok=True)
-    rows = " ".join("{%d %s}" % (i, " ".join(f"x{k}{i}" for k in "pcs")) for i in range(8))
-    (BLOCK / "rows.tcl").write_text(f"set ::slice_rows {{{rows}}}\nsource {REPO / 'flow/slice_rows.tcl'}\n")
-    args = ["--netlist", str(VERILOG), "--cells", str(CELLS), "--views", str(views), "--out", str(BLOCK),
-            "--rows", "8", "--util", "0.6", "--place-tcl", str(BLOCK / "rows.tcl"),
-            "--note", "8-bit clocked DCVS carry slice, one bit per row (demonstrators/adder8.py)"]
+    top, verilog, block = paths(carry)
+    verilog.write_text(verilog_clocked(carry))
+    views = REPO / f"build/clocked/views_{carry}"
+    used = sorted({c for c, _, _ in slice_instances(carry)})
+    clocked_views.build(CELLS, REPO / "views/chardata_clocked", views, only=used)
+    block.mkdir(parents=True, exist_ok=True)
+    rows = " ".join("{%d %s}" % (i, " ".join(r)) for i, r in enumerate(rows_of(carry)))
+    (block / "rows.tcl").write_text(f"set ::slice_rows {{{rows}}}\nsource {REPO / 'flow/slice_rows.tcl'}\n")
+    args = ["--netlist", str(verilog), "--cells", str(CELLS), "--views", str(views), "--out", str(block),
+            "--rows", "8", "--util", "0.6", "--place-tcl", str(block / "rows.tcl"),
+            "--note", f"8-bit clocked DCVS carry slice ({carry} carry), one bit per row (demonstrators/adder8.py)"]
     if report:
         args += ["--report", str(report)]
     rc = fb.main(args)
-    return rc, json.loads((BLOCK / "result.json").read_text())
+    return rc, json.loads((block / "result.json").read_text())
 
 
-def extract_block():
+def extract_block(carry="ripple"):
     from extraction import pex
-    gds, cdl = BLOCK / "adder8_clk_lvs.gds", BLOCK / "adder8_clk.cdl"
-    return pex.extract(gds, "adder8_clk", "magic", "C", cdl=cdl, out=REPO / "build/clocked/magic_C/adder8_clk.spice")
+    top, _, block = paths(carry)
+    return pex.extract(block / f"{top}_lvs.gds", top, "magic", "C", cdl=block / f"{top}.cdl",
+                       out=REPO / f"build/clocked/magic_C/{top}.spice")
 
 
-def cell_netlists(kind):
+def cell_netlists(kind, carry="ripple"):
     """{cell: spice} for the clocked adder: 'schematic' (CDL) or 'cells' (each cell Magic-C extracted,
     no wiring between cells: the same terms as the kit adder below)."""
     from characterisation import clocked_run as cr
     f = cr.schematic if kind == "schematic" else cr.extracted
-    return {c: f(c) for c in ("clk_xor2_x1", "clk_maj3_x1")}
+    return {c: f(c) for c in sorted({c for c, _, _ in slice_instances(carry)})}
 
 
 def kit_netlists():
@@ -394,6 +455,7 @@ def lef_area(lef_path, cells):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--carry", choices=("ripple", "lookahead"), default="ripple")
     ap.add_argument("--block", action="store_true", help="run the OpenROAD block flow and extract the block")
     ap.add_argument("--corners", nargs="*", default=["typ", "slow"])
     ap.add_argument("--sources", nargs="*", default=["block", "cells", "kit"],
@@ -402,25 +464,27 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     adds = read_vectors()
-    log(f"{len(adds)} adds from {VERILOG.parent / VECTORS.name}")
+    top, verilog, block = paths(a.carry)
+    tag = "" if a.carry == "ripple" else "la_"
+    log(f"{len(adds)} adds from {VECTORS.relative_to(REPO)}; {a.carry} carry ({top})")
     res = {"adds": len(adds), "vectors": str(VECTORS.relative_to(REPO))}
+    blk = {}
     if a.block:
-        rc, br = block_flow(REPO / "reports/clocked_block.md")
-        res["block"] = {k: br.get(k) for k in ("drc", "lvs", "openroad", "core", "logic_area", "core_area", "util")}
-        res["block"]["rc"] = rc
+        rc, br = block_flow(a.carry, REPO / f"reports/clocked_block{'' if a.carry == 'ripple' else '_' + a.carry}.md")
         log(f"block flow exit {rc}: DRC {br.get('drc')}, LVS {br.get('lvs')}")
-    elif (BLOCK / "result.json").is_file():   # the block of an earlier --block run, as it was signed off
-        br = json.loads((BLOCK / "result.json").read_text())
-        res["block"] = {k: br.get(k) for k in ("drc", "lvs", "openroad", "core", "logic_area", "core_area", "util")}
-        res["block"]["rc"] = 0 if not br.get("error") and br.get("drc", {}).get("passed") and br.get("lvs", {}).get("passed") else 1
+    if (block / "result.json").is_file():   # the block as it was signed off
+        br = json.loads((block / "result.json").read_text())
+        blk = {k: br.get(k) for k in ("drc", "lvs", "openroad", "core", "logic_area", "core_area", "util")}
+        blk["rc"] = 0 if not br.get("error") and (br.get("drc") or {}).get("passed") and (br.get("lvs") or {}).get("passed") else 1
+        res[f"{tag}block"] = blk
     duts = {}
     if "block" in a.sources:
-        p = extract_block()
-        duts["block"] = (p, "adder8_clk", read_pins_any(p, "adder8_clk"))
+        p = extract_block(a.carry)
+        duts["block"] = (p, top, ck.read_pins(p, top))
     if "cells" in a.sources:
-        duts["cells"] = spice_clocked(cell_netlists("cells"), REPO / "build/clocked/adder8/adder8_cells.spice")
+        duts["cells"] = spice_clocked(cell_netlists("cells", a.carry), REPO / f"build/clocked/adder8/{top}_cells.spice", a.carry)
     if "schematic" in a.sources:
-        duts["schematic"] = spice_clocked(cell_netlists("schematic"), REPO / "build/clocked/adder8/adder8_sch.spice")
+        duts["schematic"] = spice_clocked(cell_netlists("schematic", a.carry), REPO / f"build/clocked/adder8/{top}_sch.spice", a.carry)
     if "kit" in a.sources:
         duts["kit"] = spice_kit(kit_netlists(), REPO / "build/clocked/adder8/adder8_kit.spice")
     res["runs"] = {}
@@ -431,29 +495,33 @@ def main(argv=None):
         s, c = job
         t = time.time()
         corner = spice.CORNERS[c]
-        r = run_kit(duts[s], corner, adds) if s == "kit" else run_clocked(duts[s], corner, adds, s)
-        res["runs"][f"{s}_{c}"] = r
+        key = s if s == "kit" else tag + s
+        r = run_kit(duts[s], corner, adds) if s == "kit" else run_clocked(duts[s], corner, adds, key)
+        res["runs"][f"{key}_{c}"] = r
         done.append(job)
-        log(f"{len(done)} of {len(jobs)}: {s} {c}: {len(adds) - len({b.split(':')[0] for b in r['bad']})} of "
+        log(f"{len(done)} of {len(jobs)}: {key} {c}: {len(adds) - len({b.split(':')[0] for b in r['bad']})} of "
             f"{len(adds)} adds right, cin->cout {[round(x * 1e12) if x else None for x in r['cin_cout']]} ps, "
             f"a0->s7 {[round(x * 1e12) if x else None for x in r['a0_s7']]} ps ({time.time() - t:.0f} s)")
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(a.jobs) as ex:
         list(ex.map(one, jobs))
-    clk_cells = [c for c, _, _ in clocked_instances()]
-    res["area_cells_um2"] = {"clocked": lef_area(REPO / "build/clocked/views_adder/imslice.lef", clk_cells)
-                             if (REPO / "build/clocked/views_adder/imslice.lef").is_file() else None,
-                             "kit": lef_area(KIT / "lef/sg13g2_stdcell.lef", [c for c, _, _ in kit_instances()])}
+    vlef = REPO / f"build/clocked/views_{a.carry}/imslice.lef"
+    res.setdefault("area_cells_um2", {})
+    if vlef.is_file():
+        res["area_cells_um2"][tag + "clocked"] = lef_area(vlef, [c for c, _, _ in slice_instances(a.carry)])
+    res["area_cells_um2"]["kit"] = lef_area(KIT / "lef/sg13g2_stdcell.lef", [c for c, _, _ in kit_instances()])
     res["pre_ns"], res["eval_ns"] = PRE_NS, EVAL_NS
     if a.report:
         DATA.mkdir(parents=True, exist_ok=True)
         old = json.loads((DATA / "adder8.json").read_text()) if (DATA / "adder8.json").is_file() else {}
+        area = dict(old.get("area_cells_um2", {}), **res.pop("area_cells_um2"))
         old.update({k: v for k, v in res.items() if k != "runs"})
+        old["area_cells_um2"] = area
         old.setdefault("runs", {}).update(res["runs"])
         (DATA / "adder8.json").write_text(json.dumps(old, indent=1, default=str) + "\n")
     bad = [k for k, r in res["runs"].items() if r["bad"]]
     log("every add right in every run" if not bad else f"wrong adds in {bad}")
-    return 1 if bad or res.get("block", {}).get("rc") else 0
+    return 1 if bad or blk.get("rc") else 0
 
 
 def read_pins_any(path, name):

@@ -2,6 +2,276 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO clk_and2_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN clk_and2_x1 0 0 ;
+  SIZE 8.16 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.42 3 5.62 3.72 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.9 1.32 6.1 2.04 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.02 1.74 3.22 2.46 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.5 2.16 3.7 2.88 ;
+    END
+  END B_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.54 3.42 2.74 4.14 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 2.58 0.82 3.3 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.74 1.3 2.46 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 8.16 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 8.16 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.995 1.345 2.205 ;
+      RECT 0.135 0.4 0.375 0.775 ;
+      RECT 0.135 4.265 0.375 4.64 ;
+      RECT 0.575 1.155 5.185 1.365 ;
+      RECT 0.575 2.835 7.105 3.045 ;
+      RECT 1.065 4.265 1.305 4.82 ;
+      RECT 1.08 0.22 1.32 0.775 ;
+      RECT 1.535 3.675 3.265 3.885 ;
+      RECT 1.575 4.265 1.815 4.64 ;
+      RECT 2.015 3.255 4.705 3.465 ;
+      RECT 2.04 0.4 2.28 0.775 ;
+      RECT 2.495 2.415 3.745 2.625 ;
+      RECT 2.52 4.265 2.76 4.82 ;
+      RECT 2.975 1.995 5.185 2.205 ;
+      RECT 3 0.4 3.24 0.775 ;
+      RECT 3.455 1.575 6.145 1.785 ;
+      RECT 3.455 3.675 7.585 3.885 ;
+      RECT 3.48 4.265 3.72 4.64 ;
+      RECT 3.935 2.415 5.665 2.625 ;
+      RECT 3.945 0.4 4.185 0.775 ;
+      RECT 4.425 4.265 4.665 4.82 ;
+      RECT 4.455 0.4 4.695 0.775 ;
+      RECT 4.935 4.265 5.175 4.64 ;
+      RECT 5.375 3.255 6.145 3.465 ;
+      RECT 5.4 0.4 5.64 0.775 ;
+      RECT 5.88 4.265 6.12 4.82 ;
+      RECT 6.345 0.4 6.585 0.775 ;
+      RECT 6.84 4.265 7.08 4.64 ;
+      RECT 6.855 0.4 7.095 0.775 ;
+      RECT 7.785 0.22 8.025 0.775 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 1.58 1.115 1.78 4.64 ;
+      RECT 2.06 0.4 2.26 3.505 ;
+      RECT 3.02 0.4 3.22 1.405 ;
+      RECT 3.5 3.635 3.7 4.64 ;
+      RECT 3.98 0.4 4.18 2.665 ;
+      RECT 4.46 0.4 4.66 3.505 ;
+      RECT 4.94 1.115 5.14 4.64 ;
+      RECT 5.42 0.4 5.62 2.665 ;
+      RECT 6.38 0.4 6.58 3.925 ;
+      RECT 6.86 0.4 7.06 4.64 ;
+  END
+END clk_and2_x1
+
+MACRO clk_ao21_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN clk_ao21_x1 0 0 ;
+  SIZE 8.16 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 1.74 2.26 2.46 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.54 2.16 2.74 2.88 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.02 0.9 3.22 1.62 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.5 2.16 3.7 2.88 ;
+    END
+  END B_N
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.9 1.74 6.1 2.46 ;
+    END
+  END C
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 6.38 2.16 6.58 2.88 ;
+    END
+  END C_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.94 2.58 5.14 3.3 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 6.86 1.32 7.06 2.04 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.34 3.42 7.54 4.14 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 8.16 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 8.16 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.135 0.22 0.375 0.775 ;
+      RECT 0.575 2.835 4.705 3.045 ;
+      RECT 1.055 3.675 7.585 3.885 ;
+      RECT 1.065 0.4 1.305 0.775 ;
+      RECT 1.08 4.265 1.32 4.64 ;
+      RECT 1.575 0.4 1.815 0.775 ;
+      RECT 2.015 1.995 5.185 2.205 ;
+      RECT 2.015 2.415 2.785 2.625 ;
+      RECT 2.04 4.265 2.28 4.82 ;
+      RECT 2.495 1.575 4.705 1.785 ;
+      RECT 2.52 0.4 2.76 0.775 ;
+      RECT 2.975 1.155 6.145 1.365 ;
+      RECT 2.975 2.415 3.745 2.625 ;
+      RECT 2.975 3.255 7.585 3.465 ;
+      RECT 2.985 4.265 3.225 4.64 ;
+      RECT 3.48 0.22 3.72 0.775 ;
+      RECT 3.495 4.265 3.735 4.82 ;
+      RECT 3.935 2.415 6.625 2.625 ;
+      RECT 4.44 0.4 4.68 0.775 ;
+      RECT 4.44 4.265 4.68 4.64 ;
+      RECT 4.895 2.835 6.145 3.045 ;
+      RECT 5.4 0.4 5.64 0.775 ;
+      RECT 5.4 4.265 5.64 4.82 ;
+      RECT 5.855 1.995 6.625 2.205 ;
+      RECT 6.345 4.265 6.585 4.64 ;
+      RECT 6.815 1.575 8.065 1.785 ;
+      RECT 6.84 0.22 7.08 0.775 ;
+      RECT 6.855 4.265 7.095 4.82 ;
+      RECT 7.785 0.4 8.025 0.775 ;
+      RECT 7.785 4.265 8.025 4.64 ;
+    LAYER Metal2 ;
+      RECT 1.1 0.4 1.3 4.64 ;
+      RECT 1.58 0.4 1.78 3.085 ;
+      RECT 2.54 0.4 2.74 1.825 ;
+      RECT 3.02 3.215 3.22 4.64 ;
+      RECT 4.46 0.4 4.66 1.825 ;
+      RECT 4.46 2.795 4.66 4.64 ;
+      RECT 5.42 0.4 5.62 3.505 ;
+      RECT 6.38 3.215 6.58 4.64 ;
+      RECT 7.82 0.4 8.02 4.64 ;
+  END
+END clk_ao21_x1
+
 MACRO clk_maj3_x1
   CLASS CORE ;
   ORIGIN 0 0 ;

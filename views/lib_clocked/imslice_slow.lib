@@ -38,6 +38,350 @@ library (imslice_clocked_slow) {
     variable_1 : total_output_net_capacitance;
     index_1 ("0.002, 0.008");
   }
+  cell (clk_and2_x1) {
+    area : 41.1264;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00344282;
+      min_pulse_width_low : 0.313544;
+      min_pulse_width_high : 0.526101;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00152345;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.00078125");
+        }
+        fall_constraint (scalar) {
+          values ("0.00078125");
+        }
+      }
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00181074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.00078125");
+        }
+        fall_constraint (scalar) {
+          values ("0.00078125");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00218065;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0445313");
+        }
+        fall_constraint (scalar) {
+          values ("0.0445313");
+        }
+      }
+    }
+    pin (B_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0022107;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0445313");
+        }
+        fall_constraint (scalar) {
+          values ("0.0445313");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "(A & B)";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (clk_load_2) {
+          values ("0.294216, 0.362284");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.117485, 0.194896");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (clk_load_2) {
+          values ("0.206385, 0.247971");
+        }
+        fall_transition (clk_load_2) {
+          values ("0.0641508, 0.099399");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.309433, 0.378177");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.117289, 0.194041");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.309433, 0.378177");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.117289, 0.194041");
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!((A & B))";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (clk_load_2) {
+          values ("0.294216, 0.362284");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.117485, 0.194896");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (clk_load_2) {
+          values ("0.206385, 0.247971");
+        }
+        fall_transition (clk_load_2) {
+          values ("0.0641508, 0.099399");
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.309433, 0.378177");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.117289, 0.194041");
+        }
+      }
+      timing () {
+        related_pin : "B_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.309433, 0.378177");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.117289, 0.194041");
+        }
+      }
+    }
+  }
+  cell (clk_ao21_x1) {
+    area : 41.1264;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00242203;
+      min_pulse_width_low : 0.306419;
+      min_pulse_width_high : 0.4296;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00191342;
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0014102;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00145469;
+    }
+    pin (B_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00172353;
+    }
+    pin (C) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00159618;
+    }
+    pin (C_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00230881;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "(A | (B & C))";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (clk_load_2) {
+          values ("0.213512, 0.277607");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0967039, 0.174939");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (clk_load_2) {
+          values ("0.200054, 0.242365");
+        }
+        fall_transition (clk_load_2) {
+          values ("0.063034, 0.0976426");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.214561, 0.27875");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0963335, 0.17489");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.214561, 0.27875");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0963335, 0.17489");
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.214561, 0.27875");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0963335, 0.17489");
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!((A | (B & C)))";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (clk_load_2) {
+          values ("0.213512, 0.277607");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0967039, 0.174939");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (clk_load_2) {
+          values ("0.200054, 0.242365");
+        }
+        fall_transition (clk_load_2) {
+          values ("0.063034, 0.0976426");
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.214561, 0.27875");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0963335, 0.17489");
+        }
+      }
+      timing () {
+        related_pin : "B_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.214561, 0.27875");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0963335, 0.17489");
+        }
+      }
+      timing () {
+        related_pin : "C_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.214561, 0.27875");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0963335, 0.17489");
+        }
+      }
+    }
+  }
   cell (clk_maj3_x1) {
     area : 53.2224;
     pg_pin (VDD) {

@@ -38,6 +38,350 @@ library (imslice_clocked_typ) {
     variable_1 : total_output_net_capacitance;
     index_1 ("0.002, 0.008");
   }
+  cell (clk_and2_x1) {
+    area : 41.1264;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00358843;
+      min_pulse_width_low : 0.197564;
+      min_pulse_width_high : 0.330623;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00152929;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.00078125");
+        }
+        fall_constraint (scalar) {
+          values ("0.00078125");
+        }
+      }
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00181315;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.00078125");
+        }
+        fall_constraint (scalar) {
+          values ("0.00078125");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00223845;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0335938");
+        }
+        fall_constraint (scalar) {
+          values ("0.0335938");
+        }
+      }
+    }
+    pin (B_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00227788;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0335938");
+        }
+        fall_constraint (scalar) {
+          values ("0.0335938");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "(A & B)";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (clk_load_2) {
+          values ("0.181176, 0.224575");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0753514, 0.124111");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (clk_load_2) {
+          values ("0.130919, 0.157215");
+        }
+        fall_transition (clk_load_2) {
+          values ("0.0413655, 0.0618763");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.19098, 0.234619");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0749325, 0.123631");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.19098, 0.234619");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0749325, 0.123631");
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!((A & B))";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (clk_load_2) {
+          values ("0.181176, 0.224575");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0753514, 0.124111");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (clk_load_2) {
+          values ("0.130919, 0.157215");
+        }
+        fall_transition (clk_load_2) {
+          values ("0.0413655, 0.0618763");
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.19098, 0.234619");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0749325, 0.123631");
+        }
+      }
+      timing () {
+        related_pin : "B_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.19098, 0.234619");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0749325, 0.123631");
+        }
+      }
+    }
+  }
+  cell (clk_ao21_x1) {
+    area : 41.1264;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00251002;
+      min_pulse_width_low : 0.193517;
+      min_pulse_width_high : 0.272591;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00189681;
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00141467;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00145323;
+    }
+    pin (B_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00178561;
+    }
+    pin (C) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0016583;
+    }
+    pin (C_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00237087;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "(A | (B & C))";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (clk_load_2) {
+          values ("0.133035, 0.173663");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0622315, 0.111746");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (clk_load_2) {
+          values ("0.127157, 0.153269");
+        }
+        fall_transition (clk_load_2) {
+          values ("0.0416139, 0.0612868");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.134103, 0.174804");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0622916, 0.111729");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.134103, 0.174804");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0622916, 0.111729");
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.134103, 0.174804");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0622916, 0.111729");
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!((A | (B & C)))";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (clk_load_2) {
+          values ("0.133035, 0.173663");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0622315, 0.111746");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (clk_load_2) {
+          values ("0.127157, 0.153269");
+        }
+        fall_transition (clk_load_2) {
+          values ("0.0416139, 0.0612868");
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.134103, 0.174804");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0622916, 0.111729");
+        }
+      }
+      timing () {
+        related_pin : "B_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.134103, 0.174804");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0622916, 0.111729");
+        }
+      }
+      timing () {
+        related_pin : "C_N";
+        timing_sense : positive_unate;
+        cell_rise (clk_load_2) {
+          values ("0.134103, 0.174804");
+        }
+        rise_transition (clk_load_2) {
+          values ("0.0622916, 0.111729");
+        }
+      }
+    }
+  }
   cell (clk_maj3_x1) {
     area : 53.2224;
     pg_pin (VDD) {
