@@ -1,0 +1,47 @@
+// adder8_la: 8-bit clocked DCVS carry slice, written by demonstrators/adder8.py (do not edit).
+// 2-bit generate/propagate: c_i+2 = ao21(G, c_i, P), G = ao21(g_i+1, p_i+1, g_i), P = and2(p_i+1, p_i).
+module adder8_la (a0, a0_n, a1, a1_n, a2, a2_n, a3, a3_n, a4, a4_n, a5, a5_n, a6, a6_n, a7, a7_n, b0, b0_n, b1, b1_n, b2, b2_n, b3, b3_n, b4, b4_n, b5, b5_n, b6, b6_n, b7, b7_n, cin, cin_n, clk, s0, s0_n, s1, s1_n, s2, s2_n, s3, s3_n, s4, s4_n, s5, s5_n, s6, s6_n, s7, s7_n, cout, cout_n);
+  input a0, a0_n, a1, a1_n, a2, a2_n, a3, a3_n, a4, a4_n, a5, a5_n, a6, a6_n, a7, a7_n, b0, b0_n, b1, b1_n, b2, b2_n, b3, b3_n, b4, b4_n, b5, b5_n, b6, b6_n, b7, b7_n, cin, cin_n, clk;
+  output s0, s0_n, s1, s1_n, s2, s2_n, s3, s3_n, s4, s4_n, s5, s5_n, s6, s6_n, s7, s7_n, cout, cout_n;
+  wire c1, c1_n, c2, c2_n, c3, c3_n, c4, c4_n, c5, c5_n, c6, c6_n, c7, c7_n, g0, g0_n, g1, g1_n, g2, g2_n, g3, g3_n, g4, g4_n, g5, g5_n, g6, g6_n, g7, g7_n, gg0, gg0_n, gg2, gg2_n, gg4, gg4_n, gg6, gg6_n, p0, p0_n, p1, p1_n, p2, p2_n, p3, p3_n, p4, p4_n, p5, p5_n, p6, p6_n, p7, p7_n, pp0, pp0_n, pp2, pp2_n, pp4, pp4_n, pp6, pp6_n;
+  clk_xor2_x1 xp0 (.A(a0), .A_N(a0_n), .B(b0), .B_N(b0_n), .CLK(clk), .Y(p0), .Y_N(p0_n));
+  clk_and2_x1 xg0 (.A(a0), .A_N(a0_n), .B(b0), .B_N(b0_n), .CLK(clk), .Y(g0), .Y_N(g0_n));
+  clk_xor2_x1 xp1 (.A(a1), .A_N(a1_n), .B(b1), .B_N(b1_n), .CLK(clk), .Y(p1), .Y_N(p1_n));
+  clk_and2_x1 xg1 (.A(a1), .A_N(a1_n), .B(b1), .B_N(b1_n), .CLK(clk), .Y(g1), .Y_N(g1_n));
+  clk_xor2_x1 xp2 (.A(a2), .A_N(a2_n), .B(b2), .B_N(b2_n), .CLK(clk), .Y(p2), .Y_N(p2_n));
+  clk_and2_x1 xg2 (.A(a2), .A_N(a2_n), .B(b2), .B_N(b2_n), .CLK(clk), .Y(g2), .Y_N(g2_n));
+  clk_xor2_x1 xp3 (.A(a3), .A_N(a3_n), .B(b3), .B_N(b3_n), .CLK(clk), .Y(p3), .Y_N(p3_n));
+  clk_and2_x1 xg3 (.A(a3), .A_N(a3_n), .B(b3), .B_N(b3_n), .CLK(clk), .Y(g3), .Y_N(g3_n));
+  clk_xor2_x1 xp4 (.A(a4), .A_N(a4_n), .B(b4), .B_N(b4_n), .CLK(clk), .Y(p4), .Y_N(p4_n));
+  clk_and2_x1 xg4 (.A(a4), .A_N(a4_n), .B(b4), .B_N(b4_n), .CLK(clk), .Y(g4), .Y_N(g4_n));
+  clk_xor2_x1 xp5 (.A(a5), .A_N(a5_n), .B(b5), .B_N(b5_n), .CLK(clk), .Y(p5), .Y_N(p5_n));
+  clk_and2_x1 xg5 (.A(a5), .A_N(a5_n), .B(b5), .B_N(b5_n), .CLK(clk), .Y(g5), .Y_N(g5_n));
+  clk_xor2_x1 xp6 (.A(a6), .A_N(a6_n), .B(b6), .B_N(b6_n), .CLK(clk), .Y(p6), .Y_N(p6_n));
+  clk_and2_x1 xg6 (.A(a6), .A_N(a6_n), .B(b6), .B_N(b6_n), .CLK(clk), .Y(g6), .Y_N(g6_n));
+  clk_xor2_x1 xp7 (.A(a7), .A_N(a7_n), .B(b7), .B_N(b7_n), .CLK(clk), .Y(p7), .Y_N(p7_n));
+  clk_and2_x1 xg7 (.A(a7), .A_N(a7_n), .B(b7), .B_N(b7_n), .CLK(clk), .Y(g7), .Y_N(g7_n));
+  clk_ao21_x1 xgg0 (.A(g1), .A_N(g1_n), .B(p1), .B_N(p1_n), .C(g0), .C_N(g0_n), .CLK(clk), .Y(gg0), .Y_N(gg0_n));
+  clk_and2_x1 xpp0 (.A(p1), .A_N(p1_n), .B(p0), .B_N(p0_n), .CLK(clk), .Y(pp0), .Y_N(pp0_n));
+  clk_ao21_x1 xc2 (.A(gg0), .A_N(gg0_n), .B(cin), .B_N(cin_n), .C(pp0), .C_N(pp0_n), .CLK(clk), .Y(c2), .Y_N(c2_n));
+  clk_maj3_x1 xc1 (.A(cin), .A_N(cin_n), .B(a0), .B_N(a0_n), .C(b0), .C_N(b0_n), .CLK(clk), .Y(c1), .Y_N(c1_n));
+  clk_ao21_x1 xgg2 (.A(g3), .A_N(g3_n), .B(p3), .B_N(p3_n), .C(g2), .C_N(g2_n), .CLK(clk), .Y(gg2), .Y_N(gg2_n));
+  clk_and2_x1 xpp2 (.A(p3), .A_N(p3_n), .B(p2), .B_N(p2_n), .CLK(clk), .Y(pp2), .Y_N(pp2_n));
+  clk_ao21_x1 xc4 (.A(gg2), .A_N(gg2_n), .B(c2), .B_N(c2_n), .C(pp2), .C_N(pp2_n), .CLK(clk), .Y(c4), .Y_N(c4_n));
+  clk_maj3_x1 xc3 (.A(c2), .A_N(c2_n), .B(a2), .B_N(a2_n), .C(b2), .C_N(b2_n), .CLK(clk), .Y(c3), .Y_N(c3_n));
+  clk_ao21_x1 xgg4 (.A(g5), .A_N(g5_n), .B(p5), .B_N(p5_n), .C(g4), .C_N(g4_n), .CLK(clk), .Y(gg4), .Y_N(gg4_n));
+  clk_and2_x1 xpp4 (.A(p5), .A_N(p5_n), .B(p4), .B_N(p4_n), .CLK(clk), .Y(pp4), .Y_N(pp4_n));
+  clk_ao21_x1 xc6 (.A(gg4), .A_N(gg4_n), .B(c4), .B_N(c4_n), .C(pp4), .C_N(pp4_n), .CLK(clk), .Y(c6), .Y_N(c6_n));
+  clk_maj3_x1 xc5 (.A(c4), .A_N(c4_n), .B(a4), .B_N(a4_n), .C(b4), .C_N(b4_n), .CLK(clk), .Y(c5), .Y_N(c5_n));
+  clk_ao21_x1 xgg6 (.A(g7), .A_N(g7_n), .B(p7), .B_N(p7_n), .C(g6), .C_N(g6_n), .CLK(clk), .Y(gg6), .Y_N(gg6_n));
+  clk_and2_x1 xpp6 (.A(p7), .A_N(p7_n), .B(p6), .B_N(p6_n), .CLK(clk), .Y(pp6), .Y_N(pp6_n));
+  clk_ao21_x1 xc8 (.A(gg6), .A_N(gg6_n), .B(c6), .B_N(c6_n), .C(pp6), .C_N(pp6_n), .CLK(clk), .Y(cout), .Y_N(cout_n));
+  clk_maj3_x1 xc7 (.A(c6), .A_N(c6_n), .B(a6), .B_N(a6_n), .C(b6), .C_N(b6_n), .CLK(clk), .Y(c7), .Y_N(c7_n));
+  clk_xor2_x1 xs0 (.A(p0), .A_N(p0_n), .B(cin), .B_N(cin_n), .CLK(clk), .Y(s0), .Y_N(s0_n));
+  clk_xor2_x1 xs1 (.A(p1), .A_N(p1_n), .B(c1), .B_N(c1_n), .CLK(clk), .Y(s1), .Y_N(s1_n));
+  clk_xor2_x1 xs2 (.A(p2), .A_N(p2_n), .B(c2), .B_N(c2_n), .CLK(clk), .Y(s2), .Y_N(s2_n));
+  clk_xor2_x1 xs3 (.A(p3), .A_N(p3_n), .B(c3), .B_N(c3_n), .CLK(clk), .Y(s3), .Y_N(s3_n));
+  clk_xor2_x1 xs4 (.A(p4), .A_N(p4_n), .B(c4), .B_N(c4_n), .CLK(clk), .Y(s4), .Y_N(s4_n));
+  clk_xor2_x1 xs5 (.A(p5), .A_N(p5_n), .B(c5), .B_N(c5_n), .CLK(clk), .Y(s5), .Y_N(s5_n));
+  clk_xor2_x1 xs6 (.A(p6), .A_N(p6_n), .B(c6), .B_N(c6_n), .CLK(clk), .Y(s6), .Y_N(s6_n));
+  clk_xor2_x1 xs7 (.A(p7), .A_N(p7_n), .B(c7), .B_N(c7_n), .CLK(clk), .Y(s7), .Y_N(s7_n));
+endmodule
