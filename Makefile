@@ -106,8 +106,9 @@ clocked-char: ## clocked cells: maj3 sizing sweep, Magic-C Liberty data, charge 
 	$(PY) -m characterisation.clocked_run hold --jobs 2
 	$(PY) -m views.clocked_views --out views/lib_clocked
 
-carry-slice: ## 8-bit clocked carry slice: OpenROAD block, sign-off, extraction, bench beside the kit-cell adder
-	$(PY) -m demonstrators.adder8 --block --report
+carry-slice: ## 8-bit clocked carry slices (ripple, 2-bit lookahead): OpenROAD block, sign-off, extraction, bench beside the kit-cell adder
+	$(PY) -m demonstrators.adder8 --carry ripple --block --report
+	$(PY) -m demonstrators.adder8 --carry lookahead --block --sources block cells --report
 
 clocked-report: ## reports/clocked.md from the committed data of clocked-char and carry-slice
 	$(PY) -m characterisation.clocked_run report

@@ -329,7 +329,7 @@ def energy_per_add(t, w, v, n):
     return float(-np.trapezoid(w["i_vdd"], t) * v / n)
 
 
-def run_clocked(dut, corner, adds, tag):
+def run_clocked(dut, corner, adds, tag, timing=True):
     d = OUT / f"{tag}_{corner.name}"
     deck, sched, probe = deck_clocked(dut, corner, adds)
     r = spice.run(deck, d, "bench", timeout=3000)
@@ -340,7 +340,7 @@ def run_clocked(dut, corner, adds, tag):
            "energy_fj": energy_per_add(t, w, corner.vdd, len(adds)) * 1e15}
     # timing: cin -> cout (a = FF, b = 00: all propagate), a0 -> s7 (a = FE|a0, b = 01)
     for name, timed, runs, outp in (("cin_cout", "cin", [(0xFF, 0x00, 1), (0xFF, 0x00, 0)], "cout"),
-                                    ("a0_s7", "a0", [(0xFF, 0x01, 0), (0xFE, 0x01, 0)], "s7")):
+                                    ("a0_s7", "a0", [(0xFF, 0x01, 0), (0xFE, 0x01, 0)], "s7")) if timing else ():
         dd = OUT / f"{tag}_{corner.name}_{name}"
         deck, sched, probe = deck_clocked(dut, corner, runs, timed)
         r = spice.run(deck, dd, "bench", timeout=3000)

@@ -158,19 +158,38 @@ def test_liberty_reads_and_one_arc_resimulates(built):
 
 def test_adder_verilog_is_generated():
     from demonstrators import adder8 as ad
-    assert (REPO / "tests/cases/adder8_clk.v").read_text() == ad.verilog_clocked()
+    for carry, top in ad.TOPS.items():
+        assert (REPO / f"tests/cases/{top}.v").read_text() == ad.verilog_clocked(carry)
+        rows = ad.rows_of(carry)
+        assert len(rows) == 8 and sorted(x for r in rows for x in r) == sorted(n for _, n, _ in ad.slice_instances(carry))
     adds = ad.read_vectors()
     assert len(adds) >= 64 and (0xFF, 0x01, 0) in adds
 
 
-def test_adder_committed_results():
-    """The committed bench of the extracted block: every add right at typ and slow."""
+@pytest.mark.parametrize("tag", ["", "la_"])
+def test_adder_committed_results(tag):
+    """The committed bench of each extracted block (ripple, lookahead): every add right at typ and slow,
+    the block signed off."""
     d = json.loads((REPO / "reports/clocked/adder8.json").read_text())
     for c in ("typ", "slow"):
-        r = d["runs"][f"block_{c}"]
+        r = d["runs"][f"{tag}block_{c}"]
         assert r["adds"] >= 64 and r["bad"] == [], r["bad"][:3]
         assert all(x is not None for x in r["cin_cout"] + r["a0_s7"])
-    assert d["block"]["drc"]["passed"] and d["block"]["lvs"]["passed"]
+    b = d[f"{tag}block"]
+    assert b["drc"]["passed"] and b["lvs"]["passed"] and b["openroad"]["route_drc"] == 0
+
+
+def test_lookahead_resim_one_add(built):
+    """0xFF + 0x01 on the schematic lookahead slice at typ (its and2/ao21 generated here)."""
+    from demonstrators import adder8 as ad
+    for c in ("clk_and2_x1", "clk_ao21_x1"):
+        r = subprocess.run([str(TOOL), str(CELLS / f"{c}.cell"), "--out", str(built)], capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
+    cells = {c: ck.cdl_as_spice(built / f"{c}.cdl", built / f"{c}_la.spice")
+             for c in ("clk_xor2_x1", "clk_maj3_x1", "clk_and2_x1", "clk_ao21_x1")}
+    dut = ad.spice_clocked(cells, built / "adder8_la_sch.spice", "lookahead")
+    r = ad.run_clocked(dut, spice.CORNERS["typ"], [(0xFF, 0x01, 0), (0x5A, 0x3C, 1)], "test_la", timing=False)
+    assert r["bad"] == [], r["bad"]
 
 
 def test_adder_resim_one_add(built):
@@ -183,5 +202,5 @@ def test_adder_resim_one_add(built):
     assert r["bad"] == [], r["bad"]
     cells["clk_maj3_x1"] = ck.cdl_as_spice(built / "clk_maj3_x1.cdl", built / "clk_maj3_x1_nobr.spice", ("MN6",))
     dut = ad.spice_clocked(cells, built / "adder8_bad.spice")
-    r = ad.run_clocked(dut, spice.CORNERS["typ"], [(0x01, 0x01, 0)], "test_bad")
+    r = ad.run_clocked(dut, spice.CORNERS["typ"], [(0x01, 0x01, 0)], "test_bad", timing=False)
     assert any("cout" in b or "s1" in b for b in r["bad"]), r["bad"]

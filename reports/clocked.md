@@ -11,6 +11,8 @@ Regenerate: `make clocked-cells clocked-signoff clocked-char carry-slice clocked
 
 | cell | function | foot | wn / wp (um) | devices | width (um) | placer | kit DRC | Magic DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|
+| clk_and2_x1 | A&B | clocked | 0.60 / 0.50 | 7 n + 6 p | 8.16 | z3 | 0 | 0 | True |
+| clk_ao21_x1 | A\|B&C | none | 0.60 / 0.50 | 8 n + 6 p | 8.16 | z3 | 0 | 0 | True |
 | clk_maj3_x1 | A&B\|A&C\|B&C | none | 0.60 / 0.50 | 10 n + 6 p | 10.56 | z3(resource limit: best found) | 0 | 0 | True |
 | clk_maj3_x2 | A&B\|A&C\|B&C | none | 0.60 / 0.60 | 10 n + 6 p | 10.56 | z3(resource limit: best found) | 0 | 0 | True |
 | clk_nand2_x1 | !(A&B) | clocked | 0.60 / 0.50 | 7 n + 6 p | 8.16 | z3(resource limit: best found) | 0 | 0 | True |
@@ -43,12 +45,16 @@ through the precharge must have fallen before CLK rises (negative: it may fall a
 
 | cell | corner | clk->Y (ps) | in->Y (ps) | CLK fall->Y fall (ps) | precharge (ps) | evaluate min (ps) | setup (ps) | C(CLK) fF |
 |---|---|---|---|---|---|---|---|---|
+| clk_and2_x1 | typ | 181 / 225 | 191 / 235 | 131 / 157 | 198 | 331 | A 1, B 34 | 3.59 |
+| clk_ao21_x1 | typ | 133 / 174 | 134 / 175 | 127 / 153 | 194 | 273 | footless: none | 2.51 |
 | clk_maj3_x1 | typ | 196 / 245 | 196 / 245 | 129 / 155 | 197 | 335 | footless: none | 2.10 |
 | clk_maj3_x2 | typ | 194 / 238 | 195 / 238 | 118 / 143 | 183 | 317 | footless: none | 2.36 |
 | clk_nand2_x1 | typ | 169 / 213 | 182 / 226 | 116 / 140 | 185 | 314 | A 14, B 9 | 3.57 |
 | clk_nand2_x2 | typ | 167 / 206 | 179 / 217 | 108 / 130 | 173 | 293 | A 9, B -18 | 3.84 |
 | clk_xor2_x1 | typ | 177 / 223 | 188 / 234 | 126 / 150 | 193 | 314 | A -43, B 28 | 3.79 |
 | clk_xor2_x2 | typ | 142 / 185 | 152 / 196 | 131 / 151 | 191 | 272 | A -35, B 58 | 4.47 |
+| clk_and2_x1 | slow | 294 / 362 | 309 / 378 | 206 / 248 | 314 | 526 | A 1, B 45 | 3.44 |
+| clk_ao21_x1 | slow | 214 / 278 | 215 / 279 | 200 / 242 | 306 | 430 | footless: none | 2.42 |
 | clk_maj3_x1 | slow | 319 / 397 | 319 / 397 | 202 / 243 | 307 | 536 | footless: none | 2.01 |
 | clk_maj3_x2 | slow | 316 / 386 | 317 / 386 | 184 / 223 | 285 | 507 | footless: none | 2.26 |
 | clk_nand2_x1 | slow | 273 / 342 | 295 / 364 | 182 / 222 | 290 | 499 | A 20, B 28 | 3.42 |
@@ -90,21 +96,27 @@ checked at typ and slow; then cin -> cout with a = 0xFF, b = 0x00 (all bits prop
 a0 -> s7 with a = 0xFE | a0, b = 0x01, both output edges (the worse is in the table).
 Clocked: precharge 1 ns, evaluate 5 ns; 'excluded' is the chain delay from the late
 input in evaluate; 'included' adds the clocked cells' precharge time (the largest Liberty
-min_pulse_width_low of the two cells), which every add must also wait for. The kit adder has no
+min_pulse_width_low of the x1 cells), which every add must also wait for. The kit adder has no
 precharge: both columns are its delay. Energy per add: VDD x charge from VDD over the whole
 vector run, divided by the adds (same period for both). Area: the cells' LEF sizes (kit LEF for
 the kit adder); the clocked slice needs taps besides (one per row).
 
-Block (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC 0 errors, kit LVS netlists match, routing DRC 0; core 51.36 x 40.32 um, cell area 1238.63 um2. Flow report: reports/clocked_block.md; picture reports/clocked_block.png. Extracted as one block with Magic (C) for the bench.
+Block, ripple carry (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC 0 errors, kit LVS netlists match, routing DRC 0; core 51.36 x 40.32 um, cell area 1238.63 um2. Flow report: reports/clocked_block.md (and .png). Extracted as one block with Magic (C) for the bench.
+
+Block, 2-bit lookahead carry (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC 0 errors, kit LVS netlists match, routing DRC 0; core 76.8 x 40.32 um, cell area 1848.269 um2. Flow report: reports/clocked_block_lookahead.md (and .png). Extracted as one block with Magic (C) for the bench.
 
 | adder (netlist) | corner | adds right | cin->cout (ps) | per bit excl. / incl. precharge (ps) | a0->s7 (ps) | a0->s7 incl. precharge (ps) | energy/add (fJ) | cell area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| clocked slice (block, Magic C) | typ | 66 of 66 | 2268 | 283 / 308 | 2191 | 2387 | 855 | 1238.6 |
-| clocked slice (block, Magic C) | slow | 66 of 66 | 3729 | 466 / 505 | 3601 | 3908 | 691 | 1238.6 |
-| clocked slice (cells Magic C, no wires) | typ | 66 of 66 | 1571 | 196 / 221 | 1540 | 1737 | 644 | 1238.6 |
-| clocked slice (cells Magic C, no wires) | slow | 66 of 66 | 2587 | 323 / 362 | 2535 | 2841 | 521 | 1238.6 |
+| clocked, ripple (block, Magic C) | typ | 66 of 66 | 2268 | 283 / 308 | 2191 | 2388 | 855 | 1238.6 |
+| clocked, ripple (block, Magic C) | slow | 66 of 66 | 3729 | 466 / 505 | 3601 | 3914 | 691 | 1238.6 |
+| clocked, ripple (cells Magic C, no wires) | typ | 66 of 66 | 1571 | 196 / 221 | 1540 | 1738 | 644 | 1238.6 |
+| clocked, ripple (cells Magic C, no wires) | slow | 66 of 66 | 2587 | 323 / 363 | 2535 | 2848 | 521 | 1238.6 |
 | kit cells (cells Magic C, no wires) | typ | 66 of 66 | 1054 | 132 / 132 | 1102 | 1102 | 215 | 428.2 |
 | kit cells (cells Magic C, no wires) | slow | 66 of 66 | 1638 | 205 / 205 | 1721 | 1721 | 171 | 428.2 |
+| clocked, 2-bit lookahead (block, Magic C) | typ | 66 of 66 | 1445 | 181 / 205 | 1746 | 1944 | 1613 | 1848.3 |
+| clocked, 2-bit lookahead (block, Magic C) | slow | 66 of 66 | 2484 | 310 / 350 | 2887 | 3200 | 1302 | 1848.3 |
+| clocked, 2-bit lookahead (cells Magic C, no wires) | typ | 66 of 66 | 916 | 115 / 139 | 1316 | 1513 | 1150 | 1848.3 |
+| clocked, 2-bit lookahead (cells Magic C, no wires) | slow | 66 of 66 | 1626 | 203 / 242 | 2153 | 2466 | 930 | 1848.3 |
 
 ## Why the sizes are what they are
 
@@ -131,19 +143,27 @@ Block (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC 0 errors, kit LV
 
 ## Where the speed goes
 
-- Schematic, the clocked maj3 chain is 110-125 ps per bit at typ (two clocked loads per carry). Each
-  cell extracted alone (Magic C) it is 196 ps per bit; in the routed block 283 ps per bit. The cells'
-  own wiring (dp, dn and the inputs run across 17-22 columns on Metal1/Metal2) costs about 50 %; the
-  carry wire to the next row and the sum xor's input cost the rest.
+- Schematic, the clocked maj3 ripple is 110-125 ps per bit at typ (two clocked loads per carry).
+  Each cell extracted alone (Magic C) it is 196 ps per bit; in the routed block 283 ps per bit. The
+  cells' own wiring (dp, dn and the inputs run across 17-22 columns on Metal1/Metal2) costs about
+  50 %; the carry wire to the next row and the sum xor's input cost the rest.
+- The 2-bit generate/propagate slice (clk_and2 g and P, clk_ao21 G and the carry c_i+2 = G | P c_i,
+  a maj3 for the odd carries off the chain) crosses 4 clocked ao21 from cin to cout instead of 8 maj3:
+  115 ps per bit with the cells extracted and no wires, 181 ps per bit in its routed block (typ). It
+  costs 40 cells instead of 24.
 - The kit ripple adder (xor2/xnor2/and2/nand2/a21oi/o21ai, one inverting gate per bit on the carry)
-  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ. Against it on
-  equal terms (cells extracted, no wires) the clocked slice is 1.5 times slower; the routed block is
-  2.2 times slower than the unrouted kit adder. The target (cin->cout per bit below the kit adder's at
-  typ) is missed.
-- Not done here, and what would help most: a 2-bit generate/propagate carry (c_i+2 = G | P c_i in one
-  clocked ao21; G, P from the operands off the carry path) halves the stages on cin->cout; folded or
-  per-device widths in the layout engine (a weak keeper, a strong inverter pMOS); and a placed and
-  routed kit adder, so that both sides carry their wires.
+  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ. On those equal
+  terms (cells extracted, no wires) the lookahead slice is faster at typ with the precharge excluded
+  (115 against 132 ps per bit) and about equal at slow (203 against 205); with the precharge included
+  it is slower (139 against 132 at typ). The ripple slice is slower in every form (196 per bit on
+  equal terms). The routed blocks carry their wires and the kit adder does not: that comparison
+  (181 and 283 against 132) is not on equal terms, and no routed kit adder was built here.
+- Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice on
+  equal terms, precharge excluded (115 < 132 ps); not met with the precharge included (139), not met by
+  the ripple slice, and not shown for routed blocks on both sides.
+- What would help next: a placed and routed kit adder (the only equal-terms comparison of blocks);
+  folded or per-device widths in the layout engine (a weak keeper, a strong inverter pMOS, shorter
+  dynamic nodes).
 
 ## Charge sharing: what remains
 
@@ -153,5 +173,6 @@ Block (OpenROAD, one bit per row, flow/slice_rows.tcl): kit DRC 0 errors, kit LV
   output inverter's trip point is 0.58 / 0.52 V, so 81 mV (typ) and 37 mV (slow) of margin remain; the
   output that must stay low peaks at 32 mV. Thin at slow. The remedy the thesis's clocked form leaves
   open is a precharge pMOS on n_n1 (one more device, and a net more to route); not done.
-- Energy: 855 fJ per add in the routed block against 215 fJ for the kit adder (4x): every clocked
-  node is precharged and one rail of every pair discharges every cycle, and CLK drives 24 cells.
+- Energy: 855 fJ per add in the routed ripple block and 1613 fJ in the lookahead block, against 215 fJ for
+  the kit adder (4x and 7.5x): every clocked node is precharged and one rail of every pair discharges
+  every cycle, and CLK drives every cell (24 or 40).

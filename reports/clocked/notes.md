@@ -23,19 +23,27 @@
 
 ## Where the speed goes
 
-- Schematic, the clocked maj3 chain is 110-125 ps per bit at typ (two clocked loads per carry). Each
-  cell extracted alone (Magic C) it is 196 ps per bit; in the routed block 283 ps per bit. The cells'
-  own wiring (dp, dn and the inputs run across 17-22 columns on Metal1/Metal2) costs about 50 %; the
-  carry wire to the next row and the sum xor's input cost the rest.
+- Schematic, the clocked maj3 ripple is 110-125 ps per bit at typ (two clocked loads per carry).
+  Each cell extracted alone (Magic C) it is 196 ps per bit; in the routed block 283 ps per bit. The
+  cells' own wiring (dp, dn and the inputs run across 17-22 columns on Metal1/Metal2) costs about
+  50 %; the carry wire to the next row and the sum xor's input cost the rest.
+- The 2-bit generate/propagate slice (clk_and2 g and P, clk_ao21 G and the carry c_i+2 = G | P c_i,
+  a maj3 for the odd carries off the chain) crosses 4 clocked ao21 from cin to cout instead of 8 maj3:
+  115 ps per bit with the cells extracted and no wires, 181 ps per bit in its routed block (typ). It
+  costs 40 cells instead of 24.
 - The kit ripple adder (xor2/xnor2/and2/nand2/a21oi/o21ai, one inverting gate per bit on the carry)
-  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ. Against it on
-  equal terms (cells extracted, no wires) the clocked slice is 1.5 times slower; the routed block is
-  2.2 times slower than the unrouted kit adder. The target (cin->cout per bit below the kit adder's at
-  typ) is missed.
-- Not done here, and what would help most: a 2-bit generate/propagate carry (c_i+2 = G | P c_i in one
-  clocked ao21; G, P from the operands off the carry path) halves the stages on cin->cout; folded or
-  per-device widths in the layout engine (a weak keeper, a strong inverter pMOS); and a placed and
-  routed kit adder, so that both sides carry their wires.
+  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ. On those equal
+  terms (cells extracted, no wires) the lookahead slice is faster at typ with the precharge excluded
+  (115 against 132 ps per bit) and about equal at slow (203 against 205); with the precharge included
+  it is slower (139 against 132 at typ). The ripple slice is slower in every form (196 per bit on
+  equal terms). The routed blocks carry their wires and the kit adder does not: that comparison
+  (181 and 283 against 132) is not on equal terms, and no routed kit adder was built here.
+- Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice on
+  equal terms, precharge excluded (115 < 132 ps); not met with the precharge included (139), not met by
+  the ripple slice, and not shown for routed blocks on both sides.
+- What would help next: a placed and routed kit adder (the only equal-terms comparison of blocks);
+  folded or per-device widths in the layout engine (a weak keeper, a strong inverter pMOS, shorter
+  dynamic nodes).
 
 ## Charge sharing: what remains
 
@@ -45,5 +53,6 @@
   output inverter's trip point is 0.58 / 0.52 V, so 81 mV (typ) and 37 mV (slow) of margin remain; the
   output that must stay low peaks at 32 mV. Thin at slow. The remedy the thesis's clocked form leaves
   open is a precharge pMOS on n_n1 (one more device, and a net more to route); not done.
-- Energy: 855 fJ per add in the routed block against 215 fJ for the kit adder (4x): every clocked
-  node is precharged and one rail of every pair discharges every cycle, and CLK drives 24 cells.
+- Energy: 855 fJ per add in the routed ripple block and 1613 fJ in the lookahead block, against 215 fJ for
+  the kit adder (4x and 7.5x): every clocked node is precharged and one rail of every pair discharges
+  every cycle, and CLK drives every cell (24 or 40).
