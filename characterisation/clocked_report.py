@@ -140,8 +140,10 @@ def adder_section():
          f"Bench: {d['adds']} adds from `{d['vectors']}` (0xFF + 0x01 among them), every sum bit and the carry",
          "checked at typ and slow; then cin -> cout with a = 0xFF, b = 0x00 (all bits propagate) and",
          "a0 -> s7 with a = 0xFE | a0, b = 0x01, both output edges (the worse is in the table).",
-         f"Clocked: precharge {d['pre_ns']:g} ns, evaluate {d['eval_ns']:g} ns; 'excluded' is the chain delay from the late",
-         "input in evaluate; 'included' adds the clocked cells' precharge time (the largest Liberty",
+         f"Clocked: precharge {d['pre_ns']:g} ns, evaluate {d['eval_ns']:g} ns (the adds; the operands rise with CLK).",
+         f"Timing decks: the timed input (cin, or a0) rises {d.get('late_ns', 0.2):g} ns into evaluate, when every other",
+         "signal (the lookahead's G and P too) has settled, so 'excluded' is the delay of that path alone;",
+         "'included' adds the clocked cells' precharge time (the largest Liberty",
          "min_pulse_width_low of the x1 cells), which every add must also wait for. The kit adder has no",
          "precharge: both columns are its delay. Energy per add: VDD x charge from VDD over the whole",
          "vector run, divided by the adds (same period for both). Area: the cells' LEF sizes (kit LEF for",
@@ -177,6 +179,19 @@ def adder_section():
         o.append(f"| {names.get(src, src)} | {c} | {r['adds'] - wrong} of {r['adds']} | {ps(cc)} | "
                  f"{ps(cc / 8 if cc else None)} / {ps((cc + p) / 8 if cc else None)} | {ps(a7)} | "
                  f"{ps(a7 + p if a7 else None)} | {r['energy_fj']:.0f} | {area:.1f} |" if area else "")
+    sta = [(k, v) for k, v in (("ripple", d.get("sta")), ("2-bit lookahead", d.get("la_sta"))) if v]
+    if sta:
+        o += ["", "OpenSTA on each routed block with the clocked Liberty (views/lib_clocked data), CLK as the clock",
+              f"(low {d['pre_ns']:g} ns, high {d['eval_ns']:g} ns), OpenROAD's parasitics (SPEF), inputs arriving at the",
+              "evaluate edge: arrival after that edge. It reads every cell with no warning and checks the",
+              "precharge and evaluate minimum pulse widths; its delays come from single cells at 2-8 fF and",
+              "are shorter than the bench on the Magic-extracted block.", "",
+              "| slice | corner | cin->cout STA (ps) | a0->s7 STA (ps) | warnings | pulse-width or timing violations |",
+              "|---|---|---|---|---|---|"]
+        for name, v in sta:
+            for c, r in v.items():
+                o.append(f"| {name} | {c} | {ps((r['cin_cout_ns'] or 0) * 1e-9)} | {ps((r['a0_s7_ns'] or 0) * 1e-9)} | "
+                         f"{len(r['warnings'])} | {'yes' if r['violations'] else 'none'} |")
     return o
 
 

@@ -32,6 +32,7 @@ import argparse
 import time
 import json
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -50,7 +51,10 @@ PRE_NS, EVAL_NS = 1.0, 5.0        # clocked adder phases, typ and slow alike: th
                                   # ripple takes 2.3 ns at typ (reports/clocked.md); 5 ns leaves room at slow
 PRE_SETUP = 0.0                   # operands rise with CLK: the maj3 is footless, and an input high
                                   # while CLK is still low would fight the precharge pMOS
-LATE = 200e-12                    # the timed input rises this long after CLK
+LATE = 1.0e-9                     # the timed input rises this long after CLK: every other signal
+                                  # (the lookahead's G and P too) has settled by then, so the delay is
+                                  # that of the path from the timed input alone
+TIMING_EVAL_NS = 6.0              # evaluate phase of the two timing decks (LATE + the slow ripple)
 OUT = REPO / "build/clocked/adder8"
 
 
@@ -216,10 +220,11 @@ def bits(x, i):
     return (x >> i) & 1
 
 
-def clocked_schedule(adds, timed=None):
+def clocked_schedule(adds, timed=None, eval_ns=None):
     """Per cycle: (t_clk_rise, t_eval_end, {port: (level, t_rise)}) for the clocked adder. timed: the
     port ('cin' or 'a0') that rises LATE after CLK instead of PRE_SETUP before it."""
-    T = (PRE_NS + EVAL_NS) * 1e-9
+    ev_ns = eval_ns or EVAL_NS
+    T = (PRE_NS + ev_ns) * 1e-9
     sched = []
     for k, (a, b, c) in enumerate(adds):
         tr = k * T + PRE_NS * 1e-9
@@ -230,14 +235,14 @@ def clocked_schedule(adds, timed=None):
         for p, x in lv.items():
             t_in = tr + LATE if p == timed else tr - PRE_SETUP
             ev[p if x else p + "_n"] = t_in
-        sched.append((tr, tr + EVAL_NS * 1e-9, ev))
+        sched.append((tr, tr + ev_ns * 1e-9, ev))
     return sched
 
 
-def deck_clocked(dut, corner, adds, timed=None):
+def deck_clocked(dut, corner, adds, timed=None, eval_ns=None):
     f, sub, pins = dut
     v = corner.vdd
-    sched = clocked_schedule(adds, timed)
+    sched = clocked_schedule(adds, timed, eval_ns)
     t_end = sched[-1][1] + PRE_NS * 1e-9
     src = {p: [(0, 0)] for p in pins if p not in ("clk", "VDD", "VSS") and p[0] in "abc" and not p.startswith("cout")}
     clk = [(0, 0)]
@@ -329,20 +334,22 @@ def energy_per_add(t, w, v, n):
     return float(-np.trapezoid(w["i_vdd"], t) * v / n)
 
 
-def run_clocked(dut, corner, adds, tag, timing=True):
-    d = OUT / f"{tag}_{corner.name}"
-    deck, sched, probe = deck_clocked(dut, corner, adds)
-    r = spice.run(deck, d, "bench", timeout=3000)
-    if r.rc != 0:
-        raise RuntimeError(f"ngspice failed: {d}/bench.log")
-    t, w = _wave(d, probe)
-    res = {"bad": check_clocked(t, w, sched, adds, corner.vdd), "adds": len(adds),
-           "energy_fj": energy_per_add(t, w, corner.vdd, len(adds)) * 1e15}
+def run_clocked(dut, corner, adds, tag, timing=True, functional=True):
+    res = {}
+    if functional:
+        d = OUT / f"{tag}_{corner.name}"
+        deck, sched, probe = deck_clocked(dut, corner, adds)
+        r = spice.run(deck, d, "bench", timeout=3000)
+        if r.rc != 0:
+            raise RuntimeError(f"ngspice failed: {d}/bench.log")
+        t, w = _wave(d, probe)
+        res = {"bad": check_clocked(t, w, sched, adds, corner.vdd), "adds": len(adds),
+               "energy_fj": energy_per_add(t, w, corner.vdd, len(adds)) * 1e15}
     # timing: cin -> cout (a = FF, b = 00: all propagate), a0 -> s7 (a = FE|a0, b = 01)
     for name, timed, runs, outp in (("cin_cout", "cin", [(0xFF, 0x00, 1), (0xFF, 0x00, 0)], "cout"),
                                     ("a0_s7", "a0", [(0xFF, 0x01, 0), (0xFE, 0x01, 0)], "s7")) if timing else ():
         dd = OUT / f"{tag}_{corner.name}_{name}"
-        deck, sched, probe = deck_clocked(dut, corner, runs, timed)
+        deck, sched, probe = deck_clocked(dut, corner, runs, timed, TIMING_EVAL_NS)
         r = spice.run(deck, dd, "bench", timeout=3000)
         t, w = _wave(dd, probe)
         ds = []
@@ -423,6 +430,40 @@ def block_flow(carry="ripple", report=None):
     return rc, json.loads((block / "result.json").read_text())
 
 
+STA_TCL = """read_liberty {lib}
+read_verilog {v}
+link_design {top}
+read_spef {spef}
+create_clock -name clk -period {period} -waveform {{{pre} {period}}} [get_ports clk]
+set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 0 -clock clk -clock_fall [all_outputs]
+set_input_transition 0.03 [all_inputs]
+set_load 0.002 [all_outputs]
+report_checks -path_delay max -digits 3 -from [get_ports cin] -to [get_ports cout]
+report_checks -path_delay max -digits 3 -from [get_ports a0] -to [get_ports {{s7 s7_n}}]
+report_check_types -min_pulse_width
+exit
+"""
+
+
+def sta_block(carry="ripple", corner="typ"):
+    """OpenSTA on the routed block with CLK as the clock (precharge PRE_NS, evaluate EVAL_NS): the
+    arrival of cout from cin and of s7 from a0 after the evaluate edge, from the clocked Liberty and
+    OpenROAD's parasitics; and the min-pulse-width checks (precharge, evaluate)."""
+    top, _, block = paths(carry)
+    tcl = block / f"sta_clk_{corner}.tcl"
+    tcl.write_text(STA_TCL.format(lib=REPO / f"build/clocked/views_{carry}/imslice_{corner}.lib",
+                                  v=block / f"{top}.routed.v", top=top, spef=block / f"{top}.spef",
+                                  period=PRE_NS + EVAL_NS, pre=PRE_NS))
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    (block / f"sta_clk_{corner}.log").write_text(r.stdout + r.stderr)
+    arr = [float(x) - PRE_NS for x in re.findall(r"^\s*(\S+)\s+data arrival time", r.stdout, re.M)[::2]]
+    warn = [ln for ln in (r.stdout + r.stderr).splitlines() if re.search(r"warning|error", ln, re.I)]
+    pw = re.search(r"min_pulse_width\s.*", r.stdout)
+    return {"cin_cout_ns": arr[0] if arr else None, "a0_s7_ns": arr[1] if len(arr) > 1 else None,
+            "warnings": warn, "violations": "VIOLATED" in r.stdout, "rc": r.returncode}
+
+
 def extract_block(carry="ripple"):
     from extraction import pex
     top, _, block = paths(carry)
@@ -462,6 +503,8 @@ def main(argv=None):
                     help="block (extracted block), cells (per-cell extracted), schematic, kit")
     ap.add_argument("--report", action="store_true", help="write reports/clocked/adder8.json")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--timing-only", action="store_true",
+                    help="re-run the two timing decks only; the committed add results are kept")
     a = ap.parse_args(argv)
     adds = read_vectors()
     top, verilog, block = paths(a.carry)
@@ -477,6 +520,9 @@ def main(argv=None):
         blk = {k: br.get(k) for k in ("drc", "lvs", "openroad", "core", "logic_area", "core_area", "util")}
         blk["rc"] = 0 if not br.get("error") and (br.get("drc") or {}).get("passed") and (br.get("lvs") or {}).get("passed") else 1
         res[f"{tag}block"] = blk
+    if (block / f"{top}.spef").is_file():
+        res[f"{tag}sta"] = {c: sta_block(a.carry, c) for c in a.corners}
+        log(f"OpenSTA, CLK as the clock: {res[tag + 'sta']}")
     duts = {}
     if "block" in a.sources:
         p = extract_block(a.carry)
@@ -496,7 +542,13 @@ def main(argv=None):
         t = time.time()
         corner = spice.CORNERS[c]
         key = s if s == "kit" else tag + s
-        r = run_kit(duts[s], corner, adds) if s == "kit" else run_clocked(duts[s], corner, adds, key)
+        if s == "kit":
+            r = run_kit(duts[s], corner, adds)
+        else:
+            r = run_clocked(duts[s], corner, adds, key, functional=not a.timing_only)
+            if a.timing_only:
+                old = json.loads((DATA / "adder8.json").read_text())["runs"][f"{key}_{c}"]
+                r = dict(old, cin_cout=r["cin_cout"], a0_s7=r["a0_s7"])
         res["runs"][f"{key}_{c}"] = r
         done.append(job)
         log(f"{len(done)} of {len(jobs)}: {key} {c}: {len(adds) - len({b.split(':')[0] for b in r['bad']})} of "
@@ -510,7 +562,7 @@ def main(argv=None):
     if vlef.is_file():
         res["area_cells_um2"][tag + "clocked"] = lef_area(vlef, [c for c, _, _ in slice_instances(a.carry)])
     res["area_cells_um2"]["kit"] = lef_area(KIT / "lef/sg13g2_stdcell.lef", [c for c, _, _ in kit_instances()])
-    res["pre_ns"], res["eval_ns"] = PRE_NS, EVAL_NS
+    res["pre_ns"], res["eval_ns"], res["late_ns"] = PRE_NS, EVAL_NS, LATE * 1e9
     if a.report:
         DATA.mkdir(parents=True, exist_ok=True)
         old = json.loads((DATA / "adder8.json").read_text()) if (DATA / "adder8.json").is_file() else {}

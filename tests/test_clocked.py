@@ -177,6 +177,8 @@ def test_adder_committed_results(tag):
         assert all(x is not None for x in r["cin_cout"] + r["a0_s7"])
     b = d[f"{tag}block"]
     assert b["drc"]["passed"] and b["lvs"]["passed"] and b["openroad"]["route_drc"] == 0
+    for c, r in d[f"{tag}sta"].items():   # OpenSTA timed the block with CLK as the clock
+        assert r["rc"] == 0 and r["warnings"] == [] and not r["violations"] and r["cin_cout_ns"] > 0, (c, r)
 
 
 def test_lookahead_resim_one_add(built):

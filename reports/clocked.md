@@ -94,8 +94,10 @@ output that must stay low is below 10 % VDD at the end.
 Bench: 66 adds from `tests/cases/adder8_vectors.txt` (0xFF + 0x01 among them), every sum bit and the carry
 checked at typ and slow; then cin -> cout with a = 0xFF, b = 0x00 (all bits propagate) and
 a0 -> s7 with a = 0xFE | a0, b = 0x01, both output edges (the worse is in the table).
-Clocked: precharge 1 ns, evaluate 5 ns; 'excluded' is the chain delay from the late
-input in evaluate; 'included' adds the clocked cells' precharge time (the largest Liberty
+Clocked: precharge 1 ns, evaluate 5 ns (the adds; the operands rise with CLK).
+Timing decks: the timed input (cin, or a0) rises 1 ns into evaluate, when every other
+signal (the lookahead's G and P too) has settled, so 'excluded' is the delay of that path alone;
+'included' adds the clocked cells' precharge time (the largest Liberty
 min_pulse_width_low of the x1 cells), which every add must also wait for. The kit adder has no
 precharge: both columns are its delay. Energy per add: VDD x charge from VDD over the whole
 vector run, divided by the adds (same period for both). Area: the cells' LEF sizes (kit LEF for
@@ -107,16 +109,29 @@ Block, 2-bit lookahead carry (OpenROAD, one bit per row, flow/slice_rows.tcl): k
 
 | adder (netlist) | corner | adds right | cin->cout (ps) | per bit excl. / incl. precharge (ps) | a0->s7 (ps) | a0->s7 incl. precharge (ps) | energy/add (fJ) | cell area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| clocked, ripple (block, Magic C) | typ | 66 of 66 | 2268 | 283 / 308 | 2191 | 2388 | 855 | 1238.6 |
-| clocked, ripple (block, Magic C) | slow | 66 of 66 | 3729 | 466 / 505 | 3601 | 3914 | 691 | 1238.6 |
-| clocked, ripple (cells Magic C, no wires) | typ | 66 of 66 | 1571 | 196 / 221 | 1540 | 1738 | 644 | 1238.6 |
-| clocked, ripple (cells Magic C, no wires) | slow | 66 of 66 | 2587 | 323 / 363 | 2535 | 2848 | 521 | 1238.6 |
+| clocked, ripple (block, Magic C) | typ | 66 of 66 | 2270 | 284 / 308 | 2193 | 2390 | 855 | 1238.6 |
+| clocked, ripple (block, Magic C) | slow | 66 of 66 | 3735 | 467 / 506 | 3606 | 3920 | 691 | 1238.6 |
+| clocked, ripple (cells Magic C, no wires) | typ | 66 of 66 | 1568 | 196 / 221 | 1539 | 1736 | 644 | 1238.6 |
+| clocked, ripple (cells Magic C, no wires) | slow | 66 of 66 | 2585 | 323 / 362 | 2534 | 2847 | 521 | 1238.6 |
 | kit cells (cells Magic C, no wires) | typ | 66 of 66 | 1054 | 132 / 132 | 1102 | 1102 | 215 | 428.2 |
 | kit cells (cells Magic C, no wires) | slow | 66 of 66 | 1638 | 205 / 205 | 1721 | 1721 | 171 | 428.2 |
-| clocked, 2-bit lookahead (block, Magic C) | typ | 66 of 66 | 1445 | 181 / 205 | 1746 | 1944 | 1613 | 1848.3 |
-| clocked, 2-bit lookahead (block, Magic C) | slow | 66 of 66 | 2484 | 310 / 350 | 2887 | 3200 | 1302 | 1848.3 |
-| clocked, 2-bit lookahead (cells Magic C, no wires) | typ | 66 of 66 | 916 | 115 / 139 | 1316 | 1513 | 1150 | 1848.3 |
-| clocked, 2-bit lookahead (cells Magic C, no wires) | slow | 66 of 66 | 1626 | 203 / 242 | 2153 | 2466 | 930 | 1848.3 |
+| clocked, 2-bit lookahead (block, Magic C) | typ | 66 of 66 | 1046 | 131 / 155 | 1750 | 1948 | 1613 | 1848.3 |
+| clocked, 2-bit lookahead (block, Magic C) | slow | 66 of 66 | 1701 | 213 / 252 | 2861 | 3175 | 1302 | 1848.3 |
+| clocked, 2-bit lookahead (cells Magic C, no wires) | typ | 66 of 66 | 778 | 97 / 122 | 1318 | 1515 | 1150 | 1848.3 |
+| clocked, 2-bit lookahead (cells Magic C, no wires) | slow | 66 of 66 | 1265 | 158 / 197 | 2156 | 2470 | 930 | 1848.3 |
+
+OpenSTA on each routed block with the clocked Liberty (views/lib_clocked data), CLK as the clock
+(low 1 ns, high 5 ns), OpenROAD's parasitics (SPEF), inputs arriving at the
+evaluate edge: arrival after that edge. It reads every cell with no warning and checks the
+precharge and evaluate minimum pulse widths; its delays come from single cells at 2-8 fF and
+are shorter than the bench on the Magic-extracted block.
+
+| slice | corner | cin->cout STA (ps) | a0->s7 STA (ps) | warnings | pulse-width or timing violations |
+|---|---|---|---|---|---|
+| ripple | typ | 1852 | 1843 | 0 | none |
+| ripple | slow | 2994 | 2982 | 0 | none |
+| 2-bit lookahead | typ | 695 | 1449 | 0 | none |
+| 2-bit lookahead | slow | 1106 | 2330 | 0 | none |
 
 ## Why the sizes are what they are
 
@@ -149,18 +164,23 @@ Block, 2-bit lookahead carry (OpenROAD, one bit per row, flow/slice_rows.tcl): k
   50 %; the carry wire to the next row and the sum xor's input cost the rest.
 - The 2-bit generate/propagate slice (clk_and2 g and P, clk_ao21 G and the carry c_i+2 = G | P c_i,
   a maj3 for the odd carries off the chain) crosses 4 clocked ao21 from cin to cout instead of 8 maj3:
-  115 ps per bit with the cells extracted and no wires, 181 ps per bit in its routed block (typ). It
-  costs 40 cells instead of 24.
+  97 ps per bit with the cells extracted and no wires, 131 ps per bit in its routed block (typ). It
+  costs 40 cells instead of 24 (1.5x the area) and 1.9x the energy of the ripple slice.
 - The kit ripple adder (xor2/xnor2/and2/nand2/a21oi/o21ai, one inverting gate per bit on the carry)
-  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ. On those equal
-  terms (cells extracted, no wires) the lookahead slice is faster at typ with the precharge excluded
-  (115 against 132 ps per bit) and about equal at slow (203 against 205); with the precharge included
-  it is slower (139 against 132 at typ). The ripple slice is slower in every form (196 per bit on
-  equal terms). The routed blocks carry their wires and the kit adder does not: that comparison
-  (181 and 283 against 132) is not on equal terms, and no routed kit adder was built here.
-- Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice on
-  equal terms, precharge excluded (115 < 132 ps); not met with the precharge included (139), not met by
-  the ripple slice, and not shown for routed blocks on both sides.
+  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ, 205 at slow.
+- On equal terms (cells extracted, no wires on either side) the lookahead slice beats it at typ:
+  97 ps per bit with the precharge excluded, 122 with it included, against 132; at slow 158 / 197
+  against 205. The ripple slice loses in every form (196 per bit on equal terms).
+- The routed lookahead block (131 per bit at typ, precharge excluded) is level with the unrouted kit
+  adder (132); with the precharge included (155) it is slower. That comparison is not on equal terms
+  (the kit adder carries no wires), and no routed kit adder was built here.
+- Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice on equal terms
+  (97 and 122 < 132 ps); met by a hair for the routed lookahead block against the unrouted kit adder
+  with the precharge excluded (131 < 132), missed with it included (155); missed by the ripple slice.
+- OpenSTA with the clocked Liberty gives shorter delays than the bench (lookahead cin->cout 695 ps
+  against 1046 ps on the extracted block): the tables come from single cells at 2-8 fF, the block's
+  carries drive three cells and a row-to-row wire. Use the bench numbers; the Liberty is for timing
+  closure with that margin in mind.
 - What would help next: a placed and routed kit adder (the only equal-terms comparison of blocks);
   folded or per-device widths in the layout engine (a weak keeper, a strong inverter pMOS, shorter
   dynamic nodes).

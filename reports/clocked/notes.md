@@ -29,18 +29,23 @@
   50 %; the carry wire to the next row and the sum xor's input cost the rest.
 - The 2-bit generate/propagate slice (clk_and2 g and P, clk_ao21 G and the carry c_i+2 = G | P c_i,
   a maj3 for the odd carries off the chain) crosses 4 clocked ao21 from cin to cout instead of 8 maj3:
-  115 ps per bit with the cells extracted and no wires, 181 ps per bit in its routed block (typ). It
-  costs 40 cells instead of 24.
+  97 ps per bit with the cells extracted and no wires, 131 ps per bit in its routed block (typ). It
+  costs 40 cells instead of 24 (1.5x the area) and 1.9x the energy of the ripple slice.
 - The kit ripple adder (xor2/xnor2/and2/nand2/a21oi/o21ai, one inverting gate per bit on the carry)
-  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ. On those equal
-  terms (cells extracted, no wires) the lookahead slice is faster at typ with the precharge excluded
-  (115 against 132 ps per bit) and about equal at slow (203 against 205); with the precharge included
-  it is slower (139 against 132 at typ). The ripple slice is slower in every form (196 per bit on
-  equal terms). The routed blocks carry their wires and the kit adder does not: that comparison
-  (181 and 283 against 132) is not on equal terms, and no routed kit adder was built here.
-- Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice on
-  equal terms, precharge excluded (115 < 132 ps); not met with the precharge included (139), not met by
-  the ripple slice, and not shown for routed blocks on both sides.
+  is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ, 205 at slow.
+- On equal terms (cells extracted, no wires on either side) the lookahead slice beats it at typ:
+  97 ps per bit with the precharge excluded, 122 with it included, against 132; at slow 158 / 197
+  against 205. The ripple slice loses in every form (196 per bit on equal terms).
+- The routed lookahead block (131 per bit at typ, precharge excluded) is level with the unrouted kit
+  adder (132); with the precharge included (155) it is slower. That comparison is not on equal terms
+  (the kit adder carries no wires), and no routed kit adder was built here.
+- Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice on equal terms
+  (97 and 122 < 132 ps); met by a hair for the routed lookahead block against the unrouted kit adder
+  with the precharge excluded (131 < 132), missed with it included (155); missed by the ripple slice.
+- OpenSTA with the clocked Liberty gives shorter delays than the bench (lookahead cin->cout 695 ps
+  against 1046 ps on the extracted block): the tables come from single cells at 2-8 fF, the block's
+  carries drive three cells and a row-to-row wire. Use the bench numbers; the Liberty is for timing
+  closure with that margin in mind.
 - What would help next: a placed and routed kit adder (the only equal-terms comparison of blocks);
   folded or per-device widths in the layout engine (a weak keeper, a strong inverter pMOS, shorter
   dynamic nodes).
