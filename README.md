@@ -34,7 +34,7 @@ names is served).
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
 | views | `make views`, `make char` | LEF, site LEF, Verilog with specify, Liberty typ/slow from ngspice on Magic-extracted netlists (`views/lib`); DSL cells untimed in Liberty |
 | chains | `make char` | ten-stage NAND chains, schematic (`reports/chains.md`) and extracted DCVS (`reports/chains_extracted.md`) |
-| clocked cells, carry slice | `make clocked-cells clocked-signoff clocked-char carry-slice clocked-report` | clk_nand2/xor2/maj3 x1, x2 (cells/clocked/): kit DRC 0, Magic DRC 0, kit LVS match; Liberty with CLK arcs (views/lib_clocked); 8-bit carry slice, one bit per row, OpenROAD block DRC 0 / LVS match, extracted and benched beside a kit-cell adder (`reports/clocked.md`) |
+| clocked cells, carry slice | `make clocked-cells clocked-signoff clocked-char carry-slice clocked-report` | clk_nand2/xor2/maj3 x1, x2 (cells/clocked/): kit DRC 0, Magic DRC 0, kit LVS match; Liberty with CLK arcs (views/lib_clocked); 8-bit carry slices (maj3 ripple; 2-bit generate/propagate), one bit per row, OpenROAD blocks DRC 0 / LVS match, extracted, 66 adds right at typ and slow, beside a kit-cell ripple adder: lookahead 97 ps/bit (cells extracted) and 131 ps/bit (routed block) against the kit's 132 (cells extracted, unrouted) at typ; the ripple slice is slower (`reports/clocked.md`) |
 | block | `make block` | OpenROAD block with every cell: 0 routing DRC, power grid clean on VDD/VSS/VREF, merged DRC 0, LVS match (`reports/block.md`) |
 
 Honest ratios: a DCVS cell is 1.1 to 2.1 times the area of the kit cells that give both polarities,
