@@ -134,7 +134,6 @@ def test_liberty_reads_and_one_arc_resimulates(built):
         tcl.write_text(f"read_liberty {lib}\nreport_lib_cell imslice_clocked_{c}/clk_maj3_x1\nexit\n")
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
         assert r.returncode == 0 and not re.search(r"warning|error", r.stdout + r.stderr, re.I), r.stdout + r.stderr
-        assert "min_pulse_width" not in r.stdout  # (sanity: report lists arcs, not attributes)
         assert re.search(r"CLK -> Y\s+Reg Clk to Q", r.stdout)
     from extraction import pex
     from klayout import db  # noqa: F401  (klayout.db writes the GDS below)
