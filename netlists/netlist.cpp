@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "netlists/flipflop.hpp"
+#include "netlists/clocked.hpp"
 #include "synthesis/synth.hpp"
 #include "tech/tech.hpp"
 
@@ -58,7 +59,7 @@ CellSpec read_cell(const std::string& path) {
       s.style = w[1];
       static const std::set<std::string> ok{"dcvs", "dsl", "dsl_load", "cmos2diff", "diff2cmos", "vref_bias",
                                             "vref_trim", "tap", "fill", "endcap_left", "endcap_right", "dcvs_ff",
-                                            "cmos2dcvs", "dcvs_buf"};
+                                            "cmos2dcvs", "dcvs_buf", "clocked"};
       if (!ok.count(s.style) || w.size() != 2) throw CellError(where(s, ln) + "unknown style '" + w[1] + "'");
     } else if (k == "function") {
       for (size_t i = 1; i < w.size(); ++i) s.function += w[i];
@@ -93,6 +94,16 @@ CellSpec read_cell(const std::string& path) {
     } else if (k == "wns" || k == "wps" || k == "wfoot" || k == "wcn" || k == "wcp" || k == "wbn" || k == "wbp" ||
                k == "wt" || k == "wxn" || k == "wpre" || k == "wsh" || k == "wdn" || k == "wdp" || k == "wk" || k == "wrs") {
       s.sizes[k] = num(ln, w);  // dcvs_ff optional sizes (um)
+    } else if (k == "foot") {
+      if (w.size() != 2 || (w[1] != "clocked" && w[1] != "none"))
+        throw CellError(where(s, ln) + "foot takes 'clocked' or 'none'");
+      s.foot = w[1] == "clocked";
+    } else if (k == "foot_fingers") {
+      s.foot_fingers = (int)num(ln, w);
+    } else if (k == "inv_fingers") {
+      s.inv_fingers = (int)num(ln, w);
+    } else if (k == "inv_n_stack") {
+      s.inv_n_stack = (int)num(ln, w);
     } else if (k == "method") {
       s.method = w[1];
     } else if (k == "engine") {
@@ -113,6 +124,7 @@ CellSpec read_cell(const std::string& path) {
   // Keys each style needs (a key a style does not use is an error, so a typo is never ignored).
   static const std::map<std::string, std::vector<std::string>> needs{
       {"dcvs", {"function", "inputs", "outputs", "wn", "wp"}},
+      {"clocked", {"function", "inputs", "outputs", "wn", "wp", "foot", "foot_fingers", "inv_fingers", "inv_n_stack"}},
       {"dsl", {"function", "inputs", "outputs", "wn", "wp"}},
       {"dsl_load", {"inputs", "outputs", "wn", "wp"}},
       {"cmos2diff", {"inputs", "outputs", "wn", "wp"}},
@@ -180,6 +192,7 @@ Netlist build_netlist(const CellSpec& s) {
   Netlist n;
   n.name = s.name;
   const std::string& st = s.style;
+  if (st == "clocked") return build_clocked(s);
   if (st == "vref_trim") return build_vref_trim(s);  // netlists/vref_trim.cpp
   if (st == "dcvs_ff") return build_flipflop(s);
   if (st != "dcvs" && st != "dsl" && st != "dsl_load" && st != "cmos2diff" && st != "diff2cmos" && st != "vref_bias" &&

@@ -3,6 +3,7 @@
 //   name NAME | style dcvs|dsl|dsl_load|cmos2diff|diff2cmos|cmos2dcvs|dcvs_buf|vref_bias|vref_trim|dcvs_ff|tap|fill|endcap_left|endcap_right | function EXPR (dcvs: Y = EXPR, Y_N = !EXPR)
 //   inputs A B ... (each input X gives the differential pin pair X, X_N) | outputs Y Y_N
 //   drive N | wn UM (nMOS tree W) | wp UM (pMOS latch W) | columns N (tap/fill/endcap width)
+//   clocked: foot clocked|none | foot_fingers N | inv_fingers N | inv_n_stack N
 //   method kmap|tabular|disjoint | budget_s S (z3 placement budget) | route_budget_s S (z3 router)
 //   engine v1|v2 (layout engine; v2: folded devices, several rows, grid router) | rlimit N (v2: z3 resource units per solve)
 #pragma once
@@ -22,6 +23,10 @@ struct CellSpec {
   double wn = 0, wp = 0, budget_s = 20, route_budget_s = 30;
   std::string engine = "v1";
   double rlimit = 0;                   // 0: the engine's default
+  // style clocked (netlists/clocked.cpp): foot device present, its fingers, output inverter pMOS
+  // fingers, output inverter nMOS stack height
+  bool foot = true;
+  int foot_fingers = 1, inv_fingers = 1, inv_n_stack = 1;
   std::map<std::string, int> line_of;  // key -> line number, for error messages
   // dcvs_ff (flipflop.hpp): active-low asynchronous pins, optional sizes wns wps wfoot wcn wcp wbn wbp
   std::string reset, set, topology = "sa";  // dcvs_ff topology: sa (sense amplifier + SR latch) | ms (master-slave)
