@@ -110,7 +110,7 @@ pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and kla
 	$(PY) extraction/run_all.py --func --timing -j $(JOBS)
 
 block: cells ## any netlist of library cells: make block [NETLIST=tests/cases/x.v TOP=x] -> reports/x.md (default: every cell, reports/block.md) (exit 0 only if every check passes)
-	$(PY) flow/block.py $(if $(NETLIST),--netlist $(NETLIST)) $(if $(TOP),--top $(TOP)) \
+	$(PY) flow/block.py $(if $(NETLIST),--netlist $(NETLIST),--util 0.25 --rows 8) $(if $(TOP),--top $(TOP)) \
 	  --report reports/$(if $(NETLIST),$(basename $(notdir $(NETLIST))),block).md
 
 char: views-char ## characterise the library (Liberty typ/slow from extracted netlists) and the ten-stage NAND chains

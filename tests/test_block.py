@@ -20,7 +20,9 @@ TOP = "block_mixed"
 import os  # noqa: E402
 CELLS = os.environ.get("BLOCK_CELLS", str(REPO / "build" / "cells"))
 VIEWS = os.environ.get("BLOCK_VIEWS", str(REPO / "views" / "lib"))
-COMMON = ["--cells", CELLS, "--views", VIEWS]
+# every cell in one block, long nets between unrelated cells: a loose floorplan (8 rows, 25 %) routes in
+# about 2 min with 0 DRC; at the default 50 % detailed routing took 13 min and left 1 violation
+COMMON = ["--cells", CELLS, "--views", VIEWS, "--util", "0.25", "--rows", "8"]
 
 needs_tools = pytest.mark.requires(not (Path(block.OPENROAD).exists() and (Path(CELLS) / "tap.gds").is_file()),
                                  reason="openroad or build/cells missing (run `make cells`)")

@@ -133,13 +133,15 @@ def test_fault_cmos2diff_before_dcvs_fails_post_layout_sim():
     assert res["checks"]["post-layout sim typ"][0] == "FAIL" and rc == 1
 
 
-def test_fault_tap_moved_one_column_fails_drc():
+def test_fault_tap_moved_one_column_is_caught_by_the_tap_check():
+    """A tap moved one column in one row. Since engine v2 the tap keeps its ties and pSD inside itself
+    (issue 9: taps at any column offset are kit-DRC clean), so the merged DRC rightly stays clean; the
+    taps-aligned check is what catches the move, and the block fails on it."""
     rc, res = _run(CASES / "fault_cmos2diff_dcvs.v", OUT / "fault_tap", "--fault", "tap_shift",
                    "--rows", "4", "--sim-corners")
-    assert not res["taps"]["passed"] and "other columns" in res["taps"]["reason"]
-    # the shifted tap breaks the straight pSD edge between the tap and its neighbours
-    assert not res["drc"]["passed"] and re.search(r"\b(pSD|LU)\.", res["drc"]["reason"]), res["drc"]["reason"]
-    assert res["checks"]["merged DRC (kit)"][0] == "FAIL" and rc == 1
+    assert not res["taps"]["passed"] and "other columns" in res["taps"]["reason"], res["taps"]["reason"]
+    assert res["checks"]["taps aligned"][0] == "FAIL" and rc == 1
+    assert res["drc"]["passed"], res["drc"]["reason"]   # the offset tap itself is clean
 
 
 def test_fault_liberty_without_arcs_fails_sta(tmp_path):

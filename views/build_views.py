@@ -104,7 +104,7 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
                     old = json.loads(f.read_text())
                     if abs(old.get("area", -1) - new["area"]) < 1e-6:
                         for k in ("pins", "leakage", "conditions"):
-                            if k in old:
+                            if k in old and not (k == "leakage" and "leakage" in new):  # standing current wins
                                 new[k] = old[k]
                         if "pins_leakage" in old.get("source", {}):
                             new["source"]["pins_leakage"] = old["source"]["pins_leakage"]

@@ -104,21 +104,12 @@ PG_TYPE = {"VDD": "primary_power", "VSS": "primary_ground", "VREF": "internal_po
 
 def _untimed(spec: CellSpec, d: dict) -> str:
     o = [f"  cell ({spec.name}) {{\n", f"    area : {num(d['area'])};\n", "    dont_touch : true;\n"]
-    leak = d.get("leakage") or []   # a bias cell's standing current (views/chardata/standing_current.json)
-    if leak:
-        o.append(f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};\n")
-        for x in leak:
-            missing = [i for i in spec.inputs if i not in x["when"]]
-            if missing:
-                raise ViewError(f"{d['_file']}:0: {spec.name}: leakage state lacks inputs {' '.join(missing)}")
-            when = "&".join(i if x["when"][i] else f"!{i}" for i in spec.inputs)
-            o.append(f"    leakage_power () {{\n" + (f"      when : \"{when}\";\n" if when else "")
-                     + f"      value : {num(x['value'])};\n      related_pg_pin : VDD;\n    }}\n")
     for pg in d["pg_pins"]:
         if pg not in PG_TYPE:
             raise ViewError(f"{d['_file']}:0: {spec.name}: unknown supply pin {pg}")
         o.append(f"    pg_pin ({pg}) {{\n      voltage_name : {pg};\n      pg_type : {PG_TYPE[pg]};\n    }}\n")
-    # measured by views/untimed_char.py: standing current and input capacitance (no arcs)
+    # standing current (views/untimed_char.py; the Vref bias cells' from views/chardata/standing_current.json)
+    # and input capacitance (no arcs)
     leak = d.get("leakage") or []
     if leak:
         o.append(f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};\n")

@@ -36,7 +36,10 @@ from characterisation import pool, spice  # noqa: E402
 from views.cellspec import ViewError, read_cell  # noqa: E402
 from views.characterise import netlist_for, ngspice_subckt  # noqa: E402
 
-UNTIMED_STYLES = ("dsl", "dsl_load", "cmos2diff", "vref_bias")
+UNTIMED_STYLES = ("dsl", "dsl_load", "cmos2diff", "vref_bias", "vref_trim")
+# vref_trim: pin capacitance only; its standing current per trim code comes from characterisation/vref_trim.py
+# (views/chardata/standing_current.json), measured with VREF loaded as in use, not forced as here
+CAP_ONLY_STYLES = ("vref_trim",)
 VREF_V = 0.80      # DSL operating point (reports/layout.md: DSL cells need Vref >= 0.70 V at typ)
 DSL_HI = 0.40      # a DSL high level for the capacitance bench (about Vref - Vthn)
 RAMP_NS = 0.1
@@ -75,6 +78,9 @@ def cap_deck(spec, sub_text, sub, pins, corner, x):
             if o != x:
                 conn[o], conn[o + "_N"] = "0", f"h_{o}"
                 lines.append(f"Vh_{o} h_{o} 0 {DSL_HI:g}")
+    else:
+        for o in spec.inputs:   # the other CMOS inputs (vref_trim's trim bits) held low
+            conn.setdefault(o, "0")
     missing = [p for p in pins if p not in conn]
     if missing:
         raise ViewError(f"{spec.where()}: netlist pins {missing} not handled by the capacitance bench")
@@ -141,7 +147,7 @@ def measure(items, corners, jobs=None, run_root=None) -> dict:
                 deck, hi = cap_deck(spec, text, sub, pins, c, x)
                 tasks.append(("cap", deck, run_root / cn / spec.name / f"cap_{x}"))
                 meta.append(("cap", spec, cn, x, hi))
-            for k, vec in enumerate(vectors(spec)):
+            for k, vec in enumerate([] if spec.style in CAP_ONLY_STYLES else vectors(spec)):
                 tasks.append(("leak", leak_deck(spec, text, sub, pins, c, vec), run_root / cn / spec.name / f"leak{k}"))
                 meta.append(("leak", spec, cn, vec, None))
     print(f"[untimed] {len(tasks)} ngspice runs for {len(items)} cells x {len(corners)} corners", flush=True)
@@ -177,7 +183,8 @@ def update_chardata(out_dir, results, corners):
         d = json.loads(f.read_text())
         c = spice.CORNERS[cn]
         d["pins"] = m["pins"]
-        d["leakage"] = m["leakage"]
+        if m["leakage"]:
+            d["leakage"] = m["leakage"]
         d["conditions"] = {"process": c.lib, "temperature": c.temp, "voltage": c.vdd}
         d.setdefault("source", {})["pins_leakage"] = (
             f"views/untimed_char.py: ngspice on the Magic C extraction, VREF {VREF_V} V, DSL high {DSL_HI} V")
