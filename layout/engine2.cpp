@@ -257,8 +257,21 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
       if (reg.col_hi == C - 1) shift[reg.col_hi] = std::min(shift[reg.col_hi], -eshift);
     }
     long ah = r.ch + r.cntc;
-    for (auto& reg : row.row.regions) {
-      Box a{X(reg.col_lo) + shift[reg.col_lo] - ah, b.bot, X(reg.col_hi) + shift[reg.col_hi] + ah, b.top};
+    // each Activ strip at its own W (its widest device; place2 never lets devices of different W
+    // share one), inside the band, centred on the contact track where the band allows
+    std::vector<int> reg_of(C + 2, -1);
+    std::vector<std::pair<long, long>> ry;
+    for (size_t g = 0; g < row.row.regions.size(); ++g) {
+      auto& reg = row.row.regions[g];
+      long w = 0;
+      for (auto& it : row.row.items)
+        if (it.col >= reg.col_lo && it.col <= reg.col_hi) {
+          reg_of[it.col] = (int)g;
+          if (it.gate) w = std::max<long>(w, n.devices[it.dev].w_nm);
+        }
+      long y1 = std::clamp(up5(b.node_y - w / 2), b.bot, b.top - w);
+      ry.push_back({y1, y1 + w});
+      Box a{X(reg.col_lo) + shift[reg.col_lo] - ah, y1, X(reg.col_hi) + shift[reg.col_hi] + ah, y1 + w};
       fx.push_back({-1, a, -1, -1});
       cell.rects.push_back({"Activ", a.x1, a.y1, a.x2, a.y2});
     }
@@ -271,12 +284,20 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
         continue;
       }
       long xc = X(it.col) + shift[it.col];
-      for (long y : b.conts) {
+      auto [ay1, ay2] = ry.at(reg_of[it.col]);
+      long clo = std::max(ay1 + r.cntc, r.cont_lo) + r.ch, chi = std::min(ay2 - r.cntc, r.cont_hi) - r.ch;
+      std::vector<long> cs;
+      for (long y : b.conts) if (y >= clo && y <= chi) cs.push_back(y);
+      if (cs.empty()) {
+        if (clo > chi) { at.why = "row " + std::to_string(i) + ": an Activ strip too narrow for a contact"; return at; }
+        cs.push_back(std::clamp(b.node_y, clo, chi));
+      }
+      for (long y : cs) {
         Box cb{xc - r.ch, y - r.ch, xc + r.ch, y + r.ch};
         fx.push_back({-2, cb, net, -1});
         cell.rects.push_back({"Cont", cb.x1, cb.y1, cb.x2, cb.y2, "dcont:" + it.net});
       }
-      long y1 = b.conts.front() - r.ch - r.m1c1, y2 = b.conts.back() + r.ch + r.m1c1;
+      long y1 = cs.front() - r.ch - r.m1c1, y2 = cs.back() + r.ch + r.m1c1;
       y1 = std::min(y1, b.node_y - r.m1h);
       y2 = std::max(y2, b.node_y + r.m1h);
       if (y2 - y1 < r.m1d_h) {  // M1.d: grow away from the nearer rail
@@ -568,11 +589,82 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
   return at;
 }
 
+
+// ---- spreading: extra columns go between Activ regions, so that each region sits under/over the
+// other rows' items of its nets (shorter wires, fewer horizontal runs crossing the cell). Order in
+// every row is kept; per row an isotonic (pool-adjacent-violators) fit of each region's offset to
+// the median of where its nets sit in the other rows, a few passes over the rows.
+static place2::Placement spread(const place2::Placement& z, int C) {
+  place2::Placement p = z;
+  if (C <= z.width) return p;
+  auto is_rail = [](const std::string& s) { return s == "VDD" || s == "VSS"; };
+  for (int pass = 0; pass < 4; ++pass)
+    for (size_t r = 0; r < p.rows.size(); ++r) {
+      auto& row = p.rows[r].row;
+      int m = (int)row.regions.size();
+      if (m == 0) continue;
+      // where each net sits in the other rows
+      std::map<std::string, std::vector<int>> at;
+      for (size_t o = 0; o < p.rows.size(); ++o)
+        if (o != r)
+          for (auto& it : p.rows[o].row.items) if (!is_rail(it.net)) at[it.net].push_back(it.col);
+      std::vector<double> want(m, 0.0);
+      std::vector<int> len(m), gap(m, 0);
+      for (int i = 0; i < m; ++i) {
+        auto& g = row.regions[i];
+        len[i] = g.col_hi - g.col_lo + 1;
+        if (i + 1 < m) gap[i] = row.regions[i + 1].col_lo - g.col_hi - 1;
+        std::vector<double> d;
+        for (auto& it : row.items)
+          if (it.col >= g.col_lo && it.col <= g.col_hi && at.count(it.net))
+            for (int c : at[it.net]) d.push_back(c - (it.col - g.col_lo));
+        std::sort(d.begin(), d.end());
+        want[i] = d.empty() ? g.col_lo : d[d.size() / 2];
+      }
+      // y_i = x_i - prefix_i must be non-decreasing, 0 <= y <= C - width of the packed row
+      std::vector<double> pre(m, 0.0);
+      int packed = 0;
+      for (int i = 0; i < m; ++i) { pre[i] = packed; packed += len[i] + (i + 1 < m ? std::min(gap[i], 0) + 0 : 0); }
+      // keep the original gaps as minimum gaps (touching regions stay touching at least)
+      packed = 0;
+      for (int i = 0; i < m; ++i) { pre[i] = packed; packed += len[i] + (i + 1 < m ? gap[i] : 0); }
+      std::vector<double> val, wt;
+      std::vector<int> cnt;
+      for (int i = 0; i < m; ++i) {
+        val.push_back(want[i] - pre[i]); wt.push_back(1); cnt.push_back(1);
+        while (val.size() > 1 && val[val.size() - 2] > val.back()) {
+          double v = (val[val.size() - 2] * wt[wt.size() - 2] + val.back() * wt.back()) / (wt[wt.size() - 2] + wt.back());
+          double w2 = wt[wt.size() - 2] + wt.back();
+          int c2 = cnt[cnt.size() - 2] + cnt.back();
+          val.pop_back(); wt.pop_back(); cnt.pop_back();
+          val.back() = v; wt.back() = w2; cnt.back() = c2;
+        }
+      }
+      std::vector<int> x(m);
+      int k = 0;
+      int slack = C - packed;
+      for (size_t b = 0; b < val.size(); ++b)
+        for (int j = 0; j < cnt[b]; ++j, ++k) x[k] = (int)pre[k] + std::clamp((int)std::lround(val[b]), 0, slack);
+      for (int i = 1; i < m; ++i) x[i] = std::max(x[i], x[i - 1] + len[i - 1] + gap[i - 1]);
+      // shift items and regions
+      std::vector<int> shift(m);
+      for (int i = 0; i < m; ++i) shift[i] = x[i] - row.regions[i].col_lo;
+      for (auto& it : row.items)
+        for (int i = 0; i < m; ++i)
+          if (it.col >= row.regions[i].col_lo && it.col <= row.regions[i].col_hi) { it.col += shift[i]; break; }
+      for (int i = 0; i < m; ++i) { row.regions[i].col_lo += shift[i]; row.regions[i].col_hi += shift[i]; }
+      row.width = C;
+    }
+  p.width = C;
+  return p;
+}
+
 Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_columns) {
   auto t0 = std::chrono::steady_clock::now();
   Result res;
   R r = numbers();
   unsigned rl = spec.rlimit > 0 ? (unsigned)spec.rlimit : 20000000U;
+  if (std::getenv("IMSLICE_V2_RLIMIT")) rl = (unsigned)std::atol(std::getenv("IMSLICE_V2_RLIMIT"));
   // Row heights: one nMOS row holds up to the whole nMOS region; two rows share it. Devices wider
   // than the row fold into fingers.
   long n_room = r.n_hi - r.n_lo, p_room = std::min(r.p_hi, r.cont_hi + r.cntc) - r.p_lo;
@@ -580,7 +672,7 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
   std::vector<Opt> opts;
   long wmax_dev = 0;
   for (auto& d : n0.devices) if (!d.pmos) wmax_dev = std::max<long>(wmax_dev, d.w_nm);
-  long wp_max = p_room - (r.ppad + r.gatd) - r.trk / 2;
+  long wp_max = p_room - (r.ppad + r.gatd) - (std::getenv("IMSLICE_V2_WPX") ? 0 : r.trk / 2);
   // two nMOS rows first (unfolded, then folded in 2, 3, 4), then one row
   for (int f = 1; f <= 4; ++f) opts.push_back({2, up5((wmax_dev + f - 1) / f)});
   for (int f = 1; f <= 4; ++f) opts.push_back({1, up5((wmax_dev + f - 1) / f)});
@@ -590,18 +682,33 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
   place2::Placement bestp;
   Netlist bestn;
   int tries = 0;
+  // pass 0: options within the v1 single-row greedy width; pass 1 (only when pass 0 found nothing):
+  // wider options too, each still bounded by the greedy placement of its own folded netlist
+  bool beyond = false;
+  for (int pass = 0; pass < 2 && !best.ok; ++pass)
   for (auto& o : opts) {
     if (std::getenv("IMSLICE_V2_ROWS") && std::atoi(std::getenv("IMSLICE_V2_ROWS")) != o.nrows) continue;
+    if (spec.nrows > 0 && spec.nrows != o.nrows) continue;
+    if (std::getenv("IMSLICE_V2_WN") && std::atol(std::getenv("IMSLICE_V2_WN")) != o.wn_max) continue;
     std::vector<int> orig;
     Netlist n = place2::fold(n0, (int)o.wn_max, (int)wp_max, &orig);
     auto g = place2::greedy(n, o.nrows);
-    if (g.width > greedy_v1_columns) continue;  // the v1 greedy bound
+    if (std::getenv("IMSLICE_V2_LOG"))
+      std::fprintf(stderr, "option %d n rows, wn_max %ld, wp_max %ld: greedy %d columns (bound %d)\n", o.nrows, o.wn_max, wp_max, g.width, greedy_v1_columns);
+    if ((g.width > greedy_v1_columns) != (pass == 1)) continue;  // the v1 greedy bound (pass 0), the rest (pass 1)
+    if (best.ok && g.width >= best.columns + best.columns / 4) continue;  // folds that only widen the rows
+    beyond = pass == 1;
     auto z = place2::z3_place(n, g, rl);
+    {  // local search from the solver's (or greedy's) order; never wider
+      auto zi = place2::improve(n, z, 20);
+      if (zi.width <= z.width && zi.wiring < z.wiring) { zi.solver = z.solver + " + local search"; z = zi; }
+    }
     if (best.ok && z.width >= best.columns) continue;
     std::vector<std::pair<bool, long>> rows;
     for (auto& row : z.rows) rows.push_back({row.pmos, row.width_nm});
     auto plans = plan_bands(r, rows);
-    if (plans.empty()) continue;
+    if (plans.empty()) { log << o.nrows << "n rows (wn_max " << o.wn_max << "): no band plan; "; continue; }
+    if (std::getenv("IMSLICE_V2_LOG")) std::fprintf(stderr, "placer %s, %d columns, wiring %d (greedy %d, wiring %d), rlimit %lu, %.1f s\n", z.solver.c_str(), z.width, z.wiring, g.width, g.wiring, z.rlimit, z.seconds);
     if (std::getenv("IMSLICE_V2_LOG"))
       for (auto& row : z.rows) {
         std::fprintf(stderr, "row %s:", row.pmos ? "p" : "n");
@@ -614,13 +721,15 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
     int max_extra = std::max(2, z.width / 4);
     for (int extra = 0; extra <= max_extra && !done; extra += std::max(1, max_extra / 4)) {
       int C = z.width + extra;
+      if (std::getenv("IMSLICE_V2_COLS") && std::atoi(std::getenv("IMSLICE_V2_COLS")) != C) continue;
       if (best.ok && C >= best.columns) break;
+      place2::Placement zs = std::getenv("IMSLICE_V2_NOSPREAD") ? z : spread(z, C);
       for (auto& pb : plans) {
         if (std::getenv("IMSLICE_V2_PLAN") && std::atol(std::getenv("IMSLICE_V2_PLAN")) != pb[0] * 10000 + pb[1]) continue;
         ++tries;
         Attempt a;
         for (int pv : {0, 1, 2, -1}) {  // pin columns fixed first (three variants), then chosen after routing
-          a = attempt(spec, n, z, pb, C, rl, pv);
+          a = attempt(spec, n, zs, pb, C, rl, pv);
           if (a.ok) break;
           log << "(pins " << pv << ": " << a.why << ") ";
         }
@@ -641,7 +750,7 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
   std::ostringstream js;
   js << "{\"cell\": \"" << n0.name << "\", \"engine\": \"v2\", \"nmos\": " << nn << ", \"pmos\": " << np << ", \"fingers\": " << fingers
      << ", \"levels\": " << n0.levels << ", \"rows\": " << bestp.rows.size()
-     << ", \"greedy_columns\": " << greedy_v1_columns << ", \"greedy_wiring\": 0"
+     << ", \"greedy_columns\": " << greedy_v1_columns << ", \"beyond_v1_bound\": " << (beyond ? "true" : "false") << ", \"greedy_wiring\": 0"
      << ", \"placed_columns\": " << bestp.width << ", \"placed_wiring\": " << bestp.wiring << ", \"placer\": \"" << bestp.solver
      << "\", \"place_rlimit\": " << bestp.rlimit << ", \"place_seconds\": " << bestp.seconds
      << ", \"route_status\": \"" << best.status << "\", \"route_cost\": " << best.sol.cost << ", \"route_coupling\": " << best.sol.coupling

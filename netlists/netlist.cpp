@@ -97,6 +97,9 @@ CellSpec read_cell(const std::string& path) {
         throw CellError(where(s, ln) + "engine must be v1 or v2, got '" + w[1] + "'");
     } else if (k == "rlimit") {
       s.rlimit = num(ln, w);
+    } else if (k == "nrows") {  // engine v2: nMOS rows to try (default: two, then one)
+      s.nrows = (int)num(ln, w);
+      if (s.nrows < 1 || s.nrows > 2) throw CellError(where(s, ln) + "nrows must be 1 or 2");
     } else {
       throw CellError(where(s, ln) + "unknown key '" + k + "'");
     }
@@ -117,7 +120,7 @@ CellSpec read_cell(const std::string& path) {
       {"vref_trim", {"inputs", "wn", "wp"}},
       {"dcvs_ff", {"function", "inputs", "outputs", "wn", "wp"}}};
   static const std::set<std::string> ff_optional{"topology", "wrs", "wt", "wxn", "wpre", "wsh", "wdn", "wdp", "wk", "reset", "set", "wns", "wps", "wfoot", "wcn", "wcp", "wbn", "wbp"};
-  static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s", "engine", "rlimit"};
+  static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s", "engine", "rlimit", "nrows"};
   auto it = needs.find(s.style);
   if (it != needs.end()) {
     for (auto& k : it->second) need(k);

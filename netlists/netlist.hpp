@@ -22,6 +22,7 @@ struct CellSpec {
   double wn = 0, wp = 0, budget_s = 20, route_budget_s = 30;
   std::string engine = "v1";
   double rlimit = 0;                   // 0: the engine's default
+  int nrows = 0;                       // v2: nMOS rows (1 or 2); 0: two, then one
   std::map<std::string, int> line_of;  // key -> line number, for error messages
   // dcvs_ff (flipflop.hpp): active-low asynchronous pins, optional sizes wns wps wfoot wcn wcp wbn wbp
   std::string reset, set, topology = "sa";  // dcvs_ff topology: sa (sense amplifier + SR latch) | ms (master-slave)

@@ -36,9 +36,44 @@ Netlist fold(const Netlist& n, int wmax_n, int wmax_p, std::vector<int>* orig) {
   return f;
 }
 
+// A row as columns (as place::realise_row), except that two devices whose W differs by more than
+// 10 nm never share diffusion: each Activ strip is drawn at one W (a narrower device between wider
+// contacts would leave an Activ notch below Act.b, and a narrower contact would shrink the W).
+static bool same_w(const Netlist& n, int a, int b) { return std::abs(n.devices[a].w_nm - n.devices[b].w_nm) <= 10; }
+
+static place::Row realise_w(const Netlist& n, const place::Seq& s, int offset) {
+  place::Row row;
+  int col = offset;
+  std::string prev_right;
+  bool open = false;
+  for (size_t k = 0; k < s.dev.size(); ++k) {
+    auto& d = n.devices[s.dev[k]];
+    std::string l = s.flip[k] ? d.source : d.drain, r = s.flip[k] ? d.drain : d.source;
+    if (open && prev_right == l && same_w(n, s.dev[k - 1], s.dev[k])) {
+      if (place::needs_contact(n, l)) row.items.push_back({col++, false, l});
+    } else {
+      if (open) {  // diffusion break: close the previous strip with its own right contact
+        row.items.push_back({col++, false, prev_right});
+        row.regions.back().col_hi = col - 1;
+      }
+      row.regions.push_back({col, -1});
+      row.items.push_back({col++, false, l});
+    }
+    row.items.push_back({col++, true, d.gate, s.dev[k]});
+    prev_right = r;
+    open = true;
+    if (k + 1 == s.dev.size()) {
+      row.items.push_back({col++, false, r});
+      row.regions.back().col_hi = col - 1;
+    }
+  }
+  row.width = col;
+  return row;
+}
+
 static int row_width(const Netlist& n, const std::vector<int>& devs) {
   if (devs.empty()) return 0;
-  return place::realise_row(n, place::greedy_row(n, devs), 0).width;
+  return realise_w(n, place::greedy_row(n, devs), 0).width;
 }
 
 // nets (not rails) touched by both sides of a split
@@ -111,7 +146,7 @@ static int wiring(const Placement& p) {
 static void finish(const Netlist& n, Placement& p) {
   p.width = 0;
   for (auto& r : p.rows) {
-    r.row = place::realise_row(n, r.seq, 0);
+    r.row = realise_w(n, r.seq, 0);
     r.width_nm = 0;
     for (int d : r.devs) r.width_nm = std::max(r.width_nm, n.devices[d].w_nm);
     p.width = std::max(p.width, r.row.width);
@@ -239,6 +274,42 @@ Placement z3_place(const Netlist& n, const Placement& bound, unsigned long rlimi
   for (unsigned k = 0; k < st.size(); ++k)
     if (st.key(k) == "rlimit count") p.rlimit = (unsigned long)(st.is_uint(k) ? st.uint_value(k) : st.double_value(k));
   p.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return p;
+}
+
+// Deterministic local search after the solver: move one device to another slot of its row (both
+// orientations), keep the move when the widest row does not grow and the net spans shrink; sweeps
+// until no move helps or `max_sweeps` is reached. Counts moves, never time.
+Placement improve(const Netlist& n, const Placement& start, int max_sweeps) {
+  Placement p = start;
+  finish(n, p);
+  auto score = [&](const Placement& q) { return (long)q.width * 100000 + q.wiring; };
+  long best = score(p);
+  for (int sweep = 0; sweep < max_sweeps; ++sweep) {
+    bool better = false;
+    for (size_t r = 0; r < p.rows.size(); ++r) {
+      int m = (int)p.rows[r].seq.dev.size();
+      for (int i = 0; i < m; ++i)
+        for (int j = 0; j < m; ++j)
+          for (int f = 0; f < 2; ++f) {
+            if (i == j && f == 0) continue;
+            Placement q = p;
+            auto& s = q.rows[r].seq;
+            int d = s.dev[i];
+            bool fl = s.flip[i] ^ (f == 1);
+            s.dev.erase(s.dev.begin() + i);
+            s.flip.erase(s.flip.begin() + i);
+            s.dev.insert(s.dev.begin() + j, d);
+            s.flip.insert(s.flip.begin() + j, fl);
+            q.rows[r].row = realise_w(n, s, 0);
+            if (q.rows[r].row.width > p.width) continue;
+            finish(n, q);
+            long sc = score(q);
+            if (sc < best && check(n, q).empty()) { best = sc; p = q; better = true; }
+          }
+    }
+    if (!better) break;
+  }
   return p;
 }
 

@@ -36,6 +36,7 @@ struct Placement {
 // with the greedy width as bound (never wider), within `rlimit` resource units.
 Placement greedy(const netlist::Netlist& n, int n_rows_n);
 Placement z3_place(const netlist::Netlist& n, const Placement& bound, unsigned long rlimit);
+Placement improve(const netlist::Netlist& n, const Placement& start, int max_sweeps);
 std::string check(const netlist::Netlist& n, const Placement& p);  // "" when every device sits once, between its nets
 
 }  // namespace imslice::place2

@@ -35,6 +35,7 @@ Solution maze(const Problem& p, int max_rounds) {
   auto is_cut = [&](int i) { return !p.edges[i].wire; };
   double pres = 0.5;
   int best_over = 1 << 30, best_round = 0;
+  const int patience = std::getenv("IMSLICE_MAZE_PATIENCE") ? std::atoi(std::getenv("IMSLICE_MAZE_PATIENCE")) : 60;
   const double hist_step = std::getenv("IMSLICE_MAZE_HIST") ? std::atof(std::getenv("IMSLICE_MAZE_HIST")) : 1.0;
   std::vector<std::vector<char>> pin_trees(p.pins.size());
   for (int round = 1; round <= max_rounds; ++round) {
@@ -256,13 +257,15 @@ Solution maze(const Problem& p, int max_rounds) {
         for (int a : node_users[v]) for (int b : node_users[w]) if (a != b) bad = true;
       if (bad) { ++over; hist[v] += hist_step; }
     }
-    if (std::getenv("IMSLICE_MAZE_OVER") && round == max_rounds) {
+    bool last = round == max_rounds || (over > 0 && round - std::min(best_round, round) > patience && over >= best_over);
+    if (std::getenv("IMSLICE_MAZE_OVER") && last) {
       for (int v = 0; v < p.n_nodes; ++v) {
         std::string who;
         for (int a : node_users[v]) who += p.nets[a] + " ";
         bool bad = node_users[v].size() > 1;
         for (int w : confl[v]) for (int a : node_users[v]) for (int b : node_users[w]) if (a != b) bad = true;
-        if (bad) fprintf(stderr, "over: node %d users %s\n", v, who.c_str());
+        int K = 13, C = p.n_nodes / 3 / K;
+        if (bad) fprintf(stderr, "over: node %d L%d trk %d col %d users %s\n", v, v / (K * C), (v / C) % K, v % C, who.c_str());
       }
     }
     if (over == 0) {
@@ -273,7 +276,7 @@ Solution maze(const Problem& p, int max_rounds) {
     pres = std::min(pres * 1.6, 1000.0);
     // stop early when the overuse has not fallen for 60 rounds (deterministic: counts rounds)
     if (over < best_over) { best_over = over; best_round = round; }
-    if (round - best_round > 60) break;
+    if (round - best_round > patience) break;
     out.status = "maze: " + std::to_string(over) + " nodes still overused";
   }
   out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
