@@ -699,11 +699,15 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
     if (best.ok && g.width >= best.columns + best.columns / 4) continue;  // folds that only widen the rows
     beyond = pass == 1;
     auto z = place2::z3_place(n, g, rl);
-    {  // local search from the solver's (or greedy's) order; never wider
+    // candidates: the solver's placement packed to the left, then (if it routes nowhere) the
+    // local search's, whose extra columns are spread between the Activ strips
+    std::vector<place2::Placement> cands{z};
+    {
       auto zi = place2::improve(n, z, 20);
-      if (zi.width <= z.width && zi.wiring < z.wiring) { zi.solver = z.solver + " + local search"; z = zi; }
+      if (zi.width <= z.width && zi.wiring < z.wiring) { zi.solver = z.solver + " + local search"; cands.push_back(zi); }
+      else { cands.push_back(z); cands.back().solver = z.solver + " (spread)"; }
     }
-    if (best.ok && z.width >= best.columns) continue;
+    if (best.ok && std::min(z.width, cands[1].width) >= best.columns) continue;
     std::vector<std::pair<bool, long>> rows;
     for (auto& row : z.rows) rows.push_back({row.pmos, row.width_nm});
     auto plans = plan_bands(r, rows);
@@ -718,12 +722,16 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
     log << o.nrows << "n rows: " << plans.size() << " plans; ";
     bool done = false;
     // routing columns past the placement: up to 2 for small cells, a quarter more for large ones
-    int max_extra = std::max(2, z.width / 4);
+    int w0 = std::min(z.width, cands[1].width);
+    int max_extra = std::max(2, w0 / 4);
     for (int extra = 0; extra <= max_extra && !done; extra += std::max(1, max_extra / 4)) {
-      int C = z.width + extra;
+      int C = w0 + extra;
       if (std::getenv("IMSLICE_V2_COLS") && std::atoi(std::getenv("IMSLICE_V2_COLS")) != C) continue;
       if (best.ok && C >= best.columns) break;
-      place2::Placement zs = std::getenv("IMSLICE_V2_NOSPREAD") ? z : spread(z, C);
+      for (int ci = 0; ci < 2 && !done; ++ci) {
+      if (ci == 0 && C < z.width) continue;
+      if (ci == 1 && C == z.width && cands[1].wiring == z.wiring) continue;  // nothing new to try
+      place2::Placement zs = ci == 0 ? z : spread(cands[1], C);
       for (auto& pb : plans) {
         if (std::getenv("IMSLICE_V2_PLAN") && std::atol(std::getenv("IMSLICE_V2_PLAN")) != pb[0] * 10000 + pb[1]) continue;
         ++tries;
@@ -736,7 +744,8 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
         log << C << " cols [";
         for (long b : pb) log << b << " ";
         log << "] " << a.sol.seconds << "s "  << (a.ok ? "routed" : a.why) << "; ";
-        if (a.ok) { best = a; bestp = z; bestn = n; done = true; break; }
+        if (a.ok) { best = a; bestp = zs; bestp.solver = cands[ci].solver; bestp.seconds = z.seconds; bestn = n; done = true; break; }
+      }
       }
     }
   }
