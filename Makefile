@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try ff-cells ff-signoff
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -34,9 +34,20 @@ build: setup ## compile the C++ generator (build/bin/imslice) and its unit tests
 	cmake -S . -B $(BUILD) -DZ3_ROOT=$$Z3_ROOT -DCMAKE_BUILD_TYPE=Release >/dev/null && \
 	cmake --build $(BUILD) -j $(JOBS)
 
-cells: build ## generate every cell's layout, CDL and PNG into build/cells (progress per cell)
+cells: build ## generate every cell's layout, CDL and PNG into build/cells (progress per cell), flip-flops into build/fflib
 	@if [ -f layout/build_cells.py ]; then $(PY) layout/build_cells.py --out $(BUILD)/cells; \
 	else echo "[cells] no cell generator yet"; fi
+	$(MAKE) --no-print-directory ff-cells
+
+# flip-flops whose description says `engine v2` (cells/seq), with the tap and end caps for their
+# wrappers and mirrored array, then their block LEF (views/lib/imslice_ff.lef)
+FF_LAYOUT := $(shell grep -l '^engine *v2' cells/seq/*.cell 2>/dev/null)
+ff-cells: build ## flip-flop layouts (cells/seq with `engine v2`) -> build/fflib, LEF -> build/fflib/imslice_ff.lef
+	$(PY) layout/build_cells.py --cells cells/seq --only $(basename $(notdir $(FF_LAYOUT))) --also cells/tap.cell cells/endcap_left.cell cells/endcap_right.cell --out $(BUILD)/fflib
+	$(PY) views/lef_ff.py --cells $(BUILD)/fflib --out $(BUILD)/fflib/imslice_ff.lef
+
+ff-signoff: ff-cells ## kit DRC, Magic DRC and kit LVS of every laid-out flip-flop (between taps) and their mirrored array
+	$(PY) layout/signoff_cells.py --out $(CURDIR)/$(BUILD)/fflib --jobs $(JOBS)
 
 build-views: cells ## LEF, Verilog and Liberty of every cell into build/views (views/lib holds the committed copy)
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out $(BUILD)/views --physical-data

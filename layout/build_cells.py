@@ -30,11 +30,12 @@ def cdl_body(cdl_text):
     return pins, devs
 
 
-def build(cells_dir, out, only=None, png=True):
+def build(cells_dir, out, only=None, png=True, also=()):
     out.mkdir(parents=True, exist_ok=True)
     files = sorted(Path(cells_dir).glob("*.cell"))
     if only:
         files = [f for f in files if f.stem in only]
+    files += [Path(f) for f in also]
     n = len(files)
     results = {}
     for i, f in enumerate(files, 1):
@@ -183,10 +184,11 @@ def main():
     ap.add_argument("--cells", default=str(ROOT / "cells"))
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--no-png", action="store_true")
+    ap.add_argument("--also", nargs="*", default=[], help="more .cell files (e.g. the tap and end caps beside cells/seq)")
     a = ap.parse_args()
     out = Path(a.out)
     t0 = time.time()
-    res = build(a.cells, out, a.only, not a.no_png)
+    res = build(a.cells, out, a.only, not a.no_png, a.also)
     logic = sorted(k for k, v in res.items() if "nmos" in v)
     if "tap" in res:
         for nm in logic:

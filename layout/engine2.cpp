@@ -685,6 +685,7 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
   // pass 0: options within the v1 single-row greedy width; pass 1 (only when pass 0 found nothing):
   // wider options too, each still bounded by the greedy placement of its own folded netlist
   bool beyond = false;
+  int bestg = 0;
   for (int pass = 0; pass < 2 && !best.ok; ++pass)
   for (auto& o : opts) {
     if (std::getenv("IMSLICE_V2_ROWS") && std::atoi(std::getenv("IMSLICE_V2_ROWS")) != o.nrows) continue;
@@ -744,7 +745,7 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
         log << C << " cols [";
         for (long b : pb) log << b << " ";
         log << "] " << a.sol.seconds << "s "  << (a.ok ? "routed" : a.why) << "; ";
-        if (a.ok) { best = a; bestp = zs; bestp.solver = cands[ci].solver; bestp.seconds = z.seconds; bestn = n; done = true; break; }
+        if (a.ok) { best = a; bestp = zs; bestp.solver = cands[ci].solver; bestp.seconds = z.seconds; bestn = n; bestg = g.width; done = true; break; }
       }
       }
     }
@@ -759,7 +760,10 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
   std::ostringstream js;
   js << "{\"cell\": \"" << n0.name << "\", \"engine\": \"v2\", \"nmos\": " << nn << ", \"pmos\": " << np << ", \"fingers\": " << fingers
      << ", \"levels\": " << n0.levels << ", \"rows\": " << bestp.rows.size()
-     << ", \"greedy_columns\": " << greedy_v1_columns << ", \"beyond_v1_bound\": " << (beyond ? "true" : "false") << ", \"greedy_wiring\": 0"
+     // the bound: the v1 single-row greedy width; beyond it (rows of several W, which v1 draws at one
+     // W and so cannot lay out as they are), the greedy width of the netlist as placed (folded)
+     << ", \"greedy_columns\": " << (beyond ? bestg : greedy_v1_columns) << ", \"greedy_v1_columns\": " << greedy_v1_columns
+     << ", \"beyond_v1_bound\": " << (beyond ? "true" : "false") << ", \"greedy_wiring\": 0"
      << ", \"placed_columns\": " << bestp.width << ", \"placed_wiring\": " << bestp.wiring << ", \"placer\": \"" << bestp.solver
      << "\", \"place_rlimit\": " << bestp.rlimit << ", \"place_seconds\": " << bestp.seconds
      << ", \"route_status\": \"" << best.status << "\", \"route_cost\": " << best.sol.cost << ", \"route_coupling\": " << best.sol.coupling
