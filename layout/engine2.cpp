@@ -745,7 +745,7 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
         log << C << " cols [";
         for (long b : pb) log << b << " ";
         log << "] " << a.sol.seconds << "s "  << (a.ok ? "routed" : a.why) << "; ";
-        if (a.ok) { best = a; bestp = zs; bestp.solver = cands[ci].solver; bestp.seconds = z.seconds; bestn = n; bestg = g.width; done = true; break; }
+        if (a.ok) { best = a; bestp = cands[ci]; bestp.solver = cands[ci].solver; bestp.seconds = z.seconds; bestn = n; bestg = g.width; done = true; break; }
       }
       }
     }

@@ -1,0 +1,133 @@
+"""Flip-flop layouts (issue 10) by engine v2: every cells/seq/*.cell that says `engine v2` is built as
+`make ff-cells` builds it, then signed off between taps (kit DRC --no_density, Magic full DRC, kit
+LVS), in a two-row mirrored array (DRC, flat LVS) and next to empty sites with taps at any column
+offset (DRC). Also: the placement is never wider than the greedy placement of the same (folded)
+netlist, a rebuild gives the same GDS, the LEF has every pin, and planted faults are caught by name:
+an Activ strip drawn taller than its devices' W fails LVS; a flip-flop pin missing from the GDS stops
+the LEF writer."""
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+from layout import build_cells  # noqa: E402
+from layout import write_gds as wg  # noqa: E402
+from signoff import common as so  # noqa: E402
+from views import lef_ff  # noqa: E402
+from test_engine2 import _offset_array  # noqa: E402
+
+PY = sys.executable
+FF = [f.stem for f in lef_ff.laid_out()]
+SUPPORT = [ROOT / f"cells/{c}.cell" for c in ("tap", "endcap_left", "endcap_right")]
+
+
+def _build(out):
+    return subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--cells", str(ROOT / "cells/seq"), "--only", *FF,
+                           "--also", *map(str, SUPPORT), "--out", str(out), "--no-png"], capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("fflib")
+    r = _build(out)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def signoff(built):
+    r = subprocess.run([PY, str(ROOT / "layout/signoff_cells.py"), "--out", str(built), "--jobs", "2"],
+                       capture_output=True, text=True)
+    print(r.stdout)
+    return json.loads((built / "signoff.json").read_text())
+
+
+def test_the_flip_flops_asked_for_are_laid_out():
+    assert {"dff_r", "sdff"} <= set(FF), FF
+
+
+@pytest.mark.parametrize("target", [f"{c}_tt" for c in FF] + ["array", "array_flat"])
+def test_ff_signoff_clean(signoff, target):
+    r = signoff[target]
+    assert r["drc"] == {}, f"kit DRC: {r['drc']}"
+    assert r["magic"] == 0, f"Magic full DRC: {r['magic']} errors"
+    if target != "array":
+        assert r["lvs"] is True, "kit LVS does not match the CDL"
+
+
+def test_ffs_next_to_empty_sites_and_offset_taps(built, tmp_path):
+    gds = _offset_array(built, tmp_path, ["dff_r", "sdff"])
+    res = so.drc(gds, "offset_array", tmp_path / "drc")
+    assert res.passed and res.details == {}, res.line()
+
+
+def _placed_wider(summary):
+    return [k for k, v in summary.items() if "nmos" in v and v["placed_columns"] > v["greedy_columns"]]
+
+
+def test_placement_never_wider_than_greedy(built):
+    s = json.loads((built / "summary.json").read_text())
+    assert all(s[c]["engine"] == "v2" for c in FF)
+    assert _placed_wider(s) == []
+    assert _placed_wider({"c": {"nmos": 9, "placed_columns": 41, "greedy_columns": 40}}) == ["c"]
+
+
+def test_rebuild_is_deterministic(built, tmp_path):
+    r = _build(tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert [c for c in FF if (tmp_path / f"{c}.gds").read_bytes() != (built / f"{c}.gds").read_bytes()] == []
+
+
+def test_lef_has_every_pin(built, tmp_path):
+    out = tmp_path / "ff.lef"
+    assert lef_ff.main(["--cells", str(built), "--out", str(out)]) == 0
+    text = out.read_text()
+    for f in lef_ff.laid_out():
+        spec = lef_ff.ff_spec(f)
+        body = text.split(f"MACRO {spec.name}\n")[1].split(f"END {spec.name}\n")[0]
+        pins = set(re.findall(r"^  PIN (\S+)", body, re.M))
+        assert pins == set(spec.input_pins + spec.outputs + ["VDD", "VSS"]), (spec.name, pins)
+
+
+def test_fault_lef_pin_missing_is_named(built, tmp_path, capsys):
+    """Planted fault: dff_r's CLK label removed from its GDS; the LEF writer stops naming the pin."""
+    import klayout.db as db
+    for c in FF:
+        ly = db.Layout()
+        ly.read(str(built / f"{c}.gds"))
+        if c == "dff_r":
+            for li in ly.layer_indexes():
+                for sh in list(ly.top_cell().shapes(li).each()):
+                    if sh.is_text() and sh.text.string == "CLK":
+                        ly.top_cell().shapes(li).erase(sh)
+        ly.write(str(tmp_path / f"{c}.gds"))
+    assert lef_ff.main(["--cells", str(tmp_path), "--out", str(tmp_path / "ff.lef")]) == 1
+    assert "pins CLK have no labelled shape" in capsys.readouterr().err
+
+
+def test_fault_activ_taller_than_w_fails_lvs(built, tmp_path):
+    """Planted fault: the narrowest Activ strip of dff_r drawn as tall as the widest: W mismatch."""
+    cell = "dff_r"
+    for f in ("tap.gds", f"{cell}.cdl"):
+        (tmp_path / f).write_bytes((built / f).read_bytes())
+    lines = (built / f"{cell}.rects").read_text().splitlines()
+    act = [(i, l.split()) for i, l in enumerate(lines) if l.startswith("R Activ ")]
+    h = lambda w: int(w[5]) - int(w[3])  # noqa: E731  (R Activ x1 y1 x2 y2)
+    i, w = min(act, key=lambda t: h(t[1]))
+    tall = max(h(x) for _, x in act)
+    assert h(w) < tall
+    w[5] = str(int(w[3]) + tall)
+    lines[i] = " ".join(w)
+    (tmp_path / f"{cell}.rects").write_text("\n".join(lines) + "\n")
+    ly = wg.new_layout()
+    wg.read_rects(tmp_path / f"{cell}.rects", ly)
+    wg.save(ly, tmp_path / f"{cell}.gds")
+    build_cells.wrapper(tmp_path, cell)
+    res = so.lvs(tmp_path / f"{cell}_tt.gds", f"{cell}_tt", tmp_path / f"{cell}_tt.cdl", tmp_path / "lvs")
+    assert not res.passed and "netlists don't match" in res.reason, res.reason
