@@ -156,8 +156,8 @@ ff-char: build ## flip-flop Liberty (typ, slow) and Verilog from ngspice -> view
 	$(PY) -m views.liberty_ff --corner slow --out views/lib/imslice_ff_slow.lib
 	$(PY) -m views.verilog_ff --out views/lib/imslice_ff.v
 
-ff-layout-try: build ## try the layout engine on every flip-flop; the outcome (or exact failure) -> reports/flipflops_layout.md
-	$(PY) layout/try_flipflops.py
+ff-layout-try: ff-signoff ## flip-flop layouts signed off -> reports/flipflops_layout.md (columns, area, solver, verdicts)
+	$(PY) layout/ff_report.py
 
 scanreg: build ## 4-bit scan register (4 x sdff) beside 4 x sg13g2_sdfbbp_1: pattern and max shift frequency -> reports/scanreg.md
 	$(PY) -m demonstrators.scanreg --jobs $(JOBS)

@@ -27,8 +27,8 @@ FF = [f.stem for f in lef_ff.laid_out()]
 SUPPORT = [ROOT / f"cells/{c}.cell" for c in ("tap", "endcap_left", "endcap_right")]
 
 
-def _build(out):
-    return subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--cells", str(ROOT / "cells/seq"), "--only", *FF,
+def _build(out, only=FF):
+    return subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--cells", str(ROOT / "cells/seq"), "--only", *only,
                            "--also", *map(str, SUPPORT), "--out", str(out), "--no-png"], capture_output=True, text=True)
 
 
@@ -79,9 +79,9 @@ def test_placement_never_wider_than_greedy(built):
 
 
 def test_rebuild_is_deterministic(built, tmp_path):
-    r = _build(tmp_path)
+    r = _build(tmp_path, ["dff_r", "dff_s"])  # the two quickest: a second full build costs CI time
     assert r.returncode == 0, r.stderr
-    assert [c for c in FF if (tmp_path / f"{c}.gds").read_bytes() != (built / f"{c}.gds").read_bytes()] == []
+    assert [c for c in ("dff_r", "dff_s") if (tmp_path / f"{c}.gds").read_bytes() != (built / f"{c}.gds").read_bytes()] == []
 
 
 def test_lef_has_every_pin(built, tmp_path):

@@ -1,12 +1,18 @@
-# Flip-flop layouts with the current engine
+# Flip-flop layouts (engine v2)
 
-Written by `python layout/try_flipflops.py` (`build/bin/imslice_cell` on each `cells/seq/*.cell`). The engine places one nMOS row and one pMOS row of a single W each and routes Metal1/Metal2 on the tracks between them; a flip-flop of 27-35 devices with several widths is beyond it (multi-row placement and folded devices are being added on another branch). Area targets: dff_r <= 52.62 um2, sdff <= 63.5 um2.
+Written by `make ff-signoff` and `python layout/ff_report.py` from `build/fflib` (`make ff-cells`: every `cells/seq/*.cell` with `engine v2`). Cell height 5.04 um, columns of 0.48 um. Sign-off of each cell between two taps: kit `run_drc.py --no_density`, Magic `drc(full)`, kit LVS (`--run_mode=deep`) against the netlist stage's CDL. One nMOS row under one pMOS row (`nrows 1`): with two nMOS rows the 5.04 um slice leaves too few horizontal tracks and the maze router ends with 30-70 overused nodes. Devices of different W never share diffusion (each Activ strip is drawn at its own W); pMOS wider than the row (1.0 um) fold into two fingers.
 
-| cell | outcome | single-row width tried (columns of 0.48 um) | area at that width (um2, 5.04 um high) |
-|---|---|---|---|
-| dff_r | FAILED: routing failed (unsat) at widths 32..36 on tracks 4..9 (placement: z3 budget hit -> greedy) | 32 (tried up to 36) | 77.41 (had it routed) |
-| dff_rs | FAILED: routing failed (unsat) at widths 37..41 on tracks 4..9 (placement: z3 budget hit -> greedy) | 37 (tried up to 41) | 89.51 (had it routed) |
-| dff_s | FAILED: routing failed (unsat) at widths 32..36 on tracks 4..9 (placement: z3 budget hit -> greedy) | 32 (tried up to 36) | 77.41 (had it routed) |
-| edff | FAILED: routing failed (unsat) at widths 36..40 on tracks 4..9 (placement: z3 budget hit -> greedy) | 36 (tried up to 40) | 87.09 (had it routed) |
-| sdff | FAILED: routing failed (unsat) at widths 36..40 on tracks 4..9 (placement: z3 budget hit -> greedy) | 36 (tried up to 40) | 87.09 (had it routed) |
-| sdff_rs | FAILED: routing failed (unsat) at widths 45..49 on tracks 4..9 (placement: z3 budget hit -> greedy) | 45 (tried up to 49) | 108.86 (had it routed) |
+| flip-flop | devices (fingers) | columns | area um2 | target um2 | placed columns (greedy bound) | placer | z3 rlimit used | solver s | kit DRC | Magic DRC | kit LVS |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dff_r | 27 (29) | 37 | 89.51 | 52.62 (**missed**, 1.70x) | 37 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.7 | 0 | 0 | match |
+| dff_rs | 31 (33) | 42 | 101.61 |  | 42 (45) | z3 rlimit hit -> greedy + local search | 2000034 | 1.8 | 0 | 0 | match |
+| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.6 | 0 | 0 | match |
+| edff | 28 (30) | 42 | 101.61 |  | 42 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 2.9 | 0 | 0 | match |
+| sdff | 28 (30) | 48 | 116.12 | 63.5 (**missed**, 1.83x) | 48 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 21.7 | 0 | 0 | match |
+| sdff_rs | | not laid out | |  | | | | | engine v2 finds no routed layout yet (being tried) | | |
+| array (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | - |
+| array_flat (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | match |
+
+Columns = placed columns + routing columns the maze router needed (spread between the Activ strips). The greedy bound is the greedy Euler placement of the netlist as placed (folded, no diffusion shared across W); the v1 single-row greedy width is smaller because v1 draws every device of a row at one W, which these flip-flops (0.30 to 1.00 um) do not allow. z3 reaches its rlimit on every flip-flop; the greedy order then goes through a deterministic local search (moves counted, never timed).
+
+Where we lose: at 5.04 um height with one nMOS and one pMOS row the flip-flops are 1.7x (dff_r) and 1.8x (sdff) the area targets of issue 10 (about 21 and 26 columns); the targets stay on the list of figures not yet met.
