@@ -5,11 +5,11 @@ Written by `make ff-signoff` and `python layout/ff_report.py` from `build/fflib`
 | flip-flop | devices (fingers) | columns | area um2 | target um2 | placed columns (greedy bound) | placer | z3 rlimit used | solver s | kit DRC | Magic DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | dff_r | 27 (29) | 37 | 89.51 | 52.62 (**missed**, 1.70x) | 37 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.7 | 0 | 0 | match |
-| dff_rs | 31 (33) | 42 | 101.61 |  | 42 (45) | z3 rlimit hit -> greedy + local search | 2000034 | 1.8 | 0 | 0 | match |
-| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.6 | 0 | 0 | match |
-| edff | 28 (30) | 42 | 101.61 |  | 42 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 2.9 | 0 | 0 | match |
-| sdff | 28 (30) | 48 | 116.12 | 63.5 (**missed**, 1.83x) | 48 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 21.7 | 0 | 0 | match |
-| sdff_rs | | not laid out | |  | | | | | engine v2 finds no routed layout yet (being tried) | | |
+| dff_rs | 31 (33) | 42 | 101.61 |  | 42 (45) | z3 rlimit hit -> greedy + local search | 2000034 | 2.5 | 0 | 0 | match |
+| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.7 | 0 | 0 | match |
+| edff | 28 (30) | 42 | 101.61 |  | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 3.0 | 0 | 0 | match |
+| sdff | 28 (30) | 48 | 116.12 | 63.5 (**missed**, 1.83x) | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 21.7 | 0 | 0 | match |
+| sdff_rs | | not laid out | |  | | | | | no `engine v2` in its description | | |
 | array (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | - |
 | array_flat (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | match |
 
