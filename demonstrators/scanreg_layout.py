@@ -76,6 +76,14 @@ def port_name(row, pin):
     raise LayoutError(f"sdff pin {pin} has no place in the scan register")
 
 
+def clash(drawn, layer, box, net, space):
+    """The first (layer, box, net) of `drawn` on `layer`, of another net, closer than `space` to box."""
+    for (l2, b2, n2) in drawn:
+        if l2 == layer and n2 != net and box.enlarged(space - 1, space - 1).overlaps(b2):
+            return (l2, b2, n2)
+    return None
+
+
 def build(lib: Path, out: Path):
     out.mkdir(parents=True, exist_ok=True)
     H = nm(tech.template("slice.height"))
@@ -127,9 +135,9 @@ def build(lib: Path, out: Path):
     space = nm(tech.rule("Mn.b"))
 
     def put(layer, box, net):
-        for (l2, b2, n2) in drawn:
-            if l2 == layer and n2 != net and box.enlarged(space - 1, space - 1).overlaps(b2):
-                raise LayoutError(f"{layer} of {net} at {box} comes within {layer} spacing of {n2} at {b2}")
+        hit = clash(drawn, layer, box, net, space)
+        if hit:
+            raise LayoutError(f"{layer} of {net} at {box} comes within {layer} spacing of {hit[2]} at {hit[1]}")
         drawn.append((layer, box, net))
 
     def via(layer, x, y, net):

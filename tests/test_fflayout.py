@@ -131,3 +131,54 @@ def test_fault_activ_taller_than_w_fails_lvs(built, tmp_path):
     build_cells.wrapper(tmp_path, cell)
     res = so.lvs(tmp_path / f"{cell}_tt.gds", f"{cell}_tt", tmp_path / f"{cell}_tt.cdl", tmp_path / "lvs")
     assert not res.passed and "netlists don't match" in res.reason, res.reason
+
+
+# ---- the 4-bit scan register slice (four sdff, mirrored rows) -----------------------------------
+from demonstrators import scanreg_layout as srl  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def scanreg(built, tmp_path_factory):
+    out = tmp_path_factory.mktemp("scanreg")
+    info = srl.build(built, out)
+    return out, info
+
+
+def test_scanreg_signoff_clean(scanreg):
+    out, info = scanreg
+    gds, cdl = out / f"{srl.NAME}.gds", out / f"{srl.NAME}.cdl"
+    drc = so.drc(gds, srl.NAME, out / "drc")
+    assert drc.passed and drc.details == {}, drc.line()
+    mag = so.magic_drc(gds, srl.NAME, out / "magic")
+    assert mag.passed and mag.count == 0, mag.line()
+    lvs = so.lvs(gds, srl.NAME, cdl, out / "lvs")
+    assert lvs.passed, lvs.reason
+    assert info["height_um"] == pytest.approx(4 * 5.04)
+
+
+def test_scanreg_fault_chain_via_removed_fails_lvs(scanreg, tmp_path):
+    """Planted fault: one Via3 of row 1 (the highest: a chain or clock via stack) removed: LVS fails."""
+    import klayout.db as db
+    out, _ = scanreg
+    ly = db.Layout()
+    ly.read(str(out / f"{srl.NAME}.gds"))
+    top = ly.cell(srl.NAME)
+    via3 = ly.layer(49, 0)
+    shapes = sorted((s for s in top.shapes(via3).each()), key=lambda s: (s.box.bottom, s.box.left))
+    # the Via3 of row 1's chain pins (5.04 <= y < 10.08) that ends the Q1 path at row 2: the highest one
+    row1 = [s for s in shapes if 5040 <= s.box.center().y < 10080]
+    victim = max(row1, key=lambda s: s.box.center().y)
+    top.shapes(via3).erase(victim)
+    ly.write(str(tmp_path / f"{srl.NAME}.gds"))
+    r = so.lvs(tmp_path / f"{srl.NAME}.gds", srl.NAME, out / f"{srl.NAME}.cdl", tmp_path / "lvs")
+    assert not r.passed and "netlists don't match" in r.reason, r.reason
+
+
+def test_scanreg_wire_check_names_a_clash():
+    """The spacing check of the block wiring: another net 0.10 um away clashes, the same net or 0.21 um do not."""
+    import klayout.db as db
+    drawn = [("Metal4", db.Box(0, 0, 200, 1000), "Q0")]
+    assert srl.clash(drawn, "Metal4", db.Box(300, 0, 500, 1000), "SE", 210)[2] == "Q0"
+    assert srl.clash(drawn, "Metal4", db.Box(300, 0, 500, 1000), "Q0", 210) is None
+    assert srl.clash(drawn, "Metal4", db.Box(410, 0, 610, 1000), "SE", 210) is None
+    assert srl.clash(drawn, "Metal3", db.Box(300, 0, 500, 1000), "SE", 210) is None
