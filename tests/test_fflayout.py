@@ -182,3 +182,21 @@ def test_scanreg_wire_check_names_a_clash():
     assert srl.clash(drawn, "Metal4", db.Box(300, 0, 500, 1000), "Q0", 210) is None
     assert srl.clash(drawn, "Metal4", db.Box(410, 0, 610, 1000), "SE", 210) is None
     assert srl.clash(drawn, "Metal3", db.Box(300, 0, 500, 1000), "SE", 210) is None
+
+
+def test_scanreg_extracted_shifts_at_committed_period(scanreg):
+    """The extracted block shifts and loads the pattern at the committed shortest period (typ); a wrong
+    expectation of the parallel load (planted) is caught by name."""
+    from characterisation import spice
+    from demonstrators import scanreg as sr
+    from demonstrators import scanreg_extracted as sre
+    from extraction import pex
+    out, _ = scanreg
+    ext = pex.extract(out / f"{srl.NAME}.gds", srl.NAME, "magic", "C", out=out / "ext.spice", run_dir=out / "pexrun")
+    ports = pex.subckt_pins(ext.read_text(), srl.NAME)
+    tmin = json.loads((ROOT / "reports/scanreg_extracted.json").read_text())["typ"]["tmin_s"]
+    shift, par = sr.read_pattern()
+    ok, bad = sre.shift_ok(ext, ports, spice.CORNERS["typ"], tmin, shift, par)
+    assert ok, bad
+    ok, bad = sre.shift_ok(ext, ports, spice.CORNERS["typ"], 2e-9, shift, par, want_par=[1 - b for b in par])
+    assert not ok and all("parallel load" in b for b in bad) and len(bad) == len(par), bad
