@@ -18,6 +18,9 @@ from views import lef_ff  # noqa: E402
 HEIGHT_UM = 5.04
 COLUMN_UM = 0.48
 TARGET_UM2 = {"dff_r": 52.62, "sdff": 63.50}
+# flip-flops tried and not laid out, and why (measured by hand with IMSLICE_V2_LOG=1; see the report)
+WHY = {"sdff_rs": "tried with `engine v2`, `nrows 1`: 35 devices, one-row greedy 54-91 columns; no routed layout "
+                  "after 15 min of attempts (stopped), so it stays out of the library"}
 
 
 def verdict(s):
@@ -39,7 +42,7 @@ def main():
     so = json.loads((d / "signoff.json").read_text()) if (d / "signoff.json").is_file() else {}
     laid = [f.stem for f in lef_ff.laid_out()]
     allff = sorted(f.stem for f in (ROOT / "cells/seq").glob("*.cell"))
-    why = dict(x.split("=", 1) for x in a.why)
+    why = dict(WHY, **dict(x.split("=", 1) for x in a.why))
     t = ["# Flip-flop layouts (engine v2)\n\n",
          "Written by `make ff-signoff` and `python layout/ff_report.py` from `build/fflib` (`make ff-cells`: every "
          "`cells/seq/*.cell` with `engine v2`). Cell height 5.04 um, columns of 0.48 um. Sign-off of each cell between "
@@ -65,6 +68,14 @@ def main():
         if arr in so:
             drc, mag, lvs = verdict(so[arr])
             t.append(f"| {arr} (two rows, the second mirrored, end caps and taps) | | | | | | | | | {drc} | {mag} | {lvs} |\n")
+    sj = ROOT / "build/scanreg/scanreg4.json"
+    if sj.is_file():
+        info = json.loads(sj.read_text())
+        sg = info.get("signoff", {})
+        v = lambda k: ("0" if sg[k]["passed"] else "FAIL") if k in sg else "not run"  # noqa: E731
+        lv = ("match" if sg["kit LVS"]["passed"] else "**no match**") if "kit LVS" in sg else "not run"
+        t.append(f"| scanreg4 (4 x sdff, mirrored rows; `make scanreg-layout`) | 112 | {info['width_um'] / COLUMN_UM:.0f} x 4 rows | "
+                 f"{info['area_um2']} ({info['area_um2'] / 4:.2f} per bit) | | | | | | {v('kit DRC')} | {v('Magic DRC')} | {lv} |\n")
     t.append("\nColumns = placed columns + routing columns the maze router needed (spread between the Activ strips). "
              "The greedy bound is the greedy Euler placement of the netlist as placed (folded, no diffusion shared across "
              "W); the v1 single-row greedy width is smaller because v1 draws every device of a row at one W, which these "

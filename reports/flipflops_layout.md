@@ -9,9 +9,10 @@ Written by `make ff-signoff` and `python layout/ff_report.py` from `build/fflib`
 | dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.7 | 0 | 0 | match |
 | edff | 28 (30) | 42 | 101.61 |  | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 3.0 | 0 | 0 | match |
 | sdff | 28 (30) | 48 | 116.12 | 63.5 (**missed**, 1.83x) | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 21.7 | 0 | 0 | match |
-| sdff_rs | | not laid out | |  | | | | | no `engine v2` in its description | | |
+| sdff_rs | | not laid out | |  | | | | | tried with `engine v2`, `nrows 1`: 35 devices, one-row greedy 54-91 columns; no routed layout after 15 min of attempts (stopped), so it stays out of the library | | |
 | array (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | - |
 | array_flat (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | match |
+| scanreg4 (4 x sdff, mirrored rows; `make scanreg-layout`) | 112 | 56 x 4 rows | 541.9 (135.47 per bit) | | | | | | 0 | 0 | match |
 
 Columns = placed columns + routing columns the maze router needed (spread between the Activ strips). The greedy bound is the greedy Euler placement of the netlist as placed (folded, no diffusion shared across W); the v1 single-row greedy width is smaller because v1 draws every device of a row at one W, which these flip-flops (0.30 to 1.00 um) do not allow. z3 reaches its rlimit on every flip-flop; the greedy order then goes through a deterministic local search (moves counted, never timed).
 
