@@ -200,3 +200,13 @@ def test_scanreg_extracted_shifts_at_committed_period(scanreg):
     assert ok, bad
     ok, bad = sre.shift_ok(ext, ports, spice.CORNERS["typ"], 2e-9, shift, par, want_par=[1 - b for b in par])
     assert not ok and all("parallel load" in b for b in bad) and len(bad) == len(par), bad
+
+
+def test_no_flip_flop_equals_a_kit_cell(built, scanreg):
+    """KLayout XOR of Activ, GatPoly and Metal1 against every kit cell (the check and its planted
+    fault live in tests/test_layout.py), on every flip-flop and the scan register."""
+    from test_layout import _equal_kit_cells, _kit_regions
+    kit_regs = _kit_regions()
+    assert len(kit_regs) > 50
+    gds = [built / f"{c}.gds" for c in FF] + [scanreg[0] / f"{srl.NAME}.gds"]
+    assert [g.stem for g in gds if _equal_kit_cells(g, kit_regs)] == []
