@@ -30,9 +30,9 @@ def pytest_runtest_setup(item):
 
 
 # Longest files first: `make test` runs one file per worker (pytest-xdist --dist loadfile), and a long
-# file started last would run alone at the end (measured: test_layout.py ~15 min, test_signoff.py ~4,
+# file started last would run alone at the end (measured: test_layout.py ~15 min, test_fflayout.py ~6, test_signoff.py ~4,
 # test_block.py ~3.5, test_extraction.py ~4 on 2 busy cores). Other files keep their order.
-LONG_FIRST = ["test_layout.py", "test_extraction.py", "test_signoff.py", "test_block.py", "test_reference_lvs.py"]
+LONG_FIRST = ["test_layout.py", "test_fflayout.py", "test_extraction.py", "test_signoff.py", "test_block.py", "test_reference_lvs.py"]
 
 
 def pytest_collection_modifyitems(config, items):
