@@ -664,7 +664,6 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
   Result res;
   R r = numbers();
   unsigned rl = spec.rlimit > 0 ? (unsigned)spec.rlimit : 20000000U;
-  if (std::getenv("IMSLICE_V2_RLIMIT")) rl = (unsigned)std::atol(std::getenv("IMSLICE_V2_RLIMIT"));
   // Row heights: one nMOS row holds up to the whole nMOS region; two rows share it. Devices wider
   // than the row fold into fingers.
   long n_room = r.n_hi - r.n_lo, p_room = std::min(r.p_hi, r.cont_hi + r.cntc) - r.p_lo;
@@ -672,7 +671,7 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
   std::vector<Opt> opts;
   long wmax_dev = 0;
   for (auto& d : n0.devices) if (!d.pmos) wmax_dev = std::max<long>(wmax_dev, d.w_nm);
-  long wp_max = p_room - (r.ppad + r.gatd) - (std::getenv("IMSLICE_V2_WPX") ? 0 : r.trk / 2);
+  long wp_max = p_room - (r.ppad + r.gatd) - r.trk / 2;
   // two nMOS rows first (unfolded, then folded in 2, 3, 4), then one row
   for (int f = 1; f <= 4; ++f) opts.push_back({2, up5((wmax_dev + f - 1) / f)});
   for (int f = 1; f <= 4; ++f) opts.push_back({1, up5((wmax_dev + f - 1) / f)});
