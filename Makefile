@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try ff-cells ff-signoff scanreg-layout scanreg-extracted
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -51,6 +51,9 @@ scanreg-layout: ff-cells ## 4-bit scan register from four sdff layouts (mirrored
 
 scanreg-extracted: scanreg-layout ## the laid-out scan register Magic-extracted, pattern and shortest period at typ/slow -> reports/scanreg_extracted.md
 	$(PY) -m demonstrators.scanreg_extracted --jobs $(JOBS)
+
+ff-extracted: ff-cells ## dff_r and sdff Magic-extracted: clk->Q, setup, hold at typ/slow beside the schematic and the kit -> reports/flipflops_extracted.md
+	$(PY) -m characterisation.ff_extracted --jobs $(JOBS)
 
 ff-signoff: ff-cells ## kit DRC, Magic DRC and kit LVS of every laid-out flip-flop (between taps) and their mirrored array
 	$(PY) layout/signoff_cells.py --out $(CURDIR)/$(BUILD)/fflib --jobs $(JOBS)

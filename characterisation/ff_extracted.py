@@ -83,7 +83,7 @@ def main():
                 sho = max(s["hold_rise"], s["hold_fall"])
                 ar = study[name].get("area_um2")
                 out.append(f"| {name} | {kind} | {ps(s['clkq_rise'])} / {ps(s['clkq_fall'])} | {ps(ssu)} | {ps(sho)} | "
-                           f"{ps(scq + ssu)} | {'' if ar is None else ar} |\n")
+                           f"{ps(scq + ssu)} | {'' if ar is None else f'{ar:.2f}'} |\n")
         out.append("\n")
     (REPO / "reports/flipflops_extracted.md").write_text("".join(out))
     print("".join(out))

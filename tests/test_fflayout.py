@@ -210,3 +210,15 @@ def test_no_flip_flop_equals_a_kit_cell(built, scanreg):
     assert len(kit_regs) > 50
     gds = [built / f"{c}.gds" for c in FF] + [scanreg[0] / f"{srl.NAME}.gds"]
     assert [g.stem for g in gds if _equal_kit_cells(g, kit_regs)] == []
+
+
+def test_extracted_clkq_matches_committed(built):
+    """One point of reports/flipflops_extracted.json re-simulated: dff_r's extracted clk->Q (rise, typ)
+    within 10 %; the same check fails against a planted wrong number (half the committed value)."""
+    from characterisation import ff_extracted as fx
+    from characterisation import ffbench, spice
+    got = ffbench.clkq(fx.model(built, "dff_r"), spice.CORNERS["typ"], "rise")
+    want = json.loads((ROOT / "reports/flipflops_extracted.json").read_text())["dff_r"]["typ"]["clkq_rise"]
+    near = lambda a, b: abs(a - b) <= 0.1 * b  # noqa: E731
+    assert got is not None and near(got, want), (got, want)
+    assert not near(got, want / 2)
