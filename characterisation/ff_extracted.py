@@ -3,8 +3,8 @@ slews, Q loaded by four sg13g2_inv_1), typ and slow -> reports/flipflops_extract
 
     python -m characterisation.ff_extracted [--lib build/fflib] [--cells dff_r,sdff] [--jobs 2]
 
-Beside each: the same cell's schematic numbers and the kit flip-flop's (reports/flipflops_study.json).
-The kit rows are schematic (the kit cell is not extracted here): on unequal terms, which the report says.
+Beside each: the kit flip-flop's own layout extracted the same way on the same bench (equal terms), and
+the schematic numbers of both (reports/flipflops_study.json).
 """
 from __future__ import annotations
 
@@ -31,6 +31,16 @@ def model(lib: Path, cell: str) -> ffbench.FFModel:
     return ffbench.extracted_model(ext, cell, pins, "Magic-extracted (C) layout of engine v2")
 
 
+def kit_model(lib: Path, cell: str) -> ffbench.FFModel:
+    """The kit flip-flop's own layout (kit GDS, kit CDL pins), Magic-extracted the same way as ours."""
+    from extraction import pex
+    k = spice.KIT / "libs.ref/sg13g2_stdcell"
+    ext = pex.extract(k / "gds/sg13g2_stdcell.gds", cell, "magic", "C", cdl=k / "cdl/sg13g2_stdcell.cdl",
+                      out=lib / f"{cell}.magic_C.spice", run_dir=lib / "pex_runs" / cell)
+    pins = [{"SCD": "SI", "SCE": "SE"}.get(p, p) for p in pex.subckt_pins(ext.read_text(), cell)]
+    return ffbench.extracted_model(ext, cell, pins, "kit layout, Magic-extracted (C)")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--lib", default=str(REPO / "build/fflib"))
@@ -40,6 +50,7 @@ def main():
     lib = Path(a.lib)
     cells = a.cells.split(",")
     models = {c: model(lib, c) for c in cells}
+    models.update({KIT[c]: kit_model(lib, KIT[c]) for c in cells if c in KIT})
     tasks, spans = [], []
     for c, m in models.items():
         for cn in spice.CORNERS:
@@ -62,8 +73,8 @@ def main():
            "Written by `python -m characterisation.ff_extracted` (numbers: `reports/flipflops_extracted.json`): the "
            "engine v2 layouts of `make ff-cells`, Magic-extracted (C), on the bench of `reports/flipflops_study.md` "
            "(18.6 ps slews, Q loaded by four sg13g2_inv_1, clk->Q 50 %/50 %, setup where clk->Q grows 10 %). "
-           "Schematic rows from `reports/flipflops_study.json`. **The kit rows are schematic**: the kit cell is not "
-           "extracted here, so our extracted cell is compared with an unextracted kit cell, which favours the kit.\n\n"]
+           "The kit flip-flop's own layout (kit GDS) is extracted the same way (Magic, C) and run on the same bench: the "
+           "bold rows compare on equal terms. Schematic rows from `reports/flipflops_study.json`.\n\n"]
     for cn in spice.CORNERS:
         out += [f"## {cn}\n\n", "| flip-flop | netlist | clk->Q rise / fall (ps) | setup (ps) | hold (ps) | clk->Q + setup (ps) | area (um2) |\n",
                 "|---|---|---|---|---|---|---|\n"]
@@ -74,6 +85,11 @@ def main():
             area = summ[c]["width_um"] * HEIGHT_UM
             out.append(f"| {c} | extracted | {ps(e['clkq_rise'])} / {ps(e['clkq_fall'])} | {ps(su)} | {ps(ho)} | "
                        f"**{ps(None if cq is None or su is None else cq + su)}** | {area:.2f} |\n")
+            if c in KIT:
+                k = data[KIT[c]][cn]
+                kcq, ksu, kho = mx(k["clkq_rise"], k["clkq_fall"]), mx(k["setup_rise"], k["setup_fall"]), mx(k["hold_rise"], k["hold_fall"])
+                out.append(f"| {KIT[c]} | kit, extracted | {ps(k['clkq_rise'])} / {ps(k['clkq_fall'])} | {ps(ksu)} | {ps(kho)} | "
+                           f"**{ps(None if kcq is None or ksu is None else kcq + ksu)}** | {study[KIT[c]]['area_um2']:.2f} |\n")
             for name, kind in ((c, "schematic"), (KIT.get(c), "kit, schematic")):
                 s = study.get(name, {}).get(cn) if name else None
                 if not s:
