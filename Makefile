@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -34,9 +34,29 @@ build: setup ## compile the C++ generator (build/bin/imslice) and its unit tests
 	cmake -S . -B $(BUILD) -DZ3_ROOT=$$Z3_ROOT -DCMAKE_BUILD_TYPE=Release >/dev/null && \
 	cmake --build $(BUILD) -j $(JOBS)
 
-cells: build ## generate every cell's layout, CDL and PNG into build/cells (progress per cell)
+cells: build ## generate every cell's layout, CDL and PNG into build/cells (progress per cell), flip-flops into build/fflib
 	@if [ -f layout/build_cells.py ]; then $(PY) layout/build_cells.py --out $(BUILD)/cells; \
 	else echo "[cells] no cell generator yet"; fi
+	$(MAKE) --no-print-directory ff-cells
+
+# flip-flops whose description says `engine v2` (cells/seq), with the tap and end caps for their
+# wrappers and mirrored array, then their block LEF (views/lib/imslice_ff.lef)
+FF_LAYOUT := $(shell grep -l '^engine *v2' cells/seq/*.cell 2>/dev/null)
+ff-cells: build ## flip-flop layouts (cells/seq with `engine v2`) -> build/fflib, LEF -> build/fflib/imslice_ff.lef
+	$(PY) layout/build_cells.py --cells cells/seq --only $(basename $(notdir $(FF_LAYOUT))) --also cells/tap.cell cells/endcap_left.cell cells/endcap_right.cell --out $(BUILD)/fflib
+	$(PY) views/lef_ff.py --cells $(BUILD)/fflib --out $(BUILD)/fflib/imslice_ff.lef
+
+scanreg-layout: ff-cells ## 4-bit scan register from four sdff layouts (mirrored rows, Metal4/Metal5 chain and clock) -> build/scanreg, signed off
+	$(PY) demonstrators/scanreg_layout.py --signoff
+
+scanreg-extracted: scanreg-layout ## the laid-out scan register Magic-extracted, pattern and shortest period at typ/slow -> reports/scanreg_extracted.md
+	$(PY) -m demonstrators.scanreg_extracted --jobs $(JOBS)
+
+ff-extracted: ff-cells ## dff_r and sdff Magic-extracted: clk->Q, setup, hold at typ/slow beside the schematic and the kit -> reports/flipflops_extracted.md
+	$(PY) -m characterisation.ff_extracted --jobs $(JOBS)
+
+ff-signoff: ff-cells ## kit DRC, Magic DRC and kit LVS of every laid-out flip-flop (between taps) and their mirrored array
+	$(PY) layout/signoff_cells.py --out $(CURDIR)/$(BUILD)/fflib --jobs $(JOBS)
 
 build-views: cells ## LEF, Verilog and Liberty of every cell into build/views (views/lib holds the committed copy)
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out $(BUILD)/views --physical-data
@@ -146,8 +166,8 @@ ff-char: build ## flip-flop Liberty (typ, slow) and Verilog from ngspice -> view
 	$(PY) -m views.liberty_ff --corner slow --out views/lib/imslice_ff_slow.lib
 	$(PY) -m views.verilog_ff --out views/lib/imslice_ff.v
 
-ff-layout-try: build ## try the layout engine on every flip-flop; the outcome (or exact failure) -> reports/flipflops_layout.md
-	$(PY) layout/try_flipflops.py
+ff-layout-try: ff-signoff ## flip-flop layouts signed off -> reports/flipflops_layout.md (columns, area, solver, verdicts)
+	$(PY) layout/ff_report.py
 
 scanreg: build ## 4-bit scan register (4 x sdff) beside 4 x sg13g2_sdfbbp_1: pattern and max shift frequency -> reports/scanreg.md
 	$(PY) -m demonstrators.scanreg --jobs $(JOBS)

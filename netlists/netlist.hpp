@@ -27,6 +27,7 @@ struct CellSpec {
   // fingers, output inverter nMOS stack height
   bool foot = true;
   int foot_fingers = 1, inv_fingers = 1, inv_n_stack = 1;
+  int nrows = 0;                       // v2: nMOS rows (1 or 2); 0: two, then one
   std::map<std::string, int> line_of;  // key -> line number, for error messages
   // dcvs_ff (flipflop.hpp): active-low asynchronous pins, optional sizes wns wps wfoot wcn wcp wbn wbp
   std::string reset, set, topology = "sa";  // dcvs_ff topology: sa (sense amplifier + SR latch) | ms (master-slave)
