@@ -152,7 +152,7 @@ def read_source(src, fid, root=ROOT, want_text=False):
                     cell = r[head.index(col)]
                     if want_text:
                         return cell
-                    m = NUM.match(cell)
+                    m = NUM.match(cell.strip('*_ '))   # a number may be set in bold
                     if not m:
                         raise TargetError(f"figure {fid}: {src['table']}: column '{col}' of row {row}: "
                                           f"'{cell}' is not a number")
