@@ -80,12 +80,14 @@ def test_fault_report_number_moves_past_the_target(tmp_path):
     assert p.startswith("figure area.dcvs_nand2_x1: is listed as unmet but is met") and "12 <= 12.7" in p
 
 
-def test_fault_a_cell_that_appears_is_measured(tmp_path):
-    """A flip-flop cell file appears: its area figure stops being 'not measured' and must be read."""
+def test_fault_a_file_that_appears_is_measured(tmp_path):
+    """The file a figure waits for ('until') appears: the figure stops being 'not measured' and its source
+    must be read (here the extracted kit register's row, which the report does not have yet)."""
     root = _copy_root(tmp_path)
-    (root / "cells/dff_r.cell").write_text("name dff_r\n")
-    with pytest.raises(t.TargetError, match=r"figure ff.dff_r.area: reports/layout.md: no table with column "
-                                            r"'area um2' and a row \{'cell': 'dff_r'\}"):
+    assert t.problems(_figs(), root) == []                     # control: waiting, rightly listed
+    (root / "reports/scanreg_kit_extracted.md").write_text("# kit register, extracted\n")
+    with pytest.raises(t.TargetError, match=r"figure scanreg.fmax.typ: reports/scanreg_extracted.md: no table with "
+                                            r"column 'max shift frequency \(GHz\)' and a row"):
         t.problems(_figs(), root)
 
 
