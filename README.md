@@ -101,7 +101,7 @@ pytest; two cores of a machine shared with other jobs, load about 10 on 8 cores)
 
 | run | minutes | tests | note |
 |---|---|---|---|
-| clean clone, 2 cores | 35.3 | 352 passed, 0 skipped | 2026-12-16 after the flip-flop, clocked, DSL and block work landed; pytest 32.0 min on 2 xdist workers, machine shared (load 5-7 on 8 cores) |
+| clean clone, 2 cores | 34.3 | 372 passed, 0 skipped | 2026-12-16 after the flip-flop, clocked, DSL and block work landed; pytest 29.3 min on 2 xdist workers, machine shared (load 5-7 on 8 cores) |
 | earlier clean clone, 2 cores | 18.5 | 271 passed, 0 skipped | pytest 16.0 min on 2 xdist workers (one file per worker, longest first) |
 | before (make test, 2 cores, serial pytest) | 30.8 | 189 passed | pytest 28.6 min |
 
