@@ -63,7 +63,8 @@ def place_row(row, pins, devs, bound, seconds):
     m.Add(2 + n + sum(b) <= bound)
     m.Minimize(sum(b))
     solver = cp_model.CpSolver()
-    solver.parameters.max_time_in_seconds = seconds
+    # deterministic work units, never wall-clock time: the same cell on a loaded machine
+    solver.parameters.max_deterministic_time = seconds
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 1
     st = solver.Solve(m)
@@ -83,7 +84,7 @@ def main():
     ap.add_argument("cdl")
     ap.add_argument("--bound", type=int, required=True, help="greedy columns: never wider")
     ap.add_argument("--pseq", required=True, help="pMOS row as NAME:flip,... (kept)")
-    ap.add_argument("--seconds", type=float, default=20)
+    ap.add_argument("--seconds", type=float, default=20, help="CP-SAT deterministic time budget (work units, not wall-clock)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     pins, devs = read_cdl(a.cdl)
