@@ -97,8 +97,13 @@ def deck(model: ffbench.FFModel, corner: spice.Corner, period: float, shift: lis
 
 def shift_ok(model, corner, period, shift, par, want_par=None) -> tuple[bool, list[str]]:
     d, expect = deck(model, corner, period, shift, par, want_par)
+    return run_and_check(d, expect, corner, "scanreg", f"{model.name}-{corner.name}")
+
+
+def run_and_check(d, expect, corner, kind, tag) -> tuple[bool, list[str]]:
+    """Run a shift deck and compare every measured node with its expected logic value."""
     h = hashlib.sha1(d.encode()).hexdigest()[:12]
-    r = spice.run(d, spice.run_dir_for("scanreg", f"{model.name}-{corner.name}-{h}"), "bench", reuse=True)
+    r = spice.run(d, spice.run_dir_for(kind, f"{tag}-{h}"), "bench", reuse=True)
     if r.rc != 0:
         return False, [f"ngspice failed ({r.run_dir})"]
     bad = []

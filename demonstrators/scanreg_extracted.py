@@ -11,7 +11,6 @@ same deck as the schematic bench, with the four bit instances replaced by the on
 from __future__ import annotations
 
 import argparse
-import hashlib
 import json
 import re
 import sys
@@ -48,16 +47,7 @@ def deck(extracted: Path, ports: list, corner, period, shift, par, want_par=None
 
 def shift_ok(extracted, ports, corner, period, shift, par, want_par=None):
     d, expect = deck(extracted, ports, corner, period, shift, par, want_par)
-    h = hashlib.sha1(d.encode()).hexdigest()[:12]
-    r = spice.run(d, spice.run_dir_for("scanreg_extracted", f"{corner.name}-{h}"), "bench", reuse=True)
-    if r.rc != 0:
-        return False, [f"ngspice failed ({r.run_dir})"]
-    bad = []
-    for k, (net, t, want, what) in enumerate(expect):
-        val = r[f"m{k}"]
-        if val is None or (val > corner.vdd / 2) != bool(want):
-            bad.append(f"{what} = {'?' if val is None else f'{val:.2f} V'}, want {want}")
-    return not bad, bad
+    return sr.run_and_check(d, expect, corner, "scanreg_extracted", corner.name)
 
 
 def fmax_task(task):
