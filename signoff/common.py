@@ -152,24 +152,48 @@ def read_lyrdb(path):
     return dict(counts), total
 
 
+def _drc_once(gds, cell, d, mp):
+    """One run_drc.py run in a cleared folder d: (rc, report or None, crash text or '')."""
+    for f in list(d.glob("*.lyrdb")) + list(d.glob("*.log")):
+        f.unlink()  # a reused folder must not hand back an old report
+    rc = _run([KIT_PY, RUN_DRC, f"--path={gds}", f"--topcell={cell}", "--no_density", f"--mp={mp}",
+               f"--run_dir={d}"], d, d / "run.log")
+    log = (d / "run.log").read_text(errors="replace") if (d / "run.log").exists() else ""
+    # run_drc.py merges the main and sg13g2_maximal reports into *_full.lyrdb; a deck whose
+    # KLayout run died leaves only the other deck's report and a CalledProcessError traceback
+    full = sorted(d.glob(f"*_{cell}_full.lyrdb"))
+    crash = ""
+    if rc is None:
+        crash = "timeout"
+    elif rc not in (0, 1) or "Traceback" in log or not full:
+        decks = [f.name for f in d.glob("*.lyrdb")]
+        crash = f"exit {rc}, reports {decks or 'none'}: {_tail(d / 'run.log', 3)}"
+    return rc, (full[0] if full else None), crash
+
+
 def drc(gds, cell, rundir=None, mp=1):
+    """Kit KLayout DRC (main + sg13g2_maximal decks, --no_density). A run whose KLayout process
+    died gives no verdict, so it is run once more in the same folder; the verdict then comes only
+    from a complete merged report whose item count agrees with run_drc.py's exit code."""
     gds = check_gds(gds, cell)
     d = Path(rundir) if rundir else run_dir("drc", cell, gds)
     d.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    cmd = [KIT_PY, RUN_DRC, f"--path={gds}", f"--topcell={cell}", "--no_density", f"--mp={mp}",
-           f"--run_dir={d}"]
-    rc = _run(cmd, d, d / "run.log")
+    rc, db, crash = _drc_once(gds, cell, d, mp)
+    note = ""
+    if crash:
+        (d / "crash_1.txt").write_text((d / "run.log").read_text(errors="replace")
+                                       if (d / "run.log").exists() else crash)
+        note = f" (first run crashed: {crash}; rerun)"
+        rc, db, crash = _drc_once(gds, cell, d, mp)
     secs = time.time() - t0
-    dbs = sorted(d.glob(f"*_{cell}_full.lyrdb")) or sorted(d.glob("*.lyrdb"))
-    if rc not in (0, 1) or not dbs:
-        why = "timeout" if rc is None else f"exit {rc}"
-        return Result("DRC", cell, False, -1, {}, f"tool error ({why}): {_tail(d / 'run.log')}", d, secs)
-    counts, total = read_lyrdb(dbs[0])
+    if crash:
+        return Result("DRC", cell, False, -1, {}, f"tool error ({crash}){note}", d, secs)
+    counts, total = read_lyrdb(db)
     if (rc == 0) != (total == 0):
         return Result("DRC", cell, False, total, counts,
-                      f"tool error: run_drc.py exit {rc} disagrees with {total} items in {dbs[0].name}", d, secs)
-    reason = "0 errors" if total == 0 else ", ".join(f"{k} x{v}" for k, v in sorted(counts.items()))
+                      f"tool error: run_drc.py exit {rc} disagrees with {total} items in {db.name}", d, secs)
+    reason = ("0 errors" if total == 0 else ", ".join(f"{k} x{v}" for k, v in sorted(counts.items()))) + note
     return Result("DRC", cell, total == 0, total, counts, reason, d, secs)
 
 
