@@ -95,8 +95,10 @@ class ChainResult:
     ok: bool
 
 
-def measure(models: list[GateModel], corner: spice.Corner, style: str, run_dir: Path) -> ChainResult:
-    res = spice.run(chain_deck(models, corner, style), run_dir, "chain")
+def measure(models: list[GateModel] | None, corner: spice.Corner, style: str, run_dir: Path,
+            deck: str | None = None) -> ChainResult:
+    """deck: a ready deck of this bench (e.g. demonstrators/kit_chain.py's extracted row) instead of models."""
+    res = spice.run(deck or chain_deck(models, corner, style), run_dir, "chain")
     v = corner.vdd
     tr, tf = res["td_rise"], res["td_fall"]
     ok_t = all(x is not None and 0 < x < HALF for x in (tr, tf))
@@ -225,6 +227,8 @@ def main(argv=None):
     ap.add_argument("--dcvs-pins", default="A A_N B B_N Q QB VDD VSS",
                     help="the subckt's pin order in logical names")
     ap.add_argument("--report", type=Path, default=REPORT)
+    ap.add_argument("--kit-extracted", action="store_true",
+                    help="add the kit nand2_1 chain Magic-extracted: the cell alone and one abutted row (demonstrators/kit_chain.py)")
     ap.add_argument("--dsl-row", action="store_true",
                     help="add the ten-stage DSL chain, one abutted row extracted whole (demonstrators/dsl_chain.py)")
     a = ap.parse_args(argv)
@@ -235,10 +239,20 @@ def main(argv=None):
         for label, m in dcvs_models(a):
             tasks.append((label, "dcvs", m, corner))
     rows = run_all(_task, tasks, a.jobs, "chains")
+    kit_info = None
+    if a.kit_extracted:
+        from demonstrators import kit_chain
+        kit_rows, kit_info = kit_chain.run()
+        rows = sorted(rows + kit_rows, key=lambda r: list(spice.CORNERS).index(r["corner"]))
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "results.json").write_text(json.dumps(rows, indent=1))
     report(rows, a.report, a.dcvs_netlist or "")
     bad = [r["label"] + "@" + r["corner"] for r in rows if not r["ok"]]
+    if kit_info:
+        text = a.report.read_text()
+        cut = text.index("## Beside the thesis")
+        a.report.write_text(text[:cut] + "\n".join(kit_chain.section(kit_info)) + "\n" + text[cut:])
+        bad += [f"kit row sign-off ({kit_info['signoff']})"] if not (kit_info["signoff"]["drc_pass"] and kit_info["signoff"]["lvs"]) else []
     if a.dsl_row:
         from demonstrators import dsl_chain
         d = dsl_chain.run()

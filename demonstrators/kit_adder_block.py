@@ -1,0 +1,157 @@
+"""The kit's side of the carry-slice comparison, on equal terms with our routed block: the 8-bit
+kit-cell ripple adder of demonstrators/adder8.py (kit_instances: xor2/xnor2/and2/nand2/a21oi/o21ai, one
+inverting gate per bit on the carry, as a synthesis tool maps it) placed and routed by OpenROAD
+(flow/kit_block.py: kit LEF/Liberty, CoreSite rows, Metal2-Metal5), merged with the kit's GDS, signed
+off (kit DRC, kit LVS) and Magic-extracted (C) flat, as `make carry-slice` extracts our block. Bench:
+adder8.run_kit (66 adds of tests/cases/adder8_vectors.txt, cin -> cout and a0 -> s7), typ and slow.
+
+    python -m demonstrators.kit_adder_block [--jobs 2]
+        -> reports/kit_adder_block.md, reports/kit_adder_block.json
+
+Beside it: our routed 2-bit lookahead and ripple slices from reports/clocked/adder8.json (same bench),
+per bit with the precharge excluded and included (the largest x1 precharge time, as reports/clocked.md).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+from characterisation import spice  # noqa: E402
+from demonstrators import adder8  # noqa: E402
+
+TOP = "adder8_kit_block"
+OUT = REPO / "build/kit/adder"
+REPORT = REPO / "reports/kit_adder_block.md"
+JSON = REPO / "reports/kit_adder_block.json"
+OURS = REPO / "reports/clocked/adder8.json"
+ROW = "kit cells, routed block (Magic C)"
+
+
+def netlist(fault=None):
+    """Ports and instances; fault="carry_bit3" (tests only) feeds bit 3's carry gate its a input
+    instead of the carry in, so every add whose carry into bit 4 depends on bit 3's carry-in goes wrong."""
+    ports = [(p, "output" if p[0] == "s" or p == "cout" else "input") for p in adder8.KIT_PORTS]
+    insts = []
+    for cell, name, conn in adder8.kit_instances():
+        if fault == "carry_bit3" and name == "xc3":
+            conn = dict(conn, A2="a3")
+        insts.append((cell, name, conn))
+    return ports, insts
+
+
+def build(fault=None, out=OUT, signoff=True) -> dict:
+    from flow import kit_block
+    ports, insts = netlist(fault)
+    return kit_block.run(TOP, ports, insts, Path(out) / (fault or "good"), util=50, density=0.6, signoff=signoff)
+
+
+def dut(blk):
+    return Path(blk["netlist"]), TOP, blk["pins"]
+
+
+def precharge():
+    """The largest x1 clocked cell's precharge time (min_pulse_width_low) per corner, as reports/clocked.md."""
+    from characterisation import clocked_report as cr
+    pre = {}
+    for c in spice.CORNERS:
+        vals = [cr.j(f) for f in sorted((cr.CHAR / c).glob("*_x1.json"))] if (cr.CHAR / c).is_dir() else []
+        pre[c] = max(v["min_pulse_low"] for v in vals) if vals else None
+    return pre
+
+
+def ps(x):
+    return "–" if x is None else f"{x * 1e12:.0f}"
+
+
+def row(name, corner, r, pre, area):
+    cc = max(x for x in r["cin_cout"] if x) if any(r["cin_cout"]) else None
+    a7 = max(x for x in r["a0_s7"] if x) if any(r["a0_s7"]) else None
+    wrong = len({b.split(":")[0] for b in r["bad"]})
+    return (f"| {name} | {corner} | {r['adds'] - wrong} of {r['adds']} | {ps(cc)} | {ps(cc / 8 if cc else None)} | "
+            f"{ps((cc + pre) / 8 if cc else None)} | {ps(a7)} | {ps(a7 + pre if a7 else None)} | "
+            f"{r['energy_fj']:.0f} | {area:.1f} |")
+
+
+def write_report(blk, runs):
+    ours = json.loads(OURS.read_text())
+    pre = precharge()
+    drc, lvs = blk.get("drc") or {}, blk.get("lvs") or {}
+    L = ["# 8-bit kit-cell adder, routed and Magic-extracted, beside our routed carry slices", "",
+         "Written by `python -m demonstrators.kit_adder_block` (`make kit-adder`; numbers: `reports/kit_adder_block.json`). "
+         "The kit ripple adder of `demonstrators/adder8.py` (24 kit cells: xor2/xnor2/and2/nand2/a21oi/o21ai, one "
+         "inverting gate per bit on the carry, as a synthesis tool maps it) placed and routed by OpenROAD on the kit's "
+         "CoreSite rows (`flow/kit_block.py`: kit LEF and Liberty, Metal2-Metal5, Metal1 follow-pins and a Metal4/Metal5 "
+         f"ring), core {blk['core_um'][0]} x {blk['core_um'][1]} um; routing DRC {blk['route_drc']}, kit DRC "
+         f"{drc.get('count', '–')} items, kit LVS {'match' if lvs.get('passed') else 'NO MATCH: ' + str(lvs.get('reason'))}. "
+         "Merged with the kit's GDS and extracted flat by Magic (C), as our blocks are (`make carry-slice`).", "",
+         "Bench (`demonstrators/adder8.py`, the same for every row): 66 adds of `tests/cases/adder8_vectors.txt` "
+         "(0xFF + 0x01 among them), every sum bit and the carry checked; cin -> cout with a = 0xFF, b = 0x00, "
+         "a0 -> s7 with a = 0xFE | a0, b = 0x01, both edges (the worse in the table), 2 fF on every output. "
+         "The clocked slices' 'incl. precharge' adds the largest x1 precharge time (min_pulse_width_low: "
+         + ", ".join(f"{c} {ps(p)} ps" for c, p in pre.items()) + "), which every add must also wait for; "
+         "the kit adder has no precharge (both columns are its delay). Cell area: LEF sizes.", "",
+         "| adder | corner | adds right | cin->cout (ps) | per bit excl. precharge (ps) | per bit incl. precharge (ps) | "
+         "a0->s7 (ps) | a0->s7 incl. precharge (ps) | energy/add (fJ) | cell area (um2) |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    area = ours["area_cells_um2"]
+    for c in spice.CORNERS:
+        L.append(row(ROW, c, runs[c], 0.0, area["kit"]))
+        for key, name, akey in (("la_block", "clocked, 2-bit lookahead (block, Magic C)", "la_clocked"),
+                                ("block", "clocked, ripple (block, Magic C)", "clocked"),
+                                ("kit", "kit cells (cells Magic C, no wires)", "kit")):
+            r = ours["runs"].get(f"{key}_{c}")
+            if r:
+                L.append(row(name, c, r, 0.0 if key == "kit" else (pre[c] or 0.0), area[akey]))
+    L.append("")
+    k = {c: max(x for x in runs[c]["cin_cout"] if x) / 8 for c in spice.CORNERS}
+    for c in spice.CORNERS:
+        la = ours["runs"].get(f"la_block_{c}")
+        if not la:
+            continue
+        o = max(x for x in la["cin_cout"] if x) / 8
+        oi = o + (pre[c] or 0.0) / 8
+        L.append(f"- {c}: cin->cout per bit, routed and extracted both: our lookahead slice {ps(o)} ps excl. / "
+                 f"{ps(oi)} ps incl. precharge against the kit adder's {ps(k[c])} ps: "
+                 + ("we win" if oi < k[c] else ("we win only with the precharge excluded" if o < k[c] else "we lose"))
+                 + f" ({oi / k[c]:.2f} x incl. precharge).")
+    ku = ours["runs"].get("kit_typ")
+    if ku:
+        u = max(x for x in ku["cin_cout"] if x) / 8
+        L.append(f"- Routing costs the kit adder {ps(k['typ'] - u)} ps per bit at typ ({ps(u)} ps with its cells "
+                 f"extracted alone, no wires; {ps(k['typ'])} ps routed).")
+    L += ["- Energy per add and area: the kit adder is far smaller and cheaper (see the table); the clocked slice "
+          "precharges every node and clocks every cell each add.", ""]
+    REPORT.write_text("\n".join(L) + "\n")
+    print("\n".join(L))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args(argv)
+    blk = build()
+    adds = adder8.read_vectors()
+    d = dut(blk)
+
+    def one(c):
+        t = time.time()
+        r = adder8.run_kit(d, spice.CORNERS[c], adds, tag="kit_block")
+        print(f"[kit-adder] {c}: {len(adds) - len(r['bad'])} checks right of the adds, cin->cout "
+              f"{[round(x * 1e12) if x else None for x in r['cin_cout']]} ps ({time.time() - t:.0f} s)", flush=True)
+        return r
+    with ThreadPoolExecutor(a.jobs) as ex:
+        runs = dict(zip(spice.CORNERS, ex.map(one, list(spice.CORNERS))))
+    keep = {k: blk.get(k) for k in ("route_drc", "pg", "cell_area_um2", "core_um", "drc", "lvs", "cells")}
+    JSON.write_text(json.dumps({"block": keep, "runs": runs}, indent=1, sort_keys=True) + "\n")
+    write_report(keep, runs)
+    return 0 if not any(r["bad"] for r in runs.values()) and (blk.get("lvs") or {}).get("passed") else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
