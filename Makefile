@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted kit-side kit-register kit-adder kit-chain
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -148,7 +148,7 @@ dsl-mc: cells ## Monte Carlo (kit mismatch models) of the DSL low levels and swi
 chains-extracted: cells ## ten-stage chains after Magic extraction: DCVS (per cell), DSL (one abutted row, signed off) beside the kit's static -> reports/chains_extracted.md
 	$(PY) -c "import sys; sys.path.insert(0, '.'); from extraction import pex; pex.extract('$(BUILD)/cells/dcvs_nand2_x1.gds', 'dcvs_nand2_x1', 'magic', 'C')"
 	$(PY) -m demonstrators.chains --jobs 2 --dcvs-netlist $(BUILD)/extraction/magic_C/dcvs_nand2_x1.spice \
-	  --dcvs-subckt dcvs_nand2_x1 --dcvs-pins "A A_N B B_N Q QB VDD VSS" --report reports/chains_extracted.md --dsl-row
+	  --dcvs-subckt dcvs_nand2_x1 --dcvs-pins "A A_N B B_N Q QB VDD VSS" --report reports/chains_extracted.md --dsl-row --kit-extracted
 
 sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)
@@ -195,6 +195,17 @@ carry-slice: ## 8-bit clocked carry slices (ripple, 2-bit lookahead): OpenROAD b
 
 clocked-report: ## reports/clocked.md from the committed data of clocked-char and carry-slice
 	$(PY) -m characterisation.clocked_run report
+
+# ---- the kit's side of every comparison, extracted the same way as ours (Magic C from the kit's GDS) ----
+kit-side: kit-register kit-adder kit-chain ## every kit-side comparison below
+
+kit-register: ## 4 x sg13g2_sdfbbp_1 routed by OpenROAD, kit DRC/LVS, Magic C, shift pattern and shortest period at typ/slow -> reports/scanreg_kit_extracted.md
+	$(PY) -m demonstrators.scanreg_kit_extracted --jobs 2
+
+kit-adder: ## the kit-cell 8-bit adder routed by OpenROAD, kit DRC/LVS, Magic C, adder8 bench at typ/slow -> reports/kit_adder_block.md
+	$(PY) -m demonstrators.kit_adder_block --jobs 2
+
+kit-chain: chains-extracted ## the kit nand2_1 chain Magic-extracted (cell alone and one abutted row) in reports/chains_extracted.md
 
 clean: ## remove build outputs (keeps the venv)
 	rm -rf $(BUILD)

@@ -33,22 +33,15 @@ OURS = REPO / "reports/clocked/adder8.json"
 ROW = "kit cells, routed block (Magic C)"
 
 
-def netlist(fault=None):
-    """Ports and instances; fault="carry_bit3" (tests only) feeds bit 3's carry gate its a input
-    instead of the carry in, so every add whose carry into bit 4 depends on bit 3's carry-in goes wrong."""
+def netlist():
     ports = [(p, "output" if p[0] == "s" or p == "cout" else "input") for p in adder8.KIT_PORTS]
-    insts = []
-    for cell, name, conn in adder8.kit_instances():
-        if fault == "carry_bit3" and name == "xc3":
-            conn = dict(conn, A2="a3")
-        insts.append((cell, name, conn))
-    return ports, insts
+    return ports, adder8.kit_instances()
 
 
-def build(fault=None, out=OUT, signoff=True) -> dict:
+def build(out=OUT, signoff=True) -> dict:
     from flow import kit_block
-    ports, insts = netlist(fault)
-    return kit_block.run(TOP, ports, insts, Path(out) / (fault or "good"), util=50, density=0.6, signoff=signoff)
+    ports, insts = netlist()
+    return kit_block.run(TOP, ports, insts, Path(out), util=50, density=0.6, signoff=signoff)
 
 
 def dut(blk):
@@ -100,7 +93,7 @@ def write_report(blk, runs):
          "a0->s7 (ps) | a0->s7 incl. precharge (ps) | energy/add (fJ) | cell area (um2) |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     area = ours["area_cells_um2"]
-    for c in spice.CORNERS:
+    for c in [c for c in spice.CORNERS if c in runs]:
         L.append(row(ROW, c, runs[c], 0.0, area["kit"]))
         for key, name, akey in (("la_block", "clocked, 2-bit lookahead (block, Magic C)", "la_clocked"),
                                 ("block", "clocked, ripple (block, Magic C)", "clocked"),
@@ -109,8 +102,8 @@ def write_report(blk, runs):
             if r:
                 L.append(row(name, c, r, 0.0 if key == "kit" else (pre[c] or 0.0), area[akey]))
     L.append("")
-    k = {c: max(x for x in runs[c]["cin_cout"] if x) / 8 for c in spice.CORNERS}
-    for c in spice.CORNERS:
+    k = {c: max(x for x in runs[c]["cin_cout"] if x) / 8 for c in runs}
+    for c in k:
         la = ours["runs"].get(f"la_block_{c}")
         if not la:
             continue
@@ -134,7 +127,12 @@ def write_report(blk, runs):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--report-only", action="store_true", help="rewrite the report from the committed JSON")
     a = ap.parse_args(argv)
+    if a.report_only:
+        d = json.loads(JSON.read_text())
+        write_report(d["block"], d["runs"])
+        return 0
     blk = build()
     adds = adder8.read_vectors()
     d = dut(blk)

@@ -106,11 +106,11 @@ def main():
                 t = "–" if v["tmin_s"] is None else f"{v['tmin_s'] * 1e12:.0f}"
                 f = "–" if v["fmax_hz"] is None else f"{v['fmax_hz'] / 1e9:.2f}"
                 out.append(f"| 4 x {k.split('/')[0]}, schematic | {cn} | {'correct' if v['ok_2ns'] else 'WRONG'} | {t} | {f} |\n")
-    out.append("\nOn unequal terms: the kit register here is its schematic netlist (no layout of ours to extract it "
-               "from), so the extracted block's shortest period is compared with a schematic one; even so it loses: "
-               "the extracted block needs about 1.9x the period of our own schematic register (the SR latch's "
-               "drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and "
-               "diffusion load slow the Q edge that must finish in that half period) and 1.5-1.6x the kit's.\n")
+    out.append("\n" + "The kit register on these terms (four sg13g2_sdfbbp_1 routed by OpenROAD, merged with the kit GDS and "
+               "Magic-extracted the same way) is in `reports/scanreg_kit_extracted.md`; the schematic rows above are not "
+               "equal terms. Our extracted block needs about 1.9x the period of our own schematic register (the SR latch's "
+               "drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and diffusion load "
+               "slow the Q edge that must finish in that half period).\n")
     (REPO / "reports/scanreg_extracted.md").write_text("".join(out))
     print("".join(out))
 

@@ -8,8 +8,8 @@ to 1 ps.
     python -m demonstrators.scanreg_kit_extracted [--jobs 2]
         -> reports/scanreg_kit_extracted.md, reports/scanreg_kit_extracted.json
 
-fault="se_bit2" (tests only) builds the block with bit 2's SCE tied to RESET_B's net instead of SE
-(held high): bit 2 then never loads D, so the parallel load must read wrong on Q2.
+Planted fault (tests only): deck(..., se_net="0") ties the block's SE pin to VSS instead of the SE
+waveform: no bit ever selects SCD, so the pattern never reaches Q3 and the shift check fails.
 """
 from __future__ import annotations
 
@@ -32,38 +32,37 @@ OURS = REPO / "reports/scanreg_extracted.json"
 ROW = "4 x sg13g2_sdfbbp_1, routed block, extracted"
 
 
-def netlist(fault=None):
+def netlist():
     ports = [(p, "input") for p in ["SI", "SE", "CLK", "RESET_B", "SET_B"] + [f"D{i}" for i in range(sr.BITS)]]
     ports += [(f"Q{i}", "output") for i in range(sr.BITS)] + [(f"Q{i}_N", "output") for i in range(sr.BITS)]
     insts = []
     for i in range(sr.BITS):
-        se = "RESET_B" if fault == "se_bit2" and i == 2 else "SE"
-        insts.append((CELL, f"bit{i}", {"D": f"D{i}", "SCD": "SI" if i == 0 else f"Q{i - 1}", "SCE": se,
+        insts.append((CELL, f"bit{i}", {"D": f"D{i}", "SCD": "SI" if i == 0 else f"Q{i - 1}", "SCE": "SE",
                                         "CLK": "CLK", "RESET_B": "RESET_B", "SET_B": "SET_B",
                                         "Q": f"Q{i}", "Q_N": f"Q{i}_N"}))
     return ports, insts
 
 
-def build(fault=None, out=OUT, signoff=True) -> dict:
+def build(out=OUT, signoff=True) -> dict:
     from flow import kit_block
-    ports, insts = netlist(fault)
-    return kit_block.run(TOP, ports, insts, Path(out) / (fault or "good"), util=50, density=0.6, signoff=signoff)
+    ports, insts = netlist()
+    return kit_block.run(TOP, ports, insts, Path(out), util=50, density=0.6, signoff=signoff)
 
 
-def block_nets():
-    m = {"SI": "si", "SE": "se", "CLK": "clk", "RESET_B": "vdd", "SET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+def block_nets(se_net="se"):
+    m = {"SI": "si", "SE": se_net, "CLK": "clk", "RESET_B": "vdd", "SET_B": "vdd", "VDD": "vdd", "VSS": "0"}
     for i in range(sr.BITS):
         m.update({f"D{i}": f"d{i}", f"Q{i}": f"q{i}", f"Q{i}_N": f"qn{i}"})
     return m
 
 
-def deck(extracted, pins, corner, period, shift, par):
+def deck(extracted, pins, corner, period, shift, par, se_net="se"):
     """demonstrators/scanreg.deck with the four bit instances replaced by the extracted block."""
     dummy = ffbench.FFModel(name="scanreg4_kit extracted", subckt="unused", text="",
                             pins=["D", "SI", "SE", "CLK", "Q", "Q_N", "VDD", "VSS"])
     d, expect = sr.deck(dummy, corner, period, shift, par)
     lines = [ln for ln in d.splitlines() if not ln.startswith("Xb")]
-    nets = block_nets()
+    nets = block_nets(se_net)
     missing = [p for p in pins if p not in nets]
     if missing:
         raise ValueError(f"{extracted}: {TOP}: no bench net for pins {missing}")
@@ -72,10 +71,10 @@ def deck(extracted, pins, corner, period, shift, par):
     return "\n".join(lines[:k] + blk + lines[k:]) + "\n", expect
 
 
-def shift_ok(extracted, pins, corner, period, shift=None, par=None):
+def shift_ok(extracted, pins, corner, period, shift=None, par=None, se_net="se"):
     if shift is None:
         shift, par = sr.read_pattern()
-    d, expect = deck(extracted, pins, corner, period, shift, par)
+    d, expect = deck(extracted, pins, corner, period, shift, par, se_net)
     return sr.run_and_check(d, expect, corner, "scanreg_kit_extracted", corner.name)
 
 
@@ -121,13 +120,18 @@ def write_report(blk: dict, data: dict):
            + "; 18.6 ps edges, Q3 loaded by four sg13g2_inv_1, 50 % duty, bisection to 1 ps).\n\n",
            "| register | corner | pattern at 2 ns | shortest period (ps) | max shift frequency (GHz) |\n|---|---|---|---|---|\n"]
     for cn in spice.CORNERS:
+        if cn not in data:
+            continue
         out.append(f"| {ROW} | {cn} | " + " | ".join(fmt(data[cn])) + " |\n")
-        out.append(f"| 4 x sdff, extracted block | {cn} | " + " | ".join(fmt(ours[cn])) + " |\n")
+        if cn in ours:
+            out.append(f"| 4 x sdff, extracted block | {cn} | " + " | ".join(fmt(ours[cn])) + " |\n")
         k = sch.get(f"{CELL}/{cn}")
         if k:
             out.append(f"| 4 x {CELL}, schematic | {cn} | " + " | ".join(fmt(k)) + " |\n")
     out.append("\n")
     for cn in spice.CORNERS:
+        if cn not in data or cn not in ours:
+            continue
         a, b = data[cn].get("fmax_hz"), ours[cn].get("fmax_hz")
         if a and b:
             out.append(f"- {cn}: our extracted register shifts at {b / 1e9:.2f} GHz, the kit's extracted at "
@@ -143,7 +147,12 @@ def write_report(blk: dict, data: dict):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--report-only", action="store_true", help="rewrite the report from the committed JSON")
     a = ap.parse_args(argv)
+    if a.report_only:
+        d = json.loads(JSON.read_text())
+        write_report(d.pop("block"), d)
+        return 0
     blk = build()
     ext = Path(blk["netlist"])
     tasks = [(ext, blk["pins"], cn) for cn in spice.CORNERS]

@@ -75,6 +75,31 @@ def params(top, v, out, util, density, aspect=1.0, margin=5.0) -> str:
     return "".join(f"set P({k}) {{{val}}}\n" for k, val in P.items())
 
 
+def tie_floating(ext: Path, top: str) -> int:
+    """Nodes Magic extracts with capacitors only (no device, no port: metal left floating, e.g. a
+    routing stub) make ngspice's matrix singular; each gets 1 Tohm to VSS (no current at 1.2 V), its
+    capacitance kept. Returns how many."""
+    lines = ext.read_text().splitlines()
+    sub = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt"))
+    ports = set(lines[sub].split()[2:])
+    dev, cap = set(), set()
+    for l in lines[sub + 1:]:
+        t = l.split()
+        if not t or t[0].startswith(("*", "+", ".")):
+            continue
+        if t[0][0] in "Cc":
+            cap.update(t[1:3])
+        else:
+            dev.update(x for x in t[1:] if "=" not in x)
+    floating = sorted(cap - dev - ports - {"0"})
+    if floating:
+        end = max(i for i, l in enumerate(lines) if l.lower().startswith(".ends"))
+        lines[end:end] = [f"* {len(floating)} capacitor-only (floating) nodes tied to VSS by 1 Tohm (flow/kit_block.py)"] + \
+                         [f"Rfloat{k} {n} VSS 1e12" for k, n in enumerate(floating)]
+        ext.write_text("\n".join(lines) + "\n")
+    return len(floating)
+
+
 def run(top, ports, insts, out: Path, util=50, density=0.6, aspect=1.0, signoff=True) -> dict:
     """Place, route, merge, sign off and extract. Returns a dict (also out/result.json) with the
     extracted netlist's path, its pin order, the route DRC count, kit DRC / LVS verdicts and areas."""
@@ -112,6 +137,7 @@ def run(top, ports, insts, out: Path, util=50, density=0.6, aspect=1.0, signoff=
         res["lvs"] = {"passed": l_.passed, "reason": l_.reason}
         log(f"{top}: kit DRC {d.count} items, kit LVS {'match' if l_.passed else 'NO MATCH: ' + str(l_.reason)}")
     ext = pex.extract(gds, top, "magic", "C", cdl=ref, out=out / f"{top}.magic_C.spice", run_dir=out / "magic")
+    res["floating_nodes"] = tie_floating(ext, top)
     res["netlist"] = str(ext)
     res["pins"] = pex.subckt_pins(ext.read_text(), top)
     res["seconds"] = round(time.time() - t0, 1)

@@ -11,4 +11,4 @@ Written by `python -m demonstrators.scanreg_extracted` (numbers: `reports/scanre
 | 4 x sdff, schematic | slow | correct | 603 | 1.66 |
 | 4 x sg13g2_sdfbbp_1, schematic | slow | correct | 740 | 1.35 |
 
-On unequal terms: the kit register here is its schematic netlist (no layout of ours to extract it from), so the extracted block's shortest period is compared with a schematic one; even so it loses: the extracted block needs about 1.9x the period of our own schematic register (the SR latch's drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and diffusion load slow the Q edge that must finish in that half period) and 1.5-1.6x the kit's.
+The kit register on these terms (four sg13g2_sdfbbp_1 routed by OpenROAD, merged with the kit GDS and Magic-extracted the same way) is in `reports/scanreg_kit_extracted.md`; the schematic rows above are not equal terms. Our extracted block needs about 1.9x the period of our own schematic register (the SR latch's drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and diffusion load slow the Q edge that must finish in that half period).
