@@ -62,12 +62,16 @@ def ps(x):
     return "–" if x is None else f"{x * 1e12:.0f}"
 
 
+def ps1(x):
+    return "–" if x is None else f"{x * 1e12:.1f}"
+
+
 def row(name, corner, r, pre, area):
     cc = max(x for x in r["cin_cout"] if x) if any(r["cin_cout"]) else None
     a7 = max(x for x in r["a0_s7"] if x) if any(r["a0_s7"]) else None
     wrong = len({b.split(":")[0] for b in r["bad"]})
-    return (f"| {name} | {corner} | {r['adds'] - wrong} of {r['adds']} | {ps(cc)} | {ps(cc / 8 if cc else None)} | "
-            f"{ps((cc + pre) / 8 if cc else None)} | {ps(a7)} | {ps(a7 + pre if a7 else None)} | "
+    return (f"| {name} | {corner} | {r['adds'] - wrong} of {r['adds']} | {ps(cc)} | {ps1(cc / 8 if cc else None)} | "
+            f"{ps1((cc + pre) / 8 if cc else None)} | {ps(a7)} | {ps(a7 + pre if a7 else None)} | "
             f"{r['energy_fj']:.0f} | {area:.1f} |")
 
 
@@ -87,7 +91,7 @@ def write_report(blk, runs):
          "(0xFF + 0x01 among them), every sum bit and the carry checked; cin -> cout with a = 0xFF, b = 0x00, "
          "a0 -> s7 with a = 0xFE | a0, b = 0x01, both edges (the worse in the table), 2 fF on every output. "
          "The clocked slices' 'incl. precharge' adds the largest x1 precharge time (min_pulse_width_low: "
-         + ", ".join(f"{c} {ps(p)} ps" for c, p in pre.items()) + "), which every add must also wait for; "
+         + ", ".join(f"{c} {ps(p)} ps" for c, p in pre.items() if p) + "), which every add must also wait for; "
          "the kit adder has no precharge (both columns are its delay). Cell area: LEF sizes.", "",
          "| adder | corner | adds right | cin->cout (ps) | per bit excl. precharge (ps) | per bit incl. precharge (ps) | "
          "a0->s7 (ps) | a0->s7 incl. precharge (ps) | energy/add (fJ) | cell area (um2) |",
@@ -102,17 +106,18 @@ def write_report(blk, runs):
             if r:
                 L.append(row(name, c, r, 0.0 if key == "kit" else (pre[c] or 0.0), area[akey]))
     L.append("")
-    k = {c: max(x for x in runs[c]["cin_cout"] if x) / 8 for c in runs}
+    k = {c: max(x for x in runs[c]["cin_cout"] if x) / 8 for c in spice.CORNERS if c in runs}
     for c in k:
         la = ours["runs"].get(f"la_block_{c}")
         if not la:
             continue
         o = max(x for x in la["cin_cout"] if x) / 8
         oi = o + (pre[c] or 0.0) / 8
-        L.append(f"- {c}: cin->cout per bit, routed and extracted both: our lookahead slice {ps(o)} ps excl. / "
-                 f"{ps(oi)} ps incl. precharge against the kit adder's {ps(k[c])} ps: "
-                 + ("we win" if oi < k[c] else ("we win only with the precharge excluded" if o < k[c] else "we lose"))
-                 + f" ({oi / k[c]:.2f} x incl. precharge).")
+        L.append(f"- {c}: cin->cout per bit, routed and extracted both: our lookahead slice {ps1(o)} ps excl. / "
+                 f"{ps1(oi)} ps incl. precharge against the kit adder's {ps1(k[c])} ps: "
+                 + ("we win" if oi < k[c] else ("we lose with the precharge included, win only with it excluded"
+                                                if o < k[c] else "we lose"))
+                 + f" ({oi / k[c]:.3f} x incl. precharge, {o / k[c]:.3f} x excl.).")
     ku = ours["runs"].get("kit_typ")
     if ku:
         u = max(x for x in ku["cin_cout"] if x) / 8

@@ -81,14 +81,30 @@ def test_fault_report_number_moves_past_the_target(tmp_path):
 
 
 def test_fault_a_file_that_appears_is_measured(tmp_path):
-    """The file a figure waits for ('until') appears: the figure stops being 'not measured' and its source
-    must be read (here the extracted kit register's row, which the report does not have yet)."""
+    """A report a figure reads is missing: the figure is 'not measured' and rightly listed; once the file
+    appears its source must be read (here a kit register report without its table is an error)."""
     root = _copy_root(tmp_path)
+    kit = root / "reports/scanreg_kit_extracted.md"
+    kit.unlink()
     assert t.problems(_figs(), root) == []                     # control: waiting, rightly listed
-    (root / "reports/scanreg_kit_extracted.md").write_text("# kit register, extracted\n")
-    with pytest.raises(t.TargetError, match=r"figure scanreg.fmax.typ: reports/scanreg_extracted.md: no table with "
+    kit.write_text("# kit register, extracted\n")
+    with pytest.raises(t.TargetError, match=r"figure scanreg.fmax.typ: reports/scanreg_kit_extracted.md: no table with "
                                             r"column 'max shift frequency \(GHz\)' and a row"):
         t.problems(_figs(), root)
+
+
+def test_fault_until_holds_a_figure_back(tmp_path):
+    """'until': a source whose own file exists is still 'not measured' while the file it waits for is
+    missing; when that file appears the figure is judged (here met, so the listed figure is untrue)."""
+    fig = {"id": "probe.until", "issue": 14, "description": "probe", "unit": "um2", "compare": "<=", "target": 100,
+           "report": "reports/layout.md", "unmet": True,
+           "measured": {"table": "reports/layout.md", "row": {"cell": "dcvs_nand2_x1"}, "column": "area um2",
+                        "until": "reports/probe_until.md"}}
+    root = _copy_root(tmp_path)
+    assert t.problems(_figs() + [fig], root) == []            # control: held back, rightly listed
+    (root / "reports/probe_until.md").write_text("# probe\n")
+    (p,) = t.problems(_figs() + [fig], root)
+    assert p.startswith("figure probe.until: is listed as unmet but is met"), p
 
 
 def test_fault_stale_unmet_md(tmp_path):
