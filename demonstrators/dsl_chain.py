@@ -250,8 +250,10 @@ def section(data: dict, others: list[dict] = ()) -> list[str]:
     for r in data["rows"]:
         if not r["fastest"] or r["td"] is None:
             continue
+        # the kit chain on equal terms when it is there (demonstrators/kit_chain.py: one abutted row, Magic C)
+        kit = next((x["label"] for x in others if x["label"] == "sg13g2_nand2_1 row (Magic C)"), "sg13g2_nand2_1")
         ref = {o["style"]: o for o in others if o["corner"] == r["corner"] and o["td"]
-               and o["label"] in ("sg13g2_nand2_1",) + tuple(x["label"] for x in others if x["style"] == "dcvs")}
+               and o["label"] in (kit,) + tuple(x["label"] for x in others if x["style"] == "dcvs")}
         parts = [f"{st} {ref[st]['label']} {ref[st]['td'] * 1e9:.3f} ns ({r['td'] / ref[st]['td']:.2f} x)"
                  for st in ("static", "dcvs") if st in ref]
         p5 = (r["p5_a"] + r["p5_b"]) / 2

@@ -31,7 +31,7 @@ names is served).
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
 | cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dcvs_buf_x2/x4 (also the differential clock buffer); dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff (DSL input cell), cmos2dcvs (DCVS input cell), diff2cmos, vref_bias, vref_trim (3-bit trimmable Vref); tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
 | layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router, z3 row ordering under rlimit. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; dcvs_xor2_x1_v2 is 8 columns (19.35 um2, under the kit's 19.96); `reports/cells.md`. Not yet: nand2 x1 and maj3 x1 at the kit's area (the two-row 5-column nand2 does not route), the 44-device register `tests/cases/engine_v2_msreg3.cdl` (does not route), z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
-| flip-flop layouts | `make ff-cells`, `make ff-signoff`, `make ff-layout-try` | engine v2 (`engine v2`, `nrows 1` in `cells/seq/*.cell`; part of `make cells`) lays out dff_r (37 columns, 89.51 um2), dff_s (38), dff_rs (42), edff (42), sdff (48, 116.12 um2) into `build/fflib` with their LEF (`views/lef_ff.py`): kit DRC 0, Magic DRC 0, kit LVS match between taps, in a mirrored array and next to empty sites with offset taps (`tests/test_fflayout.py`). 4-bit scan register from four sdff (`make scanreg-layout`, `make scanreg-extracted`): 26.88 x 20.16 um, kit DRC 0, Magic DRC 0, LVS match; Magic-extracted it shifts and loads the pattern at typ and slow, shortest period 714 / 1192 ps against 462 / 740 ps for 4 x sg13g2_sdfbbp_1 (schematic) (`reports/scanreg_extracted.md`). Magic-extracted (`make ff-extracted`), clk->Q + setup at typ is 286 ps (dff_r) and 347 ps (sdff) against 425 / 628 ps for sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, their own layouts extracted the same way on the same bench; but hold is +159 / +225 ps against the kit's -32 / -133 (`reports/flipflops_extracted.md`). Not yet: sdff_rs (no routed layout), the area targets (1.7x / 1.8x), Liberty from extracted netlists (`reports/flipflops_layout.md`) |
+| flip-flop layouts | `make ff-cells`, `make ff-signoff`, `make ff-layout-try` | engine v2 (`engine v2`, `nrows 1` in `cells/seq/*.cell`; part of `make cells`) lays out dff_r (37 columns, 89.51 um2), dff_s (38), dff_rs (42), edff (42), sdff (48, 116.12 um2) into `build/fflib` with their LEF (`views/lef_ff.py`): kit DRC 0, Magic DRC 0, kit LVS match between taps, in a mirrored array and next to empty sites with offset taps (`tests/test_fflayout.py`). 4-bit scan register from four sdff (`make scanreg-layout`, `make scanreg-extracted`): 26.88 x 20.16 um, kit DRC 0, Magic DRC 0, LVS match; Magic-extracted it shifts and loads the pattern at typ and slow, shortest period 714 / 1192 ps against 637 / 1022 ps for 4 x sg13g2_sdfbbp_1 routed by OpenROAD and extracted the same way (`make kit-register`, `reports/scanreg_kit_extracted.md`): ours loses, 0.89x / 0.86x the kit's shift frequency. Magic-extracted (`make ff-extracted`), clk->Q + setup at typ is 286 ps (dff_r) and 347 ps (sdff) against 425 / 628 ps for sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, their own layouts extracted the same way on the same bench; but hold is +159 / +225 ps against the kit's -32 / -133 (`reports/flipflops_extracted.md`). Not yet: sdff_rs (no routed layout), the area targets (1.7x / 1.8x), Liberty from extracted netlists (`reports/flipflops_layout.md`) |
 | flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Timing from schematic netlists: clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.39 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-145 ps at typ) and CLK-low leakage 53-190 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty `views/lib/imslice_ff_{typ,slow}.lib` from schematic netlists |
 | not yet built | | dsl_maj3 and DSL x2, a real maj3 x2, x4 drives, the layout of sdff_rs (reports/unmet.md) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
@@ -41,13 +41,13 @@ names is served).
 | DSL datasheet | `make datasheet` | dsl_nand2_x1, dsl_xor2_x1 Magic-extracted at typ/slow/fast, Vref VDD/2..VDD in 0.05 V: swing, levels, current at DC and 5/25 ns after an edge, delay, max toggle rate; where each cell stops working (`reports/dsl_datasheet.md`) |
 | trimmable Vref | `make vref-trim` | vref_trim every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, kit DRC/LVS; standing current as Liberty leakage (`reports/vref_trim.md`) |
 | DSL Monte Carlo | `make dsl-mc` | kit mismatch models, 200 samples at typ and slow: low levels, swing, fraction resolved (`reports/dsl_mc.md`) |
-| extracted chains | `make chains-extracted` | DCVS per cell and the DSL chain as one abutted, signed-off row beside the kit's static (`reports/chains_extracted.md`) |
+| extracted chains | `make chains-extracted` | DCVS per cell and the DSL chain as one abutted, signed-off row beside the kit's nand2_1 chain extracted the same way (the kit cell alone and one abutted row of kit cells, Magic C, kit DRC 0 / LVS match; `make kit-chain`) (`reports/chains_extracted.md`) |
 | block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: STA finds no timed path, the DSL cells have no arcs), `reports/block.md` (every cell); see flow/README.md |
-| clocked cells, carry slice | `make clocked-cells clocked-signoff clocked-char carry-slice clocked-report` | clk_nand2/xor2/maj3 x1, x2 (cells/clocked/): kit DRC 0, Magic DRC 0, kit LVS match; Liberty with CLK arcs (views/lib_clocked); 8-bit carry slices (maj3 ripple; 2-bit generate/propagate), one bit per row, OpenROAD blocks DRC 0 / LVS match, extracted, 66 adds right at typ and slow, beside a kit-cell ripple adder: lookahead 97 ps/bit (cells extracted) and 131 ps/bit (routed block) against the kit's 132 (cells extracted, unrouted) at typ; the ripple slice is slower (`reports/clocked.md`) |
+| clocked cells, carry slice | `make clocked-cells clocked-signoff clocked-char carry-slice clocked-report` | clk_nand2/xor2/maj3 x1, x2 (cells/clocked/): kit DRC 0, Magic DRC 0, kit LVS match; Liberty with CLK arcs (views/lib_clocked); 8-bit carry slices (maj3 ripple; 2-bit generate/propagate), one bit per row, OpenROAD blocks DRC 0 / LVS match, extracted, 66 adds right at typ and slow, beside a kit-cell ripple adder: lookahead 97 ps/bit (cells extracted) and 131 ps/bit (routed block) against the kit's 132 (cells extracted, unrouted) at typ; the kit adder routed by OpenROAD and extracted the same way (`make kit-adder`, `reports/kit_adder_block.md`) is 155 ps/bit: our routed lookahead is 131 ps/bit with the precharge excluded, 155.5 with it included (a miss by 0.4 %); the ripple slice is slower (`reports/clocked.md`) |
 
 Honest ratios: a DCVS cell is 1.1 to 2.1 times the area of the kit cells that give both polarities,
-and its ten-stage chain is 2.8 times (schematic) to 6 times (Magic-extracted) slower than
-sg13g2_nand2_1's at typ. The DSL cells need Vref at 0.75 V (nand2) / 0.80 V (xor2) or more at typ, 0.74 / 0.79 V slow and 0.81 V fast, measured after extraction in the transient (`reports/dsl_datasheet.md`); at VDD/2 they fail. The extracted ten-stage DSL chain at its fastest Vref is 4.2 times slower than the kit nand2_1 chain and 0.68 times the extracted DCVS one (typ), and 4-5 ns after an edge it draws 12 times its DC power.
+and its ten-stage chain is 2.8 times (schematic) to 5.3 times (both Magic-extracted) slower than
+sg13g2_nand2_1's at typ. The DSL cells need Vref at 0.75 V (nand2) / 0.80 V (xor2) or more at typ, 0.74 / 0.79 V slow and 0.81 V fast, measured after extraction in the transient (`reports/dsl_datasheet.md`); at VDD/2 they fail. The extracted ten-stage DSL chain at its fastest Vref is 3.6 times slower than the kit nand2_1 row extracted the same way and 0.68 times the extracted DCVS one (typ), and 4-5 ns after an edge it draws 12 times its DC power.
 
 ## Slice template
 
