@@ -37,17 +37,17 @@
   97 ps per bit with the precharge excluded, 122 with it included, against 132; at slow 158 / 197
   against 205. The ripple slice loses in every form (196 per bit on equal terms).
 - The routed lookahead block (131 per bit at typ, precharge excluded) is level with the unrouted kit
-  adder (132); with the precharge included (155) it is slower. That comparison is not on equal terms
-  (the kit adder carries no wires), and no routed kit adder was built here.
-- Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice on equal terms
-  (97 and 122 < 132 ps); met by a hair for the routed lookahead block against the unrouted kit adder
-  with the precharge excluded (131 < 132), missed with it included (155); missed by the ripple slice.
+  adder (132). On equal terms, the kit adder routed by OpenROAD and extracted the same way
+  (`make kit-adder`, reports/kit_adder_block.md) is 154.8 ps per bit at typ, 242.1 at slow: our routed
+  lookahead wins with the precharge excluded (130.8 / 212.6) and loses with it included (155.5 / 251.8).
+- Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice with the cells
+  extracted alone (97 and 122 < 132 ps); for the routed blocks, both extracted, missed by 0.7 ps with
+  the precharge included (155.5 against 154.8); missed by the ripple slice.
 - OpenSTA with the clocked Liberty gives shorter delays than the bench (lookahead cin->cout 695 ps
   against 1046 ps on the extracted block): the tables come from single cells at 2-8 fF, the block's
   carries drive three cells and a row-to-row wire. Use the bench numbers; the Liberty is for timing
   closure with that margin in mind.
-- What would help next: a placed and routed kit adder (the only equal-terms comparison of blocks);
-  folded or per-device widths in the layout engine (a weak keeper, a strong inverter pMOS, shorter
+- What would help next: folded or per-device widths in the layout engine (a weak keeper, a strong inverter pMOS, shorter
   dynamic nodes).
 
 ## Charge sharing: what remains
