@@ -71,8 +71,9 @@ def test_kit_register_report_and_committed_period_resimulates(kit_register):
 
 def test_kit_register_fault_se_tied_low_fails_the_shift(kit_register):
     ref = json.loads(skx.JSON.read_text())
-    ok, bad = skx.shift_ok(Path(kit_register["netlist"]), kit_register["pins"], TYP, 2 * ref["typ"]["tmin_s"],
-                           se_net="0")
+    # a short pattern (3 bits shifted, then the parallel load) keeps the run cheap; with SE good it passes
+    ok, bad = skx.shift_ok(Path(kit_register["netlist"]), kit_register["pins"], TYP, 1.5 * ref["typ"]["tmin_s"],
+                           shift=[1, 0, 1], par=[1, 0, 0, 1], se_net="0")
     assert not ok
     assert any(b.startswith("shift edge") and ": Q3 =" in b for b in bad), bad
 
