@@ -76,8 +76,8 @@ def params(top, v, out, util, density, aspect=1.0, margin=5.0) -> str:
 
 
 def tie_floating(ext: Path, top: str) -> int:
-    """Nodes Magic extracts with capacitors only (no device, no port: metal left floating, e.g. a
-    routing stub) make ngspice's matrix singular; each gets 1 Tohm to VSS (no current at 1.2 V), its
+    """Nodes Magic extracts with capacitors only (no device, no port: the lone GatPoly piece of each
+    sg13g2_fill_1/2 filler, one per filler) make ngspice's matrix singular; each gets 1 Tohm to VSS (no current at 1.2 V), its
     capacitance kept. Returns how many."""
     lines = ext.read_text().splitlines()
     sub = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt"))

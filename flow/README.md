@@ -46,3 +46,14 @@ one track off), `cut_net` (a routed Metal2 wire cut), `m2_short_gap` (a Metal2 g
 Every technology number comes from tech/tech.py via build/block/<top>/params.tcl. No single-input
 buffer exists on the slice site (dcvs_buf_x2/x4 are differential), so repair_design, CTS and
 timing-driven placement are not run.
+
+## Blocks of the kit's own cells (the kit side of a comparison)
+
+`flow/kit_block.py` + `flow/kit_block.tcl`: a netlist of sg13g2_stdcell cells placed and routed by plain
+openroad on the kit's CoreSite rows (kit tech LEF, cell LEF, typ Liberty read where they lie; ORFS's
+ihp-sg13g2 make_tracks.tcl; Metal1 follow-pins, a Metal4/Metal5 ring; signals on Metal2-Metal5), merged with
+the kit's GDS by def2stream.py, labelled and flattened as our blocks (`block.label`), kit DRC and kit LVS
+against the kit's own CDL, and Magic-extracted (C) as our blocks are. Capacitor-only nodes of the extraction
+(the lone GatPoly piece of each sg13g2_fill_1/2 filler: 47 and 98 per block) get 1 Tohm to VSS so that ngspice's matrix is not singular. Used by
+`make kit-register` (4 x sg13g2_sdfbbp_1, reports/scanreg_kit_extracted.md) and `make kit-adder` (the kit-cell
+8-bit adder, reports/kit_adder_block.md); `tests/test_kitside.py` rebuilds both without sign-off (about 25 s each).
