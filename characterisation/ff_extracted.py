@@ -1,5 +1,6 @@
-"""clk->Q and setup of the laid-out flip-flops, Magic-extracted (C), on the study's bench (18.6 ps
-slews, Q loaded by four sg13g2_inv_1), typ and slow -> reports/flipflops_extracted.md and .json.
+"""clk->Q, setup, hold, energy per cycle and leakage of the laid-out flip-flops, Magic-extracted (C), on the
+study's bench (18.6 ps slews, Q loaded by four sg13g2_inv_1), typ and slow -> reports/flipflops_extracted.md
+and .json.
 
     python -m characterisation.ff_extracted [--lib build/fflib] [--cells dff_r,sdff] [--jobs 2]
 
@@ -46,15 +47,21 @@ def main():
     ap.add_argument("--lib", default=str(REPO / "build/fflib"))
     ap.add_argument("--cells", default="dff_r,sdff")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--corners", default="typ,slow")
+    ap.add_argument("--report-only", action="store_true", help="rewrite the report from the committed JSON")
     a = ap.parse_args()
+    corners = a.corners.split(",")
     lib = Path(a.lib)
     cells = a.cells.split(",")
+    if a.report_only:
+        write_report(json.loads((REPO / "reports/flipflops_extracted.json").read_text()), cells, corners, lib)
+        return
     models = {c: model(lib, c) for c in cells}
     models.update({KIT[c]: kit_model(lib, KIT[c]) for c in cells if c in KIT})
     tasks, spans = [], []
     for c, m in models.items():
-        for cn in spice.CORNERS:
-            t = ffbench.tasks_for(m, cn, full=False)
+        for cn in corners:
+            t = ffbench.tasks_for(m, cn, full=True)
             spans.append((c, cn, len(tasks), len(t)))
             tasks += t
     t0 = time.time()
@@ -64,8 +71,12 @@ def main():
     for c, cn, i, n in spans:
         r = ffbench.assemble(models[c], cn, res[i:i + n])
         data.setdefault(c, {})[cn] = {k: (None if isinstance(v, float) and math.isnan(v) else v)
-                                      for k, v in r.__dict__.items() if k not in ("cell", "corner", "e0", "e1", "leak")}
+                                      for k, v in r.__dict__.items() if k not in ("cell", "corner")}
     (REPO / "reports/flipflops_extracted.json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    write_report(data, cells, corners, lib)
+
+
+def write_report(data, cells, corners, lib):
     study = json.loads((REPO / "reports/flipflops_study.json").read_text())
     summ = json.loads((lib / "summary.json").read_text())
     ps = lambda x: "–" if x is None else f"{x * 1e12:.0f}"  # noqa: E731
@@ -75,7 +86,7 @@ def main():
            "(18.6 ps slews, Q loaded by four sg13g2_inv_1, clk->Q 50 %/50 %, setup where clk->Q grows 10 %). "
            "The kit flip-flop's own layout (kit GDS) is extracted the same way (Magic, C) and run on the same bench: the "
            "bold rows compare on equal terms. Schematic rows from `reports/flipflops_study.json`.\n\n"]
-    for cn in spice.CORNERS:
+    for cn in corners:
         out += [f"## {cn}\n\n", "| flip-flop | netlist | clk->Q rise / fall (ps) | setup (ps) | hold (ps) | clk->Q + setup (ps) | area (um2) |\n",
                 "|---|---|---|---|---|---|---|\n"]
         for c in cells:
@@ -100,6 +111,26 @@ def main():
                 ar = study[name].get("area_um2")
                 out.append(f"| {name} | {kind} | {ps(s['clkq_rise'])} / {ps(s['clkq_fall'])} | {ps(ssu)} | {ps(sho)} | "
                            f"{ps(scq + ssu)} | {'' if ar is None else f'{ar:.2f}'} |\n")
+        out.append("\n")
+        out += [f"Energy and leakage at {cn}, extracted both sides (the study's bench: energy per 2 ns cycle from VDD at "
+                "activity 0 and 1, leakage in the four CLK/Q states):\n\n",
+                "| flip-flop | netlist | energy/cycle a=0 / a=1 (fJ) | leakage CLK0Q0 / CLK0Q1 / CLK1Q0 / CLK1Q1 (nW) |\n",
+                "|---|---|---|---|\n"]
+        for c in cells:
+            for name, kind in ((c, "extracted"), (KIT.get(c), "kit, extracted")):
+                if not name or name not in data:
+                    continue
+                e = data[name][cn]
+                fj = lambda x: "–" if x is None else f"{x * 1e15:.1f}"  # noqa: E731
+                lk = " / ".join(f"{v * 1e9:.2f}" for _, v in sorted((e.get("leak") or {}).items())) or "–"
+                out.append(f"| {name} | {kind} | {fj(e.get('e0'))} / {fj(e.get('e1'))} | {lk} |\n")
+        out.append("\n")
+        for c in cells:
+            o, k = data[c][cn], data.get(KIT.get(c), {}).get(cn)
+            if k and o.get("e0") and k.get("e0") and o.get("leak") and k.get("leak"):
+                out.append(f"- {c} against {KIT[c]} at {cn}: energy {o['e0'] / k['e0']:.2f} x (a=0) and "
+                           f"{o['e1'] / k['e1']:.2f} x (a=1), worst-state leakage {max(o['leak'].values()) / max(k['leak'].values()):.1f} x"
+                           " (ours leaks with CLK low: the precharged sense stage).\n")
         out.append("\n")
     (REPO / "reports/flipflops_extracted.md").write_text("".join(out))
     print("".join(out))
