@@ -8,8 +8,8 @@ to 1 ps.
     python -m demonstrators.scanreg_kit_extracted [--jobs 2]
         -> reports/scanreg_kit_extracted.md, reports/scanreg_kit_extracted.json
 
-Planted fault (tests only): deck(..., se_net="0") ties the block's SE pin to VSS instead of the SE
-waveform: no bit ever selects SCD, so the pattern never reaches Q3 and the shift check fails.
+Planted fault (tests only): build(fault="se_bit2_low") ties bit 2's SCE to a sg13g2_tielo instead of SE:
+bit 2 never selects SCD, so the shifted pattern never reaches Q3 and the shift check fails.
 """
 from __future__ import annotations
 
@@ -32,37 +32,42 @@ OURS = REPO / "reports/scanreg_extracted.json"
 ROW = "4 x sg13g2_sdfbbp_1, routed block, extracted"
 
 
-def netlist():
+def netlist(fault=None):
     ports = [(p, "input") for p in ["SI", "SE", "CLK", "RESET_B", "SET_B"] + [f"D{i}" for i in range(sr.BITS)]]
     ports += [(f"Q{i}", "output") for i in range(sr.BITS)] + [(f"Q{i}_N", "output") for i in range(sr.BITS)]
     insts = []
     for i in range(sr.BITS):
-        insts.append((CELL, f"bit{i}", {"D": f"D{i}", "SCD": "SI" if i == 0 else f"Q{i - 1}", "SCE": "SE",
+        se = "se2_lo" if fault == "se_bit2_low" and i == 2 else "SE"
+        insts.append((CELL, f"bit{i}", {"D": f"D{i}", "SCD": "SI" if i == 0 else f"Q{i - 1}", "SCE": se,
                                         "CLK": "CLK", "RESET_B": "RESET_B", "SET_B": "SET_B",
                                         "Q": f"Q{i}", "Q_N": f"Q{i}_N"}))
+    if fault == "se_bit2_low":
+        insts.append(("sg13g2_tielo", "tie_se2", {"L_LO": "se2_lo"}))
+    elif fault:
+        raise ValueError(f"{TOP}: unknown fault {fault!r}")
     return ports, insts
 
 
-def build(out=OUT, signoff=True) -> dict:
+def build(out=OUT, signoff=True, fault=None) -> dict:
     from flow import kit_block
-    ports, insts = netlist()
+    ports, insts = netlist(fault)
     return kit_block.run(TOP, ports, insts, Path(out), util=50, density=0.6, signoff=signoff)
 
 
-def block_nets(se_net="se"):
-    m = {"SI": "si", "SE": se_net, "CLK": "clk", "RESET_B": "vdd", "SET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+def block_nets():
+    m = {"SI": "si", "SE": "se", "CLK": "clk", "RESET_B": "vdd", "SET_B": "vdd", "VDD": "vdd", "VSS": "0"}
     for i in range(sr.BITS):
         m.update({f"D{i}": f"d{i}", f"Q{i}": f"q{i}", f"Q{i}_N": f"qn{i}"})
     return m
 
 
-def deck(extracted, pins, corner, period, shift, par, se_net="se"):
+def deck(extracted, pins, corner, period, shift, par):
     """demonstrators/scanreg.deck with the four bit instances replaced by the extracted block."""
     dummy = ffbench.FFModel(name="scanreg4_kit extracted", subckt="unused", text="",
                             pins=["D", "SI", "SE", "CLK", "Q", "Q_N", "VDD", "VSS"])
     d, expect = sr.deck(dummy, corner, period, shift, par)
     lines = [ln for ln in d.splitlines() if not ln.startswith("Xb")]
-    nets = block_nets(se_net)
+    nets = block_nets()
     missing = [p for p in pins if p not in nets]
     if missing:
         raise ValueError(f"{extracted}: {TOP}: no bench net for pins {missing}")
@@ -71,10 +76,10 @@ def deck(extracted, pins, corner, period, shift, par, se_net="se"):
     return "\n".join(lines[:k] + blk + lines[k:]) + "\n", expect
 
 
-def shift_ok(extracted, pins, corner, period, shift=None, par=None, se_net="se"):
+def shift_ok(extracted, pins, corner, period, shift=None, par=None):
     if shift is None:
         shift, par = sr.read_pattern()
-    d, expect = deck(extracted, pins, corner, period, shift, par, se_net)
+    d, expect = deck(extracted, pins, corner, period, shift, par)
     return sr.run_and_check(d, expect, corner, "scanreg_kit_extracted", corner.name)
 
 

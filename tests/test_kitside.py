@@ -69,11 +69,15 @@ def test_kit_register_report_and_committed_period_resimulates(kit_register):
     assert ok, bad                                     # the committed shortest period still shifts right
 
 
-def test_kit_register_fault_se_tied_low_fails_the_shift(kit_register):
+def test_kit_register_fault_one_bit_se_tied_low_fails_the_shift(kit_register, tmp_path):
+    """Bit 2's SCE on a sg13g2_tielo instead of SE (rebuilt, routed, extracted): the shift check fails on
+    Q3; the same short run on the good block passes (control)."""
     ref = json.loads(skx.JSON.read_text())
-    # a short pattern (3 bits shifted, then the parallel load) keeps the run cheap; with SE good it passes
-    ok, bad = skx.shift_ok(Path(kit_register["netlist"]), kit_register["pins"], TYP, 1.5 * ref["typ"]["tmin_s"],
-                           shift=[1, 0, 1], par=[1, 0, 0, 1], se_net="0")
+    period, short = 1.5 * ref["typ"]["tmin_s"], dict(shift=[1, 0, 1], par=[1, 0, 0, 1])
+    ok, bad = skx.shift_ok(Path(kit_register["netlist"]), kit_register["pins"], TYP, period, **short)
+    assert ok, bad
+    blk = skx.build(tmp_path, signoff=False, fault="se_bit2_low")
+    ok, bad = skx.shift_ok(Path(blk["netlist"]), blk["pins"], TYP, period, **short)
     assert not ok
     assert any(b.startswith("shift edge") and ": Q3 =" in b for b in bad), bad
 
