@@ -1,11 +1,12 @@
 """The kit's side of the carry-slice comparison, on equal terms with our routed block: the 8-bit
 kit-cell ripple adder of demonstrators/adder8.py (kit_instances: xor2/xnor2/and2/nand2/a21oi/o21ai, one
-inverting gate per bit on the carry, as a synthesis tool maps it) placed and routed by OpenROAD
+inverting gate per bit on the carry, mapped by hand) and the same adder mapped by yosys + abc onto the
+kit's Liberty (variant "yosys"), each placed and routed by OpenROAD
 (flow/kit_block.py: kit LEF/Liberty, CoreSite rows, Metal2-Metal5), merged with the kit's GDS, signed
 off (kit DRC, kit LVS) and Magic-extracted (C) flat, as `make carry-slice` extracts our block. Bench:
 adder8.run_kit (66 adds of tests/cases/adder8_vectors.txt, cin -> cout and a0 -> s7), typ and slow.
 
-    python -m demonstrators.kit_adder_block [--jobs 2]
+    python -m demonstrators.kit_adder_block [--jobs 2] [--variants hand yosys] [--report-only]
         -> reports/kit_adder_block.md, reports/kit_adder_block.json
 
 Beside it: our routed 2-bit lookahead and ripple slices from reports/clocked/adder8.json (same bench),
@@ -26,11 +27,13 @@ from characterisation import spice  # noqa: E402
 from demonstrators import adder8  # noqa: E402
 
 TOP = "adder8_kit_block"
+TOP_YOSYS = "adder8_kit_yosys"
 OUT = REPO / "build/kit/adder"
 REPORT = REPO / "reports/kit_adder_block.md"
 JSON = REPO / "reports/kit_adder_block.json"
 OURS = REPO / "reports/clocked/adder8.json"
 ROW = "kit cells, routed block (Magic C)"
+ROW_YOSYS = "kit cells by yosys + abc, routed block (Magic C)"
 
 
 def netlist():
@@ -38,14 +41,57 @@ def netlist():
     return ports, adder8.kit_instances()
 
 
-def build(out=OUT, signoff=True) -> dict:
+BEHAV = """module {top} (input [7:0] a, input [7:0] b, input cin, output [7:0] s, output cout);
+  assign {{cout, s}} = a + b + cin;
+endmodule
+"""
+
+
+def yosys_netlist(out: Path) -> list:
+    """The same adder as a synthesis tool maps it: yosys `synth` + abc onto the kit's typ Liberty
+    (every cell allowed), read back as instances with the bench's net names (a[3] -> a3)."""
+    import re
+    import subprocess
+    from flow import kit_block
+    out.mkdir(parents=True, exist_ok=True)
+    top = TOP_YOSYS
+    (out / "behav.v").write_text(BEHAV.format(top=top))
+    script = (f"read_verilog {out / 'behav.v'}; synth -top {top} -flatten; abc -D 1000 -liberty {kit_block.LIB_TYP}; "
+              f"opt_clean; stat -liberty {kit_block.LIB_TYP}; write_verilog -noattr {out / 'syn.v'}")
+    r = subprocess.run(["yosys", "-q", "-l", str(out / "yosys.log"), "-p", script], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"{top}: yosys failed (exit {r.returncode}), see {out / 'yosys.log'}")
+    text = (out / "syn.v").read_text()
+    if re.search(r"^\s*assign\b", text, re.M):
+        raise RuntimeError(f"{top}: {out / 'syn.v'}: assign statements (not a cell netlist)")
+
+    def net(n):
+        n = n.strip()
+        m = re.match(r"(\w+)\[(\d+)\]$", n)
+        if m:
+            return m.group(1) + m.group(2)
+        m = re.match(r"_(\d+)_$", n)
+        return f"n{m.group(1)}" if m else n
+    insts = []
+    for m in re.finditer(r"(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", text, re.S):
+        conn = {p: net(v) for p, v in re.findall(r"\.(\w+)\(([^)]*)\)", m.group(3))}
+        insts.append((m.group(1), "u" + re.sub(r"\W", "", m.group(2)), conn))
+    return insts
+
+
+def build(out=OUT, signoff=True, variant="hand") -> dict:
+    """variant "hand": adder8.kit_instances (the ripple adder as reports/clocked.md has it); "yosys":
+    the same adder mapped by yosys + abc."""
     from flow import kit_block
     ports, insts = netlist()
-    return kit_block.run(TOP, ports, insts, Path(out), util=50, density=0.6, signoff=signoff)
+    top = TOP
+    if variant == "yosys":
+        insts, top = yosys_netlist(Path(out) / "yosys"), TOP_YOSYS
+    return kit_block.run(top, ports, insts, Path(out), util=50, density=0.6, signoff=signoff)
 
 
 def dut(blk):
-    return Path(blk["netlist"]), TOP, blk["pins"]
+    return Path(blk["netlist"]), blk["top"], blk["pins"]
 
 
 def precharge():
@@ -75,14 +121,15 @@ def row(name, corner, r, pre, area):
             f"{r['energy_fj']:.0f} | {area:.1f} |")
 
 
-def write_report(blk, runs):
+def write_report(d):
+    blk, runs, ys = d["block"], d["runs"], d.get("yosys")
     ours = json.loads(OURS.read_text())
     pre = precharge()
     drc, lvs = blk.get("drc") or {}, blk.get("lvs") or {}
     L = ["# 8-bit kit-cell adder, routed and Magic-extracted, beside our routed carry slices", "",
          "Written by `python -m demonstrators.kit_adder_block` (`make kit-adder`; numbers: `reports/kit_adder_block.json`). "
-         "The kit ripple adder of `demonstrators/adder8.py` (24 kit cells: xor2/xnor2/and2/nand2/a21oi/o21ai, one "
-         "inverting gate per bit on the carry, as a synthesis tool maps it) placed and routed by OpenROAD on the kit's "
+         f"The kit ripple adder of `demonstrators/adder8.py` ({blk['cells']} kit cells: xor2/xnor2/and2/nand2/a21oi/o21ai, one "
+         "inverting gate per bit on the carry, mapped by hand as in `reports/clocked.md`; yosys + abc below) placed and routed by OpenROAD on the kit's "
          "CoreSite rows (`flow/kit_block.py`: kit LEF and Liberty, Metal2-Metal5, Metal1 follow-pins and a Metal4/Metal5 "
          f"ring), core {blk['core_um'][0]} x {blk['core_um'][1]} um; routing DRC {blk['route_drc']}, kit DRC "
          f"{drc.get('count', '–')} items, kit LVS {'match' if lvs.get('passed') else 'NO MATCH: ' + str(lvs.get('reason'))}. "
@@ -99,6 +146,8 @@ def write_report(blk, runs):
     area = ours["area_cells_um2"]
     for c in [c for c in spice.CORNERS if c in runs]:
         L.append(row(ROW, c, runs[c], 0.0, area["kit"]))
+        if ys and c in ys["runs"]:
+            L.append(row(ROW_YOSYS, c, ys["runs"][c], 0.0, ys["block"]["cell_area_um2"]))
         for key, name, akey in (("la_block", "clocked, 2-bit lookahead (block, Magic C)", "la_clocked"),
                                 ("block", "clocked, ripple (block, Magic C)", "clocked"),
                                 ("kit", "kit cells (cells Magic C, no wires)", "kit")):
@@ -123,37 +172,58 @@ def write_report(blk, runs):
         u = max(x for x in ku["cin_cout"] if x) / 8
         L.append(f"- Routing costs the kit adder {ps(k['typ'] - u)} ps per bit at typ ({ps(u)} ps with its cells "
                  f"extracted alone, no wires; {ps(k['typ'])} ps routed).")
+    if ys and "typ" in ys["runs"]:
+        y = max(x for x in ys["runs"]["typ"]["cin_cout"] if x) / 8
+        L.append(f"- yosys + abc maps the same adder onto {ys['block']['cells']} kit cells "
+                 f"({ys['block']['cell_area_um2']:.1f} um2; routing DRC {ys['block']['route_drc']}, kit DRC "
+                 f"{(ys['block'].get('drc') or {}).get('count', '–')}, kit LVS "
+                 f"{'match' if (ys['block'].get('lvs') or {}).get('passed') else 'NO MATCH'}): {ps1(y)} ps per bit at typ, "
+                 f"slower than the hand-mapped ripple ({ps1(k['typ'])} ps), so the target row reads the hand-mapped one "
+                 "(the kit at its best).")
     L += ["- Energy per add and area: the kit adder is far smaller and cheaper (see the table); the clocked slice "
           "precharges every node and clocks every cell each add.", ""]
     REPORT.write_text("\n".join(L) + "\n")
     print("\n".join(L))
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--report-only", action="store_true", help="rewrite the report from the committed JSON")
-    a = ap.parse_args(argv)
-    if a.report_only:
-        d = json.loads(JSON.read_text())
-        write_report(d["block"], d["runs"])
-        return 0
-    blk = build()
+def run_variant(variant, jobs, corners):
+    blk = build(OUT / variant, variant=variant)
     adds = adder8.read_vectors()
     d = dut(blk)
 
     def one(c):
         t = time.time()
-        r = adder8.run_kit(d, spice.CORNERS[c], adds, tag="kit_block")
-        print(f"[kit-adder] {c}: {len(adds) - len(r['bad'])} checks right of the adds, cin->cout "
-              f"{[round(x * 1e12) if x else None for x in r['cin_cout']]} ps ({time.time() - t:.0f} s)", flush=True)
+        r = adder8.run_kit(d, spice.CORNERS[c], adds, tag=f"kit_block_{variant}")
+        print(f"[kit-adder] {variant} {c}: {len(adds) - len({b.split(':')[0] for b in r['bad']})} of {len(adds)} adds "
+              f"right, cin->cout {[round(x * 1e12) if x else None for x in r['cin_cout']]} ps ({time.time() - t:.0f} s)",
+              flush=True)
         return r
-    with ThreadPoolExecutor(a.jobs) as ex:
-        runs = dict(zip(spice.CORNERS, ex.map(one, list(spice.CORNERS))))
-    keep = {k: blk.get(k) for k in ("route_drc", "pg", "cell_area_um2", "core_um", "drc", "lvs", "cells")}
-    JSON.write_text(json.dumps({"block": keep, "runs": runs}, indent=1, sort_keys=True) + "\n")
-    write_report(keep, runs)
-    return 0 if not any(r["bad"] for r in runs.values()) and (blk.get("lvs") or {}).get("passed") else 1
+    with ThreadPoolExecutor(jobs) as ex:
+        runs = dict(zip(corners, ex.map(one, corners)))
+    keep = {k: blk.get(k) for k in ("top", "route_drc", "pg", "cell_area_um2", "core_um", "drc", "lvs", "cells")}
+    return keep, runs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--variants", nargs="*", default=["hand", "yosys"])
+    ap.add_argument("--report-only", action="store_true", help="rewrite the report from the committed JSON")
+    a = ap.parse_args(argv)
+    d = json.loads(JSON.read_text()) if JSON.is_file() else {}
+    if not a.report_only:
+        for v in a.variants:
+            corners = list(spice.CORNERS) if v == "hand" else ["typ", "slow"]
+            blk, runs = run_variant(v, a.jobs, corners)
+            if v == "hand":
+                d.update(block=blk, runs=runs)
+            else:
+                d[v] = {"block": blk, "runs": runs}
+        JSON.write_text(json.dumps(d, indent=1, sort_keys=True) + "\n")
+    write_report(d)
+    bad = [k for k, r in d["runs"].items() if r["bad"]] + [k for k, r in d.get("yosys", {}).get("runs", {}).items() if r["bad"]]
+    lvs = [d["block"]] + ([d["yosys"]["block"]] if "yosys" in d else [])
+    return 0 if not bad and all((b.get("lvs") or {}).get("passed") for b in lvs) else 1
 
 
 if __name__ == "__main__":
