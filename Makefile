@@ -81,7 +81,7 @@ magic-drc: setup ## Magic full DRC as a second opinion: make magic-drc [GDS=.. C
 magic-lvs: setup ## Magic extraction + netgen LVS: make magic-lvs [GDS=.. CELL=.. NETLIST=..]
 	$(PY) signoff/magic_lvs.py $(if $(GDS),--gds $(GDS) --cell $(CELL) --netlist $(NETLIST),--all $(BUILD)/cells)
 
-report: cells engine-v2 ## regenerate the reports that need no long run: synthesis statistics, layout, sizing, reports/cells.json
+report: cells engine-v2 $(BUILD)/char/sizing/results.json ## regenerate the reports that need no long run: synthesis statistics, layout, sizing, reports/cells.json (runs `make sizing` once if its results are missing)
 	bash synthesis/synth_report.sh
 	$(PY) layout/signoff_cells.py --jobs $(JOBS) && $(PY) layout/report.py
 	$(PY) layout/cells_report.py --dir $(BUILD)/cells --dir $(BUILD)/engine_v2 --out reports/cells.json
@@ -152,6 +152,9 @@ chains-extracted: cells ## ten-stage chains after Magic extraction: DCVS (per ce
 
 sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)
+$(BUILD)/char/sizing/results.json:
+	@echo "[report] no $@ yet: running the sizing sweep (make sizing) that reports/sizing.md is written from"
+	$(MAKE) --no-print-directory sizing
 
 # ---- flip-flops (cells/seq: netlist stage only until the layout engine can place them) -----------
 ff-netlists: build ## CDL of every flip-flop in cells/seq into build/ffcells (no layout yet)

@@ -311,6 +311,10 @@ def main(argv=None):
     OUT.mkdir(parents=True, exist_ok=True)
     rj = OUT / ("results.json" if a.phase == "all" else f"results_{a.phase}.json")
     if a.report_only:
+        if not rj.is_file():   # a fresh build has no sweep yet: say what makes it
+            print(f"error: {rj.relative_to(spice.REPO)} does not exist: run `make sizing` "
+                  f"(python -m characterisation.sizing, about 350 ngspice runs) first", file=sys.stderr)
+            return 2
         res = json.loads(rj.read_text())
     else:
         res = sweep(a.jobs, a.phase)
@@ -323,4 +327,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -269,6 +269,10 @@ def lvs(gds, cell, netlist, rundir=None, extra=()):
     netlist = check_netlist(netlist, cell)
     d = Path(rundir) if rundir else run_dir("lvs", cell, gds, netlist)
     d.mkdir(parents=True, exist_ok=True)
+    # a reused folder must not hand back an old result: the log text of every *.log is read below,
+    # so an old mismatch log would fail a clean run, and an old lvsdb would stand in for a missing one
+    for f in list(d.glob("*.lvsdb")) + list(d.glob("*.log")) + list(d.glob("*_extracted.cir")):
+        f.unlink()
     t0 = time.time()
     cmd = [KIT_PY, RUN_LVS, f"--layout={gds}", f"--netlist={netlist}", f"--topcell={cell}",
            "--run_mode=deep", f"--run_dir={d}", *extra]
