@@ -106,6 +106,11 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
                         for k in ("pins", "leakage", "conditions"):
                             if k in old and not (k == "leakage" and "leakage" in new):  # standing current wins
                                 new[k] = old[k]
+                        if "dsl" in old:   # arcs of views/dsl_arcs.py: the cell is timed
+                            new.pop("untimed", None)
+                            for k in ("arcs", "index_1", "index_2", "thresholds", "dsl"):
+                                new[k] = old[k]
+                            new["source"]["arcs"] = old["source"]["arcs"]
                         if "pins_leakage" in old.get("source", {}):
                             new["source"]["pins_leakage"] = old["source"]["pins_leakage"]
                 write_if_changed(f, json.dumps(new, indent=1) + "\n")

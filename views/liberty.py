@@ -145,7 +145,7 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
         return "".join(o)
     if d.get("untimed"):
         return _untimed(spec, d)
-    if not spec.is_logic:
+    if not spec.is_logic and "dsl" not in d:   # DSL cells: arcs at the nominal Vref (views/dsl_arcs.py)
         raise ViewError(f"{spec.where('style')}: characterisation data {d['_file']} for a cell of style {spec.style}")
     n1, n2 = len(d["index_1"]), len(d["index_2"])
     dt, pt = f"delay_template_{n1}x{n2}", f"energy_template_{n1}x{n2}"
@@ -153,6 +153,8 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
     avg = sum(x["value"] for x in leak) / len(leak) if leak else 0.0
     o.append(f"    cell_leakage_power : {num(avg)};\n")
     o.append(_pg_pins())
+    if "VREF" in d.get("pg_pins", []):
+        o.append("    pg_pin (VREF) {\n      voltage_name : VREF;\n      pg_type : internal_power;\n    }\n")
     for x in leak:
         missing = [i for i in spec.inputs if i not in x["when"]]
         if missing:
@@ -172,6 +174,10 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
         o.append("    }\n")
     fn = to_text(spec.expr, "liberty")
     funcs = {spec.out_true: fn, **({spec.out_comp: f"!({fn})"} if spec.out_comp else {})}
+    if "dsl" in d:
+        o.insert(1, f"    /* arcs at VREF {num(d['dsl']['vref'])} V ({d['dsl']['vref_source']}); DSL pins: "
+                    f"differential zero crossing, 20-80 % of the pair's swing "
+                    f"({num(d['dsl']['pair_low'])} .. {num(d['dsl']['pair_high'])} V) */\n")
     known = set(spec.input_pins)
     for arc in d["arcs"]:
         if arc["pin"] not in funcs or arc["related_pin"] not in known:
@@ -227,13 +233,22 @@ def library(corner: str, pairs: list) -> str:
          "  default_cell_leakage_power : 0;\n  default_fanout_load : 1;\n",
          "  default_inout_pin_cap : 0;\n  default_input_pin_cap : 0;\n  default_output_pin_cap : 0;\n",
          "  default_leakage_power_density : 0;\n",
-         f"  default_max_transition : {num(max(d['index_1'][-1] for d in logic))};\n",
+         f"  default_max_transition : {num(max(d['index_1'][-1] for d in logic if 'dsl' not in d))};\n",
          "  nom_process : 1;\n",
          f"  nom_temperature : {num(c['temperature'])};\n  nom_voltage : {num(c['voltage'])};\n",
          f"  voltage_map (VDD, {num(c['voltage'])});\n  voltage_map (VSS, 0);\n",
          f"  operating_conditions ({corner}) {{\n    process : 1;\n"
          f"    temperature : {num(c['temperature'])};\n    voltage : {num(c['voltage'])};\n  }}\n",
          f"  default_operating_conditions : {corner};\n"]
+    vrefs = sorted({d["dsl"]["vref"] for _, d in pairs if "dsl" in d})
+    if len(vrefs) > 1:
+        raise ViewError(f"views/chardata/{corner}:0: ?: DSL arcs at different Vref {vrefs}")
+    if vrefs:   # the DSL cells' arcs hold at this one Vref; the DSL datasheet covers the others
+        o.insert(1, f"/* DSL cells (dsl_*, dsl_load, cmos2diff): arcs at the library's nominal VREF = {num(vrefs[0])} V, "
+                    f"the level of vref_bias at this corner; other Vref: reports/dsl_datasheet.md. On DSL pins a "
+                    f"delay runs between differential zero crossings and a transition is 20-80 % of the pair's "
+                    f"differential swing (views/dsl_arcs.py). */\n")
+        o.append(f"  voltage_map (VREF, {num(vrefs[0])});\n")
     for n1, n2 in dims:
         for tmpl, v1 in ((f"delay_template_{n1}x{n2}", "input_net_transition"),
                          (f"energy_template_{n1}x{n2}", "input_transition_time")):
