@@ -30,6 +30,10 @@ N = 10
 T0 = 0.5e-9
 HALF = 5e-9           # input held 5 ns in each state: the chain settles, then leakage is measured
 QUIET = 1e-9          # static power averaged over the last 1 ns of each state
+# ... once the whole chain has settled: a state whose last stage (gate 10) is not within 10 % of its
+# rail over that whole 1 ns is re-run twice, then four times as long (the slow extracted DCVS chain
+# needs about 4.7 ns to gate 10, so its last 1 ns of a 5 ns state held gate 10's edge: 14 uW "static")
+HALF_FACTORS = (1, 2, 4)
 SLEW = 30e-12
 REPORT = spice.REPO / "reports" / "chains.md"
 OUT = spice.BUILD / "char" / "chains"
@@ -47,8 +51,9 @@ def kit_nand(name: str = "sg13g2_nand2_1") -> GateModel:
                      note=f"kit {name} (stdcell spice)")
 
 
-def chain_deck(models: list[GateModel], corner: spice.Corner, style: str) -> str:
-    """models[i] is gate i+1 (a broken stage is planted by passing a faulty model)."""
+def chain_deck(models: list[GateModel], corner: spice.Corner, style: str, half: float = HALF) -> str:
+    """models[i] is gate i+1 (a broken stage is planted by passing a faulty model); half: state length."""
+    HALF = half  # noqa: N806
     v = corner.vdd
     defs, seen = "", set()
     for m in models:
@@ -78,7 +83,9 @@ def chain_deck(models: list[GateModel], corner: spice.Corner, style: str) -> str
         meas += [f".meas tran i_{k} avg i(vch) from={t_end - QUIET:.4g} to={t_end - 0.01e-9:.4g}",
                  f".meas tran vo_{k} find v(o9) at={t_end - 0.01e-9:.4g}",
                  f".meas tran vmin_{k} min v(o9) from={t_end - QUIET:.4g} to={t_end - 0.01e-9:.4g}",
-                 f".meas tran vmax_{k} max v(o9) from={t_end - QUIET:.4g} to={t_end - 0.01e-9:.4g}"]
+                 f".meas tran vmax_{k} max v(o9) from={t_end - QUIET:.4g} to={t_end - 0.01e-9:.4g}",
+                 f".meas tran wmin_{k} min v(o{N}) from={t_end - QUIET:.4g} to={t_end - 0.01e-9:.4g}",
+                 f".meas tran wmax_{k} max v(o{N}) from={t_end - QUIET:.4g} to={t_end - 0.01e-9:.4g}"]
     return (spice.header(corner, f"{N}-stage {style} NAND chain ({models[0].note})") + defs
             + "\n".join(L) + "\n" + body
             + f".tran 5p {T0 + 2 * HALF:.4g}\n" + "\n".join(meas) + "\n.end\n")
@@ -93,13 +100,27 @@ class ChainResult:
     v_low: float | None
     v_high: float | None
     ok: bool
+    half: float = HALF      # state length used (longer when the chain had not settled)
+
+
+def settled(res, v) -> bool:
+    """Gate 10 within 10 % of one rail over the whole quiet window of both states (no edge in it)."""
+    for k in ("a", "b"):
+        lo, hi = res[f"wmin_{k}"], res[f"wmax_{k}"]
+        if lo is None or hi is None or not (hi <= 0.1 * v or lo >= 0.9 * v):
+            return False
+    return True
 
 
 def measure(models: list[GateModel], corner: spice.Corner, style: str, run_dir: Path) -> ChainResult:
-    res = spice.run(chain_deck(models, corner, style), run_dir, "chain")
     v = corner.vdd
+    for f in HALF_FACTORS:
+        half = HALF * f
+        res = spice.run(chain_deck(models, corner, style, half), Path(run_dir) / f"half{f}", "chain")
+        if res.rc == 0 and settled(res, v):
+            break
     tr, tf = res["td_rise"], res["td_fall"]
-    ok_t = all(x is not None and 0 < x < HALF for x in (tr, tf))
+    ok_t = all(x is not None and 0 < x < half for x in (tr, tf))
     td = (tr + tf) / 2 if ok_t else None
     ia, ib = res["i_a"], res["i_b"]
     p = None if ia is None or ib is None else -(ia + ib) / 2 * v
@@ -110,8 +131,9 @@ def measure(models: list[GateModel], corner: spice.Corner, style: str, run_dir: 
     # every gate inverts: with the input high (state a) o9 must be low, with it low o9 high,
     # each within 10 % of its rail
     ok_v = ok_v and lv[0] <= 0.1 * v and lv[1] >= 0.9 * v
-    return ChainResult(td, tr if ok_t else None, tf if ok_t else None, p, v_low, v_high,
-                       res.rc == 0 and ok_t and ok_v)
+    # a power read while gate 10 still switches is no static power
+    return ChainResult(td, tr if ok_t else None, tf if ok_t else None, p if settled(res, v) else None, v_low, v_high,
+                       res.rc == 0 and ok_t and ok_v and settled(res, v), half)
 
 
 def _task(t):
@@ -151,19 +173,21 @@ def report(rows: list[dict], path: Path = REPORT, source: str = ""):
          "rising and falling edge (each also shown). DCVS: the true output Q.",
          f"- Static power P_ss: the ten gates have their own supply; its mean current over the last "
          f"{QUIET * 1e9:g} ns of each {HALF * 1e9:g} ns input state, averaged over the two states, "
-         "times VDD (leakage only).",
+         "times VDD (leakage only), read only once the whole chain has settled: when gate 10 is not within 10 % of "
+         "its rail over that whole window the states are made 2x, then 4x as long (column 'state'); a chain that "
+         "never settles has no P_ss.",
          "- V_l, V_h: gate 9's output at the end of the two quiet states; a chain counts only if "
          "gate 9 is low with the input high and high with it low, each within 10 % of its rail.",
          "- Static: sg13g2_nand2_1 / sg13g2_nand2_2 from the kit's spice netlist, signal on A (the "
          "nMOS next to the output). DCVS: dcvs_nand2 at the sizes of characterisation/dcvs_sizes.json.",
          "- Corners: " + ", ".join(f"{c.name} = {c.lib} {c.temp:g} C {c.vdd:g} V" for c in spice.CORNERS.values()) + ".",
          "", "## Results (this work, SG13G2 sg13_lv, " + ("DCVS from the given netlist" if source else "schematic") + ")", "",
-         "| corner | style | cell | t_d (ns) | t_d rise | t_d fall | P_ss (nW) | V_l (V) | V_h (V) | ok |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+         "| corner | style | cell | t_d (ns) | t_d rise | t_d fall | P_ss (nW) | state (ns) | V_l (V) | V_h (V) | ok |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         L.append(f"| {r['corner']} | {r['style']} | {r['label']} | {ns(r['td'])} | {ns(r['td_rise'])} | "
-                 f"{ns(r['td_fall'])} | {nw(r['p_static'])} | {v3(r['v_low'])} | {v3(r['v_high'])} | "
-                 f"{'yes' if r['ok'] else 'NO'} |")
+                 f"{ns(r['td_fall'])} | {nw(r['p_static'])} | {r.get('half', HALF) * 1e9:g} | {v3(r['v_low'])} | "
+                 f"{v3(r['v_high'])} | {'yes' if r['ok'] else 'NO'} |")
     L += ["", "## Beside the thesis (trends only, never pass marks)", "",
           "Thesis: 1.5 um n-well CMOS, 5 V, spice3e level-2 models, 27 C (tables 4.1 and 4.2).", "",
           "| source | static t_d (ns) | DCVS t_d (ns) | DCVS/static delay | static P_ss (nW) | DCVS P_ss (nW) | DCVS/static power |",

@@ -3,6 +3,7 @@
 stay those of views/untimed_char.py).
 
     python views/dsl_arcs.py [--gds-dir build/cells] [--corners typ slow fast] [--only CELL..] [--jobs N]
+    python views/dsl_arcs.py --check views/lib/imslice_typ.lib --corners typ   # one point per cell, 10 %
 
 Nominal Vref: the level the library's vref_bias cell makes at the corner (a DC operating point of
 its Magic extraction; 0.81 V typ). The DSL datasheet (reports/dsl_datasheet.md) stays the source for
@@ -338,6 +339,57 @@ def dsl_specs(only=None):
     return out
 
 
+# --------------------------------------------------------------------------------- re-simulation
+
+def check(lib, corner_name, gds_dir, only=None, tol=0.10, run_root=None, jobs=None) -> list:
+    """Re-simulate one point of every DSL cell (first input, centre of the table) from scratch
+    (fresh extraction, vref_bias's operating point, the pair levels) and compare the Liberty's
+    Y delay and transition both ways, and its VREF, within tol. Returns the differences."""
+    import re
+    from views.check_resim import lib_tables
+    text = Path(lib).read_text()
+    tabs = lib_tables(text)
+    corner = spice.CORNERS[corner_name]
+    run_root = Path(run_root or spice.run_dir_for("dsl_arcs_resim"))
+    specs = dsl_specs(only)
+    gates_all = sorted(f.stem for f in (REPO / "cells").glob("dsl_*_x*.cell") if (Path(gds_dir) / f"{f.stem}.gds").is_file())
+    subs = subckts(gds_dir, sorted(set([s.name for s in specs] + gates_all + ["dsl_load", "cmos2diff", "vref_bias"])))
+    vref = nominal_vref(subs["vref_bias"], corner, run_root / corner_name / "vref")
+    diffs = []
+    m = re.search(r"voltage_map \(VREF, ([-+0-9.eE]+)\)", text)
+    if not m or abs(float(m.group(1)) - vref) > tol * vref:
+        diffs.append(f"VREF {m.group(1) if m else 'absent'} V in the Liberty, vref_bias makes {vref:.4f} V")
+    levels = dsl_levels(subs, gates_all, corner, vref, run_root / corner_name / "levels")
+    tasks, meta = [], []
+    for spec in specs:
+        x, out = spec.inputs[0], spec.outputs[0]
+        key = (spec.name, out, x, "cell_rise")
+        if key not in tabs:
+            diffs.append(f"{spec.name}: no {x}->{out} arc in {lib}")
+            continue
+        i1, i2, _ = tabs[key]
+        mi, mj = len(i1) // 2, len(i2) // 2
+        tasks.append((spec, subs, corner, vref, levels, x, i1[mi], i2[mj], run_root / corner_name / spec.name))
+        meta.append((spec, x, out, mi, mj))
+    for (spec, x, out, mi, mj), r in zip(meta, pool.run_all(_run, tasks, jobs, "dsl-resim")):
+        if r["m"] is None:
+            diffs.append(f"{spec.name}: re-simulation failed: {r['why']} ({r['dir']})")
+            continue
+        for tag in ("r", "f"):
+            rises = (r["f1"] > r["f0"]) if tag == "r" else (r["f0"] > r["f1"])
+            for kind, k in ((("cell_rise" if rises else "cell_fall"), "d_y"),
+                            (("rise_transition" if rises else "fall_transition"), "t_y")):
+                table = tabs[(spec.name, out, x, kind)][2][mi][mj]
+                sim = r["m"][tag][k] * 1e9
+                ok = abs(table - sim) <= tol * abs(sim)
+                print(f"[dsl-resim] {spec.name} {x}->{out} {kind}: table {table:.4g} ns, sim {sim:.4g} ns "
+                      f"({(table - sim) / sim * 100:+.1f} %) {'ok' if ok else 'OUT OF BOUND'}", flush=True)
+                if not ok:
+                    diffs.append(f"{spec.name}: {x}->{out} {kind} table {table:.4g} ns vs re-simulated "
+                                 f"{sim:.4g} ns (> {tol * 100:g} %)")
+    return diffs
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds-dir", default=str(REPO / "build/cells"))
@@ -345,7 +397,18 @@ def main(argv=None):
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--jobs", type=int)
     ap.add_argument("--out", default=str(REPO / "views/chardata"))
+    ap.add_argument("--check", metavar="LIB", help="re-simulate one point per cell against LIB (one corner)")
     a = ap.parse_args(argv)
+    if a.check:
+        try:
+            d = check(a.check, a.corners[0], a.gds_dir, a.only, jobs=a.jobs)
+        except ViewError as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 1
+        for x in d:
+            print(f"dsl_arcs check: {x}", file=sys.stderr)
+        print(f"dsl_arcs check: {len(d)} difference(s)")
+        return 1 if d else 0
     try:
         specs = [s for s in dsl_specs(a.only) if (Path(a.gds_dir) / f"{s.name}.gds").is_file()]
         t0 = time.time()

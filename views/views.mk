@@ -1,5 +1,5 @@
 # Views targets, to be included by the top Makefile (`include views/views.mk`); uses its PY, BUILD, JOBS.
-.PHONY: views views-char views-check
+.PHONY: views views-char views-check dsl-arcs
 
 views: cells ## LEF (+ site LEF), Verilog and Liberty of every cell into views/lib
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
@@ -9,11 +9,19 @@ views-char: cells ## NLDM characterisation (extracted netlists, typ + slow + fas
 	$(PY) views/characterise.py --gds-dir $(BUILD)/cells --jobs $(JOBS) --stale
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
 	$(PY) views/untimed_char.py --gds-dir $(BUILD)/cells --jobs $(JOBS)
+	$(PY) views/dsl_arcs.py --gds-dir $(BUILD)/cells --jobs $(JOBS)
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
 	$(PY) -m signoff.view_sources --write --cells $(BUILD)/cells
+
+dsl-arcs: cells ## Liberty arcs of the DSL cells (dsl gates, dsl_load, cmos2diff) at vref_bias's Vref, typ/slow/fast (about 7 min on 2 cores), then views
+	$(PY) views/dsl_arcs.py --gds-dir $(BUILD)/cells --jobs $(JOBS)
+	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
 
 views-check: cells ## LEF pins on their GDS shapes; one arc per cell re-simulated within 10 %
 	$(PY) -m views.check_lef --lef views/lib/imslice.lef --gds-dir $(BUILD)/cells
 	$(PY) views/check_resim.py --lib views/lib/imslice_typ.lib --corner typ --gds-dir $(BUILD)/cells --jobs $(JOBS)
 	$(PY) views/check_resim.py --lib views/lib/imslice_slow.lib --corner slow --gds-dir $(BUILD)/cells --jobs $(JOBS)
 	$(PY) views/check_resim.py --lib views/lib/imslice_fast.lib --corner fast --gds-dir $(BUILD)/cells --jobs $(JOBS)
+	$(PY) views/dsl_arcs.py --check views/lib/imslice_typ.lib --corners typ --gds-dir $(BUILD)/cells --jobs $(JOBS)
+	$(PY) views/dsl_arcs.py --check views/lib/imslice_slow.lib --corners slow --gds-dir $(BUILD)/cells --jobs $(JOBS)
+	$(PY) views/dsl_arcs.py --check views/lib/imslice_fast.lib --corners fast --gds-dir $(BUILD)/cells --jobs $(JOBS)

@@ -27,8 +27,8 @@ module cmos2diff (A, Y, Y_N);
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
   specify
-    (A => Y) = (0.1, 0.1);
-    (A => Y_N) = (0.1, 0.1);
+    (A => Y) = (0.1003, 0.1254);
+    (A => Y_N) = (0.1254, 0.1003);
   endspecify
 endmodule
 `endcelldefine
@@ -234,10 +234,10 @@ module dsl_load (A, A_N, Y, Y_N);
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
   specify
-    (A => Y) = (0.1, 0.1);
-    (A_N => Y) = (0.1, 0.1);
-    (A => Y_N) = (0.1, 0.1);
-    (A_N => Y_N) = (0.1, 0.1);
+    (A => Y) = (0.0715, 0.1596);
+    (A_N => Y) = (0.0715, 0.1596);
+    (A => Y_N) = (0.06631, 0.1517);
+    (A_N => Y_N) = (0.06631, 0.1517);
   endspecify
 endmodule
 `endcelldefine
@@ -252,14 +252,14 @@ module dsl_nand2_x1 (A, A_N, B, B_N, Y, Y_N);
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
   specify
-    (A => Y) = (0.1, 0.1);
-    (A_N => Y) = (0.1, 0.1);
-    (B => Y) = (0.1, 0.1);
-    (B_N => Y) = (0.1, 0.1);
-    (A => Y_N) = (0.1, 0.1);
-    (A_N => Y_N) = (0.1, 0.1);
-    (B => Y_N) = (0.1, 0.1);
-    (B_N => Y_N) = (0.1, 0.1);
+    (A => Y) = (0.1473, 0.1569);
+    (A_N => Y) = (0.1473, 0.1569);
+    (B => Y) = (0.166, 0.1979);
+    (B_N => Y) = (0.166, 0.1979);
+    (A => Y_N) = (0.1569, 0.1473);
+    (A_N => Y_N) = (0.1569, 0.1473);
+    (B => Y_N) = (0.1979, 0.166);
+    (B_N => Y_N) = (0.1979, 0.166);
   endspecify
 endmodule
 `endcelldefine
@@ -274,14 +274,14 @@ module dsl_xor2_x1 (A, A_N, B, B_N, Y, Y_N);
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
   specify
-    (A => Y) = (0.1, 0.1);
-    (A_N => Y) = (0.1, 0.1);
-    (B => Y) = (0.1, 0.1);
-    (B_N => Y) = (0.1, 0.1);
-    (A => Y_N) = (0.1, 0.1);
-    (A_N => Y_N) = (0.1, 0.1);
-    (B => Y_N) = (0.1, 0.1);
-    (B_N => Y_N) = (0.1, 0.1);
+    (A => Y) = (0.1922, 0.185);
+    (A_N => Y) = (0.1922, 0.185);
+    (B => Y) = (0.2137, 0.1895);
+    (B_N => Y) = (0.2137, 0.1895);
+    (A => Y_N) = (0.185, 0.1922);
+    (A_N => Y_N) = (0.185, 0.1922);
+    (B => Y_N) = (0.1895, 0.2137);
+    (B_N => Y_N) = (0.1895, 0.2137);
   endspecify
 endmodule
 `endcelldefine
