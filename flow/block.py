@@ -544,8 +544,13 @@ def main(argv=None):
                                 f"worst slack {s['wns']} ns (arrival {s['arrival']} ns, {s['path']})")
                 + f", {len(s['warnings'])} warnings")
         lib_text = (v / "imslice_typ.lib").read_text()
+        res["dsl_vref"] = {}
+        for c in CORNERS:
+            m = re.search(r"voltage_map \(VREF, ([-+0-9.eE]+)\)", (v / f"imslice_{c}.lib").read_text())
+            if m and res.get("vref_pin_cells"):
+                res["dsl_vref"][c] = float(m.group(1))
         res["untimed_cells"] = [c for c in used if (m := re.search(rf"^  cell \({c}\) \{{(.*?)^  \}}", lib_text, re.S | re.M))
-                                and "timing ()" not in m.group(1)]
+                                and "timing ()" not in m.group(1) and re.search(r"^    pin \(", m.group(1), re.M)]
         res["n_insts"] = len(insts)
         lens, placed = wire_lengths(out)
         res["wirelength"] = round(sum(lens.values()), 2)
@@ -729,8 +734,12 @@ def write_report(res, path, gds, top):
     L += [("Vref: Metal3 stripe on track 6 of every row and the core ring as the special net VREF, joining the VREF "
            f"pins of {', '.join(res['vref_pin_cells'])}." if res["vref_pin_cells"] else
            "Vref: no cell of this netlist has a VREF pin, so no Vref stripe or ring is built."),
-          *([f"Cells with no timing arcs in the Liberty (DSL: datasheet instead), so paths through them are not "
+          *([f"Cells with signal pins but no timing arcs in the Liberty, so paths through them are not "
              f"timed: {', '.join(res['untimed_cells'])}."] if res.get("untimed_cells") else []),
+          *([f"DSL timing: the Liberty's DSL arcs hold at VREF = "
+             + " / ".join(f"{c} {x:g}" for c, x in res["dsl_vref"].items())
+             + " V (vref_bias's level at each corner, views/dsl_arcs.py); at any other Vref the DSL datasheet "
+               "(reports/dsl_datasheet.md) applies."] if res.get("dsl_vref") else []),
           "", *([res["note"], ""] if res.get("note") else []),
           f"![routed block]({png.name})", ""]
     path.write_text("\n".join(L))

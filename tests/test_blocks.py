@@ -3,7 +3,8 @@ one run per netlist (module fixtures), then planted faults each caught for its n
 
 - block_add8_io: 8-bit ripple adder of dcvs_xor2/dcvs_maj3, CMOS in through cmos2dcvs, out through
   diff2cmos: every check passes, exit 0; post-layout simulation adds every vector at typ and slow.
-- block_dsl4: four dsl_xor2 in a chain, cmos2diff in, dsl_load + diff2cmos out, vref_bias.
+- block_dsl4: four dsl_xor2 in a chain, cmos2diff in, dsl_load + diff2cmos out, vref_bias: every check
+  passes, exit 0; STA times real paths through the DSL cells (their arcs at vref_bias's Vref).
 - faults: cmos2diff in front of a DCVS gate (post-layout simulation), a DCVS pair crossed in the
   netlist (simulation and both LVS), a tap moved one column in one row (DRC), a Liberty file with
   no arcs (STA).
@@ -72,11 +73,16 @@ def test_dsl_datapath(dsl):
               "power grid VREF"):
         assert ck[k][0] == "PASS", (k, ck[k])
     assert res["vref_pin_cells"]
-    # DSL cells have no arcs (their delays are in the datasheet): STA finds no path, and says so as
-    # a failure (listed among the figures not met), never as a pass
+    # the DSL cells have arcs at vref_bias's Vref (views/dsl_arcs.py): real paths through the chain
     for c in ("typ", "slow", "fast"):
-        assert ck[f"STA {c}"][0] == "FAIL" and "no timed path" in ck[f"STA {c}"][1]
-    assert rc == 1
+        s = res["sta"][c]
+        assert ck[f"STA {c}"][0] == "PASS" and not s["no_paths"] and not s["warnings"], (c, s)
+        assert s["arrival"] > 1.0, (c, s)   # through cmos2diff, four dsl_xor2, dsl_load, diff2cmos
+    assert res["sta"]["slow"]["arrival"] > res["sta"]["typ"]["arrival"] > res["sta"]["fast"]["arrival"]
+    assert res["untimed_cells"] == [] and set(res["dsl_vref"]) == {"typ", "slow", "fast"}
+    bad = {k: v for k, v in ck.items() if v[0] == "FAIL"}
+    assert not bad, bad
+    assert rc == 0
 
 
 def test_floorplan_holds_the_widest_cell():

@@ -91,3 +91,29 @@ def test_one_point_per_dsl_cell_resimulates_within_10_percent(resim_typ, tmp_pat
     diffs = dsl_arcs.check(tmp_path / "bad.lib", "typ", CELLS, only=["dsl_xor2_x1"], run_root=resim_typ, jobs=2)
     assert any(d.startswith("dsl_xor2_x1: A->Y cell_") and "re-simulated" in d for d in diffs), diffs
     assert any(d.startswith("VREF 0.70 V in the Liberty") for d in diffs), diffs
+
+
+def test_dsl_liberty_without_dsl_arcs_fails_block_sta(tmp_path):
+    """Planted: the DSL cells' timing groups removed from the typ Liberty: the block flow's STA on
+    the DSL datapath finds no timed path and its verdict names the cells without arcs."""
+    sys.path.insert(0, str(REPO / "flow"))
+    import block
+    text = (LIB / "imslice_typ.lib").read_text()
+    out = text
+    for c in DSL:
+        m = re.search(rf"^  cell \({c}\) \{{.*?^  \}}\n", out, re.S | re.M)
+        body = re.sub(r"^      (timing|internal_power) \(\) \{.*?^      \}\n", "", m.group(0), flags=re.S | re.M)
+        out = out[:m.start()] + body + out[m.end():]
+    assert out != text
+    for name, lib in (("good", text), ("no_dsl_arcs", out)):
+        d = tmp_path / name
+        (d / "views").mkdir(parents=True)
+        (d / "views" / "imslice_typ.lib").write_text(lib)
+        (d / "block_dsl4.routed.v").write_text((REPO / "tests/cases/block_dsl4.v").read_text())
+    good = block.sta(tmp_path / "good", "block_dsl4", tmp_path / "good" / "views", "typ", None)
+    bad = block.sta(tmp_path / "no_dsl_arcs", "block_dsl4", tmp_path / "no_dsl_arcs" / "views", "typ", None)
+    assert not good["no_paths"] and good["arrival"] > 1.0 and not good["warnings"], good
+    assert bad["no_paths"], bad
+    pg = {"openroad": {"route_drc": 0, "pg": {"VDD": "PASS", "VSS": "PASS"}}, "untimed_cells": list(DSL)}
+    v = block.verdict(dict(pg, sta={"typ": bad}))
+    assert v["STA typ"][0] == "FAIL" and "no timed path" in v["STA typ"][1] and "dsl_xor2_x1" in v["STA typ"][1], v

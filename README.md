@@ -36,13 +36,13 @@ names is served).
 | not yet built | | dsl_maj3 and DSL x2, a real maj3 x2, x4 drives, the layout of sdff_rs (reports/unmet.md) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
-| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; input capacitance and leakage (vref_bias's standing current) for the DSL cells, dsl_load, cmos2diff and vref_bias, whose delays stay in the DSL datasheet |
+| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; arcs for the DSL cells, dsl_load and cmos2diff at the library's nominal Vref (vref_bias's level: 0.814 / 0.738 / 0.894 V at typ / slow / fast, in each Liberty header; `make dsl-arcs`), the DSL datasheet for any other Vref; input capacitance and leakage for all (vref_bias: its standing current) |
 | chains | `make char` | ten-stage NAND chains, schematic (`reports/chains.md`) and extracted DCVS (`reports/chains_extracted.md`) |
 | DSL datasheet | `make datasheet` | dsl_nand2_x1, dsl_xor2_x1 Magic-extracted at typ/slow/fast, Vref VDD/2..VDD in 0.05 V: swing, levels, current at DC and 5/25 ns after an edge, delay, max toggle rate; where each cell stops working (`reports/dsl_datasheet.md`) |
 | trimmable Vref | `make vref-trim` | vref_trim every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, kit DRC/LVS; standing current as Liberty leakage (`reports/vref_trim.md`) |
 | DSL Monte Carlo | `make dsl-mc` | kit mismatch models, 200 samples at typ and slow: low levels, swing, fraction resolved (`reports/dsl_mc.md`) |
 | extracted chains | `make chains-extracted` | DCVS per cell and the DSL chain as one abutted, signed-off row beside the kit's static (`reports/chains_extracted.md`) |
-| block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: STA finds no timed path, the DSL cells have no arcs), `reports/block.md` (every cell); see flow/README.md |
+| block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: every check passes, STA times the DSL chain at vref_bias's Vref), `reports/block.md` (every cell); see flow/README.md |
 | clocked cells, carry slice | `make clocked-cells clocked-signoff clocked-char carry-slice clocked-report` | clk_nand2/xor2/maj3 x1, x2 (cells/clocked/): kit DRC 0, Magic DRC 0, kit LVS match; Liberty with CLK arcs (views/lib_clocked); 8-bit carry slices (maj3 ripple; 2-bit generate/propagate), one bit per row, OpenROAD blocks DRC 0 / LVS match, extracted, 66 adds right at typ and slow, beside a kit-cell ripple adder: lookahead 97 ps/bit (cells extracted) and 131 ps/bit (routed block) against the kit's 132 (cells extracted, unrouted) at typ; the ripple slice is slower (`reports/clocked.md`) |
 
 Honest ratios: a DCVS cell is 1.1 to 2.1 times the area of the kit cells that give both polarities,

@@ -17,7 +17,7 @@ printed at the end and written to `result.json` ("checks") and the report:
 | routing DRC | detailed_route's report | any violation |
 | antenna | check_antennas with ANTENNAGATEAREA/ANTENNADIFFAREA from the LEF (views/antenna.py) | a violation, or a LEF without antenna data |
 | taps aligned | the routed DEF: tap x positions of every row | any row with a tap in another column (LU.a/LU.b/pSD.l follow) |
-| STA typ / slow / fast | OpenSTA with the SPEF of extract_parasitics, virtual clock 10 ns | a warning (unresolved cell, ...), or **no timed path** ("No paths found", worst slack INF: e.g. only untimed DSL cells on every path) |
+| STA typ / slow / fast | OpenSTA with the SPEF of extract_parasitics, virtual clock 10 ns; DSL cells timed by their arcs at vref_bias's Vref (views/dsl_arcs.py) | a warning (unresolved cell, ...), or **no timed path** ("No paths found", worst slack INF: e.g. a Liberty without arcs) |
 | merged DRC (kit) | run_drc.py --no_density on the merged GDS | any violation |
 | LVS kit / LVS netgen (hierarchical) | the merged GDS keeps the cells as subcells; reference = the Verilog netlist with each cell's CDL as a .SUBCKT with two bulk pins (NW, SUB) that the block ties to VDD/VSS as the taps do | any mismatch; a symmetric XOR tree cannot be paired the wrong way: instance pins are compared pin by pin |
 | post-layout sim typ / slow | flow/block_sim.py: Magic C extraction of the flattened merged GDS, ngspice with the vectors of `<netlist>.vec` (tests/cases), every output bit beyond 80 % / below 20 % of VDD | any bit wrong or between the rails |

@@ -1,6 +1,6 @@
 # OpenROAD block: block_dsl4
 
-`make block NETLIST=tests/cases/block_dsl4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_dsl4/result.json. Verdict: **FAIL (STA typ, STA slow, STA fast)**.
+`make block NETLIST=tests/cases/block_dsl4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_dsl4/result.json. Verdict: **PASS**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -8,11 +8,11 @@
 | power grid VSS | PASS | check_power_grid |
 | power grid VREF | PASS | check_power_grid |
 | routing DRC | PASS | 0 violations |
-| antenna (check_antennas) | PASS | 0 net violations (100 antenna values in the LEF) |
+| antenna (check_antennas) | PASS | 0 net violations (103 antenna values in the LEF) |
 | taps aligned | PASS | 2 taps per row in the same columns in all 3 rows |
-| STA typ | FAIL | no timed path (OpenSTA: No paths found / worst slack INF): cells without arcs: cmos2diff, dsl_load, dsl_xor2_x1, vref_bias |
-| STA slow | FAIL | no timed path (OpenSTA: No paths found / worst slack INF): cells without arcs: cmos2diff, dsl_load, dsl_xor2_x1, vref_bias |
-| STA fast | FAIL | no timed path (OpenSTA: No paths found / worst slack INF): cells without arcs: cmos2diff, dsl_load, dsl_xor2_x1, vref_bias |
+| STA typ | PASS | worst slack 6.7053 ns, arrival 3.295 ns (b -> y) |
+| STA slow | PASS | worst slack 5.4702 ns, arrival 4.53 ns (b -> y) |
+| STA fast | PASS | worst slack 8.1368 ns, arrival 1.863 ns (b -> y) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -29,24 +29,24 @@
 | utilisation (logic cells / core) | 45.9 % |
 | routed wire length (signal) | 270.48 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | no timed path |
-| STA slow (virtual clock 10.0 ns) | no timed path |
-| STA fast (virtual clock 10.0 ns) | no timed path |
+| STA typ (virtual clock 10.0 ns) | arrival 3.295 ns, slack 6.7053 ns, b -> y |
+| STA slow (virtual clock 10.0 ns) | arrival 4.53 ns, slack 5.4702 ns, b -> y |
+| STA fast (virtual clock 10.0 ns) | arrival 1.863 ns, slack 8.1368 ns, b -> y |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 1.7 s |
+| openroad run time | 4.9 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_dsl4.vec (16), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
 
 | corner | post-layout, latest output edge (ns) | STA worst arrival (ns) |
 |---|---|---|
-| typ | 2.991 | None |
-| slow | 6.309 | None |
+| typ | 2.991 | 3.295 |
+| slow | 6.309 | 4.53 |
 
 True/complement routed length mismatch over 10 differential pairs: median 19 %, worst 29 % (|Lt - Lc| / max). The router does not pair nets.
 
 Vref: Metal3 stripe on track 6 of every row and the core ring as the special net VREF, joining the VREF pins of dsl_load, dsl_xor2_x1, vref_bias.
-Cells with no timing arcs in the Liberty (DSL: datasheet instead), so paths through them are not timed: cmos2diff, dsl_load, dsl_xor2_x1, vref_bias.
+DSL timing: the Liberty's DSL arcs hold at VREF = typ 0.814 / slow 0.7381 / fast 0.8936 V (vref_bias's level at each corner, views/dsl_arcs.py); at any other Vref the DSL datasheet (reports/dsl_datasheet.md) applies.
 
 ![routed block](block_dsl4.png)

@@ -6,21 +6,24 @@ Written by `python -m demonstrators.chains` (`make char`). DCVS netlist: `build/
 
 - Ten gates in a row; each has input B tied high (DCVS: B to VDD, B_N to VSS) and input A on the previous gate's output (DCVS: A/A_N on Q/QB). Gate 1 is driven by an ideal source (30 ps edges, DCVS: a complementary pair); gate 10 is unloaded, as in the thesis.
 - Delay t_d: from gate 1's output to gate 9's output at VDD/2 (8 gate delays), mean of the rising and falling edge (each also shown). DCVS: the true output Q.
-- Static power P_ss: the ten gates have their own supply; its mean current over the last 1 ns of each 5 ns input state, averaged over the two states, times VDD (leakage only).
+- Static power P_ss: the ten gates have their own supply; its mean current over the last 1 ns of each 5 ns input state, averaged over the two states, times VDD (leakage only), read only once the whole chain has settled: when gate 10 is not within 10 % of its rail over that whole window the states are made 2x, then 4x as long (column 'state'); a chain that never settles has no P_ss.
 - V_l, V_h: gate 9's output at the end of the two quiet states; a chain counts only if gate 9 is low with the input high and high with it low, each within 10 % of its rail.
 - Static: sg13g2_nand2_1 / sg13g2_nand2_2 from the kit's spice netlist, signal on A (the nMOS next to the output). DCVS: dcvs_nand2 at the sizes of characterisation/dcvs_sizes.json.
-- Corners: typ = mos_tt 27 C 1.2 V, slow = mos_ss 125 C 1.08 V.
+- Corners: typ = mos_tt 27 C 1.2 V, slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V.
 
 ## Results (this work, SG13G2 sg13_lv, DCVS from the given netlist)
 
-| corner | style | cell | t_d (ns) | t_d rise | t_d fall | P_ss (nW) | V_l (V) | V_h (V) | ok |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | static | sg13g2_nand2_1 | 0.317 | 0.317 | 0.318 | 0.93 | 0.000 | 1.200 | yes |
-| typ | static | sg13g2_nand2_2 | 0.268 | 0.268 | 0.269 | 1.84 | 0.000 | 1.200 | yes |
-| typ | dcvs | dcvs_nand2 (given netlist) | 1.966 | 1.962 | 1.971 | 0.86 | 0.000 | 1.200 | yes |
-| slow | static | sg13g2_nand2_1 | 0.510 | 0.509 | 0.510 | 5.39 | 0.000 | 1.080 | yes |
-| slow | static | sg13g2_nand2_2 | 0.425 | 0.424 | 0.425 | 10.74 | 0.000 | 1.080 | yes |
-| slow | dcvs | dcvs_nand2 (given netlist) | 3.419 | 3.404 | 3.433 | 14014.78 | 0.000 | 1.080 | yes |
+| corner | style | cell | t_d (ns) | t_d rise | t_d fall | P_ss (nW) | state (ns) | V_l (V) | V_h (V) | ok |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | static | sg13g2_nand2_1 | 0.317 | 0.317 | 0.318 | 0.93 | 5 | 0.000 | 1.200 | yes |
+| typ | static | sg13g2_nand2_2 | 0.268 | 0.268 | 0.269 | 1.84 | 5 | 0.000 | 1.200 | yes |
+| typ | dcvs | dcvs_nand2 (given netlist) | 1.966 | 1.962 | 1.971 | 0.86 | 5 | 0.000 | 1.200 | yes |
+| slow | static | sg13g2_nand2_1 | 0.510 | 0.509 | 0.510 | 5.39 | 5 | 0.000 | 1.080 | yes |
+| slow | static | sg13g2_nand2_2 | 0.425 | 0.424 | 0.425 | 10.74 | 5 | 0.000 | 1.080 | yes |
+| slow | dcvs | dcvs_nand2 (given netlist) | 3.419 | 3.404 | 3.433 | 3.52 | 10 | 0.000 | 1.080 | yes |
+| fast | static | sg13g2_nand2_1 | 0.212 | 0.212 | 0.213 | 1.23 | 5 | 0.000 | 1.320 | yes |
+| fast | static | sg13g2_nand2_2 | 0.182 | 0.182 | 0.183 | 2.43 | 5 | 0.000 | 1.320 | yes |
+| fast | dcvs | dcvs_nand2 (given netlist) | 1.291 | 1.288 | 1.294 | 1.59 | 5 | 0.000 | 1.320 | yes |
 
 ## DSL chain: one abutted row, extracted whole
 
@@ -30,10 +33,10 @@ Power: the row's one supply (cmos2diff + ten gates + dsl_load), in both quiet st
 
 | corner | Vref (V) | t_d (ns) | t_d rise | t_d fall | P DC, input high (uW) | P DC, input low (uW) | P 4-5 ns after the edge, high (uW) | same, low (uW) | gate 9 / gate 10 pair, input high (V) | ok |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.85 (fastest) | 1.335 | 1.298 | 1.371 | 12.03 | 12.01 | 144.52 | 142.28 | -0.433 / 0.444 | yes |
-| typ | 1.20 | 2.113 | 2.036 | 2.191 | 0.02 | 0.02 | 5.95 | 5.85 | -0.763 / 0.773 | yes |
-| slow | 0.79 (fastest) | 2.046 | 1.971 | 2.121 | 3.64 | 3.64 | 62.86 | 62.49 | -0.380 / 0.391 | yes |
-| slow | 1.08 | 3.493 | 3.362 | 3.625 | 0.04 | 0.04 | 34.50 | 24.60 | -0.596 / 0.582 | yes |
+| typ | 0.85 (fastest) | 1.335 | 1.298 | 1.371 | 12.03 | 12.01 | 144.52 | 142.29 | -0.433 / 0.444 | yes |
+| typ | 1.20 | 2.113 | 2.036 | 2.191 | 0.02 | 0.02 | 5.96 | 5.85 | -0.763 / 0.773 | yes |
+| slow | 0.79 (fastest) | 2.046 | 1.971 | 2.121 | 3.64 | 3.64 | 62.87 | 62.49 | -0.380 / 0.391 | yes |
+| slow | 1.08 | 3.493 | 3.362 | 3.625 | 0.04 | 0.04 | 34.51 | 24.60 | -0.596 / 0.582 | yes |
 
 - typ, Vref 0.85 V: DSL t_d 1.335 ns against static sg13g2_nand2_1 0.317 ns (4.21 x), dcvs dcvs_nand2 (given netlist) 1.966 ns (0.68 x). Its power 4-5 ns after an edge is 12 times its DC power.
 - slow, Vref 0.79 V: DSL t_d 2.046 ns against static sg13g2_nand2_1 0.510 ns (4.01 x), dcvs dcvs_nand2 (given netlist) 3.419 ns (0.60 x). Its power 4-5 ns after an edge is 17 times its DC power.
@@ -47,7 +50,8 @@ Thesis: 1.5 um n-well CMOS, 5 V, spice3e level-2 models, 27 C (tables 4.1 and 4.
 | thesis, Wn=Wp=2 | 1.99 | 4.17 | 2.10 | 0.795 | 1.14 | 1.43 |
 | thesis, Wn=5, Wp=4 | 1.86 | 4.45 | 2.39 | 0.795 | 1.45 | 1.82 |
 | this work typ, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.317 | 1.966 | 6.20 | 0.93 | 0.86 | 0.93 |
-| this work slow, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.510 | 3.419 | 6.71 | 5.39 | 14014.78 | 2598.63 |
+| this work slow, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.510 | 3.419 | 6.71 | 5.39 | 3.52 | 0.65 |
+| this work fast, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.212 | 1.291 | 6.08 | 1.23 | 1.59 | 1.29 |
 
 Reading: the thesis found static DCVS about 2.1 to 2.4 times slower than static CMOS with comparable static power (1.4 to 1.8 times). The ratios above are the same comparison on this kit; they are reported as found. Each chain gate drives one input only, so the DCVS gate's own latch and second output dominate its load; at fan-out 4 the gap is smaller (reports/sizing.md: dcvs_nand2 x1 against sg13g2_nand2_1 + sg13g2_inv_1).
 

@@ -13,6 +13,9 @@ Commands:
 - `python views/characterise.py [--only CELL..] [--corners typ slow fast] [--netlist CELL=file]` -> `views/chardata`
   (process pool, progress lines; 3-6 min for the six DCVS cells x two corners on 2 cores). An edge that has
   not settled to within 10 % of its rail is re-run with a 3x, then 9x longer window; then it is an error.
+- `python views/dsl_arcs.py [--corners typ slow fast] [--jobs N]` (`make dsl-arcs`) -> the arcs of the DSL cells
+  (dsl gates, dsl_load, cmos2diff) at the library's nominal Vref, merged into their `views/chardata` files (about
+  7 min on 2 cores); `--check LIB --corners C` re-simulates one point per DSL cell within 10 % (`make views-check`).
 - `python views/build_views.py --cells build/cells --out views/lib --physical-data` -> every view (and the
   geometry-only data files of the cells that are not characterised).
 - Tests: `tests/test_views.py` (toy cells in tests/cases/views_tiny, planted faults) and
@@ -29,10 +32,15 @@ Conventions:
 - Liberty: units 1ns / 1pF / 1V / 1nW / 1pJ; `pg_pin` VDD/VSS; tap/fill/end caps `is_physical_only`,
   `dont_use` with area only. Corners typ (mos_tt 27 C 1.2 V), slow (mos_ss 125 C 1.08 V), fast (mos_ff
   -40 C 1.32 V, as the kit's fast_1p32V_m40C). NLDM arcs: the DCVS cells, dcvs_buf, and the full-swing
-  interface cells cmos2dcvs and diff2cmos (views/characterise.py; single-ended pins handled). The others
-  (DSL gates, dsl_load, cmos2diff, vref_bias; DSL gets a datasheet instead) have no arcs: area, pg_pins
-  (VREF as `pg_type : internal_power`), directions, function, and the input capacitance and leakage
-  measured by views/untimed_char.py (VREF 0.80 V, DSL high 0.40 V; vref_bias: its standing current).
+  interface cells cmos2dcvs and diff2cmos (views/characterise.py; single-ended pins handled). The DSL cells
+  (dsl gates, dsl_load, cmos2diff) have arcs at the library's nominal Vref only: the level vref_bias makes at
+  each corner (0.814 V typ, 0.738 V slow, 0.894 V fast; `voltage_map (VREF, ...)` and a comment in each
+  Liberty header), from views/dsl_arcs.py on the DSL datasheet's bench (extracted netlists, dsl_load on every
+  DSL output pair, ideal complementary ramps between the DSL levels on DSL inputs). On a DSL pin a delay runs
+  between differential zero crossings and a transition is 20-80 % of the pair's differential swing, so the
+  tables chain. At any other Vref (vref_trim's codes) the DSL datasheet (reports/dsl_datasheet.md) is the
+  source. Their input capacitance and leakage come from views/untimed_char.py (VREF 0.80 V, DSL high 0.40 V).
+  vref_bias has no signal pin: area, pg_pins (VREF as `pg_type : internal_power`) and its standing current.
 - LEF antenna data: ANTENNAGATEAREA (W x L of the gates on the pin) and ANTENNADIFFAREA (W x Act.c of
   the diffusion on the pin, the least the rules allow) from the cell's CDL (views/antenna.py).
 - Interface cells take their function from the style: cmos2diff Y = A (single-ended A), Y_N = !A;
