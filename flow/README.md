@@ -45,4 +45,5 @@ one track off), `cut_net` (a routed Metal2 wire cut), `m2_short_gap` (a Metal2 g
 `tap_shift` (one tap of the second row moved one column).
 Every technology number comes from tech/tech.py via build/block/<top>/params.tcl. No single-input
 buffer exists on the slice site (dcvs_buf_x2/x4 are differential), so repair_design, CTS and
-timing-driven placement are not run.
+timing-driven placement are not run: `make block-repair` runs repair_design on the routed adder with
+dcvs_buf_x2/x4 in the Liberty and it stops with RSZ-0022 "no buffers found" (reports/block_repair.md).
