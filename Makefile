@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block block-repair report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block block-repair dsl-sta report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -132,6 +132,9 @@ pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and kla
 block: cells ## any netlist of library cells: make block [NETLIST=tests/cases/x.v TOP=x] -> reports/x.md (default: every cell, reports/block.md) (exit 0 only if every check passes)
 	$(PY) flow/block.py $(if $(NETLIST),--netlist $(NETLIST),--util 0.25 --rows 8) $(if $(TOP),--top $(TOP)) \
 	  --report reports/$(if $(NETLIST),$(basename $(notdir $(NETLIST))),block).md
+
+dsl-sta: ## DSL datapath: OpenSTA per vector beside the extracted block's simulation (after make block NETLIST=tests/cases/block_dsl4.v) -> reports/dsl_sta.md
+	$(PY) flow/dsl_sta_compare.py
 
 block-repair: ## repair_design probe on the routed adder (run `make block NETLIST=tests/cases/block_add8_io.v` first): reports/block_repair.md says what it finds
 	@test -f $(BUILD)/block/block_add8_io/block_add8_io.odb || { echo "error: no $(BUILD)/block/block_add8_io/block_add8_io.odb: run make block NETLIST=tests/cases/block_add8_io.v first"; exit 2; }

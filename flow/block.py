@@ -718,8 +718,13 @@ def write_report(res, path, gds, top):
             L += ["Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, "
                   "from the vector's input edge), beside OpenSTA's worst arrival on the Liberty "
                   "(input slew 50 ps, 5 fF on the outputs, SPEF):", "",
-                  "| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) |", "|---|---|---|"]
-            L += [f"| {c} | {x} | {res['sta'].get(c, {}).get('arrival')} |" for c, x in st]
+                  "| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |",
+                  "|---|---|---|---|"]
+            for c, x in st:
+                a = res["sta"].get(c, {}).get("arrival")
+                L.append(f"| {c} | {x} | {a} | {a / x:.2f} |" if a and x else f"| {c} | {x} | {a} | - |")
+            L += ["", "Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole "
+                  "to read before trusting its slack); the two benches differ in input edges and loads."]
             L.append("")
         for c, s in sim["corners"].items():
             if s.get("mismatches"):

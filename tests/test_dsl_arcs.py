@@ -75,6 +75,15 @@ def test_one_point_per_dsl_cell_resimulates_within_10_percent(resim_typ, tmp_pat
     assert (CELLS / "vref_bias.gds").is_file(), "run `make cells` first"
     good = dsl_arcs.check(LIB / "imslice_typ.lib", "typ", CELLS, run_root=resim_typ, jobs=2)
     assert good == [], good
+    # the data were made from today's extraction of every cell the benches use (check() re-extracted them)
+    import hashlib
+    from characterisation import spice
+    for corner in CORNERS:
+        for c in DSL:
+            d = json.loads((REPO / "views" / "chardata" / corner / f"{c}.json").read_text())
+            for n, sha in d["source"]["arcs_netlists_sha256"].items():
+                now = hashlib.sha256((spice.run_dir_for("pex") / f"{n}_pex.spice").read_bytes()).hexdigest()
+                assert sha == now, f"{c} {corner}: {n}'s extracted netlist changed since `make dsl-arcs`"
     # planted: dsl_xor2_x1's A -> Y delay tables 1.3 x; VREF written as 0.70 V
     text = (LIB / "imslice_typ.lib").read_text()
     cell = re.search(r"^  cell \(dsl_xor2_x1\) \{.*?^  \}", text, re.S | re.M)

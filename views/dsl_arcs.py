@@ -28,6 +28,7 @@ full-swing output; half to each output's arc. DSL outputs are charged by the nex
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import sys
 import time
@@ -235,7 +236,9 @@ def subckts(gds_dir, names):
     out = {}
     for n in names:
         spec = read_cell(REPO / "cells" / f"{n}.cell")
-        out[n] = dsl_bench.subckt_from(netlist_for(spec, gds_dir), n)
+        path = netlist_for(spec, gds_dir)
+        out[n] = dsl_bench.subckt_from(path, n)
+        out[n].path = str(path)
     return out
 
 
@@ -303,6 +306,8 @@ def characterise(specs, gds_dir, corners, jobs=None, run_root=None) -> dict:
             vref, (lo, hi) = ops[cn]
             out[(spec.name, cn)] = {
                 "arcs": arcs, "index_1": slews_for(spec), "index_2": LOADS_PF, "thresholds": THRESH,
+                "netlists_sha256": {n: hashlib.sha256(Path(sub.path).read_bytes()).hexdigest()
+                                    for n, sub in sorted(subs.items())},
                 "dsl": {"vref": round(vref, 4), "vref_source": "vref_bias (Magic C extraction), DC operating point",
                         "pair_low": round(lo, 4), "pair_high": round(hi, 4),
                         "bench": "views/dsl_arcs.py: ideal complementary ramps between the DSL levels on DSL "
@@ -321,6 +326,8 @@ def update_chardata(out_dir, data):
         if "pins" not in old:
             raise ViewError(f"{f}:0: {name}: no input capacitance (run views/untimed_char.py first)")
         old.pop("untimed", None)
+        d = dict(d)
+        old.setdefault("source", {})["arcs_netlists_sha256"] = d.pop("netlists_sha256")
         old.update(d)
         c = spice.CORNERS[cn]
         old["conditions"] = {"process": c.lib, "temperature": c.temp, "voltage": c.vdd}

@@ -42,7 +42,7 @@ names is served).
 | trimmable Vref | `make vref-trim` | vref_trim every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, kit DRC/LVS; standing current as Liberty leakage (`reports/vref_trim.md`) |
 | DSL Monte Carlo | `make dsl-mc` | kit mismatch models, 200 samples at typ and slow: low levels, swing, fraction resolved (`reports/dsl_mc.md`) |
 | extracted chains | `make chains-extracted` | DCVS per cell and the DSL chain as one abutted, signed-off row beside the kit's static (`reports/chains_extracted.md`) |
-| block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: every check passes, STA times the DSL chain at vref_bias's Vref), `reports/block.md` (every cell); see flow/README.md |
+| block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: every check passes, STA times the DSL chain at vref_bias's Vref; against the extracted block per vector, `reports/dsl_sta.md`: STA is up to 1.4x optimistic on falling outputs at slow, where delays depend on the previous vectors, and 2x pessimistic on rising ones), `reports/block.md` (every cell); see flow/README.md |
 | clocked cells, carry slice | `make clocked-cells clocked-signoff clocked-char carry-slice clocked-report` | clk_nand2/xor2/maj3 x1, x2 (cells/clocked/): kit DRC 0, Magic DRC 0, kit LVS match; Liberty with CLK arcs (views/lib_clocked); 8-bit carry slices (maj3 ripple; 2-bit generate/propagate), one bit per row, OpenROAD blocks DRC 0 / LVS match, extracted, 66 adds right at typ and slow, beside a kit-cell ripple adder: lookahead 97 ps/bit (cells extracted) and 131 ps/bit (routed block) against the kit's 132 (cells extracted, unrouted) at typ; the ripple slice is slower (`reports/clocked.md`) |
 
 Honest ratios: a DCVS cell is 1.1 to 2.1 times the area of the kit cells that give both polarities,

@@ -4,7 +4,9 @@
     make block NETLIST=tests/cases/block_add8_io.v [TOP=block_add8_io]   # any netlist -> reports/block_add8_io.md
     python flow/block.py --netlist X.v [--top T] [--out DIR] [--rows N] [--util 0.5] [--vectors X.vec]
                          [--sim-corners typ slow] [--views DIR|build] [--skip-signoff] [--report R.md]
-    python -m pytest -q tests/test_blocks.py     # adder + DSL datapath + planted faults (6.1 min measured, 2 jobs)
+    make dsl-sta                                 # after the DSL block: STA per vector beside its simulation -> reports/dsl_sta.md
+    make block-repair                            # after the adder block: repair_design probe -> see reports/block_repair.md
+    python -m pytest -q tests/test_blocks.py     # adder + DSL datapath + planted faults (8.7 min measured on a loaded machine, 2 jobs)
     python -m pytest -q tests/test_block.py      # every-cell block + power-grid/Vref faults
 
 Any structural Verilog netlist of library cells (one module, named port connections) goes through;
