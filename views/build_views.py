@@ -110,7 +110,9 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
                             new.pop("untimed", None)
                             for k in ("arcs", "index_1", "index_2", "thresholds", "dsl"):
                                 new[k] = old[k]
-                            new["source"]["arcs"] = old["source"]["arcs"]
+                            for k, x in old["source"].items():
+                                if k.startswith("arcs"):
+                                    new["source"][k] = x
                         if "pins_leakage" in old.get("source", {}):
                             new["source"]["pins_leakage"] = old["source"]["pins_leakage"]
                 write_if_changed(f, json.dumps(new, indent=1) + "\n")
