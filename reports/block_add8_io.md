@@ -8,7 +8,7 @@
 | power grid VSS | PASS | check_power_grid |
 | power grid VREF | n/a | no cell with a VREF pin: no Vref stripe |
 | routing DRC | PASS | 0 violations |
-| antenna (check_antennas) | PASS | 0 net violations (100 antenna values in the LEF) |
+| antenna (check_antennas) | PASS | 0 net violations (103 antenna values in the LEF) |
 | taps aligned | PASS | 3 taps per row in the same columns in all 6 rows |
 | STA typ | PASS | worst slack 5.5164 ns, arrival 4.484 ns (cin -> cout) |
 | STA slow | PASS | worst slack 2.5993 ns, arrival 7.401 ns (cin -> cout) |
@@ -34,15 +34,17 @@
 | STA fast (virtual clock 10.0 ns) | arrival 2.972 ns, slack 7.0279 ns, cin -> cout |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 2.7 s |
+| openroad run time | 5.9 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_add8_io.vec (8), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
 
-| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) |
-|---|---|---|
-| typ | 5.451 | 4.484 |
-| slow | 9.114 | 7.401 |
+| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
+|---|---|---|---|
+| typ | 5.452 | 4.484 | 0.82 |
+| slow | 9.115 | 7.401 | 0.81 |
+
+Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 
 True/complement routed length mismatch over 41 differential pairs: median 11 %, worst 58 % (|Lt - Lc| / max). The router does not pair nets.
 

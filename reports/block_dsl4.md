@@ -34,15 +34,17 @@
 | STA fast (virtual clock 10.0 ns) | arrival 1.863 ns, slack 8.1368 ns, b -> y |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 4.9 s |
+| openroad run time | 2.9 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_dsl4.vec (16), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
 
-| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) |
-|---|---|---|
-| typ | 2.991 | 3.295 |
-| slow | 6.309 | 4.53 |
+| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
+|---|---|---|---|
+| typ | 2.991 | 3.295 | 1.10 |
+| slow | 6.309 | 4.53 | 0.72 |
+
+Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 
 True/complement routed length mismatch over 10 differential pairs: median 19 %, worst 29 % (|Lt - Lc| / max). The router does not pair nets.
 
