@@ -139,7 +139,8 @@ def plot(res: list[dict]):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(2, 3, figsize=(11, 6), sharex=True)
+    nk = len(spice.CORNERS)   # one row per corner (typ, slow, fast)
+    fig, axes = plt.subplots(nk, 3, figsize=(11, 3 * nk), sharex=True, squeeze=False)
     for j, c in enumerate(CELLS):
         for i, k in enumerate(spice.CORNERS):
             ax = axes[i][j]
@@ -154,7 +155,7 @@ def plot(res: list[dict]):
             ax.grid(True, which="both", alpha=.3)
             if j == 0:
                 ax.set_ylabel("avg delay at FO4 (ps)")
-            if i == 1:
+            if i == nk - 1:
                 ax.set_xlabel("Wp / Wn")
     axes[0][0].legend(fontsize=7)
     fig.tight_layout()

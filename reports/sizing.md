@@ -10,7 +10,7 @@ Written by `python -m characterisation.sizing` (`make char`); raw results in `bu
 - Power: mean current of the DUT's own supply over one period times VDD, at 250 MHz (one rise and one fall per period); it includes charging the 4 loads and the latch's fight current.
 - A point fails when an edge is missing, later than half a period, or the output does not reach within 10 % of both rails.
 - Failure ratio: for fixed Wn, the largest Wp/Wn at which the tree still flips the latch to full swing on every input vector (ideal inputs, 1.5 ns per vector), bisected between 0.5 and 64.
-- Corners: typ = mos_tt 27 C 1.2 V, slow = mos_ss 125 C 1.08 V; the failure ratio also at sf = mos_sf 125 C 1.08 V (slow nMOS tree against fast pMOS latch: the worst case for the fight).
+- Corners: typ = mos_tt 27 C 1.2 V, slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V; the failure ratio also at sf = mos_sf 125 C 1.08 V (slow nMOS tree against fast pMOS latch: the worst case for the fight).
 
 ## Chosen sizes
 
@@ -20,12 +20,12 @@ Rule: For each cell: Wn of x1 as small as keeps FO4 delay near its best; then th
 
 | cell | size | Wn (um) x ng | Wp (um) x ng | Wp/Wn | failure ratio typ / slow / sf | reason |
 |---|---|---|---|---|---|---|
-| dcvs_nand2 | x1 | 0.74 x 1 | 0.4 x 1 | 0.54 | 1.07 / 0.85 / 0.92 | Wp/Wn 0.54 against a slow-corner failure ratio of 0.85-0.92 (margin 1.6); fastest Wp at Wn 0.74 at both corners (FO4 typ 219 ps, slow 356 ps); Wn equals the kit nand2_1 nMOS, so the kit comparison is like for like |
-| dcvs_nand2 | x2 | 1.5 x 1 | 0.8 x 1 | 0.53 | 1.07 / 0.85 / 0.92 | twice x1 at the same ratio (0.53): same margin to failure; FO4 typ 205 ps, slow 326 ps; driving 8 x1 inputs it is as fast as x1 at FO4 of itself; one finger each (1.5 <= 2.33, 0.8 <= 1.55) |
-| dcvs_xor2 | x1 | 0.74 x 1 | 0.4 x 1 | 0.54 | 1.24 / 0.99 / 1.07 | slow failure ratio 0.99-1.07: Wp 0.5 (ratio 0.68, fastest: 292/463 ps) leaves only 1.46 margin, so Wp 0.4 (ratio 0.54, margin 1.8) at 303/479 ps (+4 %) |
-| dcvs_xor2 | x2 | 1.5 x 1 | 0.8 x 1 | 0.53 | 1.24 / 0.99 / 1.07 | twice x1 at the same ratio (0.53); one finger each |
-| dcvs_maj3 | x1 | 1 x 1 | 0.3 x 1 | 0.30 | 0.68 / 0.54 / 0.54 | the 3-high stack fails already at Wp/Wn 0.54-0.58 at slow; Wp/Wn 0.3 (margin 1.8) at Wn 1.0 is within 4 % of the sweep's best (typ 382 vs 366 ps, slow 614 vs 594 ps); Wn 0.74 at the same ratio is no faster and has less drive |
-| dcvs_maj3 | x2 | 2 x 1 | 0.6 x 1 | 0.30 | 0.68 / 0.54 / 0.54 | twice x1 at the same ratio (0.3); one finger each (2.0 <= 2.33) |
+| dcvs_nand2 | x1 | 0.74 x 1 | 0.4 x 1 | 0.54 | 1.07 / 0.85 / 1.15 / 0.92 | Wp/Wn 0.54 against a slow-corner failure ratio of 0.85-0.92 (margin 1.6); fastest Wp at Wn 0.74 at both corners (FO4 typ 219 ps, slow 356 ps); Wn equals the kit nand2_1 nMOS, so the kit comparison is like for like |
+| dcvs_nand2 | x2 | 1.5 x 1 | 0.8 x 1 | 0.53 | 1.07 / 0.85 / 1.15 / 0.92 | twice x1 at the same ratio (0.53): same margin to failure; FO4 typ 205 ps, slow 326 ps; driving 8 x1 inputs it is as fast as x1 at FO4 of itself; one finger each (1.5 <= 2.33, 0.8 <= 1.55) |
+| dcvs_xor2 | x1 | 0.74 x 1 | 0.4 x 1 | 0.54 | 1.24 / 0.99 / 1.34 / 1.07 | slow failure ratio 0.99-1.07: Wp 0.5 (ratio 0.68, fastest: 292/463 ps) leaves only 1.46 margin, so Wp 0.4 (ratio 0.54, margin 1.8) at 303/479 ps (+4 %) |
+| dcvs_xor2 | x2 | 1.5 x 1 | 0.8 x 1 | 0.53 | 1.24 / 0.99 / 1.34 / 1.07 | twice x1 at the same ratio (0.53); one finger each |
+| dcvs_maj3 | x1 | 1 x 1 | 0.3 x 1 | 0.30 | 0.68 / 0.54 / 0.73 / 0.54 | the 3-high stack fails already at Wp/Wn 0.54-0.58 at slow; Wp/Wn 0.3 (margin 1.8) at Wn 1.0 is within 4 % of the sweep's best (typ 382 vs 366 ps, slow 614 vs 594 ps); Wn 0.74 at the same ratio is no faster and has less drive |
+| dcvs_maj3 | x2 | 2 x 1 | 0.6 x 1 | 0.30 | 0.68 / 0.54 / 0.73 / 0.54 | twice x1 at the same ratio (0.3); one finger each (2.0 <= 2.33) |
 
 Chosen sizes measured (Q rise / Q fall / avg in ps, power in uW at 250 MHz):
 
@@ -37,18 +37,27 @@ Chosen sizes measured (Q rise / Q fall / avg in ps, power in uW at 250 MHz):
 | dcvs_nand2 | x1 | 4 own inputs (FO4) | slow | 491 | 185 | 403 | 344 | 356 | 10.9 | yes |
 | dcvs_nand2 | x2 | 4 own inputs (FO4) | slow | 457 | 167 | 364 | 316 | 326 | 20.9 | yes |
 | dcvs_nand2 | x2 | 8 x1 inputs | slow | 455 | 166 | 361 | 316 | 325 | 20.8 | yes |
+| dcvs_nand2 | x1 | 4 own inputs (FO4) | fast | 200 | 81 | 169 | 140 | 148 | 17.0 | yes |
+| dcvs_nand2 | x2 | 4 own inputs (FO4) | fast | 193 | 75 | 158 | 134 | 140 | 32.9 | yes |
+| dcvs_nand2 | x2 | 8 x1 inputs | fast | 193 | 75 | 157 | 134 | 140 | 32.8 | yes |
 | dcvs_xor2 | x1 | 4 own inputs (FO4) | typ | 302 | 304 | 450 | 157 | 303 | 14.3 | yes |
 | dcvs_xor2 | x2 | 4 own inputs (FO4) | typ | 290 | 291 | 432 | 149 | 290 | 28.3 | yes |
 | dcvs_xor2 | x2 | 8 x1 inputs | typ | 288 | 291 | 430 | 149 | 289 | 28.1 | yes |
 | dcvs_xor2 | x1 | 4 own inputs (FO4) | slow | 478 | 481 | 712 | 247 | 479 | 11.2 | yes |
 | dcvs_xor2 | x2 | 4 own inputs (FO4) | slow | 450 | 452 | 670 | 232 | 451 | 22.1 | yes |
 | dcvs_xor2 | x2 | 8 x1 inputs | slow | 447 | 451 | 668 | 231 | 449 | 21.9 | yes |
+| dcvs_xor2 | x1 | 4 own inputs (FO4) | fast | 205 | 207 | 305 | 108 | 206 | 18.6 | yes |
+| dcvs_xor2 | x2 | 4 own inputs (FO4) | fast | 198 | 200 | 295 | 103 | 199 | 36.7 | yes |
+| dcvs_xor2 | x2 | 8 x1 inputs | fast | 197 | 200 | 294 | 103 | 198 | 36.4 | yes |
 | dcvs_maj3 | x1 | 4 own inputs (FO4) | typ | 363 | 389 | 618 | 156 | 382 | 18.6 | yes |
 | dcvs_maj3 | x2 | 4 own inputs (FO4) | typ | 343 | 371 | 592 | 146 | 363 | 35.8 | yes |
 | dcvs_maj3 | x2 | 8 x1 inputs | typ | 343 | 371 | 592 | 146 | 363 | 35.8 | yes |
 | dcvs_maj3 | x1 | 4 own inputs (FO4) | slow | 587 | 624 | 995 | 249 | 614 | 14.9 | yes |
 | dcvs_maj3 | x2 | 4 own inputs (FO4) | slow | 542 | 581 | 930 | 229 | 571 | 28.6 | yes |
 | dcvs_maj3 | x2 | 8 x1 inputs | slow | 542 | 581 | 929 | 229 | 570 | 28.6 | yes |
+| dcvs_maj3 | x1 | 4 own inputs (FO4) | fast | 246 | 265 | 417 | 110 | 259 | 23.9 | yes |
+| dcvs_maj3 | x2 | 4 own inputs (FO4) | fast | 235 | 256 | 405 | 103 | 250 | 45.7 | yes |
+| dcvs_maj3 | x2 | 8 x1 inputs | fast | 235 | 256 | 404 | 103 | 250 | 45.8 | yes |
 
 ## Against the kit: sg13g2_nand2_1 + sg13g2_inv_1 (both polarities)
 
@@ -60,6 +69,8 @@ Static pair: Y = NAND from sg13g2_nand2_1 (B tied high), YB = AND from sg13g2_in
 | typ | dcvs_nand2 x1 | 302 | 115 | 247 | 210 | 219 | 13.4 | 1.45 | 0.95 |
 | slow | kit nand2_1+inv_1 | 131 | 182 | 358 | 266 | 234 | 11.0 | 1 | 1 |
 | slow | dcvs_nand2 x1 | 491 | 185 | 403 | 344 | 356 | 10.9 | 1.52 | 0.99 |
+| fast | kit nand2_1+inv_1 | 57 | 82 | 157 | 115 | 103 | 18.1 | 1 | 1 |
+| fast | dcvs_nand2 x1 | 200 | 81 | 169 | 140 | 148 | 17.0 | 1.44 | 0.94 |
 
 ## Latch failure point (largest Wp/Wn that still flips to full swing)
 
@@ -67,15 +78,19 @@ Static pair: Y = NAND from sg13g2_nand2_1 (B tied high), YB = AND from sg13g2_in
 |---|---|---|---|---|
 | dcvs_nand2 | typ | 0.74 | 1.07 | 1.15 |
 | dcvs_nand2 | slow | 0.74 | 0.85 | 0.92 |
+| dcvs_nand2 | fast | 0.74 | 1.15 | 1.24 |
 | dcvs_nand2 | sf | 0.74 | 0.92 | 0.99 |
 | dcvs_xor2 | typ | 0.74 | 1.24 | 1.34 |
 | dcvs_xor2 | slow | 0.74 | 0.99 | 1.07 |
+| dcvs_xor2 | fast | 0.74 | 1.34 | 1.45 |
 | dcvs_xor2 | sf | 0.74 | 1.07 | 1.15 |
 | dcvs_maj3 | typ | 0.74 | 0.68 | 0.73 |
 | dcvs_maj3 | slow | 0.74 | 0.54 | 0.58 |
+| dcvs_maj3 | fast | 0.74 | 0.73 | 0.79 |
 | dcvs_maj3 | sf | 0.74 | 0.54 | 0.58 |
 | dcvs_nand2_shared | typ | 0.74 | 1.07 | 1.15 |
 | dcvs_nand2_shared | slow | 0.74 | 0.85 | 0.92 |
+| dcvs_nand2_shared | fast | 0.74 | 1.24 | 1.34 |
 | dcvs_nand2_shared | sf | 0.74 | 0.92 | 0.99 |
 
 ## The synthesiser's shared nand2 tree
@@ -118,6 +133,18 @@ The layout cells use the synthesised nand2 tree: B at the bottom shared by both 
 | 2 | 795/18.7 | 737/19.2 | 604/19.9 | 497/20.8 | 432/21.7 | 362/23.5 | 321/26.6 | 325/33.8 | 399/49.0 | fail |
 | 3 | 900/21.2 | 841/23.0 | 686/24.1 | 557/25.0 | 476/25.8 | 385/27.4 | 321/30.0 | 284/34.9 | 278/40.7 | 379/68.8 |
 
+### dcvs_nand2, fast: avg delay (ps) / power (uW)
+
+| Wn \ Wp | 0.15 | 0.22 | 0.3 | 0.4 | 0.5 | 0.7 | 1 | 1.5 | 2 | 3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.3 | 135/7.5 | 168/9.8 | 243/15.8 | fail | fail | n/r | n/r | n/r | n/r | n/r |
+| 0.5 | 145/9.8 | 150/11.0 | 153/12.7 | 170/16.2 | 223/23.4 | fail | fail | n/r | n/r | n/r |
+| 0.74 | 172/13.1 | 165/14.0 | 154/15.2 | 148/17.0 | 151/19.5 | 183/28.2 | fail | n/r | n/r | n/r |
+| 1 | 205/16.8 | 189/17.5 | 169/18.5 | 153/20.0 | 146/21.8 | 147/26.3 | 183/39.2 | fail | fail | n/r |
+| 1.5 | 268/24.0 | 240/24.5 | 208/25.4 | 179/26.7 | 161/28.1 | 144/31.2 | 140/37.1 | 167/54.6 | 369/130.6 | fail |
+| 2 | 331/31.3 | 292/31.4 | 249/32.4 | 210/33.6 | 185/34.9 | 156/37.6 | 139/42.2 | 138/52.5 | 157/69.7 | fail |
+| 3 | 425/39.4 | 342/39.2 | 289/40.2 | 239/41.4 | 207/42.6 | 169/45.0 | 141/48.8 | 125/56.1 | 121/64.4 | 146/95.7 |
+
 ### dcvs_xor2, typ: avg delay (ps) / power (uW)
 
 | Wn \ Wp | 0.15 | 0.22 | 0.3 | 0.4 | 0.5 | 0.7 | 1 | 1.5 | 2 | 3 |
@@ -142,6 +169,18 @@ The layout cells use the synthesised nand2 tree: B at the bottom shared by both 
 | 2 | fail | 986/19.7 | 848/22.5 | 711/23.5 | 622/24.4 | 521/26.0 | 451/28.6 | 415/33.6 | 412/39.2 | 570/66.2 |
 | 3 | fail | fail | 936/27.0 | 777/28.3 | 674/29.2 | 551/30.7 | 459/33.0 | 394/36.9 | 360/40.4 | 370/51.8 |
 
+### dcvs_xor2, fast: avg delay (ps) / power (uW)
+
+| Wn \ Wp | 0.15 | 0.22 | 0.3 | 0.4 | 0.5 | 0.7 | 1 | 1.5 | 2 | 3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.3 | 187/8.3 | 201/9.2 | 222/11.4 | 306/17.7 | 852/53.1 | n/r | n/r | n/r | n/r | n/r |
+| 0.5 | 213/11.5 | 211/12.1 | 206/13.3 | 208/15.5 | 224/18.6 | 350/33.6 | fail | n/r | n/r | n/r |
+| 0.74 | 250/15.6 | 238/15.9 | 221/17.0 | 206/18.6 | 201/20.4 | 210/25.4 | 291/41.4 | n/r | n/r | n/r |
+| 1 | 291/20.1 | 272/20.2 | 245/21.2 | 221/22.6 | 207/24.2 | 196/27.8 | 207/35.2 | 339/68.6 | fail | n/r |
+| 1.5 | 369/28.8 | 337/28.5 | 296/29.5 | 258/30.8 | 234/32.2 | 207/35.1 | 192/40.1 | 198/51.2 | 236/70.1 | fail |
+| 2 | 445/37.4 | 400/36.9 | 348/37.8 | 298/39.2 | 265/40.5 | 227/43.2 | 200/47.5 | 186/55.9 | 188/65.6 | 266/111.8 |
+| 3 | 506/46.7 | 451/45.8 | 388/46.7 | 328/48.1 | 288/49.3 | 240/51.9 | 203/55.6 | 177/62.3 | 164/68.5 | 170/87.8 |
+
 ### dcvs_maj3, typ: avg delay (ps) / power (uW)
 
 | Wn \ Wp | 0.15 | 0.22 | 0.3 | 0.4 | 0.5 | 0.7 | 1 | 1.5 | 2 | 3 |
@@ -164,6 +203,18 @@ The layout cells use the synthesised nand2 tree: B at the bottom shared by both 
 | 1 | 704/12.8 | 678/13.4 | 614/14.9 | 594/17.3 | 629/20.8 | fail | fail | fail | n/r | n/r |
 | 1.5 | 799/14.1 | 771/15.5 | 697/19.2 | 611/20.8 | 571/22.7 | 567/27.8 | 587/32.1 | fail | fail | n/r |
 | 2 | fail | fail | 767/20.9 | 683/25.3 | 612/26.9 | 548/30.5 | 551/37.9 | fail | fail | fail |
+| 3 | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r |
+
+### dcvs_maj3, fast: avg delay (ps) / power (uW)
+
+| Wn \ Wp | 0.15 | 0.22 | 0.3 | 0.4 | 0.5 | 0.7 | 1 | 1.5 | 2 | 3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.3 | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r |
+| 0.5 | 245/13.4 | 291/16.8 | 381/23.9 | fail | fail | fail | n/r | n/r | n/r | n/r |
+| 0.74 | 253/16.4 | 261/18.4 | 264/21.1 | 298/26.8 | 399/38.8 | fail | fail | n/r | n/r | n/r |
+| 1 | 283/20.4 | 275/21.9 | 259/23.9 | 254/27.2 | 267/31.8 | 380/51.1 | fail | fail | n/r | n/r |
+| 1.5 | 355/28.5 | 328/29.5 | 292/31.1 | 263/33.5 | 248/36.2 | 247/43.3 | 311/62.9 | fail | fail | n/r |
+| 2 | 429/36.8 | 387/37.5 | 337/38.9 | 292/41.0 | 265/43.2 | 241/48.5 | 242/59.1 | 342/97.6 | fail | fail |
 | 3 | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r | n/r |
 
 ### Q rise / Q fall (ps) at typ
