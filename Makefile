@@ -157,7 +157,7 @@ chains-extracted: cells ## ten-stage chains after Magic extraction: DCVS (per ce
 	$(PY) -m demonstrators.chains --jobs 2 --dcvs-netlist $(BUILD)/extraction/magic_C/dcvs_nand2_x1.spice \
 	  --dcvs-subckt dcvs_nand2_x1 --dcvs-pins "A A_N B B_N Q QB VDD VSS" --report reports/chains_extracted.md --dsl-row
 
-sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
+sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (529 runs, 18 min on 2 shared cores)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)
 $(BUILD)/char/sizing/results.json:
 	@echo "[report] no $@ yet: running the sizing sweep (make sizing) that reports/sizing.md is written from"

@@ -314,7 +314,7 @@ def main(argv=None):
     if a.report_only:
         if not rj.is_file():   # a fresh build has no sweep yet: say what makes it
             print(f"error: {rj.relative_to(spice.REPO)} does not exist: run `make sizing` "
-                  f"(python -m characterisation.sizing, about 350 ngspice runs) first", file=sys.stderr)
+                  f"(python -m characterisation.sizing, 529 ngspice runs, 18 min on 2 shared cores) first", file=sys.stderr)
             return 2
         res = json.loads(rj.read_text())
     else:
