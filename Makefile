@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted kit-side kit-register kit-adder kit-chain
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted kit-side kit-register kit-adder kit-chain block-repair dsl-sta
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -81,7 +81,7 @@ magic-drc: setup ## Magic full DRC as a second opinion: make magic-drc [GDS=.. C
 magic-lvs: setup ## Magic extraction + netgen LVS: make magic-lvs [GDS=.. CELL=.. NETLIST=..]
 	$(PY) signoff/magic_lvs.py $(if $(GDS),--gds $(GDS) --cell $(CELL) --netlist $(NETLIST),--all $(BUILD)/cells)
 
-report: cells engine-v2 ## regenerate the reports that need no long run: synthesis statistics, layout, sizing, reports/cells.json
+report: cells engine-v2 $(BUILD)/char/sizing/results.json ## regenerate the reports that need no long run: synthesis statistics, layout, sizing, reports/cells.json (runs `make sizing` once if its results are missing)
 	bash synthesis/synth_report.sh
 	$(PY) layout/signoff_cells.py --jobs $(JOBS) && $(PY) layout/report.py
 	$(PY) layout/cells_report.py --dir $(BUILD)/cells --dir $(BUILD)/engine_v2 --out reports/cells.json
@@ -133,6 +133,13 @@ block: cells ## any netlist of library cells: make block [NETLIST=tests/cases/x.
 	$(PY) flow/block.py $(if $(NETLIST),--netlist $(NETLIST),--util 0.25 --rows 8) $(if $(TOP),--top $(TOP)) \
 	  --report reports/$(if $(NETLIST),$(basename $(notdir $(NETLIST))),block).md
 
+dsl-sta: ## DSL datapath: OpenSTA per vector beside the extracted block's simulation (after make block NETLIST=tests/cases/block_dsl4.v) -> reports/dsl_sta.md
+	$(PY) flow/dsl_sta_compare.py
+
+block-repair: ## repair_design probe on the routed adder (run `make block NETLIST=tests/cases/block_add8_io.v` first): reports/block_repair.md says what it finds
+	@test -f $(BUILD)/block/block_add8_io/block_add8_io.odb || { echo "error: no $(BUILD)/block/block_add8_io/block_add8_io.odb: run make block NETLIST=tests/cases/block_add8_io.v first"; exit 2; }
+	ODB=$(BUILD)/block/block_add8_io/block_add8_io.odb LIB=views/lib/imslice_typ.lib openroad -no_init -exit flow/repair_design.tcl 2>&1 | tee $(BUILD)/block/block_add8_io/repair_design.log
+
 char: views-char ## characterise the library (Liberty typ/slow from extracted netlists) and the ten-stage NAND chains
 	$(PY) -m demonstrators.chains --jobs $(JOBS)
 
@@ -150,8 +157,11 @@ chains-extracted: cells ## ten-stage chains after Magic extraction: DCVS (per ce
 	$(PY) -m demonstrators.chains --jobs 2 --dcvs-netlist $(BUILD)/extraction/magic_C/dcvs_nand2_x1.spice \
 	  --dcvs-subckt dcvs_nand2_x1 --dcvs-pins "A A_N B B_N Q QB VDD VSS" --report reports/chains_extracted.md --dsl-row --kit-extracted
 
-sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (about 350 runs)
+sizing: setup ## DCVS latch/tree sizing sweep in ngspice -> reports/sizing.md (529 runs, 18 min on 2 shared cores)
 	$(PY) -m characterisation.sizing --jobs $(JOBS)
+$(BUILD)/char/sizing/results.json:
+	@echo "[report] no $@ yet: running the sizing sweep (make sizing) that reports/sizing.md is written from"
+	$(MAKE) --no-print-directory sizing
 
 # ---- flip-flops (cells/seq: netlist stage only until the layout engine can place them) -----------
 ff-netlists: build ## CDL of every flip-flop in cells/seq into build/ffcells (no layout yet)

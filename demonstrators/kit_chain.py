@@ -93,12 +93,12 @@ def cell_model(out: Path = OUT) -> GateModel:
     return GateModel(CELL, pex.subckt_pins(p.read_text(), CELL), include=p.resolve(), note=f"kit {CELL}, Magic C")
 
 
-def row_deck(row_spice: Path, corner: spice.Corner, drop_stage: int | None = None) -> str:
+def row_deck(row_spice: Path, corner: spice.Corner, drop_stage: int | None = None, half: float = chains.HALF) -> str:
     """chains.chain_deck (static) with the ten gate instances replaced by the one extracted row.
     drop_stage (tests only): that gate's A left open instead of on the previous output."""
     from extraction.pex import subckt_pins
     dummy = GateModel(CELL, cell_pins(), text="", note="extracted kit row")
-    deck = chains.chain_deck([dummy] * chains.N, corner, "static")
+    deck = chains.chain_deck([dummy] * chains.N, corner, "static", half)
     pins = subckt_pins(row_spice.read_text(), ROW)
     net = {"VDD": "vch", "VSS": "0"}
     for k in range(1, chains.N + 1):
@@ -115,7 +115,7 @@ def row_deck(row_spice: Path, corner: spice.Corner, drop_stage: int | None = Non
 def run_row(corner: str, row_spice: Path, out: Path = OUT, drop_stage=None) -> dict:
     c = spice.CORNERS[corner]
     r = chains.measure(None, c, "static", out / corner / ("row" if drop_stage is None else f"row_drop{drop_stage}"),
-                       deck=row_deck(row_spice, c, drop_stage))
+                       deck=lambda half: row_deck(row_spice, c, drop_stage, half))
     return dict(label=ROW_LABEL, style="static", corner=corner, note=f"extracted {ROW}", **r.__dict__)
 
 

@@ -4,7 +4,9 @@
     make block NETLIST=tests/cases/block_add8_io.v [TOP=block_add8_io]   # any netlist -> reports/block_add8_io.md
     python flow/block.py --netlist X.v [--top T] [--out DIR] [--rows N] [--util 0.5] [--vectors X.vec]
                          [--sim-corners typ slow] [--views DIR|build] [--skip-signoff] [--report R.md]
-    python -m pytest -q tests/test_blocks.py     # adder + DSL datapath + planted faults (6.1 min measured, 2 jobs)
+    make dsl-sta                                 # after the DSL block: STA per vector beside its simulation -> reports/dsl_sta.md
+    make block-repair                            # after the adder block: repair_design probe -> see reports/block_repair.md
+    python -m pytest -q tests/test_blocks.py     # adder + DSL datapath + planted faults (8.7 min measured on a loaded machine, 2 jobs)
     python -m pytest -q tests/test_block.py      # every-cell block + power-grid/Vref faults
 
 Any structural Verilog netlist of library cells (one module, named port connections) goes through;
@@ -17,7 +19,7 @@ printed at the end and written to `result.json` ("checks") and the report:
 | routing DRC | detailed_route's report | any violation |
 | antenna | check_antennas with ANTENNAGATEAREA/ANTENNADIFFAREA from the LEF (views/antenna.py) | a violation, or a LEF without antenna data |
 | taps aligned | the routed DEF: tap x positions of every row | any row with a tap in another column (LU.a/LU.b/pSD.l follow) |
-| STA typ / slow / fast | OpenSTA with the SPEF of extract_parasitics, virtual clock 10 ns | a warning (unresolved cell, ...), or **no timed path** ("No paths found", worst slack INF: e.g. only untimed DSL cells on every path) |
+| STA typ / slow / fast | OpenSTA with the SPEF of extract_parasitics, virtual clock 10 ns; DSL cells timed by their arcs at vref_bias's Vref (views/dsl_arcs.py) | a warning (unresolved cell, ...), or **no timed path** ("No paths found", worst slack INF: e.g. a Liberty without arcs) |
 | merged DRC (kit) | run_drc.py --no_density on the merged GDS | any violation |
 | LVS kit / LVS netgen (hierarchical) | the merged GDS keeps the cells as subcells; reference = the Verilog netlist with each cell's CDL as a .SUBCKT with two bulk pins (NW, SUB) that the block ties to VDD/VSS as the taps do | any mismatch; a symmetric XOR tree cannot be paired the wrong way: instance pins are compared pin by pin |
 | post-layout sim typ / slow | flow/block_sim.py: Magic C extraction of the flattened merged GDS, ngspice with the vectors of `<netlist>.vec` (tests/cases), every output bit beyond 80 % / below 20 % of VDD | any bit wrong or between the rails |
@@ -45,7 +47,8 @@ one track off), `cut_net` (a routed Metal2 wire cut), `m2_short_gap` (a Metal2 g
 `tap_shift` (one tap of the second row moved one column).
 Every technology number comes from tech/tech.py via build/block/<top>/params.tcl. No single-input
 buffer exists on the slice site (dcvs_buf_x2/x4 are differential), so repair_design, CTS and
-timing-driven placement are not run.
+timing-driven placement are not run: `make block-repair` runs repair_design on the routed adder with
+dcvs_buf_x2/x4 in the Liberty and it stops with RSZ-0022 "no buffers found" (reports/block_repair.md).
 
 ## Blocks of the kit's own cells (the kit side of a comparison)
 
