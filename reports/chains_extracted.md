@@ -6,28 +6,28 @@ Written by `python -m demonstrators.chains` (`make char`). DCVS netlist: `build/
 
 - Ten gates in a row; each has input B tied high (DCVS: B to VDD, B_N to VSS) and input A on the previous gate's output (DCVS: A/A_N on Q/QB). Gate 1 is driven by an ideal source (30 ps edges, DCVS: a complementary pair); gate 10 is unloaded, as in the thesis.
 - Delay t_d: from gate 1's output to gate 9's output at VDD/2 (8 gate delays), mean of the rising and falling edge (each also shown). DCVS: the true output Q.
-- Static power P_ss: the ten gates have their own supply; its mean current over the last 1 ns of each 5 ns input state, averaged over the two states, times VDD (leakage only).
+- Static power P_ss: the ten gates have their own supply; its mean current over the last 1 ns of each 5 ns input state, averaged over the two states, times VDD (leakage only), read only once the whole chain has settled: when gate 10 is not within 10 % of its rail over that whole window the states are made 2x, then 4x as long (column 'state'); a chain that never settles has no P_ss.
 - V_l, V_h: gate 9's output at the end of the two quiet states; a chain counts only if gate 9 is low with the input high and high with it low, each within 10 % of its rail.
 - Static: sg13g2_nand2_1 / sg13g2_nand2_2 from the kit's spice netlist, signal on A (the nMOS next to the output). DCVS: dcvs_nand2 at the sizes of characterisation/dcvs_sizes.json.
 - Corners: typ = mos_tt 27 C 1.2 V, slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V.
 
 ## Results (this work, SG13G2 sg13_lv, DCVS from the given netlist)
 
-| corner | style | cell | t_d (ns) | t_d rise | t_d fall | P_ss (nW) | V_l (V) | V_h (V) | ok |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | static | sg13g2_nand2_1 | 0.317 | 0.317 | 0.318 | 0.93 | 0.000 | 1.200 | yes |
-| typ | static | sg13g2_nand2_2 | 0.268 | 0.268 | 0.269 | 1.84 | 0.000 | 1.200 | yes |
-| typ | dcvs | dcvs_nand2 (given netlist) | 1.966 | 1.962 | 1.971 | 0.86 | 0.000 | 1.200 | yes |
-| typ | static | sg13g2_nand2_1 (cell Magic C) | 0.372 | 0.372 | 0.373 | 0.93 | 0.000 | 1.200 | yes |
-| typ | static | sg13g2_nand2_1 row (Magic C) | 0.374 | 0.373 | 0.374 | 0.93 | 0.000 | 1.200 | yes |
-| slow | static | sg13g2_nand2_1 | 0.510 | 0.509 | 0.510 | 5.39 | 0.000 | 1.080 | yes |
-| slow | static | sg13g2_nand2_2 | 0.425 | 0.424 | 0.425 | 10.74 | 0.000 | 1.080 | yes |
-| slow | dcvs | dcvs_nand2 (given netlist) | 3.419 | 3.404 | 3.433 | 14014.78 | 0.000 | 1.080 | yes |
-| slow | static | sg13g2_nand2_1 (cell Magic C) | 0.596 | 0.596 | 0.597 | 5.39 | 0.000 | 1.080 | yes |
-| slow | static | sg13g2_nand2_1 row (Magic C) | 0.598 | 0.598 | 0.599 | 5.39 | 0.000 | 1.080 | yes |
-| fast | static | sg13g2_nand2_1 | 0.212 | 0.212 | 0.213 | 1.23 | 0.000 | 1.320 | yes |
-| fast | static | sg13g2_nand2_2 | 0.182 | 0.182 | 0.183 | 2.43 | 0.000 | 1.320 | yes |
-| fast | dcvs | dcvs_nand2 (given netlist) | 1.291 | 1.288 | 1.294 | 1.59 | 0.000 | 1.320 | yes |
+| corner | style | cell | t_d (ns) | t_d rise | t_d fall | P_ss (nW) | state (ns) | V_l (V) | V_h (V) | ok |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | static | sg13g2_nand2_1 | 0.317 | 0.317 | 0.318 | 0.93 | 5 | 0.000 | 1.200 | yes |
+| typ | static | sg13g2_nand2_2 | 0.268 | 0.268 | 0.269 | 1.84 | 5 | 0.000 | 1.200 | yes |
+| typ | dcvs | dcvs_nand2 (given netlist) | 1.966 | 1.962 | 1.971 | 0.86 | 5 | 0.000 | 1.200 | yes |
+| typ | static | sg13g2_nand2_1 (cell Magic C) | 0.372 | 0.372 | 0.373 | 0.93 | 5 | 0.000 | 1.200 | yes |
+| typ | static | sg13g2_nand2_1 row (Magic C) | 0.374 | 0.373 | 0.374 | 0.93 | 5 | 0.000 | 1.200 | yes |
+| slow | static | sg13g2_nand2_1 | 0.510 | 0.509 | 0.510 | 5.39 | 5 | 0.000 | 1.080 | yes |
+| slow | static | sg13g2_nand2_2 | 0.425 | 0.424 | 0.425 | 10.74 | 5 | 0.000 | 1.080 | yes |
+| slow | dcvs | dcvs_nand2 (given netlist) | 3.419 | 3.404 | 3.433 | 3.52 | 10 | 0.000 | 1.080 | yes |
+| slow | static | sg13g2_nand2_1 (cell Magic C) | 0.596 | 0.596 | 0.597 | 5.39 | 5 | 0.000 | 1.080 | yes |
+| slow | static | sg13g2_nand2_1 row (Magic C) | 0.598 | 0.598 | 0.599 | 5.39 | 5 | 0.000 | 1.080 | yes |
+| fast | static | sg13g2_nand2_1 | 0.212 | 0.212 | 0.213 | 1.23 | 5 | 0.000 | 1.320 | yes |
+| fast | static | sg13g2_nand2_2 | 0.182 | 0.182 | 0.183 | 2.43 | 5 | 0.000 | 1.320 | yes |
+| fast | dcvs | dcvs_nand2 (given netlist) | 1.291 | 1.288 | 1.294 | 1.59 | 5 | 0.000 | 1.320 | yes |
 
 ## Kit chain extracted the same way
 
@@ -58,7 +58,7 @@ Thesis: 1.5 um n-well CMOS, 5 V, spice3e level-2 models, 27 C (tables 4.1 and 4.
 | thesis, Wn=Wp=2 | 1.99 | 4.17 | 2.10 | 0.795 | 1.14 | 1.43 |
 | thesis, Wn=5, Wp=4 | 1.86 | 4.45 | 2.39 | 0.795 | 1.45 | 1.82 |
 | this work typ, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.317 | 1.966 | 6.20 | 0.93 | 0.86 | 0.93 |
-| this work slow, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.510 | 3.419 | 6.71 | 5.39 | 14014.78 | 2598.63 |
+| this work slow, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.510 | 3.419 | 6.71 | 5.39 | 3.52 | 0.65 |
 | this work fast, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.212 | 1.291 | 6.08 | 1.23 | 1.59 | 1.29 |
 
 Reading: the thesis found static DCVS about 2.1 to 2.4 times slower than static CMOS with comparable static power (1.4 to 1.8 times). The ratios above are the same comparison on this kit; they are reported as found. Each chain gate drives one input only, so the DCVS gate's own latch and second output dominate its load; at fan-out 4 the gap is smaller (reports/sizing.md: dcvs_nand2 x1 against sg13g2_nand2_1 + sg13g2_inv_1).
