@@ -29,12 +29,11 @@ VREF_MIN = {"typ": 0.70, "slow": 0.65}   # lowest Vref at which the DSL cells ar
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("dslcells")
-    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--out", str(out), "--no-png", "--only", *CELLS],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    return out
+def built():
+    """build/cells as `make cells` built it (`make test` runs it first; not built twice)."""
+    sys.path.insert(0, str(ROOT / "tests"))
+    import _shared
+    return _shared.prebuilt(_shared.CELLS, [f"{c}{x}" for c in CELLS for x in (".gds", ".cdl", ".rects")], "cells")
 
 
 def _cdl(built, name):

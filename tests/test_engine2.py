@@ -33,10 +33,9 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def signoff(built):
-    r = subprocess.run([PY, str(ROOT / "layout/signoff_cells.py"), "--out", str(built), "--jobs", "2"],
-                       capture_output=True, text=True)
-    print(r.stdout)
-    return json.loads((built / "signoff.json").read_text())
+    sys.path.insert(0, str(ROOT / "tests"))
+    import _shared
+    return _shared.signoff(built)
 
 
 @pytest.mark.parametrize("cell", V2)

@@ -33,19 +33,17 @@ def _build(out, only=FF):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("fflib")
-    r = _build(out)
-    assert r.returncode == 0, r.stdout + r.stderr
-    return out
+def built():
+    """build/fflib as `make ff-cells` built it (`make test` runs it first; not built twice)."""
+    import _shared
+    return _shared.prebuilt(_shared.FFLIB, [f"{c}{x}" for c in FF for x in (".gds", "_tt.gds", ".rects")]
+                            + ["tap.gds", "array.gds", "summary.json"], "ff-cells")
 
 
 @pytest.fixture(scope="module")
 def signoff(built):
-    r = subprocess.run([PY, str(ROOT / "layout/signoff_cells.py"), "--out", str(built), "--jobs", "2"],
-                       capture_output=True, text=True)
-    print(r.stdout)
-    return json.loads((built / "signoff.json").read_text())
+    import _shared
+    return _shared.signoff(built)
 
 
 def test_the_flip_flops_asked_for_are_laid_out():

@@ -14,6 +14,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+import _shared  # noqa: E402
 from layout import build_cells  # noqa: E402
 from signoff import common as so  # noqa: E402
 from layout import write_gds as wg  # noqa: E402
@@ -36,11 +38,7 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def signoff(built):
-    out, _ = built
-    r = subprocess.run([PY, str(ROOT / "layout/signoff_cells.py"), "--out", str(out), "--jobs", "2"],
-                       capture_output=True, text=True)
-    print(r.stdout)
-    return json.loads((out / "signoff.json").read_text())
+    return _shared.signoff(built[0])
 
 
 def test_progress_per_cell(built):
@@ -105,13 +103,15 @@ def _gds_differences(a, b):
 
 
 def test_rebuild_is_deterministic(built, tmp_path):
+    """This file's build (a fresh process, its own folder) gives the same GDS bytes as `make cells`
+    gave in build/cells (`make test` builds it first): the two builds are compared, not built twice here."""
     out, _ = built
-    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--out", str(tmp_path), "--no-png"],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    made = _shared.prebuilt(_shared.CELLS, [g.name for g in out.glob("*.gds")], "cells")
     assert len(list(out.glob("*.gds"))) >= 12
-    assert _gds_differences(out, tmp_path) == []
-    # planted fault: one changed byte in one GDS must be seen
+    assert _gds_differences(out, made) == []
+    # planted fault: one changed byte in one GDS (a copy) must be seen
+    for g in out.glob("*.gds"):
+        shutil.copy(g, tmp_path / g.name)
     g = sorted(tmp_path.glob("dcvs_*.gds"))[0]
     b = bytearray(g.read_bytes())
     b[len(b) // 2] ^= 1
