@@ -41,12 +41,9 @@ def cell_files():
 
 
 def keys(cell_file):
-    k = {}
-    for ln in Path(cell_file).read_text().splitlines():
-        w = ln.split("#")[0].split()
-        if w:
-            k[w[0]] = w[1:]
-    return k
+    """The description's keys as lists of words, read by the one reader of cell files (views/cellspec)."""
+    from characterisation.ffcheck import cell_keys
+    return cell_keys(cell_file)
 
 
 def footed(cell_file):

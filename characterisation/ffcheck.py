@@ -14,6 +14,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from views.cellspec import read_cell
+
 from . import ffbench, spice
 
 CHECK_PERIOD = 2e-9
@@ -21,19 +23,14 @@ SWING = 0.10
 
 
 def cell_keys(cell_file: Path) -> dict:
-    keys = {}
-    for ln in Path(cell_file).read_text().splitlines():
-        w = ln.split("#")[0].split()
-        if w:
-            keys[w[0]] = w[1:]
-    return keys
+    """The description's keys as lists of words, read by the one reader of cell files (views/cellspec)."""
+    return {k: v.split() for k, v in read_cell(cell_file).keys.items()}
 
 
-def next_state(function: str):
-    """Python predicate of NEXT(pins..., Q) from the cell's Boolean function (! & | ^ ( ))."""
-    expr = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    code = compile(expr, "<function>", "eval")
-    return lambda env: bool(eval(code, {}, {k: bool(v) for k, v in env.items()}))
+def next_state(cell_file: Path):
+    """Predicate of NEXT(pins..., Q): the cell's `function` as views/cellspec parsed it (Q = the state)."""
+    spec = read_cell(cell_file)
+    return lambda env: spec.evaluate(env)
 
 
 def path_name(inputs: list[str], vec: dict) -> str:
@@ -58,7 +55,7 @@ class Check:
 def check(model: ffbench.FFModel, cell_file: Path, corner: spice.Corner, period: float = CHECK_PERIOD) -> Check:
     keys = cell_keys(cell_file)
     inputs = keys["inputs"]
-    nxt = next_state("".join(keys["function"]))
+    nxt = next_state(cell_file)
     reset = keys.get("reset", [None])[0]
     setp = keys.get("set", [None])[0]
     combos = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]

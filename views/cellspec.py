@@ -8,7 +8,8 @@ The function grammar is the synthesiser's (synthesis/expr.cpp), lowest to highes
   or := xor (('+'|'|') xor)*   xor := and ('^' and)*
   and := unary (('&'|'*'|'.'|juxtaposition) unary)*
   unary := ('!'|'~') unary | atom "'"*    atom := VAR | '0' | '1' | '(' or ')'
-A variable is one letter followed by optional digits; it names an input case-insensitively.
+A variable is one letter followed by optional digits; it names an input case-insensitively. A
+flip-flop (cells/seq) also names pins of several letters (SE, SI, EN) and its state Q.
 """
 from __future__ import annotations
 
@@ -27,6 +28,8 @@ PHYSICAL_STYLES = ("tap", "fill", "endcap_left", "endcap_right")
 # cmos2dcvs: single-ended A -> full-swing Y = A, Y_N = !A; dcvs_buf: the pair A/A_N -> Y = A, Y_N = !A.
 STYLE_FUNCTION = {"cmos2diff": "A", "diff2cmos": "A", "dsl_load": "A", "cmos2dcvs": "A", "dcvs_buf": "A"}
 SINGLE_ENDED_IN = ("cmos2diff", "cmos2dcvs", "vref_trim")   # vref_trim: full-swing CMOS trim bits
+# flip-flops (cells/seq): `function` is the next state, and may read the state Q (its true output)
+FF_STYLES = ("dcvs_ff",)
 
 
 class ViewError(ValueError):
@@ -125,7 +128,8 @@ def read_cell(path) -> CellSpec:
         if len(spec.outputs) != 2:
             raise ViewError(f"{spec.where('outputs')}: a differential cell has two outputs (true, complement)")
         try:
-            spec.expr = parse_expr(spec.function, spec.inputs)
+            state = spec.outputs[:1] if spec.style in FF_STYLES else []
+            spec.expr = parse_expr(spec.function, spec.inputs + state)
         except ViewError as e:
             raise ViewError(f"{spec.where('function')}: {e}") from None
     return spec
@@ -217,6 +221,13 @@ def parse_expr(s: str, inputs: list) -> tuple:
             j = i + 1
             while j < len(s) and s[j].isdigit():
                 j += 1
+            # a flip-flop's pins have names of several letters (SE, SI, EN): a whole such name
+            # followed by no letter or digit is that pin, not a product of one-letter names
+            for x in sorted((x for x in inputs if len(x) > 1), key=len, reverse=True):
+                k = i + len(x)
+                if s[i:k].lower() == x.lower() and not (k < len(s) and s[k].isalnum()):
+                    j = k
+                    break
             name = s[i:j]
             if name.lower() not in by_lower:
                 err(f"'{name}' is not an input ({' '.join(inputs)})")
