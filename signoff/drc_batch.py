@@ -12,6 +12,7 @@ for markers in the batch top cell. A marker that lies in no cell's area fails ev
 
     from signoff import drc_batch
     res = drc_batch.drc_many([(gds, cell), ...], run_dir)   # {cell: signoff.common.Result}
+    res = drc_batch.drc_many([(gds, cell, key), ...], run_dir)  # {key: ...}: one cell name twice
 """
 from __future__ import annotations
 
@@ -25,15 +26,15 @@ TOP = "imslice_drc_batch"
 
 
 def merge(items, gds_out):
-    """Write every (gds, cell) of items into gds_out under one top cell; returns
-    [(cell, owned cell names, box in dbu)] in the order of items."""
+    """Write every (gds, cell[, key]) of items into gds_out under one top cell; returns
+    [(key, owned cell names, box in dbu)] in the order of items (key: the cell name by default)."""
     import klayout.db as kdb
     out = kdb.Layout()
     top = None
     placed = []
     x = 0
     gap = None
-    for gds, cell in items:
+    for gds, cell, *key in items:
         src = kdb.Layout()
         src.read(str(so.check_gds(gds, cell)))
         if top is None:
@@ -49,7 +50,7 @@ def merge(items, gds_out):
         bb = dst.bbox()
         t = kdb.Trans(x - bb.left, -bb.bottom)
         top.insert(kdb.CellInstArray(dst.cell_index(), t))
-        placed.append((cell, owned, bb.transformed(t)))
+        placed.append((key[0] if key else cell, owned, bb.transformed(t)))
         x += bb.width() + gap
     out.write(str(gds_out))
     return placed, gap
@@ -110,9 +111,10 @@ def drc_many(items, rundir, mp=1):
     error fails every cell with the reason of signoff.common.drc."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    names = [c for _, c in items]
+    names = [it[2] if len(it) > 2 else it[1] for it in items]
     if len(set(names)) != len(names):
-        raise so.SignoffError(f"drc_many: a cell name is given twice: {sorted(n for n in names if names.count(n) > 1)}")
+        raise so.SignoffError(f"drc_many: a cell name is given twice (give keys): "
+                              f"{sorted(set(n for n in names if names.count(n) > 1))}")
     t0 = time.time()
     gds = rundir / f"{TOP}.gds"
     placed, gap = merge(items, gds)

@@ -20,6 +20,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from signoff import common as so  # noqa: E402
+from signoff import drc_batch  # noqa: E402
 from signoff import faults  # noqa: E402
 from tech import tech  # noqa: E402
 
@@ -55,15 +56,19 @@ def runs(cases):
     gds = {n: g for n, (g, _) in cases["cells"].items()}
     cdl = {n: c for n, (_, c) in cases["cells"].items()}
     jobs = {}
+    # the kit DRC of the clean cells and of both arrays: one run_drc.py run (signoff/drc_batch.py),
+    # each marker handed back to its own cell; the M1.b cut of the nand2 alone, through so.drc
+    batch = [(gds[n], n, ("drc", n)) for n in CELLS] + \
+        [(OUT / "array.gds", cases["array"], ("drc", "array")),
+         (OUT / "fault_array_m1b.gds", cases["array"], ("drc", "array_m1"))]
+    jobs[("drc", "batch")] = (drc_batch.drc_many, batch, OUT / "drc_batch")
     for n in CELLS:
-        jobs[("drc", n)] = (so.drc, gds[n], n)
         jobs[("lvs", n)] = (so.lvs, gds[n], n, cdl[n])
         jobs[("magic_drc", n)] = (so.magic_drc, gds[n], n)
         jobs[("magic_lvs", n)] = (so.magic_lvs, gds[n], n, cdl[n])
     jobs[("drc", "m1")] = (so.drc, OUT / "fault_m1b.gds", NAND)
     jobs[("magic_drc", "m1")] = (so.magic_drc, OUT / "fault_m1b.gds", NAND)
     for tag, g in (("array", OUT / "array.gds"), ("array_m1", OUT / "fault_array_m1b.gds")):
-        jobs[("drc", tag)] = (so.drc, g, cases["array"])
         jobs[("magic_drc", tag)] = (so.magic_drc, g, cases["array"])
     for tool, fn in (("lvs", so.lvs), ("magic_lvs", so.magic_lvs)):
         jobs[(tool, "cont")] = (fn, OUT / "fault_contact.gds", NAND, cdl[NAND])
@@ -75,8 +80,9 @@ def runs(cases):
     with ThreadPoolExecutor(max_workers=POOL) as ex:
         futs = {k: ex.submit(jobs[k][0], *jobs[k][1:]) for k in order}
         res = {k: f.result() for k, f in futs.items()}
+    res.update(res.pop(("drc", "batch")))
     print(f"\n[signoff tests] {len(res)} tool runs in {time.time() - t0:.1f} s on {POOL} workers")
-    for k in order:
+    for k in sorted(res):
         print(f"  {k[0]:9s} {k[1]:16s} {res[k].seconds:5.1f} s  {res[k].line().splitlines()[0]}")
     return res
 
