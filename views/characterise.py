@@ -326,18 +326,24 @@ def is_stale(spec, netlist, gds, corners, out_dir) -> bool:
     return False
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+def char_args(doc):
+    """The options every characterisation CLI of views/ takes (this file, untimed_char.py)."""
+    ap = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", default=str(REPO / "cells"))
     ap.add_argument("--gds-dir", default=str(REPO / "build/cells"))
     ap.add_argument("--corners", nargs="+", default=list(spice.CORNERS))
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--source", choices=("extracted", "schematic"), default="extracted")
+    ap.add_argument("--jobs", type=int)
+    ap.add_argument("--out", default=str(REPO / "views/chardata"))
+    return ap
+
+
+def main(argv=None):
+    ap = char_args(__doc__)
     ap.add_argument("--netlist", nargs="*", default=[], help="CELL=path: simulate this netlist instead")
     ap.add_argument("--stale", action="store_true",
                     help="only cells whose data is missing or whose netlist sha256 or area changed")
-    ap.add_argument("--jobs", type=int)
-    ap.add_argument("--out", default=str(REPO / "views/chardata"))
     a = ap.parse_args(argv)
     try:
         over = dict(x.split("=", 1) for x in a.netlist)

@@ -22,7 +22,6 @@ operating point):
 """
 from __future__ import annotations
 
-import argparse
 import itertools
 import json
 import re
@@ -34,7 +33,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from characterisation import pool, spice  # noqa: E402
 from views.cellspec import ViewError, read_cell  # noqa: E402
-from views.characterise import netlist_for, ngspice_subckt  # noqa: E402
+from views.characterise import char_args, netlist_for, ngspice_subckt  # noqa: E402
 
 UNTIMED_STYLES = ("dsl", "dsl_load", "cmos2diff", "vref_bias", "vref_trim")
 # vref_trim: pin capacitance only; its standing current per trim code comes from characterisation/vref_trim.py
@@ -193,15 +192,7 @@ def update_chardata(out_dir, results, corners):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--cells", default=str(REPO / "cells"))
-    ap.add_argument("--gds-dir", default=str(REPO / "build/cells"))
-    ap.add_argument("--corners", nargs="+", default=list(spice.CORNERS))
-    ap.add_argument("--only", nargs="*")
-    ap.add_argument("--source", choices=("extracted", "schematic"), default="extracted")
-    ap.add_argument("--jobs", type=int)
-    ap.add_argument("--out", default=str(REPO / "views/chardata"))
-    a = ap.parse_args(argv)
+    a = char_args(__doc__).parse_args(argv)
     try:
         items = []
         for f in sorted(Path(a.cells).glob("*.cell")):
