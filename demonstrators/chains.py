@@ -129,15 +129,22 @@ def dcvs_models(args) -> list[tuple[str, GateModel]]:
             for s in ("x1", "x2")]
 
 
+def ns(x):
+    """A delay in ns for the chain reports (this file, dsl_chain.py): 'none' when not measured."""
+    return "none" if x is None else f"{x * 1e9:.3f}"
+
+
+def v3(x):
+    return "-" if x is None else f"{x:.3f}"
+
+
+def scaled(k):
+    """A formatter of x * k with two decimals ('-' when not measured): power in nW (1e9), uW (1e6)."""
+    return lambda x: "-" if x is None else f"{x * k:.2f}"
+
+
 def report(rows: list[dict], path: Path = REPORT, source: str = ""):
-    def ns(x):
-        return "none" if x is None else f"{x * 1e9:.3f}"
-
-    def nw(x):
-        return "-" if x is None else f"{x * 1e9:.2f}"
-
-    def v3(x):
-        return "-" if x is None else f"{x:.3f}"
+    nw = scaled(1e9)
     L = ["# Ten-stage NAND chains (thesis section 4.2, fig. 4.1)", "",
          "Written by `python -m demonstrators.chains` (`make char`). "
          + (f"DCVS netlist: `{source}` (its first line names the extractor); static: the kit's schematic."

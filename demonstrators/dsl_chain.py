@@ -218,16 +218,9 @@ def run(cells_dir: Path = ROOT / "build/cells", corners=("typ", "slow"), extra_v
 
 def section(data: dict, others: list[dict] = ()) -> list[str]:
     """Markdown for the chain report; `others`: chains.py's rows (static, DCVS) for the ratios."""
+    from demonstrators.chains import ns, scaled, v3
     so = data["signoff"]
-
-    def ns(x):
-        return "none" if x is None else f"{x * 1e9:.3f}"
-
-    def nw(x):
-        return "-" if x is None else f"{x * 1e6:.2f}"
-
-    def v3(x):
-        return "-" if x is None else f"{x:.3f}"
+    nw = scaled(1e6)   # uW
     L = ["## DSL chain: one abutted row, extracted whole", "",
          f"`{data['row']}`: " + ", ".join(data["cells"]) + ". VDD, VSS and the Metal3 VREF stripe are shared "
          "as drawn; the inter-cell signal wires are joined in the bench (not drawn, no wire parasitics). "
