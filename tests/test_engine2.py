@@ -113,10 +113,10 @@ def _offset_array(built, tmp_path, cells):
     before its first tap, so its taps sit r columns off the neighbours'; each row starts and ends with
     a logic cell that has nothing beside it (an empty site)."""
     import klayout.db as db
-    r = subprocess.run([str(TOOL), str(ROOT / "cells/fill_1.cell"), "--out", str(built)], capture_output=True, text=True)
+    r = subprocess.run([str(TOOL), str(ROOT / "cells/fill_1.cell"), "--out", str(tmp_path)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     ly = wg.new_layout()
-    wg.read_rects(built / "fill_1.rects", ly)
+    wg.read_rects(tmp_path / "fill_1.rects", ly)
     for c in ["tap"] + cells:
         ly.read(str(built / f"{c}.gds"))
     top = ly.create_cell("offset_array")
@@ -142,16 +142,9 @@ def _offset_array(built, tmp_path, cells):
     return tmp_path / "offset_array.gds"
 
 
-def test_taps_at_any_offset_and_cells_next_to_empty_sites(built, tmp_path):
-    gds = _offset_array(built, tmp_path, V2)
-    res = so.drc(gds, "offset_array", tmp_path / "drc")
-    assert res.passed and res.details == {}, res.line()
-
-
-def test_offset_array_check_catches_a_fault(built, tmp_path):
+def _nw_c_fault(gds):
     """Planted fault: a pMOS Activ sliver 0.1 um from the NWell edge of a lone cell must fire NW.c."""
     import klayout.db as db
-    gds = _offset_array(built, tmp_path, V2[:1])
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell("offset_array")
@@ -161,5 +154,24 @@ def test_offset_array_check_catches_a_fault(built, tmp_path):
     top.shapes(act).insert(db.Box(bb.right - 400, 3300, bb.right - 100, 3600))
     top.shapes(psd).insert(db.Box(bb.right - 600, 3100, bb.right, 3800))
     ly.write(str(gds))
-    res = so.drc(gds, "offset_array", tmp_path / "drc")
+    return gds
+
+
+@pytest.fixture(scope="module")
+def offset_drc(built, tmp_path_factory):
+    """The clean offset array and the one with the planted fault in one kit DRC run (signoff/drc_batch.py)."""
+    from signoff import drc_batch
+    clean = _offset_array(built, tmp_path_factory.mktemp("offset"), V2)
+    fault = _nw_c_fault(_offset_array(built, tmp_path_factory.mktemp("offset_fault"), V2[:1]))
+    return drc_batch.drc_many([(clean, "offset_array", "clean"), (fault, "offset_array", "fault")],
+                              tmp_path_factory.mktemp("offset_drc"))
+
+
+def test_taps_at_any_offset_and_cells_next_to_empty_sites(offset_drc):
+    res = offset_drc["clean"]
+    assert res.passed and res.details == {}, res.line()
+
+
+def test_offset_array_check_catches_a_fault(offset_drc):
+    res = offset_drc["fault"]
     assert not res.passed and any(k.startswith("NW.c") for k in res.details), res.line()

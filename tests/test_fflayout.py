@@ -59,9 +59,17 @@ def test_ff_signoff_clean(signoff, target):
         assert r["lvs"] is True, "kit LVS does not match the CDL"
 
 
-def test_ffs_next_to_empty_sites_and_offset_taps(built, tmp_path):
-    gds = _offset_array(built, tmp_path, ["dff_r", "sdff"])
-    res = so.drc(gds, "offset_array", tmp_path / "drc")
+@pytest.fixture(scope="module")
+def ff_drc(built, scanreg, tmp_path_factory):
+    """The kit DRC of the offset array and of the scan register in one run (signoff/drc_batch.py)."""
+    from signoff import drc_batch
+    gds = _offset_array(built, tmp_path_factory.mktemp("offset"), ["dff_r", "sdff"])
+    return drc_batch.drc_many([(gds, "offset_array"), (scanreg[0] / f"{srl.NAME}.gds", srl.NAME)],
+                              tmp_path_factory.mktemp("ff_drc"))
+
+
+def test_ffs_next_to_empty_sites_and_offset_taps(ff_drc):
+    res = ff_drc["offset_array"]
     assert res.passed and res.details == {}, res.line()
 
 
@@ -142,10 +150,10 @@ def scanreg(built, tmp_path_factory):
     return out, info
 
 
-def test_scanreg_signoff_clean(scanreg):
+def test_scanreg_signoff_clean(scanreg, ff_drc):
     out, info = scanreg
     gds, cdl = out / f"{srl.NAME}.gds", out / f"{srl.NAME}.cdl"
-    drc = so.drc(gds, srl.NAME, out / "drc")
+    drc = ff_drc[srl.NAME]
     assert drc.passed and drc.details == {}, drc.line()
     mag = so.magic_drc(gds, srl.NAME, out / "magic")
     assert mag.passed and mag.count == 0, mag.line()
