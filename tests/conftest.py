@@ -29,10 +29,12 @@ def pytest_runtest_setup(item):
             pytest.fail(f"missing tool or build step: {m.kwargs.get('reason', '')}", pytrace=False)
 
 
-# Longest files first: `make test` runs one file per worker (pytest-xdist --dist loadfile), and a long
-# file started last would run alone at the end (measured: test_layout.py ~15 min, test_fflayout.py ~6, test_signoff.py ~4,
-# test_block.py ~3.5, test_extraction.py ~4 on 2 busy cores). Other files keep their order.
-LONG_FIRST = ["test_layout.py", "test_fflayout.py", "test_extraction.py", "test_signoff.py", "test_block.py", "test_reference_lvs.py"]
+# Longest files first: `make test` runs one file per worker (pytest-xdist --dist loadfile; each worker
+# is handed two files at the start, then one whenever it has fewer than two), and a long file started
+# last would run alone at the end. Order from the per-file sums of a CI run on 2 busy cores after the
+# kit DRC batches (reports/ci_time.md); other files keep their order.
+LONG_FIRST = ["test_layout.py", "test_block.py", "test_extraction.py", "test_blocks.py", "test_clocked.py",
+              "test_signoff.py", "test_fflayout.py", "test_engine2.py", "test_reference_lvs.py", "test_flipflops.py"]
 
 
 def pytest_collection_modifyitems(config, items):

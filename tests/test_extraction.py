@@ -92,12 +92,26 @@ def test_bad_engine_and_mode():
 
 
 # ---------------------------------------------------------------- extraction + functional check
+@pytest.fixture(scope="module")
+def c_mode(tmp_path_factory):
+    """(engine, cell) -> the cell of build/cells extracted in C mode, once for this file (the
+    functional check of the nand2 and the device check of every cell read the same extraction)."""
+    done = {}
+
+    def get(engine, cell):
+        if (engine, cell) not in done:
+            d = tmp_path_factory.mktemp(f"{engine}_C_{cell}", numbered=False)
+            done[(engine, cell)] = pex.extract(CELLS / f"{cell}.gds", cell, engine, "C", **out(d, cell))
+        return done[(engine, cell)]
+    return get
+
+
 @need_cells
 @need_ngspice
 @pytest.mark.parametrize("mode", ["C", "RC"])
 @pytest.mark.parametrize("engine", ENGINES)
-def test_extracted_nand2_functional(engine, mode, tmp_path):
-    p = pex.extract(GDS, CELL, engine, mode, **out(tmp_path, f"{engine}_{mode}"))
+def test_extracted_nand2_functional(engine, mode, tmp_path, c_mode):
+    p = c_mode(engine, CELL) if mode == "C" else pex.extract(GDS, CELL, engine, mode, **out(tmp_path, f"{engine}_{mode}"))
     text = p.read_text()
     assert text.splitlines()[0].startswith(f"* {CELL}: extracted by {engine}")
     assert pex.subckt_pins(text, CELL) == pex.subckt_pins(CDL.read_text(), CELL)
@@ -119,12 +133,12 @@ DCVS = sorted(g.stem for g in CELLS.glob("dcvs_*.gds"))
 
 @need_cells
 @pytest.mark.parametrize("engine", ENGINES)
-def test_devices_match_cdl_every_cell(engine, tmp_path):
+def test_devices_match_cdl_every_cell(engine, c_mode):
     assert DCVS, "no dcvs cells built"
     from concurrent.futures import ThreadPoolExecutor
 
     def one(cell):   # each extraction is a subprocess: two side by side
-        p = pex.extract(CELLS / f"{cell}.gds", cell, engine, "C", **out(tmp_path, cell))
+        p = c_mode(engine, cell)
         return cell, pex.check_devices(p, CELLS / f"{cell}.cdl", cell)
     with ThreadPoolExecutor(2) as ex:
         bad = {cell: why for cell, (ok, why) in ex.map(one, DCVS) if not ok}
