@@ -96,17 +96,21 @@ list of figures not yet met.
   made from (`make views` rewrites it); a W changed in `cells/*.cell` without new views fails by name.
 - **Rules:** `signoff/kit_rules.py` checks every value in `tech/sg13g2_rules.tech` against the kit's own.
 
-CI time, measured with `CI=true taskset -c 6,7 bash .ci/run` on a clean clone (venvs, build, ctest and
-pytest; two cores of a machine shared with other jobs, load about 10 on 8 cores):
+CI time, measured with `CI=true taskset -c 0,1 bash .ci/run` on a clean clone (venvs, build, ctest and
+pytest; two cores of a machine shared with other jobs, its load given per row):
 
 | run | minutes | tests | note |
 |---|---|---|---|
-| clean clone, 2 cores | 34.3 | 372 passed, 0 skipped | 2026-12-16 after the flip-flop, clocked, DSL and block work landed; pytest 29.3 min on 2 xdist workers, machine shared (load 5-7 on 8 cores) |
+| clean clone, 2 cores | 31.0 | 379 passed, 0 skipped | 2026-12-16, kit DRC in batches, cells built once (reports/ci_time.md); pytest 24.2 min on 2 xdist workers finishing together, machine shared (load 10-17 on 8 cores) |
+| same, before the batches | 70.8 | 373 passed, 0 skipped | same day, same command, load 13-18 (pytest 66.8 min); 34.3 min earlier at load 5-7 |
 | earlier clean clone, 2 cores | 18.5 | 271 passed, 0 skipped | pytest 16.0 min on 2 xdist workers (one file per worker, longest first) |
 | before (make test, 2 cores, serial pytest) | 30.8 | 189 passed | pytest 28.6 min |
 
-The longest single piece is `tests/test_layout.py`'s sign-off of every cell (kit DRC, Magic DRC, LVS:
-about 9 min of one worker).
+The kit DRC of many cells is one `run_drc.py` run (`signoff/drc_batch.py`: the cells 50 um apart,
+each marker handed back to its cell): a run costs about 40 s of fixed time whatever the cell. The
+longest single pieces are now `tests/test_layout.py`'s sign-off of every cell (about 5 min of one
+worker) and the block flows of `tests/test_block.py` and `tests/test_blocks.py`. Per-file times:
+reports/ci_time.md (`python -m signoff.ci_time`).
 
 ## Layout of the repository
 

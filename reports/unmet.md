@@ -30,4 +30,4 @@ at its end; `make release` refuses while it has a row.
 | carry.ripple.cin_cout.typ | 11 | 8-bit carry slice with a plain clocked maj3 ripple, cin->cout per bit, typ, both sides cells Magic-C extracted without wires | < 132 ps | 196 ps | reports/clocked.md | a clocked maj3 stage (196 ps) is slower than the kit's nand/oai carry stage (132 ps); only the lookahead slice wins |
 | carry.block.cin_cout.typ | 11 | routed 8-bit lookahead carry slice (block, Magic C) cin->cout per bit incl. precharge, typ, beside a routed kit-cell adder extracted the same way | < (not measured: reports/kit_adder_block.md missing) | 131 ps | reports/clocked.md | no routed kit adder yet (reports/kit_adder_block.md); our routed lookahead is 131 ps excl. / 155 ps incl. precharge per bit |
 | chain.dsl.extracted | 12 | extracted ten-stage DSL NAND row at its fastest Vref against the sg13g2_nand2_1 chain, t_d ratio, typ | <= 1 ratio | 4.211 ratio | reports/chains_extracted.md | DSL row 1.335 ns against 0.317 ns; the kit chain in that report is not extracted the same way yet |
-| ci.minutes | 14 | bash .ci/run on a clean clone, 2 cores, everything in (mission: 60 min; issue 14: under 30) | <= 30 min | 34.3 min | README.md | 34.3 min with the flip-flop, clocked, DSL and block suites; the every-cell sign-off (test_layout) and block runs dominate |
+| ci.minutes | 14 | bash .ci/run on a clean clone, 2 cores, everything in (mission: 60 min; issue 14: under 30) | <= 30 min | 31 min | README.md | 31.0 min on 2 cores of a busy machine (load 10-17; pytest 24.2 min, 6.8 min of venvs, build and make all before it), down from 70.8 at load 13-18 by the kit DRC batches (reports/ci_time.md); the block flows and the every-cell sign-off dominate |
