@@ -45,3 +45,18 @@ def test_top_cell_markers_by_position_or_unattributed(tmp_path):
     rep = _report(tmp_path / "r2.lyrdb", drc_batch.TOP, [(200, 1, 200.1, 1.1)])
     got = drc_batch.attribute(rep, placed, 50000, 0.001)
     assert list(got["a"]) == list(got["b"]) == [f"unattributed (M1.b in {drc_batch.TOP})"]
+
+
+def test_signoff_cells_reads_the_batch_verdict_per_target(tmp_path, monkeypatch, capsys):
+    """layout/signoff_cells.py's record of a target: the batch's rule table, and a DRC that did not
+    run is a failure ({'tool error': 1}), never an empty (clean) table."""
+    from concurrent.futures import Future
+    from layout import signoff_cells
+    monkeypatch.setattr(so, "magic_drc", lambda *a, **k: so.Result("MAGIC-DRC", "x", True, 0))
+    fut = Future()
+    fut.set_result({"bad": so.Result("DRC", "bad", False, 1, {"M1.b": 1}, "M1.b x1"),
+                    "dead": so.Result("DRC", "dead", False, -1, {}, "tool error (exit 139)"),
+                    "good": so.Result("DRC", "good", True, 0, {}, "0 errors")})
+    got = {n: signoff_cells.one(tmp_path, n, False, fut)[1]["drc"] for n in ("bad", "dead", "good")}
+    assert got == {"bad": {"M1.b": 1}, "dead": {"tool error": 1}, "good": {}}
+    assert "[signoff] bad: DRC 1 {'M1.b': 1}" in capsys.readouterr().out
