@@ -33,19 +33,17 @@ def _build(out, only=FF):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("fflib")
-    r = _build(out)
-    assert r.returncode == 0, r.stdout + r.stderr
-    return out
+def built():
+    """build/fflib as `make ff-cells` built it (`make test` runs it first; not built twice)."""
+    import _shared
+    return _shared.prebuilt(_shared.FFLIB, [f"{c}{x}" for c in FF for x in (".gds", "_tt.gds", ".rects")]
+                            + ["tap.gds", "array.gds", "summary.json"], "ff-cells")
 
 
 @pytest.fixture(scope="module")
 def signoff(built):
-    r = subprocess.run([PY, str(ROOT / "layout/signoff_cells.py"), "--out", str(built), "--jobs", "2"],
-                       capture_output=True, text=True)
-    print(r.stdout)
-    return json.loads((built / "signoff.json").read_text())
+    import _shared
+    return _shared.signoff(built)
 
 
 def test_the_flip_flops_asked_for_are_laid_out():
@@ -61,9 +59,17 @@ def test_ff_signoff_clean(signoff, target):
         assert r["lvs"] is True, "kit LVS does not match the CDL"
 
 
-def test_ffs_next_to_empty_sites_and_offset_taps(built, tmp_path):
-    gds = _offset_array(built, tmp_path, ["dff_r", "sdff"])
-    res = so.drc(gds, "offset_array", tmp_path / "drc")
+@pytest.fixture(scope="module")
+def ff_drc(built, scanreg, tmp_path_factory):
+    """The kit DRC of the offset array and of the scan register in one run (signoff/drc_batch.py)."""
+    from signoff import drc_batch
+    gds = _offset_array(built, tmp_path_factory.mktemp("offset"), ["dff_r", "sdff"])
+    return drc_batch.drc_many([(gds, "offset_array"), (scanreg[0] / f"{srl.NAME}.gds", srl.NAME)],
+                              tmp_path_factory.mktemp("ff_drc"))
+
+
+def test_ffs_next_to_empty_sites_and_offset_taps(ff_drc):
+    res = ff_drc["offset_array"]
     assert res.passed and res.details == {}, res.line()
 
 
@@ -144,10 +150,10 @@ def scanreg(built, tmp_path_factory):
     return out, info
 
 
-def test_scanreg_signoff_clean(scanreg):
+def test_scanreg_signoff_clean(scanreg, ff_drc):
     out, info = scanreg
     gds, cdl = out / f"{srl.NAME}.gds", out / f"{srl.NAME}.cdl"
-    drc = so.drc(gds, srl.NAME, out / "drc")
+    drc = ff_drc[srl.NAME]
     assert drc.passed and drc.details == {}, drc.line()
     mag = so.magic_drc(gds, srl.NAME, out / "magic")
     assert mag.passed and mag.count == 0, mag.line()
