@@ -272,8 +272,8 @@ def test_a_crashed_tool_never_passes(cases, monkeypatch):
 _PATH0 = os.environ["PATH"]
 
 
-def _klayout_that_dies_on_maximal(tmp_path, times):
-    """A `klayout` first on PATH that dies (exit 139, as a crash) on the sg13g2_maximal deck the
+def _klayout_that_dies_on(deck, tmp_path, times):
+    """A `klayout` first on PATH that dies (exit 139, as a crash) on a deck matching `deck` the
     first `times` calls and runs the real one otherwise."""
     real = shutil.which("klayout", path=_PATH0)
     b = tmp_path / "bin"
@@ -281,7 +281,7 @@ def _klayout_that_dies_on_maximal(tmp_path, times):
     (b / "klayout").write_text(
         "#!/bin/sh\n"
         f"n=$(cat {tmp_path}/deaths 2>/dev/null || echo 0)\n"
-        f'case "$*" in *sg13g2_maximal*) if [ "$n" -lt {times} ]; then echo $((n+1)) > {tmp_path}/deaths; '
+        f'case "$*" in *{deck}*) if [ "$n" -lt {times} ]; then echo $((n+1)) > {tmp_path}/deaths; '
         "echo 'Segmentation fault' >&2; exit 139; fi;; esac\n"
         f'exec {real} "$@"\n')
     (b / "klayout").chmod(0o755)
@@ -290,16 +290,17 @@ def _klayout_that_dies_on_maximal(tmp_path, times):
 
 def test_drc_deck_crash_is_a_tool_error_and_a_single_crash_is_rerun(cases, monkeypatch, tmp_path):
     """The CI failure of session 2: the maximal deck's KLayout died, run_drc.py exit 1, only the
-    main report left. A crash every time -> tool error naming the crash, never PASS; one crash ->
-    rerun, PASS with the crash stated."""
+    main report left. Every deck dying every time -> tool error naming the crash, never PASS (no
+    real deck runs: cheap); the maximal deck dying once, after a real main deck -> rerun, PASS
+    with the crash stated."""
     gds, _ = cases["cells"][NAND]
     (tmp_path / "always").mkdir()
-    monkeypatch.setenv("PATH", _klayout_that_dies_on_maximal(tmp_path / "always", 99))
+    monkeypatch.setenv("PATH", _klayout_that_dies_on(".drc", tmp_path / "always", 99))
     r = so.drc(gds, NAND, tmp_path / "always" / "drc")
     assert not r.passed and r.reason.startswith("tool error") and "rerun" in r.reason, r.line()
-    assert "main.lyrdb" in r.reason, r.reason
+    assert "reports none" in r.reason and "first run crashed" in r.reason, r.reason
     (tmp_path / "once").mkdir()
-    monkeypatch.setenv("PATH", _klayout_that_dies_on_maximal(tmp_path / "once", 1))
+    monkeypatch.setenv("PATH", _klayout_that_dies_on("sg13g2_maximal", tmp_path / "once", 1))
     r = so.drc(gds, NAND, tmp_path / "once" / "drc")
     assert r.passed and "first run crashed" in r.reason, r.line()
     assert (tmp_path / "once" / "drc" / "crash_1.txt").exists()
