@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted ff-lef block-ff
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -160,11 +160,19 @@ ff-netlists: build ## CDL of every flip-flop in cells/seq into build/ffcells (no
 ff-study: build ## flip-flop topology study, typ + slow, beside the kit's -> reports/flipflops_study.md (about 30 min on 2 cores)
 	$(PY) -m characterisation.ffstudy --jobs $(JOBS)
 
-ff-char: build ## flip-flop Liberty (typ, slow) and Verilog from ngspice -> views/chardata_ff, views/lib/imslice_ff_*.lib, imslice_ff.v
-	$(PY) -m characterisation.ffchar --jobs $(JOBS)
+ff-char: ff-cells ## flip-flop Liberty (typ, slow, fast) from ngspice on the Magic-extracted layouts, Verilog, LEF -> views/chardata_ff, views/lib/imslice_ff*
+	$(PY) -m characterisation.ffchar --corners typ,slow,fast --jobs $(JOBS)
 	$(PY) -m views.liberty_ff --corner typ --out views/lib/imslice_ff_typ.lib
 	$(PY) -m views.liberty_ff --corner slow --out views/lib/imslice_ff_slow.lib
+	$(PY) -m views.liberty_ff --corner fast --out views/lib/imslice_ff_fast.lib
 	$(PY) -m views.verilog_ff --out views/lib/imslice_ff.v
+	$(MAKE) --no-print-directory ff-lef
+
+ff-lef: ff-cells ## the laid-out flip-flops' LEF into the library: views/lib/imslice_ff.lef (flow/block.py reads it beside imslice.lef)
+	cp $(BUILD)/fflib/imslice_ff.lef views/lib/imslice_ff.lef
+
+block-ff: cells ## two dff_r in a shift chain (tests/cases/block_ff2.v) placed, routed, signed off -> reports/block_ff2.md
+	$(PY) flow/block.py --netlist tests/cases/block_ff2.v --report reports/block_ff2.md
 
 ff-layout-try: ff-signoff ## flip-flop layouts signed off -> reports/flipflops_layout.md (columns, area, solver, verdicts)
 	$(PY) layout/ff_report.py

@@ -2,8 +2,10 @@
 
     python -m characterisation.ffchar [--cells dff_r,...] [--corners typ,slow] [--jobs 2]
 
-Netlists: the netlist stage's CDL (schematic, with ad/as/pd/ps per device) -- the flip-flops have no
-layout yet, so there is no extracted netlist to characterise; the JSON and the Liberty say so.
+Netlists: every flip-flop laid out by engine v2 (its cells/seq/*.cell says `engine v2`; `make ff-cells`
+puts the GDS in build/fflib) is characterised Magic-extracted (C), as the combinational cells; one
+without a layout falls back to the netlist stage's CDL (schematic, ad/as/pd/ps per device), and its
+JSON and Liberty entry say so.
 Tables (ns, pF):
   CLK -> Q / Q_N (rising_edge) and RESET_B / SET_B -> Q / Q_N (clear / preset): index_1 = input
   transition (CLK or the async pin) SLEWS, index_2 = load on Q and Q_N LOADS;
@@ -23,14 +25,70 @@ from . import ffbench, ffcheck, ffvariants, pool, spice
 
 REPO = spice.REPO
 OUT = REPO / "views/chardata_ff"
+LAYOUT = REPO / "build/fflib"        # make ff-cells
+HEIGHT_UM = 5.04
 SLEWS = [18.6e-12, 100e-12]          # 20-80 %
 LOADS = [2e-15, 10e-15, 30e-15]
 CLK_SLEW = 18.6e-12
 CELLS = ["dff_r", "dff_s", "dff_rs", "edff", "sdff", "sdff_rs"]
 
 
+def laid_out(cell: str) -> bool:
+    """The cell's description asks for a layout (engine v2): it must then be characterised extracted."""
+    return ffcheck.cell_keys(REPO / "cells/seq" / f"{cell}.cell").get("engine") == ["v2"]
+
+
+def extracted_path(cell: str, lib: Path = LAYOUT) -> Path:
+    return Path(lib) / f"{cell}.magic_C.spice"
+
+
+def prepare(cells: list[str], lib: Path = LAYOUT) -> None:
+    """Magic-extract (C) every laid-out cell whose extraction is missing or older than its GDS, once,
+    before the workers start (a file lock keeps parallel test workers from extracting together)."""
+    import fcntl
+    from extraction import pex
+    lib = Path(lib)
+    need = [c for c in cells if laid_out(c)]
+    if not need:
+        return
+    for c in need:
+        if not (lib / f"{c}.gds").is_file():
+            raise RuntimeError(f"cells/seq/{c}.cell: says `engine v2` but {lib / (c + '.gds')} is missing (run make ff-cells)")
+    lib.mkdir(parents=True, exist_ok=True)
+    with open(lib / ".extract.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        for c in need:
+            gds, ext = lib / f"{c}.gds", extracted_path(c, lib)
+            if ext.is_file() and ext.stat().st_mtime >= gds.stat().st_mtime:
+                continue
+            print(f"[ffchar] Magic-extracting {c} (C) from {gds}", file=sys.stderr, flush=True)
+            pex.extract(gds, c, "magic", "C", cdl=lib / f"{c}.cdl", out=ext, run_dir=lib / "pex_char" / c)
+
+
+def area_um2(cell: str, lib: Path = LAYOUT) -> float | None:
+    s = Path(lib) / "summary.json"
+    if not laid_out(cell) or not s.is_file():
+        return None
+    e = json.loads(s.read_text()).get(cell)
+    return round(e["width_um"] * HEIGHT_UM, 4) if e else None
+
+
 def model_for(cell: str) -> ffbench.FFModel:
+    """Magic-extracted layout (prepare() made it) if the cell is laid out, else the schematic CDL."""
+    if laid_out(cell):
+        from extraction import pex
+        ext = extracted_path(cell)
+        if not ext.is_file():
+            raise RuntimeError(f"{cell}: no extracted netlist {ext} (ffchar.prepare() extracts it)")
+        pins = pex.subckt_pins(ext.read_text(), cell)
+        return ffbench.extracted_model(ext, cell, pins, "Magic-extracted (C) layout of engine v2 (build/fflib)")
     return ffbench.cdl_model(ffvariants.netlist(REPO / "cells/seq" / f"{cell}.cell", ffvariants.OUT / "lib"))
+
+
+def netlist_note(cell: str) -> str:
+    if laid_out(cell):
+        return "Magic-extracted (C) layout of engine v2 (build/fflib)"
+    return "schematic (netlist stage CDL, ad/as/pd/ps per device); no layout, not extracted"
 
 
 def data_pins(cell: str) -> list[str]:
@@ -100,7 +158,7 @@ def assemble(cell: str, cname: str, tasks: list, res: list) -> dict:
     ns = lambda x: None if x is None or (isinstance(x, float) and math.isnan(x)) else round(x * 1e9, 6)  # noqa: E731
     d = {"cell": cell, "corner": cname,
          "conditions": {"process": c.lib, "temperature": c.temp, "voltage": c.vdd},
-         "netlist": "schematic (netlist stage CDL, ad/as/pd/ps per device); no layout, not extracted",
+         "netlist": netlist_note(cell), "area_um2": area_um2(cell),
          "index_slew_ns": [s * 1e9 for s in SLEWS], "index_load_pf": [l * 1e12 for l in LOADS],
          "clk_slew_ns": CLK_SLEW * 1e9, "arcs": {}, "constraints": {}}
     for (cl, cn, kind, args), r in zip(tasks, res):
@@ -155,6 +213,7 @@ def main() -> None:
             spans.append((cell, cn, len(tasks), len(t)))
             tasks += t
     print(f"[ffchar] {len(cells)} cells x {len(corners)} corners: {len(tasks)} measurement tasks", file=sys.stderr)
+    prepare(cells)
     t0 = time.time()
     res = pool.run_all(run_task, tasks, jobs=a.jobs, label="ffchar")
     for cell, cn, s, n in spans:

@@ -137,6 +137,15 @@ def check_pairs_true_to_true(insts):
     return bad
 
 
+def cell_file(dirs, cell, ext):
+    """NAME.ext from the first of `dirs` that has it (build/cells, then the flip-flops' build/fflib)."""
+    dirs = [dirs] if isinstance(dirs, (str, Path)) else dirs
+    for d in dirs:
+        if (Path(d) / f"{cell}.{ext}").is_file():
+            return Path(d) / f"{cell}.{ext}"
+    return Path(dirs[0]) / f"{cell}.{ext}"
+
+
 def write_cdl(top, ports, insts, cells_dir, out, bulk_pins=False):
     """The block's netlist expanded with the cells' CDL (logic cells only: tap/fill/end caps have
     no devices and no signal pins).
@@ -151,7 +160,7 @@ def write_cdl(top, ports, insts, cells_dir, out, bulk_pins=False):
              + (" (cells with bulk pins NW, SUB for hierarchical LVS)" if bulk_pins else ""), ""]
     pinorder, has_dev = {}, {}
     for c in used:
-        text = (Path(cells_dir) / f"{c}.cdl").read_text()
+        text = cell_file(cells_dir, c, "cdl").read_text()
         m = re.search(rf"^\.SUBCKT\s+{c}\s+([^\n]*)", text, re.M | re.I)
         pinorder[c] = m.group(1).split()
         has_dev[c] = bool(re.search(r"^M", text, re.M))
@@ -224,8 +233,8 @@ def params_tcl(a, v, out, core_w, core_h, margin, fault, stop_pg=False):
     if fault == "vref_off":
         vref_y += t("track.pitch.y")  # one track off: the stripe no longer lies on the VREF pins
     P = {
-        "top": a.top, "tech_lef": TECH_LEF, "site_lef": v / "imslice_site.lef", "cell_lef": v / "imslice.lef",
-        "lib_typ": v / "imslice_typ.lib", "verilog": Path(a.netlist).resolve(), "out": out,
+        "top": a.top, "tech_lef": TECH_LEF, "site_lef": v / "imslice_site.lef", "cell_lef": " ".join(map(str, getattr(a, "cell_lefs", [v / "imslice.lef"]))),
+        "lib_typ": " ".join(map(str, getattr(a, "libs", {}).get("typ", [v / "imslice_typ.lib"]))), "verilog": Path(a.netlist).resolve(), "out": out,
         "site": t("site.name"), "row_h": row_h, "rows": a.rows,
         "has_vref": 1 if a.has_vref else 0, "pg_nets": "VDD VSS VREF" if a.has_vref else "VDD VSS",
         "core_w": core_w, "core_h": core_h, "margin": margin,
@@ -311,11 +320,20 @@ exit
 """
 
 
-def sta(out, top, v, corner, spef, period=10.0):
+def sta(out, top, v, corner, spef, period=10.0, libs=None, clock_port=None):
+    """libs: Liberty files of the corner (default imslice_<corner>.lib); clock_port: a block port that
+    clocks flip-flops (CLK): the clock is put on it, so register paths are timed."""
     tcl = out / f"sta_{corner}.tcl"
-    tcl.write_text(STA_TCL.format(lib=v / f"imslice_{corner}.lib", v=out / f"{top}.routed.v", top=top,
-                                  spef=f"read_spef {spef}" if spef else "", period=period,
-                                  slew=0.05, load=0.005))
+    libs = libs or [v / f"imslice_{corner}.lib"]
+    text = STA_TCL.format(lib=libs[0], v=out / f"{top}.routed.v", top=top,
+                          spef=f"read_spef {spef}" if spef else "", period=period,
+                          slew=0.05, load=0.005)
+    text = text.replace(f"read_liberty {libs[0]}\n", "".join(f"read_liberty {x}\n" for x in libs))
+    if clock_port:
+        text = text.replace("create_clock -name vclk -period", f"create_clock -name vclk [get_ports {clock_port}] -period")
+        text = text.replace("set_input_delay 0 -clock vclk [all_inputs]",
+                            f"set_input_delay 0 -clock vclk [delete_from_list [all_inputs] [get_ports {clock_port}]]")
+    tcl.write_text(text)
     rc, text = run([STA, "-no_init", "-no_splash", "-exit", tcl], out / f"sta_{corner}.log")
     # an unresolved cell shows as "module X not found. Creating black box" (a warning): any warning fails
     warn = [l for l in text.splitlines() if re.search(r"warning|error|black box|not found|unknown", l, re.I)]
@@ -455,6 +473,9 @@ def main(argv=None):
                     help="any structural Verilog netlist of library cells (block_mixed.v uses every cell)")
     ap.add_argument("--top", default=None)
     ap.add_argument("--cells", default=str(REPO / "build/cells"))
+    ap.add_argument("--ff-cells", default=str(REPO / "build/fflib"),
+                    help="GDS and CDL of the laid-out flip-flops (make ff-cells); their LEF and Liberty are "
+                    "imslice_ff.lef / imslice_ff_<corner>.lib beside imslice.lef")
     ap.add_argument("--views", default=str(REPO / "views/lib") if (REPO / "views/lib/imslice.lef").is_file()
                     else "build", help="directory of imslice.lef/imslice_site.lef/imslice_<corner>.lib, "
                     "or 'build' to regenerate them from build/cells into --out/views")
@@ -495,16 +516,19 @@ def main(argv=None):
         res["views"] = _rel(v)
         cd = Path(a.cells).resolve()
         res["cells"] = _rel(cd)
-        lef_text = (v / "imslice.lef").read_text()
+        dirs = [a.cells, a.ff_cells]
+        # the flip-flops' own LEF (views/lib/imslice_ff.lef) joins the library when it is there
+        cell_lefs = [v / "imslice.lef"] + ([v / "imslice_ff.lef"] if (v / "imslice_ff.lef").is_file() else [])
+        lef_text = "".join(f.read_text() for f in cell_lefs)
         sizes, classes = lef_sizes(lef_text)
         used = sorted({c for c, _, _ in insts})
         unknown = [c for c in used if c not in sizes]
         if unknown:
             raise FlowError(f"{a.netlist}: cells {unknown} are not in the library ({v / 'imslice.lef'})")
         missing_gds = [c for c in set(used) | {"tap", "endcap_left", "endcap_right", "fill_1", "fill_2", "fill_4"}
-                       if not (Path(a.cells) / f"{c}.gds").is_file()]
+                       if not cell_file(dirs, c, "gds").is_file()]
         if missing_gds:
-            raise FlowError(f"no GDS in {a.cells} for {sorted(missing_gds)} (run `make cells`)")
+            raise FlowError(f"no GDS in {a.cells} or {a.ff_cells} for {sorted(missing_gds)} (run `make cells`)")
         res["cells_without_views"] = sorted(set(library_cells(REPO / "cells")) - set(sizes))
         core_w, core_h, margin, area, rows, widest = floorplan(insts, sizes, a.rows, a.util)
         a.rows = rows
@@ -513,6 +537,9 @@ def main(argv=None):
         res["vref_pin_cells"] = vref_pins
         res["antenna_lef_pins"] = len(re.findall(r"ANTENNA(?:GATE|DIFF)AREA", lef_text))
         res["floorplan"] = {"rows": rows, "widest_cell_um": widest, "core": [core_w, core_h]}
+        a.cell_lefs = cell_lefs
+        a.libs = {c: [v / f"imslice_{c}.lib"] + ([v / f"imslice_ff_{c}.lib"] if (v / f"imslice_ff_{c}.lib").is_file() else [])
+                  for c in CORNERS}
         P = params_tcl(a, v, out, core_w, core_h, margin, a.fault, a.stop_after_pg)
         log(f"openroad: {rows} rows, core {core_w} x {core_h} um (widest cell {widest} um), die {P['die_w']} x "
             f"{P['die_h']} um, Vref stripes: {'yes (' + ', '.join(vref_pins) + ')' if vref_pins else 'none (no VREF pin)'}")
@@ -538,7 +565,8 @@ def main(argv=None):
         res["spef"] = spef.is_file() and rc == 0
         res["sta"] = {}
         for c in CORNERS:
-            s = sta(out, a.top, v, c, spef if res["spef"] else None)
+            s = sta(out, a.top, v, c, spef if res["spef"] else None, libs=a.libs[c],
+                    clock_port="CLK" if "CLK" in [n for n, _ in ports] else None)
             res["sta"][c] = s
             log(f"STA {c}: " + ("NO TIMED PATH" if s["no_paths"] else
                                 f"worst slack {s['wns']} ns (arrival {s['arrival']} ns, {s['path']})")
@@ -558,11 +586,11 @@ def main(argv=None):
         res["core_area"] = round(core_w * core_h, 3)
         res["util"] = round(area / (core_w * core_h), 4)
         res["core"] = (core_w, core_h)
-        write_cdl(a.top, ports, insts, a.cells, out / f"{a.top}.cdl")
-        write_cdl(a.top, ports, insts, a.cells, out / f"{a.top}_lvs.cdl", bulk_pins=True)
+        write_cdl(a.top, ports, insts, dirs, out / f"{a.top}.cdl")
+        write_cdl(a.top, ports, insts, dirs, out / f"{a.top}_lvs.cdl", bulk_pins=True)
         placed_masters = sorted({m for _, m, _ in placed})
-        gds0 = merge(out, a.top, [Path(a.cells) / f"{c}.gds" for c in placed_masters],
-                     [TECH_LEF, v / "imslice_site.lef", v / "imslice.lef"])
+        gds0 = merge(out, a.top, [cell_file(dirs, c, "gds") for c in placed_masters],
+                     [TECH_LEF, v / "imslice_site.lef", *cell_lefs])
         gds = out / f"{a.top}_lvs.gds"
         nl = label(gds0, gds, a.top, out / f"{a.top}.def", a.fault, flat=False)
         log(f"merged GDS {gds} ({nl} labels), hierarchical")

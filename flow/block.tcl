@@ -12,8 +12,8 @@ proc step {msg} {
 step "read LEF/Liberty/Verilog"
 read_lef $P(tech_lef)
 read_lef $P(site_lef)
-read_lef $P(cell_lef)
-read_liberty $P(lib_typ)
+foreach f $P(cell_lef) { read_lef $f }
+foreach f $P(lib_typ) { read_liberty $f }
 read_verilog $P(verilog)
 link_design $P(top)
 

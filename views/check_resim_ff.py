@@ -86,6 +86,7 @@ def run(lib: Path, corner: str, jobs: int = 2, cells: list[str] | None = None) -
     os.environ["FF_REUSE"] = "0"
     try:
         es = entries(Path(lib).read_text(), cells or ffchar.CELLS)
+        ffchar.prepare([e["cell"] for e in es])   # the laid-out cells are re-simulated extracted, as characterised
         res = pool.run_all(check_one, [(e, corner) for e in es], jobs=jobs, label="resim_ff")
     finally:
         if old is None:

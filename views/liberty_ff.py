@@ -2,8 +2,10 @@
 
     python -m views.liberty_ff --corner typ --out views/lib/imslice_ff_typ.lib
 
-A separate library from imslice_<corner>.lib (the flip-flops have no layout yet: area 0 and a
-comment say so; the numbers come from schematic netlists). Each cell has an ff (IQ, IQN) group whose
+A separate library from imslice_<corner>.lib. Each cell's numbers come from what its chardata JSON
+says (`netlist`): the Magic-extracted (C) layout for every laid-out flip-flop, whose area is the
+layout's; a flip-flop with no layout is characterised from its schematic, area 0 and a comment
+saying so. Each cell has an ff (IQ, IQN) group whose
 next_state is the cell's `function` (Q read as IQ), clocked_on CLK, clear "!RESET_B" / preset
 "!SET_B" (clear wins: clear_preset_var1 L, clear_preset_var2 H). Data pins X and X_N carry the same
 setup/hold tables (the pair switches together). SE has no constraint table (not characterised).
@@ -57,7 +59,10 @@ def cell_text(cell: str, d: dict) -> str:
     sl, ld = d["index_slew_ns"], d["index_load_pf"]
     clk1 = [d["clk_slew_ns"]]
     I = "    "
-    o = [f"  cell ({cell}) {{\n", f"{I}area : 0; /* no layout yet: schematic characterisation ({d['netlist']}) */\n",
+    area = d.get("area_um2")
+    area_line = (f"{I}area : {num(area)}; /* {d['netlist']} */\n" if area else
+                 f"{I}area : 0; /* no layout yet: schematic characterisation ({d['netlist']}) */\n")
+    o = [f"  cell ({cell}) {{\n", area_line,
          f"{I}dont_touch : true;\n",
          f"{I}pg_pin (VDD) {{\n{I}  voltage_name : VDD;\n{I}  pg_type : primary_power;\n{I}}}\n",
          f"{I}pg_pin (VSS) {{\n{I}  voltage_name : VSS;\n{I}  pg_type : primary_ground;\n{I}}}\n"]
@@ -136,7 +141,8 @@ def write(corner: str, chardata: Path, cells: list[str]) -> str:
     ds = {c: json.loads((chardata / corner / f"{c}.json").read_text()) for c in cells}
     c0 = next(iter(ds.values()))["conditions"]
     head = f"""/* imslice flip-flops {corner}: written by views/liberty_ff.py from views/chardata_ff/{corner}; do not edit.
-   Schematic characterisation (no layout of the flip-flops exists yet). */
+   ngspice on the Magic-extracted (C) layouts; a cell without a layout is characterised from its
+   schematic and says so in its area comment. */
 library (imslice_ff_{corner}) {{
   technology (cmos);
   delay_model : table_lookup;
