@@ -41,6 +41,8 @@ cells: build ## generate every cell's layout, CDL and PNG into build/cells (prog
 
 # flip-flops whose description says `engine v2` (cells/seq), with the tap and end caps for their
 # wrappers and mirrored array, then their block LEF (views/lib/imslice_ff.lef)
+comma := ,
+space := $(empty) $(empty)
 FF_LAYOUT := $(shell grep -l '^engine *v2' cells/seq/*.cell 2>/dev/null)
 ff-cells: build ## flip-flop layouts (cells/seq with `engine v2`) -> build/fflib, LEF -> build/fflib/imslice_ff.lef
 	$(PY) layout/build_cells.py --cells cells/seq --only $(basename $(notdir $(FF_LAYOUT))) --also cells/tap.cell cells/endcap_left.cell cells/endcap_right.cell --out $(BUILD)/fflib
@@ -160,12 +162,14 @@ ff-netlists: build ## CDL of every flip-flop in cells/seq into build/ffcells (no
 ff-study: build ## flip-flop topology study, typ + slow, beside the kit's -> reports/flipflops_study.md (about 30 min on 2 cores)
 	$(PY) -m characterisation.ffstudy --jobs $(JOBS)
 
-ff-char: ff-cells ## flip-flop Liberty (typ, slow, fast) from ngspice on the Magic-extracted layouts, Verilog, LEF -> views/chardata_ff, views/lib/imslice_ff*
-	$(PY) -m characterisation.ffchar --corners typ,slow,fast --jobs $(JOBS)
+ff-char: ff-cells ## flip-flop Liberty from ngspice on the Magic-extracted layouts (typ, slow; fast for the laid-out ones), Verilog, LEF -> views/lib/imslice_ff*
+	$(PY) -m characterisation.ffchar --corners typ,slow --jobs $(JOBS)
+	$(PY) -m characterisation.ffchar --corners fast --cells $(subst $(space),$(comma),$(basename $(notdir $(FF_LAYOUT)))) --jobs $(JOBS)
 	$(PY) -m views.liberty_ff --corner typ --out views/lib/imslice_ff_typ.lib
 	$(PY) -m views.liberty_ff --corner slow --out views/lib/imslice_ff_slow.lib
 	$(PY) -m views.liberty_ff --corner fast --out views/lib/imslice_ff_fast.lib
 	$(PY) -m views.verilog_ff --out views/lib/imslice_ff.v
+	$(PY) -m characterisation.ff_liberty_report
 	$(MAKE) --no-print-directory ff-lef
 
 ff-lef: ff-cells ## the laid-out flip-flops' LEF into the library: views/lib/imslice_ff.lef (flow/block.py reads it beside imslice.lef)

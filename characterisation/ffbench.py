@@ -456,8 +456,10 @@ def recovery_time(model, corner, pin, cond: Cond = FO4) -> float:
     nom = release(model, corner, pin, SETTLE, cond)
     if nom is None:
         return float("nan")
+    # searched up to SETTLE, where the nominal itself was measured (extracted dff_rs at slow needs
+    # more than 500 ps)
     return _bisect(lambda o: (lambda d: d is not None and d <= GROWTH * nom)(release(model, corner, pin, o, cond)),
-                   -300e-12, 500e-12)
+                   -300e-12, SETTLE)
 
 
 def removal_time(model, corner, pin, cond: Cond = FO4) -> float:

@@ -19,8 +19,18 @@ HEIGHT_UM = 5.04
 COLUMN_UM = 0.48
 TARGET_UM2 = {"dff_r": 52.62, "sdff": 63.50}
 # flip-flops tried and not laid out, and why (measured by hand with IMSLICE_V2_LOG=1; see the report)
-WHY = {"sdff_rs": "tried with `engine v2`, `nrows 1`: 35 devices, one-row greedy 54-91 columns; no routed layout "
-                  "after 15 min of attempts (stopped), so it stays out of the library"}
+WHY = {"sdff_rs": "engine v2, `nrows 1`, 35 devices: no routed layout. Unfolded (wn_max 1.48, 54 columns) 6 of 8 "
+                  "band plans leave the 1.48 um set-pair gate unreachable, the other two end with 38-68 nodes still "
+                  "overused; folded to 0.74 um (57-69 columns) the negotiated maze router ends with 17-68 nodes still "
+                  "overused, or net rb cannot reach its terminals; see Where sdff_rs stops below"}
+# sizing tried for area on dff_r (cells/seq/dff_r.cell variants, measured by hand with build/bin/imslice_cell)
+SIZE_TRIES = [("as described (wdp 1.00 folds into 2 x 0.50, wpre/wk 0.30)", "37"),
+              ("wdp 0.98 (one finger per SR-latch pull-up)", "37"),
+              ("wdp 0.98, wpre 0.40 (precharge shares diffusion with the 0.40 pMOS)", "36"),
+              ("wdp 0.98, wpre 0.40, wk 0.40", "36"),
+              ("wdp 0.98, wpre 0.40, wt 0.74 (tail as the tree)", "40"),
+              ("wdp 0.80, wpre 0.40, wk 0.40, wcp 0.40", "no route (gate of rst unreachable)"),
+              ("`nrows 2` (two nMOS rows), sizes as described", "greedy 40: the pMOS row alone is 40 columns")]
 
 
 def verdict(s):
@@ -83,7 +93,29 @@ def main():
              "goes through a deterministic local search (moves counted, never timed).\n\n"
              "Where we lose: at 5.04 um height with one nMOS and one pMOS row the flip-flops are 1.7x (dff_r) and 1.8x "
              "(sdff) the area targets of issue 10 (about 21 and 26 columns); the targets stay on the list of figures not "
-             "yet met.\n")
+             "yet met.\n\n"
+             "## Why the area targets cannot be met by these netlists in this slice\n\n"
+             "A device takes a gate column, and a row of n devices in one unbroken diffusion strip (every neighbour "
+             "shares a node, all at one W) is at least 2n + 1 columns. dff_r has 14 nMOS and 13 pMOS, two of them "
+             "(the 1.0 um SR-latch pull-ups) folded in two: 15 pMOS fingers in the one pMOS row of the slice, at least "
+             "31 columns (74.9 um2) in any placement, with one nMOS row (at least 29 columns) or two. The target, "
+             "52.62 um2, is 21.7 columns: the netlist would need at most 10 pMOS fingers. The sizes "
+"were tried within the description (each rebuilt and routed):\n\n"
+             "| dff_r variant | columns |\n|---|---|\n"
+             + "".join(f"| {v} | {c} |\n" for v, c in SIZE_TRIES) +
+             "\nOne column (2.7 %) is not worth new sizes: they would change the study's timing and every view; "
+             "the sizes stay those of reports/flipflops_study.md.\n\n"
+             "## Where sdff_rs stops\n\n"
+             "Measured with `IMSLICE_V2_LOG=1` and one option at a time (`IMSLICE_V2_WN`, `IMSLICE_V2_COLS`), "
+             "`nrows 1`, z3 placement at its rlimit then greedy + local search:\n\n"
+             "| nMOS fold (wn_max) | columns | result per band plan (8 plans, 4 pin variants each) |\n|---|---|---|\n"
+             "| 1.48 um (unfolded; greedy 54) | 54 | 6 plans: the gate of `set` (the 1.48 um series set pair) has no grid node; 2 plans: maze 38-68 nodes still overused |\n"
+             "| 0.74 um (greedy 60, local search 57) | 60 | maze 23-68 overused; plans with the nMOS band at 3.9-3.95 um: `rb` cannot reach its terminals or the gate of `sb` has no node |\n"
+             "| 0.74 um | 66, 69 | best 17 nodes still overused (spread placement) |\n\n"
+             "The maze router's status names only the count of overused nodes, not the nets. The description offers "
+             "`nrows` (2 is worse: the pMOS row and the tracks it leaves), `rlimit` (z3 already stops at it with the "
+             "greedy order as the better one) and sizes (the 1.48 um set pair is what the study needed for SET_B to "
+             "win against a high CLK). Left to the router work (branch router).\n")
     Path(a.out).write_text("".join(t))
     print(f"[ff_report] wrote {a.out}")
 

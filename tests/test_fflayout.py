@@ -95,6 +95,27 @@ def test_lef_has_every_pin(built, tmp_path):
         assert pins == set(spec.input_pins + spec.outputs + ["VDD", "VSS"]), (spec.name, pins)
 
 
+def test_committed_lef_is_current_and_on_the_gds(built, tmp_path):
+    """views/lib/imslice_ff.lef (what flow/block.py reads) equals the LEF written from this build, and
+    each of its pins lies on its GDS shape (views/check_lef); planted fault: dff_r's CLK pin moved one
+    column in a copy is named."""
+    from views import check_lef
+    out = tmp_path / "ff.lef"
+    assert lef_ff.main(["--cells", str(built), "--out", str(out)]) == 0
+    committed = ROOT / "views/lib/imslice_ff.lef"
+    assert committed.read_text() == out.read_text(), "run make ff-lef"
+    assert check_lef.check(committed, built) == []
+    text = committed.read_text()
+    i = text.index("  PIN CLK\n", text.index("MACRO dff_r\n"))
+    m = re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", text[i:])
+    x1, y1, x2, y2 = (float(v) for v in m.groups())
+    moved = f"RECT {x1 + 0.48:.3f} {y1} {x2 + 0.48:.3f} {y2} ;"
+    bad = tmp_path / "moved.lef"
+    bad.write_text(text[:i] + text[i:].replace(m.group(0), moved, 1))
+    diffs = check_lef.check(bad, built, ["dff_r"])
+    assert any("dff_r" in d and "CLK" in d for d in diffs), diffs
+
+
 def test_fault_lef_pin_missing_is_named(built, tmp_path, capsys):
     """Planted fault: dff_r's CLK label removed from its GDS; the LEF writer stops naming the pin."""
     import klayout.db as db

@@ -2,7 +2,8 @@
 planted faults each caught for its named reason, the 4-bit scan register shifting the pattern of
 tests/cases, the Liberty/Verilog views (regenerate equal, OpenSTA reads them with no warning, one
 clk->Q and one setup entry of every flip-flop re-simulate within 10 %, a halved delay is caught).
-Schematic level: the flip-flops have no layout yet (reports/flipflops.md says why)."""
+The functional checks and planted faults run on the schematic netlists; the Liberty and its re-simulation
+use the Magic-extracted layouts of the laid-out flip-flops (build/fflib), the schematic of sdff_rs (no layout)."""
 import json
 import os
 import re
@@ -139,9 +140,9 @@ def test_scan_register_catches_a_wrong_pattern_bit():
 LIB = REPO / "views/lib"
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 def test_ff_liberty_regenerates_and_sta_reads_it(corner, tmp_path):
-    want = liberty_ff.write(corner, REPO / "views/chardata_ff", CELLS)
+    want = liberty_ff.write(corner, REPO / "views/chardata_ff", liberty_ff.cells_for(corner))
     assert (LIB / f"imslice_ff_{corner}.lib").read_text() == want, "run python -m views.liberty_ff"
     assert sta_messages([LIB / f"imslice_ff_{corner}.lib"], tmp_path) == []
 

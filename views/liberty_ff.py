@@ -25,6 +25,15 @@ from views.liberty import num  # noqa: E402
 from characterisation.ffcheck import cell_keys  # noqa: E402
 
 CELLS = ["dff_r", "dff_s", "dff_rs", "edff", "sdff", "sdff_rs"]
+# typ and slow hold every flip-flop (a cell with no layout from its schematic); fast (the corner
+# flow/block.py's STA also times) holds the laid-out flip-flops only, each Magic-extracted
+FAST_ONLY_LAID_OUT = True
+
+
+def cells_for(corner: str) -> list[str]:
+    if corner == "fast" and FAST_ONLY_LAID_OUT:
+        return [c for c in CELLS if keys(c).get("engine") == ["v2"]]
+    return CELLS
 
 
 def keys(cell: str) -> dict:
@@ -199,10 +208,11 @@ def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", required=True)
     ap.add_argument("--chardata", default=str(ROOT / "views/chardata_ff"))
-    ap.add_argument("--cells", default=",".join(CELLS))
+    ap.add_argument("--cells", default=None, help="default: cells_for(corner)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
-    Path(a.out).write_text(write(a.corner, Path(a.chardata), a.cells.split(",")))
+    cells = a.cells.split(",") if a.cells else cells_for(a.corner)
+    Path(a.out).write_text(write(a.corner, Path(a.chardata), cells))
     print(f"[liberty_ff] wrote {a.out}", file=sys.stderr)
 
 
