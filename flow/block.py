@@ -212,11 +212,19 @@ def floorplan(insts, sizes, rows, util):
     cols = math.ceil(area / util / (rows * row_h) / pitch)
     tap_w = sizes["tap"][0]
     cap_w = max(sizes["endcap_left"][0], sizes["endcap_right"][0])
+    spacing = tech.template("tap.max.spacing")
+    # A cell wider than the longest end segment (half a tap spacing less half a tap and an end cap:
+    # 18.0 um; dff_r is 17.76 + a column) can only sit between two taps: then the segment between
+    # two taps must hold it (two taps per row or more), the end segments take the narrower cells.
+    end_max = spacing / 2 - tap_w / 2 - cap_w
+    if widest + pitch > spacing - tap_w:
+        raise FlowError(f"the widest cell ({widest} um) does not fit between two taps {spacing} um apart")
     while True:
         core_w = cols * pitch
-        ntap = math.ceil(core_w / tech.template("tap.max.spacing"))
+        ntap = math.ceil(core_w / spacing)
         end_seg = core_w / ntap / 2 - tap_w / 2 - cap_w  # between the end cap and the first tap
-        if end_seg >= widest + pitch:
+        mid_seg = core_w / ntap - tap_w                   # between two taps
+        if end_seg >= widest + pitch or (widest + pitch > end_max and ntap >= 2 and mid_seg >= widest + pitch):
             break
         cols += 1
     core_w = round(cols * pitch, 3)

@@ -31,8 +31,8 @@ names is served).
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
 | cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dcvs_buf_x2/x4 (also the differential clock buffer); dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff (DSL input cell), cmos2dcvs (DCVS input cell), diff2cmos, vref_bias, vref_trim (3-bit trimmable Vref); tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
 | layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router, z3 row ordering under rlimit. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; dcvs_xor2_x1_v2 is 8 columns (19.35 um2, under the kit's 19.96); `reports/cells.md`. Not yet: nand2 x1 and maj3 x1 at the kit's area (the two-row 5-column nand2 does not route), the 44-device register `tests/cases/engine_v2_msreg3.cdl` (does not route), z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
-| flip-flop layouts | `make ff-cells`, `make ff-signoff`, `make ff-layout-try` | engine v2 (`engine v2`, `nrows 1` in `cells/seq/*.cell`; part of `make cells`) lays out dff_r (37 columns, 89.51 um2), dff_s (38), dff_rs (42), edff (42), sdff (48, 116.12 um2) into `build/fflib` with their LEF (`views/lef_ff.py`): kit DRC 0, Magic DRC 0, kit LVS match between taps, in a mirrored array and next to empty sites with offset taps (`tests/test_fflayout.py`). 4-bit scan register from four sdff (`make scanreg-layout`, `make scanreg-extracted`): 26.88 x 20.16 um, kit DRC 0, Magic DRC 0, LVS match; Magic-extracted it shifts and loads the pattern at typ and slow, shortest period 714 / 1192 ps against 462 / 740 ps for 4 x sg13g2_sdfbbp_1 (schematic) (`reports/scanreg_extracted.md`). Magic-extracted (`make ff-extracted`), clk->Q + setup at typ is 286 ps (dff_r) and 347 ps (sdff) against 425 / 628 ps for sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, their own layouts extracted the same way on the same bench; but hold is +159 / +225 ps against the kit's -32 / -133 (`reports/flipflops_extracted.md`). Not yet: sdff_rs (no routed layout), the area targets (1.7x / 1.8x), Liberty from extracted netlists (`reports/flipflops_layout.md`) |
-| flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Timing from schematic netlists: clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.39 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-145 ps at typ) and CLK-low leakage 53-190 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty `views/lib/imslice_ff_{typ,slow}.lib` from schematic netlists |
+| flip-flop layouts | `make ff-cells`, `make ff-signoff`, `make ff-layout-try` | engine v2 (`engine v2`, `nrows 1` in `cells/seq/*.cell`; part of `make cells`) lays out dff_r (37 columns, 89.51 um2), dff_s (38), dff_rs (42), edff (42), sdff (48, 116.12 um2) into `build/fflib` with their LEF (`views/lef_ff.py`): kit DRC 0, Magic DRC 0, kit LVS match between taps, in a mirrored array and next to empty sites with offset taps (`tests/test_fflayout.py`). 4-bit scan register from four sdff (`make scanreg-layout`, `make scanreg-extracted`): 26.88 x 20.16 um, kit DRC 0, Magic DRC 0, LVS match; Magic-extracted it shifts and loads the pattern at typ and slow, shortest period 714 / 1192 ps against 462 / 740 ps for 4 x sg13g2_sdfbbp_1 (schematic) (`reports/scanreg_extracted.md`). Magic-extracted (`make ff-extracted`), clk->Q + setup at typ is 286 ps (dff_r) and 347 ps (sdff) against 425 / 628 ps for sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, their own layouts extracted the same way on the same bench; but hold is +159 / +225 ps against the kit's -32 / -133 (`reports/flipflops_extracted.md`). Liberty `views/lib/imslice_ff_{typ,slow,fast}.lib` from ngspice on these Magic-extracted layouts (`make ff-char`, `reports/flipflops_liberty.md`); their LEF `views/lib/imslice_ff.lef` (`make ff-lef`) joins the library in `make block`: two dff_r in a shift chain (`make block-ff`, `reports/block_ff2.md`). Not yet: sdff_rs (no routed layout: 17-68 nodes still overused at 54-69 columns), the area targets (1.7x / 1.8x; one pMOS row of 15 fingers is at least 31 columns) (`reports/flipflops_layout.md`) |
+| flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Timing from schematic netlists: clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.39 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-145 ps at typ) and CLK-low leakage 53-190 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty of sdff_rs (no layout) from its schematic netlist |
 | not yet built | | dsl_maj3 and DSL x2, a real maj3 x2, x4 drives, the layout of sdff_rs (reports/unmet.md) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
