@@ -1,6 +1,11 @@
 """reports/flipflops_study.md from reports/flipflops_study.json (written by ffstudy)."""
 from __future__ import annotations
 
+import json
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+
 
 def ps(x):
     return "–" if x is None else f"{x * 1e12:.0f}"
@@ -68,11 +73,17 @@ def targets(data: dict) -> str:
             a, b = _sum(data, ours, cn), _sum(data, kit, cn)
             if b is None:
                 continue
-            met = "–" if a is None else ("yes (schematic; extracted not yet)" if a < b else "NO")
+            laid = (REPO / "build/fflib" / f"{ours}.gds").is_file()
+            where = "extracted: reports/flipflops_extracted.md" if laid else "no layout, so not extracted"
+            met = "–" if a is None else (f"yes (schematic; {where})" if a < b else "NO")
             rows.append(f"| {ours} clk->Q + setup, {cn} | below {kit}'s {ps(b)} ps | "
                         f"{'–' if a is None else ps(a) + ' ps'} | {met} |\n")
-    rows.append("| dff_r area per bit | <= 52.62 um2 | no layout (the engine cannot place it yet) | NO (not measured) |\n")
-    rows.append("| sdff area per bit | <= 63.50 um2 | no layout | NO (not measured) |\n")
+    summ = REPO / "build/fflib/summary.json"
+    lay = json.loads(summ.read_text()) if summ.is_file() else {}
+    for c, t in (("dff_r", 52.62), ("sdff", 63.50)):
+        a = lay[c]["width_um"] * 5.04 if c in lay else None
+        rows.append(f"| {c} area per bit | <= {t:.2f} um2 | " + ("see reports/flipflops_layout.md" if a is None else f"{a:.2f} um2")
+                    + f" | {'–' if a is None else ('yes' if a <= t else 'NO')} (layout: reports/flipflops_layout.md) |\n")
     return "".join(rows)
 
 
@@ -131,9 +142,10 @@ def render_cells(data: dict, scan: dict | None) -> str:
            "The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a precharged clocked DCVS "
            "stage whose tree pair the synthesiser makes from the cell's next-state function (scan mux, enable hold "
            "path inside the tree), then a symmetric SR latch; RESET_B / SET_B act on the amplifier's outputs. "
-           "Why this topology and these sizes: `reports/flipflops_study.md`. Numbers below are **schematic** "
-           "(the layout engine cannot place them yet: `reports/flipflops_layout.md`), on the study's bench "
-           "(18.6 ps slews, Q loaded by four sg13g2_inv_1), kit cells on the same bench.\n"]
+           "Why this topology and these sizes: `reports/flipflops_study.md`. Numbers below are **schematic**, on the "
+           "study's bench (18.6 ps slews, Q loaded by four sg13g2_inv_1), kit cells on the same bench. Layouts: "
+           "`reports/flipflops_layout.md`; after extraction beside the kit's extracted layouts: "
+           "`reports/flipflops_extracted.md`; the Liberty (from the extracted layouts): `reports/flipflops_liberty.md`.\n"]
     for cn in ("typ", "slow"):
         out.append(f"\n## {cn}\n\n" + HEAD)
         for kind in ("kit", "cell"):
@@ -155,12 +167,12 @@ def render_cells(data: dict, scan: dict | None) -> str:
 
 | item | state |
 |---|---|
-| six flip-flops and the register: kit DRC, kit LVS, Magic DRC | **not done**: no layout (engine: `reports/flipflops_layout.md`) |
-| table at typ and slow beside the kit's, extracted | schematic only (above); extracted waits for layouts |
-| targets: clk->Q + setup below the kit's | met at schematic level (above) |
-| area per bit <= 52.62 / 63.50 um2 | **not measured** (no layout) |
-| extracted register shifts the pattern at typ and slow, max shift frequency beside the kit's | schematic register does (above); extracted waits for layouts |
+| six flip-flops and the register: kit DRC, kit LVS, Magic DRC | five of six and the register (`reports/flipflops_layout.md`); **sdff_rs does not route** (engine v2: 17-68 nodes still overused) |
+| table at typ and slow beside the kit's, extracted | dff_r and sdff beside sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, both Magic-extracted (`reports/flipflops_extracted.md`) |
+| targets: clk->Q + setup below the kit's | met at schematic level (above) and extracted (`reports/flipflops_extracted.md`) |
+| area per bit <= 52.62 / 63.50 um2 | **missed** (1.7x / 1.8x): one pMOS row of 15 fingers is at least 31 columns (`reports/flipflops_layout.md`) |
+| extracted register shifts the pattern at typ and slow, max shift frequency beside the kit's | yes (`reports/scanreg_extracted.md`); the kit register beside it is schematic |
 | planted faults: SE/D swapped in sdff, SET_B/RESET_B swapped in dff_rs, missing clock inversion in the slave latch | caught, each for its named reason (`tests/test_flipflops.py`); the clock-inversion fault is planted in the master-slave form (`cells/seq/study/dff_r_ms.cell`): the chosen sa form has no slave clock |
-| Liberty arcs re-simulate within 10 % | one clk->Q and one setup entry per flip-flop, rotating over the tables, at typ (`views/check_resim_ff.py`); Liberty from schematic netlists |
+| Liberty arcs re-simulate within 10 % | one clk->Q and one setup entry per flip-flop, rotating over the tables, at typ and slow (`views/check_resim_ff.py`); Liberty from the Magic-extracted layouts, sdff_rs from its schematic (`reports/flipflops_liberty.md`) |
 """)
     return "".join(out)

@@ -49,14 +49,14 @@ Written by `python -m characterisation.ffstudy` (numbers: `reports/flipflops_stu
 
 | figure | target | measured | met |
 |---|---|---|---|
-| dff_r clk->Q + setup, typ | below sg13g2_dfrbp_1's 330 ps | 150 ps | yes (schematic; extracted not yet) |
-| dff_r clk->Q + setup, slow | below sg13g2_dfrbp_1's 530 ps | 246 ps | yes (schematic; extracted not yet) |
-| sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 190 ps | yes (schematic; extracted not yet) |
-| sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 314 ps | yes (schematic; extracted not yet) |
-| sdff_rs clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 203 ps | yes (schematic; extracted not yet) |
-| sdff_rs clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 333 ps | yes (schematic; extracted not yet) |
-| dff_r area per bit | <= 52.62 um2 | no layout (the engine cannot place it yet) | NO (not measured) |
-| sdff area per bit | <= 63.50 um2 | no layout | NO (not measured) |
+| dff_r clk->Q + setup, typ | below sg13g2_dfrbp_1's 330 ps | 150 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
+| dff_r clk->Q + setup, slow | below sg13g2_dfrbp_1's 530 ps | 246 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
+| sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 190 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
+| sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 314 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
+| sdff_rs clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 203 ps | yes (schematic; no layout, so not extracted) |
+| sdff_rs clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 333 ps | yes (schematic; no layout, so not extracted) |
+| dff_r area per bit | <= 52.62 um2 | 89.51 um2 | NO (layout: reports/flipflops_layout.md) |
+| sdff area per bit | <= 63.50 um2 | 116.12 um2 | NO (layout: reports/flipflops_layout.md) |
 
 ## Why the sense-amplifier flip-flop won
 
