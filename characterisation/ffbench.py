@@ -262,9 +262,11 @@ def setup_time(model, corner, edge, nominal, cond: Cond = FO4, pin: str = "D") -
 
 
 def hold_time(model, corner, edge, nominal, cond: Cond = FO4, pin: str = "D") -> float:
+    """Searched up to 900 ps (within the 1 ns CLK-high half period): extracted edff at slow with a
+    100 ps data slew holds for more than 500 ps."""
     lim = GROWTH * nominal
     return _bisect(lambda h: (lambda d: d is not None and d <= lim)(clkq(model, corner, edge, hold=h, cond=cond, pin=pin)),
-                   -300e-12, 500e-12)
+                   -300e-12, 900e-12)
 
 
 # ------------------------------------------------------------------ energy and leakage
@@ -388,8 +390,12 @@ def clk_arc(model: FFModel, corner: spice.Corner, edge: str, cond: Cond) -> dict
     """CLK rising -> Q `edge` and Q_N the other way: delays (50/50) and 20-80 % transitions."""
     v = corner.vdd
     new = 1 if edge == "rise" else 0
-    t_edge = 0.5e-9 + PERIOD
-    waves = {"CLK": (clock_edges(2), 0), "D": ([(t_edge - SETTLE - RAMP / 2, new)], 1 - new)}
+    # CLK high for a whole PERIOD here: the SR latch drives Q only while CLK is high, and at slow with
+    # 30 fF edff's Q is still falling when a 1 ns high time ends (min_pulse_width_high says how long
+    # CLK must stay high at the nominal load)
+    p = 2 * PERIOD
+    t_edge = 0.5e-9 + p
+    waves = {"CLK": (clock_edges(2, period=p), 0), "D": ([(t_edge - SETTLE - RAMP / 2, new)], 1 - new)}
     qn_edge = "fall" if new else "rise"
     td = t_edge - 0.2e-9
     meas = [f".meas tran t_clk when v(clk)={v / 2:g} rise=1 td={td:.5g}",
@@ -399,7 +405,7 @@ def clk_arc(model: FFModel, corner: spice.Corner, edge: str, cond: Cond) -> dict
             f"targ v(q) val={v * (0.8 if new else 0.2):g} {edge}=1 td={td:.5g}",
             f".meas tran tr_qn trig v(q_n) val={v * (0.8 if new else 0.2):g} {qn_edge}=1 td={td:.5g} "
             f"targ v(q_n) val={v * (0.2 if new else 0.8):g} {qn_edge}=1 td={td:.5g}"]
-    r = _run(deck(model, corner, waves, t_edge + PERIOD / 2, meas, f"clk arc {edge} of {model.name}", cond=cond),
+    r = _run(deck(model, corner, waves, t_edge + p / 2, meas, f"clk arc {edge} of {model.name}", cond=cond),
              f"{model.name}-{corner.name}")
     if r.rc != 0 or any(r[k] is None for k in ("t_clk", "t_q", "t_qn", "tr_q", "tr_qn")):
         return None

@@ -223,6 +223,8 @@ def main() -> None:
             old = json.loads(p.read_text())
             for k, v in d["constraints"].items():
                 old["constraints"].setdefault(k, {}).update(v)
+            if a.only == "clk":
+                old["arcs"]["CLK"] = d["arcs"]["CLK"]
             d = old
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(json.dumps(d, indent=1) + "\n")

@@ -13,17 +13,17 @@ module dff_r (D, D_N, CLK, RESET_B, Q, Q_N);
     if (!RESET_B) Q <= 1'b0;
     else Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.169, 0.178);
-    (posedge CLK => (Q_N -: next_q)) = (0.181, 0.168);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.154, 0.154);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.170, 0.170);
-    $recovery(posedge RESET_B, posedge CLK, 0.161);
+    (posedge CLK => (Q +: next_q)) = (0.252, 0.324);
+    (posedge CLK => (Q_N -: next_q)) = (0.317, 0.263);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.263, 0.263);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.275, 0.275);
+    $recovery(posedge RESET_B, posedge CLK, 0.286);
     $removal(posedge RESET_B, posedge CLK, 0.000);
-    $width(posedge CLK, 0.130);
+    $width(posedge CLK, 0.236);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.088);
+    $hold(posedge CLK, D, 0.159);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.088);
+    $hold(posedge CLK, D_N, 0.159);
   endspecify
 endmodule
 
@@ -39,17 +39,17 @@ module dff_s (D, D_N, CLK, SET_B, Q, Q_N);
     if (!SET_B) Q <= 1'b1;
     else Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.181, 0.168);
-    (posedge CLK => (Q_N -: next_q)) = (0.169, 0.178);
-    (negedge SET_B => (Q +: 1'b1)) = (0.170, 0.170);
-    (negedge SET_B => (Q_N -: 1'b1)) = (0.154, 0.154);
-    $recovery(posedge SET_B, posedge CLK, 0.159);
+    (posedge CLK => (Q +: next_q)) = (0.270, 0.319);
+    (posedge CLK => (Q_N -: next_q)) = (0.311, 0.277);
+    (negedge SET_B => (Q +: 1'b1)) = (0.267, 0.267);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.254, 0.254);
+    $recovery(posedge SET_B, posedge CLK, 0.302);
     $removal(posedge SET_B, posedge CLK, 0.000);
-    $width(posedge CLK, 0.140);
+    $width(posedge CLK, 0.230);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.095);
+    $hold(posedge CLK, D, 0.155);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.095);
+    $hold(posedge CLK, D_N, 0.155);
   endspecify
 endmodule
 
@@ -66,21 +66,21 @@ module dff_rs (D, D_N, CLK, RESET_B, SET_B, Q, Q_N);
     else if (!SET_B) Q <= 1'b1;
     else Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.186, 0.173);
-    (posedge CLK => (Q_N -: next_q)) = (0.175, 0.182);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.154, 0.154);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.170, 0.170);
-    $recovery(posedge RESET_B, posedge CLK, 0.166);
+    (posedge CLK => (Q +: next_q)) = (0.316, 0.302);
+    (posedge CLK => (Q_N -: next_q)) = (0.292, 0.307);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.335, 0.335);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.345, 0.345);
+    $recovery(posedge RESET_B, posedge CLK, 0.360);
     $removal(posedge RESET_B, posedge CLK, 0.000);
-    (negedge SET_B => (Q +: 1'b1)) = (0.178, 0.178);
-    (negedge SET_B => (Q_N -: 1'b1)) = (0.164, 0.164);
-    $recovery(posedge SET_B, posedge CLK, 0.183);
+    (negedge SET_B => (Q +: 1'b1)) = (0.275, 0.275);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.257, 0.257);
+    $recovery(posedge SET_B, posedge CLK, 0.335);
     $removal(posedge SET_B, posedge CLK, 0.000);
-    $width(posedge CLK, 0.143);
+    $width(posedge CLK, 0.250);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.098);
+    $hold(posedge CLK, D, 0.173);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.098);
+    $hold(posedge CLK, D_N, 0.173);
   endspecify
 endmodule
 
@@ -95,17 +95,17 @@ module edff (D, D_N, EN, EN_N, CLK, Q, Q_N);
   always @(posedge CLK)
     Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.243, 0.230);
-    (posedge CLK => (Q_N -: next_q)) = (0.243, 0.230);
-    $width(posedge CLK, 0.195);
+    (posedge CLK => (Q +: next_q)) = (0.423, 0.466);
+    (posedge CLK => (Q_N -: next_q)) = (0.467, 0.399);
+    $width(posedge CLK, 0.371);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.134);
+    $hold(posedge CLK, D, 0.237);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.134);
+    $hold(posedge CLK, D_N, 0.237);
     $setup(EN, posedge CLK, 0.000);
-    $hold(posedge CLK, EN, 0.121);
+    $hold(posedge CLK, EN, 0.208);
     $setup(EN_N, posedge CLK, 0.000);
-    $hold(posedge CLK, EN_N, 0.121);
+    $hold(posedge CLK, EN_N, 0.208);
   endspecify
 endmodule
 
@@ -120,17 +120,17 @@ module sdff (D, D_N, SI, SI_N, SE, SE_N, CLK, Q, Q_N);
   always @(posedge CLK)
     Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.239, 0.235);
-    (posedge CLK => (Q_N -: next_q)) = (0.243, 0.229);
-    $width(posedge CLK, 0.191);
+    (posedge CLK => (Q +: next_q)) = (0.376, 0.410);
+    (posedge CLK => (Q_N -: next_q)) = (0.407, 0.365);
+    $width(posedge CLK, 0.321);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.133);
+    $hold(posedge CLK, D, 0.225);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.133);
+    $hold(posedge CLK, D_N, 0.225);
     $setup(SI, posedge CLK, 0.000);
-    $hold(posedge CLK, SI, 0.133);
+    $hold(posedge CLK, SI, 0.212);
     $setup(SI_N, posedge CLK, 0.000);
-    $hold(posedge CLK, SI_N, 0.133);
+    $hold(posedge CLK, SI_N, 0.212);
   endspecify
 endmodule
 
