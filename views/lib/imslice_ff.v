@@ -95,8 +95,8 @@ module edff (D, D_N, EN, EN_N, CLK, Q, Q_N);
   always @(posedge CLK)
     Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.423, 0.466);
-    (posedge CLK => (Q_N -: next_q)) = (0.467, 0.399);
+    (posedge CLK => (Q +: next_q)) = (0.424, 0.467);
+    (posedge CLK => (Q_N -: next_q)) = (0.469, 0.400);
     $width(posedge CLK, 0.371);
     $setup(D, posedge CLK, 0.000);
     $hold(posedge CLK, D, 0.237);
@@ -120,8 +120,8 @@ module sdff (D, D_N, SI, SI_N, SE, SE_N, CLK, Q, Q_N);
   always @(posedge CLK)
     Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.376, 0.410);
-    (posedge CLK => (Q_N -: next_q)) = (0.407, 0.365);
+    (posedge CLK => (Q +: next_q)) = (0.377, 0.411);
+    (posedge CLK => (Q_N -: next_q)) = (0.408, 0.366);
     $width(posedge CLK, 0.321);
     $setup(D, posedge CLK, 0.000);
     $hold(posedge CLK, D, 0.225);
