@@ -1,7 +1,7 @@
 """Laid-out flip-flops in an OpenROAD block (flow/block.py): the library LEF views/lib/imslice_ff.lef
 joins imslice.lef, a flip-flop wider than the end segment of a row (dff_r, 17.76 um) is floorplanned
-between two taps, and tests/cases/block_ff2.v (two dff_r in a shift chain) is placed with its power
-grid checked (about 20 s). The whole flow with sign-off is `make block-ff` (reports/block_ff2.md, 2 min).
+between two taps, and tests/cases/block_ff2.v (two dff_r in a shift chain) goes through the whole flow with every check
+passing (about 45 s; `make block-ff` writes reports/block_ff2.md).
 Planted faults: the flip-flop LEF left out of the views names the missing cell; a cell wider than two
 tap segments stops the floorplan with its width."""
 import json
@@ -44,14 +44,17 @@ def test_fault_cell_wider_than_a_tap_segment_is_named():
         block.floorplan([("wide", "w", {})], sizes, 0, 0.5)
 
 
-def test_block_of_two_flipflops_places_with_its_power_grid(tmp_path):
+def test_block_of_two_flipflops_passes_every_check(tmp_path):
+    """`make block-ff` as CI runs it (about 45 s): place, route, power grid, antenna, taps, STA typ/slow/fast
+    with the flip-flop Liberty, merged kit DRC, kit and netgen LVS: every verdict PASS, exit 0."""
     assert (FFLIB / "dff_r.gds").is_file(), "run make ff-cells"
     out = tmp_path / "ff2"
-    block.main(["--netlist", str(NETLIST), "--out", str(out), "--stop-after-pg"])
+    rc = block.main(["--netlist", str(NETLIST), "--out", str(out)])
     res = json.loads((out / "result.json").read_text())
-    assert "error" not in res, res.get("error")
-    assert res["openroad"]["pg"] == {"VDD": "PASS", "VSS": "PASS"}, res["openroad"]
-    assert "dff_r" not in res["cells_without_views"]
+    failed = {k: v for k, v in res["checks"].items() if v[0] == "FAIL"}
+    assert rc == 0 and not failed, failed
+    assert all(res["checks"][f"STA {c}"][0] == "PASS" for c in ("typ", "slow", "fast"))
+    assert res["cell_counts"]["dff_r"] == 2
 
 
 def test_fault_flipflop_lef_missing_names_the_cell(tmp_path):
