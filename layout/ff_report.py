@@ -99,7 +99,8 @@ def main():
              "shares a node, all at one W) is at least 2n + 1 columns. dff_r has 14 nMOS and 13 pMOS, two of them "
              "(the 1.0 um SR-latch pull-ups) folded in two: 15 pMOS fingers in the one pMOS row of the slice, at least "
              "31 columns (74.9 um2) in any placement, with one nMOS row (at least 29 columns) or two. The target, "
-             "52.62 um2, is 21.7 columns: the netlist would need at most 10 pMOS fingers. The sizes "
+             "52.62 um2, is 21.7 columns: the netlist would need at most 10 pMOS fingers. sdff: 14 pMOS fingers, at "
+             "least 29 columns (70.2 um2) against 63.50 um2 (26.2 columns). The sizes "
 "were tried within the description (each rebuilt and routed):\n\n"
              "| dff_r variant | columns |\n|---|---|\n"
              + "".join(f"| {v} | {c} |\n" for v, c in SIZE_TRIES) +
