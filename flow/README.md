@@ -32,6 +32,7 @@ fails LU.a, LU.b and pSD.l).
 | step | tool | where |
 |---|---|---|
 | views (LEF, site LEF, Liberty typ/slow/fast) | views/build_views.py (`--views build`) or the committed views/lib | build/block/<top>/views |
+| flip-flops (laid out: dff_r, dff_s, dff_rs, edff, sdff) | views/lib/imslice_ff.lef and imslice_ff_<corner>.lib beside the library's, GDS/CDL from build/fflib (`--ff-cells`); a CLK port becomes the STA clock; a cell wider than a row's end segment (18.0 um) is floorplanned between two taps | tests/cases/block_ff2.v: `make block-ff`, reports/block_ff2.md |
 | floorplan, tracks on the column/track grid, end caps, aligned taps, IO pins on Metal2 | openroad (flow/block.tcl) | |
 | PDN: Metal1 follow-pins VDD/VSS, Vref Metal3 stripe on track vref.track (only with a VREF pin), Metal4/5 ring | pdngen | |
 | global/detailed placement, fillers, global/detailed routing, check_antennas | gpl, dpl, grt, drt, ant | build/block/<top>/*.def, *.odb |
