@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from views import lef  # noqa: E402
+from views import antenna, lef  # noqa: E402
 from views.cellspec import ViewError  # noqa: E402
 from characterisation import ffcheck  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
@@ -59,7 +59,10 @@ def main(argv=None):
             gds = Path(a.cells) / f"{spec.name}.gds"
             if not gds.is_file():
                 raise ViewError(f"{f}:1: {spec.name}: no GDS {gds} (run `make ff-cells`)")
-            macros.append(lef.macro_lef(spec, read_shapes(gds, spec.name)))
+            # antenna areas from the CDL beside the GDS, as views/build_views.py does for every other cell
+            cdl = gds.with_suffix(".cdl")
+            ant = antenna.pin_areas(cdl.read_text(), spec.input_pins + spec.outputs) if cdl.is_file() else None
+            macros.append(lef.macro_lef(spec, read_shapes(gds, spec.name), ant))
     except ViewError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@
 | power grid VSS | PASS | check_power_grid |
 | power grid VREF | n/a | no cell with a VREF pin: no Vref stripe |
 | routing DRC | PASS | 0 violations |
-| antenna (check_antennas) | PASS | 0 net violations (103 antenna values in the LEF) |
+| antenna (check_antennas) | PASS | 0 net violations (148 antenna values in the LEF) |
 | taps aligned | PASS | 2 taps per row in the same columns in all 2 rows |
 | STA typ | PASS | worst slack 9.4624 ns, arrival 0.0 ns (RESET_B -> f0) |
 | STA slow | PASS | worst slack 9.1007 ns, arrival 0.0 ns (RESET_B -> f0) |
@@ -32,7 +32,7 @@
 | STA fast (virtual clock 10.0 ns) | arrival 0.0 ns, slack 9.6527 ns, RESET_B -> f0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 6.2 s |
+| openroad run time | 4.6 s |
 
 True/complement routed length mismatch over 3 differential pairs: median 15 %, worst 23 % (|Lt - Lc| / max). The router does not pair nets.
 
