@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try fo4
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -123,6 +123,9 @@ vref-trim: cells ## trimmable Vref: every code at typ/slow/fast (extracted), out
 
 dsl-mc: cells ## Monte Carlo (kit mismatch models) of the DSL low levels and swing, 200 samples at typ and slow -> reports/dsl_mc.*
 	$(PY) -m characterisation.dsl_mc --samples 200 --jobs 2
+
+fo4: cells ## extracted (Magic C) FO4 of every DCVS x1 (engine v1, v2, kit cells) and x2 drive against nand2_2/nand2_1 -> reports/fo4.md
+	$(PY) -m characterisation.fo4_extracted --jobs 2
 
 chains-extracted: cells ## ten-stage chains after Magic extraction: DCVS (per cell), DSL (one abutted row, signed off) beside the kit's static -> reports/chains_extracted.md
 	$(PY) -c "import sys; sys.path.insert(0, '.'); from extraction import pex; pex.extract('$(BUILD)/cells/dcvs_nand2_x1.gds', 'dcvs_nand2_x1', 'magic', 'C')"

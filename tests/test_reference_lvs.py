@@ -9,7 +9,7 @@ Real damage, each caught for its named reason:
     the cell still matches the CDL the same generator writes, and fails against the reference;
   * two inputs of a structurally asymmetric cell swapped (dcvs_nand2_x1 A/B: A sits next to the
     output, B next to VSS; dcvs_maj3_x1 A/C): both tools name the two pins;
-  * the Via1 that joins output Y's Metal2 pin to its Metal1 trunk removed: both tools fail on net Y.
+  * the Via1s that join output Y's Metal2 pin to its Metal1 removed: both tools fail on net Y.
 """
 import re
 import shutil
@@ -176,19 +176,23 @@ def test_fault_asymmetric_inputs_swapped(tmp_path, cell, a, b):
 
 
 def _remove_output_via1(pin):
+    """Every Via1 under the pin's Metal2 island (its rects merged: engine v2 draws a pin as a Metal2
+    strap that may join two Metal1 pieces through two Via1s), so the pin floats."""
     def edit(lines):
+        import klayout.db as db
         (t,) = [w for w in map(str.split, lines) if w[:2] == ["T", "Metal2.text"] and w[4] == pin]
         x, y = int(t[2]), int(t[3])
-        m2 = [list(map(int, w[2:6])) for w in map(str.split, lines) if w[:2] == ["R", "Metal2"]]
-        on_pin = [r for r in m2 if r[0] <= x <= r[2] and r[1] <= y <= r[3]]
+        m2 = db.Region()
+        for w in map(str.split, lines):
+            if w[:2] == ["R", "Metal2"]:
+                m2.insert(db.Box(*map(int, w[2:6])))
+        island = db.Region([p for p in m2.merged().each() if p.inside(db.Point(x, y))])
 
         def inside(w):
-            v = list(map(int, w[2:6]))
-            return any(r[0] <= v[0] and v[2] <= r[2] and r[1] <= v[1] and v[3] <= r[3] for r in on_pin)
+            return not (db.Region(db.Box(*map(int, w[2:6]))) - island).count()
         vias = [l for l in lines if l.split()[:2] == ["R", "Via1"] and inside(l.split())]
         assert vias, f"no Via1 under the {pin} pin"
-        nearest = min(vias, key=lambda l: abs((int(l.split()[3]) + int(l.split()[5])) // 2 - y))
-        return [l for l in lines if l != nearest]
+        return [l for l in lines if l not in vias]
     return edit
 
 
