@@ -101,22 +101,22 @@ def _renamed(path: Path, old: str, new: str) -> Path:
     return q
 
 
-def kit_models() -> dict[str, GateModel]:
+def kit_models(out: Path = OUT, composite: dict = KIT_COMPOSITE) -> dict[str, GateModel]:
     """Magic-C extraction of every kit cell used, then one composite subckt per kind."""
     defs = []
     for c in KIT_CELLS:
-        p = pex.extract(KIT_GDS, c, "magic", "C", cdl=KIT_CDL, out=OUT / "kit" / f"{c}.spice",
-                        run_dir=OUT / "runs" / "kit" / c)
+        p = pex.extract(KIT_GDS, c, "magic", "C", cdl=KIT_CDL, out=out / "kit" / f"{c}.spice",
+                        run_dir=out / "runs" / "kit" / c)
         defs.append(p)
     text = "".join(f'.include "{p}"\n' for p in defs)
     pins_of = {"nand2": ["A", "A_N", "B", "B_N"], "xor2": ["A", "A_N", "B", "B_N"],
                "maj3": ["A", "A_N", "B", "B_N", "C", "C_N"]}
-    for name, (kind, cards) in KIT_COMPOSITE.items():
+    for name, (kind, cards) in composite.items():
         text += f".subckt {name} {' '.join(pins_of[kind] + ['Q', 'QB', 'VDD', 'VSS'])}\n" + "\n".join(cards) + "\n.ends\n"
-    f = OUT / "kit" / "kit_all.spice"   # one file: a deck with two composites includes it once
+    f = out / "kit" / "kit_all.spice"   # one file: a deck with two composites includes it once
     f.write_text(text)
     models = {}
-    for name, (kind, _) in KIT_COMPOSITE.items():
+    for name, (kind, _) in composite.items():
         m = dcvs_extracted(f"dcvs_{kind}", f, name, pins_of[kind] + ["Q", "QB", "VDD", "VSS"])
         m.note = f"kit {KIT_NOTE[name]} (Magic C)"
         models[name] = m
@@ -124,8 +124,12 @@ def kit_models() -> dict[str, GateModel]:
 
 
 def _sim(task):
-    label, model, load, n, corner = task
-    d = OUT / "sim" / f"{label}_{corner}"
+    return sim(*task)
+
+
+def sim(label, model, load, n, corner, root=OUT):
+    """One bench: the DUT `model` driving n copies of `load` (None: of itself) at `corner`."""
+    d = root / "sim" / f"{label}_{corner}"
     # 16 loads: an x1 needs more than the FO4 bench's 2 ns half period at slow, so this bench runs
     # at a 10 ns period (both sides, kit too); the FO4 rows keep the bench's own 4 ns
     benches.PERIOD = PERIOD_16 if n == 16 else PERIOD_FO4
