@@ -212,7 +212,7 @@ MACRO dcvs_maj3_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.58 1.32 1.78 2.04 ;
+        RECT 2.535 2.375 2.745 3.085 ;
     END
   END A
   PIN A_N
@@ -220,7 +220,7 @@ MACRO dcvs_maj3_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.06 2.16 2.26 2.88 ;
+        RECT 3.015 2.375 3.225 3.085 ;
     END
   END A_N
   PIN B
@@ -228,7 +228,7 @@ MACRO dcvs_maj3_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.46 1.74 4.66 2.46 ;
+        RECT 3.975 2.375 4.185 3.085 ;
     END
   END B
   PIN B_N
@@ -236,7 +236,7 @@ MACRO dcvs_maj3_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.94 2.16 5.14 2.88 ;
+        RECT 4.455 3.215 4.665 3.925 ;
     END
   END B_N
   PIN C
@@ -244,7 +244,7 @@ MACRO dcvs_maj3_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.38 3 6.58 3.72 ;
+        RECT 7.335 1.955 7.545 2.665 ;
     END
   END C
   PIN C_N
@@ -252,7 +252,7 @@ MACRO dcvs_maj3_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.86 1.32 7.06 2.04 ;
+        RECT 7.815 2.375 8.025 3.085 ;
     END
   END C_N
   PIN Y
@@ -260,7 +260,7 @@ MACRO dcvs_maj3_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 3.42 0.82 4.14 ;
+        RECT 2.055 3.215 2.265 3.925 ;
     END
   END Y
   PIN Y_N
@@ -268,7 +268,7 @@ MACRO dcvs_maj3_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 3 1.3 3.72 ;
+        RECT 2.535 4.055 2.745 4.765 ;
     END
   END Y_N
   PIN VDD
@@ -291,41 +291,35 @@ MACRO dcvs_maj3_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 2.835 6.145 3.045 ;
-      RECT 0.135 0.4 0.375 1.34 ;
-      RECT 0.575 1.995 4.705 2.205 ;
-      RECT 0.575 3.675 3.265 3.885 ;
-      RECT 0.6 4.265 0.84 4.82 ;
-      RECT 1.055 1.575 1.825 1.785 ;
-      RECT 1.055 3.255 2.305 3.465 ;
-      RECT 1.08 0.4 1.32 1.34 ;
-      RECT 1.545 4.265 1.785 4.64 ;
-      RECT 2.015 1.575 5.185 1.785 ;
-      RECT 2.015 2.415 2.785 2.625 ;
-      RECT 2.04 0.4 2.28 1.34 ;
-      RECT 2.055 4.265 2.295 4.64 ;
-      RECT 3 0.4 3.24 1.34 ;
-      RECT 3 4.265 3.24 4.82 ;
-      RECT 3.455 2.415 5.665 2.625 ;
-      RECT 3.935 3.675 8.065 3.885 ;
-      RECT 3.96 0.4 4.2 1.34 ;
-      RECT 4.92 0.4 5.16 1.34 ;
-      RECT 5.88 0.4 6.12 1.34 ;
-      RECT 6.335 3.255 7.105 3.465 ;
-      RECT 6.815 1.575 7.585 1.785 ;
-      RECT 6.84 0.22 7.08 1.34 ;
-      RECT 7.785 0.4 8.025 1.34 ;
+      POLYGON 0.15 0.71 0.15 0.735 0.135 0.735 0.135 0.945 0.15 0.945 0.15 1.99 0.36 1.99 0.36 0.945 0.865 0.945 0.865 0.735 0.36 0.735 0.36 0.71 ;
+      POLYGON 0.355 3.9 0.355 4.095 0.135 4.095 0.135 4.82 0.345 4.82 0.345 4.33 0.565 4.33 0.565 3.9 ;
+      POLYGON 0.575 2.415 0.575 2.625 1.095 2.625 1.095 3.045 3.975 3.045 3.975 3.465 4.705 3.465 4.705 3.255 4.185 3.255 4.185 3.045 4.225 3.045 4.225 2.835 1.305 2.835 1.305 2.415 ;
+      POLYGON 0.575 2.835 0.575 3.045 0.615 3.045 0.615 3.255 0.575 3.255 0.575 3.465 0.865 3.465 0.865 3.255 0.825 3.255 0.825 3.045 0.865 3.045 0.865 2.835 ;
+      POLYGON 1.095 3.255 1.095 3.9 1.08 3.9 1.08 4.33 1.29 4.33 1.29 4.305 1.305 4.305 1.305 3.465 2.055 3.465 2.055 3.675 2.015 3.675 2.015 3.885 2.305 3.885 2.305 3.675 2.265 3.675 2.265 3.465 3.015 3.465 3.015 3.675 2.975 3.675 2.975 3.885 3.265 3.885 3.265 3.675 3.225 3.675 3.225 3.255 ;
+      POLYGON 1.095 0.71 1.095 1.99 1.305 1.99 1.305 1.785 1.825 1.785 1.825 1.575 1.305 1.575 1.305 0.71 ;
+      RECT 1.535 2.415 2.305 2.625 ;
+      POLYGON 1.59 3.9 1.59 4.095 1.535 4.095 1.535 4.305 1.59 4.305 1.59 4.33 1.8 4.33 1.8 4.305 1.825 4.305 1.825 4.095 1.8 4.095 1.8 3.9 ;
+      POLYGON 2.055 0.71 2.055 1.99 2.265 1.99 2.265 0.945 2.785 0.945 2.785 0.735 2.265 0.735 2.265 0.71 ;
+      RECT 2.495 2.415 3.265 2.625 ;
+      RECT 2.535 3.9 2.745 4.82 ;
+      POLYGON 3.015 0.71 3.015 1.99 3.225 1.99 3.225 1.785 3.495 1.785 3.495 2.415 3.455 2.415 3.455 2.625 3.745 2.625 3.745 2.415 3.705 2.415 3.705 1.575 3.225 1.575 3.225 0.71 ;
+      POLYGON 3.455 3.255 3.455 3.465 3.495 3.465 3.495 3.885 5.185 3.885 5.185 3.675 3.705 3.675 3.705 3.465 3.745 3.465 3.745 3.255 ;
+      POLYGON 3.975 0.71 3.975 1.99 4.185 1.99 4.185 1.785 4.455 1.785 4.455 3.045 7.105 3.045 7.105 2.835 4.665 2.835 4.665 1.575 4.185 1.575 4.185 0.71 ;
+      POLYGON 4.935 0.71 4.935 0.735 4.415 0.735 4.415 0.945 4.935 0.945 4.935 1.99 5.145 1.99 5.145 0.71 ;
+      RECT 4.895 2.415 5.665 2.625 ;
+      POLYGON 5.895 0.71 5.895 1.575 5.375 1.575 5.375 1.785 5.895 1.785 5.895 1.99 6.105 1.99 6.105 0.71 ;
+      RECT 6.335 2.415 7.585 2.625 ;
+      RECT 6.855 0.22 7.065 1.99 ;
+      POLYGON 7.8 0.71 7.8 1.155 7.295 1.155 7.295 1.365 7.8 1.365 7.8 1.99 8.01 1.99 8.01 1.365 8.025 1.365 8.025 1.155 8.01 1.155 8.01 0.71 ;
+      RECT 7.295 2.835 8.065 3.045 ;
     LAYER Metal2 ;
-      RECT 0.14 0.4 0.34 3.085 ;
-      RECT 1.1 0.4 1.3 3 ;
-      RECT 1.58 3.635 1.78 4.64 ;
-      RECT 2.06 0.4 2.26 1.825 ;
-      RECT 2.06 3.215 2.26 4.64 ;
-      RECT 3.02 0.4 3.22 3.925 ;
-      RECT 3.98 0.4 4.18 3.925 ;
-      RECT 4.94 0.4 5.14 1.825 ;
-      RECT 5.9 0.4 6.1 3.085 ;
-      RECT 7.82 0.4 8.02 3.925 ;
+      POLYGON 0.615 0.695 0.615 0.985 0.825 0.985 0.825 0.945 1.095 0.945 1.095 0.985 1.305 0.985 1.305 0.945 1.575 0.945 1.575 0.985 1.785 0.985 1.785 0.945 2.055 0.945 2.055 1.825 2.265 1.825 2.265 1.785 2.535 1.785 2.535 1.825 2.745 1.825 2.745 1.785 3.015 1.785 3.015 1.825 3.225 1.825 3.225 1.785 3.495 1.785 3.495 1.825 3.705 1.825 3.705 1.785 3.975 1.785 3.975 1.825 4.185 1.825 4.185 1.785 4.455 1.785 4.455 1.825 4.665 1.825 4.665 1.785 4.935 1.785 4.935 1.825 5.145 1.825 5.145 1.785 5.415 1.785 5.415 1.825 5.625 1.825 5.625 1.535 5.415 1.535 5.415 1.575 5.145 1.575 5.145 1.535 4.935 1.535 4.935 1.575 4.665 1.575 4.665 1.535 4.455 1.535 4.455 1.575 4.185 1.575 4.185 1.535 3.975 1.535 3.975 1.575 3.705 1.575 3.705 1.535 3.495 1.535 3.495 1.575 3.225 1.575 3.225 1.535 3.015 1.535 3.015 1.575 2.745 1.575 2.745 1.535 2.535 1.535 2.535 1.575 2.265 1.575 2.265 0.695 2.055 0.695 2.055 0.735 1.785 0.735 1.785 0.695 1.575 0.695 1.575 0.735 1.305 0.735 1.305 0.695 1.095 0.695 1.095 0.735 0.825 0.735 0.825 0.695 ;
+      POLYGON 1.575 1.535 1.575 2.835 1.305 2.835 1.305 2.795 1.095 2.795 1.095 2.835 0.825 2.835 0.825 2.795 0.615 2.795 0.615 3.085 0.825 3.085 0.825 3.045 1.095 3.045 1.095 3.085 1.305 3.085 1.305 3.045 1.575 3.045 1.575 4.765 1.785 4.765 1.785 4.725 2.055 4.725 2.055 4.765 2.265 4.765 2.265 4.725 2.535 4.725 2.535 4.515 2.265 4.515 2.265 4.475 2.055 4.475 2.055 4.515 1.785 4.515 1.785 1.535 ;
+      POLYGON 2.055 2.375 2.055 2.665 2.265 2.665 2.265 2.625 2.535 2.625 2.535 2.415 2.265 2.415 2.265 2.375 ;
+      POLYGON 2.535 0.695 2.535 0.985 2.745 0.985 2.745 0.945 3.015 0.945 3.015 0.985 3.225 0.985 3.225 0.945 3.495 0.945 3.495 0.985 3.705 0.985 3.705 0.945 3.975 0.945 3.975 0.985 4.185 0.985 4.185 0.945 4.455 0.945 4.455 0.985 4.665 0.985 4.665 0.695 4.455 0.695 4.455 0.735 4.185 0.735 4.185 0.695 3.975 0.695 3.975 0.735 3.705 0.735 3.705 0.695 3.495 0.695 3.495 0.735 3.225 0.735 3.225 0.695 3.015 0.695 3.015 0.735 2.745 0.735 2.745 0.695 ;
+      POLYGON 3.495 2.375 3.495 3.675 3.225 3.675 3.225 3.635 3.015 3.635 3.015 3.925 3.225 3.925 3.225 3.885 3.495 3.885 3.495 3.925 3.705 3.925 3.705 2.375 ;
+      RECT 4.935 2.375 5.145 3.925 ;
+      POLYGON 6.855 1.115 6.855 3.085 7.065 3.085 7.065 1.365 7.335 1.365 7.335 1.405 7.545 1.405 7.545 1.115 7.335 1.115 7.335 1.155 7.065 1.155 7.065 1.115 ;
   END
 END dcvs_maj3_x2
 
@@ -341,7 +335,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 1.32 3.7 2.04 ;
+        RECT 1.575 2.375 1.785 3.085 ;
     END
   END A
   PIN A_N
@@ -349,7 +343,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.98 3 4.18 3.72 ;
+        RECT 2.055 0.275 2.265 0.985 ;
     END
   END A_N
   PIN B
@@ -357,7 +351,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 1.32 0.82 2.04 ;
+        RECT 3.015 1.115 3.225 1.825 ;
     END
   END B
   PIN B_N
@@ -365,7 +359,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 1.32 1.3 2.04 ;
+        RECT 3.495 0.275 3.705 0.985 ;
     END
   END B_N
   PIN Y
@@ -373,7 +367,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.54 2.16 2.74 2.88 ;
+        RECT 1.095 1.955 1.305 2.665 ;
     END
   END Y
   PIN Y_N
@@ -381,7 +375,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 2.58 3.22 3.3 ;
+        RECT 1.575 3.635 1.785 4.345 ;
     END
   END Y_N
   PIN VDD
@@ -404,29 +398,27 @@ MACRO dcvs_nand2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 1.575 0.865 1.785 ;
-      RECT 0.095 1.995 3.265 2.205 ;
-      RECT 0.135 0.4 0.375 1 ;
-      RECT 1.055 1.575 1.825 1.785 ;
-      RECT 1.08 0.22 1.32 1 ;
-      RECT 1.56 4.265 1.8 4.82 ;
-      RECT 2.015 2.835 3.265 3.045 ;
-      RECT 2.04 0.4 2.28 1 ;
-      RECT 2.495 2.415 4.225 2.625 ;
-      RECT 2.495 3.255 4.225 3.465 ;
-      RECT 2.505 4.265 2.745 4.64 ;
-      RECT 2.975 1.575 3.745 1.785 ;
-      RECT 3 0.4 3.24 1 ;
-      RECT 3.015 4.265 3.255 4.64 ;
-      RECT 3.945 0.4 4.185 1 ;
-      RECT 3.945 4.265 4.185 4.82 ;
+      POLYGON 0.15 0.71 0.15 0.735 0.135 0.735 0.135 2.205 0.15 2.205 0.15 2.4 0.36 2.4 0.36 1.97 0.345 1.97 0.345 1.14 0.36 1.14 0.36 0.945 0.865 0.945 0.865 0.735 0.36 0.735 0.36 0.71 ;
+      POLYGON 0.355 3.9 0.355 4.095 0.135 4.095 0.135 4.82 0.345 4.82 0.345 4.33 0.565 4.33 0.565 3.9 ;
+      POLYGON 0.575 1.155 0.575 1.365 0.615 1.365 0.615 1.785 1.825 1.785 1.825 1.575 1.785 1.575 1.785 1.365 1.825 1.365 1.825 1.155 1.535 1.155 1.535 1.365 1.575 1.365 1.575 1.575 0.825 1.575 0.825 1.365 0.865 1.365 0.865 1.155 ;
+      POLYGON 0.575 2.415 0.575 2.625 0.615 2.625 0.615 3.045 1.785 3.045 1.785 2.625 1.825 2.625 1.825 2.415 1.535 2.415 1.535 2.625 1.575 2.625 1.575 2.835 0.825 2.835 0.825 2.625 0.865 2.625 0.865 2.415 ;
+      POLYGON 0.575 3.255 0.575 3.465 1.575 3.465 1.575 4.305 1.59 4.305 1.59 4.33 1.8 4.33 1.8 3.9 1.785 3.9 1.785 3.255 ;
+      POLYGON 1.095 1.97 1.095 1.995 1.055 1.995 1.055 2.205 1.095 2.205 1.095 2.4 1.305 2.4 1.305 2.205 1.345 2.205 1.345 1.995 1.305 1.995 1.305 1.97 ;
+      POLYGON 1.08 3.9 1.08 4.095 1.055 4.095 1.055 4.305 1.08 4.305 1.08 4.33 1.29 4.33 1.29 4.305 1.345 4.305 1.345 4.095 1.29 4.095 1.29 3.9 ;
+      RECT 1.095 0.22 1.305 1.14 ;
+      POLYGON 2.055 0.71 2.055 0.735 1.535 0.735 1.535 0.945 2.055 0.945 2.055 2.4 2.265 2.4 2.265 0.71 ;
+      POLYGON 3.015 0.71 3.015 1.995 2.535 1.995 2.535 2.835 2.055 2.835 2.055 3.675 2.015 3.675 2.015 3.885 2.305 3.885 2.305 3.675 2.265 3.675 2.265 3.045 2.745 3.045 2.745 2.205 3.015 2.205 3.015 2.4 3.225 2.4 3.225 0.71 ;
+      POLYGON 2.495 0.735 2.495 0.945 2.535 0.945 2.535 1.155 2.495 1.155 2.495 1.365 2.785 1.365 2.785 1.155 2.745 1.155 2.745 0.945 2.785 0.945 2.785 0.735 ;
+      RECT 2.535 3.9 2.745 4.82 ;
+      POLYGON 3.455 0.735 3.455 0.945 3.495 0.945 3.495 1.155 3.455 1.155 3.455 1.365 3.745 1.365 3.745 1.155 3.705 1.155 3.705 0.945 3.745 0.945 3.745 0.735 ;
+      POLYGON 3.975 0.22 3.975 0.71 3.96 0.71 3.96 1.14 3.975 1.14 3.975 1.97 3.96 1.97 3.96 2.4 4.17 2.4 4.17 2.205 4.185 2.205 4.185 0.22 ;
     LAYER Metal2 ;
-      RECT 0.14 0.4 0.34 2.245 ;
-      RECT 2.06 0.4 2.26 3.085 ;
-      RECT 2.54 2.88 2.74 4.64 ;
-      RECT 3.02 0.4 3.22 2.245 ;
-      RECT 3.02 3.3 3.22 4.64 ;
-      RECT 3.98 0.4 4.18 2.665 ;
+      POLYGON 0.615 0.695 0.615 0.985 0.825 0.985 0.825 0.945 1.095 0.945 1.095 0.985 1.305 0.985 1.305 0.945 1.575 0.945 1.575 0.985 1.785 0.985 1.785 0.695 1.575 0.695 1.575 0.735 1.305 0.735 1.305 0.695 1.095 0.695 1.095 0.735 0.825 0.735 0.825 0.695 ;
+      RECT 1.095 2.665 1.305 3.505 ;
+      POLYGON 1.095 4.055 1.095 4.345 1.305 4.345 1.305 4.305 1.575 4.305 1.575 4.095 1.305 4.095 1.305 4.055 ;
+      POLYGON 1.575 1.535 1.575 1.825 1.785 1.825 1.785 1.785 2.055 1.785 2.055 1.825 2.265 1.825 2.265 1.785 2.535 1.785 2.535 1.825 2.745 1.825 2.745 1.785 3.015 1.785 3.015 1.575 2.745 1.575 2.745 1.535 2.535 1.535 2.535 1.575 2.265 1.575 2.265 1.535 2.055 1.535 2.055 1.575 1.785 1.575 1.785 1.535 ;
+      POLYGON 2.055 3.635 2.055 4.095 1.785 4.095 1.785 4.305 2.055 4.305 2.055 4.345 2.265 4.345 2.265 3.635 ;
+      POLYGON 2.535 0.695 2.535 0.735 2.265 0.735 2.265 0.945 2.535 0.945 2.535 0.985 2.745 0.985 2.745 0.695 ;
   END
 END dcvs_nand2_x1
 
@@ -434,7 +426,7 @@ MACRO dcvs_nand2_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_nand2_x2 0 0 ;
-  SIZE 5.28 BY 5.04 ;
+  SIZE 4.32 BY 5.04 ;
   SYMMETRY X Y ;
   SITE imslice_site ;
   PIN A
@@ -442,7 +434,7 @@ MACRO dcvs_nand2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.46 1.74 4.66 2.46 ;
+        RECT 1.095 1.535 1.305 2.245 ;
     END
   END A
   PIN A_N
@@ -450,7 +442,7 @@ MACRO dcvs_nand2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.94 2.16 5.14 2.88 ;
+        RECT 1.575 1.115 1.785 1.825 ;
     END
   END A_N
   PIN B
@@ -458,7 +450,7 @@ MACRO dcvs_nand2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 3 0.82 3.72 ;
+        RECT 3.015 1.535 3.225 2.245 ;
     END
   END B
   PIN B_N
@@ -466,7 +458,7 @@ MACRO dcvs_nand2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 2.16 1.3 2.88 ;
+        RECT 3.495 1.955 3.705 2.665 ;
     END
   END B_N
   PIN Y
@@ -474,7 +466,7 @@ MACRO dcvs_nand2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.54 3 2.74 3.72 ;
+        RECT 1.095 2.795 1.305 3.505 ;
     END
   END Y
   PIN Y_N
@@ -482,7 +474,7 @@ MACRO dcvs_nand2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 2.58 3.22 3.3 ;
+        RECT 1.575 3.635 1.785 4.345 ;
     END
   END Y_N
   PIN VDD
@@ -491,7 +483,7 @@ MACRO dcvs_nand2_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 5.28 5.26 ;
+        RECT 0 4.82 4.32 5.26 ;
     END
   END VDD
   PIN VSS
@@ -500,34 +492,27 @@ MACRO dcvs_nand2_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.28 0.22 ;
+        RECT 0 -0.22 4.32 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 1.995 3.265 2.205 ;
-      RECT 0.135 0.4 0.375 1.68 ;
-      RECT 0.575 3.255 1.345 3.465 ;
-      RECT 1.055 2.415 1.825 2.625 ;
-      RECT 1.08 0.22 1.32 1.68 ;
-      RECT 1.56 4.04 1.8 4.82 ;
-      RECT 2.015 2.835 3.265 3.045 ;
-      RECT 2.04 0.4 2.28 1.68 ;
-      RECT 2.495 2.415 5.185 2.625 ;
-      RECT 2.495 3.255 4.225 3.465 ;
-      RECT 2.505 4.04 2.745 4.64 ;
-      RECT 3 0.4 3.24 1.68 ;
-      RECT 3.015 4.04 3.255 4.64 ;
-      RECT 3.455 1.995 4.705 2.205 ;
-      RECT 3.96 0.4 4.2 1.68 ;
-      RECT 3.96 4.04 4.2 4.82 ;
+      POLYGON 0.15 0.71 0.15 1.575 0.135 1.575 0.135 2.625 0.615 2.625 0.615 3.255 0.575 3.255 0.575 3.465 1.575 3.465 1.575 3.885 1.59 3.885 1.59 4.25 1.8 4.25 1.8 3.65 1.785 3.65 1.785 3.255 0.825 3.255 0.825 2.415 0.345 2.415 0.345 1.785 0.36 1.785 0.36 0.71 ;
+      POLYGON 0.355 3.65 0.355 4.095 0.135 4.095 0.135 4.82 0.345 4.82 0.345 4.305 0.565 4.305 0.565 3.65 ;
+      RECT 0.575 1.995 1.345 2.205 ;
+      POLYGON 1.095 0.71 1.095 0.735 1.055 0.735 1.055 0.945 1.095 0.945 1.095 1.65 1.305 1.65 1.305 0.945 1.345 0.945 1.345 0.735 1.305 0.735 1.305 0.71 ;
+      POLYGON 1.08 3.65 1.08 4.095 1.055 4.095 1.055 4.305 1.345 4.305 1.345 4.095 1.29 4.095 1.29 3.65 ;
+      POLYGON 1.535 1.575 1.535 1.785 1.575 1.785 1.575 1.995 1.535 1.995 1.535 2.205 1.825 2.205 1.825 1.995 1.785 1.995 1.785 1.785 1.825 1.785 1.825 1.575 ;
+      POLYGON 2.055 0.71 2.055 3.255 2.015 3.255 2.015 3.465 2.305 3.465 2.305 3.255 2.265 3.255 2.265 0.71 ;
+      POLYGON 2.495 1.995 2.495 2.205 2.535 2.205 2.535 2.625 3.745 2.625 3.745 2.415 2.745 2.415 2.745 2.205 2.785 2.205 2.785 1.995 ;
+      RECT 2.535 3.65 2.745 4.82 ;
+      RECT 2.975 1.995 3.745 2.205 ;
+      RECT 3.015 0.22 3.225 1.65 ;
+      POLYGON 3.96 0.71 3.96 0.735 3.455 0.735 3.455 0.945 3.96 0.945 3.96 1.65 4.17 1.65 4.17 0.945 4.185 0.945 4.185 0.735 4.17 0.735 4.17 0.71 ;
     LAYER Metal2 ;
-      RECT 0.14 0.4 0.34 2.245 ;
-      RECT 2.06 0.4 2.26 3.085 ;
-      RECT 2.54 3.72 2.74 4.64 ;
-      RECT 3.02 0.4 3.22 2.245 ;
-      RECT 3.02 3.3 3.22 4.64 ;
-      RECT 3.98 0.4 4.18 3.505 ;
+      POLYGON 1.095 0.275 1.095 0.985 1.305 0.985 1.305 0.525 1.575 0.525 1.575 0.565 1.785 0.565 1.785 0.525 2.055 0.525 2.055 0.985 2.265 0.985 2.265 0.945 2.535 0.945 2.535 0.985 2.745 0.985 2.745 0.945 3.015 0.945 3.015 0.985 3.225 0.985 3.225 0.945 3.495 0.945 3.495 0.985 3.705 0.985 3.705 0.695 3.495 0.695 3.495 0.735 3.225 0.735 3.225 0.695 3.015 0.695 3.015 0.735 2.745 0.735 2.745 0.695 2.535 0.695 2.535 0.735 2.265 0.735 2.265 0.275 2.055 0.275 2.055 0.315 1.785 0.315 1.785 0.275 1.575 0.275 1.575 0.315 1.305 0.315 1.305 0.275 ;
+      POLYGON 1.095 4.055 1.095 4.345 1.305 4.345 1.305 4.305 1.575 4.305 1.575 4.095 1.305 4.095 1.305 4.055 ;
+      POLYGON 2.055 3.215 2.055 4.095 1.785 4.095 1.785 4.305 2.055 4.305 2.055 4.345 2.265 4.345 2.265 3.215 ;
   END
 END dcvs_nand2_x2
 
@@ -535,7 +520,7 @@ MACRO dcvs_xor2_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_xor2_x1 0 0 ;
-  SIZE 6.24 BY 5.04 ;
+  SIZE 3.84 BY 5.04 ;
   SYMMETRY X Y ;
   SITE imslice_site ;
   PIN A
@@ -543,7 +528,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.46 1.32 4.66 2.04 ;
+        RECT 1.575 1.535 1.785 2.245 ;
     END
   END A
   PIN A_N
@@ -551,7 +536,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.94 3 5.14 3.72 ;
+        RECT 2.055 2.375 2.265 3.085 ;
     END
   END A_N
   PIN B
@@ -559,7 +544,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 3 0.82 3.72 ;
+        RECT 0.135 1.115 0.345 1.825 ;
     END
   END B
   PIN B_N
@@ -567,7 +552,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 3.42 1.3 4.14 ;
+        RECT 0.615 0.275 0.825 0.985 ;
     END
   END B_N
   PIN Y
@@ -575,7 +560,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 3.42 3.22 4.14 ;
+        RECT 0.615 2.375 0.825 3.085 ;
     END
   END Y
   PIN Y_N
@@ -583,7 +568,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 2.16 3.7 2.88 ;
+        RECT 1.095 3.635 1.305 4.345 ;
     END
   END Y_N
   PIN VDD
@@ -592,7 +577,7 @@ MACRO dcvs_xor2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 6.24 5.26 ;
+        RECT 0 4.82 3.84 5.26 ;
     END
   END VDD
   PIN VSS
@@ -601,39 +586,39 @@ MACRO dcvs_xor2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.24 0.22 ;
+        RECT 0 -0.22 3.84 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 2.835 4.225 3.045 ;
-      RECT 0.135 0.4 0.375 1 ;
-      RECT 0.575 3.255 1.825 3.465 ;
-      RECT 0.575 3.675 1.345 3.885 ;
-      RECT 1.08 0.22 1.32 1 ;
-      RECT 2.015 1.995 6.145 2.205 ;
-      RECT 2.04 0.4 2.28 1 ;
-      RECT 2.495 1.575 4.705 1.785 ;
-      RECT 2.52 4.265 2.76 4.82 ;
-      RECT 2.975 3.675 4.225 3.885 ;
-      RECT 3 0.4 3.24 1 ;
-      RECT 3.455 2.415 5.185 2.625 ;
-      RECT 3.455 3.255 5.665 3.465 ;
-      RECT 3.465 4.265 3.705 4.64 ;
-      RECT 3.96 0.4 4.2 1 ;
-      RECT 3.975 4.265 4.215 4.64 ;
-      RECT 4.92 0.4 5.16 1 ;
-      RECT 4.92 4.265 5.16 4.82 ;
-      RECT 5.865 0.4 6.105 1 ;
+      POLYGON 0.15 0.71 0.15 0.735 0.135 0.735 0.135 1.785 0.615 1.785 0.615 2.205 1.095 2.205 1.095 2.57 1.305 2.57 1.305 1.97 1.095 1.97 1.095 1.995 0.825 1.995 0.825 1.575 0.345 1.575 0.345 1.14 0.36 1.14 0.36 0.71 ;
+      POLYGON 0.15 1.97 0.15 2.415 0.135 2.415 0.135 2.625 0.865 2.625 0.865 2.415 0.36 2.415 0.36 1.97 ;
+      POLYGON 0.355 3.48 0.355 3.675 0.135 3.675 0.135 4.82 0.345 4.82 0.345 3.91 0.565 3.91 0.565 3.48 ;
+      POLYGON 0.575 0.735 0.575 0.945 0.615 0.945 0.615 1.155 0.575 1.155 0.575 1.365 0.865 1.365 0.865 1.155 0.825 1.155 0.825 0.945 0.865 0.945 0.865 0.735 ;
+      RECT 0.575 2.835 1.345 3.045 ;
+      POLYGON 1.59 3.48 1.59 3.675 1.575 3.675 1.575 4.095 0.575 4.095 0.575 4.305 3.265 4.305 3.265 4.095 1.785 4.095 1.785 3.91 1.8 3.91 1.8 3.48 ;
+      POLYGON 1.535 1.155 1.535 1.365 1.575 1.365 1.575 1.575 1.055 1.575 1.055 1.785 1.785 1.785 1.785 1.365 1.825 1.365 1.825 1.155 ;
+      POLYGON 1.08 3.48 1.08 3.675 1.055 3.675 1.055 3.885 1.08 3.885 1.08 3.91 1.29 3.91 1.29 3.885 1.345 3.885 1.345 3.675 1.29 3.675 1.29 3.48 ;
+      RECT 1.095 0.22 1.305 1.14 ;
+      POLYGON 1.535 1.995 1.535 2.205 1.575 2.205 1.575 2.835 1.535 2.835 1.535 3.045 1.825 3.045 1.825 2.835 1.785 2.835 1.785 2.205 1.825 2.205 1.825 1.995 ;
+      POLYGON 2.495 1.155 2.495 1.365 2.535 1.365 2.535 1.575 2.015 1.575 2.015 1.785 2.745 1.785 2.745 1.365 2.785 1.365 2.785 1.155 ;
+      POLYGON 2.055 1.97 2.055 3.255 2.015 3.255 2.015 3.465 2.055 3.465 2.055 3.675 2.015 3.675 2.015 3.885 2.305 3.885 2.305 3.675 2.265 3.675 2.265 3.465 2.305 3.465 2.305 3.255 2.265 3.255 2.265 1.97 ;
+      POLYGON 2.055 0.71 2.055 1.14 2.265 1.14 2.265 0.945 2.785 0.945 2.785 0.735 2.265 0.735 2.265 0.71 ;
+      POLYGON 3.015 1.97 3.015 1.995 2.495 1.995 2.495 2.205 3.015 2.205 3.015 2.57 3.225 2.57 3.225 1.97 ;
+      POLYGON 2.535 2.415 2.535 2.835 2.495 2.835 2.495 3.045 2.785 3.045 2.785 2.835 2.745 2.835 2.745 2.415 ;
+      POLYGON 2.535 3.48 2.535 3.675 2.495 3.675 2.495 3.885 2.535 3.885 2.535 3.91 2.745 3.91 2.745 3.885 2.785 3.885 2.785 3.675 2.745 3.675 2.745 3.48 ;
+      RECT 2.495 4.515 2.785 4.82 ;
+      POLYGON 3.015 0.71 3.015 0.735 2.975 0.735 2.975 0.945 3.015 0.945 3.015 1.14 3.225 1.14 3.225 0.945 3.265 0.945 3.265 0.735 3.225 0.735 3.225 0.71 ;
     LAYER Metal2 ;
-      RECT 0.14 0.4 0.34 3.085 ;
-      RECT 2.06 0.4 2.26 2.245 ;
-      RECT 3.02 0.4 3.22 3.42 ;
-      RECT 3.5 2.88 3.7 4.64 ;
-      RECT 3.98 0.4 4.18 3.085 ;
-      RECT 3.98 3.635 4.18 4.64 ;
-      RECT 4.94 0.4 5.14 2.665 ;
-      RECT 5.9 0.4 6.1 2.245 ;
+      POLYGON 0.615 1.535 0.615 1.575 0.345 1.575 0.345 1.785 0.615 1.785 0.615 1.825 0.825 1.825 0.825 1.785 1.095 1.785 1.095 1.825 1.305 1.825 1.305 1.535 1.095 1.535 1.095 1.575 0.825 1.575 0.825 1.535 ;
+      RECT 0.615 3.085 0.825 4.345 ;
+      POLYGON 1.095 2.795 1.095 3.085 1.305 3.085 1.305 3.045 1.575 3.045 1.575 3.085 1.785 3.085 1.785 3.045 2.055 3.045 2.055 2.835 1.785 2.835 1.785 2.795 1.575 2.795 1.575 2.835 1.305 2.835 1.305 2.795 ;
+      POLYGON 1.575 3.635 1.575 3.675 1.305 3.675 1.305 3.885 1.575 3.885 1.575 3.925 1.785 3.925 1.785 3.885 2.055 3.885 2.055 3.925 2.265 3.925 2.265 3.635 2.055 3.635 2.055 3.675 1.785 3.675 1.785 3.635 ;
+      POLYGON 2.055 1.535 2.055 1.575 1.785 1.575 1.785 1.785 2.055 1.785 2.055 1.825 2.265 1.825 2.265 1.535 ;
+      POLYGON 2.535 2.795 2.535 2.835 2.265 2.835 2.265 3.045 2.535 3.045 2.535 3.085 2.745 3.085 2.745 2.795 ;
+      RECT 2.535 0.695 2.745 2.245 ;
+      RECT 2.535 3.635 2.745 4.765 ;
+      RECT 3.015 0.695 3.225 4.345 ;
   END
 END dcvs_xor2_x1
 
@@ -649,7 +634,7 @@ MACRO dcvs_xor2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.46 1.32 4.66 2.04 ;
+        RECT 2.055 2.375 2.265 3.085 ;
     END
   END A
   PIN A_N
@@ -657,7 +642,7 @@ MACRO dcvs_xor2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.94 3 5.14 3.72 ;
+        RECT 2.535 1.535 2.745 2.245 ;
     END
   END A_N
   PIN B
@@ -665,7 +650,7 @@ MACRO dcvs_xor2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 3 0.82 3.72 ;
+        RECT 4.935 1.535 5.145 2.245 ;
     END
   END B
   PIN B_N
@@ -673,7 +658,7 @@ MACRO dcvs_xor2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 3.42 1.3 4.14 ;
+        RECT 5.415 1.955 5.625 2.665 ;
     END
   END B_N
   PIN Y
@@ -681,7 +666,7 @@ MACRO dcvs_xor2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 3.42 3.22 4.14 ;
+        RECT 1.575 2.795 1.785 3.505 ;
     END
   END Y
   PIN Y_N
@@ -689,7 +674,7 @@ MACRO dcvs_xor2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 2.16 3.7 2.88 ;
+        RECT 2.055 3.635 2.265 4.345 ;
     END
   END Y_N
   PIN VDD
@@ -712,34 +697,26 @@ MACRO dcvs_xor2_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 2.835 4.225 3.045 ;
-      RECT 0.135 0.4 0.375 1.34 ;
-      RECT 0.575 3.255 1.825 3.465 ;
-      RECT 0.575 3.675 1.345 3.885 ;
-      RECT 1.08 0.22 1.32 1.34 ;
-      RECT 2.015 1.995 6.145 2.205 ;
-      RECT 2.04 0.4 2.28 1.34 ;
-      RECT 2.495 1.575 4.705 1.785 ;
-      RECT 2.52 4.265 2.76 4.82 ;
-      RECT 2.975 3.675 4.225 3.885 ;
-      RECT 3 0.4 3.24 1.34 ;
-      RECT 3.455 2.415 5.185 2.625 ;
-      RECT 3.455 3.255 5.665 3.465 ;
-      RECT 3.465 4.265 3.705 4.64 ;
-      RECT 3.96 0.4 4.2 1.34 ;
-      RECT 3.975 4.265 4.215 4.64 ;
-      RECT 4.92 0.4 5.16 1.34 ;
-      RECT 4.92 4.265 5.16 4.82 ;
-      RECT 5.865 0.4 6.105 1.34 ;
+      POLYGON 0.15 0.71 0.15 1.575 0.135 1.575 0.135 2.625 4.185 2.625 4.185 0.71 3.975 0.71 3.975 2.415 0.345 2.415 0.345 1.785 0.36 1.785 0.36 0.71 ;
+      POLYGON 0.355 3.65 0.355 4.095 0.135 4.095 0.135 4.82 0.345 4.82 0.345 4.305 0.565 4.305 0.565 3.65 ;
+      RECT 0.575 1.995 2.785 2.205 ;
+      POLYGON 0.575 3.255 0.575 3.465 1.575 3.465 1.575 3.885 1.59 3.885 1.59 4.25 1.8 4.25 1.8 3.65 1.785 3.65 1.785 3.465 1.825 3.465 1.825 3.255 ;
+      POLYGON 1.095 0.71 1.095 1.575 1.055 1.575 1.055 1.785 1.345 1.785 1.345 1.575 1.305 1.575 1.305 0.71 ;
+      POLYGON 1.08 3.65 1.08 4.095 1.055 4.095 1.055 4.305 1.345 4.305 1.345 4.095 1.29 4.095 1.29 3.65 ;
+      RECT 1.535 2.835 3.745 3.045 ;
+      POLYGON 2.015 3.255 2.015 3.465 2.055 3.465 2.055 3.675 2.015 3.675 2.015 3.885 2.305 3.885 2.305 3.675 2.265 3.675 2.265 3.465 3.265 3.465 3.265 3.255 ;
+      POLYGON 2.055 0.71 2.055 1.65 2.265 1.65 2.265 0.945 2.785 0.945 2.785 0.735 2.265 0.735 2.265 0.71 ;
+      RECT 2.535 3.65 2.745 4.82 ;
+      POLYGON 3.015 0.71 3.015 1.575 2.975 1.575 2.975 1.785 3.265 1.785 3.265 1.575 3.225 1.575 3.225 0.71 ;
+      POLYGON 4.415 1.995 4.415 2.205 4.455 2.205 4.455 2.625 5.665 2.625 5.665 2.415 4.665 2.415 4.665 2.205 4.705 2.205 4.705 1.995 ;
+      RECT 4.895 1.995 5.665 2.205 ;
+      RECT 4.935 0.22 5.145 1.65 ;
+      POLYGON 5.88 0.71 5.88 0.735 5.375 0.735 5.375 0.945 5.88 0.945 5.88 1.65 6.09 1.65 6.09 0.945 6.105 0.945 6.105 0.735 6.09 0.735 6.09 0.71 ;
     LAYER Metal2 ;
-      RECT 0.14 0.4 0.34 3.085 ;
-      RECT 2.06 0.4 2.26 2.245 ;
-      RECT 3.02 0.4 3.22 3.42 ;
-      RECT 3.5 2.88 3.7 4.64 ;
-      RECT 3.98 0.4 4.18 3.085 ;
-      RECT 3.98 3.635 4.18 4.64 ;
-      RECT 4.94 0.4 5.14 2.665 ;
-      RECT 5.9 0.4 6.1 2.245 ;
+      RECT 1.095 1.535 1.305 3.505 ;
+      POLYGON 1.095 4.055 1.095 4.345 1.305 4.345 1.305 4.305 1.575 4.305 1.575 4.345 1.785 4.345 1.785 4.305 2.055 4.305 2.055 4.095 1.785 4.095 1.785 4.055 1.575 4.055 1.575 4.095 1.305 4.095 1.305 4.055 ;
+      POLYGON 2.535 0.695 2.535 0.985 2.745 0.985 2.745 0.945 3.015 0.945 3.015 0.985 3.225 0.985 3.225 0.945 3.495 0.945 3.495 0.985 3.705 0.985 3.705 0.945 3.975 0.945 3.975 0.985 4.185 0.985 4.185 0.945 4.455 0.945 4.455 0.985 4.665 0.985 4.665 0.945 4.935 0.945 4.935 0.985 5.145 0.985 5.145 0.945 5.415 0.945 5.415 0.985 5.625 0.985 5.625 0.695 5.415 0.695 5.415 0.735 5.145 0.735 5.145 0.695 4.935 0.695 4.935 0.735 4.665 0.735 4.665 0.695 4.455 0.695 4.455 0.735 4.185 0.735 4.185 0.695 3.975 0.695 3.975 0.735 3.705 0.735 3.705 0.695 3.495 0.695 3.495 0.735 3.225 0.735 3.225 0.695 3.015 0.695 3.015 0.735 2.745 0.735 2.745 0.695 ;
+      RECT 3.015 1.535 3.225 3.505 ;
   END
 END dcvs_xor2_x2
 
