@@ -335,7 +335,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.575 2.375 1.785 3.085 ;
+        RECT 3.5 1.32 3.7 2.04 ;
     END
   END A
   PIN A_N
@@ -343,7 +343,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.055 0.275 2.265 0.985 ;
+        RECT 3.98 3 4.18 3.72 ;
     END
   END A_N
   PIN B
@@ -351,7 +351,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.015 1.115 3.225 1.825 ;
+        RECT 0.62 1.32 0.82 2.04 ;
     END
   END B
   PIN B_N
@@ -359,7 +359,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.495 0.275 3.705 0.985 ;
+        RECT 1.1 1.32 1.3 2.04 ;
     END
   END B_N
   PIN Y
@@ -367,7 +367,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.095 1.955 1.305 2.665 ;
+        RECT 2.54 2.16 2.74 2.88 ;
     END
   END Y
   PIN Y_N
@@ -375,7 +375,7 @@ MACRO dcvs_nand2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.575 3.635 1.785 4.345 ;
+        RECT 3.02 2.58 3.22 3.3 ;
     END
   END Y_N
   PIN VDD
@@ -398,27 +398,29 @@ MACRO dcvs_nand2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 0.15 0.71 0.15 0.735 0.135 0.735 0.135 2.205 0.15 2.205 0.15 2.4 0.36 2.4 0.36 1.97 0.345 1.97 0.345 1.14 0.36 1.14 0.36 0.945 0.865 0.945 0.865 0.735 0.36 0.735 0.36 0.71 ;
-      POLYGON 0.355 3.9 0.355 4.095 0.135 4.095 0.135 4.82 0.345 4.82 0.345 4.33 0.565 4.33 0.565 3.9 ;
-      POLYGON 0.575 1.155 0.575 1.365 0.615 1.365 0.615 1.785 1.825 1.785 1.825 1.575 1.785 1.575 1.785 1.365 1.825 1.365 1.825 1.155 1.535 1.155 1.535 1.365 1.575 1.365 1.575 1.575 0.825 1.575 0.825 1.365 0.865 1.365 0.865 1.155 ;
-      POLYGON 0.575 2.415 0.575 2.625 0.615 2.625 0.615 3.045 1.785 3.045 1.785 2.625 1.825 2.625 1.825 2.415 1.535 2.415 1.535 2.625 1.575 2.625 1.575 2.835 0.825 2.835 0.825 2.625 0.865 2.625 0.865 2.415 ;
-      POLYGON 0.575 3.255 0.575 3.465 1.575 3.465 1.575 4.305 1.59 4.305 1.59 4.33 1.8 4.33 1.8 3.9 1.785 3.9 1.785 3.255 ;
-      POLYGON 1.095 1.97 1.095 1.995 1.055 1.995 1.055 2.205 1.095 2.205 1.095 2.4 1.305 2.4 1.305 2.205 1.345 2.205 1.345 1.995 1.305 1.995 1.305 1.97 ;
-      POLYGON 1.08 3.9 1.08 4.095 1.055 4.095 1.055 4.305 1.08 4.305 1.08 4.33 1.29 4.33 1.29 4.305 1.345 4.305 1.345 4.095 1.29 4.095 1.29 3.9 ;
-      RECT 1.095 0.22 1.305 1.14 ;
-      POLYGON 2.055 0.71 2.055 0.735 1.535 0.735 1.535 0.945 2.055 0.945 2.055 2.4 2.265 2.4 2.265 0.71 ;
-      POLYGON 3.015 0.71 3.015 1.995 2.535 1.995 2.535 2.835 2.055 2.835 2.055 3.675 2.015 3.675 2.015 3.885 2.305 3.885 2.305 3.675 2.265 3.675 2.265 3.045 2.745 3.045 2.745 2.205 3.015 2.205 3.015 2.4 3.225 2.4 3.225 0.71 ;
-      POLYGON 2.495 0.735 2.495 0.945 2.535 0.945 2.535 1.155 2.495 1.155 2.495 1.365 2.785 1.365 2.785 1.155 2.745 1.155 2.745 0.945 2.785 0.945 2.785 0.735 ;
-      RECT 2.535 3.9 2.745 4.82 ;
-      POLYGON 3.455 0.735 3.455 0.945 3.495 0.945 3.495 1.155 3.455 1.155 3.455 1.365 3.745 1.365 3.745 1.155 3.705 1.155 3.705 0.945 3.745 0.945 3.745 0.735 ;
-      POLYGON 3.975 0.22 3.975 0.71 3.96 0.71 3.96 1.14 3.975 1.14 3.975 1.97 3.96 1.97 3.96 2.4 4.17 2.4 4.17 2.205 4.185 2.205 4.185 0.22 ;
+      RECT 0.095 1.575 0.865 1.785 ;
+      RECT 0.095 1.995 3.265 2.205 ;
+      RECT 0.135 0.4 0.375 1 ;
+      RECT 1.055 1.575 1.825 1.785 ;
+      RECT 1.08 0.22 1.32 1 ;
+      RECT 1.56 4.265 1.8 4.82 ;
+      RECT 2.015 2.835 3.265 3.045 ;
+      RECT 2.04 0.4 2.28 1 ;
+      RECT 2.495 2.415 4.225 2.625 ;
+      RECT 2.495 3.255 4.225 3.465 ;
+      RECT 2.505 4.265 2.745 4.64 ;
+      RECT 2.975 1.575 3.745 1.785 ;
+      RECT 3 0.4 3.24 1 ;
+      RECT 3.015 4.265 3.255 4.64 ;
+      RECT 3.945 0.4 4.185 1 ;
+      RECT 3.945 4.265 4.185 4.82 ;
     LAYER Metal2 ;
-      POLYGON 0.615 0.695 0.615 0.985 0.825 0.985 0.825 0.945 1.095 0.945 1.095 0.985 1.305 0.985 1.305 0.945 1.575 0.945 1.575 0.985 1.785 0.985 1.785 0.695 1.575 0.695 1.575 0.735 1.305 0.735 1.305 0.695 1.095 0.695 1.095 0.735 0.825 0.735 0.825 0.695 ;
-      RECT 1.095 2.665 1.305 3.505 ;
-      POLYGON 1.095 4.055 1.095 4.345 1.305 4.345 1.305 4.305 1.575 4.305 1.575 4.095 1.305 4.095 1.305 4.055 ;
-      POLYGON 1.575 1.535 1.575 1.825 1.785 1.825 1.785 1.785 2.055 1.785 2.055 1.825 2.265 1.825 2.265 1.785 2.535 1.785 2.535 1.825 2.745 1.825 2.745 1.785 3.015 1.785 3.015 1.575 2.745 1.575 2.745 1.535 2.535 1.535 2.535 1.575 2.265 1.575 2.265 1.535 2.055 1.535 2.055 1.575 1.785 1.575 1.785 1.535 ;
-      POLYGON 2.055 3.635 2.055 4.095 1.785 4.095 1.785 4.305 2.055 4.305 2.055 4.345 2.265 4.345 2.265 3.635 ;
-      POLYGON 2.535 0.695 2.535 0.735 2.265 0.735 2.265 0.945 2.535 0.945 2.535 0.985 2.745 0.985 2.745 0.695 ;
+      RECT 0.14 0.4 0.34 2.245 ;
+      RECT 2.06 0.4 2.26 3.085 ;
+      RECT 2.54 2.88 2.74 4.64 ;
+      RECT 3.02 0.4 3.22 2.245 ;
+      RECT 3.02 3.3 3.22 4.64 ;
+      RECT 3.98 0.4 4.18 2.665 ;
   END
 END dcvs_nand2_x1
 
