@@ -8,7 +8,7 @@ at its end; `make release` refuses while it has a row.
 
 | figure | issue | what | target | measured | report | note |
 |---|---|---|---|---|---|---|
-| area.dcvs_nand2_x1 | 9 | LEF area of dcvs_nand2_x1 at most the kit cells for both polarities (nand2_1 + inv_1) | <= 12.7 um2 | 21.77 um2 | reports/layout.md | engine v2 (adopted) draws it in the same 9 columns as v1; the two-row 5-column nand2 does not route yet |
+| area.dcvs_nand2_x1 | 9 | LEF area of dcvs_nand2_x1 at most the kit cells for both polarities (nand2_1 + inv_1) | <= 12.7 um2 | 21.77 um2 | reports/layout.md | engine v2 draws it in the same 9 columns as v1 (library keeps v1); the two-row 5-column nand2 does not route yet |
 | area.dcvs_maj3_x1 | 9 | LEF area of dcvs_maj3_x1 at most the kit cells for both polarities (nand2_1 x2 + o21ai_1 + inv_1) | <= 29.03 um2 | 41.13 um2 | reports/layout.md | engine v2 also needs 17 columns (and is 1 % slower after extraction, reports/fo4.md), so the library keeps v1 |
 | cells.dcvs_x4 | 9 | x4 drives of dcvs_nand2, dcvs_xor2, dcvs_maj3 exist | == 3 cells | 0 cells | reports/layout.md | issue 9 |
 | cells.dsl | 9 | DSL cells of the mission not yet built: dsl_maj3_x1, dsl_nand2_x2, dsl_xor2_x2 | == 3 cells | 0 cells | reports/layout.md | the router finds no single-row layout (issue 9) |
