@@ -17,9 +17,9 @@ BUILT = ROOT / "build" / "cells"
 
 
 def test_one_committed_point_resimulates(tmp_path):
-    """dcvs_xor2_x1 (the library's v2 layout) at typ: extracted again from build/cells, same bench."""
+    """dcvs_xor2_x1 as the library builds it, at typ: extracted again from build/cells, same bench."""
     (row,) = [r for r in DATA["fo4"] if r["cell"] == "dcvs_xor2_x1" and r["corner"] == "typ"]
-    assert row["engine"] == json.loads((BUILT / "dcvs_xor2_x1.place.json").read_text())["engine"] == "v2"
+    assert row["engine"] == json.loads((BUILT / "dcvs_xor2_x1.place.json").read_text()).get("engine", "v1")
     p = pex.extract(BUILT / "dcvs_xor2_x1.gds", "dcvs_xor2_x1", "magic", "C", out=tmp_path / "x.spice",
                     run_dir=tmp_path / "run")
     got = fo4.sim("xor2", pex.gate_model(p, "dcvs_xor2_x1"), None, 4, "typ", root=tmp_path)

@@ -522,7 +522,7 @@ MACRO dcvs_xor2_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_xor2_x1 0 0 ;
-  SIZE 3.84 BY 5.04 ;
+  SIZE 6.24 BY 5.04 ;
   SYMMETRY X Y ;
   SITE imslice_site ;
   PIN A
@@ -530,7 +530,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.575 1.535 1.785 2.245 ;
+        RECT 4.46 1.32 4.66 2.04 ;
     END
   END A
   PIN A_N
@@ -538,7 +538,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.055 2.375 2.265 3.085 ;
+        RECT 4.94 3 5.14 3.72 ;
     END
   END A_N
   PIN B
@@ -546,7 +546,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.135 1.115 0.345 1.825 ;
+        RECT 0.62 3 0.82 3.72 ;
     END
   END B
   PIN B_N
@@ -554,7 +554,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.615 0.275 0.825 0.985 ;
+        RECT 1.1 3.42 1.3 4.14 ;
     END
   END B_N
   PIN Y
@@ -562,7 +562,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.615 2.375 0.825 3.085 ;
+        RECT 3.02 3.42 3.22 4.14 ;
     END
   END Y
   PIN Y_N
@@ -570,7 +570,7 @@ MACRO dcvs_xor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.095 3.635 1.305 4.345 ;
+        RECT 3.5 2.16 3.7 2.88 ;
     END
   END Y_N
   PIN VDD
@@ -579,7 +579,7 @@ MACRO dcvs_xor2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 3.84 5.26 ;
+        RECT 0 4.82 6.24 5.26 ;
     END
   END VDD
   PIN VSS
@@ -588,39 +588,39 @@ MACRO dcvs_xor2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
+        RECT 0 -0.22 6.24 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 0.15 0.71 0.15 0.735 0.135 0.735 0.135 1.785 0.615 1.785 0.615 2.205 1.095 2.205 1.095 2.57 1.305 2.57 1.305 1.97 1.095 1.97 1.095 1.995 0.825 1.995 0.825 1.575 0.345 1.575 0.345 1.14 0.36 1.14 0.36 0.71 ;
-      POLYGON 0.15 1.97 0.15 2.415 0.135 2.415 0.135 2.625 0.865 2.625 0.865 2.415 0.36 2.415 0.36 1.97 ;
-      POLYGON 0.355 3.48 0.355 3.675 0.135 3.675 0.135 4.82 0.345 4.82 0.345 3.91 0.565 3.91 0.565 3.48 ;
-      POLYGON 0.575 0.735 0.575 0.945 0.615 0.945 0.615 1.155 0.575 1.155 0.575 1.365 0.865 1.365 0.865 1.155 0.825 1.155 0.825 0.945 0.865 0.945 0.865 0.735 ;
-      RECT 0.575 2.835 1.345 3.045 ;
-      POLYGON 1.59 3.48 1.59 3.675 1.575 3.675 1.575 4.095 0.575 4.095 0.575 4.305 3.265 4.305 3.265 4.095 1.785 4.095 1.785 3.91 1.8 3.91 1.8 3.48 ;
-      POLYGON 1.535 1.155 1.535 1.365 1.575 1.365 1.575 1.575 1.055 1.575 1.055 1.785 1.785 1.785 1.785 1.365 1.825 1.365 1.825 1.155 ;
-      POLYGON 1.08 3.48 1.08 3.675 1.055 3.675 1.055 3.885 1.08 3.885 1.08 3.91 1.29 3.91 1.29 3.885 1.345 3.885 1.345 3.675 1.29 3.675 1.29 3.48 ;
-      RECT 1.095 0.22 1.305 1.14 ;
-      POLYGON 1.535 1.995 1.535 2.205 1.575 2.205 1.575 2.835 1.535 2.835 1.535 3.045 1.825 3.045 1.825 2.835 1.785 2.835 1.785 2.205 1.825 2.205 1.825 1.995 ;
-      POLYGON 2.495 1.155 2.495 1.365 2.535 1.365 2.535 1.575 2.015 1.575 2.015 1.785 2.745 1.785 2.745 1.365 2.785 1.365 2.785 1.155 ;
-      POLYGON 2.055 1.97 2.055 3.255 2.015 3.255 2.015 3.465 2.055 3.465 2.055 3.675 2.015 3.675 2.015 3.885 2.305 3.885 2.305 3.675 2.265 3.675 2.265 3.465 2.305 3.465 2.305 3.255 2.265 3.255 2.265 1.97 ;
-      POLYGON 2.055 0.71 2.055 1.14 2.265 1.14 2.265 0.945 2.785 0.945 2.785 0.735 2.265 0.735 2.265 0.71 ;
-      POLYGON 3.015 1.97 3.015 1.995 2.495 1.995 2.495 2.205 3.015 2.205 3.015 2.57 3.225 2.57 3.225 1.97 ;
-      POLYGON 2.535 2.415 2.535 2.835 2.495 2.835 2.495 3.045 2.785 3.045 2.785 2.835 2.745 2.835 2.745 2.415 ;
-      POLYGON 2.535 3.48 2.535 3.675 2.495 3.675 2.495 3.885 2.535 3.885 2.535 3.91 2.745 3.91 2.745 3.885 2.785 3.885 2.785 3.675 2.745 3.675 2.745 3.48 ;
-      RECT 2.495 4.515 2.785 4.82 ;
-      POLYGON 3.015 0.71 3.015 0.735 2.975 0.735 2.975 0.945 3.015 0.945 3.015 1.14 3.225 1.14 3.225 0.945 3.265 0.945 3.265 0.735 3.225 0.735 3.225 0.71 ;
+      RECT 0.095 2.835 4.225 3.045 ;
+      RECT 0.135 0.4 0.375 1 ;
+      RECT 0.575 3.255 1.825 3.465 ;
+      RECT 0.575 3.675 1.345 3.885 ;
+      RECT 1.08 0.22 1.32 1 ;
+      RECT 2.015 1.995 6.145 2.205 ;
+      RECT 2.04 0.4 2.28 1 ;
+      RECT 2.495 1.575 4.705 1.785 ;
+      RECT 2.52 4.265 2.76 4.82 ;
+      RECT 2.975 3.675 4.225 3.885 ;
+      RECT 3 0.4 3.24 1 ;
+      RECT 3.455 2.415 5.185 2.625 ;
+      RECT 3.455 3.255 5.665 3.465 ;
+      RECT 3.465 4.265 3.705 4.64 ;
+      RECT 3.96 0.4 4.2 1 ;
+      RECT 3.975 4.265 4.215 4.64 ;
+      RECT 4.92 0.4 5.16 1 ;
+      RECT 4.92 4.265 5.16 4.82 ;
+      RECT 5.865 0.4 6.105 1 ;
     LAYER Metal2 ;
-      POLYGON 0.615 1.535 0.615 1.575 0.345 1.575 0.345 1.785 0.615 1.785 0.615 1.825 0.825 1.825 0.825 1.785 1.095 1.785 1.095 1.825 1.305 1.825 1.305 1.535 1.095 1.535 1.095 1.575 0.825 1.575 0.825 1.535 ;
-      RECT 0.615 3.085 0.825 4.345 ;
-      POLYGON 1.095 2.795 1.095 3.085 1.305 3.085 1.305 3.045 1.575 3.045 1.575 3.085 1.785 3.085 1.785 3.045 2.055 3.045 2.055 2.835 1.785 2.835 1.785 2.795 1.575 2.795 1.575 2.835 1.305 2.835 1.305 2.795 ;
-      POLYGON 1.575 3.635 1.575 3.675 1.305 3.675 1.305 3.885 1.575 3.885 1.575 3.925 1.785 3.925 1.785 3.885 2.055 3.885 2.055 3.925 2.265 3.925 2.265 3.635 2.055 3.635 2.055 3.675 1.785 3.675 1.785 3.635 ;
-      POLYGON 2.055 1.535 2.055 1.575 1.785 1.575 1.785 1.785 2.055 1.785 2.055 1.825 2.265 1.825 2.265 1.535 ;
-      POLYGON 2.535 2.795 2.535 2.835 2.265 2.835 2.265 3.045 2.535 3.045 2.535 3.085 2.745 3.085 2.745 2.795 ;
-      RECT 2.535 0.695 2.745 2.245 ;
-      RECT 2.535 3.635 2.745 4.765 ;
-      RECT 3.015 0.695 3.225 4.345 ;
+      RECT 0.14 0.4 0.34 3.085 ;
+      RECT 2.06 0.4 2.26 2.245 ;
+      RECT 3.02 0.4 3.22 3.42 ;
+      RECT 3.5 2.88 3.7 4.64 ;
+      RECT 3.98 0.4 4.18 3.085 ;
+      RECT 3.98 3.635 4.18 4.64 ;
+      RECT 4.94 0.4 5.14 2.665 ;
+      RECT 5.9 0.4 6.1 2.245 ;
   END
 END dcvs_xor2_x1
 

@@ -31,7 +31,7 @@ names is served).
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
 | cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff, diff2cmos, vref_bias, vref_trim (3-bit trimmable Vref); tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
 | layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router, z3 row ordering under rlimit. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; dcvs_xor2_x1_v2 is 8 columns (19.35 um2, under the kit's 19.96); `reports/cells.md`. Not yet: nand2 x1 and maj3 x1 at the kit's area (the two-row 5-column nand2 does not route), the 44-device register `tests/cases/engine_v2_msreg3.cdl` (does not route), z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
-| engine v2 in the library | `make cells`, `make fo4` | dcvs_nand2_x2 (9 columns, v1 11), dcvs_xor2_x1 (8 columns, 19.35 um2, v1 31.45), and real x2 at 2x the x1 W: dcvs_xor2_x2 (1.48/0.80), dcvs_maj3_x2 (2.00/0.60). dcvs_maj3_x1 stays v1 (same 17 columns, v2 1 % slower); dcvs_nand2_x1 stays v1 (v2: same 9 columns, 4.7 % faster, but its folded fingers fail the extraction device check and the fault tests are drawn for v1). Extracted (Magic C) FO4 at typ: 1.7 to 2.6 times the kit cells + inv_1 extracted the same way; each x2 driving 16 x1 inputs is 1.58 to 1.89 times faster than its x1, above the kit's nand2_2/nand2_1 1.49 (`reports/fo4.md`). x4 does not route in v2 yet |
+| engine v2 in the library | `make cells`, `make fo4` | dcvs_nand2_x2 (9 columns, v1 11), and real x2 at 2x the x1 W: dcvs_xor2_x2 (1.48/0.80), dcvs_maj3_x2 (2.00/0.60). Stay v1: dcvs_xor2_x1 (v2 is 8 columns, 19.35 um2, clean, but OpenROAD global_placement hangs on the block with it), dcvs_nand2_x1 (v2: same 9 columns, 4.7 % faster, but its folded fingers fail the extraction device check and the fault tests are drawn for v1), dcvs_maj3_x1 (same 17 columns, v2 1 % slower). Extracted (Magic C) FO4 at typ: 1.7 to 2.6 times the kit cells + inv_1 extracted the same way; each x2 driving 16 x1 inputs is faster than its x1 by more than the kit's nand2_2/nand2_1 ratio (`reports/fo4.md`). x4 does not route in v2 yet |
 | flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Schematic only (no layout yet): clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.39 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-145 ps at typ) and CLK-low leakage 53-190 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty `views/lib/imslice_ff_{typ,slow}.lib` from schematic netlists |
 | not yet built | | dsl_maj3 and DSL x2, a real maj3 x2, x4 drives, layouts of the flip-flops (mission step 4) and of the scan register (reports/unmet.md) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |

@@ -11,19 +11,19 @@ column by the free tracks and stops on z3's deterministic resource limit (`z3(re
 
 | cell | nMOS/pMOS | stack | greedy cols (wiring) | z3 cols (wiring) | solver | place s | route s | width um | area um2 | kit cells for Y and Y_N | kit area um2 | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cmos2diff | 3/1 | 0 | 8 (8) | 8 (4) | z3 | 0.06 | 0.02 | 3.84 | 19.35 | - | - | - |
-| dcvs_maj3_x1 | 8/2 | 3 | 18 (68) | 17 (43) | z3 | 2.40 | 0.27 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_maj3_x2 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 3.86 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_nand2_x1 | 4/2 | 2 | 9 (0) | 9 (14) | z3 | 0.26 | 0.01 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_nand2_x2 | 4/2 | 2 | 9 (0) | 9 (11) | z3 | 0.12 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_xor2_x1 | 6/2 | 2 | 13 (0) | 7 (18) | z3 | 0.16 | 0.01 | 3.84 | 19.35 | xor2_1 + xnor2_1 | 29.03 | 0.67 |
-| dcvs_xor2_x2 | 6/2 | 2 | 13 (0) | 13 (30) | z3 | 0.85 | 0.00 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
-| diff2cmos | 3/3 | 0 | 8 (8) | 8 (6) | z3 | 0.13 | 0.05 | 3.84 | 19.35 | - | - | - |
-| dsl_load | 2/2 | 0 | 6 (9) | 6 (7) | z3 | 0.06 | 0.11 | 3.36 | 16.93 | - | - | - |
-| dsl_nand2_x1 | 8/4 | 2 | 21 (72) | 21 (68) | z3(resource limit: best found) | 7.29 | 0.66 | 10.08 | 50.80 | nand2_1 + inv_1 | 12.70 | 4.00 |
-| dsl_xor2_x1 | 10/4 | 2 | 25 (98) | 25 (92) | z3(resource limit: best found) | 14.20 | 0.86 | 12.48 | 62.90 | xor2_1 + xnor2_1 | 29.03 | 2.17 |
-| vref_bias | 2/1 | 0 | 5 (2) | 5 (2) | z3 | 0.02 | 0.01 | 2.40 | 12.10 | - | - | - |
-| vref_trim | 14/14 | 0 | 28 (80) | 28 (80) | ortools (z3 budget hit) | 4.68 | 0.09 | 13.44 | 67.74 | - | - | - |
+| cmos2diff | 3/1 | 0 | 8 (8) | 8 (4) | z3 | 0.07 | 0.02 | 3.84 | 19.35 | - | - | - |
+| dcvs_maj3_x1 | 8/2 | 3 | 18 (68) | 17 (43) | z3 | 3.72 | 0.82 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_maj3_x2 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 5.47 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_nand2_x1 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.32 | 0.13 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_nand2_x2 | 4/2 | 2 | 9 (0) | 9 (11) | z3 | 0.15 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_xor2_x1 | 6/2 | 2 | 13 (32) | 13 (29) | z3 | 1.49 | 0.13 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
+| dcvs_xor2_x2 | 6/2 | 2 | 13 (0) | 13 (30) | z3 | 0.90 | 0.00 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
+| diff2cmos | 3/3 | 0 | 8 (8) | 8 (6) | z3 | 0.20 | 0.05 | 3.84 | 19.35 | - | - | - |
+| dsl_load | 2/2 | 0 | 6 (9) | 6 (7) | z3 | 0.10 | 0.12 | 3.36 | 16.93 | - | - | - |
+| dsl_nand2_x1 | 8/4 | 2 | 21 (72) | 21 (68) | z3(resource limit: best found) | 11.84 | 1.28 | 10.08 | 50.80 | nand2_1 + inv_1 | 12.70 | 4.00 |
+| dsl_xor2_x1 | 10/4 | 2 | 25 (98) | 25 (92) | z3(resource limit: best found) | 20.57 | 1.83 | 12.48 | 62.90 | xor2_1 + xnor2_1 | 29.03 | 2.17 |
+| vref_bias | 2/1 | 0 | 5 (2) | 5 (2) | z3 | 0.03 | 0.02 | 2.40 | 12.10 | - | - | - |
+| vref_trim | 14/14 | 0 | 28 (80) | 28 (80) | ortools (z3 budget hit) | 6.35 | 0.11 | 13.44 | 67.74 | - | - | - |
 
 Kit areas are LEF SIZE (3.78 um rows). Our cells are 5.04 um tall and take true and complement
 inputs, so a DCVS cell replaces both polarities of a function; the x1 cells are not smaller than the kit's.
