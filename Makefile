@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try fo4
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted fo4
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -34,9 +34,29 @@ build: setup ## compile the C++ generator (build/bin/imslice) and its unit tests
 	cmake -S . -B $(BUILD) -DZ3_ROOT=$$Z3_ROOT -DCMAKE_BUILD_TYPE=Release >/dev/null && \
 	cmake --build $(BUILD) -j $(JOBS)
 
-cells: build ## generate every cell's layout, CDL and PNG into build/cells (progress per cell)
+cells: build ## generate every cell's layout, CDL and PNG into build/cells (progress per cell), flip-flops into build/fflib
 	@if [ -f layout/build_cells.py ]; then $(PY) layout/build_cells.py --out $(BUILD)/cells; \
 	else echo "[cells] no cell generator yet"; fi
+	$(MAKE) --no-print-directory ff-cells
+
+# flip-flops whose description says `engine v2` (cells/seq), with the tap and end caps for their
+# wrappers and mirrored array, then their block LEF (views/lib/imslice_ff.lef)
+FF_LAYOUT := $(shell grep -l '^engine *v2' cells/seq/*.cell 2>/dev/null)
+ff-cells: build ## flip-flop layouts (cells/seq with `engine v2`) -> build/fflib, LEF -> build/fflib/imslice_ff.lef
+	$(PY) layout/build_cells.py --cells cells/seq --only $(basename $(notdir $(FF_LAYOUT))) --also cells/tap.cell cells/endcap_left.cell cells/endcap_right.cell --out $(BUILD)/fflib
+	$(PY) views/lef_ff.py --cells $(BUILD)/fflib --out $(BUILD)/fflib/imslice_ff.lef
+
+scanreg-layout: ff-cells ## 4-bit scan register from four sdff layouts (mirrored rows, Metal4/Metal5 chain and clock) -> build/scanreg, signed off
+	$(PY) demonstrators/scanreg_layout.py --signoff
+
+scanreg-extracted: scanreg-layout ## the laid-out scan register Magic-extracted, pattern and shortest period at typ/slow -> reports/scanreg_extracted.md
+	$(PY) -m demonstrators.scanreg_extracted --jobs $(JOBS)
+
+ff-extracted: ff-cells ## dff_r and sdff Magic-extracted: clk->Q, setup, hold at typ/slow beside the schematic and the kit -> reports/flipflops_extracted.md
+	$(PY) -m characterisation.ff_extracted --jobs $(JOBS)
+
+ff-signoff: ff-cells ## kit DRC, Magic DRC and kit LVS of every laid-out flip-flop (between taps) and their mirrored array
+	$(PY) layout/signoff_cells.py --out $(CURDIR)/$(BUILD)/fflib --jobs $(JOBS)
 
 build-views: cells ## LEF, Verilog and Liberty of every cell into build/views (views/lib holds the committed copy)
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out $(BUILD)/views --physical-data
@@ -109,8 +129,9 @@ tools: ## check the EDA tools the tests need (installs iverilog from Debian if m
 pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and klayout-pex; writes reports/extraction.md
 	$(PY) extraction/run_all.py --func --timing -j $(JOBS)
 
-block: cells ## OpenROAD block (every cell): place, route, STA typ/slow, merged-GDS DRC/LVS -> reports/block.md
-	$(PY) flow/block.py --report reports/block.md
+block: cells ## any netlist of library cells: make block [NETLIST=tests/cases/x.v TOP=x] -> reports/x.md (default: every cell, reports/block.md) (exit 0 only if every check passes)
+	$(PY) flow/block.py $(if $(NETLIST),--netlist $(NETLIST),--util 0.25 --rows 8) $(if $(TOP),--top $(TOP)) \
+	  --report reports/$(if $(NETLIST),$(basename $(notdir $(NETLIST))),block).md
 
 char: views-char ## characterise the library (Liberty typ/slow from extracted netlists) and the ten-stage NAND chains
 	$(PY) -m demonstrators.chains --jobs $(JOBS)
@@ -148,14 +169,35 @@ ff-char: build ## flip-flop Liberty (typ, slow) and Verilog from ngspice -> view
 	$(PY) -m views.liberty_ff --corner slow --out views/lib/imslice_ff_slow.lib
 	$(PY) -m views.verilog_ff --out views/lib/imslice_ff.v
 
-ff-layout-try: build ## try the layout engine on every flip-flop; the outcome (or exact failure) -> reports/flipflops_layout.md
-	$(PY) layout/try_flipflops.py
+ff-layout-try: ff-signoff ## flip-flop layouts signed off -> reports/flipflops_layout.md (columns, area, solver, verdicts)
+	$(PY) layout/ff_report.py
 
 scanreg: build ## 4-bit scan register (4 x sdff) beside 4 x sg13g2_sdfbbp_1: pattern and max shift frequency -> reports/scanreg.md
 	$(PY) -m demonstrators.scanreg --jobs $(JOBS)
 
 bench: build ## benchmarks (speed ratios side by side), written to reports/
 	@for b in bench/*.sh; do [ -f $$b ] && bash $$b; done; true
+
+# ---- clocked (precharged) DCVS cells and the 8-bit carry slice (issue 11; reports/clocked.md) ----
+clocked-cells: build ## build cells/clocked/*.cell (+ tap/fill/end caps) into build/clocked/cells
+	$(PY) layout/build_clocked.py
+
+clocked-signoff: ## kit DRC, Magic DRC, kit LVS of every clocked cell and their array
+	$(PY) layout/signoff_cells.py --out $(abspath $(BUILD))/clocked/cells --jobs 2
+
+clocked-char: ## clocked cells: maj3 sizing sweep, Magic-C Liberty data, charge sharing, keeper hold; views
+	$(PY) -m characterisation.clocked_run sizing --jobs 2
+	$(PY) -m characterisation.clocked_run char --jobs 2
+	$(PY) -m characterisation.clocked_run share --jobs 2
+	$(PY) -m characterisation.clocked_run hold --jobs 2
+	$(PY) -m views.clocked_views --out views/lib_clocked
+
+carry-slice: ## 8-bit clocked carry slices (ripple, 2-bit lookahead): OpenROAD block, sign-off, extraction, bench beside the kit-cell adder
+	$(PY) -m demonstrators.adder8 --carry ripple --block --report
+	$(PY) -m demonstrators.adder8 --carry lookahead --block --sources block cells --report
+
+clocked-report: ## reports/clocked.md from the committed data of clocked-char and carry-slice
+	$(PY) -m characterisation.clocked_run report
 
 clean: ## remove build outputs (keeps the venv)
 	rm -rf $(BUILD)

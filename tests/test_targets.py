@@ -80,12 +80,14 @@ def test_fault_report_number_moves_past_the_target(tmp_path):
     assert p.startswith("figure area.dcvs_nand2_x1: is listed as unmet but is met") and "12 <= 12.7" in p
 
 
-def test_fault_a_cell_that_appears_is_measured(tmp_path):
-    """A flip-flop cell file appears: its area figure stops being 'not measured' and must be read."""
+def test_fault_a_file_that_appears_is_measured(tmp_path):
+    """The file a figure waits for ('until') appears: the figure stops being 'not measured' and its source
+    must be read (here the extracted kit register's row, which the report does not have yet)."""
     root = _copy_root(tmp_path)
-    (root / "cells/dff_r.cell").write_text("name dff_r\n")
-    with pytest.raises(t.TargetError, match=r"figure ff.dff_r.area: reports/layout.md: no table with column "
-                                            r"'area um2' and a row \{'cell': 'dff_r'\}"):
+    assert t.problems(_figs(), root) == []                     # control: waiting, rightly listed
+    (root / "reports/scanreg_kit_extracted.md").write_text("# kit register, extracted\n")
+    with pytest.raises(t.TargetError, match=r"figure scanreg.fmax.typ: reports/scanreg_extracted.md: no table with "
+                                            r"column 'max shift frequency \(GHz\)' and a row"):
         t.problems(_figs(), root)
 
 
@@ -137,12 +139,16 @@ def test_release_goes_ahead_on_an_empty_list(tmp_path):
 
 
 def test_fault_a_missing_row_appears(tmp_path):
-    """A DSL row lands in the extracted chain report: the 'not yet in the report' figure is met, and the
-    list is untrue until it comes off."""
+    """A figure that waits for a row (has_row): while the row is missing the figure is rightly listed; a
+    planted row makes it met, and the list is untrue until it comes off."""
+    fig = {"id": "probe.dsl_row", "issue": 14, "description": "a DSL row in the extracted chain table",
+           "unit": "rows", "compare": "==", "target": 1, "report": "reports/chains_extracted.md", "unmet": True,
+           "measured": {"has_row": {"table": "reports/chains_extracted.md", "row": {"corner": "typ", "style": "dsl"}}}}
     root = _copy_root(tmp_path)
+    assert t.problems(_figs() + [fig], root) == []          # control: row missing, figure listed
     md = root / "reports/chains_extracted.md"
     txt = md.read_text()
     row = next(l for l in txt.splitlines() if l.startswith("| typ | dcvs |"))
     md.write_text(txt.replace(row, row + "\n" + row.replace("| typ | dcvs |", "| typ | dsl |", 1), 1))
-    (p,) = t.problems(_figs(), root)
-    assert p.startswith("figure chain.dsl.extracted: is listed as unmet but is met"), p
+    (p,) = t.problems(_figs() + [fig], root)
+    assert p.startswith("figure probe.dsl_row: is listed as unmet but is met"), p

@@ -3,15 +3,17 @@
 // and vref_bias driving the Vref net of the DSL cells (Metal3 track 6 stripes join every VREF pin), with
 // vref_trim (trim bits from the ports) on the same net: a structural test that places and routes every
 // cell; a real block has one bias cell per VREF net.
+// g -> cmos2dcvs -> dcvs_buf_x2 -> dcvs_buf_x4 -> gb / gb_n (the DCVS input cell and buffers).
 // Written by hand for the OpenROAD block flow (flow/); every logic cell of the library is used.
 // Every differential pair is wired true to true: net x drives/feeds pin X, net x_n pin X_N.
 // Nand tree over the propagate pairs: pa01 = !(p0&p1), pa03 = !(pa01&pa23) = p0p1|p2p3, prop = !(pa03&pa47).
-module block_mixed (a, a_n, b, b_n, cin, cin_n, en, trim, s, s_n, cout, cout_n, prop, prop_n, flag);
+module block_mixed (a, a_n, b, b_n, cin, cin_n, en, g, trim, s, s_n, cout, cout_n, prop, prop_n, flag, gb, gb_n);
   input  [7:0] a, a_n, b, b_n;
-  input  cin, cin_n, en;
+  input  cin, cin_n, en, g;
   input  [2:0] trim;
   output [7:0] s, s_n;
-  output cout, cout_n, prop, prop_n, flag;
+  output cout, cout_n, prop, prop_n, flag, gb, gb_n;
+  wire g1, g1_n, g2, g2_n;
   wire en_d, en_d_n, dn, dn_n, dx, dx_n, dl, dl_n;
   wire [7:1] c, c_n;
   wire [7:0] p, p_n;
@@ -54,4 +56,7 @@ module block_mixed (a, a_n, b, b_n, cin, cin_n, en, trim, s, s_n, cout, cout_n, 
   diff2cmos u_d2c (.A(dl), .A_N(dl_n), .Y(flag));
   vref_bias u_vb ();
   vref_trim u_vt (.T0(trim[0]), .T1(trim[1]), .T2(trim[2]));
+  cmos2dcvs u_c2v (.A(g), .Y(g1), .Y_N(g1_n));
+  dcvs_buf_x2 u_b2 (.A(g1), .A_N(g1_n), .Y(g2), .Y_N(g2_n));
+  dcvs_buf_x4 u_b4 (.A(g2), .A_N(g2_n), .Y(gb), .Y_N(gb_n));
 endmodule

@@ -2,6 +2,76 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO cmos2dcvs
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cmos2dcvs 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.2262 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.74 0.82 2.46 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4002 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.74 1.3 2.46 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.2262 ;
+    ANTENNADIFFAREA 0.4002 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 1.32 1.78 2.04 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.4 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.575 1.825 1.785 ;
+      RECT 0.095 1.995 0.865 2.205 ;
+      RECT 0.135 0.4 0.375 1 ;
+      RECT 0.135 3.7 0.375 4.64 ;
+      RECT 1.055 1.995 2.305 2.205 ;
+      RECT 1.08 0.22 1.32 1 ;
+      RECT 1.08 3.7 1.32 4.82 ;
+      RECT 2.025 0.4 2.265 1 ;
+      RECT 2.025 3.7 2.265 4.64 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 2.06 0.4 2.26 4.64 ;
+  END
+END cmos2dcvs
+
 MACRO cmos2diff
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -12,6 +82,7 @@ MACRO cmos2diff
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.169 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.32 2.26 2.04 ;
@@ -20,6 +91,7 @@ MACRO cmos2diff
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.74 0.82 2.46 ;
@@ -28,6 +100,7 @@ MACRO cmos2diff
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 0.9 1.3 1.62 ;
@@ -71,6 +144,174 @@ MACRO cmos2diff
   END
 END cmos2diff
 
+MACRO dcvs_buf_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvs_buf_x2 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.74 0.82 2.46 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.32 1.3 2.04 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.0754 ;
+    ANTENNADIFFAREA 0.3634 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 2.58 1.78 3.3 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.0754 ;
+    ANTENNADIFFAREA 0.3634 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 2.16 2.26 2.88 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.4 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 2.835 1.825 3.045 ;
+      RECT 0.135 0.4 0.375 1.34 ;
+      RECT 0.135 4.265 0.375 4.64 ;
+      RECT 0.575 1.575 1.345 1.785 ;
+      RECT 0.575 1.995 1.825 2.205 ;
+      RECT 0.575 2.415 2.305 2.625 ;
+      RECT 1.08 0.22 1.32 1.34 ;
+      RECT 1.08 4.265 1.32 4.82 ;
+      RECT 2.025 0.4 2.265 1.34 ;
+      RECT 2.025 4.265 2.265 4.64 ;
+    LAYER Metal2 ;
+      RECT 0.14 0.4 0.34 4.64 ;
+      RECT 2.06 0.4 2.26 2.16 ;
+      RECT 2.06 2.88 2.26 4.64 ;
+  END
+END dcvs_buf_x2
+
+MACRO dcvs_buf_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvs_buf_x4 0 0 ;
+  SIZE 4.32 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE imslice_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.58 1.32 1.78 2.04 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 1.32 2.26 2.04 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1508 ;
+    ANTENNADIFFAREA 0.7268 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 2.58 0.82 3.3 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1508 ;
+    ANTENNADIFFAREA 0.7268 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 2.16 1.3 2.88 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 4.32 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.135 0.22 0.375 1.34 ;
+      RECT 0.135 4.265 0.375 4.82 ;
+      RECT 0.575 1.575 1.825 1.785 ;
+      RECT 0.575 2.835 3.265 3.045 ;
+      RECT 1.055 2.415 3.745 2.625 ;
+      RECT 1.08 0.4 1.32 1.34 ;
+      RECT 1.08 4.265 1.32 4.64 ;
+      RECT 2.015 1.575 3.745 1.785 ;
+      RECT 2.04 0.22 2.28 1.34 ;
+      RECT 2.04 4.265 2.28 4.82 ;
+      RECT 3 0.4 3.24 1.34 ;
+      RECT 3 4.265 3.24 4.64 ;
+      RECT 3.945 0.22 4.185 1.34 ;
+      RECT 3.945 4.265 4.185 4.82 ;
+    LAYER Metal2 ;
+      RECT 1.1 0.4 1.3 2.16 ;
+      RECT 1.1 2.88 1.3 4.64 ;
+      RECT 3.02 0.4 3.22 4.64 ;
+  END
+END dcvs_buf_x4
+
 MACRO dcvs_maj3_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -81,6 +322,7 @@ MACRO dcvs_maj3_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -89,6 +331,7 @@ MACRO dcvs_maj3_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 2.16 2.26 2.88 ;
@@ -97,6 +340,7 @@ MACRO dcvs_maj3_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.74 4.66 2.46 ;
@@ -105,6 +349,7 @@ MACRO dcvs_maj3_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -113,6 +358,7 @@ MACRO dcvs_maj3_x1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 6.38 3 6.58 3.72 ;
@@ -121,6 +367,7 @@ MACRO dcvs_maj3_x1
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 6.86 1.32 7.06 2.04 ;
@@ -129,6 +376,8 @@ MACRO dcvs_maj3_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3.42 0.82 4.14 ;
@@ -137,6 +386,8 @@ MACRO dcvs_maj3_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3 1.3 3.72 ;
@@ -210,6 +461,7 @@ MACRO dcvs_maj3_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 2.535 2.375 2.745 3.085 ;
@@ -218,6 +470,7 @@ MACRO dcvs_maj3_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 3.015 2.375 3.225 3.085 ;
@@ -226,6 +479,7 @@ MACRO dcvs_maj3_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 3.975 2.375 4.185 3.085 ;
@@ -234,6 +488,7 @@ MACRO dcvs_maj3_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 4.455 3.215 4.665 3.925 ;
@@ -242,6 +497,7 @@ MACRO dcvs_maj3_x2
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 7.335 1.955 7.545 2.665 ;
@@ -250,6 +506,7 @@ MACRO dcvs_maj3_x2
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 7.815 2.375 8.025 3.085 ;
@@ -258,6 +515,8 @@ MACRO dcvs_maj3_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0416 ;
+    ANTENNADIFFAREA 0.5566 ;
     PORT
       LAYER Metal2 ;
         RECT 2.055 3.215 2.265 3.925 ;
@@ -266,6 +525,8 @@ MACRO dcvs_maj3_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0416 ;
+    ANTENNADIFFAREA 0.5566 ;
     PORT
       LAYER Metal2 ;
         RECT 2.535 4.055 2.745 4.765 ;
@@ -333,6 +594,7 @@ MACRO dcvs_nand2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 1.32 3.7 2.04 ;
@@ -341,6 +603,7 @@ MACRO dcvs_nand2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 3.98 3 4.18 3.72 ;
@@ -349,6 +612,7 @@ MACRO dcvs_nand2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.32 0.82 2.04 ;
@@ -357,6 +621,7 @@ MACRO dcvs_nand2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -365,6 +630,8 @@ MACRO dcvs_nand2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.2622 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 2.16 2.74 2.88 ;
@@ -373,6 +640,8 @@ MACRO dcvs_nand2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 2.58 3.22 3.3 ;
@@ -434,6 +703,7 @@ MACRO dcvs_nand2_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 1.095 1.535 1.305 2.245 ;
@@ -442,6 +712,7 @@ MACRO dcvs_nand2_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 1.575 1.115 1.785 1.825 ;
@@ -450,6 +721,7 @@ MACRO dcvs_nand2_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 3.015 1.535 3.225 2.245 ;
@@ -458,6 +730,7 @@ MACRO dcvs_nand2_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.195 ;
     PORT
       LAYER Metal2 ;
         RECT 3.495 1.955 3.705 2.665 ;
@@ -466,6 +739,8 @@ MACRO dcvs_nand2_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.104 ;
+    ANTENNADIFFAREA 0.529 ;
     PORT
       LAYER Metal2 ;
         RECT 1.095 2.795 1.305 3.505 ;
@@ -474,6 +749,8 @@ MACRO dcvs_nand2_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.104 ;
+    ANTENNADIFFAREA 0.874 ;
     PORT
       LAYER Metal2 ;
         RECT 1.575 3.635 1.785 4.345 ;
@@ -528,6 +805,7 @@ MACRO dcvs_xor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1924 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 1.32 4.66 2.04 ;
@@ -536,6 +814,7 @@ MACRO dcvs_xor2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1924 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 3 5.14 3.72 ;
@@ -544,6 +823,7 @@ MACRO dcvs_xor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3 0.82 3.72 ;
@@ -552,6 +832,7 @@ MACRO dcvs_xor2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -560,6 +841,8 @@ MACRO dcvs_xor2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 3.42 3.22 4.14 ;
@@ -568,6 +851,8 @@ MACRO dcvs_xor2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.052 ;
+    ANTENNADIFFAREA 0.4324 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 2.16 3.7 2.88 ;
@@ -634,6 +919,7 @@ MACRO dcvs_xor2_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 2.055 2.375 2.265 3.085 ;
@@ -642,6 +928,7 @@ MACRO dcvs_xor2_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.273 ;
     PORT
       LAYER Metal2 ;
         RECT 2.535 1.535 2.745 2.245 ;
@@ -650,6 +937,7 @@ MACRO dcvs_xor2_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 4.935 1.535 5.145 2.245 ;
@@ -658,6 +946,7 @@ MACRO dcvs_xor2_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1365 ;
     PORT
       LAYER Metal2 ;
         RECT 5.415 1.955 5.625 2.665 ;
@@ -666,6 +955,8 @@ MACRO dcvs_xor2_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0741 ;
+    ANTENNADIFFAREA 0.6141 ;
     PORT
       LAYER Metal2 ;
         RECT 1.575 2.795 1.785 3.505 ;
@@ -674,6 +965,8 @@ MACRO dcvs_xor2_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0741 ;
+    ANTENNADIFFAREA 0.6141 ;
     PORT
       LAYER Metal2 ;
         RECT 2.055 3.635 2.265 4.345 ;
@@ -732,6 +1025,7 @@ MACRO diff2cmos
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.065 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -740,6 +1034,7 @@ MACRO diff2cmos
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.065 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 0.9 1.78 1.62 ;
@@ -748,6 +1043,7 @@ MACRO diff2cmos
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 0.9 0.82 1.62 ;
@@ -805,6 +1101,8 @@ MACRO dsl_load
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -813,6 +1111,8 @@ MACRO dsl_load
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 0.9 1.78 1.62 ;
@@ -821,6 +1121,7 @@ MACRO dsl_load
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.32 2.26 2.04 ;
@@ -829,6 +1130,7 @@ MACRO dsl_load
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.184 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 0.9 2.74 1.62 ;
@@ -897,6 +1199,8 @@ MACRO dsl_nand2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 2.58 5.62 3.3 ;
@@ -905,6 +1209,8 @@ MACRO dsl_nand2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 5.9 3.42 6.1 4.14 ;
@@ -913,6 +1219,8 @@ MACRO dsl_nand2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 9.26 0.9 9.46 1.62 ;
@@ -921,6 +1229,8 @@ MACRO dsl_nand2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 9.74 2.58 9.94 3.3 ;
@@ -929,6 +1239,7 @@ MACRO dsl_nand2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 0.9 0.82 1.62 ;
@@ -937,6 +1248,7 @@ MACRO dsl_nand2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.74 1.3 2.46 ;
@@ -1036,6 +1348,8 @@ MACRO dsl_xor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 7.82 0.9 8.02 1.62 ;
@@ -1044,6 +1358,8 @@ MACRO dsl_xor2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 8.3 0.9 8.5 1.62 ;
@@ -1052,6 +1368,8 @@ MACRO dsl_xor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 11.18 3 11.38 3.72 ;
@@ -1060,6 +1378,8 @@ MACRO dsl_xor2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.039 ;
+    ANTENNADIFFAREA 0.115 ;
     PORT
       LAYER Metal2 ;
         RECT 11.66 3.42 11.86 4.14 ;
@@ -1068,6 +1388,7 @@ MACRO dsl_xor2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3.42 1.3 4.14 ;
@@ -1076,6 +1397,7 @@ MACRO dsl_xor2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.23 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 2.58 1.78 3.3 ;
@@ -1399,6 +1721,7 @@ MACRO vref_trim
   PIN T0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.117 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 3 1.3 3.72 ;
@@ -1407,6 +1730,7 @@ MACRO vref_trim
   PIN T1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.234 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 3 2.26 3.72 ;
@@ -1415,6 +1739,7 @@ MACRO vref_trim
   PIN T2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.468 ;
     PORT
       LAYER Metal2 ;
         RECT 5.9 3.42 6.1 4.14 ;
