@@ -568,12 +568,47 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
   for (auto& f : fx) if (f.layer == M1 || f.layer == POLY) ++nfixed;
   (void)nfixed;
   for (auto& d : drawn) cell.rects.push_back({lname[d.L], d.b.x1, d.b.y1, d.b.x2, d.b.y2, d.L == M1 ? "wire:" + nets[d.net] : ""});
+  // Pins: the routed Metal2 edge, then stretched track by track along its column while Mn.b holds
+  // to every other Metal2 shape (a same-net shape may be met, not nearly met) and Mn.b/2 to the
+  // cell's top and bottom edge (mirrored rows abut there). A pin then spans several 0.42 tracks:
+  // the block router (OpenROAD) gets Via2 access on more than two tracks and pins on adjacent
+  // columns need not share one, which is what stalled its pin access and repair on engine v2 cells.
+  std::vector<NR> pinbox;
   for (size_t k = 0; k < P.pins.size() && k < S.pin_edge.size(); ++k) {
     auto& g = geo[S.pin_edge[k]];
-    long x = X(g.v % C), y1 = Y((g.v / C) % K), y2 = Y((g.w / C) % K);
-    std::string pn = nets[P.pins[k].net];
-    cell.rects.push_back({"Metal2.pin", x - r.m2h, y1 - r.m2end, x + r.m2h, y2 + r.m2end});
-    cell.labels.push_back({"Metal2.text", x, (y1 + y2) / 2, pn});
+    long x = X(g.v % C);
+    int k1 = (int)((g.v / C) % K), k2 = (int)((g.w / C) % K);
+    if (k1 > k2) std::swap(k1, k2);
+    pinbox.push_back({M2, {x - r.m2h, Y(k1) - r.m2end, x + r.m2h, Y(k2) + r.m2end}, P.pins[k].net});
+  }
+  long edge_lo = (r.m2b + 1) / 2, edge_hi = r.H - (r.m2b + 1) / 2;
+  auto free_for = [&](size_t k, const Box& b) {
+    if (b.y1 < edge_lo || b.y2 > edge_hi) return false;
+    auto ok = [&](const Box& o, int onet) {
+      long d = dist(b, o);
+      return onet == pinbox[k].net ? (d == 0 || d >= r.m2b) : d >= r.m2b;
+    };
+    for (auto& d : drawn) if (d.L == M2 && !ok(d.b, d.net)) return false;
+    for (size_t j = 0; j < pinbox.size(); ++j) if (j != k && !ok(pinbox[j].b, pinbox[j].net)) return false;
+    return true;
+  };
+  for (bool grew = true; grew;) {  // one track per pin and round, so that no pin takes a shared gap first
+    grew = false;
+    for (size_t k = 0; k < pinbox.size(); ++k) {
+      Box up = pinbox[k].b, dn = pinbox[k].b;
+      up.y2 += r.trk;
+      dn.y1 -= r.trk;
+      if (free_for(k, up)) { pinbox[k].b = up; grew = true; }
+      if (free_for(k, dn)) { pinbox[k].b = dn; grew = true; }
+    }
+  }
+  for (size_t k = 0; k < pinbox.size(); ++k) {
+    const Box& b = pinbox[k].b;
+    auto& g = geo[S.pin_edge[k]];
+    long y1 = Y((g.v / C) % K), y2 = Y((g.w / C) % K);
+    cell.rects.push_back({"Metal2", b.x1, b.y1, b.x2, b.y2});
+    cell.rects.push_back({"Metal2.pin", b.x1, b.y1, b.x2, b.y2});
+    cell.labels.push_back({"Metal2.text", b.x1 + r.m2h, (y1 + y2) / 2, nets[P.pins[k].net]});
   }
   // boundary, rails, wells (as every logic cell)
   cell.rects.push_back({"prBoundary", 0, 0, W, r.H});

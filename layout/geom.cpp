@@ -113,6 +113,37 @@ static void common(Cell& c, const Dims& d, bool psd_full) {
   if (psd_full) c.rects.push_back({"pSD", 0, d.psd_y, W, d.height});
 }
 
+// A pin stub centred on the Vref track has its only Via2 access under the block's Vref stripe
+// (Metal3, that track, every row): OpenROAD then escapes off the grid 0.20 um from the stripe and
+// cannot repair it. Such a stub grows by one track, up or else down, where Mn.b holds to every
+// other Metal2 shape (those touching the stub are its own net's) and Mn.b/2 to the cell edge.
+static void off_vref_track(Cell& c, const Dims& d) {
+  long vy = nm(slice_num("track.pitch.y")) * std::lround(slice_num("vref.track"));
+  long sp = nm(rule("Mn.b"));
+  auto gap = [](const Rect& a, const Rect& b) {
+    long dx = std::max({0L, b.x1 - a.x2, a.x1 - b.x2}), dy = std::max({0L, b.y1 - a.y2, a.y1 - b.y2});
+    return std::sqrt((double)dx * dx + (double)dy * dy);
+  };
+  for (auto& pin : c.rects) {
+    if (pin.layer != "Metal2.pin" || (pin.y1 + pin.y2) / 2 != vy) continue;
+    Rect stub = pin;
+    for (long step : {(long)d.trk, -(long)d.trk}) {
+      Rect g = stub;
+      (step > 0 ? g.y2 : g.y1) += step;
+      if (g.y1 < (sp + 1) / 2 || g.y2 > d.height - (sp + 1) / 2) continue;
+      bool ok = true;
+      for (auto& o : c.rects)
+        if (o.layer == "Metal2" && !(o.x1 == stub.x1 && o.y1 == stub.y1 && o.x2 == stub.x2 && o.y2 == stub.y2) &&
+            gap(o, stub) > 0 && gap(o, g) < sp) ok = false;
+      if (!ok) continue;
+      for (auto& o : c.rects)
+        if ((o.layer == "Metal2" || o.layer == "Metal2.pin") && o.x1 == stub.x1 && o.y1 == stub.y1 && o.x2 == stub.x2 && o.y2 == stub.y2)
+          o.y1 = g.y1, o.y2 = g.y2;
+      break;
+    }
+  }
+}
+
 Cell dcvs_cell(const netlist::Netlist& n, const place::Placement& p, const route::Routing& r, int wn, int wp) {
   Dims d = dims();
   Cell c;
@@ -189,6 +220,7 @@ Cell dcvs_cell(const netlist::Netlist& n, const place::Placement& p, const route
       c.labels.push_back({"Metal2.text", x, ty, net});
     }
   }
+  off_vref_track(c, d);
   return c;
 }
 
