@@ -568,11 +568,13 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
   for (auto& f : fx) if (f.layer == M1 || f.layer == POLY) ++nfixed;
   (void)nfixed;
   for (auto& d : drawn) cell.rects.push_back({lname[d.L], d.b.x1, d.b.y1, d.b.x2, d.b.y2, d.L == M1 ? "wire:" + nets[d.net] : ""});
-  // Pins: the routed Metal2 edge, then stretched track by track along its column while Mn.b holds
+  // Pins: the routed Metal2 edge (two tracks), stretched along its column one track at a time
+  // until it holds a Via2 landing on two Metal3 tracks that are not the Vref track, where Mn.b holds
   // to every other Metal2 shape (a same-net shape may be met, not nearly met) and Mn.b/2 to the
-  // cell's top and bottom edge (mirrored rows abut there). A pin then spans several 0.42 tracks:
-  // the block router (OpenROAD) gets Via2 access on more than two tracks and pins on adjacent
-  // columns need not share one, which is what stalled its pin access and repair on engine v2 cells.
+  // cell's top and bottom edge (mirrored rows abut there). A pin with one track beside the Vref
+  // track left OpenROAD one landing under the Vref stripe and one shared with its complement on the
+  // next column (Via2 pads 0.19 apart): its detailed router stalled on such cells. Pins grow no
+  // further than that: longer pins beside the complement's add coupling (FO4 +8 % on maj3_x1).
   std::vector<NR> pinbox;
   for (size_t k = 0; k < P.pins.size() && k < S.pin_edge.size(); ++k) {
     auto& g = geo[S.pin_edge[k]];
@@ -582,6 +584,13 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
     pinbox.push_back({M2, {x - r.m2h, Y(k1) - r.m2end, x + r.m2h, Y(k2) + r.m2end}, P.pins[k].net});
   }
   long edge_lo = (r.m2b + 1) / 2, edge_hi = r.H - (r.m2b + 1) / 2;
+  int vref_k = (int)std::lround(slice_num("vref.track"));
+  auto landings = [&](const Box& b) {
+    int n = 0;
+    for (int k = 1; k + 1 < K; ++k)
+      if (k != vref_k && Y(k) - r.m2end >= b.y1 && Y(k) + r.m2end <= b.y2) ++n;
+    return n;
+  };
   auto free_for = [&](size_t k, const Box& b) {
     if (b.y1 < edge_lo || b.y2 > edge_hi) return false;
     auto ok = [&](const Box& o, int onet) {
@@ -592,14 +601,28 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
     for (size_t j = 0; j < pinbox.size(); ++j) if (j != k && !ok(pinbox[j].b, pinbox[j].net)) return false;
     return true;
   };
+  auto beside = [&](size_t k, const Box& b) {  // other nets' Metal2 run length along b, one column either side
+    long run = 0;
+    Box w{b.x1 - r.col, b.y1, b.x2 + r.col, b.y2};
+    auto add = [&](const Box& o, int onet) {
+      if (onet != pinbox[k].net && overlap(w, o)) run += std::min(w.y2, o.y2) - std::max(w.y1, o.y1);
+    };
+    for (auto& d : drawn) if (d.L == M2) add(d.b, d.net);
+    for (size_t j = 0; j < pinbox.size(); ++j) if (j != k) add(pinbox[j].b, pinbox[j].net);
+    return run;
+  };
   for (bool grew = true; grew;) {  // one track per pin and round, so that no pin takes a shared gap first
     grew = false;
     for (size_t k = 0; k < pinbox.size(); ++k) {
+      if (landings(pinbox[k].b) >= 2) continue;
       Box up = pinbox[k].b, dn = pinbox[k].b;
       up.y2 += r.trk;
       dn.y1 -= r.trk;
-      if (free_for(k, up)) { pinbox[k].b = up; grew = true; }
-      if (free_for(k, dn)) { pinbox[k].b = dn; grew = true; }
+      bool u = free_for(k, up) && landings(up) > landings(pinbox[k].b);
+      bool d = free_for(k, dn) && landings(dn) > landings(pinbox[k].b);
+      if (u && d && beside(k, dn) < beside(k, up)) u = false;  // the side with less other-net metal alongside
+      if (u) { pinbox[k].b = up; grew = true; }
+      else if (d) { pinbox[k].b = dn; grew = true; }
     }
   }
   for (size_t k = 0; k < pinbox.size(); ++k) {
