@@ -6,12 +6,12 @@ Written by `make fo4` (characterisation/fo4_extracted.py). Every netlist is Magi
 
 | cell | corner | library engine | v1 ps | v2 ps | v2 / v1 | library ps | kit cells | kit ps | library / kit |
 |---|---|---|---|---|---|---|---|---|---|
-| dcvs_nand2_x1 | typ | v1 | 424 | 408.7 | 0.964 | 424 | sg13g2_nand2_1 + inv_1 | 163.1 | 2.6 |
-| dcvs_xor2_x1 | typ | v2 | 518.5 | 536.3 | 1.034 | 536.3 | sg13g2_xor2_1 + inv_1 | 299.8 | 1.79 |
-| dcvs_maj3_x1 | typ | v2 | 571.6 | 716.5 | 1.253 | 716.5 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 271.6 | 2.64 |
-| dcvs_nand2_x1 | slow | v1 | 706.9 | 696.9 | 0.986 | 706.9 | sg13g2_nand2_1 + inv_1 | 258.8 | 2.73 |
-| dcvs_xor2_x1 | slow | v2 | 832.8 | 859.9 | 1.033 | 859.9 | sg13g2_xor2_1 + inv_1 | 473.4 | 1.82 |
-| dcvs_maj3_x1 | slow | v2 | 861.7 | fail | fail | fail | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 433 | fail |
+| dcvs_nand2_x1 | typ | v1 | 424 | 404.1 | 0.953 | 424 | sg13g2_nand2_1 + inv_1 | 163.1 | 2.6 |
+| dcvs_xor2_x1 | typ | v2 | 518.5 | 522.2 | 1.007 | 522.2 | sg13g2_xor2_1 + inv_1 | 299.8 | 1.74 |
+| dcvs_maj3_x1 | typ | v2 | 571.6 | 595.2 | 1.041 | 595.2 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 271.6 | 2.19 |
+| dcvs_nand2_x1 | slow | v1 | 706.9 | 689.1 | 0.975 | 706.9 | sg13g2_nand2_1 + inv_1 | 258.8 | 2.73 |
+| dcvs_xor2_x1 | slow | v2 | 832.8 | 838.9 | 1.007 | 838.9 | sg13g2_xor2_1 + inv_1 | 473.4 | 1.77 |
+| dcvs_maj3_x1 | slow | v2 | 861.7 | 883.7 | 1.026 | 883.7 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 433 | 2.04 |
 
 ## Drive: x2 and x1 each driving 16 x1 inputs
 
@@ -19,9 +19,9 @@ Target (issue 9): x1 delay / x2 delay at least the kit's sg13g2_nand2_1 / sg13g2
 
 | cell | corner | engine | x1 ps | x2 ps | x1 / x2 | kit nand2_1 ps | kit nand2_2 ps | kit ratio | met |
 |---|---|---|---|---|---|---|---|---|---|
-| dcvs_nand2_x2 | typ | v2 | 734.6 | 412 | 1.783 | 320 | 214 | 1.495 | yes |
-| dcvs_xor2_x2 | typ | v2 | 1098.8 | 610.7 | 1.799 | 320 | 214 | 1.495 | yes |
-| dcvs_maj3_x2 | typ | v2 | 1271.8 | 719.7 | 1.767 | 320 | 214 | 1.495 | yes |
-| dcvs_nand2_x2 | slow | v2 | 1210.3 | 660.3 | 1.833 | 500.9 | 336.6 | 1.488 | yes |
-| dcvs_xor2_x2 | slow | v2 | 1785.8 | 966 | 1.849 | 500.9 | 336.6 | 1.488 | yes |
-| dcvs_maj3_x2 | slow | v2 | 1998.3 | 1142.6 | 1.749 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_nand2_x2 | typ | v2 | 734.6 | 404.6 | 1.816 | 320 | 214 | 1.495 | yes |
+| dcvs_xor2_x2 | typ | v2 | 1070.4 | 586.9 | 1.824 | 320 | 214 | 1.495 | yes |
+| dcvs_maj3_x2 | typ | v2 | 1038.2 | 641.2 | 1.619 | 320 | 214 | 1.495 | yes |
+| dcvs_nand2_x2 | slow | v2 | 1210.3 | 648 | 1.868 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_xor2_x2 | slow | v2 | 1739.9 | 927.7 | 1.875 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_maj3_x2 | slow | v2 | 1667.9 | 1013.2 | 1.646 | 500.9 | 336.6 | 1.488 | yes |
