@@ -251,19 +251,18 @@ def params_tcl(a, v, out, core_w, core_h, margin, fault, stop_pg=False):
     return P
 
 
-def run(cmd, logfile, env=None, timeout=900):
+def run(cmd, logfile, env=None):
+    """No wall-clock guard: OpenROAD is bounded by its own iteration limits (global_placement's,
+    detailed_route -droute_end_iter in flow/block.tcl). The old guard was read only between output
+    lines, so it never fired on the router's silent stubborn-tile iterations anyway."""
     e = dict(os.environ, **(env or {}))
     with open(logfile, "w") as fh:
         p = subprocess.Popen([str(c) for c in cmd], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                              text=True, env=e, stdin=subprocess.DEVNULL)
-        t_end = time.time() + timeout
         for line in p.stdout:
             fh.write(line)
             if line.startswith("[block") or line.startswith("PGCHECK") or line.startswith("ROUTE_DRC"):
                 print("    " + line.rstrip(), flush=True)
-            if time.time() > t_end:
-                p.kill()
-                raise FlowError(f"{cmd[0]}: timeout, see {logfile}")
         rc = p.wait()
     return rc, Path(logfile).read_text(errors="replace")
 
