@@ -11,21 +11,22 @@ column by the free tracks and stops on z3's deterministic resource limit (`z3(re
 
 | cell | nMOS/pMOS | stack | greedy cols (wiring) | z3 cols (wiring) | solver | place s | route s | width um | area um2 | kit cells for Y and Y_N | kit area um2 | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cmos2dcvs | 2/2 | 0 | 5 (3) | 5 (3) | z3 | 0.05 | 0.03 | 2.40 | 12.10 | - | - | - |
-| cmos2diff | 3/1 | 0 | 8 (8) | 8 (4) | z3 | 0.05 | 0.02 | 3.84 | 19.35 | - | - | - |
+| cmos2dcvs | 2/2 | 0 | 5 (3) | 5 (3) | z3 | 0.04 | 0.02 | 2.40 | 12.10 | - | - | - |
+| cmos2diff | 3/1 | 0 | 8 (8) | 8 (4) | z3 | 0.09 | 0.03 | 3.84 | 19.35 | - | - | - |
 | dcvs_buf_x2 | 2/2 | 0 | 5 (6) | 5 (6) | z3 | 0.04 | 0.03 | 2.40 | 12.10 | - | - | - |
-| dcvs_buf_x4 | 4/4 | 0 | 9 (22) | 9 (14) | z3 | 0.23 | 0.03 | 4.32 | 21.77 | - | - | - |
-| dcvs_maj3_x1 | 8/2 | 3 | 18 (68) | 17 (43) | z3 | 2.97 | 0.45 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_maj3_x2 | 8/2 | 3 | 18 (68) | 17 (43) | z3 | 2.96 | 0.48 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_nand2_x1 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.21 | 0.14 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_nand2_x2 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.19 | 0.23 | 5.28 | 26.61 | nand2_1 + inv_1 | 12.70 | 2.10 |
-| dcvs_xor2_x1 | 6/2 | 2 | 13 (32) | 13 (29) | z3 | 1.06 | 0.12 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
-| dcvs_xor2_x2 | 6/2 | 2 | 13 (32) | 13 (29) | z3 | 1.17 | 0.17 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
-| diff2cmos | 3/3 | 0 | 8 (8) | 8 (6) | z3 | 0.17 | 0.05 | 3.84 | 19.35 | - | - | - |
-| dsl_load | 2/2 | 0 | 6 (9) | 6 (7) | z3 | 0.08 | 0.13 | 3.36 | 16.93 | - | - | - |
-| dsl_nand2_x1 | 8/4 | 2 | 21 (72) | 21 (68) | z3(resource limit: best found) | 9.06 | 1.07 | 10.08 | 50.80 | nand2_1 + inv_1 | 12.70 | 4.00 |
-| dsl_xor2_x1 | 10/4 | 2 | 25 (98) | 25 (92) | z3(resource limit: best found) | 16.89 | 1.67 | 12.48 | 62.90 | xor2_1 + xnor2_1 | 29.03 | 2.17 |
-| vref_bias | 2/1 | 0 | 5 (2) | 5 (2) | z3 | 0.03 | 0.02 | 2.40 | 12.10 | - | - | - |
+| dcvs_buf_x4 | 4/4 | 0 | 9 (22) | 9 (14) | z3 | 0.39 | 0.02 | 4.32 | 21.77 | - | - | - |
+| dcvs_maj3_x1 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 2.80 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_maj3_x2 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 2.37 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_nand2_x1 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.11 | 0.07 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_nand2_x2 | 4/2 | 2 | 9 (0) | 9 (11) | z3 | 0.09 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_xor2_x1 | 6/2 | 2 | 13 (0) | 7 (18) | z3 | 0.25 | 0.01 | 3.84 | 19.35 | xor2_1 + xnor2_1 | 29.03 | 0.67 |
+| dcvs_xor2_x2 | 6/2 | 2 | 13 (0) | 13 (30) | z3 | 0.53 | 0.00 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
+| diff2cmos | 3/3 | 0 | 8 (8) | 8 (6) | z3 | 0.08 | 0.03 | 3.84 | 19.35 | - | - | - |
+| dsl_load | 2/2 | 0 | 6 (9) | 6 (7) | z3 | 0.05 | 0.19 | 3.36 | 16.93 | - | - | - |
+| dsl_nand2_x1 | 8/4 | 2 | 21 (72) | 21 (68) | z3(resource limit: best found) | 6.93 | 0.53 | 10.08 | 50.80 | nand2_1 + inv_1 | 12.70 | 4.00 |
+| dsl_xor2_x1 | 10/4 | 2 | 25 (98) | 25 (92) | z3(resource limit: best found) | 8.88 | 0.75 | 12.48 | 62.90 | xor2_1 + xnor2_1 | 29.03 | 2.17 |
+| vref_bias | 2/1 | 0 | 5 (2) | 5 (2) | z3 | 0.02 | 0.01 | 2.40 | 12.10 | - | - | - |
+| vref_trim | 14/14 | 0 | 28 (80) | 28 (80) | ortools (z3 budget hit) | 3.56 | 0.05 | 13.44 | 67.74 | - | - | - |
 
 Kit areas are LEF SIZE (3.78 um rows). Our cells are 5.04 um tall and take true and complement
 inputs, so a DCVS cell replaces both polarities of a function; the x1 cells are not smaller than the kit's.
@@ -65,6 +66,7 @@ end caps, with a tap after each cell; `array_flat` is the same flattened with pe
 | fill_4 | 0 | 0 | - |
 | tap | 0 | 0 | - |
 | vref_bias_tt | 0 | 0 | match |
+| vref_trim_tt | 0 | 0 | match |
 
 ## Device sizes and why (from the cell files; sweep in reports/sizing.md)
 
@@ -75,16 +77,17 @@ end caps, with a tap after each cell; `array_flat` is the same flattened with pe
 | dcvs_buf_x2 | 1.00 | 0.58 | Sizes: the x2 DCVS logic cells' devices (reports/sizing.md: wn 1.00, wp 0.58, Wp/Wn 0.58). |
 | dcvs_buf_x4 | 1.00 | 0.58 | Sizes: the x2 DCVS logic cells' devices (reports/sizing.md: wn 1.00, wp 0.58, Wp/Wn 0.58). x4 = 2 parallel x2 devices per device: one 2 um device leaves no routing track in the slice (wn 2.00 / wp 1.16 as single devices: "routing failed (unsat) at widths 5..9 on tracks 7..7"). |
 | dcvs_maj3_x1 | 1.00 | 0.30 | Sizes from reports/sizing.md: the 3-high stack fails at Wp/Wn 0.54 (slow); 0.3 is within 4% of the best delay. Wp 0.30 is the generator's minimum. |
-| dcvs_maj3_x2 | 1.05 | 0.32 | Only 1.05x of x1: Wn above 1.05 does not route in a single-row slice (unsat on tracks 5..9) and Wp cannot drop below 0.30; a real x2 maj3 needs folded devices, which the generator does not do yet. Reported as such in reports/layout.md. |
+| dcvs_maj3_x2 | 2.00 | 0.60 | Twice x1 at the same Wp/Wn (0.3, characterisation/dcvs_sizes.json); one finger each (2.00 <= 2.33 um per nMOS finger). |
 | dcvs_nand2_x1 | 0.74 | 0.40 | Sizes from reports/sizing.md: fastest Wp at Wn 0.74 (the kit nand2_1's nMOS W), Wp/Wn 0.54 = 1/1.6 of the slow-corner latch failure ratio. |
 | dcvs_nand2_x2 | 1.50 | 0.80 | Sizes from reports/sizing.md: x1 doubled at the same Wp/Wn. |
 | dcvs_xor2_x1 | 0.74 | 0.40 | Sizes from reports/sizing.md: Wp 0.40 at Wn 0.74; Wp 0.50 is 4% faster but leaves only 1.46x margin to latch failure at slow. |
-| dcvs_xor2_x2 | 1.05 | 0.57 | 1.42x of x1 at the same Wp/Wn: the sweep's 1.5/0.8 does not route in a single-row slice (unsat on tracks 5..8); a true 2x needs folded devices (not yet in the generator). |
+| dcvs_xor2_x2 | 1.48 | 0.80 | Twice x1 at the same Wp/Wn (0.54, characterisation/dcvs_sizes.json); engine v2 folds each device into fingers. |
 | diff2cmos | 0.50 | 0.30 | - |
 | dsl_load | 0.50 | 0.30 | A/A_N: the open drains of the last DSL stage; Y/Y_N: its full-swing nodes (Y follows A). |
 | dsl_nand2_x1 | 0.50 | 0.30 | the synthesised nMOS trees, gated by the full-swing g_X/g_X_N, pull the open drains Y/Y_N. Inputs are open sources (the previous stage's open drains, or cmos2diff); outputs need the next stage's load or a dsl_load. VREF on the Metal3 Vref track. |
 | dsl_xor2_x1 | 0.50 | 0.30 | the synthesised nMOS trees, gated by the full-swing g_X/g_X_N, pull the open drains Y/Y_N. Inputs are open sources (the previous stage's open drains, or cmos2diff); outputs need the next stage's load or a dsl_load. VREF on the Metal3 Vref track. |
 | vref_bias | 0.30 | 0.30 | 0.09 uA (the stack runs near threshold: a high-impedance reference, decoupled by the VREF net's gate load). DC window (tests/test_dsl.py): VDD/2 + 0.10 V .. VDD - 0.20 V at typ and slow. Pin: VREF on the Metal3 Vref track (track 6) across the cell; VDD, VSS rails. |
+| vref_trim | 0.30 | 0.30 | low -> they pull it up (two series pMOS). Code c = T2 T1 T0: VREF falls with c in ~0.1 V steps that scale with VDD (reports/vref_trim.md); code 0: VREF = VDD, code 7: VREF = 0 (DSL off), both with no standing current. Pin: VREF on the Metal3 Vref track; T0..T2 Metal2; VDD, VSS rails. |
 
 ## Vref bias and DSL cells: DC at schematic level (netlists/dc_bench.py, tests/test_dsl.py)
 
