@@ -4,11 +4,12 @@ Written by `python -m demonstrators.scanreg_extracted` (numbers: `reports/scanre
 
 | register | corner | pattern at 2 ns | shortest period (ps) | max shift frequency (GHz) |
 |---|---|---|---|---|
-| 4 x sdff, extracted block | typ | correct | 714 | 1.40 |
+| 4 x sdff, extracted block | typ | correct | 717 | 1.39 |
 | 4 x sdff, schematic | typ | correct | 371 | 2.70 |
 | 4 x sg13g2_sdfbbp_1, schematic | typ | correct | 462 | 2.16 |
-| 4 x sdff, extracted block | slow | correct | 1192 | 0.84 |
+| 4 x sdff, extracted block | slow | correct | 1199 | 0.83 |
 | 4 x sdff, schematic | slow | correct | 603 | 1.66 |
 | 4 x sg13g2_sdfbbp_1, schematic | slow | correct | 740 | 1.35 |
+| 4 x sdff, extracted block | fast | correct | 471 | 2.12 |
 
 On unequal terms: the kit register here is its schematic netlist (no layout of ours to extract it from), so the extracted block's shortest period is compared with a schematic one; even so it loses: the extracted block needs about 1.9x the period of our own schematic register (the SR latch's drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and diffusion load slow the Q edge that must finish in that half period) and 1.5-1.6x the kit's.
