@@ -27,7 +27,7 @@ at its end; `make release` refuses while it has a row.
 | cells.flipflops | 10 | flip-flops laid out and signed off (kit LVS match): dff_r, dff_s, dff_rs, edff, sdff, sdff_rs | == 6 cells | 5 cells | reports/flipflops_layout.md | sdff_rs (35 devices) does not route with engine v2 |
 | ff.dff_r.area | 10 | dff_r area per bit at most sg13g2_dfrbp_1's LEF area | <= 52.62 um2 | 89.51 um2 | reports/flipflops_layout.md | engine v2 with one nMOS row: the flip-flop is one long strip (dff_r 37 columns); two nMOS rows leave 30-70 overused routing nodes |
 | ff.sdff.area | 10 | sdff area per bit at most sg13g2_sdfbbp_1's LEF area | <= 63.5 um2 | 116.1 um2 | reports/flipflops_layout.md | engine v2 with one nMOS row: the flip-flop is one long strip (dff_r 37 columns); two nMOS rows leave 30-70 overused routing nodes |
-| scanreg.fmax.typ | 10 | extracted 4-bit scan register max shift frequency against 4 x sg13g2_sdfbbp_1 extracted the same way, typ | >= (not measured: reports/scanreg_kit_extracted.md missing) | 1.39 GHz | reports/scanreg_extracted.md | the kit register on that bench is still schematic (2.16 GHz); ours extracted is 1.40 GHz, limited by the CLK-high time the SR latch needs |
+| scanreg.fmax.typ | 10 | extracted 4-bit scan register max shift frequency against 4 x sg13g2_sdfbbp_1 extracted the same way, typ | >= (not measured: reports/scanreg_kit_extracted.md missing) | 1.39 GHz | reports/scanreg_extracted.md | the kit register on that bench is still schematic (2.16 GHz); ours extracted is 1.39 GHz, limited by the CLK-high time the SR latch needs |
 | scanreg.area_per_bit | 10 | 4-bit scan register area per bit at most sg13g2_sdfbbp_1's LEF area | <= 63.5 um2 | 541.9 um2 | reports/flipflops_layout.md | 541.9 um2 for four bits; the sdff cell alone is 1.83x the kit's |
 | carry.ripple.cin_cout.typ | 11 | 8-bit carry slice with a plain clocked maj3 ripple, cin->cout per bit, typ, both sides cells Magic-C extracted without wires | < 132 ps | 196 ps | reports/clocked.md | a clocked maj3 stage (196 ps) is slower than the kit's nand/oai carry stage (132 ps); only the lookahead slice wins |
 | carry.block.cin_cout.typ | 11 | routed 8-bit lookahead carry slice (block, Magic C) cin->cout per bit incl. precharge, typ, beside a routed kit-cell adder extracted the same way | < (not measured: reports/kit_adder_block.md missing) | 131 ps | reports/clocked.md | no routed kit adder yet (reports/kit_adder_block.md); our routed lookahead is 131 ps excl. / 155 ps incl. precharge per bit |
