@@ -4,11 +4,12 @@ Written by `python -m demonstrators.scanreg_extracted` (numbers: `reports/scanre
 
 | register | corner | pattern at 2 ns | shortest period (ps) | max shift frequency (GHz) |
 |---|---|---|---|---|
-| 4 x sdff, extracted block | typ | correct | 714 | 1.40 |
+| 4 x sdff, extracted block | typ | correct | 717 | 1.39 |
 | 4 x sdff, schematic | typ | correct | 371 | 2.70 |
 | 4 x sg13g2_sdfbbp_1, schematic | typ | correct | 462 | 2.16 |
-| 4 x sdff, extracted block | slow | correct | 1192 | 0.84 |
+| 4 x sdff, extracted block | slow | correct | 1199 | 0.83 |
 | 4 x sdff, schematic | slow | correct | 603 | 1.66 |
 | 4 x sg13g2_sdfbbp_1, schematic | slow | correct | 740 | 1.35 |
+| 4 x sdff, extracted block | fast | correct | 471 | 2.12 |
 
 The kit register on these terms (four sg13g2_sdfbbp_1 routed by OpenROAD, merged with the kit GDS and Magic-extracted the same way) is in `reports/scanreg_kit_extracted.md`; the schematic rows above are not equal terms. Our extracted block needs about 1.9x the period of our own schematic register (the SR latch's drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and diffusion load slow the Q edge that must finish in that half period).
