@@ -659,6 +659,12 @@ static place2::Placement spread(const place2::Placement& z, int C) {
   return p;
 }
 
+// Search budget (counts, never time): an attempt that ends with more than kHopeless overused nodes
+// tries no other pin columns, and an option whose every attempt at one column count did gets no
+// wider column counts; z3 orders rows only for netlists of at most kZ3Devices devices (folded).
+static const int kHopeless = 20;
+static const int kZ3Devices = 30;
+
 Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_columns) {
   auto t0 = std::chrono::steady_clock::now();
   Result res;
@@ -698,7 +704,10 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
     if ((g.width > greedy_v1_columns) != (pass == 1)) continue;  // the v1 greedy bound (pass 0), the rest (pass 1)
     if (best.ok && g.width >= best.columns + best.columns / 4) continue;  // folds that only widen the rows
     beyond = pass == 1;
-    auto z = place2::z3_place(n, g, rl);
+    // z3 orders rows of up to kZ3Devices devices; past that it spends its whole rlimit without a
+    // model (measured: the 44-device register, 20e6 units, 13 s) and the greedy order is kept
+    auto z = (int)n.devices.size() <= kZ3Devices ? place2::z3_place(n, g, rl) : g;
+    if ((int)n.devices.size() > kZ3Devices) z.solver = "greedy (" + std::to_string(n.devices.size()) + " devices: z3 not run)";
     // candidates: the solver's placement packed to the left, then (if it routes nowhere) the
     // local search's, whose extra columns are spread between the Activ strips
     std::vector<place2::Placement> cands{z};
@@ -707,6 +716,9 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
       if (zi.width <= z.width && zi.wiring < z.wiring) { zi.solver = z.solver + " + local search"; cands.push_back(zi); }
       else { cands.push_back(z); cands.back().solver = z.solver + " (spread)"; }
     }
+    // large netlists: groups of connected devices stacked in their own columns (place2::clustered)
+    auto cl = place2::clustered(n, o.nrows, 16);
+    if (!cl.rows.empty() && cl.rows.size() == z.rows.size()) cands.push_back(cl);
     if (best.ok && std::min(z.width, cands[1].width) >= best.columns) continue;
     std::vector<std::pair<bool, long>> rows;
     for (auto& row : z.rows) rows.push_back({row.pmos, row.width_nm});
@@ -724,29 +736,48 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
     // routing columns past the placement: up to 2 for small cells, a quarter more for large ones
     int w0 = std::min(z.width, cands[1].width);
     int max_extra = std::max(2, w0 / 4);
+    if (cands.size() > 2) max_extra = std::max(max_extra, cl.width - w0 + std::max(2, cl.width / 8));
+    int option_over = 1 << 30;  // fewest overused nodes at this option's previous column count
     for (int extra = 0; extra <= max_extra && !done; extra += std::max(1, max_extra / 4)) {
       int C = w0 + extra;
+      // a few more columns do not rescue a placement whose every attempt was far from legal
+      if (option_over > kHopeless && option_over < (1 << 30)) { log << "(option left: " << option_over << " overused) "; break; }
+      int c_over = 1 << 30;
       if (std::getenv("IMSLICE_V2_COLS") && std::atoi(std::getenv("IMSLICE_V2_COLS")) != C) continue;
       if (best.ok && C >= best.columns) break;
-      for (int ci = 0; ci < 2 && !done; ++ci) {
+      for (int ci = 0; ci < (int)cands.size() && !done; ++ci) {
+      if (std::getenv("IMSLICE_V2_CAND") && std::atoi(std::getenv("IMSLICE_V2_CAND")) != ci) continue;
       if (ci == 0 && C < z.width) continue;
       if (ci == 1 && C == z.width && cands[1].wiring == z.wiring) continue;  // nothing new to try
-      place2::Placement zs = ci == 0 ? z : spread(cands[1], C);
-      for (auto& pb : plans) {
+      if (ci == 2 && C < cl.width) continue;
+      place2::Placement zs = ci == 0 ? z : spread(cands[ci], C);
+      auto cplans = plans;
+      if (ci == 2) {
+        std::vector<std::pair<bool, long>> crows;
+        for (auto& row : cl.rows) crows.push_back({row.pmos, row.width_nm});
+        cplans = plan_bands(r, crows);
+      }
+      for (auto& pb : cplans) {
         if (std::getenv("IMSLICE_V2_PLAN") && std::atol(std::getenv("IMSLICE_V2_PLAN")) != pb[0] * 10000 + pb[1]) continue;
         ++tries;
         Attempt a;
         for (int pv : {0, 1, 2, -1}) {  // pin columns fixed first (three variants), then chosen after routing
+          if (std::getenv("IMSLICE_V2_PV") && std::atoi(std::getenv("IMSLICE_V2_PV")) != pv) continue;
           a = attempt(spec, n, zs, pb, C, rl, pv);
           if (a.ok) break;
           log << "(pins " << pv << ": " << a.why << ") ";
+          // other pin columns only when routing came close (a failure before routing counts as far)
+          int ov = a.sol.overused > 0 ? a.sol.overused : (1 << 29);
+          c_over = std::min(c_over, ov);
+          if (ov > kHopeless) break;
         }
         log << C << " cols [";
         for (long b : pb) log << b << " ";
         log << "] " << a.sol.seconds << "s "  << (a.ok ? "routed" : a.why) << "; ";
-        if (a.ok) { best = a; bestp = cands[ci]; bestp.solver = cands[ci].solver; bestp.seconds = z.seconds; bestn = n; bestg = g.width; done = true; break; }
+        if (a.ok) { best = a; bestp = cands[ci]; bestp.solver = cands[ci].solver; bestp.seconds = z.seconds + (ci == 2 ? cl.seconds : 0); bestn = n; bestg = g.width; done = true; break; }
       }
       }
+      option_over = c_over;
     }
   }
   double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

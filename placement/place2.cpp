@@ -171,6 +171,107 @@ Placement greedy(const Netlist& n, int n_rows_n) {
   return p;
 }
 
+Placement clustered(const Netlist& n, int n_rows_n, int max_cluster) {
+  auto t0 = std::chrono::steady_clock::now();
+  const int D = (int)n.devices.size();
+  std::map<std::string, std::vector<int>> on;  // net -> devices touching it
+  for (int i = 0; i < D; ++i)
+    for (auto* x : {&n.devices[i].gate, &n.devices[i].drain, &n.devices[i].source})
+      if (!is_rail(*x)) {
+        auto& v = on[*x];
+        if (v.empty() || v.back() != i) v.push_back(i);
+      }
+  // pair weights, then agglomerate the heaviest pairs first (ties: lower indices first)
+  std::map<std::pair<int, int>, double> w;
+  for (auto& [net, v] : on)
+    for (size_t a = 0; a < v.size(); ++a)
+      for (size_t b = a + 1; b < v.size(); ++b) w[{v[a], v[b]}] += 1.0 / (double)(v.size() - 1);
+  std::vector<int> grp(D);
+  for (int i = 0; i < D; ++i) grp[i] = i;
+  std::vector<int> size(D, 1);
+  for (;;) {
+    std::map<std::pair<int, int>, double> gw;  // group pair weights
+    for (auto& [pr, x] : w) {
+      int a = grp[pr.first], b = grp[pr.second];
+      if (a == b) continue;
+      gw[{std::min(a, b), std::max(a, b)}] += x;
+    }
+    double best = 0;
+    std::pair<int, int> bp{-1, -1};
+    for (auto& [pr, x] : gw) {
+      if (size[pr.first] + size[pr.second] > max_cluster) continue;
+      // normalised so that two big groups do not merge just for their many small links
+      double s = x / std::min(size[pr.first], size[pr.second]);
+      if (s > best + 1e-12) { best = s; bp = pr; }
+    }
+    if (bp.first < 0) break;
+    for (int i = 0; i < D; ++i) if (grp[i] == bp.second) grp[i] = bp.first;
+    size[bp.first] += size[bp.second];
+  }
+  std::vector<int> ids;
+  for (int i = 0; i < D; ++i) if (grp[i] == i) ids.push_back(i);
+  Placement p;
+  if (ids.size() < 2) return p;
+  // group order: exhaustive up to 7 groups, else as found; cost = sum over nets of group span
+  std::vector<int> order = ids, bo = ids;
+  auto span_cost = [&](const std::vector<int>& o) {
+    std::map<int, int> pos;
+    for (size_t k = 0; k < o.size(); ++k) pos[o[k]] = (int)k;
+    long c = 0;
+    for (auto& [net, v] : on) {
+      int lo = 1 << 30, hi = -1;
+      for (int d : v) { lo = std::min(lo, pos[grp[d]]); hi = std::max(hi, pos[grp[d]]); }
+      c += hi - lo;
+    }
+    return c;
+  };
+  if (ids.size() <= 7) {
+    long bc = span_cost(order);
+    while (std::next_permutation(order.begin(), order.end())) {
+      long c = span_cost(order);
+      if (c < bc) { bc = c; bo = order; }
+    }
+  }
+  // rows: nMOS rows bottom-up (the half with more VSS terminals at the bottom), pMOS row on top
+  std::vector<RowPlace> rows(n_rows_n + 1);
+  for (int r = 0; r <= n_rows_n; ++r) rows[r].pmos = r == n_rows_n;
+  auto vss = [&](const std::vector<int>& r) { int k = 0; for (int d : r) k += (n.devices[d].source == "VSS") + (n.devices[d].drain == "VSS"); return k; };
+  int col = 0;
+  for (int g : bo) {
+    std::vector<int> nd, pd;
+    for (int i = 0; i < D; ++i) if (grp[i] == g) (n.devices[i].pmos ? pd : nd).push_back(i);
+    auto parts = split(n, nd, n_rows_n);
+    parts.resize(n_rows_n);
+    std::stable_sort(parts.begin(), parts.end(), [&](auto& a, auto& b) { return vss(a) > vss(b); });
+    parts.push_back(pd);
+    int wblk = 0;
+    std::vector<place::Row> seg(parts.size());
+    for (size_t r = 0; r < parts.size(); ++r) {
+      if (parts[r].empty()) continue;
+      auto sq = place::greedy_row(n, parts[r]);
+      seg[r] = realise_w(n, sq, col);
+      for (size_t k = 0; k < sq.dev.size(); ++k) { rows[r].seq.dev.push_back(sq.dev[k]); rows[r].seq.flip.push_back(sq.flip[k]); }
+      for (int d : parts[r]) rows[r].devs.push_back(d);
+      wblk = std::max(wblk, seg[r].width - col);
+    }
+    for (size_t r = 0; r < parts.size(); ++r) {
+      for (auto& it : seg[r].items) rows[r].row.items.push_back(it);
+      for (auto& rg : seg[r].regions) rows[r].row.regions.push_back(rg);
+    }
+    col += wblk;
+  }
+  for (auto& r : rows) {
+    r.row.width = col;
+    for (int d : r.devs) r.width_nm = std::max(r.width_nm, n.devices[d].w_nm);
+  }
+  for (auto& r : rows) if (!r.devs.empty()) p.rows.push_back(r);
+  p.width = col;
+  p.wiring = wiring(p);
+  p.solver = "clustered (" + std::to_string(ids.size()) + " groups)";
+  p.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return p;
+}
+
 // z3: per row a permutation with flips; each row is placed from column 0 and shifted later by the
 // router's column offset (rows share no diffusion). Minimise the widest row, then the net spans.
 Placement z3_place(const Netlist& n, const Placement& bound, unsigned long rlimit) {

@@ -36,6 +36,12 @@ struct Placement {
 // with the greedy width as bound (never wider), within `rlimit` resource units.
 Placement greedy(const netlist::Netlist& n, int n_rows_n);
 Placement z3_place(const netlist::Netlist& n, const Placement& bound, unsigned long rlimit);
+// Clustered rows for large netlists: devices grouped by shared nets (each net weighs 1/(terminals-1),
+// rails never), at most `max_cluster` devices a group; groups laid left to right in the order that
+// shortens the nets between groups; inside a group the nMOS devices split into `n_rows_n` rows and
+// every row starts at the group's first column, so a group's devices stay stacked in its columns.
+// Returns rows.empty() when the netlist makes fewer than two groups.
+Placement clustered(const netlist::Netlist& n, int n_rows_n, int max_cluster);
 Placement improve(const netlist::Netlist& n, const Placement& start, int max_sweeps);
 std::string check(const netlist::Netlist& n, const Placement& p);  // "" when every device sits once, between its nets
 

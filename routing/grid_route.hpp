@@ -45,6 +45,7 @@ struct Solution {
   std::vector<int> edge_net;   // -1 unused
   std::vector<int> pin_edge;   // per pin: chosen edge index
   int cost = 0, coupling = 0, rounds = 0;
+  int overused = 0;            // maze: the fewest overused nodes of any round (0 when legal)
   double seconds = 0;
 };
 

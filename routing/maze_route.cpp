@@ -33,15 +33,28 @@ Solution maze(const Problem& p, int max_rounds) {
   Solution out;
   std::vector<int> pin_edge(p.pins.size(), -1);
   auto is_cut = [&](int i) { return !p.edges[i].wire; };
-  double pres = 0.5;
+  double pres = std::getenv("IMSLICE_MAZE_PRES0") ? std::atof(std::getenv("IMSLICE_MAZE_PRES0")) : 0.5;
+  const double pres_mul = std::getenv("IMSLICE_MAZE_PMUL") ? std::atof(std::getenv("IMSLICE_MAZE_PMUL")) : 1.6;
+  const double pres_max = std::getenv("IMSLICE_MAZE_PMAX") ? std::atof(std::getenv("IMSLICE_MAZE_PMAX")) : 1000.0;
   int best_over = 1 << 30, best_round = 0;
-  const int patience = std::getenv("IMSLICE_MAZE_PATIENCE") ? std::atoi(std::getenv("IMSLICE_MAZE_PATIENCE")) : 60;
+  const bool classic = std::getenv("IMSLICE_MAZE_MODE") && std::atoi(std::getenv("IMSLICE_MAZE_MODE")) == 1;
+  // rounds without a new fewest-overuse count before giving up (selective rounds are cheap but
+  // change little each: 30 is where the cells that route at all have long converged)
+  const int patience = std::getenv("IMSLICE_MAZE_PATIENCE") ? std::atoi(std::getenv("IMSLICE_MAZE_PATIENCE")) : classic ? 60 : 30;
   const double hist_step = std::getenv("IMSLICE_MAZE_HIST") ? std::atof(std::getenv("IMSLICE_MAZE_HIST")) : 1.0;
   std::vector<std::vector<char>> pin_trees(p.pins.size());
+  // IMSLICE_MAZE_MODE=1: the first router (additive costs, every net rerouted each round); else
+  // PathFinder costs (base + history) x (1 + present x sharers), history grown by the number of
+  // clashes, and after round 1 only the nets on an overused node ripped up and rerouted
+  const bool mult = !classic, selective = !classic;
+  std::vector<char> dirty(N, 1);
   for (int round = 1; round <= max_rounds; ++round) {
     out.rounds = round;
     for (int nn = 0; nn < N; ++nn) {
       int n = (nn + round) % N;  // a different net first each round (deterministic)
+      // selective rip-up: after the first round only the nets on an overused node are rerouted
+      // (with pins chosen after routing every net is redone: its pin path is part of the round)
+      if (selective && round > 1 && !p.pin_col.empty() && !dirty[n]) continue;
       // rip up
       for (int i : tree_edges[n])
         for (int v : {p.edges[i].a, p.edges[i].b})
@@ -55,6 +68,7 @@ Solution maze(const Problem& p, int max_rounds) {
         int others = 0;
         for (int u : node_users[v]) if (u != n) ++others;
         for (int w : confl[v]) for (int u : node_users[w]) if (u != n) ++others;
+        if (mult) return (1.0 + hist[v]) * (1.0 + pres * others);
         return 1.0 + hist[v] + pres * others * 20.0;
       };
       // targets: remaining terminals, then the pin (any Metal2 edge of the pin's candidate set)
@@ -162,7 +176,8 @@ Solution maze(const Problem& p, int max_rounds) {
           int others = 0;
           for (int u : node_users[v]) if (u != n) ++others;
           for (int w : confl[v]) for (int u : node_users[w]) if (u != n) ++others;
-          return 1.0 + hist[v] + pres * others * 20.0;
+          if (mult) return (1.0 + hist[v]) * (1.0 + pres * others);
+        return 1.0 + hist[v] + pres * others * 20.0;
         };
         std::vector<double> dist(2 * V, 1e300);
         std::vector<int> prev(2 * V, -1), pedge(2 * V, -1);
@@ -251,11 +266,16 @@ Solution maze(const Problem& p, int max_rounds) {
     }
     // overuse: a node with two nets, or conflicting nodes with different nets
     int over = 0;
+    std::fill(dirty.begin(), dirty.end(), 0);
     for (int v = 0; v < p.n_nodes; ++v) {
-      bool bad = node_users[v].size() > 1;
+      int clash = (int)node_users[v].size() - 1;
       for (int w : confl[v])
-        for (int a : node_users[v]) for (int b : node_users[w]) if (a != b) bad = true;
-      if (bad) { ++over; hist[v] += hist_step; }
+        for (int a : node_users[v]) for (int b : node_users[w]) if (a != b) { ++clash; dirty[b] = 1; }
+      if (clash > 0) {
+        ++over;
+        hist[v] += mult ? hist_step * clash : hist_step;
+        for (int a : node_users[v]) dirty[a] = 1;
+      }
     }
     bool last = round == max_rounds || (over > 0 && round - std::min(best_round, round) > patience && over >= best_over);
     if (std::getenv("IMSLICE_MAZE_OVER") && last) {
@@ -273,13 +293,15 @@ Solution maze(const Problem& p, int max_rounds) {
       out.status = "maze: legal after " + std::to_string(round) + " rounds";
       break;
     }
-    pres = std::min(pres * 1.6, 1000.0);
+    if (std::getenv("IMSLICE_MAZE_TRACE")) std::fprintf(stderr, "round %d over %d\n", round, over);
+    pres = std::min(pres * pres_mul, pres_max);
     // stop early when the overuse has not fallen for 60 rounds (deterministic: counts rounds)
     if (over < best_over) { best_over = over; best_round = round; }
     if (round - best_round > patience) break;
     out.status = "maze: " + std::to_string(over) + " nodes still overused";
   }
   out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  out.overused = out.ok ? 0 : best_over;
   if (!out.ok) return out;
   out.node_net.assign(p.n_nodes, -1);
   out.edge_net.assign(p.edges.size(), -1);
