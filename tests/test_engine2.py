@@ -164,3 +164,38 @@ def test_offset_array_check_catches_a_fault(built, tmp_path):
     ly.write(str(gds))
     res = so.drc(gds, "offset_array", tmp_path / "drc")
     assert not res.passed and any(k.startswith("NW.c") for k in res.details), res.line()
+
+
+MSREG = ROOT / "tests/cases/engine_v2_msreg3.cdl"
+
+
+def _msreg(out):
+    r = subprocess.run([str(TOOL), str(MSREG), "--out", str(out)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr[-2000:]
+    return json.loads((out / "engine_v2_msreg3.place.json").read_text())
+
+
+def test_v2_44_devices_route_clean_and_deterministic(tmp_path):
+    """Issue 9: a netlist of at least 40 devices (three clocked DCVS master-slave latch pairs and a
+    clock inverter) places and routes; between taps it is kit DRC 0, Magic DRC 0, kit LVS match; a
+    second run gives the same rectangles."""
+    info = _msreg(tmp_path)
+    assert info["nmos"] + info["pmos"] >= 40, info
+    assert info["route_status"].startswith("maze: legal"), info["route_status"]
+    again = tmp_path / "again"
+    again.mkdir()
+    _msreg(again)
+    assert (again / "engine_v2_msreg3.rects").read_bytes() == (tmp_path / "engine_v2_msreg3.rects").read_bytes()
+    r = subprocess.run([str(TOOL), str(CASES / "tap.cell"), "--out", str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    for name in ("tap", "engine_v2_msreg3"):
+        ly = wg.new_layout()
+        wg.read_rects(tmp_path / f"{name}.rects", ly)
+        wg.save(ly, tmp_path / f"{name}.gds")
+    build_cells.wrapper(tmp_path, "engine_v2_msreg3")
+    cell = "engine_v2_msreg3_tt"
+    gds = tmp_path / f"{cell}.gds"
+    drc = so.drc(gds, cell, tmp_path / "drc")
+    assert drc.passed and drc.details == {}, drc.line()
+    assert so.magic_drc(gds, cell, tmp_path / "magic").count == 0
+    assert so.lvs(gds, cell, tmp_path / f"{cell}.cdl", tmp_path / "lvs").passed
