@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted
+.PHONY: all help setup build cells cells-time build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted
 
 all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -35,15 +35,18 @@ build: setup ## compile the C++ generator (build/bin/imslice) and its unit tests
 	cmake --build $(BUILD) -j $(JOBS)
 
 cells: build ## generate every cell's layout, CDL and PNG into build/cells (progress per cell), flip-flops into build/fflib
-	@if [ -f layout/build_cells.py ]; then $(PY) layout/build_cells.py --out $(BUILD)/cells; \
+	@if [ -f layout/build_cells.py ]; then $(PY) layout/build_cells.py --out $(BUILD)/cells --jobs $(JOBS); \
 	else echo "[cells] no cell generator yet"; fi
 	$(MAKE) --no-print-directory ff-cells
+
+cells-time: build ## the library (make cells) built twice on 2 cores from clean cell outputs: wall time, same GDS -> reports/cells_build.md
+	$(PY) layout/build_time.py
 
 # flip-flops whose description says `engine v2` (cells/seq), with the tap and end caps for their
 # wrappers and mirrored array, then their block LEF (views/lib/imslice_ff.lef)
 FF_LAYOUT := $(shell grep -l '^engine *v2' cells/seq/*.cell 2>/dev/null)
 ff-cells: build ## flip-flop layouts (cells/seq with `engine v2`) -> build/fflib, LEF -> build/fflib/imslice_ff.lef
-	$(PY) layout/build_cells.py --cells cells/seq --only $(basename $(notdir $(FF_LAYOUT))) --also cells/tap.cell cells/endcap_left.cell cells/endcap_right.cell --out $(BUILD)/fflib
+	$(PY) layout/build_cells.py --cells cells/seq --only $(basename $(notdir $(FF_LAYOUT))) --also cells/tap.cell cells/endcap_left.cell cells/endcap_right.cell --out $(BUILD)/fflib --jobs $(JOBS)
 	$(PY) views/lef_ff.py --cells $(BUILD)/fflib --out $(BUILD)/fflib/imslice_ff.lef
 
 scanreg-layout: ff-cells ## 4-bit scan register from four sdff layouts (mirrored rows, Metal4/Metal5 chain and clock) -> build/scanreg, signed off

@@ -9,6 +9,7 @@ import json
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,7 +31,7 @@ def cdl_body(cdl_text):
     return pins, devs
 
 
-def build(cells_dir, out, only=None, png=True, also=()):
+def build(cells_dir, out, only=None, png=True, also=(), jobs=1):
     out.mkdir(parents=True, exist_ok=True)
     files = sorted(Path(cells_dir).glob("*.cell"))
     if only:
@@ -38,9 +39,17 @@ def build(cells_dir, out, only=None, png=True, also=()):
     files += [Path(f) for f in also]
     n = len(files)
     results = {}
+
+    def generate(f):  # each cell writes only its own files: any number may run side by side
+        t = time.time()
+        return subprocess.run([str(TOOL), str(f), "--out", str(out)], capture_output=True, text=True), time.time() - t
+
+    # longest first (the engine v2 cells), `jobs` at a time; reported below in file order
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        gen = {f: ex.submit(generate, f) for f in sorted(files, key=lambda f: "engine" not in f.read_text())}
     for i, f in enumerate(files, 1):
-        t0 = time.time()
-        r = subprocess.run([str(TOOL), str(f), "--out", str(out)], capture_output=True, text=True)
+        r, t_gen = gen[f].result()
+        t0 = time.time() - t_gen
         if r.returncode != 0:
             print(f"[cells] {i}/{n} {f.stem}: generate FAILED ({time.time()-t0:.1f}s)\n{r.stderr.strip()}", flush=True)
             raise SystemExit(1)
@@ -185,10 +194,11 @@ def main():
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--no-png", action="store_true")
     ap.add_argument("--also", nargs="*", default=[], help="more .cell files (e.g. the tap and end caps beside cells/seq)")
+    ap.add_argument("--jobs", type=int, default=1, help="cells generated side by side (the output does not depend on it)")
     a = ap.parse_args()
     out = Path(a.out)
     t0 = time.time()
-    res = build(a.cells, out, a.only, not a.no_png, a.also)
+    res = build(a.cells, out, a.only, not a.no_png, a.also, a.jobs)
     logic = sorted(k for k, v in res.items() if "nmos" in v)
     if "tap" in res:
         for nm in logic:

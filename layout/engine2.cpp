@@ -428,13 +428,20 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
             if (k2 >= K || c2 < 0 || c2 >= C) continue;
             if (dist(pad(L, k, c), pad(L, k2, c2)) < spc[L]) P.conflicts.push_back({id(L, k, c), id(L, k2, c2)});
           }
-  // pins on Metal2 edges; true/complement on adjacent columns; Y and Y_N switch oppositely
+  // pins on Metal2 edges; true/complement on adjacent columns; Y and Y_N switch oppositely; VREF
+  // (DSL) as the template says: a Metal3 stripe on the Vref track, Via2 down to a Metal2 node there
+  const int vref_k = (int)std::lround(slice_num("vref.track"));
   std::map<std::string, int> pin_of;
   for (auto& p : n.pins) {
     if (p == "VDD" || p == "VSS") continue;
     groute::Pin pin{nid[p], {}, {}};
     for (size_t i = 0; i < P.edges.size(); ++i)
-      if (geo[i].L == M2 && geo[i].w - geo[i].v == C) { pin.edges.push_back((int)i); pin.col.push_back(geo[i].v % C); }
+      if (geo[i].L == M2 && geo[i].w - geo[i].v == C) {
+        int k1 = (geo[i].v / C) % K;
+        if (p == "VREF" && k1 != vref_k && k1 + 1 != vref_k) continue;  // reaches the Metal3 Vref track
+        pin.edges.push_back((int)i);
+        pin.col.push_back(geo[i].v % C);
+      }
     pin_of[p] = (int)P.pins.size();
     P.pins.push_back(pin);
   }
@@ -572,6 +579,14 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
     auto& g = geo[S.pin_edge[k]];
     long x = X(g.v % C), y1 = Y((g.v / C) % K), y2 = Y((g.w / C) % K);
     std::string pn = nets[P.pins[k].net];
+    if (pn == "VREF") {
+      long ty = Y(vref_k), m3h = nm(rule("Mn.a")) / 2, v2 = nm(rule("Vn.a")) / 2;
+      cell.rects.push_back({"Via2", x - v2, ty - v2, x + v2, ty + v2, "vref_via2"});
+      cell.rects.push_back({"Metal3", 0, ty - m3h, W, ty + m3h, "vref_strap"});
+      cell.rects.push_back({"Metal3.pin", 0, ty - m3h, W, ty + m3h});
+      cell.labels.push_back({"Metal3.text", x, ty, "VREF"});
+      continue;
+    }
     cell.rects.push_back({"Metal2.pin", x - r.m2h, y1 - r.m2end, x + r.m2h, y2 + r.m2end});
     cell.labels.push_back({"Metal2.text", x, (y1 + y2) / 2, pn});
   }
@@ -704,6 +719,11 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
     if ((g.width > greedy_v1_columns) != (pass == 1)) continue;  // the v1 greedy bound (pass 0), the rest (pass 1)
     if (best.ok && g.width >= best.columns + best.columns / 4) continue;  // folds that only widen the rows
     beyond = pass == 1;
+    {  // rows that leave no band plan (too wide for the slice) are dropped before any solver runs
+      std::vector<std::pair<bool, long>> grows;
+      for (auto& row : g.rows) grows.push_back({row.pmos, row.width_nm});
+      if (plan_bands(r, grows).empty()) { log << o.nrows << "n rows (wn_max " << o.wn_max << "): no band plan; "; continue; }
+    }
     // z3 orders rows of up to kZ3Devices devices; past that it spends its whole rlimit without a
     // model (measured: the 44-device register, 20e6 units, 13 s) and the greedy order is kept
     auto z = (int)n.devices.size() <= kZ3Devices ? place2::z3_place(n, g, rl) : g;
