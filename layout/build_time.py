@@ -3,6 +3,7 @@ twice from clean cell outputs on two cores (taskset -c 0,1, JOBS=2), the generat
 Writes the wall time of each build and whether both gave the same GDS bytes, cell by cell, to
 reports/cells_build.json and reports/cells_build.md (issue 9: under 2 minutes, deterministic).
 """
+import argparse
 import hashlib
 import json
 import shutil
@@ -24,6 +25,7 @@ def digests():
 
 
 def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
     subprocess.run(["make", "-s", "build", "JOBS=2"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     runs = []
     for k in (1, 2):

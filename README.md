@@ -30,10 +30,10 @@ names is served).
 |---|---|---|
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
 | cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dcvs_buf_x2/x4 (also the differential clock buffer); dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff (DSL input cell), cmos2dcvs (DCVS input cell), diff2cmos, vref_bias, vref_trim (3-bit trimmable Vref); tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
-| layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router, z3 row ordering under rlimit. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; dcvs_xor2_x1_v2 is 8 columns (19.35 um2, under the kit's 19.96); `reports/cells.md`. Not yet: nand2 x1 and maj3 x1 at the kit's area (the two-row 5-column nand2 does not route), the 44-device register `tests/cases/engine_v2_msreg3.cdl` (does not route), z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
+| layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl`, `make cells-time` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router (PathFinder: history cost grown by clashes, present cost multiplied, only nets on overused nodes ripped up after round 1; `routing/test_maze.cpp`), z3 row ordering under rlimit (netlists up to 30 devices), a clustered placement for large netlists (groups of connected devices stacked in their own columns), VREF on the Metal3 Vref track. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; dcvs_xor2_x1_v2 is 7 columns (16.93 um2, under the kit's 19.96); the 44-device register `tests/cases/engine_v2_msreg3.cdl` routes clean in one nMOS row (66 columns, about 10 s; two nMOS rows leave 60+ overused nodes); library cells dcvs_nand2/xor2/maj3_x4 and dsl_maj3_x1, dsl_nand2_x2, dsl_xor2_x2; `reports/cells.md`, `reports/cells_build.md`. Not yet: nand2 x1 and maj3 x1 at the kit's area, z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
 | flip-flop layouts | `make ff-cells`, `make ff-signoff`, `make ff-layout-try` | engine v2 (`engine v2`, `nrows 1` in `cells/seq/*.cell`; part of `make cells`) lays out dff_r (37 columns, 89.51 um2), dff_s (38), dff_rs (42), edff (42), sdff (48, 116.12 um2) into `build/fflib` with their LEF (`views/lef_ff.py`): kit DRC 0, Magic DRC 0, kit LVS match between taps, in a mirrored array and next to empty sites with offset taps (`tests/test_fflayout.py`). 4-bit scan register from four sdff (`make scanreg-layout`, `make scanreg-extracted`): 26.88 x 20.16 um, kit DRC 0, Magic DRC 0, LVS match; Magic-extracted it shifts and loads the pattern at typ and slow, shortest period 714 / 1192 ps against 462 / 740 ps for 4 x sg13g2_sdfbbp_1 (schematic) (`reports/scanreg_extracted.md`). Magic-extracted (`make ff-extracted`), clk->Q + setup at typ is 286 ps (dff_r) and 347 ps (sdff) against 425 / 628 ps for sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, their own layouts extracted the same way on the same bench; but hold is +159 / +225 ps against the kit's -32 / -133 (`reports/flipflops_extracted.md`). Not yet: sdff_rs (no routed layout), the area targets (1.7x / 1.8x), Liberty from extracted netlists (`reports/flipflops_layout.md`) |
 | flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Timing from schematic netlists: clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.39 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-145 ps at typ) and CLK-low leakage 53-190 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty `views/lib/imslice_ff_{typ,slow}.lib` from schematic netlists |
-| not yet built | | dsl_maj3 and DSL x2, a real maj3 x2, x4 drives, the layout of sdff_rs (reports/unmet.md) |
+| not yet built | | a real maj3 x2, the layout of sdff_rs (reports/unmet.md) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
 | views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; input capacitance and leakage (vref_bias's standing current) for the DSL cells, dsl_load, cmos2diff and vref_bias, whose delays stay in the DSL datasheet |
