@@ -122,6 +122,32 @@ endmodule
 `endcelldefine
 
 `celldefine
+// dcvs_maj3_x4 (dcvs): Y = A&B|A&C|B&C, Y_N = its complement; delays: centre entry of the typ Liberty tables
+module dcvs_maj3_x4 (A, A_N, B, B_N, C, C_N, Y, Y_N);
+  input A, A_N, B, B_N, C, C_N;
+  output Y, Y_N;
+  wire f = (((A & B) | (A & C)) | (B & C));
+  wire pairs_ok = (A ^ A_N) & (B ^ B_N) & (C ^ C_N);  // every X/X_N pair complementary
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.2232, 0.05758);
+    (A_N => Y) = (0.2232, 0.05758);
+    (B => Y) = (0.2376, 0.07363);
+    (B_N => Y) = (0.2376, 0.07363);
+    (C => Y) = (0.2537, 0.08096);
+    (C_N => Y) = (0.2537, 0.08096);
+    (A => Y_N) = (0.2004, 0.06047);
+    (A_N => Y_N) = (0.2004, 0.06047);
+    (B => Y_N) = (0.2099, 0.05172);
+    (B_N => Y_N) = (0.2099, 0.05172);
+    (C => Y_N) = (0.2499, 0.06036);
+    (C_N => Y_N) = (0.2499, 0.06036);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // dcvs_nand2_x1 (dcvs): Y = !(A&B), Y_N = its complement; delays: centre entry of the typ Liberty tables
 module dcvs_nand2_x1 (A, A_N, B, B_N, Y, Y_N);
   input A, A_N, B, B_N;
@@ -161,6 +187,28 @@ module dcvs_nand2_x2 (A, A_N, B, B_N, Y, Y_N);
     (A_N => Y_N) = (0.1717, 0.07114);
     (B => Y_N) = (0.1837, 0.05289);
     (B_N => Y_N) = (0.1837, 0.05289);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// dcvs_nand2_x4 (dcvs): Y = !(A&B), Y_N = its complement; delays: centre entry of the typ Liberty tables
+module dcvs_nand2_x4 (A, A_N, B, B_N, Y, Y_N);
+  input A, A_N, B, B_N;
+  output Y, Y_N;
+  wire f = ~(A & B);
+  wire pairs_ok = (A ^ A_N) & (B ^ B_N);  // every X/X_N pair complementary
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.1428, 0.06119);
+    (A_N => Y) = (0.1428, 0.06119);
+    (B => Y) = (0.1256, 0.06568);
+    (B_N => Y) = (0.1256, 0.06568);
+    (A => Y_N) = (0.1416, 0.06777);
+    (A_N => Y_N) = (0.1416, 0.06777);
+    (B => Y_N) = (0.1486, 0.05001);
+    (B_N => Y_N) = (0.1486, 0.05001);
   endspecify
 endmodule
 `endcelldefine
@@ -210,6 +258,28 @@ endmodule
 `endcelldefine
 
 `celldefine
+// dcvs_xor2_x4 (dcvs): Y = A^B, Y_N = its complement; delays: centre entry of the typ Liberty tables
+module dcvs_xor2_x4 (A, A_N, B, B_N, Y, Y_N);
+  input A, A_N, B, B_N;
+  output Y, Y_N;
+  wire f = (A ^ B);
+  wire pairs_ok = (A ^ A_N) & (B ^ B_N);  // every X/X_N pair complementary
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.09588, 0.05433);
+    (A_N => Y) = (0.09588, 0.05433);
+    (B => Y) = (0.19, 0.06916);
+    (B_N => Y) = (0.19, 0.06916);
+    (A => Y_N) = (0.1047, 0.05455);
+    (A_N => Y_N) = (0.1047, 0.05455);
+    (B => Y_N) = (0.1878, 0.07102);
+    (B_N => Y_N) = (0.1878, 0.07102);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // diff2cmos (diff2cmos): Y = A; delays: centre entry of the typ Liberty tables
 module diff2cmos (A, A_N, Y);
   input A, A_N;
@@ -243,6 +313,32 @@ endmodule
 `endcelldefine
 
 `celldefine
+// dsl_maj3_x1 (dsl): Y = A&B|A&C|B&C, Y_N = its complement; delays: centre entry of the typ Liberty tables
+module dsl_maj3_x1 (A, A_N, B, B_N, C, C_N, Y, Y_N);
+  input A, A_N, B, B_N, C, C_N;
+  output Y, Y_N;
+  wire f = (((A & B) | (A & C)) | (B & C));
+  wire pairs_ok = (A ^ A_N) & (B ^ B_N) & (C ^ C_N);  // every X/X_N pair complementary
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.1, 0.1);
+    (A_N => Y) = (0.1, 0.1);
+    (B => Y) = (0.1, 0.1);
+    (B_N => Y) = (0.1, 0.1);
+    (C => Y) = (0.1, 0.1);
+    (C_N => Y) = (0.1, 0.1);
+    (A => Y_N) = (0.1, 0.1);
+    (A_N => Y_N) = (0.1, 0.1);
+    (B => Y_N) = (0.1, 0.1);
+    (B_N => Y_N) = (0.1, 0.1);
+    (C => Y_N) = (0.1, 0.1);
+    (C_N => Y_N) = (0.1, 0.1);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // dsl_nand2_x1 (dsl): Y = !(A&B), Y_N = its complement; delays: centre entry of the typ Liberty tables
 module dsl_nand2_x1 (A, A_N, B, B_N, Y, Y_N);
   input A, A_N, B, B_N;
@@ -265,8 +361,52 @@ endmodule
 `endcelldefine
 
 `celldefine
+// dsl_nand2_x2 (dsl): Y = !(A&B), Y_N = its complement; delays: centre entry of the typ Liberty tables
+module dsl_nand2_x2 (A, A_N, B, B_N, Y, Y_N);
+  input A, A_N, B, B_N;
+  output Y, Y_N;
+  wire f = ~(A & B);
+  wire pairs_ok = (A ^ A_N) & (B ^ B_N);  // every X/X_N pair complementary
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.1, 0.1);
+    (A_N => Y) = (0.1, 0.1);
+    (B => Y) = (0.1, 0.1);
+    (B_N => Y) = (0.1, 0.1);
+    (A => Y_N) = (0.1, 0.1);
+    (A_N => Y_N) = (0.1, 0.1);
+    (B => Y_N) = (0.1, 0.1);
+    (B_N => Y_N) = (0.1, 0.1);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // dsl_xor2_x1 (dsl): Y = A^B, Y_N = its complement; delays: centre entry of the typ Liberty tables
 module dsl_xor2_x1 (A, A_N, B, B_N, Y, Y_N);
+  input A, A_N, B, B_N;
+  output Y, Y_N;
+  wire f = (A ^ B);
+  wire pairs_ok = (A ^ A_N) & (B ^ B_N);  // every X/X_N pair complementary
+  assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
+  assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
+  specify
+    (A => Y) = (0.1, 0.1);
+    (A_N => Y) = (0.1, 0.1);
+    (B => Y) = (0.1, 0.1);
+    (B_N => Y) = (0.1, 0.1);
+    (A => Y_N) = (0.1, 0.1);
+    (A_N => Y_N) = (0.1, 0.1);
+    (B => Y_N) = (0.1, 0.1);
+    (B_N => Y_N) = (0.1, 0.1);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// dsl_xor2_x2 (dsl): Y = A^B, Y_N = its complement; delays: centre entry of the typ Liberty tables
+module dsl_xor2_x2 (A, A_N, B, B_N, Y, Y_N);
   input A, A_N, B, B_N;
   output Y, Y_N;
   wire f = (A ^ B);
