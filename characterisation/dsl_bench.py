@@ -77,10 +77,10 @@ def function_of(cell: str) -> tuple[list[str], list[int]]:
     if not inputs or not func:
         raise ValueError(f"{cell_file(cell)}: {cell}: no 'inputs' or 'function' line")
     r = subprocess.run([str(IMSLICE), "synth", "--expr", func], capture_output=True, text=True)
-    m = re.search(r"truth table ([01]+) \(minterm (\d+) first\)", r.stdout)
+    m = re.search(r"truth table ([01][01 ]*) \(minterm (\d+) first\)", r.stdout)  # grouped by 4 beyond 2 inputs
     if r.returncode != 0 or not m:
         raise ValueError(f"{cell_file(cell)}: {cell}: imslice synth cannot read '{func}': {r.stderr.strip()}")
-    s = m.group(1)
+    s = m.group(1).replace(" ", "")
     return inputs, [int(s[len(s) - 1 - k]) for k in range(len(s))]
 
 
