@@ -139,10 +139,14 @@ def rows_of(carry="ripple"):
     """Instances per slice row (row i = bit i), left to right."""
     if carry == "ripple":
         return [[f"xp{i}", f"xc{i}", f"xs{i}"] for i in range(8)]
+    # the carry ao21 (c_i+2) in the even row, between the two other loads of its input c_i (the maj3
+    # of c_i+1 and the sum xor of bit i), so that every load of c_i sits in one row; s_i+1 in the odd
+    # row under the maj3 that drives c_i+1 (routed cin->cout 1076 ps against 1110 with the carry cell
+    # in the odd row, typ: reports/clocked.md)
     rows = []
     for i in range(0, 8, 2):
-        rows.append([f"xp{i}", f"xg{i}", f"xgg{i}", f"xc{i + 1}", f"xs{i}"])
-        rows.append([f"xp{i + 1}", f"xg{i + 1}", f"xpp{i}", f"xc{i + 2}", f"xs{i + 1}"])
+        rows.append([f"xp{i}", f"xg{i}", f"xgg{i}", f"xc{i + 1}", f"xc{i + 2}", f"xs{i}"])
+        rows.append([f"xp{i + 1}", f"xg{i + 1}", f"xpp{i}", f"xs{i + 1}"])
     return rows
 
 

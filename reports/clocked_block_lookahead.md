@@ -1,38 +1,42 @@
 # OpenROAD block: adder8_la
 
-`make block` (flow/block.py, flow/block.tcl); netlist tests/cases/adder8_la.v (every cell of the library). Generated; numbers from build/block/result.json.
+`make block NETLIST=tests/cases/adder8_la.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/adder8_la/result.json. Verdict: **FAIL (antenna (check_antennas), STA fast)**.
+
+| check | verdict | detail |
+|---|---|---|
+| power grid VDD | PASS | check_power_grid |
+| power grid VSS | PASS | check_power_grid |
+| power grid VREF | n/a | no cell with a VREF pin: no Vref stripe |
+| routing DRC | PASS | 0 violations |
+| antenna (check_antennas) | FAIL | the LEF has no ANTENNAGATEAREA/ANTENNADIFFAREA: check_antennas has nothing to check |
+| taps aligned | PASS | 2 taps per row in the same columns in all 8 rows |
+| STA typ | PASS | worst slack 8.5011 ns, arrival 1.499 ns (b1_n -> s7_n) |
+| STA slow | PASS | worst slack 7.5895 ns, arrival 2.41 ns (b1_n -> s7_n) |
+| STA fast | FAIL | 1 warnings: ['Error: cannot read file /work/wt/carrywin/build/clocked/views_lookahead/imslice_fast.lib.'] |
+| merged DRC (kit) | PASS | 0 errors |
+| LVS kit (hierarchical) | PASS | netlists match |
+| LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
+| post-layout sim | n/a | no vector file beside the netlist |
 
 | item | value |
 |---|---|
+| netlist | tests/cases/adder8_la.v |
 | cells (netlist / all placed incl. taps, end caps, fills) | 40 / 196 |
 | cell mix | clk_and2_x1 12, clk_ao21_x1 8, clk_maj3_x1 4, clk_xor2_x1 16, endcap_left 8, endcap_right 8, fill_1 12, fill_2 4, fill_4 108, tap 16 |
-| core | 76.8 x 40.32 um (3096.576 um2) |
+| floorplan | 8 rows, core 76.8 x 40.32 um (3096.576 um2), widest cell 10.56 um |
 | utilisation (logic cells / core) | 59.7 % |
-| routed wire length (signal) | 3449.78 um |
-| routing DRC / antenna | 0 / 0 |
-| check_power_grid VDD / VSS / VREF | PASS / PASS / PASS |
-| worst slack typ (period 10.0 ns, worst arrival 1.472 ns) | 8.5276 ns |
-| worst slack slow (period 10.0 ns, worst arrival 2.367 ns) | 7.6334 ns |
+| routed wire length (signal) | 3641.74 um |
+| routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
+| STA typ (virtual clock 10.0 ns) | arrival 1.499 ns, slack 8.5011 ns, b1_n -> s7_n |
+| STA slow (virtual clock 10.0 ns) | arrival 2.41 ns, slack 7.5895 ns, b1_n -> s7_n |
+| STA fast (virtual clock 10.0 ns) | no timed path |
 | views (LEF/Liberty) / cell GDS+CDL | build/clocked/views_lookahead / build/clocked/cells |
-| LEF/Liberty source | views/chardata at 2f465cb 2026-12-16 (virtual clock; the period is a reference, not a target) |
-| parasitics | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| merged-GDS DRC (kit, --no_density) | 0 errors |
-| merged-GDS LVS (kit) | netlists match |
-| openroad run time | 299.2 s |
+| parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
+| openroad run time | 8.3 s |
 
-True/complement routed length mismatch over 57 differential pairs: median 6 %, worst 28 % (|Lt - Lc| / max). The router does not pair nets. Worst five:
+True/complement routed length mismatch over 57 differential pairs: median 5 %, worst 31 % (|Lt - Lc| / max). The router does not pair nets.
 
-| true | complement | L true (um) | L compl. (um) | mismatch |
-|---|---|---|---|---|
-| gg0 | gg0_n | 9.0 | 6.5 | 28 % |
-| gg2 | gg2_n | 9.0 | 6.5 | 28 % |
-| gg4 | gg4_n | 9.0 | 6.5 | 28 % |
-| gg6 | gg6_n | 9.0 | 6.5 | 28 % |
-| s7 | s7_n | 10.5 | 14.0 | 25 % |
-
-Vref: the Metal3 stripe on track 6 of every row and the Metal4/Metal5 ring are built as the special net VREF; no cell of the library has a VREF pin yet, so check_power_grid on VREF checks only that the stripes are joined to the ring (no instance connects).
-Cells described in cells/ but not yet in the views (so not in this block): cmos2diff, dcvs_maj3_x1, dcvs_maj3_x2, dcvs_nand2_x1, dcvs_nand2_x2, dcvs_xor2_x1, dcvs_xor2_x2, diff2cmos, dsl_load, dsl_nand2_x1, dsl_xor2_x1, vref_bias.
-No buffers on the slice site: repair_design, CTS and timing-driven placement are skipped.
+Vref: no cell of this netlist has a VREF pin, so no Vref stripe or ring is built.
 
 8-bit clocked DCVS carry slice (lookahead carry), one bit per row (demonstrators/adder8.py)
 
