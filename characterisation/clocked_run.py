@@ -113,7 +113,7 @@ def char(jobs):
     files = built_cells()
     log(f"extracting {len(files)} clocked cells with Magic (C)")
     nets = {f.stem: extracted(f.stem) for f in files}
-    runs = [(f, c) for f in files for c in ("typ", "slow")]
+    runs = [(f, c) for f in files for c in ("typ", "slow", "fast")]   # fast: the block flow times it too
 
     def one(x):
         f, c = x

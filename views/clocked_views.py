@@ -30,11 +30,11 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from characterisation import spice  # noqa: E402
-from views import lef  # noqa: E402
+from views import build_views, lef  # noqa: E402
 from views.cellspec import CellSpec, read_cell, to_text  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
 
-CORNERS = ("typ", "slow")
+CORNERS = ("typ", "slow", "fast")   # the three the block flow (flow/block.py) times
 PHYSICAL = ("tap", "fill_1", "fill_2", "fill_4", "endcap_left", "endcap_right")
 
 
@@ -67,7 +67,7 @@ def table(kind, vals, ind):
 
 def header(corner):
     c = spice.CORNERS[corner]
-    proc = {"typ": 1, "slow": 1.2}[corner]
+    proc = {"typ": 1, "slow": 1.2, "fast": 0.8}[corner]
     return (f"/* imslice clocked {corner}: written by views/clocked_views.py from views/chardata_clocked/{corner}"
             f" (ngspice, characterisation/clocked.py); do not edit. */\n"
             f"library (imslice_clocked_{corner}) {{\n  technology (cmos);\n  delay_model : table_lookup;\n"
@@ -164,7 +164,7 @@ def build(cells_dir, chardata, out, only=None):
     phys = [read_cell(REPO / f"cells/{p}.cell") for p in PHYSICAL]
     for s in specs + phys:
         sh = read_shapes(cells_dir / f"{s.name}.gds", s.name)
-        macros.append(lef.macro_lef(s, sh))
+        macros.append(build_views.lef_macro(s, cells_dir / f"{s.name}.gds", sh))   # antenna areas from the CDL
         areas[s.name] = sh.width * sh.dbu * sh.height * sh.dbu
     (out / "imslice.lef").write_text(lef.library_lef(macros))
     (out / "imslice_site.lef").write_text(lef.site_lef())

@@ -10,8 +10,8 @@
 | routing DRC | PASS | 0 violations |
 | antenna (check_antennas) | FAIL | the LEF has no ANTENNAGATEAREA/ANTENNADIFFAREA: check_antennas has nothing to check |
 | taps aligned | PASS | 2 taps per row in the same columns in all 8 rows |
-| STA typ | PASS | worst slack 8.5011 ns, arrival 1.499 ns (b1_n -> s7_n) |
-| STA slow | PASS | worst slack 7.5895 ns, arrival 2.41 ns (b1_n -> s7_n) |
+| STA typ | PASS | worst slack 8.501 ns, arrival 1.499 ns (b0_n -> s7_n) |
+| STA slow | PASS | worst slack 7.5884 ns, arrival 2.412 ns (b0_n -> s7_n) |
 | STA fast | FAIL | 1 warnings: ['Error: cannot read file /work/wt/carrywin/build/clocked/views_lookahead/imslice_fast.lib.'] |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
@@ -27,12 +27,12 @@
 | utilisation (logic cells / core) | 59.7 % |
 | routed wire length (signal) | 3641.74 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 1.499 ns, slack 8.5011 ns, b1_n -> s7_n |
-| STA slow (virtual clock 10.0 ns) | arrival 2.41 ns, slack 7.5895 ns, b1_n -> s7_n |
+| STA typ (virtual clock 10.0 ns) | arrival 1.499 ns, slack 8.501 ns, b0_n -> s7_n |
+| STA slow (virtual clock 10.0 ns) | arrival 2.412 ns, slack 7.5884 ns, b0_n -> s7_n |
 | STA fast (virtual clock 10.0 ns) | no timed path |
 | views (LEF/Liberty) / cell GDS+CDL | build/clocked/views_lookahead / build/clocked/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 8.3 s |
+| openroad run time | 6.8 s |
 
 True/complement routed length mismatch over 57 differential pairs: median 5 %, worst 31 % (|Lt - Lc| / max). The router does not pair nets.
 
