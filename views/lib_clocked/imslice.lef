@@ -12,6 +12,7 @@ MACRO clk_and2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 3 5.62 3.72 ;
@@ -20,6 +21,7 @@ MACRO clk_and2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 5.9 1.32 6.1 2.04 ;
@@ -28,6 +30,7 @@ MACRO clk_and2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 1.74 3.22 2.46 ;
@@ -36,6 +39,7 @@ MACRO clk_and2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 2.16 3.7 2.88 ;
@@ -44,6 +48,7 @@ MACRO clk_and2_x1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.208 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 3.42 2.74 4.14 ;
@@ -52,6 +57,7 @@ MACRO clk_and2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.253 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 2.58 0.82 3.3 ;
@@ -60,6 +66,7 @@ MACRO clk_and2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.253 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.74 1.3 2.46 ;
@@ -140,73 +147,82 @@ MACRO clk_ao21_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
-        RECT 2.06 1.74 2.26 2.46 ;
+        RECT 3.5 2.16 3.7 2.88 ;
     END
   END A
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
-        RECT 2.54 2.16 2.74 2.88 ;
+        RECT 3.98 2.16 4.18 2.88 ;
     END
   END A_N
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 0.9 3.22 1.62 ;
+        RECT 2.54 1.74 2.74 2.46 ;
     END
   END B
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 2.16 3.7 2.88 ;
+        RECT 3.02 1.32 3.22 2.04 ;
     END
   END B_N
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
-        RECT 5.9 1.74 6.1 2.46 ;
+        RECT 1.1 0.9 1.3 1.62 ;
     END
   END C
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
-        RECT 6.38 2.16 6.58 2.88 ;
+        RECT 1.58 3.42 1.78 4.14 ;
     END
   END C_N
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156 ;
     PORT
       LAYER Metal2 ;
-        RECT 4.94 2.58 5.14 3.3 ;
+        RECT 0.62 3 0.82 3.72 ;
     END
   END CLK
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.276 ;
     PORT
       LAYER Metal2 ;
-        RECT 6.86 1.32 7.06 2.04 ;
+        RECT 6.38 1.74 6.58 2.46 ;
     END
   END Y
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.276 ;
     PORT
       LAYER Metal2 ;
-        RECT 7.34 3.42 7.54 4.14 ;
+        RECT 6.86 0.9 7.06 1.62 ;
     END
   END Y_N
   PIN VDD
@@ -230,44 +246,47 @@ MACRO clk_ao21_x1
   OBS
     LAYER Metal1 ;
       RECT 0.135 0.22 0.375 0.775 ;
-      RECT 0.575 2.835 4.705 3.045 ;
-      RECT 1.055 3.675 7.585 3.885 ;
-      RECT 1.065 0.4 1.305 0.775 ;
-      RECT 1.08 4.265 1.32 4.64 ;
-      RECT 1.575 0.4 1.815 0.775 ;
-      RECT 2.015 1.995 5.185 2.205 ;
-      RECT 2.015 2.415 2.785 2.625 ;
-      RECT 2.04 4.265 2.28 4.82 ;
-      RECT 2.495 1.575 4.705 1.785 ;
+      RECT 0.135 4.265 0.375 4.82 ;
+      RECT 0.575 1.155 1.345 1.365 ;
+      RECT 0.575 3.255 2.305 3.465 ;
+      RECT 1.055 1.995 2.785 2.205 ;
+      RECT 1.055 2.835 6.625 3.045 ;
+      RECT 1.065 4.265 1.305 4.64 ;
+      RECT 1.535 3.675 3.265 3.885 ;
+      RECT 1.56 0.4 1.8 0.775 ;
+      RECT 1.575 4.265 1.815 4.82 ;
+      RECT 2.015 2.415 3.745 2.625 ;
+      RECT 2.495 1.155 6.145 1.365 ;
+      RECT 2.495 3.255 7.585 3.465 ;
+      RECT 2.505 4.265 2.745 4.64 ;
       RECT 2.52 0.4 2.76 0.775 ;
-      RECT 2.975 1.155 6.145 1.365 ;
-      RECT 2.975 2.415 3.745 2.625 ;
-      RECT 2.975 3.255 7.585 3.465 ;
-      RECT 2.985 4.265 3.225 4.64 ;
+      RECT 2.975 1.575 6.625 1.785 ;
+      RECT 3.015 4.265 3.255 4.64 ;
       RECT 3.48 0.22 3.72 0.775 ;
-      RECT 3.495 4.265 3.735 4.82 ;
-      RECT 3.935 2.415 6.625 2.625 ;
-      RECT 4.44 0.4 4.68 0.775 ;
-      RECT 4.44 4.265 4.68 4.64 ;
-      RECT 4.895 2.835 6.145 3.045 ;
-      RECT 5.4 0.4 5.64 0.775 ;
-      RECT 5.4 4.265 5.64 4.82 ;
-      RECT 5.855 1.995 6.625 2.205 ;
-      RECT 6.345 4.265 6.585 4.64 ;
-      RECT 6.815 1.575 8.065 1.785 ;
+      RECT 3.935 2.415 5.665 2.625 ;
+      RECT 3.945 4.265 4.185 4.82 ;
+      RECT 4.415 1.995 6.625 2.205 ;
+      RECT 4.425 0.4 4.665 0.775 ;
+      RECT 4.455 4.265 4.695 4.64 ;
+      RECT 4.935 0.4 5.175 0.775 ;
+      RECT 5.385 4.265 5.625 4.82 ;
+      RECT 5.88 0.4 6.12 0.775 ;
+      RECT 5.895 4.265 6.135 4.64 ;
+      RECT 6.815 1.155 8.065 1.365 ;
       RECT 6.84 0.22 7.08 0.775 ;
-      RECT 6.855 4.265 7.095 4.82 ;
+      RECT 6.84 4.265 7.08 4.82 ;
       RECT 7.785 0.4 8.025 0.775 ;
       RECT 7.785 4.265 8.025 4.64 ;
     LAYER Metal2 ;
-      RECT 1.1 0.4 1.3 4.64 ;
+      RECT 1.1 2.795 1.3 4.64 ;
       RECT 1.58 0.4 1.78 3.085 ;
-      RECT 2.54 0.4 2.74 1.825 ;
-      RECT 3.02 3.215 3.22 4.64 ;
-      RECT 4.46 0.4 4.66 1.825 ;
-      RECT 4.46 2.795 4.66 4.64 ;
-      RECT 5.42 0.4 5.62 3.505 ;
-      RECT 6.38 3.215 6.58 4.64 ;
+      RECT 2.54 0.4 2.74 1.405 ;
+      RECT 2.54 3.215 2.74 4.64 ;
+      RECT 3.02 2.795 3.22 4.64 ;
+      RECT 4.46 0.4 4.66 4.64 ;
+      RECT 4.94 0.4 5.14 3.505 ;
+      RECT 5.9 0.4 6.1 1.405 ;
+      RECT 5.9 3.215 6.1 4.64 ;
       RECT 7.82 0.4 8.02 4.64 ;
   END
 END clk_ao21_x1
@@ -282,6 +301,7 @@ MACRO clk_maj3_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 5.9 2.58 6.1 3.3 ;
@@ -290,6 +310,7 @@ MACRO clk_maj3_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 6.38 1.74 6.58 2.46 ;
@@ -298,6 +319,7 @@ MACRO clk_maj3_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -306,6 +328,7 @@ MACRO clk_maj3_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 0.9 5.62 1.62 ;
@@ -314,6 +337,7 @@ MACRO clk_maj3_x1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.32 0.82 2.04 ;
@@ -322,6 +346,7 @@ MACRO clk_maj3_x1
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -330,6 +355,7 @@ MACRO clk_maj3_x1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 3.42 4.66 4.14 ;
@@ -338,6 +364,7 @@ MACRO clk_maj3_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.253 ;
     PORT
       LAYER Metal2 ;
         RECT 8.78 1.74 8.98 2.46 ;
@@ -346,6 +373,7 @@ MACRO clk_maj3_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.253 ;
     PORT
       LAYER Metal2 ;
         RECT 9.26 2.16 9.46 2.88 ;
@@ -432,6 +460,7 @@ MACRO clk_maj3_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 5.9 2.58 6.1 3.3 ;
@@ -440,6 +469,7 @@ MACRO clk_maj3_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 6.38 1.74 6.58 2.46 ;
@@ -448,6 +478,7 @@ MACRO clk_maj3_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -456,6 +487,7 @@ MACRO clk_maj3_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 0.9 5.62 1.62 ;
@@ -464,6 +496,7 @@ MACRO clk_maj3_x2
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.32 0.82 2.04 ;
@@ -472,6 +505,7 @@ MACRO clk_maj3_x2
   PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.32 1.3 2.04 ;
@@ -480,6 +514,7 @@ MACRO clk_maj3_x2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 3.42 4.66 4.14 ;
@@ -488,6 +523,7 @@ MACRO clk_maj3_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.276 ;
     PORT
       LAYER Metal2 ;
         RECT 8.78 1.74 8.98 2.46 ;
@@ -496,6 +532,7 @@ MACRO clk_maj3_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.276 ;
     PORT
       LAYER Metal2 ;
         RECT 9.26 2.16 9.46 2.88 ;
@@ -582,6 +619,7 @@ MACRO clk_nand2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.58 5.14 3.3 ;
@@ -590,6 +628,7 @@ MACRO clk_nand2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 2.16 5.62 2.88 ;
@@ -598,6 +637,7 @@ MACRO clk_nand2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 2.16 3.22 2.88 ;
@@ -606,6 +646,7 @@ MACRO clk_nand2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 2.16 3.7 2.88 ;
@@ -614,6 +655,7 @@ MACRO clk_nand2_x1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.208 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 3 2.74 3.72 ;
@@ -622,6 +664,7 @@ MACRO clk_nand2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.253 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -630,6 +673,7 @@ MACRO clk_nand2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.253 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.74 2.26 2.46 ;
@@ -710,6 +754,7 @@ MACRO clk_nand2_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.58 5.14 3.3 ;
@@ -718,6 +763,7 @@ MACRO clk_nand2_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 2.16 5.62 2.88 ;
@@ -726,6 +772,7 @@ MACRO clk_nand2_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 2.16 3.22 2.88 ;
@@ -734,6 +781,7 @@ MACRO clk_nand2_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 3.5 2.16 3.7 2.88 ;
@@ -742,6 +790,7 @@ MACRO clk_nand2_x2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.234 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 3 2.74 3.72 ;
@@ -750,6 +799,7 @@ MACRO clk_nand2_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.276 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.32 1.78 2.04 ;
@@ -758,6 +808,7 @@ MACRO clk_nand2_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.276 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.74 2.26 2.46 ;
@@ -838,6 +889,7 @@ MACRO clk_xor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156 ;
     PORT
       LAYER Metal2 ;
         RECT 2.06 1.74 2.26 2.46 ;
@@ -846,6 +898,7 @@ MACRO clk_xor2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.156 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 1.32 2.74 2.04 ;
@@ -854,6 +907,7 @@ MACRO clk_xor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 2.16 5.14 2.88 ;
@@ -862,6 +916,7 @@ MACRO clk_xor2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.078 ;
     PORT
       LAYER Metal2 ;
         RECT 5.42 1.74 5.62 2.46 ;
@@ -870,6 +925,7 @@ MACRO clk_xor2_x1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.208 ;
     PORT
       LAYER Metal2 ;
         RECT 6.38 3 6.58 3.72 ;
@@ -878,6 +934,7 @@ MACRO clk_xor2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.253 ;
     PORT
       LAYER Metal2 ;
         RECT 7.82 0.9 8.02 1.62 ;
@@ -886,6 +943,7 @@ MACRO clk_xor2_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.253 ;
     PORT
       LAYER Metal2 ;
         RECT 8.3 1.74 8.5 2.46 ;
@@ -974,6 +1032,7 @@ MACRO clk_xor2_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 3.98 2.16 4.18 2.88 ;
@@ -982,6 +1041,7 @@ MACRO clk_xor2_x2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 4.46 2.58 4.66 3.3 ;
@@ -990,6 +1050,7 @@ MACRO clk_xor2_x2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 6.86 2.16 7.06 2.88 ;
@@ -998,6 +1059,7 @@ MACRO clk_xor2_x2
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.13 ;
     PORT
       LAYER Metal2 ;
         RECT 7.34 2.58 7.54 3.3 ;
@@ -1006,6 +1068,7 @@ MACRO clk_xor2_x2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.26 ;
     PORT
       LAYER Metal2 ;
         RECT 4.94 3.42 5.14 4.14 ;
@@ -1014,6 +1077,7 @@ MACRO clk_xor2_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.345 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 3.42 0.82 4.14 ;
@@ -1022,6 +1086,7 @@ MACRO clk_xor2_x2
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.345 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.74 1.3 2.46 ;
@@ -1124,8 +1189,8 @@ MACRO tap
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.59 0.22 0.85 0.385 ;
-      RECT 0.59 4.655 0.85 4.82 ;
+      RECT 0.59 0.22 0.85 0.47 ;
+      RECT 0.59 4.42 0.85 4.82 ;
   END
 END tap
 

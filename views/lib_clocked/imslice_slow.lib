@@ -229,45 +229,45 @@ library (imslice_clocked_slow) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00242203;
-      min_pulse_width_low : 0.306419;
-      min_pulse_width_high : 0.4296;
+      capacitance : 0.00250027;
+      min_pulse_width_low : 0.308841;
+      min_pulse_width_high : 0.408006;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00191342;
+      capacitance : 0.00167587;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0014102;
+      capacitance : 0.00181613;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00145469;
+      capacitance : 0.00124876;
     }
     pin (B_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00172353;
+      capacitance : 0.00249369;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00159618;
+      capacitance : 0.00135149;
     }
     pin (C_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00230881;
+      capacitance : 0.00207056;
     }
     pin (Y) {
       direction : output;
@@ -278,50 +278,50 @@ library (imslice_clocked_slow) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (clk_load_2) {
-          values ("0.213512, 0.277607");
+          values ("0.227481, 0.284529");
         }
         rise_transition (clk_load_2) {
-          values ("0.0967039, 0.174939");
+          values ("0.0934903, 0.155463");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_fall (clk_load_2) {
-          values ("0.200054, 0.242365");
+          values ("0.201741, 0.239568");
         }
         fall_transition (clk_load_2) {
-          values ("0.063034, 0.0976426");
+          values ("0.0603818, 0.0935135");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.214561, 0.27875");
+          values ("0.228545, 0.286357");
         }
         rise_transition (clk_load_2) {
-          values ("0.0963335, 0.17489");
+          values ("0.0940989, 0.155536");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.214561, 0.27875");
+          values ("0.228545, 0.286357");
         }
         rise_transition (clk_load_2) {
-          values ("0.0963335, 0.17489");
+          values ("0.0940989, 0.155536");
         }
       }
       timing () {
         related_pin : "C";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.214561, 0.27875");
+          values ("0.228545, 0.286357");
         }
         rise_transition (clk_load_2) {
-          values ("0.0963335, 0.17489");
+          values ("0.0940989, 0.155536");
         }
       }
     }
@@ -334,50 +334,50 @@ library (imslice_clocked_slow) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (clk_load_2) {
-          values ("0.213512, 0.277607");
+          values ("0.227481, 0.284529");
         }
         rise_transition (clk_load_2) {
-          values ("0.0967039, 0.174939");
+          values ("0.0934903, 0.155463");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_fall (clk_load_2) {
-          values ("0.200054, 0.242365");
+          values ("0.201741, 0.239568");
         }
         fall_transition (clk_load_2) {
-          values ("0.063034, 0.0976426");
+          values ("0.0603818, 0.0935135");
         }
       }
       timing () {
         related_pin : "A_N";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.214561, 0.27875");
+          values ("0.228545, 0.286357");
         }
         rise_transition (clk_load_2) {
-          values ("0.0963335, 0.17489");
+          values ("0.0940989, 0.155536");
         }
       }
       timing () {
         related_pin : "B_N";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.214561, 0.27875");
+          values ("0.228545, 0.286357");
         }
         rise_transition (clk_load_2) {
-          values ("0.0963335, 0.17489");
+          values ("0.0940989, 0.155536");
         }
       }
       timing () {
         related_pin : "C_N";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.214561, 0.27875");
+          values ("0.228545, 0.286357");
         }
         rise_transition (clk_load_2) {
-          values ("0.0963335, 0.17489");
+          values ("0.0940989, 0.155536");
         }
       }
     }

@@ -229,45 +229,45 @@ library (imslice_clocked_typ) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00251002;
-      min_pulse_width_low : 0.193517;
-      min_pulse_width_high : 0.272591;
+      capacitance : 0.00260501;
+      min_pulse_width_low : 0.195685;
+      min_pulse_width_high : 0.258633;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00189681;
+      capacitance : 0.00168133;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00141467;
+      capacitance : 0.00181856;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00145323;
+      capacitance : 0.0012489;
     }
     pin (B_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00178561;
+      capacitance : 0.00255157;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0016583;
+      capacitance : 0.00141362;
     }
     pin (C_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00237087;
+      capacitance : 0.00213241;
     }
     pin (Y) {
       direction : output;
@@ -278,50 +278,50 @@ library (imslice_clocked_typ) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (clk_load_2) {
-          values ("0.133035, 0.173663");
+          values ("0.140773, 0.177768");
         }
         rise_transition (clk_load_2) {
-          values ("0.0622315, 0.111746");
+          values ("0.0607159, 0.099982");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_fall (clk_load_2) {
-          values ("0.127157, 0.153269");
+          values ("0.1282, 0.151878");
         }
         fall_transition (clk_load_2) {
-          values ("0.0416139, 0.0612868");
+          values ("0.0403042, 0.0593403");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.134103, 0.174804");
+          values ("0.141472, 0.178555");
         }
         rise_transition (clk_load_2) {
-          values ("0.0622916, 0.111729");
+          values ("0.0606563, 0.0998525");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.134103, 0.174804");
+          values ("0.141472, 0.178555");
         }
         rise_transition (clk_load_2) {
-          values ("0.0622916, 0.111729");
+          values ("0.0606563, 0.0998525");
         }
       }
       timing () {
         related_pin : "C";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.134103, 0.174804");
+          values ("0.141472, 0.178555");
         }
         rise_transition (clk_load_2) {
-          values ("0.0622916, 0.111729");
+          values ("0.0606563, 0.0998525");
         }
       }
     }
@@ -334,50 +334,50 @@ library (imslice_clocked_typ) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (clk_load_2) {
-          values ("0.133035, 0.173663");
+          values ("0.140773, 0.177768");
         }
         rise_transition (clk_load_2) {
-          values ("0.0622315, 0.111746");
+          values ("0.0607159, 0.099982");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_fall (clk_load_2) {
-          values ("0.127157, 0.153269");
+          values ("0.1282, 0.151878");
         }
         fall_transition (clk_load_2) {
-          values ("0.0416139, 0.0612868");
+          values ("0.0403042, 0.0593403");
         }
       }
       timing () {
         related_pin : "A_N";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.134103, 0.174804");
+          values ("0.141472, 0.178555");
         }
         rise_transition (clk_load_2) {
-          values ("0.0622916, 0.111729");
+          values ("0.0606563, 0.0998525");
         }
       }
       timing () {
         related_pin : "B_N";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.134103, 0.174804");
+          values ("0.141472, 0.178555");
         }
         rise_transition (clk_load_2) {
-          values ("0.0622916, 0.111729");
+          values ("0.0606563, 0.0998525");
         }
       }
       timing () {
         related_pin : "C_N";
         timing_sense : positive_unate;
         cell_rise (clk_load_2) {
-          values ("0.134103, 0.174804");
+          values ("0.141472, 0.178555");
         }
         rise_transition (clk_load_2) {
-          values ("0.0622916, 0.111729");
+          values ("0.0606563, 0.0998525");
         }
       }
     }
