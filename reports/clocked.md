@@ -12,7 +12,7 @@ Regenerate: `make clocked-cells clocked-signoff clocked-char carry-slice clocked
 | cell | function | foot | wn / wp (um) | devices | width (um) | placer | kit DRC | Magic DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|
 | clk_and2_x1 | A&B | clocked | 0.60 / 0.50 | 7 n + 6 p | 8.16 | z3 | 0 | 0 | True |
-| clk_ao21_x1 | A\|B&C | none | 0.60 / 0.50 | 8 n + 6 p | 8.16 | z3 | 0 | 0 | True |
+| clk_ao21_x1 | A\|B&C | none | 0.60 / 0.60 | 8 n + 6 p | 8.16 | z3(resource limit: best found) | 0 | 0 | True |
 | clk_maj3_x1 | A&B\|A&C\|B&C | none | 0.60 / 0.50 | 10 n + 6 p | 10.56 | z3(resource limit: best found) | 0 | 0 | True |
 | clk_maj3_x2 | A&B\|A&C\|B&C | none | 0.60 / 0.60 | 10 n + 6 p | 10.56 | z3(resource limit: best found) | 0 | 0 | True |
 | clk_nand2_x1 | !(A&B) | clocked | 0.60 / 0.50 | 7 n + 6 p | 8.16 | z3(resource limit: best found) | 0 | 0 | True |
@@ -46,7 +46,7 @@ through the precharge must have fallen before CLK rises (negative: it may fall a
 | cell | corner | clk->Y (ps) | in->Y (ps) | CLK fall->Y fall (ps) | precharge (ps) | evaluate min (ps) | setup (ps) | C(CLK) fF |
 |---|---|---|---|---|---|---|---|---|
 | clk_and2_x1 | typ | 181 / 225 | 191 / 235 | 131 / 157 | 198 | 331 | A 1, B 34 | 3.59 |
-| clk_ao21_x1 | typ | 133 / 174 | 134 / 175 | 127 / 153 | 194 | 273 | footless: none | 2.51 |
+| clk_ao21_x1 | typ | 141 / 178 | 141 / 179 | 128 / 152 | 196 | 259 | footless: none | 2.61 |
 | clk_maj3_x1 | typ | 196 / 245 | 196 / 245 | 129 / 155 | 197 | 335 | footless: none | 2.10 |
 | clk_maj3_x2 | typ | 194 / 238 | 195 / 238 | 118 / 143 | 183 | 317 | footless: none | 2.36 |
 | clk_nand2_x1 | typ | 169 / 213 | 182 / 226 | 116 / 140 | 185 | 314 | A 14, B 9 | 3.57 |
@@ -54,7 +54,7 @@ through the precharge must have fallen before CLK rises (negative: it may fall a
 | clk_xor2_x1 | typ | 177 / 223 | 188 / 234 | 126 / 150 | 193 | 314 | A -43, B 28 | 3.79 |
 | clk_xor2_x2 | typ | 142 / 185 | 152 / 196 | 131 / 151 | 191 | 272 | A -35, B 58 | 4.47 |
 | clk_and2_x1 | slow | 294 / 362 | 309 / 378 | 206 / 248 | 314 | 526 | A 1, B 45 | 3.44 |
-| clk_ao21_x1 | slow | 214 / 278 | 215 / 279 | 200 / 242 | 306 | 430 | footless: none | 2.42 |
+| clk_ao21_x1 | slow | 227 / 285 | 229 / 286 | 202 / 240 | 309 | 408 | footless: none | 2.50 |
 | clk_maj3_x1 | slow | 319 / 397 | 319 / 397 | 202 / 243 | 307 | 536 | footless: none | 2.01 |
 | clk_maj3_x2 | slow | 316 / 386 | 317 / 386 | 184 / 223 | 285 | 507 | footless: none | 2.26 |
 | clk_nand2_x1 | slow | 273 / 342 | 295 / 364 | 182 / 222 | 290 | 499 | A 20, B 28 | 3.42 |
@@ -115,10 +115,10 @@ Block, 2-bit lookahead carry (OpenROAD, one bit per row, flow/slice_rows.tcl): k
 | clocked, ripple (cells Magic C, no wires) | slow | 66 of 66 | 2585 | 323 / 362 | 2534 | 2847 | 521 | 1238.6 |
 | kit cells (cells Magic C, no wires) | typ | 66 of 66 | 1054 | 132 / 132 | 1102 | 1102 | 215 | 428.2 |
 | kit cells (cells Magic C, no wires) | slow | 66 of 66 | 1638 | 205 / 205 | 1721 | 1721 | 171 | 428.2 |
-| clocked, 2-bit lookahead (block, Magic C) | typ | 66 of 66 | 1046 | 131 / 155 | 1750 | 1948 | 1613 | 1848.3 |
-| clocked, 2-bit lookahead (block, Magic C) | slow | 66 of 66 | 1701 | 213 / 252 | 2861 | 3175 | 1302 | 1848.3 |
-| clocked, 2-bit lookahead (cells Magic C, no wires) | typ | 66 of 66 | 778 | 97 / 122 | 1318 | 1515 | 1150 | 1848.3 |
-| clocked, 2-bit lookahead (cells Magic C, no wires) | slow | 66 of 66 | 1265 | 158 / 197 | 2156 | 2470 | 930 | 1848.3 |
+| clocked, 2-bit lookahead (block, Magic C) | typ | 66 of 66 | 975 | 122 / 147 | 1717 | 1914 | 1708 | 1848.3 |
+| clocked, 2-bit lookahead (block, Magic C) | slow | 66 of 66 | 1601 | 200 / 239 | 2810 | 3123 | 1381 | 1848.3 |
+| clocked, 2-bit lookahead (cells Magic C, no wires) | typ | 66 of 66 | 709 | 89 / 113 | 1236 | 1433 | 1166 | 1848.3 |
+| clocked, 2-bit lookahead (cells Magic C, no wires) | slow | 66 of 66 | 1155 | 144 / 184 | 2024 | 2338 | 942 | 1848.3 |
 
 OpenSTA on each routed block with the clocked Liberty (views/lib_clocked data), CLK as the clock
 (low 1 ns, high 5 ns), OpenROAD's parasitics (SPEF), inputs arriving at the
@@ -130,8 +130,8 @@ are shorter than the bench on the Magic-extracted block.
 |---|---|---|---|---|---|
 | ripple | typ | 1852 | 1843 | 0 | none |
 | ripple | slow | 2994 | 2982 | 0 | none |
-| 2-bit lookahead | typ | 695 | 1449 | 0 | none |
-| 2-bit lookahead | slow | 1106 | 2330 | 0 | none |
+| 2-bit lookahead | typ | 716 | 1476 | 0 | none |
+| 2-bit lookahead | slow | 1146 | 2375 | 0 | none |
 
 ## Why the sizes are what they are
 
@@ -164,22 +164,34 @@ are shorter than the bench on the Magic-extracted block.
   50 %; the carry wire to the next row and the sum xor's input cost the rest.
 - The 2-bit generate/propagate slice (clk_and2 g and P, clk_ao21 G and the carry c_i+2 = G | P c_i,
   a maj3 for the odd carries off the chain) crosses 4 clocked ao21 from cin to cout instead of 8 maj3:
-  97 ps per bit with the cells extracted and no wires, 131 ps per bit in its routed block (typ). It
-  costs 40 cells instead of 24 (1.5x the area) and 1.9x the energy of the ripple slice.
+  89 ps per bit with the cells extracted and no wires, 122 ps per bit in its routed block (typ). It
+  costs 40 cells instead of 24 (1.5x the area) and 2x the energy of the ripple slice.
 - The kit ripple adder (xor2/xnor2/and2/nand2/a21oi/o21ai, one inverting gate per bit on the carry)
   is extracted cell by cell with the same Magic C and no wires: 132 ps per bit at typ, 205 at slow.
 - On equal terms (cells extracted, no wires on either side) the lookahead slice beats it at typ:
-  97 ps per bit with the precharge excluded, 122 with it included, against 132; at slow 158 / 197
+  89 ps per bit with the precharge excluded, 113 with it included, against 132; at slow 144 / 184
   against 205. The ripple slice loses in every form (196 per bit on equal terms).
-- The routed lookahead block (131 per bit at typ, precharge excluded) is level with the unrouted kit
-  adder (132). On equal terms, the kit adder routed by OpenROAD and extracted the same way
-  (`make kit-adder`, reports/kit_adder_block.md) is 154.8 ps per bit at typ, 242.1 at slow: our routed
-  lookahead wins with the precharge excluded (130.8 / 212.6) and loses with it included (155.5 / 251.8).
+- On equal terms, the kit adder routed by OpenROAD and extracted the same way (`make kit-adder`,
+  reports/kit_adder_block.md) is 154.8 ps per bit at typ, 242.1 at slow: our routed lookahead block is
+  121.8 / 200.1 with the precharge excluded and 146.5 / 239.3 with it included: it wins at typ (5 %) and
+  at slow (1 %), by structure and layout, on the same bench:
+  - the carry ao21 (c_i+2) sits in the even row between the maj3 and the sum xor of bit i, so every load
+    of c_i is in one row (it was in the odd row: 1110 -> 1076 ps cin->cout at typ);
+  - clk_ao21_x1 takes wp 0.6 (inverter pMOS, precharge, keepers; 1265 -> 1110 ps in the block) and its
+    layout is the one z3 finds at budget 30 (not the placer's optimum found at 100: 1076 -> 975 ps).
+    No wider nMOS routes (wn 0.7-1.0 or wp 0.7-0.8, z3 budget 100 and 400; a 2-finger inverter pMOS
+    neither). Alone the budget-30 cell is slower (clk->Y 141 against 134 ps, Liberty data); in the block
+    it is faster: its pins make shorter carry routes (not measured net by net: the flat extraction
+    loses the internal net names).
+  - The block flow of main, with the cells as they were, gives 1265 ps (158 ps per bit excl.), not the
+    1046 ps committed before: the router changed since (no Vref stripe, new floorplan), and the old
+    figure no longer reproduces. The rising complement rail (cin = 0) is the slower edge throughout.
 - Target (cin->cout per bit below the kit adder's at typ): met by the lookahead slice with the cells
-  extracted alone (97 and 122 < 132 ps); for the routed blocks, both extracted, missed by 0.7 ps with
-  the precharge included (155.5 against 154.8); missed by the ripple slice.
-- OpenSTA with the clocked Liberty gives shorter delays than the bench (lookahead cin->cout 695 ps
-  against 1046 ps on the extracted block): the tables come from single cells at 2-8 fF, the block's
+  extracted alone (89 and 113 < 132 ps) and routed, both extracted, with the precharge included (146.5
+  against 154.8); missed by the ripple slice (whose routed block was not re-run here: its numbers are
+  those of the earlier flow).
+- OpenSTA with the clocked Liberty gives shorter delays than the bench (lookahead cin->cout 716 ps
+  against 975 ps on the extracted block): the tables come from single cells at 2-8 fF, the block's
   carries drive three cells and a row-to-row wire. Use the bench numbers; the Liberty is for timing
   closure with that margin in mind.
 - What would help next: folded or per-device widths in the layout engine (a weak keeper, a strong inverter pMOS, shorter
@@ -193,6 +205,7 @@ are shorter than the bench on the Magic-extracted block.
   output inverter's trip point is 0.58 / 0.52 V, so 81 mV (typ) and 37 mV (slow) of margin remain; the
   output that must stay low peaks at 32 mV. Thin at slow. The remedy the thesis's clocked form leaves
   open is a precharge pMOS on n_n1 (one more device, and a net more to route); not done.
-- Energy: 855 fJ per add in the routed ripple block and 1613 fJ in the lookahead block, against 215 fJ for
-  the kit adder (4x and 7.5x): every clocked node is precharged and one rail of every pair discharges
+- Energy: 855 fJ per add in the routed ripple block and 1708 fJ in the lookahead block, against 215 fJ for
+  the kit adder's cells and 268 fJ for its routed block (lookahead: 6.4x the routed kit adder; cell area
+  1848 against 428 um2, 4.3x): every clocked node is precharged and one rail of every pair discharges
   every cycle, and CLK drives every cell (24 or 40).

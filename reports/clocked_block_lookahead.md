@@ -1,6 +1,6 @@
 # OpenROAD block: adder8_la
 
-`make block NETLIST=tests/cases/adder8_la.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/adder8_la/result.json. Verdict: **FAIL (antenna (check_antennas), STA fast)**.
+`make block NETLIST=tests/cases/adder8_la.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/adder8_la/result.json. Verdict: **PASS**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -8,11 +8,11 @@
 | power grid VSS | PASS | check_power_grid |
 | power grid VREF | n/a | no cell with a VREF pin: no Vref stripe |
 | routing DRC | PASS | 0 violations |
-| antenna (check_antennas) | FAIL | the LEF has no ANTENNAGATEAREA/ANTENNADIFFAREA: check_antennas has nothing to check |
+| antenna (check_antennas) | PASS | 0 net violations (32 antenna values in the LEF) |
 | taps aligned | PASS | 2 taps per row in the same columns in all 8 rows |
 | STA typ | PASS | worst slack 8.501 ns, arrival 1.499 ns (b0_n -> s7_n) |
 | STA slow | PASS | worst slack 7.5884 ns, arrival 2.412 ns (b0_n -> s7_n) |
-| STA fast | FAIL | 1 warnings: ['Error: cannot read file /work/wt/carrywin/build/clocked/views_lookahead/imslice_fast.lib.'] |
+| STA fast | PASS | worst slack 8.9809 ns, arrival 1.019 ns (b0_n -> s7_n) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -29,10 +29,10 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | STA typ (virtual clock 10.0 ns) | arrival 1.499 ns, slack 8.501 ns, b0_n -> s7_n |
 | STA slow (virtual clock 10.0 ns) | arrival 2.412 ns, slack 7.5884 ns, b0_n -> s7_n |
-| STA fast (virtual clock 10.0 ns) | no timed path |
+| STA fast (virtual clock 10.0 ns) | arrival 1.019 ns, slack 8.9809 ns, b0_n -> s7_n |
 | views (LEF/Liberty) / cell GDS+CDL | build/clocked/views_lookahead / build/clocked/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 6.8 s |
+| openroad run time | 6.3 s |
 
 True/complement routed length mismatch over 57 differential pairs: median 5 %, worst 31 % (|Lt - Lc| / max). The router does not pair nets.
 
