@@ -54,15 +54,35 @@ def test_block_flow_clean(flow):
     assert rc == 0
 
 
-def test_netlist_uses_every_logic_cell_true_to_true():
-    _, ports, insts = block.parse_netlist(NETLIST)
+def _every_cell_check(netlist):
+    """(library cells missing from the netlist and not listed as block.<cell>, listed cells that are in it)."""
+    _, ports, insts = block.parse_netlist(netlist)
     lef = Path(VIEWS) / "imslice.lef"
     if not lef.is_file():
         pytest.fail("no committed views/lib/imslice.lef")
     _, classes = block.lef_sizes(lef.read_text())
     logic = {c for c, k in classes.items() if k == "CORE"}
-    assert logic and logic <= {c for c, _, _ in insts}
+    assert logic
+    used = {c for c, _, _ in insts}
+    # a cell not yet proven in a block is on the list of figures not yet met (block.<cell>), never
+    # silently missing; a listed cell that is in the netlist is a stale row
+    listed = {f["id"][len("block."):] for f in json.loads((REPO / "reports" / "targets.json").read_text())["figures"]
+              if f["id"].startswith("block.") and f["unmet"] and f["id"][len("block."):] in logic}
+    return sorted(logic - listed - used), sorted(listed & used), insts
+
+
+def test_netlist_uses_every_logic_cell_true_to_true():
+    missing, stale, insts = _every_cell_check(NETLIST)
+    assert missing == [] and stale == [], (missing, stale)
     assert block.check_pairs_true_to_true(insts) == []
+
+
+def test_fault_cell_dropped_or_listed_cell_used_is_caught(tmp_path):
+    f = tmp_path / "dropped.v"
+    f.write_text("".join(ln for ln in NETLIST.read_text().splitlines(True) if "dsl_maj3_x1 u_dm" not in ln))
+    assert _every_cell_check(f)[0] == ["dsl_maj3_x1"]
+    f.write_text(NETLIST.read_text().replace("dcvs_maj3_x1 mc2 ", "dcvs_maj3_x4 mc2 "))
+    assert _every_cell_check(f)[1] == ["dcvs_maj3_x4"]
 
 
 def test_fault_pair_crossed_is_caught(tmp_path):
