@@ -13,17 +13,17 @@ module dff_r (D, D_N, CLK, RESET_B, Q, Q_N);
     if (!RESET_B) Q <= 1'b0;
     else Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.252, 0.324);
-    (posedge CLK => (Q_N -: next_q)) = (0.317, 0.263);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.263, 0.263);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.275, 0.275);
-    $recovery(posedge RESET_B, posedge CLK, 0.286);
+    (posedge CLK => (Q +: next_q)) = (0.245, 0.348);
+    (posedge CLK => (Q_N -: next_q)) = (0.339, 0.254);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.272, 0.272);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.279, 0.279);
+    $recovery(posedge RESET_B, posedge CLK, 0.289);
     $removal(posedge RESET_B, posedge CLK, 0.000);
-    $width(posedge CLK, 0.236);
+    $width(posedge CLK, 0.256);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.159);
+    $hold(posedge CLK, D, 0.166);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.159);
+    $hold(posedge CLK, D_N, 0.166);
   endspecify
 endmodule
 
@@ -39,17 +39,17 @@ module dff_s (D, D_N, CLK, SET_B, Q, Q_N);
     if (!SET_B) Q <= 1'b1;
     else Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.270, 0.319);
-    (posedge CLK => (Q_N -: next_q)) = (0.311, 0.277);
-    (negedge SET_B => (Q +: 1'b1)) = (0.267, 0.267);
+    (posedge CLK => (Q +: next_q)) = (0.291, 0.328);
+    (posedge CLK => (Q_N -: next_q)) = (0.321, 0.297);
+    (negedge SET_B => (Q +: 1'b1)) = (0.264, 0.264);
     (negedge SET_B => (Q_N -: 1'b1)) = (0.254, 0.254);
-    $recovery(posedge SET_B, posedge CLK, 0.302);
+    $recovery(posedge SET_B, posedge CLK, 0.320);
     $removal(posedge SET_B, posedge CLK, 0.000);
-    $width(posedge CLK, 0.230);
+    $width(posedge CLK, 0.244);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.155);
+    $hold(posedge CLK, D, 0.158);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.155);
+    $hold(posedge CLK, D_N, 0.158);
   endspecify
 endmodule
 
@@ -66,21 +66,21 @@ module dff_rs (D, D_N, CLK, RESET_B, SET_B, Q, Q_N);
     else if (!SET_B) Q <= 1'b1;
     else Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.316, 0.302);
-    (posedge CLK => (Q_N -: next_q)) = (0.292, 0.307);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.335, 0.335);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.345, 0.345);
-    $recovery(posedge RESET_B, posedge CLK, 0.360);
+    (posedge CLK => (Q +: next_q)) = (0.325, 0.288);
+    (posedge CLK => (Q_N -: next_q)) = (0.271, 0.318);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.334, 0.334);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.340, 0.340);
+    $recovery(posedge RESET_B, posedge CLK, 0.340);
     $removal(posedge RESET_B, posedge CLK, 0.000);
     (negedge SET_B => (Q +: 1'b1)) = (0.275, 0.275);
     (negedge SET_B => (Q_N -: 1'b1)) = (0.257, 0.257);
-    $recovery(posedge SET_B, posedge CLK, 0.335);
+    $recovery(posedge SET_B, posedge CLK, 0.314);
     $removal(posedge SET_B, posedge CLK, 0.000);
-    $width(posedge CLK, 0.250);
+    $width(posedge CLK, 0.253);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.173);
+    $hold(posedge CLK, D, 0.185);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.173);
+    $hold(posedge CLK, D_N, 0.185);
   endspecify
 endmodule
 
@@ -95,17 +95,17 @@ module edff (D, D_N, EN, EN_N, CLK, Q, Q_N);
   always @(posedge CLK)
     Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.424, 0.467);
-    (posedge CLK => (Q_N -: next_q)) = (0.469, 0.400);
-    $width(posedge CLK, 0.371);
+    (posedge CLK => (Q +: next_q)) = (0.424, 0.407);
+    (posedge CLK => (Q_N -: next_q)) = (0.407, 0.411);
+    $width(posedge CLK, 0.341);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.237);
+    $hold(posedge CLK, D, 0.230);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.237);
+    $hold(posedge CLK, D_N, 0.230);
     $setup(EN, posedge CLK, 0.000);
-    $hold(posedge CLK, EN, 0.208);
+    $hold(posedge CLK, EN, 0.212);
     $setup(EN_N, posedge CLK, 0.000);
-    $hold(posedge CLK, EN_N, 0.208);
+    $hold(posedge CLK, EN_N, 0.212);
   endspecify
 endmodule
 
@@ -120,17 +120,17 @@ module sdff (D, D_N, SI, SI_N, SE, SE_N, CLK, Q, Q_N);
   always @(posedge CLK)
     Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.377, 0.411);
-    (posedge CLK => (Q_N -: next_q)) = (0.408, 0.366);
-    $width(posedge CLK, 0.321);
+    (posedge CLK => (Q +: next_q)) = (0.409, 0.425);
+    (posedge CLK => (Q_N -: next_q)) = (0.423, 0.385);
+    $width(posedge CLK, 0.337);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.225);
+    $hold(posedge CLK, D, 0.221);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.225);
+    $hold(posedge CLK, D_N, 0.221);
     $setup(SI, posedge CLK, 0.000);
-    $hold(posedge CLK, SI, 0.212);
+    $hold(posedge CLK, SI, 0.203);
     $setup(SI_N, posedge CLK, 0.000);
-    $hold(posedge CLK, SI_N, 0.212);
+    $hold(posedge CLK, SI_N, 0.203);
   endspecify
 endmodule
 
@@ -147,8 +147,8 @@ module sdff_rs (D, D_N, SI, SI_N, SE, SE_N, CLK, RESET_B, SET_B, Q, Q_N);
     else if (!SET_B) Q <= 1'b1;
     else Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.256, 0.238);
-    (posedge CLK => (Q_N -: next_q)) = (0.247, 0.244);
+    (posedge CLK => (Q +: next_q)) = (0.257, 0.239);
+    (posedge CLK => (Q_N -: next_q)) = (0.248, 0.245);
     (negedge RESET_B => (Q +: 1'b0)) = (0.154, 0.154);
     (negedge RESET_B => (Q_N -: 1'b0)) = (0.172, 0.172);
     $recovery(posedge RESET_B, posedge CLK, 0.165);
@@ -159,13 +159,13 @@ module sdff_rs (D, D_N, SI, SI_N, SE, SE_N, CLK, RESET_B, SET_B, Q, Q_N);
     $removal(posedge SET_B, posedge CLK, 0.000);
     $width(posedge CLK, 0.204);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.145);
+    $hold(posedge CLK, D, 0.144);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.145);
+    $hold(posedge CLK, D_N, 0.144);
     $setup(SI, posedge CLK, 0.000);
-    $hold(posedge CLK, SI, 0.145);
+    $hold(posedge CLK, SI, 0.144);
     $setup(SI_N, posedge CLK, 0.000);
-    $hold(posedge CLK, SI_N, 0.145);
+    $hold(posedge CLK, SI_N, 0.144);
   endspecify
 endmodule
 

@@ -60,7 +60,7 @@ library (imslice_ff_fast) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 32.480835000000006;
+    cell_leakage_power : 32.828390000000006;
     ff (IQ, IQN) {
       next_state : "D";
       clocked_on : "CLK";
@@ -70,7 +70,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015437;
+      capacitance : 0.0015703;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -78,15 +78,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.028125", \
+            "-0.026562", \
             "0.017188");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.026562", \
-            "0.010156");
+            "-0.025", \
+            "0.007813");
         }
       }
       timing () {
@@ -96,15 +96,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.097656", \
-            "0.142969");
+            "0.096094", \
+            "0.140625");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.109375", \
-            "0.15625");
+            "0.113672", \
+            "0.161133");
         }
       }
     }
@@ -112,7 +112,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015395;
+      capacitance : 0.0016406;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -120,15 +120,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.028125", \
+            "-0.026562", \
             "0.017188");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.026562", \
-            "0.010156");
+            "-0.025", \
+            "0.007813");
         }
       }
       timing () {
@@ -138,15 +138,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.097656", \
-            "0.142969");
+            "0.096094", \
+            "0.140625");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.109375", \
-            "0.15625");
+            "0.113672", \
+            "0.161133");
         }
       }
     }
@@ -154,15 +154,15 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0082089;
+      capacitance : 0.0082272;
       clock : true;
-      min_pulse_width_high : 0.155527;
+      min_pulse_width_high : 0.167969;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0024266;
+      capacitance : 0.0024447;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -170,7 +170,7 @@ library (imslice_ff_fast) {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.178906");
+            "0.181152");
         }
       }
       timing () {
@@ -180,7 +180,7 @@ library (imslice_ff_fast) {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.11875");
+            "-0.114844");
         }
       }
     }
@@ -197,29 +197,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.14946, 0.16829, 0.21105", \
-            "0.17417, 0.19283, 0.23556");
+            "0.14467, 0.16361, 0.20637", \
+            "0.16945, 0.18823, 0.23096");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.060264, 0.076225, 0.120315", \
-            "0.060053, 0.076113, 0.120273");
+            "0.058138, 0.074189, 0.118297", \
+            "0.057892, 0.074081, 0.118254");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.19835, 0.21304, 0.24536", \
-            "0.22173, 0.23642, 0.26874");
+            "0.21282, 0.22799, 0.26064", \
+            "0.23697, 0.25214, 0.28479");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.0257, 0.040657, 0.080204", \
-            "0.025379, 0.040623, 0.080188");
+            "0.025578, 0.040542, 0.07979", \
+            "0.025343, 0.040543, 0.079812");
         }
       }
       timing () {
@@ -230,15 +230,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.15589, 0.1716, 0.20519", \
-            "0.18699, 0.20269, 0.23628");
+            "0.16056, 0.17682, 0.21082", \
+            "0.19168, 0.20794, 0.24194");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.029131, 0.044786, 0.086096", \
-            "0.029145, 0.044791, 0.08611");
+            "0.028816, 0.044553, 0.085614", \
+            "0.028819, 0.044574, 0.085624");
         }
       }
     }
@@ -255,29 +255,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.18997, 0.20861, 0.25099", \
-            "0.21369, 0.2322, 0.27454");
+            "0.20303, 0.22221, 0.26517", \
+            "0.22753, 0.2467, 0.2896");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.062885, 0.077099, 0.118022", \
-            "0.062705, 0.077025, 0.117901");
+            "0.064086, 0.078655, 0.1191", \
+            "0.063954, 0.078506, 0.11896");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.15918, 0.17495, 0.2082", \
-            "0.18363, 0.19936, 0.23258");
+            "0.15386, 0.16971, 0.20293", \
+            "0.1784, 0.1942, 0.2274");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.022216, 0.036775, 0.075539", \
-            "0.021866, 0.036659, 0.075513");
+            "0.021538, 0.036176, 0.074924", \
+            "0.021214, 0.036021, 0.07488");
         }
       }
       timing () {
@@ -288,15 +288,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.15507, 0.1798, 0.24051", \
-            "0.1862, 0.21093, 0.27164");
+            "0.15678, 0.18203, 0.243", \
+            "0.18792, 0.21318, 0.27415");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.081186, 0.100083, 0.153686", \
-            "0.081051, 0.099955, 0.15362");
+            "0.08284, 0.102264, 0.155168", \
+            "0.082691, 0.102126, 0.155091");
         }
       }
     }
@@ -312,7 +312,7 @@ library (imslice_ff_fast) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 32.385625;
+    cell_leakage_power : 32.0895375;
     ff (IQ, IQN) {
       next_state : "D";
       clocked_on : "CLK";
@@ -322,7 +322,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0016031;
+      capacitance : 0.0017011;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -330,15 +330,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.026562", \
-            "0.014844");
+            "-0.027344", \
+            "0.0125");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.025", \
-            "0.009375");
+            "-0.026562", \
+            "0.008594");
         }
       }
       timing () {
@@ -348,15 +348,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.102344", \
-            "0.147656");
+            "0.107227", \
+            "0.15293");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.107813", \
-            "0.153125");
+            "0.108398", \
+            "0.153516");
         }
       }
     }
@@ -364,7 +364,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015378;
+      capacitance : 0.0016148;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -372,15 +372,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.026562", \
-            "0.014844");
+            "-0.027344", \
+            "0.0125");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.025", \
-            "0.009375");
+            "-0.026562", \
+            "0.008594");
         }
       }
       timing () {
@@ -390,15 +390,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.102344", \
-            "0.147656");
+            "0.107227", \
+            "0.15293");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.107813", \
-            "0.153125");
+            "0.108398", \
+            "0.153516");
         }
       }
     }
@@ -406,15 +406,15 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.008093;
+      capacitance : 0.0076073;
       clock : true;
-      min_pulse_width_high : 0.152861;
+      min_pulse_width_high : 0.159082;
     }
     pin (SET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0026147;
+      capacitance : 0.0022878;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -422,7 +422,7 @@ library (imslice_ff_fast) {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.191406");
+            "0.2021");
         }
       }
       timing () {
@@ -432,7 +432,7 @@ library (imslice_ff_fast) {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.140625");
+            "-0.145313");
         }
       }
     }
@@ -449,29 +449,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.16085, 0.17972, 0.22274", \
-            "0.18622, 0.20497, 0.24795");
+            "0.17226, 0.19148, 0.23473", \
+            "0.19749, 0.21666, 0.25988");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.060991, 0.076911, 0.120311", \
-            "0.061043, 0.076954, 0.120349");
+            "0.060827, 0.076294, 0.118475", \
+            "0.060811, 0.076253, 0.118424");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.19528, 0.20985, 0.242", \
-            "0.21974, 0.23429, 0.26644");
+            "0.19856, 0.21395, 0.24676", \
+            "0.22245, 0.23783, 0.27064");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.025941, 0.041166, 0.080555", \
-            "0.025799, 0.041083, 0.080612");
+            "0.025019, 0.039956, 0.079211", \
+            "0.024724, 0.039958, 0.079266");
         }
       }
       timing () {
@@ -482,15 +482,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.14882, 0.17443, 0.23636", \
-            "0.18025, 0.20584, 0.26776");
+            "0.14667, 0.17239, 0.23402", \
+            "0.17759, 0.20332, 0.26494");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.076787, 0.099858, 0.158351", \
-            "0.076699, 0.099781, 0.158299");
+            "0.076031, 0.098079, 0.15453", \
+            "0.07593, 0.097981, 0.154473");
         }
       }
     }
@@ -507,29 +507,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.18608, 0.20489, 0.24769", \
-            "0.21099, 0.22969, 0.27244");
+            "0.18968, 0.20924, 0.25283", \
+            "0.21397, 0.23342, 0.27696");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.06287, 0.076967, 0.117777", \
-            "0.06276, 0.076887, 0.117682");
+            "0.063291, 0.077884, 0.118718", \
+            "0.063188, 0.077851, 0.11864");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.16814, 0.18384, 0.21702", \
-            "0.19306, 0.20876, 0.24194");
+            "0.1799, 0.1957, 0.22872", \
+            "0.20477, 0.22053, 0.25353");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.022855, 0.037496, 0.076359", \
-            "0.022582, 0.037416, 0.076371");
+            "0.022968, 0.03785, 0.076694", \
+            "0.022749, 0.037744, 0.076737");
         }
       }
       timing () {
@@ -540,15 +540,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.14862, 0.16571, 0.2006", \
-            "0.18001, 0.19709, 0.23198");
+            "0.14852, 0.16562, 0.20023", \
+            "0.17941, 0.19652, 0.23113");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.026134, 0.041726, 0.082625", \
-            "0.026137, 0.041749, 0.082633");
+            "0.025938, 0.04174, 0.082659", \
+            "0.025992, 0.041759, 0.082661");
         }
       }
     }
@@ -564,7 +564,7 @@ library (imslice_ff_fast) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 38.78194249999999;
+    cell_leakage_power : 43.962087499999996;
     ff (IQ, IQN) {
       next_state : "D";
       clocked_on : "CLK";
@@ -577,7 +577,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0020847;
+      capacitance : 0.0023039;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -585,15 +585,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.025781", \
-            "0.007031");
+            "-0.025", \
+            "0.007813");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.03125", \
-            "0.007813");
+            "-0.030469", \
+            "0.010156");
         }
       }
       timing () {
@@ -603,15 +603,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.117969", \
-            "0.163281");
+            "0.125391", \
+            "0.170508");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.107813", \
-            "0.152344");
+            "0.099023", \
+            "0.144141");
         }
       }
     }
@@ -619,7 +619,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0021595;
+      capacitance : 0.0023425;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -627,15 +627,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.025781", \
-            "0.007031");
+            "-0.025", \
+            "0.007813");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.03125", \
-            "0.007813");
+            "-0.030469", \
+            "0.010156");
         }
       }
       timing () {
@@ -645,15 +645,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.117969", \
-            "0.163281");
+            "0.125391", \
+            "0.170508");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.107813", \
-            "0.152344");
+            "0.099023", \
+            "0.144141");
         }
       }
     }
@@ -661,15 +661,15 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0076154;
+      capacitance : 0.0077036;
       clock : true;
-      min_pulse_width_high : 0.164414;
+      min_pulse_width_high : 0.16708;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0055061;
+      capacitance : 0.0064705;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -677,7 +677,7 @@ library (imslice_ff_fast) {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.229687");
+            "0.217969");
         }
       }
       timing () {
@@ -687,7 +687,7 @@ library (imslice_ff_fast) {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.173437");
+            "-0.172656");
         }
       }
     }
@@ -695,7 +695,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0025632;
+      capacitance : 0.00241;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -703,7 +703,7 @@ library (imslice_ff_fast) {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.211719");
+            "0.198291");
         }
       }
       timing () {
@@ -713,7 +713,7 @@ library (imslice_ff_fast) {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.152344");
+            "-0.1375");
         }
       }
     }
@@ -730,29 +730,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.18964, 0.20871, 0.25233", \
-            "0.21481, 0.23384, 0.27748");
+            "0.19621, 0.21521, 0.25875", \
+            "0.22054, 0.23949, 0.283");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.053837, 0.069831, 0.113713", \
-            "0.053672, 0.069685, 0.113645");
+            "0.056187, 0.072342, 0.116034", \
+            "0.055981, 0.072208, 0.115996");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.18552, 0.20037, 0.23276", \
-            "0.20843, 0.22323, 0.25562");
+            "0.17661, 0.19169, 0.22435", \
+            "0.20071, 0.21574, 0.24839");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.025184, 0.040493, 0.079911", \
-            "0.024969, 0.040304, 0.079876");
+            "0.025594, 0.040902, 0.080324", \
+            "0.025417, 0.040745, 0.080275");
         }
       }
       timing () {
@@ -763,15 +763,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.19988, 0.21568, 0.24934", \
-            "0.23319, 0.24899, 0.28265");
+            "0.19923, 0.21523, 0.24915", \
+            "0.23193, 0.24792, 0.28184");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.029478, 0.045237, 0.086474", \
-            "0.029481, 0.045245, 0.086478");
+            "0.030637, 0.046509, 0.087716", \
+            "0.030634, 0.046503, 0.087716");
         }
       }
       timing () {
@@ -782,15 +782,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.15768, 0.18163, 0.24059", \
-            "0.1904, 0.21433, 0.27329");
+            "0.15738, 0.18147, 0.24066", \
+            "0.18988, 0.21396, 0.27313");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.063399, 0.083534, 0.14171", \
-            "0.063373, 0.083509, 0.141696");
+            "0.065641, 0.086443, 0.145072", \
+            "0.06561, 0.086439, 0.145064");
         }
       }
     }
@@ -807,29 +807,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.17496, 0.19392, 0.23663", \
-            "0.19809, 0.2169, 0.25957");
+            "0.16205, 0.18112, 0.22373", \
+            "0.18638, 0.20534, 0.24788");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.061815, 0.076233, 0.117468", \
-            "0.061679, 0.076202, 0.117398");
+            "0.065783, 0.080076, 0.120905", \
+            "0.065661, 0.080019, 0.120853");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.18856, 0.20291, 0.23509", \
-            "0.21344, 0.22779, 0.25998");
+            "0.19583, 0.21046, 0.24285", \
+            "0.21993, 0.23453, 0.26693");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.025064, 0.039936, 0.080106", \
-            "0.024783, 0.039984, 0.080143");
+            "0.025166, 0.040275, 0.079924", \
+            "0.025098, 0.040125, 0.079916");
         }
       }
       timing () {
@@ -840,15 +840,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.19758, 0.22252, 0.28321", \
-            "0.2309, 0.25584, 0.31653");
+            "0.19488, 0.21981, 0.28051", \
+            "0.22759, 0.25252, 0.31321");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.077678, 0.096353, 0.15183", \
-            "0.077675, 0.096342, 0.151826");
+            "0.084737, 0.103426, 0.157692", \
+            "0.084703, 0.103422, 0.157682");
         }
       }
       timing () {
@@ -859,21 +859,21 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.15402, 0.16896, 0.20194", \
-            "0.18671, 0.20165, 0.23463");
+            "0.15437, 0.16977, 0.20322", \
+            "0.18685, 0.20225, 0.23569");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.025419, 0.041303, 0.083373", \
-            "0.025446, 0.041311, 0.083382");
+            "0.026115, 0.041844, 0.083579", \
+            "0.02614, 0.041855, 0.083576");
         }
       }
     }
   }
   cell (edff) {
-    area : 101.6064; /* Magic-extracted (C) layout of engine v2 (build/fflib) */
+    area : 96.768; /* Magic-extracted (C) layout of engine v2 (build/fflib) */
     dont_touch : true;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -883,7 +883,7 @@ library (imslice_ff_fast) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 105.80850750000002;
+    cell_leakage_power : 99.00186;
     ff (IQ, IQN) {
       next_state : "(EN*D)+(!EN*IQ)";
       clocked_on : "CLK";
@@ -892,7 +892,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0016177;
+      capacitance : 0.0021078;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -900,15 +900,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.05", \
-            "-0.011719");
+            "-0.044531", \
+            "-0.013281");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.050781", \
-            "-0.017187");
+            "-0.046094", \
+            "-0.010156");
         }
       }
       timing () {
@@ -918,15 +918,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.159375", \
-            "0.217187");
+            "0.159961", \
+            "0.217383");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.167187", \
-            "0.226562");
+            "0.14707", \
+            "0.203906");
         }
       }
     }
@@ -934,7 +934,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015676;
+      capacitance : 0.0020103;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -942,15 +942,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.05", \
-            "-0.011719");
+            "-0.044531", \
+            "-0.013281");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.050781", \
-            "-0.017187");
+            "-0.046094", \
+            "-0.010156");
         }
       }
       timing () {
@@ -960,15 +960,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.159375", \
-            "0.217187");
+            "0.159961", \
+            "0.217383");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.167187", \
-            "0.226562");
+            "0.14707", \
+            "0.203906");
         }
       }
     }
@@ -976,7 +976,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0014716;
+      capacitance : 0.0016431;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -984,15 +984,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.039062", \
+            "-0.035156", \
             "-0.003906");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.039844", \
-            "-0.007812");
+            "-0.0375", \
+            "-0.002344");
         }
       }
       timing () {
@@ -1002,15 +1002,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.141406", \
+            "0.146484", \
             "0.20625");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.145313", \
-            "0.208594");
+            "0.12832", \
+            "0.188672");
         }
       }
     }
@@ -1018,7 +1018,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0014116;
+      capacitance : 0.0017072;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1026,15 +1026,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.039062", \
+            "-0.035156", \
             "-0.003906");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.039844", \
-            "-0.007812");
+            "-0.0375", \
+            "-0.002344");
         }
       }
       timing () {
@@ -1044,15 +1044,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.141406", \
+            "0.146484", \
             "0.20625");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.145313", \
-            "0.208594");
+            "0.12832", \
+            "0.188672");
         }
       }
     }
@@ -1060,9 +1060,9 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0081366;
+      capacitance : 0.0073711;
       clock : true;
-      min_pulse_width_high : 0.246172;
+      min_pulse_width_high : 0.226621;
     }
     pin (Q) {
       direction : output;
@@ -1077,29 +1077,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.26372, 0.28321, 0.32912", \
-            "0.2868, 0.30617, 0.35193");
+            "0.26278, 0.28183, 0.32661", \
+            "0.28341, 0.30244, 0.34715");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.068355, 0.086347, 0.132313", \
-            "0.068123, 0.086221, 0.132264");
+            "0.069729, 0.08608, 0.129872", \
+            "0.069542, 0.08592, 0.129841");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.2957, 0.30861, 0.33905", \
-            "0.3171, 0.33001, 0.36042");
+            "0.25742, 0.27118, 0.30286", \
+            "0.28077, 0.29448, 0.32608");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.03878, 0.054174, 0.093608", \
-            "0.038514, 0.053926, 0.093518");
+            "0.037143, 0.052327, 0.091519", \
+            "0.036798, 0.05206, 0.09137");
         }
       }
     }
@@ -1116,35 +1116,35 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.29184, 0.31059, 0.3544", \
-            "0.3133, 0.33197, 0.37564");
+            "0.25297, 0.27213, 0.31665", \
+            "0.27623, 0.29525, 0.33957");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.080293, 0.093663, 0.131858", \
-            "0.079986, 0.093412, 0.131759");
+            "0.077267, 0.091478, 0.131458", \
+            "0.076942, 0.091242, 0.131374");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.25364, 0.26699, 0.29814", \
-            "0.27684, 0.29017, 0.32128");
+            "0.25979, 0.27329, 0.30467", \
+            "0.2805, 0.29401, 0.3254");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.03489, 0.049934, 0.089997", \
-            "0.034543, 0.049744, 0.089864");
+            "0.035979, 0.051098, 0.091018", \
+            "0.035716, 0.050964, 0.090926");
         }
       }
     }
   }
   cell (sdff) {
-    area : 116.1216; /* Magic-extracted (C) layout of engine v2 (build/fflib) */
+    area : 96.768; /* Magic-extracted (C) layout of engine v2 (build/fflib) */
     dont_touch : true;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -1154,7 +1154,7 @@ library (imslice_ff_fast) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 105.8281;
+    cell_leakage_power : 108.6684125;
     ff (IQ, IQN) {
       next_state : "(SE*SI)+(!SE*D)";
       clocked_on : "CLK";
@@ -1163,7 +1163,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0028967;
+      capacitance : 0.0020523;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1171,15 +1171,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.048437", \
-            "-0.007031");
+            "-0.052344", \
+            "-0.008594");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.045312", \
-            "-0.017187");
+            "-0.046094", \
+            "-0.013281");
         }
       }
       timing () {
@@ -1189,15 +1189,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.1375", \
-            "0.198438");
+            "0.156445", \
+            "0.213281");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.15625", \
-            "0.205469");
+            "0.151758", \
+            "0.203906");
         }
       }
     }
@@ -1205,7 +1205,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0019982;
+      capacitance : 0.0018411;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1213,15 +1213,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.048437", \
-            "-0.007031");
+            "-0.052344", \
+            "-0.008594");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.045312", \
-            "-0.017187");
+            "-0.046094", \
+            "-0.013281");
         }
       }
       timing () {
@@ -1231,15 +1231,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.1375", \
-            "0.198438");
+            "0.156445", \
+            "0.213281");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.15625", \
-            "0.205469");
+            "0.151758", \
+            "0.203906");
         }
       }
     }
@@ -1247,7 +1247,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0024945;
+      capacitance : 0.0025289;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1255,15 +1255,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.048437", \
-            "-0.008594");
+            "-0.046094", \
+            "-0.005469");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.046875", \
-            "-0.011719");
+            "-0.035937", \
+            "0.003125");
         }
       }
       timing () {
@@ -1273,15 +1273,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.148437", \
-            "0.202344");
+            "0.145313", \
+            "0.209766");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.147656", \
-            "0.200781");
+            "0.13125", \
+            "0.196875");
         }
       }
     }
@@ -1289,7 +1289,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0018624;
+      capacitance : 0.0025089;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1297,15 +1297,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.048437", \
-            "-0.008594");
+            "-0.046094", \
+            "-0.005469");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.046875", \
-            "-0.011719");
+            "-0.035937", \
+            "0.003125");
         }
       }
       timing () {
@@ -1315,15 +1315,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.148437", \
-            "0.202344");
+            "0.145313", \
+            "0.209766");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.147656", \
-            "0.200781");
+            "0.13125", \
+            "0.196875");
         }
       }
     }
@@ -1331,21 +1331,21 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0016932;
+      capacitance : 0.0016303;
     }
     pin (SE_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0017993;
+      capacitance : 0.0015564;
     }
     pin (CLK) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0079597;
+      capacitance : 0.0070603;
       clock : true;
-      min_pulse_width_high : 0.215068;
+      min_pulse_width_high : 0.223955;
     }
     pin (Q) {
       direction : output;
@@ -1360,29 +1360,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.23139, 0.25189, 0.29793", \
-            "0.25412, 0.27448, 0.32039");
+            "0.24955, 0.27056, 0.31764", \
+            "0.27198, 0.29285, 0.33977");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.065922, 0.082616, 0.125407", \
-            "0.065503, 0.082337, 0.125245");
+            "0.058723, 0.077447, 0.12326", \
+            "0.058226, 0.077056, 0.123033");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.25847, 0.27317, 0.30562", \
-            "0.2801, 0.29478, 0.32723");
+            "0.26678, 0.2814, 0.31394", \
+            "0.28861, 0.30321, 0.33574");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.029173, 0.044593, 0.084232", \
-            "0.028981, 0.044369, 0.084157");
+            "0.030627, 0.045997, 0.086049", \
+            "0.030315, 0.045894, 0.086012");
         }
       }
     }
@@ -1399,29 +1399,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.25185, 0.27176, 0.31671", \
-            "0.27359, 0.29341, 0.33831");
+            "0.26066, 0.28082, 0.3264", \
+            "0.28262, 0.3027, 0.34822");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.067112, 0.081963, 0.122575", \
-            "0.066932, 0.081807, 0.122472");
+            "0.067046, 0.082317, 0.123726", \
+            "0.066805, 0.082137, 0.123666");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.22879, 0.24448, 0.27775", \
-            "0.25154, 0.26719, 0.30044");
+            "0.24035, 0.25531, 0.28784", \
+            "0.2628, 0.27771, 0.31022");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.026534, 0.041199, 0.080457", \
-            "0.026118, 0.04095, 0.080312");
+            "0.0278, 0.042542, 0.082375", \
+            "0.027483, 0.042322, 0.082256");
         }
       }
     }

@@ -6,33 +6,33 @@ Written by `python -m characterisation.ff_liberty_report` from `views/chardata_f
 
 | flip-flop | netlist | area (um2) | clk->Q rise / fall (ps) | setup (ps) | hold (ps) | recovery / removal (ps) | min CLK high (ps) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|
-| dff_r | extracted (Magic C) | 89.51 | 252 / 324 | 5 | 218 | RESET_B 286 / -186 | 236 | 35.6 |
-| dff_s | extracted (Magic C) | 91.93 | 270 / 319 | 2 | 212 | SET_B 302 / -220 | 230 | 35.4 |
-| dff_rs | extracted (Magic C) | 101.61 | 316 / 302 | -6 | 230 | RESET_B 360 / -271; SET_B 335 / -238 | 250 | 42.5 |
-| edff | extracted (Magic C) | 101.61 | 424 / 467 | -19 | 320 | – | 371 | 114.5 |
-| sdff | extracted (Magic C) | 116.12 | 377 / 411 | -27 | 289 | – | 321 | 114.6 |
-| sdff_rs | **schematic** (no layout) | – | 256 / 238 | -4 | 204 | RESET_B 165 / -125; SET_B 181 / -143 | 204 | 83.1 |
+| dff_r | extracted (Magic C) | 89.51 | 245 / 348 | 6 | 226 | RESET_B 289 / -180 | 256 | 35.5 |
+| dff_s | extracted (Magic C) | 91.93 | 291 / 328 | -1 | 214 | SET_B 320 / -227 | 244 | 35.0 |
+| dff_rs | extracted (Magic C) | 101.61 | 325 / 288 | -3 | 241 | RESET_B 340 / -269; SET_B 314 / -215 | 253 | 48.1 |
+| edff | extracted (Magic C) | 96.77 | 424 / 407 | -17 | 308 | – | 341 | 107.7 |
+| sdff | extracted (Magic C) | 96.77 | 409 / 425 | -9 | 301 | – | 337 | 118.4 |
+| sdff_rs | **schematic** (no layout) | – | 257 / 239 | -4 | 203 | RESET_B 165 / -125; SET_B 181 / -143 | 204 | 83.1 |
 
 ## slow
 
 | flip-flop | netlist | area (um2) | clk->Q rise / fall (ps) | setup (ps) | hold (ps) | recovery / removal (ps) | min CLK high (ps) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|
-| dff_r | extracted (Magic C) | 89.51 | 407 / 538 | -18 | 330 | RESET_B 459 / -295 | 402 | 41.5 |
-| dff_s | extracted (Magic C) | 91.93 | 438 / 529 | -22 | 322 | SET_B 477 / -300 | 394 | 41.2 |
-| dff_rs | extracted (Magic C) | 101.61 | 521 / 499 | -35 | 352 | RESET_B 567 / -300; SET_B 533 / -300 | 440 | 49.4 |
-| edff | extracted (Magic C) | 101.61 | 697 / 778 | -52 | 521 | – | 672 | 129.5 |
-| sdff | extracted (Magic C) | 116.12 | 618 / 682 | -68 | 449 | – | 591 | 130.1 |
-| sdff_rs | **schematic** (no layout) | – | 414 / 388 | -31 | 306 | RESET_B 255 / -190; SET_B 281 / -217 | 335 | 94.9 |
+| dff_r | extracted (Magic C) | 89.51 | 393 / 580 | -15 | 342 | RESET_B 464 / -284 | 439 | 40.7 |
+| dff_s | extracted (Magic C) | 91.93 | 476 / 546 | -26 | 326 | SET_B 504 / -300 | 419 | 40.6 |
+| dff_rs | extracted (Magic C) | 101.61 | 533 / 472 | -30 | 371 | RESET_B 536 / -300; SET_B 503 / -300 | 454 | 55.7 |
+| edff | extracted (Magic C) | 96.77 | 696 / 674 | -49 | 476 | – | 674 | 122.8 |
+| sdff | extracted (Magic C) | 96.77 | 674 / 707 | -33 | 466 | – | 652 | 135.1 |
+| sdff_rs | **schematic** (no layout) | – | 416 / 390 | -31 | 306 | RESET_B 255 / -190; SET_B 281 / -217 | 335 | 94.9 |
 
 ## fast
 
 | flip-flop | netlist | area (um2) | clk->Q rise / fall (ps) | setup (ps) | hold (ps) | recovery / removal (ps) | min CLK high (ps) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|
-| dff_r | extracted (Magic C) | 89.51 | 168 / 213 | 17 | 156 | RESET_B 179 / -119 | 156 | 32.5 |
-| dff_s | extracted (Magic C) | 91.93 | 180 / 210 | 15 | 153 | SET_B 191 / -141 | 153 | 32.4 |
-| dff_rs | extracted (Magic C) | 101.61 | 209 / 200 | 8 | 163 | RESET_B 230 / -173; SET_B 212 / -152 | 164 | 38.8 |
-| edff | extracted (Magic C) | 101.61 | 283 / 309 | -4 | 227 | – | 246 | 105.8 |
-| sdff | extracted (Magic C) | 116.12 | 252 / 273 | -7 | 205 | – | 215 | 105.8 |
+| dff_r | extracted (Magic C) | 89.51 | 164 / 228 | 17 | 161 | RESET_B 181 / -115 | 168 | 32.8 |
+| dff_s | extracted (Magic C) | 91.93 | 191 / 214 | 12 | 154 | SET_B 202 / -145 | 159 | 32.1 |
+| dff_rs | extracted (Magic C) | 101.61 | 215 / 192 | 10 | 171 | RESET_B 218 / -173; SET_B 198 / -138 | 167 | 44.0 |
+| edff | extracted (Magic C) | 96.77 | 282 / 271 | -2 | 217 | – | 227 | 99.0 |
+| sdff | extracted (Magic C) | 96.77 | 271 / 281 | 3 | 213 | – | 224 | 108.7 |
 
 | item | value |
 |---|---|
