@@ -14,6 +14,7 @@ every wire is checked against the others' spacing before it is drawn. Writes sca
 ports labelled: SI SI_N SE SE_N CLK D<i> D<i>_N Q<i> Q<i>_N VDD VSS) and scanreg4.cdl (flat devices
 of the four sdff netlists, chained as the schematic register of demonstrators/scanreg.py).
 """
+import os
 import argparse
 import json
 import sys
@@ -78,7 +79,8 @@ def port_name(row, pin):
 
 def clash(drawn, layer, box, net, space):
     """The first (layer, box, net) of `drawn` on `layer`, of another net, closer than `space` to box."""
-    for (l2, b2, n2) in drawn:
+    for d in drawn:
+        l2, b2, n2 = d[:3]
         if l2 == layer and n2 != net and box.enlarged(space - 1, space - 1).overlaps(b2):
             return (l2, b2, n2)
     return None
@@ -167,39 +169,87 @@ def build(lib: Path, out: Path):
         wire("Metal5", x, min(y for _, y in pts), x, max(y for _, y in pts), p)
         top.shapes(L["Metal5.text"]).insert(db.Text(p, db.Trans(x, pts[0][1])))
     # the chain: Via2 + Metal3 pad + Via3 at each pin, a Metal4 L-path between them; Q and Q_N turn
-    # at two heights beside the shared row edge, the one on the outside of the turn first
+    # at two heights beside the shared row edge
     pitch = nm(tech.template("track.pitch.y"))
+    # every Q / Q_N stack first (Via2, Metal3 pad, Via3, Metal4 pad): a chain routed earlier must
+    # leave room for the stacks of the rows after it
+    for row in range(BITS - 1):
+        for q in ("Q", "Q_N"):
+            net = f"Q{row}" + q[1:]
+            xa, ya = pin_centre(row, q)
+            via("Via2", xa, ya, net)
+            pad("Metal3", xa, ya, net)
+            via("Via3", xa, ya, net)
+            pad("Metal4", xa, ya, net)
     for row in range(BITS - 1):
         yb = (row + 1) * H
-        # jog heights: tracks around the shared row edge (up to 8 tracks either way), nearest first
-        heights = [yb + k * pitch for k in range(-8, 9)]
+        # jog heights: tracks around the shared row edge, up to 11 either way
+        heights = [yb + k * pitch for k in range(-11, 12)]
+        # the next row's Q / Q_N columns stay free up to its upper edge (its chain leaves upwards
+        # there later): reserved for this row's search, released when that row is routed
+        drawn[:] = [d for d in drawn if not (len(d) > 3)]
+        if row + 2 < BITS:
+            for q in ("Q", "Q_N"):
+                x, y = pin_centre(row + 1, q)
+                drawn.append(("Metal4", db.Box(x - hw, y, x + hw, (row + 2) * H), f"Q{row + 1}" + q[1:], "reserved"))
         pairs = sorted(((a, b) for a in heights for b in heights if a != b),
                        key=lambda t: (abs(t[0] - yb) + abs(t[1] - yb), t))
-        done = False
-        for y_q, y_qn in pairs:
+        done, why = False, ""
+        # the SI end: straight down/up its own column, or (where the next row's SE_N pad sits in that
+        # column) down a free column dx beside it and along Metal3 at the pin's height into its pad
+        cpitch = nm(tech.template("column.pitch"))
+        side = 1 if pin_centre(row + 1, "SI_N")[0] > pin_centre(row + 1, "SI")[0] else -1  # SI_N side
+        # (SI end Q, SI end Q_N, Q end Q, Q end Q_N) column shifts: Q's away from Q_N's, never across it
+        outq = 1 if pin_centre(row, "Q_N")[0] > pin_centre(row, "Q")[0] else -1
+        entries = sorted(((-side * a * cpitch, side * b * cpitch, -outq * c * cpitch, outq * d * cpitch)
+                          for a in range(4) for b in range(4) for c in range(3) for d in range(3)),
+                         key=lambda t: (sum(abs(v) for v in t), t))
+        # cheapest first: jogs near the row edge and entries near the pin (a far jog runs the Q
+        # vertical past the next row's own Q pin and blocks the next pair)
+        combos = sorted(((d, p) for d in entries for p in pairs),
+                        key=lambda t: (sum(abs(v) for v in t[0]) // cpitch
+                                       + (abs(t[1][0] - yb) + abs(t[1][1] - yb)) // pitch, t))
+        for dxs, (y_q, y_qn) in combos:
                 if done:
                     break
                 mark = len(drawn)
                 try:
                     for q, si in (("Q", "SI"), ("Q_N", "SI_N")):
                         net = f"Q{row}" + q[1:]
-                        (xa, ya), (xb, yb2) = pin_centre(row, q), pin_centre(row + 1, si)
+                        (xa, ya), (xs, ys) = pin_centre(row, q), pin_centre(row + 1, si)
                         yj = y_q if q == "Q" else y_qn
-                        for x, y in ((xa, ya), (xb, yb2)):
-                            via("Via2", x, y, net)
-                            pad("Metal3", x, y, net)
-                            via("Via3", x, y, net)
+                        via("Via2", xs, ys, net)
+                        pad("Metal3", xs, ys, net)
+                        dx = dxs[0] if q == "Q" else dxs[1]
+                        xb = xs + dx
+                        da = dxs[2] if q == "Q" else dxs[3]
+                        if da:  # leave the Q stack along Metal3 to a free column first
+                            put("Metal3", db.Box(min(xa, xa + da) - hw, ya - hw, max(xa, xa + da) + hw, ya + hw), net)
+                            xa += da
+                            pad("Metal3", xa, ya, net)
+                            via("Via3", xa, ya, net)
+                        if dx == 0:
+                            via("Via3", xs, ys, net)
+                        else:
+                            # pad to pad along Metal3, no endcap beyond either (the vertical pads enclose the vias)
+                            put("Metal3", db.Box(min(xs, xb) - hw, ys - hw, max(xs, xb) + hw, ys + hw), net)
+                            pad("Metal3", xb, ys, net)
+                            via("Via3", xb, ys, net)
                         if xa == xb:
-                            wire("Metal4", xa, ya, xb, yb2, net)
+                            wire("Metal4", xa, ya, xb, ys, net)
                             continue
                         wire("Metal4", xa, ya, xa, yj, net)
                         wire("Metal4", xa, yj, xb, yj, net)
-                        wire("Metal4", xb, yj, xb, yb2, net)
+                        wire("Metal4", xb, yj, xb, ys, net)
                     done = True
-                except LayoutError:
+                except LayoutError as e:
                     del drawn[mark:]
+                    why = str(e)
+                    if os.environ.get("SCANREG_DEBUG"):
+                        print(row, dxs, y_q, y_qn, why)
         if not done:
-            raise LayoutError(f"no jog heights route the chain from row {row} to row {row + 1}")
+            raise LayoutError(f"no jog heights route the chain from row {row} to row {row + 1} (last: {why})")
+    drawn[:] = [d for d in drawn if len(d) == 3]
     # the rails: VDD and VSS of the four rows joined by a Metal3 strap each over the end caps
     # (Via1 + Metal2 pad + Via2 on every rail of that supply), as a power grid would join them
     v1 = nm(tech.rule("V1.a")) // 2

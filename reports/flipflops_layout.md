@@ -4,15 +4,15 @@ Written by `make ff-signoff` and `python layout/ff_report.py` from `build/fflib`
 
 | flip-flop | devices (fingers) | columns | area um2 | target um2 | placed columns (greedy bound) | placer | z3 rlimit used | solver s | kit DRC | Magic DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dff_r | 27 (29) | 37 | 89.51 | 52.62 (**missed**, 1.70x) | 37 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 1.2 | 0 | 0 | match |
-| dff_rs | 31 (33) | 42 | 101.61 |  | 42 (45) | z3 rlimit hit -> greedy + local search | 2000034 | 3.5 | 0 | 0 | match |
-| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 1.3 | 0 | 0 | match |
-| edff | 28 (30) | 42 | 101.61 |  | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 5.5 | 0 | 0 | match |
-| sdff | 28 (30) | 48 | 116.12 | 63.5 (**missed**, 1.83x) | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 50.8 | 0 | 0 | match |
+| dff_r | 27 (29) | 37 | 89.51 | 52.62 (**missed**, 1.70x) | 37 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.6 | 0 | 0 | match |
+| dff_rs | 31 (33) | 42 | 101.61 |  | 42 (45) | greedy (33 devices: z3 not run) + local search | 0 | 0.2 | 0 | 0 | match |
+| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.6 | 0 | 0 | match |
+| edff | 28 (30) | 40 | 96.77 |  | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 0.7 | 0 | 0 | match |
+| sdff | 28 (30) | 40 | 96.77 | 63.5 (**missed**, 1.52x) | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 0.7 | 0 | 0 | match |
 | sdff_rs | | not laid out | |  | | | | | engine v2, `nrows 1`, 35 devices: no routed layout. Unfolded (wn_max 1.48, 54 columns) 6 of 8 band plans leave the 1.48 um set-pair gate unreachable, the other two end with 38-68 nodes still overused; folded to 0.74 um (57-69 columns) the negotiated maze router ends with 17-68 nodes still overused, or net rb cannot reach its terminals; see Where sdff_rs stops below | | |
 | array (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | - |
 | array_flat (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | match |
-| scanreg4 (4 x sdff, mirrored rows; `make scanreg-layout`) | 112 | 56 x 4 rows | 541.9 (135.47 per bit) | | | | | | 0 | 0 | match |
+| scanreg4 (4 x sdff, mirrored rows; `make scanreg-layout`) | 112 | 48 x 4 rows | 464.49 (116.12 per bit) | | | | | | 0 | 0 | match |
 
 Columns = placed columns + routing columns the maze router needed (spread between the Activ strips). The greedy bound is the greedy Euler placement of the netlist as placed (folded, no diffusion shared across W); the v1 single-row greedy width is smaller because v1 draws every device of a row at one W, which these flip-flops (0.30 to 1.00 um) do not allow. z3 reaches its rlimit on every flip-flop; the greedy order then goes through a deterministic local search (moves counted, never timed).
 

@@ -1,15 +1,15 @@
 # 4-bit scan register, laid out and Magic-extracted
 
-Written by `python -m demonstrators.scanreg_extracted` (numbers: `reports/scanreg_extracted.json`). Layout: `make scanreg-layout` (four sdff of engine v2, one per slice row, odd rows mirrored; CLK/SE/SE_N on Metal5, the scan chain on Metal4, rails strapped on Metal3), 26.88 x 20.16 um = 541.9 um2. Extracted as one block by Magic (C). Bench and pattern as `reports/scanreg.md` (shift 1 0 1 1 0 0 1 0 1 1 1 0, parallel 1 0 0 1); the schematic rows beside it are from `reports/scanreg.json`.
+Written by `python -m demonstrators.scanreg_extracted` (numbers: `reports/scanreg_extracted.json`). Layout: `make scanreg-layout` (four sdff of engine v2, one per slice row, odd rows mirrored; CLK/SE/SE_N on Metal5, the scan chain on Metal4, rails strapped on Metal3), 23.04 x 20.16 um = 464.49 um2. Extracted as one block by Magic (C). Bench and pattern as `reports/scanreg.md` (shift 1 0 1 1 0 0 1 0 1 1 1 0, parallel 1 0 0 1); the schematic rows beside it are from `reports/scanreg.json`.
 
 | register | corner | pattern at 2 ns | shortest period (ps) | max shift frequency (GHz) |
 |---|---|---|---|---|
-| 4 x sdff, extracted block | typ | correct | 717 | 1.39 |
+| 4 x sdff, extracted block | typ | correct | 736 | 1.36 |
 | 4 x sdff, schematic | typ | correct | 371 | 2.70 |
 | 4 x sg13g2_sdfbbp_1, schematic | typ | correct | 462 | 2.16 |
-| 4 x sdff, extracted block | slow | correct | 1199 | 0.83 |
+| 4 x sdff, extracted block | slow | correct | 1226 | 0.82 |
 | 4 x sdff, schematic | slow | correct | 603 | 1.66 |
 | 4 x sg13g2_sdfbbp_1, schematic | slow | correct | 740 | 1.35 |
-| 4 x sdff, extracted block | fast | correct | 471 | 2.12 |
+| 4 x sdff, extracted block | fast | correct | 478 | 2.09 |
 
 The kit register on these terms (four sg13g2_sdfbbp_1 routed by OpenROAD, merged with the kit GDS and Magic-extracted the same way) is in `reports/scanreg_kit_extracted.md`; the schematic rows above are not equal terms. Our extracted block needs about 1.9x the period of our own schematic register (the SR latch's drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and diffusion load slow the Q edge that must finish in that half period).

@@ -24,11 +24,11 @@ at its end; `make release` refuses while it has a row.
 | dsl.vref_half.dsl_xor2_x1.slow | 12 | dsl_xor2_x1 passes every vector at Vref = VDD/2 (0.54 V), slow, schematic DC | == yes | NO (10 failures) | reports/layout.md | DSL high level is about Vref - Vthn: too low at VDD/2 to turn the next load's pMOS off |
 | cells.flipflops | 10 | flip-flops laid out and signed off (kit LVS match): dff_r, dff_s, dff_rs, edff, sdff, sdff_rs | == 6 cells | 5 cells | reports/flipflops_layout.md | sdff_rs (35 devices) does not route with engine v2: at 54-69 columns the maze router ends with 17-68 nodes still overused (reports/flipflops_layout.md, Where sdff_rs stops) |
 | ff.dff_r.area | 10 | dff_r area per bit at most sg13g2_dfrbp_1's LEF area | <= 52.62 um2 | 89.51 um2 | reports/flipflops_layout.md | one pMOS row per 5.04 um slice: dff_r's 15 pMOS fingers need at least 31 columns (74.9 um2) in any placement; sizing variants gain at most 1 column (reports/flipflops_layout.md) |
-| ff.sdff.area | 10 | sdff area per bit at most sg13g2_sdfbbp_1's LEF area | <= 63.5 um2 | 116.1 um2 | reports/flipflops_layout.md | one pMOS row per 5.04 um slice: sdff's 14 pMOS fingers need at least 29 columns (70.2 um2) in any placement; sizing variants gain at most 1 column (reports/flipflops_layout.md) |
+| ff.sdff.area | 10 | sdff area per bit at most sg13g2_sdfbbp_1's LEF area | <= 63.5 um2 | 96.77 um2 | reports/flipflops_layout.md | one pMOS row per 5.04 um slice: sdff's 14 pMOS fingers need at least 29 columns (70.2 um2) in any placement; sizing variants gain at most 1 column (reports/flipflops_layout.md) |
 | ff.liberty.extracted | 10 | flip-flops whose Liberty (typ, slow) is characterised on their Magic-extracted layouts | == 6 cells | 5 cells | reports/flipflops_liberty.md | sdff_rs has no layout (it does not route): its Liberty is from its schematic |
-| scanreg.fmax.typ | 10 | extracted 4-bit scan register max shift frequency against 4 x sg13g2_sdfbbp_1 routed and extracted the same way (Magic C), typ | >= 1.57 GHz | 1.4 GHz | reports/scanreg_kit_extracted.md | both routed and Magic-C extracted: the kit register shifts at 1.57 GHz (637 ps), ours at 1.40 GHz (714 ps), 0.89x; our SR latch needs the CLK-high half period to finish Q |
-| scanreg.fmax.slow | 10 | extracted 4-bit scan register max shift frequency against 4 x sg13g2_sdfbbp_1 routed and extracted the same way (Magic C), slow | >= 0.98 GHz | 0.84 GHz | reports/scanreg_kit_extracted.md | both routed and Magic-C extracted: the kit register 0.98 GHz (1022 ps), ours 0.84 GHz (1192 ps), 0.86x |
-| scanreg.area_per_bit | 10 | 4-bit scan register area per bit at most sg13g2_sdfbbp_1's LEF area | <= 63.5 um2 | 541.9 um2 | reports/flipflops_layout.md | 541.9 um2 for four bits; the sdff cell alone is 1.83x the kit's |
+| scanreg.fmax.typ | 10 | extracted 4-bit scan register max shift frequency against 4 x sg13g2_sdfbbp_1 routed and extracted the same way (Magic C), typ | >= 1.57 GHz | 1.36 GHz | reports/scanreg_kit_extracted.md | both routed and Magic-C extracted: the kit register shifts at 1.57 GHz (637 ps), ours at 1.36 GHz (736 ps); our SR latch needs the CLK-high half period to finish Q |
+| scanreg.fmax.slow | 10 | extracted 4-bit scan register max shift frequency against 4 x sg13g2_sdfbbp_1 routed and extracted the same way (Magic C), slow | >= 0.98 GHz | 0.82 GHz | reports/scanreg_kit_extracted.md | both routed and Magic-C extracted: the kit register 0.98 GHz (1022 ps), ours 0.82 GHz (1226 ps) |
+| scanreg.area_per_bit | 10 | 4-bit scan register area per bit at most sg13g2_sdfbbp_1's LEF area | <= 63.5 um2 | 464.5 um2 | reports/flipflops_layout.md | 541.9 um2 for four bits; the sdff cell alone is 1.83x the kit's |
 | carry.ripple.cin_cout.typ | 11 | 8-bit carry slice with a plain clocked maj3 ripple, cin->cout per bit, typ, both sides cells Magic-C extracted without wires | < 132 ps | 196 ps | reports/clocked.md | a clocked maj3 stage (196 ps) is slower than the kit's nand/oai carry stage (132 ps); only the lookahead slice wins |
 | chain.dsl.extracted | 12 | extracted ten-stage DSL NAND row at its fastest Vref against the kit sg13g2_nand2_1 row extracted the same way (one abutted row, Magic C), t_d ratio, typ | <= 1 ratio | 3.57 ratio | reports/chains_extracted.md | DSL row 1.335 ns against the kit nand2_1 row extracted the same way (0.374 ns) |
 | ci.minutes | 14 | bash .ci/run on a clean clone, 2 cores, everything in (mission: 60 min; issue 14: under 30) | <= 30 min | 31 min | README.md | 31.0 min on 2 cores of a busy machine (load 10-17; pytest 24.2 min, 6.8 min of venvs, build and make all before it), down from 70.8 at load 13-18 by the kit DRC batches (reports/ci_time.md); the block flows and the every-cell sign-off dominate |
