@@ -28,7 +28,7 @@ at its end; `make release` refuses while it has a row.
 | ff.liberty.extracted | 10 | flip-flops whose Liberty (typ, slow) is characterised on their Magic-extracted layouts | == 6 cells | 5 cells | reports/flipflops_liberty.md | sdff_rs has no layout (it does not route): its Liberty is from its schematic |
 | scanreg.fmax.typ | 10 | extracted 4-bit scan register max shift frequency against 4 x sg13g2_sdfbbp_1 routed and extracted the same way (Magic C), typ | >= 1.57 GHz | 1.36 GHz | reports/scanreg_kit_extracted.md | both routed and Magic-C extracted: the kit register shifts at 1.57 GHz (637 ps), ours at 1.36 GHz (736 ps); our SR latch needs the CLK-high half period to finish Q |
 | scanreg.fmax.slow | 10 | extracted 4-bit scan register max shift frequency against 4 x sg13g2_sdfbbp_1 routed and extracted the same way (Magic C), slow | >= 0.98 GHz | 0.82 GHz | reports/scanreg_kit_extracted.md | both routed and Magic-C extracted: the kit register 0.98 GHz (1022 ps), ours 0.82 GHz (1226 ps) |
-| scanreg.area_per_bit | 10 | 4-bit scan register area per bit at most sg13g2_sdfbbp_1's LEF area | <= 63.5 um2 | 464.5 um2 | reports/flipflops_layout.md | 541.9 um2 for four bits; the sdff cell alone is 1.83x the kit's |
+| scanreg.area_per_bit | 10 | 4-bit scan register area (four bits) at most four sg13g2_sdfbbp_1 LEF areas (per bit at most the kit's) | <= 254 um2 | 464.5 um2 | reports/flipflops_layout.md | 464.5 um2 for four bits (116.1 per bit, sdff 40 columns + the chain's end caps); the sdff cell alone is 1.52x the kit's |
 | carry.ripple.cin_cout.typ | 11 | 8-bit carry slice with a plain clocked maj3 ripple, cin->cout per bit, typ, both sides cells Magic-C extracted without wires | < 132 ps | 196 ps | reports/clocked.md | a clocked maj3 stage (196 ps) is slower than the kit's nand/oai carry stage (132 ps); only the lookahead slice wins |
 | chain.dsl.extracted | 12 | extracted ten-stage DSL NAND row at its fastest Vref against the kit sg13g2_nand2_1 row extracted the same way (one abutted row, Magic C), t_d ratio, typ | <= 1 ratio | 3.57 ratio | reports/chains_extracted.md | DSL row 1.335 ns against the kit nand2_1 row extracted the same way (0.374 ns) |
 | ci.minutes | 14 | bash .ci/run on a clean clone, 2 cores, everything in (mission: 60 min; issue 14: under 30) | <= 30 min | 31 min | README.md | 31.0 min on 2 cores of a busy machine (load 10-17; pytest 24.2 min, 6.8 min of venvs, build and make all before it), down from 70.8 at load 13-18 by the kit DRC batches (reports/ci_time.md); the block flows and the every-cell sign-off dominate |
