@@ -193,6 +193,7 @@ struct Attempt {
   std::string status, why;
   groute::Solution sol;
   int columns = 0;
+  bool pin_access = false;  // routed, but its pins fail the pin-access pattern (tried again with other pin columns)
 };
 
 static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const place2::Placement& pl,
@@ -631,6 +632,98 @@ static Attempt attempt(const netlist::CellSpec& spec, const Netlist& n, const pl
       else if (d) { pinbox[k].b = dn; grew = true; }
     }
   }
+  // Pin access as OpenROAD meets it in a block with a Vref stripe (views/check_pin_access.py says
+  // the same of the LEF): every pin holds a Via2 landing off the Vref track, and the pins the
+  // router cannot leave along Metal2 (boxed in: lengthened one track up or down, or jogged from a
+  // landing to the next column, they come within Mn.b of other Metal2 or of the cell edge) must
+  // take their Via2 all at once. A Via2 may be long along Metal3 or across it (the kit has both);
+  // across is out on the tracks beside the Vref track (its Metal3 end cap within Mn.b of the
+  // stripe). dcvs_maj3_x4 once left C and C_N boxed in with one landing each on the same track of
+  // neighbouring columns (Metal3 pads 0.19 apart, Mn.b 0.21): with a Vref stripe OpenROAD's
+  // detailed router made no progress in 10 minutes in the every-cell block, and in a six-cell
+  // block it ended with a Metal3 spacing violation between the two nets right there. Such an
+  // attempt fails here, and the next pin columns, band plan or column count is tried.
+  {
+    long cut = nm(rule("Vn.a")) / 2, side = nm(rule("Mn.c")), endc = nm(rule("Mn.c1"));
+    long stripe_h = nm(rule("Mn.a")) / 2, vref_y = Y(vref_k);
+    long jx = cut + nm(rule("Vn.c1")), jy = std::max(nm(rule("Mn.a")) / 2, cut + nm(rule("Vn.c")));  // Metal2 jog, Via2 end cap
+    struct Opt { long x, y; Box pad; };
+    // Metal2 the router may add to pin k: Mn.b from every other Metal2 shape except its own net's
+    // shapes touching the pin (one polygon with it, as the LEF shows them), Mn.b/2 from the edges
+    auto esc_free = [&](size_t k, const Box& b) {
+      if (b.y1 < edge_lo || b.y2 > edge_hi || b.x1 < edge_lo || b.x2 > W - edge_lo) return false;
+      for (auto& d : drawn)
+        if (d.L == M2 && !(d.net == pinbox[k].net && dist(d.b, pinbox[k].b) == 0) && dist(b, d.b) < r.m2b) return false;
+      for (size_t j = 0; j < pinbox.size(); ++j) if (j != k && dist(b, pinbox[j].b) < r.m2b) return false;
+      return true;
+    };
+    std::vector<std::vector<Opt>> opts(pinbox.size());
+    std::vector<char> boxed(pinbox.size(), 0);
+    std::string bad;
+    for (size_t k = 0; k < pinbox.size(); ++k) {
+      if (nets[pinbox[k].net] == "VREF") continue;
+      const Box& b = pinbox[k].b;
+      long x = (b.x1 + b.x2) / 2;
+      Box up = b, dn = b;
+      up.y2 += r.trk;
+      dn.y1 -= r.trk;
+      bool esc = esc_free(k, up) || esc_free(k, dn);
+      int nland = 0;
+      for (int t = 1; t + 1 < K; ++t) {
+        long y = Y(t);
+        if (t == vref_k || y - r.m2end < b.y1 || y + r.m2end > b.y2) continue;
+        ++nland;
+        for (Box jog : {Box{x - r.col - jx, y - jy, x, y + jy}, Box{x, y - jy, x + r.col + jx, y + jy}})  // to the next column
+          esc = esc || esc_free(k, jog);
+        for (auto [hx, hy] : {std::pair<long, long>{cut + endc, cut + side}, {cut + side, cut + endc}})
+          if (std::labs(y - vref_y) - hy - stripe_h >= r.m2b) opts[k].push_back({x, y, {x - hx, y - hy, x + hx, y + hy}});
+      }
+      boxed[k] = !esc;
+      if (nland == 0) bad += " " + nets[pinbox[k].net] + " (no Via2 landing off the Vref track)";
+    }
+    auto clash = [&](const Opt& a, const Opt& b) { return dist(a.pad, b.pad) < r.m2b; };
+    std::vector<char> seen(pinbox.size(), 0);
+    for (size_t k = 0; k < pinbox.size() && bad.empty(); ++k) {
+      if (!boxed[k] || seen[k]) continue;
+      std::vector<size_t> group, todo{k};  // boxed pins linked by clashing options
+      while (!todo.empty()) {
+        size_t q = todo.back();
+        todo.pop_back();
+        if (seen[q]) continue;
+        seen[q] = 1;
+        group.push_back(q);
+        for (size_t j = 0; j < pinbox.size(); ++j) {
+          if (j == q || !boxed[j] || seen[j]) continue;
+          bool linked = false;
+          for (auto& a : opts[q]) for (auto& o : opts[j]) linked = linked || clash(a, o);
+          if (linked) todo.push_back(j);
+        }
+      }
+      std::vector<size_t> pick(group.size(), 0);  // every choice of one option per pin, in turn
+      bool found = false, any = true;
+      for (size_t g : group) any = any && !opts[g].empty();
+      while (any && !found) {
+        bool ok = true;
+        for (size_t a = 0; a < group.size() && ok; ++a)
+          for (size_t c = a + 1; c < group.size() && ok; ++c)
+            ok = !clash(opts[group[a]][pick[a]], opts[group[c]][pick[c]]);
+        found = ok;
+        size_t i = 0;
+        while (i < group.size() && ++pick[i] == opts[group[i]].size()) pick[i++] = 0;
+        if (i == group.size()) break;
+      }
+      if (!found) {
+        bad += " {";
+        for (size_t g : group) bad += (g == group[0] ? "" : " ") + nets[pinbox[g].net];
+        bad += "}";
+      }
+    }
+    if (!bad.empty()) {
+      at.why = "pin access: boxed-in pins without a Via2 pattern off the Vref track:" + bad;
+      at.pin_access = true;
+      return at;
+    }
+  }
   for (size_t k = 0; k < pinbox.size(); ++k) {
     const Box& b = pinbox[k].b;
     auto& g = geo[S.pin_edge[k]];
@@ -844,7 +937,7 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
           if (a.ok) break;
           log << "(pins " << pv << ": " << a.why << ") ";
           // other pin columns only when routing came close (a failure before routing counts as far)
-          int ov = a.sol.overused > 0 ? a.sol.overused : (1 << 29);
+          int ov = a.pin_access ? 1 : a.sol.overused > 0 ? a.sol.overused : (1 << 29);  // routed, pins boxed in: close
           c_over = std::min(c_over, ov);
           if (ov > kHopeless) break;
         }

@@ -210,3 +210,26 @@ def test_v2_44_devices_route_clean_and_deterministic(tmp_path):
     assert drc.passed and drc.details == {}, drc.line()
     assert so.magic_drc(gds, cell, tmp_path / "magic").count == 0
     assert so.lvs(gds, cell, tmp_path / f"{cell}.cdl", tmp_path / "lvs").passed
+
+
+def test_pin_access_rejects_boxed_pins_and_library_cell_passes(tmp_path):
+    """Engine v2 judges every routed attempt's pins as views/check_pin_access.py judges the LEF. Fault:
+    dcvs_maj3_x4 held to the attempt the library once kept (34 columns, band plan [270 4000], pin
+    columns variant 2), whose pins C and C_N were boxed in with one landing each on the same track of
+    neighbouring columns (OpenROAD stalled in pin access): that attempt now fails, naming both pins.
+    Free, the engine keeps the next attempt at the same 34 columns, whose LEF passes the check."""
+    import os
+    from views import build_views, check_pin_access as cpa  # noqa: E402
+    cell = ROOT / "cells/dcvs_maj3_x4.cell"
+    env = dict(os.environ, IMSLICE_V2_COLS="34", IMSLICE_V2_PLAN="2704000", IMSLICE_V2_PV="2")
+    r = subprocess.run([str(TOOL), str(cell), "--out", str(tmp_path / "held")], capture_output=True, text=True, env=env)
+    assert r.returncode != 0
+    assert "pins 2: pin access: boxed-in pins without a Via2 pattern off the Vref track: {C C_N}" in r.stderr, r.stderr
+    out = tmp_path / "free"
+    r = subprocess.run([PY, str(ROOT / "layout/build_cells.py"), "--out", str(out), "--only", "dcvs_maj3_x4", "--no-png"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert json.loads((out / "dcvs_maj3_x4.place.json").read_text())["columns"] == 34
+    from views.cellspec import read_cell
+    lef = build_views.lef_macro(read_cell(cell), out / "dcvs_maj3_x4.gds")
+    assert "MACRO dcvs_maj3_x4" in lef and cpa.check(lef) == []
