@@ -11,11 +11,23 @@ sides, Vn.c1 at the ends). Two ways a pin was not, both seen on this library:
     router found no repair and its stubborn-tile iterations ran for many minutes;
   - a pin centred on the Vref track (its only access under the Vref stripe): off-grid Metal3
     escapes 0.20 um from the stripe (Mn.b 0.21) that the router could not repair.
-One line per pin with no access, naming cell and pin; exit 1 when there is any. No OpenROAD run.
+A third way, seen on dcvs_maj3_x4 (pins C, C_N): pins boxed in along Metal2 (other Metal2 closer
+than Mn.b one track above and below and one column either side, so the router cannot leave them
+along Metal2) whose landings off the Vref track cannot all be used at once. C and C_N each held
+one, on the same track of neighbouring columns, where two Via2 Metal3 pads (Vn.a + 2 Mn.c1 = 0.29
+along Metal3) are 0.19 apart (Mn.b 0.21) and the kit's other Via2 (0.29 across Metal3) comes within
+Mn.b of the Vref stripe on the tracks beside it. In the every-cell block OpenROAD's detailed router
+made no progress for 10 minutes; in a six-cell block with a Vref stripe (tests/cases/block_maj3_x4.v)
+it ended after 147 s with one Metal3 spacing violation, 0.19 um, between the nets of C and C_N on
+that track. So a cell also fails when some group of boxed-in pins has no choice of one landing and
+one Via2 orientation per pin whose Metal3 pads keep Mn.b from each other and from the Vref stripe.
+One line per pin (or group of pins) with no access, naming cell and pins; exit 1 when there is any.
+No OpenROAD run.
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
@@ -69,24 +81,123 @@ def access_points(region: db.Region, width_nm: int):
     return pts
 
 
+def via2_pads(x: int, y: int) -> list[db.Box]:
+    """Metal3 pads of a Via2 centred at (x, y), in nm: the kit's Via2 long along Metal3 (horizontal:
+    Mn.c1 end caps in x, Mn.c at the sides) and long across it; only those that keep Mn.b from the
+    block's Vref stripe (Mn.a wide on the Vref track)."""
+    cut = _nm(tech.rule("Vn.a")) // 2
+    side, end, space = _nm(tech.rule("Mn.c")), _nm(tech.rule("Mn.c1")), _nm(tech.rule("Mn.b"))
+    vref_y = grid()[3]
+    stripe_h = _nm(tech.rule("Mn.a")) // 2
+    pads = []
+    for hx, hy in ((cut + end, cut + side), (cut + side, cut + end)):
+        if abs(y - vref_y) - hy - stripe_h >= space:
+            pads.append(db.Box(x - hx, y - hy, x + hx, y + hy))
+    return pads
+
+
+def _box_gap(a: db.Box, b: db.Box) -> float:
+    dx = max(0, max(a.left, b.left) - min(a.right, b.right))
+    dy = max(0, max(a.bottom, b.bottom) - min(a.top, b.top))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def metal2_escape(region: db.Region, others: db.Region, width: int) -> bool:
+    """Can the router leave the pin along Metal2? True when Mn.b holds to every other Metal2 shape
+    that does not touch the pin (a shape touching it is its own net), Mn.b/2 to the cell's edges
+    (neighbours abut there), for the pin lengthened one track along its column (up or down), or for
+    a jog from one of its landings off the Vref track to the next column (Metal2 Mn.a wide with a
+    Via2 end cap there, as OpenROAD leaves a pin boxed in above and below)."""
+    t = tech.template
+    space, trk, height = _nm(tech.rule("Mn.b")), _nm(t("track.pitch.y")), _nm(t("slice.height"))
+    off, pitch, _, vref_y, _, _ = grid()
+    cut = _nm(tech.rule("Vn.a")) // 2
+    jx, jy = cut + _nm(tech.rule("Vn.c1")), max(_nm(tech.rule("Mn.a")) // 2, cut + _nm(tech.rule("Vn.c")))
+    far = db.Region()
+    for poly in others.each():
+        if (db.Region(poly) & region.sized(1)).is_empty():
+            far.insert(poly)
+    edge = (space + 1) // 2
+    bb = region.bbox()
+    exts = [db.Box(bb.left, bb.top, bb.right, bb.top + trk), db.Box(bb.left, bb.bottom - trk, bb.right, bb.bottom)]
+    for x, y in access_points(region, width):
+        if y != vref_y:
+            exts += [db.Box(x - pitch - jx, y - jy, x, y + jy), db.Box(x, y - jy, x + pitch + jx, y + jy)]
+    for ext in exts:
+        if ext.bottom < edge or ext.top > height - edge or ext.left < edge or ext.right > width - edge:
+            continue
+        e = db.Region(ext)
+        if (e & far).is_empty() and e.separation_check(far, space).is_empty():
+            return True
+    return False
+
+
+def pattern_errors(name: str, pins: dict, obs: db.Region, width: int) -> list[str]:
+    """Groups of boxed-in pins (no Metal2 escape) whose landings off the Vref track cannot all
+    take a Via2 at once: no choice of one landing and one Via2 orientation per pin keeps every two
+    Metal3 pads Mn.b apart. Pins whose options never come near each other are judged apart."""
+    _, _, _, vref_y, _, _ = grid()
+    space = _nm(tech.rule("Mn.b"))
+    opts = {}
+    for pin, region in pins.items():
+        others = obs.dup()
+        for p2, r2 in pins.items():
+            if p2 != pin:
+                others += r2
+        if metal2_escape(region, others.merged(), width):
+            continue
+        opts[pin] = [(x, y, pad) for x, y in access_points(region, width) if y != vref_y for pad in via2_pads(x, y)]
+    def clash(a, b):
+        return _box_gap(a[2], b[2]) < space
+    # pins linked when some of their options clash; each linked group is judged on its own
+    names = sorted(opts)
+    link = {p: {q for q in names if q != p and any(clash(a, b) for a in opts[p] for b in opts[q])} for p in names}
+    seen, errs = set(), []
+    for p in names:
+        if p in seen or not link[p]:
+            continue
+        group, todo = [], [p]
+        while todo:
+            q = todo.pop()
+            if q in seen:
+                continue
+            seen.add(q)
+            group.append(q)
+            todo += sorted(link[q])
+        group.sort()
+        if any(all(not clash(a, b) for a, b in itertools.combinations(choice, 2))
+               for choice in itertools.product(*[opts[q] for q in group])):
+            continue
+        lands = ", ".join(f"{q} ({', '.join(sorted({f'{x * DBU:g}, {y * DBU:g}' for x, y, _ in opts[q]}))})" for q in group)
+        errs.append(f"{name} pins {', '.join(group)}: boxed in along Metal2 and no Via2 pattern: their landings "
+                    f"off the Vref track cannot all take a Via2 at once (Metal3 pads closer than Mn.b = "
+                    f"{space * DBU:g} um, or within Mn.b of the Vref stripe): {lands}")
+    return errs
+
+
 def check_macro(name: str, m: dict) -> list[str]:
     errs = []
     width = _nm(m["size"][0]) if m["size"] else 0
     vref_y = grid()[3]
+    reachable = {}
     for pin, layers in m["pins"].items():
         if pin in POWER:
             continue
         if "Metal2" not in layers:
             errs.append(f"{name} pin {pin}: no Metal2 shape (signal pins are Metal2 on the column grid)")
             continue
-        pts = access_points(_pin_region(layers["Metal2"]), width)
+        region = _pin_region(layers["Metal2"])
+        pts = access_points(region, width)
         if not pts:
             errs.append(f"{name} pin {pin}: off the grid: no Via2 fits on a column (x = column.offset + "
                         f"i * column.pitch) and a Metal3 track inside the pin")
         elif all(y == vref_y for _, y in pts):
             errs.append(f"{name} pin {pin}: its only Via2 access is on the Vref track "
                         f"(y = {vref_y * DBU:g} um), under the block's Vref stripe")
-    return errs
+        else:
+            reachable[pin] = region
+    obs = _pin_region(m["obs"]["Metal2"]) if m.get("obs", {}).get("Metal2") else db.Region()
+    return errs + pattern_errors(name, reachable, obs, width)
 
 
 def check(lef_text: str, cells=None) -> list[str]:
@@ -108,7 +219,7 @@ def main(argv=None):
     for e in errs:
         print(f"{a.lef}: {e}")
     n = len(parse_lef(Path(a.lef).read_text()))
-    print(f"pin access: {n} macros, {len(errs)} pin(s) without access" + ("" if errs else ": PASS"))
+    print(f"pin access: {n} macros, {len(errs)} pin(s) or pin group(s) without access" + ("" if errs else ": PASS"))
     return 1 if errs else 0
 
 
