@@ -54,8 +54,9 @@ def test_block_flow_clean(flow):
     assert rc == 0
 
 
-def _every_cell_check(netlist):
-    """(library cells missing from the netlist and not listed as block.<cell>, listed cells that are in it)."""
+def _every_cell_check(netlist, figures=None):
+    """(library cells missing from the netlist and not listed as block.<cell>, listed cells that are in it);
+    figures: the list's figures (default reports/targets.json)."""
     _, ports, insts = block.parse_netlist(netlist)
     lef = Path(VIEWS) / "imslice.lef"
     if not lef.is_file():
@@ -66,7 +67,9 @@ def _every_cell_check(netlist):
     used = {c for c, _, _ in insts}
     # a cell not yet proven in a block is on the list of figures not yet met (block.<cell>), never
     # silently missing; a listed cell that is in the netlist is a stale row
-    listed = {f["id"][len("block."):] for f in json.loads((REPO / "reports" / "targets.json").read_text())["figures"]
+    if figures is None:
+        figures = json.loads((REPO / "reports" / "targets.json").read_text())["figures"]
+    listed = {f["id"][len("block."):] for f in figures
               if f["id"].startswith("block.") and f["unmet"] and f["id"][len("block."):] in logic}
     return sorted(logic - listed - used), sorted(listed & used), insts
 
@@ -81,8 +84,14 @@ def test_fault_cell_dropped_or_listed_cell_used_is_caught(tmp_path):
     f = tmp_path / "dropped.v"
     f.write_text("".join(ln for ln in NETLIST.read_text().splitlines(True) if "dsl_maj3_x1 u_dm" not in ln))
     assert _every_cell_check(f)[0] == ["dsl_maj3_x1"]
-    f.write_text(NETLIST.read_text().replace("dcvs_maj3_x1 mc2 ", "dcvs_maj3_x4 mc2 "))
-    assert _every_cell_check(f)[1] == ["dcvs_maj3_x4"]
+    # a cell listed as not yet routed in a block (a row block.dcvs_xor2_x4 added to the list) that the
+    # netlist uses: a stale row; dropped from the netlist as well, it is an allowed absence
+    figs = json.loads((REPO / "reports" / "targets.json").read_text())["figures"]
+    figs = figs + [{"id": "block.dcvs_xor2_x4", "unmet": True}]
+    assert _every_cell_check(NETLIST, figs)[1] == ["dcvs_xor2_x4"]
+    f.write_text(NETLIST.read_text().replace("dcvs_xor2_x4 xp3 ", "dcvs_xor2_x1 xp3 "))
+    assert _every_cell_check(f, figs)[:2] == ([], [])
+    assert _every_cell_check(f)[0] == ["dcvs_xor2_x4"]
 
 
 def test_fault_pair_crossed_is_caught(tmp_path):

@@ -1,7 +1,9 @@
-// block_maj3_x4: dcvs_maj3_x4 driven through cmos2dcvs and read through diff2cmos. It is not in
-// block_mixed.v: with it there, OpenROAD's detailed router stays in pin access (no progress in 10 min,
-// util 0.25/0.5/0.4); the figure block.dcvs_maj3_x4 in reports/targets.json stays on the list until
-// `make block NETLIST=tests/cases/block_maj3_x4.v` writes reports/block_maj3_x4.md with every check passing.
+// block_maj3_x4: dcvs_maj3_x4 driven through cmos2dcvs and read through diff2cmos, beside vref_bias, whose
+// VREF pin gives every row the Metal3 Vref stripe on track 6 as in the every-cell block (block_mixed.v).
+// With the stripe, the cell's old layout left pins C and C_N boxed in along Metal2 with one Via2 landing
+// off the Vref track each, on the same track of neighbouring columns (Metal3 pads 0.19 apart, Mn.b 0.21):
+// OpenROAD's detailed router stayed in pin access (no progress in 10 min). Without a stripe it routed,
+// through C_N's landing on the Vref track. views/check_pin_access.py and engine v2 now reject such pins.
 module block_maj3_x4 (a, b, c, y);
   input a, b, c;
   output y;
@@ -11,4 +13,5 @@ module block_maj3_x4 (a, b, c, y);
   cmos2dcvs u_c (.A(c), .Y(cd), .Y_N(cd_n));
   dcvs_maj3_x4 u_m (.A(ad), .A_N(ad_n), .B(bd), .B_N(bd_n), .C(cd), .C_N(cd_n), .Y(m), .Y_N(m_n));
   diff2cmos u_o (.A(m), .A_N(m_n), .Y(y));
+  vref_bias u_vb ();
 endmodule

@@ -27,7 +27,7 @@ module block_mixed (a, a_n, b, b_n, cin, cin_n, en, g, trim, s, s_n, cout, cout_
   dcvs_maj3_x1 mc1 (.A(a[1]), .A_N(a_n[1]), .B(b[1]), .B_N(b_n[1]), .C(c[1]), .C_N(c_n[1]), .Y(c[2]), .Y_N(c_n[2]));
   dcvs_xor2_x1 xp2 (.A(a[2]), .A_N(a_n[2]), .B(b[2]), .B_N(b_n[2]), .Y(p[2]), .Y_N(p_n[2]));
   dcvs_xor2_x2 xs2 (.A(p[2]), .A_N(p_n[2]), .B(c[2]), .B_N(c_n[2]), .Y(s[2]), .Y_N(s_n[2]));
-  dcvs_maj3_x1 mc2 (.A(a[2]), .A_N(a_n[2]), .B(b[2]), .B_N(b_n[2]), .C(c[2]), .C_N(c_n[2]), .Y(c[3]), .Y_N(c_n[3]));
+  dcvs_maj3_x4 mc2 (.A(a[2]), .A_N(a_n[2]), .B(b[2]), .B_N(b_n[2]), .C(c[2]), .C_N(c_n[2]), .Y(c[3]), .Y_N(c_n[3]));
   dcvs_xor2_x4 xp3 (.A(a[3]), .A_N(a_n[3]), .B(b[3]), .B_N(b_n[3]), .Y(p[3]), .Y_N(p_n[3]));
   dcvs_xor2_x1 xs3 (.A(p[3]), .A_N(p_n[3]), .B(c[3]), .B_N(c_n[3]), .Y(s[3]), .Y_N(s_n[3]));
   dcvs_maj3_x1 mc3 (.A(a[3]), .A_N(a_n[3]), .B(b[3]), .B_N(b_n[3]), .C(c[3]), .C_N(c_n[3]), .Y(c[4]), .Y_N(c_n[4]));
