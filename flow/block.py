@@ -704,7 +704,8 @@ def verdict(res):
             v[f"post-layout sim {c}"] = ("PASS" if s["passed"] else "FAIL", s["reason"])
         v["Verilog reference"] = ("PASS" if sim["reference"]["passed"] else "FAIL", sim["reference"]["reason"])
     elif "drc" in res:
-        v["post-layout sim"] = ("n/a", "no vector file beside the netlist")
+        v["post-layout sim"] = ("n/a", "vectors given, no corner simulated (--sim-corners)" if res.get("vectors")
+                                else "no vector file beside the netlist")
     return v
 
 

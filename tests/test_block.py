@@ -31,7 +31,9 @@ needs_tools = pytest.mark.requires(not (Path(block.OPENROAD).exists() and (Path(
 @pytest.fixture(scope="module")
 def flow():
     shutil.rmtree(OUT, ignore_errors=True)
-    rc = block.main(["--netlist", str(NETLIST), "--out", str(OUT)] + COMMON)
+    # no post-layout simulation here (`make block` runs it on tests/cases/block_mixed.vec: about 4 min on
+    # 2 cores); tests/test_blocks.py simulates the adder and the DSL datapath
+    rc = block.main(["--netlist", str(NETLIST), "--out", str(OUT), "--sim-corners"] + COMMON)
     res = json.loads((OUT / "result.json").read_text())
     return rc, res
 

@@ -1,6 +1,6 @@
 # flow: OpenROAD block flow (issues 6, 13)
 
-    make block                                   # every cell (tests/cases/block_mixed.v) -> reports/block.md
+    make block                                   # every cell (tests/cases/block_mixed.v, vectors block_mixed.vec) -> reports/block.md
     make block NETLIST=tests/cases/block_add8_io.v [TOP=block_add8_io]   # any netlist -> reports/block_add8_io.md
     python flow/block.py --netlist X.v [--top T] [--out DIR] [--rows N] [--util 0.5] [--vectors X.vec]
                          [--sim-corners typ slow] [--views DIR|build] [--skip-signoff] [--report R.md]

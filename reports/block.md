@@ -16,7 +16,9 @@
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
-| post-layout sim | n/a | no vector file beside the netlist |
+| post-layout sim typ | PASS | 12 of 12 vectors right |
+| post-layout sim slow | PASS | 12 of 12 vectors right |
+| Verilog reference | PASS | 12 of 12 vectors right |
 
 | item | value |
 |---|---|
@@ -32,7 +34,17 @@
 | STA fast (virtual clock 10.0 ns) | arrival 4.643 ns, slack 5.3574 ns, cin -> flag |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 25.5 s |
+| openroad run time | 67.4 s |
+| post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_mixed.vec (12), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
+
+Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
+
+| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
+|---|---|---|---|
+| typ | 5.714 | 7.017 | 1.23 |
+| slow | 9.621 | 10.796 | 1.12 |
+
+Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 
 True/complement routed length mismatch over 58 differential pairs: median 7 %, worst 46 % (|Lt - Lc| / max). The router does not pair nets.
 
