@@ -374,16 +374,19 @@ def extractor_of(path) -> str:
 
 
 def _fingers(devs, cell, ports):
-    """Counter of (model, gate net or 'internal', W per finger um, L um) over every finger."""
-    c = Counter()
+    """Counter of (model, gate net or 'internal', total W um, L um) over every group of parallel
+    devices: the same model, gate, source/drain pair and L (a device the layout engine folds into
+    fingers is one such group, as LVS merges it). Fingers (ng, m) count in the group's total W."""
+    groups = defaultdict(float)
     for _, d, g, s, b, model, p in devs:
         w = _num(p.get("w", "0")) * 1e6
         l_ = _num(p.get("l", "0")) * 1e6
-        ng = int(round(_num(p.get("ng", "1"))))
         mult = int(round(_num(p.get("m", "1"))))
-        g = g.split("__")[0]   # an R network's sub-node belongs to its net
-        gate = g if g in ports else "internal"
-        c[(model.lower(), gate, round(w / ng, 4), round(l_, 4))] += ng * mult
+        net = [x.split("__")[0] for x in (d, g, s)]   # an R network's sub-node belongs to its net
+        groups[(model.lower(), net[1], frozenset((net[0], net[2])), round(l_, 4))] += w * mult
+    c = Counter()
+    for (model, g, _, l_), w in groups.items():
+        c[(model, g if g in ports else "internal", round(w, 4), l_)] += 1
     return c
 
 
@@ -396,7 +399,8 @@ def devices(path, cell):
 
 def check_devices(extracted, cdl, cell) -> tuple[bool, list[str]]:
     """The extracted devices match the CDL's in count and W (and L), grouped by model and gate net
-    (a port name, or 'internal'). Fingers (ng, m) are expanded on both sides."""
+    (a port name, or 'internal'). Parallel devices (a folded device's fingers, ng, m) are merged
+    into one of their total W on both sides, as LVS merges them."""
     cdl_text = Path(cdl).read_text(errors="replace")
     pins, cdevs, _, _ = read_subckt(cdl_text, cell)
     epins, edevs, _, _ = read_subckt(Path(extracted).read_text(errors="replace"), cell)

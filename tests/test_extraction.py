@@ -170,6 +170,28 @@ def test_fault_device_check_dropped_device(tmp_path):
     assert not ok and "device count: CDL 5, extracted 6" in why
 
 
+@need_cells
+@need_magic
+def test_folded_fingers_merge_and_a_missing_finger_is_caught(tmp_path, c_mode):
+    """dcvs_maj3_x4's 4 um tree devices are folded into 2 um fingers by the layout engine: the
+    fingers of one device are merged as LVS merges them; one finger dropped from the extracted
+    netlist (planted) leaves half a device, named by its gate and W."""
+    cell = "dcvs_maj3_x4"
+    p = c_mode("magic", cell)
+    cdl = CELLS / f"{cell}.cdl"
+    ok, why = pex.check_devices(p, cdl, cell)
+    assert ok, why
+    lines = p.read_text().splitlines()
+    finger = next(i for i, l in enumerate(lines) if l.startswith("X") and " A " in f" {l} " and "sg13_lv_nmos" in l
+                  and l.split()[2] == "A")
+    w = 2 * pex._num(re.search(r"\bw=(\S+)", lines[finger]).group(1)) * 1e6
+    bad = tmp_path / "dropped_finger.spice"
+    bad.write_text("\n".join(lines[:finger] + lines[finger + 1:]) + "\n")
+    ok, why = pex.check_devices(bad, cdl, cell)
+    assert not ok
+    assert f"sg13_lv_nmos gate A W={w:g}u L=0.13u: CDL 1, extracted 0" in why, why
+
+
 # ---------------------------------------------------------------- layout faults in copies of the GDS
 def _gds_copy(tmp_path, edit):
     import klayout.db as kdb

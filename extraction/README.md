@@ -6,7 +6,7 @@ ngspice subckt that stands in for the schematic CDL in any bench. `run_all.py` i
     from extraction import pex
     p = pex.extract(gds, cell, engine="magic" | "kpex", mode="C" | "RC", cdl=None, out=None, run_dir=None)
     #   -> Path, default build/extraction/<engine>_<mode>/<cell>.spice; cdl defaults to <gds>.cdl
-    pex.check_devices(p, cdl, cell)   # (ok, reasons): count, W, L by model and gate net, fingers expanded
+    pex.check_devices(p, cdl, cell)   # (ok, reasons): count, W, L by model and gate net, parallel fingers merged as LVS does
     pex.net_caps(p, cell)             # {net: total fF} (every C touching the net or its R sub-nodes)
     pex.devices(p, cell)              # [(model, d, g, s, b, w_um, l_um)]
     pex.extractor_of(p)               # "magic C only [Magic 8.3.629]" -- name it beside every number
