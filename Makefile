@@ -13,7 +13,7 @@ export OMP_WAIT_POLICY := passive
 
 .PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted kit-side kit-register kit-adder kit-chain block-repair dsl-sta ff-lef block-ff fo4 cells-time
 
-all: setup build cells build-views ## set up the venv, compile the generator, build every cell and view
+all: setup build cells clocked-cells build-views ## set up the venv, compile the generator, build every cell and view
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -157,7 +157,7 @@ vref-trim: cells ## trimmable Vref: every code at typ/slow/fast (extracted), out
 dsl-mc: cells ## Monte Carlo (kit mismatch models) of the DSL low levels and swing, 200 samples at typ and slow -> reports/dsl_mc.*
 	$(PY) -m characterisation.dsl_mc --samples 200 --jobs 2
 
-fo4: cells ## extracted (Magic C) FO4 of every DCVS x1 (engine v1, v2, kit cells) and x2 drive against nand2_2/nand2_1 -> reports/fo4.md
+fo4: cells ## extracted (Magic C) FO4 of every DCVS x1 (engine v1, v2, kit cells) and x2, x4 drive against nand2_2 -> reports/fo4.md
 	$(PY) -m characterisation.fo4_extracted --jobs 2
 
 chains-extracted: cells ## ten-stage chains after Magic extraction: DCVS (per cell), DSL (one abutted row, signed off) beside the kit's static -> reports/chains_extracted.md
@@ -205,7 +205,7 @@ bench: build ## benchmarks (speed ratios side by side), written to reports/
 
 # ---- clocked (precharged) DCVS cells and the 8-bit carry slice (issue 11; reports/clocked.md) ----
 clocked-cells: build ## build cells/clocked/*.cell (+ tap/fill/end caps) into build/clocked/cells
-	$(PY) layout/build_clocked.py
+	$(PY) layout/build_clocked.py --jobs $(JOBS)
 
 clocked-signoff: ## kit DRC, Magic DRC, kit LVS of every clocked cell and their array
 	$(PY) layout/signoff_cells.py --out $(abspath $(BUILD))/clocked/cells --jobs 2

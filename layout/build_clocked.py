@@ -25,11 +25,12 @@ def main(argv=None):
     ap.add_argument("--out", default=str(ROOT / "build/clocked/cells"))
     ap.add_argument("--only", nargs="*", help="clocked cells to build (default: every cells/clocked/*.cell)")
     ap.add_argument("--no-png", action="store_true")
+    ap.add_argument("--jobs", type=int, default=1, help="cells generated side by side (the output does not depend on it)")
     a = ap.parse_args(argv)
     out = Path(a.out)
     t0 = time.time()
     res = bc.build(ROOT / "cells", out, PHYSICAL, png=False)
-    res.update(bc.build(ROOT / "cells/clocked", out, a.only, not a.no_png))
+    res.update(bc.build(ROOT / "cells/clocked", out, a.only, not a.no_png, jobs=a.jobs))
     logic = sorted(k for k, v in res.items() if "nmos" in v)
     for nm in logic:
         bc.wrapper(out, nm)

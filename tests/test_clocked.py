@@ -1,4 +1,5 @@
-"""Clocked (precharged) DCVS cells and the 8-bit carry slice (issue 11): structure, function at typ
+"""Clocked (precharged) DCVS cells and the 8-bit carry slice (issue 11): every clocked cell signed off
+(kit DRC, Magic DRC, kit LVS, between taps and in a mirrored two-row array), structure, function at typ
 and slow, the planted faults (precharge device removed, keeper removed, a maj3 branch dropped), the
 committed Liberty data against a re-simulation of one arc, and the committed adder results.
 
@@ -10,11 +11,13 @@ from __future__ import annotations
 import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+import _shared
 from characterisation import clocked as ck
 from characterisation import spice
 
@@ -24,14 +27,36 @@ CELLS = REPO / "cells/clocked"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 
+CLOCKED = sorted(f.stem for f in CELLS.glob("*.cell"))
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """clk_nand2_x1 (footed), clk_xor2_x1 and clk_maj3_x1 (footless) generated, placed, routed."""
-    out = tmp_path_factory.mktemp("clocked")
-    for c in ("clk_nand2_x1", "clk_xor2_x1", "clk_maj3_x1"):
-        r = subprocess.run([str(TOOL), str(CELLS / f"{c}.cell"), "--out", str(out)], capture_output=True, text=True)
-        assert r.returncode == 0, r.stderr
+    """Every clocked cell generated, placed and routed from source by `make all` (`make clocked-cells`,
+    a clean clone in CI) into build/clocked/cells, with its NAME_tt wrapper and the two-row array;
+    copied to a temporary folder so that what the tests write stays out of the build."""
+    src = _shared.prebuilt(REPO / "build/clocked/cells",
+                           [f"{c}{x}" for c in CLOCKED for x in (".cdl", ".gds", "_tt.gds")] + ["array_flat.gds"],
+                           "clocked-cells")
+    out = tmp_path_factory.mktemp("clocked") / "cells"
+    shutil.copytree(src, out)
     return out
+
+
+@pytest.fixture(scope="module")
+def signoff(built):
+    return _shared.signoff(built)
+
+
+@pytest.mark.parametrize("target", [f"{c}_tt" for c in CLOCKED] + ["array", "array_flat"])
+def test_signoff_clean(signoff, target):
+    """Each clocked cell between two taps, and every clocked cell in two rows (the second mirrored):
+    kit DRC (--no_density) 0, Magic full DRC 0, kit LVS match against the netlist stage's CDL."""
+    r = signoff[target]
+    assert r["drc"] == {}, f"kit DRC: {r['drc']}"
+    assert r["magic"] == 0, f"Magic full DRC: {r['magic']} errors"
+    if target != "array":
+        assert r["lvs"] is True, "kit LVS does not match the CDL"
 
 
 def cdl_devices(path):
@@ -181,11 +206,8 @@ def test_adder_committed_results(tag):
 
 
 def test_lookahead_resim_one_add(built):
-    """0xFF + 0x01 on the schematic lookahead slice at typ (its and2/ao21 generated here)."""
+    """0xFF + 0x01 on the schematic lookahead slice at typ."""
     from demonstrators import adder8 as ad
-    for c in ("clk_and2_x1", "clk_ao21_x1"):
-        r = subprocess.run([str(TOOL), str(CELLS / f"{c}.cell"), "--out", str(built)], capture_output=True, text=True)
-        assert r.returncode == 0, r.stderr
     cells = {c: ck.cdl_as_spice(built / f"{c}.cdl", built / f"{c}_la.spice")
              for c in ("clk_xor2_x1", "clk_maj3_x1", "clk_and2_x1", "clk_ao21_x1")}
     dut = ad.spice_clocked(cells, built / "adder8_la_sch.spice", "lookahead")
