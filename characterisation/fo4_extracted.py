@@ -1,6 +1,6 @@
 """Extracted FO4 delay of every DCVS x1 cell: layout engine v1 beside v2 beside the kit cells of the
 same function, all Magic-extracted (C) the same way, at typ and slow; and the drive ratio of each x2
-(driving 16 x1 inputs) against sg13g2_nand2_2 / sg13g2_nand2_1 on the same bench.
+and x4 (driving 16 x1 inputs) against sg13g2_nand2_1 / sg13g2_nand2_2 on the same bench.
 
     python -m characterisation.fo4_extracted [--jobs 2]      (make fo4) -> reports/fo4.md, reports/fo4.json
 
@@ -14,11 +14,11 @@ subckt of Magic-extracted kit cells with the DCVS cell's pins (complement inputs
   xor2:  Q = sg13g2_xor2_1(A, B),  QB = sg13g2_inv_1(Q)
   maj3:  Q = sg13g2_nand2_1(sg13g2_nand2_1(A, B), sg13g2_o21ai_1(A, B, C)), QB = sg13g2_inv_1(Q)
   (the issue's area reference for maj3: the kit has no majority cell)
-  drive: nand2_2 + inv_2 against nand2_1 + inv_1.
+  drive: nand2_2 + inv_2 against nand2_1 + inv_1 (the reference for x2 and x4: the kit has no nand2_4).
 The kit cells are extracted from the kit's own GDS (read where it lies, never copied).
 
 x1 cells are rebuilt from the same cells/*_x1.cell with `engine v1` and with `engine v2` into build/fo4/v1, v2 (only
-the engine line differs); the x2 cells are the library's (build/cells).
+the engine line differs); the x2 and x4 cells are the library's (build/cells).
 """
 from __future__ import annotations
 
@@ -49,6 +49,9 @@ CORNERS = ("typ", "slow")
 PERIOD_FO4 = benches.PERIOD
 PERIOD_16 = 10e-9
 KIT_CELLS = ("sg13g2_nand2_1", "sg13g2_nand2_2", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_xor2_1", "sg13g2_o21ai_1")
+# each xN against x1, both driving 16 x1 inputs, beside sg13g2_nand2_1 / sg13g2_nand2_2 (issue 9's reference
+# for x2 and x4 alike: the kit has no nand2_4)
+DRIVES = (2, 4)
 
 # kit composites with the DCVS pins: (subckt, kind, [cards with {A} {B} {C} {Q} {QB} nets])
 KIT_COMPOSITE = {
@@ -153,11 +156,11 @@ def main(argv=None):
     log(f"2 of 4: Magic C extraction (v1, library, kit) ({time.time() - t0:.0f} s)")
     models, engines = {}, {}
     for kind in KINDS:
-        for x in (1, 2):
+        for x in (1,) + DRIVES:
             cell = f"dcvs_{kind}_x{x}"
             engines[cell] = engine_of(lib / f"{cell}.place.json")
             models[(cell, "lib")] = extract_dcvs(lib, cell, "lib")
-            if x == 2:   # v1 cannot route a real x2 (the reason engine v2 exists): x1 only
+            if x > 1:   # v1 cannot route a real x2 or x4 (the reason engine v2 exists): x1 only
                 log(f"  {cell}: library {engines[cell]}  ({time.time() - t0:.0f} s)")
                 continue
             for e in ("v1", "v2"):
@@ -176,11 +179,12 @@ def main(argv=None):
             tasks.append((f"{x1}/v1/fo4", models[(x1, "v1")], None, 4, corner))
             tasks.append((f"{x1}/v2/fo4", models[(x1, "v2")], None, 4, corner))
             tasks.append((f"kit_{kind}_1/kit/fo4", kit[f"kit_{kind}_1"], None, 4, corner))
-            x2 = f"dcvs_{kind}_x2"
             tasks.append((f"{x1}/lib/16", models[(x1, "lib")], models[(x1, "lib")], 16, corner))
-            tasks.append((f"{x2}/lib/16", models[(x2, "lib")], models[(x1, "lib")], 16, corner))
+            for x in DRIVES:
+                xn = f"dcvs_{kind}_x{x}"
+                tasks.append((f"{xn}/lib/16", models[(xn, "lib")], models[(x1, "lib")], 16, corner))
         tasks.append(("kit_nand2_1/kit/16", kit["kit_nand2_1"], kit["kit_nand2_1"], 16, corner))
-        # kit_all.spice holds both composites: the load's definition is already in the deck
+        # kit_all.spice holds every composite: the load's definition is already in the deck
         tasks.append(("kit_nand2_2/kit/16", kit["kit_nand2_2"], replace(kit["kit_nand2_1"], text="", include=None), 16, corner))
     res = run_all(_sim, tasks, a.jobs, "fo4")
     log(f"4 of 4: report ({time.time() - t0:.0f} s)")
@@ -207,15 +211,17 @@ def rows(r, engines):
                         "kit": KIT_NOTE[f"kit_{kind}_1"], "kit_ps": kit,
                         "lib_over_kit": None if not (lib and kit) else round(lib / kit, 2),
                         "v2_over_v1": None if not (v2 and v1) else round(v2 / v1, 3)})
-        k1, k2 = _d(r, f"kit_nand2_1/kit/16/{corner}"), _d(r, f"kit_nand2_2/kit/16/{corner}")
-        kit_ratio = None if not (k1 and k2) else round(k1 / k2, 3)
-        for kind in KINDS:
-            d1, d2 = _d(r, f"dcvs_{kind}_x1/lib/16/{corner}"), _d(r, f"dcvs_{kind}_x2/lib/16/{corner}")
-            ratio = None if not (d1 and d2) else round(d1 / d2, 3)
-            drive.append({"cell": f"dcvs_{kind}_x2", "corner": corner, "engine": engines[f"dcvs_{kind}_x2"],
-                          "x1_ps": d1, "x2_ps": d2, "ratio": ratio, "kit_x1_ps": k1, "kit_x2_ps": k2,
-                          "kit_ratio": kit_ratio,
-                          "met": "yes" if ratio and kit_ratio and ratio >= kit_ratio else "no"})
+        for x in DRIVES:
+            k1, k2 = _d(r, f"kit_nand2_1/kit/16/{corner}"), _d(r, f"kit_nand2_2/kit/16/{corner}")
+            kit_ratio = None if not (k1 and k2) else round(k1 / k2, 3)
+            for kind in KINDS:
+                cell = f"dcvs_{kind}_x{x}"
+                d1, d2 = _d(r, f"dcvs_{kind}_x1/lib/16/{corner}"), _d(r, f"{cell}/lib/16/{corner}")
+                ratio = None if not (d1 and d2) else round(d1 / d2, 3)
+                drive.append({"cell": cell, "drive": x, "corner": corner, "engine": engines[cell],
+                              "x1_ps": d1, "xn_ps": d2, "ratio": ratio, "kit_x1_ps": k1, "kit_xn_ps": k2,
+                              "kit_ratio": kit_ratio,
+                              "met": "yes" if ratio and kit_ratio and ratio >= kit_ratio else "no"})
     return fo4, drive
 
 
@@ -239,15 +245,17 @@ def write(r, engines):
     for x in fo4:
         L.append(f"| {x['cell']} | {x['corner']} | {x['engine']} | {_f(x['v1_ps'])} | {_f(x['v2_ps'])} | {_f(x['v2_over_v1'])} | "
                  f"{_f(x['lib_ps'])} | {x['kit']} | {_f(x['kit_ps'])} | {_f(x['lib_over_kit'])} |")
-    L += ["", "## Drive: x2 and x1 each driving 16 x1 inputs", "",
-          "Target (issue 9): x1 delay / x2 delay at least the kit's sg13g2_nand2_1 / sg13g2_nand2_2 ratio on the "
-          "same bench (nand2_2 + inv_2 against nand2_1 + inv_1, each driving 16 nand2_1 + inv_1 inputs). "
-          "This bench runs at a 10 ns period (an x1 driving 16 inputs needs more than 2 ns per edge at slow).", "",
-          "| cell | corner | engine | x1 ps | x2 ps | x1 / x2 | kit nand2_1 ps | kit nand2_2 ps | kit ratio | met |",
-          "|---|---|---|---|---|---|---|---|---|---|"]
-    for x in drive:
-        L.append(f"| {x['cell']} | {x['corner']} | {x['engine']} | {_f(x['x1_ps'])} | {_f(x['x2_ps'])} | {_f(x['ratio'])} | "
-                 f"{_f(x['kit_x1_ps'])} | {_f(x['kit_x2_ps'])} | {_f(x['kit_ratio'])} | {x['met']} |")
+    for x in DRIVES:
+        L += ["", f"## Drive: x{x} and x1 each driving 16 x1 inputs", "",
+              f"Target (issue 9): x1 delay / x{x} delay at least the kit's sg13g2_nand2_1 / sg13g2_nand2_2 ratio on "
+              "the same bench (nand2_2 + inv_2 against nand2_1 + inv_1, each driving 16 nand2_1 + inv_1 inputs"
+              + ("; the kit has no nand2_4, so x4 meets the x2 reference). " if x == 4 else "). ") +
+              "This bench runs at a 10 ns period (an x1 driving 16 inputs needs more than 2 ns per edge at slow).", "",
+              f"| cell | corner | engine | x1 ps | x{x} ps | x1 / x{x} | kit nand2_1 ps | kit nand2_2 ps | kit ratio | met |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for d in (d for d in drive if d["drive"] == x):
+            L.append(f"| {d['cell']} | {d['corner']} | {d['engine']} | {_f(d['x1_ps'])} | {_f(d['xn_ps'])} | {_f(d['ratio'])} | "
+                     f"{_f(d['kit_x1_ps'])} | {_f(d['kit_xn_ps'])} | {_f(d['kit_ratio'])} | {d['met']} |")
     REPORT.write_text("\n".join(L) + "\n")
 
 

@@ -1,5 +1,5 @@
 """reports/fo4.md (make fo4): extracted FO4 of the DCVS x1 cells beside engine v1 and the kit, and the
-x2 drive ratio against sg13g2_nand2_2 / sg13g2_nand2_1. Cheap checks: one committed point re-simulated
+x2 and x4 drive ratios against sg13g2_nand2_1 / sg13g2_nand2_2. Cheap checks: one committed point re-simulated
 from a fresh extraction, the kit composites realise their functions (and a miswired one is caught), the
 drive verdict turns on the kit ratio, and the report's tables carry the JSON's numbers."""
 import json
@@ -46,23 +46,26 @@ def test_fault_miswired_kit_composite_is_caught(tmp_path):
     assert wrong and all(v["A"] == v["C"] != v["B"] for v in wrong), wrong
 
 
-def _raw(x1, x2, k1=320.0, k2=214.0, corner="typ"):
+def _raw(x1, xn, k1=320.0, kn=214.0, corner="typ"):
+    """Every drive (x2, x4) at delay xn against x1, the kit's nand2_2 at kn against nand2_1 at k1."""
     def e(label, d):
         return {"label": label, "corner": corner, "ok": d is not None, "delay_ps": d, "edges_ps": []}
-    r = {f"kit_nand2_1/kit/16/{corner}": e("k1", k1), f"kit_nand2_2/kit/16/{corner}": e("k2", k2)}
+    r = {f"kit_nand2_1/kit/16/{corner}": e("k1", k1), f"kit_nand2_2/kit/16/{corner}": e("kn", kn)}
     for kind in fo4.KINDS:
         r[f"dcvs_{kind}_x1/lib/16/{corner}"] = e("a", x1)
-        r[f"dcvs_{kind}_x2/lib/16/{corner}"] = e("b", x2)
+        for x in fo4.DRIVES:
+            r[f"dcvs_{kind}_x{x}/lib/16/{corner}"] = e("b", xn)
     return r
 
 
 def test_drive_verdict_turns_on_the_kit_ratio():
-    eng = {f"dcvs_{k}_x{x}": "v2" for k in fo4.KINDS for x in (1, 2)}
+    eng = {f"dcvs_{k}_x{x}": "v2" for k in fo4.KINDS for x in (1,) + fo4.DRIVES}
     _, ok = fo4.rows(_raw(700.0, 400.0), eng)          # 1.75 >= 1.495
     _, slow = fo4.rows(_raw(700.0, 600.0), eng)        # 1.17 < 1.495
     _, failed = fo4.rows(_raw(None, 400.0), eng)       # x1 did not switch: no ratio, not met
     typ = [d for d in ok if d["corner"] == "typ"]
     assert typ and all(d["met"] == "yes" for d in typ)
+    assert {d["cell"] for d in typ} == {f"dcvs_{k}_x{x}" for k in fo4.KINDS for x in fo4.DRIVES}
     assert all(d["met"] == "no" for d in slow if d["corner"] == "typ")
     assert all(d["met"] == "no" and d["ratio"] is None for d in failed if d["corner"] == "typ")
 
@@ -70,7 +73,7 @@ def test_drive_verdict_turns_on_the_kit_ratio():
 def test_report_tables_carry_the_json_numbers():
     md = fo4.REPORT.read_text()
     for d in DATA["drive"]:
-        line = f"| {d['cell']} | {d['corner']} | {d['engine']} | {fo4._f(d['x1_ps'])} | {fo4._f(d['x2_ps'])} | {fo4._f(d['ratio'])} |"
+        line = f"| {d['cell']} | {d['corner']} | {d['engine']} | {fo4._f(d['x1_ps'])} | {fo4._f(d['xn_ps'])} | {fo4._f(d['ratio'])} |"
         assert line in md, line
     for d in DATA["fo4"]:
         assert f"| {d['cell']} | {d['corner']} | {d['engine']} | {fo4._f(d['v1_ps'])} | {fo4._f(d['v2_ps'])} |" in md

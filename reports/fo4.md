@@ -6,12 +6,12 @@ Written by `make fo4` (characterisation/fo4_extracted.py). Every netlist is Magi
 
 | cell | corner | library engine | v1 ps | v2 ps | v2 / v1 | library ps | kit cells | kit ps | library / kit |
 |---|---|---|---|---|---|---|---|---|---|
-| dcvs_nand2_x1 | typ | v1 | 424 | 404.1 | 0.953 | 424 | sg13g2_nand2_1 + inv_1 | 163.1 | 2.6 |
-| dcvs_xor2_x1 | typ | v2 | 518.5 | 522.2 | 1.007 | 522.2 | sg13g2_xor2_1 + inv_1 | 299.8 | 1.74 |
-| dcvs_maj3_x1 | typ | v2 | 571.6 | 595.2 | 1.041 | 595.2 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 271.6 | 2.19 |
-| dcvs_nand2_x1 | slow | v1 | 706.9 | 689.1 | 0.975 | 706.9 | sg13g2_nand2_1 + inv_1 | 258.8 | 2.73 |
-| dcvs_xor2_x1 | slow | v2 | 832.8 | 838.9 | 1.007 | 838.9 | sg13g2_xor2_1 + inv_1 | 473.4 | 1.77 |
-| dcvs_maj3_x1 | slow | v2 | 861.7 | 883.7 | 1.026 | 883.7 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 433 | 2.04 |
+| dcvs_nand2_x1 | typ | v1 | 424 | 456.5 | 1.077 | 424 | sg13g2_nand2_1 + inv_1 | 163.1 | 2.6 |
+| dcvs_xor2_x1 | typ | v2 | 518.5 | 522.3 | 1.007 | 522.3 | sg13g2_xor2_1 + inv_1 | 299.8 | 1.74 |
+| dcvs_maj3_x1 | typ | v2 | 571.6 | 579.6 | 1.014 | 579.6 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 271.6 | 2.13 |
+| dcvs_nand2_x1 | slow | v1 | 706.9 | 781 | 1.105 | 706.9 | sg13g2_nand2_1 + inv_1 | 258.8 | 2.73 |
+| dcvs_xor2_x1 | slow | v2 | 832.8 | 839 | 1.007 | 839 | sg13g2_xor2_1 + inv_1 | 473.4 | 1.77 |
+| dcvs_maj3_x1 | slow | v2 | 861.7 | 867.7 | 1.007 | 867.7 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 433 | 2 |
 
 ## Drive: x2 and x1 each driving 16 x1 inputs
 
@@ -19,9 +19,22 @@ Target (issue 9): x1 delay / x2 delay at least the kit's sg13g2_nand2_1 / sg13g2
 
 | cell | corner | engine | x1 ps | x2 ps | x1 / x2 | kit nand2_1 ps | kit nand2_2 ps | kit ratio | met |
 |---|---|---|---|---|---|---|---|---|---|
-| dcvs_nand2_x2 | typ | v2 | 734.6 | 404.6 | 1.816 | 320 | 214 | 1.495 | yes |
-| dcvs_xor2_x2 | typ | v2 | 1070.4 | 586.9 | 1.824 | 320 | 214 | 1.495 | yes |
-| dcvs_maj3_x2 | typ | v2 | 1038.2 | 641.2 | 1.619 | 320 | 214 | 1.495 | yes |
-| dcvs_nand2_x2 | slow | v2 | 1210.3 | 648 | 1.868 | 500.9 | 336.6 | 1.488 | yes |
-| dcvs_xor2_x2 | slow | v2 | 1739.9 | 927.7 | 1.875 | 500.9 | 336.6 | 1.488 | yes |
-| dcvs_maj3_x2 | slow | v2 | 1667.9 | 1013.2 | 1.646 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_nand2_x2 | typ | v2 | 734.6 | 408.5 | 1.798 | 320 | 214 | 1.495 | yes |
+| dcvs_xor2_x2 | typ | v2 | 1070.6 | 600.3 | 1.783 | 320 | 214 | 1.495 | yes |
+| dcvs_maj3_x2 | typ | v2 | 1022.3 | 634.5 | 1.611 | 320 | 214 | 1.495 | yes |
+| dcvs_nand2_x2 | slow | v2 | 1210.3 | 654.6 | 1.849 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_xor2_x2 | slow | v2 | 1740.3 | 949.6 | 1.833 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_maj3_x2 | slow | v2 | 1648.6 | 1003.7 | 1.643 | 500.9 | 336.6 | 1.488 | yes |
+
+## Drive: x4 and x1 each driving 16 x1 inputs
+
+Target (issue 9): x1 delay / x4 delay at least the kit's sg13g2_nand2_1 / sg13g2_nand2_2 ratio on the same bench (nand2_2 + inv_2 against nand2_1 + inv_1, each driving 16 nand2_1 + inv_1 inputs; the kit has no nand2_4, so x4 meets the x2 reference). This bench runs at a 10 ns period (an x1 driving 16 inputs needs more than 2 ns per edge at slow).
+
+| cell | corner | engine | x1 ps | x4 ps | x1 / x4 | kit nand2_1 ps | kit nand2_2 ps | kit ratio | met |
+|---|---|---|---|---|---|---|---|---|---|
+| dcvs_nand2_x4 | typ | v2 | 734.6 | 308.2 | 2.384 | 320 | 214 | 1.495 | yes |
+| dcvs_xor2_x4 | typ | v2 | 1070.6 | 425.5 | 2.516 | 320 | 214 | 1.495 | yes |
+| dcvs_maj3_x4 | typ | v2 | 1022.3 | 498.5 | 2.051 | 320 | 214 | 1.495 | yes |
+| dcvs_nand2_x4 | slow | v2 | 1210.3 | 495.6 | 2.442 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_xor2_x4 | slow | v2 | 1740.3 | 669.5 | 2.599 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_maj3_x4 | slow | v2 | 1648.6 | 793.3 | 2.078 | 500.9 | 336.6 | 1.488 | yes |
