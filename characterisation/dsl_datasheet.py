@@ -197,8 +197,7 @@ def report(data: dict, md: Path = MD):
          "Written by `make datasheet` (`python -m characterisation.dsl_datasheet`); numbers in "
          "`reports/dsl_datasheet.json`. Netlists: " + data["netlists"] + ".", "",
          "Cells: every DSL logic cell the layout engine builds (`build/cells/dsl_*_x*.gds`): "
-         + ", ".join(sorted({r["cell"] for r in rows})) + ". dsl_maj3 and the x2 drives are not built yet "
-         "(README: the router finds no single-row layout); they join this sheet when they are.", "",
+         + ", ".join(sorted({r["cell"] for r in rows})) + ".", "",
          "## Bench", "",
          "- `CMOS source -> cmos2diff -> cell -> dsl_load`, one cmos2diff per input; the cell has its own "
          "supply, so its current is that of its input loads (as in a chain). Y/Y_N are read at the cell's "
