@@ -116,8 +116,9 @@ def test_pair_crossed_caught_by_netlist_check_sim_and_both_lvs(adder, tmp_path):
         fk = ex.submit(checks.lvs_kit, out / f"{top}_lvs.gds", top, cdl, tmp_path / "lvs")
         fn = ex.submit(checks.lvs_netgen, out / f"{top}_lvs.gds", top, cdl, tmp_path / "netgen")
         k, n = fk.result(), fn.result()
-    assert not k.passed and "match" in k.reason, k.reason
-    assert not n.passed, n.reason
+    # named: the kit deck pairs the crossed nets and says which; netgen ran to its verdict
+    assert not k.passed and "NoMatch" in k.reason and "P[3]" in k.reason and "P_N[3]" in k.reason, k.reason
+    assert not n.passed and "Netlists do not match" in n.reason, n.reason
     # simulation of the crossed block (schematic, kit models) against the adder's vectors
     sch = tmp_path / "crossed.cdl"
     block.write_cdl(top, ports, insts, CELLS, sch)
