@@ -112,6 +112,9 @@ CellSpec read_cell(const std::string& path) {
         throw CellError(where(s, ln) + "engine must be v1 or v2, got '" + w[1] + "'");
     } else if (k == "rlimit") {
       s.rlimit = num(ln, w);
+    } else if (k == "placer") {  // engine v2: `segments` = greedy + local search + segment moves only
+      if (w.size() != 2 || w[1] != "segments") throw CellError(where(s, ln) + "placer takes 'segments'");
+      s.placer = w[1];
     } else if (k == "nrows") {  // engine v2: nMOS rows to try (default: two, then one)
       s.nrows = (int)num(ln, w);
       if (s.nrows < 1 || s.nrows > 2) throw CellError(where(s, ln) + "nrows must be 1 or 2");
@@ -124,6 +127,7 @@ CellSpec read_cell(const std::string& path) {
   };
   need("name");
   need("style");
+  if (!s.placer.empty() && s.engine != "v2") throw CellError(where(s, s.line_of["placer"]) + "placer " + s.placer + " needs engine v2");
   // Keys each style needs (a key a style does not use is an error, so a typo is never ignored).
   static const std::map<std::string, std::vector<std::string>> needs{
       {"dcvs", {"function", "inputs", "outputs", "wn", "wp"}},
@@ -138,7 +142,7 @@ CellSpec read_cell(const std::string& path) {
       {"cmos2dcvs", {"inputs", "outputs", "wn", "wp"}},
       {"dcvs_buf", {"inputs", "outputs", "wn", "wp", "fingers"}}};
   static const std::set<std::string> ff_optional{"topology", "wrs", "wt", "wxn", "wpre", "wsh", "wdn", "wdp", "wk", "reset", "set", "wns", "wps", "wfoot", "wcn", "wcp", "wbn", "wbp"};
-  static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s", "engine", "rlimit", "nrows"};
+  static const std::set<std::string> common{"name", "style", "drive", "method", "budget_s", "route_budget_s", "engine", "rlimit", "nrows", "placer"};
   auto it = needs.find(s.style);
   if (it != needs.end()) {
     for (auto& k : it->second) need(k);

@@ -6,6 +6,7 @@
 //   clocked: foot clocked|none | foot_fingers N | inv_fingers N | inv_n_stack N
 //   method kmap|tabular|disjoint | budget_s S (z3 placement budget) | route_budget_s S (z3 router)
 //   engine v1|v2 (layout engine; v2: folded devices, several rows, grid router) | rlimit N (v2: z3 resource units per solve)
+//   nrows 1|2 (v2: nMOS rows) | placer segments (v2: greedy, local search, then segment moves; no z3)
 #pragma once
 #include <map>
 #include <stdexcept>
@@ -28,6 +29,7 @@ struct CellSpec {
   bool foot = true;
   int foot_fingers = 1, inv_fingers = 1, inv_n_stack = 1;
   int nrows = 0;                       // v2: nMOS rows (1 or 2); 0: two, then one
+  std::string placer;                  // v2: "" (z3, local search, clustered) | "segments" (see layout/engine2.cpp)
   std::map<std::string, int> line_of;  // key -> line number, for error messages
   // dcvs_ff (flipflop.hpp): active-low asynchronous pins, optional sizes wns wps wfoot wcn wcp wbn wbp
   std::string reset, set, topology = "sa";  // dcvs_ff topology: sa (sense amplifier + SR latch) | ms (master-slave)

@@ -414,6 +414,52 @@ Placement improve(const Netlist& n, const Placement& start, int max_sweeps) {
   return p;
 }
 
+// Segment moves: a run of 1..max_len consecutive devices of one row, kept or reversed (order and
+// orientation), moved to any other slot of its row; kept when the widest row does not grow past the
+// start's and the net spans shrink. A run moves a diffusion-sharing chain whole (the series set pair
+// with its fingers, an inverter pair), which single-device moves (improve) cannot do without first
+// breaking the chain and widening the row. Deterministic: sweeps over (row, start, length, reversal,
+// slot) in order, at most max_sweeps; counts moves, never time.
+Placement improve_segments(const Netlist& n, const Placement& start, int max_len, int max_sweeps) {
+  Placement p = start;
+  finish(n, p);
+  const int wmax = p.width;
+  auto score = [&](const Placement& q) { return (long)q.wiring; };
+  long best = score(p);
+  for (int sweep = 0; sweep < max_sweeps; ++sweep) {
+    bool better = false;
+    for (size_t r = 0; r < p.rows.size(); ++r) {
+      int m = (int)p.rows[r].seq.dev.size();
+      for (int len = 1; len <= std::min(max_len, m - 1); ++len)
+        for (int i = 0; i + len <= m; ++i)
+          for (int rev = 0; rev < 2; ++rev)
+            for (int j = 0; j + len <= m; ++j) {
+              if (j == i && !rev) continue;
+              Placement q = p;
+              auto& s = q.rows[r].seq;
+              std::vector<int> sd(s.dev.begin() + i, s.dev.begin() + i + len);
+              std::vector<bool> sf(s.flip.begin() + i, s.flip.begin() + i + len);
+              s.dev.erase(s.dev.begin() + i, s.dev.begin() + i + len);
+              s.flip.erase(s.flip.begin() + i, s.flip.begin() + i + len);
+              if (rev) {
+                std::reverse(sd.begin(), sd.end());
+                std::reverse(sf.begin(), sf.end());
+                for (size_t k = 0; k < sf.size(); ++k) sf[k] = !sf[k];
+              }
+              s.dev.insert(s.dev.begin() + j, sd.begin(), sd.end());
+              s.flip.insert(s.flip.begin() + j, sf.begin(), sf.end());
+              q.rows[r].row = realise_w(n, s, 0);
+              if (q.rows[r].row.width > wmax) continue;
+              finish(n, q);
+              long sc = score(q);
+              if (sc < best && check(n, q).empty()) { best = sc; p = q; better = true; m = (int)p.rows[r].seq.dev.size(); }
+            }
+    }
+    if (!better) break;
+  }
+  return p;
+}
+
 std::string check(const Netlist& n, const Placement& p) {
   std::vector<int> seen(n.devices.size(), 0);
   for (auto& r : p.rows) {

@@ -43,6 +43,9 @@ Placement z3_place(const netlist::Netlist& n, const Placement& bound, unsigned l
 // Returns rows.empty() when the netlist makes fewer than two groups.
 Placement clustered(const netlist::Netlist& n, int n_rows_n, int max_cluster);
 Placement improve(const netlist::Netlist& n, const Placement& start, int max_sweeps);
+// Local search by segment moves (runs of up to max_len devices of a row, kept or reversed) on the net
+// spans; never wider than `start`. Engine v2 uses it for a cell whose description says `placer segments`.
+Placement improve_segments(const netlist::Netlist& n, const Placement& start, int max_len, int max_sweeps);
 std::string check(const netlist::Netlist& n, const Placement& p);  // "" when every device sits once, between its nets
 
 }  // namespace imslice::place2

@@ -1,10 +1,13 @@
 // Unit test: greedy and z3 placements of every DCVS cell are consistent (place::check), z3 is never
 // wider than greedy, and planted faults (a wrong diffusion net, a device dropped) make check fail.
+// Engine v2's segment moves (place2::improve_segments) on sdff_rs: consistent, never wider than their
+// start, shorter nets, the same result twice.
 #include <cstdio>
 #include <filesystem>
 #include <string>
 
 #include "placement/place.hpp"
+#include "placement/place2.hpp"
 
 using namespace imslice;
 
@@ -44,6 +47,20 @@ int main() {
     EXPECT(!place::check(n, bad2).empty(), "fault: dropped device not caught");
   }
   EXPECT(n_cells >= 6, "cells found");
+  {  // segment moves on the 35-device scan flip-flop with set and reset, folded as engine v2 folds it
+    auto spec = netlist::read_cell((cells / "seq" / "sdff_rs.cell").string());
+    auto n = place2::fold(netlist::build_netlist(spec), 740, 980, nullptr);
+    auto start = place2::improve(n, place2::greedy(n, 1), 20);
+    auto s1 = place2::improve_segments(n, start, 6, 50), s2 = place2::improve_segments(n, start, 6, 50);
+    std::string e = place2::check(n, s1);
+    EXPECT(e.empty(), ("sdff_rs segments: " + e).c_str());
+    EXPECT(s1.width <= start.width, "sdff_rs segments: wider than the start");
+    EXPECT(s1.wiring < start.wiring, "sdff_rs segments: nets not shorter");
+    bool same = s1.rows.size() == s2.rows.size();
+    for (size_t r = 0; same && r < s1.rows.size(); ++r) same = s1.rows[r].seq.dev == s2.rows[r].seq.dev && s1.rows[r].seq.flip == s2.rows[r].seq.flip;
+    EXPECT(same, "sdff_rs segments: not deterministic");
+    std::printf("sdff_rs (40 fingers): local search %d columns wiring %d, segment moves %d columns wiring %d\n", start.width, start.wiring, s1.width, s1.wiring);
+  }
   std::printf("%s\n", fails ? "FAILED" : "ok");
   return fails ? 1 : 0;
 }

@@ -108,6 +108,19 @@ def test_bad_engine_is_one_clear_error(tmp_path):
     assert len(err.splitlines()) == 1 and f"{f}:{line}:" in err and "engine must be v1 or v2" in err
 
 
+@pytest.mark.parametrize("case,what", [("layout_bad_placer", "placer takes 'segments'"),
+                                       ("layout_placer_v1", "placer segments needs engine v2")])
+def test_bad_placer_is_one_clear_error(tmp_path, case, what):
+    """`placer segments` (engine v2's segment-move placement, used by sdff_rs): any other value, or
+    the key under engine v1, stops with one line naming file, line and the reason."""
+    f = ROOT / f"tests/cases/{case}.cell"
+    r = subprocess.run([str(TOOL), str(f), "--out", str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode != 0
+    err = r.stderr.strip()
+    line = [i for i, l in enumerate(f.read_text().splitlines(), 1) if l.startswith("placer")][0]
+    assert len(err.splitlines()) == 1 and f"{f}:{line}:" in err and what in err, err
+
+
 def _offset_array(built, tmp_path, cells):
     """Four rows (odd rows mirrored, so rows share VDD and VSS in pairs); row r has r fill_1 cells
     before its first tap, so its taps sit r columns off the neighbours'; each row starts and ends with
