@@ -298,7 +298,21 @@ Solution maze(const Problem& p, int max_rounds) {
     // stop early when the overuse has not fallen for 60 rounds (deterministic: counts rounds)
     if (over < best_over) { best_over = over; best_round = round; }
     if (round - best_round > patience) break;
-    out.status = "maze: " + std::to_string(over) + " nodes still overused";
+    {  // name the nets on this round's overused nodes, most nodes first (ties: net order)
+      std::vector<int> per(N, 0);
+      for (int v = 0; v < p.n_nodes; ++v) {
+        bool bad = node_users[v].size() > 1;
+        for (int w : confl[v]) for (int a : node_users[v]) for (int b : node_users[w]) if (a != b) bad = true;
+        if (bad) for (int a : node_users[v]) per[a]++;
+      }
+      std::vector<int> ord;
+      for (int i = 0; i < N; ++i) if (per[i]) ord.push_back(i);
+      std::stable_sort(ord.begin(), ord.end(), [&](int a, int b) { return per[a] > per[b]; });
+      std::string who;
+      for (size_t k = 0; k < ord.size() && k < 8; ++k) who += (k ? ", " : "") + p.nets[ord[k]] + " " + std::to_string(per[ord[k]]);
+      if (ord.size() > 8) who += ", ...";
+      out.status = "maze: " + std::to_string(over) + " nodes still overused (nets on them, nodes each: " + who + ")";
+    }
   }
   out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   out.overused = out.ok ? 0 : best_over;

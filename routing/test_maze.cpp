@@ -1,7 +1,8 @@
 // Unit test of the negotiated maze router (routing/maze_route.cpp) and the clustered placement
 // (placement/place2.cpp) on problems small enough to know the answer:
 // - two nets that both want the middle node of a line: negotiation sends one round the detour;
-//   with the detour removed (planted fault) the router must say "still overused", not "legal";
+//   with the detour removed (planted fault) the router must say "still overused", not "legal", and
+//   name the two nets that clash;
 // - two latches that share nothing: two groups, each stacked in its own columns; the placement is
 //   consistent (place2::check); planted fault: a gate moved onto a diffusion column is caught.
 #include <cstdio>
@@ -44,6 +45,9 @@ int main() {
   EXPECT(!bad.ok, "planted fault (no detour) reported legal");
   EXPECT(bad.status.find("still overused") != std::string::npos, ("planted fault: wrong reason: " + bad.status).c_str());
   EXPECT(bad.overused > 0, "planted fault: no overused node counted");
+  EXPECT(bad.status.find("nets on them") != std::string::npos && bad.status.find("A ") != std::string::npos &&
+             bad.status.find("B ") != std::string::npos,
+         ("planted fault: the clashing nets A and B not named: " + bad.status).c_str());
   EXPECT(bad.rounds < 50, "planted fault: patience did not stop the router before its round limit");
   std::printf("without detour: %s after %d rounds (%d overused)\n", bad.status.c_str(), bad.rounds, bad.overused);
 

@@ -1,7 +1,8 @@
 """Flip-flop layouts (issue 10) by engine v2: every cells/seq/*.cell that says `engine v2` is built as
 `make ff-cells` builds it, then signed off between taps (kit DRC --no_density, Magic full DRC, kit
 LVS), in a two-row mirrored array (DRC, flat LVS) and next to empty sites with taps at any column
-offset (DRC). Also: the placement is never wider than the greedy placement of the same (folded)
+offset (DRC; sdff_rs, too wide to end a row with one tap, next to empty sites with the taps of the
+row sharing its NWell, a missing tap planted). Also: the placement is never wider than the greedy placement of the same (folded)
 netlist, a rebuild gives the same GDS, the LEF has every pin, and planted faults are caught by name:
 an Activ strip drawn taller than its devices' W fails LVS; a flip-flop pin missing from the GDS stops
 the LEF writer."""
@@ -47,7 +48,7 @@ def signoff(built):
 
 
 def test_the_flip_flops_asked_for_are_laid_out():
-    assert {"dff_r", "sdff"} <= set(FF), FF
+    assert {"dff_r", "dff_s", "dff_rs", "edff", "sdff", "sdff_rs"} <= set(FF), FF
 
 
 @pytest.mark.parametrize("target", [f"{c}_tt" for c in FF] + ["array", "array_flat"])
@@ -59,18 +60,70 @@ def test_ff_signoff_clean(signoff, target):
         assert r["lvs"] is True, "kit LVS does not match the CDL"
 
 
+# Flip-flops wider than about 40 columns (19.2 um) cannot end a row with a tap on one side only: the
+# far end's pMOS Activ is then more than 20 um from every NWell tie (LU.a; measured: dff_rs at 42
+# columns and sdff_rs at 57 each leave one LU.a marker in _offset_array). Next to an empty site they
+# take the tie from the row that shares their NWell (mirrored rows share VDD): the taps are staggered.
+WIDE = ["sdff_rs"]
+
+
+def _staggered_rows(built, tmp_path, cell, drop_tap=False):
+    """Two rows sharing VDD (row 1 mirrored): row 0 = cell | tap | cell, nothing left or right of it
+    (both cells next to an empty site); row 1 = tap | cell | tap | cell | tap, whose first and last taps
+    tie row 0's outer ends through the shared NWell. drop_tap: row 1's first tap left out (planted
+    fault: row 0's left end is then more than 20 um from any tie)."""
+    import klayout.db as db
+    ly = wg.new_layout()
+    for c in ("tap", cell):
+        ly.read(str(built / f"{c}.gds"))
+    top = ly.create_cell("staggered")
+    h = 5040
+    rows = [[cell, "tap", cell], ["tap", cell, "tap", cell, "tap"]]
+    for row, seq in enumerate(rows):
+        x = 0
+        for k, name in enumerate(seq):
+            c = ly.cell(name)
+            w = wg.cell_width(c)
+            if not (drop_tap and row == 1 and k == 0):
+                tr = db.Trans(db.Trans.M0, x, 2 * h) if row else db.Trans(x, 0)
+                top.insert(db.CellInstArray(c.cell_index(), tr))
+            x += w
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.select_cell(top.cell_index())
+    gds = tmp_path / f"staggered_{cell}{'_fault' if drop_tap else ''}.gds"
+    ly.write(str(gds), opt)
+    return gds
+
+
 @pytest.fixture(scope="module")
 def ff_drc(built, scanreg, tmp_path_factory):
-    """The kit DRC of the offset array and of the scan register in one run (signoff/drc_batch.py)."""
+    """The kit DRC of the offset array, the staggered rows of the wide flip-flops (and one planted
+    fault) and the scan register in one run (signoff/drc_batch.py)."""
     from signoff import drc_batch
     gds = _offset_array(built, tmp_path_factory.mktemp("offset"), ["dff_r", "sdff"])
-    return drc_batch.drc_many([(gds, "offset_array"), (scanreg[0] / f"{srl.NAME}.gds", srl.NAME)],
-                              tmp_path_factory.mktemp("ff_drc"))
+    st = tmp_path_factory.mktemp("staggered")
+    items = [(gds, "offset_array"), (scanreg[0] / f"{srl.NAME}.gds", srl.NAME)]
+    items += [(_staggered_rows(built, st, c), "staggered", c) for c in WIDE]
+    items.append((_staggered_rows(built, st, WIDE[0], drop_tap=True), "staggered", "staggered_fault"))
+    return drc_batch.drc_many(items, tmp_path_factory.mktemp("ff_drc"))
 
 
 def test_ffs_next_to_empty_sites_and_offset_taps(ff_drc):
     res = ff_drc["offset_array"]
     assert res.passed and res.details == {}, res.line()
+
+
+@pytest.mark.parametrize("cell", WIDE)
+def test_wide_ff_next_to_empty_sites_with_staggered_taps(ff_drc, cell):
+    res = ff_drc[cell]
+    assert res.passed and res.details == {}, res.line()
+
+
+def test_staggered_rows_catch_a_missing_tap(ff_drc):
+    """Planted fault: row 1's first tap left out, row 0's left sdff_rs end has no tie within 20 um."""
+    res = ff_drc["staggered_fault"]
+    assert not res.passed and "LU.a" in res.details, res.line()
 
 
 def _placed_wider(summary):
