@@ -74,7 +74,8 @@ def targets(data: dict) -> str:
             if b is None:
                 continue
             laid = (REPO / "build/fflib" / f"{ours}.gds").is_file()
-            where = "extracted: reports/flipflops_extracted.md" if laid else "no layout, so not extracted"
+            ext = "reports/flipflops_extracted.md" if ours in ("dff_r", "sdff") else "its Liberty (10 fF, not this bench): reports/flipflops_liberty.md"
+            where = f"extracted: {ext}" if laid else "no layout, so not extracted"
             met = "–" if a is None else (f"yes (schematic; {where})" if a < b else "NO")
             rows.append(f"| {ours} clk->Q + setup, {cn} | below {kit}'s {ps(b)} ps | "
                         f"{'–' if a is None else ps(a) + ' ps'} | {met} |\n")
@@ -167,12 +168,12 @@ def render_cells(data: dict, scan: dict | None) -> str:
 
 | item | state |
 |---|---|
-| six flip-flops and the register: kit DRC, kit LVS, Magic DRC | five of six and the register (`reports/flipflops_layout.md`); **sdff_rs does not route** (engine v2: 17-68 nodes still overused) |
+| six flip-flops and the register: kit DRC, kit LVS, Magic DRC | all six and the register (`reports/flipflops_layout.md`); sdff_rs routes with `placer segments` at 57 columns |
 | table at typ and slow beside the kit's, extracted | dff_r and sdff beside sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, both Magic-extracted (`reports/flipflops_extracted.md`) |
 | targets: clk->Q + setup below the kit's | met at schematic level (above) and extracted (`reports/flipflops_extracted.md`) |
 | area per bit <= 52.62 / 63.50 um2 | **missed** (1.7x / 1.8x): one pMOS row of 15 fingers is at least 31 columns (`reports/flipflops_layout.md`) |
 | extracted register shifts the pattern at typ and slow, max shift frequency beside the kit's | yes (`reports/scanreg_extracted.md`); the kit register beside it is schematic |
 | planted faults: SE/D swapped in sdff, SET_B/RESET_B swapped in dff_rs, missing clock inversion in the slave latch | caught, each for its named reason (`tests/test_flipflops.py`); the clock-inversion fault is planted in the master-slave form (`cells/seq/study/dff_r_ms.cell`): the chosen sa form has no slave clock |
-| Liberty arcs re-simulate within 10 % | one clk->Q and one setup entry per flip-flop, rotating over the tables, at typ and slow (`views/check_resim_ff.py`); Liberty from the Magic-extracted layouts, sdff_rs from its schematic (`reports/flipflops_liberty.md`) |
+| Liberty arcs re-simulate within 10 % | one clk->Q and one setup entry per flip-flop, rotating over the tables, at typ and slow (`views/check_resim_ff.py`); Liberty from the Magic-extracted layouts of all six (`reports/flipflops_liberty.md`) |
 """)
     return "".join(out)

@@ -147,25 +147,25 @@ module sdff_rs (D, D_N, SI, SI_N, SE, SE_N, CLK, RESET_B, SET_B, Q, Q_N);
     else if (!SET_B) Q <= 1'b1;
     else Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.257, 0.239);
-    (posedge CLK => (Q_N -: next_q)) = (0.248, 0.245);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.154, 0.154);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.172, 0.172);
-    $recovery(posedge RESET_B, posedge CLK, 0.165);
+    (posedge CLK => (Q +: next_q)) = (0.491, 0.464);
+    (posedge CLK => (Q_N -: next_q)) = (0.484, 0.481);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.338, 0.338);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.370, 0.370);
+    $recovery(posedge RESET_B, posedge CLK, 0.352);
     $removal(posedge RESET_B, posedge CLK, 0.000);
-    (negedge SET_B => (Q +: 1'b1)) = (0.179, 0.179);
-    (negedge SET_B => (Q_N -: 1'b1)) = (0.165, 0.165);
-    $recovery(posedge SET_B, posedge CLK, 0.181);
+    (negedge SET_B => (Q +: 1'b1)) = (0.314, 0.314);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.300, 0.300);
+    $recovery(posedge SET_B, posedge CLK, 0.328);
     $removal(posedge SET_B, posedge CLK, 0.000);
-    $width(posedge CLK, 0.204);
+    $width(posedge CLK, 0.405);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.144);
+    $hold(posedge CLK, D, 0.284);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.144);
+    $hold(posedge CLK, D_N, 0.284);
     $setup(SI, posedge CLK, 0.000);
-    $hold(posedge CLK, SI, 0.144);
+    $hold(posedge CLK, SI, 0.285);
     $setup(SI_N, posedge CLK, 0.000);
-    $hold(posedge CLK, SI_N, 0.144);
+    $hold(posedge CLK, SI_N, 0.285);
   endspecify
 endmodule
 

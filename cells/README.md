@@ -15,6 +15,7 @@ every file here (`layout/build_cells.py` calls `build/bin/imslice_cell FILE --ou
 | `method` | dcvs | tree synthesis: `kmap` (default), `tabular`, `disjoint` |
 | `budget_s` | all with devices | z3 placement budget (s, default 20); dcvs: past it `make cells` runs the OR-Tools CP-SAT placer (placement/ortools_place.py, never wider than greedy, re-checked in C++), else keeps greedy. Other styles: the z3 placement also bounds the nets crossing any column by the free tracks, and stops on z3's deterministic resource limit `rlimit` = budget_s x 1e6 (same result on a loaded machine; the best placement found is kept, placer `z3(resource limit: best found)`; no wall-clock timeout). The OR-Tools fallback stops on CP-SAT's deterministic time (`max_deterministic_time` = budget), one worker, fixed seed |
 | `route_budget_s` | dcvs | z3 router budget (s, default 30); an unroutable z3 placement falls back to the greedy one |
+| `engine`, `nrows`, `rlimit`, `placer` | cells on engine v2 (flip-flops, some dcvs) | `engine v2`: layout engine v2 (`layout/engine2.cpp`: folds, one or two nMOS rows, maze router); `nrows` 1 or 2 nMOS rows; `rlimit` the z3 placement budget (deterministic); `placer segments`: no z3, the greedy order, the single-device local search, then segment moves (runs of up to 6 devices moved whole, kept or reversed: `place2::improve_segments`; sdff_rs) |
 | `columns` | tap/fill/endcap | width in 0.48 um columns |
 | `fingers` | dcvs_buf | parallel devices per device (x4 = 2 fingers of the x2 W: one 2 um device leaves no routing track) |
 

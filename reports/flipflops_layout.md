@@ -4,17 +4,17 @@ Written by `make ff-signoff` and `python layout/ff_report.py` from `build/fflib`
 
 | flip-flop | devices (fingers) | columns | area um2 | target um2 | placed columns (greedy bound) | placer | z3 rlimit used | solver s | kit DRC | Magic DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dff_r | 27 (29) | 37 | 89.51 | 52.62 (**missed**, 1.70x) | 37 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.6 | 0 | 0 | match |
+| dff_r | 27 (29) | 37 | 89.51 | 52.62 (**missed**, 1.70x) | 37 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 1.1 | 0 | 0 | match |
 | dff_rs | 31 (33) | 42 | 101.61 |  | 42 (45) | greedy (33 devices: z3 not run) + local search | 0 | 0.2 | 0 | 0 | match |
-| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 0.6 | 0 | 0 | match |
-| edff | 28 (30) | 40 | 96.77 |  | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 0.7 | 0 | 0 | match |
-| sdff | 28 (30) | 40 | 96.77 | 63.5 (**missed**, 1.52x) | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 0.7 | 0 | 0 | match |
-| sdff_rs | | not laid out | |  | | | | | engine v2, `nrows 1`, 35 devices: no routed layout. Unfolded (wn_max 1.48, 54 columns) 6 of 8 band plans leave the 1.48 um set-pair gate unreachable, the other two end with 38-68 nodes still overused; folded to 0.74 um (57-69 columns) the negotiated maze router ends with 17-68 nodes still overused, or net rb cannot reach its terminals; see Where sdff_rs stops below | | |
+| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 1.0 | 0 | 0 | match |
+| edff | 28 (30) | 40 | 96.77 |  | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 1.2 | 0 | 0 | match |
+| sdff | 28 (30) | 40 | 96.77 | 63.5 (**missed**, 1.52x) | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 1.1 | 0 | 0 | match |
+| sdff_rs | 35 (40) | 57 | 137.89 |  | 57 (60) | greedy + local search + segment moves | 0 | 22.4 | 0 | 0 | match |
 | array (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | - |
 | array_flat (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | match |
 | scanreg4 (4 x sdff, mirrored rows; `make scanreg-layout`) | 112 | 48 x 4 rows | 464.49 (116.12 per bit) | | | | | | 0 | 0 | match |
 
-Columns = placed columns + routing columns the maze router needed (spread between the Activ strips). The greedy bound is the greedy Euler placement of the netlist as placed (folded, no diffusion shared across W); the v1 single-row greedy width is smaller because v1 draws every device of a row at one W, which these flip-flops (0.30 to 1.00 um) do not allow. z3 reaches its rlimit on every flip-flop; the greedy order then goes through a deterministic local search (moves counted, never timed).
+Columns = placed columns + routing columns the maze router needed (spread between the Activ strips). The greedy bound is the greedy Euler placement of the netlist as placed (folded, no diffusion shared across W); the v1 single-row greedy width is smaller because v1 draws every device of a row at one W, which these flip-flops (0.30 to 1.00 um) do not allow. z3 reaches its rlimit on every flip-flop it runs on; the greedy order then goes through a deterministic local search (moves counted, never timed). sdff_rs (40 fingers: z3 not run) says `placer segments`: the local search, then segment moves (see How sdff_rs routes).
 
 Where we lose: at 5.04 um height with one nMOS and one pMOS row the flip-flops are 1.7x (dff_r) and 1.8x (sdff) the area targets of issue 10 (about 21 and 26 columns); the targets stay on the list of figures not yet met.
 
@@ -34,14 +34,17 @@ A device takes a gate column, and a row of n devices in one unbroken diffusion s
 
 One column (2.7 %) is not worth new sizes: they would change the study's timing and every view; the sizes stay those of reports/flipflops_study.md.
 
-## Where sdff_rs stops
+## How sdff_rs routes
 
-Measured with `IMSLICE_V2_LOG=1` and one option at a time (`IMSLICE_V2_WN`, `IMSLICE_V2_COLS`), `nrows 1`, z3 placement at its rlimit then greedy + local search:
+sdff_rs is sdff (routes at 40 columns) plus the asynchronous block of dff_rs: the RESET_B and SET_B inverters, the rb pull-down and the series set pair (1.48 um each, the study's size). Measured with `IMSLICE_V2_LOG=1` and one option at a time (`IMSLICE_V2_WN`, `IMSLICE_V2_COLS`, `IMSLICE_V2_PLAN`, `IMSLICE_V2_CAND`, `IMSLICE_V2_PV`), `nrows 1`:
 
-| nMOS fold (wn_max) | columns | result per band plan (8 plans, 4 pin variants each) |
+| placement, nMOS fold (wn_max) | columns | result |
 |---|---|---|
-| 1.48 um (unfolded; greedy 54) | 54 | 6 plans: the gate of `set` (the 1.48 um series set pair) has no grid node; 2 plans: maze 38-68 nodes still overused |
-| 0.74 um (greedy 60, local search 57) | 60 | maze 23-68 overused; plans with the nMOS band at 3.9-3.95 um: `rb` cannot reach its terminals or the gate of `sb` has no node |
-| 0.74 um | 66, 69 | best 17 nodes still overused (spread placement) |
+| engine search as for the other five (z3 not run past 30 fingers: greedy, local search, clustered), every fold | 51-91 | routes only folded in three (0.495 um), at 91 columns after 163 s: kit DRC LU.a 4 / LU.b 1 and Magic DRC 13 (the same latch-up rules: 43.68 um between two taps puts the middle more than 20 um from a tie) and kit LVS no match (1480 nm does not split in three on the 5 nm grid; each Activ strip is drawn at its widest finger: 1.485 um set pair, 1.005 um tail) |
+| local search, 0.74 um, router patience 100-150 rounds, up to 1500 rounds (`IMSLICE_MAZE_PATIENCE`) | 61-73 | best 10 nodes still overused (69 columns), 14-35 elsewhere; the nets on them: SI, SI_N, D, D_N, SE_N, SET_B, RESET_B, set, rst, x1, t_n2 - the asynchronous nets cross the tree's columns, where the six data pins sit |
+| segment moves, 1.48 um (unfolded) | 51-65 | 1-5 nodes still overused at best (2 with router patience 100: Q, x1); in other band plans the gates of set / RESET_B reach no grid node (the 1.48 um band) |
+| **segment moves, 0.74 um (`placer segments`)** | **57** | **legal after 7 rounds (0.06 s); the build 15 s** |
 
-The maze router's status names only the count of overused nodes, not the nets. The description offers `nrows` (2 is worse: the pMOS row and the tracks it leaves), `rlimit` (z3 already stops at it with the greedy order as the better one) and sizes (the 1.48 um set pair is what the study needed for SET_B to win against a high CLK). Left to the router work (branch router).
+Segment moves (`place2::improve_segments`): a run of up to 6 consecutive devices of a row, kept or reversed, moved to any other slot of its row, kept when no row grows past the local search's width and the net spans shrink. A run moves a diffusion-sharing chain whole (the series set pair with its fingers, an inverter pair), which single-device moves cannot do without first breaking the chain and widening the row. They put the asynchronous block (both inverters and the set pair) at the left end beside the sb/rb latch, the SR latch next, and the tree with its six data pins at the right end: total net span 339 -> 248 columns at the same 57. The maze router now names the nets on the overused nodes in its status (`routing/maze_route.cpp`). The sizes stay: a fold of 0.74 um draws the set pair as two 0.74 fingers and the tail as two 0.50 (same W in the netlist, LVS matches). Its Liberty comes from this layout Magic-extracted (`reports/flipflops_liberty.md`): clk->Q 491 / 464 ps at typ against sdff's 409 / 425 (17 columns more wire), hold 367 ps typ and 780 ps slow (sdff: 301 / 466).
+
+Next to an empty site: a flip-flop wider than about 40 columns cannot end a row with a tap on one side only (its far pMOS Activ more than 20 um from a tie: LU.a; measured at a row end of the offset array of `tests/test_engine2.py` (`_offset_array`), one marker each for dff_rs (42 columns) and sdff_rs); `tests/test_fflayout.py` checks sdff_rs next to empty sites with its row's outer ends tied by the staggered taps of the mirrored row sharing its NWell: kit DRC 0 (planted: one of those taps left out fires LU.a).

@@ -11,7 +11,7 @@ Written by `python -m characterisation.ff_liberty_report` from `views/chardata_f
 | dff_rs | extracted (Magic C) | 101.61 | 325 / 288 | -3 | 241 | RESET_B 340 / -269; SET_B 314 / -215 | 253 | 48.1 |
 | edff | extracted (Magic C) | 96.77 | 424 / 407 | -17 | 308 | – | 341 | 107.7 |
 | sdff | extracted (Magic C) | 96.77 | 409 / 425 | -9 | 301 | – | 337 | 118.4 |
-| sdff_rs | **schematic** (no layout) | – | 257 / 239 | -4 | 203 | RESET_B 165 / -125; SET_B 181 / -143 | 204 | 83.1 |
+| sdff_rs | extracted (Magic C) | 137.89 | 491 / 464 | -37 | 367 | RESET_B 352 / -262; SET_B 328 / -234 | 405 | 147.6 |
 
 ## slow
 
@@ -22,7 +22,7 @@ Written by `python -m characterisation.ff_liberty_report` from `views/chardata_f
 | dff_rs | extracted (Magic C) | 101.61 | 533 / 472 | -30 | 371 | RESET_B 536 / -300; SET_B 503 / -300 | 454 | 55.7 |
 | edff | extracted (Magic C) | 96.77 | 696 / 674 | -49 | 476 | – | 674 | 122.8 |
 | sdff | extracted (Magic C) | 96.77 | 674 / 707 | -33 | 466 | – | 652 | 135.1 |
-| sdff_rs | **schematic** (no layout) | – | 416 / 390 | -31 | 306 | RESET_B 255 / -190; SET_B 281 / -217 | 335 | 94.9 |
+| sdff_rs | extracted (Magic C) | 137.89 | 812 / 772 | -5 | 780 | RESET_B 558 / -300; SET_B 518 / -300 | 839 | 167.6 |
 
 ## fast
 
@@ -33,8 +33,9 @@ Written by `python -m characterisation.ff_liberty_report` from `views/chardata_f
 | dff_rs | extracted (Magic C) | 101.61 | 215 / 192 | 10 | 171 | RESET_B 218 / -173; SET_B 198 / -138 | 167 | 44.0 |
 | edff | extracted (Magic C) | 96.77 | 282 / 271 | -2 | 217 | – | 227 | 99.0 |
 | sdff | extracted (Magic C) | 96.77 | 271 / 281 | 3 | 213 | – | 224 | 108.7 |
+| sdff_rs | extracted (Magic C) | 137.89 | 326 / 309 | -14 | 257 | RESET_B 222 / -167; SET_B 208 / -149 | 268 | 136.5 |
 
 | item | value |
 |---|---|
 | flip-flops in the typ Liberty | 6 |
-| of them characterised extracted | 5 |
+| of them characterised extracted | 6 |
