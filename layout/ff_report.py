@@ -120,7 +120,7 @@ def main():
              "RESET_B, set, rst, x1, t_n2 - the asynchronous nets cross the tree's columns, where the six data pins sit |\n"
              "| segment moves, 1.48 um (unfolded) | 51-65 | 1-5 nodes still overused at best (2 with router patience 100: Q, "
              "x1); in other band plans the gates of set / RESET_B reach no grid node (the 1.48 um band) |\n"
-             "| **segment moves, 0.74 um (`placer segments`)** | **57** | **legal after 7 rounds (0.06 s); the build 15 s** |\n\n"
+             "| **segment moves, 0.74 um (`placer segments`)** | **57** | **legal after 7 rounds (0.06 s); the whole build (every fold tried first) 15 s on a quiet core, 22-26 s at load 12** |\n\n"
              "Segment moves (`place2::improve_segments`): a run of up to 6 consecutive devices of a row, kept or "
              "reversed, moved to any other slot of its row, kept when no row grows past the local search's width and the "
              "net spans shrink. A run moves a diffusion-sharing chain whole (the series set pair with its fingers, an "

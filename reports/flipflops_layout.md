@@ -4,12 +4,12 @@ Written by `make ff-signoff` and `python layout/ff_report.py` from `build/fflib`
 
 | flip-flop | devices (fingers) | columns | area um2 | target um2 | placed columns (greedy bound) | placer | z3 rlimit used | solver s | kit DRC | Magic DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dff_r | 27 (29) | 37 | 89.51 | 52.62 (**missed**, 1.70x) | 37 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 1.1 | 0 | 0 | match |
-| dff_rs | 31 (33) | 42 | 101.61 |  | 42 (45) | greedy (33 devices: z3 not run) + local search | 0 | 0.2 | 0 | 0 | match |
-| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 1.0 | 0 | 0 | match |
-| edff | 28 (30) | 40 | 96.77 |  | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 1.2 | 0 | 0 | match |
-| sdff | 28 (30) | 40 | 96.77 | 63.5 (**missed**, 1.52x) | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 1.1 | 0 | 0 | match |
-| sdff_rs | 35 (40) | 57 | 137.89 |  | 57 (60) | greedy + local search + segment moves | 0 | 22.4 | 0 | 0 | match |
+| dff_r | 27 (29) | 37 | 89.51 | 52.62 (**missed**, 1.70x) | 37 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 1.4 | 0 | 0 | match |
+| dff_rs | 31 (33) | 42 | 101.61 |  | 42 (45) | greedy (33 devices: z3 not run) + local search | 0 | 0.7 | 0 | 0 | match |
+| dff_s | 27 (29) | 38 | 91.93 |  | 38 (40) | z3 rlimit hit -> greedy + local search | 2000028 | 1.1 | 0 | 0 | match |
+| edff | 28 (30) | 40 | 96.77 |  | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 1.3 | 0 | 0 | match |
+| sdff | 28 (30) | 40 | 96.77 | 63.5 (**missed**, 1.52x) | 40 (43) | z3 rlimit hit -> greedy + local search | 2000032 | 1.3 | 0 | 0 | match |
+| sdff_rs | 35 (40) | 57 | 137.89 |  | 57 (60) | greedy + local search + segment moves | 0 | 26.0 | 0 | 0 | match |
 | array (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | - |
 | array_flat (two rows, the second mirrored, end caps and taps) | | | | | | | | | 0 | 0 | match |
 | scanreg4 (4 x sdff, mirrored rows; `make scanreg-layout`) | 112 | 48 x 4 rows | 464.49 (116.12 per bit) | | | | | | 0 | 0 | match |
@@ -43,7 +43,7 @@ sdff_rs is sdff (routes at 40 columns) plus the asynchronous block of dff_rs: th
 | engine search as for the other five (z3 not run past 30 fingers: greedy, local search, clustered), every fold | 51-91 | routes only folded in three (0.495 um), at 91 columns after 163 s: kit DRC LU.a 4 / LU.b 1 and Magic DRC 13 (the same latch-up rules: 43.68 um between two taps puts the middle more than 20 um from a tie) and kit LVS no match (1480 nm does not split in three on the 5 nm grid; each Activ strip is drawn at its widest finger: 1.485 um set pair, 1.005 um tail) |
 | local search, 0.74 um, router patience 100-150 rounds, up to 1500 rounds (`IMSLICE_MAZE_PATIENCE`) | 61-73 | best 10 nodes still overused (69 columns), 14-35 elsewhere; the nets on them: SI, SI_N, D, D_N, SE_N, SET_B, RESET_B, set, rst, x1, t_n2 - the asynchronous nets cross the tree's columns, where the six data pins sit |
 | segment moves, 1.48 um (unfolded) | 51-65 | 1-5 nodes still overused at best (2 with router patience 100: Q, x1); in other band plans the gates of set / RESET_B reach no grid node (the 1.48 um band) |
-| **segment moves, 0.74 um (`placer segments`)** | **57** | **legal after 7 rounds (0.06 s); the build 15 s** |
+| **segment moves, 0.74 um (`placer segments`)** | **57** | **legal after 7 rounds (0.06 s); the whole build (every fold tried first) 15 s on a quiet core, 22-26 s at load 12** |
 
 Segment moves (`place2::improve_segments`): a run of up to 6 consecutive devices of a row, kept or reversed, moved to any other slot of its row, kept when no row grows past the local search's width and the net spans shrink. A run moves a diffusion-sharing chain whole (the series set pair with its fingers, an inverter pair), which single-device moves cannot do without first breaking the chain and widening the row. They put the asynchronous block (both inverters and the set pair) at the left end beside the sb/rb latch, the SR latch next, and the tree with its six data pins at the right end: total net span 339 -> 248 columns at the same 57. The maze router now names the nets on the overused nodes in its status (`routing/maze_route.cpp`). The sizes stay: a fold of 0.74 um draws the set pair as two 0.74 fingers and the tail as two 0.50 (same W in the netlist, LVS matches). Its Liberty comes from this layout Magic-extracted (`reports/flipflops_liberty.md`): clk->Q 491 / 464 ps at typ against sdff's 409 / 425 (17 columns more wire), hold 367 ps typ and 780 ps slow (sdff: 301 / 466).
 
