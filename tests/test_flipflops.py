@@ -3,7 +3,7 @@ planted faults each caught for its named reason, the 4-bit scan register shiftin
 tests/cases, the Liberty/Verilog views (regenerate equal, OpenSTA reads them with no warning, one
 clk->Q and one setup entry of every flip-flop re-simulate within 10 %, a halved delay is caught).
 The functional checks and planted faults run on the schematic netlists; the Liberty and its re-simulation
-use the Magic-extracted layouts of the laid-out flip-flops (build/fflib), the schematic of sdff_rs (no layout)."""
+use the Magic-extracted layouts of the laid-out flip-flops (build/fflib): all six."""
 import json
 import os
 import re
