@@ -66,8 +66,9 @@ windows are tested in tests/test_dsl.py (netlists/dc_bench.py); see reports/layo
 
 ## Flip-flops (`cells/seq/`, style `dcvs_ff`)
 
-`make cells` reads only `cells/*.cell`; the flip-flops live in `cells/seq/` because the layout engine
-cannot place a cell of 27-35 devices yet (reports/flipflops.md has the exact failure). `make ff-netlists`
+The library build reads `cells/*.cell`; the flip-flops live in `cells/seq/` and are laid out by engine v2
+into their own library `build/fflib` (`make ff-cells`, which `make cells` runs too; all six, see
+reports/flipflops_layout.md). `make ff-netlists`
 writes their CDL (`build/bin/imslice_netlist`); the study, Liberty and scan-register benches read them.
 `cells/seq/study/` holds study candidates that are not library cells (the master-slave form).
 
