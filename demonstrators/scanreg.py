@@ -137,14 +137,14 @@ def models() -> list[ffbench.FFModel]:
 
 
 NOTE = """
-What limits our register (seen at typ: correct at 371 ps, at 360 ps Q3 still reads 0.67-0.70 V at the end of
-two cycles where it falls): the SR latch's drivers act only while CLK is high (sb / rb return to the
-precharged state when CLK falls), so a Q edge that has not finished by the falling CLK edge is completed by
-the 0.30 um keepers alone, too slowly for a four-inverter load. With 50 % duty the CLK-high phase must cover
-clk->Q plus most of Q's transition; the clk->Q + setup sum (190 ps at typ) is not the limit. Stronger keepers,
-or a clock with a longer high phase, would raise the frequency; neither is tried yet. The Liberty says the
-same: sdff's CLK min_pulse_width_high is 191 ps at typ and 312 ps at slow (views/lib/imslice_ff_*.lib), about
-half of the shortest periods found here (371 / 603 ps).
+What limits our register: the sense amplifier evaluates only while CLK is high and the SR latch's drivers
+act only while sb / rb are resolved (they precharge back shortly after CLK falls), so the evaluation plus
+most of the Q / Q_N crossing must fit in the CLK-high half period; a pair left too far from crossing is
+restored by the keepers to the old value. With 50 % duty the period is then about twice that CLK-high
+work, not clk->Q + setup. sdff's tail, tree, cross-coupled pair and precharge
+are sized for it (cells/seq/sdff.cell; the study, schematic and extracted, with what was tried and
+rejected: reports/ffspeed.md). The Liberty's CLK min_pulse_width_high (views/lib/imslice_ff_*.lib) is the
+same limit seen on one flip-flop.
 """
 
 

@@ -106,11 +106,16 @@ def main():
                 t = "–" if v["tmin_s"] is None else f"{v['tmin_s'] * 1e12:.0f}"
                 f = "–" if v["fmax_hz"] is None else f"{v['fmax_hz'] / 1e9:.2f}"
                 out.append(f"| 4 x {k.split('/')[0]}, schematic | {cn} | {'correct' if v['ok_2ns'] else 'WRONG'} | {t} | {f} |\n")
+    ratios = [data[cn]["tmin_s"] / sch[f"sdff/{cn}"]["tmin_s"] for cn in spice.CORNERS
+              if data[cn]["tmin_s"] and sch.get(f"sdff/{cn}", {}).get("tmin_s")]
+    ratio = f"{min(ratios):.1f}-{max(ratios):.1f}x" if ratios else "a multiple of"
     out.append("\n" + "The kit register on these terms (four sg13g2_sdfbbp_1 routed by OpenROAD, merged with the kit GDS and "
                "Magic-extracted the same way) is in `reports/scanreg_kit_extracted.md`; the schematic rows above are not "
-               "equal terms. Our extracted block needs about 1.9x the period of our own schematic register (the SR latch's "
-               "drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and diffusion load "
-               "slow the Q edge that must finish in that half period).\n")
+               f"equal terms. Our extracted block needs {ratio} the period of our own schematic register: the sense "
+               "amplifier evaluates only while CLK is high, and extracted its outputs sb / rb carry 5-6 fF of wiring on top "
+               "of their devices' gate and diffusion capacitance (about 1 fF of it between the two), so the evaluation and "
+               "the Q crossing that must fit in that half period take longer (where the time goes, and the sizes chosen for it: "
+               "`reports/ffspeed.md`).\n")
     (REPO / "reports/scanreg_extracted.md").write_text("".join(out))
     print("".join(out))
 

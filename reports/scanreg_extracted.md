@@ -4,12 +4,14 @@ Written by `python -m demonstrators.scanreg_extracted` (numbers: `reports/scanre
 
 | register | corner | pattern at 2 ns | shortest period (ps) | max shift frequency (GHz) |
 |---|---|---|---|---|
-| 4 x sdff, extracted block | typ | correct | 736 | 1.36 |
-| 4 x sdff, schematic | typ | correct | 371 | 2.70 |
+| 4 x sdff, extracted block | typ | correct | 592 | 1.69 |
+| 4 x sdff, schematic | typ | correct | 328 | 3.05 |
 | 4 x sg13g2_sdfbbp_1, schematic | typ | correct | 462 | 2.16 |
-| 4 x sdff, extracted block | slow | correct | 1226 | 0.82 |
-| 4 x sdff, schematic | slow | correct | 603 | 1.66 |
+| 4 x sdff, extracted block | slow | correct | 980 | 1.02 |
+| 4 x sdff, schematic | slow | correct | 533 | 1.88 |
 | 4 x sg13g2_sdfbbp_1, schematic | slow | correct | 740 | 1.35 |
-| 4 x sdff, extracted block | fast | correct | 478 | 2.09 |
+| 4 x sdff, extracted block | fast | correct | 392 | 2.55 |
+| 4 x sdff, schematic | fast | correct | 224 | 4.46 |
+| 4 x sg13g2_sdfbbp_1, schematic | fast | correct | 302 | 3.31 |
 
-The kit register on these terms (four sg13g2_sdfbbp_1 routed by OpenROAD, merged with the kit GDS and Magic-extracted the same way) is in `reports/scanreg_kit_extracted.md`; the schematic rows above are not equal terms. Our extracted block needs about 1.9x the period of our own schematic register (the SR latch's drivers act only while CLK is high, see `reports/scanreg.md`, and the extracted wiring and diffusion load slow the Q edge that must finish in that half period).
+The kit register on these terms (four sg13g2_sdfbbp_1 routed by OpenROAD, merged with the kit GDS and Magic-extracted the same way) is in `reports/scanreg_kit_extracted.md`; the schematic rows above are not equal terms. Our extracted block needs 1.7-1.8x the period of our own schematic register: the sense amplifier evaluates only while CLK is high, and extracted its outputs sb / rb carry 5-6 fF of wiring on top of their devices' gate and diffusion capacitance (about 1 fF of it between the two), so the evaluation and the Q crossing that must fit in that half period take longer (where the time goes, and the sizes chosen for it: `reports/ffspeed.md`).

@@ -5,16 +5,17 @@ Written by `python -m demonstrators.scanreg_kit_extracted` (`make kit-register`;
 | register | corner | pattern at 2 ns | shortest period (ps) | max shift frequency (GHz) |
 |---|---|---|---|---|
 | 4 x sg13g2_sdfbbp_1, routed block, extracted | typ | correct | 637 | 1.57 |
-| 4 x sdff, extracted block | typ | correct | 736 | 1.36 |
+| 4 x sdff, extracted block | typ | correct | 592 | 1.69 |
 | 4 x sg13g2_sdfbbp_1, schematic | typ | correct | 462 | 2.16 |
 | 4 x sg13g2_sdfbbp_1, routed block, extracted | slow | correct | 1022 | 0.98 |
-| 4 x sdff, extracted block | slow | correct | 1226 | 0.82 |
+| 4 x sdff, extracted block | slow | correct | 980 | 1.02 |
 | 4 x sg13g2_sdfbbp_1, schematic | slow | correct | 740 | 1.35 |
 | 4 x sg13g2_sdfbbp_1, routed block, extracted | fast | correct | 416 | 2.41 |
-| 4 x sdff, extracted block | fast | correct | 478 | 2.09 |
+| 4 x sdff, extracted block | fast | correct | 392 | 2.55 |
+| 4 x sg13g2_sdfbbp_1, schematic | fast | correct | 302 | 3.31 |
 
-- typ: our extracted register shifts at 1.36 GHz, the kit's extracted at 1.57 GHz: ours is 0.87 x the kit's (we lose).
-- slow: our extracted register shifts at 0.82 GHz, the kit's extracted at 0.98 GHz: ours is 0.83 x the kit's (we lose).
-- fast: our extracted register shifts at 2.09 GHz, the kit's extracted at 2.41 GHz: ours is 0.87 x the kit's (we lose).
+- typ: our extracted register shifts at 1.69 GHz, the kit's extracted at 1.57 GHz: ours is 1.08 x the kit's (we win).
+- slow: our extracted register shifts at 1.02 GHz, the kit's extracted at 0.98 GHz: ours is 1.04 x the kit's (we win).
+- fast: our extracted register shifts at 2.55 GHz, the kit's extracted at 2.41 GHz: ours is 1.06 x the kit's (we win).
 
 Both blocks are extracted the same way (Magic C, flat, wires included); the kit block is routed by OpenROAD, ours by its own Metal4/Metal5 scan-chain and clock straps (`demonstrators/scanreg_layout.py`).
