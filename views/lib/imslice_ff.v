@@ -120,17 +120,17 @@ module sdff (D, D_N, SI, SI_N, SE, SE_N, CLK, Q, Q_N);
   always @(posedge CLK)
     Q <= pairs_ok ? next_q : 1'bx;
   specify
-    (posedge CLK => (Q +: next_q)) = (0.409, 0.425);
-    (posedge CLK => (Q_N -: next_q)) = (0.423, 0.385);
-    $width(posedge CLK, 0.337);
+    (posedge CLK => (Q +: next_q)) = (0.324, 0.353);
+    (posedge CLK => (Q_N -: next_q)) = (0.340, 0.313);
+    $width(posedge CLK, 0.269);
     $setup(D, posedge CLK, 0.000);
-    $hold(posedge CLK, D, 0.221);
+    $hold(posedge CLK, D, 0.183);
     $setup(D_N, posedge CLK, 0.000);
-    $hold(posedge CLK, D_N, 0.221);
+    $hold(posedge CLK, D_N, 0.183);
     $setup(SI, posedge CLK, 0.000);
-    $hold(posedge CLK, SI, 0.203);
+    $hold(posedge CLK, SI, 0.193);
     $setup(SI_N, posedge CLK, 0.000);
-    $hold(posedge CLK, SI_N, 0.203);
+    $hold(posedge CLK, SI_N, 0.193);
   endspecify
 endmodule
 

@@ -1154,7 +1154,7 @@ library (imslice_ff_fast) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 108.6684125;
+    cell_leakage_power : 137.4999125;
     ff (IQ, IQN) {
       next_state : "(SE*SI)+(!SE*D)";
       clocked_on : "CLK";
@@ -1163,7 +1163,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0020523;
+      capacitance : 0.0027146;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1171,15 +1171,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.052344", \
-            "-0.008594");
+            "-0.035156", \
+            "0.004688");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.046094", \
-            "-0.013281");
+            "-0.036719", \
+            "0.002344");
         }
       }
       timing () {
@@ -1189,15 +1189,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.156445", \
-            "0.213281");
+            "0.12832", \
+            "0.176367");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.151758", \
-            "0.203906");
+            "0.122461", \
+            "0.172266");
         }
       }
     }
@@ -1205,7 +1205,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0018411;
+      capacitance : 0.0023609;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1213,15 +1213,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.052344", \
-            "-0.008594");
+            "-0.035156", \
+            "0.004688");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.046094", \
-            "-0.013281");
+            "-0.036719", \
+            "0.002344");
         }
       }
       timing () {
@@ -1231,15 +1231,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.156445", \
-            "0.213281");
+            "0.12832", \
+            "0.176367");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.151758", \
-            "0.203906");
+            "0.122461", \
+            "0.172266");
         }
       }
     }
@@ -1247,7 +1247,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0025289;
+      capacitance : 0.0029211;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1255,15 +1255,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.046094", \
-            "-0.005469");
+            "-0.039062", \
+            "0.002344");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.035937", \
-            "0.003125");
+            "-0.039844", \
+            "-0.003125");
         }
       }
       timing () {
@@ -1273,15 +1273,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.145313", \
-            "0.209766");
+            "0.13418", \
+            "0.178711");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.13125", \
-            "0.196875");
+            "0.129492", \
+            "0.174609");
         }
       }
     }
@@ -1289,7 +1289,7 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0025089;
+      capacitance : 0.003012;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -1297,15 +1297,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.046094", \
-            "-0.005469");
+            "-0.039062", \
+            "0.002344");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "-0.035937", \
-            "0.003125");
+            "-0.039844", \
+            "-0.003125");
         }
       }
       timing () {
@@ -1315,15 +1315,15 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.145313", \
-            "0.209766");
+            "0.13418", \
+            "0.178711");
         }
         fall_constraint (constraint_template_2x1) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.0186");
           values ( \
-            "0.13125", \
-            "0.196875");
+            "0.129492", \
+            "0.174609");
         }
       }
     }
@@ -1331,21 +1331,21 @@ library (imslice_ff_fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0016303;
+      capacitance : 0.0020844;
     }
     pin (SE_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015564;
+      capacitance : 0.0018074;
     }
     pin (CLK) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0070603;
+      capacitance : 0.010689;
       clock : true;
-      min_pulse_width_high : 0.223955;
+      min_pulse_width_high : 0.181299;
     }
     pin (Q) {
       direction : output;
@@ -1360,29 +1360,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.24955, 0.27056, 0.31764", \
-            "0.27198, 0.29285, 0.33977");
+            "0.19624, 0.21634, 0.26188", \
+            "0.21345, 0.23343, 0.27882");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.058723, 0.077447, 0.12326", \
-            "0.058226, 0.077056, 0.123033");
+            "0.062024, 0.078618, 0.121755", \
+            "0.061661, 0.078249, 0.121464");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.26678, 0.2814, 0.31394", \
-            "0.28861, 0.30321, 0.33574");
+            "0.22065, 0.23546, 0.26783", \
+            "0.23745, 0.25224, 0.28458");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.030627, 0.045997, 0.086049", \
-            "0.030315, 0.045894, 0.086012");
+            "0.027359, 0.042697, 0.082158", \
+            "0.027036, 0.042519, 0.082062");
         }
       }
     }
@@ -1399,29 +1399,29 @@ library (imslice_ff_fast) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.26066, 0.28082, 0.3264", \
-            "0.28262, 0.3027, 0.34822");
+            "0.20762, 0.22727, 0.27102", \
+            "0.22458, 0.2441, 0.28775");
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.067046, 0.082317, 0.123726", \
-            "0.066805, 0.082137, 0.123666");
+            "0.067304, 0.081155, 0.120683", \
+            "0.066834, 0.080865, 0.120547");
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.24035, 0.25531, 0.28784", \
-            "0.2628, 0.27771, 0.31022");
+            "0.19415, 0.20937, 0.24215", \
+            "0.21137, 0.22657, 0.25934");
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.0186, 0.1");
           index_2 ("0.002, 0.01, 0.03");
           values ( \
-            "0.0278, 0.042542, 0.082375", \
-            "0.027483, 0.042322, 0.082256");
+            "0.025218, 0.040364, 0.080041", \
+            "0.02508, 0.040117, 0.07991");
         }
       }
     }

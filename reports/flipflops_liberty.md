@@ -10,7 +10,7 @@ Written by `python -m characterisation.ff_liberty_report` from `views/chardata_f
 | dff_s | extracted (Magic C) | 91.93 | 291 / 328 | -1 | 214 | SET_B 320 / -227 | 244 | 35.0 |
 | dff_rs | extracted (Magic C) | 101.61 | 325 / 288 | -3 | 241 | RESET_B 340 / -269; SET_B 314 / -215 | 253 | 48.1 |
 | edff | extracted (Magic C) | 96.77 | 424 / 407 | -17 | 308 | – | 341 | 107.7 |
-| sdff | extracted (Magic C) | 96.77 | 409 / 425 | -9 | 301 | – | 337 | 118.4 |
+| sdff | extracted (Magic C) | 96.77 | 324 / 353 | -11 | 251 | – | 269 | 148.7 |
 | sdff_rs | **schematic** (no layout) | – | 257 / 239 | -4 | 203 | RESET_B 165 / -125; SET_B 181 / -143 | 204 | 83.1 |
 
 ## slow
@@ -21,7 +21,7 @@ Written by `python -m characterisation.ff_liberty_report` from `views/chardata_f
 | dff_s | extracted (Magic C) | 91.93 | 476 / 546 | -26 | 326 | SET_B 504 / -300 | 419 | 40.6 |
 | dff_rs | extracted (Magic C) | 101.61 | 533 / 472 | -30 | 371 | RESET_B 536 / -300; SET_B 503 / -300 | 454 | 55.7 |
 | edff | extracted (Magic C) | 96.77 | 696 / 674 | -49 | 476 | – | 674 | 122.8 |
-| sdff | extracted (Magic C) | 96.77 | 674 / 707 | -33 | 466 | – | 652 | 135.1 |
+| sdff | extracted (Magic C) | 96.77 | 525 / 582 | -40 | 385 | – | 469 | 167.3 |
 | sdff_rs | **schematic** (no layout) | – | 416 / 390 | -31 | 306 | RESET_B 255 / -190; SET_B 281 / -217 | 335 | 94.9 |
 
 ## fast
@@ -32,7 +32,7 @@ Written by `python -m characterisation.ff_liberty_report` from `views/chardata_f
 | dff_s | extracted (Magic C) | 91.93 | 191 / 214 | 12 | 154 | SET_B 202 / -145 | 159 | 32.1 |
 | dff_rs | extracted (Magic C) | 101.61 | 215 / 192 | 10 | 171 | RESET_B 218 / -173; SET_B 198 / -138 | 167 | 44.0 |
 | edff | extracted (Magic C) | 96.77 | 282 / 271 | -2 | 217 | – | 227 | 99.0 |
-| sdff | extracted (Magic C) | 96.77 | 271 / 281 | 3 | 213 | – | 224 | 108.7 |
+| sdff | extracted (Magic C) | 96.77 | 216 / 235 | 5 | 179 | – | 181 | 137.5 |
 
 | item | value |
 |---|---|
