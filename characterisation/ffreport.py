@@ -115,11 +115,11 @@ amplifier's resolution plus one SR-latch stage (Q rises from sb through one pMOS
 later from rb). Scan, enable, set and reset cost no extra stage: the scan mux and the enable hold path are
 in the synthesised tree (SE/SE_N share the tree's branch points), the asynchronous pins act on sb/rb.
 clk->Q + setup of sa_base is 150 ps against the kit's 330 ps at typ (246 against 530 at slow), and sdff's
-190 ps against sg13g2_sdfbbp_1's 485 ps.
+190 ps at the same sizes (173 ps at its present ones) against sg13g2_sdfbbp_1's 485 ps.
 
-**What sa costs (said plainly).** Hold is positive (88 ps dff, 133 ps sdff at typ; the kit's is negative):
+**What sa costs (said plainly).** Hold is positive (88 ps dff, 122 ps sdff at typ; the kit's is negative):
 the inputs must stay until the amplifier has resolved. Scan chains still work (clk->Q exceeds hold at both
-corners, reports/scanreg.md), but a hold margin must be kept. Leakage with CLK low is 38-405 nW (53-190 nW for
+corners, reports/scanreg.md), but a hold margin must be kept. Leakage with CLK low is 38-405 nW (53-237 nW for
 the six cells) against the kit's 0.5-15 nW: the clocked tail is off with almost the full supply across it while the precharged tree
 conducts, and sg13_lv is the only device allowed; with CLK high it is 0.3-0.6 nW. Energy per cycle at
 activity 0 equals the kit's (the stage precharges every cycle), at activity 1 it is 26 % lower.
@@ -130,6 +130,10 @@ kept for all six cells. The wider sa_t15 / sa_t2 are 12-17 % faster but carry 36
 (the area target is tight: 52.62 um2 is 21.7 columns of the 5.04 um slice) and 1.4-2 x the leakage; sa_small
 is 12 % slower at typ and its 0.74 um tail leaves less margin at slow (278 ps). The 2x-wide series SET pair in
 dff_rs / sdff_rs was needed: at 0.74 um the set pulse left Q at 1.04 V (below 90 % of VDD) while CLK was high.
+sdff alone was re-sized later for the scan register's shift frequency, where the sense amplifier's
+evaluation must fit in the CLK-high half period (tail 2.0 um, tree and cross-coupled nMOS 1.0 um, cross-coupled
+pMOS 0.60 um, precharge 0.50 um; same 40-column layout): its `cell` rows above carry those sizes, the why and
+what it costs are in reports/ffspeed.md.
 
 Numbers are schematic (netlist stage, same ad/as/pd/ps convention as the kit's SPICE). Extracted numbers
 wait for the layouts.
@@ -171,7 +175,7 @@ def render_cells(data: dict, scan: dict | None) -> str:
 | table at typ and slow beside the kit's, extracted | dff_r and sdff beside sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, both Magic-extracted (`reports/flipflops_extracted.md`) |
 | targets: clk->Q + setup below the kit's | met at schematic level (above) and extracted (`reports/flipflops_extracted.md`) |
 | area per bit <= 52.62 / 63.50 um2 | **missed** (1.7x / 1.8x): one pMOS row of 15 fingers is at least 31 columns (`reports/flipflops_layout.md`) |
-| extracted register shifts the pattern at typ and slow, max shift frequency beside the kit's | yes (`reports/scanreg_extracted.md`); the kit register beside it is schematic |
+| extracted register shifts the pattern at typ and slow, max shift frequency beside the kit's | yes (`reports/scanreg_extracted.md`), beside four sg13g2_sdfbbp_1 routed and extracted the same way (`reports/scanreg_kit_extracted.md`) |
 | planted faults: SE/D swapped in sdff, SET_B/RESET_B swapped in dff_rs, missing clock inversion in the slave latch | caught, each for its named reason (`tests/test_flipflops.py`); the clock-inversion fault is planted in the master-slave form (`cells/seq/study/dff_r_ms.cell`): the chosen sa form has no slave clock |
 | Liberty arcs re-simulate within 10 % | one clk->Q and one setup entry per flip-flop, rotating over the tables, at typ and slow (`views/check_resim_ff.py`); Liberty from the Magic-extracted layouts, sdff_rs from its schematic (`reports/flipflops_liberty.md`) |
 """)

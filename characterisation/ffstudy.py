@@ -76,7 +76,9 @@ def run(which: str, jobs: int) -> dict:
         r = ffbench.assemble(m, cn, res[a:a + n])
         d = data.setdefault(m.name, {"kind": kind, "note": m.note, "devices": m.devices,
                                       "area_um2": m.area_um2, "total_w_um": round(total_w(m), 2) if m.text else None})
-        d.update(kind=kind, note=m.note, devices=m.devices)
+        d.update(kind=kind, note=m.note, devices=m.devices)   # a re-sized cell: its total W follows
+        if m.text:
+            d["total_w_um"] = round(total_w(m), 2)
         d[cn] = {k: (None if isinstance(v, float) and math.isnan(v) else v) for k, v in r.__dict__.items()
                  if k not in ("cell", "corner")}
     JSON_OUT.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")

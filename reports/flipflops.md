@@ -10,10 +10,10 @@ The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a p
 | sg13g2_sdfbbp_1 | kit | 312 / 262 | 173 | -91 | **485** | 21.1 / 62.5 | 0.75 / 7.67 / 12.71 / 15.02 | 49 | – | 63.50 |
 | dff_r | cell | 163 / 176 | -26 | 88 | **150** | 22.4 / 43.7 | 53.25 / 53.27 / 0.36 / 0.49 | 27 | 13.78 | no layout |
 | dff_rs | cell | 179 / 170 | -26 | 98 | **153** | 22.4 / 44.7 | 53.32 / 53.50 / 0.44 / 0.51 | 31 | 17.44 | no layout |
-| dff_s | cell | 175 / 165 | -25 | 95 | **150** | 21.5 / 43.7 | 53.17 / 53.35 / 0.38 / 0.46 | 27 | 13.78 | no layout |
+| dff_s | cell | 175 / 165 | -25 | 94 | **150** | 21.5 / 43.7 | 53.17 / 53.35 / 0.38 / 0.46 | 27 | 13.78 | no layout |
 | edff | cell | 234 / 230 | -43 | 134 | **191** | 28.1 / 51.6 | 153.12 / 151.70 / 0.36 / 0.46 | 28 | 15.3 | no layout |
-| sdff | cell | 230 / 233 | -43 | 133 | **190** | 28.1 / 50.4 | 166.13 / 164.57 / 0.34 / 0.44 | 28 | 15.3 | no layout |
-| sdff_rs | cell | 246 / 236 | -44 | 145 | **203** | 29.1 / 51.9 | 166.50 / 165.07 / 0.44 / 0.51 | 35 | 20.4 | no layout |
+| sdff | cell | 203 / 209 | -37 | 122 | **173** | 37.3 / 59.3 | 237.09 / 235.00 / 0.41 / 0.52 | 28 | 19.58 | no layout |
+| sdff_rs | cell | 246 / 236 | -44 | 144 | **203** | 29.1 / 51.9 | 166.50 / 165.07 / 0.44 / 0.51 | 35 | 20.4 | no layout |
 
 ## slow
 
@@ -25,7 +25,7 @@ The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a p
 | dff_rs | cell | 286 / 273 | -37 | 155 | **249** | 18.0 / 35.4 | 61.08 / 61.23 / 2.15 / 1.97 | 31 | 17.44 | no layout |
 | dff_s | cell | 279 / 263 | -36 | 147 | **243** | 17.2 / 34.6 | 60.47 / 60.62 / 1.79 / 1.68 | 27 | 13.78 | no layout |
 | edff | cell | 375 / 372 | -63 | 204 | **312** | 22.5 / 40.8 | 173.42 / 171.27 / 1.51 / 1.53 | 28 | 15.3 | no layout |
-| sdff | cell | 368 / 377 | -63 | 202 | **314** | 22.5 / 39.9 | 187.90 / 184.90 / 1.51 / 1.53 | 28 | 15.3 | no layout |
+| sdff | cell | 322 / 336 | -55 | 188 | **281** | 29.9 / 47.2 | 265.77 / 261.93 / 1.96 / 1.98 | 28 | 19.58 | no layout |
 | sdff_rs | cell | 397 / 382 | -65 | 225 | **333** | 23.3 / 41.1 | 189.12 / 186.35 / 2.15 / 1.97 | 35 | 20.4 | no layout |
 
 ## Targets (issue 10)
@@ -34,19 +34,21 @@ The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a p
 |---|---|---|---|
 | dff_r clk->Q + setup, typ | below sg13g2_dfrbp_1's 330 ps | 150 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
 | dff_r clk->Q + setup, slow | below sg13g2_dfrbp_1's 530 ps | 246 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
-| sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 190 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
-| sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 314 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
+| sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 173 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
+| sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 281 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
 | sdff_rs clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 203 ps | yes (schematic; no layout, so not extracted) |
 | sdff_rs clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 333 ps | yes (schematic; no layout, so not extracted) |
 | dff_r area per bit | <= 52.62 um2 | 89.51 um2 | NO (layout: reports/flipflops_layout.md) |
-| sdff area per bit | <= 63.50 um2 | 116.12 um2 | NO (layout: reports/flipflops_layout.md) |
+| sdff area per bit | <= 63.50 um2 | 96.77 um2 | NO (layout: reports/flipflops_layout.md) |
 
 ## 4-bit scan register (schematic; `reports/scanreg.md`)
 
 | register | corner | pattern at 2 ns | max shift frequency (GHz) |
 |---|---|---|---|
-| 4 x sdff | slow | correct | 1.66 |
-| 4 x sdff | typ | correct | 2.70 |
+| 4 x sdff | fast | correct | 4.46 |
+| 4 x sdff | slow | correct | 1.88 |
+| 4 x sdff | typ | correct | 3.05 |
+| 4 x sg13g2_sdfbbp_1 | fast | correct | 3.31 |
 | 4 x sg13g2_sdfbbp_1 | slow | correct | 1.35 |
 | 4 x sg13g2_sdfbbp_1 | typ | correct | 2.16 |
 
@@ -58,6 +60,6 @@ The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a p
 | table at typ and slow beside the kit's, extracted | dff_r and sdff beside sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, both Magic-extracted (`reports/flipflops_extracted.md`) |
 | targets: clk->Q + setup below the kit's | met at schematic level (above) and extracted (`reports/flipflops_extracted.md`) |
 | area per bit <= 52.62 / 63.50 um2 | **missed** (1.7x / 1.8x): one pMOS row of 15 fingers is at least 31 columns (`reports/flipflops_layout.md`) |
-| extracted register shifts the pattern at typ and slow, max shift frequency beside the kit's | yes (`reports/scanreg_extracted.md`); the kit register beside it is schematic |
+| extracted register shifts the pattern at typ and slow, max shift frequency beside the kit's | yes (`reports/scanreg_extracted.md`), beside four sg13g2_sdfbbp_1 routed and extracted the same way (`reports/scanreg_kit_extracted.md`) |
 | planted faults: SE/D swapped in sdff, SET_B/RESET_B swapped in dff_rs, missing clock inversion in the slave latch | caught, each for its named reason (`tests/test_flipflops.py`); the clock-inversion fault is planted in the master-slave form (`cells/seq/study/dff_r_ms.cell`): the chosen sa form has no slave clock |
 | Liberty arcs re-simulate within 10 % | one clk->Q and one setup entry per flip-flop, rotating over the tables, at typ and slow (`views/check_resim_ff.py`); Liberty from the Magic-extracted layouts, sdff_rs from its schematic (`reports/flipflops_liberty.md`) |

@@ -12,7 +12,7 @@ Written by `python -m characterisation.ff_extracted` (numbers: `reports/flipflop
 | sg13g2_dfrbp_1 | kit, schematic | 212 / 186 | 119 | -23 | 330 | 52.62 |
 | sdff | extracted | 316 / 349 | -50 | 183 | **299** | 96.77 |
 | sg13g2_sdfbbp_1 | kit, extracted | 384 / 325 | 244 | -132 | **628** | 63.50 |
-| sdff | schematic | 230 / 233 | -43 | 133 | 190 |  |
+| sdff | schematic | 203 / 209 | -37 | 122 | 173 |  |
 | sg13g2_sdfbbp_1 | kit, schematic | 312 / 262 | 173 | -91 | 485 | 63.50 |
 
 Energy and leakage at typ, extracted both sides (the study's bench: energy per 2 ns cycle from VDD at activity 0 and 1, leakage in the four CLK/Q states):
@@ -37,7 +37,7 @@ Energy and leakage at typ, extracted both sides (the study's bench: energy per 2
 | sg13g2_dfrbp_1 | kit, schematic | 327 / 292 | 203 | -32 | 530 | 52.62 |
 | sdff | extracted | 511 / 571 | -75 | 293 | **496** | 96.77 |
 | sg13g2_sdfbbp_1 | kit, extracted | 607 / 514 | 393 | -215 | **1000** | 63.50 |
-| sdff | schematic | 368 / 377 | -63 | 202 | 314 |  |
+| sdff | schematic | 322 / 336 | -55 | 188 | 281 |  |
 | sg13g2_sdfbbp_1 | kit, schematic | 488 / 411 | 281 | -151 | 770 | 63.50 |
 
 Energy and leakage at slow, extracted both sides (the study's bench: energy per 2 ns cycle from VDD at activity 0 and 1, leakage in the four CLK/Q states):

@@ -18,10 +18,10 @@ Written by `python -m characterisation.ffstudy` (numbers: `reports/flipflops_stu
 | sa_t2 | sa | 126 / 144 | -20 | 75 | **124** | 34.9 / 56.3 | 107.85 / 107.59 / 0.49 / 0.65 | 27 | 20.72 | no layout |
 | dff_r | cell | 163 / 176 | -26 | 88 | **150** | 22.4 / 43.7 | 53.25 / 53.27 / 0.36 / 0.49 | 27 | 13.78 | no layout |
 | dff_rs | cell | 179 / 170 | -26 | 98 | **153** | 22.4 / 44.7 | 53.32 / 53.50 / 0.44 / 0.51 | 31 | 17.44 | no layout |
-| dff_s | cell | 175 / 165 | -25 | 95 | **150** | 21.5 / 43.7 | 53.17 / 53.35 / 0.38 / 0.46 | 27 | 13.78 | no layout |
+| dff_s | cell | 175 / 165 | -25 | 94 | **150** | 21.5 / 43.7 | 53.17 / 53.35 / 0.38 / 0.46 | 27 | 13.78 | no layout |
 | edff | cell | 234 / 230 | -43 | 134 | **191** | 28.1 / 51.6 | 153.12 / 151.70 / 0.36 / 0.46 | 28 | 15.3 | no layout |
-| sdff | cell | 230 / 233 | -43 | 133 | **190** | 28.1 / 50.4 | 166.13 / 164.57 / 0.34 / 0.44 | 28 | 15.3 | no layout |
-| sdff_rs | cell | 246 / 236 | -44 | 145 | **203** | 29.1 / 51.9 | 166.50 / 165.07 / 0.44 / 0.51 | 35 | 20.4 | no layout |
+| sdff | cell | 203 / 209 | -37 | 122 | **173** | 37.3 / 59.3 | 237.09 / 235.00 / 0.41 / 0.52 | 28 | 19.58 | no layout |
+| sdff_rs | cell | 246 / 236 | -44 | 144 | **203** | 29.1 / 51.9 | 166.50 / 165.07 / 0.44 / 0.51 | 35 | 20.4 | no layout |
 
 ## slow
 
@@ -42,7 +42,7 @@ Written by `python -m characterisation.ffstudy` (numbers: `reports/flipflops_stu
 | dff_rs | cell | 286 / 273 | -37 | 155 | **249** | 18.0 / 35.4 | 61.08 / 61.23 / 2.15 / 1.97 | 31 | 17.44 | no layout |
 | dff_s | cell | 279 / 263 | -36 | 147 | **243** | 17.2 / 34.6 | 60.47 / 60.62 / 1.79 / 1.68 | 27 | 13.78 | no layout |
 | edff | cell | 375 / 372 | -63 | 204 | **312** | 22.5 / 40.8 | 173.42 / 171.27 / 1.51 / 1.53 | 28 | 15.3 | no layout |
-| sdff | cell | 368 / 377 | -63 | 202 | **314** | 22.5 / 39.9 | 187.90 / 184.90 / 1.51 / 1.53 | 28 | 15.3 | no layout |
+| sdff | cell | 322 / 336 | -55 | 188 | **281** | 29.9 / 47.2 | 265.77 / 261.93 / 1.96 / 1.98 | 28 | 19.58 | no layout |
 | sdff_rs | cell | 397 / 382 | -65 | 225 | **333** | 23.3 / 41.1 | 189.12 / 186.35 / 2.15 / 1.97 | 35 | 20.4 | no layout |
 
 ## Targets (issue 10)
@@ -51,12 +51,12 @@ Written by `python -m characterisation.ffstudy` (numbers: `reports/flipflops_stu
 |---|---|---|---|
 | dff_r clk->Q + setup, typ | below sg13g2_dfrbp_1's 330 ps | 150 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
 | dff_r clk->Q + setup, slow | below sg13g2_dfrbp_1's 530 ps | 246 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
-| sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 190 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
-| sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 314 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
+| sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 173 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
+| sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 281 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
 | sdff_rs clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 203 ps | yes (schematic; no layout, so not extracted) |
 | sdff_rs clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 333 ps | yes (schematic; no layout, so not extracted) |
 | dff_r area per bit | <= 52.62 um2 | 89.51 um2 | NO (layout: reports/flipflops_layout.md) |
-| sdff area per bit | <= 63.50 um2 | 116.12 um2 | NO (layout: reports/flipflops_layout.md) |
+| sdff area per bit | <= 63.50 um2 | 96.77 um2 | NO (layout: reports/flipflops_layout.md) |
 
 ## Why the sense-amplifier flip-flop won
 
@@ -86,11 +86,11 @@ amplifier's resolution plus one SR-latch stage (Q rises from sb through one pMOS
 later from rb). Scan, enable, set and reset cost no extra stage: the scan mux and the enable hold path are
 in the synthesised tree (SE/SE_N share the tree's branch points), the asynchronous pins act on sb/rb.
 clk->Q + setup of sa_base is 150 ps against the kit's 330 ps at typ (246 against 530 at slow), and sdff's
-190 ps against sg13g2_sdfbbp_1's 485 ps.
+190 ps at the same sizes (173 ps at its present ones) against sg13g2_sdfbbp_1's 485 ps.
 
-**What sa costs (said plainly).** Hold is positive (88 ps dff, 133 ps sdff at typ; the kit's is negative):
+**What sa costs (said plainly).** Hold is positive (88 ps dff, 122 ps sdff at typ; the kit's is negative):
 the inputs must stay until the amplifier has resolved. Scan chains still work (clk->Q exceeds hold at both
-corners, reports/scanreg.md), but a hold margin must be kept. Leakage with CLK low is 38-405 nW (53-190 nW for
+corners, reports/scanreg.md), but a hold margin must be kept. Leakage with CLK low is 38-405 nW (53-237 nW for
 the six cells) against the kit's 0.5-15 nW: the clocked tail is off with almost the full supply across it while the precharged tree
 conducts, and sg13_lv is the only device allowed; with CLK high it is 0.3-0.6 nW. Energy per cycle at
 activity 0 equals the kit's (the stage precharges every cycle), at activity 1 it is 26 % lower.
@@ -101,6 +101,10 @@ kept for all six cells. The wider sa_t15 / sa_t2 are 12-17 % faster but carry 36
 (the area target is tight: 52.62 um2 is 21.7 columns of the 5.04 um slice) and 1.4-2 x the leakage; sa_small
 is 12 % slower at typ and its 0.74 um tail leaves less margin at slow (278 ps). The 2x-wide series SET pair in
 dff_rs / sdff_rs was needed: at 0.74 um the set pulse left Q at 1.04 V (below 90 % of VDD) while CLK was high.
+sdff alone was re-sized later for the scan register's shift frequency, where the sense amplifier's
+evaluation must fit in the CLK-high half period (tail 2.0 um, tree and cross-coupled nMOS 1.0 um, cross-coupled
+pMOS 0.60 um, precharge 0.50 um; same 40-column layout): its `cell` rows above carry those sizes, the why and
+what it costs are in reports/ffspeed.md.
 
 Numbers are schematic (netlist stage, same ad/as/pd/ps convention as the kit's SPICE). Extracted numbers
 wait for the layouts.
