@@ -32,8 +32,8 @@ names is served).
 | cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dcvs_buf_x2/x4 (also the differential clock buffer); dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff (DSL input cell), cmos2dcvs (DCVS input cell), diff2cmos, vref_bias, vref_trim (3-bit trimmable Vref); tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`) |
 | layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl`, `make cells-time` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router (PathFinder: history cost grown by clashes, present cost multiplied, only nets on overused nodes ripped up after round 1; `routing/test_maze.cpp`), z3 row ordering under rlimit (netlists up to 30 devices), a clustered placement for large netlists (groups of connected devices stacked in their own columns), VREF on the Metal3 Vref track. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; dcvs_xor2_x1_v2 is 7 columns (16.93 um2, under the kit's 19.96); the 44-device register `tests/cases/engine_v2_msreg3.cdl` routes clean in one nMOS row (66 columns, about 10 s; two nMOS rows leave 60+ overused nodes); library cells dcvs_nand2/xor2/maj3_x4 and dsl_maj3_x1, dsl_nand2_x2, dsl_xor2_x2; `reports/cells.md`, `reports/cells_build.md`. Not yet: nand2 x1 and maj3 x1 at the kit's area, z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
 | engine v2 in the library | `make cells`, `make fo4` | On v2: dcvs_xor2_x1 (8 columns, 19.35 um2, under the kit's 19.96; v1 13 columns), dcvs_maj3_x1 (17 columns as v1, FO4 +4 %: see below), dcvs_nand2_x2 (9 columns, v1 11), and real x2 at 2x the x1 W: dcvs_xor2_x2 (1.48/0.80), dcvs_maj3_x2 (2.00/0.60). Stays v1: dcvs_nand2_x1 (v2: same 9 columns, faster, but its folded fingers fail the extraction device check and the fault tests are drawn for v1). FO4 and drive in `reports/fo4.md`. Why v2 cells once stalled the OpenROAD block (root cause, measured on one row and on block_mixed with `detailed_route -verbose 1 -droute_end_iter N`): global placement does not hang and pin access completes (0 pins without an access point); the detailed router left 8-12 Metal2/Metal3 spacing violations it could not repair, and its "stubborn tiles" iterations then ran for minutes each (64 allowed). All of them sat at engine v2 pins, which were one track edge long (0.71 um, two Metal3 tracks), clustered on neighbouring columns of dcvs_maj3_x2 with the column above and below taken by the cell's own Metal2 (router stubs ended 0.13 um from the next pin, Via2 pads on adjacent columns 0.19 um apart), and at v1 pin stubs centred on the Vref track, whose only Via2 landing lies under the block's Vref stripe (off-grid escapes 0.20 um from the stripe, Mn.b 0.21; dcvs_buf_x2/x4, dcvs_maj3_x1, dcvs_nand2_x1 and, before, the x2s and xor2_x1). The common cause: a pin whose Via2 landings off the Vref track were one or none. Fix: engine v2 grows such a pin along its column, one track at a time, until it holds two landings off the Vref track, where Mn.b holds to all other Metal2, on the side with less other-net metal alongside (`layout/engine2.cpp`; growing every pin as far as free cost up to 25 % FO4 on maj3 through pin-to-pin coupling); v1 grows a Vref-track stub by one track where free (`layout/geom.cpp`); dcvs_maj3_x1 moved to v2 (its v1 pin A_N had no free track either side), which costs FO4 +4.1 % at typ and +2.6 % at slow (`reports/fo4.md`). `views/check_pin_access.py` fails any LEF pin with no landing off the Vref track, naming cell and pin. block_mixed then routes with 0 violations in 10 s of detailed routing (140 s on main's v1 cells, no end with the v2 cells). x4 does not route in v2 yet |
-| flip-flop layouts | `make ff-cells`, `make ff-signoff`, `make ff-layout-try` | engine v2 (`engine v2`, `nrows 1` in `cells/seq/*.cell`; part of `make cells`) lays out dff_r (37 columns, 89.51 um2), dff_s (38), dff_rs (42), edff (42), sdff (48, 116.12 um2) into `build/fflib` with their LEF (`views/lef_ff.py`): kit DRC 0, Magic DRC 0, kit LVS match between taps, in a mirrored array and next to empty sites with offset taps (`tests/test_fflayout.py`). 4-bit scan register from four sdff (`make scanreg-layout`, `make scanreg-extracted`): 26.88 x 20.16 um, kit DRC 0, Magic DRC 0, LVS match; Magic-extracted it shifts and loads the pattern at typ and slow, shortest period 714 / 1192 ps against 462 / 740 ps for 4 x sg13g2_sdfbbp_1 (schematic) (`reports/scanreg_extracted.md`). Magic-extracted (`make ff-extracted`), clk->Q + setup at typ is 286 ps (dff_r) and 347 ps (sdff) against 425 / 628 ps for sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, their own layouts extracted the same way on the same bench; but hold is +159 / +225 ps against the kit's -32 / -133 (`reports/flipflops_extracted.md`). Liberty `views/lib/imslice_ff_{typ,slow,fast}.lib` from ngspice on these Magic-extracted layouts (`make ff-char`, `reports/flipflops_liberty.md`); their LEF `views/lib/imslice_ff.lef` (`make ff-lef`) joins the library in `make block`: two dff_r in a shift chain (`make block-ff`, `reports/block_ff2.md`). Not yet: sdff_rs (no routed layout: 17-68 nodes still overused at 54-69 columns), the area targets (1.7x / 1.8x; one pMOS row of 15 fingers is at least 31 columns) (`reports/flipflops_layout.md`) |
-| flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Timing from schematic netlists: clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.39 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-145 ps at typ) and CLK-low leakage 53-190 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty of sdff_rs (no layout) from its schematic netlist |
+| flip-flop layouts | `make ff-cells`, `make ff-signoff`, `make ff-layout-try` | engine v2 (`engine v2`, `nrows 1` in `cells/seq/*.cell`; part of `make cells`) lays out dff_r (37 columns, 89.51 um2), dff_s (38), dff_rs (42), edff (42), sdff (40, 96.77 um2) into `build/fflib` with their LEF (`views/lef_ff.py`): kit DRC 0, Magic DRC 0, kit LVS match between taps, in a mirrored array and next to empty sites with offset taps (`tests/test_fflayout.py`). 4-bit scan register from four sdff (`make scanreg-layout`, `make scanreg-extracted`): 26.88 x 20.16 um, kit DRC 0, Magic DRC 0, LVS match; Magic-extracted it shifts and loads the pattern at typ and slow, shortest period 592 / 980 ps against 637 / 1022 ps for 4 x sg13g2_sdfbbp_1 routed and extracted the same way (`reports/scanreg_extracted.md`, `reports/scanreg_kit_extracted.md`; sdff sized for it: `reports/ffspeed.md`). Magic-extracted (`make ff-extracted`), clk->Q + setup at typ is 313 ps (dff_r) and 299 ps (sdff) against 425 / 628 ps for sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, their own layouts extracted the same way on the same bench; but hold is +166 / +183 ps against the kit's -32 / -132 (`reports/flipflops_extracted.md`). Liberty `views/lib/imslice_ff_{typ,slow,fast}.lib` from ngspice on these Magic-extracted layouts (`make ff-char`, `reports/flipflops_liberty.md`); their LEF `views/lib/imslice_ff.lef` (`make ff-lef`) joins the library in `make block`: two dff_r in a shift chain (`make block-ff`, `reports/block_ff2.md`). Not yet: sdff_rs (no routed layout: 17-68 nodes still overused at 54-69 columns), the area targets (1.7x / 1.8x; one pMOS row of 15 fingers is at least 31 columns) (`reports/flipflops_layout.md`) |
+| flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Timing from schematic netlists: clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.36 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-144 ps at typ) and CLK-low leakage 53-237 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`); Liberty of sdff_rs (no layout) from its schematic netlist |
 | not yet built | | a real maj3 x2, the layout of sdff_rs (reports/unmet.md) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
@@ -43,7 +43,7 @@ names is served).
 | trimmable Vref | `make vref-trim` | vref_trim every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, kit DRC/LVS; standing current as Liberty leakage (`reports/vref_trim.md`) |
 | DSL Monte Carlo | `make dsl-mc` | kit mismatch models, 200 samples at typ and slow: low levels, swing, fraction resolved (`reports/dsl_mc.md`) |
 | extracted chains | `make chains-extracted` | DCVS per cell and the DSL chain as one abutted, signed-off row beside the kit's nand2_1 chain extracted the same way (the kit cell alone and one abutted row of kit cells, Magic C, kit DRC 0 / LVS match; `make kit-chain`) (`reports/chains_extracted.md`) |
-| kit side | `make kit-side` (= `kit-register kit-adder kit-chain`) | the kit's own cells extracted the same way as ours: 4 x sg13g2_sdfbbp_1 and the kit-cell 8-bit adder placed and routed by OpenROAD on CoreSite rows (`flow/kit_block.py`), merged with the kit GDS, kit DRC 0 / LVS match, Magic C; the kit nand2_1 chain as one abutted row of kit cells, Magic C. Kit register 637 / 1022 ps shortest period (typ / slow) against our 714 / 1192; kit adder 154.8 ps/bit cin->cout at typ against our routed lookahead's 155.5 incl. precharge; kit chain 0.374 ns against the schematic's 0.317 (`reports/scanreg_kit_extracted.md`, `reports/kit_adder_block.md`, `reports/chains_extracted.md`; `tests/test_kitside.py`) |
+| kit side | `make kit-side` (= `kit-register kit-adder kit-chain`) | the kit's own cells extracted the same way as ours: 4 x sg13g2_sdfbbp_1 and the kit-cell 8-bit adder placed and routed by OpenROAD on CoreSite rows (`flow/kit_block.py`), merged with the kit GDS, kit DRC 0 / LVS match, Magic C; the kit nand2_1 chain as one abutted row of kit cells, Magic C. Kit register 637 / 1022 ps shortest period (typ / slow) against our 592 / 980; kit adder 154.8 ps/bit cin->cout at typ against our routed lookahead's 155.5 incl. precharge; kit chain 0.374 ns against the schematic's 0.317 (`reports/scanreg_kit_extracted.md`, `reports/kit_adder_block.md`, `reports/chains_extracted.md`; `tests/test_kitside.py`) |
 | block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: every check passes, STA times the DSL chain at vref_bias's Vref; against the extracted block per vector, `reports/dsl_sta.md`: STA is up to 1.4x optimistic on falling outputs at slow, where delays depend on the previous vectors, and 2x pessimistic on rising ones), `reports/block.md` (every cell); see flow/README.md |
 | clocked cells, carry slice | `make clocked-cells clocked-signoff clocked-char carry-slice clocked-report` | clk_nand2/xor2/maj3 x1, x2 (cells/clocked/): kit DRC 0, Magic DRC 0, kit LVS match; Liberty with CLK arcs (views/lib_clocked); 8-bit carry slices (maj3 ripple; 2-bit generate/propagate), one bit per row, OpenROAD blocks DRC 0 / LVS match, extracted, 66 adds right at typ and slow, beside a kit-cell ripple adder: lookahead 97 ps/bit (cells extracted) and 131 ps/bit (routed block) against the kit's 132 (cells extracted, unrouted) at typ; the kit adder routed by OpenROAD and extracted the same way (`make kit-adder`, `reports/kit_adder_block.md`) is 155 ps/bit: our routed lookahead is 131 ps/bit with the precharge excluded, 155.5 with it included (a miss by 0.4 %); the ripple slice is slower (`reports/clocked.md`) |
 
