@@ -86,11 +86,18 @@ def test_fault_a_file_that_appears_is_measured(tmp_path):
     root = _copy_root(tmp_path)
     kit = root / "reports/scanreg_kit_extracted.md"
     kit.unlink()
-    assert t.problems(_figs(), root) == []                     # control: waiting, rightly listed
+    # the committed figures are met; with the kit report gone they are not measured and must be listed
+    probs = t.problems(_figs(), root)
+    assert any(p.startswith("figure scanreg.fmax.typ:") and "reports/scanreg_kit_extracted.md missing" in p
+               and "is not listed" in p for p in probs), probs
+    figs = _figs()
+    for fid in ("scanreg.fmax.typ", "scanreg.fmax.slow"):
+        _by_id(figs, fid)["unmet"] = True
+    assert t.problems(figs, root) == []                        # control: waiting, rightly listed
     kit.write_text("# kit register, extracted\n")
     with pytest.raises(t.TargetError, match=r"figure scanreg.fmax.typ: reports/scanreg_kit_extracted.md: no table with "
                                             r"column 'max shift frequency \(GHz\)' and a row"):
-        t.problems(_figs(), root)
+        t.problems(figs, root)
 
 
 def test_fault_until_holds_a_figure_back(tmp_path):
