@@ -25,7 +25,7 @@ def row(name, d, cn):
     tot = None if cq is None or su is None else cq + su
     leak = r.get("leak") or {}
     lk = " / ".join(f"{v * 1e9:.2f}" for _, v in sorted(leak.items())) if leak else "–"
-    area = f"{d['area_um2']:.2f}" if d.get("area_um2") else "no layout"
+    area = f"{d['area_um2']:.2f}" if d.get("area_um2") else "–"   # schematic rows: layout areas are in reports/flipflops_layout.md
     return (f"| {name} | {d['kind']} | {ps(r['clkq_rise'])} / {ps(r['clkq_fall'])} | {ps(su)} | {ps(ho)} | "
             f"**{ps(tot)}** | {fj(r['e0'])} / {fj(r['e1'])} | {lk} | {d.get('devices') or '–'} | "
             f"{d.get('total_w_um') or '–'} | {area} |", tot)

@@ -8,12 +8,12 @@ The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a p
 |---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | kit | 212 / 186 | 119 | -23 | **330** | 21.4 / 59.3 | 0.48 / 8.38 / 5.75 / 5.75 | 35 | – | 52.62 |
 | sg13g2_sdfbbp_1 | kit | 312 / 262 | 173 | -91 | **485** | 21.1 / 62.5 | 0.75 / 7.67 / 12.71 / 15.02 | 49 | – | 63.50 |
-| dff_r | cell | 163 / 176 | -26 | 88 | **150** | 22.4 / 43.7 | 53.25 / 53.27 / 0.36 / 0.49 | 27 | 13.78 | no layout |
-| dff_rs | cell | 179 / 170 | -26 | 98 | **153** | 22.4 / 44.7 | 53.32 / 53.50 / 0.44 / 0.51 | 31 | 17.44 | no layout |
-| dff_s | cell | 175 / 165 | -25 | 94 | **150** | 21.5 / 43.7 | 53.17 / 53.35 / 0.38 / 0.46 | 27 | 13.78 | no layout |
-| edff | cell | 234 / 230 | -43 | 134 | **191** | 28.1 / 51.6 | 153.12 / 151.70 / 0.36 / 0.46 | 28 | 15.3 | no layout |
-| sdff | cell | 203 / 209 | -37 | 122 | **173** | 37.3 / 59.3 | 237.09 / 235.00 / 0.41 / 0.52 | 28 | 19.58 | no layout |
-| sdff_rs | cell | 246 / 236 | -44 | 144 | **203** | 29.1 / 51.9 | 166.50 / 165.07 / 0.44 / 0.51 | 35 | 20.4 | no layout |
+| dff_r | cell | 163 / 176 | -26 | 88 | **150** | 22.4 / 43.7 | 53.25 / 53.27 / 0.36 / 0.49 | 27 | 13.78 | – |
+| dff_rs | cell | 179 / 170 | -26 | 98 | **153** | 22.4 / 44.7 | 53.32 / 53.50 / 0.44 / 0.51 | 31 | 17.44 | – |
+| dff_s | cell | 175 / 165 | -25 | 94 | **150** | 21.5 / 43.7 | 53.17 / 53.35 / 0.38 / 0.46 | 27 | 13.78 | – |
+| edff | cell | 234 / 230 | -43 | 134 | **191** | 28.1 / 51.6 | 153.12 / 151.70 / 0.36 / 0.46 | 28 | 15.3 | – |
+| sdff | cell | 203 / 209 | -37 | 122 | **173** | 37.3 / 59.3 | 237.09 / 235.00 / 0.41 / 0.52 | 28 | 19.58 | – |
+| sdff_rs | cell | 246 / 236 | -44 | 144 | **203** | 29.1 / 51.9 | 166.50 / 165.07 / 0.44 / 0.51 | 35 | 20.4 | – |
 
 ## slow
 
@@ -21,12 +21,12 @@ The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a p
 |---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | kit | 327 / 292 | 203 | -32 | **530** | 17.1 / 47.0 | 2.34 / 11.93 / 8.30 / 8.97 | 35 | – | 52.62 |
 | sg13g2_sdfbbp_1 | kit | 488 / 411 | 281 | -151 | **770** | 16.9 / 49.6 | 3.40 / 11.49 / 17.16 / 20.30 | 49 | – | 63.50 |
-| dff_r | cell | 258 / 283 | -37 | 136 | **246** | 18.0 / 34.6 | 60.61 / 60.48 / 1.67 / 1.81 | 27 | 13.78 | no layout |
-| dff_rs | cell | 286 / 273 | -37 | 155 | **249** | 18.0 / 35.4 | 61.08 / 61.23 / 2.15 / 1.97 | 31 | 17.44 | no layout |
-| dff_s | cell | 279 / 263 | -36 | 147 | **243** | 17.2 / 34.6 | 60.47 / 60.62 / 1.79 / 1.68 | 27 | 13.78 | no layout |
-| edff | cell | 375 / 372 | -63 | 204 | **312** | 22.5 / 40.8 | 173.42 / 171.27 / 1.51 / 1.53 | 28 | 15.3 | no layout |
-| sdff | cell | 322 / 336 | -55 | 188 | **281** | 29.9 / 47.2 | 265.77 / 261.93 / 1.96 / 1.98 | 28 | 19.58 | no layout |
-| sdff_rs | cell | 397 / 382 | -65 | 225 | **333** | 23.3 / 41.1 | 189.12 / 186.35 / 2.15 / 1.97 | 35 | 20.4 | no layout |
+| dff_r | cell | 258 / 283 | -37 | 136 | **246** | 18.0 / 34.6 | 60.61 / 60.48 / 1.67 / 1.81 | 27 | 13.78 | – |
+| dff_rs | cell | 286 / 273 | -37 | 155 | **249** | 18.0 / 35.4 | 61.08 / 61.23 / 2.15 / 1.97 | 31 | 17.44 | – |
+| dff_s | cell | 279 / 263 | -36 | 147 | **243** | 17.2 / 34.6 | 60.47 / 60.62 / 1.79 / 1.68 | 27 | 13.78 | – |
+| edff | cell | 375 / 372 | -63 | 204 | **312** | 22.5 / 40.8 | 173.42 / 171.27 / 1.51 / 1.53 | 28 | 15.3 | – |
+| sdff | cell | 322 / 336 | -55 | 188 | **281** | 29.9 / 47.2 | 265.77 / 261.93 / 1.96 / 1.98 | 28 | 19.58 | – |
+| sdff_rs | cell | 397 / 382 | -65 | 225 | **333** | 23.3 / 41.1 | 189.12 / 186.35 / 2.15 / 1.97 | 35 | 20.4 | – |
 
 ## Targets (issue 10)
 
@@ -36,8 +36,8 @@ The six cells are data (`cells/seq/*.cell`, style `dcvs_ff`, topology `sa`): a p
 | dff_r clk->Q + setup, slow | below sg13g2_dfrbp_1's 530 ps | 246 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
 | sdff clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 173 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
 | sdff clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 281 ps | yes (schematic; extracted: reports/flipflops_extracted.md) |
-| sdff_rs clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 203 ps | yes (schematic; no layout, so not extracted) |
-| sdff_rs clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 333 ps | yes (schematic; no layout, so not extracted) |
+| sdff_rs clk->Q + setup, typ | below sg13g2_sdfbbp_1's 485 ps | 203 ps | yes (schematic; extracted: its Liberty (10 fF, not this bench): reports/flipflops_liberty.md) |
+| sdff_rs clk->Q + setup, slow | below sg13g2_sdfbbp_1's 770 ps | 333 ps | yes (schematic; extracted: its Liberty (10 fF, not this bench): reports/flipflops_liberty.md) |
 | dff_r area per bit | <= 52.62 um2 | 89.51 um2 | NO (layout: reports/flipflops_layout.md) |
 | sdff area per bit | <= 63.50 um2 | 96.77 um2 | NO (layout: reports/flipflops_layout.md) |
 
