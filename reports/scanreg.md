@@ -1,6 +1,6 @@
 # 4-bit scan register (schematic, ngspice)
 
-Written by `python -m demonstrators.scanreg` (numbers: `reports/scanreg.json`); bench in the module's docstring. Pattern `tests/cases/scan_pattern.txt`: shift 1 0 1 1 0 0 1 0 1 1 1 0, parallel 1 0 0 1. Schematic netlists (no layout of the register exists yet).
+Written by `python -m demonstrators.scanreg` (numbers: `reports/scanreg.json`); bench in the module's docstring. Pattern `tests/cases/scan_pattern.txt`: shift 1 0 1 1 0 0 1 0 1 1 1 0, parallel 1 0 0 1. Schematic netlists; the laid-out register, extracted, beside the kit's routed register: `reports/scanreg_extracted.md`, `reports/scanreg_kit_extracted.md`.
 
 | register | corner | pattern at 2 ns (shift + parallel load) | shortest period (ps) | max shift frequency (GHz) |
 |---|---|---|---|---|
@@ -11,11 +11,9 @@ Written by `python -m demonstrators.scanreg` (numbers: `reports/scanreg.json`); 
 | 4 x sg13g2_sdfbbp_1 | slow | correct | 740 | 1.35 |
 | 4 x sg13g2_sdfbbp_1 | fast | correct | 302 | 3.31 |
 
-What limits our register: the sense amplifier evaluates only while CLK is high and the SR latch's drivers
-act only while sb / rb are resolved (they precharge back shortly after CLK falls), so the evaluation plus
-most of the Q / Q_N crossing must fit in the CLK-high half period; a pair left too far from crossing is
-restored by the keepers to the old value. With 50 % duty the period is then about twice that CLK-high
-work, not clk->Q + setup. sdff's tail, tree, cross-coupled pair and precharge
-are sized for it (cells/seq/sdff.cell; the study, schematic and extracted, with what was tried and
-rejected: reports/ffspeed.md). The Liberty's CLK min_pulse_width_high (views/lib/imslice_ff_*.lib) is the
-same limit seen on one flip-flop.
+What limits our register: the sense amplifier evaluates, and the SR latch's drivers act, only while CLK is
+high (sb / rb return to the precharged state when CLK falls), so with 50 % duty the CLK-high half must hold
+the amplifier's evaluation and most of the Q / Q_N crossing; the clk->Q + setup sum is not the limit. sdff is
+sized for that work (clocked tail 2.0 um, tree and cross-coupled nMOS 1.0 um; `reports/ffspeed.md` measures
+where the time goes after extraction and which sizes win there). The Liberty says the same: sdff's CLK
+min_pulse_width_high (views/lib/imslice_ff_*.lib) is about half of the shortest periods found here.
