@@ -64,7 +64,7 @@ def test_ff_signoff_clean(signoff, target):
 # far end's pMOS Activ is then more than 20 um from every NWell tie (LU.a; measured: dff_rs at 42
 # columns and sdff_rs at 57 each leave one LU.a marker in _offset_array). Next to an empty site they
 # take the tie from the row that shares their NWell (mirrored rows share VDD): the taps are staggered.
-WIDE = ["sdff_rs"]
+WIDE = ["dff_rs", "edff", "sdff_rs"]   # 42, 40 and 57 columns: measured LU.a at a row end with one tap (dff_rs)
 
 
 def _staggered_rows(built, tmp_path, cell, drop_tap=False):
@@ -101,11 +101,11 @@ def ff_drc(built, scanreg, tmp_path_factory):
     """The kit DRC of the offset array, the staggered rows of the wide flip-flops (and one planted
     fault) and the scan register in one run (signoff/drc_batch.py)."""
     from signoff import drc_batch
-    gds = _offset_array(built, tmp_path_factory.mktemp("offset"), ["dff_r", "sdff"])
+    gds = _offset_array(built, tmp_path_factory.mktemp("offset"), ["dff_r", "dff_s", "sdff"])
     st = tmp_path_factory.mktemp("staggered")
     items = [(gds, "offset_array"), (scanreg[0] / f"{srl.NAME}.gds", srl.NAME)]
     items += [(_staggered_rows(built, st, c), "staggered", c) for c in WIDE]
-    items.append((_staggered_rows(built, st, WIDE[0], drop_tap=True), "staggered", "staggered_fault"))
+    items.append((_staggered_rows(built, st, "sdff_rs", drop_tap=True), "staggered", "staggered_fault"))
     return drc_batch.drc_many(items, tmp_path_factory.mktemp("ff_drc"))
 
 
