@@ -287,24 +287,30 @@ def test_missing_kpex_is_said_not_silent(monkeypatch, tmp_path):
 @need_cells
 @pytest.mark.parametrize("engine", ENGINES)
 def test_fault_device_check_gate_lengthened(engine, tmp_path):
-    """Layout-side fault for the device check: the gate stripe of input A (the GatPoly under A's only
-    gate contact, across the nMOS Activ) widened from 0.13 to 0.20 um in a copy of the GDS. The
-    extraction still runs; the device check must report gate A with L=0.2u against the CDL's 0.13u."""
+    """Layout-side fault for the device check: the gate stripes of input A (the GatPoly under each of
+    A's gate contacts, across the nMOS Activ: one per finger of the folded device) widened from 0.13
+    to 0.20 um in a copy of the GDS. The extraction still runs; the device check (fingers merged by
+    total W, as LVS does) must report gate A with L=0.2u against the CDL's 0.13u."""
     import klayout.db as kdb
     rects = (CELLS / f"{CELL}.rects").read_text().splitlines()
-    gc = [tuple(int(x) for x in l.split()[2:6]) for l in rects if l.startswith("R Cont ") and l.endswith(" gcont:A")]
-    assert len(gc) == 1
-    cx = (gc[0][0] + gc[0][2]) // 2
+    gcs = [tuple(int(x) for x in l.split()[2:6]) for l in rects if l.startswith("R Cont ") and l.endswith(" gcont:A")]
+    assert gcs
     stripes = [tuple(int(x) for x in l.split()[2:6]) for l in rects if l.startswith("R GatPoly ")]
-    stripe = [r for r in stripes if r[2] - r[0] == 130 and r[0] < cx < r[2] and r[1] < gc[0][1]]
-    assert len(stripe) == 1, stripe
-    box = kdb.Box(*stripe[0])
+    boxes = set()
+    for gc in gcs:
+        cx = (gc[0] + gc[2]) // 2
+        # the stripe that reaches up or down to the contact (not the other nMOS row's at the same x)
+        stripe = {r for r in stripes if r[2] - r[0] == 130 and r[0] < cx < r[2] and r[1] < gc[1] and r[3] >= gc[1] - 200}
+        assert len(stripe) == 1, stripe   # (the .rects may list a stripe twice)
+        boxes.add(kdb.Box(*stripe.pop()))
 
     def edit(ly, cell):
         li = ly.find_layer(5, 0)
-        hit = [s for s in cell.shapes(li).each() if s.is_box() and s.box == box]
-        assert len(hit) == 1
-        hit[0].box = kdb.Box(box.left, box.bottom, box.right + 70, box.top)
+        for box in boxes:
+            hit = [s for s in cell.shapes(li).each() if s.is_box() and s.box == box]
+            assert hit
+            for s in hit:
+                s.box = kdb.Box(box.left, box.bottom, box.right + 70, box.top)
     g = _gds_copy(tmp_path, edit)
     p = pex.extract(g, CELL, engine, "C", cdl=CDL, **out(tmp_path, "f"))
     ok, why = pex.check_devices(p, CDL, CELL)

@@ -223,9 +223,10 @@ def _lvs(d):
 def test_fault_spacing_below_rule(built, tmp_path):
     def edit(lines):
         wires = [(i, _rect(l)) for i, l in enumerate(lines) if l.startswith("R Metal1") and " wire:" in l]
-        for i, (_, a, _) in wires:
-            for j, (_, b, _) in wires:
-                if b[1] - a[3] == 210 and min(a[2], b[2]) > max(a[0], b[0]):  # adjacent tracks, overlapping
+        for i, (_, a, na) in wires:
+            for j, (_, b, nb) in wires:
+                # adjacent tracks, overlapping, two nets (one net's wires may merge through its other metal)
+                if b[1] - a[3] == 210 and min(a[2], b[2]) > max(a[0], b[0]) and na != nb:
                     w = lines[i].split()
                     w[5] = str(a[3] + 50)  # 0.16 um left: below M1.b = 0.18
                     lines[i] = " ".join(w)
@@ -241,7 +242,7 @@ def test_fault_spacing_below_rule(built, tmp_path):
 def test_fault_only_contact_removed(built, tmp_path):
     def edit(lines):
         hits = [l for l in lines if l.endswith(" gcont:A")]
-        assert len(hits) == 1  # input A reaches its only gate through this one contact
+        assert hits  # input A reaches its gates (engine v2: one per finger) through these contacts only
         return [l for l in lines if l not in hits]
     r = _lvs(_faulted(built, tmp_path, edit))
     assert not r.passed and "pin A has no layout pin" in r.reason, r.reason   # A reaches its gate no more
@@ -266,14 +267,11 @@ def test_fault_inputs_swapped(built, tmp_path):
 
 def test_fault_inner_node_cut(built, tmp_path):
     def edit(lines):
-        i, (layer, r, tag) = [(i, _rect(l)) for i, l in enumerate(lines) if l.endswith(" wire:n_n1")][0]
-        xs = sorted({(a[0] + a[2]) // 2 for _, a, _ in map(_rect, [l for l in lines if l.startswith("R Via1") or
-                     l.startswith("R Cont")]) if a[1] < (r[1] + r[3]) // 2 < a[3] and r[0] <= (a[0] + a[2]) // 2 <= r[2]})
-        assert len(xs) >= 2
-        cut = (xs[0] + xs[1]) // 2
-        lines[i] = f"R Metal1 {r[0]} {r[1]} {cut - 50} {r[3]}"
-        lines.insert(i + 1, f"R Metal1 {cut + 50} {r[1]} {r[2]} {r[3]}")
-        return lines
+        # the inner node's Metal1 wiring between its diffusion contacts removed (engine v2 routes a net
+        # as a tree of short wires: the contacts' own strips stay, the pieces no longer meet)
+        gone = [l for l in lines if l.startswith("R Metal1 ") and l.endswith(" wire:n_n1")]
+        assert len(gone) >= 2
+        return [l for l in lines if l not in gone]
     r = _lvs(_faulted(built, tmp_path, edit))
     assert not r.passed and "schematic N_N1: Mismatch" in r.reason, r.reason   # the cut inner node, named
 

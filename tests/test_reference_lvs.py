@@ -199,8 +199,13 @@ def _remove_output_via1(pin):
 def test_fault_output_via1_removed(tmp_path):
     kit, netgen = _faulted("dcvs_nand2_x1", tmp_path, _remove_output_via1("Y"))
     assert not kit.passed
-    assert "pin Y has no layout pin" in kit.reason and "schematic Y: Mismatch" in kit.reason, kit.reason
-    assert not netgen.passed and "Netlists do not match" in netgen.reason, netgen.reason
+    # the pin floats, named; engine v2's Y pin joins no two Metal1 pieces, so net Y itself stays whole
+    # and matches (engine v1's layout also split it: "schematic Y: Mismatch")
+    assert "pin Y has no layout pin" in kit.reason, kit.reason
+    # netgen likewise: the netlists match but pin Y of the layout has no partner, named in netgen.out
+    assert not netgen.passed and "pin matching failed" in netgen.reason, netgen.reason
+    out = (Path(netgen.run_dir) / "netgen.out").read_text()
+    assert re.search(r"^Y\s+\|\(no matching pin\)", out, re.M), out[-2000:]
 
 
 def test_unfaulted_copy_matches(tmp_path):

@@ -11,8 +11,8 @@ module cmos2dcvs (A, Y, Y_N);
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
   specify
-    (A => Y) = (0.1088, 0.1191);
-    (A => Y_N) = (0.07159, 0.06301);
+    (A => Y) = (0.1055, 0.1154);
+    (A => Y_N) = (0.07138, 0.06244);
   endspecify
 endmodule
 `endcelldefine
@@ -43,10 +43,10 @@ module dcvs_buf_x2 (A, A_N, Y, Y_N);
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
   specify
-    (A => Y) = (0.1402, 0.05788);
-    (A_N => Y) = (0.1402, 0.05788);
-    (A => Y_N) = (0.1429, 0.05845);
-    (A_N => Y_N) = (0.1429, 0.05845);
+    (A => Y) = (0.1425, 0.06024);
+    (A_N => Y) = (0.1425, 0.06024);
+    (A => Y_N) = (0.1444, 0.05973);
+    (A_N => Y_N) = (0.1444, 0.05973);
   endspecify
 endmodule
 `endcelldefine
@@ -61,10 +61,10 @@ module dcvs_buf_x4 (A, A_N, Y, Y_N);
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
   specify
-    (A => Y) = (0.1149, 0.0519);
-    (A_N => Y) = (0.1149, 0.0519);
-    (A => Y_N) = (0.1152, 0.05214);
-    (A_N => Y_N) = (0.1152, 0.05214);
+    (A => Y) = (0.1269, 0.05588);
+    (A_N => Y) = (0.1269, 0.05588);
+    (A => Y_N) = (0.1277, 0.05574);
+    (A_N => Y_N) = (0.1277, 0.05574);
   endspecify
 endmodule
 `endcelldefine
@@ -157,14 +157,14 @@ module dcvs_nand2_x1 (A, A_N, B, B_N, Y, Y_N);
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   assign Y_N = (pairs_ok === 1'b1) ? ~f : 1'bx;
   specify
-    (A => Y) = (0.2647, 0.09224);
-    (A_N => Y) = (0.2647, 0.09224);
-    (B => Y) = (0.2141, 0.106);
-    (B_N => Y) = (0.2141, 0.106);
-    (A => Y_N) = (0.2703, 0.09517);
-    (A_N => Y_N) = (0.2703, 0.09517);
-    (B => Y_N) = (0.288, 0.0647);
-    (B_N => Y_N) = (0.288, 0.0647);
+    (A => Y) = (0.2671, 0.09335);
+    (A_N => Y) = (0.2671, 0.09335);
+    (B => Y) = (0.202, 0.107);
+    (B_N => Y) = (0.202, 0.107);
+    (A => Y_N) = (0.2577, 0.1033);
+    (A_N => Y_N) = (0.2577, 0.1033);
+    (B => Y_N) = (0.2747, 0.06602);
+    (B_N => Y_N) = (0.2747, 0.06602);
   endspecify
 endmodule
 `endcelldefine
@@ -288,8 +288,8 @@ module diff2cmos (A, A_N, Y);
   wire pairs_ok = (A ^ A_N);  // every X/X_N pair complementary
   assign Y = (pairs_ok === 1'b1) ? f : 1'bx;
   specify
-    (A => Y) = (0.1795, 0.2341);
-    (A_N => Y) = (0.1795, 0.2341);
+    (A => Y) = (0.1847, 0.2114);
+    (A_N => Y) = (0.1847, 0.2114);
   endspecify
 endmodule
 `endcelldefine

@@ -8,11 +8,11 @@
 | power grid VSS | PASS | check_power_grid |
 | power grid VREF | PASS | check_power_grid |
 | routing DRC | PASS | 0 violations |
-| antenna (check_antennas) | PASS | 0 net violations (103 antenna values in the LEF) |
+| antenna (check_antennas) | PASS | 0 net violations (208 antenna values in the LEF) |
 | taps aligned | PASS | 2 taps per row in the same columns in all 3 rows |
-| STA typ | PASS | worst slack 6.7053 ns, arrival 3.295 ns (b -> y) |
-| STA slow | PASS | worst slack 5.4702 ns, arrival 4.53 ns (b -> y) |
-| STA fast | PASS | worst slack 8.1368 ns, arrival 1.863 ns (b -> y) |
+| STA typ | PASS | worst slack 6.7237 ns, arrival 3.276 ns (b -> y) |
+| STA slow | PASS | worst slack 5.5545 ns, arrival 4.445 ns (b -> y) |
+| STA fast | PASS | worst slack 8.1412 ns, arrival 1.859 ns (b -> y) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -23,30 +23,30 @@
 | item | value |
 |---|---|
 | netlist | tests/cases/block_dsl4.v |
-| cells (netlist / all placed incl. taps, end caps, fills) | 12 / 75 |
-| cell mix | cmos2diff 5, diff2cmos 1, dsl_load 1, dsl_xor2_x1 4, endcap_left 3, endcap_right 3, fill_1 7, fill_2 7, fill_4 37, tap 6, vref_bias 1 |
+| cells (netlist / all placed incl. taps, end caps, fills) | 12 / 78 |
+| cell mix | cmos2diff 5, diff2cmos 1, dsl_load 1, dsl_xor2_x1 4, endcap_left 3, endcap_right 3, fill_1 11, fill_2 6, fill_4 37, tap 6, vref_bias 1 |
 | floorplan | 3 rows, core 57.12 x 15.12 um (863.654 um2), widest cell 12.48 um |
-| utilisation (logic cells / core) | 45.9 % |
-| routed wire length (signal) | 270.48 um |
+| utilisation (logic cells / core) | 45.4 % |
+| routed wire length (signal) | 290.55 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 3.295 ns, slack 6.7053 ns, b -> y |
-| STA slow (virtual clock 10.0 ns) | arrival 4.53 ns, slack 5.4702 ns, b -> y |
-| STA fast (virtual clock 10.0 ns) | arrival 1.863 ns, slack 8.1368 ns, b -> y |
+| STA typ (virtual clock 10.0 ns) | arrival 3.276 ns, slack 6.7237 ns, b -> y |
+| STA slow (virtual clock 10.0 ns) | arrival 4.445 ns, slack 5.5545 ns, b -> y |
+| STA fast (virtual clock 10.0 ns) | arrival 1.859 ns, slack 8.1412 ns, b -> y |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 2.9 s |
+| openroad run time | 5.2 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_dsl4.vec (16), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
 
 | corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 2.991 | 3.295 | 1.10 |
-| slow | 6.309 | 4.53 | 0.72 |
+| typ | 3.008 | 3.276 | 1.09 |
+| slow | 6.296 | 4.445 | 0.71 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 
-True/complement routed length mismatch over 10 differential pairs: median 19 %, worst 29 % (|Lt - Lc| / max). The router does not pair nets.
+True/complement routed length mismatch over 10 differential pairs: median 17 %, worst 35 % (|Lt - Lc| / max). The router does not pair nets.
 
 Vref: Metal3 stripe on track 6 of every row and the core ring as the special net VREF, joining the VREF pins of dsl_load, dsl_xor2_x1, vref_bias.
 DSL timing: the Liberty's DSL arcs hold at VREF = typ 0.814 / slow 0.7381 / fast 0.8936 V (vref_bias's level at each corner, views/dsl_arcs.py); at any other Vref the DSL datasheet (reports/dsl_datasheet.md) applies.

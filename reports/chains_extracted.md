@@ -17,17 +17,17 @@ Written by `python -m demonstrators.chains` (`make char`). DCVS netlist: `build/
 |---|---|---|---|---|---|---|---|---|---|---|
 | typ | static | sg13g2_nand2_1 | 0.317 | 0.317 | 0.318 | 0.93 | 5 | 0.000 | 1.200 | yes |
 | typ | static | sg13g2_nand2_2 | 0.268 | 0.268 | 0.269 | 1.84 | 5 | 0.000 | 1.200 | yes |
-| typ | dcvs | dcvs_nand2 (given netlist) | 1.966 | 1.962 | 1.971 | 0.86 | 5 | 0.000 | 1.200 | yes |
+| typ | dcvs | dcvs_nand2 (given netlist) | 1.961 | 1.954 | 1.967 | 0.74 | 5 | 0.000 | 1.200 | yes |
 | typ | static | sg13g2_nand2_1 (cell Magic C) | 0.372 | 0.372 | 0.373 | 0.93 | 5 | 0.000 | 1.200 | yes |
 | typ | static | sg13g2_nand2_1 row (Magic C) | 0.374 | 0.373 | 0.374 | 0.93 | 5 | 0.000 | 1.200 | yes |
 | slow | static | sg13g2_nand2_1 | 0.510 | 0.509 | 0.510 | 5.39 | 5 | 0.000 | 1.080 | yes |
 | slow | static | sg13g2_nand2_2 | 0.425 | 0.424 | 0.425 | 10.74 | 5 | 0.000 | 1.080 | yes |
-| slow | dcvs | dcvs_nand2 (given netlist) | 3.419 | 3.404 | 3.433 | 3.52 | 10 | 0.000 | 1.080 | yes |
+| slow | dcvs | dcvs_nand2 (given netlist) | 3.589 | 3.568 | 3.609 | 3.09 | 10 | 0.000 | 1.080 | yes |
 | slow | static | sg13g2_nand2_1 (cell Magic C) | 0.596 | 0.596 | 0.597 | 5.39 | 5 | 0.000 | 1.080 | yes |
 | slow | static | sg13g2_nand2_1 row (Magic C) | 0.598 | 0.598 | 0.599 | 5.39 | 5 | 0.000 | 1.080 | yes |
 | fast | static | sg13g2_nand2_1 | 0.212 | 0.212 | 0.213 | 1.23 | 5 | 0.000 | 1.320 | yes |
 | fast | static | sg13g2_nand2_2 | 0.182 | 0.182 | 0.183 | 2.43 | 5 | 0.000 | 1.320 | yes |
-| fast | dcvs | dcvs_nand2 (given netlist) | 1.291 | 1.288 | 1.294 | 1.59 | 5 | 0.000 | 1.320 | yes |
+| fast | dcvs | dcvs_nand2 (given netlist) | 1.252 | 1.248 | 1.255 | 1.26 | 5 | 0.000 | 1.320 | yes |
 
 ## Kit chain extracted the same way
 
@@ -46,8 +46,8 @@ Power: the row's one supply (cmos2diff + ten gates + dsl_load), in both quiet st
 | slow | 0.79 (fastest) | 2.046 | 1.971 | 2.121 | 3.64 | 3.64 | 62.87 | 62.49 | -0.380 / 0.391 | yes |
 | slow | 1.08 | 3.493 | 3.362 | 3.625 | 0.04 | 0.04 | 34.51 | 24.60 | -0.596 / 0.582 | yes |
 
-- typ, Vref 0.85 V: DSL t_d 1.335 ns against static sg13g2_nand2_1 row (Magic C) 0.374 ns (3.57 x), dcvs dcvs_nand2 (given netlist) 1.966 ns (0.68 x). Its power 4-5 ns after an edge is 12 times its DC power.
-- slow, Vref 0.79 V: DSL t_d 2.046 ns against static sg13g2_nand2_1 row (Magic C) 0.598 ns (3.42 x), dcvs dcvs_nand2 (given netlist) 3.419 ns (0.60 x). Its power 4-5 ns after an edge is 17 times its DC power.
+- typ, Vref 0.85 V: DSL t_d 1.335 ns against static sg13g2_nand2_1 row (Magic C) 0.374 ns (3.57 x), dcvs dcvs_nand2 (given netlist) 1.961 ns (0.68 x). Its power 4-5 ns after an edge is 12 times its DC power.
+- slow, Vref 0.79 V: DSL t_d 2.046 ns against static sg13g2_nand2_1 row (Magic C) 0.598 ns (3.42 x), dcvs dcvs_nand2 (given netlist) 3.589 ns (0.57 x). Its power 4-5 ns after an edge is 17 times its DC power.
 
 ## Beside the thesis (trends only, never pass marks)
 
@@ -57,9 +57,9 @@ Thesis: 1.5 um n-well CMOS, 5 V, spice3e level-2 models, 27 C (tables 4.1 and 4.
 |---|---|---|---|---|---|---|
 | thesis, Wn=Wp=2 | 1.99 | 4.17 | 2.10 | 0.795 | 1.14 | 1.43 |
 | thesis, Wn=5, Wp=4 | 1.86 | 4.45 | 2.39 | 0.795 | 1.45 | 1.82 |
-| this work typ, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.317 | 1.966 | 6.20 | 0.93 | 0.86 | 0.93 |
-| this work slow, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.510 | 3.419 | 6.71 | 5.39 | 3.52 | 0.65 |
-| this work fast, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.212 | 1.291 | 6.08 | 1.23 | 1.59 | 1.29 |
+| this work typ, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.317 | 1.961 | 6.18 | 0.93 | 0.74 | 0.80 |
+| this work slow, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.510 | 3.589 | 7.04 | 5.39 | 3.09 | 0.57 |
+| this work fast, sg13g2_nand2_1 vs dcvs_nand2 (given netlist) | 0.212 | 1.252 | 5.89 | 1.23 | 1.26 | 1.02 |
 
 Reading: the thesis found static DCVS about 2.1 to 2.4 times slower than static CMOS with comparable static power (1.4 to 1.8 times). The ratios above are the same comparison on this kit; they are reported as found. Each chain gate drives one input only, so the DCVS gate's own latch and second output dominate its load; at fan-out 4 the gap is smaller (reports/sizing.md: dcvs_nand2 x1 against sg13g2_nand2_1 + sg13g2_inv_1).
 
@@ -70,5 +70,5 @@ Reading: the thesis found static DCVS about 2.1 to 2.4 times slower than static 
 | static | sg13g2_nand2_1 | 7.26 | 72.6 |
 | static | sg13g2_nand2_2 | 10.89 | 108.9 |
 | dcvs | dcvs_nand2_x1 | 21.77 | 217.7 |
-| dcvs | dcvs_nand2_x2 | 26.61 | 266.1 |
+| dcvs | dcvs_nand2_x2 | 21.77 | 217.7 |
 

@@ -6,10 +6,10 @@ Written by `make fo4` (characterisation/fo4_extracted.py). Every netlist is Magi
 
 | cell | corner | library engine | v1 ps | v2 ps | v2 / v1 | library ps | kit cells | kit ps | library / kit |
 |---|---|---|---|---|---|---|---|---|---|
-| dcvs_nand2_x1 | typ | v1 | 424 | 456.5 | 1.077 | 424 | sg13g2_nand2_1 + inv_1 | 163.1 | 2.6 |
+| dcvs_nand2_x1 | typ | v2 | 424 | 456.5 | 1.077 | 456.5 | sg13g2_nand2_1 + inv_1 | 163.1 | 2.8 |
 | dcvs_xor2_x1 | typ | v2 | 518.5 | 522.3 | 1.007 | 522.3 | sg13g2_xor2_1 + inv_1 | 299.8 | 1.74 |
 | dcvs_maj3_x1 | typ | v2 | 571.6 | 579.6 | 1.014 | 579.6 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 271.6 | 2.13 |
-| dcvs_nand2_x1 | slow | v1 | 706.9 | 781 | 1.105 | 706.9 | sg13g2_nand2_1 + inv_1 | 258.8 | 2.73 |
+| dcvs_nand2_x1 | slow | v2 | 706.9 | 781 | 1.105 | 781 | sg13g2_nand2_1 + inv_1 | 258.8 | 3.02 |
 | dcvs_xor2_x1 | slow | v2 | 832.8 | 839 | 1.007 | 839 | sg13g2_xor2_1 + inv_1 | 473.4 | 1.77 |
 | dcvs_maj3_x1 | slow | v2 | 861.7 | 867.7 | 1.007 | 867.7 | sg13g2_nand2_1 x2 + o21ai_1 + inv_1 | 433 | 2 |
 
@@ -19,10 +19,10 @@ Target (issue 9): x1 delay / x2 delay at least the kit's sg13g2_nand2_1 / sg13g2
 
 | cell | corner | engine | x1 ps | x2 ps | x1 / x2 | kit nand2_1 ps | kit nand2_2 ps | kit ratio | met |
 |---|---|---|---|---|---|---|---|---|---|
-| dcvs_nand2_x2 | typ | v2 | 734.6 | 408.5 | 1.798 | 320 | 214 | 1.495 | yes |
+| dcvs_nand2_x2 | typ | v2 | 831.5 | 434.1 | 1.915 | 320 | 214 | 1.495 | yes |
 | dcvs_xor2_x2 | typ | v2 | 1070.6 | 600.3 | 1.783 | 320 | 214 | 1.495 | yes |
 | dcvs_maj3_x2 | typ | v2 | 1022.3 | 634.5 | 1.611 | 320 | 214 | 1.495 | yes |
-| dcvs_nand2_x2 | slow | v2 | 1210.3 | 654.6 | 1.849 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_nand2_x2 | slow | v2 | 1431.5 | 699 | 2.048 | 500.9 | 336.6 | 1.488 | yes |
 | dcvs_xor2_x2 | slow | v2 | 1740.3 | 949.6 | 1.833 | 500.9 | 336.6 | 1.488 | yes |
 | dcvs_maj3_x2 | slow | v2 | 1648.6 | 1003.7 | 1.643 | 500.9 | 336.6 | 1.488 | yes |
 
@@ -32,9 +32,9 @@ Target (issue 9): x1 delay / x4 delay at least the kit's sg13g2_nand2_1 / sg13g2
 
 | cell | corner | engine | x1 ps | x4 ps | x1 / x4 | kit nand2_1 ps | kit nand2_2 ps | kit ratio | met |
 |---|---|---|---|---|---|---|---|---|---|
-| dcvs_nand2_x4 | typ | v2 | 734.6 | 308.2 | 2.384 | 320 | 214 | 1.495 | yes |
+| dcvs_nand2_x4 | typ | v2 | 831.5 | 322.5 | 2.578 | 320 | 214 | 1.495 | yes |
 | dcvs_xor2_x4 | typ | v2 | 1070.6 | 425.5 | 2.516 | 320 | 214 | 1.495 | yes |
 | dcvs_maj3_x4 | typ | v2 | 1022.3 | 498.5 | 2.051 | 320 | 214 | 1.495 | yes |
-| dcvs_nand2_x4 | slow | v2 | 1210.3 | 495.6 | 2.442 | 500.9 | 336.6 | 1.488 | yes |
+| dcvs_nand2_x4 | slow | v2 | 1431.5 | 520.4 | 2.751 | 500.9 | 336.6 | 1.488 | yes |
 | dcvs_xor2_x4 | slow | v2 | 1740.3 | 669.5 | 2.599 | 500.9 | 336.6 | 1.488 | yes |
 | dcvs_maj3_x4 | slow | v2 | 1648.6 | 793.3 | 2.078 | 500.9 | 336.6 | 1.488 | yes |

@@ -11,22 +11,28 @@ column by the free tracks and stops on z3's deterministic resource limit (`z3(re
 
 | cell | nMOS/pMOS | stack | greedy cols (wiring) | z3 cols (wiring) | solver | place s | route s | width um | area um2 | kit cells for Y and Y_N | kit area um2 | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cmos2dcvs | 2/2 | 0 | 5 (3) | 5 (3) | z3 | 0.04 | 0.02 | 2.40 | 12.10 | - | - | - |
-| cmos2diff | 3/1 | 0 | 8 (8) | 8 (4) | z3 | 0.09 | 0.03 | 3.84 | 19.35 | - | - | - |
-| dcvs_buf_x2 | 2/2 | 0 | 5 (6) | 5 (6) | z3 | 0.04 | 0.03 | 2.40 | 12.10 | - | - | - |
-| dcvs_buf_x4 | 4/4 | 0 | 9 (22) | 9 (14) | z3 | 0.39 | 0.02 | 4.32 | 21.77 | - | - | - |
-| dcvs_maj3_x1 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 2.80 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_maj3_x2 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 2.37 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_nand2_x1 | 4/2 | 2 | 9 (12) | 9 (11) | z3 | 0.11 | 0.07 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_nand2_x2 | 4/2 | 2 | 9 (0) | 9 (11) | z3 | 0.09 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_xor2_x1 | 6/2 | 2 | 13 (0) | 7 (18) | z3 | 0.25 | 0.01 | 3.84 | 19.35 | xor2_1 + xnor2_1 | 29.03 | 0.67 |
-| dcvs_xor2_x2 | 6/2 | 2 | 13 (0) | 13 (30) | z3 | 0.53 | 0.00 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
-| diff2cmos | 3/3 | 0 | 8 (8) | 8 (6) | z3 | 0.08 | 0.03 | 3.84 | 19.35 | - | - | - |
-| dsl_load | 2/2 | 0 | 6 (9) | 6 (7) | z3 | 0.05 | 0.19 | 3.36 | 16.93 | - | - | - |
-| dsl_nand2_x1 | 8/4 | 2 | 21 (72) | 21 (68) | z3(resource limit: best found) | 6.93 | 0.53 | 10.08 | 50.80 | nand2_1 + inv_1 | 12.70 | 4.00 |
-| dsl_xor2_x1 | 10/4 | 2 | 25 (98) | 25 (92) | z3(resource limit: best found) | 8.88 | 0.75 | 12.48 | 62.90 | xor2_1 + xnor2_1 | 29.03 | 2.17 |
-| vref_bias | 2/1 | 0 | 5 (2) | 5 (2) | z3 | 0.02 | 0.01 | 2.40 | 12.10 | - | - | - |
-| vref_trim | 14/14 | 0 | 28 (80) | 28 (80) | ortools (z3 budget hit) | 3.56 | 0.05 | 13.44 | 67.74 | - | - | - |
+| cmos2dcvs | 2/2 | 0 | 10 (0) | 9 (11) | z3 | 0.15 | 0.00 | 4.32 | 21.77 | - | - | - |
+| cmos2diff | 3/1 | 0 | 8 (8) | 8 (4) | z3 | 0.12 | 0.03 | 3.84 | 19.35 | - | - | - |
+| dcvs_buf_x2 | 2/2 | 0 | 5 (0) | 5 (10) | z3 | 0.04 | 0.00 | 2.40 | 12.10 | - | - | - |
+| dcvs_buf_x4 | 4/4 | 0 | 9 (0) | 9 (22) | z3 | 0.18 | 0.01 | 4.32 | 21.77 | - | - | - |
+| dcvs_maj3_x1 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 4.58 | 0.01 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_maj3_x2 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 5.18 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_maj3_x4 | 8/2 | 3 | 34 (0) | 34 (157) | z3 rlimit hit -> greedy + local search | 1.88 | 0.05 | 16.32 | 82.25 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 2.83 |
+| dcvs_nand2_x1 | 4/2 | 2 | 9 (0) | 9 (14) | z3 | 0.51 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_nand2_x2 | 4/2 | 2 | 9 (0) | 9 (11) | z3 | 0.19 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_nand2_x4 | 4/2 | 2 | 18 (0) | 17 (46) | z3 (rlimit: best found) | 1.28 | 0.01 | 8.16 | 41.13 | nand2_1 + inv_1 | 12.70 | 3.24 |
+| dcvs_xor2_x1 | 6/2 | 2 | 13 (0) | 7 (18) | z3 | 0.33 | 0.03 | 3.36 | 16.93 | xor2_1 + xnor2_1 | 29.03 | 0.58 |
+| dcvs_xor2_x2 | 6/2 | 2 | 13 (0) | 13 (30) | z3 | 1.10 | 0.00 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
+| dcvs_xor2_x4 | 6/2 | 2 | 28 (0) | 25 (90) | z3 rlimit hit -> greedy + local search | 1.56 | 0.02 | 12.00 | 60.48 | xor2_1 + xnor2_1 | 29.03 | 2.08 |
+| diff2cmos | 3/3 | 0 | 8 (0) | 8 (8) | z3 | 0.14 | 0.00 | 3.84 | 19.35 | - | - | - |
+| dsl_load | 2/2 | 0 | 6 (9) | 6 (7) | z3 | 0.11 | 0.16 | 3.36 | 16.93 | - | - | - |
+| dsl_maj3_x1 | 14/6 | 3 | 36 (0) | 36 (186) | z3 rlimit hit -> greedy | 1.28 | 0.05 | 17.28 | 87.09 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 3.00 |
+| dsl_nand2_x1 | 8/4 | 2 | 21 (72) | 21 (68) | z3(resource limit: best found) | 10.96 | 0.97 | 10.08 | 50.80 | nand2_1 + inv_1 | 12.70 | 4.00 |
+| dsl_nand2_x2 | 8/4 | 2 | 21 (0) | 20 (81) | z3 (rlimit: best found) + local search | 1.62 | 0.02 | 9.60 | 48.38 | nand2_1 + inv_1 | 12.70 | 3.81 |
+| dsl_xor2_x1 | 10/4 | 2 | 25 (98) | 25 (92) | z3(resource limit: best found) | 17.53 | 1.55 | 12.48 | 62.90 | xor2_1 + xnor2_1 | 29.03 | 2.17 |
+| dsl_xor2_x2 | 10/4 | 2 | 25 (0) | 24 (123) | clustered (2 groups) | 1.62 | 0.11 | 12.00 | 60.48 | xor2_1 + xnor2_1 | 29.03 | 2.08 |
+| vref_bias | 2/1 | 0 | 5 (0) | 3 (2) | z3 | 0.02 | 0.00 | 1.44 | 7.26 | - | - | - |
+| vref_trim | 14/14 | 0 | 28 (0) | 28 (86) | z3 rlimit hit -> greedy | 9.23 | 0.04 | 13.44 | 67.74 | - | - | - |
 
 Kit areas are LEF SIZE (3.78 um rows). Our cells are 5.04 um tall and take true and complement
 inputs, so a DCVS cell replaces both polarities of a function; the x1 cells are not smaller than the kit's.
@@ -35,9 +41,12 @@ Final cell width may exceed the placement width when the router needs an extra c
 ## Sign-off (kit KLayout DRC --no_density, Magic drc(full), kit KLayout LVS)
 
 Logic cells are checked as NAME_tt (tap | cell | tap, flattened): the cells carry no well ties.
-Checked alone (no neighbours, measured once on dcvs_nand2_x1) the kit deck reports LU.a 2, LU.b 1 (no ties,
-by design), NW.c 1 and pSD.c 1 (pMOS Activ sits 0.105 um from the cell edge and relies on the neighbour's
-NWell/pSD, which every imslice cell, tap, fill and end cap provides), and LVS fails (floating NWell).
+Checked alone (no neighbours, no tap) the kit deck reports LU.a / LU.b (no ties, by design) and LVS fails
+(floating NWell). Every cell keeps its pMOS Activ NW.c (0.31 um) inside its own NWell edge (engine v1 kept
+0.105 um and relied on the neighbour's NWell/pSD: NW.c and pSD.c next to an empty site), so a cell with
+nothing beside it is clean: `tests/test_engine2.py` places every library cell at both ends of a row, unmirrored
+and mirrored, beside every cell (an Euler circuit of all ordered pairs, MX rows, taps at other columns
+from row to row) and in a seeded random-order row, all in one kit DRC run: 0 errors.
 `array` is every cell side by side in two rows (second row mirrored about x, sharing VDD), between
 end caps, with a tap after each cell; `array_flat` is the same flattened with per-instance pin names for LVS.
 
@@ -51,14 +60,20 @@ end caps, with a tap after each cell; `array_flat` is the same flattened with pe
 | dcvs_buf_x4_tt | 0 | 0 | match |
 | dcvs_maj3_x1_tt | 0 | 0 | match |
 | dcvs_maj3_x2_tt | 0 | 0 | match |
+| dcvs_maj3_x4_tt | 0 | 0 | match |
 | dcvs_nand2_x1_tt | 0 | 0 | match |
 | dcvs_nand2_x2_tt | 0 | 0 | match |
+| dcvs_nand2_x4_tt | 0 | 0 | match |
 | dcvs_xor2_x1_tt | 0 | 0 | match |
 | dcvs_xor2_x2_tt | 0 | 0 | match |
+| dcvs_xor2_x4_tt | 0 | 0 | match |
 | diff2cmos_tt | 0 | 0 | match |
 | dsl_load_tt | 0 | 0 | match |
+| dsl_maj3_x1_tt | 0 | 0 | match |
 | dsl_nand2_x1_tt | 0 | 0 | match |
+| dsl_nand2_x2_tt | 0 | 0 | match |
 | dsl_xor2_x1_tt | 0 | 0 | match |
+| dsl_xor2_x2_tt | 0 | 0 | match |
 | endcap_left | 0 | 0 | - |
 | endcap_right | 0 | 0 | - |
 | fill_1 | 0 | 0 | - |
@@ -78,14 +93,20 @@ end caps, with a tap after each cell; `array_flat` is the same flattened with pe
 | dcvs_buf_x4 | 1.00 | 0.58 | Sizes: the x2 DCVS logic cells' devices (reports/sizing.md: wn 1.00, wp 0.58, Wp/Wn 0.58). x4 = 2 parallel x2 devices per device: one 2 um device leaves no routing track in the slice (wn 2.00 / wp 1.16 as single devices: "routing failed (unsat) at widths 5..9 on tracks 7..7"). |
 | dcvs_maj3_x1 | 1.00 | 0.30 | Sizes from reports/sizing.md: the 3-high stack fails at Wp/Wn 0.54 (slow); 0.3 is within 4% of the best delay. Wp 0.30 is the generator's minimum. |
 | dcvs_maj3_x2 | 2.00 | 0.60 | Twice x1 at the same Wp/Wn (0.3, characterisation/dcvs_sizes.json); one finger each (2.00 <= 2.33 um per nMOS finger). |
+| dcvs_maj3_x4 | 4.00 | 1.20 | Sizes: 4x the x1 (wn 1.00, wp 0.30) at the same Wp/Wn, as the x2 doubles it (reports/sizing.md: the latch/tree ratio sets the slow-corner margin, the total W the drive); engine v2 folds each device into fingers. |
 | dcvs_nand2_x1 | 0.74 | 0.40 | Sizes from reports/sizing.md: fastest Wp at Wn 0.74 (the kit nand2_1's nMOS W), Wp/Wn 0.54 = 1/1.6 of the slow-corner latch failure ratio. |
 | dcvs_nand2_x2 | 1.50 | 0.80 | Sizes from reports/sizing.md: x1 doubled at the same Wp/Wn. |
+| dcvs_nand2_x4 | 2.96 | 1.60 | Sizes: 4x the x1 (wn 0.74, wp 0.40) at the same Wp/Wn, as the x2 doubles it (reports/sizing.md: the latch/tree ratio sets the slow-corner margin, the total W the drive); engine v2 folds each device into fingers. |
 | dcvs_xor2_x1 | 0.74 | 0.40 | Sizes from reports/sizing.md: Wp 0.40 at Wn 0.74; Wp 0.50 is 4% faster but leaves only 1.46x margin to latch failure at slow. |
 | dcvs_xor2_x2 | 1.48 | 0.80 | Twice x1 at the same Wp/Wn (0.54, characterisation/dcvs_sizes.json); engine v2 folds each device into fingers. |
+| dcvs_xor2_x4 | 2.96 | 1.60 | Sizes: 4x the x1 (wn 0.74, wp 0.40) at the same Wp/Wn, as the x2 doubles it (reports/sizing.md: the latch/tree ratio sets the slow-corner margin, the total W the drive); engine v2 folds each device into fingers. |
 | diff2cmos | 0.50 | 0.30 | - |
 | dsl_load | 0.50 | 0.30 | A/A_N: the open drains of the last DSL stage; Y/Y_N: its full-swing nodes (Y follows A). |
+| dsl_maj3_x1 | 0.50 | 0.30 | the synthesised nMOS trees, gated by the full-swing g_X/g_X_N, pull the open drains Y/Y_N. Inputs are open sources (the previous stage's open drains, or cmos2diff); outputs need the next stage's load or a dsl_load. VREF on the Metal3 Vref track. Laid out by engine v2 (two nMOS rows). Sizes: as dsl_nand2_x1 / dsl_xor2_x1. |
 | dsl_nand2_x1 | 0.50 | 0.30 | the synthesised nMOS trees, gated by the full-swing g_X/g_X_N, pull the open drains Y/Y_N. Inputs are open sources (the previous stage's open drains, or cmos2diff); outputs need the next stage's load or a dsl_load. VREF on the Metal3 Vref track. |
+| dsl_nand2_x2 | 1.00 | 0.30 | the synthesised nMOS trees, gated by the full-swing g_X/g_X_N, pull the open drains Y/Y_N. Inputs are open sources (the previous stage's open drains, or cmos2diff); outputs need the next stage's load or a dsl_load. VREF on the Metal3 Vref track. Laid out by engine v2 (two nMOS rows). Sizes: the x1 nMOS W doubled (the tree pulls the next stage's load twice as hard); the load pMOS stays at the x1 W. |
 | dsl_xor2_x1 | 0.50 | 0.30 | the synthesised nMOS trees, gated by the full-swing g_X/g_X_N, pull the open drains Y/Y_N. Inputs are open sources (the previous stage's open drains, or cmos2diff); outputs need the next stage's load or a dsl_load. VREF on the Metal3 Vref track. |
+| dsl_xor2_x2 | 1.00 | 0.30 | the synthesised nMOS trees, gated by the full-swing g_X/g_X_N, pull the open drains Y/Y_N. Inputs are open sources (the previous stage's open drains, or cmos2diff); outputs need the next stage's load or a dsl_load. VREF on the Metal3 Vref track. Laid out by engine v2 (two nMOS rows). Sizes: the x1 nMOS W doubled (the tree pulls the next stage's load twice as hard); the load pMOS stays at the x1 W. |
 | vref_bias | 0.30 | 0.30 | 0.09 uA (the stack runs near threshold: a high-impedance reference, decoupled by the VREF net's gate load). DC window (tests/test_dsl.py): VDD/2 + 0.10 V .. VDD - 0.20 V at typ and slow. Pin: VREF on the Metal3 Vref track (track 6) across the cell; VDD, VSS rails. |
 | vref_trim | 0.30 | 0.30 | low -> they pull it up (two series pMOS). Code c = T2 T1 T0: VREF falls with c in ~0.1 V steps that scale with VDD (reports/vref_trim.md); code 0: VREF = VDD, code 7: VREF = 0 (DSL off), both with no standing current. Pin: VREF on the Metal3 Vref track; T0..T2 Metal2; VDD, VSS rails. |
 

@@ -8,16 +8,16 @@ at its end; `make release` refuses while it has a row.
 
 | figure | issue | what | target | measured | report | note |
 |---|---|---|---|---|---|---|
-| area.dcvs_nand2_x1 | 9 | LEF area of dcvs_nand2_x1 at most the kit cells for both polarities (nand2_1 + inv_1) | <= 12.7 um2 | 21.77 um2 | reports/layout.md | engine v2 draws it in the same 9 columns as v1 (library keeps v1); the two-row 5-column nand2 does not route yet |
+| area.dcvs_nand2_x1 | 9 | LEF area of dcvs_nand2_x1 at most the kit cells for both polarities (nand2_1 + inv_1) | <= 12.7 um2 | 21.77 um2 | reports/layout.md | engine v2 draws it in the same 9 columns as v1 (the library is on v2 since the empty-site fix); the two-row 5-column nand2 does not route yet |
 | area.dcvs_maj3_x1 | 9 | LEF area of dcvs_maj3_x1 at most the kit cells for both polarities (nand2_1 x2 + o21ai_1 + inv_1) | <= 29.03 um2 | 41.13 um2 | reports/layout.md | on engine v2 (its v1 pin A_N had no Via2 landing off the Vref track), still 17 columns like v1: 41.13 um2 |
-| fo4.dcvs_nand2_x1.typ | 9 | extracted (Magic C) FO4 delay of dcvs_nand2_x1 / the kit's sg13g2_nand2_1 + inv_1 (both polarities), same bench, typ | <= 1 ratio | 2.6 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; layout engine v2 changes the delay by -5 to +4 % (reports/fo4.md) |
+| fo4.dcvs_nand2_x1.typ | 9 | extracted (Magic C) FO4 delay of dcvs_nand2_x1 / the kit's sg13g2_nand2_1 + inv_1 (both polarities), same bench, typ | <= 1 ratio | 2.8 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; the library's v2 layout (moved for the empty-site rule) is +7.7 % (typ) / +10.5 % (slow) slower than v1's (reports/fo4.md) |
 | fo4.dcvs_xor2_x1.typ | 9 | extracted (Magic C) FO4 delay of dcvs_xor2_x1 / the kit's sg13g2_xor2_1 + inv_1 (both polarities), same bench, typ | <= 1 ratio | 1.74 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; layout engine v2 changes the delay by -5 to +4 % (reports/fo4.md) |
-| fo4.dcvs_maj3_x1.typ | 9 | extracted (Magic C) FO4 delay of dcvs_maj3_x1 / the kit's sg13g2_nand2_1 x2 + o21ai_1 + inv_1 (both polarities), same bench, typ | <= 1 ratio | 2.19 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; layout engine v2 changes the delay by -5 to +4 % (reports/fo4.md) |
-| fo4.dcvs_nand2_x1.slow | 9 | extracted (Magic C) FO4 delay of dcvs_nand2_x1 / the kit's sg13g2_nand2_1 + inv_1 (both polarities), same bench, slow | <= 1 ratio | 2.73 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; layout engine v2 changes the delay by -5 to +4 % (reports/fo4.md) |
+| fo4.dcvs_maj3_x1.typ | 9 | extracted (Magic C) FO4 delay of dcvs_maj3_x1 / the kit's sg13g2_nand2_1 x2 + o21ai_1 + inv_1 (both polarities), same bench, typ | <= 1 ratio | 2.13 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; layout engine v2 changes the delay by -5 to +4 % (reports/fo4.md) |
+| fo4.dcvs_nand2_x1.slow | 9 | extracted (Magic C) FO4 delay of dcvs_nand2_x1 / the kit's sg13g2_nand2_1 + inv_1 (both polarities), same bench, slow | <= 1 ratio | 3.02 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; the library's v2 layout (moved for the empty-site rule) is +7.7 % (typ) / +10.5 % (slow) slower than v1's (reports/fo4.md) |
 | fo4.dcvs_xor2_x1.slow | 9 | extracted (Magic C) FO4 delay of dcvs_xor2_x1 / the kit's sg13g2_xor2_1 + inv_1 (both polarities), same bench, slow | <= 1 ratio | 1.77 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; layout engine v2 changes the delay by -5 to +4 % (reports/fo4.md) |
-| fo4.dcvs_maj3_x1.slow | 9 | extracted (Magic C) FO4 delay of dcvs_maj3_x1 / the kit's sg13g2_nand2_1 x2 + o21ai_1 + inv_1 (both polarities), same bench, slow | <= 1 ratio | 2.04 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; layout engine v2 changes the delay by -5 to +4 % (reports/fo4.md) |
+| fo4.dcvs_maj3_x1.slow | 9 | extracted (Magic C) FO4 delay of dcvs_maj3_x1 / the kit's sg13g2_nand2_1 x2 + o21ai_1 + inv_1 (both polarities), same bench, slow | <= 1 ratio | 2 ratio | reports/fo4.md | static DCVS fights its own cross-coupled latch on every edge; layout engine v2 changes the delay by -5 to +4 % (reports/fo4.md) |
 | chain.dcvs_nand2_x1.typ.schematic | 14 | ten-stage chain t_d, dcvs_nand2 x1 / sg13g2_nand2_1, typ, schematic (mission: slices faster than rows of sg13g2_stdcell) | <= 1 ratio | 2.776 ratio | reports/chains.md | static DCVS fights its own latch (thesis: 2.1-2.4x slower); clocked DCVS is issue 11 |
-| chain.dcvs_nand2_x1.typ.extracted | 14 | ten-stage chain t_d, Magic-extracted dcvs_nand2_x1 / Magic-extracted sg13g2_nand2_1 (each cell extracted alone), typ | <= 1 ratio | 5.285 ratio | reports/chains_extracted.md | both cells Magic-C extracted alone: dcvs_nand2_x1 1.966 ns against the kit nand2_1 0.372 ns; static DCVS fights its own latch (clocked DCVS is issue 11) |
+| chain.dcvs_nand2_x1.typ.extracted | 14 | ten-stage chain t_d, Magic-extracted dcvs_nand2_x1 / Magic-extracted sg13g2_nand2_1 (each cell extracted alone), typ | <= 1 ratio | 5.272 ratio | reports/chains_extracted.md | both cells Magic-C extracted alone: dcvs_nand2_x1 1.961 ns against the kit nand2_1 0.372 ns; static DCVS fights its own latch (clocked DCVS is issue 11) |
 | dsl.vref_half.dsl_nand2_x1.typ | 12 | dsl_nand2_x1 passes every vector at Vref = VDD/2 (0.60 V), typ, schematic DC | == yes | NO (5 failures) | reports/layout.md | DSL high level is about Vref - Vthn: too low at VDD/2 to turn the next load's pMOS off |
 | dsl.vref_half.dsl_nand2_x1.slow | 12 | dsl_nand2_x1 passes every vector at Vref = VDD/2 (0.54 V), slow, schematic DC | == yes | NO (8 failures) | reports/layout.md | DSL high level is about Vref - Vthn: too low at VDD/2 to turn the next load's pMOS off |
 | dsl.vref_half.dsl_xor2_x1.typ | 12 | dsl_xor2_x1 passes every vector at Vref = VDD/2 (0.60 V), typ, schematic DC | == yes | NO (6 failures) | reports/layout.md | DSL high level is about Vref - Vthn: too low at VDD/2 to turn the next load's pMOS off |

@@ -4,7 +4,7 @@ Written by `make vref-trim` (`python -m characterisation.vref_trim`); numbers in
 
 ## The cell
 
-A ratio divider of MOS legs between VDD and VSS (netlists/vref_trim.cpp). Trim bit Tk (full-swing CMOS, LSB first) switches 2^k legs: with Tk low they pull VREF up (two series sg13_lv_pmos gated by Tk), with Tk high they pull it down (a diode-connected sg13_lv_nmos over a switch gated by Tk). Code c = T2 T1 T0 leaves 7 - c legs up and c down, so VREF falls with c in near-equal steps that scale with VDD. Code 0 gives VREF = VDD and code 7 VREF = 0 (DSL off), both with no standing current. 28 devices, W = 0.30 um each (cells/vref_trim.cell); 13.44 x 5.04 um, placer ortools (z3 budget hit), router sat.
+A ratio divider of MOS legs between VDD and VSS (netlists/vref_trim.cpp). Trim bit Tk (full-swing CMOS, LSB first) switches 2^k legs: with Tk low they pull VREF up (two series sg13_lv_pmos gated by Tk), with Tk high they pull it down (a diode-connected sg13_lv_nmos over a switch gated by Tk). Code c = T2 T1 T0 leaves 7 - c legs up and c down, so VREF falls with c in near-equal steps that scale with VDD. Code 0 gives VREF = VDD and code 7 VREF = 0 (DSL off), both with no standing current. 28 devices, W = 0.30 um each (cells/vref_trim.cell); 13.44 x 5.04 um, placer z3 rlimit hit -> greedy, router maze: legal after 12 rounds.
 
 Sign-off: kit DRC (--no_density) 0 items, kit LVS match, Magic DRC 0 (vref_trim between two taps, build/cells/vref_trim_tt.gds).
 
@@ -67,8 +67,8 @@ DC test: pass (extracted), pass (schematic).
 | typ | 3 -> 2 | 0.889 -> 0.991 | 1.44 | 3 | 0.00 | -0.763 / 0.664 |
 | slow | 2 -> 3 | 0.910 -> 0.823 | 2.13 | 3 | 0.00 | -0.744 / 0.529 |
 | slow | 3 -> 2 | 0.823 -> 0.910 | 2.14 | 3 | 0.00 | -0.693 / 0.607 |
-| fast | 3 -> 4 | 0.968 -> 0.854 | 1.09 | 5 | 3.46 | -0.804 / 0.475 |
-| fast | 4 -> 3 | 0.854 -> 0.968 | 1.19 | 3 | 0.00 | -0.685 / 0.629 |
+| fast | 3 -> 4 | 0.968 -> 0.854 | 1.13 | 5 | 3.46 | -0.804 / 0.475 |
+| fast | 4 -> 3 | 0.854 -> 0.968 | 1.24 | 3 | 0.00 | -0.685 / 0.629 |
 
 Reading: the divider trades standing current for a low output resistance; a DSL row draws comparable current itself (reports/dsl_datasheet.md), so the bias is one cell per row or block, not per gate. Codes 0 (VREF = VDD) and 7 (off) cost nothing.
 
