@@ -210,3 +210,285 @@ def test_v2_44_devices_route_clean_and_deterministic(tmp_path):
     assert drc.passed and drc.details == {}, drc.line()
     assert so.magic_drc(gds, cell, tmp_path / "magic").count == 0
     assert so.lvs(gds, cell, tmp_path / f"{cell}.cdl", tmp_path / "lvs").passed
+
+
+# ---- every library cell (build/cells) next to empty sites, next to every cell, in random order -----
+# Issue 9, Done when: "every cell ... kit DRC 0 between taps and next to an empty site ... random-order
+# single rows, mirrored (MX) multi-row arrays with taps at any column offset, and every ordered pair of
+# cells abutted: 0 errors". One kit DRC run (signoff/drc_batch.py) checks four layouts made from the
+# built library and a planted fault:
+#   ends    every cell at the left and at the right end of a row (nothing beside it: an empty site),
+#           unmirrored and mirrored (MX), 2 x N rows sharing rails in pairs; 0..2 fill_1 before each
+#           row's tap, so no row has its tap at the column of the row below
+#   pairs   the cells along an Euler circuit of the complete directed graph on the N cells (loops
+#           included: a cell beside its own copy), so every ordered pair (a, b) is abutted, a on the
+#           left (MX rows too: mirroring about x keeps left and right); cut into segments between taps
+#           no longer than tap.max.spacing (tech/slice_template.tech), each segment starting with the
+#           last cell of the one before, segments into MX rows whose ends are empty sites
+#   random  one row of the N cells in an order shuffled with a fixed seed, endcap_left ... endcap_right,
+#           taps as above
+#   caps    endcap_left | cell k | tap | cell k+1 | endcap_right for every k (MX rows)
+#   fault   a copy of dcvs_nand2_x1 whose leftmost pMOS Activ reaches back to 0.105 um from the cell
+#           edge (engine v1's distance), at a row end: NW.c must be named
+# 25 cells, 625 ordered pairs, about 1430 placements in 117 rows; the batch costs about 170-200 s of one
+# worker (the two decks on the 180 x 210 um pair array dominate), measured on 2 busy cores.
+sys.path.insert(0, str(ROOT / "tests"))
+import _shared  # noqa: E402
+import klayout.db as db  # noqa: E402
+from tech import tech  # noqa: E402
+
+LIB = sorted(f.stem for f in (ROOT / "cells").glob("*.cell"))
+NOT_IN_ROWS = ("tap", "endcap_left", "endcap_right")
+ROW_CELLS = [c for c in LIB if c not in NOT_IN_ROWS]
+SEED = 9
+H = int(round(tech.template("slice.height") * 1000))   # row height in dbu (nm)
+
+
+def euler_circuit(nodes):
+    """Hierholzer on the complete directed graph with loops: a closed walk using every (a, b) once."""
+    out = {a: list(reversed(nodes)) for a in nodes}   # pop() takes them in order
+    stack, walk = [nodes[0]], []
+    while stack:
+        v = stack[-1]
+        if out[v]:
+            stack.append(out[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def _limits(widths):
+    """(interior, end) segment widths in dbu: taps at most tap.max.spacing apart; a row end at most half
+    of it from its tap (LU.a / LU.b: every Activ near a tie)."""
+    span = int(round(tech.template("tap.max.spacing") * 1000))
+    return span - widths["tap"], span // 2 - widths["tap"]
+
+
+def cut_rows(walk, widths, segs_per_row=6):
+    """The walk cut into segments that share their boundary cell, segments into rows:
+    [[seg, seg, ...], ...]; in a row the first and last segment are row ends (shorter limit)."""
+    inner, end = _limits(widths)
+    rows, row, seg, i = [], [], [walk[0]], 1
+    while i < len(walk):
+        lim = end if len(row) in (0, segs_per_row - 1) else inner
+        if sum(widths[c] for c in seg) + widths[walk[i]] <= lim:
+            seg.append(walk[i])
+            i += 1
+            continue
+        # a row end that holds only the cell carried over: it stays alone, and the next segment starts
+        # with it again (a wide pair fits between two taps only)
+        assert len(seg) > 1 or lim == end, f"{seg[0]} and {walk[i]} do not fit between two taps"
+        row.append(seg)
+        seg = [seg[-1]]
+        if len(row) == segs_per_row:
+            rows.append(row)
+            row = []
+    # the walk's last segment is a row end too: split it where it passes the row-end limit
+    while sum(widths[c] for c in seg) > end:
+        k = 2
+        while sum(widths[c] for c in seg[k - 1:]) > end:
+            k += 1
+        row.append(seg[:k])
+        seg = seg[k - 1:]
+    row.append(seg)
+    rows.append(row)
+    return rows
+
+
+def _lib_layout(cells_dir):
+    ly = wg.new_layout()
+    for c in LIB:
+        ly.read(str(cells_dir / f"{c}.gds"))
+    return ly
+
+
+def _place(ly, name, rows):
+    """Rows of cell names placed from x = 0, y = 0 up, odd rows mirrored about x (MX: rows share VDD
+    and VSS in pairs). Returns the top cell and, per row, [(name, x0, x1)]."""
+    top = ly.create_cell(name)
+    h = H
+    placed = []
+    for r, seq in enumerate(rows):
+        x, line = 0, []
+        for c in seq:
+            cell = ly.cell(c)
+            w = wg.cell_width(cell)
+            tr = db.Trans(db.Trans.M0, x, (r + 1) * h) if r % 2 else db.Trans(x, r * h)
+            top.insert(db.CellInstArray(cell.cell_index(), tr))
+            line.append((c, x, x + w))
+            x += w
+        placed.append(line)
+    return top, placed
+
+
+def _abutted_pairs(placed):
+    return {(a[0], b[0]) for line in placed for a, b in zip(line, line[1:]) if a[1] < a[2] == b[1]}
+
+
+def _row_ends(placed):
+    return [(line[0][0], r % 2, "left") for r, line in enumerate(placed)] + \
+           [(line[-1][0], r % 2, "right") for r, line in enumerate(placed)]
+
+
+def _taps(line):
+    return {x0 for c, x0, _ in line if c == "tap"}
+
+
+def library_layouts(cells_dir, out):
+    """The four layouts and the fault, each its own GDS in out: {key: (gds, top, placed)}."""
+    import random
+    import re
+    ly = _lib_layout(cells_dir)
+    widths = {c: wg.cell_width(ly.cell(c)) for c in LIB}
+    n = len(ROW_CELLS)
+    made = {}
+    # ends: rows 2k (R0) and 2k+1 (MX) both put cell k at the left end and cell k+1 at the right end
+    ends, last = [], None
+    for k in range(n):
+        for _ in range(2):
+            # 0..2 fill_1 before the tap: the first count that moves it off the row below's tap column
+            f = next(f for f in ((len(ends) + i) % 3 for i in range(3))
+                     if widths[ROW_CELLS[k]] + f * widths["fill_1"] != last)
+            last = widths[ROW_CELLS[k]] + f * widths["fill_1"]
+            ends.append([ROW_CELLS[k]] + ["fill_1"] * f + ["tap", ROW_CELLS[(k + 1) % n]])
+    # pairs: the Euler walk, segments between taps, rows of segments
+    walk = euler_circuit(ROW_CELLS)
+    rows = []
+    for row in cut_rows(walk, widths):
+        seq = list(row[0])
+        for seg in row[1:]:
+            seq += ["tap"] + seg
+        rows.append(seq)
+    # random: one row, seeded order, end caps, a tap where the next cell would pass the limit
+    order = list(ROW_CELLS)
+    random.Random(SEED).shuffle(order)
+    inner, end = _limits(widths)
+    segs, seg = [], ["endcap_left"]
+    for c in order:
+        if sum(widths[x] for x in seg) + widths[c] > (end if not segs else inner):
+            segs.append(seg)
+            seg = []
+        seg.append(c)
+    seg.append("endcap_right")
+    while sum(widths[x] for x in seg) > end:   # the last segment is a row end too
+        k = 1
+        while sum(widths[x] for x in seg[k:]) > end:
+            k += 1
+        segs.append(seg[:k])
+        seg = seg[k:]
+    segs.append(seg)
+    rnd = segs[0]
+    for s in segs[1:]:
+        rnd = rnd + ["tap"] + s
+    caps = [["endcap_left", ROW_CELLS[k], "tap", ROW_CELLS[(k + 1) % n], "endcap_right"] for k in range(n)]
+    for key, rws in (("ends", ends), ("pairs", rows), ("random", [rnd]), ("caps", caps)):
+        top, placed = _place(ly, f"lib_{key}", rws)
+        g = out / f"lib_{key}.gds"
+        opt = db.SaveLayoutOptions()
+        opt.format = "GDS2"
+        opt.select_cell(top.cell_index())
+        ly.write(str(g), opt)
+        made[key] = (g, top.name, placed)
+    # fault: dcvs_nand2_x1's leftmost pMOS Activ (above the pSD edge) reaches back to 0.105 um
+    fly = _lib_layout(cells_dir)
+    c = fly.cell("dcvs_nand2_x1")
+    act = fly.layer(*tech.layer("Activ"))
+    ymin = int(round(tech.template("psd.y") * 1000))
+    pm = [s for s in c.shapes(act).each() if s.box.bottom >= ymin]
+    s = min(pm, key=lambda s: s.box.left)
+    assert s.box.left >= 310, f"dcvs_nand2_x1: pMOS Activ {s.box.left} nm from the edge"
+    b = s.box
+    s.box = db.Box(105, b.bottom, b.right, b.top)
+    top, placed = _place(fly, "lib_fault", [["dcvs_nand2_x1", "tap", "fill_1"]])
+    g = out / "lib_fault.gds"
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.select_cell(top.cell_index())
+    fly.write(str(g), opt)
+    made["fault"] = (g, top.name, placed)
+    return made
+
+
+def _markers_where(drcdir, key, placed):
+    """Each marker of one batch item as 'rule at row r x: cell|cell' (the instances it touches), for the message."""
+    import klayout.rdb as rdb
+    lyrdb = sorted((Path(drcdir) / "drc").glob("*_full.lyrdb"))
+    if not lyrdb:
+        return []
+    rep = rdb.ReportDatabase("")
+    rep.load(str(lyrdb[0]))
+    batch = db.Layout()
+    batch.read(str(Path(drcdir) / "imslice_drc_batch.gds"))
+    slot = batch.cell(f"imslice_drc_batch_slot{list(KEYS).index(key)}")
+    t = [i.trans for i in batch.top_cell().each_inst() if i.cell_index == slot.cell_index()][0]
+    bb = slot.bbox().transformed(t)
+    msgs = []
+    for item in rep.each_item():
+        rule = rep.category_by_id(item.category_id()).name()
+        for v in item.each_value():
+            for get in ("box", "polygon", "edge", "edge_pair"):
+                if getattr(v, f"is_{get}")():
+                    c = getattr(v, get)().bbox().center()
+                    p = db.Point(int(round(c.x / batch.dbu)), int(round(c.y / batch.dbu)))
+                    if bb.contains(p):
+                        q = t.inverted() * p
+                        r = q.y // H
+                        near = [nm for nm, x0, x1 in placed[r] if x0 - 200 <= q.x <= x1 + 200] if r < len(placed) else []
+                        msgs.append(f"{rule} at row {r} x {q.x / 1000:.2f}: {'|'.join(near)}")
+                    break
+    return sorted(set(msgs))
+
+
+KEYS = ("ends", "pairs", "random", "caps", "fault")
+
+
+@pytest.fixture(scope="module")
+def library_drc(tmp_path_factory):
+    from signoff import drc_batch
+    import time
+    cells = _shared.prebuilt(_shared.CELLS, [f"{c}.gds" for c in LIB], "cells")
+    out = tmp_path_factory.mktemp("library_rows")
+    t0 = time.time()
+    made = library_layouts(cells, out)
+    res = drc_batch.drc_many([(made[k][0], made[k][1], k) for k in KEYS], out / "drc")
+    print(f"library rows: {len(ROW_CELLS)} cells, {sum(len(l) for m in made.values() for l in m[2])} placements, "
+          f"kit DRC batch {time.time() - t0:.0f} s")
+    return made, res, out / "drc"
+
+
+def test_library_rows_cover_every_pair_end_and_offset(library_drc):
+    """The layouts hold what the check claims: every ordered pair abutted, every cell at both row ends
+    in both orientations, taps at other columns in neighbouring rows, every library cell placed."""
+    made, _, _ = library_drc
+    n = len(ROW_CELLS)
+    assert n >= 25
+    assert {(a, b) for a in ROW_CELLS for b in ROW_CELLS} <= _abutted_pairs(made["pairs"][2])
+    assert {(c, o, s) for c in ROW_CELLS for o in (0, 1) for s in ("left", "right")} <= set(_row_ends(made["ends"][2]))
+    for key in ("ends", "pairs"):
+        rows = made[key][2]
+        assert len(rows) >= 4
+        assert all(_taps(a) != _taps(b) for a, b in zip(rows, rows[1:])), f"{key}: two neighbouring rows share tap columns"
+    placed = {c for m in made.values() for line in m[2] for c, _, _ in line}
+    assert set(LIB) <= placed
+    span = int(round(tech.template("tap.max.spacing") * 1000))
+    for key in KEYS:
+        for line in made[key][2]:
+            taps = sorted(_taps(line))
+            assert taps and taps[0] <= span // 2 and line[-1][2] - taps[-1] <= span // 2, f"{key}: a row end far from a tap"
+            assert all(b - a <= span for a, b in zip(taps, taps[1:])), f"{key}: taps more than tap.max.spacing apart"
+    rnd = [c for c, _, _ in made["random"][2][0] if c not in NOT_IN_ROWS]
+    assert sorted(rnd) == sorted(ROW_CELLS) and rnd != ROW_CELLS
+
+
+@pytest.mark.parametrize("key", KEYS[:4])
+def test_library_rows_kit_drc_clean(library_drc, key):
+    made, res, drcdir = library_drc
+    r = res[key]
+    assert r.passed and r.details == {}, r.line() + "\n" + "\n".join(_markers_where(drcdir, key, made[key][2])[:40])
+
+
+def test_library_rows_fault_pmos_activ_at_the_edge(library_drc):
+    """Planted fault: engine v1's pMOS Activ 0.105 um from the cell edge, with nothing beside the cell."""
+    _, res, _ = library_drc
+    r = res["fault"]
+    assert not r.passed and any(k.startswith("NW.c") for k in r.details), r.line()
