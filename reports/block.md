@@ -10,9 +10,9 @@
 | routing DRC | PASS | 0 violations |
 | antenna (check_antennas) | PASS | 0 net violations (208 antenna values in the LEF) |
 | taps aligned | PASS | 4 taps per row in the same columns in all 8 rows |
-| STA typ | PASS | worst slack 3.058 ns, arrival 6.942 ns (cin -> flag) |
-| STA slow | PASS | worst slack -0.6241 ns, arrival 10.624 ns (cin -> flag) |
-| STA fast | PASS | worst slack 5.3971 ns, arrival 4.603 ns (cin -> flag) |
+| STA typ | PASS | worst slack 3.1366 ns, arrival 6.863 ns (cin_n -> flag) |
+| STA slow | PASS | worst slack -0.4954 ns, arrival 10.495 ns (cin_n -> flag) |
+| STA fast | PASS | worst slack 5.4303 ns, arrival 4.57 ns (cin_n -> flag) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -21,20 +21,20 @@
 | item | value |
 |---|---|
 | netlist | tests/cases/block_mixed.v |
-| cells (netlist / all placed incl. taps, end caps, fills) | 44 / 590 |
-| cell mix | cmos2dcvs 1, cmos2diff 1, dcvs_buf_x2 1, dcvs_buf_x4 1, dcvs_maj3_x1 4, dcvs_maj3_x2 4, dcvs_nand2_x1 3, dcvs_nand2_x2 3, dcvs_nand2_x4 1, dcvs_xor2_x1 8, dcvs_xor2_x2 7, dcvs_xor2_x4 1, diff2cmos 1, dsl_load 1, dsl_maj3_x1 1, dsl_nand2_x1 1, dsl_nand2_x2 1, dsl_xor2_x1 1, dsl_xor2_x2 1, endcap_left 8, endcap_right 8, fill_1 36, fill_2 25, fill_4 437, tap 32, vref_bias 1, vref_trim 1 |
+| cells (netlist / all placed incl. taps, end caps, fills) | 44 / 592 |
+| cell mix | cmos2dcvs 1, cmos2diff 1, dcvs_buf_x2 1, dcvs_buf_x4 1, dcvs_maj3_x1 4, dcvs_maj3_x2 4, dcvs_nand2_x1 3, dcvs_nand2_x2 3, dcvs_nand2_x4 1, dcvs_xor2_x1 8, dcvs_xor2_x2 7, dcvs_xor2_x4 1, diff2cmos 1, dsl_load 1, dsl_maj3_x1 1, dsl_nand2_x1 1, dsl_nand2_x2 1, dsl_xor2_x1 1, dsl_xor2_x2 1, endcap_left 8, endcap_right 8, fill_1 40, fill_2 24, fill_4 436, tap 32, vref_bias 1, vref_trim 1 |
 | floorplan | 8 rows, core 151.68 x 40.32 um (6115.738 um2), widest cell 17.28 um |
-| utilisation (logic cells / core) | 23.0 % |
-| routed wire length (signal) | 2631.62 um |
+| utilisation (logic cells / core) | 23.1 % |
+| routed wire length (signal) | 2677.0 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 6.942 ns, slack 3.058 ns, cin -> flag |
-| STA slow (virtual clock 10.0 ns) | arrival 10.624 ns, slack -0.6241 ns, cin -> flag |
-| STA fast (virtual clock 10.0 ns) | arrival 4.603 ns, slack 5.3971 ns, cin -> flag |
+| STA typ (virtual clock 10.0 ns) | arrival 6.863 ns, slack 3.1366 ns, cin_n -> flag |
+| STA slow (virtual clock 10.0 ns) | arrival 10.495 ns, slack -0.4954 ns, cin_n -> flag |
+| STA fast (virtual clock 10.0 ns) | arrival 4.57 ns, slack 5.4303 ns, cin_n -> flag |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 27.1 s |
+| openroad run time | 73.3 s |
 
-True/complement routed length mismatch over 58 differential pairs: median 7 %, worst 32 % (|Lt - Lc| / max). The router does not pair nets.
+True/complement routed length mismatch over 58 differential pairs: median 7 %, worst 46 % (|Lt - Lc| / max). The router does not pair nets.
 
 Vref: Metal3 stripe on track 6 of every row and the core ring as the special net VREF, joining the VREF pins of dsl_load, dsl_maj3_x1, dsl_nand2_x1, dsl_nand2_x2, dsl_xor2_x1, dsl_xor2_x2, vref_bias, vref_trim.
 Cells with signal pins but no timing arcs in the Liberty, so paths through them are not timed: vref_trim.
