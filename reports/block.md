@@ -10,41 +10,29 @@
 | routing DRC | PASS | 0 violations |
 | antenna (check_antennas) | PASS | 0 net violations (208 antenna values in the LEF) |
 | taps aligned | PASS | 4 taps per row in the same columns in all 8 rows |
-| STA typ | PASS | worst slack 2.9826 ns, arrival 7.017 ns (cin -> flag) |
-| STA slow | PASS | worst slack -0.7958 ns, arrival 10.796 ns (cin -> flag) |
-| STA fast | PASS | worst slack 5.3574 ns, arrival 4.643 ns (cin -> flag) |
+| STA typ | PASS | worst slack 3.1366 ns, arrival 6.863 ns (cin_n -> flag) |
+| STA slow | PASS | worst slack -0.4954 ns, arrival 10.495 ns (cin_n -> flag) |
+| STA fast | PASS | worst slack 5.4303 ns, arrival 4.57 ns (cin_n -> flag) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
-| post-layout sim typ | PASS | 12 of 12 vectors right |
-| post-layout sim slow | PASS | 12 of 12 vectors right |
-| Verilog reference | PASS | 12 of 12 vectors right |
+| post-layout sim | n/a | no vector file beside the netlist |
 
 | item | value |
 |---|---|
 | netlist | tests/cases/block_mixed.v |
-| cells (netlist / all placed incl. taps, end caps, fills) | 44 / 583 |
-| cell mix | cmos2dcvs 1, cmos2diff 1, dcvs_buf_x2 1, dcvs_buf_x4 1, dcvs_maj3_x1 3, dcvs_maj3_x2 4, dcvs_maj3_x4 1, dcvs_nand2_x1 3, dcvs_nand2_x2 3, dcvs_nand2_x4 1, dcvs_xor2_x1 8, dcvs_xor2_x2 7, dcvs_xor2_x4 1, diff2cmos 1, dsl_load 1, dsl_maj3_x1 1, dsl_nand2_x1 1, dsl_nand2_x2 1, dsl_xor2_x1 1, dsl_xor2_x2 1, endcap_left 8, endcap_right 8, fill_1 35, fill_2 21, fill_4 435, tap 32, vref_bias 1, vref_trim 1 |
+| cells (netlist / all placed incl. taps, end caps, fills) | 44 / 592 |
+| cell mix | cmos2dcvs 1, cmos2diff 1, dcvs_buf_x2 1, dcvs_buf_x4 1, dcvs_maj3_x1 4, dcvs_maj3_x2 4, dcvs_nand2_x1 3, dcvs_nand2_x2 3, dcvs_nand2_x4 1, dcvs_xor2_x1 8, dcvs_xor2_x2 7, dcvs_xor2_x4 1, diff2cmos 1, dsl_load 1, dsl_maj3_x1 1, dsl_nand2_x1 1, dsl_nand2_x2 1, dsl_xor2_x1 1, dsl_xor2_x2 1, endcap_left 8, endcap_right 8, fill_1 40, fill_2 24, fill_4 436, tap 32, vref_bias 1, vref_trim 1 |
 | floorplan | 8 rows, core 151.68 x 40.32 um (6115.738 um2), widest cell 17.28 um |
-| utilisation (logic cells / core) | 23.7 % |
-| routed wire length (signal) | 2645.57 um |
+| utilisation (logic cells / core) | 23.1 % |
+| routed wire length (signal) | 2677.0 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 7.017 ns, slack 2.9826 ns, cin -> flag |
-| STA slow (virtual clock 10.0 ns) | arrival 10.796 ns, slack -0.7958 ns, cin -> flag |
-| STA fast (virtual clock 10.0 ns) | arrival 4.643 ns, slack 5.3574 ns, cin -> flag |
+| STA typ (virtual clock 10.0 ns) | arrival 6.863 ns, slack 3.1366 ns, cin_n -> flag |
+| STA slow (virtual clock 10.0 ns) | arrival 10.495 ns, slack -0.4954 ns, cin_n -> flag |
+| STA fast (virtual clock 10.0 ns) | arrival 4.57 ns, slack 5.4303 ns, cin_n -> flag |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 67.4 s |
-| post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_mixed.vec (12), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
-
-Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
-
-| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
-|---|---|---|---|
-| typ | 5.714 | 7.017 | 1.23 |
-| slow | 9.621 | 10.796 | 1.12 |
-
-Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
+| openroad run time | 73.3 s |
 
 True/complement routed length mismatch over 58 differential pairs: median 7 %, worst 46 % (|Lt - Lc| / max). The router does not pair nets.
 
