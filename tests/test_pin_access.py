@@ -18,6 +18,7 @@ LEF = REPO / "views/lib/imslice.lef"
 FF_LEF = REPO / "build/fflib/imslice_ff.lef"
 FF_LEF_LIB = REPO / "views/lib/imslice_ff.lef"
 OLD_MAJ3_X4 = REPO / "tests/cases/pin_access/dcvs_maj3_x4_boxed.lef"
+OLD_SDFF = REPO / "tests/cases/pin_access/sdff_before_resize.lef"
 
 
 def _macro(text, cell):
@@ -115,10 +116,11 @@ def test_fault_boxed_pair_drawn_by_code():
 
 
 def test_fault_sdff_jog_blocked():
-    """sdff's SI / SI_N hold one landing each, y = 2.94 on neighbouring columns, boxed in above and below:
-    OpenROAD leaves SI by a Metal2 jog to the next column west (measured in a block with a Vref stripe),
-    so the check passes it. Metal2 on that column beside the jog takes the way out: the pair fails."""
-    text = FF_LEF_LIB.read_text()
+    """sdff before its re-sizing (tests/cases/pin_access): SI / SI_N hold one landing each, y = 2.94 on
+    neighbouring columns, boxed in above and below: OpenROAD leaves SI by a Metal2 jog to the next column
+    west (measured in a block with a Vref stripe), so the check passes it. Metal2 on that column beside
+    the jog takes the way out: the pair fails."""
+    text = OLD_SDFF.read_text()
     assert cpa.check(text, ["sdff"]) == []
     errs = cpa.check(_add_obs_m2(text, "sdff", [(3.495, 2.795, 3.705, 3.085)]), ["sdff"])
     assert len(errs) == 1 and errs[0].startswith(f"sdff {BOXED.format('SI, SI_N')}"), errs
