@@ -202,7 +202,10 @@ def main(argv=None):
         report(d["results"], Path(a.report), d["func"], d["seconds"], d["fo4"])
         print(f"pex: wrote {a.report} from {saved}")
         return 0
-    gdss = sorted(Path(a.cells).glob("dcvs_*.gds"))
+    # the DCVS logic cells (a gate spec in characterisation.cells: function, trees); dcvs_buf_x2/x4 are
+    # buffers, characterised with the interface cells (views/characterise.py)
+    from characterisation import cells as chcells
+    gdss = [g for g in sorted(Path(a.cells).glob("dcvs_*.gds")) if pex.dcvs_kind(g.stem) in chcells.DCVS]
     if not gdss:
         print(f"pex: no dcvs_*.gds in {a.cells} (run `make cells`)", file=sys.stderr)
         return 2

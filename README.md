@@ -31,7 +31,7 @@ names is served).
 | tree synthesiser | `build/bin/imslice synth --expr 'ab+bc+ca'` | carry: 10 devices disjoint, 8 devices / 3 levels shared; all 3- and 4-input functions and 22,000 random 5-/6-input functions verified (`reports/synth.md`) |
 | cells | `make cells` | dcvs_nand2/xor2/maj3 x1, x2; dcvs_buf_x2/x4 (also the differential clock buffer); dsl_nand2_x1, dsl_xor2_x1, dsl_load, cmos2diff (DSL input cell), cmos2dcvs (DCVS input cell), diff2cmos, vref_bias, vref_trim (3-bit trimmable Vref); tap, fill_1/2/4, endcap_left/right. Kit DRC 0, Magic DRC 0, kit LVS match each, and a two-row flipped array (`reports/layout.md`); every cell also kit DRC 0 next to an empty site, beside every cell (each ordered pair abutted) and in a random-order row (`tests/test_engine2.py`) |
 | layout engine v2 | `make engine-v2`, cell key `engine v2`, `imslice_cell --cdl X.cdl`, `make cells-time` | folded devices, one or two nMOS rows under the pMOS row, a grid of GatPoly/Metal1/Metal2 nodes (Cont, Via1, Metal2 straps) whose spacings come from `tech/sg13g2_rules.tech`, nets as trees found by a negotiated maze router (PathFinder: history cost grown by clashes, present cost multiplied, only nets on overused nodes ripped up after round 1; `routing/test_maze.cpp`), z3 row ordering under rlimit (netlists up to 30 devices), a clustered placement for large netlists (groups of connected devices stacked in their own columns), VREF on the Metal3 Vref track. Five DCVS cells in `tests/cases/engine_v2` (incl. a real xor2 x2 at 2x the x1 W) are kit DRC 0, Magic DRC 0, LVS match; dcvs_xor2_x1_v2 is 7 columns (16.93 um2, under the kit's 19.96); the 44-device register `tests/cases/engine_v2_msreg3.cdl` routes clean in one nMOS row (66 columns, about 10 s; two nMOS rows leave 60+ overused nodes); library cells dcvs_nand2/xor2/maj3_x4 and dsl_maj3_x1, dsl_nand2_x2, dsl_xor2_x2; `reports/cells.md`, `reports/cells_build.md`. Not yet: nand2 x1 and maj3 x1 at the kit's area, z3 as the router (its model in `routing/grid_route.cpp` finds no connected solution within its rlimit) |
-| engine v2 in the library | `make cells`, `make fo4` | On v2: dcvs_xor2_x1 (8 columns, 19.35 um2, under the kit's 19.96; v1 13 columns), dcvs_maj3_x1 (17 columns as v1, FO4 +4 %: see below), dcvs_nand2_x2 (9 columns, v1 11), and real x2 at 2x the x1 W: dcvs_xor2_x2 (1.48/0.80), dcvs_maj3_x2 (2.00/0.60). Moved to v2 for issue 9's empty-site rule (v1 kept pMOS Activ 0.105 um from the cell edge and relied on the neighbour's NWell/pSD: NW.c and pSD.c fired with nothing beside the cell; v2 keeps NW.c = 0.31 um): dcvs_nand2_x1 (same 9 columns; extracted FO4 +7.7 % at typ, +10.5 % at slow), dcvs_buf_x2/x4, diff2cmos, vref_trim (same widths), vref_bias (3 columns, v1 5) and cmos2dcvs (9 columns, v1 5: wider). The cells still on v1 (cmos2diff, dsl_load, dsl_nand2_x1, dsl_xor2_x1) keep their pMOS Activ 0.57 um or more from the edge; `tests/test_engine2.py` places every library cell at both row ends, unmirrored and mirrored, beside every other cell (an Euler circuit of all 625 ordered pairs in MX rows, taps at other columns from row to row) and in a seeded random-order row: kit DRC 0 in one run. FO4 and drive in `reports/fo4.md`. Why v2 cells once stalled the OpenROAD block (root cause, measured on one row and on block_mixed with `detailed_route -verbose 1 -droute_end_iter N`): global placement does not hang and pin access completes (0 pins without an access point); the detailed router left 8-12 Metal2/Metal3 spacing violations it could not repair, and its "stubborn tiles" iterations then ran for minutes each (64 allowed). All of them sat at engine v2 pins, which were one track edge long (0.71 um, two Metal3 tracks), clustered on neighbouring columns of dcvs_maj3_x2 with the column above and below taken by the cell's own Metal2 (router stubs ended 0.13 um from the next pin, Via2 pads on adjacent columns 0.19 um apart), and at v1 pin stubs centred on the Vref track, whose only Via2 landing lies under the block's Vref stripe (off-grid escapes 0.20 um from the stripe, Mn.b 0.21; dcvs_buf_x2/x4, dcvs_maj3_x1, dcvs_nand2_x1 and, before, the x2s and xor2_x1). The common cause: a pin whose Via2 landings off the Vref track were one or none. Fix: engine v2 grows such a pin along its column, one track at a time, until it holds two landings off the Vref track, where Mn.b holds to all other Metal2, on the side with less other-net metal alongside (`layout/engine2.cpp`; growing every pin as far as free cost up to 25 % FO4 on maj3 through pin-to-pin coupling); v1 grows a Vref-track stub by one track where free (`layout/geom.cpp`); dcvs_maj3_x1 moved to v2 (its v1 pin A_N had no free track either side), which costs FO4 +4.1 % at typ and +2.6 % at slow (`reports/fo4.md`). `views/check_pin_access.py` fails any LEF pin with no landing off the Vref track, naming cell and pin. block_mixed then routes with 0 violations in 10 s of detailed routing (140 s on main's v1 cells, no end with the v2 cells). dcvs_maj3_x4 later stalled the every-cell block the same way (no progress in 10 min): its pins C and C_N were boxed in along Metal2 (other Metal2 0.13 um above and below, no free column beside) with one Via2 landing off the Vref track each, on the same track of neighbouring columns, where two Via2 Metal3 pads are 0.19 um apart (Mn.b 0.21) and the kit's Via2 turned across Metal3 comes within Mn.b of the Vref stripe; in a six-cell block with the stripe (`tests/cases/block_maj3_x4.v`) the router ended with that one Metal3 violation between the two nets. Engine v2 now fails such an attempt (boxed-in pins that cannot all take a Via2 at once) and tries the next pin columns (dcvs_maj3_x4: same 34 columns), and `views/check_pin_access.py` fails such a LEF naming cell and pins; dcvs_maj3_x4 is back in block_mixed and `reports/block_maj3_x4.md` passes every check |
+| engine v2 in the library | `make cells`, `make fo4` | On v2: dcvs_xor2_x1 (7 columns, 16.93 um2, under the kit's 19.96; v1 13 columns), dcvs_maj3_x1 (17 columns as v1, FO4 +4 %: see below), dcvs_nand2_x2 (9 columns, v1 11), and real x2 at 2x the x1 W: dcvs_xor2_x2 (1.48/0.80), dcvs_maj3_x2 (2.00/0.60). Moved to v2 for issue 9's empty-site rule (v1 kept pMOS Activ 0.105 um from the cell edge and relied on the neighbour's NWell/pSD: NW.c and pSD.c fired with nothing beside the cell; v2 keeps NW.c = 0.31 um): dcvs_nand2_x1 (same 9 columns; extracted FO4 +7.7 % at typ, +10.5 % at slow), dcvs_buf_x2/x4, diff2cmos, vref_trim (same widths), vref_bias (3 columns, v1 5) and cmos2dcvs (9 columns, v1 5: wider). The cells still on v1 (cmos2diff, dsl_load, dsl_nand2_x1, dsl_xor2_x1) keep their pMOS Activ 0.57 um or more from the edge; `tests/test_engine2.py` places every library cell at both row ends, unmirrored and mirrored, beside every other cell (an Euler circuit of all 625 ordered pairs in MX rows, taps at other columns from row to row) and in a seeded random-order row: kit DRC 0 in one run. FO4 and drive in `reports/fo4.md`. Why v2 cells once stalled the OpenROAD block (root cause, measured on one row and on block_mixed with `detailed_route -verbose 1 -droute_end_iter N`): global placement does not hang and pin access completes (0 pins without an access point); the detailed router left 8-12 Metal2/Metal3 spacing violations it could not repair, and its "stubborn tiles" iterations then ran for minutes each (64 allowed). All of them sat at engine v2 pins, which were one track edge long (0.71 um, two Metal3 tracks), clustered on neighbouring columns of dcvs_maj3_x2 with the column above and below taken by the cell's own Metal2 (router stubs ended 0.13 um from the next pin, Via2 pads on adjacent columns 0.19 um apart), and at v1 pin stubs centred on the Vref track, whose only Via2 landing lies under the block's Vref stripe (off-grid escapes 0.20 um from the stripe, Mn.b 0.21; dcvs_buf_x2/x4, dcvs_maj3_x1, dcvs_nand2_x1 and, before, the x2s and xor2_x1). The common cause: a pin whose Via2 landings off the Vref track were one or none. Fix: engine v2 grows such a pin along its column, one track at a time, until it holds two landings off the Vref track, where Mn.b holds to all other Metal2, on the side with less other-net metal alongside (`layout/engine2.cpp`; growing every pin as far as free cost up to 25 % FO4 on maj3 through pin-to-pin coupling); v1 grows a Vref-track stub by one track where free (`layout/geom.cpp`); dcvs_maj3_x1 moved to v2 (its v1 pin A_N had no free track either side), which costs FO4 +4.1 % at typ and +2.6 % at slow (`reports/fo4.md`). `views/check_pin_access.py` fails any LEF pin with no landing off the Vref track, naming cell and pin. block_mixed then routes with 0 violations in 10 s of detailed routing (140 s on main's v1 cells, no end with the v2 cells). dcvs_maj3_x4 later stalled the every-cell block the same way (no progress in 10 min): its pins C and C_N were boxed in along Metal2 (other Metal2 0.13 um above and below, no free column beside) with one Via2 landing off the Vref track each, on the same track of neighbouring columns, where two Via2 Metal3 pads are 0.19 um apart (Mn.b 0.21) and the kit's Via2 turned across Metal3 comes within Mn.b of the Vref stripe; in a six-cell block with the stripe (`tests/cases/block_maj3_x4.v`) the router ended with that one Metal3 violation between the two nets. Engine v2 now fails such an attempt (boxed-in pins that cannot all take a Via2 at once) and tries the next pin columns (dcvs_maj3_x4: same 34 columns), and `views/check_pin_access.py` fails such a LEF naming cell and pins; dcvs_maj3_x4 is back in block_mixed and `reports/block_maj3_x4.md` passes every check |
 | flip-flop layouts | `make ff-cells`, `make ff-signoff`, `make ff-layout-try` | engine v2 (`engine v2`, `nrows 1` in `cells/seq/*.cell`; part of `make cells`) lays out dff_r (37 columns, 89.51 um2), dff_s (38), dff_rs (42), edff (42), sdff (40, 96.77 um2), sdff_rs (57 columns, 137.89 um2; `placer segments`: the local search, then segment moves that carry diffusion-sharing runs of devices whole) into `build/fflib` with their LEF (`views/lef_ff.py`): kit DRC 0, Magic DRC 0, kit LVS match between taps, in a mirrored array and next to empty sites with offset taps (`tests/test_fflayout.py`; sdff_rs, wider than the 20 um latch-up reach of one tap, next to empty sites with the staggered taps of the mirrored row that shares its NWell). 4-bit scan register from four sdff (`make scanreg-layout`, `make scanreg-extracted`): 23.04 x 20.16 um, kit DRC 0, Magic DRC 0, LVS match; Magic-extracted it shifts and loads the pattern at typ and slow, shortest period 592 / 980 ps against 637 / 1022 ps for 4 x sg13g2_sdfbbp_1 routed and extracted the same way (`reports/scanreg_extracted.md`, `reports/scanreg_kit_extracted.md`; sdff sized for it: `reports/ffspeed.md`). Magic-extracted (`make ff-extracted`), clk->Q + setup at typ is 313 ps (dff_r) and 299 ps (sdff) against 425 / 628 ps for sg13g2_dfrbp_1 / sg13g2_sdfbbp_1, their own layouts extracted the same way on the same bench; but hold is +166 / +183 ps against the kit's -32 / -132 (`reports/flipflops_extracted.md`). Liberty `views/lib/imslice_ff_{typ,slow,fast}.lib` from ngspice on these Magic-extracted layouts (`make ff-char`, `reports/flipflops_liberty.md`); their LEF `views/lib/imslice_ff.lef` (`make ff-lef`) joins the library in `make block`: two dff_r in a shift chain (`make block-ff`, `reports/block_ff2.md`). Not yet: the area targets (1.7x / 1.8x; one pMOS row of 15 fingers is at least 31 columns) (`reports/flipflops_layout.md`) |
 | flip-flops | `make ff-netlists`, `make ff-study`, `make ff-char`, `make scanreg` | dff_r, dff_s, dff_rs, edff, sdff, sdff_rs as data (`cells/seq`, style `dcvs_ff`): sense-amplifier front end whose trees the synthesiser makes + symmetric SR latch. Timing from schematic netlists: clk->Q + setup 0.45 x sg13g2_dfrbp_1 (dff_r) and 0.36 x sg13g2_sdfbbp_1 (sdff) at typ; hold positive (88-144 ps at typ) and CLK-low leakage 53-237 nW against the kit's 0.5-15 nW (`reports/flipflops_study.md`, `reports/flipflops.md`); 4-bit scan register beside 4 x sg13g2_sdfbbp_1 (`reports/scanreg.md`) |
 | not yet met | | `reports/unmet.md` (CI prints it) |
