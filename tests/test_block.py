@@ -159,8 +159,10 @@ def _faulty_gds(fault):
 def test_fault_cut_net_fails_lvs(flow):
     from signoff import common as so
     r = so.lvs(_faulty_gds("cut_net"), TOP, OUT / f"{TOP}_lvs.cdl", OUT / "lvs_cut_net")
-    # a mismatch the deck ran to (not a tool error), naming the nets it could not pair
-    assert not r.passed and "netlists don't match" in r.reason and "net layout" in r.reason, r.reason
+    # a mismatch the deck ran to (not a tool error), naming what the cut separated: the nets it could
+    # not pair, or the output pin the cut wire fed
+    assert not r.passed and "netlists don't match" in r.reason, r.reason
+    assert "net layout" in r.reason or "has no layout pin" in r.reason, r.reason
 
 
 @needs_tools
