@@ -874,21 +874,8 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
       for (auto& row : g.rows) grows.push_back({row.pmos, row.width_nm});
       if (plan_bands(r, grows).empty()) { log << o.nrows << "n rows (wn_max " << o.wn_max << "): no band plan; "; continue; }
     }
-    // z3 orders rows of up to kZ3Devices devices; past that it spends its whole rlimit without a
-    // model (measured: the 44-device register, 20e6 units, 13 s) and the greedy order is kept
-    auto z = (int)n.devices.size() <= kZ3Devices && spec.placer.empty() ? place2::z3_place(n, g, rl) : g;
-    if ((int)n.devices.size() > kZ3Devices) z.solver = "greedy (" + std::to_string(n.devices.size()) + " devices: z3 not run)";
-    // candidates: the solver's placement packed to the left, then (if it routes nowhere) the
-    // local search's, whose extra columns are spread between the Activ strips
-    std::vector<place2::Placement> cands{z};
-    {
-      auto zi = place2::improve(n, z, 20);
-      if (zi.width <= z.width && zi.wiring < z.wiring) { zi.solver = z.solver + " + local search"; cands.push_back(zi); }
-      else { cands.push_back(z); cands.back().solver = z.solver + " (spread)"; }
-    }
-    // large netlists: groups of connected devices stacked in their own columns (place2::clustered)
-    auto cl = place2::clustered(n, o.nrows, 16);
-    if (!cl.rows.empty() && cl.rows.size() == z.rows.size()) cands.push_back(cl);
+    place2::Placement z, cl;  // cl: the clustered rows, cands[2] when there is one
+    std::vector<place2::Placement> cands;
     if (spec.placer == "segments") {
       // `placer segments`: the greedy order, the single-device local search, then segment moves (a
       // diffusion-sharing run of devices moved whole, place2::improve_segments); no z3, no clustered
@@ -896,11 +883,24 @@ Result build(const netlist::CellSpec& spec, const Netlist& n0, int greedy_v1_col
       // the segment moves take the async devices (set/reset inverters, series set pair) out of the
       // tree's columns to the SR latch's, and the cell routes at the local search's width.
       auto ts = std::chrono::steady_clock::now();
-      auto sp = place2::improve_segments(n, place2::improve(n, g, 20), 6, 50);
-      sp.solver = "greedy + local search + segment moves";
-      sp.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - ts).count();
-      z = sp;
-      cands = {sp, sp};
+      z = place2::improve_segments(n, place2::improve(n, g, 20), 6, 50);
+      z.solver = "greedy + local search + segment moves";
+      z.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - ts).count();
+      cands = {z, z};
+    } else {
+      // z3 orders rows of up to kZ3Devices devices; past that it spends its whole rlimit without a
+      // model (measured: the 44-device register, 20e6 units, 13 s) and the greedy order is kept
+      z = (int)n.devices.size() <= kZ3Devices ? place2::z3_place(n, g, rl) : g;
+      if ((int)n.devices.size() > kZ3Devices) z.solver = "greedy (" + std::to_string(n.devices.size()) + " devices: z3 not run)";
+      // candidates: the solver's placement packed to the left, then (if it routes nowhere) the
+      // local search's, whose extra columns are spread between the Activ strips
+      cands.push_back(z);
+      auto zi = place2::improve(n, z, 20);
+      if (zi.width <= z.width && zi.wiring < z.wiring) { zi.solver = z.solver + " + local search"; cands.push_back(zi); }
+      else { cands.push_back(z); cands.back().solver = z.solver + " (spread)"; }
+      // large netlists: groups of connected devices stacked in their own columns (place2::clustered)
+      cl = place2::clustered(n, o.nrows, 16);
+      if (!cl.rows.empty() && cl.rows.size() == z.rows.size()) cands.push_back(cl);
     }
     if (best.ok && std::min(z.width, cands[1].width) >= best.columns) continue;
     std::vector<std::pair<bool, long>> rows;
