@@ -45,10 +45,13 @@ def read_rects(path, ly):
     return cell
 
 
-def save(ly, path):
+def save(ly, path, top=None):
+    """GDS2 of the layout, or of `top` and the cells under it only."""
     opt = db.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.gds2_write_timestamps = False  # same source, same bytes
+    if top is not None:
+        opt.select_cell(top.cell_index())
     ly.write(str(path), opt)
 
 

@@ -125,33 +125,19 @@ def _offset_array(built, tmp_path, cells):
     """Four rows (odd rows mirrored, so rows share VDD and VSS in pairs); row r has r fill_1 cells
     before its first tap, so its taps sit r columns off the neighbours'; each row starts and ends with
     a logic cell that has nothing beside it (an empty site)."""
-    import klayout.db as db
     r = subprocess.run([str(TOOL), str(ROOT / "cells/fill_1.cell"), "--out", str(tmp_path)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     ly = wg.new_layout()
     wg.read_rects(tmp_path / "fill_1.rects", ly)
     for c in ["tap"] + cells:
         ly.read(str(built / f"{c}.gds"))
-    top = ly.create_cell("offset_array")
-    h = 5040
     n = len(cells)
-    for row in range(4):
-        # a cell at the row's left end (nothing left of it), r fill_1 (taps r columns off the
-        # neighbours'), tap | cell | tap ..., and a cell at the right end (nothing right of it)
-        seq = [ly.cell(cells[row % n])] + [ly.cell("fill_1")] * row + [ly.cell("tap")]
-        for c in cells:
-            seq += [ly.cell(c), ly.cell("tap")]
-        seq.append(ly.cell(cells[(row + 1) % n]))
-        x = 0
-        for c in seq:
-            w = wg.cell_width(c)
-            tr = db.Trans(db.Trans.M0, x, (row + 1) * h) if row % 2 else db.Trans(x, row * h)
-            top.insert(db.CellInstArray(c.cell_index(), tr))
-            x += w
-    opt = db.SaveLayoutOptions()
-    opt.format = "GDS2"
-    opt.select_cell(top.cell_index())
-    ly.write(str(tmp_path / "offset_array.gds"), opt)
+    # a cell at the row's left end (nothing left of it), r fill_1 (taps r columns off the
+    # neighbours'), tap | cell | tap ..., and a cell at the right end (nothing right of it)
+    rows = [[cells[row % n]] + ["fill_1"] * row + ["tap"] + [x for c in cells for x in (c, "tap")]
+            + [cells[(row + 1) % n]] for row in range(4)]
+    top, _ = _place(ly, "offset_array", rows)
+    wg.save(ly, tmp_path / "offset_array.gds", top)
     return tmp_path / "offset_array.gds"
 
 
@@ -420,10 +406,7 @@ def library_layouts(cells_dir, out):
     for key, rws in (("ends", ends), ("pairs", rows), ("random", [rnd]), ("caps", caps)):
         top, placed = _place(ly, f"lib_{key}", rws)
         g = out / f"lib_{key}.gds"
-        opt = db.SaveLayoutOptions()
-        opt.format = "GDS2"
-        opt.select_cell(top.cell_index())
-        ly.write(str(g), opt)
+        wg.save(ly, g, top)
         made[key] = (g, top.name, placed)
     # fault: dcvs_nand2_x1's leftmost pMOS Activ (above the pSD edge) reaches back to 0.105 um
     fly = _lib_layout(cells_dir)
@@ -437,10 +420,7 @@ def library_layouts(cells_dir, out):
     s.box = db.Box(105, b.bottom, b.right, b.top)
     top, placed = _place(fly, "lib_fault", [["dcvs_nand2_x1", "tap", "fill_1"]])
     g = out / "lib_fault.gds"
-    opt = db.SaveLayoutOptions()
-    opt.format = "GDS2"
-    opt.select_cell(top.cell_index())
-    fly.write(str(g), opt)
+    wg.save(fly, g, top)
     made["fault"] = (g, top.name, placed)
     return made
 

@@ -88,11 +88,8 @@ def _staggered_rows(built, tmp_path, cell, drop_tap=False):
                 tr = db.Trans(db.Trans.M0, x, 2 * h) if row else db.Trans(x, 0)
                 top.insert(db.CellInstArray(c.cell_index(), tr))
             x += w
-    opt = db.SaveLayoutOptions()
-    opt.format = "GDS2"
-    opt.select_cell(top.cell_index())
     gds = tmp_path / f"staggered_{cell}{'_fault' if drop_tap else ''}.gds"
-    ly.write(str(gds), opt)
+    wg.save(ly, gds, top)
     return gds
 
 
