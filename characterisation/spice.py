@@ -112,7 +112,8 @@ def run(deck: str, run_dir: Path | str, name: str = "bench", timeout: float = 60
             rc = 0 if "Total analysis time" in log else 1
         return Result(parse_meas(log, meas_names(deck)), rc, run_dir, log)
     sp.write_text(deck)
-    shutil.copy(SPICEINIT, run_dir / ".spiceinit")
+    # the kit's .spiceinit, plus one thread per run (OMP_NUM_THREADS alone still gave ngspice two)
+    (run_dir / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     # OMP_WAIT_POLICY=passive: with the kit's OSDI models, two ngspice runs on two cores spin-wait
     # on each other and a 0.2 s transient took 61 s (measured under taskset -c 6,7); passive: 0.3 s.
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")

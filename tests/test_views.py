@@ -186,6 +186,40 @@ def test_unateness():
     assert unateness(x, "A") == "positive_unate"
 
 
+def test_arcs_every_vector_worst_default_and_conditions():
+    """views/arcs.py on a toy xor (two vectors, opposite senses) and maj3 (same sense): the default arc is
+    the elementwise worst and non_unate where the senses differ; conditions are written as the kit does."""
+    from views.arcs import build_arcs, carry_deficit, sdf_cond_text, sensitising_vectors, when_text
+    from views.cellspec import parse_expr
+    x = read_cell(CASE / "cells/views_tnand.cell")
+    x.inputs, x.expr = ["A", "B"], parse_expr("a^b", ["A", "B"])
+    vs = sensitising_vectors(x, "A")
+    assert [(v, f0, f1) for v, f0, f1 in vs] == [({"B": 0}, 0, 1), ({"B": 1}, 1, 0)]
+    assert when_text(x, {"B": 1}) == "B&!B_N" and sdf_cond_text(x, {"B": 1}) == "B == 1'b1 && B_N == 1'b0"
+    t = lambda a, b: [[a, b], [b, a]]  # noqa: E731
+    tabs = [{"y_r": t(1, 2), "y_f": t(3, 4), "ty_r": t(5, 6), "ty_f": t(7, 8), "yn_r": t(1, 1), "yn_f": t(2, 2),
+             "tyn_r": t(1, 1), "tyn_f": t(2, 2), "e_r": t(4, 4), "e_f": t(2, 2)},
+            {"y_r": t(2, 1), "y_f": t(3, 9), "ty_r": t(5, 6), "ty_f": t(7, 8), "yn_r": t(1, 1), "yn_f": t(2, 2),
+             "tyn_r": t(1, 1), "tyn_f": t(2, 2), "e_r": t(6, 6), "e_f": t(2, 2)}]
+    ident = lambda g: g  # noqa: E731
+    arcs = build_arcs(x, "A", [(v, f0, f1, tb) for (v, f0, f1), tb in zip(vs, tabs)], [("Y", "y"), ("Y_N", "yn")],
+                      ident, ident)
+    d = [a for a in arcs if a["related_pin"] == "A" and a["pin"] == "Y" and "when" not in a]
+    assert len(d) == 1 and d[0]["timing_sense"] == "non_unate"
+    assert d[0]["cell_rise"] == [[2, 2], [2, 2]] and d[0]["cell_fall"] == [[3, 9], [9, 3]]
+    assert d[0]["rise_power"] == [[3.0, 3.0], [3.0, 3.0]]          # worst event 6 J over two outputs
+    cond = {a["when"]["B"]: a["timing_sense"] for a in arcs if a["related_pin"] == "A_N" and a["pin"] == "Y"
+            and "when" in a}
+    assert cond == {0: "negative_unate", 1: "positive_unate"}      # seen from A_N: flipped
+    yn = [a for a in arcs if a["related_pin"] == "A" and a["pin"] == "Y_N" and a.get("when") == {"B": 0}][0]
+    assert yn["timing_sense"] == "negative_unate" and yn["rise_power"] == [[1.0, 1.0], [1.0, 1.0]]
+    # a negative event carries its deficit to the other event of the cycle; a negative cycle is an error
+    r, f = carry_deficit([[-1.0, 2.0]], [[3.0, -0.5]], "here")
+    assert r == [[0.0, 1.5]] and f == [[2.0, 0.0]]
+    with pytest.raises(ViewError, match=r"here: internal energy of the input cycle at point \(0, 0\)"):
+        carry_deficit([[-2.0]], [[1.0]], "here")
+
+
 # ------------------------------------------------------------------ Verilog
 TB = """module tb;
   reg A, AN, B, BN; wire Y, YN;

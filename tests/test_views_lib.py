@@ -1,7 +1,8 @@
 """The committed views (views/lib) equal what their sources regenerate; OpenSTA reads the
 committed Liberty with no warning; the LEF pins sit on their GDS shapes; the characterisation data
-is current (netlist hash, area) and one arc of every cell re-simulates within 10 % of its table.
-Planted faults on copies of the committed files: a delay halved, a LEF pin moved off its shape.
+is current (netlist hash, area). Planted faults on copies of the committed files: a delay halved, a
+LEF pin moved off its shape. The Liberty's numbers against an independent simulation:
+tests/test_liberty_check.py (signoff/liberty_check.py).
 
 Liberty needs only cells/ and views/chardata. LEF, the freshness and re-simulation checks need the
 built cells (build/cells, `make cells`); without them those tests fail and say so."""
@@ -19,7 +20,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(REPO / "tests"))
 
-from views import build_views, check_lef, check_resim, lef, liberty, verilog  # noqa: E402
+from views import build_views, check_lef, lef, liberty, verilog  # noqa: E402
 from views.cellspec import read_cell  # noqa: E402
 from views.characterise import netlist_for  # noqa: E402
 from test_views import sta_messages  # noqa: E402
@@ -105,41 +106,12 @@ def test_chardata_is_current(corner, tmp_path):
         d = json.loads(f.read_text())
         sh = build_views.read_shapes(BUILT / f"{s.name}.gds", s.name)
         assert abs(d["area"] - sh.width * sh.dbu * sh.height * sh.dbu) < 1e-6, f"{s.name}: area is stale"
-        if s.style == "dcvs":
+        if s.is_logic:   # DCVS, dcvs_buf, cmos2dcvs, diff2cmos (the DSL cells: tests/test_dsl_arcs.py)
             src = "schematic" if d["source"]["netlist"].startswith("schematic") else "extracted"
             net = netlist_for(s, BUILT, src, pex_dir=tmp_path)
             sha = hashlib.sha256(net.read_bytes()).hexdigest()
             assert d["source"]["netlist_sha256"] == sha, \
                 f"{s.name}: {src} netlist changed since characterisation: run `make char`"
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_one_arc_per_cell_resimulates_within_10_percent(corner):
-    need_build()
-    assert check_resim.check(LIB / f"imslice_{corner}.lib", corner, CELLS, BUILT, jobs=2) == []
-
-
-def test_resim_catches_halved_delay(tmp_path):
-    need_build()
-    s = DCVS[0]
-    lib = (LIB / "imslice_typ.lib").read_text()
-    tabs = check_resim.lib_tables(lib)
-    i1, i2, vals = tabs[(s.name, s.out_true, s.inputs[0], "cell_rise")]
-    mi, mj = len(i1) // 2, len(i2) // 2
-    k = lib.index(f"cell ({s.name})")
-    k = lib.index(f"pin ({s.out_true})", k)
-    k = lib.index(f'related_pin : "{s.inputs[0]}"', k)
-    k = lib.index("cell_rise (", k)
-    k = lib.index("values ( \\\n", k) + len("values ( \\\n")
-    lines = lib[k:].split("\n")
-    nums = lines[mi].split('"')[1].split(", ")
-    nums[mj] = liberty.num(float(nums[mj]) / 2)
-    lines[mi] = lines[mi].split('"')[0] + '"' + ", ".join(nums) + '"' + lines[mi].split('"', 2)[2]
-    bad = tmp_path / "halved.lib"
-    bad.write_text(lib[:k] + "\n".join(lines))
-    assert check_resim.lib_tables(bad.read_text())[(s.name, s.out_true, s.inputs[0], "cell_rise")][2][mi][mj] == float(nums[mj])
-    d = check_resim.check(bad, "typ", CELLS, BUILT, only=[s.name], jobs=1)
-    assert any("cell_rise" in x for x in d), d
 
 
 def test_sta_times_a_chain_through_differential_pins(tmp_path):
@@ -202,3 +174,95 @@ def test_openroad_reads_committed_lef_and_liberty(tmp_path):
     out = p.stdout + p.stderr
     assert p.returncode == 0 and f"created {len(SPECS)} library cells" in out, out
     assert not re.search(r"warning|error", out, re.I), out
+
+
+# ------------------------------------------------------------------ conditional arcs (issue 17)
+def _cell_block(text, cell):
+    m = re.search(rf"^  cell \({cell}\) \{{.*?^  \}}\n", text, re.S | re.M)
+    return m.start(), m.end()
+
+
+def _timing_groups(block, out, pin):
+    """(start, end, has_when) of each timing group of `pin` -> `out` inside a cell's text."""
+    p = re.search(rf"^    pin \({out}\) \{{.*?^    \}}\n", block, re.S | re.M)
+    res = []
+    for m in re.finditer(r"^      timing \(\) \{\n.*?^      \}\n", p.group(0), re.S | re.M):
+        if f'related_pin : "{pin}";' in m.group(0):
+            res.append((p.start() + m.start(), p.start() + m.end(), "when :" in m.group(0)))
+    return res
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_default_arc_is_the_worst_vector_and_every_vector_has_its_arc(corner):
+    from views.arcs import check_liberty_arcs
+    text = (LIB / f"imslice_{corner}.lib").read_text()
+    assert check_liberty_arcs(text, SPECS, corner) == []
+    # the carry path of the issue: dcvs_maj3_x2 B -> Y_N's two vectors differ about 2x at the first point
+    import views.libparse as lp
+    cg = [g for g in lp.parse(text).sub("cell") if g.args[0] == "dcvs_maj3_x2"][0]
+    groups = [g for g in cg.sub("pin", "Y_N")[0].sub("timing") if g.attr("related_pin") == "B"]
+    falls = sorted(lp.floats(g.sub("cell_fall")[0].attr("values"))[0][0] for g in groups)
+    assert len(groups) == 3 and falls[-1] > 1.5 * falls[0], falls
+
+
+def test_best_vector_written_where_the_worst_belongs_is_caught(tmp_path):
+    from views.arcs import check_liberty_arcs
+    text = (LIB / "imslice_typ.lib").read_text()
+    a, b = _cell_block(text, "dcvs_maj3_x2")
+    block = text[a:b]
+    gs = _timing_groups(block, "Y_N", "B")
+    (d0, d1, _), conds = gs[0], [g for g in gs if g[2]]
+    tabs = lambda g: re.findall(r"values \( \\\n.*?\);", block[g[0]:g[1]], re.S)  # noqa: E731
+    best = min(conds, key=lambda g: float(re.search(r'"([0-9.e-]+)', tabs(g)[0]).group(1)))
+    dflt = block[d0:d1]
+    for old, new in zip(tabs(gs[0]), tabs(best)):
+        dflt = dflt.replace(old, new, 1)
+    bad = text[:a] + block[:d0] + dflt + block[d1:] + text[b:]
+    maj = [x for x in SPECS if x.name == "dcvs_maj3_x2"]
+    assert check_liberty_arcs(text, maj, "typ") == []
+    d = check_liberty_arcs(bad, maj, "typ")
+    assert d and all(x.startswith("dcvs_maj3_x2: B->Y_N (typ) default:") for x in d), d
+    assert any("cell_fall" in x and "the worst vector's is" in x for x in d), d
+    # a conditional arc's sense flipped is named too
+    c0, c1, _ = conds[0]
+    flipped = block[c0:c1].replace("timing_sense : negative_unate", "timing_sense : positive_unate")
+    bad2 = text[:a] + block[:c0] + flipped + block[c1:] + text[b:]
+    d2 = check_liberty_arcs(bad2, maj, "typ")
+    assert any(x.startswith("dcvs_maj3_x2: B->Y_N (typ) when") and "timing_sense positive_unate" in x
+               for x in d2), d2
+
+
+def test_no_negative_internal_energy_anywhere_in_views():
+    neg = []
+    for f in sorted((REPO / "views").rglob("*.lib")):
+        for m in re.finditer(r"(rise_power|fall_power) \([^)]*\) \{.*?values \((.*?)\);", f.read_text(), re.S):
+            neg += [(f.name, m.group(1), v) for v in map(float, re.findall(r"-?[0-9.]+(?:e-?[0-9]+)?", m.group(2)))
+                    if v < 0]
+
+    def walk(x, f, key=""):   # every number under a rise_power / fall_power key, at any depth of the data
+        if isinstance(x, dict):
+            for k, v in x.items():
+                walk(v, f, k if k in ("rise_power", "fall_power") else key)
+        elif isinstance(x, list):
+            for v in x:
+                walk(v, f, key)
+        elif key and isinstance(x, (int, float)) and x < 0:
+            neg.append((f.name, key, x))
+    for f in sorted((REPO / "views").rglob("*.json")):
+        walk(json.loads(f.read_text()), f)
+    assert neg == [], neg[:10]
+
+
+def test_verilog_conditions_are_the_liberty_sdf_conds():
+    """Each conditional Liberty arc's sdf_cond is an `if (...)` path of the Verilog model, so SDF
+    written against the Liberty annotates the model."""
+    lib = (LIB / "imslice_typ.lib").read_text()
+    v = (LIB / "imslice.v").read_text()
+    n = 0
+    for m in re.finditer(r'^  cell \((\w+)\) \{.*?^  \}', lib, re.S | re.M):
+        mod = re.search(rf"^module {m.group(1)} \(.*?^endmodule", v, re.S | re.M).group(0)
+        for p in re.finditer(r'^    pin \((\w+)\) \{.*?^    \}', m.group(0), re.S | re.M):
+            for t in re.finditer(r'related_pin : "(\w+)";\n\s+sdf_cond : "([^"]+)";', p.group(0)):
+                assert f"if ({t.group(2)}) ({t.group(1)} => {p.group(1)})" in mod, (m.group(1), t.groups())
+                n += 1
+    assert n > 100, n

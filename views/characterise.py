@@ -32,7 +32,8 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from characterisation import pool, spice  # noqa: E402
-from views.cellspec import ViewError, read_cell, unateness  # noqa: E402
+from views.arcs import build_arcs, carry_deficit, other_states, sensitising_vectors  # noqa: E402
+from views.cellspec import ViewError, read_cell  # noqa: E402
 from extraction import pex  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
 
@@ -68,12 +69,7 @@ def ngspice_subckt(cdl_text: str) -> tuple[str, str, list]:
 
 def sensitise(spec, x):
     """First vector of the other inputs for which the function depends on x: ({inp: v}, f0, f1)."""
-    for vec, f in spec.truth_table():
-        if vec[x] == 0:
-            f1 = int(spec.evaluate(dict(vec, **{x: 1})))
-            if f1 != f:
-                return {k: v for k, v in vec.items() if k != x}, f, f1
-    raise ViewError(f"{spec.where('function')}: output does not depend on input {x}")
+    return sensitising_vectors(spec, x)[0]
 
 
 def describe(netlist) -> str:
@@ -95,9 +91,11 @@ def _inst(pins, conn, sub):
     return "Xdut " + " ".join(conn[p] for p in pins) + f" {sub}\n"
 
 
-def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, settle_factor=1):
+def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, vector=None, settle_factor=1):
+    """X rises and falls with the other inputs at `vector` = (others, f0, f1) (default: the first
+    sensitising vector). With f0 == f1 (a non-sensitising state) only the input charge is measured."""
     v = corner.vdd
-    others, f0, f1 = sensitise(spec, x)
+    others, f0, f1 = vector or sensitise(spec, x)
     tr = slew_ns * 1e-9 / 0.6
     pw = (SETTLE + SETTLE_PER_PF * load_pf) * settle_factor
     t_r, t_f = TD, TD + tr + pw
@@ -119,7 +117,7 @@ def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, settle_fact
     meas = []
     for tag, t0, xd in (("r", t_r, "rise"), ("f", t_f, "fall")):
         y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
-        for node, rises in (("y", y_rises), ("yn", not y_rises))[:len(_outs(spec))]:
+        for node, rises in (("y", y_rises), ("yn", not y_rises))[:len(_outs(spec)) if f0 != f1 else 0]:
             d = "rise" if rises else "fall"
             a, b = (lo, hi) if rises else (hi, lo)
             meas.append(f".meas tran d_{node}_{tag} trig v(x) val={mid:g} {xd}=1 td={t0:.5g} "
@@ -188,18 +186,28 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
     run_root = Path(run_root or spice.run_dir_for("views"))
     tasks, meta = [], []
     subs = {}
+    ci, cj = len(SLEWS_NS) // 2, len(LOADS_PF) // 2     # the input charge is read at the centre point
     for spec, cdl, gds in items:
         subs[spec.name] = ngspice_subckt(Path(cdl).read_text())
         for cn in corners:
             corner = spice.CORNERS[cn]
             text, sub, pins = subs[spec.name]
             for x in spec.inputs:
-                for i, s in enumerate(SLEWS_NS):
-                    for j, c in enumerate(LOADS_PF):
-                        _, f0, f1 = arc_deck(spec, text, sub, pins, corner, x, s, c)
-                        tasks.append(("arc", spec.name, cn, (spec, text, sub, pins, corner, x, s, c),
-                                      run_root / cn / spec.name / f"{x}_s{i}_c{j}"))
-                        meta.append(("arc", spec, cn, x, i, j, f0, f1))
+                vectors = sensitising_vectors(spec, x)
+                for k, vector in enumerate(vectors):
+                    for i, s in enumerate(SLEWS_NS):
+                        for j, c in enumerate(LOADS_PF):
+                            tasks.append(("arc", spec.name, cn, (spec, text, sub, pins, corner, x, s, c, vector),
+                                          run_root / cn / spec.name / f"{x}_v{k}_s{i}_c{j}"))
+                            meta.append(("arc", spec, cn, x, k, i, j))
+                # states where x does not reach the output: its input charge only (largest over all states)
+                sens = [v[0] for v in vectors]
+                for k, o in enumerate(o for o in other_states(spec, x) if o not in sens):
+                    f = int(spec.evaluate(dict(o, **{x: 0})))
+                    tasks.append(("arc", spec.name, cn, (spec, text, sub, pins, corner, x, SLEWS_NS[ci],
+                                                         LOADS_PF[cj], (o, f, f)),
+                                  run_root / cn / spec.name / f"{x}_quiet{k}"))
+                    meta.append(("quiet", spec, cn, x, k, ci, cj))
             for k, (vec, f) in enumerate(spec.truth_table()):
                 tasks.append(("leak", spec.name, cn, leak_deck(spec, text, sub, pins, corner, vec),
                               run_root / cn / spec.name / f"leak{k}"))
@@ -212,12 +220,15 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
     for spec, cdl, gds in items:
         shapes = read_shapes(gds, spec.name)
         area = round(shapes.width * shapes.dbu * shapes.height * shapes.dbu, 6)
+        outs = _outs(spec)
         for cn in corners:
             corner = spice.CORNERS[cn]
             v = corner.vdd
-            tabs = {x: {k: grid() for k in ("y_r", "y_f", "yn_r", "yn_f", "ty_r", "ty_f", "tyn_r", "tyn_f",
-                                               "e_r", "e_f")} for x in spec.inputs}
-            caps = {}
+            vecs = {x: sensitising_vectors(spec, x) for x in spec.inputs}
+            tabs = {(x, k): {key: grid() for key in ("y_r", "y_f", "yn_r", "yn_f", "ty_r", "ty_f", "tyn_r",
+                                                       "tyn_f", "e_r", "e_f")}
+                    for x in spec.inputs for k in range(len(vecs[x]))}
+            caps = {p: {"rise_capacitance": 0.0, "fall_capacitance": 0.0} for p in spec.input_pins}
             leak = []
             for (kind, *m), r in zip(meta, results):
                 if m[0].name != spec.name or m[1] != cn:
@@ -235,54 +246,51 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                         raise ViewError(f"{spec.file}:0: {spec.name}: outputs wrong at {vec} ({r['dir']})")
                     leak.append({"when": vec, "value": round(-me["il"] * v * 1e9, 6)})
                     continue
-                x, i, j, f0, f1 = m[2:]
+                x, k, i, j = m[2:]
+                if i == ci and j == cj:   # input charge over each edge: X and (X_N the other way)
+                    c = caps[x]
+                    c["rise_capacitance"] = max(c["rise_capacitance"], abs(me["qx_r"]) / v * 1e12)
+                    c["fall_capacitance"] = max(c["fall_capacitance"], abs(me["qx_f"]) / v * 1e12)
+                    if not spec.single_ended_inputs:
+                        cn_ = caps[x + "_N"]   # X_N rises when X falls
+                        cn_["rise_capacitance"] = max(cn_["rise_capacitance"], abs(me["qxn_f"]) / v * 1e12)
+                        cn_["fall_capacitance"] = max(cn_["fall_capacitance"], abs(me["qxn_r"]) / v * 1e12)
+                if kind == "quiet":
+                    continue
+                others, f0, f1 = vecs[x][k]
                 want = {"r": f1, "f": f0}
                 for tag in ("r", "f"):
                     y_end = me[f"y_{tag}"]
                     if not (y_end > 0.9 * v if want[tag] else y_end < 0.1 * v):
                         raise ViewError(f"{spec.file}:0: {spec.name}: Y = {y_end:.3g} V, not settled to "
                                         f"{want[tag]} after X {tag} even with a window x{SETTLE_RETRIES[-1]} ({r['dir']})")
-                t = tabs[x]
+                t = tabs[(x, k)]
                 for tag in ("r", "f"):
                     y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
                     # output edge direction -> which table
                     t["y_r" if y_rises else "y_f"][i][j] = me[f"d_y_{tag}"]
-                    if spec.out_comp:
-                        t["yn_f" if y_rises else "yn_r"][i][j] = me[f"d_yn_{tag}"]
                     t["ty_r" if y_rises else "ty_f"][i][j] = me[f"t_y_{tag}"]
                     if spec.out_comp:
+                        t["yn_f" if y_rises else "yn_r"][i][j] = me[f"d_yn_{tag}"]
                         t["tyn_f" if y_rises else "tyn_r"][i][j] = me[f"t_yn_{tag}"]
+                    # the supply's C V^2 into each loaded output that rises (switching power, booked by the tool)
+                    rising = int(y_rises) + int(bool(spec.out_comp) and not y_rises)
                     c = LOADS_PF[j] * 1e-12
-                    e = -me[f"q_{tag}"] * v + me[f"ql_{tag}"] * v * me[f"w_{tag}"] - c * v * v
+                    e = -me[f"q_{tag}"] * v + me[f"ql_{tag}"] * v * me[f"w_{tag}"] - rising * c * v * v
                     t["e_r" if y_rises else "e_f"][i][j] = e   # event energy, keyed by Y's edge
-                if i == n1 // 2 and j == n2 // 2:
-                    cr = abs(me["qx_r"]) / v
-                    cf = abs(me["qx_f"]) / v
-                    cnr = abs(me["qxn_f"]) / v   # X_N rises when X falls
-                    cnf = abs(me["qxn_r"]) / v
-                    caps[x] = {"capacitance": (cr + cf) / 2 * 1e12, "rise_capacitance": cr * 1e12,
-                               "fall_capacitance": cf * 1e12}
-                    if not spec.single_ended_inputs:
-                        caps[x + "_N"] = {"capacitance": (cnr + cnf) / 2 * 1e12, "rise_capacitance": cnr * 1e12,
-                                          "fall_capacitance": cnf * 1e12}
-            ns = lambda g: [[round(val * 1e9, 6) for val in row] for row in g]      # noqa: E731
-            pj = lambda g: [[round(val * 1e12 / 2, 7) for val in row] for row in g]  # noqa: E731
+            ns = lambda g: [[round(val * 1e9, 6) for val in row] for row in g]   # noqa: E731
+            pj = lambda g: [[round(val * 1e12, 7) for val in row] for row in g]  # noqa: E731
             arcs = []
-            flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
-            for out_pin, key in ((spec.out_true, "y"), (spec.out_comp, "yn"))[:len(_outs(spec))]:
-                for x in spec.inputs:
-                    t = tabs[x]
-                    sense = unateness(spec, x)
-                    if key == "yn":
-                        sense = flip[sense]
-                    # the Y_N edge energy: Y_N rises when Y falls
-                    er, ef = (t["e_r"], t["e_f"]) if key == "y" else (t["e_f"], t["e_r"])
-                    for pin, sn in ((x, sense), (x + "_N", flip[sense]))[:1 if spec.single_ended_inputs else 2]:
-                        arcs.append({"related_pin": pin, "pin": out_pin, "timing_sense": sn,
-                                     "cell_rise": ns(t[f"{key}_r"]), "cell_fall": ns(t[f"{key}_f"]),
-                                     "rise_transition": ns(t[f"t{key}_r"]), "fall_transition": ns(t[f"t{key}_f"]),
-                                     "rise_power": pj(er), "fall_power": pj(ef)})
-            capsr = {p: {k: round(val, 7) for k, val in c.items()} for p, c in caps.items()}
+            for x in spec.inputs:
+                per_vector = []
+                for k, (others, f0, f1) in enumerate(vecs[x]):
+                    t = tabs[(x, k)]
+                    t["e_r"], t["e_f"] = carry_deficit(t["e_r"], t["e_f"], f"{spec.file}:0: {spec.name}: "
+                                                       f"{x} at {others}, {cn}")
+                    per_vector.append((others, f0, f1, t))
+                arcs += build_arcs(spec, x, per_vector, list(outs.items()), ns, pj)
+            capsr = {p: {"capacitance": round(max(c.values()), 7), **{k: round(val, 7) for k, val in c.items()}}
+                     for p, c in caps.items()}
             out[(spec.name, cn)] = {
                 "cell": spec.name, "corner": cn, "area": area,
                 "conditions": {"process": corner.lib, "temperature": corner.temp, "voltage": corner.vdd},
@@ -291,7 +299,8 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                 "source": {"netlist_sha256": hashlib.sha256(Path(cdl).read_bytes()).hexdigest(),
                            "netlist": describe(cdl),
                            "tool": "ngspice via characterisation/spice.py; views/characterise.py",
-                           "bench": "ideal complementary ramps, equal load on Y and Y_N"}}
+                           "bench": "ideal complementary ramps, equal load on Y and Y_N; every sensitising "
+                                    "vector; input capacitance the largest over every state of the other inputs"}}
     return out
 
 

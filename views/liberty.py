@@ -30,6 +30,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from views import libparse  # noqa: E402
+from views.arcs import sdf_cond_text, when_text  # noqa: E402
 from views.cellspec import CellSpec, ViewError, read_cell, to_text  # noqa: E402
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -84,16 +85,6 @@ def _table(kind, tmpl, i1, i2, values, ind):
             f"{ind}  values ( \\\n{rows});\n{ind}}}\n")
 
 
-def _when(spec: CellSpec, vec: dict) -> str:
-    terms = []
-    for x in spec.inputs:
-        v = vec[x]
-        terms += [x if v else f"!{x}"]
-        if not spec.single_ended_inputs:
-            terms += [f"!{x}_N" if v else f"{x}_N"]
-    return "&".join(terms)
-
-
 def _pg_pins():
     return ("    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n"
             "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n")
@@ -115,7 +106,7 @@ def _untimed(spec: CellSpec, d: dict) -> str:
         o.append(f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};\n")
         for x in leak:
             if x["when"]:
-                o.append(f"    leakage_power () {{\n      when : \"{_when(spec, x['when'])}\";\n"
+                o.append(f"    leakage_power () {{\n      when : \"{when_text(spec, x['when'])}\";\n"
                          f"      value : {num(x['value'])};\n      related_pg_pin : VDD;\n    }}\n")
     caps = d.get("pins") or {}
     for p in spec.input_pins:
@@ -159,7 +150,7 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
         missing = [i for i in spec.inputs if i not in x["when"]]
         if missing:
             raise ViewError(f"{d['_file']}:0: {spec.name}: leakage state lacks inputs {' '.join(missing)}")
-        o.append(f"    leakage_power () {{\n      when : \"{_when(spec, x['when'])}\";\n"
+        o.append(f"    leakage_power () {{\n      when : \"{when_text(spec, x['when'])}\";\n"
                  f"      value : {num(x['value'])};\n      related_pg_pin : VDD;\n    }}\n")
     for p in spec.input_pins:
         if p not in d["pins"]:
@@ -188,12 +179,17 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
                  f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
                  f"      max_capacitance : {num(d['index_2'][-1])};\n")
         for arc in [a for a in d["arcs"] if a["pin"] == out]:
-            o.append(f"      timing () {{\n        related_pin : \"{arc['related_pin']}\";\n"
-                     f"        timing_sense : {arc['timing_sense']};\n        timing_type : combinational;\n")
+            o.append(f"      timing () {{\n        related_pin : \"{arc['related_pin']}\";\n")
+            if "when" in arc:   # one sensitising vector of the other inputs (views/arcs.py)
+                o.append(f"        sdf_cond : \"{sdf_cond_text(spec, arc['when'])}\";\n")
+            o.append(f"        timing_sense : {arc['timing_sense']};\n        timing_type : combinational;\n")
+            if "when" in arc:
+                o.append(f"        when : \"{when_text(spec, arc['when'])}\";\n")
             for t in TABLES:
                 o.append(_table(t, dt, d["index_1"], d["index_2"], arc[t], "        "))
             o.append("      }\n")
-        for arc in [a for a in d["arcs"] if a["pin"] == out]:
+        # internal power: the default arcs' (largest over the vectors), one group per related pin
+        for arc in [a for a in d["arcs"] if a["pin"] == out and "when" not in a]:
             o.append(f"      internal_power () {{\n        related_pin : \"{arc['related_pin']}\";\n"
                      f"        related_pg_pin : VDD;\n")
             for t in POWER_TABLES:
@@ -281,6 +277,20 @@ def gather(cells_dir, chardata_dir, corner) -> list:
 
 
 # ------------------------------------------------------------------ comparison
+def when_of(group):
+    """A timing group's `when` as {input: 0/1} (the X_N terms are the complements, skipped), or None."""
+    w = group.attr("when")
+    if w is None:
+        return None
+    out = {}
+    for term in w.replace("(", "").replace(")", "").replace("*", "&").split("&"):
+        term = term.strip()
+        name = term.lstrip("!")
+        if name and not name.endswith("_N"):
+            out[name] = 0 if term.startswith("!") else 1
+    return out
+
+
 def compare_liberty(lib, chardata, rel_tol: float = 0.0, abs_tol: float = 1e-9) -> list:
     """Differences between a Liberty file (path or text) and characterisation data (a list of
     chardata dicts or JSON paths). Every table value, pin capacitance, leakage value and area
@@ -326,15 +336,19 @@ def compare_liberty(lib, chardata, rel_tol: float = 0.0, abs_tol: float = 1e-9) 
             diffs.append(f"{name}: leakage {leaks} vs {want}")
         for arc in d.get("arcs", []):
             pg = cg.sub("pin", arc["pin"])
-            tag = f"{name}: {arc['related_pin']}->{arc['pin']}"
-            tg = [g for g in (pg[0].sub("timing") if pg else []) if g.attr("related_pin") == arc["related_pin"]]
-            ig = [g for g in (pg[0].sub("internal_power") if pg else []) if g.attr("related_pin") == arc["related_pin"]]
+            cond = arc.get("when")
+            tag = f"{name}: {arc['related_pin']}->{arc['pin']}" + (f" when {cond}" if cond is not None else "")
+            tg = [g for g in (pg[0].sub("timing") if pg else [])
+                  if g.attr("related_pin") == arc["related_pin"] and when_of(g) == cond]
+            ig = [g for g in (pg[0].sub("internal_power") if pg else []) if g.attr("related_pin") == arc["related_pin"]
+                  and when_of(g) is None]
             if len(tg) != 1 or len(ig) != 1:
                 diffs.append(f"{tag}: arc missing or duplicated")
                 continue
             if tg[0].attr("timing_sense") != arc["timing_sense"]:
                 diffs.append(f"{tag}: timing_sense {tg[0].attr('timing_sense')} vs {arc['timing_sense']}")
-            for t in TABLES + POWER_TABLES:
+            # a conditional arc's internal power is not written (the default arc's, the largest, is)
+            for t in TABLES + (POWER_TABLES if cond is None else ()):
                 grp = (tg if t in TABLES else ig)[0].sub(t)
                 if len(grp) != 1:
                     diffs.append(f"{tag}: {t} missing")

@@ -6,7 +6,9 @@ inputs are checked, not used for the function: when any pair X/X_N is not comple
 X or Z) both outputs go to X, so a testbench that drives a pair inconsistently sees it at once.
 Specify paths run from every input pin (X and X_N) to both outputs; delays (rise, fall) are the
 centre entry of the typ Liberty tables (views/chardata/typ) when data exists, otherwise unit
-delays of 0.1 ns (marked as such in the file). Physical cells (tap, fill, end caps) get empty
+delays of 0.1 ns (marked as such in the file). Where the Liberty has conditional arcs (one per
+sensitising vector of the other inputs), each is an `if (...)` path whose condition is the arc's
+sdf_cond, and the worst-case default arc is the `ifnone` path. Physical cells (tap, fill, end caps) get empty
 modules so a netlist that instantiates them elaborates. Analog cells with no logic function
 (dsl_load, vref_bias) get their ports only, outputs undriven, and say so in the file.
 """
@@ -18,6 +20,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from views.arcs import sdf_cond_text  # noqa: E402
 from views.cellspec import CellSpec, ViewError, find_cells, read_cell, to_text  # noqa: E402
 
 UNIT_DELAY = 0.1
@@ -41,10 +44,14 @@ def module(spec: CellSpec, chardata: dict | None = None) -> str:
     outs = [yt] + ([yc] if yc else [])
     ports = ", ".join(ins + outs)
     fn = to_text(spec.expr, "verilog")
-    delays = {}
+    delays, cond = {}, {}
     if chardata:
         for arc in chardata.get("arcs", []):
-            delays[(arc["related_pin"], arc["pin"])] = (_centre(arc["cell_rise"]), _centre(arc["cell_fall"]))
+            rf = (_centre(arc["cell_rise"]), _centre(arc["cell_fall"]))
+            if "when" in arc:   # one sensitising vector: `if (...)`, the condition of the Liberty's sdf_cond
+                cond.setdefault((arc["related_pin"], arc["pin"]), []).append((sdf_cond_text(spec, arc["when"]), rf))
+            else:               # the default arc, the worst over the vectors: unconditional, or `ifnone`
+                delays[(arc["related_pin"], arc["pin"])] = rf
         src = f"centre entry of the {chardata.get('corner', 'typ')} Liberty tables"
     else:
         src = f"unit delays ({UNIT_DELAY} ns): no characterisation data"
@@ -64,8 +71,10 @@ def module(spec: CellSpec, chardata: dict | None = None) -> str:
     o.append("  specify\n")
     for out in outs:
         for p in ins:
+            for c, (r, f) in cond.get((p, out), []):
+                o.append(f"    if ({c}) ({p} => {out}) = ({r:.4g}, {f:.4g});\n")
             r, f = delays.get((p, out), (UNIT_DELAY, UNIT_DELAY))
-            o.append(f"    ({p} => {out}) = ({r:.4g}, {f:.4g});\n")
+            o.append(f"    {'ifnone ' if (p, out) in cond else ''}({p} => {out}) = ({r:.4g}, {f:.4g});\n")
     o.append("  endspecify\nendmodule\n")
     return "".join(o)
 

@@ -17,11 +17,6 @@ dsl-arcs: cells ## Liberty arcs of the DSL cells (dsl gates, dsl_load, cmos2diff
 	$(PY) views/dsl_arcs.py --gds-dir $(BUILD)/cells --jobs $(JOBS)
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
 
-views-check: cells ## LEF pins on their GDS shapes; one arc per cell re-simulated within 10 %
+views-check: cells ## LEF pins on their GDS shapes; every Liberty entry against an independent simulation (signoff/liberty_check.py)
 	$(PY) -m views.check_lef --lef views/lib/imslice.lef --gds-dir $(BUILD)/cells
-	$(PY) views/check_resim.py --lib views/lib/imslice_typ.lib --corner typ --gds-dir $(BUILD)/cells --jobs $(JOBS)
-	$(PY) views/check_resim.py --lib views/lib/imslice_slow.lib --corner slow --gds-dir $(BUILD)/cells --jobs $(JOBS)
-	$(PY) views/check_resim.py --lib views/lib/imslice_fast.lib --corner fast --gds-dir $(BUILD)/cells --jobs $(JOBS)
-	$(PY) views/dsl_arcs.py --check views/lib/imslice_typ.lib --corners typ --gds-dir $(BUILD)/cells --jobs $(JOBS)
-	$(PY) views/dsl_arcs.py --check views/lib/imslice_slow.lib --corners slow --gds-dir $(BUILD)/cells --jobs $(JOBS)
-	$(PY) views/dsl_arcs.py --check views/lib/imslice_fast.lib --corners fast --gds-dir $(BUILD)/cells --jobs $(JOBS)
+	$(PY) -m signoff.liberty_check --corners typ slow fast --gds-dir $(BUILD)/cells --jobs $(JOBS)

@@ -21,8 +21,9 @@ Commands:
 - Tests: `tests/test_views.py` (toy cells in tests/cases/views_tiny, planted faults) and
   `tests/test_views_lib.py` (committed views; `VIEWS_BUILT_CELLS=dir` points at another build).
 - `python -m views.check_lef --lef views/lib/imslice.lef --gds-dir build/cells` -> every LEF pin on its GDS shape.
-- `python views/check_resim.py --lib views/lib/imslice_typ.lib --corner typ [--netlist CELL=extracted.spice]`
-  -> one arc per cell re-simulated (fresh extraction by default), within 10 % of its table.
+- `python -m signoff.liberty_check --corners typ slow fast` (`make views-check`) -> every Liberty entry
+  against an independent simulation (real drivers and loads, its own benches and measurements;
+  `reports/liberty_check.md`).
 - `views.liberty.compare_liberty(lib, chardata, rel_tol)` -> list of differences (tolerance is the caller's).
 
 Conventions:
@@ -49,5 +50,12 @@ Conventions:
   any X/X_N pair is not complementary. Liberty has arcs from both X and X_N (same tables: one event; opposite
   timing_sense).
 - Characterisation bench: ideal complementary ramps on X/X_N (20-80 % slew = index_1), the same load on Y and
-  Y_N (index_2), other inputs at the first sensitising vector; internal energy = supply energy of the edge less
-  static leakage less c V^2 for the rising output, half to each output's arc.
+  Y_N (index_2), the other inputs at EVERY sensitising vector (views/arcs.py). Liberty: one conditional
+  arc per vector (`when`, and `sdf_cond` = the Verilog model's `if` condition) and a default arc, no
+  condition, whose every entry is the largest over the vectors (sense: theirs, or non_unate), so a timer
+  that ignores conditions is never optimistic; `views.arcs.check_liberty_arcs` checks that structure.
+  Pin rise/fall capacitance: the largest over every state of the other inputs (capacitance = the larger).
+  Internal energy of an event = supply energy over its window less static power less C V^2 for each
+  loaded full-swing output that rises; a negative event carries its deficit to the other event of the
+  same input cycle (cycle total kept); each output gets the event's energy / number of outputs, so the
+  outputs' internal_power sum to the event (internal_power: the default arcs', no condition).
