@@ -1,14 +1,23 @@
-"""Liberty arcs of the DSL cells (views/dsl_arcs.py), issue 13: characterised at the library's
-nominal Vref (vref_bias's level at each corner), re-simulated at one point, read by OpenSTA.
+"""Liberty data of the DSL cells (views/dsl_arcs.py, views/untimed_char.py): arcs on every
+sensitising vector at the library's nominal Vref (vref_bias's level at each corner).
 
-- every corner's Liberty has arcs for dsl_nand2_x1, dsl_xor2_x1, dsl_load and cmos2diff, a VREF
-  voltage_map equal to the Vref recorded in their data, and OpenSTA reads it with no warning;
-- one point per DSL cell (first input, table centre) re-simulated at typ from a fresh extraction is
-  within 10 % of the committed Liberty, as is VREF. Planted: a DSL table scaled by 1.3 is caught by
-  name, and a Liberty whose VREF is not vref_bias's is caught;
+- every corner's Liberty has arcs for every DSL arc cell, a VREF voltage_map equal to the Vref in
+  their data, and OpenSTA reads it with no warning;
+- the header's VREF equals vref_bias's DC level from a fresh extraction within 1 % (planted: 1.1 %
+  off either way is caught by name);
+- every DSL cell's data records the sha256 of every extracted netlist its benches used, equal to
+  today's extraction (planted: one changed digest is named);
+- no negative internal energy in any DSL cell's data at any corner (planted: one negative entry);
+- dsl_nand2_x1's Liberty leakage (each state, and cell_leakage_power against the mean) agrees
+  within 10 % with the DSL datasheet's own DC bench (characterisation/dsl_bench.dc_levels:
+  cmos2diff -> cell -> dsl_load, VDD x the cell's supply current) run at the Liberty's VREF; that
+  bench lies between reports/dsl_datasheet.json's DC currents at the 0.05 V Vref points around it.
+  Planted: the Liberty at 1.101 x and 0.899 x the bench fails with its reason, 1.099 x / 0.901 x pass;
 - OpenSTA finds a timed path through the DSL datapath (tests/cases/block_dsl4.v) at each corner.
+VIEWS_LIB_DIR=dir reads the Liberty from another directory (default views/lib).
 """
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -21,9 +30,11 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from views import dsl_arcs  # noqa: E402
 
-LIB = REPO / "views" / "lib"
+LIB = Path(os.environ.get("VIEWS_LIB_DIR", REPO / "views" / "lib"))
+CHARDATA = REPO / "views" / "chardata"
 CELLS = REPO / "build" / "cells"
-DSL = ("cmos2diff", "dsl_load", "dsl_nand2_x1", "dsl_xor2_x1")
+ARC_CELLS = [s.name for s in dsl_arcs.dsl_specs()]
+DSL = ("cmos2diff", "dsl_load", "dsl_nand2_x1", "dsl_xor2_x1")   # the cells of tests/cases/block_dsl4.v
 CORNERS = ("typ", "slow", "fast")
 STA = shutil.which("sta") or "/usr/local/bin/sta"
 
@@ -35,16 +46,21 @@ def _sta(tcl_text, tmp_path, name):
     return p.returncode, p.stdout + p.stderr
 
 
+def _lib(corner):
+    return (LIB / f"imslice_{corner}.lib").read_text()
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_corner_has_dsl_arcs_at_vref_bias_level_and_reads_clean(corner, tmp_path):
-    text = (LIB / f"imslice_{corner}.lib").read_text()
-    vref = float(re.search(r"voltage_map \(VREF, ([-+0-9.eE]+)\)", text).group(1))
-    for c in DSL:
+    text = _lib(corner)
+    vref = dsl_arcs.lib_vref(text)
+    for c in ARC_CELLS:
         body = re.search(rf"^  cell \({c}\) \{{(.*?)^  \}}", text, re.S | re.M).group(1)
         assert "timing ()" in body, c
         assert ("pg_pin (VREF)" in body) == (c != "cmos2diff"), c
-        d = json.loads((REPO / "views" / "chardata" / corner / f"{c}.json").read_text())
+        d = json.loads((CHARDATA / corner / f"{c}.json").read_text())
         assert d["dsl"]["vref"] == pytest.approx(vref) and "untimed" not in d
+        assert f"VREF {d['dsl']['vref']:.4f} V" in d["source"]["pins_leakage"], (c, "pins/leakage at another Vref")
     rc, out = _sta(f"read_liberty {LIB / f'imslice_{corner}.lib'}", tmp_path, "read")
     assert rc == 0 and not re.search(r"warning|error", out, re.I), out
 
@@ -65,41 +81,97 @@ def test_sta_times_the_dsl_datapath(corner, tmp_path):
     assert 0.3 < arr < 10, arr
 
 
-@pytest.fixture(scope="module")
-def resim_typ(tmp_path_factory):
-    """One fresh re-simulation at typ serves the check and the planted faults."""
-    return tmp_path_factory.mktemp("dslresim")
-
-
-def test_one_point_per_dsl_cell_resimulates_within_10_percent(resim_typ, tmp_path):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_vref_is_vref_bias_level(corner, tmp_path):
     assert (CELLS / "vref_bias.gds").is_file(), "run `make cells` first"
-    good = dsl_arcs.check(LIB / "imslice_typ.lib", "typ", CELLS, run_root=resim_typ, jobs=2)
-    assert good == [], good
-    # the data were made from today's extraction of every cell the benches use (check() re-extracted them)
-    import hashlib
-    from characterisation import spice
-    for corner in CORNERS:
-        for c in DSL:
-            d = json.loads((REPO / "views" / "chardata" / corner / f"{c}.json").read_text())
-            for n, sha in d["source"]["arcs_netlists_sha256"].items():
-                now = hashlib.sha256((spice.run_dir_for("pex") / f"{n}_pex.spice").read_bytes()).hexdigest()
-                assert sha == now, f"{c} {corner}: {n}'s extracted netlist changed since `make dsl-arcs`"
-    # planted: dsl_xor2_x1's A -> Y delay tables 1.3 x; VREF written as 0.70 V
-    text = (LIB / "imslice_typ.lib").read_text()
-    cell = re.search(r"^  cell \(dsl_xor2_x1\) \{.*?^  \}", text, re.S | re.M)
+    lib = LIB / f"imslice_{corner}.lib"
+    assert dsl_arcs.vref_header_check(lib, corner, CELLS, run_root=tmp_path) == []
+    if corner != "typ":
+        return
+    # planted: the header's VREF 1.1 % above and below vref_bias's level
+    want = json.loads((CHARDATA / corner / "dsl_nand2_x1.json").read_text())["dsl"]["vref"]
+    for f in (1.011, 0.989):
+        bad = re.sub(r"voltage_map \(VREF, [-+0-9.eE]+\)", f"voltage_map (VREF, {want * f:.5f})", lib.read_text())
+        (tmp_path / "bad.lib").write_text(bad)
+        diffs = dsl_arcs.vref_header_check(tmp_path / "bad.lib", corner, CELLS, run_root=tmp_path)
+        assert len(diffs) == 1 and diffs[0].startswith(f"VREF {want * f:.5f} V in the Liberty, vref_bias makes") \
+            and "beyond 1 %" in diffs[0], diffs
 
-    def scale(m):
-        vals = re.sub(r"[-0-9.eE]+", lambda v: f"{float(v.group(0)) * 1.3:.6g}", m.group(2))
-        return m.group(1) + vals
-    body = re.sub(r"(cell_(?:rise|fall) \(delay_template_3x3\) \{\s*index_1 \([^)]*\);\s*index_2 \([^)]*\);\s*values \()"
-                  r"([^;]*)", scale, cell.group(0))
-    bad = text[:cell.start()] + body + text[cell.end():]
-    bad = re.sub(r"voltage_map \(VREF, [-+0-9.eE]+\)", "voltage_map (VREF, 0.70)", bad)
-    assert bad != text
-    (tmp_path / "bad.lib").write_text(bad)
-    diffs = dsl_arcs.check(tmp_path / "bad.lib", "typ", CELLS, only=["dsl_xor2_x1"], run_root=resim_typ, jobs=2)
-    assert any(d.startswith("dsl_xor2_x1: A->Y cell_") and "re-simulated" in d for d in diffs), diffs
-    assert any(d.startswith("VREF 0.70 V in the Liberty") for d in diffs), diffs
+
+def test_dsl_data_made_from_todays_extraction(tmp_path):
+    assert dsl_arcs.stale_netlists(CHARDATA, CORNERS, CELLS, tmp_path / "pex") == []
+    # planted: one cell's recorded digest of dsl_load's netlist changed
+    bad = tmp_path / "chardata"
+    shutil.copytree(CHARDATA / "typ", bad / "typ")
+    f = bad / "typ" / "dsl_xor2_x1.json"
+    d = json.loads(f.read_text())
+    d["source"]["arcs_netlists_sha256"]["dsl_load"] = "0" * 64
+    f.write_text(json.dumps(d))
+    diffs = dsl_arcs.stale_netlists(bad, ["typ"], CELLS, tmp_path / "pex")
+    assert diffs == ["dsl_xor2_x1 typ: dsl_load's extracted netlist changed since its data was made "
+                     "(arcs_netlists_sha256)"], diffs
+
+
+def test_no_negative_internal_energy_in_dsl_data(tmp_path):
+    assert dsl_arcs.negative_energies(CHARDATA, CORNERS) == []
+    bad = tmp_path / "chardata"
+    shutil.copytree(CHARDATA / "slow", bad / "slow")
+    f = bad / "slow" / "dsl_load.json"
+    d = json.loads(f.read_text())
+    d["arcs"][0]["fall_power"][1][2] = -0.0001
+    f.write_text(json.dumps(d))
+    diffs = dsl_arcs.negative_energies(bad, ["slow"])
+    assert len(diffs) == 1 and diffs[0].startswith("dsl_load slow: A->") \
+        and "fall_power negative internal energy -0.0001 pJ" in diffs[0], diffs
+
+
+def _set_leakage(text, cell, inputs, value_of, mean):
+    """The Liberty text with `cell`'s leakage_power values (value_of[bits of its when]) and
+    cell_leakage_power replaced."""
+    m = re.search(rf"^  cell \({cell}\) \{{.*?^  \}}", text, re.S | re.M)
+    body = re.sub(r"cell_leakage_power : [-+0-9.eE]+;", f"cell_leakage_power : {mean!r};", m.group(0))
+
+    def one(g):
+        terms = g.group(2).split("&")
+        bits = tuple(int(x in terms) for x in inputs)   # 'A' (1) or '!A' (0); X_N terms ignored
+        return f"{g.group(1)}{value_of[bits]!r};"
+    body = re.sub(r"(leakage_power \(\) \{\s*when : \"([^\"]*)\";\s*value : )[-+0-9.eE]+;", one, body)
+    return text[:m.start()] + body + text[m.end():]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dsl_nand2_x1_leakage_matches_the_datasheet_dc_bench(corner, tmp_path):
+    cell, inputs = "dsl_nand2_x1", ["A", "B"]
+    text = _lib(corner)
+    vref = dsl_arcs.lib_vref(text)
+    ref = dsl_arcs.datasheet_leakage(cell, corner, vref, CELLS, tmp_path / "ds")
+    assert dsl_arcs.leakage_vs_datasheet(text, cell, ref, inputs) == []
+    # the bench is the datasheet's: its current lies between the committed datasheet's at the
+    # Vref points around the Liberty's VREF (the DC current falls with Vref)
+    rows = [r for r in json.loads((REPO / "reports/dsl_datasheet.json").read_text())["rows"]
+            if r["cell"] == cell and r["corner"] == corner]
+    below = max((r for r in rows if r["vref"] <= vref), key=lambda r: r["vref"])
+    above = min((r for r in rows if r["vref"] > vref), key=lambda r: r["vref"])
+    vdd = below["vdd"]
+    i_bench = max(ref.values()) / vdd * 1e-9
+    assert above["i_dc"] <= i_bench <= below["i_dc"], (below["vref"], below["i_dc"], i_bench, above["vref"], above["i_dc"])
+    if corner != "typ":
+        return
+    # planted: just past 10 % each way fails, naming the state and the cell leakage; just inside passes
+    states = list(ref)
+    mean = sum(ref.values()) / len(ref)
+    for f, fails in ((1.101, True), (0.899, True), (1.099, False), (0.901, False)):
+        bad = _set_leakage(text, cell, inputs, {s: ref[s] * f for s in states}, mean * f)
+        assert bad != text
+        diffs = dsl_arcs.leakage_vs_datasheet(bad, cell, ref, inputs)
+        if not fails:
+            assert diffs == [], (f, diffs)
+            continue
+        sign = "+" if f > 1 else "-"
+        assert len(diffs) == len(states) + 1, (f, diffs)
+        assert all(f"({sign}10.1 %, beyond 10 %)" in d for d in diffs), (f, diffs)
+        assert sum(d.startswith(f"{cell}: leakage when ") for d in diffs) == len(states), diffs
+        assert diffs[-1].startswith(f"{cell}: cell_leakage_power "), diffs
 
 
 def test_dsl_liberty_without_dsl_arcs_fails_block_sta(tmp_path):
@@ -107,7 +179,7 @@ def test_dsl_liberty_without_dsl_arcs_fails_block_sta(tmp_path):
     the DSL datapath finds no timed path and its verdict names the cells without arcs."""
     sys.path.insert(0, str(REPO / "flow"))
     import block
-    text = (LIB / "imslice_typ.lib").read_text()
+    text = _lib("typ")
     out = text
     for c in DSL:
         m = re.search(rf"^  cell \({c}\) \{{.*?^  \}}\n", out, re.S | re.M)

@@ -8,11 +8,11 @@
 | power grid VSS | PASS | check_power_grid |
 | power grid VREF | n/a | no cell with a VREF pin: no Vref stripe |
 | routing DRC | PASS | 0 violations |
-| antenna (check_antennas) | PASS | 0 net violations (208 antenna values in the LEF) |
+| antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 3 taps per row in the same columns in all 5 rows |
-| STA typ | PASS | worst slack 5.7507 ns, arrival 4.249 ns (cin -> cout) |
-| STA slow | PASS | worst slack 2.9927 ns, arrival 7.007 ns (cin -> cout) |
-| STA fast | PASS | worst slack 7.1753 ns, arrival 2.825 ns (cin -> cout) |
+| STA typ | PASS | worst slack 5.6024 ns, arrival 4.398 ns (b[0] -> cout) |
+| STA slow | PASS | worst slack 2.7424 ns, arrival 7.258 ns (b[0] -> cout) |
+| STA fast | PASS | worst slack 7.1021 ns, arrival 2.898 ns (b[0] -> cout) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -29,20 +29,20 @@
 | utilisation (logic cells / core) | 49.8 % |
 | routed wire length (signal) | 1567.02 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 4.249 ns, slack 5.7507 ns, cin -> cout |
-| STA slow (virtual clock 10.0 ns) | arrival 7.007 ns, slack 2.9927 ns, cin -> cout |
-| STA fast (virtual clock 10.0 ns) | arrival 2.825 ns, slack 7.1753 ns, cin -> cout |
+| STA typ (virtual clock 10.0 ns) | arrival 4.398 ns, slack 5.6024 ns, b[0] -> cout |
+| STA slow (virtual clock 10.0 ns) | arrival 7.258 ns, slack 2.7424 ns, b[0] -> cout |
+| STA fast (virtual clock 10.0 ns) | arrival 2.898 ns, slack 7.1021 ns, b[0] -> cout |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 16.3 s |
+| openroad run time | 4.3 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_add8_io.vec (8), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
 
 | corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 4.851 | 4.249 | 0.88 |
-| slow | 8.112 | 7.007 | 0.86 |
+| typ | 4.851 | 4.398 | 0.91 |
+| slow | 8.112 | 7.258 | 0.89 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 
