@@ -13,7 +13,7 @@ views-char: cells ## NLDM characterisation (extracted netlists, typ + slow + fas
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
 	$(PY) -m signoff.view_sources --write --cells $(BUILD)/cells
 
-dsl-arcs: cells ## Liberty arcs of the DSL cells (dsl gates, dsl_load, cmos2diff) at vref_bias's Vref, typ/slow/fast (about 7 min on 2 cores), then views
+dsl-arcs: cells ## Liberty arcs of the DSL cells (dsl gates, dsl_load, cmos2diff) at vref_bias's Vref, typ/slow/fast, every sensitising vector (about 3.5 min on 6 cores), then views
 	$(PY) views/dsl_arcs.py --gds-dir $(BUILD)/cells --jobs $(JOBS)
 	$(PY) views/build_views.py --cells $(BUILD)/cells --out views/lib --physical-data
 

@@ -9,13 +9,14 @@
 | `chardata/<corner>/<cell>.json` | ngspice on the Magic C-only extraction of `build/cells/<cell>.gds` (`extraction/pex.py`, Magic C; `--source schematic` for the CDL, `--netlist` for any other) | `characterise.py` |
 
 Commands:
-- `python views/untimed_char.py [--only CELL..] [--corners typ slow fast]` -> pins and leakage of the untimed cells in `views/chardata`.
+- `python views/untimed_char.py [--only CELL..] [--corners typ slow fast]` -> pins and leakage of the DSL cells,
+  vref_bias and vref_trim in `views/chardata`, at vref_bias's Vref and the measured DSL levels (about 1 min a corner).
 - `python views/characterise.py [--only CELL..] [--corners typ slow fast] [--netlist CELL=file]` -> `views/chardata`
-  (process pool, progress lines; 3-6 min for the six DCVS cells x two corners on 2 cores). An edge that has
+  (process pool, progress lines; every sensitising vector: 1320 runs, about 4 min for 13 cells x three corners on 5 cores). An edge that has
   not settled to within 10 % of its rail is re-run with a 3x, then 9x longer window; then it is an error.
 - `python views/dsl_arcs.py [--corners typ slow fast] [--jobs N]` (`make dsl-arcs`) -> the arcs of the DSL cells
-  (dsl gates, dsl_load, cmos2diff) at the library's nominal Vref, merged into their `views/chardata` files (about
-  7 min on 2 cores); `--check LIB --corners C` re-simulates one point per DSL cell within 10 % (`make views-check`).
+  (dsl gates, dsl_load, cmos2diff) at the library's nominal Vref on every sensitising vector, merged into their
+  `views/chardata` files (540 runs, about 3.5 min on 6 cores); `--check-vref LIB` checks the header's VREF.
 - `python views/build_views.py --cells build/cells --out views/lib --physical-data` -> every view (and the
   geometry-only data files of the cells that are not characterised).
 - Tests: `tests/test_views.py` (toy cells in tests/cases/views_tiny, planted faults) and
@@ -40,7 +41,8 @@ Conventions:
   DSL output pair, ideal complementary ramps between the DSL levels on DSL inputs). On a DSL pin a delay runs
   between differential zero crossings and a transition is 20-80 % of the pair's differential swing, so the
   tables chain. At any other Vref (vref_trim's codes) the DSL datasheet (reports/dsl_datasheet.md) is the
-  source. Their input capacitance and leakage come from views/untimed_char.py (VREF 0.80 V, DSL high 0.40 V).
+  source. Their input capacitance and leakage come from views/untimed_char.py at the same Vref: leakage with every
+  input pair driven by a cmos2diff (never a floating pin), capacitance between the measured DSL levels.
   vref_bias has no signal pin: area, pg_pins (VREF as `pg_type : internal_power`) and its standing current.
 - LEF antenna data: ANTENNAGATEAREA (W x L of the gates on the pin) and ANTENNADIFFAREA (W x Act.c of
   the diffusion on the pin, the least the rules allow) from the cell's CDL (views/antenna.py).
