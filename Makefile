@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted kit-side kit-register kit-adder kit-chain block-repair dsl-sta ff-lef block-ff fo4 cells-time
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted kit-side kit-register kit-adder kit-chain block-repair dsl-sta ff-lef block-ff fo4 cells-time liberty-check
 
 all: setup build cells clocked-cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -72,6 +72,9 @@ include views/views.mk
 test: all kpex-setup tools ## run every test: C++ unit tests (ctest), then the flow tests (pytest)
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 	$(PY) -m pytest -q -ra -n $(TEST_WORKERS) --dist loadfile --durations=30 tests
+
+liberty-check: setup ## every Liberty entry against independent real-driver benches (typ: every cell; slow/fast: three) -> reports/liberty_check.md; exit 1 on a failing entry (needs build/cells)
+	$(PY) -m signoff.liberty_check --corners typ slow fast --gds-dir $(BUILD)/cells --jobs $(JOBS) --report reports/liberty_check.md
 
 # ---- sign-off on any GDS: make drc GDS=file.gds CELL=top  (default: every built cell) -----
 drc: setup ## kit KLayout DRC (--no_density): make drc [GDS=.. CELL=..]

@@ -1,0 +1,396 @@
+"""The independent Liberty cross-check (signoff/liberty_check.py), issue 17 part 1 of 12.
+
+One session fixture simulates every bench once (typ: every cell; slow/fast: dcvs_nand2_x1,
+dcvs_maj3_x2, dsl_nand2_x1) into build/char/liberty_check/pytest_<worker>; every other test re-runs
+only the comparison, on the committed Liberty or on a planted copy of its text:
+- the committed Liberty passes at typ, slow and fast (full-swing cells and DSL cells apart), and the
+  DSL tables are reproduced where this bench drives a DSL cell as its characteriser does (point I);
+- every gate: a Liberty value moved just past its tolerance up or down fails, just inside passes;
+- planted faults fail naming cell, pin, entry and corner: cell_rise/cell_fall swapped, timing_sense
+  flipped (each corner), an input capacitance halved, a leakage doubled, a delay halved and one
+  doubled, the best vector's tables in the default arc, a table whose index misses the point, and
+  the format before issue 17 (no conditional groups).
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+from signoff import liberty_check as C  # noqa: E402
+
+LIB = REPO / "views" / "lib"
+CELLS = REPO / "build" / "cells"
+CORNERS = ("typ", "slow", "fast")
+DSL_FAMILY = ("dsl_", "cmos2diff")
+
+
+@pytest.fixture(scope="session")
+def measured():
+    """Every bench once, into this worker's own run folder (emptied first: nothing cached)."""
+    assert (CELLS / "dcvs_nand2_x1.gds").is_file(), "build/cells is missing: run `make cells`"
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    return C.simulate(CORNERS, CELLS, LIB, run_root=C.RUN_ROOT / f"pytest_{worker}", jobs=2)
+
+
+def text(corner):
+    return (LIB / f"imslice_{corner}.lib").read_text()
+
+
+def failing(rows):
+    return [r for r in rows if not r.ok]
+
+
+# ---------------------------------------------------------------------------------------------- planting
+
+def _span(lines, i):
+    """Index of the line closing the group opened on line i."""
+    depth = 0
+    for j in range(i, len(lines)):
+        depth += lines[j].count("{") - lines[j].count("}")
+        if depth == 0:
+            return j
+    raise AssertionError(f"group at line {i} not closed")
+
+
+def _children(lines, s, e, kind):
+    """(start, end) of the groups `kind (...) {` directly inside lines[s..e]."""
+    out, i = [], s + 1
+    while i < e:
+        if lines[i].strip().startswith(f"{kind} (") and lines[i].rstrip().endswith("{"):
+            j = _span(lines, i)
+            out.append((i, j))
+            i = j + 1
+        elif lines[i].rstrip().endswith("{"):
+            i = _span(lines, i) + 1
+        else:
+            i += 1
+    return out
+
+
+def _attr(lines, s, e, name):
+    for k in range(s + 1, e):
+        m = re.match(rf"\s*{name} : \"?([^\";]*)\"?;", lines[k])
+        if m:
+            return m.group(1)
+    return None
+
+
+def cell_span(lines, cell):
+    i = next(k for k, ln in enumerate(lines) if ln.strip() == f"cell ({cell}) {{")
+    return i, _span(lines, i)
+
+
+def groups(lines, cell, pin, kind="timing", related=None, when="any"):
+    """Groups of `kind` on output `pin` of `cell`, by related pin and `when` ('default' = none)."""
+    s, e = cell_span(lines, cell)
+    ps, pe = next(g for g in _children(lines, s, e, "pin") if lines[g[0]].strip() == f"pin ({pin}) {{")
+    out = []
+    for gs, ge in _children(lines, ps, pe, kind):
+        w = _attr(lines, gs, ge, "when")
+        if related and _attr(lines, gs, ge, "related_pin") != related:
+            continue
+        if when == "default" and w is not None or when not in ("any", "default") and w != when:
+            continue
+        out.append((gs, ge))
+    return out
+
+
+def _values(lines, gs, ge, table):
+    """Line indices of the value rows of `table` inside a group."""
+    t = next(k for k in range(gs, ge) if lines[k].strip().startswith(f"{table} ("))
+    te = _span(lines, t)
+    return [k for k in range(t, te) if lines[k].strip().startswith('"')]
+
+
+def scale_table(lines, span, table, k):
+    for i in _values(lines, *span, table):
+        nums = re.findall(r'"([^"]*)"', lines[i])[0]
+        new = ", ".join(f"{float(x) * k:.7g}" for x in nums.split(","))
+        lines[i] = lines[i].replace(f'"{nums}"', f'"{new}"')
+
+
+def copy_table(lines, src, dst, table):
+    for a, b in zip(_values(lines, *src, table), _values(lines, *dst, table)):
+        lines[b] = lines[a]
+
+
+def set_attr(lines, span, name, value):
+    for k in range(span[0] + 1, span[1]):
+        if re.match(rf"\s*{name} : ", lines[k]):
+            lines[k] = re.sub(rf"({name} : )\"?[^\";]*\"?;", lambda m: f"{m.group(1)}{value};", lines[k])
+            return
+    raise AssertionError(f"no {name} in lines {span}")
+
+
+def pin_span(lines, cell, pin):
+    s, e = cell_span(lines, cell)
+    return next(g for g in _children(lines, s, e, "pin") if lines[g[0]].strip() == f"pin ({pin}) {{")
+
+
+def leak_span(lines, cell, when):
+    s, e = cell_span(lines, cell)
+    return next(g for g in _children(lines, s, e, "leakage_power") if _attr(lines, *g, "when") == when)
+
+
+def run(lines, measured, corner):
+    return C.check_text("\n".join(lines) + "\n", measured[corner])
+
+
+# ---------------------------------------------------------------------------------------------- the committed Liberty
+
+@pytest.mark.parametrize("family", ["full-swing", "DSL"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_passes(measured, corner, family):
+    rows = C.check_text(text(corner), measured[corner])
+    mine = [r for r in rows if r.where.cell.startswith(DSL_FAMILY) == (family == "DSL")]
+    assert len(mine) > (400 if corner == "typ" else 150), f"only {len(mine)} entries checked"
+    bad = failing(mine)
+    assert not bad, (f"{len(bad)} of {len(mine)} {family} entries fail at {corner}:\n"
+                     + "\n".join(r.msg for r in bad[:40]))
+
+
+def test_coverage_every_cell_vector_and_two_points(measured):
+    """typ: every cell with arcs, every input, every sensitising vector, points S and W, both inside the table."""
+    from signoff import liberty_check_bench as bench
+    from signoff import liberty_check_lib as libm
+    lib = libm.read(text("typ"))
+    specs, rows = C.cells_to_check(lib, "typ")
+    assert not rows, [r.msg for r in rows]
+    want = {(s.name, x, bench.vec_text(v), p) for s in specs for x in s.inputs for v in bench.sensitising(s, x)
+            for p in bench.POINTS}
+    got = {(r["meta"]["cell"], r["meta"]["x"], bench.vec_text(r["meta"]["vec"]), r["meta"]["point"])
+           for r in measured["typ"].events if "edges" in r}
+    assert want == got, sorted(want ^ got)[:10]
+    assert {s.name for s in specs} >= {"dcvs_buf_x2", "dcvs_buf_x4", "cmos2dcvs", "diff2cmos", "cmos2diff",
+                                       "dsl_load", "dsl_nand2_x1", "dcvs_maj3_x2", "dsl_maj3_x1"}
+    for c in ("slow", "fast"):
+        assert {r["meta"]["cell"] for r in measured[c].events} == set(C.SMALL_SET)
+    # the two points differ in slew and load (not both at one table point)
+    ev = [r for r in measured["typ"].events if r["meta"]["cell"] == "dcvs_nand2_x1" and "edges" in r]
+    s = {r["meta"]["point"]: (r["edges"]["r"]["slew"], r["edges"]["r"]["outs"]["Y"]["C"]) for r in ev}
+    assert s["W"][0] > 1.5 * s["S"][0] and s["W"][1] > 3 * s["S"][1], s
+
+
+def test_ideal_dsl_stimulus_reproduces_the_dsl_tables(measured):
+    """Diagnostic point I: dsl_nand2_x1 driven as its characteriser drives it (ideal ramps between the
+    Liberty's DSL levels) passes the same gates, so where the real drivers fail, the stimulus differs."""
+    from signoff import liberty_check_lib as libm
+    rows = C.ideal_rows(libm.read(text("typ")), measured["typ"])
+    kinds = {r.kind for r in rows}
+    assert {"delay", "transition", "sense", "capacitance"} <= kinds, kinds
+    assert len(rows) > 60 and not failing(rows), "\n".join(r.msg for r in failing(rows)[:20])
+
+
+# ---------------------------------------------------------------------------------------------- gates
+
+def _rows_of(rows, cell, pin, entry, group):
+    out = [r for r in rows if r.where.cell == cell and r.where.pin == pin and r.where.entry == entry
+           and r.where.group == group and r.ratio is not None]
+    assert out, f"no rows for {cell} {pin} {entry} [{group}]"
+    return out
+
+
+def _bounds(kind, rows):
+    """Table factors (up-inside, up-outside, down-inside, down-outside) against a kind's tolerance."""
+    tol = C.TOL[kind]
+    hi, lo = max(r.ratio for r in rows), min(r.ratio for r in rows)
+    return ((1 + tol) / hi * 0.99, (1 + tol) / hi * 1.01, (1 - tol) / lo * 1.01, (1 - tol) / lo * 0.99)
+
+
+TABLE_GATES = [  # kind, cell, output, related, when (None = default), table, row entry
+    ("delay", "dcvs_nand2_x1", "Y", "B", "A&!A_N", "cell_fall", "cell_fall"),
+    ("transition", "dcvs_maj3_x2", "Y", "A", None, "rise_transition", "rise_transition"),
+]
+
+
+@pytest.mark.parametrize("kind,cell,out,rel,when,table,entry", TABLE_GATES)
+def test_table_gate_just_inside_passes_just_outside_fails(measured, kind, cell, out, rel, when, table, entry):
+    base = C.check_text(text("typ"), measured["typ"])
+    group = f"when {when}" if when else "default"
+    rows = _rows_of(base, cell, f"{rel}->{out}", entry, group)
+    assert all(r.ok for r in rows)
+    lines0 = text("typ").splitlines()
+    span = groups(lines0, cell, out, related=rel, when=when or "default")[0]
+    for k, should_pass in zip(_bounds(kind, rows), (True, False, True, False)):
+        lines = list(lines0)
+        scale_table(lines, span, table, k)
+        got = _rows_of(run(lines, measured, "typ"), cell, f"{rel}->{out}", entry, group)
+        assert all(r.ok for r in got) == should_pass, (k, [r.msg for r in got])
+        if not should_pass:
+            assert any(f"{cell} {rel}->{out} {entry} [{group}]" in r.msg and "(typ)" in r.msg for r in got if not r.ok)
+
+
+def test_capacitance_and_leakage_gates(measured):
+    base = C.check_text(text("typ"), measured["typ"])
+    cases = [("capacitance", lambda ls: pin_span(ls, "dcvs_nand2_x1", "A"), "rise_capacitance", "dcvs_nand2_x1", "A",
+              "rise_capacitance"),
+             ("leakage", lambda ls: leak_span(ls, "dcvs_maj3_x2", "A&!A_N&B&!B_N&!C&C_N"), "value", "dcvs_maj3_x2",
+              "state A&!A_N&B&!B_N&!C&C_N", "leakage_power")]
+    for kind, where, attr, cell, pin, entry in cases:
+        rows = _rows_of(base, cell, pin, entry, "")
+        assert len(rows) == 1 and rows[0].ok
+        lines0 = text("typ").splitlines()
+        span = where(lines0)
+        value = float(_attr(lines0, *span, attr))
+        for k, should_pass in zip(_bounds(kind, rows), (True, False, True, False)):
+            lines = list(lines0)
+            set_attr(lines, span, attr, f"{value * k:.7g}")
+            got = _rows_of(run(lines, measured, "typ"), cell, pin, entry, "")
+            assert got[0].ok == should_pass, (kind, k, got[0].msg)
+
+
+def test_internal_power_cycle_gate(measured):
+    """Every internal_power table of dcvs_nand2_x1 from A scaled: the cycle total moves by the factor."""
+    cell, rel = "dcvs_nand2_x1", "A"
+    base = C.check_text(text("typ"), measured["typ"])
+    rows = _rows_of(base, cell, f"{rel}->Y+Y_N", "internal energy, cycle", "default")
+    lines0 = text("typ").splitlines()
+    spans = [g for o in ("Y", "Y_N") for g in groups(lines0, cell, o, "internal_power", related=rel)]
+    assert len(spans) == 2
+    for k, should_pass in zip(_bounds("energy_cycle", rows), (True, False, True, False)):
+        lines = list(lines0)
+        for sp in spans:
+            scale_table(lines, sp, "rise_power", k)
+            scale_table(lines, sp, "fall_power", k)
+        got = _rows_of(run(lines, measured, "typ"), cell, f"{rel}->Y+Y_N", "internal energy, cycle", "default")
+        assert all(r.ok for r in got) == should_pass, (k, [r.msg for r in got])
+
+
+def test_sense_gate(measured):
+    lines = text("typ").splitlines()
+    span = groups(lines, "dcvs_nand2_x1", "Y", related="B", when="A&!A_N")[0]
+    assert _attr(lines, *span, "timing_sense") == "negative_unate"
+    for wrong in ("positive_unate", "non_unate"):
+        ls = list(lines)
+        set_attr(ls, span, "timing_sense", wrong)
+        bad = failing(run(ls, measured, "typ"))
+        assert any("dcvs_nand2_x1 B->Y timing_sense [when A&!A_N]" in r.msg and "(typ)" in r.msg for r in bad), wrong
+
+
+@pytest.mark.parametrize("kind", ["delay", "transition", "capacitance", "leakage", "energy_cycle", "energy_event",
+                                  "vref", "standing"])
+def test_gate_function_both_sides(kind):
+    """gate() alone: just inside the tolerance passes, just outside fails, up and down; the message
+    names cell, pin, entry, group, point and corner."""
+    w = C.Where("typ", "cellx", "B->Y", "cell_fall", "when A&!A_N", "S: slew 0.05 ns, load 3 fF")
+    ind = 1e-10 if kind != "energy_event" else 50e-15
+    tol = C.TOL[kind]
+    for k, ok in ((1 + tol * 0.99, True), (1 + tol * 1.01, False), (1 - tol * 0.99, True), (1 - tol * 1.01, False)):
+        r = C.gate(ind * k, ind, kind, w)
+        assert r.ok == ok, (kind, k, r.msg)
+        assert "cellx B->Y cell_fall [when A&!A_N] at S: slew 0.05 ns, load 3 fF (typ)" in r.msg
+    if kind in C.FLOOR:   # a small event: the absolute floor holds, not the ratio
+        f = C.FLOOR[kind]
+        assert C.gate(1e-15 + 0.99 * f, 1e-15, kind, w).ok and not C.gate(1e-15 + 1.01 * f, 1e-15, kind, w).ok
+        assert C.gate(1e-15 - 0.99 * f, 1e-15, kind, w).ok and not C.gate(1e-15 - 1.01 * f, 1e-15, kind, w).ok
+    assert C.gate("negative_unate", "negative_unate", "sense", w).ok
+    assert not C.gate("positive_unate", "negative_unate", "sense", w).ok
+
+
+# ---------------------------------------------------------------------------------------------- planted faults
+
+def _fails_naming(rows, cell, pin, entry, corner):
+    bad = [r for r in failing(rows) if f"{cell} {pin} {entry}" in r.msg and f"({corner})" in r.msg]
+    assert bad, f"no failure naming {cell} {pin} {entry} ({corner}); failures: " + \
+        "; ".join(r.msg for r in failing(rows)[:5])
+    return bad
+
+
+def test_planted_rise_fall_swapped(measured):
+    lines = text("typ").splitlines()
+    for sp in groups(lines, "dcvs_nand2_x1", "Y", related="B"):
+        a, b = _values(lines, *sp, "cell_rise"), _values(lines, *sp, "cell_fall")
+        for i, j in zip(a, b):
+            lines[i], lines[j] = lines[j], lines[i]
+    rows = run(lines, measured, "typ")
+    _fails_naming(rows, "dcvs_nand2_x1", "B->Y", "cell_rise", "typ")
+    _fails_naming(rows, "dcvs_nand2_x1", "B->Y", "cell_fall", "typ")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_sense_flipped(measured, corner):
+    lines = text(corner).splitlines()
+    for sp in groups(lines, "dcvs_nand2_x1", "Y", related="B"):
+        set_attr(lines, sp, "timing_sense", "positive_unate")
+    _fails_naming(run(lines, measured, corner), "dcvs_nand2_x1", "B->Y", "timing_sense", corner)
+
+
+def test_planted_capacitance_halved_and_leakage_doubled(measured):
+    lines = text("typ").splitlines()
+    sp = pin_span(lines, "dcvs_nand2_x1", "B")
+    for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        set_attr(lines, sp, a, f"{float(_attr(lines, *sp, a)) / 2:.7g}")
+    sp = leak_span(lines, "dcvs_maj3_x2", "!A&A_N&B&!B_N&C&!C_N")
+    set_attr(lines, sp, "value", f"{float(_attr(lines, *sp, 'value')) * 2:.7g}")
+    rows = run(lines, measured, "typ")
+    _fails_naming(rows, "dcvs_nand2_x1", "B", "rise_capacitance", "typ")
+    _fails_naming(rows, "dcvs_nand2_x1", "B", "fall_capacitance", "typ")
+    _fails_naming(rows, "dcvs_maj3_x2", "state !A&A_N&B&!B_N&C&!C_N", "leakage_power", "typ")
+
+
+def test_planted_delay_halved_and_doubled(measured):
+    lines = text("typ").splitlines()
+    for sp in groups(lines, "dcvs_xor2_x1", "Y", related="A"):
+        scale_table(lines, sp, "cell_rise", 0.5)
+    for sp in groups(lines, "cmos2dcvs", "Y_N", related="A"):
+        scale_table(lines, sp, "cell_fall", 2.0)
+    rows = run(lines, measured, "typ")
+    _fails_naming(rows, "dcvs_xor2_x1", "A->Y", "cell_rise", "typ")
+    _fails_naming(rows, "cmos2dcvs", "A->Y_N", "cell_fall", "typ")
+
+
+def test_planted_best_vector_in_the_default_arc(measured):
+    """dcvs_maj3_x2 B->Y_N: the vectors' cell_fall differ ~2x; the best one's tables in the default arc fail."""
+    lines = text("typ").splitlines()
+    cond = [g for g in groups(lines, "dcvs_maj3_x2", "Y_N", related="B") if _attr(lines, *g, "when")]
+    dflt = groups(lines, "dcvs_maj3_x2", "Y_N", related="B", when="default")[0]
+
+    def first(sp):
+        return float(re.findall(r'"([^",]*)', lines[_values(lines, *sp, "cell_fall")[0]])[0])
+    best, worst = min(cond, key=first), max(cond, key=first)
+    assert first(worst) > 1.8 * first(best), (first(worst), first(best))
+    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        copy_table(lines, best, dflt, t)
+    _fails_naming(run(lines, measured, "typ"), "dcvs_maj3_x2", "B->Y_N", "cell_fall [default]", "typ")
+
+
+def test_planted_point_outside_the_table(measured):
+    """A table whose index_1 starts above the measured slew: the lookup fails, naming cell, pin and point."""
+    lines = text("typ").splitlines()
+    sp = groups(lines, "dcvs_nand2_x1", "Y", related="B", when="A&!A_N")[0]
+    t = next(k for k in range(*sp) if lines[k].strip().startswith("cell_fall ("))
+    i1 = next(k for k in range(t, sp[1]) if "index_1" in lines[k])
+    lines[i1] = re.sub(r'"[^"]*"', '"0.5, 0.6, 0.7"', lines[i1])
+    bad = _fails_naming(run(lines, measured, "typ"), "dcvs_nand2_x1", "B->Y", "cell_fall [when A&!A_N]", "typ")
+    assert any("outside index_1" in r.msg and "slew" in r.msg for r in bad)
+
+
+def test_old_format_without_conditional_groups_fails(measured):
+    """The Liberty before issue 17 (one group per pin pair, first vector only) is caught as such."""
+    lines = text("typ").splitlines()
+    for out in ("Y", "Y_N"):
+        for sp in sorted(groups(lines, "dcvs_maj3_x2", out), reverse=True):
+            if _attr(lines, *sp, "when"):
+                del lines[sp[0]:sp[1] + 1]
+    bad = failing(run(lines, measured, "typ"))
+    assert any("dcvs_maj3_x2 B->Y_N timing [when" in r.msg and "no conditional timing group" in r.msg for r in bad)
+
+
+def test_report_lists_every_entry(measured, tmp_path):
+    """One row per entry (an event's X and X_N arcs in one row where they agree), failures first."""
+    rows = {c: C.check_text(text(c), measured[c]) for c in CORNERS}
+    out = C.report(rows, measured, tmp_path / "liberty_check.md")
+    lines = [ln for ln in out.splitlines() if ln.endswith("| pass |") or "| **FAIL**" in ln]
+    assert len(lines) == sum(len(C._merged(rs)) for rs in rows.values())
+    assert sum(len(rs) for rs in rows.values()) <= 2 * len(lines)
+    for c, rs in rows.items():
+        bad = failing(rs)
+        assert f"## {c}: {len(rs) - len(bad)} of {len(rs)} entries pass, {len(bad)} fail" in out
+        assert {r.where.cell for r in bad} <= {ln.split(" | ")[0][2:] for ln in lines if "**FAIL**" in ln}
+    for k, t in C.TOL.items():
+        assert f"| {k} | {t * 100:g} %" in out
+    assert "ngspice runs" in out
