@@ -584,6 +584,11 @@ def report(rows_by_corner: dict, meas: dict, path, note: str = "", diagnostics: 
         fl = f" or {FLOOR[k] * UNIT[k][0]:g} {UNIT[k][1]}" if k in FLOOR else ""
         lines.append(f"| {k} | {t * 100:g} %{fl} | {WHY[k]} |")
     lines += ["| sense | equal | from the simulated edges |", ""]
+    # one line per corner: the figures reports/targets.json reads (liberty.xcheck.<corner>)
+    lines += ["| corner | cells | entries | fail |", "|---|---|---|---|"]
+    for c, rows in rows_by_corner.items():
+        lines.append(f"| {c} | {len({r.where.cell for r in rows})} | {len(rows)} | {sum(not r.ok for r in rows)} |")
+    lines.append("")
     for c, rows in rows_by_corner.items():
         m = meas[c]
         bad = [r for r in rows if not r.ok]

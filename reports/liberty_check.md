@@ -16,6 +16,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | standing | 10 % | the same DC operating point |
 | sense | equal | from the simulated edges |
 
+| corner | cells | entries | fail |
+|---|---|---|---|
+| typ | 23 | 4016 | 253 |
+| slow | 5 | 756 | 34 |
+| fast | 5 | 756 | 36 |
+
 ## typ: 3763 of 4016 entries pass, 253 fail (191 ngspice runs; 2348 rows below)
 
 | kind | entries | fail | worst ratio |
