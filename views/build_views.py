@@ -100,21 +100,20 @@ def build(gds_dir, out_dir, desc_dir, chardata_dir, physical=False) -> list:
                 f = Path(chardata_dir) / c / f"{spec.name}.json"
                 f.parent.mkdir(parents=True, exist_ok=True)
                 new = physical_data(spec, shapes, c)
-                if f.is_file() and not spec.is_physical:  # keep what views/untimed_char.py measured
+                if f.is_file() and not spec.is_physical:  # keep what views/untimed_char.py and dsl_arcs.py measured
                     old = json.loads(f.read_text())
                     if abs(old.get("area", -1) - new["area"]) < 1e-6:
-                        for k in ("pins", "leakage", "conditions"):
-                            if k in old and not (k == "leakage" and "leakage" in new):  # standing current wins
-                                new[k] = old[k]
-                        if "dsl" in old:   # arcs of views/dsl_arcs.py: the cell is timed
-                            new.pop("untimed", None)
-                            for k in ("arcs", "index_1", "index_2", "thresholds", "dsl"):
-                                new[k] = old[k]
-                            for k, x in old["source"].items():
-                                if k.startswith("arcs"):
-                                    new["source"][k] = x
-                        if "pins_leakage" in old.get("source", {}):
-                            new["source"]["pins_leakage"] = old["source"]["pins_leakage"]
+                        # every measured key and its provenance (netlist hashes) stays; the geometry is refreshed,
+                        # and a standing current from views/chardata/standing_current.json wins over a measured one
+                        merged = dict(old, pg_pins=new["pg_pins"], source=dict(old.get("source", {})))
+                        for k in ("area", "pg_pins", "leakage"):
+                            if k in new["source"]:
+                                merged["source"][k] = new["source"][k]
+                        if "leakage" in new:
+                            merged["leakage"] = new["leakage"]
+                        if "dsl" not in old:   # no arcs of views/dsl_arcs.py: the cell stays untimed
+                            merged["untimed"] = True
+                        new = merged
                 write_if_changed(f, json.dumps(new, indent=1) + "\n")
     files = {"imslice_site.lef": lef.site_lef(), "imslice.lef": lef.library_lef(macros),
              "imslice.v": verilog.library([s for s, _ in pairs], chardata_dir)}
