@@ -13,7 +13,14 @@ sensitising vector at the library's nominal Vref (vref_bias's level at each corn
   cmos2diff -> cell -> dsl_load, VDD x the cell's supply current) run at the Liberty's VREF; that
   bench lies between reports/dsl_datasheet.json's DC currents at the 0.05 V Vref points around it.
   Planted: the Liberty at 1.101 x and 0.899 x the bench fails with its reason, 1.099 x / 0.901 x pass;
-- OpenSTA finds a timed path through the DSL datapath (tests/cases/block_dsl4.v) at each corner.
+- OpenSTA finds a timed path through the DSL datapath (tests/cases/block_dsl4.v) at each corner;
+- the real-driver tables: every DSL output transition at a corner lies inside the DSL cells' index_1
+  (a chain stays in its tables; planted: one transition past the top is named), index_1 runs from
+  just below the fastest edge the real driver made at the cell's pins to the corner's top, and the
+  resampling onto index_1 is exact on measured points, linear between and beyond them, and refuses
+  slews that do not grow with the wire;
+- DSL pin capacitance: every pin's rise / fall is the largest over the drivers measured, and those
+  are cmos2diff and every DSL gate of the library.
 VIEWS_LIB_DIR=dir reads the Liberty from another directory (default views/lib).
 """
 import json
@@ -198,3 +205,44 @@ def test_dsl_liberty_without_dsl_arcs_fails_block_sta(tmp_path):
     pg = {"openroad": {"route_drc": 0, "pg": {"VDD": "PASS", "VSS": "PASS"}}, "untimed_cells": list(DSL)}
     v = block.verdict(dict(pg, sta={"typ": bad}))
     assert v["STA typ"][0] == "FAIL" and "no timed path" in v["STA typ"][1] and "dsl_xor2_x1" in v["STA typ"][1], v
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dsl_tables_hold_every_dsl_edge(corner):
+    specs = {s.name: s for s in dsl_arcs.dsl_specs()}
+    data = {n: json.loads((CHARDATA / corner / f"{n}.json").read_text()) for n in specs}
+    top = dsl_arcs.SLEW_TOP_NS[corner]
+    assert dsl_arcs.uncovered_edges(data, specs, top) == []
+    for n, d in data.items():
+        if specs[n].style == "cmos2diff":
+            assert d["index_1"] == dsl_arcs.SLEWS_NS
+            continue
+        fastest = d["dsl"]["fastest_edge_ns"][0]
+        assert d["index_1"][-1] == top and len(d["index_1"]) == dsl_arcs.N_INDEX_1, (n, d["index_1"])
+        assert fastest * 0.9 < d["index_1"][0] <= fastest * dsl_arcs.INDEX_1_FLOOR, (n, d["index_1"], fastest)
+        assert d["index_1"] == sorted(d["index_1"]) and "cmos2diff" in d["dsl"]["bench"], n
+    # planted: one DSL output transition just past the top
+    a = data["dsl_xor2_x1"]["arcs"][0]
+    a["fall_transition"][-1][-1] = top * 1.01
+    over = dsl_arcs.uncovered_edges(data, specs, top)
+    assert len(over) == 1 and over[0].startswith(f"dsl_xor2_x1 {a['related_pin']}->{a['pin']} fall_transition"), over
+
+
+def test_resample_onto_index_1():
+    s, v = [0.1e-9, 0.2e-9, 0.4e-9], [1.0, 2.0, 3.0]
+    got = dsl_arcs.resample(s, v, [0.05e-9, 0.1e-9, 0.15e-9, 0.4e-9, 0.6e-9], "t")
+    assert got == pytest.approx([0.5, 1.0, 1.5, 3.0, 4.0])
+    with pytest.raises(dsl_arcs.ViewError, match="do not grow with the wire"):
+        dsl_arcs.resample([0.1e-9, 0.1e-9, 0.3e-9], v, [0.2e-9], "t")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dsl_pin_capacitance_is_the_largest_over_the_library_drivers(corner):
+    drivers = {"cmos2diff"} | {s.name for s in dsl_arcs.dsl_specs(styles=("dsl",))}
+    for spec in dsl_arcs.dsl_specs(styles=("dsl", "dsl_load")):
+        d = json.loads((CHARDATA / corner / f"{spec.name}.json").read_text())
+        assert set(d["pins_by_driver"]) == drivers, (spec.name, sorted(d["pins_by_driver"]))
+        for pin, c in d["pins"].items():
+            for k in ("rise_capacitance", "fall_capacitance"):
+                assert c[k] == max(p[pin][k] for p in d["pins_by_driver"].values()), (spec.name, pin, k)
+            assert c["capacitance"] == max(c["rise_capacitance"], c["fall_capacitance"])

@@ -216,6 +216,12 @@ def library(corner: str, pairs: list) -> str:
     c, t = ref["conditions"], ref["thresholds"]
     dims = sorted({(len(d["index_1"]), len(d["index_2"])) for d in logic})
     o = [f"/* imslice {corner}: written by views/liberty.py from views/chardata/{corner}; do not edit. */\n",
+         "/* Arcs: one conditional timing group per sensitising vector of the other inputs (when, sdf_cond) and a\n"
+         "   default group, no condition, whose every entry is the largest over the vectors. internal_power: the\n"
+         "   event's energy from VDD over its settling window, less the static power and less C_load VDD^2 for each\n"
+         "   full-swing output that rises, shared equally by the cell's outputs (the outputs' entries sum to the\n"
+         "   event); a negative event's deficit is carried by the other event of the same input cycle, so no entry\n"
+         "   is negative; the largest over the vectors. Method: views/arcs.py. */\n",
          f"library ({LIB_PREFIX}_{corner}) {{\n",
          "  technology (cmos);\n  delay_model : table_lookup;\n",
          '  time_unit : "1ns";\n  voltage_unit : "1V";\n  current_unit : "1mA";\n',

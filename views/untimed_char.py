@@ -21,14 +21,30 @@ Benches (every number at the corner's VDD; the cell under test on its own supply
 - Leakage, cmos2diff: A at 0 / VDD, outputs on a dsl_load; vref_bias: one point, VREF left to
   the cell (its standing current). vref_trim: pins only (its standing current per trim code comes
   from characterisation/vref_trim.py, views/chardata/standing_current.json).
-- Pin capacitance, DSL pins: X / X_N ramp complementarily between the DSL low and high levels
-  (RAMP_NS, held HOLD_NS each way), the other pairs at the levels of one state; C = charge into the
-  pin over the edge / the swing, less the static current of the state before the edge up to the
-  ramp's middle and of the state after from there (the pair's two states draw different standing
-  currents). X and X_N each measured; rise_capacitance and fall_capacitance are each the largest
-  over every state of the other inputs, capacitance the larger of the two. Outputs as for leakage.
+- Pin capacitance, DSL pins: the load the driver sees, measured with real open-drain drivers as the
+  cell is driven in use: each pair driven by every DSL driver the library has (cmos2diff, the DSL
+  input cell, and every DSL gate, fed by cmos2diff, its other inputs at a sensitising vector), its
+  CMOS input an ideal ramp, no wire; each cell pin behind a 0 V source; the other pairs held by
+  cmos2diff at one state; the cell's outputs as in the arcs at the tables' largest load C (DSL pairs
+  on dsl_load + C, dsl_load's own outputs on C). Edges as the arcs' (views/dsl_arcs.py): X rises from
+  the settled state and falls one DSL window later, the shortest the tables hold (6.5 ns, their
+  lightest load's: the sooner after the last edge, the more charge). Per edge and pin: the charge
+  through the pin's source up to PIN_WINDOW_NS after the pin's mid point (the line creeps for tens of
+  ns), less the standing current of the state before the edge up to the mid point and of the state
+  after from there, over the pin's swing over that span. A falling pin: the driver pulls it down and
+  sinks the pin's charge and the cell's cascode current beyond its standing current, the load it
+  sees; a slow driver sinks more (the cascode conducts longer). A rising pin: the driver lets go and
+  the cell's cascode pulls the line up through the pin, charging the driver's own output node (and
+  its tree as it turns off): the magnitude of that charge, which depends on the driver (cmos2diff
+  1.8-2.1 fF, dsl_nand2_x2 2.4-3.5 fF, dsl_xor2_x1 up to 7 fF at typ). dsl_load's outputs are its
+  cascode's drains: its input also carries their load (typ A fall 24 fF at 1 fF, 46 fF at 16 fF).
+  rise_capacitance and fall_capacitance are each the largest over every state of the other inputs
+  and every driver, capacitance the larger of the two; the largest per driver is kept in
+  "pins_by_driver" (not in Liberty).
 - Pin capacitance, full-swing pins (cmos2diff A, vref_trim's bits): 0 -> VDD -> 0, the same
-  charge rule, largest over every state of the other bits.
+  charge rule, largest over every state of the other bits. vref_trim's VREF is its own output, on
+  VREF_LOAD_F (the gate load of the VREF net it feeds), as in use: a forced VREF hid 7-14 % of T2's
+  charge.
 """
 from __future__ import annotations
 
@@ -43,14 +59,20 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from characterisation import pool, spice  # noqa: E402
 from views import dsl_arcs  # noqa: E402
+from views.arcs import sensitising_vectors  # noqa: E402
 from views.cellspec import ViewError, read_cell  # noqa: E402
+from views.characterise import LOADS_PF  # noqa: E402
 from views.characterise import char_args  # noqa: E402
 
 UNTIMED_STYLES = ("dsl", "dsl_load", "cmos2diff", "vref_bias", "vref_trim")
 CAP_ONLY_STYLES = ("vref_trim",)
-RAMP_NS = 0.1
+RAMP_NS = 0.1      # full-swing pins: ideal ramps, held HOLD_NS each way
 HOLD_NS = 2.0
 STATIC_NS = 0.2    # a state's static current: its mean over this long (before an edge / at the end)
+PIN_WINDOW_NS = 2.0   # a DSL pin's charge: up to this long after its mid point (the line creeps for tens of ns)
+PIN_HOLD_NS = 2.5     # DSL pins: the next edge this long after the last (the window fits; the largest charge)
+T_FIRST = 0.3e-9
+VREF_LOAD_F = 20e-15  # vref_trim: VREF is its own output, on the gate load of the VREF net it feeds
 
 
 def _dsl_pins(spec):
@@ -63,18 +85,19 @@ def _states(spec, x) -> list:
     return [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
 
 
-def _common(spec, subs, corner, vref, conn, lines):
+def _common(spec, subs, corner, vref, conn, lines, load_pf=None):
     """Supplies, the cell's VREF on its own source, and the output termination (DSL outputs on a
-    dsl_load with its own supply and VREF; dsl_load's full-swing outputs: 1 fF)."""
+    dsl_load with its own supply and VREF, plus load_pf beyond it if given; dsl_load's full-swing
+    outputs: load_pf, else 1 fF)."""
     v = corner.vdd
     conn.update({"VDD": "vdd", "VSS": "0", "VREF": "vref"})
     lines += [f"Vdd vdd 0 {v:g}", f"Vref vref 0 {vref:.6g}", f"Vaux vaux 0 {v:g}", f"Vrefa vrefa 0 {vref:.6g}"]
     names = {spec.name}
     if spec.style in ("dsl", "dsl_load", "cmos2diff"):
         conn[spec.outputs[0]], conn[spec.outputs[1]] = "y", "yn"
-        if spec.style == "dsl_load":
-            lines += ["Cy y 0 1f", "Cyn yn 0 1f"]
-        else:
+        if load_pf is not None or spec.style == "dsl_load":
+            lines += [f"Cy y 0 {load_pf or 0.001}p", f"Cyn yn 0 {load_pf or 0.001}p"]
+        if spec.style != "dsl_load":
             lc = {"A": "y", "A_N": "yn", "Y": "z", "Y_N": "zn", "VREF": "vrefa", "VDD": "vaux", "VSS": "0"}
             lines.append("Xl " + " ".join(lc[p] for p in subs["dsl_load"].pins) + " dsl_load")
             names.add("dsl_load")
@@ -90,58 +113,122 @@ def _deck(spec, subs, corner, title, conn, lines, names, tail):
             + "\n".join(lines) + "\n" + "Xdut " + " ".join(conn[p] for p in dut.pins) + f" {dut.name}\n" + tail)
 
 
-def cap_deck(spec, subs, corner, vref, levels, x, state):
-    """Deck for pin x (and x_N) with the other inputs at `state`; returns (deck, swing)."""
+def cap_deck(spec, subs, corner, vref, x, state):
+    """Full-swing pin x (cmos2diff A, a vref_trim bit): ideal 0 -> VDD -> 0 ramps, the other inputs at
+    `state`; vref_trim's VREF is its own output on VREF_LOAD_F (its gate load in use), not forced.
+    Returns (deck, swing)."""
     v = corner.vdd
-    lo, hi = levels if _dsl_pins(spec) else (0.0, v)
     conn, lines = {}, []
     names = _common(spec, subs, corner, vref, conn, lines)
+    if spec.style == "vref_trim":
+        conn["VREF"] = "vt"
+        lines.append(f"Cvref vt 0 {VREF_LOAD_F:g}")
     r, w = RAMP_NS * 1e-9, HOLD_NS * 1e-9
     t1, t2 = 0.3e-9, 0.3e-9 + r + w
-    lines.append(f"Vx px 0 pulse({lo:g} {hi:g} {t1:.4g} {r:.4g} {r:.4g} {w:.4g} 1)")
+    lines.append(f"Vx px 0 pulse(0 {v:g} {t1:.4g} {r:.4g} {r:.4g} {w:.4g} 1)")
     conn[x] = "px"
-    if _dsl_pins(spec):
-        lines.append(f"Vxn pxn 0 pulse({hi:g} {lo:g} {t1:.4g} {r:.4g} {r:.4g} {w:.4g} 1)")
-        conn[x + "_N"] = "pxn"
-        for o, b in state.items():
-            conn[o], conn[o + "_N"] = f"h_{o}", f"h_{o}_n"
-            lines += [f"Vh_{o} h_{o} 0 {hi if b else lo:g}", f"Vh_{o}_n h_{o}_n 0 {lo if b else hi:g}"]
-    else:
-        for o, b in state.items():
-            conn[o] = "vdd" if b else "0"
+    for o, b in state.items():
+        conn[o] = "vdd" if b else "0"
     meas = []
-    srcs = ("vx", "vxn") if _dsl_pins(spec) else ("vx",)
     s = STATIC_NS * 1e-9
     for tag, t0 in (("r", t1), ("f", t2)):
         end = t0 + r + w - 0.05e-9
-        meas.append(f".meas tran w_{tag} param='{end - t0:.4g}'")
-        for src in srcs:
-            meas += [f".meas tran q{src}_{tag} integ i({src}) from={t0:.4g} to={end:.4g}",
-                     f".meas tran b{src}_{tag} avg i({src}) from={t0 - s:.4g} to={t0:.4g}",
-                     f".meas tran a{src}_{tag} avg i({src}) from={end - s:.4g} to={end:.4g}"]
+        meas += [f".meas tran w_{tag} param='{end - t0:.4g}'",
+                 f".meas tran qvx_{tag} integ i(vx) from={t0:.4g} to={end:.4g}",
+                 f".meas tran bvx_{tag} avg i(vx) from={t0 - s:.4g} to={t0:.4g}",
+                 f".meas tran avx_{tag} avg i(vx) from={end - s:.4g} to={end:.4g}"]
     tail = f".tran 1p {t2 + r + w:.4g}\n" + "\n".join(meas) + "\n.end\n"
-    return _deck(spec, subs, corner, f"input capacitance {spec.name} {x} at {state}", conn, lines, names, tail), hi - lo
+    return _deck(spec, subs, corner, f"input capacitance {spec.name} {x} at {state}", conn, lines, names, tail), v
 
 
-def pin_charges(me, swing, dsl) -> dict:
-    """{pin suffix: {"rise": C, "fall": C}} (pF) from one cap run: the charge into the pin over each
-    of its edges less each state's static current (split at the ramp's middle), / swing."""
+def pin_charges(me, swing) -> dict:
+    """{"": {"rise": C, "fall": C}} (pF) of a full-swing pin from one cap run: the charge into the pin
+    over each of its edges less each state's static current (split at the ramp's middle), / swing."""
     r = RAMP_NS * 1e-9
-    out = {}
-    for src, suffix in (("vx", ""), ("vxn", "_N"))[:2 if dsl else 1]:
-        q = {}
-        for tag in ("r", "f"):
-            # i(V) flows from the source's + node into the source: into the pin is -i
-            dyn = me[f"q{src}_{tag}"] - me[f"b{src}_{tag}"] * r / 2 - me[f"a{src}_{tag}"] * (me[f"w_{tag}"] - r / 2)
-            q[tag] = -dyn
-        pin_rises = {"r": src == "vx", "f": src == "vxn"}
-        c = {}
-        for tag in ("r", "f"):
-            if pin_rises[tag]:
-                c["rise"] = q[tag] / swing
-            else:
-                c["fall"] = -q[tag] / swing
-        out[suffix] = {k: val * 1e12 for k, val in c.items()}
+    c = {}
+    for tag, key in (("r", "rise"), ("f", "fall")):
+        # i(V) flows from the source's + node into the source: into the pin is -i
+        dyn = me[f"qvx_{tag}"] - me[f"bvx_{tag}"] * r / 2 - me[f"avx_{tag}"] * (me[f"w_{tag}"] - r / 2)
+        c[key] = abs(dyn) / swing * 1e12
+    return {"": c}
+
+
+def _driver_lines(subs, driver, lines):
+    """The real driver of the pair dx / dxn from the CMOS ramp `in`: cmos2diff (Y = A), or a DSL gate
+    fed by cmos2diff on its first input, its other inputs held at its first sensitising vector, the
+    output that follows that input on dx. Drivers run on their own supply (vaux)."""
+    c2d = subs[dsl_arcs.DRIVER].pins
+
+    def c2d_line(name, a, y, yn):
+        cc = {"A": a, "Y": y, "Y_N": yn, "VDD": "vaux", "VSS": "0"}
+        lines.append(f"X{name} " + " ".join(cc[p] for p in c2d) + f" {dsl_arcs.DRIVER}")
+    if driver == dsl_arcs.DRIVER:
+        c2d_line("drv", "in", "dx", "dxn")
+        return
+    g = read_cell(REPO / "cells" / f"{driver}.cell")
+    a = g.inputs[0]
+    vec, f0, f1 = sensitising_vectors(g, a)[0]
+    gc = {"VDD": "vaux", "VSS": "0", "VREF": "vrefa", a: "ga", a + "_N": "gan"}
+    gc[g.outputs[0]], gc[g.outputs[1]] = ("dx", "dxn") if f1 > f0 else ("dxn", "dx")
+    c2d_line("ga", "in", "ga", "gan")
+    for o, b in vec.items():
+        c2d_line(f"g_{o}", "vaux" if b else "0", f"g_{o}", f"g_{o}_n")
+        gc[o], gc[o + "_N"] = f"g_{o}", f"g_{o}_n"
+    lines.append("Xdrv " + " ".join(gc[p] for p in subs[driver].pins) + f" {driver}")
+
+
+def dsl_cap_deck(spec, subs, corner, vref, x, state, driver):
+    """DSL pair x / x_N driven by `driver` (a library DSL driver, ideal CMOS ramp in, no wire), each
+    pin behind a 0 V source; the other pairs held by cmos2diff at `state`; the cell's outputs as in
+    the arcs at the tables' largest load (DSL pairs on dsl_load + C, dsl_load's own outputs on C: they
+    load its input through its cascode). As the arcs' edges: X rises from the settled state, falls one
+    DSL window later, the shortest the tables hold (their lightest load's).
+    Returns (deck, [(edge start, next edge)])."""
+    v = corner.vdd
+    conn, lines = {}, []
+    names = _common(spec, subs, corner, vref, conn, lines, LOADS_PF[-1]) | {dsl_arcs.DRIVER, driver}
+    tr, h = dsl_arcs.DRIVER_SLEW_NS * 1e-9 / 0.6, dsl_arcs.window(LOADS_PF[0])
+    starts = [T_FIRST, T_FIRST + tr + h]
+    lines.append(f"Vin in 0 pwl(0 0 {starts[0]:.5g} 0 {starts[0] + tr:.5g} {v:g} {starts[1]:.5g} {v:g} "
+                 f"{starts[1] + tr:.5g} 0)")
+    _driver_lines(subs, driver, lines)
+    lines += ["Vpx dx px 0", "Vpxn dxn pxn 0"]
+    conn[x], conn[x + "_N"] = "px", "pxn"
+    for o, b in state.items():
+        hc = {"A": "vaux" if b else "0", "Y": f"h_{o}", "Y_N": f"h_{o}_n", "VDD": "vaux", "VSS": "0"}
+        lines.append(f"Xh_{o} " + " ".join(hc[p] for p in subs[dsl_arcs.DRIVER].pins) + f" {dsl_arcs.DRIVER}")
+        conn[o], conn[o + "_N"] = f"h_{o}", f"h_{o}_n"
+    tstop = starts[-1] + tr + h
+    tail = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            f"tran {dsl_arcs.TSTEP} {tstop:.5g}\nwrdata wave.txt v(px) v(pxn) i(vpx) i(vpxn)\n.endc\n.end\n")
+    edges = [(a, a + tr + h - dsl_arcs.GUARD) for a in starts]
+    return _deck(spec, subs, corner, f"DSL input charge {spec.name} {x} at {state}, driven by {driver}",
+                 conn, lines, names, tail), edges
+
+
+def dsl_pin_caps(w, edges) -> dict:
+    """{pin suffix: {"rise": C, "fall": C}} (pF, the largest over the run's edges): per edge and pin,
+    the charge through the pin's 0 V source up to PIN_WINDOW after the pin's mid point, less the
+    standing current of the state before (up to the mid point) and after (from there), / the
+    pin's swing over that span."""
+    t = w["time"]
+    s = STATIC_NS * 1e-9
+    out = {"": {}, "_N": {}}
+    for k, (a, nxt) in enumerate(edges):
+        x_rises = k % 2 == 0
+        for suffix, node, src in (("", "v(px)", "i(vpx)"), ("_N", "v(pxn)", "i(vpxn)")):
+            y, i = w[node], w[src]
+            rises = x_rises == (suffix == "")
+            tm = dsl_arcs._cross(t, y, (dsl_arcs._at(t, y, a) + dsl_arcs._at(t, y, nxt)) / 2, a, nxt, rises)
+            if tm is None or tm + PIN_WINDOW_NS * 1e-9 > nxt:
+                raise ValueError(f"pin{suffix} edge {k}: no mid point, or its window reaches the next edge")
+            pe = tm + PIN_WINDOW_NS * 1e-9
+            sw = dsl_arcs._at(t, y, pe) - dsl_arcs._at(t, y, a)
+            before = dsl_arcs._integ(t, i, a - s, a) / s
+            after = dsl_arcs._integ(t, i, pe - s, pe) / s
+            q = dsl_arcs._integ(t, i, a, pe) - before * (tm - a) - after * (pe - tm)
+            key = "rise" if rises else "fall"
+            out[suffix][key] = max(out[suffix].get(key, 0.0), abs(q / sw) * 1e12)
     return out
 
 
@@ -173,9 +260,16 @@ def leak_deck(spec, subs, corner, vref, vec, levels=None):
 
 
 def _run(task):
-    kind, deck, run_dir = task
+    kind, deck, run_dir, *edges = task
+    if kind == "dslcap":
+        (Path(run_dir) / "wave.txt").unlink(missing_ok=True)
     r = spice.run(deck, run_dir, kind)
     out = {"rc": r.rc, "dir": str(run_dir), "meas": r.meas}
+    if kind == "dslcap":
+        try:
+            out["caps"] = dsl_pin_caps(dsl_arcs.read_wave(Path(run_dir) / "wave.txt"), edges[0])
+        except (OSError, ValueError) as e:
+            out["caps"], out["why"] = None, str(e)
     for n in ("vdd", "vref"):
         m = re.search(rf"^i\({n}\)\s*=\s*([-+0-9.eE]+)", r.log, re.M)
         out["i_" + n] = -float(m.group(1)) if m else None
@@ -194,6 +288,7 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
     run_root = Path(run_root or spice.run_dir_for("untimed"))
     subs = dsl_arcs.subckts(gds_dir, dsl_arcs.bench_cells(gds_dir, [s.name for s in specs]), source)
     gates = dsl_arcs.dsl_gates(gds_dir)
+    drivers = [dsl_arcs.DRIVER] + gates   # every open-drain driver a DSL pair has in the library
     tasks, meta, ops = [], [], {}
     for cn in corners:
         c = spice.CORNERS[cn]
@@ -202,9 +297,15 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
         for spec in specs:
             for x in spec.inputs:
                 for k, st in enumerate(_states(spec, x)):
-                    deck, swing = cap_deck(spec, subs, c, vref, levels, x, st)
-                    tasks.append(("cap", deck, run_root / cn / spec.name / f"cap_{x}_{k}"))
-                    meta.append(("cap", spec, cn, x, swing))
+                    if _dsl_pins(spec):
+                        for drv in drivers:
+                            deck, edges = dsl_cap_deck(spec, subs, c, vref, x, st, drv)
+                            tasks.append(("dslcap", deck, run_root / cn / spec.name / f"cap_{x}_{k}_{drv}", edges))
+                            meta.append(("dslcap", spec, cn, x, drv))
+                    else:
+                        deck, swing = cap_deck(spec, subs, c, vref, x, st)
+                        tasks.append(("cap", deck, run_root / cn / spec.name / f"cap_{x}_{k}"))
+                        meta.append(("cap", spec, cn, x, swing))
             if spec.style in CAP_ONLY_STYLES:
                 continue
             for k, vec in enumerate(vectors(spec)):
@@ -223,25 +324,34 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
         d = out.setdefault((spec.name, cn), {"pins": {}, "leakage": [], "leakage_at_pair_levels": [],
                                              "vref": vref, "levels": levels, "netlists_sha256": sha})
         v = spice.CORNERS[cn].vdd
-        if kind == "cap":
+        if kind in ("cap", "dslcap"):
             me = r["meas"]
-            if r["rc"] != 0 or any(val is None for val in me.values()):
-                raise ViewError(f"{spec.file}:0: {spec.name}: capacitance run failed in {r['dir']}")
-            for suffix, c in pin_charges(me, swing, _dsl_pins(spec)).items():
+            if r["rc"] != 0 or any(val is None for val in me.values()) or r.get("caps", {}) is None:
+                raise ViewError(f"{spec.file}:0: {spec.name}: capacitance run failed in {r['dir']} "
+                                f"{r.get('why', '')}")
+            for suffix, c in (r["caps"] if kind == "dslcap" else pin_charges(me, swing)).items():
                 if min(c.values()) <= 0:
                     raise ViewError(f"{spec.file}:0: {spec.name}: pin {x}{suffix} takes no charge "
                                     f"({c} pF) in {r['dir']}")
-                p = d["pins"].setdefault(x + suffix, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
-                p["rise_capacitance"] = max(p["rise_capacitance"], c["rise"])
-                p["fall_capacitance"] = max(p["fall_capacitance"], c["fall"])
+                groups = [d["pins"]]
+                if kind == "dslcap":   # swing holds the driver's name here
+                    groups.append(d.setdefault("pins_by_driver", {}).setdefault(swing, {}))
+                for g in groups:
+                    p = g.setdefault(x + suffix, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+                    p["rise_capacitance"] = max(p["rise_capacitance"], c["rise"])
+                    p["fall_capacitance"] = max(p["fall_capacitance"], c["fall"])
         else:
             if r["rc"] != 0 or r["i_vdd"] is None:
                 raise ViewError(f"{spec.file}:0: {spec.name}: leakage operating point failed in {r['dir']}")
             p = r["i_vdd"] * v + (r["i_vref"] or 0.0) * vref
             d["leakage" if kind == "leak" else "leakage_at_pair_levels"].append({"when": x, "value": round(p * 1e9, 6)})
+    def rounded(pins):
+        return {p: {"capacitance": round(max(c.values()), 7), **{k: round(val, 7) for k, val in c.items()}}
+                for p, c in pins.items()}
     for d in out.values():
-        d["pins"] = {p: {"capacitance": round(max(c.values()), 7), **{k: round(val, 7) for k, val in c.items()}}
-                     for p, c in d["pins"].items()}
+        d["pins"] = rounded(d["pins"])
+        if "pins_by_driver" in d:
+            d["pins_by_driver"] = {drv: rounded(pins) for drv, pins in sorted(d["pins_by_driver"].items())}
     return out
 
 
@@ -262,13 +372,16 @@ def source_text(spec, cn, vref, levels) -> str:
         return f"{base}; leakage = VDD x I(VDD), VREF left to the cell (its standing current)"
     if spec.style == "vref_trim":
         return (f"{base}; trim bits: full-swing ramps, largest over every state of the other bits, "
-                f"VREF held at {vref:.4f} V (vref_bias)")
+                f"VREF its own output on {VREF_LOAD_F * 1e15:g} fF")
     at = f"VREF {vref:.4f} V (vref_bias at {cn})"
     if spec.style == "cmos2diff":
         return (f"{base}, {at}; A: full-swing ramps; leakage = VDD x I(VDD) with A at 0 / VDD, "
                 f"outputs on a dsl_load (own supply)")
-    return (f"{base}, {at}; DSL pin capacitance: ramps between the DSL levels {levels[0]:.4f} / "
-            f"{levels[1]:.4f} V, largest over every state of the other inputs; leakage = VDD x I(VDD) + "
+    return (f"{base}, {at}; DSL pin capacitance: the charge through the pin from a real open-drain driver "
+            f"(cmos2diff and every DSL gate, no wire) over its edge, to {PIN_WINDOW_NS:g} ns after the pin's mid "
+            f"point, less each state's standing current, over the swing; largest over every state of the other "
+            f"inputs and driver (per driver: pins_by_driver), outputs at the largest table load; leakage = "
+            f"VDD x I(VDD) + "
             f"VREF x I(VREF) (I(VREF): the cascode gates' leakage, pA) with every DSL pair driven by a "
             f"cmos2diff; leakage_at_pair_levels: the pairs held by ideal sources at the DSL levels "
             f"instead (the leakiest DSL gate's high level), not in Liberty")
@@ -285,6 +398,8 @@ def update_chardata(out_dir, results, specs, gds_dir):
         c = spice.CORNERS[cn]
         spec = by_name[name]
         d["pins"] = m["pins"]
+        if "pins_by_driver" in m:
+            d["pins_by_driver"] = m["pins_by_driver"]
         if m["leakage"]:
             d["leakage"] = m["leakage"]
         if m["leakage_at_pair_levels"]:
