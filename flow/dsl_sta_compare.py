@@ -88,14 +88,18 @@ def report(table, res, path):
                 lo, hi = min(r["sim_ns"] for r in rs), max(r["sim_ns"] for r in rs)
                 st = max(r["sta_ns"] or 0 for r in rs)
                 L.append(f"| {c} | {e} | {lo:.3f} / {hi:.3f} | {st:.3f} | {st / hi:.2f} |")
-    L += ["", "Reading: the same input and edge gives different simulated delays in different vectors: a DSL "
-          "pair's cascode-charged nodes keep creeping for many ns after an edge (reports/dsl_datasheet.md, "
-          "current 5 and 25 ns after an edge), so with 10 ns per vector a gate's delay depends on the states "
-          "before. NLDM tables hold one delay per slew and load, measured from a settled state; where STA / sim "
-          "is below 1 the Liberty is optimistic for that history. Where y rises, STA is about 2x pessimistic: the "
-          "XOR arcs are non_unate, so STA takes the worse of both input edges at every stage, while a vector "
-          "exercises one. At slow, vref_bias's 0.738 V is also below the "
-          "0.79 V from which the datasheet says dsl_xor2_x1 keeps 80 % of its swing toggling at 100 MHz.", ""]
+    ratios = [r["sta_ns"] / r["sim_ns"] for r in table if r["sta_ns"]]
+    L += ["", f"Reading: STA / sim runs from {min(ratios):.2f} to {max(ratios):.2f} over the rows"
+          + (" (never below 1: no vector is slower than STA says). " if min(ratios) >= 1 else
+             " (below 1 the Liberty is optimistic for that vector's history). ")
+          + "The DSL Liberty comes from a real open-drain driver on every DSL pair (views/dsl_arcs.py) and its DSL "
+          "pin capacitance is the largest pin charge over the library's DSL drivers, which STA adds on top of "
+          "tables that already hold one DSL load: pessimistic. Where y rises it is more so: the XOR arcs are "
+          "non_unate, so STA takes the worse of both input edges at every stage, while a vector exercises one. "
+          "The same input and edge gives different simulated delays in different vectors: a DSL pair's "
+          "cascode-charged nodes keep creeping for many ns after an edge (reports/dsl_datasheet.md), so with "
+          "10 ns per vector a gate's delay depends on the states before. At slow, vref_bias's 0.738 V is also "
+          "below the 0.79 V from which the datasheet says dsl_xor2_x1 keeps 80 % of its swing toggling at 100 MHz.", ""]
     path.write_text("\n".join(L))
 
 

@@ -67,14 +67,15 @@ slow, fast: 1376 delays and transitions), which includes the bilinear interpolat
                     input's two events is bookkeeping (the Miller charge from the driver lands on
                     either), the cycle is not: events get more room and a floor for the small ones.
   vref 1 %, standing 10 %: the same DC operating point (exact).
-DSL cells are held to the same gates. With a real driver they differ from their ideal-ramp tables beyond
-them (internal energy 0.13-0.46x, pin capacitance 0.25-2.9x, some transitions up to 2.7x, dsl_load's
-delays); with ideal ramps between the Liberty's DSL levels in place of the drivers (the diagnostic point
-I, reported beside the check) this bench reproduces those tables (dsl_nand2_x1 at typ: 92 delays,
-transitions, senses and pin capacitances within their gates, capacitance within 3.3 %): the stimulus is
-the difference. A released DSL line is pulled up by the receiving cell's own cascode and creeps for
-tens of ns, and the standing current with it (dsl_nand2_x1 typ: 17 uW 6 ns after an edge, 14 uW after
-24 ns, 2.8 uW at DC).
+DSL cells are held to the same gates. Their Liberty now comes from a real open-drain driver too
+(views/dsl_arcs.py: cmos2diff on every DSL pair; the ideal ramps it used before hid the line's creep: a
+released DSL line is pulled up by the receiving cell's own cascode for tens of ns, and the standing
+current with it), and every DSL entry agrees but the pin capacitance: the Liberty writes the largest
+charge over every DSL driver of the library (up to 3.7x this bench's two drivers: the charge a rising
+pin returns is the driver's own node, not the pin's), and a falling pin's charge depends on how long ago
+the last edge was (dsl_maj3_x1 B: this bench's 2.8 ns hold gives 5.2 % more than the Liberty's 6.5 ns).
+Those entries fail and are listed (reports/unmet.md, liberty.xcheck.<corner>): a DSL pin's capacitance
+has no definition both sides share yet.
 """
 from __future__ import annotations
 
@@ -109,7 +110,6 @@ WHY = {"delay": "measured 0.78-1.16: real pairs are skewed 60-180 ps; x2, /2, ri
        "energy_cycle": "measured 0.83-1.13: the cycle total does not depend on the edge bookkeeping",
        "energy_event": "measured 0.82-1.13: the Miller charge lands on either event, by driver",
        "vref": "the same DC operating point of vref_bias", "standing": "the same DC operating point"}
-IDEAL_CELL = "dsl_nand2_x1"   # the diagnostic point I (liberty_check_bench.IDEAL) runs on this cell at typ
 SMALL_SET = ("dcvs_nand2_x1", "dcvs_maj3_x2", "dsl_nand2_x1")   # checked at slow and fast
 ARC_STYLES = tuple(bench.OUT_KIND)
 RUN_ROOT = spice.run_dir_for("liberty_check")
@@ -208,7 +208,6 @@ class Measured:
     leak: list = field(default_factory=list)       # run_leak results
     vref: dict = field(default_factory=dict)       # run_vref result
     trim: list = field(default_factory=list)       # run_trim_cap results
-    ideal: list = field(default_factory=list)      # diagnostic: IDEAL_CELL driven by ideal DSL ramps (point I)
     sims: int = 0
     seconds: float = 0.0
 
@@ -248,14 +247,6 @@ def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, onl
             states = [dict(zip(spec.inputs, b)) for b in itertools.product((0, 1), repeat=len(spec.inputs))]
             tasks.append((bench.run_leak, (spec, subs, corner, vref, states, run_root / c / spec.name / "leak")))
             kinds.append((c, "leak"))
-        ideal = [s for s in plan[c] if s.name == IDEAL_CELL and c == "typ" and lib.dsl_levels]
-        for spec in ideal:    # diagnostic, not a check: the characteriser's kind of stimulus
-            for x in spec.inputs:
-                for vec in other_states(spec, x):
-                    tasks.append((bench.run_event, (spec, subs, corner, lib.vref, x, vec, "I",
-                                                    run_root / c / spec.name / f"{x}_{bench.vec_text(vec)}_ideal",
-                                                    lib.thresholds, lib.dsl_levels)))
-                    kinds.append((c, "ideal"))
         tasks.append((bench.run_vref, (subs, corner, run_root / c / "vref_bias")))
         kinds.append((c, "vref"))
         if c == "typ":
@@ -569,7 +560,7 @@ def _compact(point: str) -> str:
             .replace(", vector ", ", "))
 
 
-def report(rows_by_corner: dict, meas: dict, path, note: str = "", diagnostics: dict | None = None) -> str:
+def report(rows_by_corner: dict, meas: dict, path, note: str = "") -> str:
     """Markdown: the benches and tolerances, per corner a summary by kind and one row per entry."""
     lines = ["# Liberty cross-check (signoff/liberty_check.py)", "",
              "Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C "
@@ -610,16 +601,6 @@ def report(rows_by_corner: dict, meas: dict, path, note: str = "", diagnostics: 
                 rat = [r.ratio for r in rs if r.ratio]
                 wr = max(rat, key=lambda x: abs(x - 1)) if rat else None
                 lines.append(f"| {cell} | {k} | {len(rs)} | {f'{wr:.3f}' if wr else '-'} |")
-        diag = diagnostics.get(c) if diagnostics else None
-        if diag:
-            lines += ["", f"Diagnostic, not part of the check: {IDEAL_CELL} with its DSL inputs driven by ideal ramps "
-                      "between the Liberty's DSL levels (the characteriser's kind of stimulus), S loads:", "",
-                      "| kind | entries | fail | worst ratio |", "|---|---|---|---|"]
-            for k in sorted({r.kind for r in diag}):
-                rs = [r for r in diag if r.kind == k]
-                rat = [r.ratio for r in rs if r.ratio]
-                wr = max(rat, key=lambda x: abs(x - 1)) if rat else None
-                lines.append(f"| {k} | {len(rs)} | {sum(not r.ok for r in rs)} | {f'{wr:.3f}' if wr else '-'} |")
         lines += ["", "| cell | arc / pin / state | entry | when | point | Liberty | independent | ratio | verdict |",
                   "|---|---|---|---|---|---|---|---|---|"]
         for g in groups:
@@ -641,19 +622,6 @@ def report(rows_by_corner: dict, meas: dict, path, note: str = "", diagnostics: 
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)
     return text
-
-
-def ideal_rows(lib: libm.Library, meas: Measured) -> list:
-    """Diagnostic (not part of the check): IDEAL_CELL's delays, transitions, senses and pin capacitance
-    with its DSL inputs driven by ideal ramps between the Liberty's DSL levels, through the same gates."""
-    events = [r for r in meas.ideal if r["meta"].get("sensitising", True) and "error" not in r]
-    if not meas.ideal or IDEAL_CELL not in lib.cells:
-        return []
-    spec = read_cell(REPO / "cells" / f"{IDEAL_CELL}.cell")
-    cell = lib.cells[IDEAL_CELL]
-    rows = [r for r in _timing_rows(spec, cell, [r for r in meas.ideal if r["meta"].get("sensitising", True)],
-                                    meas.corner) if r.kind in ("delay", "transition", "sense", "bench", "range")]
-    return rows + _cap_rows(spec, cell, meas.ideal, meas.corner) if events else rows
 
 
 def check_text(lib_text: str, meas: Measured) -> list:
@@ -679,9 +647,7 @@ def main(argv=None):
         print(f"[liberty-check] error: {e}", file=sys.stderr)
         return 2
     if a.report:
-        diag = {c: ideal_rows(libm.read((Path(a.lib_dir) / f"imslice_{c}.lib").read_text()), meas[c])
-                for c in a.corners}
-        report(rows, meas, a.report, f"Partial check: {' '.join(a.only)} only." if a.only else "", diag)
+        report(rows, meas, a.report, f"Partial check: {' '.join(a.only)} only." if a.only else "")
         print(f"[liberty-check] wrote {a.report}")
     nbad = 0
     for c, rs in rows.items():

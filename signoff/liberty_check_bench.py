@@ -63,20 +63,12 @@ POINTS = {
 POINT_OVERRIDE = {("slow", "W", "dsl"): POINTS["S"]["dsl"]}
 
 
-# Diagnostic point "I" (not a check): a DSL pair driven as the characteriser drives it, by ideal
-# complementary ramps between the Liberty's DSL levels, S's loads. Where this bench then agrees with the
-# tables and the real drivers do not, the difference is the stimulus.
-IDEAL = {"dsl": Drive("ideal", 30e-12, 0, 0.0), "out": POINTS["S"]["out"]}
-
-
 def drive_for(corner: str, point: str, kind: str) -> Drive:
-    if point == "I":
-        return IDEAL[kind]
     return POINT_OVERRIDE.get((corner, point, kind), POINTS[point][kind])
 
 
 def load_for(point: str, kind: str) -> Load:
-    return (IDEAL if point == "I" else POINTS[point])["out"][kind]
+    return POINTS[point]["out"][kind]
 
 
 # receivers (inputs of library cells of the right kind) by DUT output kind; dsl_load's full-swing
@@ -211,14 +203,10 @@ def _receiver_pair(d, cell, a, an):
         raise BenchError(f"no receiver bench for {cell}")
 
 
-def _driver(d, kind, drv: Drive, v, t1, pins, levels=None):
+def _driver(d, kind, drv: Drive, v, t1, pins):
     """The real driver of the DUT's input X from an ideal ramp (X rises at T0, falls at t1), with its
     extra fanout and wire; returns {DUT pin: driver node}. pins: [X] or [X, X_N]."""
     tr = drv.ramp / 0.6
-    if drv.cell == "ideal":    # the diagnostic point I: ideal ramps between the DSL levels, no driver
-        lo, hi = levels
-        d.cards += [f"Vix ix 0 {_pwl(lo, hi, T0, tr, t1)}", f"Vixn ixn 0 {_pwl(hi, lo, T0, tr, t1)}"]
-        return {pins[0]: "ix", pins[1]: "ixn"}
     d.cards.append(f"Vin in 0 {_pwl(0, v, T0, tr, t1)}")
     out = {p: d.node("d") for p in pins}
     if kind == "cmos":
@@ -249,7 +237,7 @@ def _driver(d, kind, drv: Drive, v, t1, pins, levels=None):
     return out
 
 
-def event_bench(spec, subs, corner, vref, x, vec, point, factor=1.0, levels=None):
+def event_bench(spec, subs, corner, vref, x, vec, point, factor=1.0):
     """Deck and meta of one (cell, input x, vector, point) transient."""
     v = corner.vdd
     ik, ok = IN_KIND[spec.style], OUT_KIND[spec.style]
@@ -268,7 +256,7 @@ def event_bench(spec, subs, corner, vref, x, vec, point, factor=1.0, levels=None
     tstop = t1 + tr + win
     d = Deck(subs)
     pins = [x] if ik == "cmos" else [x, x + "_N"]
-    dnode = _driver(d, ik, drv, v, t1, pins, levels)
+    dnode = _driver(d, ik, drv, v, t1, pins)
     conn = {}
     for p in pins:            # 0 V source: the charge the driver puts into the DUT pin
         conn[p] = f"p_{p}"
@@ -285,7 +273,7 @@ def event_bench(spec, subs, corner, vref, x, vec, point, factor=1.0, levels=None
         conn[o] = f"o_{o}"
     d.inst(spec.name, conn, supply="vdut")
     # loads: receivers and wire behind a 0 V source (DSL: the receiver on the pin, only the wire behind it)
-    rcell = RECEIVER_DSL_LOAD if spec.style == "dsl_load" else RECEIVER[(ok, "S" if point == "I" else point)
+    rcell = RECEIVER_DSL_LOAD if spec.style == "dsl_load" else RECEIVER[(ok, point)
                                                                          if ok == "dsl" else ok]
     if ok == "cmos":
         o = outs[0]
@@ -488,12 +476,12 @@ def measure(w, meta, th):
 def run_event(task):
     """Pool worker: one event bench -> {'meta', 'edges', 'dir'} or {'meta', 'error', 'dir'}; an edge
     that has not settled is re-run with a longer window (RETRY, by count)."""
-    spec, subs, corner, vref, x, vec, point, run_dir, th, *levels = task
+    spec, subs, corner, vref, x, vec, point, run_dir, th = task
     why, meta = "", {"cell": spec.name, "x": x, "vec": vec, "point": point, "corner": corner.name}
     spent = 0.0
     for factor in RETRY:
         try:
-            deck, meta = event_bench(spec, subs, corner, vref, x, vec, point, factor, *levels)
+            deck, meta = event_bench(spec, subs, corner, vref, x, vec, point, factor)
         except BenchError as e:
             return {"meta": meta, "error": str(e), "dir": str(run_dir)}
         wave = Path(run_dir) / "wave.txt"

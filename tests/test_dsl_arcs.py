@@ -74,7 +74,9 @@ def test_every_corner_has_dsl_arcs_at_vref_bias_level_and_reads_clean(corner, tm
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_times_the_dsl_datapath(corner, tmp_path):
-    """Through cmos2diff, four dsl_xor2, dsl_load and diff2cmos: a real path, not 'No paths found'."""
+    """Through cmos2diff, four dsl_xor2, dsl_load and diff2cmos: a real path, not 'No paths found'. Where the
+    routed, extracted block was simulated (typ, slow: reports/dsl_sta.md), the arrival is at least its slowest
+    vector (STA never optimistic) and at most twice it; fast: a path between 0.3 ns and the 10 ns clock."""
     rc, out = _sta(f"read_liberty {LIB / f'imslice_{corner}.lib'}\n"
                    f"read_verilog {REPO / 'tests/cases/block_dsl4.v'}\nlink_design block_dsl4\n"
                    "create_clock -name vclk -period 10\nset_input_delay 0 -clock vclk [all_inputs]\n"
@@ -85,7 +87,17 @@ def test_sta_times_the_dsl_datapath(corner, tmp_path):
     for inst in ("g1/", "g4/", "ld/", "oy/"):
         assert inst in out, (inst, out)
     arr = float(re.search(r"^\s*(\S+)\s+data arrival time", out, re.M).group(1))
-    assert 0.3 < arr < 10, arr
+    slowest = _slowest_simulated(corner)
+    if slowest is None:
+        assert 0.3 < arr < 10, arr
+    else:
+        assert slowest <= arr <= 2 * slowest, (arr, slowest)
+
+
+def _slowest_simulated(corner):
+    """The slowest vector of the extracted block_dsl4 at `corner` (reports/dsl_sta.md), or None."""
+    rows = re.findall(rf"^\| {corner} \| (?:rise|fall) \| [0-9.]+ / ([0-9.]+) \|", (REPO / "reports/dsl_sta.md").read_text(), re.M)
+    return max(map(float, rows)) if rows else None
 
 
 @pytest.mark.parametrize("corner", CORNERS)

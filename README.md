@@ -37,14 +37,14 @@ names is served).
 | not yet met | | `reports/unmet.md` (CI prints it) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
-| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; arcs for the DSL cells, dsl_load and cmos2diff at the library's nominal Vref (vref_bias's level: 0.814 / 0.738 / 0.894 V at typ / slow / fast, in each Liberty header; `make dsl-arcs`), the DSL datasheet for any other Vref; input capacitance and leakage for all (vref_bias: its standing current) |
+| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; arcs for the DSL cells, dsl_load and cmos2diff at the library's nominal Vref (vref_bias's level: 0.814 / 0.738 / 0.894 V at typ / slow / fast, in each Liberty header; `make dsl-arcs`), the DSL datasheet for any other Vref; input capacitance and leakage for all (vref_bias: its standing current). Every arc on every sensitising vector of the other inputs: conditional arcs (`when`, `sdf_cond`, the Verilog model's `if` paths) and a default arc that is the worst over them, pin capacitance the largest over states, internal energy never negative (views/arcs.py). `make liberty-check` (part of `make test`): every entry against an independent real-driver simulation (signoff/liberty_check.py, `reports/liberty_check.md`): every full-swing entry passes at typ/slow/fast; DSL pin capacitance does not (listed in reports/unmet.md) |
 | chains | `make char` | ten-stage NAND chains, schematic (`reports/chains.md`) and extracted DCVS (`reports/chains_extracted.md`) |
 | DSL datasheet | `make datasheet` | dsl_nand2_x1, dsl_xor2_x1 Magic-extracted at typ/slow/fast, Vref VDD/2..VDD in 0.05 V: swing, levels, current at DC and 5/25 ns after an edge, delay, max toggle rate; where each cell stops working (`reports/dsl_datasheet.md`) |
 | trimmable Vref | `make vref-trim` | vref_trim every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, kit DRC/LVS; standing current as Liberty leakage (`reports/vref_trim.md`) |
 | DSL Monte Carlo | `make dsl-mc` | kit mismatch models, 200 samples at typ and slow: low levels, swing, fraction resolved (`reports/dsl_mc.md`) |
 | extracted chains | `make chains-extracted` | DCVS per cell and the DSL chain as one abutted, signed-off row beside the kit's nand2_1 chain extracted the same way (the kit cell alone and one abutted row of kit cells, Magic C, kit DRC 0 / LVS match; `make kit-chain`) (`reports/chains_extracted.md`) |
 | kit side | `make kit-side` (= `kit-register kit-adder kit-chain`) | the kit's own cells extracted the same way as ours: 4 x sg13g2_sdfbbp_1 and the kit-cell 8-bit adder placed and routed by OpenROAD on CoreSite rows (`flow/kit_block.py`), merged with the kit GDS, kit DRC 0 / LVS match, Magic C; the kit nand2_1 chain as one abutted row of kit cells, Magic C. Kit register 637 / 1022 ps shortest period (typ / slow) against our 592 / 980; kit adder 154.8 ps/bit cin->cout at typ against our routed lookahead's 155.5 incl. precharge; kit chain 0.374 ns against the schematic's 0.317 (`reports/scanreg_kit_extracted.md`, `reports/kit_adder_block.md`, `reports/chains_extracted.md`; `tests/test_kitside.py`) |
-| block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: every check passes, STA times the DSL chain at vref_bias's Vref; against the extracted block per vector, `reports/dsl_sta.md`: STA is up to 1.4x optimistic on falling outputs at slow, where delays depend on the previous vectors, and 2x pessimistic on rising ones), `reports/block.md` (every cell, every check passes incl. the post-layout simulation of `tests/cases/block_mixed.vec`), `reports/block_maj3_x4.md` (dcvs_maj3_x4 beside a Vref stripe); see flow/README.md |
+| block | `make block [NETLIST=x.v TOP=x]` | any netlist of library cells: one verdict per check (power grid, routing DRC, antenna, taps aligned, STA typ/slow/fast, merged kit DRC, hierarchical LVS kit + netgen, post-layout ngspice simulation against the Verilog reference); `reports/block_add8_io.md` (8-bit adder, every check passes), `reports/block_dsl4.md` (DSL datapath: every check passes, STA times the DSL chain at vref_bias's Vref; against the extracted block per vector, `reports/dsl_sta.md`: on the real-driver DSL Liberty STA is never below the simulated vectors, 1.1-2.0x above them on falling outputs and 3.8-5.8x on rising ones), `reports/block.md` (every cell, every check passes incl. the post-layout simulation of `tests/cases/block_mixed.vec`), `reports/block_maj3_x4.md` (dcvs_maj3_x4 beside a Vref stripe); see flow/README.md |
 | clocked cells, carry slice | `make clocked-cells clocked-signoff clocked-char carry-slice clocked-report` | clk_nand2/xor2/maj3 x1, x2 (cells/clocked/): kit DRC 0, Magic DRC 0, kit LVS match; Liberty with CLK arcs (views/lib_clocked); 8-bit carry slices (maj3 ripple; 2-bit generate/propagate), one bit per row, OpenROAD blocks DRC 0 / LVS match, extracted, 66 adds right at typ and slow, beside a kit-cell ripple adder: lookahead 97 ps/bit (cells extracted) and 131 ps/bit (routed block) against the kit's 132 (cells extracted, unrouted) at typ; the kit adder routed by OpenROAD and extracted the same way (`make kit-adder`, `reports/kit_adder_block.md`) is 155 ps/bit: our routed lookahead is 131 ps/bit with the precharge excluded, 155.5 with it included (a miss by 0.4 %); the ripple slice is slower (`reports/clocked.md`) |
 
 Honest ratios: a DCVS cell is 1.1 to 2.1 times the area of the kit cells that give both polarities,

@@ -4,40 +4,40 @@ Written by `python flow/dsl_sta_compare.py` after `make block NETLIST=tests/case
 
 | corner | vector | input | y | simulated (ns) | STA (ns) | STA / sim |
 |---|---|---|---|---|---|---|
-| typ | 1 | a | rise | 1.387 | 3.367 | 2.43 |
-| typ | 2 | b | fall | 2.624 | 3.23 | 1.23 |
-| typ | 3 | a | rise | 1.279 | 3.367 | 2.63 |
-| typ | 4 | c | fall | 2.313 | 2.896 | 1.25 |
-| typ | 5 | a | rise | 1.234 | 3.367 | 2.73 |
-| typ | 6 | b | fall | 2.168 | 3.23 | 1.49 |
-| typ | 7 | a | rise | 1.316 | 3.367 | 2.56 |
-| typ | 9 | a | fall | 2.728 | 3.174 | 1.16 |
-| typ | 10 | b | rise | 1.232 | 3.422 | 2.78 |
-| typ | 11 | a | fall | 3.008 | 3.174 | 1.06 |
-| typ | 12 | c | rise | 1.100 | 3.086 | 2.81 |
-| typ | 13 | a | fall | 2.362 | 3.174 | 1.34 |
-| typ | 14 | b | rise | 1.357 | 3.422 | 2.52 |
-| typ | 15 | a | fall | 2.357 | 3.174 | 1.35 |
-| slow | 1 | a | rise | 2.266 | 4.666 | 2.06 |
-| slow | 2 | b | fall | 4.184 | 4.405 | 1.05 |
-| slow | 3 | a | rise | 2.080 | 4.666 | 2.24 |
-| slow | 4 | c | fall | 3.965 | 3.822 | 0.96 |
-| slow | 5 | a | rise | 1.970 | 4.666 | 2.37 |
-| slow | 6 | b | fall | 3.867 | 4.405 | 1.14 |
-| slow | 7 | a | rise | 2.123 | 4.666 | 2.20 |
-| slow | 9 | a | fall | 5.280 | 4.286 | 0.81 |
-| slow | 10 | b | rise | 1.937 | 4.785 | 2.47 |
-| slow | 11 | a | fall | 6.296 | 4.286 | 0.68 |
-| slow | 12 | c | rise | 1.714 | 4.198 | 2.45 |
-| slow | 13 | a | fall | 4.685 | 4.286 | 0.91 |
-| slow | 14 | b | rise | 2.157 | 4.785 | 2.22 |
-| slow | 15 | a | fall | 4.280 | 4.286 | 1.00 |
+| typ | 1 | a | rise | 1.387 | 5.255 | 3.79 |
+| typ | 2 | b | fall | 2.624 | 4.371 | 1.67 |
+| typ | 3 | a | rise | 1.279 | 5.255 | 4.11 |
+| typ | 4 | c | fall | 2.313 | 4.04 | 1.75 |
+| typ | 5 | a | rise | 1.234 | 5.255 | 4.26 |
+| typ | 6 | b | fall | 2.168 | 4.371 | 2.02 |
+| typ | 7 | a | rise | 1.316 | 5.255 | 3.99 |
+| typ | 9 | a | fall | 2.728 | 4.229 | 1.55 |
+| typ | 10 | b | rise | 1.232 | 5.396 | 4.38 |
+| typ | 11 | a | fall | 3.008 | 4.229 | 1.41 |
+| typ | 12 | c | rise | 1.100 | 5.064 | 4.60 |
+| typ | 13 | a | fall | 2.362 | 4.229 | 1.79 |
+| typ | 14 | b | rise | 1.357 | 5.396 | 3.98 |
+| typ | 15 | a | fall | 2.357 | 4.229 | 1.79 |
+| slow | 1 | a | rise | 2.266 | 10.281 | 4.54 |
+| slow | 2 | b | fall | 4.184 | 7.334 | 1.75 |
+| slow | 3 | a | rise | 2.080 | 10.281 | 4.94 |
+| slow | 4 | c | fall | 3.965 | 6.847 | 1.73 |
+| slow | 5 | a | rise | 1.970 | 10.281 | 5.22 |
+| slow | 6 | b | fall | 3.867 | 7.334 | 1.90 |
+| slow | 7 | a | rise | 2.123 | 10.281 | 4.84 |
+| slow | 9 | a | fall | 5.280 | 7.128 | 1.35 |
+| slow | 10 | b | rise | 1.937 | 10.487 | 5.41 |
+| slow | 11 | a | fall | 6.296 | 7.128 | 1.13 |
+| slow | 12 | c | rise | 1.714 | 10.0 | 5.83 |
+| slow | 13 | a | fall | 4.685 | 7.128 | 1.52 |
+| slow | 14 | b | rise | 2.157 | 10.487 | 4.86 |
+| slow | 15 | a | fall | 4.280 | 7.128 | 1.67 |
 
 | corner | y edge | simulated min / max (ns) | STA max over inputs (ns) | STA / worst sim |
 |---|---|---|---|---|
-| typ | rise | 1.100 / 1.387 | 3.422 | 2.47 |
-| typ | fall | 2.168 / 3.008 | 3.230 | 1.07 |
-| slow | rise | 1.714 / 2.266 | 4.785 | 2.11 |
-| slow | fall | 3.867 / 6.296 | 4.405 | 0.70 |
+| typ | rise | 1.100 / 1.387 | 5.396 | 3.89 |
+| typ | fall | 2.168 / 3.008 | 4.371 | 1.45 |
+| slow | rise | 1.714 / 2.266 | 10.487 | 4.63 |
+| slow | fall | 3.867 / 6.296 | 7.334 | 1.16 |
 
-Reading: the same input and edge gives different simulated delays in different vectors: a DSL pair's cascode-charged nodes keep creeping for many ns after an edge (reports/dsl_datasheet.md, current 5 and 25 ns after an edge), so with 10 ns per vector a gate's delay depends on the states before. NLDM tables hold one delay per slew and load, measured from a settled state; where STA / sim is below 1 the Liberty is optimistic for that history. Where y rises, STA is about 2x pessimistic: the XOR arcs are non_unate, so STA takes the worse of both input edges at every stage, while a vector exercises one. At slow, vref_bias's 0.738 V is also below the 0.79 V from which the datasheet says dsl_xor2_x1 keeps 80 % of its swing toggling at 100 MHz.
+Reading: STA / sim runs from 1.13 to 5.83 over the rows (never below 1: no vector is slower than STA says). The DSL Liberty comes from a real open-drain driver on every DSL pair (views/dsl_arcs.py) and its DSL pin capacitance is the largest pin charge over the library's DSL drivers, which STA adds on top of tables that already hold one DSL load: pessimistic. Where y rises it is more so: the XOR arcs are non_unate, so STA takes the worse of both input edges at every stage, while a vector exercises one. The same input and edge gives different simulated delays in different vectors: a DSL pair's cascode-charged nodes keep creeping for many ns after an edge (reports/dsl_datasheet.md), so with 10 ns per vector a gate's delay depends on the states before. At slow, vref_bias's 0.738 V is also below the 0.79 V from which the datasheet says dsl_xor2_x1 keeps 80 % of its swing toggling at 100 MHz.

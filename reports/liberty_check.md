@@ -2,7 +2,7 @@
 
 Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C extraction: real drivers (S: dcvs_buf_x4 / sg13g2_buf_1 / cmos2diff, one fanout; W: dcvs_buf_x2 + 11 fF / buf_1 + 3 cmos2dcvs / dsl_nand2_x2 (slow: cmos2diff), four fanouts plus wire), every sensitising vector, lookup at the measured (input slew, load). Why each tolerance is what it is, and every convention: the docstring of signoff/liberty_check.py. Ratio = Liberty / independent.
 
-259 ngspice runs in 32 s (typ 191, slow 34, fast 34).
+259 ngspice runs in 38 s (typ 191, slow 34, fast 34).
 
 | entry kind | tolerance | why |
 |---|---|---|
@@ -18,227 +18,79 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 
 | corner | cells | entries | fail |
 |---|---|---|---|
-| typ | 23 | 4016 | 253 |
-| slow | 5 | 756 | 34 |
-| fast | 5 | 756 | 36 |
+| typ | 23 | 4016 | 34 |
+| slow | 5 | 756 | 4 |
+| fast | 5 | 756 | 6 |
 
-## typ: 3763 of 4016 entries pass, 253 fail (191 ngspice runs; 2348 rows below)
+## typ: 3982 of 4016 entries pass, 34 fail (191 ngspice runs; 2348 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 228 | 77 | 2.859 |
-| delay | 1448 | 6 | 0.251 |
-| energy_cycle | 148 | 48 | 0.133 |
-| energy_event | 296 | 96 | 0.127 |
+| capacitance | 228 | 34 | 2.529 |
+| delay | 1448 | 0 | 1.294 |
+| energy_cycle | 148 | 0 | 0.833 |
+| energy_event | 296 | 0 | 0.822 |
 | leakage | 84 | 0 | 1.002 |
 | sense | 362 | 0 | - |
 | standing | 1 | 0 | 1.000 |
-| transition | 1448 | 26 | 2.587 |
+| transition | 1448 | 0 | 0.654 |
 | vref | 1 | 0 | 1.000 |
 
 Failing entries by cell and kind:
 
 | cell | kind | fail | worst ratio |
 |---|---|---|---|
-| dsl_load | capacitance | 6 | 0.246 |
-| dsl_load | delay | 6 | 0.251 |
-| dsl_load | energy_cycle | 4 | 0.133 |
-| dsl_load | energy_event | 8 | 0.127 |
-| dsl_load | transition | 10 | 1.774 |
-| dsl_maj3_x1 | capacitance | 17 | 1.693 |
-| dsl_maj3_x1 | energy_cycle | 12 | 0.254 |
-| dsl_maj3_x1 | energy_event | 24 | 0.253 |
-| dsl_nand2_x1 | capacitance | 12 | 1.734 |
-| dsl_nand2_x1 | energy_cycle | 8 | 0.262 |
-| dsl_nand2_x1 | energy_event | 16 | 0.222 |
-| dsl_nand2_x2 | capacitance | 12 | 2.161 |
-| dsl_nand2_x2 | energy_cycle | 8 | 0.319 |
-| dsl_nand2_x2 | energy_event | 16 | 0.274 |
-| dsl_xor2_x1 | capacitance | 12 | 1.566 |
-| dsl_xor2_x1 | energy_cycle | 8 | 0.258 |
-| dsl_xor2_x1 | energy_event | 16 | 0.251 |
-| dsl_xor2_x2 | capacitance | 12 | 2.859 |
-| dsl_xor2_x2 | energy_cycle | 8 | 0.335 |
-| dsl_xor2_x2 | energy_event | 16 | 0.329 |
-| dsl_xor2_x2 | transition | 16 | 2.587 |
-| vref_trim | capacitance | 6 | 0.863 |
+| dsl_load | capacitance | 6 | 2.529 |
+| dsl_maj3_x1 | capacitance | 8 | 2.128 |
+| dsl_nand2_x1 | capacitance | 4 | 2.118 |
+| dsl_nand2_x2 | capacitance | 6 | 1.927 |
+| dsl_xor2_x1 | capacitance | 4 | 2.136 |
+| dsl_xor2_x2 | capacitance | 6 | 1.758 |
 
 Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by ideal ramps between the Liberty's DSL levels (the characteriser's kind of stimulus), S loads:
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 12 | 0 | 1.033 |
-| delay | 32 | 0 | 0.985 |
+| capacitance | 12 | 11 | 2.371 |
+| range | 64 | 64 | - |
 | sense | 16 | 0 | - |
-| transition | 32 | 0 | 1.011 |
 
 | cell | arc / pin / state | entry | when | point | Liberty | independent | ratio | verdict |
 |---|---|---|---|---|---|---|---|---|
-| dsl_load | A | capacitance |  | larger of rise and fall | 8.764 fF | 35.66 fF | 0.246 | **FAIL** |
-| dsl_load | A | fall_capacitance |  | largest over every state and point | 8.764 fF | 35.66 fF | 0.246 | **FAIL** |
-| dsl_load | A | rise_capacitance |  | largest over every state and point | 2.856 fF | 3.082 fF | 0.927 | **FAIL** |
-| dsl_load | A, A_N->Y | cell_fall | default | worst; W: 0.3005 ns, 7.95 fF | 0.3209 ns | 0.5135 ns | 0.625 | **FAIL** |
-| dsl_load | A, A_N->Y | fall_transition | default | worst; S: 0.2267 ns, 1.74 fF | 0.1023 ns | 0.3729 ns | 0.274 | **FAIL** |
-| dsl_load | A, A_N->Y | fall_transition | default | worst; W: 0.3005 ns, 7.95 fF | 0.2166 ns | 0.7083 ns | 0.306 | **FAIL** |
-| dsl_load | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2267 ns, 1.74 fF | 5.679 fJ | 27.36 fJ | 0.208 | **FAIL** |
-| dsl_load | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.3005 ns, 7.95 fF | 5.647 fJ | 40.25 fJ | 0.140 | **FAIL** |
-| dsl_load | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0995 ns, 1.71 fF | 5.42 fJ | 28.06 fJ | 0.193 | **FAIL** |
-| dsl_load | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2135 ns, 7.84 fF | 5.452 fJ | 43.05 fJ | 0.127 | **FAIL** |
-| dsl_load | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 11.1 fJ | 55.42 fJ | 0.200 | **FAIL** |
-| dsl_load | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 11.1 fJ | 83.3 fJ | 0.133 | **FAIL** |
-| dsl_load | A, A_N->Y_N | cell_fall | default | worst; W: 0.2135 ns, 7.56 fF | 0.2566 ns | 0.4633 ns | 0.554 | **FAIL** |
-| dsl_load | A, A_N->Y_N | cell_rise | default | worst; S: 0.2267 ns, 1.64 fF | 0.00729 ns | 0.02905 ns | 0.251 | **FAIL** |
-| dsl_load | A, A_N->Y_N | fall_transition | default | worst; S: 0.0995 ns, 1.64 fF | 0.06929 ns | 0.2649 ns | 0.262 | **FAIL** |
-| dsl_load | A, A_N->Y_N | fall_transition | default | worst; W: 0.2135 ns, 7.56 fF | 0.1891 ns | 0.6534 ns | 0.289 | **FAIL** |
-| dsl_load | A, A_N->Y_N | rise_transition | default | worst; S: 0.2267 ns, 1.64 fF | 0.1301 ns | 0.07336 ns | 1.774 | **FAIL** |
-| dsl_load | A_N | capacitance |  | larger of rise and fall | 8.466 fF | 23.76 fF | 0.356 | **FAIL** |
-| dsl_load | A_N | fall_capacitance |  | largest over every state and point | 8.466 fF | 23.76 fF | 0.356 | **FAIL** |
-| dsl_load | A_N | rise_capacitance |  | largest over every state and point | 3.722 fF | 2.485 fF | 1.498 | **FAIL** |
-| dsl_maj3_x1 | A | capacitance |  | larger of rise and fall | 14.91 fF | 28.35 fF | 0.526 | **FAIL** |
-| dsl_maj3_x1 | A | fall_capacitance |  | largest over every state and point | 14.91 fF | 28.35 fF | 0.526 | **FAIL** |
-| dsl_maj3_x1 | A | rise_capacitance |  | largest over every state and point | 4.529 fF | 2.831 fF | 1.600 | **FAIL** |
-| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1530 ns, 1.50 fF, B1C0 | 13.39 fJ | 29.13 fJ | 0.459 | **FAIL** |
-| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2078 ns, 6.00 fF, B1C0 | 13.54 fJ | 36.67 fJ | 0.369 | **FAIL** |
-| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1495 ns, 1.50 fF, B0C1 | 12.47 fJ | 37.6 fJ | 0.332 | **FAIL** |
-| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2270 ns, 6.00 fF, B0C1 | 12.66 fJ | 45.81 fJ | 0.276 | **FAIL** |
-| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 25.86 fJ | 66.74 fJ | 0.387 | **FAIL** |
-| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 26.2 fJ | 82.48 fJ | 0.318 | **FAIL** |
-| dsl_maj3_x1 | A_N | capacitance |  | larger of rise and fall | 15.86 fF | 22.35 fF | 0.710 | **FAIL** |
-| dsl_maj3_x1 | A_N | fall_capacitance |  | largest over every state and point | 15.86 fF | 22.35 fF | 0.710 | **FAIL** |
-| dsl_maj3_x1 | A_N | rise_capacitance |  | largest over every state and point | 3.747 fF | 2.84 fF | 1.319 | **FAIL** |
-| dsl_maj3_x1 | B | capacitance |  | larger of rise and fall | 23.09 fF | 40.94 fF | 0.564 | **FAIL** |
-| dsl_maj3_x1 | B | fall_capacitance |  | largest over every state and point | 23.09 fF | 40.94 fF | 0.564 | **FAIL** |
-| dsl_maj3_x1 | B | rise_capacitance |  | largest over every state and point | 4.601 fF | 2.718 fF | 1.693 | **FAIL** |
-| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.3284 ns, 1.50 fF, A1C0 | 18.13 fJ | 39.88 fJ | 0.455 | **FAIL** |
-| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.3647 ns, 6.00 fF, A1C0 | 18.16 fJ | 46.9 fJ | 0.387 | **FAIL** |
-| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2000 ns, 1.50 fF, A1C0 | 17.44 fJ | 42.92 fJ | 0.406 | **FAIL** |
-| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2709 ns, 6.00 fF, A1C0 | 17.52 fJ | 50.96 fJ | 0.344 | **FAIL** |
-| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 35.57 fJ | 82.81 fJ | 0.430 | **FAIL** |
-| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 35.68 fJ | 97.86 fJ | 0.365 | **FAIL** |
-| dsl_maj3_x1 | B_N | capacitance |  | larger of rise and fall | 21.41 fF | 26.14 fF | 0.819 | **FAIL** |
-| dsl_maj3_x1 | B_N | fall_capacitance |  | largest over every state and point | 21.41 fF | 26.14 fF | 0.819 | **FAIL** |
-| dsl_maj3_x1 | B_N | rise_capacitance |  | largest over every state and point | 5.845 fF | 4.087 fF | 1.430 | **FAIL** |
-| dsl_maj3_x1 | C | capacitance |  | larger of rise and fall | 10.21 fF | 26.93 fF | 0.379 | **FAIL** |
-| dsl_maj3_x1 | C | fall_capacitance |  | largest over every state and point | 10.21 fF | 26.93 fF | 0.379 | **FAIL** |
-| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2426 ns, 1.50 fF, A0B1 | 8.8 fJ | 28.61 fJ | 0.308 | **FAIL** |
-| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2976 ns, 6.00 fF, A0B1 | 8.98 fJ | 35.49 fJ | 0.253 | **FAIL** |
-| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1157 ns, 1.50 fF, A1B0 | 10.9 fJ | 34.59 fJ | 0.315 | **FAIL** |
-| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2004 ns, 6.00 fF, A1B0 | 11.17 fJ | 43.93 fJ | 0.254 | **FAIL** |
-| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 19.7 fJ | 63.2 fJ | 0.312 | **FAIL** |
-| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 20.15 fJ | 79.43 fJ | 0.254 | **FAIL** |
-| dsl_maj3_x1 | C_N | capacitance |  | larger of rise and fall | 10.95 fF | 18.9 fF | 0.579 | **FAIL** |
-| dsl_maj3_x1 | C_N | fall_capacitance |  | largest over every state and point | 10.95 fF | 18.9 fF | 0.579 | **FAIL** |
-| dsl_maj3_x1 | C_N | rise_capacitance |  | largest over every state and point | 4.148 fF | 2.765 fF | 1.500 | **FAIL** |
-| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 11.32 fF | 27.14 fF | 0.417 | **FAIL** |
-| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 11.32 fF | 27.14 fF | 0.417 | **FAIL** |
-| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 4.554 fF | 2.949 fF | 1.545 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 8.782 fJ | 31.72 fJ | 0.277 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 8.92 fJ | 40.23 fJ | 0.222 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 10.97 fJ | 29.38 fJ | 0.374 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 11.08 fJ | 36.21 fJ | 0.306 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 19.76 fJ | 61.1 fJ | 0.323 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 20 fJ | 76.43 fJ | 0.262 | **FAIL** |
-| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 12.85 fF | 19.87 fF | 0.647 | **FAIL** |
-| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 12.85 fF | 19.87 fF | 0.647 | **FAIL** |
-| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.458 fF | 3.368 fF | 1.324 | **FAIL** |
-| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 13.69 fF | 30.67 fF | 0.446 | **FAIL** |
-| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 13.69 fF | 30.67 fF | 0.446 | **FAIL** |
-| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 5.539 fF | 3.194 fF | 1.734 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 10.83 fJ | 37.81 fJ | 0.286 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 11.04 fJ | 46.2 fJ | 0.239 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 12.2 fJ | 29.77 fJ | 0.410 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 12.28 fJ | 36.58 fJ | 0.336 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 23.03 fJ | 67.58 fJ | 0.341 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 23.31 fJ | 82.78 fJ | 0.282 | **FAIL** |
-| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 14.01 fF | 21.32 fF | 0.657 | **FAIL** |
-| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 14.01 fF | 21.32 fF | 0.657 | **FAIL** |
-| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 3.707 fF | 3.355 fF | 1.105 | **FAIL** |
-| dsl_nand2_x2 | A | capacitance |  | larger of rise and fall | 12.58 fF | 29.12 fF | 0.432 | **FAIL** |
-| dsl_nand2_x2 | A | fall_capacitance |  | largest over every state and point | 12.58 fF | 29.12 fF | 0.432 | **FAIL** |
-| dsl_nand2_x2 | A | rise_capacitance |  | largest over every state and point | 4.066 fF | 3.476 fF | 1.170 | **FAIL** |
-| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 10.96 fJ | 32.62 fJ | 0.336 | **FAIL** |
-| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 11.15 fJ | 40.65 fJ | 0.274 | **FAIL** |
-| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 14.23 fJ | 31.95 fJ | 0.445 | **FAIL** |
-| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 14.35 fJ | 38.18 fJ | 0.376 | **FAIL** |
-| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 25.19 fJ | 64.57 fJ | 0.390 | **FAIL** |
-| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 25.5 fJ | 78.83 fJ | 0.323 | **FAIL** |
-| dsl_nand2_x2 | A_N | capacitance |  | larger of rise and fall | 17.65 fF | 24.69 fF | 0.715 | **FAIL** |
-| dsl_nand2_x2 | A_N | fall_capacitance |  | largest over every state and point | 17.65 fF | 24.69 fF | 0.715 | **FAIL** |
-| dsl_nand2_x2 | A_N | rise_capacitance |  | largest over every state and point | 5.32 fF | 2.462 fF | 2.161 | **FAIL** |
-| dsl_nand2_x2 | B | capacitance |  | larger of rise and fall | 14.76 fF | 33.32 fF | 0.443 | **FAIL** |
-| dsl_nand2_x2 | B | fall_capacitance |  | largest over every state and point | 14.76 fF | 33.32 fF | 0.443 | **FAIL** |
-| dsl_nand2_x2 | B | rise_capacitance |  | largest over every state and point | 6.197 fF | 2.982 fF | 2.078 | **FAIL** |
-| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 13.92 fJ | 37.02 fJ | 0.376 | **FAIL** |
-| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 14.12 fJ | 44.62 fJ | 0.317 | **FAIL** |
-| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 11.89 fJ | 30.77 fJ | 0.387 | **FAIL** |
-| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 11.99 fJ | 37.28 fJ | 0.322 | **FAIL** |
-| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 25.81 fJ | 67.78 fJ | 0.381 | **FAIL** |
-| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 26.12 fJ | 81.9 fJ | 0.319 | **FAIL** |
-| dsl_nand2_x2 | B_N | capacitance |  | larger of rise and fall | 15.1 fF | 23.35 fF | 0.647 | **FAIL** |
-| dsl_nand2_x2 | B_N | fall_capacitance |  | largest over every state and point | 15.1 fF | 23.35 fF | 0.647 | **FAIL** |
-| dsl_nand2_x2 | B_N | rise_capacitance |  | largest over every state and point | 6.381 fF | 2.955 fF | 2.160 | **FAIL** |
-| dsl_xor2_x1 | A | capacitance |  | larger of rise and fall | 16.91 fF | 32.09 fF | 0.527 | **FAIL** |
-| dsl_xor2_x1 | A | fall_capacitance |  | largest over every state and point | 16.91 fF | 32.09 fF | 0.527 | **FAIL** |
-| dsl_xor2_x1 | A | rise_capacitance |  | largest over every state and point | 4.155 fF | 2.946 fF | 1.410 | **FAIL** |
-| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1713 ns, 1.50 fF, B1 | 14.69 fJ | 38.2 fJ | 0.385 | **FAIL** |
-| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2445 ns, 6.00 fF, B1 | 14.67 fJ | 46.11 fJ | 0.318 | **FAIL** |
-| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1690 ns, 1.50 fF, B0 | 14.29 fJ | 37.54 fJ | 0.381 | **FAIL** |
-| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2443 ns, 6.00 fF, B0 | 14.29 fJ | 45.4 fJ | 0.315 | **FAIL** |
-| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 28.98 fJ | 75.74 fJ | 0.383 | **FAIL** |
-| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 28.96 fJ | 91.51 fJ | 0.316 | **FAIL** |
-| dsl_xor2_x1 | A_N | capacitance |  | larger of rise and fall | 18.56 fF | 23.49 fF | 0.790 | **FAIL** |
-| dsl_xor2_x1 | A_N | fall_capacitance |  | largest over every state and point | 18.56 fF | 23.49 fF | 0.790 | **FAIL** |
-| dsl_xor2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.392 fF | 2.805 fF | 1.566 | **FAIL** |
-| dsl_xor2_x1 | B | capacitance |  | larger of rise and fall | 13.83 fF | 29.05 fF | 0.476 | **FAIL** |
-| dsl_xor2_x1 | B | fall_capacitance |  | largest over every state and point | 13.83 fF | 29.05 fF | 0.476 | **FAIL** |
-| dsl_xor2_x1 | B | rise_capacitance |  | largest over every state and point | 5.17 fF | 3.309 fF | 1.562 | **FAIL** |
-| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1261 ns, 1.50 fF, A1 | 12.17 fJ | 37.35 fJ | 0.326 | **FAIL** |
-| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2017 ns, 6.00 fF, A1 | 12.31 fJ | 46.36 fJ | 0.266 | **FAIL** |
-| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1270 ns, 1.50 fF, A0 | 11.18 fJ | 36.2 fJ | 0.309 | **FAIL** |
-| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2025 ns, 6.00 fF, A0 | 11.33 fJ | 45.14 fJ | 0.251 | **FAIL** |
-| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 23.35 fJ | 73.54 fJ | 0.317 | **FAIL** |
-| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 23.64 fJ | 91.5 fJ | 0.258 | **FAIL** |
-| dsl_xor2_x1 | B_N | capacitance |  | larger of rise and fall | 12.52 fF | 19.87 fF | 0.630 | **FAIL** |
-| dsl_xor2_x1 | B_N | fall_capacitance |  | largest over every state and point | 12.52 fF | 19.87 fF | 0.630 | **FAIL** |
-| dsl_xor2_x1 | B_N | rise_capacitance |  | largest over every state and point | 3.581 fF | 2.84 fF | 1.261 | **FAIL** |
-| dsl_xor2_x2 | A | capacitance |  | larger of rise and fall | 23.8 fF | 44.55 fF | 0.534 | **FAIL** |
-| dsl_xor2_x2 | A | fall_capacitance |  | largest over every state and point | 23.8 fF | 44.55 fF | 0.534 | **FAIL** |
-| dsl_xor2_x2 | A | rise_capacitance |  | largest over every state and point | 6.617 fF | 2.803 fF | 2.361 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y | fall_transition | B&!B_N | S: 0.2526 ns, 1.50 fF, B1 | 0.2541 ns | 0.09825 ns | 2.587 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y | rise_transition | default | worst; S: 0.4170 ns, 1.50 fF, B1 | 0.572 ns | 0.3207 ns | 1.783 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y | rise_transition | !B&B_N | S: 0.2440 ns, 1.50 fF, B0 | 0.2664 ns | 0.1329 ns | 2.004 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y | rise_transition | B&!B_N | S: 0.4170 ns, 1.50 fF, B1 | 0.572 ns | 0.3207 ns | 1.783 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2526 ns, 1.50 fF, B1 | 20.65 fJ | 45.36 fJ | 0.455 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2999 ns, 6.00 fF, B1 | 20.74 fJ | 52.26 fJ | 0.397 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2440 ns, 1.50 fF, B0 | 20.39 fJ | 44.19 fJ | 0.461 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2912 ns, 6.00 fF, B0 | 20.49 fJ | 51.23 fJ | 0.400 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 41.04 fJ | 89.55 fJ | 0.458 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 41.24 fJ | 103.5 fJ | 0.398 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | default | worst; S: 0.4170 ns, 1.50 fF, B1 | 0.572 ns | 0.3207 ns | 1.783 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | !B&B_N | S: 0.2440 ns, 1.50 fF, B0 | 0.2664 ns | 0.1329 ns | 2.004 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.4170 ns, 1.50 fF, B1 | 0.572 ns | 0.3207 ns | 1.783 | **FAIL** |
-| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.2526 ns, 1.50 fF, B1 | 0.2541 ns | 0.09825 ns | 2.586 | **FAIL** |
-| dsl_xor2_x2 | A_N | capacitance |  | larger of rise and fall | 24.71 fF | 32.03 fF | 0.771 | **FAIL** |
-| dsl_xor2_x2 | A_N | fall_capacitance |  | largest over every state and point | 24.71 fF | 32.03 fF | 0.771 | **FAIL** |
-| dsl_xor2_x2 | A_N | rise_capacitance |  | largest over every state and point | 7.098 fF | 2.864 fF | 2.479 | **FAIL** |
-| dsl_xor2_x2 | B | capacitance |  | larger of rise and fall | 19.04 fF | 36.83 fF | 0.517 | **FAIL** |
-| dsl_xor2_x2 | B | fall_capacitance |  | largest over every state and point | 19.04 fF | 36.83 fF | 0.517 | **FAIL** |
-| dsl_xor2_x2 | B | rise_capacitance |  | largest over every state and point | 4.651 fF | 3.143 fF | 1.480 | **FAIL** |
-| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1747 ns, 1.50 fF, A1 | 15.43 fJ | 37.35 fJ | 0.413 | **FAIL** |
-| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2349 ns, 6.00 fF, A1 | 15.59 fJ | 45.71 fJ | 0.341 | **FAIL** |
-| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1746 ns, 1.50 fF, A0 | 14.89 fJ | 37.31 fJ | 0.399 | **FAIL** |
-| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2351 ns, 6.00 fF, A0 | 15.07 fJ | 45.81 fJ | 0.329 | **FAIL** |
-| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 30.33 fJ | 74.66 fJ | 0.406 | **FAIL** |
-| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 30.66 fJ | 91.52 fJ | 0.335 | **FAIL** |
-| dsl_xor2_x2 | B_N | capacitance |  | larger of rise and fall | 16.3 fF | 23.9 fF | 0.682 | **FAIL** |
-| dsl_xor2_x2 | B_N | fall_capacitance |  | largest over every state and point | 16.3 fF | 23.9 fF | 0.682 | **FAIL** |
-| dsl_xor2_x2 | B_N | rise_capacitance |  | largest over every state and point | 5.245 fF | 1.835 fF | 2.859 | **FAIL** |
-| vref_trim | T0 | fall_capacitance |  | largest over the other bits' states, VREF 20 fF | 1.897 fF | 2.039 fF | 0.930 | **FAIL** |
-| vref_trim | T0 | rise_capacitance |  | largest over the other bits' states, VREF 20 fF | 1.925 fF | 2.061 fF | 0.934 | **FAIL** |
-| vref_trim | T1 | fall_capacitance |  | largest over the other bits' states, VREF 20 fF | 5.343 fF | 5.88 fF | 0.909 | **FAIL** |
-| vref_trim | T1 | rise_capacitance |  | largest over the other bits' states, VREF 20 fF | 5.482 fF | 5.999 fF | 0.914 | **FAIL** |
-| vref_trim | T2 | fall_capacitance |  | largest over the other bits' states, VREF 20 fF | 10.93 fF | 12.66 fF | 0.863 | **FAIL** |
-| vref_trim | T2 | rise_capacitance |  | largest over the other bits' states, VREF 20 fF | 11.21 fF | 12.92 fF | 0.868 | **FAIL** |
+| dsl_load | A | capacitance |  | larger of rise and fall | 46.07 fF | 35.66 fF | 1.292 | **FAIL** |
+| dsl_load | A | fall_capacitance |  | largest over every state and point | 46.07 fF | 35.66 fF | 1.292 | **FAIL** |
+| dsl_load | A | rise_capacitance |  | largest over every state and point | 4.476 fF | 3.082 fF | 1.452 | **FAIL** |
+| dsl_load | A_N | capacitance |  | larger of rise and fall | 31.62 fF | 23.76 fF | 1.331 | **FAIL** |
+| dsl_load | A_N | fall_capacitance |  | largest over every state and point | 31.62 fF | 23.76 fF | 1.331 | **FAIL** |
+| dsl_load | A_N | rise_capacitance |  | largest over every state and point | 6.286 fF | 2.485 fF | 2.529 | **FAIL** |
+| dsl_maj3_x1 | A | rise_capacitance |  | largest over every state and point | 5.748 fF | 2.831 fF | 2.030 | **FAIL** |
+| dsl_maj3_x1 | A_N | rise_capacitance |  | largest over every state and point | 3.255 fF | 2.84 fF | 1.146 | **FAIL** |
+| dsl_maj3_x1 | B | capacitance |  | larger of rise and fall | 38.81 fF | 40.94 fF | 0.948 | **FAIL** |
+| dsl_maj3_x1 | B | fall_capacitance |  | largest over every state and point | 38.81 fF | 40.94 fF | 0.948 | **FAIL** |
+| dsl_maj3_x1 | B | rise_capacitance |  | largest over every state and point | 4.809 fF | 2.718 fF | 1.769 | **FAIL** |
+| dsl_maj3_x1 | B_N | rise_capacitance |  | largest over every state and point | 5.57 fF | 4.087 fF | 1.363 | **FAIL** |
+| dsl_maj3_x1 | C | rise_capacitance |  | largest over every state and point | 6.957 fF | 3.269 fF | 2.128 | **FAIL** |
+| dsl_maj3_x1 | C_N | rise_capacitance |  | largest over every state and point | 3.685 fF | 2.765 fF | 1.333 | **FAIL** |
+| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 6.246 fF | 2.949 fF | 2.118 | **FAIL** |
+| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.453 fF | 3.368 fF | 1.322 | **FAIL** |
+| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 6.579 fF | 3.194 fF | 2.060 | **FAIL** |
+| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 4.6 fF | 3.355 fF | 1.371 | **FAIL** |
+| dsl_nand2_x2 | A | capacitance |  | larger of rise and fall | 32.26 fF | 29.12 fF | 1.108 | **FAIL** |
+| dsl_nand2_x2 | A | fall_capacitance |  | largest over every state and point | 32.26 fF | 29.12 fF | 1.108 | **FAIL** |
+| dsl_nand2_x2 | A | rise_capacitance |  | largest over every state and point | 6.697 fF | 3.476 fF | 1.927 | **FAIL** |
+| dsl_nand2_x2 | B | capacitance |  | larger of rise and fall | 35 fF | 33.32 fF | 1.050 | **FAIL** |
+| dsl_nand2_x2 | B | fall_capacitance |  | largest over every state and point | 35 fF | 33.32 fF | 1.050 | **FAIL** |
+| dsl_nand2_x2 | B | rise_capacitance |  | largest over every state and point | 5.332 fF | 2.982 fF | 1.788 | **FAIL** |
+| dsl_xor2_x1 | A | rise_capacitance |  | largest over every state and point | 5.814 fF | 2.946 fF | 1.973 | **FAIL** |
+| dsl_xor2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.26 fF | 2.805 fF | 1.519 | **FAIL** |
+| dsl_xor2_x1 | B | rise_capacitance |  | largest over every state and point | 7.068 fF | 3.309 fF | 2.136 | **FAIL** |
+| dsl_xor2_x1 | B_N | rise_capacitance |  | largest over every state and point | 4.239 fF | 2.84 fF | 1.493 | **FAIL** |
+| dsl_xor2_x2 | A | rise_capacitance |  | largest over every state and point | 4.099 fF | 2.803 fF | 1.462 | **FAIL** |
+| dsl_xor2_x2 | A_N | rise_capacitance |  | largest over every state and point | 3.51 fF | 2.864 fF | 1.226 | **FAIL** |
+| dsl_xor2_x2 | B | capacitance |  | larger of rise and fall | 38.78 fF | 36.83 fF | 1.053 | **FAIL** |
+| dsl_xor2_x2 | B | fall_capacitance |  | largest over every state and point | 38.78 fF | 36.83 fF | 1.053 | **FAIL** |
+| dsl_xor2_x2 | B | rise_capacitance |  | largest over every state and point | 5.527 fF | 3.143 fF | 1.758 | **FAIL** |
+| dsl_xor2_x2 | B_N | rise_capacitance |  | largest over every state and point | 2.137 fF | 1.835 fF | 1.165 | **FAIL** |
 | cmos2dcvs | A | capacitance |  | larger of rise and fall | 4.974 fF | 4.982 fF | 0.998 | pass |
 | cmos2dcvs | A | fall_capacitance |  | largest over every state and point | 4.974 fF | 4.982 fF | 0.998 | pass |
 | cmos2dcvs | A | rise_capacitance |  | largest over every state and point | 4.973 fF | 4.975 fF | 0.999 | pass |
@@ -1817,195 +1669,236 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | diff2cmos | A_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | diff2cmos | state !A&A_N | leakage_power |  | DC | 0.08143 nW | 0.08142 nW | 1.000 | pass |
 | diff2cmos | state A&!A_N | leakage_power |  | DC | 0.06659 nW | 0.06659 nW | 1.000 | pass |
-| dsl_load | A, A_N->Y | cell_fall | default | worst; S: 0.2267 ns, 1.74 fF | 0.1904 ns | 0.2259 ns | 0.843 | pass |
-| dsl_load | A, A_N->Y | cell_rise | default | worst; S: 0.0995 ns, 1.71 fF | 0.04224 ns | 0.03563 ns | 1.186 | pass |
-| dsl_load | A, A_N->Y | cell_rise | default | worst; W: 0.2135 ns, 7.84 fF | 0.09514 ns | 0.08147 ns | 1.168 | pass |
-| dsl_load | A, A_N->Y | rise_transition | default | worst; S: 0.0995 ns, 1.71 fF | 0.09796 ns | 0.07334 ns | 1.336 | pass |
-| dsl_load | A, A_N->Y | rise_transition | default | worst; W: 0.2135 ns, 7.84 fF | 0.2187 ns | 0.1829 ns | 1.196 | pass |
+| dsl_load | A, A_N->Y | cell_fall | default | worst; S: 0.2267 ns, 1.74 fF | 0.2075 ns | 0.2259 ns | 0.918 | pass |
+| dsl_load | A, A_N->Y | cell_fall | default | worst; W: 0.3005 ns, 7.95 fF | 0.4248 ns | 0.5135 ns | 0.827 | pass |
+| dsl_load | A, A_N->Y | cell_rise | default | worst; S: 0.0995 ns, 1.71 fF | 0.04189 ns | 0.03563 ns | 1.176 | pass |
+| dsl_load | A, A_N->Y | cell_rise | default | worst; W: 0.2135 ns, 7.84 fF | 0.1054 ns | 0.08147 ns | 1.294 | pass |
+| dsl_load | A, A_N->Y | fall_transition | default | worst; S: 0.2267 ns, 1.74 fF | 0.3598 ns | 0.3729 ns | 0.965 | pass |
+| dsl_load | A, A_N->Y | fall_transition | default | worst; W: 0.3005 ns, 7.95 fF | 0.6999 ns | 0.7083 ns | 0.988 | pass |
+| dsl_load | A, A_N->Y | rise_transition | default | worst; S: 0.0995 ns, 1.71 fF | 0.07554 ns | 0.07334 ns | 1.030 | pass |
+| dsl_load | A, A_N->Y | rise_transition | default | worst; W: 0.2135 ns, 7.84 fF | 0.1849 ns | 0.1829 ns | 1.011 | pass |
 | dsl_load | A->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
-| dsl_load | A, A_N->Y_N | cell_fall | default | worst; S: 0.0995 ns, 1.64 fF | 0.1092 ns | 0.1389 ns | 0.786 | pass |
-| dsl_load | A, A_N->Y_N | cell_rise | default | worst; W: 0.3005 ns, 7.55 fF | 0.0755 ns | 0.07737 ns | 0.976 | pass |
-| dsl_load | A, A_N->Y_N | rise_transition | default | worst; W: 0.3005 ns, 7.55 fF | 0.2417 ns | 0.1927 ns | 1.254 | pass |
+| dsl_load | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2267 ns, 1.74 fF | 25.63 fJ | 27.36 fJ | 0.937 | pass |
+| dsl_load | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.3005 ns, 7.95 fF | 33.55 fJ | 40.25 fJ | 0.834 | pass |
+| dsl_load | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0995 ns, 1.71 fF | 26.46 fJ | 28.06 fJ | 0.943 | pass |
+| dsl_load | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2135 ns, 7.84 fF | 36.4 fJ | 43.05 fJ | 0.845 | pass |
+| dsl_load | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 52.09 fJ | 55.42 fJ | 0.940 | pass |
+| dsl_load | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 69.94 fJ | 83.3 fJ | 0.840 | pass |
+| dsl_load | A, A_N->Y_N | cell_fall | default | worst; S: 0.0995 ns, 1.64 fF | 0.1466 ns | 0.1389 ns | 1.055 | pass |
+| dsl_load | A, A_N->Y_N | cell_fall | default | worst; W: 0.2135 ns, 7.56 fF | 0.377 ns | 0.4633 ns | 0.814 | pass |
+| dsl_load | A, A_N->Y_N | cell_rise | default | worst; S: 0.2267 ns, 1.64 fF | 0.03401 ns | 0.02905 ns | 1.170 | pass |
+| dsl_load | A, A_N->Y_N | cell_rise | default | worst; W: 0.3005 ns, 7.55 fF | 0.0954 ns | 0.07737 ns | 1.233 | pass |
+| dsl_load | A, A_N->Y_N | fall_transition | default | worst; S: 0.0995 ns, 1.64 fF | 0.2486 ns | 0.2649 ns | 0.939 | pass |
+| dsl_load | A, A_N->Y_N | fall_transition | default | worst; W: 0.2135 ns, 7.56 fF | 0.6343 ns | 0.6534 ns | 0.971 | pass |
+| dsl_load | A, A_N->Y_N | rise_transition | default | worst; S: 0.2267 ns, 1.64 fF | 0.06834 ns | 0.07336 ns | 0.932 | pass |
+| dsl_load | A, A_N->Y_N | rise_transition | default | worst; W: 0.3005 ns, 7.55 fF | 0.167 ns | 0.1927 ns | 0.866 | pass |
 | dsl_load | A->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_load | A_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_load | A_N->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_load | state !A&A_N | leakage_power |  | DC | 1381 nW | 1379 nW | 1.002 | pass |
 | dsl_load | state A&!A_N | leakage_power |  | DC | 1381 nW | 1379 nW | 1.002 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1537 ns, 1.50 fF, B0C1 | 0.198 ns | 0.1944 ns | 1.019 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2091 ns, 6.00 fF, B0C1 | 0.2349 ns | 0.2336 ns | 1.006 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.198 ns | 0.1944 ns | 1.019 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | W: 0.2091 ns, 6.00 fF, B0C1 | 0.2349 ns | 0.2336 ns | 1.006 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | S: 0.1530 ns, 1.50 fF, B1C0 | 0.1948 ns | 0.1888 ns | 1.031 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | W: 0.2078 ns, 6.00 fF, B1C0 | 0.2313 ns | 0.229 ns | 1.010 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.1496 ns, 1.50 fF, B1C0 | 0.2093 ns | 0.2085 ns | 1.004 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.2271 ns, 6.00 fF, B1C0 | 0.2592 ns | 0.27 ns | 0.960 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_rise | !B&B_N&C&!C_N | S: 0.1495 ns, 1.50 fF, B0C1 | 0.1982 ns | 0.1954 ns | 1.014 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_rise | !B&B_N&C&!C_N | W: 0.2270 ns, 6.00 fF, B0C1 | 0.2478 ns | 0.2577 ns | 0.962 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | S: 0.1496 ns, 1.50 fF, B1C0 | 0.2093 ns | 0.2085 ns | 1.004 | pass |
-| dsl_maj3_x1 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | W: 0.2271 ns, 6.00 fF, B1C0 | 0.2592 ns | 0.27 ns | 0.960 | pass |
-| dsl_maj3_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.1530 ns, 1.50 fF, B1C0 | 0.5386 ns | 0.5729 ns | 0.940 | pass |
-| dsl_maj3_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.2078 ns, 6.00 fF, B1C0 | 0.7526 ns | 0.7855 ns | 0.958 | pass |
-| dsl_maj3_x1 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.5147 ns | 0.5576 ns | 0.923 | pass |
-| dsl_maj3_x1 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | W: 0.2091 ns, 6.00 fF, B0C1 | 0.7193 ns | 0.7494 ns | 0.960 | pass |
-| dsl_maj3_x1 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | S: 0.1530 ns, 1.50 fF, B1C0 | 0.5386 ns | 0.5729 ns | 0.940 | pass |
-| dsl_maj3_x1 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | W: 0.2078 ns, 6.00 fF, B1C0 | 0.7526 ns | 0.7855 ns | 0.958 | pass |
-| dsl_maj3_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.1495 ns, 1.50 fF, B0C1 | 0.2827 ns | 0.3143 ns | 0.900 | pass |
-| dsl_maj3_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.2270 ns, 6.00 fF, B0C1 | 0.4132 ns | 0.4434 ns | 0.932 | pass |
-| dsl_maj3_x1 | A, A_N->Y | rise_transition | !B&B_N&C&!C_N | S: 0.1495 ns, 1.50 fF, B0C1 | 0.2827 ns | 0.3143 ns | 0.900 | pass |
-| dsl_maj3_x1 | A, A_N->Y | rise_transition | !B&B_N&C&!C_N | W: 0.2270 ns, 6.00 fF, B0C1 | 0.4132 ns | 0.4434 ns | 0.932 | pass |
-| dsl_maj3_x1 | A, A_N->Y | rise_transition | B&!B_N&!C&C_N | S: 0.1496 ns, 1.50 fF, B1C0 | 0.2608 ns | 0.2908 ns | 0.897 | pass |
-| dsl_maj3_x1 | A, A_N->Y | rise_transition | B&!B_N&!C&C_N | W: 0.2271 ns, 6.00 fF, B1C0 | 0.3979 ns | 0.428 ns | 0.930 | pass |
+| dsl_maj3_x1 | A | capacitance |  | larger of rise and fall | 29.06 fF | 28.35 fF | 1.025 | pass |
+| dsl_maj3_x1 | A | fall_capacitance |  | largest over every state and point | 29.06 fF | 28.35 fF | 1.025 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1537 ns, 1.50 fF, B0C1 | 0.1961 ns | 0.1944 ns | 1.009 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2091 ns, 6.00 fF, B0C1 | 0.2263 ns | 0.2336 ns | 0.969 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.1961 ns | 0.1944 ns | 1.009 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | W: 0.2091 ns, 6.00 fF, B0C1 | 0.2263 ns | 0.2336 ns | 0.969 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | S: 0.1530 ns, 1.50 fF, B1C0 | 0.1903 ns | 0.1888 ns | 1.008 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | W: 0.2078 ns, 6.00 fF, B1C0 | 0.2211 ns | 0.229 ns | 0.965 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.1496 ns, 1.50 fF, B1C0 | 0.2074 ns | 0.2085 ns | 0.995 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.2271 ns, 6.00 fF, B1C0 | 0.2546 ns | 0.27 ns | 0.943 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_rise | !B&B_N&C&!C_N | S: 0.1495 ns, 1.50 fF, B0C1 | 0.195 ns | 0.1954 ns | 0.998 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_rise | !B&B_N&C&!C_N | W: 0.2270 ns, 6.00 fF, B0C1 | 0.2423 ns | 0.2577 ns | 0.940 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | S: 0.1496 ns, 1.50 fF, B1C0 | 0.2074 ns | 0.2085 ns | 0.995 | pass |
+| dsl_maj3_x1 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | W: 0.2271 ns, 6.00 fF, B1C0 | 0.2546 ns | 0.27 ns | 0.943 | pass |
+| dsl_maj3_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.1530 ns, 1.50 fF, B1C0 | 0.5657 ns | 0.5729 ns | 0.987 | pass |
+| dsl_maj3_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.2078 ns, 6.00 fF, B1C0 | 0.7511 ns | 0.7855 ns | 0.956 | pass |
+| dsl_maj3_x1 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.5506 ns | 0.5576 ns | 0.987 | pass |
+| dsl_maj3_x1 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | W: 0.2091 ns, 6.00 fF, B0C1 | 0.7235 ns | 0.7494 ns | 0.965 | pass |
+| dsl_maj3_x1 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | S: 0.1530 ns, 1.50 fF, B1C0 | 0.5657 ns | 0.5729 ns | 0.987 | pass |
+| dsl_maj3_x1 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | W: 0.2078 ns, 6.00 fF, B1C0 | 0.7511 ns | 0.7855 ns | 0.956 | pass |
+| dsl_maj3_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.1495 ns, 1.50 fF, B0C1 | 0.3144 ns | 0.3143 ns | 1.000 | pass |
+| dsl_maj3_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.2270 ns, 6.00 fF, B0C1 | 0.4182 ns | 0.4434 ns | 0.943 | pass |
+| dsl_maj3_x1 | A, A_N->Y | rise_transition | !B&B_N&C&!C_N | S: 0.1495 ns, 1.50 fF, B0C1 | 0.3144 ns | 0.3143 ns | 1.000 | pass |
+| dsl_maj3_x1 | A, A_N->Y | rise_transition | !B&B_N&C&!C_N | W: 0.2270 ns, 6.00 fF, B0C1 | 0.4182 ns | 0.4434 ns | 0.943 | pass |
+| dsl_maj3_x1 | A, A_N->Y | rise_transition | B&!B_N&!C&C_N | S: 0.1496 ns, 1.50 fF, B1C0 | 0.2926 ns | 0.2908 ns | 1.006 | pass |
+| dsl_maj3_x1 | A, A_N->Y | rise_transition | B&!B_N&!C&C_N | W: 0.2271 ns, 6.00 fF, B1C0 | 0.4013 ns | 0.428 ns | 0.938 | pass |
 | dsl_maj3_x1 | A->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | A->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | A->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.1496 ns, 1.50 fF, B1C0 | 0.2093 ns | 0.2085 ns | 1.004 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2271 ns, 6.00 fF, B1C0 | 0.2592 ns | 0.27 ns | 0.960 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | !B&B_N&C&!C_N | S: 0.1495 ns, 1.50 fF, B0C1 | 0.1982 ns | 0.1954 ns | 1.014 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | !B&B_N&C&!C_N | W: 0.2270 ns, 6.00 fF, B0C1 | 0.2478 ns | 0.2577 ns | 0.962 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | B&!B_N&!C&C_N | S: 0.1496 ns, 1.50 fF, B1C0 | 0.2093 ns | 0.2085 ns | 1.004 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | B&!B_N&!C&C_N | W: 0.2271 ns, 6.00 fF, B1C0 | 0.2592 ns | 0.27 ns | 0.960 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1537 ns, 1.50 fF, B0C1 | 0.198 ns | 0.1944 ns | 1.019 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2091 ns, 6.00 fF, B0C1 | 0.2349 ns | 0.2336 ns | 1.006 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.198 ns | 0.1944 ns | 1.019 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | W: 0.2091 ns, 6.00 fF, B0C1 | 0.2349 ns | 0.2336 ns | 1.006 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | S: 0.1530 ns, 1.50 fF, B1C0 | 0.1948 ns | 0.1888 ns | 1.031 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | W: 0.2078 ns, 6.00 fF, B1C0 | 0.2313 ns | 0.229 ns | 1.010 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.1495 ns, 1.50 fF, B0C1 | 0.2827 ns | 0.3143 ns | 0.900 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.2270 ns, 6.00 fF, B0C1 | 0.4132 ns | 0.4434 ns | 0.932 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | !B&B_N&C&!C_N | S: 0.1495 ns, 1.50 fF, B0C1 | 0.2827 ns | 0.3143 ns | 0.900 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | !B&B_N&C&!C_N | W: 0.2270 ns, 6.00 fF, B0C1 | 0.4132 ns | 0.4434 ns | 0.932 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | B&!B_N&!C&C_N | S: 0.1496 ns, 1.50 fF, B1C0 | 0.2609 ns | 0.2908 ns | 0.897 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | B&!B_N&!C&C_N | W: 0.2271 ns, 6.00 fF, B1C0 | 0.3979 ns | 0.428 ns | 0.930 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.1530 ns, 1.50 fF, B1C0 | 0.5386 ns | 0.5729 ns | 0.940 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2078 ns, 6.00 fF, B1C0 | 0.7526 ns | 0.7855 ns | 0.958 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.5147 ns | 0.5576 ns | 0.923 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | !B&B_N&C&!C_N | W: 0.2091 ns, 6.00 fF, B0C1 | 0.7193 ns | 0.7494 ns | 0.960 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | B&!B_N&!C&C_N | S: 0.1530 ns, 1.50 fF, B1C0 | 0.5386 ns | 0.5729 ns | 0.940 | pass |
-| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | B&!B_N&!C&C_N | W: 0.2078 ns, 6.00 fF, B1C0 | 0.7526 ns | 0.7855 ns | 0.958 | pass |
+| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1530 ns, 1.50 fF, B1C0 | 29.4 fJ | 29.13 fJ | 1.009 | pass |
+| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2078 ns, 6.00 fF, B1C0 | 36.39 fJ | 36.67 fJ | 0.992 | pass |
+| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1495 ns, 1.50 fF, B0C1 | 37.46 fJ | 37.6 fJ | 0.996 | pass |
+| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2270 ns, 6.00 fF, B0C1 | 45.99 fJ | 45.81 fJ | 1.004 | pass |
+| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 66.86 fJ | 66.74 fJ | 1.002 | pass |
+| dsl_maj3_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 82.37 fJ | 82.48 fJ | 0.999 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.1496 ns, 1.50 fF, B1C0 | 0.2074 ns | 0.2085 ns | 0.995 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2271 ns, 6.00 fF, B1C0 | 0.2546 ns | 0.27 ns | 0.943 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | !B&B_N&C&!C_N | S: 0.1495 ns, 1.50 fF, B0C1 | 0.195 ns | 0.1954 ns | 0.998 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | !B&B_N&C&!C_N | W: 0.2270 ns, 6.00 fF, B0C1 | 0.2423 ns | 0.2577 ns | 0.940 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | B&!B_N&!C&C_N | S: 0.1496 ns, 1.50 fF, B1C0 | 0.2074 ns | 0.2085 ns | 0.995 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_fall | B&!B_N&!C&C_N | W: 0.2271 ns, 6.00 fF, B1C0 | 0.2546 ns | 0.27 ns | 0.943 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1537 ns, 1.50 fF, B0C1 | 0.1961 ns | 0.1944 ns | 1.009 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2091 ns, 6.00 fF, B0C1 | 0.2263 ns | 0.2336 ns | 0.969 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.1961 ns | 0.1944 ns | 1.009 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | W: 0.2091 ns, 6.00 fF, B0C1 | 0.2263 ns | 0.2336 ns | 0.969 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | S: 0.1530 ns, 1.50 fF, B1C0 | 0.1903 ns | 0.1888 ns | 1.008 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | W: 0.2078 ns, 6.00 fF, B1C0 | 0.2211 ns | 0.229 ns | 0.965 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.1495 ns, 1.50 fF, B0C1 | 0.3144 ns | 0.3143 ns | 1.001 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.2270 ns, 6.00 fF, B0C1 | 0.4182 ns | 0.4434 ns | 0.943 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | !B&B_N&C&!C_N | S: 0.1495 ns, 1.50 fF, B0C1 | 0.3144 ns | 0.3143 ns | 1.001 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | !B&B_N&C&!C_N | W: 0.2270 ns, 6.00 fF, B0C1 | 0.4182 ns | 0.4434 ns | 0.943 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | B&!B_N&!C&C_N | S: 0.1496 ns, 1.50 fF, B1C0 | 0.2926 ns | 0.2908 ns | 1.006 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | fall_transition | B&!B_N&!C&C_N | W: 0.2271 ns, 6.00 fF, B1C0 | 0.4013 ns | 0.428 ns | 0.938 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.1530 ns, 1.50 fF, B1C0 | 0.5657 ns | 0.5729 ns | 0.987 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2078 ns, 6.00 fF, B1C0 | 0.7511 ns | 0.7855 ns | 0.956 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.5506 ns | 0.5576 ns | 0.987 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | !B&B_N&C&!C_N | W: 0.2091 ns, 6.00 fF, B0C1 | 0.7235 ns | 0.7494 ns | 0.965 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | B&!B_N&!C&C_N | S: 0.1530 ns, 1.50 fF, B1C0 | 0.5657 ns | 0.5729 ns | 0.987 | pass |
+| dsl_maj3_x1 | A, A_N->Y_N | rise_transition | B&!B_N&!C&C_N | W: 0.2078 ns, 6.00 fF, B1C0 | 0.7511 ns | 0.7855 ns | 0.956 | pass |
 | dsl_maj3_x1 | A->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | negative_unate | negative_unate | - | pass |
+| dsl_maj3_x1 | A_N | capacitance |  | larger of rise and fall | 22.28 fF | 22.35 fF | 0.997 | pass |
+| dsl_maj3_x1 | A_N | fall_capacitance |  | largest over every state and point | 22.28 fF | 22.35 fF | 0.997 | pass |
 | dsl_maj3_x1 | A_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.3383 ns, 1.50 fF, A0C1 | 0.3062 ns | 0.2852 ns | 1.074 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.3733 ns, 6.00 fF, A0C1 | 0.3362 ns | 0.3299 ns | 1.019 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.3062 ns | 0.2852 ns | 1.074 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | W: 0.3733 ns, 6.00 fF, A0C1 | 0.3362 ns | 0.3299 ns | 1.019 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | S: 0.3284 ns, 1.50 fF, A1C0 | 0.2112 ns | 0.2096 ns | 1.008 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | W: 0.3647 ns, 6.00 fF, A1C0 | 0.2388 ns | 0.2451 ns | 0.974 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.2000 ns, 1.50 fF, A1C0 | 0.3085 ns | 0.3129 ns | 0.986 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.2709 ns, 6.00 fF, A1C0 | 0.3623 ns | 0.3836 ns | 0.944 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_rise | !A&A_N&C&!C_N | S: 0.1969 ns, 1.50 fF, A0C1 | 0.2702 ns | 0.257 ns | 1.051 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_rise | !A&A_N&C&!C_N | W: 0.2679 ns, 6.00 fF, A0C1 | 0.3166 ns | 0.3176 ns | 0.997 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | S: 0.2000 ns, 1.50 fF, A1C0 | 0.3085 ns | 0.3129 ns | 0.986 | pass |
-| dsl_maj3_x1 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | W: 0.2709 ns, 6.00 fF, A1C0 | 0.3623 ns | 0.3836 ns | 0.944 | pass |
-| dsl_maj3_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.3284 ns, 1.50 fF, A1C0 | 0.7418 ns | 0.8487 ns | 0.874 | pass |
-| dsl_maj3_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.3647 ns, 6.00 fF, A1C0 | 0.9087 ns | 1.012 ns | 0.898 | pass |
-| dsl_maj3_x1 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.6239 ns | 0.7219 ns | 0.864 | pass |
-| dsl_maj3_x1 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | W: 0.3733 ns, 6.00 fF, A0C1 | 0.7939 ns | 0.8742 ns | 0.908 | pass |
-| dsl_maj3_x1 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | S: 0.3284 ns, 1.50 fF, A1C0 | 0.7418 ns | 0.8487 ns | 0.874 | pass |
-| dsl_maj3_x1 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | W: 0.3647 ns, 6.00 fF, A1C0 | 0.9087 ns | 1.012 ns | 0.898 | pass |
-| dsl_maj3_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.1969 ns, 1.50 fF, A0C1 | 0.3814 ns | 0.453 ns | 0.842 | pass |
-| dsl_maj3_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.2679 ns, 6.00 fF, A0C1 | 0.486 ns | 0.5683 ns | 0.855 | pass |
-| dsl_maj3_x1 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | S: 0.1969 ns, 1.50 fF, A0C1 | 0.3814 ns | 0.453 ns | 0.842 | pass |
-| dsl_maj3_x1 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | W: 0.2679 ns, 6.00 fF, A0C1 | 0.486 ns | 0.5683 ns | 0.855 | pass |
-| dsl_maj3_x1 | B, B_N->Y | rise_transition | A&!A_N&!C&C_N | S: 0.2000 ns, 1.50 fF, A1C0 | 0.2608 ns | 0.2824 ns | 0.923 | pass |
-| dsl_maj3_x1 | B, B_N->Y | rise_transition | A&!A_N&!C&C_N | W: 0.2709 ns, 6.00 fF, A1C0 | 0.3774 ns | 0.429 ns | 0.880 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.3383 ns, 1.50 fF, A0C1 | 0.2865 ns | 0.2852 ns | 1.005 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.3733 ns, 6.00 fF, A0C1 | 0.3182 ns | 0.3299 ns | 0.965 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.2865 ns | 0.2852 ns | 1.005 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | W: 0.3733 ns, 6.00 fF, A0C1 | 0.3182 ns | 0.3299 ns | 0.965 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | S: 0.3284 ns, 1.50 fF, A1C0 | 0.2097 ns | 0.2096 ns | 1.001 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | W: 0.3647 ns, 6.00 fF, A1C0 | 0.2378 ns | 0.2451 ns | 0.970 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.2000 ns, 1.50 fF, A1C0 | 0.3123 ns | 0.3129 ns | 0.998 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.2709 ns, 6.00 fF, A1C0 | 0.3655 ns | 0.3836 ns | 0.953 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_rise | !A&A_N&C&!C_N | S: 0.1969 ns, 1.50 fF, A0C1 | 0.2562 ns | 0.257 ns | 0.997 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_rise | !A&A_N&C&!C_N | W: 0.2679 ns, 6.00 fF, A0C1 | 0.3009 ns | 0.3176 ns | 0.947 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | S: 0.2000 ns, 1.50 fF, A1C0 | 0.3123 ns | 0.3129 ns | 0.998 | pass |
+| dsl_maj3_x1 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | W: 0.2709 ns, 6.00 fF, A1C0 | 0.3655 ns | 0.3836 ns | 0.953 | pass |
+| dsl_maj3_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.3284 ns, 1.50 fF, A1C0 | 0.8393 ns | 0.8487 ns | 0.989 | pass |
+| dsl_maj3_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.3647 ns, 6.00 fF, A1C0 | 0.9965 ns | 1.012 ns | 0.984 | pass |
+| dsl_maj3_x1 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.7152 ns | 0.7219 ns | 0.991 | pass |
+| dsl_maj3_x1 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | W: 0.3733 ns, 6.00 fF, A0C1 | 0.866 ns | 0.8742 ns | 0.991 | pass |
+| dsl_maj3_x1 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | S: 0.3284 ns, 1.50 fF, A1C0 | 0.8393 ns | 0.8487 ns | 0.989 | pass |
+| dsl_maj3_x1 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | W: 0.3647 ns, 6.00 fF, A1C0 | 0.9965 ns | 1.012 ns | 0.984 | pass |
+| dsl_maj3_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.1969 ns, 1.50 fF, A0C1 | 0.4529 ns | 0.453 ns | 1.000 | pass |
+| dsl_maj3_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.2679 ns, 6.00 fF, A0C1 | 0.5507 ns | 0.5683 ns | 0.969 | pass |
+| dsl_maj3_x1 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | S: 0.1969 ns, 1.50 fF, A0C1 | 0.4529 ns | 0.453 ns | 1.000 | pass |
+| dsl_maj3_x1 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | W: 0.2679 ns, 6.00 fF, A0C1 | 0.5507 ns | 0.5683 ns | 0.969 | pass |
+| dsl_maj3_x1 | B, B_N->Y | rise_transition | A&!A_N&!C&C_N | S: 0.2000 ns, 1.50 fF, A1C0 | 0.2834 ns | 0.2824 ns | 1.004 | pass |
+| dsl_maj3_x1 | B, B_N->Y | rise_transition | A&!A_N&!C&C_N | W: 0.2709 ns, 6.00 fF, A1C0 | 0.4033 ns | 0.429 ns | 0.940 | pass |
 | dsl_maj3_x1 | B->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | B->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | B->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.2000 ns, 1.50 fF, A1C0 | 0.3085 ns | 0.3129 ns | 0.986 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.2709 ns, 6.00 fF, A1C0 | 0.3623 ns | 0.3836 ns | 0.944 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | !A&A_N&C&!C_N | S: 0.1969 ns, 1.50 fF, A0C1 | 0.2702 ns | 0.257 ns | 1.051 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | !A&A_N&C&!C_N | W: 0.2679 ns, 6.00 fF, A0C1 | 0.3166 ns | 0.3176 ns | 0.997 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | S: 0.2000 ns, 1.50 fF, A1C0 | 0.3085 ns | 0.3129 ns | 0.986 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | W: 0.2709 ns, 6.00 fF, A1C0 | 0.3623 ns | 0.3836 ns | 0.944 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.3383 ns, 1.50 fF, A0C1 | 0.3062 ns | 0.2852 ns | 1.074 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.3733 ns, 6.00 fF, A0C1 | 0.3362 ns | 0.3299 ns | 1.019 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.3062 ns | 0.2852 ns | 1.074 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | W: 0.3733 ns, 6.00 fF, A0C1 | 0.3362 ns | 0.3299 ns | 1.019 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | S: 0.3284 ns, 1.50 fF, A1C0 | 0.2112 ns | 0.2096 ns | 1.008 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | W: 0.3647 ns, 6.00 fF, A1C0 | 0.2388 ns | 0.2451 ns | 0.974 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.1969 ns, 1.50 fF, A0C1 | 0.3814 ns | 0.453 ns | 0.842 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.2679 ns, 6.00 fF, A0C1 | 0.486 ns | 0.5683 ns | 0.855 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | !A&A_N&C&!C_N | S: 0.1969 ns, 1.50 fF, A0C1 | 0.3814 ns | 0.453 ns | 0.842 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | !A&A_N&C&!C_N | W: 0.2679 ns, 6.00 fF, A0C1 | 0.486 ns | 0.5683 ns | 0.855 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | A&!A_N&!C&C_N | S: 0.2000 ns, 1.50 fF, A1C0 | 0.2608 ns | 0.2824 ns | 0.924 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | A&!A_N&!C&C_N | W: 0.2709 ns, 6.00 fF, A1C0 | 0.3774 ns | 0.429 ns | 0.880 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.3284 ns, 1.50 fF, A1C0 | 0.7418 ns | 0.8487 ns | 0.874 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.3647 ns, 6.00 fF, A1C0 | 0.9087 ns | 1.012 ns | 0.898 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.624 ns | 0.7219 ns | 0.864 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | W: 0.3733 ns, 6.00 fF, A0C1 | 0.7939 ns | 0.8742 ns | 0.908 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | A&!A_N&!C&C_N | S: 0.3284 ns, 1.50 fF, A1C0 | 0.7418 ns | 0.8487 ns | 0.874 | pass |
-| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | A&!A_N&!C&C_N | W: 0.3647 ns, 6.00 fF, A1C0 | 0.9087 ns | 1.012 ns | 0.898 | pass |
+| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.3284 ns, 1.50 fF, A1C0 | 40.06 fJ | 39.88 fJ | 1.004 | pass |
+| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.3647 ns, 6.00 fF, A1C0 | 46.72 fJ | 46.9 fJ | 0.996 | pass |
+| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2000 ns, 1.50 fF, A1C0 | 42.82 fJ | 42.92 fJ | 0.998 | pass |
+| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2709 ns, 6.00 fF, A1C0 | 51.15 fJ | 50.96 fJ | 1.004 | pass |
+| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 82.88 fJ | 82.81 fJ | 1.001 | pass |
+| dsl_maj3_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 97.88 fJ | 97.86 fJ | 1.000 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.2000 ns, 1.50 fF, A1C0 | 0.3123 ns | 0.3129 ns | 0.998 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.2709 ns, 6.00 fF, A1C0 | 0.3655 ns | 0.3836 ns | 0.953 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | !A&A_N&C&!C_N | S: 0.1969 ns, 1.50 fF, A0C1 | 0.2562 ns | 0.257 ns | 0.997 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | !A&A_N&C&!C_N | W: 0.2679 ns, 6.00 fF, A0C1 | 0.3009 ns | 0.3176 ns | 0.947 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | S: 0.2000 ns, 1.50 fF, A1C0 | 0.3123 ns | 0.3129 ns | 0.998 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | W: 0.2709 ns, 6.00 fF, A1C0 | 0.3655 ns | 0.3836 ns | 0.953 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.3383 ns, 1.50 fF, A0C1 | 0.2865 ns | 0.2852 ns | 1.005 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.3733 ns, 6.00 fF, A0C1 | 0.3182 ns | 0.3299 ns | 0.965 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.2865 ns | 0.2852 ns | 1.005 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | W: 0.3733 ns, 6.00 fF, A0C1 | 0.3182 ns | 0.3299 ns | 0.965 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | S: 0.3284 ns, 1.50 fF, A1C0 | 0.2097 ns | 0.2096 ns | 1.001 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | W: 0.3647 ns, 6.00 fF, A1C0 | 0.2378 ns | 0.2451 ns | 0.970 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.1969 ns, 1.50 fF, A0C1 | 0.4529 ns | 0.453 ns | 1.000 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.2679 ns, 6.00 fF, A0C1 | 0.5507 ns | 0.5683 ns | 0.969 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | !A&A_N&C&!C_N | S: 0.1969 ns, 1.50 fF, A0C1 | 0.4529 ns | 0.453 ns | 1.000 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | !A&A_N&C&!C_N | W: 0.2679 ns, 6.00 fF, A0C1 | 0.5507 ns | 0.5683 ns | 0.969 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | A&!A_N&!C&C_N | S: 0.2000 ns, 1.50 fF, A1C0 | 0.2834 ns | 0.2824 ns | 1.004 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | fall_transition | A&!A_N&!C&C_N | W: 0.2709 ns, 6.00 fF, A1C0 | 0.4033 ns | 0.429 ns | 0.940 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.3284 ns, 1.50 fF, A1C0 | 0.8393 ns | 0.8487 ns | 0.989 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.3647 ns, 6.00 fF, A1C0 | 0.9965 ns | 1.012 ns | 0.984 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.7152 ns | 0.7219 ns | 0.991 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | W: 0.3733 ns, 6.00 fF, A0C1 | 0.866 ns | 0.8742 ns | 0.991 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | A&!A_N&!C&C_N | S: 0.3284 ns, 1.50 fF, A1C0 | 0.8393 ns | 0.8487 ns | 0.989 | pass |
+| dsl_maj3_x1 | B, B_N->Y_N | rise_transition | A&!A_N&!C&C_N | W: 0.3647 ns, 6.00 fF, A1C0 | 0.9965 ns | 1.012 ns | 0.984 | pass |
 | dsl_maj3_x1 | B->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
+| dsl_maj3_x1 | B_N | capacitance |  | larger of rise and fall | 26.03 fF | 26.14 fF | 0.996 | pass |
+| dsl_maj3_x1 | B_N | fall_capacitance |  | largest over every state and point | 26.03 fF | 26.14 fF | 0.996 | pass |
 | dsl_maj3_x1 | B_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
-| dsl_maj3_x1 | C | rise_capacitance |  | largest over every state and point | 3.281 fF | 3.269 fF | 1.004 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_fall | default | worst; S: 0.2426 ns, 1.50 fF, A0B1 | 0.2252 ns | 0.1942 ns | 1.160 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_fall | default | worst; W: 0.2976 ns, 6.00 fF, A0B1 | 0.2657 ns | 0.2494 ns | 1.066 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.2252 ns | 0.1942 ns | 1.160 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | W: 0.2976 ns, 6.00 fF, A0B1 | 0.2657 ns | 0.2494 ns | 1.066 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | S: 0.2442 ns, 1.50 fF, A1B0 | 0.1442 ns | 0.1529 ns | 0.943 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | W: 0.2982 ns, 6.00 fF, A1B0 | 0.1668 ns | 0.1954 ns | 0.854 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_rise | default | worst; S: 0.1157 ns, 1.50 fF, A1B0 | 0.2258 ns | 0.2224 ns | 1.015 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_rise | default | worst; W: 0.2004 ns, 6.00 fF, A1B0 | 0.2878 ns | 0.3066 ns | 0.939 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_rise | !A&A_N&B&!B_N | S: 0.1157 ns, 1.50 fF, A0B1 | 0.1865 ns | 0.1813 ns | 1.028 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_rise | !A&A_N&B&!B_N | W: 0.2002 ns, 6.00 fF, A0B1 | 0.2191 ns | 0.2484 ns | 0.882 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | S: 0.1157 ns, 1.50 fF, A1B0 | 0.2258 ns | 0.2224 ns | 1.015 | pass |
-| dsl_maj3_x1 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | W: 0.2004 ns, 6.00 fF, A1B0 | 0.2878 ns | 0.3066 ns | 0.939 | pass |
-| dsl_maj3_x1 | C, C_N->Y | fall_transition | default | worst; S: 0.2442 ns, 1.50 fF, A1B0 | 0.682 ns | 0.665 ns | 1.026 | pass |
-| dsl_maj3_x1 | C, C_N->Y | fall_transition | default | worst; W: 0.2982 ns, 6.00 fF, A1B0 | 0.8744 ns | 0.8582 ns | 1.019 | pass |
-| dsl_maj3_x1 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.6309 ns | 0.6236 ns | 1.012 | pass |
-| dsl_maj3_x1 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | W: 0.2976 ns, 6.00 fF, A0B1 | 0.8383 ns | 0.8319 ns | 1.008 | pass |
-| dsl_maj3_x1 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | S: 0.2442 ns, 1.50 fF, A1B0 | 0.682 ns | 0.665 ns | 1.026 | pass |
-| dsl_maj3_x1 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | W: 0.2982 ns, 6.00 fF, A1B0 | 0.8737 ns | 0.8582 ns | 1.018 | pass |
-| dsl_maj3_x1 | C, C_N->Y | rise_transition | default | worst; S: 0.1157 ns, 1.50 fF, A0B1 | 0.3048 ns | 0.3242 ns | 0.940 | pass |
-| dsl_maj3_x1 | C, C_N->Y | rise_transition | default | worst; W: 0.2002 ns, 6.00 fF, A0B1 | 0.4419 ns | 0.4731 ns | 0.934 | pass |
-| dsl_maj3_x1 | C, C_N->Y | rise_transition | !A&A_N&B&!B_N | S: 0.1157 ns, 1.50 fF, A0B1 | 0.3048 ns | 0.3242 ns | 0.940 | pass |
-| dsl_maj3_x1 | C, C_N->Y | rise_transition | !A&A_N&B&!B_N | W: 0.2002 ns, 6.00 fF, A0B1 | 0.4408 ns | 0.4731 ns | 0.932 | pass |
-| dsl_maj3_x1 | C, C_N->Y | rise_transition | A&!A_N&!B&B_N | S: 0.1157 ns, 1.50 fF, A1B0 | 0.2667 ns | 0.2838 ns | 0.940 | pass |
-| dsl_maj3_x1 | C, C_N->Y | rise_transition | A&!A_N&!B&B_N | W: 0.2004 ns, 6.00 fF, A1B0 | 0.4159 ns | 0.4538 ns | 0.916 | pass |
+| dsl_maj3_x1 | C | capacitance |  | larger of rise and fall | 26.67 fF | 26.93 fF | 0.990 | pass |
+| dsl_maj3_x1 | C | fall_capacitance |  | largest over every state and point | 26.67 fF | 26.93 fF | 0.990 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_fall | default | worst; S: 0.2426 ns, 1.50 fF, A0B1 | 0.1966 ns | 0.1942 ns | 1.012 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_fall | default | worst; W: 0.2976 ns, 6.00 fF, A0B1 | 0.2327 ns | 0.2494 ns | 0.933 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.1966 ns | 0.1942 ns | 1.012 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | W: 0.2976 ns, 6.00 fF, A0B1 | 0.2327 ns | 0.2494 ns | 0.933 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | S: 0.2442 ns, 1.50 fF, A1B0 | 0.1546 ns | 0.1529 ns | 1.011 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | W: 0.2982 ns, 6.00 fF, A1B0 | 0.1828 ns | 0.1954 ns | 0.935 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_rise | default | worst; S: 0.1157 ns, 1.50 fF, A1B0 | 0.2223 ns | 0.2224 ns | 1.000 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_rise | default | worst; W: 0.2004 ns, 6.00 fF, A1B0 | 0.2842 ns | 0.3066 ns | 0.927 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_rise | !A&A_N&B&!B_N | S: 0.1157 ns, 1.50 fF, A0B1 | 0.1813 ns | 0.1813 ns | 1.000 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_rise | !A&A_N&B&!B_N | W: 0.2002 ns, 6.00 fF, A0B1 | 0.2273 ns | 0.2484 ns | 0.915 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | S: 0.1157 ns, 1.50 fF, A1B0 | 0.2223 ns | 0.2224 ns | 1.000 | pass |
+| dsl_maj3_x1 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | W: 0.2004 ns, 6.00 fF, A1B0 | 0.2842 ns | 0.3066 ns | 0.927 | pass |
+| dsl_maj3_x1 | C, C_N->Y | fall_transition | default | worst; S: 0.2442 ns, 1.50 fF, A1B0 | 0.6583 ns | 0.665 ns | 0.990 | pass |
+| dsl_maj3_x1 | C, C_N->Y | fall_transition | default | worst; W: 0.2982 ns, 6.00 fF, A1B0 | 0.8311 ns | 0.8582 ns | 0.968 | pass |
+| dsl_maj3_x1 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.6182 ns | 0.6236 ns | 0.991 | pass |
+| dsl_maj3_x1 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | W: 0.2976 ns, 6.00 fF, A0B1 | 0.8016 ns | 0.8319 ns | 0.964 | pass |
+| dsl_maj3_x1 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | S: 0.2442 ns, 1.50 fF, A1B0 | 0.6583 ns | 0.665 ns | 0.990 | pass |
+| dsl_maj3_x1 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | W: 0.2982 ns, 6.00 fF, A1B0 | 0.8305 ns | 0.8582 ns | 0.968 | pass |
+| dsl_maj3_x1 | C, C_N->Y | rise_transition | default | worst; S: 0.1157 ns, 1.50 fF, A0B1 | 0.325 ns | 0.3242 ns | 1.002 | pass |
+| dsl_maj3_x1 | C, C_N->Y | rise_transition | default | worst; W: 0.2002 ns, 6.00 fF, A0B1 | 0.445 ns | 0.4731 ns | 0.941 | pass |
+| dsl_maj3_x1 | C, C_N->Y | rise_transition | !A&A_N&B&!B_N | S: 0.1157 ns, 1.50 fF, A0B1 | 0.325 ns | 0.3242 ns | 1.002 | pass |
+| dsl_maj3_x1 | C, C_N->Y | rise_transition | !A&A_N&B&!B_N | W: 0.2002 ns, 6.00 fF, A0B1 | 0.4447 ns | 0.4731 ns | 0.940 | pass |
+| dsl_maj3_x1 | C, C_N->Y | rise_transition | A&!A_N&!B&B_N | S: 0.1157 ns, 1.50 fF, A1B0 | 0.2845 ns | 0.2838 ns | 1.003 | pass |
+| dsl_maj3_x1 | C, C_N->Y | rise_transition | A&!A_N&!B&B_N | W: 0.2004 ns, 6.00 fF, A1B0 | 0.417 ns | 0.4538 ns | 0.919 | pass |
 | dsl_maj3_x1 | C->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | C->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | C->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | positive_unate | positive_unate | - | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | default | worst; S: 0.1157 ns, 1.50 fF, A1B0 | 0.2258 ns | 0.2224 ns | 1.015 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | default | worst; W: 0.2004 ns, 6.00 fF, A1B0 | 0.2878 ns | 0.3066 ns | 0.939 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | !A&A_N&B&!B_N | S: 0.1157 ns, 1.50 fF, A0B1 | 0.1865 ns | 0.1813 ns | 1.028 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | !A&A_N&B&!B_N | W: 0.2002 ns, 6.00 fF, A0B1 | 0.2191 ns | 0.2484 ns | 0.882 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | S: 0.1157 ns, 1.50 fF, A1B0 | 0.2258 ns | 0.2224 ns | 1.015 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | W: 0.2004 ns, 6.00 fF, A1B0 | 0.2878 ns | 0.3066 ns | 0.939 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | default | worst; S: 0.2426 ns, 1.50 fF, A0B1 | 0.2252 ns | 0.1942 ns | 1.160 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | default | worst; W: 0.2976 ns, 6.00 fF, A0B1 | 0.2657 ns | 0.2494 ns | 1.066 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.2252 ns | 0.1942 ns | 1.160 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | W: 0.2976 ns, 6.00 fF, A0B1 | 0.2657 ns | 0.2494 ns | 1.066 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | S: 0.2442 ns, 1.50 fF, A1B0 | 0.1442 ns | 0.1529 ns | 0.943 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | W: 0.2982 ns, 6.00 fF, A1B0 | 0.1668 ns | 0.1954 ns | 0.854 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | default | worst; S: 0.1157 ns, 1.50 fF, A0B1 | 0.3048 ns | 0.3242 ns | 0.940 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | default | worst; W: 0.2002 ns, 6.00 fF, A0B1 | 0.4419 ns | 0.4731 ns | 0.934 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | !A&A_N&B&!B_N | S: 0.1157 ns, 1.50 fF, A0B1 | 0.3048 ns | 0.3242 ns | 0.940 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | !A&A_N&B&!B_N | W: 0.2002 ns, 6.00 fF, A0B1 | 0.4408 ns | 0.4731 ns | 0.932 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | S: 0.1157 ns, 1.50 fF, A1B0 | 0.2667 ns | 0.2838 ns | 0.940 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | W: 0.2004 ns, 6.00 fF, A1B0 | 0.4159 ns | 0.4538 ns | 0.917 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | default | worst; S: 0.2442 ns, 1.50 fF, A1B0 | 0.682 ns | 0.665 ns | 1.026 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | default | worst; W: 0.2982 ns, 6.00 fF, A1B0 | 0.8744 ns | 0.8582 ns | 1.019 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.6309 ns | 0.6236 ns | 1.012 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | W: 0.2976 ns, 6.00 fF, A0B1 | 0.8383 ns | 0.8319 ns | 1.008 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | S: 0.2442 ns, 1.50 fF, A1B0 | 0.682 ns | 0.665 ns | 1.026 | pass |
-| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | W: 0.2982 ns, 6.00 fF, A1B0 | 0.8737 ns | 0.8582 ns | 1.018 | pass |
+| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2426 ns, 1.50 fF, A0B1 | 28.88 fJ | 28.61 fJ | 1.009 | pass |
+| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2976 ns, 6.00 fF, A0B1 | 35.67 fJ | 35.49 fJ | 1.005 | pass |
+| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1157 ns, 1.50 fF, A1B0 | 34.49 fJ | 34.59 fJ | 0.997 | pass |
+| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2004 ns, 6.00 fF, A1B0 | 44.26 fJ | 43.93 fJ | 1.007 | pass |
+| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 63.36 fJ | 63.2 fJ | 1.003 | pass |
+| dsl_maj3_x1 | C, C_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 79.93 fJ | 79.43 fJ | 1.006 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | default | worst; S: 0.1157 ns, 1.50 fF, A1B0 | 0.2223 ns | 0.2224 ns | 1.000 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | default | worst; W: 0.2004 ns, 6.00 fF, A1B0 | 0.2842 ns | 0.3066 ns | 0.927 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | !A&A_N&B&!B_N | S: 0.1157 ns, 1.50 fF, A0B1 | 0.1813 ns | 0.1813 ns | 1.000 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | !A&A_N&B&!B_N | W: 0.2002 ns, 6.00 fF, A0B1 | 0.2273 ns | 0.2484 ns | 0.915 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | S: 0.1157 ns, 1.50 fF, A1B0 | 0.2223 ns | 0.2224 ns | 1.000 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | W: 0.2004 ns, 6.00 fF, A1B0 | 0.2842 ns | 0.3066 ns | 0.927 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | default | worst; S: 0.2426 ns, 1.50 fF, A0B1 | 0.1966 ns | 0.1942 ns | 1.012 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | default | worst; W: 0.2976 ns, 6.00 fF, A0B1 | 0.2327 ns | 0.2494 ns | 0.933 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.1966 ns | 0.1942 ns | 1.012 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | W: 0.2976 ns, 6.00 fF, A0B1 | 0.2327 ns | 0.2494 ns | 0.933 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | S: 0.2442 ns, 1.50 fF, A1B0 | 0.1546 ns | 0.1529 ns | 1.011 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | W: 0.2982 ns, 6.00 fF, A1B0 | 0.1828 ns | 0.1954 ns | 0.935 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | default | worst; S: 0.1157 ns, 1.50 fF, A0B1 | 0.325 ns | 0.3242 ns | 1.002 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | default | worst; W: 0.2002 ns, 6.00 fF, A0B1 | 0.445 ns | 0.4731 ns | 0.941 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | !A&A_N&B&!B_N | S: 0.1157 ns, 1.50 fF, A0B1 | 0.325 ns | 0.3242 ns | 1.002 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | !A&A_N&B&!B_N | W: 0.2002 ns, 6.00 fF, A0B1 | 0.4447 ns | 0.4731 ns | 0.940 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | S: 0.1157 ns, 1.50 fF, A1B0 | 0.2845 ns | 0.2838 ns | 1.003 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | W: 0.2004 ns, 6.00 fF, A1B0 | 0.417 ns | 0.4538 ns | 0.919 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | default | worst; S: 0.2442 ns, 1.50 fF, A1B0 | 0.6583 ns | 0.665 ns | 0.990 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | default | worst; W: 0.2982 ns, 6.00 fF, A1B0 | 0.8311 ns | 0.8582 ns | 0.968 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.6182 ns | 0.6236 ns | 0.991 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | W: 0.2976 ns, 6.00 fF, A0B1 | 0.8016 ns | 0.8319 ns | 0.964 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | S: 0.2442 ns, 1.50 fF, A1B0 | 0.6583 ns | 0.665 ns | 0.990 | pass |
+| dsl_maj3_x1 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | W: 0.2982 ns, 6.00 fF, A1B0 | 0.8305 ns | 0.8582 ns | 0.968 | pass |
 | dsl_maj3_x1 | C->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | C->Y_N | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | C->Y_N | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
+| dsl_maj3_x1 | C_N | capacitance |  | larger of rise and fall | 18.83 fF | 18.9 fF | 0.996 | pass |
+| dsl_maj3_x1 | C_N | fall_capacitance |  | largest over every state and point | 18.83 fF | 18.9 fF | 0.996 | pass |
 | dsl_maj3_x1 | C_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | C_N->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | C_N->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
@@ -2020,82 +1913,102 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_maj3_x1 | state A&!A_N&!B&B_N&C&!C_N | leakage_power |  | DC | 4142 nW | 4136 nW | 1.002 | pass |
 | dsl_maj3_x1 | state A&!A_N&B&!B_N&!C&C_N | leakage_power |  | DC | 4142 nW | 4136 nW | 1.002 | pass |
 | dsl_maj3_x1 | state A&!A_N&B&!B_N&C&!C_N | leakage_power |  | DC | 4142 nW | 4136 nW | 1.002 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.1393 ns | 0.1378 ns | 1.011 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.1753 ns | 0.1926 ns | 0.910 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.1393 ns | 0.1378 ns | 1.011 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.1753 ns | 0.1926 ns | 0.910 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 0.1468 ns | 0.1314 ns | 1.117 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 0.1708 ns | 0.1697 ns | 1.007 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.2479 ns, 1.50 fF, B1 | 0.1468 ns | 0.1314 ns | 1.117 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.2917 ns, 6.00 fF, B1 | 0.1708 ns | 0.1697 ns | 1.007 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.2442 ns | 0.2827 ns | 0.864 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.3654 ns | 0.3919 ns | 0.932 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.2442 ns | 0.2827 ns | 0.864 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.3654 ns | 0.3919 ns | 0.932 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 0.4308 ns | 0.4452 ns | 0.968 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 0.608 ns | 0.6276 ns | 0.969 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.2479 ns, 1.50 fF, B1 | 0.4308 ns | 0.4452 ns | 0.968 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.2917 ns, 6.00 fF, B1 | 0.608 ns | 0.6276 ns | 0.969 | pass |
+| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 27.03 fF | 27.14 fF | 0.996 | pass |
+| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 27.03 fF | 27.14 fF | 0.996 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.1382 ns | 0.1378 ns | 1.003 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.1781 ns | 0.1926 ns | 0.925 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.1382 ns | 0.1378 ns | 1.003 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.1781 ns | 0.1926 ns | 0.925 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 0.1333 ns | 0.1314 ns | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 0.1591 ns | 0.1697 ns | 0.938 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.2479 ns, 1.50 fF, B1 | 0.1333 ns | 0.1314 ns | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.2917 ns, 6.00 fF, B1 | 0.1591 ns | 0.1697 ns | 0.938 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.2832 ns | 0.2827 ns | 1.002 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.3795 ns | 0.3919 ns | 0.968 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.2832 ns | 0.2827 ns | 1.002 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.3795 ns | 0.3919 ns | 0.968 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 0.442 ns | 0.4452 ns | 0.993 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 0.578 ns | 0.6276 ns | 0.921 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.2479 ns, 1.50 fF, B1 | 0.442 ns | 0.4452 ns | 0.993 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.2917 ns, 6.00 fF, B1 | 0.578 ns | 0.6276 ns | 0.921 | pass |
 | dsl_nand2_x1 | A->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 0.1468 ns | 0.1314 ns | 1.117 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 0.1708 ns | 0.1697 ns | 1.007 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.2479 ns, 1.50 fF, B1 | 0.1468 ns | 0.1314 ns | 1.117 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.2917 ns, 6.00 fF, B1 | 0.1708 ns | 0.1697 ns | 1.007 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.1393 ns | 0.1378 ns | 1.011 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.1753 ns | 0.1926 ns | 0.910 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.1393 ns | 0.1378 ns | 1.011 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.1753 ns | 0.1926 ns | 0.910 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 0.4308 ns | 0.4452 ns | 0.968 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 0.6081 ns | 0.6276 ns | 0.969 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.2479 ns, 1.50 fF, B1 | 0.4308 ns | 0.4452 ns | 0.968 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.2917 ns, 6.00 fF, B1 | 0.6081 ns | 0.6276 ns | 0.969 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.2442 ns | 0.2827 ns | 0.864 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.3654 ns | 0.3919 ns | 0.932 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.2442 ns | 0.2827 ns | 0.864 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.3654 ns | 0.3919 ns | 0.932 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 31.59 fJ | 31.72 fJ | 0.996 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 40.48 fJ | 40.23 fJ | 1.006 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 29.62 fJ | 29.38 fJ | 1.008 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 36.28 fJ | 36.21 fJ | 1.002 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 61.21 fJ | 61.1 fJ | 1.002 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 76.76 fJ | 76.43 fJ | 1.004 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 0.1333 ns | 0.1314 ns | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 0.1591 ns | 0.1697 ns | 0.938 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.2479 ns, 1.50 fF, B1 | 0.1333 ns | 0.1314 ns | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.2917 ns, 6.00 fF, B1 | 0.1591 ns | 0.1697 ns | 0.938 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.1382 ns | 0.1378 ns | 1.003 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.1781 ns | 0.1926 ns | 0.925 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.1382 ns | 0.1378 ns | 1.003 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.1781 ns | 0.1926 ns | 0.925 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.2479 ns, 1.50 fF, B1 | 0.442 ns | 0.4452 ns | 0.993 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.2917 ns, 6.00 fF, B1 | 0.578 ns | 0.6276 ns | 0.921 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.2479 ns, 1.50 fF, B1 | 0.442 ns | 0.4452 ns | 0.993 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.2917 ns, 6.00 fF, B1 | 0.578 ns | 0.6276 ns | 0.921 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.2832 ns | 0.2827 ns | 1.002 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.3795 ns | 0.3919 ns | 0.968 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.2832 ns | 0.2827 ns | 1.002 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.3795 ns | 0.3919 ns | 0.968 | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
+| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 19.8 fF | 19.87 fF | 0.996 | pass |
+| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 19.8 fF | 19.87 fF | 0.996 | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.1955 ns | 0.1942 ns | 1.007 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.2535 ns | 0.2663 ns | 0.952 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.1955 ns | 0.1942 ns | 1.007 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.2535 ns | 0.2663 ns | 0.952 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 0.1488 ns | 0.1494 ns | 0.996 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 0.168 ns | 0.1798 ns | 0.935 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.2457 ns, 1.50 fF, A1 | 0.1488 ns | 0.1494 ns | 0.996 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.2891 ns, 6.00 fF, A1 | 0.168 ns | 0.1798 ns | 0.935 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.2802 ns | 0.3626 ns | 0.773 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.4046 ns | 0.4743 ns | 0.853 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.2802 ns | 0.3626 ns | 0.773 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.4046 ns | 0.4743 ns | 0.853 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 0.4131 ns | 0.4421 ns | 0.934 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 0.5559 ns | 0.5985 ns | 0.929 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.2457 ns, 1.50 fF, A1 | 0.4131 ns | 0.4421 ns | 0.934 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.2891 ns, 6.00 fF, A1 | 0.5559 ns | 0.5985 ns | 0.929 | pass |
+| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 29.79 fF | 30.67 fF | 0.971 | pass |
+| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 29.79 fF | 30.67 fF | 0.971 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.1946 ns | 0.1942 ns | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.2434 ns | 0.2663 ns | 0.914 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.1946 ns | 0.1942 ns | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.2434 ns | 0.2663 ns | 0.914 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 0.1497 ns | 0.1494 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 0.1719 ns | 0.1798 ns | 0.956 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.2457 ns, 1.50 fF, A1 | 0.1497 ns | 0.1494 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.2891 ns, 6.00 fF, A1 | 0.1719 ns | 0.1798 ns | 0.956 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.3639 ns | 0.3626 ns | 1.004 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.47 ns | 0.4743 ns | 0.991 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.3639 ns | 0.3626 ns | 1.004 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.47 ns | 0.4743 ns | 0.991 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 0.4389 ns | 0.4421 ns | 0.993 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 0.5572 ns | 0.5985 ns | 0.931 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.2457 ns, 1.50 fF, A1 | 0.4389 ns | 0.4421 ns | 0.993 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.2891 ns, 6.00 fF, A1 | 0.5572 ns | 0.5985 ns | 0.931 | pass |
 | dsl_nand2_x1 | B->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 0.1488 ns | 0.1494 ns | 0.996 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 0.168 ns | 0.1798 ns | 0.935 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.2457 ns, 1.50 fF, A1 | 0.1488 ns | 0.1494 ns | 0.996 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.2891 ns, 6.00 fF, A1 | 0.168 ns | 0.1798 ns | 0.935 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.1955 ns | 0.1942 ns | 1.007 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.2535 ns | 0.2663 ns | 0.952 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.1955 ns | 0.1942 ns | 1.007 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.2535 ns | 0.2663 ns | 0.952 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 0.4131 ns | 0.4421 ns | 0.935 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 0.5559 ns | 0.5985 ns | 0.929 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.2457 ns, 1.50 fF, A1 | 0.4131 ns | 0.4421 ns | 0.935 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.2891 ns, 6.00 fF, A1 | 0.5559 ns | 0.5985 ns | 0.929 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.2802 ns | 0.3626 ns | 0.773 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.4046 ns | 0.4743 ns | 0.853 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.2802 ns | 0.3626 ns | 0.773 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.4046 ns | 0.4743 ns | 0.853 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 37.67 fJ | 37.81 fJ | 0.996 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 46.15 fJ | 46.2 fJ | 0.999 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 30.03 fJ | 29.77 fJ | 1.009 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 36.54 fJ | 36.58 fJ | 0.999 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 67.69 fJ | 67.58 fJ | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 82.69 fJ | 82.78 fJ | 0.999 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 0.1497 ns | 0.1494 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 0.1719 ns | 0.1798 ns | 0.956 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.2457 ns, 1.50 fF, A1 | 0.1497 ns | 0.1494 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.2891 ns, 6.00 fF, A1 | 0.1719 ns | 0.1798 ns | 0.956 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.1946 ns | 0.1942 ns | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.2434 ns | 0.2663 ns | 0.914 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.1946 ns | 0.1942 ns | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.2434 ns | 0.2663 ns | 0.914 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.2457 ns, 1.50 fF, A1 | 0.4389 ns | 0.4421 ns | 0.993 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.2891 ns, 6.00 fF, A1 | 0.5572 ns | 0.5985 ns | 0.931 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.2457 ns, 1.50 fF, A1 | 0.4389 ns | 0.4421 ns | 0.993 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.2891 ns, 6.00 fF, A1 | 0.5572 ns | 0.5985 ns | 0.931 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.3639 ns | 0.3626 ns | 1.004 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.47 ns | 0.4743 ns | 0.991 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.3639 ns | 0.3626 ns | 1.004 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.47 ns | 0.4743 ns | 0.991 | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
+| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 21.42 fF | 21.32 fF | 1.005 | pass |
+| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 21.42 fF | 21.32 fF | 1.005 | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
@@ -2104,82 +2017,100 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_nand2_x1 | state !A&A_N&B&!B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
 | dsl_nand2_x1 | state A&!A_N&!B&B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
 | dsl_nand2_x1 | state A&!A_N&B&!B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
-| dsl_nand2_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.1396 ns | 0.1424 ns | 0.981 | pass |
-| dsl_nand2_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.1681 ns | 0.1827 ns | 0.920 | pass |
-| dsl_nand2_x2 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.1396 ns | 0.1424 ns | 0.981 | pass |
-| dsl_nand2_x2 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.1681 ns | 0.1827 ns | 0.920 | pass |
-| dsl_nand2_x2 | A, A_N->Y | cell_rise | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 0.1767 ns | 0.1626 ns | 1.087 | pass |
-| dsl_nand2_x2 | A, A_N->Y | cell_rise | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 0.1953 ns | 0.1939 ns | 1.007 | pass |
-| dsl_nand2_x2 | A, A_N->Y | cell_rise | B&!B_N | S: 0.2422 ns, 1.50 fF, B1 | 0.1767 ns | 0.1626 ns | 1.087 | pass |
-| dsl_nand2_x2 | A, A_N->Y | cell_rise | B&!B_N | W: 0.2764 ns, 6.00 fF, B1 | 0.1953 ns | 0.1939 ns | 1.007 | pass |
-| dsl_nand2_x2 | A, A_N->Y | fall_transition | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.2328 ns | 0.2296 ns | 1.014 | pass |
-| dsl_nand2_x2 | A, A_N->Y | fall_transition | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.3392 ns | 0.3179 ns | 1.067 | pass |
-| dsl_nand2_x2 | A, A_N->Y | fall_transition | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.2328 ns | 0.2296 ns | 1.014 | pass |
-| dsl_nand2_x2 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.3392 ns | 0.3179 ns | 1.067 | pass |
-| dsl_nand2_x2 | A, A_N->Y | rise_transition | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 0.328 ns | 0.2799 ns | 1.172 | pass |
-| dsl_nand2_x2 | A, A_N->Y | rise_transition | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 0.4643 ns | 0.4615 ns | 1.006 | pass |
-| dsl_nand2_x2 | A, A_N->Y | rise_transition | B&!B_N | S: 0.2422 ns, 1.50 fF, B1 | 0.328 ns | 0.2799 ns | 1.172 | pass |
-| dsl_nand2_x2 | A, A_N->Y | rise_transition | B&!B_N | W: 0.2764 ns, 6.00 fF, B1 | 0.4643 ns | 0.4615 ns | 1.006 | pass |
+| dsl_nand2_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.1416 ns | 0.1424 ns | 0.995 | pass |
+| dsl_nand2_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.1751 ns | 0.1827 ns | 0.958 | pass |
+| dsl_nand2_x2 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.1416 ns | 0.1424 ns | 0.995 | pass |
+| dsl_nand2_x2 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.1751 ns | 0.1827 ns | 0.958 | pass |
+| dsl_nand2_x2 | A, A_N->Y | cell_rise | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 0.1636 ns | 0.1626 ns | 1.006 | pass |
+| dsl_nand2_x2 | A, A_N->Y | cell_rise | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 0.187 ns | 0.1939 ns | 0.964 | pass |
+| dsl_nand2_x2 | A, A_N->Y | cell_rise | B&!B_N | S: 0.2422 ns, 1.50 fF, B1 | 0.1636 ns | 0.1626 ns | 1.006 | pass |
+| dsl_nand2_x2 | A, A_N->Y | cell_rise | B&!B_N | W: 0.2764 ns, 6.00 fF, B1 | 0.187 ns | 0.1939 ns | 0.964 | pass |
+| dsl_nand2_x2 | A, A_N->Y | fall_transition | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.229 ns | 0.2296 ns | 0.997 | pass |
+| dsl_nand2_x2 | A, A_N->Y | fall_transition | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.2931 ns | 0.3179 ns | 0.922 | pass |
+| dsl_nand2_x2 | A, A_N->Y | fall_transition | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.229 ns | 0.2296 ns | 0.997 | pass |
+| dsl_nand2_x2 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.2931 ns | 0.3179 ns | 0.922 | pass |
+| dsl_nand2_x2 | A, A_N->Y | rise_transition | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 0.2772 ns | 0.2799 ns | 0.991 | pass |
+| dsl_nand2_x2 | A, A_N->Y | rise_transition | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 0.394 ns | 0.4615 ns | 0.854 | pass |
+| dsl_nand2_x2 | A, A_N->Y | rise_transition | B&!B_N | S: 0.2422 ns, 1.50 fF, B1 | 0.2772 ns | 0.2799 ns | 0.991 | pass |
+| dsl_nand2_x2 | A, A_N->Y | rise_transition | B&!B_N | W: 0.2764 ns, 6.00 fF, B1 | 0.394 ns | 0.4615 ns | 0.854 | pass |
 | dsl_nand2_x2 | A->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x2 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | cell_fall | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 0.1767 ns | 0.1626 ns | 1.087 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 0.1953 ns | 0.1939 ns | 1.007 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.2422 ns, 1.50 fF, B1 | 0.1767 ns | 0.1626 ns | 1.087 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.2764 ns, 6.00 fF, B1 | 0.1953 ns | 0.1939 ns | 1.007 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.1396 ns | 0.1424 ns | 0.981 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.1681 ns | 0.1827 ns | 0.920 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.1396 ns | 0.1424 ns | 0.981 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.1681 ns | 0.1827 ns | 0.920 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | fall_transition | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 0.3281 ns | 0.2799 ns | 1.172 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | fall_transition | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 0.4643 ns | 0.4615 ns | 1.006 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.2422 ns, 1.50 fF, B1 | 0.3281 ns | 0.2799 ns | 1.172 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.2764 ns, 6.00 fF, B1 | 0.4643 ns | 0.4615 ns | 1.006 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | rise_transition | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.2328 ns | 0.2296 ns | 1.014 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.3392 ns | 0.3179 ns | 1.067 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.2328 ns | 0.2296 ns | 1.014 | pass |
-| dsl_nand2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.3392 ns | 0.3179 ns | 1.067 | pass |
+| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 32.47 fJ | 32.62 fJ | 0.996 | pass |
+| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 41.06 fJ | 40.65 fJ | 1.010 | pass |
+| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 32.2 fJ | 31.95 fJ | 1.008 | pass |
+| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 38.59 fJ | 38.18 fJ | 1.011 | pass |
+| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 64.67 fJ | 64.57 fJ | 1.002 | pass |
+| dsl_nand2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 79.65 fJ | 78.83 fJ | 1.010 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | cell_fall | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 0.1636 ns | 0.1626 ns | 1.006 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 0.187 ns | 0.1939 ns | 0.964 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.2422 ns, 1.50 fF, B1 | 0.1636 ns | 0.1626 ns | 1.006 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.2764 ns, 6.00 fF, B1 | 0.187 ns | 0.1939 ns | 0.964 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.1416 ns | 0.1424 ns | 0.995 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.1751 ns | 0.1827 ns | 0.958 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.1416 ns | 0.1424 ns | 0.995 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.1751 ns | 0.1827 ns | 0.958 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | fall_transition | default | worst; S: 0.2422 ns, 1.50 fF, B1 | 0.2772 ns | 0.2799 ns | 0.991 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | fall_transition | default | worst; W: 0.2764 ns, 6.00 fF, B1 | 0.394 ns | 0.4615 ns | 0.854 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.2422 ns, 1.50 fF, B1 | 0.2772 ns | 0.2799 ns | 0.991 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.2764 ns, 6.00 fF, B1 | 0.394 ns | 0.4615 ns | 0.854 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | rise_transition | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.229 ns | 0.2296 ns | 0.997 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.2931 ns | 0.3179 ns | 0.922 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.229 ns | 0.2296 ns | 0.997 | pass |
+| dsl_nand2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.2931 ns | 0.3179 ns | 0.922 | pass |
 | dsl_nand2_x2 | A->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
+| dsl_nand2_x2 | A_N | capacitance |  | larger of rise and fall | 24.75 fF | 24.69 fF | 1.002 | pass |
+| dsl_nand2_x2 | A_N | fall_capacitance |  | largest over every state and point | 24.75 fF | 24.69 fF | 1.002 | pass |
+| dsl_nand2_x2 | A_N | rise_capacitance |  | largest over every state and point | 2.434 fF | 2.462 fF | 0.989 | pass |
 | dsl_nand2_x2 | A_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x2 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.1798 ns | 0.173 ns | 1.039 | pass |
-| dsl_nand2_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.2106 ns | 0.2174 ns | 0.969 | pass |
-| dsl_nand2_x2 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.1798 ns | 0.173 ns | 1.039 | pass |
-| dsl_nand2_x2 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.2106 ns | 0.2174 ns | 0.969 | pass |
-| dsl_nand2_x2 | B, B_N->Y | cell_rise | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 0.1254 ns | 0.1335 ns | 0.940 | pass |
-| dsl_nand2_x2 | B, B_N->Y | cell_rise | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 0.1371 ns | 0.1557 ns | 0.881 | pass |
-| dsl_nand2_x2 | B, B_N->Y | cell_rise | A&!A_N | S: 0.2772 ns, 1.50 fF, A1 | 0.1254 ns | 0.1335 ns | 0.940 | pass |
-| dsl_nand2_x2 | B, B_N->Y | cell_rise | A&!A_N | W: 0.3065 ns, 6.00 fF, A1 | 0.1371 ns | 0.1557 ns | 0.881 | pass |
-| dsl_nand2_x2 | B, B_N->Y | fall_transition | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.2423 ns | 0.2152 ns | 1.126 | pass |
-| dsl_nand2_x2 | B, B_N->Y | fall_transition | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.3385 ns | 0.3204 ns | 1.057 | pass |
-| dsl_nand2_x2 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.2423 ns | 0.2152 ns | 1.126 | pass |
-| dsl_nand2_x2 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.3385 ns | 0.3204 ns | 1.057 | pass |
-| dsl_nand2_x2 | B, B_N->Y | rise_transition | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 0.4306 ns | 0.3453 ns | 1.247 | pass |
-| dsl_nand2_x2 | B, B_N->Y | rise_transition | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 0.543 ns | 0.4961 ns | 1.094 | pass |
-| dsl_nand2_x2 | B, B_N->Y | rise_transition | A&!A_N | S: 0.2772 ns, 1.50 fF, A1 | 0.4306 ns | 0.3453 ns | 1.247 | pass |
-| dsl_nand2_x2 | B, B_N->Y | rise_transition | A&!A_N | W: 0.3065 ns, 6.00 fF, A1 | 0.543 ns | 0.4961 ns | 1.094 | pass |
+| dsl_nand2_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.1719 ns | 0.173 ns | 0.993 | pass |
+| dsl_nand2_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.2044 ns | 0.2174 ns | 0.940 | pass |
+| dsl_nand2_x2 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.1719 ns | 0.173 ns | 0.993 | pass |
+| dsl_nand2_x2 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.2044 ns | 0.2174 ns | 0.940 | pass |
+| dsl_nand2_x2 | B, B_N->Y | cell_rise | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 0.1338 ns | 0.1335 ns | 1.002 | pass |
+| dsl_nand2_x2 | B, B_N->Y | cell_rise | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 0.1495 ns | 0.1557 ns | 0.960 | pass |
+| dsl_nand2_x2 | B, B_N->Y | cell_rise | A&!A_N | S: 0.2772 ns, 1.50 fF, A1 | 0.1338 ns | 0.1335 ns | 1.002 | pass |
+| dsl_nand2_x2 | B, B_N->Y | cell_rise | A&!A_N | W: 0.3065 ns, 6.00 fF, A1 | 0.1495 ns | 0.1557 ns | 0.960 | pass |
+| dsl_nand2_x2 | B, B_N->Y | fall_transition | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.2145 ns | 0.2152 ns | 0.997 | pass |
+| dsl_nand2_x2 | B, B_N->Y | fall_transition | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.2905 ns | 0.3204 ns | 0.907 | pass |
+| dsl_nand2_x2 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.2145 ns | 0.2152 ns | 0.997 | pass |
+| dsl_nand2_x2 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.2905 ns | 0.3204 ns | 0.907 | pass |
+| dsl_nand2_x2 | B, B_N->Y | rise_transition | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 0.3412 ns | 0.3453 ns | 0.988 | pass |
+| dsl_nand2_x2 | B, B_N->Y | rise_transition | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 0.4409 ns | 0.4961 ns | 0.889 | pass |
+| dsl_nand2_x2 | B, B_N->Y | rise_transition | A&!A_N | S: 0.2772 ns, 1.50 fF, A1 | 0.3412 ns | 0.3453 ns | 0.988 | pass |
+| dsl_nand2_x2 | B, B_N->Y | rise_transition | A&!A_N | W: 0.3065 ns, 6.00 fF, A1 | 0.4409 ns | 0.4961 ns | 0.889 | pass |
 | dsl_nand2_x2 | B->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x2 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | cell_fall | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 0.1254 ns | 0.1335 ns | 0.940 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | cell_fall | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 0.1371 ns | 0.1557 ns | 0.881 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.2772 ns, 1.50 fF, A1 | 0.1254 ns | 0.1335 ns | 0.940 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.3065 ns, 6.00 fF, A1 | 0.1371 ns | 0.1557 ns | 0.881 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.1798 ns | 0.173 ns | 1.039 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.2106 ns | 0.2174 ns | 0.969 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.1798 ns | 0.173 ns | 1.039 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.2106 ns | 0.2174 ns | 0.969 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | fall_transition | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 0.4305 ns | 0.3453 ns | 1.247 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | fall_transition | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 0.543 ns | 0.4961 ns | 1.094 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.2772 ns, 1.50 fF, A1 | 0.4305 ns | 0.3453 ns | 1.247 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.3065 ns, 6.00 fF, A1 | 0.543 ns | 0.4961 ns | 1.094 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | rise_transition | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.2423 ns | 0.2152 ns | 1.126 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.3385 ns | 0.3204 ns | 1.057 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.2423 ns | 0.2152 ns | 1.126 | pass |
-| dsl_nand2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.3385 ns | 0.3204 ns | 1.057 | pass |
+| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 36.93 fJ | 37.02 fJ | 0.998 | pass |
+| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 44.99 fJ | 44.62 fJ | 1.008 | pass |
+| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 30.96 fJ | 30.77 fJ | 1.006 | pass |
+| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 37.39 fJ | 37.28 fJ | 1.003 | pass |
+| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 67.89 fJ | 67.78 fJ | 1.002 | pass |
+| dsl_nand2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 82.38 fJ | 81.9 fJ | 1.006 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | cell_fall | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 0.1338 ns | 0.1335 ns | 1.002 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | cell_fall | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 0.1495 ns | 0.1557 ns | 0.960 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.2772 ns, 1.50 fF, A1 | 0.1338 ns | 0.1335 ns | 1.002 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.3065 ns, 6.00 fF, A1 | 0.1495 ns | 0.1557 ns | 0.960 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.1719 ns | 0.173 ns | 0.993 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.2044 ns | 0.2174 ns | 0.940 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.1719 ns | 0.173 ns | 0.993 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.2044 ns | 0.2174 ns | 0.940 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | fall_transition | default | worst; S: 0.2772 ns, 1.50 fF, A1 | 0.3412 ns | 0.3453 ns | 0.988 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | fall_transition | default | worst; W: 0.3065 ns, 6.00 fF, A1 | 0.4409 ns | 0.4961 ns | 0.889 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.2772 ns, 1.50 fF, A1 | 0.3412 ns | 0.3453 ns | 0.988 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.3065 ns, 6.00 fF, A1 | 0.4409 ns | 0.4961 ns | 0.889 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | rise_transition | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.2145 ns | 0.2152 ns | 0.997 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.2905 ns | 0.3204 ns | 0.907 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.2145 ns | 0.2152 ns | 0.997 | pass |
+| dsl_nand2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.2905 ns | 0.3204 ns | 0.907 | pass |
 | dsl_nand2_x2 | B->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
+| dsl_nand2_x2 | B_N | capacitance |  | larger of rise and fall | 23.34 fF | 23.35 fF | 1.000 | pass |
+| dsl_nand2_x2 | B_N | fall_capacitance |  | largest over every state and point | 23.34 fF | 23.35 fF | 1.000 | pass |
+| dsl_nand2_x2 | B_N | rise_capacitance |  | largest over every state and point | 2.856 fF | 2.955 fF | 0.966 | pass |
 | dsl_nand2_x2 | B_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | B_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
@@ -2188,118 +2119,138 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_nand2_x2 | state !A&A_N&B&!B_N | leakage_power |  | DC | 2030 nW | 2028 nW | 1.001 | pass |
 | dsl_nand2_x2 | state A&!A_N&!B&B_N | leakage_power |  | DC | 2030 nW | 2028 nW | 1.001 | pass |
 | dsl_nand2_x2 | state A&!A_N&B&!B_N | leakage_power |  | DC | 2030 nW | 2028 nW | 1.001 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1713 ns, 1.50 fF, B1 | 0.1881 ns | 0.1783 ns | 1.055 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2445 ns, 6.00 fF, B1 | 0.2287 ns | 0.2253 ns | 1.015 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.1933 ns | 0.1783 ns | 1.084 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | W: 0.3013 ns, 6.00 fF, B0 | 0.2202 ns | 0.2079 ns | 1.059 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1713 ns, 1.50 fF, B1 | 0.1854 ns | 0.1783 ns | 1.040 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2445 ns, 6.00 fF, B1 | 0.2241 ns | 0.2253 ns | 0.995 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.2478 ns, 1.50 fF, B1 | 0.1966 ns | 0.1784 ns | 1.102 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.2443 ns, 6.00 fF, B0 | 0.2214 ns | 0.2197 ns | 1.008 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_rise | !B&B_N | S: 0.1690 ns, 1.50 fF, B0 | 0.1777 ns | 0.1732 ns | 1.026 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_rise | !B&B_N | W: 0.2443 ns, 6.00 fF, B0 | 0.2159 ns | 0.2197 ns | 0.983 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.2478 ns, 1.50 fF, B1 | 0.196 ns | 0.1784 ns | 1.098 | pass |
-| dsl_xor2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.3019 ns, 6.00 fF, B1 | 0.223 ns | 0.2102 ns | 1.061 | pass |
-| dsl_xor2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.2455 ns, 1.50 fF, B0 | 0.5694 ns | 0.6714 ns | 0.848 | pass |
-| dsl_xor2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.3013 ns, 6.00 fF, B0 | 0.7482 ns | 0.8173 ns | 0.915 | pass |
-| dsl_xor2_x1 | A, A_N->Y | fall_transition | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.5694 ns | 0.6714 ns | 0.848 | pass |
-| dsl_xor2_x1 | A, A_N->Y | fall_transition | !B&B_N | W: 0.3013 ns, 6.00 fF, B0 | 0.7482 ns | 0.8173 ns | 0.915 | pass |
-| dsl_xor2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.1713 ns, 1.50 fF, B1 | 0.3539 ns | 0.4416 ns | 0.801 | pass |
-| dsl_xor2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2445 ns, 6.00 fF, B1 | 0.4687 ns | 0.5467 ns | 0.857 | pass |
-| dsl_xor2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.2478 ns, 1.50 fF, B1 | 0.4995 ns | 0.6468 ns | 0.772 | pass |
-| dsl_xor2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.3019 ns, 6.00 fF, B1 | 0.6961 ns | 0.8135 ns | 0.856 | pass |
-| dsl_xor2_x1 | A, A_N->Y | rise_transition | !B&B_N | S: 0.1690 ns, 1.50 fF, B0 | 0.2886 ns | 0.4089 ns | 0.706 | pass |
-| dsl_xor2_x1 | A, A_N->Y | rise_transition | !B&B_N | W: 0.2443 ns, 6.00 fF, B0 | 0.4111 ns | 0.5132 ns | 0.801 | pass |
-| dsl_xor2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.2478 ns, 1.50 fF, B1 | 0.4995 ns | 0.6468 ns | 0.772 | pass |
-| dsl_xor2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.3019 ns, 6.00 fF, B1 | 0.6961 ns | 0.8135 ns | 0.856 | pass |
+| dsl_xor2_x1 | A | capacitance |  | larger of rise and fall | 32.85 fF | 32.09 fF | 1.023 | pass |
+| dsl_xor2_x1 | A | fall_capacitance |  | largest over every state and point | 32.85 fF | 32.09 fF | 1.023 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1713 ns, 1.50 fF, B1 | 0.1785 ns | 0.1783 ns | 1.001 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2445 ns, 6.00 fF, B1 | 0.2135 ns | 0.2253 ns | 0.947 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.1794 ns | 0.1783 ns | 1.006 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | W: 0.3013 ns, 6.00 fF, B0 | 0.2019 ns | 0.2079 ns | 0.971 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1713 ns, 1.50 fF, B1 | 0.1771 ns | 0.1783 ns | 0.993 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2445 ns, 6.00 fF, B1 | 0.2135 ns | 0.2253 ns | 0.947 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.2478 ns, 1.50 fF, B1 | 0.1797 ns | 0.1784 ns | 1.007 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.2443 ns, 6.00 fF, B0 | 0.2073 ns | 0.2197 ns | 0.944 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_rise | !B&B_N | S: 0.1690 ns, 1.50 fF, B0 | 0.1723 ns | 0.1732 ns | 0.995 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_rise | !B&B_N | W: 0.2443 ns, 6.00 fF, B0 | 0.2073 ns | 0.2197 ns | 0.944 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.2478 ns, 1.50 fF, B1 | 0.1792 ns | 0.1784 ns | 1.004 | pass |
+| dsl_xor2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.3019 ns, 6.00 fF, B1 | 0.2025 ns | 0.2102 ns | 0.964 | pass |
+| dsl_xor2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.2455 ns, 1.50 fF, B0 | 0.665 ns | 0.6714 ns | 0.990 | pass |
+| dsl_xor2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.3013 ns, 6.00 fF, B0 | 0.8052 ns | 0.8173 ns | 0.985 | pass |
+| dsl_xor2_x1 | A, A_N->Y | fall_transition | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.665 ns | 0.6714 ns | 0.990 | pass |
+| dsl_xor2_x1 | A, A_N->Y | fall_transition | !B&B_N | W: 0.3013 ns, 6.00 fF, B0 | 0.8052 ns | 0.8173 ns | 0.985 | pass |
+| dsl_xor2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.1713 ns, 1.50 fF, B1 | 0.4408 ns | 0.4416 ns | 0.998 | pass |
+| dsl_xor2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2445 ns, 6.00 fF, B1 | 0.5383 ns | 0.5467 ns | 0.985 | pass |
+| dsl_xor2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.2478 ns, 1.50 fF, B1 | 0.6405 ns | 0.6468 ns | 0.990 | pass |
+| dsl_xor2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.3019 ns, 6.00 fF, B1 | 0.7765 ns | 0.8135 ns | 0.954 | pass |
+| dsl_xor2_x1 | A, A_N->Y | rise_transition | !B&B_N | S: 0.1690 ns, 1.50 fF, B0 | 0.4079 ns | 0.4089 ns | 0.998 | pass |
+| dsl_xor2_x1 | A, A_N->Y | rise_transition | !B&B_N | W: 0.2443 ns, 6.00 fF, B0 | 0.5019 ns | 0.5132 ns | 0.978 | pass |
+| dsl_xor2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.2478 ns, 1.50 fF, B1 | 0.6405 ns | 0.6468 ns | 0.990 | pass |
+| dsl_xor2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.3019 ns, 6.00 fF, B1 | 0.7765 ns | 0.8135 ns | 0.954 | pass |
 | dsl_xor2_x1 | A, A_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x1 | A->Y | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x1 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.2478 ns, 1.50 fF, B1 | 0.1966 ns | 0.1784 ns | 1.102 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2443 ns, 6.00 fF, B0 | 0.2214 ns | 0.2197 ns | 1.008 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | !B&B_N | S: 0.1690 ns, 1.50 fF, B0 | 0.1777 ns | 0.1732 ns | 1.026 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | !B&B_N | W: 0.2443 ns, 6.00 fF, B0 | 0.2159 ns | 0.2197 ns | 0.983 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.2478 ns, 1.50 fF, B1 | 0.196 ns | 0.1784 ns | 1.098 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.3019 ns, 6.00 fF, B1 | 0.223 ns | 0.2102 ns | 1.061 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1713 ns, 1.50 fF, B1 | 0.1881 ns | 0.1783 ns | 1.055 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2445 ns, 6.00 fF, B1 | 0.2287 ns | 0.2253 ns | 1.015 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.1933 ns | 0.1783 ns | 1.084 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | !B&B_N | W: 0.3013 ns, 6.00 fF, B0 | 0.2202 ns | 0.2079 ns | 1.059 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.1713 ns, 1.50 fF, B1 | 0.1854 ns | 0.1783 ns | 1.040 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2445 ns, 6.00 fF, B1 | 0.2241 ns | 0.2253 ns | 0.995 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.2478 ns, 1.50 fF, B1 | 0.4995 ns | 0.6468 ns | 0.772 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.3019 ns, 6.00 fF, B1 | 0.6961 ns | 0.8135 ns | 0.856 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | !B&B_N | S: 0.1690 ns, 1.50 fF, B0 | 0.2886 ns | 0.4089 ns | 0.706 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | !B&B_N | W: 0.2443 ns, 6.00 fF, B0 | 0.4111 ns | 0.5132 ns | 0.801 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.2478 ns, 1.50 fF, B1 | 0.4995 ns | 0.6468 ns | 0.772 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.3019 ns, 6.00 fF, B1 | 0.6961 ns | 0.8135 ns | 0.856 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.2455 ns, 1.50 fF, B0 | 0.5694 ns | 0.6714 ns | 0.848 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.3013 ns, 6.00 fF, B0 | 0.7482 ns | 0.8173 ns | 0.915 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.5694 ns | 0.6714 ns | 0.848 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | !B&B_N | W: 0.3013 ns, 6.00 fF, B0 | 0.7482 ns | 0.8173 ns | 0.915 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.1713 ns, 1.50 fF, B1 | 0.3538 ns | 0.4416 ns | 0.801 | pass |
-| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2445 ns, 6.00 fF, B1 | 0.4687 ns | 0.5467 ns | 0.857 | pass |
+| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1713 ns, 1.50 fF, B1 | 38.08 fJ | 38.2 fJ | 0.997 | pass |
+| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2445 ns, 6.00 fF, B1 | 46.35 fJ | 46.11 fJ | 1.005 | pass |
+| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1690 ns, 1.50 fF, B0 | 37.43 fJ | 37.54 fJ | 0.997 | pass |
+| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2443 ns, 6.00 fF, B0 | 45.67 fJ | 45.4 fJ | 1.006 | pass |
+| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 75.51 fJ | 75.74 fJ | 0.997 | pass |
+| dsl_xor2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 92.02 fJ | 91.51 fJ | 1.006 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.2478 ns, 1.50 fF, B1 | 0.1797 ns | 0.1784 ns | 1.007 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2443 ns, 6.00 fF, B0 | 0.2073 ns | 0.2197 ns | 0.944 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | !B&B_N | S: 0.1690 ns, 1.50 fF, B0 | 0.1723 ns | 0.1732 ns | 0.995 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | !B&B_N | W: 0.2443 ns, 6.00 fF, B0 | 0.2073 ns | 0.2197 ns | 0.944 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.2478 ns, 1.50 fF, B1 | 0.1792 ns | 0.1784 ns | 1.004 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.3019 ns, 6.00 fF, B1 | 0.2025 ns | 0.2102 ns | 0.964 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1713 ns, 1.50 fF, B1 | 0.1785 ns | 0.1783 ns | 1.001 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2445 ns, 6.00 fF, B1 | 0.2135 ns | 0.2253 ns | 0.947 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.1794 ns | 0.1783 ns | 1.006 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | !B&B_N | W: 0.3013 ns, 6.00 fF, B0 | 0.2019 ns | 0.2079 ns | 0.971 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.1713 ns, 1.50 fF, B1 | 0.177 ns | 0.1783 ns | 0.993 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2445 ns, 6.00 fF, B1 | 0.2135 ns | 0.2253 ns | 0.947 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.2478 ns, 1.50 fF, B1 | 0.6405 ns | 0.6468 ns | 0.990 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.3019 ns, 6.00 fF, B1 | 0.7765 ns | 0.8135 ns | 0.954 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | !B&B_N | S: 0.1690 ns, 1.50 fF, B0 | 0.4079 ns | 0.4089 ns | 0.998 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | !B&B_N | W: 0.2443 ns, 6.00 fF, B0 | 0.5019 ns | 0.5132 ns | 0.978 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.2478 ns, 1.50 fF, B1 | 0.6405 ns | 0.6468 ns | 0.990 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.3019 ns, 6.00 fF, B1 | 0.7765 ns | 0.8135 ns | 0.954 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.2455 ns, 1.50 fF, B0 | 0.665 ns | 0.6714 ns | 0.990 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.3013 ns, 6.00 fF, B0 | 0.8052 ns | 0.8173 ns | 0.985 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.665 ns | 0.6714 ns | 0.990 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | !B&B_N | W: 0.3013 ns, 6.00 fF, B0 | 0.8052 ns | 0.8173 ns | 0.985 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.1713 ns, 1.50 fF, B1 | 0.4408 ns | 0.4416 ns | 0.998 | pass |
+| dsl_xor2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2445 ns, 6.00 fF, B1 | 0.5383 ns | 0.5467 ns | 0.985 | pass |
 | dsl_xor2_x1 | A, A_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x1 | A->Y_N | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
+| dsl_xor2_x1 | A_N | capacitance |  | larger of rise and fall | 23.37 fF | 23.49 fF | 0.995 | pass |
+| dsl_xor2_x1 | A_N | fall_capacitance |  | largest over every state and point | 23.37 fF | 23.49 fF | 0.995 | pass |
 | dsl_xor2_x1 | A_N->Y | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x1 | A_N->Y_N | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1261 ns, 1.50 fF, A1 | 0.1895 ns | 0.1961 ns | 0.967 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2017 ns, 6.00 fF, A1 | 0.2353 ns | 0.2671 ns | 0.881 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.1844 ns | 0.1745 ns | 1.057 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | W: 0.2710 ns, 6.00 fF, A0 | 0.2157 ns | 0.2209 ns | 0.977 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1261 ns, 1.50 fF, A1 | 0.1895 ns | 0.1961 ns | 0.967 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2017 ns, 6.00 fF, A1 | 0.2353 ns | 0.2671 ns | 0.881 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.1270 ns, 1.50 fF, A0 | 0.1896 ns | 0.1948 ns | 0.973 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.2025 ns, 6.00 fF, A0 | 0.2345 ns | 0.2648 ns | 0.886 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_rise | !A&A_N | S: 0.1270 ns, 1.50 fF, A0 | 0.1896 ns | 0.1948 ns | 0.973 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_rise | !A&A_N | W: 0.2025 ns, 6.00 fF, A0 | 0.2345 ns | 0.2648 ns | 0.886 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.2188 ns, 1.50 fF, A1 | 0.1789 ns | 0.1684 ns | 1.062 | pass |
-| dsl_xor2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.2709 ns, 6.00 fF, A1 | 0.2098 ns | 0.2149 ns | 0.977 | pass |
-| dsl_xor2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.2191 ns, 1.50 fF, A0 | 0.5553 ns | 0.5784 ns | 0.960 | pass |
-| dsl_xor2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.2710 ns, 6.00 fF, A0 | 0.7376 ns | 0.7509 ns | 0.982 | pass |
-| dsl_xor2_x1 | B, B_N->Y | fall_transition | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.5553 ns | 0.5784 ns | 0.960 | pass |
-| dsl_xor2_x1 | B, B_N->Y | fall_transition | !A&A_N | W: 0.2710 ns, 6.00 fF, A0 | 0.7376 ns | 0.7509 ns | 0.982 | pass |
-| dsl_xor2_x1 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1261 ns, 1.50 fF, A1 | 0.2868 ns | 0.3413 ns | 0.840 | pass |
-| dsl_xor2_x1 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2017 ns, 6.00 fF, A1 | 0.4179 ns | 0.4734 ns | 0.883 | pass |
-| dsl_xor2_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.2188 ns, 1.50 fF, A1 | 0.5203 ns | 0.5574 ns | 0.934 | pass |
-| dsl_xor2_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.2709 ns, 6.00 fF, A1 | 0.7058 ns | 0.7508 ns | 0.940 | pass |
-| dsl_xor2_x1 | B, B_N->Y | rise_transition | !A&A_N | S: 0.1270 ns, 1.50 fF, A0 | 0.2689 ns | 0.3332 ns | 0.807 | pass |
-| dsl_xor2_x1 | B, B_N->Y | rise_transition | !A&A_N | W: 0.2025 ns, 6.00 fF, A0 | 0.406 ns | 0.473 ns | 0.858 | pass |
-| dsl_xor2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.2188 ns, 1.50 fF, A1 | 0.5203 ns | 0.5574 ns | 0.934 | pass |
-| dsl_xor2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.2709 ns, 6.00 fF, A1 | 0.7058 ns | 0.7508 ns | 0.940 | pass |
+| dsl_xor2_x1 | B | capacitance |  | larger of rise and fall | 29.77 fF | 29.05 fF | 1.025 | pass |
+| dsl_xor2_x1 | B | fall_capacitance |  | largest over every state and point | 29.77 fF | 29.05 fF | 1.025 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1261 ns, 1.50 fF, A1 | 0.1958 ns | 0.1961 ns | 0.998 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2017 ns, 6.00 fF, A1 | 0.2439 ns | 0.2671 ns | 0.913 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.1775 ns | 0.1745 ns | 1.018 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | W: 0.2710 ns, 6.00 fF, A0 | 0.2075 ns | 0.2209 ns | 0.939 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1261 ns, 1.50 fF, A1 | 0.1958 ns | 0.1961 ns | 0.998 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2017 ns, 6.00 fF, A1 | 0.2439 ns | 0.2671 ns | 0.913 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.1270 ns, 1.50 fF, A0 | 0.1943 ns | 0.1948 ns | 0.997 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.2025 ns, 6.00 fF, A0 | 0.2419 ns | 0.2648 ns | 0.914 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_rise | !A&A_N | S: 0.1270 ns, 1.50 fF, A0 | 0.1943 ns | 0.1948 ns | 0.997 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_rise | !A&A_N | W: 0.2025 ns, 6.00 fF, A0 | 0.2419 ns | 0.2648 ns | 0.914 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.2188 ns, 1.50 fF, A1 | 0.1706 ns | 0.1684 ns | 1.013 | pass |
+| dsl_xor2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.2709 ns, 6.00 fF, A1 | 0.2007 ns | 0.2149 ns | 0.934 | pass |
+| dsl_xor2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.2191 ns, 1.50 fF, A0 | 0.5732 ns | 0.5784 ns | 0.991 | pass |
+| dsl_xor2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.2710 ns, 6.00 fF, A0 | 0.7315 ns | 0.7509 ns | 0.974 | pass |
+| dsl_xor2_x1 | B, B_N->Y | fall_transition | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.5732 ns | 0.5784 ns | 0.991 | pass |
+| dsl_xor2_x1 | B, B_N->Y | fall_transition | !A&A_N | W: 0.2710 ns, 6.00 fF, A0 | 0.7315 ns | 0.7509 ns | 0.974 | pass |
+| dsl_xor2_x1 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1261 ns, 1.50 fF, A1 | 0.3418 ns | 0.3413 ns | 1.002 | pass |
+| dsl_xor2_x1 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2017 ns, 6.00 fF, A1 | 0.4578 ns | 0.4734 ns | 0.967 | pass |
+| dsl_xor2_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.2188 ns, 1.50 fF, A1 | 0.5527 ns | 0.5574 ns | 0.992 | pass |
+| dsl_xor2_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.2709 ns, 6.00 fF, A1 | 0.7078 ns | 0.7508 ns | 0.943 | pass |
+| dsl_xor2_x1 | B, B_N->Y | rise_transition | !A&A_N | S: 0.1270 ns, 1.50 fF, A0 | 0.3341 ns | 0.3332 ns | 1.003 | pass |
+| dsl_xor2_x1 | B, B_N->Y | rise_transition | !A&A_N | W: 0.2025 ns, 6.00 fF, A0 | 0.4515 ns | 0.473 ns | 0.955 | pass |
+| dsl_xor2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.2188 ns, 1.50 fF, A1 | 0.5527 ns | 0.5574 ns | 0.992 | pass |
+| dsl_xor2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.2709 ns, 6.00 fF, A1 | 0.7078 ns | 0.7508 ns | 0.943 | pass |
 | dsl_xor2_x1 | B, B_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x1 | B->Y | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x1 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.1270 ns, 1.50 fF, A0 | 0.1896 ns | 0.1948 ns | 0.973 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.2025 ns, 6.00 fF, A0 | 0.2345 ns | 0.2648 ns | 0.886 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | !A&A_N | S: 0.1270 ns, 1.50 fF, A0 | 0.1896 ns | 0.1948 ns | 0.973 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | !A&A_N | W: 0.2025 ns, 6.00 fF, A0 | 0.2345 ns | 0.2648 ns | 0.886 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.2188 ns, 1.50 fF, A1 | 0.1789 ns | 0.1684 ns | 1.062 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.2709 ns, 6.00 fF, A1 | 0.2098 ns | 0.2149 ns | 0.977 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1261 ns, 1.50 fF, A1 | 0.1895 ns | 0.1961 ns | 0.967 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2017 ns, 6.00 fF, A1 | 0.2353 ns | 0.2671 ns | 0.881 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.1844 ns | 0.1745 ns | 1.057 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | !A&A_N | W: 0.2710 ns, 6.00 fF, A0 | 0.2157 ns | 0.2209 ns | 0.977 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1261 ns, 1.50 fF, A1 | 0.1895 ns | 0.1961 ns | 0.967 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2017 ns, 6.00 fF, A1 | 0.2353 ns | 0.2671 ns | 0.881 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.2188 ns, 1.50 fF, A1 | 0.5203 ns | 0.5574 ns | 0.934 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.2709 ns, 6.00 fF, A1 | 0.7058 ns | 0.7508 ns | 0.940 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | !A&A_N | S: 0.1270 ns, 1.50 fF, A0 | 0.2689 ns | 0.3332 ns | 0.807 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | !A&A_N | W: 0.2025 ns, 6.00 fF, A0 | 0.406 ns | 0.473 ns | 0.858 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.2188 ns, 1.50 fF, A1 | 0.5203 ns | 0.5574 ns | 0.934 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.2709 ns, 6.00 fF, A1 | 0.7058 ns | 0.7508 ns | 0.940 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.2191 ns, 1.50 fF, A0 | 0.5553 ns | 0.5784 ns | 0.960 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2710 ns, 6.00 fF, A0 | 0.7376 ns | 0.7509 ns | 0.982 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.5553 ns | 0.5784 ns | 0.960 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | !A&A_N | W: 0.2710 ns, 6.00 fF, A0 | 0.7376 ns | 0.7509 ns | 0.982 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1261 ns, 1.50 fF, A1 | 0.2868 ns | 0.3413 ns | 0.840 | pass |
-| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2017 ns, 6.00 fF, A1 | 0.4179 ns | 0.4734 ns | 0.883 | pass |
+| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1261 ns, 1.50 fF, A1 | 37.19 fJ | 37.35 fJ | 0.996 | pass |
+| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2017 ns, 6.00 fF, A1 | 46.16 fJ | 46.36 fJ | 0.996 | pass |
+| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1270 ns, 1.50 fF, A0 | 36.04 fJ | 36.2 fJ | 0.996 | pass |
+| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2025 ns, 6.00 fF, A0 | 44.94 fJ | 45.14 fJ | 0.995 | pass |
+| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 73.23 fJ | 73.54 fJ | 0.996 | pass |
+| dsl_xor2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 91.1 fJ | 91.5 fJ | 0.996 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.1270 ns, 1.50 fF, A0 | 0.1943 ns | 0.1948 ns | 0.997 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.2025 ns, 6.00 fF, A0 | 0.2419 ns | 0.2648 ns | 0.914 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | !A&A_N | S: 0.1270 ns, 1.50 fF, A0 | 0.1943 ns | 0.1948 ns | 0.997 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | !A&A_N | W: 0.2025 ns, 6.00 fF, A0 | 0.2419 ns | 0.2648 ns | 0.914 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.2188 ns, 1.50 fF, A1 | 0.1706 ns | 0.1684 ns | 1.013 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.2709 ns, 6.00 fF, A1 | 0.2007 ns | 0.2149 ns | 0.934 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1261 ns, 1.50 fF, A1 | 0.1958 ns | 0.1961 ns | 0.998 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2017 ns, 6.00 fF, A1 | 0.2439 ns | 0.2671 ns | 0.913 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.1775 ns | 0.1745 ns | 1.018 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | !A&A_N | W: 0.2710 ns, 6.00 fF, A0 | 0.2075 ns | 0.2209 ns | 0.939 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1261 ns, 1.50 fF, A1 | 0.1958 ns | 0.1961 ns | 0.998 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2017 ns, 6.00 fF, A1 | 0.2439 ns | 0.2671 ns | 0.913 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.2188 ns, 1.50 fF, A1 | 0.5527 ns | 0.5574 ns | 0.992 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.2709 ns, 6.00 fF, A1 | 0.7078 ns | 0.7508 ns | 0.943 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | !A&A_N | S: 0.1270 ns, 1.50 fF, A0 | 0.3341 ns | 0.3332 ns | 1.003 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | !A&A_N | W: 0.2025 ns, 6.00 fF, A0 | 0.4515 ns | 0.473 ns | 0.954 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.2188 ns, 1.50 fF, A1 | 0.5527 ns | 0.5574 ns | 0.992 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.2709 ns, 6.00 fF, A1 | 0.7078 ns | 0.7508 ns | 0.943 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.2191 ns, 1.50 fF, A0 | 0.5732 ns | 0.5784 ns | 0.991 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2710 ns, 6.00 fF, A0 | 0.7315 ns | 0.7509 ns | 0.974 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.5732 ns | 0.5784 ns | 0.991 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | !A&A_N | W: 0.2710 ns, 6.00 fF, A0 | 0.7315 ns | 0.7509 ns | 0.974 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1261 ns, 1.50 fF, A1 | 0.3418 ns | 0.3413 ns | 1.002 | pass |
+| dsl_xor2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2017 ns, 6.00 fF, A1 | 0.4578 ns | 0.4734 ns | 0.967 | pass |
 | dsl_xor2_x1 | B, B_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x1 | B->Y_N | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
+| dsl_xor2_x1 | B_N | capacitance |  | larger of rise and fall | 19.92 fF | 19.87 fF | 1.003 | pass |
+| dsl_xor2_x1 | B_N | fall_capacitance |  | largest over every state and point | 19.92 fF | 19.87 fF | 1.003 | pass |
 | dsl_xor2_x1 | B_N->Y | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x1 | B_N->Y_N | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
@@ -2308,110 +2259,136 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_xor2_x1 | state !A&A_N&B&!B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
 | dsl_xor2_x1 | state A&!A_N&!B&B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
 | dsl_xor2_x1 | state A&!A_N&B&!B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.2526 ns, 1.50 fF, B1 | 0.2124 ns | 0.2065 ns | 1.029 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.2999 ns, 6.00 fF, B1 | 0.2382 ns | 0.2466 ns | 0.966 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.2321 ns | 0.2047 ns | 1.134 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | W: 0.4085 ns, 6.00 fF, B0 | 0.2475 ns | 0.2308 ns | 1.072 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_fall | B&!B_N | S: 0.2526 ns, 1.50 fF, B1 | 0.212 ns | 0.2065 ns | 1.026 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2999 ns, 6.00 fF, B1 | 0.2382 ns | 0.2466 ns | 0.966 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_rise | default | worst; S: 0.2440 ns, 1.50 fF, B0 | 0.2085 ns | 0.202 ns | 1.032 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_rise | default | worst; W: 0.2912 ns, 6.00 fF, B0 | 0.2363 ns | 0.2476 ns | 0.954 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_rise | !B&B_N | S: 0.2440 ns, 1.50 fF, B0 | 0.2053 ns | 0.202 ns | 1.016 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_rise | !B&B_N | W: 0.2912 ns, 6.00 fF, B0 | 0.2324 ns | 0.2476 ns | 0.938 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_rise | B&!B_N | S: 0.4170 ns, 1.50 fF, B1 | 0.241 ns | 0.2019 ns | 1.194 | pass |
-| dsl_xor2_x2 | A, A_N->Y | cell_rise | B&!B_N | W: 0.4409 ns, 6.00 fF, B1 | 0.2538 ns | 0.2247 ns | 1.129 | pass |
-| dsl_xor2_x2 | A, A_N->Y | fall_transition | default | worst; S: 0.3795 ns, 1.50 fF, B0 | 0.5241 ns | 0.3784 ns | 1.385 | pass |
-| dsl_xor2_x2 | A, A_N->Y | fall_transition | default | worst; W: 0.4085 ns, 6.00 fF, B0 | 0.6604 ns | 0.5283 ns | 1.250 | pass |
-| dsl_xor2_x2 | A, A_N->Y | fall_transition | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.5241 ns | 0.3784 ns | 1.385 | pass |
-| dsl_xor2_x2 | A, A_N->Y | fall_transition | !B&B_N | W: 0.4085 ns, 6.00 fF, B0 | 0.6604 ns | 0.5283 ns | 1.250 | pass |
-| dsl_xor2_x2 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2999 ns, 6.00 fF, B1 | 0.3654 ns | 0.2795 ns | 1.307 | pass |
-| dsl_xor2_x2 | A, A_N->Y | rise_transition | default | worst; W: 0.4409 ns, 6.00 fF, B1 | 0.7075 ns | 0.5449 ns | 1.298 | pass |
-| dsl_xor2_x2 | A, A_N->Y | rise_transition | !B&B_N | W: 0.2912 ns, 6.00 fF, B0 | 0.3708 ns | 0.3358 ns | 1.104 | pass |
-| dsl_xor2_x2 | A, A_N->Y | rise_transition | B&!B_N | W: 0.4409 ns, 6.00 fF, B1 | 0.7075 ns | 0.5449 ns | 1.298 | pass |
+| dsl_xor2_x2 | A | capacitance |  | larger of rise and fall | 46.13 fF | 44.55 fF | 1.035 | pass |
+| dsl_xor2_x2 | A | fall_capacitance |  | largest over every state and point | 46.13 fF | 44.55 fF | 1.035 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.2526 ns, 1.50 fF, B1 | 0.2056 ns | 0.2065 ns | 0.996 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.2999 ns, 6.00 fF, B1 | 0.2371 ns | 0.2466 ns | 0.962 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.204 ns | 0.2047 ns | 0.997 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | W: 0.4085 ns, 6.00 fF, B0 | 0.2272 ns | 0.2308 ns | 0.985 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_fall | B&!B_N | S: 0.2526 ns, 1.50 fF, B1 | 0.2056 ns | 0.2065 ns | 0.996 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2999 ns, 6.00 fF, B1 | 0.2371 ns | 0.2466 ns | 0.962 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_rise | default | worst; S: 0.2440 ns, 1.50 fF, B0 | 0.2004 ns | 0.202 ns | 0.992 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_rise | default | worst; W: 0.2912 ns, 6.00 fF, B0 | 0.2349 ns | 0.2476 ns | 0.949 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_rise | !B&B_N | S: 0.2440 ns, 1.50 fF, B0 | 0.2004 ns | 0.202 ns | 0.992 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_rise | !B&B_N | W: 0.2912 ns, 6.00 fF, B0 | 0.2349 ns | 0.2476 ns | 0.949 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_rise | B&!B_N | S: 0.4170 ns, 1.50 fF, B1 | 0.201 ns | 0.2019 ns | 0.996 | pass |
+| dsl_xor2_x2 | A, A_N->Y | cell_rise | B&!B_N | W: 0.4409 ns, 6.00 fF, B1 | 0.2224 ns | 0.2247 ns | 0.990 | pass |
+| dsl_xor2_x2 | A, A_N->Y | fall_transition | default | worst; S: 0.3795 ns, 1.50 fF, B0 | 0.3678 ns | 0.3784 ns | 0.972 | pass |
+| dsl_xor2_x2 | A, A_N->Y | fall_transition | default | worst; W: 0.4085 ns, 6.00 fF, B0 | 0.486 ns | 0.5283 ns | 0.920 | pass |
+| dsl_xor2_x2 | A, A_N->Y | fall_transition | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.3678 ns | 0.3784 ns | 0.972 | pass |
+| dsl_xor2_x2 | A, A_N->Y | fall_transition | !B&B_N | W: 0.4085 ns, 6.00 fF, B0 | 0.486 ns | 0.5283 ns | 0.920 | pass |
+| dsl_xor2_x2 | A, A_N->Y | fall_transition | B&!B_N | S: 0.2526 ns, 1.50 fF, B1 | 0.1014 ns | 0.09825 ns | 1.032 | pass |
+| dsl_xor2_x2 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2999 ns, 6.00 fF, B1 | 0.1871 ns | 0.2795 ns | 0.669 | pass |
+| dsl_xor2_x2 | A, A_N->Y | rise_transition | default | worst; S: 0.4170 ns, 1.50 fF, B1 | 0.2979 ns | 0.3207 ns | 0.929 | pass |
+| dsl_xor2_x2 | A, A_N->Y | rise_transition | default | worst; W: 0.4409 ns, 6.00 fF, B1 | 0.4377 ns | 0.5449 ns | 0.803 | pass |
+| dsl_xor2_x2 | A, A_N->Y | rise_transition | !B&B_N | S: 0.2440 ns, 1.50 fF, B0 | 0.1338 ns | 0.1329 ns | 1.007 | pass |
+| dsl_xor2_x2 | A, A_N->Y | rise_transition | !B&B_N | W: 0.2912 ns, 6.00 fF, B0 | 0.2362 ns | 0.3358 ns | 0.703 | pass |
+| dsl_xor2_x2 | A, A_N->Y | rise_transition | B&!B_N | S: 0.4170 ns, 1.50 fF, B1 | 0.2979 ns | 0.3207 ns | 0.929 | pass |
+| dsl_xor2_x2 | A, A_N->Y | rise_transition | B&!B_N | W: 0.4409 ns, 6.00 fF, B1 | 0.4377 ns | 0.5449 ns | 0.803 | pass |
 | dsl_xor2_x2 | A, A_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x2 | A->Y | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x2 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | default | worst; S: 0.2440 ns, 1.50 fF, B0 | 0.2085 ns | 0.202 ns | 1.032 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2912 ns, 6.00 fF, B0 | 0.2363 ns | 0.2476 ns | 0.954 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | !B&B_N | S: 0.2440 ns, 1.50 fF, B0 | 0.2053 ns | 0.202 ns | 1.016 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | !B&B_N | W: 0.2912 ns, 6.00 fF, B0 | 0.2324 ns | 0.2476 ns | 0.938 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.4170 ns, 1.50 fF, B1 | 0.241 ns | 0.2019 ns | 1.194 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.4409 ns, 6.00 fF, B1 | 0.2538 ns | 0.2247 ns | 1.129 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | default | worst; S: 0.2526 ns, 1.50 fF, B1 | 0.2124 ns | 0.2065 ns | 1.029 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2999 ns, 6.00 fF, B1 | 0.2382 ns | 0.2466 ns | 0.966 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.2321 ns | 0.2047 ns | 1.134 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | !B&B_N | W: 0.4085 ns, 6.00 fF, B0 | 0.2475 ns | 0.2308 ns | 1.072 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.2526 ns, 1.50 fF, B1 | 0.212 ns | 0.2065 ns | 1.026 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2999 ns, 6.00 fF, B1 | 0.2382 ns | 0.2466 ns | 0.966 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | default | worst; W: 0.4409 ns, 6.00 fF, B1 | 0.7075 ns | 0.5449 ns | 1.298 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | !B&B_N | W: 0.2912 ns, 6.00 fF, B0 | 0.3708 ns | 0.3358 ns | 1.104 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.4409 ns, 6.00 fF, B1 | 0.7075 ns | 0.5449 ns | 1.298 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | default | worst; S: 0.3795 ns, 1.50 fF, B0 | 0.5241 ns | 0.3784 ns | 1.385 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | default | worst; W: 0.4085 ns, 6.00 fF, B0 | 0.6604 ns | 0.5283 ns | 1.250 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.5241 ns | 0.3784 ns | 1.385 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | !B&B_N | W: 0.4085 ns, 6.00 fF, B0 | 0.6604 ns | 0.5283 ns | 1.250 | pass |
-| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2999 ns, 6.00 fF, B1 | 0.3654 ns | 0.2795 ns | 1.307 | pass |
+| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2526 ns, 1.50 fF, B1 | 45.31 fJ | 45.36 fJ | 0.999 | pass |
+| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2999 ns, 6.00 fF, B1 | 52.71 fJ | 52.26 fJ | 1.009 | pass |
+| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.2440 ns, 1.50 fF, B0 | 44.13 fJ | 44.19 fJ | 0.999 | pass |
+| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2912 ns, 6.00 fF, B0 | 51.59 fJ | 51.23 fJ | 1.007 | pass |
+| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 89.44 fJ | 89.55 fJ | 0.999 | pass |
+| dsl_xor2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 104.3 fJ | 103.5 fJ | 1.008 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | default | worst; S: 0.2440 ns, 1.50 fF, B0 | 0.2004 ns | 0.202 ns | 0.992 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2912 ns, 6.00 fF, B0 | 0.2349 ns | 0.2476 ns | 0.949 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | !B&B_N | S: 0.2440 ns, 1.50 fF, B0 | 0.2004 ns | 0.202 ns | 0.992 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | !B&B_N | W: 0.2912 ns, 6.00 fF, B0 | 0.2349 ns | 0.2476 ns | 0.949 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.4170 ns, 1.50 fF, B1 | 0.201 ns | 0.2019 ns | 0.996 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.4409 ns, 6.00 fF, B1 | 0.2224 ns | 0.2247 ns | 0.990 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | default | worst; S: 0.2526 ns, 1.50 fF, B1 | 0.2056 ns | 0.2065 ns | 0.996 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2999 ns, 6.00 fF, B1 | 0.2371 ns | 0.2466 ns | 0.962 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.204 ns | 0.2047 ns | 0.997 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | !B&B_N | W: 0.4085 ns, 6.00 fF, B0 | 0.2272 ns | 0.2308 ns | 0.985 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.2526 ns, 1.50 fF, B1 | 0.2056 ns | 0.2065 ns | 0.996 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2999 ns, 6.00 fF, B1 | 0.2371 ns | 0.2466 ns | 0.962 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | default | worst; S: 0.4170 ns, 1.50 fF, B1 | 0.2979 ns | 0.3207 ns | 0.929 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | default | worst; W: 0.4409 ns, 6.00 fF, B1 | 0.4377 ns | 0.5449 ns | 0.803 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | !B&B_N | S: 0.2440 ns, 1.50 fF, B0 | 0.1339 ns | 0.1329 ns | 1.007 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | !B&B_N | W: 0.2912 ns, 6.00 fF, B0 | 0.2362 ns | 0.3358 ns | 0.703 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.4170 ns, 1.50 fF, B1 | 0.2979 ns | 0.3207 ns | 0.929 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.4409 ns, 6.00 fF, B1 | 0.4377 ns | 0.5449 ns | 0.803 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | default | worst; S: 0.3795 ns, 1.50 fF, B0 | 0.3679 ns | 0.3784 ns | 0.972 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | default | worst; W: 0.4085 ns, 6.00 fF, B0 | 0.486 ns | 0.5283 ns | 0.920 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.3679 ns | 0.3784 ns | 0.972 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | !B&B_N | W: 0.4085 ns, 6.00 fF, B0 | 0.486 ns | 0.5283 ns | 0.920 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.2526 ns, 1.50 fF, B1 | 0.1014 ns | 0.09825 ns | 1.032 | pass |
+| dsl_xor2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2999 ns, 6.00 fF, B1 | 0.1871 ns | 0.2795 ns | 0.669 | pass |
 | dsl_xor2_x2 | A, A_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x2 | A->Y_N | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x2 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
+| dsl_xor2_x2 | A_N | capacitance |  | larger of rise and fall | 31.93 fF | 32.03 fF | 0.997 | pass |
+| dsl_xor2_x2 | A_N | fall_capacitance |  | largest over every state and point | 31.93 fF | 32.03 fF | 0.997 | pass |
 | dsl_xor2_x2 | A_N->Y | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x2 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x2 | A_N->Y_N | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x2 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.1747 ns, 1.50 fF, A1 | 0.238 ns | 0.2446 ns | 0.973 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.2349 ns, 6.00 fF, A1 | 0.264 ns | 0.2897 ns | 0.911 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.2119 ns | 0.1889 ns | 1.122 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.2316 ns | 0.2193 ns | 1.056 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.238 ns | 0.2446 ns | 0.973 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.264 ns | 0.2897 ns | 0.911 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_rise | default | worst; S: 0.1746 ns, 1.50 fF, A0 | 0.2395 ns | 0.2466 ns | 0.971 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_rise | default | worst; W: 0.2351 ns, 6.00 fF, A0 | 0.2649 ns | 0.2902 ns | 0.913 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_rise | !A&A_N | S: 0.1746 ns, 1.50 fF, A0 | 0.2395 ns | 0.2466 ns | 0.971 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_rise | !A&A_N | W: 0.2351 ns, 6.00 fF, A0 | 0.2649 ns | 0.2902 ns | 0.913 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_rise | A&!A_N | S: 0.3052 ns, 1.50 fF, A1 | 0.2047 ns | 0.1858 ns | 1.102 | pass |
-| dsl_xor2_x2 | B, B_N->Y | cell_rise | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.2242 ns | 0.2148 ns | 1.044 | pass |
-| dsl_xor2_x2 | B, B_N->Y | fall_transition | default | worst; S: 0.3050 ns, 1.50 fF, A0 | 0.5638 ns | 0.4899 ns | 1.151 | pass |
-| dsl_xor2_x2 | B, B_N->Y | fall_transition | default | worst; W: 0.3384 ns, 6.00 fF, A0 | 0.6951 ns | 0.6285 ns | 1.106 | pass |
-| dsl_xor2_x2 | B, B_N->Y | fall_transition | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.5638 ns | 0.4899 ns | 1.151 | pass |
-| dsl_xor2_x2 | B, B_N->Y | fall_transition | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.6951 ns | 0.6285 ns | 1.106 | pass |
-| dsl_xor2_x2 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.3328 ns | 0.3103 ns | 1.073 | pass |
-| dsl_xor2_x2 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.4248 ns | 0.4198 ns | 1.012 | pass |
-| dsl_xor2_x2 | B, B_N->Y | rise_transition | default | worst; S: 0.3052 ns, 1.50 fF, A1 | 0.5406 ns | 0.4587 ns | 1.178 | pass |
-| dsl_xor2_x2 | B, B_N->Y | rise_transition | default | worst; W: 0.3384 ns, 6.00 fF, A1 | 0.6719 ns | 0.6301 ns | 1.066 | pass |
-| dsl_xor2_x2 | B, B_N->Y | rise_transition | !A&A_N | S: 0.1746 ns, 1.50 fF, A0 | 0.3206 ns | 0.2973 ns | 1.079 | pass |
-| dsl_xor2_x2 | B, B_N->Y | rise_transition | !A&A_N | W: 0.2351 ns, 6.00 fF, A0 | 0.4137 ns | 0.4189 ns | 0.987 | pass |
-| dsl_xor2_x2 | B, B_N->Y | rise_transition | A&!A_N | S: 0.3052 ns, 1.50 fF, A1 | 0.5406 ns | 0.4587 ns | 1.178 | pass |
-| dsl_xor2_x2 | B, B_N->Y | rise_transition | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.6719 ns | 0.6301 ns | 1.066 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.1747 ns, 1.50 fF, A1 | 0.2445 ns | 0.2446 ns | 1.000 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.2349 ns, 6.00 fF, A1 | 0.2764 ns | 0.2897 ns | 0.954 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.1918 ns | 0.1889 ns | 1.016 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.2127 ns | 0.2193 ns | 0.970 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.2445 ns | 0.2446 ns | 1.000 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.2764 ns | 0.2897 ns | 0.954 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_rise | default | worst; S: 0.1746 ns, 1.50 fF, A0 | 0.2467 ns | 0.2466 ns | 1.001 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_rise | default | worst; W: 0.2351 ns, 6.00 fF, A0 | 0.2784 ns | 0.2902 ns | 0.959 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_rise | !A&A_N | S: 0.1746 ns, 1.50 fF, A0 | 0.2467 ns | 0.2466 ns | 1.001 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_rise | !A&A_N | W: 0.2351 ns, 6.00 fF, A0 | 0.2784 ns | 0.2902 ns | 0.959 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_rise | A&!A_N | S: 0.3052 ns, 1.50 fF, A1 | 0.1881 ns | 0.1858 ns | 1.012 | pass |
+| dsl_xor2_x2 | B, B_N->Y | cell_rise | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.2088 ns | 0.2148 ns | 0.972 | pass |
+| dsl_xor2_x2 | B, B_N->Y | fall_transition | default | worst; S: 0.3050 ns, 1.50 fF, A0 | 0.4845 ns | 0.4899 ns | 0.989 | pass |
+| dsl_xor2_x2 | B, B_N->Y | fall_transition | default | worst; W: 0.3384 ns, 6.00 fF, A0 | 0.5996 ns | 0.6285 ns | 0.954 | pass |
+| dsl_xor2_x2 | B, B_N->Y | fall_transition | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.4845 ns | 0.4899 ns | 0.989 | pass |
+| dsl_xor2_x2 | B, B_N->Y | fall_transition | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.5996 ns | 0.6285 ns | 0.954 | pass |
+| dsl_xor2_x2 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.3103 ns | 0.3103 ns | 1.000 | pass |
+| dsl_xor2_x2 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.3892 ns | 0.4198 ns | 0.927 | pass |
+| dsl_xor2_x2 | B, B_N->Y | rise_transition | default | worst; S: 0.3052 ns, 1.50 fF, A1 | 0.4537 ns | 0.4587 ns | 0.989 | pass |
+| dsl_xor2_x2 | B, B_N->Y | rise_transition | default | worst; W: 0.3384 ns, 6.00 fF, A1 | 0.5689 ns | 0.6301 ns | 0.903 | pass |
+| dsl_xor2_x2 | B, B_N->Y | rise_transition | !A&A_N | S: 0.1746 ns, 1.50 fF, A0 | 0.2976 ns | 0.2973 ns | 1.001 | pass |
+| dsl_xor2_x2 | B, B_N->Y | rise_transition | !A&A_N | W: 0.2351 ns, 6.00 fF, A0 | 0.3769 ns | 0.4189 ns | 0.900 | pass |
+| dsl_xor2_x2 | B, B_N->Y | rise_transition | A&!A_N | S: 0.3052 ns, 1.50 fF, A1 | 0.4537 ns | 0.4587 ns | 0.989 | pass |
+| dsl_xor2_x2 | B, B_N->Y | rise_transition | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.5689 ns | 0.6301 ns | 0.903 | pass |
 | dsl_xor2_x2 | B, B_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x2 | B->Y | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x2 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | default | worst; S: 0.1746 ns, 1.50 fF, A0 | 0.2395 ns | 0.2466 ns | 0.971 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | default | worst; W: 0.2351 ns, 6.00 fF, A0 | 0.2649 ns | 0.2902 ns | 0.913 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | !A&A_N | S: 0.1746 ns, 1.50 fF, A0 | 0.2395 ns | 0.2466 ns | 0.971 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | !A&A_N | W: 0.2351 ns, 6.00 fF, A0 | 0.2649 ns | 0.2902 ns | 0.913 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.3052 ns, 1.50 fF, A1 | 0.2047 ns | 0.1858 ns | 1.102 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.2242 ns | 0.2148 ns | 1.044 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1747 ns, 1.50 fF, A1 | 0.238 ns | 0.2446 ns | 0.973 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2349 ns, 6.00 fF, A1 | 0.264 ns | 0.2897 ns | 0.911 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.2119 ns | 0.1889 ns | 1.122 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.2316 ns | 0.2193 ns | 1.056 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.238 ns | 0.2446 ns | 0.973 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.264 ns | 0.2897 ns | 0.911 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | default | worst; S: 0.3052 ns, 1.50 fF, A1 | 0.5406 ns | 0.4587 ns | 1.178 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | default | worst; W: 0.3384 ns, 6.00 fF, A1 | 0.6719 ns | 0.6301 ns | 1.066 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | !A&A_N | S: 0.1746 ns, 1.50 fF, A0 | 0.3207 ns | 0.2973 ns | 1.079 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | !A&A_N | W: 0.2351 ns, 6.00 fF, A0 | 0.4137 ns | 0.4189 ns | 0.987 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.3052 ns, 1.50 fF, A1 | 0.5406 ns | 0.4587 ns | 1.178 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.6719 ns | 0.6301 ns | 1.066 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | default | worst; S: 0.3050 ns, 1.50 fF, A0 | 0.5638 ns | 0.4899 ns | 1.151 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | default | worst; W: 0.3384 ns, 6.00 fF, A0 | 0.6951 ns | 0.6285 ns | 1.106 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.5638 ns | 0.4899 ns | 1.151 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.6951 ns | 0.6285 ns | 1.106 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.3328 ns | 0.3103 ns | 1.072 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.4248 ns | 0.4198 ns | 1.012 | pass |
+| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1747 ns, 1.50 fF, A1 | 37.26 fJ | 37.35 fJ | 0.998 | pass |
+| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2349 ns, 6.00 fF, A1 | 45.74 fJ | 45.71 fJ | 1.001 | pass |
+| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1746 ns, 1.50 fF, A0 | 37.23 fJ | 37.31 fJ | 0.998 | pass |
+| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2351 ns, 6.00 fF, A0 | 45.83 fJ | 45.81 fJ | 1.000 | pass |
+| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 74.48 fJ | 74.66 fJ | 0.998 | pass |
+| dsl_xor2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 91.58 fJ | 91.52 fJ | 1.001 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | default | worst; S: 0.1746 ns, 1.50 fF, A0 | 0.2467 ns | 0.2466 ns | 1.001 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | default | worst; W: 0.2351 ns, 6.00 fF, A0 | 0.2784 ns | 0.2902 ns | 0.959 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | !A&A_N | S: 0.1746 ns, 1.50 fF, A0 | 0.2467 ns | 0.2466 ns | 1.001 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | !A&A_N | W: 0.2351 ns, 6.00 fF, A0 | 0.2784 ns | 0.2902 ns | 0.959 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.3052 ns, 1.50 fF, A1 | 0.1881 ns | 0.1858 ns | 1.012 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.2088 ns | 0.2148 ns | 0.972 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1747 ns, 1.50 fF, A1 | 0.2445 ns | 0.2446 ns | 1.000 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2349 ns, 6.00 fF, A1 | 0.2764 ns | 0.2897 ns | 0.954 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.1918 ns | 0.1889 ns | 1.015 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.2127 ns | 0.2193 ns | 0.970 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.2445 ns | 0.2446 ns | 1.000 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.2764 ns | 0.2897 ns | 0.954 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | default | worst; S: 0.3052 ns, 1.50 fF, A1 | 0.4537 ns | 0.4587 ns | 0.989 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | default | worst; W: 0.3384 ns, 6.00 fF, A1 | 0.5689 ns | 0.6301 ns | 0.903 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | !A&A_N | S: 0.1746 ns, 1.50 fF, A0 | 0.2976 ns | 0.2973 ns | 1.001 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | !A&A_N | W: 0.2351 ns, 6.00 fF, A0 | 0.3769 ns | 0.4189 ns | 0.900 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.3052 ns, 1.50 fF, A1 | 0.4537 ns | 0.4587 ns | 0.989 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.5689 ns | 0.6301 ns | 0.903 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | default | worst; S: 0.3050 ns, 1.50 fF, A0 | 0.4845 ns | 0.4899 ns | 0.989 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | default | worst; W: 0.3384 ns, 6.00 fF, A0 | 0.5996 ns | 0.6285 ns | 0.954 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.4845 ns | 0.4899 ns | 0.989 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.5996 ns | 0.6285 ns | 0.954 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.3103 ns | 0.3103 ns | 1.000 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.3892 ns | 0.4198 ns | 0.927 | pass |
 | dsl_xor2_x2 | B, B_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x2 | B->Y_N | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x2 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
+| dsl_xor2_x2 | B_N | capacitance |  | larger of rise and fall | 24.05 fF | 23.9 fF | 1.006 | pass |
+| dsl_xor2_x2 | B_N | fall_capacitance |  | largest over every state and point | 24.05 fF | 23.9 fF | 1.006 | pass |
 | dsl_xor2_x2 | B_N->Y | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x2 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x2 | B_N->Y_N | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
@@ -2422,53 +2399,39 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_xor2_x2 | state A&!A_N&B&!B_N | leakage_power |  | DC | 2030 nW | 2028 nW | 1.001 | pass |
 | library | VREF | voltage_map |  | vref_bias DC operating point | 0.814 V | 0.814 V | 1.000 | pass |
 | vref_bias | - | cell_leakage_power |  | DC, VREF unloaded | 107.1 nW | 107.1 nW | 1.000 | pass |
+| vref_trim | T0 | fall_capacitance |  | largest over the other bits' states, VREF 20 fF | 2.036 fF | 2.039 fF | 0.999 | pass |
+| vref_trim | T0 | rise_capacitance |  | largest over the other bits' states, VREF 20 fF | 2.062 fF | 2.061 fF | 1.000 | pass |
+| vref_trim | T1 | fall_capacitance |  | largest over the other bits' states, VREF 20 fF | 5.882 fF | 5.88 fF | 1.000 | pass |
+| vref_trim | T1 | rise_capacitance |  | largest over the other bits' states, VREF 20 fF | 6.008 fF | 5.999 fF | 1.001 | pass |
+| vref_trim | T2 | fall_capacitance |  | largest over the other bits' states, VREF 20 fF | 12.66 fF | 12.66 fF | 1.000 | pass |
+| vref_trim | T2 | rise_capacitance |  | largest over the other bits' states, VREF 20 fF | 12.92 fF | 12.92 fF | 0.999 | pass |
 
-## slow: 722 of 756 entries pass, 34 fail (34 ngspice runs; 442 rows below)
+## slow: 752 of 756 entries pass, 4 fail (34 ngspice runs; 442 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 42 | 10 | 2.663 |
+| capacitance | 42 | 4 | 3.674 |
 | delay | 272 | 0 | 0.817 |
-| energy_cycle | 28 | 8 | 0.325 |
-| energy_event | 56 | 16 | 0.280 |
+| energy_cycle | 28 | 0 | 0.870 |
+| energy_event | 56 | 0 | 0.868 |
 | leakage | 16 | 0 | 1.001 |
 | sense | 68 | 0 | - |
 | standing | 1 | 0 | 1.000 |
-| transition | 272 | 0 | 0.752 |
+| transition | 272 | 0 | 1.227 |
 | vref | 1 | 0 | 1.000 |
 
 Failing entries by cell and kind:
 
 | cell | kind | fail | worst ratio |
 |---|---|---|---|
-| dsl_nand2_x1 | capacitance | 10 | 2.663 |
-| dsl_nand2_x1 | energy_cycle | 8 | 0.325 |
-| dsl_nand2_x1 | energy_event | 16 | 0.280 |
+| dsl_nand2_x1 | capacitance | 4 | 3.674 |
 
 | cell | arc / pin / state | entry | when | point | Liberty | independent | ratio | verdict |
 |---|---|---|---|---|---|---|---|---|
-| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 11.56 fF | 21.63 fF | 0.534 | **FAIL** |
-| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 11.56 fF | 21.63 fF | 0.534 | **FAIL** |
-| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 4.439 fF | 1.963 fF | 2.261 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 7.047 fJ | 21.33 fJ | 0.330 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 7.118 fJ | 25.44 fJ | 0.280 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 8.753 fJ | 19.72 fJ | 0.444 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 8.776 fJ | 23.5 fJ | 0.373 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 15.8 fJ | 41.04 fJ | 0.385 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 15.89 fJ | 48.94 fJ | 0.325 | **FAIL** |
-| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 13.12 fF | 15.71 fF | 0.835 | **FAIL** |
-| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 13.12 fF | 15.71 fF | 0.835 | **FAIL** |
-| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.317 fF | 3.045 fF | 1.418 | **FAIL** |
-| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 13.99 fF | 25.26 fF | 0.554 | **FAIL** |
-| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 13.99 fF | 25.26 fF | 0.554 | **FAIL** |
-| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 5.438 fF | 2.042 fF | 2.663 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 8.645 fJ | 25.79 fJ | 0.335 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 8.713 fJ | 30.34 fJ | 0.287 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 9.835 fJ | 20.21 fJ | 0.487 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 9.876 fJ | 23.96 fJ | 0.412 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 18.48 fJ | 46 fJ | 0.402 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 18.59 fJ | 54.3 fJ | 0.342 | **FAIL** |
-| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 3.564 fF | 3.206 fF | 1.111 | **FAIL** |
+| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 6.808 fF | 1.963 fF | 3.467 | **FAIL** |
+| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.917 fF | 3.045 fF | 1.615 | **FAIL** |
+| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 7.502 fF | 2.042 fF | 3.674 | **FAIL** |
+| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 5.532 fF | 3.206 fF | 1.725 | **FAIL** |
 | dcvs_maj3_x2 | A | capacitance |  | larger of rise and fall | 5.205 fF | 5.205 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.202 fF | 5.201 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | rise_capacitance |  | largest over every state and point | 5.205 fF | 5.205 fF | 1.000 | pass |
@@ -2801,84 +2764,102 @@ Failing entries by cell and kind:
 | dcvs_nand2_x1 | state !A&A_N&B&!B_N | leakage_power |  | DC | 0.2629 nW | 0.2629 nW | 1.000 | pass |
 | dcvs_nand2_x1 | state A&!A_N&!B&B_N | leakage_power |  | DC | 0.3371 nW | 0.3371 nW | 1.000 | pass |
 | dcvs_nand2_x1 | state A&!A_N&B&!B_N | leakage_power |  | DC | 0.361 nW | 0.361 nW | 1.000 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.2418 ns | 0.2276 ns | 1.062 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.2974 ns | 0.3061 ns | 0.972 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.2418 ns | 0.2276 ns | 1.062 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.2974 ns | 0.3061 ns | 0.972 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 0.2594 ns | 0.2199 ns | 1.180 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 0.2898 ns | 0.2762 ns | 1.049 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.4092 ns, 1.50 fF, B1 | 0.2594 ns | 0.2199 ns | 1.180 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.3989 ns, 6.00 fF, B1 | 0.2898 ns | 0.2762 ns | 1.049 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.4074 ns | 0.4644 ns | 0.877 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.5118 ns | 0.5712 ns | 0.896 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.4074 ns | 0.4644 ns | 0.877 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.5118 ns | 0.5712 ns | 0.896 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 0.7009 ns | 0.7403 ns | 0.947 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 0.9023 ns | 0.9771 ns | 0.923 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.4092 ns, 1.50 fF, B1 | 0.7009 ns | 0.7403 ns | 0.947 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.3989 ns, 6.00 fF, B1 | 0.9023 ns | 0.9771 ns | 0.923 | pass |
+| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 22.16 fF | 21.63 fF | 1.025 | pass |
+| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 22.16 fF | 21.63 fF | 1.025 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.2275 ns | 0.2276 ns | 0.999 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.2852 ns | 0.3061 ns | 0.932 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.2275 ns | 0.2276 ns | 0.999 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.2852 ns | 0.3061 ns | 0.932 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 0.2213 ns | 0.2199 ns | 1.007 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 0.261 ns | 0.2762 ns | 0.945 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.4092 ns, 1.50 fF, B1 | 0.2213 ns | 0.2199 ns | 1.007 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.3989 ns, 6.00 fF, B1 | 0.261 ns | 0.2762 ns | 0.945 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.4658 ns | 0.4644 ns | 1.003 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.5411 ns | 0.5712 ns | 0.947 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.4658 ns | 0.4644 ns | 1.003 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.5411 ns | 0.5712 ns | 0.947 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 0.7358 ns | 0.7403 ns | 0.994 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 0.9112 ns | 0.9771 ns | 0.932 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.4092 ns, 1.50 fF, B1 | 0.7358 ns | 0.7403 ns | 0.994 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.3989 ns, 6.00 fF, B1 | 0.9112 ns | 0.9771 ns | 0.932 | pass |
 | dsl_nand2_x1 | A->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 0.2594 ns | 0.2199 ns | 1.180 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 0.2898 ns | 0.2762 ns | 1.049 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.4092 ns, 1.50 fF, B1 | 0.2594 ns | 0.2199 ns | 1.180 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.3989 ns, 6.00 fF, B1 | 0.2898 ns | 0.2762 ns | 1.049 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.2418 ns | 0.2276 ns | 1.062 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.2974 ns | 0.3061 ns | 0.972 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.2418 ns | 0.2276 ns | 1.062 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.2974 ns | 0.3061 ns | 0.972 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 0.7009 ns | 0.7403 ns | 0.947 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 0.9023 ns | 0.9771 ns | 0.923 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.4092 ns, 1.50 fF, B1 | 0.7009 ns | 0.7403 ns | 0.947 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.3989 ns, 6.00 fF, B1 | 0.9023 ns | 0.9771 ns | 0.923 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.4074 ns | 0.4644 ns | 0.877 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.5118 ns | 0.5712 ns | 0.896 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.4074 ns | 0.4644 ns | 0.877 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.5118 ns | 0.5712 ns | 0.896 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 21.29 fJ | 21.33 fJ | 0.998 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 25.08 fJ | 25.44 fJ | 0.986 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 19.99 fJ | 19.72 fJ | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 23.7 fJ | 23.5 fJ | 1.009 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 41.28 fJ | 41.04 fJ | 1.006 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 48.78 fJ | 48.94 fJ | 0.997 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 0.2213 ns | 0.2199 ns | 1.007 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 0.261 ns | 0.2762 ns | 0.945 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.4092 ns, 1.50 fF, B1 | 0.2213 ns | 0.2199 ns | 1.007 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.3989 ns, 6.00 fF, B1 | 0.261 ns | 0.2762 ns | 0.945 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.2275 ns | 0.2276 ns | 0.999 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.2852 ns | 0.3061 ns | 0.932 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.2275 ns | 0.2276 ns | 0.999 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.2852 ns | 0.3061 ns | 0.932 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.4092 ns, 1.50 fF, B1 | 0.7358 ns | 0.7403 ns | 0.994 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.3989 ns, 6.00 fF, B1 | 0.9112 ns | 0.9771 ns | 0.932 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.4092 ns, 1.50 fF, B1 | 0.7358 ns | 0.7403 ns | 0.994 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.3989 ns, 6.00 fF, B1 | 0.9112 ns | 0.9771 ns | 0.932 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.4658 ns | 0.4644 ns | 1.003 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.5411 ns | 0.5712 ns | 0.947 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.4658 ns | 0.4644 ns | 1.003 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.5411 ns | 0.5712 ns | 0.947 | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
+| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 15.77 fF | 15.71 fF | 1.004 | pass |
+| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 15.77 fF | 15.71 fF | 1.004 | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.3243 ns | 0.3203 ns | 1.013 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.3786 ns | 0.4126 ns | 0.918 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.3243 ns | 0.3203 ns | 1.013 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.3786 ns | 0.4126 ns | 0.918 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 0.2775 ns | 0.2485 ns | 1.117 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 0.3101 ns | 0.2971 ns | 1.044 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.4125 ns, 1.50 fF, A1 | 0.2775 ns | 0.2485 ns | 1.117 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.4013 ns, 6.00 fF, A1 | 0.3101 ns | 0.2971 ns | 1.044 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.4516 ns | 0.6008 ns | 0.752 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.5664 ns | 0.6991 ns | 0.810 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.4516 ns | 0.6008 ns | 0.752 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.5664 ns | 0.6991 ns | 0.810 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 0.655 ns | 0.7244 ns | 0.904 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 0.8224 ns | 0.9317 ns | 0.883 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.4125 ns, 1.50 fF, A1 | 0.655 ns | 0.7244 ns | 0.904 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.4013 ns, 6.00 fF, A1 | 0.8224 ns | 0.9317 ns | 0.883 | pass |
+| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 25.34 fF | 25.26 fF | 1.003 | pass |
+| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 25.34 fF | 25.26 fF | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.3205 ns | 0.3203 ns | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.3822 ns | 0.4126 ns | 0.926 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.3205 ns | 0.3203 ns | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.3822 ns | 0.4126 ns | 0.926 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 0.2491 ns | 0.2485 ns | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 0.2831 ns | 0.2971 ns | 0.953 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.4125 ns, 1.50 fF, A1 | 0.2491 ns | 0.2485 ns | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.4013 ns, 6.00 fF, A1 | 0.2831 ns | 0.2971 ns | 0.953 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.6027 ns | 0.6008 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.6827 ns | 0.6991 ns | 0.977 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.6027 ns | 0.6008 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.6827 ns | 0.6991 ns | 0.977 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 0.7191 ns | 0.7244 ns | 0.993 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 0.8775 ns | 0.9317 ns | 0.942 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.4125 ns, 1.50 fF, A1 | 0.7191 ns | 0.7244 ns | 0.993 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.4013 ns, 6.00 fF, A1 | 0.8775 ns | 0.9317 ns | 0.942 | pass |
 | dsl_nand2_x1 | B->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 0.2775 ns | 0.2485 ns | 1.117 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 0.3101 ns | 0.2971 ns | 1.044 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.4125 ns, 1.50 fF, A1 | 0.2775 ns | 0.2485 ns | 1.117 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.4013 ns, 6.00 fF, A1 | 0.3101 ns | 0.2971 ns | 1.044 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.3243 ns | 0.3203 ns | 1.013 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.3786 ns | 0.4126 ns | 0.918 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.3243 ns | 0.3203 ns | 1.013 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.3786 ns | 0.4126 ns | 0.918 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 0.655 ns | 0.7244 ns | 0.904 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 0.8224 ns | 0.9317 ns | 0.883 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.4125 ns, 1.50 fF, A1 | 0.655 ns | 0.7244 ns | 0.904 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.4013 ns, 6.00 fF, A1 | 0.8224 ns | 0.9317 ns | 0.883 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.4516 ns | 0.6008 ns | 0.752 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.5664 ns | 0.6991 ns | 0.810 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.4516 ns | 0.6008 ns | 0.752 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.5664 ns | 0.6991 ns | 0.810 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 25.76 fJ | 25.79 fJ | 0.999 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 29.95 fJ | 30.34 fJ | 0.987 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 20.51 fJ | 20.21 fJ | 1.015 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 24.15 fJ | 23.96 fJ | 1.008 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 46.27 fJ | 46 fJ | 1.006 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 54.1 fJ | 54.3 fJ | 0.996 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 0.2491 ns | 0.2485 ns | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 0.2831 ns | 0.2971 ns | 0.953 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.4125 ns, 1.50 fF, A1 | 0.2491 ns | 0.2485 ns | 1.002 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.4013 ns, 6.00 fF, A1 | 0.2831 ns | 0.2971 ns | 0.953 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.3205 ns | 0.3203 ns | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.3822 ns | 0.4126 ns | 0.926 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.3205 ns | 0.3203 ns | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.3822 ns | 0.4126 ns | 0.926 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.4125 ns, 1.50 fF, A1 | 0.7191 ns | 0.7244 ns | 0.993 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.4013 ns, 6.00 fF, A1 | 0.8775 ns | 0.9317 ns | 0.942 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.4125 ns, 1.50 fF, A1 | 0.7191 ns | 0.7244 ns | 0.993 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.4013 ns, 6.00 fF, A1 | 0.8775 ns | 0.9317 ns | 0.942 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.6027 ns | 0.6008 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.6827 ns | 0.6991 ns | 0.977 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.6027 ns | 0.6008 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.6827 ns | 0.6991 ns | 0.977 | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 14.44 fF | 15.18 fF | 0.951 | pass |
-| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 14.44 fF | 15.18 fF | 0.951 | pass |
+| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 15.24 fF | 15.18 fF | 1.004 | pass |
+| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 15.24 fF | 15.18 fF | 1.004 | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
@@ -2890,54 +2871,34 @@ Failing entries by cell and kind:
 | library | VREF | voltage_map |  | vref_bias DC operating point | 0.7381 V | 0.7381 V | 1.000 | pass |
 | vref_bias | - | cell_leakage_power |  | DC, VREF unloaded | 48.76 nW | 48.76 nW | 1.000 | pass |
 
-## fast: 720 of 756 entries pass, 36 fail (34 ngspice runs; 442 rows below)
+## fast: 750 of 756 entries pass, 6 fail (34 ngspice runs; 442 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 42 | 12 | 1.862 |
+| capacitance | 42 | 6 | 1.966 |
 | delay | 272 | 0 | 0.795 |
-| energy_cycle | 28 | 8 | 0.224 |
-| energy_event | 56 | 16 | 0.190 |
+| energy_cycle | 28 | 0 | 0.864 |
+| energy_event | 56 | 0 | 0.860 |
 | leakage | 16 | 0 | 1.003 |
 | sense | 68 | 0 | - |
 | standing | 1 | 0 | 1.000 |
-| transition | 272 | 0 | 0.773 |
+| transition | 272 | 0 | 1.200 |
 | vref | 1 | 0 | 1.000 |
 
 Failing entries by cell and kind:
 
 | cell | kind | fail | worst ratio |
 |---|---|---|---|
-| dsl_nand2_x1 | capacitance | 12 | 1.862 |
-| dsl_nand2_x1 | energy_cycle | 8 | 0.224 |
-| dsl_nand2_x1 | energy_event | 16 | 0.190 |
+| dsl_nand2_x1 | capacitance | 6 | 1.966 |
 
 | cell | arc / pin / state | entry | when | point | Liberty | independent | ratio | verdict |
 |---|---|---|---|---|---|---|---|---|
-| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 11.16 fF | 30.82 fF | 0.362 | **FAIL** |
-| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 11.16 fF | 30.82 fF | 0.362 | **FAIL** |
-| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 4.661 fF | 2.798 fF | 1.666 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 10.79 fJ | 44.74 fJ | 0.241 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 10.99 fJ | 57.77 fJ | 0.190 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 13.49 fJ | 42.05 fJ | 0.321 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 13.69 fJ | 52.54 fJ | 0.261 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 24.28 fJ | 86.79 fJ | 0.280 | **FAIL** |
-| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 24.68 fJ | 110.3 fJ | 0.224 | **FAIL** |
-| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 12.66 fF | 23.91 fF | 0.529 | **FAIL** |
-| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 12.66 fF | 23.91 fF | 0.529 | **FAIL** |
-| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.597 fF | 3.327 fF | 1.382 | **FAIL** |
-| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 13.49 fF | 33.74 fF | 0.400 | **FAIL** |
-| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 13.49 fF | 33.74 fF | 0.400 | **FAIL** |
-| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 5.65 fF | 3.035 fF | 1.862 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 13.32 fJ | 52.33 fJ | 0.254 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 13.78 fJ | 65.13 fJ | 0.212 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 14.84 fJ | 41.74 fJ | 0.356 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 15 fJ | 52.17 fJ | 0.288 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 28.16 fJ | 94.07 fJ | 0.299 | **FAIL** |
-| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 28.78 fJ | 117.3 fJ | 0.245 | **FAIL** |
-| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 13.65 fF | 26.64 fF | 0.513 | **FAIL** |
-| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 13.65 fF | 26.64 fF | 0.513 | **FAIL** |
-| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 3.858 fF | 3.248 fF | 1.188 | **FAIL** |
+| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 33.05 fF | 30.82 fF | 1.072 | **FAIL** |
+| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 33.05 fF | 30.82 fF | 1.072 | **FAIL** |
+| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 5.502 fF | 2.798 fF | 1.966 | **FAIL** |
+| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 3.949 fF | 3.327 fF | 1.187 | **FAIL** |
+| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 5.815 fF | 3.035 fF | 1.916 | **FAIL** |
+| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 3.886 fF | 3.248 fF | 1.196 | **FAIL** |
 | dcvs_maj3_x2 | A | capacitance |  | larger of rise and fall | 5.684 fF | 5.683 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.681 fF | 5.682 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | rise_capacitance |  | largest over every state and point | 5.684 fF | 5.683 fF | 1.000 | pass |
@@ -3270,82 +3231,100 @@ Failing entries by cell and kind:
 | dcvs_nand2_x1 | state !A&A_N&B&!B_N | leakage_power |  | DC | 0.2164 nW | 0.2164 nW | 1.000 | pass |
 | dcvs_nand2_x1 | state A&!A_N&!B&B_N | leakage_power |  | DC | 0.1344 nW | 0.1344 nW | 1.000 | pass |
 | dcvs_nand2_x1 | state A&!A_N&B&!B_N | leakage_power |  | DC | 0.2239 nW | 0.2239 nW | 1.000 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.09064 ns | 0.08776 ns | 1.033 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.1078 ns | 0.1248 ns | 0.864 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.09064 ns | 0.08776 ns | 1.033 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.1078 ns | 0.1248 ns | 0.864 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 0.09068 ns | 0.08375 ns | 1.083 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 0.1032 ns | 0.1085 ns | 0.952 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.1601 ns, 1.50 fF, B1 | 0.09068 ns | 0.08375 ns | 1.083 | pass |
-| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.1909 ns, 6.00 fF, B1 | 0.1032 ns | 0.1085 ns | 0.952 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.1795 ns | 0.1995 ns | 0.900 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.2634 ns | 0.2795 ns | 0.942 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.1795 ns | 0.1995 ns | 0.900 | pass |
-| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.2634 ns | 0.2795 ns | 0.942 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 0.2874 ns | 0.2894 ns | 0.993 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 0.4087 ns | 0.4259 ns | 0.959 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.1601 ns, 1.50 fF, B1 | 0.2874 ns | 0.2894 ns | 0.993 | pass |
-| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.1909 ns, 6.00 fF, B1 | 0.4087 ns | 0.4259 ns | 0.959 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.08872 ns | 0.08776 ns | 1.011 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.1151 ns | 0.1248 ns | 0.922 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.08872 ns | 0.08776 ns | 1.011 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.1151 ns | 0.1248 ns | 0.922 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 0.08492 ns | 0.08375 ns | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 0.1028 ns | 0.1085 ns | 0.948 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.1601 ns, 1.50 fF, B1 | 0.08492 ns | 0.08375 ns | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.1909 ns, 6.00 fF, B1 | 0.1028 ns | 0.1085 ns | 0.948 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.2004 ns | 0.1995 ns | 1.005 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.2689 ns | 0.2795 ns | 0.962 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.2004 ns | 0.1995 ns | 1.005 | pass |
+| dsl_nand2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.2689 ns | 0.2795 ns | 0.962 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 0.2878 ns | 0.2894 ns | 0.994 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 0.3857 ns | 0.4259 ns | 0.906 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.1601 ns, 1.50 fF, B1 | 0.2878 ns | 0.2894 ns | 0.994 | pass |
+| dsl_nand2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.1909 ns, 6.00 fF, B1 | 0.3857 ns | 0.4259 ns | 0.906 | pass |
 | dsl_nand2_x1 | A->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 0.09068 ns | 0.08375 ns | 1.083 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 0.1032 ns | 0.1085 ns | 0.952 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.1601 ns, 1.50 fF, B1 | 0.09068 ns | 0.08375 ns | 1.083 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.1909 ns, 6.00 fF, B1 | 0.1032 ns | 0.1085 ns | 0.952 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.09064 ns | 0.08776 ns | 1.033 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.1078 ns | 0.1248 ns | 0.864 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.09064 ns | 0.08776 ns | 1.033 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.1078 ns | 0.1248 ns | 0.864 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 0.2874 ns | 0.2894 ns | 0.993 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 0.4087 ns | 0.4259 ns | 0.959 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.1601 ns, 1.50 fF, B1 | 0.2874 ns | 0.2894 ns | 0.993 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.1909 ns, 6.00 fF, B1 | 0.4087 ns | 0.4259 ns | 0.959 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.1795 ns | 0.1995 ns | 0.900 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.2634 ns | 0.2795 ns | 0.942 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.1795 ns | 0.1995 ns | 0.900 | pass |
-| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.2634 ns | 0.2795 ns | 0.942 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 44.61 fJ | 44.74 fJ | 0.997 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 58.34 fJ | 57.77 fJ | 1.010 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 42.22 fJ | 42.05 fJ | 1.004 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 52.46 fJ | 52.54 fJ | 0.999 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 86.82 fJ | 86.79 fJ | 1.000 | pass |
+| dsl_nand2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 110.8 fJ | 110.3 fJ | 1.004 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 0.08492 ns | 0.08375 ns | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 0.1028 ns | 0.1085 ns | 0.948 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.1601 ns, 1.50 fF, B1 | 0.08492 ns | 0.08375 ns | 1.014 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.1909 ns, 6.00 fF, B1 | 0.1028 ns | 0.1085 ns | 0.948 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.08871 ns | 0.08776 ns | 1.011 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.1151 ns | 0.1248 ns | 0.922 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.08871 ns | 0.08776 ns | 1.011 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.1151 ns | 0.1248 ns | 0.922 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; S: 0.1601 ns, 1.50 fF, B1 | 0.2878 ns | 0.2894 ns | 0.994 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | default | worst; W: 0.1909 ns, 6.00 fF, B1 | 0.3857 ns | 0.4259 ns | 0.906 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.1601 ns, 1.50 fF, B1 | 0.2878 ns | 0.2894 ns | 0.994 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.1909 ns, 6.00 fF, B1 | 0.3857 ns | 0.4259 ns | 0.906 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.2004 ns | 0.1995 ns | 1.004 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.2689 ns | 0.2795 ns | 0.962 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.2004 ns | 0.1995 ns | 1.004 | pass |
+| dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.2689 ns | 0.2795 ns | 0.962 | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
+| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 24.33 fF | 23.91 fF | 1.018 | pass |
+| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 24.33 fF | 23.91 fF | 1.018 | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.1218 ns | 0.1272 ns | 0.957 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.1626 ns | 0.1746 ns | 0.931 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.1218 ns | 0.1272 ns | 0.957 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.1626 ns | 0.1746 ns | 0.931 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 0.09149 ns | 0.09466 ns | 0.967 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 0.1003 ns | 0.114 ns | 0.880 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.1552 ns, 1.50 fF, A1 | 0.09149 ns | 0.09466 ns | 0.967 | pass |
-| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.1863 ns, 6.00 fF, A1 | 0.1003 ns | 0.114 ns | 0.880 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.1964 ns | 0.2541 ns | 0.773 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.294 ns | 0.3338 ns | 0.881 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.1964 ns | 0.2541 ns | 0.773 | pass |
-| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.294 ns | 0.3338 ns | 0.881 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 0.2685 ns | 0.2881 ns | 0.932 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 0.3642 ns | 0.4 ns | 0.911 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.1552 ns, 1.50 fF, A1 | 0.2685 ns | 0.2881 ns | 0.932 | pass |
-| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.1863 ns, 6.00 fF, A1 | 0.3642 ns | 0.4 ns | 0.911 | pass |
+| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 35.32 fF | 33.74 fF | 1.047 | pass |
+| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 35.32 fF | 33.74 fF | 1.047 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.1276 ns | 0.1272 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.1599 ns | 0.1746 ns | 0.916 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.1276 ns | 0.1272 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.1599 ns | 0.1746 ns | 0.916 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 0.09341 ns | 0.09466 ns | 0.987 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 0.1089 ns | 0.114 ns | 0.955 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.1552 ns, 1.50 fF, A1 | 0.09341 ns | 0.09466 ns | 0.987 | pass |
+| dsl_nand2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.1863 ns, 6.00 fF, A1 | 0.1089 ns | 0.114 ns | 0.955 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.2544 ns | 0.2541 ns | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.3297 ns | 0.3338 ns | 0.988 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.2544 ns | 0.2541 ns | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y | fall_transition | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.3297 ns | 0.3338 ns | 0.988 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 0.2865 ns | 0.2881 ns | 0.995 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 0.3644 ns | 0.4 ns | 0.911 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.1552 ns, 1.50 fF, A1 | 0.2865 ns | 0.2881 ns | 0.995 | pass |
+| dsl_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.1863 ns, 6.00 fF, A1 | 0.3644 ns | 0.4 ns | 0.911 | pass |
 | dsl_nand2_x1 | B->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 0.09149 ns | 0.09466 ns | 0.967 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 0.1003 ns | 0.114 ns | 0.880 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.1552 ns, 1.50 fF, A1 | 0.09149 ns | 0.09466 ns | 0.967 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.1863 ns, 6.00 fF, A1 | 0.1003 ns | 0.114 ns | 0.880 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.1218 ns | 0.1272 ns | 0.957 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.1626 ns | 0.1746 ns | 0.931 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.1218 ns | 0.1272 ns | 0.957 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.1626 ns | 0.1746 ns | 0.931 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 0.2685 ns | 0.2881 ns | 0.932 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 0.3642 ns | 0.4 ns | 0.911 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.1552 ns, 1.50 fF, A1 | 0.2685 ns | 0.2881 ns | 0.932 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.1863 ns, 6.00 fF, A1 | 0.3642 ns | 0.4 ns | 0.911 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.1964 ns | 0.2541 ns | 0.773 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.294 ns | 0.3338 ns | 0.881 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.1964 ns | 0.2541 ns | 0.773 | pass |
-| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.294 ns | 0.3338 ns | 0.881 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 52.18 fJ | 52.33 fJ | 0.997 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 65.46 fJ | 65.13 fJ | 1.005 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 41.94 fJ | 41.74 fJ | 1.005 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 51.92 fJ | 52.17 fJ | 0.995 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 94.12 fJ | 94.07 fJ | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 117.4 fJ | 117.3 fJ | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 0.09341 ns | 0.09466 ns | 0.987 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 0.1089 ns | 0.114 ns | 0.955 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.1552 ns, 1.50 fF, A1 | 0.09341 ns | 0.09466 ns | 0.987 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.1863 ns, 6.00 fF, A1 | 0.1089 ns | 0.114 ns | 0.955 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.1275 ns | 0.1272 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.1599 ns | 0.1746 ns | 0.916 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.1275 ns | 0.1272 ns | 1.003 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.1599 ns | 0.1746 ns | 0.916 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.1552 ns, 1.50 fF, A1 | 0.2865 ns | 0.2881 ns | 0.995 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.1863 ns, 6.00 fF, A1 | 0.3643 ns | 0.4 ns | 0.911 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.1552 ns, 1.50 fF, A1 | 0.2865 ns | 0.2881 ns | 0.995 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.1863 ns, 6.00 fF, A1 | 0.3643 ns | 0.4 ns | 0.911 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.2544 ns | 0.2541 ns | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.3297 ns | 0.3338 ns | 0.988 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.2544 ns | 0.2541 ns | 1.001 | pass |
+| dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.3297 ns | 0.3338 ns | 0.988 | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
+| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 26.67 fF | 26.64 fF | 1.001 | pass |
+| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 26.67 fF | 26.64 fF | 1.001 | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |

@@ -27,6 +27,6 @@ at its end; `make release` refuses while it has a row.
 | scanreg.area_per_bit | 10 | 4-bit scan register area (four bits) at most four sg13g2_sdfbbp_1 LEF areas (per bit at most the kit's) | <= 254 um2 | 464.5 um2 | reports/flipflops_layout.md | 464.5 um2 for four bits (116.1 per bit, sdff 40 columns + the chain's end caps); the sdff cell alone is 1.52x the kit's |
 | carry.ripple.cin_cout.typ | 11 | 8-bit carry slice with a plain clocked maj3 ripple, cin->cout per bit, typ, both sides cells Magic-C extracted without wires | < 132 ps | 196 ps | reports/clocked.md | a clocked maj3 stage (196 ps) is slower than the kit's nand/oai carry stage (132 ps); only the lookahead slice wins |
 | chain.dsl.extracted | 12 | extracted ten-stage DSL NAND row at its fastest Vref against the kit sg13g2_nand2_1 row extracted the same way (one abutted row, Magic C), t_d ratio, typ | <= 1 ratio | 3.57 ratio | reports/chains_extracted.md | DSL row 1.335 ns against the kit nand2_1 row extracted the same way (0.374 ns) |
-| liberty.xcheck.typ | 17 | Liberty entries (typ, every combinational cell) outside their gate against the independent real-driver bench (signoff/liberty_check.py) | == 0 entries | 253 entries | reports/liberty_check.md | DSL cells: characterised with ideal ramps between the DSL levels, while a real open-drain driver releases the line and the receiver's cascode lets it creep for tens of ns (energy, pin capacitance, dsl_load timing) |
-| liberty.xcheck.slow | 17 | Liberty entries (slow, dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1) outside their gate against the independent real-driver bench (signoff/liberty_check.py) | == 0 entries | 34 entries | reports/liberty_check.md | DSL cells: characterised with ideal ramps between the DSL levels, while a real open-drain driver releases the line and the receiver's cascode lets it creep for tens of ns (energy, pin capacitance, dsl_load timing) |
-| liberty.xcheck.fast | 17 | Liberty entries (fast, dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1) outside their gate against the independent real-driver bench (signoff/liberty_check.py) | == 0 entries | 36 entries | reports/liberty_check.md | DSL cells: characterised with ideal ramps between the DSL levels, while a real open-drain driver releases the line and the receiver's cascode lets it creep for tens of ns (energy, pin capacitance, dsl_load timing) |
+| liberty.xcheck.typ | 17 | Liberty entries (typ, every combinational cell) outside their gate against the independent real-driver bench (signoff/liberty_check.py) | == 0 entries | 34 entries | reports/liberty_check.md | every failing entry is a DSL pin capacitance (every full-swing entry and every other DSL entry passes): the Liberty writes the largest pin charge over every DSL driver of the library, this bench sees its two drivers' (Liberty 1.3-3.7x above it: a rising DSL pin is pulled up by the receiver itself and returns the driver's own node charge), and a falling pin's charge depends on the time since the last edge (dsl_maj3_x1 B 5.2 % below); DSL pin capacitance needs one definition both benches share |
+| liberty.xcheck.slow | 17 | Liberty entries (slow, dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1) outside their gate against the independent real-driver bench (signoff/liberty_check.py) | == 0 entries | 4 entries | reports/liberty_check.md | every failing entry is a DSL pin capacitance (every full-swing entry and every other DSL entry passes): the Liberty writes the largest pin charge over every DSL driver of the library, this bench sees its two drivers' (Liberty 1.3-3.7x above it: a rising DSL pin is pulled up by the receiver itself and returns the driver's own node charge), and a falling pin's charge depends on the time since the last edge (dsl_maj3_x1 B 5.2 % below); DSL pin capacitance needs one definition both benches share |
+| liberty.xcheck.fast | 17 | Liberty entries (fast, dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1) outside their gate against the independent real-driver bench (signoff/liberty_check.py) | == 0 entries | 6 entries | reports/liberty_check.md | every failing entry is a DSL pin capacitance (every full-swing entry and every other DSL entry passes): the Liberty writes the largest pin charge over every DSL driver of the library, this bench sees its two drivers' (Liberty 1.3-3.7x above it: a rising DSL pin is pulled up by the receiver itself and returns the driver's own node charge), and a falling pin's charge depends on the time since the last edge (dsl_maj3_x1 B 5.2 % below); DSL pin capacitance needs one definition both benches share |

@@ -37,12 +37,17 @@ Conventions:
   interface cells cmos2dcvs and diff2cmos (views/characterise.py; single-ended pins handled). The DSL cells
   (dsl gates, dsl_load, cmos2diff) have arcs at the library's nominal Vref only: the level vref_bias makes at
   each corner (0.814 V typ, 0.738 V slow, 0.894 V fast; `voltage_map (VREF, ...)` and a comment in each
-  Liberty header), from views/dsl_arcs.py on the DSL datasheet's bench (extracted netlists, dsl_load on every
-  DSL output pair, ideal complementary ramps between the DSL levels on DSL inputs). On a DSL pin a delay runs
+  Liberty header), from views/dsl_arcs.py (extracted netlists, dsl_load on every DSL output pair, a real
+  open-drain driver, cmos2diff, on every DSL input pair: a released DSL line is pulled up by the receiver's own
+  cascode and creeps for tens of ns, which ideal ramps hid; index_1 is the measured pair transition, a wire on
+  the driven pair the knob, up to where a DSL chain's transitions settle). On a DSL pin a delay runs
   between differential zero crossings and a transition is 20-80 % of the pair's differential swing, so the
   tables chain. At any other Vref (vref_trim's codes) the DSL datasheet (reports/dsl_datasheet.md) is the
   source. Their input capacitance and leakage come from views/untimed_char.py at the same Vref: leakage with every
-  input pair driven by a cmos2diff (never a floating pin), capacitance between the measured DSL levels.
+  input pair driven by a cmos2diff (never a floating pin); pin capacitance = the charge through the pin from a
+  real DSL driver, the largest over every state and every DSL driver of the library (cmos2diff and each DSL
+  gate; the charge depends on the driver). The independent cross-check does not agree on DSL pin capacitance
+  (reports/liberty_check.md; listed in reports/unmet.md): every other DSL entry agrees.
   vref_bias has no signal pin: area, pg_pins (VREF as `pg_type : internal_power`) and its standing current.
 - LEF antenna data: ANTENNAGATEAREA (W x L of the gates on the pin) and ANTENNADIFFAREA (W x Act.c of
   the diffusion on the pin, the least the rules allow) from the cell's CDL (views/antenna.py).
