@@ -93,8 +93,9 @@ def report(table, res, path):
           + (" (never below 1: no vector is slower than STA says). " if min(ratios) >= 1 else
              " (below 1 the Liberty is optimistic for that vector's history). ")
           + "The DSL Liberty comes from a real open-drain driver on every DSL pair (views/dsl_arcs.py) and its DSL "
-          "pin capacitance is the largest pin charge over the library's DSL drivers, which STA adds on top of "
-          "tables that already hold one DSL load: pessimistic. Where y rises it is more so: the XOR arcs are "
+          "pin capacitance is the pin charge from the reference driver (cmos2diff), X up from rest and down one DSL "
+          "window later, at the tables' largest load (views/untimed_char.py), which STA adds on top of tables "
+          "that already hold one DSL load: pessimistic. Where y rises it is more so: the XOR arcs are "
           "non_unate, so STA takes the worse of both input edges at every stage, while a vector exercises one. "
           "The same input and edge gives different simulated delays in different vectors: a DSL pair's "
           "cascode-charged nodes keep creeping for many ns after an edge (reports/dsl_datasheet.md), so with "

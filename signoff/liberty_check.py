@@ -13,9 +13,10 @@ extraction the characteriser simulates too), views/cellspec.py (functions).
 
 Coverage: typ: every cell with arcs (and every arc-style cell file), every input, EVERY sensitising
 vector of the other inputs, two table points; slow and fast: dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1.
-Leakage: every state. Pin capacitance: every state of the other inputs (the non-sensitising ones get a
-short transient at S). vref_bias: its DC level against voltage_map (VREF) and its standing power;
-vref_trim: its bits' capacitance (VREF loaded by 20 fF, its own output as in use).
+Leakage: every state. Pin capacitance: every state of the other inputs (full-swing pins: the
+non-sensitising ones get a short transient at S; DSL pins: the bench of their definition, below).
+vref_bias: its DC level against voltage_map (VREF) and its standing power; vref_trim: its bits'
+capacitance (VREF loaded by 20 fF, its own output as in use).
 
 Points (liberty_check_bench.POINTS), each a real driver fed by an ideal ramp and real receivers:
   S  dcvs_buf_x4 (DCVS pair) / kit sg13g2_buf_1 (CMOS pin) / cmos2diff (DSL pair), nothing else on the
@@ -39,9 +40,8 @@ Entries and gates (gate(): one pure function of Liberty value, independent value
 - delay, transition: the vector's conditional group at the vector's point; the default group at the
   worst vector's point against the worst vector. timing_sense from the simulated edges (a vector's; the
   default: the vectors' common sense, else non_unate). Missing conditional groups fail.
-- rise/fall_capacitance: the largest over every state and point of the charge into the pin from its
-  driver / its swing (DSL pins: up to 2 ns after the pin's mid point, each state's standing current off);
-  capacitance against the larger.
+- rise/fall_capacitance, full-swing pins: the largest over every state and point of the charge into the
+  pin from its driver / its swing; DSL pins: the definition below. capacitance against the larger.
 - leakage_power per `when`: DC, the power the cell takes in through every pin (VDD, VREF and each input
   from its own source: an input's gate current is the cell's).
 - internal power: event energy = the DUT supply's charge over the window less its standing current
@@ -61,21 +61,40 @@ slow, fast: 1376 delays and transitions), which includes the bilinear interpolat
   transition 40 %   measured 0.65 .. 1.23 (0.82 .. 1.17): dcvs_buf_x4's fall copies the shape of its real
                     input (a -0.26 V undershoot, then a fast rise) that a linear ramp of the same 20-80 %
                     time does not have. Catches x2, /2 and dcvs_maj3_x2's best-vector fall (2.4x).
-  capacitance 5 %   measured 0.99 .. 1.02 (the same charge from a real edge).
+  capacitance 5 %   measured 0.99 .. 1.02 (the same charge from a real edge; DSL pins 0.997 .. 1.001).
   leakage 10 %      measured 1.000 .. 1.003 (the same DC point; DSL: cmos2diff drives, as the Liberty's).
   energy_cycle 25 % measured 0.83 .. 1.13; energy_event 30 % or 2 fJ: 0.82 .. 1.13. The split between an
                     input's two events is bookkeeping (the Miller charge from the driver lands on
                     either), the cycle is not: events get more room and a floor for the small ones.
   vref 1 %, standing 10 %: the same DC operating point (exact).
-DSL cells are held to the same gates. Their Liberty now comes from a real open-drain driver too
-(views/dsl_arcs.py: cmos2diff on every DSL pair; the ideal ramps it used before hid the line's creep: a
-released DSL line is pulled up by the receiving cell's own cascode for tens of ns, and the standing
-current with it), and every DSL entry agrees but the pin capacitance: the Liberty writes the largest
-charge over every DSL driver of the library (up to 3.7x this bench's two drivers: the charge a rising
-pin returns is the driver's own node, not the pin's), and a falling pin's charge depends on how long ago
-the last edge was (dsl_maj3_x1 B: this bench's 2.8 ns hold gives 5.2 % more than the Liberty's 6.5 ns).
-Those entries fail and are listed (reports/unmet.md, liberty.xcheck.<corner>): a DSL pin's capacitance
-has no definition both sides share yet.
+DSL cells are held to the same gates. Their Liberty comes from a real open-drain driver too
+(views/dsl_arcs.py: cmos2diff on every DSL pair; a released DSL line is pulled up by the receiving
+cell's own cascode and creeps for tens of ns, which ideal ramps hid).
+
+DSL pin capacitance: ONE definition, stated here and in views/untimed_char.py, each side measuring it with
+its own bench and code (here liberty_check_bench.dsl_cap_bench / dsl_pin_charge): the charge through the
+pin from the reference DSL driver, X up from rest and down one DSL window later, at the largest load the
+cell's tables hold, the largest over the other inputs' states. The condition is read from the Liberty
+under check (dsl_cap_condition): cmos2diff alone on the pair (no wire), its CMOS input an ideal ramp at
+the fastest slew of cmos2diff's own tables (20 ps); the other pairs held by cmos2diff at every state; each
+output on the largest index_2 of the cell's tables (16 fF; a DSL pair also on its one dsl_load, whose
+outputs are open); from the DC state X rises, and falls one DSL window of the tables' smallest load (6 ns
++ 0.5 ns/fF x 1 fF = 6.5 ns) later, the DSL arcs' sequence at the shortest DSL window; both edges count.
+Per edge and pin: the charge through the pin from the edge to 2 ns after its mid point (between its levels
+at the edge and at the next edge), less each state's standing current (before the edge up to the mid
+point, the window's end from there), over its swing; 5 ps step.
+Why: STA adds a net's pin capacitances to its wire and looks the driver's tables up there; a DSL output's
+tables already hold its one DSL load (views/README.md), so a DSL pin capacitance comes on top of a load
+the tables hold: an upper bound, kept one at the largest load (the pin charge grows with the cell's output
+load through its cascode, dsl_load A 24 -> 46 fF from 1 to 16 fF) and the worst state, on the edge history
+the tables' delays hold (a pin falling sooner after its last edge takes more, a history those delays do
+not hold). A falling pin is the load its driver pulls down (18-46 fF at typ; a slower driver adds up to
+16 %, inside the one DSL load counted twice). A rising pin is pulled up by the receiver's own cascode, not by
+its driver: the charge is the driver's own node (1.3-4.2 fF from cmos2diff), which a DSL driver's own
+tables hold; one reference driver makes it one number. Before this definition the Liberty took the largest
+over every DSL driver of the library and this bench its two points (other drivers, a 2.8-9 ns hold, a
+1.5-6 fF load): up to 3.7x apart. The S and W points still drive every timing and energy entry; their DSL
+pin charges are not this definition and are not gated.
 """
 from __future__ import annotations
 
@@ -105,7 +124,7 @@ UNIT = {"delay": (1e9, "ns"), "transition": (1e9, "ns"), "capacitance": (1e15, "
 WHY = {"delay": "measured 0.78-1.16: real pairs are skewed 60-180 ps; x2, /2, rise/fall swap (1.8x), "
                 "best vector (0.6x) fail",
        "transition": "measured 0.65-1.23: a fast buffer copies its real input's shape; x2, /2, best vector (2.4x) fail",
-       "capacitance": "measured 0.99-1.02: the same charge from a real edge",
+       "capacitance": "measured 0.99-1.02 (DSL pins 0.997-1.001): the same charge from a real edge",
        "leakage": "measured 1.000-1.003: the same DC operating point",
        "energy_cycle": "measured 0.83-1.13: the cycle total does not depend on the edge bookkeeping",
        "energy_event": "measured 0.82-1.13: the Miller charge lands on either event, by driver",
@@ -205,11 +224,30 @@ class Measured:
     corner: str
     events: list = field(default_factory=list)     # run_event results (sensitising vectors)
     caps: list = field(default_factory=list)       # run_event results of the other states (pins only)
+    dslcaps: list = field(default_factory=list)    # run_dsl_cap results (DSL pins, every state)
     leak: list = field(default_factory=list)       # run_leak results
     vref: dict = field(default_factory=dict)       # run_vref result
     trim: list = field(default_factory=list)       # run_trim_cap results
     sims: int = 0
     seconds: float = 0.0
+
+
+def dsl_cap_condition(lib: libm.Library, name: str) -> dict | None:
+    """The condition of the DSL pin capacitance definition for cell `name`, read from the Liberty:
+    load = the largest index_2 of the cell's tables, hold = the DSL window of their smallest, ramp =
+    the fastest slew (index_1) of cmos2diff's tables (the library's CMOS slews). None when the
+    Liberty has no such tables."""
+    cell, drv = lib.cells.get(name), lib.cells.get("cmos2diff")
+    i2 = [x for a in (cell.timing if cell else []) for t in a.tables.values() for x in t.index_2]
+    i1 = [x for a in (drv.timing if drv else []) for t in a.tables.values() for x in t.index_1]
+    if not i2 or not i1:
+        return None
+    return {"load": max(i2), "hold": bench.DSL_WINDOW + bench.DSL_WINDOW_PER_F * min(i2), "ramp": min(i1)}
+
+
+def _cond_text(cond) -> str:
+    return (f"cmos2diff ({cond['ramp'] * 1e12:.3g} ps in), X up from rest, down {cond['hold'] * 1e9:.3g} ns "
+            f"later, outputs {cond['load'] * 1e15:.3g} fF, largest over every state")
 
 
 def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, only=None) -> dict:
@@ -230,6 +268,7 @@ def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, onl
         corner, lib = spice.CORNERS[c], libs[c]
         for spec in plan[c]:
             vref = lib.vref if "VREF" in subs[spec.name][1] or spec.style == "cmos2diff" else None
+            cond = dsl_cap_condition(lib, spec.name) if bench.IN_KIND[spec.style] == "dsl" else None
             for x in spec.inputs:
                 sens = bench.sensitising(spec, x)
                 for vec in sens:
@@ -239,7 +278,12 @@ def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, onl
                                                         lib.thresholds)))
                         kinds.append((c, "events"))
                 for vec in other_states(spec, x):
-                    if vec not in sens:
+                    if bench.IN_KIND[spec.style] == "dsl":   # DSL pins: their own bench, at every state
+                        if cond:
+                            rd = run_root / c / spec.name / f"{x}_{bench.vec_text(vec)}_dslcap"
+                            tasks.append((bench.run_dsl_cap, (spec, subs, corner, lib.vref, x, vec, cond, rd)))
+                            kinds.append((c, "dslcaps"))
+                    elif vec not in sens:
                         tasks.append((bench.run_event, (spec, subs, corner, lib.vref, x, vec, "S",
                                                         run_root / c / spec.name / f"{x}_{bench.vec_text(vec)}_cap",
                                                         lib.thresholds)))
@@ -319,8 +363,12 @@ def compare(lib: libm.Library, meas: Measured, only=None) -> list:
             continue
         rows += _timing_rows(spec, cell, by_cell.get(name, []), corner)
         rows += _power_rows(spec, cell, by_cell.get(name, []), corner)
-        rows += _cap_rows(spec, cell, by_cell.get(name, []) + [r for r in meas.caps if r["meta"]["cell"] == name],
-                          corner)
+        if bench.IN_KIND[spec.style] == "dsl":
+            rows += _dsl_cap_rows(spec, cell, [r for r in meas.dslcaps if r["cell"] == name],
+                                  dsl_cap_condition(lib, name), corner)
+        else:
+            rows += _cap_rows(spec, cell, by_cell.get(name, []) + [r for r in meas.caps if r["meta"]["cell"] == name],
+                              corner)
     for lr in meas.leak:
         if lr["cell"] in lib.cells and lr["cell"] in specs:
             rows += _leak_rows(specs[lr["cell"]], lib.cells[lr["cell"]], lr, corner)
@@ -470,6 +518,29 @@ def _cap_rows(spec, cell, results, corner):
                     continue
                 k = (p, "rise_capacitance" if pd["rises"] else "fall_capacitance")
                 got[k] = max(got.get(k, 0.0), pd["C"])
+    return rows + _pin_gates(spec, cell, got, corner, "largest over every state and point")
+
+
+def _dsl_cap_rows(spec, cell, results, cond, corner):
+    """DSL pins: the defined condition's bench (run_dsl_cap), largest over every state."""
+    if cond is None:
+        return [fail(Where(corner, spec.name, "-", "pin capacitance"), "structure",
+                     "no DSL tables to read the capacitance condition from")]
+    rows, got = [], {}
+    for r in results:
+        if "error" in r:
+            rows.append(fail(Where(corner, spec.name, r["x"], "pin capacitance"), "bench", r["error"]))
+            continue
+        for p, c in r["pins"].items():
+            for edge, val in c.items():
+                k = (p, f"{edge}_capacitance")
+                got[k] = max(got.get(k, 0.0), val)
+    return rows + _pin_gates(spec, cell, got, corner, _cond_text(cond))
+
+
+def _pin_gates(spec, cell, got, corner, point):
+    """Each input pin's rise / fall capacitance against got[(pin, key)], capacitance against the larger."""
+    rows = []
     for p in spec.input_pins:
         lp = cell.pins.get(p)
         if lp is None:
@@ -479,8 +550,7 @@ def _cap_rows(spec, cell, results, corner):
             if (p, key) not in got or key not in lp:
                 rows.append(fail(Where(corner, spec.name, p, key), "structure", "not measured or not in the Liberty"))
                 continue
-            rows.append(gate(lp[key], got[(p, key)], "capacitance",
-                             Where(corner, spec.name, p, key, "", "largest over every state and point")))
+            rows.append(gate(lp[key], got[(p, key)], "capacitance", Where(corner, spec.name, p, key, "", point)))
         if "capacitance" in lp and (p, "rise_capacitance") in got and (p, "fall_capacitance") in got:
             rows.append(gate(lp["capacitance"], max(got[(p, "rise_capacitance")], got[(p, "fall_capacitance")]),
                              "capacitance", Where(corner, spec.name, p, "capacitance", "", "larger of rise and fall")))
@@ -566,8 +636,10 @@ def report(rows_by_corner: dict, meas: dict, path, note: str = "") -> str:
              "Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C "
              "extraction: real drivers (S: dcvs_buf_x4 / sg13g2_buf_1 / cmos2diff, one fanout; W: dcvs_buf_x2 + "
              "11 fF / buf_1 + 3 cmos2dcvs / dsl_nand2_x2 (slow: cmos2diff), four fanouts plus "
-             "wire), every sensitising vector, lookup at the measured (input slew, load). Why each tolerance is what "
-             "it is, and every convention: the docstring of signoff/liberty_check.py. Ratio = Liberty / independent.",
+             "wire), every sensitising vector, lookup at the measured (input slew, load); DSL pin capacitance at "
+             "its one definition (cmos2diff alone, X up from rest and down one DSL window later, outputs at the "
+             "largest table load, every state). Why each tolerance is what it is, and every convention: the "
+             "docstring of signoff/liberty_check.py. Ratio = Liberty / independent.",
              "", f"{sum(m.sims for m in meas.values())} ngspice runs in {max(m.seconds for m in meas.values()):.0f} s "
              f"({', '.join(f'{c} {m.sims}' for c, m in meas.items())}).{' ' + note if note else ''}",
              "", "| entry kind | tolerance | why |", "|---|---|---|"]

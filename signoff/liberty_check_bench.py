@@ -7,7 +7,9 @@ header, run), extraction/pex.py (the Magic C extraction the characteriser simula
 
 One transient per (cell, input X, vector of the other inputs, point): X rises, settles, falls, settles.
 Every entry of both edges is read from its wrdata file: the input pins' 50 % times, slews and charge,
-each output's 50 % time, transition and load charge, the DUT supply's energy.
+each output's 50 % time, transition and load charge, the DUT supply's energy. DSL pin capacitance has
+its own transient per (cell, input, state of the other inputs), at the condition its definition states
+(signoff/liberty_check.py): dsl_cap_bench, dsl_pin_charge.
 """
 from __future__ import annotations
 
@@ -88,8 +90,13 @@ RETRY = (1, 3)         # window factors: an edge that has not settled is re-run 
 # ngspice's largest step: DCVS delays within 0.1 ps of a 1 ps step at 10 ps; DSL delays within 1 % of
 # 10 ps at 20 ps (40 ps: 7 %), over windows of 7-12 ns
 TSTEP = {"dcvs": "10p", "dsl": "20p"}
-# another state of the other inputs (no output edge): only the pin charge, which settles sooner
+# another state of the other inputs (no output edge): only the pin charge, which settles sooner (DCVS family;
+# DSL pins have their own bench, dsl_cap_bench)
 PIN_ONLY_WINDOW = {"dcvs": 0.8e-9, "dsl": DSL_PIN_WINDOW + 0.8e-9}
+# DSL pin capacitance bench: from the DC state X rises, then falls; its step: within 0.7 % of 1 ps on every
+# pin and state of dsl_nand2_x1, dsl_xor2_x1 and dsl_load at typ/slow/fast (20 ps: up to 2.7 % on a rise)
+DSL_CAP_EDGES = 2
+DSL_CAP_TSTEP = "5p"
 SETTLE_FULL = 0.10     # a full-swing output ends within 10 % of VDD of its rail (dsl_load's low node sits ~60 mV up)
 DSL_MIN_SWING = 0.15   # a DSL pair closer than this (V) at the window end is no logic value
 
@@ -498,6 +505,83 @@ def run_event(task):
         except BenchError as e:
             why = f"{e} ({run_dir})"
     return {"meta": meta, "error": why, "dir": str(run_dir)}
+
+
+# ---------------------------------------------------------------------------------------------- DSL pin capacitance
+
+def dsl_cap_bench(spec, subs, corner, vref, x, state, cond):
+    """The DSL pin capacitance bench (the definition: signoff/liberty_check.py): the pair x / x_N driven
+    by cmos2diff alone (ideal ramp of cond['ramp'] 20-80 % into A, no wire), each pin behind a 0 V
+    source; the other pairs held by cmos2diff at `state`; cond['load'] on each output (a DSL pair also
+    on one dsl_load, outputs open). From the DC state X rises, and falls cond['hold'] after the end of
+    that ramp; both edges measured. Returns (deck, [(edge start, next edge, X rises)])."""
+    v = corner.vdd
+    tr = cond["ramp"] / 0.6
+    starts = [T0 + k * (tr + cond["hold"]) for k in range(DSL_CAP_EDGES)]
+    tstop = starts[-1] + tr + cond["hold"]
+    d = Deck(subs)
+    pts = " ".join(f"{a:.6g} {v * (k % 2):g} {a + tr:.6g} {v * (1 - k % 2):g}" for k, a in enumerate(starts))
+    d.cards.append(f"Vin in 0 pwl(0 0 {pts})")
+    d.inst("cmos2diff", {"A": "in", "Y": "dx", "Y_N": "dxn"})   # Y = A: X follows the ramp
+    pins = [x, x + "_N"]
+    conn = {}
+    for p, n in zip(pins, ("dx", "dxn")):
+        conn[p] = f"p_{p}"
+        d.cards.append(f"Vp_{p} {n} p_{p} 0")
+    for o, b in state.items():
+        conn[o], conn[o + "_N"] = _static_dsl(d, b)
+    for o in spec.outputs:
+        conn[o] = f"o_{o}"
+        d.cards.append(f"Cl_{o} o_{o} 0 {cond['load']:g}")
+    if OUT_KIND[spec.style] == "dsl":
+        y, yn = spec.outputs
+        d.inst("dsl_load", {"A": f"o_{y}", "A_N": f"o_{yn}", "Y": d.node("ry"), "Y_N": d.node("ryn")})
+    d.inst(spec.name, conn, supply="vdut")
+    head = (spice.header(corner, f"liberty_check {spec.name} {x} {vec_text(state)} DSL pin capacitance")
+            + f"Vdd vdd 0 {v:g}\nVdut vdut 0 {v:g}\nVref vref 0 {vref:.6g}\n")
+    probes = [f"v(p_{p})" for p in pins] + [f"i(vp_{p})" for p in pins]
+    deck = (d.text(head) + ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            f"tran {DSL_CAP_TSTEP} {tstop:.6g}\nwrdata wave.txt {' '.join(probes)}\n.endc\n.end\n")
+    ends = starts[1:] + [tstop]
+    return deck, [(starts[k], ends[k], k % 2 == 0) for k in range(DSL_CAP_EDGES)]
+
+
+def dsl_pin_charge(w, x, edges) -> dict:
+    """{pin: {'rise': F, 'fall': F}}: per measured edge and pin, the charge through its source from
+    the edge start to DSL_PIN_WINDOW after its mid point (between its levels at the edge start and
+    at the next edge), less each state's standing current, over its swing on that span."""
+    t = w["time"]
+    out = {}
+    for a, b, x_rises in edges:
+        end = b - GUARD
+        for p in (x, x + "_N"):
+            y = w[f"v(p_{p})"]
+            rises = x_rises == (p == x)
+            tm = crossing(t, y, (value_at(t, y, a) + value_at(t, y, end)) / 2, a, end, rises)
+            if tm is None or tm + DSL_PIN_WINDOW > end:
+                raise BenchError(f"pin {p}: no mid point after the edge at {a * 1e9:.3g} ns, or its charge "
+                                 f"window runs into the next edge")
+            pw_end = tm + DSL_PIN_WINDOW
+            sw = value_at(t, y, pw_end) - value_at(t, y, a)
+            q = dynamic_charge(t, w[f"i(vp_{p})"], a, pw_end, tm)
+            out.setdefault(p, {})["rise" if rises else "fall"] = abs(q / sw)
+    return out
+
+
+def run_dsl_cap(task):
+    """Pool worker: one DSL pin capacitance bench -> {'cell', 'x', 'state', 'pins'} or with 'error'."""
+    spec, subs, corner, vref, x, state, cond, run_dir = task
+    out = {"cell": spec.name, "x": x, "state": state, "dir": str(run_dir)}
+    deck, edges = dsl_cap_bench(spec, subs, corner, vref, x, state, cond)
+    wave = Path(run_dir) / "wave.txt"
+    wave.unlink(missing_ok=True)
+    r = spice.run(deck, run_dir, "dslcap", reuse=False)
+    if r.rc != 0 or not wave.is_file():
+        return {**out, "error": f"{spec.name} {x} {vec_text(state)}: ngspice exit {r.rc} ({run_dir})"}
+    try:
+        return {**out, "pins": dsl_pin_charge(read_wave(wave), x, edges)}
+    except BenchError as e:
+        return {**out, "error": f"{spec.name} {x} {vec_text(state)}: {e} ({run_dir})"}
 
 
 # ---------------------------------------------------------------------------------------------- DC benches

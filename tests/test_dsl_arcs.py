@@ -19,8 +19,10 @@ sensitising vector at the library's nominal Vref (vref_bias's level at each corn
   just below the fastest edge the real driver made at the cell's pins to the corner's top, and the
   resampling onto index_1 is exact on measured points, linear between and beyond them, and refuses
   slews that do not grow with the wire;
-- DSL pin capacitance: every pin's rise / fall is the largest over the drivers measured, and those
-  are cmos2diff and every DSL gate of the library.
+- DSL pin capacitance: each DSL cell's data states the one definition (the reference driver cmos2diff
+  alone, X up from rest and down one DSL window of the lightest load later, outputs at the largest
+  table load, largest over the states; signoff/liberty_check.py measures the same with its own
+  bench), keeps no per-driver maximum, and its capacitance is the larger of rise and fall.
 VIEWS_LIB_DIR=dir reads the Liberty from another directory (default views/lib).
 """
 import json
@@ -249,12 +251,14 @@ def test_resample_onto_index_1():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_dsl_pin_capacitance_is_the_largest_over_the_library_drivers(corner):
-    drivers = {"cmos2diff"} | {s.name for s in dsl_arcs.dsl_specs(styles=("dsl",))}
+def test_dsl_pin_capacitance_states_its_definition(corner):
     for spec in dsl_arcs.dsl_specs(styles=("dsl", "dsl_load")):
         d = json.loads((CHARDATA / corner / f"{spec.name}.json").read_text())
-        assert set(d["pins_by_driver"]) == drivers, (spec.name, sorted(d["pins_by_driver"]))
+        assert "pins_by_driver" not in d, spec.name
+        src = d["source"]["pins_leakage"]
+        for words in ("reference driver (cmos2diff alone, no wire)", "X rises from the DC state and falls 6.5 ns later",
+                      "largest table load (16 fF)", "largest over every state of the other inputs"):
+            assert words in src, (spec.name, words)
+        assert set(d["pins"]) == set(spec.input_pins), spec.name
         for pin, c in d["pins"].items():
-            for k in ("rise_capacitance", "fall_capacitance"):
-                assert c[k] == max(p[pin][k] for p in d["pins_by_driver"].values()), (spec.name, pin, k)
-            assert c["capacitance"] == max(c["rise_capacitance"], c["fall_capacitance"])
+            assert c["capacitance"] == max(c["rise_capacitance"], c["fall_capacitance"]) > 0, (spec.name, pin)

@@ -3,10 +3,13 @@
 One session fixture simulates every bench once (typ: every cell; slow/fast: dcvs_nand2_x1,
 dcvs_maj3_x2, dsl_nand2_x1) into build/char/liberty_check/pytest_<worker>; every other test re-runs
 only the comparison, on the committed Liberty or on a planted copy of its text:
-- the committed Liberty passes at typ, slow and fast: every full-swing entry, and every DSL entry but
-  the DSL pin capacitances, whose failures (Liberty above this bench) are the listed figures
-  liberty.xcheck.<corner> of reports/unmet.md;
-- every gate: a Liberty value moved just past its tolerance up or down fails, just inside passes;
+- the committed Liberty passes at typ, slow and fast: every full-swing entry and every DSL entry, the
+  DSL pin capacitances at their one definition (signoff/liberty_check.py) included; the committed
+  reports/liberty_check.md and the figures liberty.xcheck.<corner> say so;
+- the DSL pin capacitance condition is read from the Liberty (16 fF, 6.5 ns, 20 ps), and every DSL
+  cell, input and state of the other inputs has its bench;
+- every gate: a Liberty value moved just past its tolerance up or down fails, just inside passes (a
+  DSL pin capacitance too);
 - planted faults fail naming cell, pin, entry and corner: cell_rise/cell_fall swapped, timing_sense
   flipped (each corner), an input capacitance halved, a leakage doubled, a delay halved and one
   doubled, the best vector's tables in the default arc, a table whose index misses the point, and
@@ -151,18 +154,17 @@ def test_committed_liberty_passes(measured, corner, family):
     mine = [r for r in rows if r.where.cell.startswith(DSL_FAMILY) == (family == "DSL")]
     assert len(mine) > (400 if corner == "typ" else 150), f"only {len(mine)} entries checked"
     bad = failing(mine)
-    if family == "DSL":
-        # DSL pin capacitance has no definition both benches share yet (signoff/liberty_check.py): its
-        # failures are on the list of figures not met (liberty.xcheck.<corner>), never waived. Every other
-        # DSL entry must pass.
-        other = [r for r in bad if r.kind != "capacitance"]
-        assert not other, f"{len(other)} DSL entries fail at {corner}:\n" + "\n".join(r.msg for r in other[:40])
-        listed = _listed_failures(corner)
-        assert listed == len([r for r in failing(rows)]), (
-            f"{corner}: {len(failing(rows))} entries fail, reports/liberty_check.md and the list say {listed}")
-        return
     assert not bad, (f"{len(bad)} of {len(mine)} {family} entries fail at {corner}:\n"
                      + "\n".join(r.msg for r in bad[:40]))
+    if family == "DSL":
+        assert sum(r.kind == "capacitance" and "down 6.5 ns later" in r.where.point for r in mine) >= 8
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_report_and_figures_say_what_the_bench_finds(measured, corner):
+    listed = _listed_failures(corner)
+    got = len(failing(C.check_text(text(corner), measured[corner])))
+    assert listed == got, f"{corner}: {got} entries fail, reports/liberty_check.md and the list say {listed}"
 
 
 def _listed_failures(corner) -> int:
@@ -188,6 +190,10 @@ def test_coverage_every_cell_vector_and_two_points(measured):
     got = {(r["meta"]["cell"], r["meta"]["x"], bench.vec_text(r["meta"]["vec"]), r["meta"]["point"])
            for r in measured["typ"].events if "edges" in r}
     assert want == got, sorted(want ^ got)[:10]
+    dsl = {(s.name, x, bench.vec_text(v)) for s in specs if bench.IN_KIND[s.style] == "dsl" for x in s.inputs
+           for v in C.other_states(s, x)}
+    got_dsl = {(r["cell"], r["x"], bench.vec_text(r["state"])) for r in measured["typ"].dslcaps if "pins" in r}
+    assert dsl == got_dsl and len(dsl) >= 20, sorted(dsl ^ got_dsl)[:10]
     assert {s.name for s in specs} >= {"dcvs_buf_x2", "dcvs_buf_x4", "cmos2dcvs", "diff2cmos", "cmos2diff",
                                        "dsl_load", "dsl_nand2_x1", "dcvs_maj3_x2", "dsl_maj3_x1"}
     for c in ("slow", "fast"):
@@ -237,10 +243,24 @@ def test_table_gate_just_inside_passes_just_outside_fails(measured, kind, cell, 
             assert any(f"{cell} {rel}->{out} {entry} [{group}]" in r.msg and "(typ)" in r.msg for r in got if not r.ok)
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dsl_cap_condition_read_from_the_liberty(corner):
+    """The definition's condition: the cell's largest table load, the DSL window of its smallest, the
+    fastest slew of cmos2diff's tables; no tables, no condition."""
+    from signoff import liberty_check_lib as libm
+    lib = libm.read(text(corner))
+    for cell in ("dsl_nand2_x1", "dsl_xor2_x2", "dsl_load"):
+        cond = C.dsl_cap_condition(lib, cell)
+        assert cond == pytest.approx({"load": 16e-15, "hold": 6.5e-9, "ramp": 20e-12}), (cell, cond)
+    assert C.dsl_cap_condition(lib, "vref_bias") is None
+
+
 def test_capacitance_and_leakage_gates(measured):
     base = C.check_text(text("typ"), measured["typ"])
     cases = [("capacitance", lambda ls: pin_span(ls, "dcvs_nand2_x1", "A"), "rise_capacitance", "dcvs_nand2_x1", "A",
               "rise_capacitance"),
+             ("capacitance", lambda ls: pin_span(ls, "dsl_xor2_x1", "A_N"), "fall_capacitance", "dsl_xor2_x1", "A_N",
+              "fall_capacitance"),
              ("leakage", lambda ls: leak_span(ls, "dcvs_maj3_x2", "A&!A_N&B&!B_N&!C&C_N"), "value", "dcvs_maj3_x2",
               "state A&!A_N&B&!B_N&!C&C_N", "leakage_power")]
     for kind, where, attr, cell, pin, entry in cases:

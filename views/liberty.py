@@ -249,7 +249,9 @@ def library(corner: str, pairs: list) -> str:
         o.insert(1, f"/* DSL cells (dsl_*, dsl_load, cmos2diff): arcs at the library's nominal VREF = {num(vrefs[0])} V, "
                     f"the level of vref_bias at this corner; other Vref: reports/dsl_datasheet.md. On DSL pins a "
                     f"delay runs between differential zero crossings and a transition is 20-80 % of the pair's "
-                    f"differential swing (views/dsl_arcs.py). */\n")
+                    f"differential swing (views/dsl_arcs.py). DSL pin capacitance: the charge through the pin "
+                    f"from cmos2diff alone, X up from rest and down one DSL window later, the cell's "
+                    f"outputs at the largest table load, largest over the states (views/untimed_char.py). */\n")
         o.append(f"  voltage_map (VREF, {num(vrefs[0])});\n")
     for n1, n2 in dims:
         for tmpl, v1 in ((f"delay_template_{n1}x{n2}", "input_net_transition"),

@@ -21,26 +21,44 @@ Benches (every number at the corner's VDD; the cell under test on its own supply
 - Leakage, cmos2diff: A at 0 / VDD, outputs on a dsl_load; vref_bias: one point, VREF left to
   the cell (its standing current). vref_trim: pins only (its standing current per trim code comes
   from characterisation/vref_trim.py, views/chardata/standing_current.json).
-- Pin capacitance, DSL pins: the load the driver sees, measured with real open-drain drivers as the
-  cell is driven in use: each pair driven by every DSL driver the library has (cmos2diff, the DSL
-  input cell, and every DSL gate, fed by cmos2diff, its other inputs at a sensitising vector), its
-  CMOS input an ideal ramp, no wire; each cell pin behind a 0 V source; the other pairs held by
-  cmos2diff at one state; the cell's outputs as in the arcs at the tables' largest load C (DSL pairs
-  on dsl_load + C, dsl_load's own outputs on C). Edges as the arcs' (views/dsl_arcs.py): X rises from
-  the settled state and falls one DSL window later, the shortest the tables hold (6.5 ns, their
-  lightest load's: the sooner after the last edge, the more charge). Per edge and pin: the charge
-  through the pin's source up to PIN_WINDOW_NS after the pin's mid point (the line creeps for tens of
-  ns), less the standing current of the state before the edge up to the mid point and of the state
-  after from there, over the pin's swing over that span. A falling pin: the driver pulls it down and
-  sinks the pin's charge and the cell's cascode current beyond its standing current, the load it
-  sees; a slow driver sinks more (the cascode conducts longer). A rising pin: the driver lets go and
-  the cell's cascode pulls the line up through the pin, charging the driver's own output node (and
-  its tree as it turns off): the magnitude of that charge, which depends on the driver (cmos2diff
-  1.8-2.1 fF, dsl_nand2_x2 2.4-3.5 fF, dsl_xor2_x1 up to 7 fF at typ). dsl_load's outputs are its
-  cascode's drains: its input also carries their load (typ A fall 24 fF at 1 fF, 46 fF at 16 fF).
-  rise_capacitance and fall_capacitance are each the largest over every state of the other inputs
-  and every driver, capacitance the larger of the two; the largest per driver is kept in
-  "pins_by_driver" (not in Liberty).
+- Pin capacitance, DSL pins. ONE definition, which signoff/liberty_check.py states and measures
+  with its own bench and code: the charge through the pin from the reference DSL driver, X up from
+  rest and down one DSL window later, at the largest load the cell's tables hold, the largest over
+  the other inputs' states.
+  * Driver: cmos2diff, the library's DSL input cell, alone on the pair (no wire, no other load), its
+    CMOS input an ideal ramp at the library's fastest CMOS slew (DRIVER_SLEW_NS, 20-80 %); each cell
+    pin behind a 0 V source; the other pairs held by cmos2diff at every state of the other inputs.
+  * Cell outputs at the largest table load C (LOADS_PF[-1], 16 fF): a DSL pair on dsl_load (its
+    outputs open) + C on each line, dsl_load's own outputs on C. The pin charge grows with the load
+    through the cell's cascode (dsl_load A fall 24 fF at 1 fF, 46 fF at 16 fF).
+  * Edges: the arcs' sequence (views/dsl_arcs.py): from the DC state X rises, and falls one DSL
+    window of the tables' lightest load later (6 ns + 0.5 ns/fF x 1 fF = 6.5 ns: no sooner than a
+    DSL cell answers; the arcs space theirs by their load's window + 1 ns, 7.5-15 ns); both measured.
+  * Per edge and pin: the charge through the pin's source from the edge start to PIN_WINDOW_NS after
+    the pin's mid point (between its level at the edge start and at the next edge), less the standing
+    current of the state before (its mean over STATIC_NS before the edge) up to the mid point and of
+    the state after (its mean over the STATIC_NS before the window's end) from there, / the pin's swing
+    over that span. rise/fall_capacitance: the largest over the states; capacitance: the larger.
+  Why this is what STA needs. STA adds the pin capacitances on a net to its wire and looks the
+  driver's tables up there. A DSL output's tables already hold one DSL load (a real dsl_load;
+  index_2 = C beyond it, views/README.md) and a DSL line carries one load, so the receiver's pin
+  capacitance comes on top of a load the tables hold already: an upper bound, kept one at the
+  largest load and the worst state. The edges follow the arcs' sequence, so the load STA adds to a
+  delay is what the pin takes on the edge history the delays hold: X_N falls from rest as on the
+  arcs' X-rise edge, X falls after the shortest DSL window (more charge than the arcs' later fall).
+  A pin that falls sooner after its last edge takes more (X_N falling 6.5 ns after a rise instead of
+  from rest: dsl_nand2_x1 A_N 28 fF, not 19, at typ), a history the tables' delays do not hold;
+  measured so, it also agreed with the cross-check, but STA on the DSL datapath (block_dsl4, typ)
+  then exceeded twice its slowest simulated vector. A falling pin is the load its driver sees: the
+  driver sinks the pin's charge and the receiver's cascode current beyond its standing current
+  (18-46 fF at typ). A slower driver makes it up to 16 % more (the cascode conducts longer; any DSL
+  gate driving, any corner), well inside the one DSL load the tables count twice. A RISING pin is
+  not driven: the driver lets go and the receiver's own cascode pulls the line up, charging the
+  driver's own output node (cmos2diff 1.3-4.2 fF; the largest over the library's DSL gates as
+  drivers was up to 8 fF, slow). A DSL gate's node is in that gate's own tables (characterised into
+  a dsl_load that pulls it up the same way), so the rise is stated with one reference driver, the
+  library's DSL input cell, as a Liberty pin capacitance is always measured with a stated driver.
+  capacitance is the fall in every cell (3x the rise or more).
 - Pin capacitance, full-swing pins (cmos2diff A, vref_trim's bits): 0 -> VDD -> 0, the same
   charge rule, largest over every state of the other bits. vref_trim's VREF is its own output, on
   VREF_LOAD_F (the gate load of the VREF net it feeds), as in use: a forced VREF hid 7-14 % of T2's
@@ -59,7 +77,6 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from characterisation import pool, spice  # noqa: E402
 from views import dsl_arcs  # noqa: E402
-from views.arcs import sensitising_vectors  # noqa: E402
 from views.cellspec import ViewError, read_cell  # noqa: E402
 from views.characterise import LOADS_PF  # noqa: E402
 from views.characterise import char_args  # noqa: E402
@@ -70,7 +87,7 @@ RAMP_NS = 0.1      # full-swing pins: ideal ramps, held HOLD_NS each way
 HOLD_NS = 2.0
 STATIC_NS = 0.2    # a state's static current: its mean over this long (before an edge / at the end)
 PIN_WINDOW_NS = 2.0   # a DSL pin's charge: up to this long after its mid point (the line creeps for tens of ns)
-PIN_HOLD_NS = 2.5     # DSL pins: the next edge this long after the last (the window fits; the largest charge)
+PIN_EDGES = 2         # DSL pins: the arcs' edges, X rises from the DC state and falls one window later
 T_FIRST = 0.3e-9
 VREF_LOAD_F = 20e-15  # vref_trim: VREF is its own output, on the gate load of the VREF net it feeds
 
@@ -153,56 +170,34 @@ def pin_charges(me, swing) -> dict:
     return {"": c}
 
 
-def _driver_lines(subs, driver, lines):
-    """The real driver of the pair dx / dxn from the CMOS ramp `in`: cmos2diff (Y = A), or a DSL gate
-    fed by cmos2diff on its first input, its other inputs held at its first sensitising vector, the
-    output that follows that input on dx. Drivers run on their own supply (vaux)."""
-    c2d = subs[dsl_arcs.DRIVER].pins
-
-    def c2d_line(name, a, y, yn):
-        cc = {"A": a, "Y": y, "Y_N": yn, "VDD": "vaux", "VSS": "0"}
-        lines.append(f"X{name} " + " ".join(cc[p] for p in c2d) + f" {dsl_arcs.DRIVER}")
-    if driver == dsl_arcs.DRIVER:
-        c2d_line("drv", "in", "dx", "dxn")
-        return
-    g = read_cell(REPO / "cells" / f"{driver}.cell")
-    a = g.inputs[0]
-    vec, f0, f1 = sensitising_vectors(g, a)[0]
-    gc = {"VDD": "vaux", "VSS": "0", "VREF": "vrefa", a: "ga", a + "_N": "gan"}
-    gc[g.outputs[0]], gc[g.outputs[1]] = ("dx", "dxn") if f1 > f0 else ("dxn", "dx")
-    c2d_line("ga", "in", "ga", "gan")
-    for o, b in vec.items():
-        c2d_line(f"g_{o}", "vaux" if b else "0", f"g_{o}", f"g_{o}_n")
-        gc[o], gc[o + "_N"] = f"g_{o}", f"g_{o}_n"
-    lines.append("Xdrv " + " ".join(gc[p] for p in subs[driver].pins) + f" {driver}")
-
-
-def dsl_cap_deck(spec, subs, corner, vref, x, state, driver):
-    """DSL pair x / x_N driven by `driver` (a library DSL driver, ideal CMOS ramp in, no wire), each
-    pin behind a 0 V source; the other pairs held by cmos2diff at `state`; the cell's outputs as in
-    the arcs at the tables' largest load (DSL pairs on dsl_load + C, dsl_load's own outputs on C: they
-    load its input through its cascode). As the arcs' edges: X rises from the settled state, falls one
-    DSL window later, the shortest the tables hold (their lightest load's).
-    Returns (deck, [(edge start, next edge)])."""
+def dsl_cap_deck(spec, subs, corner, vref, x, state):
+    """DSL pair x / x_N driven by cmos2diff alone (ideal CMOS ramp in, no wire), each pin behind a
+    0 V source; the other pairs held by cmos2diff at `state`; the cell's outputs at the tables'
+    largest load (DSL pairs on dsl_load + C, dsl_load's own outputs on C: they load its input through
+    its cascode). The arcs' sequence: from the DC state X rises, and falls one DSL window of the
+    lightest load later. Returns (deck, [(edge start, next edge less GUARD, X rises)])."""
     v = corner.vdd
     conn, lines = {}, []
-    names = _common(spec, subs, corner, vref, conn, lines, LOADS_PF[-1]) | {dsl_arcs.DRIVER, driver}
+    names = _common(spec, subs, corner, vref, conn, lines, LOADS_PF[-1]) | {dsl_arcs.DRIVER}
     tr, h = dsl_arcs.DRIVER_SLEW_NS * 1e-9 / 0.6, dsl_arcs.window(LOADS_PF[0])
-    starts = [T_FIRST, T_FIRST + tr + h]
-    lines.append(f"Vin in 0 pwl(0 0 {starts[0]:.5g} 0 {starts[0] + tr:.5g} {v:g} {starts[1]:.5g} {v:g} "
-                 f"{starts[1] + tr:.5g} 0)")
-    _driver_lines(subs, driver, lines)
+    starts = [T_FIRST + k * (tr + h) for k in range(PIN_EDGES)]
+    pts = ["0 0"] + [f"{a:.5g} {v * (k % 2):g} {a + tr:.5g} {v * (1 - k % 2):g}" for k, a in enumerate(starts)]
+    lines.append(f"Vin in 0 pwl({' '.join(pts)})")
+    c2d = subs[dsl_arcs.DRIVER].pins
+    dc = {"A": "in", "Y": "dx", "Y_N": "dxn", "VDD": "vaux", "VSS": "0"}   # Y follows A: X follows the ramp
+    lines.append("Xdrv " + " ".join(dc[p] for p in c2d) + f" {dsl_arcs.DRIVER}")
     lines += ["Vpx dx px 0", "Vpxn dxn pxn 0"]
     conn[x], conn[x + "_N"] = "px", "pxn"
     for o, b in state.items():
         hc = {"A": "vaux" if b else "0", "Y": f"h_{o}", "Y_N": f"h_{o}_n", "VDD": "vaux", "VSS": "0"}
-        lines.append(f"Xh_{o} " + " ".join(hc[p] for p in subs[dsl_arcs.DRIVER].pins) + f" {dsl_arcs.DRIVER}")
+        lines.append(f"Xh_{o} " + " ".join(hc[p] for p in c2d) + f" {dsl_arcs.DRIVER}")
         conn[o], conn[o + "_N"] = f"h_{o}", f"h_{o}_n"
     tstop = starts[-1] + tr + h
     tail = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"tran {dsl_arcs.TSTEP} {tstop:.5g}\nwrdata wave.txt v(px) v(pxn) i(vpx) i(vpxn)\n.endc\n.end\n")
-    edges = [(a, a + tr + h - dsl_arcs.GUARD) for a in starts]
-    return _deck(spec, subs, corner, f"DSL input charge {spec.name} {x} at {state}, driven by {driver}",
+    nxt = starts[1:] + [tstop]
+    edges = [(starts[k], nxt[k] - dsl_arcs.GUARD, k % 2 == 0) for k in range(PIN_EDGES)]
+    return _deck(spec, subs, corner, f"DSL input charge {spec.name} {x} at {state}, driven by {dsl_arcs.DRIVER}",
                  conn, lines, names, tail), edges
 
 
@@ -214,8 +209,7 @@ def dsl_pin_caps(w, edges) -> dict:
     t = w["time"]
     s = STATIC_NS * 1e-9
     out = {"": {}, "_N": {}}
-    for k, (a, nxt) in enumerate(edges):
-        x_rises = k % 2 == 0
+    for k, (a, nxt, x_rises) in enumerate(edges):
         for suffix, node, src in (("", "v(px)", "i(vpx)"), ("_N", "v(pxn)", "i(vpxn)")):
             y, i = w[node], w[src]
             rises = x_rises == (suffix == "")
@@ -288,7 +282,6 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
     run_root = Path(run_root or spice.run_dir_for("untimed"))
     subs = dsl_arcs.subckts(gds_dir, dsl_arcs.bench_cells(gds_dir, [s.name for s in specs]), source)
     gates = dsl_arcs.dsl_gates(gds_dir)
-    drivers = [dsl_arcs.DRIVER] + gates   # every open-drain driver a DSL pair has in the library
     tasks, meta, ops = [], [], {}
     for cn in corners:
         c = spice.CORNERS[cn]
@@ -298,10 +291,9 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
             for x in spec.inputs:
                 for k, st in enumerate(_states(spec, x)):
                     if _dsl_pins(spec):
-                        for drv in drivers:
-                            deck, edges = dsl_cap_deck(spec, subs, c, vref, x, st, drv)
-                            tasks.append(("dslcap", deck, run_root / cn / spec.name / f"cap_{x}_{k}_{drv}", edges))
-                            meta.append(("dslcap", spec, cn, x, drv))
+                        deck, edges = dsl_cap_deck(spec, subs, c, vref, x, st)
+                        tasks.append(("dslcap", deck, run_root / cn / spec.name / f"cap_{x}_{k}", edges))
+                        meta.append(("dslcap", spec, cn, x, None))
                     else:
                         deck, swing = cap_deck(spec, subs, c, vref, x, st)
                         tasks.append(("cap", deck, run_root / cn / spec.name / f"cap_{x}_{k}"))
@@ -333,13 +325,9 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
                 if min(c.values()) <= 0:
                     raise ViewError(f"{spec.file}:0: {spec.name}: pin {x}{suffix} takes no charge "
                                     f"({c} pF) in {r['dir']}")
-                groups = [d["pins"]]
-                if kind == "dslcap":   # swing holds the driver's name here
-                    groups.append(d.setdefault("pins_by_driver", {}).setdefault(swing, {}))
-                for g in groups:
-                    p = g.setdefault(x + suffix, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
-                    p["rise_capacitance"] = max(p["rise_capacitance"], c["rise"])
-                    p["fall_capacitance"] = max(p["fall_capacitance"], c["fall"])
+                p = d["pins"].setdefault(x + suffix, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+                p["rise_capacitance"] = max(p["rise_capacitance"], c["rise"])
+                p["fall_capacitance"] = max(p["fall_capacitance"], c["fall"])
         else:
             if r["rc"] != 0 or r["i_vdd"] is None:
                 raise ViewError(f"{spec.file}:0: {spec.name}: leakage operating point failed in {r['dir']}")
@@ -350,8 +338,6 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
                 for p, c in pins.items()}
     for d in out.values():
         d["pins"] = rounded(d["pins"])
-        if "pins_by_driver" in d:
-            d["pins_by_driver"] = {drv: rounded(pins) for drv, pins in sorted(d["pins_by_driver"].items())}
     return out
 
 
@@ -377,11 +363,12 @@ def source_text(spec, cn, vref, levels) -> str:
     if spec.style == "cmos2diff":
         return (f"{base}, {at}; A: full-swing ramps; leakage = VDD x I(VDD) with A at 0 / VDD, "
                 f"outputs on a dsl_load (own supply)")
-    return (f"{base}, {at}; DSL pin capacitance: the charge through the pin from a real open-drain driver "
-            f"(cmos2diff and every DSL gate, no wire) over its edge, to {PIN_WINDOW_NS:g} ns after the pin's mid "
-            f"point, less each state's standing current, over the swing; largest over every state of the other "
-            f"inputs and driver (per driver: pins_by_driver), outputs at the largest table load; leakage = "
-            f"VDD x I(VDD) + "
+    return (f"{base}, {at}; DSL pin capacitance: the charge through the pin from the reference driver "
+            f"(cmos2diff alone, no wire) to {PIN_WINDOW_NS:g} ns after the pin's mid point, less each state's "
+            f"standing current, over the swing; X rises from the DC state and falls "
+            f"{dsl_arcs.window(LOADS_PF[0]) * 1e9:g} ns later (the DSL window of the lightest table load); "
+            f"outputs at the largest table load ({LOADS_PF[-1] * 1e3:g} fF), largest over every state of the "
+            f"other inputs; leakage = VDD x I(VDD) + "
             f"VREF x I(VREF) (I(VREF): the cascode gates' leakage, pA) with every DSL pair driven by a "
             f"cmos2diff; leakage_at_pair_levels: the pairs held by ideal sources at the DSL levels "
             f"instead (the leakiest DSL gate's high level), not in Liberty")
@@ -398,8 +385,7 @@ def update_chardata(out_dir, results, specs, gds_dir):
         c = spice.CORNERS[cn]
         spec = by_name[name]
         d["pins"] = m["pins"]
-        if "pins_by_driver" in m:
-            d["pins_by_driver"] = m["pins_by_driver"]
+        d.pop("pins_by_driver", None)   # no longer measured: another driver adds its own node (docstring)
         if m["leakage"]:
             d["leakage"] = m["leakage"]
         if m["leakage_at_pair_levels"]:

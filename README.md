@@ -37,7 +37,7 @@ names is served).
 | not yet met | | `reports/unmet.md` (CI prints it) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
-| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; arcs for the DSL cells, dsl_load and cmos2diff at the library's nominal Vref (vref_bias's level: 0.814 / 0.738 / 0.894 V at typ / slow / fast, in each Liberty header; `make dsl-arcs`), the DSL datasheet for any other Vref; input capacitance and leakage for all (vref_bias: its standing current). Every arc on every sensitising vector of the other inputs: conditional arcs (`when`, `sdf_cond`, the Verilog model's `if` paths) and a default arc that is the worst over them, pin capacitance the largest over states, internal energy never negative (views/arcs.py). `make liberty-check` (part of `make test`): every entry against an independent real-driver simulation (signoff/liberty_check.py, `reports/liberty_check.md`): every full-swing entry passes at typ/slow/fast; DSL pin capacitance does not (listed in reports/unmet.md) |
+| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; arcs for the DSL cells, dsl_load and cmos2diff at the library's nominal Vref (vref_bias's level: 0.814 / 0.738 / 0.894 V at typ / slow / fast, in each Liberty header; `make dsl-arcs`), the DSL datasheet for any other Vref; input capacitance and leakage for all (vref_bias: its standing current). Every arc on every sensitising vector of the other inputs: conditional arcs (`when`, `sdf_cond`, the Verilog model's `if` paths) and a default arc that is the worst over them, pin capacitance the largest over states, internal energy never negative (views/arcs.py). `make liberty-check` (part of `make test`): every entry against an independent real-driver simulation (signoff/liberty_check.py, `reports/liberty_check.md`): every entry passes at typ/slow/fast, DSL pin capacitance at its one definition (cmos2diff driving, X up from rest and down one DSL window later, outputs at the largest table load) |
 | chains | `make char` | ten-stage NAND chains, schematic (`reports/chains.md`) and extracted DCVS (`reports/chains_extracted.md`) |
 | DSL datasheet | `make datasheet` | dsl_nand2_x1, dsl_xor2_x1 Magic-extracted at typ/slow/fast, Vref VDD/2..VDD in 0.05 V: swing, levels, current at DC and 5/25 ns after an edge, delay, max toggle rate; where each cell stops working (`reports/dsl_datasheet.md`) |
 | trimmable Vref | `make vref-trim` | vref_trim every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, kit DRC/LVS; standing current as Liberty leakage (`reports/vref_trim.md`) |

@@ -1,14 +1,14 @@
 # Liberty cross-check (signoff/liberty_check.py)
 
-Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C extraction: real drivers (S: dcvs_buf_x4 / sg13g2_buf_1 / cmos2diff, one fanout; W: dcvs_buf_x2 + 11 fF / buf_1 + 3 cmos2dcvs / dsl_nand2_x2 (slow: cmos2diff), four fanouts plus wire), every sensitising vector, lookup at the measured (input slew, load). Why each tolerance is what it is, and every convention: the docstring of signoff/liberty_check.py. Ratio = Liberty / independent.
+Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C extraction: real drivers (S: dcvs_buf_x4 / sg13g2_buf_1 / cmos2diff, one fanout; W: dcvs_buf_x2 + 11 fF / buf_1 + 3 cmos2dcvs / dsl_nand2_x2 (slow: cmos2diff), four fanouts plus wire), every sensitising vector, lookup at the measured (input slew, load); DSL pin capacitance at its one definition (cmos2diff alone, X up from rest and down one DSL window later, outputs at the largest table load, every state). Why each tolerance is what it is, and every convention: the docstring of signoff/liberty_check.py. Ratio = Liberty / independent.
 
-259 ngspice runs in 38 s (typ 191, slow 34, fast 34).
+278 ngspice runs in 38 s (typ 206, slow 36, fast 36).
 
 | entry kind | tolerance | why |
 |---|---|---|
 | delay | 30 % | measured 0.78-1.16: real pairs are skewed 60-180 ps; x2, /2, rise/fall swap (1.8x), best vector (0.6x) fail |
 | transition | 40 % | measured 0.65-1.23: a fast buffer copies its real input's shape; x2, /2, best vector (2.4x) fail |
-| capacitance | 5 % | measured 0.99-1.02: the same charge from a real edge |
+| capacitance | 5 % | measured 0.99-1.02 (DSL pins 0.997-1.001): the same charge from a real edge |
 | leakage | 10 % | measured 1.000-1.003: the same DC operating point |
 | energy_cycle | 25 % | measured 0.83-1.13: the cycle total does not depend on the edge bookkeeping |
 | energy_event | 30 % or 2 fJ | measured 0.82-1.13: the Miller charge lands on either event, by driver |
@@ -18,15 +18,15 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 
 | corner | cells | entries | fail |
 |---|---|---|---|
-| typ | 23 | 4016 | 34 |
-| slow | 5 | 756 | 4 |
-| fast | 5 | 756 | 6 |
+| typ | 23 | 4016 | 0 |
+| slow | 5 | 756 | 0 |
+| fast | 5 | 756 | 0 |
 
-## typ: 3982 of 4016 entries pass, 34 fail (191 ngspice runs; 2348 rows below)
+## typ: 4016 of 4016 entries pass, 0 fail (206 ngspice runs; 2348 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 228 | 34 | 2.529 |
+| capacitance | 228 | 0 | 1.024 |
 | delay | 1448 | 0 | 1.294 |
 | energy_cycle | 148 | 0 | 0.833 |
 | energy_event | 296 | 0 | 0.822 |
@@ -36,61 +36,8 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | transition | 1448 | 0 | 0.654 |
 | vref | 1 | 0 | 1.000 |
 
-Failing entries by cell and kind:
-
-| cell | kind | fail | worst ratio |
-|---|---|---|---|
-| dsl_load | capacitance | 6 | 2.529 |
-| dsl_maj3_x1 | capacitance | 8 | 2.128 |
-| dsl_nand2_x1 | capacitance | 4 | 2.118 |
-| dsl_nand2_x2 | capacitance | 6 | 1.927 |
-| dsl_xor2_x1 | capacitance | 4 | 2.136 |
-| dsl_xor2_x2 | capacitance | 6 | 1.758 |
-
-Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by ideal ramps between the Liberty's DSL levels (the characteriser's kind of stimulus), S loads:
-
-| kind | entries | fail | worst ratio |
-|---|---|---|---|
-| capacitance | 12 | 11 | 2.371 |
-| range | 64 | 64 | - |
-| sense | 16 | 0 | - |
-
 | cell | arc / pin / state | entry | when | point | Liberty | independent | ratio | verdict |
 |---|---|---|---|---|---|---|---|---|
-| dsl_load | A | capacitance |  | larger of rise and fall | 46.07 fF | 35.66 fF | 1.292 | **FAIL** |
-| dsl_load | A | fall_capacitance |  | largest over every state and point | 46.07 fF | 35.66 fF | 1.292 | **FAIL** |
-| dsl_load | A | rise_capacitance |  | largest over every state and point | 4.476 fF | 3.082 fF | 1.452 | **FAIL** |
-| dsl_load | A_N | capacitance |  | larger of rise and fall | 31.62 fF | 23.76 fF | 1.331 | **FAIL** |
-| dsl_load | A_N | fall_capacitance |  | largest over every state and point | 31.62 fF | 23.76 fF | 1.331 | **FAIL** |
-| dsl_load | A_N | rise_capacitance |  | largest over every state and point | 6.286 fF | 2.485 fF | 2.529 | **FAIL** |
-| dsl_maj3_x1 | A | rise_capacitance |  | largest over every state and point | 5.748 fF | 2.831 fF | 2.030 | **FAIL** |
-| dsl_maj3_x1 | A_N | rise_capacitance |  | largest over every state and point | 3.255 fF | 2.84 fF | 1.146 | **FAIL** |
-| dsl_maj3_x1 | B | capacitance |  | larger of rise and fall | 38.81 fF | 40.94 fF | 0.948 | **FAIL** |
-| dsl_maj3_x1 | B | fall_capacitance |  | largest over every state and point | 38.81 fF | 40.94 fF | 0.948 | **FAIL** |
-| dsl_maj3_x1 | B | rise_capacitance |  | largest over every state and point | 4.809 fF | 2.718 fF | 1.769 | **FAIL** |
-| dsl_maj3_x1 | B_N | rise_capacitance |  | largest over every state and point | 5.57 fF | 4.087 fF | 1.363 | **FAIL** |
-| dsl_maj3_x1 | C | rise_capacitance |  | largest over every state and point | 6.957 fF | 3.269 fF | 2.128 | **FAIL** |
-| dsl_maj3_x1 | C_N | rise_capacitance |  | largest over every state and point | 3.685 fF | 2.765 fF | 1.333 | **FAIL** |
-| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 6.246 fF | 2.949 fF | 2.118 | **FAIL** |
-| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.453 fF | 3.368 fF | 1.322 | **FAIL** |
-| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 6.579 fF | 3.194 fF | 2.060 | **FAIL** |
-| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 4.6 fF | 3.355 fF | 1.371 | **FAIL** |
-| dsl_nand2_x2 | A | capacitance |  | larger of rise and fall | 32.26 fF | 29.12 fF | 1.108 | **FAIL** |
-| dsl_nand2_x2 | A | fall_capacitance |  | largest over every state and point | 32.26 fF | 29.12 fF | 1.108 | **FAIL** |
-| dsl_nand2_x2 | A | rise_capacitance |  | largest over every state and point | 6.697 fF | 3.476 fF | 1.927 | **FAIL** |
-| dsl_nand2_x2 | B | capacitance |  | larger of rise and fall | 35 fF | 33.32 fF | 1.050 | **FAIL** |
-| dsl_nand2_x2 | B | fall_capacitance |  | largest over every state and point | 35 fF | 33.32 fF | 1.050 | **FAIL** |
-| dsl_nand2_x2 | B | rise_capacitance |  | largest over every state and point | 5.332 fF | 2.982 fF | 1.788 | **FAIL** |
-| dsl_xor2_x1 | A | rise_capacitance |  | largest over every state and point | 5.814 fF | 2.946 fF | 1.973 | **FAIL** |
-| dsl_xor2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.26 fF | 2.805 fF | 1.519 | **FAIL** |
-| dsl_xor2_x1 | B | rise_capacitance |  | largest over every state and point | 7.068 fF | 3.309 fF | 2.136 | **FAIL** |
-| dsl_xor2_x1 | B_N | rise_capacitance |  | largest over every state and point | 4.239 fF | 2.84 fF | 1.493 | **FAIL** |
-| dsl_xor2_x2 | A | rise_capacitance |  | largest over every state and point | 4.099 fF | 2.803 fF | 1.462 | **FAIL** |
-| dsl_xor2_x2 | A_N | rise_capacitance |  | largest over every state and point | 3.51 fF | 2.864 fF | 1.226 | **FAIL** |
-| dsl_xor2_x2 | B | capacitance |  | larger of rise and fall | 38.78 fF | 36.83 fF | 1.053 | **FAIL** |
-| dsl_xor2_x2 | B | fall_capacitance |  | largest over every state and point | 38.78 fF | 36.83 fF | 1.053 | **FAIL** |
-| dsl_xor2_x2 | B | rise_capacitance |  | largest over every state and point | 5.527 fF | 3.143 fF | 1.758 | **FAIL** |
-| dsl_xor2_x2 | B_N | rise_capacitance |  | largest over every state and point | 2.137 fF | 1.835 fF | 1.165 | **FAIL** |
 | cmos2dcvs | A | capacitance |  | larger of rise and fall | 4.974 fF | 4.982 fF | 0.998 | pass |
 | cmos2dcvs | A | fall_capacitance |  | largest over every state and point | 4.974 fF | 4.982 fF | 0.998 | pass |
 | cmos2dcvs | A | rise_capacitance |  | largest over every state and point | 4.973 fF | 4.975 fF | 0.999 | pass |
@@ -1669,6 +1616,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | diff2cmos | A_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | diff2cmos | state !A&A_N | leakage_power |  | DC | 0.08143 nW | 0.08142 nW | 1.000 | pass |
 | diff2cmos | state A&!A_N | leakage_power |  | DC | 0.06659 nW | 0.06659 nW | 1.000 | pass |
+| dsl_load | A | capacitance |  | larger of rise and fall | 45.71 fF | 45.69 fF | 1.000 | pass |
+| dsl_load | A | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 45.71 fF | 45.69 fF | 1.000 | pass |
+| dsl_load | A | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.784 fF | 1.784 fF | 1.000 | pass |
 | dsl_load | A, A_N->Y | cell_fall | default | worst; S: 0.2267 ns, 1.74 fF | 0.2075 ns | 0.2259 ns | 0.918 | pass |
 | dsl_load | A, A_N->Y | cell_fall | default | worst; W: 0.3005 ns, 7.95 fF | 0.4248 ns | 0.5135 ns | 0.827 | pass |
 | dsl_load | A, A_N->Y | cell_rise | default | worst; S: 0.0995 ns, 1.71 fF | 0.04189 ns | 0.03563 ns | 1.176 | pass |
@@ -1693,12 +1643,16 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_load | A, A_N->Y_N | rise_transition | default | worst; S: 0.2267 ns, 1.64 fF | 0.06834 ns | 0.07336 ns | 0.932 | pass |
 | dsl_load | A, A_N->Y_N | rise_transition | default | worst; W: 0.3005 ns, 7.55 fF | 0.167 ns | 0.1927 ns | 0.866 | pass |
 | dsl_load | A->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
+| dsl_load | A_N | capacitance |  | larger of rise and fall | 31.62 fF | 31.63 fF | 1.000 | pass |
+| dsl_load | A_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 31.62 fF | 31.63 fF | 1.000 | pass |
+| dsl_load | A_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 4.162 fF | 4.17 fF | 0.998 | pass |
 | dsl_load | A_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_load | A_N->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_load | state !A&A_N | leakage_power |  | DC | 1381 nW | 1379 nW | 1.002 | pass |
 | dsl_load | state A&!A_N | leakage_power |  | DC | 1381 nW | 1379 nW | 1.002 | pass |
-| dsl_maj3_x1 | A | capacitance |  | larger of rise and fall | 29.06 fF | 28.35 fF | 1.025 | pass |
-| dsl_maj3_x1 | A | fall_capacitance |  | largest over every state and point | 29.06 fF | 28.35 fF | 1.025 | pass |
+| dsl_maj3_x1 | A | capacitance |  | larger of rise and fall | 26.75 fF | 26.74 fF | 1.000 | pass |
+| dsl_maj3_x1 | A | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 26.75 fF | 26.74 fF | 1.000 | pass |
+| dsl_maj3_x1 | A | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.841 fF | 1.84 fF | 1.000 | pass |
 | dsl_maj3_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1537 ns, 1.50 fF, B0C1 | 0.1961 ns | 0.1944 ns | 1.009 | pass |
 | dsl_maj3_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2091 ns, 6.00 fF, B0C1 | 0.2263 ns | 0.2336 ns | 0.969 | pass |
 | dsl_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | S: 0.1537 ns, 1.50 fF, B0C1 | 0.1961 ns | 0.1944 ns | 1.009 | pass |
@@ -1759,14 +1713,18 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_maj3_x1 | A->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | negative_unate | negative_unate | - | pass |
-| dsl_maj3_x1 | A_N | capacitance |  | larger of rise and fall | 22.28 fF | 22.35 fF | 0.997 | pass |
-| dsl_maj3_x1 | A_N | fall_capacitance |  | largest over every state and point | 22.28 fF | 22.35 fF | 0.997 | pass |
+| dsl_maj3_x1 | A_N | capacitance |  | larger of rise and fall | 22.07 fF | 22.06 fF | 1.000 | pass |
+| dsl_maj3_x1 | A_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 22.07 fF | 22.06 fF | 1.000 | pass |
+| dsl_maj3_x1 | A_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.182 fF | 2.185 fF | 0.999 | pass |
 | dsl_maj3_x1 | A_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | A_N->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
+| dsl_maj3_x1 | B | capacitance |  | larger of rise and fall | 38.09 fF | 38.1 fF | 1.000 | pass |
+| dsl_maj3_x1 | B | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 38.09 fF | 38.1 fF | 1.000 | pass |
+| dsl_maj3_x1 | B | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.836 fF | 1.836 fF | 1.000 | pass |
 | dsl_maj3_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.3383 ns, 1.50 fF, A0C1 | 0.2865 ns | 0.2852 ns | 1.005 | pass |
 | dsl_maj3_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.3733 ns, 6.00 fF, A0C1 | 0.3182 ns | 0.3299 ns | 0.965 | pass |
 | dsl_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | S: 0.3383 ns, 1.50 fF, A0C1 | 0.2865 ns | 0.2852 ns | 1.005 | pass |
@@ -1827,16 +1785,18 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_maj3_x1 | B->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
-| dsl_maj3_x1 | B_N | capacitance |  | larger of rise and fall | 26.03 fF | 26.14 fF | 0.996 | pass |
-| dsl_maj3_x1 | B_N | fall_capacitance |  | largest over every state and point | 26.03 fF | 26.14 fF | 0.996 | pass |
+| dsl_maj3_x1 | B_N | capacitance |  | larger of rise and fall | 26.03 fF | 26.03 fF | 1.000 | pass |
+| dsl_maj3_x1 | B_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 26.03 fF | 26.03 fF | 1.000 | pass |
+| dsl_maj3_x1 | B_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 3.573 fF | 3.581 fF | 0.998 | pass |
 | dsl_maj3_x1 | B_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dsl_maj3_x1 | B_N->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
-| dsl_maj3_x1 | C | capacitance |  | larger of rise and fall | 26.67 fF | 26.93 fF | 0.990 | pass |
-| dsl_maj3_x1 | C | fall_capacitance |  | largest over every state and point | 26.67 fF | 26.93 fF | 0.990 | pass |
+| dsl_maj3_x1 | C | capacitance |  | larger of rise and fall | 25.57 fF | 25.56 fF | 1.000 | pass |
+| dsl_maj3_x1 | C | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 25.57 fF | 25.56 fF | 1.000 | pass |
+| dsl_maj3_x1 | C | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.965 fF | 1.965 fF | 1.000 | pass |
 | dsl_maj3_x1 | C, C_N->Y | cell_fall | default | worst; S: 0.2426 ns, 1.50 fF, A0B1 | 0.1966 ns | 0.1942 ns | 1.012 | pass |
 | dsl_maj3_x1 | C, C_N->Y | cell_fall | default | worst; W: 0.2976 ns, 6.00 fF, A0B1 | 0.2327 ns | 0.2494 ns | 0.933 | pass |
 | dsl_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | S: 0.2426 ns, 1.50 fF, A0B1 | 0.1966 ns | 0.1942 ns | 1.012 | pass |
@@ -1897,8 +1857,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_maj3_x1 | C->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | C->Y_N | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | C->Y_N | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
-| dsl_maj3_x1 | C_N | capacitance |  | larger of rise and fall | 18.83 fF | 18.9 fF | 0.996 | pass |
-| dsl_maj3_x1 | C_N | fall_capacitance |  | largest over every state and point | 18.83 fF | 18.9 fF | 0.996 | pass |
+| dsl_maj3_x1 | C_N | capacitance |  | larger of rise and fall | 17.84 fF | 17.85 fF | 1.000 | pass |
+| dsl_maj3_x1 | C_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 17.84 fF | 17.85 fF | 1.000 | pass |
+| dsl_maj3_x1 | C_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.289 fF | 2.293 fF | 0.998 | pass |
 | dsl_maj3_x1 | C_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | C_N->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dsl_maj3_x1 | C_N->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
@@ -1913,8 +1874,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_maj3_x1 | state A&!A_N&!B&B_N&C&!C_N | leakage_power |  | DC | 4142 nW | 4136 nW | 1.002 | pass |
 | dsl_maj3_x1 | state A&!A_N&B&!B_N&!C&C_N | leakage_power |  | DC | 4142 nW | 4136 nW | 1.002 | pass |
 | dsl_maj3_x1 | state A&!A_N&B&!B_N&C&!C_N | leakage_power |  | DC | 4142 nW | 4136 nW | 1.002 | pass |
-| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 27.03 fF | 27.14 fF | 0.996 | pass |
-| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 27.03 fF | 27.14 fF | 0.996 | pass |
+| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 26.02 fF | 26.03 fF | 1.000 | pass |
+| dsl_nand2_x1 | A | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 26.02 fF | 26.03 fF | 1.000 | pass |
+| dsl_nand2_x1 | A | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.891 fF | 1.891 fF | 1.000 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1477 ns, 1.50 fF, B1 | 0.1382 ns | 0.1378 ns | 1.003 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2244 ns, 6.00 fF, B1 | 0.1781 ns | 0.1926 ns | 0.925 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1477 ns, 1.50 fF, B1 | 0.1382 ns | 0.1378 ns | 1.003 | pass |
@@ -1957,14 +1919,16 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2244 ns, 6.00 fF, B1 | 0.3795 ns | 0.3919 ns | 0.968 | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 19.8 fF | 19.87 fF | 0.996 | pass |
-| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 19.8 fF | 19.87 fF | 0.996 | pass |
+| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 19.17 fF | 19.17 fF | 1.000 | pass |
+| dsl_nand2_x1 | A_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 19.17 fF | 19.17 fF | 1.000 | pass |
+| dsl_nand2_x1 | A_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.875 fF | 2.881 fF | 0.998 | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 29.79 fF | 30.67 fF | 0.971 | pass |
-| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 29.79 fF | 30.67 fF | 0.971 | pass |
+| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 28.83 fF | 28.84 fF | 1.000 | pass |
+| dsl_nand2_x1 | B | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 28.83 fF | 28.84 fF | 1.000 | pass |
+| dsl_nand2_x1 | B | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.967 fF | 1.967 fF | 1.000 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1707 ns, 1.50 fF, A1 | 0.1946 ns | 0.1942 ns | 1.002 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2447 ns, 6.00 fF, A1 | 0.2434 ns | 0.2663 ns | 0.914 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1707 ns, 1.50 fF, A1 | 0.1946 ns | 0.1942 ns | 1.002 | pass |
@@ -2007,8 +1971,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2447 ns, 6.00 fF, A1 | 0.47 ns | 0.4743 ns | 0.991 | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 21.42 fF | 21.32 fF | 1.005 | pass |
-| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 21.42 fF | 21.32 fF | 1.005 | pass |
+| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 21.42 fF | 21.43 fF | 1.000 | pass |
+| dsl_nand2_x1 | B_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 21.42 fF | 21.43 fF | 1.000 | pass |
+| dsl_nand2_x1 | B_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.839 fF | 2.844 fF | 0.998 | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
@@ -2017,6 +1982,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_nand2_x1 | state !A&A_N&B&!B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
 | dsl_nand2_x1 | state A&!A_N&!B&B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
 | dsl_nand2_x1 | state A&!A_N&B&!B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
+| dsl_nand2_x2 | A | capacitance |  | larger of rise and fall | 28.45 fF | 28.47 fF | 1.000 | pass |
+| dsl_nand2_x2 | A | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 28.45 fF | 28.47 fF | 1.000 | pass |
+| dsl_nand2_x2 | A | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.093 fF | 2.093 fF | 1.000 | pass |
 | dsl_nand2_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.1461 ns, 1.50 fF, B1 | 0.1416 ns | 0.1424 ns | 0.995 | pass |
 | dsl_nand2_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.2215 ns, 6.00 fF, B1 | 0.1751 ns | 0.1827 ns | 0.958 | pass |
 | dsl_nand2_x2 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1461 ns, 1.50 fF, B1 | 0.1416 ns | 0.1424 ns | 0.995 | pass |
@@ -2059,13 +2027,16 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_nand2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2215 ns, 6.00 fF, B1 | 0.2931 ns | 0.3179 ns | 0.922 | pass |
 | dsl_nand2_x2 | A->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x2 | A_N | capacitance |  | larger of rise and fall | 24.75 fF | 24.69 fF | 1.002 | pass |
-| dsl_nand2_x2 | A_N | fall_capacitance |  | largest over every state and point | 24.75 fF | 24.69 fF | 1.002 | pass |
-| dsl_nand2_x2 | A_N | rise_capacitance |  | largest over every state and point | 2.434 fF | 2.462 fF | 0.989 | pass |
+| dsl_nand2_x2 | A_N | capacitance |  | larger of rise and fall | 23.67 fF | 23.67 fF | 1.000 | pass |
+| dsl_nand2_x2 | A_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 23.67 fF | 23.67 fF | 1.000 | pass |
+| dsl_nand2_x2 | A_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.859 fF | 1.863 fF | 0.998 | pass |
 | dsl_nand2_x2 | A_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x2 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
+| dsl_nand2_x2 | B | capacitance |  | larger of rise and fall | 32.1 fF | 32.11 fF | 1.000 | pass |
+| dsl_nand2_x2 | B | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 32.1 fF | 32.11 fF | 1.000 | pass |
+| dsl_nand2_x2 | B | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.095 fF | 2.095 fF | 1.000 | pass |
 | dsl_nand2_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.1798 ns, 1.50 fF, A1 | 0.1719 ns | 0.173 ns | 0.993 | pass |
 | dsl_nand2_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.2289 ns, 6.00 fF, A1 | 0.2044 ns | 0.2174 ns | 0.940 | pass |
 | dsl_nand2_x2 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1798 ns, 1.50 fF, A1 | 0.1719 ns | 0.173 ns | 0.993 | pass |
@@ -2108,9 +2079,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_nand2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2289 ns, 6.00 fF, A1 | 0.2905 ns | 0.3204 ns | 0.907 | pass |
 | dsl_nand2_x2 | B->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x2 | B_N | capacitance |  | larger of rise and fall | 23.34 fF | 23.35 fF | 1.000 | pass |
-| dsl_nand2_x2 | B_N | fall_capacitance |  | largest over every state and point | 23.34 fF | 23.35 fF | 1.000 | pass |
-| dsl_nand2_x2 | B_N | rise_capacitance |  | largest over every state and point | 2.856 fF | 2.955 fF | 0.966 | pass |
+| dsl_nand2_x2 | B_N | capacitance |  | larger of rise and fall | 22.41 fF | 22.4 fF | 1.000 | pass |
+| dsl_nand2_x2 | B_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 22.41 fF | 22.4 fF | 1.000 | pass |
+| dsl_nand2_x2 | B_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.366 fF | 2.371 fF | 0.998 | pass |
 | dsl_nand2_x2 | B_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x2 | B_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
@@ -2119,8 +2090,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_nand2_x2 | state !A&A_N&B&!B_N | leakage_power |  | DC | 2030 nW | 2028 nW | 1.001 | pass |
 | dsl_nand2_x2 | state A&!A_N&!B&B_N | leakage_power |  | DC | 2030 nW | 2028 nW | 1.001 | pass |
 | dsl_nand2_x2 | state A&!A_N&B&!B_N | leakage_power |  | DC | 2030 nW | 2028 nW | 1.001 | pass |
-| dsl_xor2_x1 | A | capacitance |  | larger of rise and fall | 32.85 fF | 32.09 fF | 1.023 | pass |
-| dsl_xor2_x1 | A | fall_capacitance |  | largest over every state and point | 32.85 fF | 32.09 fF | 1.023 | pass |
+| dsl_xor2_x1 | A | capacitance |  | larger of rise and fall | 31.94 fF | 31.93 fF | 1.000 | pass |
+| dsl_xor2_x1 | A | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 31.94 fF | 31.93 fF | 1.000 | pass |
+| dsl_xor2_x1 | A | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.896 fF | 1.896 fF | 1.000 | pass |
 | dsl_xor2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1713 ns, 1.50 fF, B1 | 0.1785 ns | 0.1783 ns | 1.001 | pass |
 | dsl_xor2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2445 ns, 6.00 fF, B1 | 0.2135 ns | 0.2253 ns | 0.947 | pass |
 | dsl_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | S: 0.2455 ns, 1.50 fF, B0 | 0.1794 ns | 0.1783 ns | 1.006 | pass |
@@ -2181,14 +2153,16 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_xor2_x1 | A, A_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x1 | A->Y_N | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
-| dsl_xor2_x1 | A_N | capacitance |  | larger of rise and fall | 23.37 fF | 23.49 fF | 0.995 | pass |
-| dsl_xor2_x1 | A_N | fall_capacitance |  | largest over every state and point | 23.37 fF | 23.49 fF | 0.995 | pass |
+| dsl_xor2_x1 | A_N | capacitance |  | larger of rise and fall | 23.3 fF | 23.3 fF | 1.000 | pass |
+| dsl_xor2_x1 | A_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 23.3 fF | 23.3 fF | 1.000 | pass |
+| dsl_xor2_x1 | A_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.664 fF | 2.669 fF | 0.998 | pass |
 | dsl_xor2_x1 | A_N->Y | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x1 | A_N->Y_N | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_xor2_x1 | B | capacitance |  | larger of rise and fall | 29.77 fF | 29.05 fF | 1.025 | pass |
-| dsl_xor2_x1 | B | fall_capacitance |  | largest over every state and point | 29.77 fF | 29.05 fF | 1.025 | pass |
+| dsl_xor2_x1 | B | capacitance |  | larger of rise and fall | 28.79 fF | 28.78 fF | 1.000 | pass |
+| dsl_xor2_x1 | B | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 28.79 fF | 28.78 fF | 1.000 | pass |
+| dsl_xor2_x1 | B | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.039 fF | 2.039 fF | 1.000 | pass |
 | dsl_xor2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1261 ns, 1.50 fF, A1 | 0.1958 ns | 0.1961 ns | 0.998 | pass |
 | dsl_xor2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2017 ns, 6.00 fF, A1 | 0.2439 ns | 0.2671 ns | 0.913 | pass |
 | dsl_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | S: 0.2191 ns, 1.50 fF, A0 | 0.1775 ns | 0.1745 ns | 1.018 | pass |
@@ -2249,8 +2223,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_xor2_x1 | B, B_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x1 | B->Y_N | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dsl_xor2_x1 | B_N | capacitance |  | larger of rise and fall | 19.92 fF | 19.87 fF | 1.003 | pass |
-| dsl_xor2_x1 | B_N | fall_capacitance |  | largest over every state and point | 19.92 fF | 19.87 fF | 1.003 | pass |
+| dsl_xor2_x1 | B_N | capacitance |  | larger of rise and fall | 19.49 fF | 19.5 fF | 1.000 | pass |
+| dsl_xor2_x1 | B_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 19.49 fF | 19.5 fF | 1.000 | pass |
+| dsl_xor2_x1 | B_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.689 fF | 2.693 fF | 0.999 | pass |
 | dsl_xor2_x1 | B_N->Y | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x1 | B_N->Y_N | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
@@ -2259,8 +2234,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_xor2_x1 | state !A&A_N&B&!B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
 | dsl_xor2_x1 | state A&!A_N&!B&B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
 | dsl_xor2_x1 | state A&!A_N&B&!B_N | leakage_power |  | DC | 2762 nW | 2757 nW | 1.002 | pass |
-| dsl_xor2_x2 | A | capacitance |  | larger of rise and fall | 46.13 fF | 44.55 fF | 1.035 | pass |
-| dsl_xor2_x2 | A | fall_capacitance |  | largest over every state and point | 46.13 fF | 44.55 fF | 1.035 | pass |
+| dsl_xor2_x2 | A | capacitance |  | larger of rise and fall | 44.48 fF | 44.48 fF | 1.000 | pass |
+| dsl_xor2_x2 | A | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 44.48 fF | 44.48 fF | 1.000 | pass |
+| dsl_xor2_x2 | A | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.05 fF | 2.05 fF | 1.000 | pass |
 | dsl_xor2_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.2526 ns, 1.50 fF, B1 | 0.2056 ns | 0.2065 ns | 0.996 | pass |
 | dsl_xor2_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.2999 ns, 6.00 fF, B1 | 0.2371 ns | 0.2466 ns | 0.962 | pass |
 | dsl_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | S: 0.3795 ns, 1.50 fF, B0 | 0.204 ns | 0.2047 ns | 0.997 | pass |
@@ -2321,12 +2297,16 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_xor2_x2 | A, A_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x2 | A->Y_N | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x2 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
-| dsl_xor2_x2 | A_N | capacitance |  | larger of rise and fall | 31.93 fF | 32.03 fF | 0.997 | pass |
-| dsl_xor2_x2 | A_N | fall_capacitance |  | largest over every state and point | 31.93 fF | 32.03 fF | 0.997 | pass |
+| dsl_xor2_x2 | A_N | capacitance |  | larger of rise and fall | 31.33 fF | 31.34 fF | 1.000 | pass |
+| dsl_xor2_x2 | A_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 31.33 fF | 31.34 fF | 1.000 | pass |
+| dsl_xor2_x2 | A_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.717 fF | 2.721 fF | 0.999 | pass |
 | dsl_xor2_x2 | A_N->Y | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x2 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x2 | A_N->Y_N | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x2 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
+| dsl_xor2_x2 | B | capacitance |  | larger of rise and fall | 36.25 fF | 36.26 fF | 1.000 | pass |
+| dsl_xor2_x2 | B | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 36.25 fF | 36.26 fF | 1.000 | pass |
+| dsl_xor2_x2 | B | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.04 fF | 2.039 fF | 1.000 | pass |
 | dsl_xor2_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.1747 ns, 1.50 fF, A1 | 0.2445 ns | 0.2446 ns | 1.000 | pass |
 | dsl_xor2_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.2349 ns, 6.00 fF, A1 | 0.2764 ns | 0.2897 ns | 0.954 | pass |
 | dsl_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.1918 ns | 0.1889 ns | 1.016 | pass |
@@ -2387,8 +2367,9 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | dsl_xor2_x2 | B, B_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dsl_xor2_x2 | B->Y_N | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x2 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dsl_xor2_x2 | B_N | capacitance |  | larger of rise and fall | 24.05 fF | 23.9 fF | 1.006 | pass |
-| dsl_xor2_x2 | B_N | fall_capacitance |  | largest over every state and point | 24.05 fF | 23.9 fF | 1.006 | pass |
+| dsl_xor2_x2 | B_N | capacitance |  | larger of rise and fall | 22.47 fF | 22.47 fF | 1.000 | pass |
+| dsl_xor2_x2 | B_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 22.47 fF | 22.47 fF | 1.000 | pass |
+| dsl_xor2_x2 | B_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.699 fF | 1.703 fF | 0.998 | pass |
 | dsl_xor2_x2 | B_N->Y | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dsl_xor2_x2 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_xor2_x2 | B_N->Y_N | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
@@ -2406,11 +2387,11 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | vref_trim | T2 | fall_capacitance |  | largest over the other bits' states, VREF 20 fF | 12.66 fF | 12.66 fF | 1.000 | pass |
 | vref_trim | T2 | rise_capacitance |  | largest over the other bits' states, VREF 20 fF | 12.92 fF | 12.92 fF | 0.999 | pass |
 
-## slow: 752 of 756 entries pass, 4 fail (34 ngspice runs; 442 rows below)
+## slow: 756 of 756 entries pass, 0 fail (36 ngspice runs; 442 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 42 | 4 | 3.674 |
+| capacitance | 42 | 0 | 1.011 |
 | delay | 272 | 0 | 0.817 |
 | energy_cycle | 28 | 0 | 0.870 |
 | energy_event | 56 | 0 | 0.868 |
@@ -2420,18 +2401,8 @@ Diagnostic, not part of the check: dsl_nand2_x1 with its DSL inputs driven by id
 | transition | 272 | 0 | 1.227 |
 | vref | 1 | 0 | 1.000 |
 
-Failing entries by cell and kind:
-
-| cell | kind | fail | worst ratio |
-|---|---|---|---|
-| dsl_nand2_x1 | capacitance | 4 | 3.674 |
-
 | cell | arc / pin / state | entry | when | point | Liberty | independent | ratio | verdict |
 |---|---|---|---|---|---|---|---|---|
-| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 6.808 fF | 1.963 fF | 3.467 | **FAIL** |
-| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 4.917 fF | 3.045 fF | 1.615 | **FAIL** |
-| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 7.502 fF | 2.042 fF | 3.674 | **FAIL** |
-| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 5.532 fF | 3.206 fF | 1.725 | **FAIL** |
 | dcvs_maj3_x2 | A | capacitance |  | larger of rise and fall | 5.205 fF | 5.205 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.202 fF | 5.201 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | rise_capacitance |  | largest over every state and point | 5.205 fF | 5.205 fF | 1.000 | pass |
@@ -2764,8 +2735,9 @@ Failing entries by cell and kind:
 | dcvs_nand2_x1 | state !A&A_N&B&!B_N | leakage_power |  | DC | 0.2629 nW | 0.2629 nW | 1.000 | pass |
 | dcvs_nand2_x1 | state A&!A_N&!B&B_N | leakage_power |  | DC | 0.3371 nW | 0.3371 nW | 1.000 | pass |
 | dcvs_nand2_x1 | state A&!A_N&B&!B_N | leakage_power |  | DC | 0.361 nW | 0.361 nW | 1.000 | pass |
-| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 22.16 fF | 21.63 fF | 1.025 | pass |
-| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 22.16 fF | 21.63 fF | 1.025 | pass |
+| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 21.45 fF | 21.44 fF | 1.000 | pass |
+| dsl_nand2_x1 | A | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 21.45 fF | 21.44 fF | 1.000 | pass |
+| dsl_nand2_x1 | A | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.009 fF | 2.009 fF | 1.000 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.2447 ns, 1.50 fF, B1 | 0.2275 ns | 0.2276 ns | 0.999 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.2437 ns, 6.00 fF, B1 | 0.2852 ns | 0.3061 ns | 0.932 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.2447 ns, 1.50 fF, B1 | 0.2275 ns | 0.2276 ns | 0.999 | pass |
@@ -2808,14 +2780,16 @@ Failing entries by cell and kind:
 | dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.2437 ns, 6.00 fF, B1 | 0.5411 ns | 0.5712 ns | 0.947 | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 15.77 fF | 15.71 fF | 1.004 | pass |
-| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 15.77 fF | 15.71 fF | 1.004 | pass |
+| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 15.77 fF | 15.77 fF | 1.000 | pass |
+| dsl_nand2_x1 | A_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 15.77 fF | 15.77 fF | 1.000 | pass |
+| dsl_nand2_x1 | A_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.72 fF | 2.727 fF | 0.997 | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 25.34 fF | 25.26 fF | 1.003 | pass |
-| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 25.34 fF | 25.26 fF | 1.003 | pass |
+| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 24.54 fF | 24.54 fF | 1.000 | pass |
+| dsl_nand2_x1 | B | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 24.54 fF | 24.54 fF | 1.000 | pass |
+| dsl_nand2_x1 | B | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.072 fF | 2.072 fF | 1.000 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.2680 ns, 1.50 fF, A1 | 0.3205 ns | 0.3203 ns | 1.001 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.2674 ns, 6.00 fF, A1 | 0.3822 ns | 0.4126 ns | 0.926 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.2680 ns, 1.50 fF, A1 | 0.3205 ns | 0.3203 ns | 1.001 | pass |
@@ -2858,8 +2832,9 @@ Failing entries by cell and kind:
 | dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.2674 ns, 6.00 fF, A1 | 0.6827 ns | 0.6991 ns | 0.977 | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 15.24 fF | 15.18 fF | 1.004 | pass |
-| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 15.24 fF | 15.18 fF | 1.004 | pass |
+| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 15.24 fF | 15.23 fF | 1.001 | pass |
+| dsl_nand2_x1 | B_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 15.24 fF | 15.23 fF | 1.001 | pass |
+| dsl_nand2_x1 | B_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.828 fF | 2.834 fF | 0.998 | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
@@ -2871,11 +2846,11 @@ Failing entries by cell and kind:
 | library | VREF | voltage_map |  | vref_bias DC operating point | 0.7381 V | 0.7381 V | 1.000 | pass |
 | vref_bias | - | cell_leakage_power |  | DC, VREF unloaded | 48.76 nW | 48.76 nW | 1.000 | pass |
 
-## fast: 750 of 756 entries pass, 6 fail (34 ngspice runs; 442 rows below)
+## fast: 756 of 756 entries pass, 0 fail (36 ngspice runs; 442 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 42 | 6 | 1.966 |
+| capacitance | 42 | 0 | 1.011 |
 | delay | 272 | 0 | 0.795 |
 | energy_cycle | 28 | 0 | 0.864 |
 | energy_event | 56 | 0 | 0.860 |
@@ -2885,20 +2860,8 @@ Failing entries by cell and kind:
 | transition | 272 | 0 | 1.200 |
 | vref | 1 | 0 | 1.000 |
 
-Failing entries by cell and kind:
-
-| cell | kind | fail | worst ratio |
-|---|---|---|---|
-| dsl_nand2_x1 | capacitance | 6 | 1.966 |
-
 | cell | arc / pin / state | entry | when | point | Liberty | independent | ratio | verdict |
 |---|---|---|---|---|---|---|---|---|
-| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 33.05 fF | 30.82 fF | 1.072 | **FAIL** |
-| dsl_nand2_x1 | A | fall_capacitance |  | largest over every state and point | 33.05 fF | 30.82 fF | 1.072 | **FAIL** |
-| dsl_nand2_x1 | A | rise_capacitance |  | largest over every state and point | 5.502 fF | 2.798 fF | 1.966 | **FAIL** |
-| dsl_nand2_x1 | A_N | rise_capacitance |  | largest over every state and point | 3.949 fF | 3.327 fF | 1.187 | **FAIL** |
-| dsl_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 5.815 fF | 3.035 fF | 1.916 | **FAIL** |
-| dsl_nand2_x1 | B_N | rise_capacitance |  | largest over every state and point | 3.886 fF | 3.248 fF | 1.196 | **FAIL** |
 | dcvs_maj3_x2 | A | capacitance |  | larger of rise and fall | 5.684 fF | 5.683 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.681 fF | 5.682 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | rise_capacitance |  | largest over every state and point | 5.684 fF | 5.683 fF | 1.000 | pass |
@@ -3231,6 +3194,9 @@ Failing entries by cell and kind:
 | dcvs_nand2_x1 | state !A&A_N&B&!B_N | leakage_power |  | DC | 0.2164 nW | 0.2164 nW | 1.000 | pass |
 | dcvs_nand2_x1 | state A&!A_N&!B&B_N | leakage_power |  | DC | 0.1344 nW | 0.1344 nW | 1.000 | pass |
 | dcvs_nand2_x1 | state A&!A_N&B&!B_N | leakage_power |  | DC | 0.2239 nW | 0.2239 nW | 1.000 | pass |
+| dsl_nand2_x1 | A | capacitance |  | larger of rise and fall | 29.62 fF | 29.62 fF | 1.000 | pass |
+| dsl_nand2_x1 | A | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 29.62 fF | 29.62 fF | 1.000 | pass |
+| dsl_nand2_x1 | A | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.587 fF | 1.587 fF | 1.000 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.1009 ns, 1.50 fF, B1 | 0.08872 ns | 0.08776 ns | 1.011 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.1559 ns, 6.00 fF, B1 | 0.1151 ns | 0.1248 ns | 0.922 | pass |
 | dsl_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.1009 ns, 1.50 fF, B1 | 0.08872 ns | 0.08776 ns | 1.011 | pass |
@@ -3273,14 +3239,16 @@ Failing entries by cell and kind:
 | dsl_nand2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | W: 0.1559 ns, 6.00 fF, B1 | 0.2689 ns | 0.2795 ns | 0.962 | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 24.33 fF | 23.91 fF | 1.018 | pass |
-| dsl_nand2_x1 | A_N | fall_capacitance |  | largest over every state and point | 24.33 fF | 23.91 fF | 1.018 | pass |
+| dsl_nand2_x1 | A_N | capacitance |  | larger of rise and fall | 22.59 fF | 22.59 fF | 1.000 | pass |
+| dsl_nand2_x1 | A_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 22.59 fF | 22.59 fF | 1.000 | pass |
+| dsl_nand2_x1 | A_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.738 fF | 2.743 fF | 0.998 | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dsl_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 35.32 fF | 33.74 fF | 1.047 | pass |
-| dsl_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 35.32 fF | 33.74 fF | 1.047 | pass |
+| dsl_nand2_x1 | B | capacitance |  | larger of rise and fall | 31.88 fF | 31.87 fF | 1.000 | pass |
+| dsl_nand2_x1 | B | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 31.88 fF | 31.87 fF | 1.000 | pass |
+| dsl_nand2_x1 | B | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 1.661 fF | 1.66 fF | 1.000 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.1188 ns, 1.50 fF, A1 | 0.1276 ns | 0.1272 ns | 1.003 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.1736 ns, 6.00 fF, A1 | 0.1599 ns | 0.1746 ns | 0.916 | pass |
 | dsl_nand2_x1 | B, B_N->Y | cell_fall | A&!A_N | S: 0.1188 ns, 1.50 fF, A1 | 0.1276 ns | 0.1272 ns | 1.003 | pass |
@@ -3323,8 +3291,9 @@ Failing entries by cell and kind:
 | dsl_nand2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | W: 0.1736 ns, 6.00 fF, A1 | 0.3297 ns | 0.3338 ns | 0.988 | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 26.67 fF | 26.64 fF | 1.001 | pass |
-| dsl_nand2_x1 | B_N | fall_capacitance |  | largest over every state and point | 26.67 fF | 26.64 fF | 1.001 | pass |
+| dsl_nand2_x1 | B_N | capacitance |  | larger of rise and fall | 25.89 fF | 25.89 fF | 1.000 | pass |
+| dsl_nand2_x1 | B_N | fall_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 25.89 fF | 25.89 fF | 1.000 | pass |
+| dsl_nand2_x1 | B_N | rise_capacitance |  | cmos2diff (20 ps in), X up from rest, down 6.5 ns later, outputs 16 fF, largest over every state | 2.655 fF | 2.659 fF | 0.998 | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dsl_nand2_x1 | B_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |

@@ -44,10 +44,16 @@ Conventions:
   between differential zero crossings and a transition is 20-80 % of the pair's differential swing, so the
   tables chain. At any other Vref (vref_trim's codes) the DSL datasheet (reports/dsl_datasheet.md) is the
   source. Their input capacitance and leakage come from views/untimed_char.py at the same Vref: leakage with every
-  input pair driven by a cmos2diff (never a floating pin); pin capacitance = the charge through the pin from a
-  real DSL driver, the largest over every state and every DSL driver of the library (cmos2diff and each DSL
-  gate; the charge depends on the driver). The independent cross-check does not agree on DSL pin capacitance
-  (reports/liberty_check.md; listed in reports/unmet.md): every other DSL entry agrees.
+  input pair driven by a cmos2diff (never a floating pin); DSL pin capacitance has one definition, which
+  views/untimed_char.py and the independent cross-check (signoff/liberty_check.py) each state and measure
+  with their own bench: the charge through the pin from the reference DSL driver, cmos2diff alone (no wire),
+  to 2 ns after the pin's mid point, less each state's standing current, over the swing; X rises from the DC
+  state and falls one DSL window of the tables' lightest load (6.5 ns) later, as the arcs' sequence; the
+  cell's outputs at the tables' largest load (16 fF); the largest over every state of the other inputs. STA
+  adds it on top of the one DSL load the tables hold, so it is an upper bound, kept one at the largest load
+  and the worst state; a falling pin is the load its driver pulls down (18-46 fF at typ), a rising pin is
+  pulled up by the receiver itself and charges the driver's own node (1.3-4.2 fF from cmos2diff). The
+  cross-check agrees on every DSL entry (reports/liberty_check.md).
   vref_bias has no signal pin: area, pg_pins (VREF as `pg_type : internal_power`) and its standing current.
 - LEF antenna data: ANTENNAGATEAREA (W x L of the gates on the pin) and ANTENNADIFFAREA (W x Act.c of
   the diffusion on the pin, the least the rules allow) from the cell's CDL (views/antenna.py).
