@@ -193,6 +193,19 @@ def _static_dsl(d, value: int) -> tuple[str, str]:
     return t, c
 
 
+def _held(d, ik: str, vec: dict) -> dict:
+    """{pin: node} of inputs held at the values of `vec`: DSL pairs by cmos2diff, full-swing pins at a rail."""
+    out = {}
+    for o, b in vec.items():
+        if ik == "dsl":
+            out[o], out[o + "_N"] = _static_dsl(d, b)
+        else:
+            out[o] = "vdd" if b else "0"
+            if ik == "pair":
+                out[o + "_N"] = "0" if b else "vdd"
+    return out
+
+
 def _receiver_pair(d, cell, a, an):
     """One receiver of a pair (a, an): the A pair of `cell`, its other inputs at a sensitising level."""
     if cell == "dcvs_nand2_x1":
@@ -268,13 +281,7 @@ def event_bench(spec, subs, corner, vref, x, vec, point, factor=1.0):
     for p in pins:            # 0 V source: the charge the driver puts into the DUT pin
         conn[p] = f"p_{p}"
         d.cards.append(f"Vp_{p} {dnode[p]} p_{p} 0")
-    for o, b in vec.items():  # the other inputs, held
-        if ik == "dsl":
-            conn[o], conn[o + "_N"] = _static_dsl(d, b)
-        else:
-            conn[o] = "vdd" if b else "0"
-            if ik == "pair":
-                conn[o + "_N"] = "0" if b else "vdd"
+    conn.update(_held(d, ik, vec))   # the other inputs, held
     outs = list(spec.outputs)
     for o in outs:
         conn[o] = f"o_{o}"
@@ -599,14 +606,7 @@ def leak_deck(spec, subs, corner, vref, states):
         conn = {"VDD": f"vdut{k}", "VSS": "0", "VREF": f"vr{k}"}
         lines += [f"Vdut{k} vdut{k} 0 {v:g}", f"Vref{k} vr{k} 0 {vref or 0:.6g}"]
         probes[k] = [(f"v(vdut{k})", f"i(vdut{k})"), (f"v(vr{k})", f"i(vref{k})")]
-        drive = {}
-        for inp, b in st.items():
-            if ik == "dsl":
-                drive[inp], drive[inp + "_N"] = _static_dsl(d, b)
-            else:
-                drive[inp] = "vdd" if b else "0"
-                if ik == "pair":
-                    drive[inp + "_N"] = "0" if b else "vdd"
+        drive = _held(d, ik, st)
         for p, n in drive.items():   # the current the driver puts into each input pin (gate leakage, DSL load)
             conn[p] = f"l{k}_{p}"
             lines.append(f"Vi{k}_{p} {n} l{k}_{p} 0")
