@@ -10,9 +10,9 @@
 | routing DRC | PASS | 0 violations |
 | antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 4 taps per row in the same columns in all 8 rows |
-| STA typ | PASS | worst slack -0.1178 ns, arrival 10.118 ns (cin_n -> flag) |
-| STA slow | PASS | worst slack -8.9441 ns, arrival 18.944 ns (cin_n -> flag) |
-| STA fast | PASS | worst slack 3.726 ns, arrival 6.274 ns (cin_n -> flag) |
+| STA typ | PASS | worst slack 0.0406 ns, arrival 9.959 ns (cin_n -> flag) |
+| STA slow | PASS | worst slack -8.5679 ns, arrival 18.568 ns (cin_n -> flag) |
+| STA fast | PASS | worst slack 3.8938 ns, arrival 6.106 ns (cin_n -> flag) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -29,20 +29,20 @@
 | utilisation (logic cells / core) | 23.8 % |
 | routed wire length (signal) | 2699.55 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 10.118 ns, slack -0.1178 ns, cin_n -> flag |
-| STA slow (virtual clock 10.0 ns) | arrival 18.944 ns, slack -8.9441 ns, cin_n -> flag |
-| STA fast (virtual clock 10.0 ns) | arrival 6.274 ns, slack 3.726 ns, cin_n -> flag |
+| STA typ (virtual clock 10.0 ns) | arrival 9.959 ns, slack 0.0406 ns, cin_n -> flag |
+| STA slow (virtual clock 10.0 ns) | arrival 18.568 ns, slack -8.5679 ns, cin_n -> flag |
+| STA fast (virtual clock 10.0 ns) | arrival 6.106 ns, slack 3.8938 ns, cin_n -> flag |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 15.8 s |
+| openroad run time | 15.5 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_mixed.vec (12), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
 
 | corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 5.297 | 10.118 | 1.91 |
-| slow | 8.854 | 18.944 | 2.14 |
+| typ | 5.297 | 9.959 | 1.88 |
+| slow | 8.854 | 18.568 | 2.10 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 

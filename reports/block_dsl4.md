@@ -10,9 +10,9 @@
 | routing DRC | PASS | 0 violations |
 | antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 2 taps per row in the same columns in all 3 rows |
-| STA typ | PASS | worst slack 4.6037 ns, arrival 5.396 ns (b -> y) |
-| STA slow | PASS | worst slack -0.4866 ns, arrival 10.487 ns (b -> y) |
-| STA fast | PASS | worst slack 6.6834 ns, arrival 3.317 ns (b -> y) |
+| STA typ | PASS | worst slack 4.6347 ns, arrival 5.365 ns (b -> y) |
+| STA slow | PASS | worst slack -0.4167 ns, arrival 10.417 ns (b -> y) |
+| STA fast | PASS | worst slack 6.7974 ns, arrival 3.203 ns (b -> y) |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -29,20 +29,20 @@
 | utilisation (logic cells / core) | 45.4 % |
 | routed wire length (signal) | 290.55 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 5.396 ns, slack 4.6037 ns, b -> y |
-| STA slow (virtual clock 10.0 ns) | arrival 10.487 ns, slack -0.4866 ns, b -> y |
-| STA fast (virtual clock 10.0 ns) | arrival 3.317 ns, slack 6.6834 ns, b -> y |
+| STA typ (virtual clock 10.0 ns) | arrival 5.365 ns, slack 4.6347 ns, b -> y |
+| STA slow (virtual clock 10.0 ns) | arrival 10.417 ns, slack -0.4167 ns, b -> y |
+| STA fast (virtual clock 10.0 ns) | arrival 3.203 ns, slack 6.7974 ns, b -> y |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 1.4 s |
+| openroad run time | 1.2 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_dsl4.vec (16), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
 
 | corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 3.008 | 5.396 | 1.79 |
-| slow | 6.296 | 10.487 | 1.67 |
+| typ | 3.008 | 5.365 | 1.78 |
+| slow | 6.296 | 10.417 | 1.65 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 
