@@ -4,8 +4,8 @@ in a process pool, check the extracted devices against the CDL, and write report
     python extraction/run_all.py [--cells build/cells] [--report reports/extraction.md] [-j N]
         [--func]   also run the functional check (typ, slow) on every extracted netlist
 
-Exit 1 when any extraction fails or any device check fails (a missing extractor is reported, not
-failed: the report says it was skipped). Numbers in the report are trends named by extractor,
+Exit 1 when any extraction fails or any device check fails. A missing extractor is a failure too: klayout-pex
+is an install step of `make pex` (`make kpex-setup`), so its rows say 'missing' and the run exits 1. Numbers in the report are trends named by extractor,
 never pass marks; the device check and the functional check are real checks.
 """
 from __future__ import annotations
@@ -31,8 +31,8 @@ def one(gds: str, cell: str, engine: str, mode: str, func: bool) -> dict:
     r = {"cell": cell, "engine": engine, "mode": mode, "status": "ok", "why": ""}
     try:
         p = pex.extract(gds, cell, engine, mode)
-    except pex.PexUnavailable as e:
-        r.update(status="skipped", why=str(e), seconds=time.time() - t0)
+    except pex.PexUnavailable as e:   # an install step not done: a failure, said as such
+        r.update(status="missing", why=str(e), seconds=time.time() - t0)
         return r
     except pex.PexError as e:
         r.update(status="error", why=str(e), seconds=time.time() - t0)
@@ -132,7 +132,7 @@ def report(results, path: Path, func: bool, secs: float, fo4=()):
                 continue
             name = ENGINE_NAME[e]
             mode = "C" if m == "C" else "R+C"
-            if r["status"] in ("skipped", "error"):
+            if r["status"] in ("missing", "error"):
                 L.append(f"| {c} | {name} | {mode} | {r['status']} | | | | | | | |" + (" |" if func else ""))
                 notes.append(f"- {c} {name} {mode}: {r['status']}: {r['why']}")
                 continue
@@ -211,7 +211,7 @@ def main(argv=None):
         return 2
     ok, why = pex.kpex_available()
     if not ok:
-        print(f"pex: klayout-pex path SKIPPED: {why}", flush=True)
+        print(f"pex: klayout-pex MISSING (its rows fail): {why}", flush=True)
     jobs = [(str(g), g.stem, e, m) for g in gdss for e, m in CONFIGS]
     if a.func:
         jobs += [(str(g), g.stem, "schematic", "-") for g in gdss]
@@ -226,7 +226,7 @@ def main(argv=None):
             extra = ""
             if r["engine"] == "schematic":
                 extra = " functional typ/slow " + "/".join("pass" if r["func"][k][0] else "FAIL" for k in ("typ", "slow"))
-            elif r["status"] not in ("skipped", "error"):
+            elif r["status"] not in ("missing", "error"):
                 extra = f" C(Y)={r['caps']['Y']:.3f} fF C(Y_N)={r['caps']['Y_N']:.3f} fF devices {r['n_dev']}"
             print(f"[{k} of {n}, {time.time() - t0:.1f} s] {r['cell']} {r['engine']} {r['mode']}: {r['status']}"
                   f"{extra} ({r['seconds']:.1f} s)" + (f" -- {r['why']}" if r["why"] and r["status"] == "error" else ""),
@@ -235,7 +235,7 @@ def main(argv=None):
     if a.timing:
         tj = [(str(g), g.stem, e, m) for g in gdss if not g.stem.endswith("_tt")
               for e, m in [("schematic", "-")] + CONFIGS]
-        done = {(r["cell"], r["engine"], r["mode"]) for r in results if r["status"] not in ("skipped", "error")}
+        done = {(r["cell"], r["engine"], r["mode"]) for r in results if r["status"] not in ("missing", "error")}
         tj = [j for j in tj if j[2] == "schematic" or (j[1], j[2], j[3]) in done]
         print(f"pex: FO4 delay trend at typ, {len(tj)} runs", flush=True)
         with ProcessPoolExecutor(max_workers=a.jobs) as ex:
@@ -264,7 +264,7 @@ def main(argv=None):
         L += ["", "Where the schematic row fails too, the cause is the cell's sizing (the latch pMOS against the",
               "nMOS stack at that corner), not the layout's parasitics.", ""]
         path.write_text("\n".join(L))
-    bad = [r for r in results if r["status"] not in ("ok", "skipped")]
+    bad = [r for r in results if r["status"] != "ok"]
     for r in bad:
         print(f"pex: FAIL {r['cell']} {r['engine']} {r['mode']}: {r['status']} {r.get('why', '')} {r.get('dev_why', '')}")
     return 1 if bad else 0

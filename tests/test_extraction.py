@@ -276,12 +276,16 @@ def test_fault_output_contact_removed(engine, tmp_path):
 @need_cells
 def test_missing_kpex_is_said_not_silent(monkeypatch, tmp_path):
     """Without the kpex venv the kpex path raises PexUnavailable naming the set-up step (make pex
-    then prints 'klayout-pex path SKIPPED' and the report lists the rows as skipped)."""
+    then fails those rows as 'missing' and exits 1)."""
     monkeypatch.setattr(pex, "KPEX", tmp_path / "no-such-venv" / "bin" / "kpex")
     ok, why = pex.kpex_available()
     assert not ok and "make kpex-setup" in why
     with pytest.raises(pex.PexUnavailable, match="make kpex-setup"):
         pex.extract(GDS, CELL, "kpex", "C", **out(tmp_path, "k"))
+    sys.path.insert(0, str(REPO / "extraction"))
+    import run_all
+    r = run_all.one(str(GDS), CELL, "kpex", "C", False)   # make pex's row: a failure, not a skip
+    assert r["status"] == "missing" and "make kpex-setup" in r["why"], r
 
 
 @need_cells
