@@ -88,7 +88,6 @@ class Library:
     vdd: float
     vref: float | None
     dsl_convention: str  # the header comment that states the DSL pin convention ('' when absent)
-    dsl_levels: tuple | None = None   # (low, high) V of the DSL arcs' input ramps, from a DSL cell's comment
 
 
 def parse_when(text: str) -> dict:
@@ -140,9 +139,7 @@ def read(text: str) -> Library:
     cells = {}
     for g in root.sub("cell"):
         cells[g.args[0]] = _cell(g, ts, ls)
-    lv = re.search(r"pair's swing \(([-+0-9.eE]+) \.\. ([-+0-9.eE]+) V\)", text)
-    return Library(cells, th, vmap["VDD"], vmap.get("VREF"), m or "",
-                   (float(lv.group(1)), float(lv.group(2))) if lv else None)
+    return Library(cells, th, vmap["VDD"], vmap.get("VREF"), m or "")
 
 
 def _cell(g, ts, ls) -> Cell:

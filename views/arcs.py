@@ -20,6 +20,8 @@ divided by the number of outputs the cell has, so the sum over the outputs is th
 """
 from __future__ import annotations
 
+import itertools
+
 from views.cellspec import ViewError
 
 FLIP = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
@@ -42,13 +44,10 @@ def sensitising_vectors(spec, x) -> list:
 
 
 def other_states(spec, x) -> list:
-    """Every vector of the other inputs (for the input capacitance, largest over all states)."""
-    seen = []
-    for vec, _ in spec.truth_table():
-        o = {k: v for k, v in vec.items() if k != x}
-        if o not in seen:
-            seen.append(o)
-    return seen
+    """Every vector of the other inputs, in truth-table order (for the input capacitance, largest over
+    all states; cells without a function, such as vref_trim's bits, too)."""
+    others = [o for o in spec.inputs if o != x]
+    return [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
 
 
 def when_text(spec, vec: dict) -> str:

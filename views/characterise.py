@@ -9,14 +9,17 @@ the schematic CDL (build/cells/<cell>.cdl); --netlist CELL=file names any other 
 same subckt name and pins. The data file records which, with the netlist's sha256. Decks go through characterisation/spice.py (helper-4's corners, model library and
 .spiceinit); every simulation runs on a process pool with progress lines.
 
-Bench (one transient per input X, slew s, load c): the other inputs hold the first vector that
-makes the output depend on X; X and X_N are ideal complementary ramps (0-100 % time = s / 0.6, so
-s is the 20-80 % slew); Y and Y_N each carry c. X rises, settles, falls. Measured per edge:
-delay 50 % X -> 50 % output, output 20-80 % transition, supply energy over the edge less static
-leakage and less the c V^2 the supply puts on the rising output (internal energy, split half to
-the Y arc, half to the Y_N arc), and the charge the X source delivers (input capacitance, taken at
-the centre point of the grid). Arcs from X_N are the same events seen from the complement pin:
-same tables, opposite timing_sense. Leakage: supply current at every input vector, held static.
+Bench (one transient per input X, sensitising vector of the other inputs, slew s, load c): the other
+inputs hold EVERY vector that makes the output depend on X (views/arcs.py); X and X_N are ideal
+complementary ramps (0-100 % time = s / 0.6, so s is the 20-80 % slew); Y and Y_N each carry c. X
+rises, settles, falls. Measured per edge: delay 50 % X -> 50 % output, output 20-80 % transition,
+supply energy over the edge less static leakage and less c V^2 for each loaded output that rises
+(internal energy; views/arcs.py carries a negative event's deficit and shares it over the outputs),
+and the charge the X source delivers (input capacitance at the centre point of the grid, the largest
+over every state of the other inputs: the states where X does not reach the output get a short run
+of their own). Liberty gets a conditional arc per vector and the worst-case default arc; arcs from
+X_N are the same events seen from the complement pin: same tables, opposite timing_sense. Leakage:
+supply current at every input vector, held static.
 Each run checks the output levels against the cell's function before any number is kept.
 """
 from __future__ import annotations
@@ -67,11 +70,6 @@ def ngspice_subckt(cdl_text: str) -> tuple[str, str, list]:
     return "\n".join(out) + "\n", name, pins
 
 
-def sensitise(spec, x):
-    """First vector of the other inputs for which the function depends on x: ({inp: v}, f0, f1)."""
-    return sensitising_vectors(spec, x)[0]
-
-
 def describe(netlist) -> str:
     """How a netlist was made, for the data file: 'extracted', 'schematic' or its path."""
     first = Path(netlist).read_text().splitlines()[:1]
@@ -91,11 +89,12 @@ def _inst(pins, conn, sub):
     return "Xdut " + " ".join(conn[p] for p in pins) + f" {sub}\n"
 
 
-def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, vector=None, settle_factor=1):
-    """X rises and falls with the other inputs at `vector` = (others, f0, f1) (default: the first
-    sensitising vector). With f0 == f1 (a non-sensitising state) only the input charge is measured."""
+def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, vector, settle_factor=1):
+    """X rises and falls with the other inputs at `vector` = (others, f0, f1), one of
+    views.arcs.sensitising_vectors; with f0 == f1 (a state where X does not reach the output) only
+    the input charge is measured."""
     v = corner.vdd
-    others, f0, f1 = vector or sensitise(spec, x)
+    others, f0, f1 = vector
     tr = slew_ns * 1e-9 / 0.6
     pw = (SETTLE + SETTLE_PER_PF * load_pf) * settle_factor
     t_r, t_f = TD, TD + tr + pw

@@ -77,9 +77,9 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from characterisation import pool, spice  # noqa: E402
 from views import dsl_arcs  # noqa: E402
+from views.arcs import other_states  # noqa: E402
 from views.cellspec import ViewError, read_cell  # noqa: E402
-from views.characterise import LOADS_PF  # noqa: E402
-from views.characterise import char_args  # noqa: E402
+from views.characterise import LOADS_PF, char_args  # noqa: E402
 
 UNTIMED_STYLES = ("dsl", "dsl_load", "cmos2diff", "vref_bias", "vref_trim")
 CAP_ONLY_STYLES = ("vref_trim",)
@@ -94,12 +94,6 @@ VREF_LOAD_F = 20e-15  # vref_trim: VREF is its own output, on the gate load of t
 
 def _dsl_pins(spec):
     return spec.style in ("dsl", "dsl_load")
-
-
-def _states(spec, x) -> list:
-    """Every vector of the other inputs."""
-    others = [o for o in spec.inputs if o != x]
-    return [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
 
 
 def _common(spec, subs, corner, vref, conn, lines, load_pf=None):
@@ -289,7 +283,7 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
         print(f"[untimed] {cn}: VREF {vref:.4f} V (vref_bias), DSL levels {levels[0]:.4f} / {levels[1]:.4f} V", flush=True)
         for spec in specs:
             for x in spec.inputs:
-                for k, st in enumerate(_states(spec, x)):
+                for k, st in enumerate(other_states(spec, x)):
                     if _dsl_pins(spec):
                         deck, edges = dsl_cap_deck(spec, subs, c, vref, x, st)
                         tasks.append(("dslcap", deck, run_root / cn / spec.name / f"cap_{x}_{k}", edges))
