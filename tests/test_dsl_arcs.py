@@ -89,11 +89,23 @@ def test_sta_times_the_dsl_datapath(corner, tmp_path):
     for inst in ("g1/", "g4/", "ld/", "oy/"):
         assert inst in out, (inst, out)
     arr = float(re.search(r"^\s*(\S+)\s+data arrival time", out, re.M).group(1))
-    slowest = _slowest_simulated(corner)
+    assert sta_within_simulation(arr, _slowest_simulated(corner)), (corner, arr, _slowest_simulated(corner))
+
+
+def sta_within_simulation(arr, slowest) -> bool:
+    """STA arrival against the extracted block's slowest vector: never below it (not optimistic), at most
+    twice it; where no simulation exists (fast), a path between 0.3 ns and the 10 ns clock."""
     if slowest is None:
-        assert 0.3 < arr < 10, arr
-    else:
-        assert slowest <= arr <= 2 * slowest, (arr, slowest)
+        return 0.3 < arr < 10
+    return slowest <= arr <= 2 * slowest
+
+
+def test_sta_bound_just_inside_passes_just_outside_fails():
+    s = 3.008
+    assert sta_within_simulation(s * 1.001, s) and sta_within_simulation(2 * s * 0.999, s)
+    assert not sta_within_simulation(s * 0.999, s) and not sta_within_simulation(2 * s * 1.001, s)
+    assert sta_within_simulation(0.31, None) and sta_within_simulation(9.99, None)
+    assert not sta_within_simulation(0.29, None) and not sta_within_simulation(10.01, None)
 
 
 def _slowest_simulated(corner):

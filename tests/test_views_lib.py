@@ -232,14 +232,16 @@ def test_best_vector_written_where_the_worst_belongs_is_caught(tmp_path):
                for x in d2), d2
 
 
-def test_no_negative_internal_energy_anywhere_in_views():
+def negative_energies(root) -> list:
+    """Every negative internal-energy number under `root`: Liberty rise/fall_power tables and any number
+    under a rise_power / fall_power key of a JSON data file, at any depth."""
     neg = []
-    for f in sorted((REPO / "views").rglob("*.lib")):
+    for f in sorted(Path(root).rglob("*.lib")):
         for m in re.finditer(r"(rise_power|fall_power) \([^)]*\) \{.*?values \((.*?)\);", f.read_text(), re.S):
             neg += [(f.name, m.group(1), v) for v in map(float, re.findall(r"-?[0-9.]+(?:e-?[0-9]+)?", m.group(2)))
                     if v < 0]
 
-    def walk(x, f, key=""):   # every number under a rise_power / fall_power key, at any depth of the data
+    def walk(x, f, key=""):
         if isinstance(x, dict):
             for k, v in x.items():
                 walk(v, f, k if k in ("rise_power", "fall_power") else key)
@@ -248,21 +250,45 @@ def test_no_negative_internal_energy_anywhere_in_views():
                 walk(v, f, key)
         elif key and isinstance(x, (int, float)) and x < 0:
             neg.append((f.name, key, x))
-    for f in sorted((REPO / "views").rglob("*.json")):
+    for f in sorted(Path(root).rglob("*.json")):
         walk(json.loads(f.read_text()), f)
-    assert neg == [], neg[:10]
+    return neg
 
 
-def test_verilog_conditions_are_the_liberty_sdf_conds():
-    """Each conditional Liberty arc's sdf_cond is an `if (...)` path of the Verilog model, so SDF
-    written against the Liberty annotates the model."""
+def test_no_negative_internal_energy_anywhere_in_views(tmp_path):
+    assert negative_energies(REPO / "views") == []
+    # planted: one fall_power entry of a Liberty copy and one rise_power entry of a data copy below zero
     lib = (LIB / "imslice_typ.lib").read_text()
-    v = (LIB / "imslice.v").read_text()
-    n = 0
+    m = re.search(r"fall_power \([^)]*\) \{.*?values \( \\\n\s+\"([0-9.e-]+)", lib, re.S)
+    (tmp_path / "bad.lib").write_text(lib[:m.start(1)] + "-0.001" + lib[m.end(1):])
+    d = json.loads((CHAR / "typ" / "dcvs_nand2_x1.json").read_text())
+    d["arcs"][0]["rise_power"][1][1] = -0.002
+    (tmp_path / "bad.json").write_text(json.dumps(d))
+    assert sorted(negative_energies(tmp_path)) == [("bad.json", "rise_power", -0.002),
+                                                  ("bad.lib", "fall_power", -0.001)]
+
+
+def sdf_conds_missing_in_verilog(lib: str, v: str) -> tuple[int, list]:
+    """(conditional arcs seen, those whose sdf_cond is no `if (...)` path of the Verilog model)."""
+    n, missing = 0, []
     for m in re.finditer(r'^  cell \((\w+)\) \{.*?^  \}', lib, re.S | re.M):
         mod = re.search(rf"^module {m.group(1)} \(.*?^endmodule", v, re.S | re.M).group(0)
         for p in re.finditer(r'^    pin \((\w+)\) \{.*?^    \}', m.group(0), re.S | re.M):
             for t in re.finditer(r'related_pin : "(\w+)";\n\s+sdf_cond : "([^"]+)";', p.group(0)):
-                assert f"if ({t.group(2)}) ({t.group(1)} => {p.group(1)})" in mod, (m.group(1), t.groups())
                 n += 1
-    assert n > 100, n
+                if f"if ({t.group(2)}) ({t.group(1)} => {p.group(1)})" not in mod:
+                    missing.append((m.group(1), t.group(1), p.group(1), t.group(2)))
+    return n, missing
+
+
+def test_verilog_conditions_are_the_liberty_sdf_conds():
+    """Each conditional Liberty arc's sdf_cond is an `if (...)` path of the Verilog model, so SDF
+    written against the Liberty annotates the model. Planted: one `if` path of dcvs_maj3_x2 dropped."""
+    lib = (LIB / "imslice_typ.lib").read_text()
+    v = (LIB / "imslice.v").read_text()
+    n, missing = sdf_conds_missing_in_verilog(lib, v)
+    assert n > 100 and missing == [], (n, missing[:5])
+    line = re.search(r"^    if \(A == .*?\(B => Y_N\).*\n", re.search(r"^module dcvs_maj3_x2 .*?^endmodule", v,
+                                                                         re.S | re.M).group(0), re.M).group(0)
+    _, missing = sdf_conds_missing_in_verilog(lib, v.replace(line, "", 1))
+    assert [m[:3] for m in missing] == [("dcvs_maj3_x2", "B", "Y_N")], missing
