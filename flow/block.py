@@ -33,6 +33,7 @@ from tech import tech  # noqa: E402
 sys.path.insert(0, str(REPO / "flow"))
 import block_checks as checks  # noqa: E402
 import block_sim  # noqa: E402
+import block_sta  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
@@ -42,7 +43,7 @@ TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 OPENROAD = shutil.which("openroad") or "/usr/local/bin/openroad"
 STA = shutil.which("sta") or "/usr/local/bin/sta"
 KLAYOUT = shutil.which("klayout") or "/usr/local/bin/klayout"
-CORNERS = ("typ", "slow", "fast")  # fast: mos_ff, -40 C, 1.32 V (the kit's fast_1p32V_m40C)
+CORNERS = tuple(tech.timing_spec()["corners"].values)  # the timing spec's corners (tech/timing.tech)
 
 T0 = time.time()
 
@@ -310,50 +311,11 @@ def openroad(out, reuse=False):
 # ------------------------------------------------------------------------------------------------
 # OpenSTA
 
-STA_TCL = """\
-read_liberty {lib}
-read_verilog {v}
-link_design {top}
-{spef}
-create_clock -name vclk -period {period}
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
-set_input_transition {slew} [all_inputs]
-set_load {load} [all_outputs]
-report_checks -path_delay max -format full_clock_expanded -digits 3
-report_worst_slack -max -digits 4
-report_tns
-exit
-"""
-
-
-def sta(out, top, v, corner, spef, period=10.0, libs=None, clock_port=None):
-    """libs: Liberty files of the corner (default imslice_<corner>.lib); clock_port: a block port that
-    clocks flip-flops (CLK): the clock is put on it, so register paths are timed."""
-    tcl = out / f"sta_{corner}.tcl"
-    libs = libs or [v / f"imslice_{corner}.lib"]
-    text = STA_TCL.format(lib=libs[0], v=out / f"{top}.routed.v", top=top,
-                          spef=f"read_spef {spef}" if spef else "", period=period,
-                          slew=0.05, load=0.005)
-    text = text.replace(f"read_liberty {libs[0]}\n", "".join(f"read_liberty {x}\n" for x in libs))
-    if clock_port:
-        text = text.replace("create_clock -name vclk -period", f"create_clock -name vclk [get_ports {clock_port}] -period")
-        text = text.replace("set_input_delay 0 -clock vclk [all_inputs]",
-                            f"set_input_delay 0 -clock vclk [delete_from_list [all_inputs] [get_ports {clock_port}]]")
-    tcl.write_text(text)
-    rc, text = run([STA, "-no_init", "-no_splash", "-exit", tcl], out / f"sta_{corner}.log")
-    # an unresolved cell shows as "module X not found. Creating black box" (a warning): any warning fails
-    warn = [l for l in text.splitlines() if re.search(r"warning|error|black box|not found|unknown", l, re.I)]
-    wns = re.search(r"^worst slack max (\S+)", text, re.M)
-    arr = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
-    wns_v = float(wns.group(1)) if wns else None
-    # a block with no timed path ("No paths found", worst slack INF) is a failure, not a pass
-    no_paths = "No paths found" in text or arr is None or wns_v is None or math.isinf(wns_v)
-    start = re.search(r"^Startpoint: (\S+)", text, re.M)
-    end = re.search(r"^Endpoint: (\S+)", text, re.M)
-    return {"rc": rc, "warnings": warn, "wns": None if wns_v is None or math.isinf(wns_v) else wns_v,
-            "arrival": float(arr.group(1)) if arr else None, "period": period, "no_paths": no_paths,
-            "path": f"{start.group(1)} -> {end.group(1)}" if start and end else None}
+def sta(out, top, v, corner, spef=None, spec=None, tamper=None):
+    """OpenSTA of <out>/<top>.routed.v at one corner of the timing spec (flow/block_sta.py): the
+    corner's Liberty files from the views directory v, spef {rc set: path} or None."""
+    _, ports, _ = parse_netlist(Path(out) / f"{top}.routed.v")
+    return block_sta.run_corner(out, top, v, corner, spec or block_sta.load(), ports, spef, run=run, tamper=tamper)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -497,6 +459,7 @@ def main(argv=None):
     ap.add_argument("--note", default="", help="a sentence added to the report (e.g. where the inputs came from)")
     ap.add_argument("--stop-after-pg", action="store_true", help="stop after the power-grid check (tests)")
     ap.add_argument("--reuse", action="store_true", help="keep the routed result of an earlier run in --out")
+    ap.add_argument("--spec", default=None, help="the timing spec (default tech/timing.tech)")
     ap.add_argument("--fault", choices=("vref_off", "vref_float", "cut_net", "m2_short_gap", "tap_shift"))
     ap.add_argument("--place-tcl", help="Tcl that places the instances instead of global placement "
                     "(e.g. flow/slice_rows.tcl: one bit per row)")
@@ -517,10 +480,16 @@ def main(argv=None):
             v = out / "views"
             log("views (LEF, site LEF, Liberty typ/slow/fast) regenerated into " + str(v))
             build_views(a.cells, v)
+            # the flip-flops' views come from their own flow (make ff-lef, ff-char): the committed ones
+            for f in sorted((REPO / "views/lib").glob("imslice_ff*")):
+                shutil.copy(f, v / f.name)
         else:
             v = Path(a.views).resolve()
             log(f"views: {v} (committed LEF, site LEF, Liberty)")
         res["views"] = _rel(v)
+        spec = block_sta.load(a.spec)
+        res["spec"] = _rel(Path(next(iter(spec.values())).file))
+        res["liberty_headers"] = block_sta.header_mismatches(spec, v)
         cd = Path(a.cells).resolve()
         res["cells"] = _rel(cd)
         dirs = [a.cells, a.ff_cells]
@@ -545,8 +514,10 @@ def main(argv=None):
         res["antenna_lef_pins"] = len(re.findall(r"ANTENNA(?:GATE|DIFF)AREA", lef_text))
         res["floorplan"] = {"rows": rows, "widest_cell_um": widest, "core": [core_w, core_h]}
         a.cell_lefs = cell_lefs
-        a.libs = {c: [v / f"imslice_{c}.lib"] + ([v / f"imslice_ff_{c}.lib"] if (v / f"imslice_ff_{c}.lib").is_file() else [])
-                  for c in CORNERS}
+        a.libs = {c: [v / n for n in spec[f"corner.{c}.liberty"].values] for c in spec["corners"].values}
+        lost = [str(p) for ls in a.libs.values() for p in ls if not p.is_file()]
+        if lost:
+            raise FlowError(f"{spec['corners'].file}: Liberty files the timing spec names are not in {v}: {lost}")
         P = params_tcl(a, v, out, core_w, core_h, margin, a.fault, a.stop_after_pg)
         log(f"openroad: {rows} rows, core {core_w} x {core_h} um (widest cell {widest} um), die {P['die_w']} x "
             f"{P['die_h']} um, Vref stripes: {'yes (' + ', '.join(vref_pins) + ')' if vref_pins else 'none (no VREF pin)'}")
@@ -563,21 +534,18 @@ def main(argv=None):
         log(f"route DRC {o['route_drc']}, power grid {o['pg']}")
         res["taps"] = checks.taps_aligned(out / f"{a.top}.def")
         log(f"taps: {res['taps']['reason']}")
-        # parasitics for STA: OpenROAD's extractor with the kit's pattern rules where they lie
-        spef = out / f"{a.top}.spef"
-        rcx = PLATFORM / "IHP_rcx_patterns.rules"
-        (out / "rcx.tcl").write_text(f"read_db {out / (a.top + '.odb')}\n"
-                                     f"extract_parasitics -ext_model_file {rcx}\nwrite_spef {spef}\n")
-        rc, _ = run([OPENROAD, "-no_init", "-exit", out / "rcx.tcl"], out / "rcx.log")
-        res["spef"] = spef.is_file() and rc == 0
-        res["sta"] = {}
-        for c in CORNERS:
-            s = sta(out, a.top, v, c, spef if res["spef"] else None, libs=a.libs[c],
-                    clock_port="CLK" if "CLK" in [n for n, _ in ports] else None)
+        # parasitics: the kit's one RC set, and each RC set of the timing spec scaled from it
+        spefs = block_sta.extract_rc(out, a.top, spec, run)
+        res["spef"] = {k: (_rel(p) if p else None) for k, p in spefs.items()}
+        res["sta"], res["sta_applied"] = {}, {}
+        for c in spec["corners"].values:
+            s = block_sta.run_corner(out, a.top, v, c, spec, ports, spefs, run=run)
             res["sta"][c] = s
-            log(f"STA {c}: " + ("NO TIMED PATH" if s["no_paths"] else
-                                f"worst slack {s['wns']} ns (arrival {s['arrival']} ns, {s['path']})")
-                + f", {len(s['warnings'])} warnings")
+            res["sta_applied"][c] = block_sta.compare(spec, a.top, c, block_sta.applied(out, a.top, c, s["values"], ports), ports)
+            log(f"STA {c}: " + ("NO TIMED PATH" if s["setup"]["no_paths"] else
+                                f"setup WNS {s['setup']['wns']} ns ({s['path']}), hold WNS {s['hold']['wns']} ns")
+                + f", {len(s['limit_violations'])} limit violations, {len(s['warnings'])} warnings"
+                + (f", {len(res['sta_applied'][c])} values not as the spec" if res["sta_applied"][c] else ""))
         lib_text = (v / "imslice_typ.lib").read_text()
         res["dsl_vref"] = {}
         for c in CORNERS:
@@ -643,6 +611,8 @@ def main(argv=None):
         log(f"{name:<24} {state}  {why}")
     failed = [k for k, (s, _) in ok.items() if s == "FAIL"]
     log(("PASS" if not failed else "FAIL: " + ", ".join(failed)) + (f" (result {out / 'result.json'})" if out else ""))
+    if res.get("sta"):   # the run ends with the STA section, one row per corner
+        print(block_sta.section(res.get("top"), res["sta"]), flush=True)
     return 0 if not failed else 1
 
 
@@ -684,15 +654,16 @@ def verdict(res):
             ("PASS" if n_ant == 0 else "FAIL", f"{n_ant} net violations ({res['antenna_lef_pins']} antenna values in the LEF)"))
     if "taps" in res:
         v["taps aligned"] = ("PASS" if res["taps"]["passed"] else "FAIL", res["taps"]["reason"])
+    if "liberty_headers" in res and "sta" in res:
+        h = res["liberty_headers"]
+        v["Liberty corners (spec)"] = ("FAIL", "; ".join(h)[:300]) if h else (
+            "PASS", "every Liberty file's operating conditions are its corner's in the timing spec")
     for c, s in res.get("sta", {}).items():
-        if s["rc"] != 0 or s["warnings"]:
-            v[f"STA {c}"] = ("FAIL", f"{len(s['warnings'])} warnings: {s['warnings'][:3]}")
-        elif s.get("no_paths", s["wns"] is None):
-            v[f"STA {c}"] = ("FAIL", "no timed path (OpenSTA: No paths found / worst slack INF): "
-                             + (f"cells without arcs: {', '.join(res.get('untimed_cells', []))}" if res.get("untimed_cells")
-                                else "the Liberty has no arcs for the cells on every path"))
-        else:
-            v[f"STA {c}"] = ("PASS", f"worst slack {s['wns']} ns, arrival {s['arrival']} ns ({s.get('path')})")
+        v.update(block_sta.verdict(c, s, res.get("untimed_cells", [])))
+        d = res.get("sta_applied", {}).get(c)
+        if d is not None:
+            v[f"STA {c} applied = spec"] = ("FAIL", "; ".join(d)[:300]) if d else (
+                "PASS", "OpenSTA holds every value of the timing spec")
     for k, name in (("drc", "merged DRC (kit)"), ("lvs", "LVS kit (hierarchical)"), ("lvs_netgen", "LVS netgen (hierarchical)")):
         if k in res:
             v[name] = ("PASS" if res[k]["passed"] else "FAIL", res[k].get("reason", "")[:300])
@@ -707,6 +678,40 @@ def verdict(res):
         v["post-layout sim"] = ("n/a", "vectors given, no corner simulated (--sim-corners)" if res.get("vectors")
                                 else "no vector file beside the netlist")
     return v
+
+
+def path_delay(s):
+    """The worst setup path's delay from its input port (arrival less the input delay), or its arrival
+    when it starts at a register."""
+    st = s.get("setup", {})
+    if st.get("arrival") is None:
+        return None
+    c = s.get("corner")
+    d = s.get("values", {}).get(f"corner.{c}.input.delay.max", 0.0) if st.get("start") and "/" not in st["start"] else 0.0
+    return round(st["arrival"] - d, 4)
+
+
+def sta_table(res):
+    """Markdown: one row per corner of the timing spec."""
+    f = lambda x: "-" if x is None else f"{x:.4f}"  # noqa: E731
+    L = [f"STA per corner, set up from the timing spec ({res.get('spec', 'tech/timing.tech')}): setup (max) and hold "
+         "(min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), "
+         "the Liberty files and parasitics OpenSTA read.", "",
+         "| corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | "
+         "limit violations | worst setup path | Liberty | parasitics |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for c, s in res.get("sta", {}).items():
+        lv = s["limit_violations"]
+        kinds = {}
+        for x in lv:
+            kinds[x["check"]] = kinds.get(x["check"], 0) + 1
+        clk = s["values"].get("clock.port")
+        L.append(f"| {c} | {s['period']:g} ({'virtual' if clk == block_sta.VIRTUAL else clk}) | {f(s['setup']['wns'])} | "
+                 f"{f(s['setup']['tns'])} | {f(s['hold']['wns'])} | {f(s['hold']['tns'])} | {len(lv)}"
+                 + (f" ({', '.join(f'{k} {n}' for k, n in kinds.items())})" if kinds else "") + " | "
+                 + (f"{s['setup']['start']} -> {s['setup']['end']}" if s['setup']['start'] else "none") + " | "
+                 + ", ".join(Path(p).name for p in s["liberty"]) + f" | {Path(s['spef']).name if s['spef'] else 'none'} |")
+    L.append("")
+    return L
 
 
 def write_report(res, path, gds, top):
@@ -736,13 +741,11 @@ def write_report(res, path, gds, top):
           f"| utilisation (logic cells / core) | {res['util'] * 100:.1f} % |",
           f"| routed wire length (signal) | {res['wirelength']} um |",
           f"| routing DRC / antenna (OpenROAD check_antennas) | {o['route_drc']} / {o['antenna']} |"]
-    for c in CORNERS:
-        s = res["sta"][c]
-        L.append(f"| STA {c} (virtual clock {s['period']} ns) | " + ("no timed path" if s.get("no_paths") else
-                 f"arrival {s['arrival']} ns, slack {s['wns']} ns, {s.get('path')}") + " |")
     L += [f"| views (LEF/Liberty) / cell GDS+CDL | {res['views']} / {res['cells']} |",
-          f"| parasitics for STA | {'OpenROAD extract_parasitics (kit rcx patterns), SPEF' if res['spef'] else 'none (no SPEF)'} |",
-          f"| openroad run time | {res['openroad_s']} s |"]
+          f"| parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per "
+          f"RC set by adjust_rc as the timing spec says: {', '.join(Path(p).name for p in res['spef'].values() if p)} |",
+          f"| openroad run time | {res['openroad_s']} s |", ""]
+    L += sta_table(res)
     sim = res.get("sim")
     if sim:
         L.append(f"| post-layout simulation | {sim['extraction']}; vectors {res['vectors']} ({sim['n_vectors']}), "
@@ -752,12 +755,12 @@ def write_report(res, path, gds, top):
         st = [(c, s.get("settle_ns")) for c, s in sim["corners"].items() if s.get("settle_ns") is not None]
         if st:
             L += ["Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, "
-                  "from the vector's input edge), beside OpenSTA's worst arrival on the Liberty "
-                  "(input slew 50 ps, 5 fF on the outputs, SPEF):", "",
-                  "| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |",
+                  "from the vector's input edge), beside OpenSTA's worst setup path on the Liberty "
+                  "(its arrival less the input delay; the spec's input transition and output load, SPEF):", "",
+                  "| corner | post-layout, latest output edge (ns) | STA worst path (ns) | STA / post-layout |",
                   "|---|---|---|---|"]
             for c, x in st:
-                a = res["sta"].get(c, {}).get("arrival")
+                a = path_delay(res["sta"].get(c, {}))
                 L.append(f"| {c} | {x} | {a} | {a / x:.2f} |" if a and x else f"| {c} | {x} | {a} | - |")
             L += ["", "Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole "
                   "to read before trusting its slack); the two benches differ in input edges and loads."]

@@ -77,3 +77,41 @@ def nmos_ymax():
 def pmos_ymin():
     """Lowest pMOS Activ edge: the NWell edge plus NW.c."""
     return round(template("nwell.y") + rule("NW.c"), 3)
+
+
+# ---- block timing spec (tech/timing.tech): every value carries its reason --------------------------
+
+class TimingEntry(tuple):
+    """(values, file, line, reason) of one line of the timing spec."""
+    __slots__ = ()
+
+    def __new__(cls, values, file, line, reason):
+        return super().__new__(cls, (tuple(values), str(file), line, reason))
+
+    values = property(lambda s: s[0])
+    file = property(lambda s: s[1])
+    line = property(lambda s: s[2])
+    reason = property(lambda s: s[3])
+
+    def where(self):
+        return f"{self.file}:{self.line}"
+
+
+def timing_spec(path=None):
+    """{name: TimingEntry} of a timing spec (default tech/timing.tech). A line without a reason after
+    '#', a name given twice or a name without a value is an error naming file and line."""
+    path = Path(path) if path else TECH_DIR / "timing.tech"
+    rows = {}
+    for lineno, raw in enumerate(path.read_text().splitlines(), 1):
+        text, _, reason = raw.partition("#")
+        parts = text.split()
+        if not parts:
+            continue
+        if parts[0] in rows:
+            raise TechError(f"{path}:{lineno}: '{parts[0]}' defined twice (first at line {rows[parts[0]].line})")
+        if len(parts) < 2:
+            raise TechError(f"{path}:{lineno}: '{parts[0]}' has no value")
+        if not reason.strip():
+            raise TechError(f"{path}:{lineno}: '{parts[0]}' has no reason (write '# why' after the value)")
+        rows[parts[0]] = TimingEntry(parts[1:], path, lineno, reason.strip())
+    return rows

@@ -128,6 +128,13 @@ def _untimed(spec: CellSpec, d: dict) -> str:
     return "".join(o)
 
 
+def _dsl_max_transition(d):
+    """A DSL cell's pins hold slews up to its own tables' last index_1 (1.7 / 4.5 / 1.2 ns typ / slow /
+    fast: DSL pairs swing slowly), far past the library's default_max_transition (the static cells'
+    0.32 ns), which would otherwise be their limit."""
+    return f"      max_transition : {num(d['index_1'][-1])};\n" if "dsl" in d else ""
+
+
 def cell_liberty(spec: CellSpec, d: dict) -> str:
     o = [f"  cell ({spec.name}) {{\n", f"    area : {num(d['area'])};\n"]
     if d.get("physical_only"):
@@ -157,7 +164,7 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
             raise ViewError(f"{d['_file']}:0: {spec.name}: no capacitance for input {p}")
         c = d["pins"][p]
         o.append(f"    pin ({p}) {{\n      direction : input;\n"
-                 f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+                 f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n{_dsl_max_transition(d)}"
                  f"      capacitance : {num(c['capacitance'])};\n")
         for k in ("rise_capacitance", "fall_capacitance"):
             if k in c:
@@ -177,7 +184,7 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
     for out in funcs:
         o.append(f"    pin ({out}) {{\n      direction : output;\n      function : \"{funcs[out]}\";\n"
                  f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
-                 f"      max_capacitance : {num(d['index_2'][-1])};\n")
+                 f"      max_capacitance : {num(d['index_2'][-1])};\n{_dsl_max_transition(d)}")
         for arc in [a for a in d["arcs"] if a["pin"] == out]:
             o.append(f"      timing () {{\n        related_pin : \"{arc['related_pin']}\";\n")
             if "when" in arc:   # one sensitising vector of the other inputs (views/arcs.py)
