@@ -11,7 +11,7 @@ KIT_PY     ?= /opt/eda/bin/python
 # ngspice (OSDI models) spin-waits on a 2-core machine without this: 0.2 s runs took 61 s
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted kit-side kit-register kit-adder kit-chain block-repair dsl-sta ff-lef block-ff fo4 cells-time liberty-check
+.PHONY: all help setup build cells build-views test drc lvs magic-drc magic-lvs pex char datasheet vref-trim dsl-mc chains-extracted sizing block report release tools bench clean engine-v2 ff-netlists ff-study ff-char scanreg ff-layout-try clocked-cells clocked-signoff clocked-char clocked-report carry-slice ff-cells ff-signoff scanreg-layout scanreg-extracted ff-extracted kit-side kit-register kit-adder kit-chain block-repair block-sta dsl-sta ff-lef block-ff fo4 cells-time liberty-check
 
 all: setup build cells clocked-cells build-views ## set up the venv, compile the generator, build every cell and view
 
@@ -140,6 +140,10 @@ pex: setup kpex-setup ## extract every build/cells/dcvs_*.gds with Magic and kla
 block: cells ## any netlist of library cells: make block [NETLIST=tests/cases/x.v TOP=x] -> reports/x.md (default: every cell, reports/block.md) (exit 0 only if every check passes)
 	$(PY) flow/block.py $(if $(NETLIST),--netlist $(NETLIST),--util 0.25 --rows 8) $(if $(TOP),--top $(TOP)) \
 	  --report reports/$(if $(NETLIST),$(basename $(notdir $(NETLIST))),block).md
+
+block-sta: ## re-time a routed block from the timing spec (tech/timing.tech) at every corner: make block-sta TOP=x (after make block) (exit 1 on a miss)
+	@test -n "$(TOP)" || { echo "error: make block-sta TOP=<block> (a block routed by make block, in $(BUILD)/block/<block>)"; exit 2; }
+	$(PY) flow/block_sta.py --out $(BUILD)/block/$(TOP)
 
 dsl-sta: ## DSL datapath: OpenSTA per vector beside the extracted block's simulation (after make block NETLIST=tests/cases/block_dsl4.v) -> reports/dsl_sta.md
 	$(PY) flow/dsl_sta_compare.py

@@ -711,6 +711,18 @@ def sta_table(res):
                  + (f"{s['setup']['start']} -> {s['setup']['end']}" if s['setup']['start'] else "none") + " | "
                  + ", ".join(Path(p).name for p in s["liberty"]) + f" | {Path(s['spef']).name if s['spef'] else 'none'} |")
     L.append("")
+    worst = [(c, x) for c, s in res.get("sta", {}).items() for x in s["limit_violations"]]
+    if worst:
+        L += ["Worst limit violators (three per corner and check; the list of figures not yet met holds each "
+              "corner that has any: reports/unmet.md):", "",
+              "| corner | check | pin | value | limit |", "|---|---|---|---|---|"]
+        seen = {}
+        for c, x in worst:
+            k = (c, x["check"])
+            seen[k] = seen.get(k, 0) + 1
+            if seen[k] <= 3:
+                L.append(f"| {c} | {x['check']} | {x['pin']} | {x['value']:g} | {x['limit']:g} |")
+        L.append("")
     return L
 
 
@@ -744,13 +756,13 @@ def write_report(res, path, gds, top):
     L += [f"| views (LEF/Liberty) / cell GDS+CDL | {res['views']} / {res['cells']} |",
           f"| parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per "
           f"RC set by adjust_rc as the timing spec says: {', '.join(Path(p).name for p in res['spef'].values() if p)} |",
-          f"| openroad run time | {res['openroad_s']} s |", ""]
-    L += sta_table(res)
+          f"| openroad run time | {res['openroad_s']} s |"]
     sim = res.get("sim")
     if sim:
         L.append(f"| post-layout simulation | {sim['extraction']}; vectors {res['vectors']} ({sim['n_vectors']}), "
                  f"{sim['period_ns']} ns each; reference: {sim['reference']['tool']} on the Verilog netlist |")
     L.append("")
+    L += sta_table(res)
     if sim:
         st = [(c, s.get("settle_ns")) for c, s in sim["corners"].items() if s.get("settle_ns") is not None]
         if st:

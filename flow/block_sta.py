@@ -256,14 +256,24 @@ def _section(text, name):
     return m.group(1) if m else ""
 
 
+def _paths(sec):
+    """[(startpoint, endpoint, arrival, slack)] of a report_checks section: one path per path group
+    (clock, asynchronous, ...), in OpenSTA's order."""
+    out = []
+    for blk in re.split(r"(?=^Startpoint: )", sec, flags=re.M):
+        s = re.search(r"^Startpoint: (\S+)", blk, re.M)
+        e = re.search(r"^Endpoint: (\S+)", blk, re.M)
+        a = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", blk, re.M)
+        k = re.search(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", blk, re.M)
+        if s and e:
+            out.append((s.group(1), e.group(1), float(a.group(1)) if a else None, float(k.group(1)) if k else None))
+    return out
+
+
 def _path(sec):
-    """(startpoint, endpoint, arrival, slack) of the first path of a report_checks section."""
-    s = re.search(r"^Startpoint: (\S+)", sec, re.M)
-    e = re.search(r"^Endpoint: (\S+)", sec, re.M)
-    a = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", sec, re.M)
-    k = re.search(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", sec, re.M)
-    return (s.group(1) if s else None, e.group(1) if e else None,
-            float(a.group(1)) if a else None, float(k.group(1)) if k else None)
+    """The worst (least slack) path of a report_checks section."""
+    ps = [p for p in _paths(sec) if p[3] is not None]
+    return min(ps, key=lambda p: p[3]) if ps else (None, None, None, None)
 
 
 def _num(m):
@@ -290,7 +300,8 @@ def _limit_rows(sec, violated):
 
 def parse(text):
     """OpenSTA's log of STA_TCL -> setup/hold WNS, TNS and worst paths, limit violators, check_setup."""
-    warn = [ln for ln in text.splitlines()
+    before = text.split("REPORT check_setup")[0]   # check_setup's own warnings are its findings, kept below
+    warn = [ln for ln in before.splitlines()
             if re.search(r"warning|error|black box|not found|unknown", ln, re.I) and not ln.startswith("APPLIED")]
     setup_sec, hold_sec = _section(text, "setup"), _section(text, "hold")
     wmax = _num(re.search(r"^worst slack max (\S+)", text, re.M))
@@ -300,7 +311,7 @@ def parse(text):
     for kind, sec, w, tns in (("setup", setup_sec, wmax, r"^tns max (\S+)"), ("hold", hold_sec, wmin, r"^tns min (\S+)")):
         s, e, a, k = _path(sec)
         r[kind] = {"wns": w, "tns": _num(re.search(tns, text, re.M)), "start": s, "end": e, "arrival": a,
-                   "no_paths": "No paths found" in sec or a is None or w is None}
+                   "paths": _paths(sec), "no_paths": "No paths found" in sec or a is None or w is None}
     r["limit_violations"] = _limit_rows(_section(text, "limits"), violated=True)
     worst = {}
     for x in _limit_rows(_section(text, "worst_limits"), violated=False):
@@ -308,7 +319,6 @@ def parse(text):
     r["worst_limits"] = worst
     cs = [ln.strip() for ln in _section(text, "check_setup").splitlines() if ln.strip()]
     r["check_setup"] = cs
-    r["unclocked"] = [ln for ln in cs if not ln.startswith("Warning")] if any("unclocked" in ln for ln in cs) else []
     # back-compatible summary (reports, older callers): the setup side
     r.update(wns=r["setup"]["wns"], arrival=r["setup"]["arrival"], no_paths=r["setup"]["no_paths"],
              path=f"{r['setup']['start']} -> {r['setup']['end']}" if r["setup"]["start"] else None)
@@ -340,7 +350,8 @@ def applied(out, top, corner, spec_values, ports=()):
     m = re.search(r"^create_clock -name (\S+) -period (\S+)(?: -waveform \{[^}]*\})?(.*)$", sdc, re.M)
     props = re.search(r"^(\S+)\s+([\d.]+)\s+[\d.]+\s+[\d.]+\s*$", _section(log, "clock_properties"), re.M)
     pk = next(k for k in spec_values if k.startswith("clock.period"))
-    a[pk] = float(props.group(2)) if props else None
+    a[pk] = float(m.group(2)) if m else None      # write_sdc's 6 digits (report_clock_properties rounds to 2)
+    a["clock.report"] = float(props.group(2)) if props else None
     port = re.search(r"get_ports \{(\S+)\}", m.group(3)) if m else None
     a["clock.port"] = port.group(1) if port else VIRTUAL if m else None
     a["clock.propagated"] = 1.0 if re.search(r"^set_propagated_clock", sdc, re.M) else 0.0
@@ -413,6 +424,9 @@ def compare(spec, top, corner, a, ports):
             continue
         if not _eq(a.get(k), want):
             miss(k, want, a.get(k))
+    pk = period_key(spec, top)
+    if a.get("clock.report") is None or abs(a["clock.report"] - v[pk]) > 0.005:   # the report prints 2 decimals
+        miss(pk, v[pk], f"report_clock_properties: {a.get('clock.report')}")
     if a.get(c + "liberty") != v[c + "liberty"]:
         miss(c + "liberty", v[c + "liberty"], a.get(c + "liberty"))
     want_cond = conditions(spec, corner)
@@ -501,7 +515,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", required=True, help="a routed block's directory (flow/block.py --out)")
     ap.add_argument("--top", default=None)
-    ap.add_argument("--views", default=str(REPO / "views/lib"))
+    ap.add_argument("--views", default=None, help="default: <out>/views when the block was run with --views build, "
+                    "else views/lib")
     ap.add_argument("--spec", default=None)
     a = ap.parse_args(argv)
     out = Path(a.out).resolve()
@@ -509,9 +524,10 @@ def main(argv=None):
     sys.path.insert(0, str(REPO / "flow"))
     import block
     _, ports, _ = block.parse_netlist(out / f"{top}.routed.v")
+    views = Path(a.views) if a.views else out / "views" if (out / "views" / "imslice.lef").is_file() else REPO / "views/lib"
     spec = load(a.spec)
     spef = extract_rc(out, top, spec, _run)
-    res = {c: run_corner(out, top, a.views, c, spec, ports, spef) for c in spec["corners"].values}
+    res = {c: run_corner(out, top, views, c, spec, ports, spef) for c in spec["corners"].values}
     failed = []
     for c, r in res.items():
         for k, (s, why) in verdict(c, r).items():

@@ -3,7 +3,9 @@
     python flow/dsl_sta_compare.py [--out build/block/block_dsl4] [--report reports/dsl_sta.md]
 
 Needs a finished `make block NETLIST=tests/cases/block_dsl4.v` (routed netlist, SPEF, the post-layout
-simulation logs). For every vector of tests/cases/block_dsl4.vec that toggles one input: the output's last
+simulation logs). This is a bench of the Liberty arcs against the simulation, not the block's sign-off
+(which flow/block.py sets up from the timing spec, tech/timing.tech): zero input delay so that the arrival is
+the path's delay from the input edge, as the simulation measures it. For every vector of tests/cases/block_dsl4.vec that toggles one input: the output's last
 VDD/2 crossing after the input edge in the Magic-extracted block (flow/block_sim.py's c<k> measurement),
 and OpenSTA's arrival from that input to y for the same output edge (-rise_to / -fall_to, the block's SPEF,
 its Liberty at the corner). Ratio STA / simulation: below 1, STA is optimistic for that vector.

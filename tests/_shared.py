@@ -35,3 +35,12 @@ def signoff(out):
     print(r.stdout)
     assert sj.is_file(), f"signoff_cells.py wrote no {sj}: {r.stdout[-2000:]}{r.stderr[-2000:]}"
     return json.loads(sj.read_text())
+
+
+def listed_limit_failures(top):
+    """{"STA <corner> limits"} for each corner at which reports/targets.json lists block `top`'s limit
+    violations as a figure not yet met (sta.limits.<top>.<corner>): the block tests expect exactly those
+    checks to fail, so a block that fails unlisted, or passes while listed, fails its test."""
+    figs = json.loads((ROOT / "reports" / "targets.json").read_text())["figures"]
+    pre = f"sta.limits.{top}."
+    return {f"STA {f['id'][len(pre):]} limits" for f in figs if f["id"].startswith(pre) and f["unmet"]}

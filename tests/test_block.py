@@ -12,6 +12,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(REPO / "flow"))
 import block  # noqa: E402
+from _shared import listed_limit_failures  # noqa: E402
 
 OUT = REPO / "build" / "test_block"
 NETLIST = REPO / "tests" / "cases" / "block_mixed.v"  # every cell of the library
@@ -46,6 +47,9 @@ def test_block_flow_clean(flow):
     assert res["openroad"]["pg"] == {"VDD": "PASS", "VSS": "PASS", "VREF": "PASS"}
     for c in block.CORNERS:
         assert res["sta"][c]["wns"] is not None and not res["sta"][c]["warnings"]
+        # the every-cell block meets setup and hold at every corner of the timing spec, as applied
+        for k in ("setup", "hold", "constraints", "applied = spec"):
+            assert res["checks"][f"STA {c} {k}"][0] == "PASS", res["checks"][f"STA {c} {k}"]
     assert res["sta"]["slow"]["arrival"] > res["sta"]["typ"]["arrival"]
     assert res["drc"]["passed"], res["drc"]["reason"]
     assert res["lvs"]["passed"], res["lvs"]["reason"]
@@ -53,7 +57,11 @@ def test_block_flow_clean(flow):
     # one tap in every row, every physical cell kind placed
     for kind in ("tap", "endcap_left", "endcap_right"):
         assert res["cell_counts"][kind] >= 6
-    assert rc == 0
+    # every check passes but the limits the list of figures not yet met holds (DSL pin charge and x4 input
+    # pins beyond the 16 fF tables: reports/unmet.md)
+    failed = {k for k, (s, _) in res["checks"].items() if s == "FAIL"}
+    assert failed == listed_limit_failures(TOP), failed
+    assert rc == (1 if failed else 0)
 
 
 def _every_cell_check(netlist, figures=None):
@@ -189,7 +197,8 @@ def test_fault_liberty_cell_missing_fails_sta(flow, tmp_path):
     assert s["warnings"], "STA accepted a netlist with a cell missing from the Liberty"
     res = {"openroad": {"route_drc": 0, "pg": {}}, "sta": {"typ": s}, "drc": {"passed": True},
            "lvs": {"passed": True}}
-    assert block.verdict(res)["STA typ"][0] == "FAIL"
+    v_ = block.verdict(res)["STA typ constraints"]
+    assert v_[0] == "FAIL" and "dcvs_maj3_x1" in v_[1], v_
 
 
 def test_fault_routing_violation_fails_verdict():

@@ -53,7 +53,10 @@ def test_block_of_two_flipflops_passes_every_check(tmp_path):
     res = json.loads((out / "result.json").read_text())
     failed = {k: v for k, v in res["checks"].items() if v[0] == "FAIL"}
     assert rc == 0 and not failed, failed
-    assert all(res["checks"][f"STA {c}"][0] == "PASS" for c in ("typ", "slow", "fast"))
+    for c in ("typ", "slow", "fast"):   # the timing spec at every corner: setup, hold (the flops' weak point), limits
+        for k in ("setup", "hold", "limits", "constraints", "applied = spec"):
+            assert res["checks"][f"STA {c} {k}"][0] == "PASS", res["checks"][f"STA {c} {k}"]
+        assert res["sta"][c]["hold"]["wns"] >= 0 and res["sta"][c]["values"]["clock.port"] == "CLK"
     assert res["cell_counts"]["dff_r"] == 2
 
 

@@ -223,14 +223,15 @@ def test_dsl_liberty_without_dsl_arcs_fails_block_sta(tmp_path):
         d = tmp_path / name
         (d / "views").mkdir(parents=True)
         (d / "views" / "imslice_typ.lib").write_text(lib)
+        shutil.copy(LIB / "imslice_ff_typ.lib", d / "views")   # the spec's typ corner reads both
         (d / "block_dsl4.routed.v").write_text((REPO / "tests/cases/block_dsl4.v").read_text())
     good = block.sta(tmp_path / "good", "block_dsl4", tmp_path / "good" / "views", "typ", None)
     bad = block.sta(tmp_path / "no_dsl_arcs", "block_dsl4", tmp_path / "no_dsl_arcs" / "views", "typ", None)
     assert not good["no_paths"] and good["arrival"] > 1.0 and not good["warnings"], good
     assert bad["no_paths"], bad
     pg = {"openroad": {"route_drc": 0, "pg": {"VDD": "PASS", "VSS": "PASS"}}, "untimed_cells": list(DSL)}
-    v = block.verdict(dict(pg, sta={"typ": bad}))
-    assert v["STA typ"][0] == "FAIL" and "no timed path" in v["STA typ"][1] and "dsl_xor2_x1" in v["STA typ"][1], v
+    v = block.verdict(dict(pg, sta={"typ": bad}))["STA typ setup"]
+    assert v[0] == "FAIL" and "no timed path" in v[1] and "dsl_xor2_x1" in v[1], v
 
 
 @pytest.mark.parametrize("corner", CORNERS)

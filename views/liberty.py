@@ -128,14 +128,21 @@ def _untimed(spec: CellSpec, d: dict) -> str:
     return "".join(o)
 
 
-def _dsl_max_transition(d):
-    """A DSL cell's pins hold slews up to its own tables' last index_1 (1.7 / 4.5 / 1.2 ns typ / slow /
-    fast: DSL pairs swing slowly), far past the library's default_max_transition (the static cells'
-    0.32 ns), which would otherwise be their limit."""
-    return f"      max_transition : {num(d['index_1'][-1])};\n" if "dsl" in d else ""
+def _dsl_max_transition(d, limit):
+    """A DSL cell's pins hold slews far past the library's default_max_transition (the static cells'
+    0.32 ns), which would otherwise be their limit: an input up to its own tables' last index_1; a DSL
+    output (a pair that DSL inputs take) up to the DSL inputs' range, `limit` (1.7 / 4.5 / 1.2 ns typ /
+    slow / fast: DSL pairs swing slowly)."""
+    return f"      max_transition : {num(limit)};\n" if "dsl" in d else ""
 
 
-def cell_liberty(spec: CellSpec, d: dict) -> str:
+def dsl_slew_top(pairs):
+    """The largest input transition a DSL gate's tables hold (dsl_* cells), or None."""
+    tops = [d["index_1"][-1] for s, d in pairs if "dsl" in d and s.name.startswith("dsl_")]
+    return max(tops) if tops else None
+
+
+def cell_liberty(spec: CellSpec, d: dict, dsl_top=None) -> str:
     o = [f"  cell ({spec.name}) {{\n", f"    area : {num(d['area'])};\n"]
     if d.get("physical_only"):
         o += ["    is_physical_only : true;\n", "    dont_touch : true;\n", "    dont_use : true;\n",
@@ -164,7 +171,7 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
             raise ViewError(f"{d['_file']}:0: {spec.name}: no capacitance for input {p}")
         c = d["pins"][p]
         o.append(f"    pin ({p}) {{\n      direction : input;\n"
-                 f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n{_dsl_max_transition(d)}"
+                 f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n{_dsl_max_transition(d, d['index_1'][-1])}"
                  f"      capacitance : {num(c['capacitance'])};\n")
         for k in ("rise_capacitance", "fall_capacitance"):
             if k in c:
@@ -184,7 +191,7 @@ def cell_liberty(spec: CellSpec, d: dict) -> str:
     for out in funcs:
         o.append(f"    pin ({out}) {{\n      direction : output;\n      function : \"{funcs[out]}\";\n"
                  f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
-                 f"      max_capacitance : {num(d['index_2'][-1])};\n{_dsl_max_transition(d)}")
+                 f"      max_capacitance : {num(d['index_2'][-1])};\n{_dsl_max_transition(d, dsl_top or d['index_1'][-1])}")
         for arc in [a for a in d["arcs"] if a["pin"] == out]:
             o.append(f"      timing () {{\n        related_pin : \"{arc['related_pin']}\";\n")
             if "when" in arc:   # one sensitising vector of the other inputs (views/arcs.py)
@@ -269,7 +276,7 @@ def library(corner: str, pairs: list) -> str:
                      f'    index_1 ("' + ", ".join(str(k + 1) for k in range(n1)) + '");\n'
                      f'    index_2 ("' + ", ".join(str(k + 1) for k in range(n2)) + '");\n  }\n')
     for spec, d in sorted(pairs, key=lambda p: p[0].name):
-        o.append(cell_liberty(spec, d))
+        o.append(cell_liberty(spec, d, dsl_slew_top(pairs)))
     o.append("}\n")
     return "".join(o)
 

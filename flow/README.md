@@ -9,6 +9,13 @@
     python -m pytest -q tests/test_blocks.py     # adder + DSL datapath + planted faults (8.7 min measured on a loaded machine, 2 jobs)
     python -m pytest -q tests/test_block.py      # every-cell block + power-grid/Vref faults
 
+Block timing comes from one spec, `tech/timing.tech` (every value with its reason): clock period (per block
+where a block needs its own), clock port and propagation, input/output delays, input transition, output load,
+derates, limits, and per corner its Liberty files, their operating conditions and its RC set. `python
+flow/block_sta.py --out build/block/<top>` re-times a routed block from it; a run of flow/block.py ends with
+the STA section (setup WNS/TNS, hold WNS/TNS, limit violations, the Liberty and parasitics read, per corner).
+tests/test_block_timing.py compares what OpenSTA applied with the spec and plants a change of each value.
+
 Any structural Verilog netlist of library cells (one module, named port connections) goes through;
 the report names the netlist given. Exit 0 only when every check passes. One verdict per check,
 printed at the end and written to `result.json` ("checks") and the report:
@@ -19,7 +26,11 @@ printed at the end and written to `result.json` ("checks") and the report:
 | routing DRC | detailed_route's report | any violation |
 | antenna | check_antennas with ANTENNAGATEAREA/ANTENNADIFFAREA from the LEF (views/antenna.py) | a violation, or a LEF without antenna data |
 | taps aligned | the routed DEF: tap x positions of every row | any row with a tap in another column (LU.a/LU.b/pSD.l follow) |
-| STA typ / slow / fast | OpenSTA with the SPEF of extract_parasitics, virtual clock 10 ns; DSL cells timed by their arcs at vref_bias's Vref (views/dsl_arcs.py) | a warning (unresolved cell, ...), or **no timed path** ("No paths found", worst slack INF: e.g. a Liberty without arcs) |
+| Liberty corners (spec) | each Liberty file the timing spec names against the spec's operating conditions (name, process, voltage, temperature in its header) | a swapped or mislabelled corner |
+| STA <corner> setup / hold | OpenSTA set up from the timing spec only (tech/timing.tech, flow/block_sta.py): its SDC, the corner's Liberty files and RC set; DSL cells timed by their arcs at vref_bias's Vref (views/dsl_arcs.py) | setup (max) or hold (min) WNS below the spec's required slack (0), or **no timed path** ("No paths found": e.g. a Liberty without arcs), naming the worst path |
+| STA <corner> limits | report_check_types: max slew, capacitance, fanout (the spec's design limits and the Liberty's own pin limits) | any violator, naming the worst pin |
+| STA <corner> constraints | warnings, check_setup (unclocked register pins, unconstrained endpoints, loops) | any |
+| STA <corner> applied = spec | what OpenSTA holds (its write_sdc, clock report, the Liberty files and SPEF it read, the SPEF's R and C over the raw extraction) against the spec (block_sta.compare) | any value not the spec's, named with its spec line |
 | merged DRC (kit) | run_drc.py --no_density on the merged GDS | any violation |
 | LVS kit / LVS netgen (hierarchical) | the merged GDS keeps the cells as subcells; reference = the Verilog netlist with each cell's CDL as a .SUBCKT with two bulk pins (NW, SUB) that the block ties to VDD/VSS as the taps do | any mismatch; a symmetric XOR tree cannot be paired the wrong way: instance pins are compared pin by pin |
 | post-layout sim typ / slow | flow/block_sim.py: Magic C extraction of the flattened merged GDS, ngspice with the vectors of `<netlist>.vec` (tests/cases), every output bit beyond 80 % / below 20 % of VDD | any bit wrong or between the rails |
@@ -38,7 +49,7 @@ fails LU.a, LU.b and pSD.l).
 | floorplan, tracks on the column/track grid, end caps, aligned taps, IO pins on Metal2 | openroad (flow/block.tcl) | |
 | PDN: Metal1 follow-pins VDD/VSS, Vref Metal3 stripe on track vref.track (only with a VREF pin), Metal4/5 ring | pdngen | |
 | global/detailed placement, fillers, global/detailed routing, check_antennas | gpl, dpl, grt, drt, ant | build/block/<top>/*.def, *.odb |
-| parasitics, STA typ/slow/fast | extract_parasitics (kit rcx patterns), sta | sta_*.log |
+| parasitics per RC set, STA per corner | extract_parasitics (the kit's one RC set) then adjust_rc per RC set of the spec (<top>_rc_typ/max/min.spef), sta | sta_<corner>.sdc/.tcl/.log, applied_<corner>.sdc |
 | DEF + cell GDS merge, labels | $FLOW_HOME/util/def2stream.py, klayout.db | <top>_lvs.gds (hierarchical) |
 | DRC, LVS kit + netgen | signoff/ (kit decks), flow/block_checks.py | drc/, lvs/, lvs_netgen/ |
 | post-layout simulation + Verilog reference | flow/block_sim.py (Magic, ngspice, iverilog) | sim/ |

@@ -1,6 +1,6 @@
 # OpenROAD block: block_dsl4
 
-`make block NETLIST=tests/cases/block_dsl4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_dsl4/result.json. Verdict: **PASS**.
+`make block NETLIST=tests/cases/block_dsl4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_dsl4/result.json. Verdict: **FAIL (STA typ limits, STA slow limits, STA fast limits)**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -10,9 +10,22 @@
 | routing DRC | PASS | 0 violations |
 | antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 2 taps per row in the same columns in all 3 rows |
-| STA typ | PASS | worst slack 4.6347 ns, arrival 5.365 ns (b -> y) |
-| STA slow | PASS | worst slack -0.4167 ns, arrival 10.417 ns (b -> y) |
-| STA fast | PASS | worst slack 6.7974 ns, arrival 3.203 ns (b -> y) |
+| Liberty corners (spec) | PASS | every Liberty file's operating conditions are its corner's in the timing spec |
+| STA typ setup | PASS | WNS 8.8941 ns (required >= 0), TNS 0 ns, b -> y |
+| STA typ hold | PASS | WNS 0.5685 ns (required >= 0), TNS 0 ns, e -> y |
+| STA typ limits | FAIL | max slew: 18 violations, worst ld/Y_N 3.8096 > 1.7; max capacitance: 18 violations, worst g4/Y 0.0473 > 0.016 |
+| STA typ constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
+| STA typ applied = spec | PASS | OpenSTA holds every value of the timing spec |
+| STA slow setup | PASS | WNS 3.2978 ns (required >= 0), TNS 0 ns, b -> y |
+| STA slow hold | PASS | WNS 0.9764 ns (required >= 0), TNS 0 ns, e -> y |
+| STA slow limits | FAIL | max slew: 4 violations, worst ld/Y_N 8.0726 > 4.5; max capacitance: 12 violations, worst g3/Y 0.026 > 0.016 |
+| STA slow constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
+| STA slow applied = spec | PASS | OpenSTA holds every value of the timing spec |
+| STA fast setup | PASS | WNS 11.3299 ns (required >= 0), TNS 0 ns, b -> y |
+| STA fast hold | PASS | WNS 0.338 ns (required >= 0), TNS 0 ns, e -> y |
+| STA fast limits | FAIL | max slew: 18 violations, worst ld/Y_N 2.3437 > 1.2; max capacitance: 18 violations, worst g4/Y 0.0565 > 0.016 |
+| STA fast constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
+| STA fast applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -29,20 +42,48 @@
 | utilisation (logic cells / core) | 45.4 % |
 | routed wire length (signal) | 290.55 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 5.365 ns, slack 4.6347 ns, b -> y |
-| STA slow (virtual clock 10.0 ns) | arrival 10.417 ns, slack -0.4167 ns, b -> y |
-| STA fast (virtual clock 10.0 ns) | arrival 3.203 ns, slack 6.7974 ns, b -> y |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
-| parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 1.2 s |
+| parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_dsl4.spef, block_dsl4_rc_max.spef, block_dsl4_rc_min.spef, block_dsl4_rc_typ.spef |
+| openroad run time | 1.7 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_dsl4.vec (16), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
-Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
+STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
 
-| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
+| corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | limit violations | worst setup path | Liberty | parasitics |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 15 (virtual) | 8.8941 | 0.0000 | 0.5685 | 0.0000 | 36 (max slew 18, max capacitance 18) | b -> y | imslice_typ.lib, imslice_ff_typ.lib | block_dsl4_rc_typ.spef |
+| slow | 15 (virtual) | 3.2978 | 0.0000 | 0.9764 | 0.0000 | 16 (max slew 4, max capacitance 12) | b -> y | imslice_slow.lib, imslice_ff_slow.lib | block_dsl4_rc_max.spef |
+| fast | 15 (virtual) | 11.3299 | 0.0000 | 0.3380 | 0.0000 | 36 (max slew 18, max capacitance 18) | b -> y | imslice_fast.lib, imslice_ff_fast.lib | block_dsl4_rc_min.spef |
+
+Worst limit violators (three per corner and check; the list of figures not yet met holds each corner that has any: reports/unmet.md):
+
+| corner | check | pin | value | limit |
+|---|---|---|---|---|
+| typ | max slew | ld/Y_N | 3.8096 | 1.7 |
+| typ | max slew | oy/A_N | 3.8096 | 1.7 |
+| typ | max slew | ld/Y | 2.6026 | 1.7 |
+| typ | max capacitance | g4/Y | 0.0473 | 0.016 |
+| typ | max capacitance | g3/Y | 0.0335 | 0.016 |
+| typ | max capacitance | ia/Y | 0.0329 | 0.016 |
+| slow | max slew | ld/Y_N | 8.0726 | 4.5 |
+| slow | max slew | oy/A_N | 8.0726 | 4.5 |
+| slow | max slew | ld/Y | 4.6632 | 4.5 |
+| slow | max capacitance | g3/Y | 0.026 | 0.016 |
+| slow | max capacitance | ie/Y | 0.0259 | 0.016 |
+| slow | max capacitance | ic/Y | 0.0257 | 0.016 |
+| fast | max slew | ld/Y_N | 2.3437 | 1.2 |
+| fast | max slew | oy/A_N | 2.3437 | 1.2 |
+| fast | max slew | g4/Y | 1.8364 | 1.2 |
+| fast | max capacitance | g4/Y | 0.0565 | 0.016 |
+| fast | max capacitance | g3/Y | 0.0377 | 0.016 |
+| fast | max capacitance | ia/Y | 0.0372 | 0.016 |
+
+Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst setup path on the Liberty (its arrival less the input delay; the spec's input transition and output load, SPEF):
+
+| corner | post-layout, latest output edge (ns) | STA worst path (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 3.008 | 5.365 | 1.78 |
-| slow | 6.296 | 10.417 | 1.65 |
+| typ | 3.008 | 5.6559 | 1.88 |
+| slow | 6.296 | 11.0122 | 1.75 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 

@@ -1,6 +1,6 @@
 # OpenROAD block: block_maj3_x4
 
-`make block NETLIST=tests/cases/block_maj3_x4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_maj3_x4/result.json. Verdict: **PASS**.
+`make block NETLIST=tests/cases/block_maj3_x4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_maj3_x4/result.json. Verdict: **FAIL (STA typ limits, STA slow limits, STA fast limits)**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -10,9 +10,22 @@
 | routing DRC | PASS | 0 violations |
 | antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 1 taps per row in the same columns in all 2 rows |
-| STA typ | PASS | worst slack 9.2573 ns, arrival 0.743 ns (b -> y) |
-| STA slow | PASS | worst slack 8.8049 ns, arrival 1.195 ns (b -> y) |
-| STA fast | PASS | worst slack 9.5105 ns, arrival 0.49 ns (b -> y) |
+| Liberty corners (spec) | PASS | every Liberty file's operating conditions are its corner's in the timing spec |
+| STA typ setup | PASS | WNS 8.7337 ns (required >= 0), TNS 0 ns, b -> y |
+| STA typ hold | PASS | WNS 0.2965 ns (required >= 0), TNS 0 ns, a -> y |
+| STA typ limits | FAIL | max capacitance: 2 violations, worst u_b/Y 0.0248 > 0.016 |
+| STA typ constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
+| STA typ applied = spec | PASS | OpenSTA holds every value of the timing spec |
+| STA slow setup | PASS | WNS 7.9772 ns (required >= 0), TNS 0 ns, b -> y |
+| STA slow hold | PASS | WNS 0.5251 ns (required >= 0), TNS 0 ns, a -> y |
+| STA slow limits | FAIL | max capacitance: 2 violations, worst u_b/Y 0.0237 > 0.016 |
+| STA slow constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
+| STA slow applied = spec | PASS | OpenSTA holds every value of the timing spec |
+| STA fast setup | PASS | WNS 9.1643 ns (required >= 0), TNS 0 ns, b -> y |
+| STA fast hold | PASS | WNS 0.1772 ns (required >= 0), TNS 0 ns, a -> y |
+| STA fast limits | FAIL | max capacitance: 2 violations, worst u_b/Y 0.0258 > 0.016 |
+| STA fast constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
+| STA fast applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | merged DRC (kit) | PASS | 0 errors |
 | LVS kit (hierarchical) | PASS | netlists match |
 | LVS netgen (hierarchical) | PASS | circuits match uniquely, no property errors |
@@ -29,20 +42,36 @@
 | utilisation (logic cells / core) | 48.0 % |
 | routed wire length (signal) | 140.36 um |
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
-| STA typ (virtual clock 10.0 ns) | arrival 0.743 ns, slack 9.2573 ns, b -> y |
-| STA slow (virtual clock 10.0 ns) | arrival 1.195 ns, slack 8.8049 ns, b -> y |
-| STA fast (virtual clock 10.0 ns) | arrival 0.49 ns, slack 9.5105 ns, b -> y |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
-| parasitics for STA | OpenROAD extract_parasitics (kit rcx patterns), SPEF |
-| openroad run time | 5.1 s |
+| parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_maj3_x4.spef, block_maj3_x4_rc_max.spef, block_maj3_x4_rc_min.spef, block_maj3_x4_rc_typ.spef |
+| openroad run time | 5.0 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_maj3_x4.vec (9), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
-Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst arrival on the Liberty (input slew 50 ps, 5 fF on the outputs, SPEF):
+STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
 
-| corner | post-layout, latest output edge (ns) | STA worst arrival (ns) | STA / post-layout |
+| corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | limit violations | worst setup path | Liberty | parasitics |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 10 (virtual) | 8.7337 | 0.0000 | 0.2965 | 0.0000 | 2 (max capacitance 2) | b -> y | imslice_typ.lib, imslice_ff_typ.lib | block_maj3_x4_rc_typ.spef |
+| slow | 10 (virtual) | 7.9772 | 0.0000 | 0.5251 | 0.0000 | 2 (max capacitance 2) | b -> y | imslice_slow.lib, imslice_ff_slow.lib | block_maj3_x4_rc_max.spef |
+| fast | 10 (virtual) | 9.1643 | 0.0000 | 0.1772 | 0.0000 | 2 (max capacitance 2) | b -> y | imslice_fast.lib, imslice_ff_fast.lib | block_maj3_x4_rc_min.spef |
+
+Worst limit violators (three per corner and check; the list of figures not yet met holds each corner that has any: reports/unmet.md):
+
+| corner | check | pin | value | limit |
+|---|---|---|---|---|
+| typ | max capacitance | u_b/Y | 0.0248 | 0.016 |
+| typ | max capacitance | u_b/Y_N | 0.0243 | 0.016 |
+| slow | max capacitance | u_b/Y | 0.0237 | 0.016 |
+| slow | max capacitance | u_b/Y_N | 0.0233 | 0.016 |
+| fast | max capacitance | u_b/Y | 0.0258 | 0.016 |
+| fast | max capacitance | u_b/Y_N | 0.0254 | 0.016 |
+
+Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst setup path on the Liberty (its arrival less the input delay; the spec's input transition and output load, SPEF):
+
+| corner | post-layout, latest output edge (ns) | STA worst path (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 0.661 | 0.743 | 1.12 |
-| slow | 1.061 | 1.195 | 1.13 |
+| typ | 0.661 | 0.8163 | 1.23 |
+| slow | 1.061 | 1.3328 | 1.26 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 
