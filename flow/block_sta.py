@@ -284,17 +284,18 @@ def _num(m):
 
 
 def _limit_rows(sec, violated):
-    """Rows of report_check_types (max slew / capacitance / fanout): its tables hold one row per pin,
-    with or without blank lines between rows."""
+    """Rows of report_check_types (max slew / capacitance / fanout): one row per pin (pin, limit, value,
+    slack, MET or VIOLATED), with or without blank lines between rows; a zero limit prints no slack."""
     rows, check = [], None
     for ln in sec.splitlines():
         if re.match(r"^(max|min) (slew|capacitance|fanout)\s*$", ln):
             check = ln.strip()
             continue
-        w = ln.split()
-        if check and len(w) >= 4 and re.match(r"^-?[\d.]+$", w[1]) and (not violated or "VIOLATED" in ln):
-            rows.append({"check": check, "pin": w[0], "limit": float(w[1]), "value": float(w[2]),
-                         "slack": float(w[3])})
+        m = re.match(r"^(\S+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)?\s*\((MET|VIOLATED)\)\s*$", ln)
+        if check and m and (not violated or m.group(5) == "VIOLATED"):
+            lim, val = float(m.group(2)), float(m.group(3))
+            rows.append({"check": check, "pin": m.group(1), "limit": lim, "value": val,
+                         "slack": float(m.group(4)) if m.group(4) else lim - val, "violated": m.group(5) == "VIOLATED"})
     return rows
 
 
@@ -317,6 +318,11 @@ def parse(text):
     for x in _limit_rows(_section(text, "worst_limits"), violated=False):
         worst.setdefault(x["check"], x)   # the first row of each check is its worst pin
     r["worst_limits"] = worst
+    # OpenSTA's -violators list (and its violation counts) leave out a top-level port that its worst-pin
+    # report shows VIOLATED (measured: the CLK port over the design's max_capacitance): both count
+    for x in worst.values():
+        if x["violated"] and not any(v["check"] == x["check"] and v["pin"] == x["pin"] for v in r["limit_violations"]):
+            r["limit_violations"].insert(0, x)
     cs = [ln.strip() for ln in _section(text, "check_setup").splitlines() if ln.strip()]
     r["check_setup"] = cs
     # back-compatible summary (reports, older callers): the setup side

@@ -335,3 +335,25 @@ def test_negative_slack_is_never_a_pass():
     for s, h, want in ((-0.0001, 0.1, ("FAIL", "PASS")), (0.1, -0.0001, ("PASS", "FAIL")), (0.0, 0.0, ("PASS", "PASS"))):
         v = block_sta.verdict("typ", dict(base, setup=dict(path, wns=s), hold=dict(path, wns=h)))
         assert (v["STA typ setup"][0], v["STA typ hold"][0]) == want, (s, h, v)
+
+
+@pytest.mark.parametrize("check,key,fmt", [("max capacitance", "limit.max_capacitance", "{:.6f}"),
+                                           ("max fanout", "limit.max_fanout", "{:g}")])
+def test_capacitance_and_fanout_gates(routed, tmp_path, check, key, fmt):
+    """The spec's design limit just under the largest value any pin has fails naming that pin; at that
+    value (fanout) or 0.1 % above it (capacitance) it passes. A probe with a tiny limit lists every pin."""
+    probe, _, _ = _time(routed, tmp_path / "probe", "typ", spec=_spec_with(tmp_path, **{key: "0.0001" if "cap" in check else "0"}))
+    rows = [x for x in probe["limit_violations"] if x["check"] == check]
+    assert len(rows) >= 3, probe["limit_violations"]
+    top = max(rows, key=lambda x: x["value"])
+    cases = ((top["value"] / 1.01, "FAIL"), (top["value"] * 1.001, "PASS")) if "cap" in check else \
+            ((top["value"] - 1, "FAIL"), (top["value"], "PASS"))
+    for lim, state in cases:
+        r, _, _ = _time(routed, tmp_path / f"{lim:g}", "typ", spec=_spec_with(tmp_path, **{key: fmt.format(lim)}))
+        v = _verdict(r, "typ")["STA typ limits"]
+        mine = [x for x in r["limit_violations"] if x["check"] == check]
+        assert v[0] == state, (lim, v)
+        if state == "FAIL":
+            assert top["pin"] in [x["pin"] for x in mine] and check in v[1], (top, v)
+        else:
+            assert not mine, mine
