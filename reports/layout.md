@@ -11,28 +11,28 @@ column by the free tracks and stops on z3's deterministic resource limit (`z3(re
 
 | cell | nMOS/pMOS | stack | greedy cols (wiring) | z3 cols (wiring) | solver | place s | route s | width um | area um2 | kit cells for Y and Y_N | kit area um2 | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cmos2dcvs | 2/2 | 0 | 10 (0) | 9 (11) | z3 | 0.08 | 0.00 | 4.32 | 21.77 | - | - | - |
-| cmos2diff | 3/1 | 0 | 8 (8) | 8 (4) | z3 | 0.04 | 0.02 | 3.84 | 19.35 | - | - | - |
-| dcvs_buf_x2 | 2/2 | 0 | 5 (0) | 5 (10) | z3 | 0.06 | 0.00 | 2.40 | 12.10 | - | - | - |
-| dcvs_buf_x4 | 4/4 | 0 | 9 (0) | 9 (22) | z3 | 0.12 | 0.00 | 4.32 | 21.77 | - | - | - |
-| dcvs_maj3_x1 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 1.79 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_maj3_x2 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 1.85 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
-| dcvs_maj3_x4 | 8/2 | 3 | 34 (0) | 34 (157) | z3 rlimit hit -> greedy + local search | 0.65 | 0.11 | 16.32 | 82.25 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 2.83 |
-| dcvs_nand2_x1 | 4/2 | 2 | 9 (0) | 9 (14) | z3 | 0.19 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_nand2_x2 | 4/2 | 2 | 9 (0) | 9 (11) | z3 | 0.14 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
-| dcvs_nand2_x4 | 4/2 | 2 | 18 (0) | 17 (46) | z3 (rlimit: best found) | 0.57 | 0.00 | 8.16 | 41.13 | nand2_1 + inv_1 | 12.70 | 3.24 |
-| dcvs_xor2_x1 | 6/2 | 2 | 13 (0) | 7 (18) | z3 | 0.13 | 0.01 | 3.36 | 16.93 | xor2_1 + xnor2_1 | 29.03 | 0.58 |
-| dcvs_xor2_x2 | 6/2 | 2 | 13 (0) | 13 (30) | z3 | 0.43 | 0.00 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
-| dcvs_xor2_x4 | 6/2 | 2 | 28 (0) | 25 (90) | z3 rlimit hit -> greedy + local search | 0.53 | 0.01 | 12.00 | 60.48 | xor2_1 + xnor2_1 | 29.03 | 2.08 |
-| diff2cmos | 3/3 | 0 | 8 (0) | 8 (8) | z3 | 0.07 | 0.00 | 3.84 | 19.35 | - | - | - |
-| dsl_load | 2/2 | 0 | 6 (9) | 6 (7) | z3 | 0.04 | 0.06 | 3.36 | 16.93 | - | - | - |
-| dsl_maj3_x1 | 14/6 | 3 | 36 (0) | 36 (186) | z3 rlimit hit -> greedy | 0.45 | 0.02 | 17.28 | 87.09 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 3.00 |
-| dsl_nand2_x1 | 8/4 | 2 | 21 (72) | 21 (68) | z3(resource limit: best found) | 3.36 | 0.42 | 10.08 | 50.80 | nand2_1 + inv_1 | 12.70 | 4.00 |
-| dsl_nand2_x2 | 8/4 | 2 | 21 (0) | 20 (81) | z3 (rlimit: best found) + local search | 0.54 | 0.01 | 9.60 | 48.38 | nand2_1 + inv_1 | 12.70 | 3.81 |
-| dsl_xor2_x1 | 10/4 | 2 | 25 (98) | 25 (92) | z3(resource limit: best found) | 5.56 | 0.58 | 12.48 | 62.90 | xor2_1 + xnor2_1 | 29.03 | 2.17 |
-| dsl_xor2_x2 | 10/4 | 2 | 25 (0) | 24 (123) | clustered (2 groups) | 0.56 | 0.05 | 12.00 | 60.48 | xor2_1 + xnor2_1 | 29.03 | 2.08 |
-| vref_bias | 2/1 | 0 | 5 (0) | 3 (2) | z3 | 0.01 | 0.00 | 1.44 | 7.26 | - | - | - |
-| vref_trim | 14/14 | 0 | 28 (0) | 28 (86) | z3 rlimit hit -> greedy | 2.86 | 0.02 | 13.44 | 67.74 | - | - | - |
+| cmos2dcvs | 2/2 | 0 | 10 (0) | 9 (11) | z3 | 0.16 | 0.00 | 4.32 | 21.77 | - | - | - |
+| cmos2diff | 3/1 | 0 | 8 (8) | 8 (4) | z3 | 0.06 | 0.02 | 3.84 | 19.35 | - | - | - |
+| dcvs_buf_x2 | 2/2 | 0 | 5 (0) | 5 (10) | z3 | 0.05 | 0.00 | 2.40 | 12.10 | - | - | - |
+| dcvs_buf_x4 | 4/4 | 0 | 9 (0) | 9 (22) | z3 | 0.16 | 0.01 | 4.32 | 21.77 | - | - | - |
+| dcvs_maj3_x1 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 3.93 | 0.01 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_maj3_x2 | 8/2 | 3 | 18 (0) | 17 (44) | z3 | 4.21 | 0.00 | 8.16 | 41.13 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 1.42 |
+| dcvs_maj3_x4 | 8/2 | 3 | 34 (0) | 34 (157) | z3 rlimit hit -> greedy + local search | 1.54 | 0.18 | 16.32 | 82.25 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 2.83 |
+| dcvs_nand2_x1 | 4/2 | 2 | 9 (0) | 9 (14) | z3 | 0.25 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_nand2_x2 | 4/2 | 2 | 9 (0) | 9 (11) | z3 | 0.15 | 0.00 | 4.32 | 21.77 | nand2_1 + inv_1 | 12.70 | 1.71 |
+| dcvs_nand2_x4 | 4/2 | 2 | 18 (0) | 17 (46) | z3 (rlimit: best found) | 0.95 | 0.01 | 8.16 | 41.13 | nand2_1 + inv_1 | 12.70 | 3.24 |
+| dcvs_xor2_x1 | 6/2 | 2 | 13 (0) | 7 (18) | z3 | 0.20 | 0.02 | 3.36 | 16.93 | xor2_1 + xnor2_1 | 29.03 | 0.58 |
+| dcvs_xor2_x2 | 6/2 | 2 | 13 (0) | 13 (30) | z3 | 0.84 | 0.00 | 6.24 | 31.45 | xor2_1 + xnor2_1 | 29.03 | 1.08 |
+| dcvs_xor2_x4 | 6/2 | 2 | 28 (0) | 25 (90) | z3 rlimit hit -> greedy + local search | 1.22 | 0.02 | 12.00 | 60.48 | xor2_1 + xnor2_1 | 29.03 | 2.08 |
+| diff2cmos | 3/3 | 0 | 8 (0) | 8 (8) | z3 | 0.10 | 0.00 | 3.84 | 19.35 | - | - | - |
+| dsl_load | 2/2 | 0 | 6 (9) | 6 (7) | z3 | 0.05 | 0.10 | 3.36 | 16.93 | - | - | - |
+| dsl_maj3_x1 | 14/6 | 3 | 36 (0) | 36 (186) | z3 rlimit hit -> greedy | 0.72 | 0.02 | 17.28 | 87.09 | 2 nand2_1 + o21ai_1 + inv_1 | 29.03 | 3.00 |
+| dsl_nand2_x1 | 8/4 | 2 | 21 (72) | 21 (68) | z3(resource limit: best found) | 8.03 | 1.11 | 10.08 | 50.80 | nand2_1 + inv_1 | 12.70 | 4.00 |
+| dsl_nand2_x2 | 8/4 | 2 | 21 (0) | 20 (81) | z3 (rlimit: best found) + local search | 1.11 | 0.02 | 9.60 | 48.38 | nand2_1 + inv_1 | 12.70 | 3.81 |
+| dsl_xor2_x1 | 10/4 | 2 | 25 (98) | 25 (92) | z3(resource limit: best found) | 12.79 | 0.83 | 12.48 | 62.90 | xor2_1 + xnor2_1 | 29.03 | 2.17 |
+| dsl_xor2_x2 | 10/4 | 2 | 25 (0) | 24 (123) | clustered (2 groups) | 0.90 | 0.10 | 12.00 | 60.48 | xor2_1 + xnor2_1 | 29.03 | 2.08 |
+| vref_bias | 2/1 | 0 | 5 (0) | 3 (2) | z3 | 0.02 | 0.00 | 1.44 | 7.26 | - | - | - |
+| vref_trim | 14/14 | 0 | 28 (0) | 28 (86) | z3 rlimit hit -> greedy | 6.43 | 0.03 | 13.44 | 67.74 | - | - | - |
 
 Kit areas are LEF SIZE (3.78 um rows). Our cells are 5.04 um tall and take true and complement
 inputs, so a DCVS cell replaces both polarities of a function; the x1 cells are not smaller than the kit's.
