@@ -382,6 +382,11 @@ def applied(out, top, corner, spec_values, ports=()):
     a["output.load"] = loads.pop() if len(loads) == 1 else sorted(loads) or None
     tr = {float(x) for x in re.findall(r"^set_input_transition (\S+)", sdc, re.M)}
     a[c + "input.transition"] = tr.pop() if len(tr) == 1 else sorted(tr) or None
+    for key, cmd, d in (("output.load", "set_load -pin_load", "output"), (c + "input.transition", "set_input_transition", "input")):
+        got = set(re.findall(rf"^{cmd} \S+ .*\[get_ports \{{(\S+)\}}\]", sdc, re.M))
+        lost = [n for n, dd in ports if dd == d and n not in got]
+        if lost:
+            a[key] = f"none on {', '.join(lost[:4])}"
     for side in ("late", "early"):
         for kind in ("cell", "net"):
             a[f"derate.{kind}.{side}"] = 1.0   # OpenSTA's default when no derate was set

@@ -222,6 +222,11 @@ def test_a_port_left_without_input_delay_is_named(routed, tmp_path):
     block_sta._run([block_sta.STA, "-no_init", "-no_splash", "-exit", d / "sta_typ.tcl"], d / "sta_typ.log")
     bad = block_sta.compare(spec, TOP, "typ", block_sta.applied(d, TOP, "typ", r["values"], ports), ports)
     assert any(m.startswith("corner.typ.input.delay.min (") and "none on d" in m for m in bad), bad
+    # the same for an output left without its load
+    Path(r["sdc"]).write_text(Path(r["sdc"]).read_text().replace("set_load 0.005 [all_outputs]", "set_load 0.005 [get_ports {}]"))
+    block_sta._run([block_sta.STA, "-no_init", "-no_splash", "-exit", d / "sta_typ.tcl"], d / "sta_typ.log")
+    bad = block_sta.compare(spec, TOP, "typ", block_sta.applied(d, TOP, "typ", r["values"], ports), ports)
+    assert any(m.startswith("output.load (") and "none on q" in m for m in bad), bad
 
 
 # ------------------------------------------------------------------------------------------------
