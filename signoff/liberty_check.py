@@ -12,7 +12,7 @@ header, run: one thread per ngspice), characterisation/pool.py, extraction/pex.p
 extraction the characteriser simulates too), views/cellspec.py (functions).
 
 Coverage: typ: every cell with arcs (and every arc-style cell file), every input, EVERY sensitising
-vector of the other inputs, two table points; slow and fast: dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1.
+vector of the other inputs, two table points (three for the full-swing cells); slow and fast: dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1.
 Leakage: every state. Pin capacitance: every state of the other inputs (full-swing pins: the
 non-sensitising ones get a short transient at S; DSL pins: the bench of their definition, below).
 vref_bias: its DC level against voltage_map (VREF) and its standing power; vref_trim: its bits'
@@ -26,6 +26,10 @@ Points (liberty_check_bench.POINTS), each a real driver fed by an ideal ramp and
      slow S's cmos2diff: a DSL gate's own edge there, 0.42-0.59 ns, is beyond the DSL tables' 0.48 ns);
      four fanouts + 1 fF (two cmos2dcvs + 4 fF after diff2cmos; DSL: a dsl_nand2_x1 input pair + 6 fF,
      a DSL line holds one load). Other DSL pairs are held by cmos2diff, never floating.
+  H  (full-swing cells only: the static tables reach 1.28 ns and 64 fF, views/characterise.py STATIC_*)
+     dcvs_buf_x2 + three dcvs_nand2_x1 + 30 fF on each pin / buf_1 + six cmos2dcvs + 20 fF; four fanouts
+     + 30 fF on each output (three cmos2dcvs + 25 fF after diff2cmos): about 41-42 fF, past the 16 fF the
+     tables stopped at before; measured delay ratios 0.86 .. 1.04, transitions 0.75 .. 1.07 at typ.
 Lookup point = (measured slew, measured load): DCVS pair: its RISING pin's 50 % time and 20-80 % slew
 (that pin turns the tree on; real pairs are skewed 60-180 ps, the falling pin first); DSL pair: the
 differential zero crossing and 20-80 % of its differential swing, as the Liberty header states (levels
@@ -49,12 +53,12 @@ Entries and gates (gate(): one pure function of Liberty value, independent value
   less C_load VDD^2 per rising full-swing output (C measured). A negative event moves its deficit to the
   other event of its input cycle. The Liberty's event = the sum over the outputs of each one's
   rise/fall_power. Gated: the cycle (worst Y-up + worst Y-down event over the vectors) and each event.
-Windows per edge: DCVS family 1.5 ns (S) / 3 ns (W) (x1.7 slow, x0.8 fast), an output not within 10 %
+Windows per edge: DCVS family 1.5 ns (S) / 3 ns (W) / 8 ns (H) (x1.7 slow, x0.8 fast), an output not within 10 %
 of its rail is re-run 3x longer once; DSL family the Liberty's DSL window, 6 ns + 0.5 ns per fF.
 
 Tolerances (TOL) and why: the spread of this real-driver bench against the characterisers' ideal-ramp
 benches on the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos; every vector, both points, typ,
-slow, fast: 1376 delays and transitions), which includes the bilinear interpolation of a 3x3 table:
+slow, fast: 1376 delays and transitions at S and W), which includes the bilinear interpolation of a table:
   delay 30 %        measured 0.78 .. 1.16 (5-95 %: 0.84 .. 1.08): the pair's skew and edge shape. Catches
                     x2 and /2, a swapped cell_rise/cell_fall (dcvs_nand2_x1 B->Y: 1.8x) and the best
                     vector in the default arc (dcvs_maj3_x2 B->Y_N: 0.6x at S).
@@ -272,7 +276,7 @@ def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, onl
             for x in spec.inputs:
                 sens = bench.sensitising(spec, x)
                 for vec in sens:
-                    for pt in bench.POINTS:
+                    for pt in bench.points_for(spec.style):
                         tasks.append((bench.run_event, (spec, subs, corner, lib.vref, x, vec, pt,
                                                         run_root / c / spec.name / f"{x}_{bench.vec_text(vec)}_{pt}",
                                                         lib.thresholds)))
@@ -636,7 +640,8 @@ def report(rows_by_corner: dict, meas: dict, path, note: str = "") -> str:
              "Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C "
              "extraction: real drivers (S: dcvs_buf_x4 / sg13g2_buf_1 / cmos2diff, one fanout; W: dcvs_buf_x2 + "
              "11 fF / buf_1 + 3 cmos2dcvs / dsl_nand2_x2 (slow: cmos2diff), four fanouts plus "
-             "wire), every sensitising vector, lookup at the measured (input slew, load); DSL pin capacitance at "
+             "wire; H, full-swing cells: dcvs_buf_x2 + 3 fanouts + 30 fF / buf_1 + 6 cmos2dcvs + 20 fF, four fanouts "
+             "+ 30 fF, about 42 fF), every sensitising vector, lookup at the measured (input slew, load); DSL pin capacitance at "
              "its one definition (cmos2diff alone, X up from rest and down one DSL window later, outputs at the "
              "largest table load, every state). Why each tolerance is what it is, and every convention: the "
              "docstring of signoff/liberty_check.py. Ratio = Liberty / independent.",

@@ -58,11 +58,21 @@ POINTS = {
     "W": {"pair": Drive("dcvs_buf_x2", 150e-12, 0, 11e-15), "cmos": Drive(KIT_BUF, 150e-12, 3, 3e-15),
           "dsl": Drive("dsl_nand2_x2", 60e-12, 0, 0.0),
           "out": {"pair": Load(4, 1e-15, 13e-15), "cmos": Load(2, 4e-15, 14e-15), "dsl": Load(1, 6e-15, 6e-15)}},
+    # H: the static cells' tables past 0.32 ns and 16 fF (views/characterise.py STATIC_*): a small buffer
+    # with three fanouts and 30 fF of wire drives X (a slow real edge), four fanouts and 30 fF on each output
+    "H": {"pair": Drive("dcvs_buf_x2", 300e-12, 3, 30e-15), "cmos": Drive(KIT_BUF, 300e-12, 6, 20e-15),
+          "out": {"pair": Load(4, 30e-15, 45e-15), "cmos": Load(3, 25e-15, 40e-15)}},
 }
 # At slow a DSL gate's output edge (0.42-0.59 ns, 20-80 % of the pair) is beyond the DSL tables' index_1
 # (0.48 ns; the Liberty's own DSL output transitions reach 0.47-1.3 ns there), and even cmos2diff's edge
 # into dsl_nand2_x1 is 0.44 ns: at slow the W point keeps S's driver (cmos2diff) and differs by its load.
 POINT_OVERRIDE = {("slow", "W", "dsl"): POINTS["S"]["dsl"]}
+
+
+def points_for(style: str) -> tuple:
+    """The table points a cell is checked at: the DSL family's tables stop at S and W's range (their
+    loads count beyond one DSL load); the static cells' reach H."""
+    return ("S", "W") if style in DSL_FAMILY else tuple(POINTS)
 
 
 def drive_for(corner: str, point: str, kind: str) -> Drive:
@@ -83,7 +93,7 @@ STATIC = 0.2e-9        # a state's standing current: its mean over this long (be
 DSL_PIN_WINDOW = 2e-9  # DSL input charge: up to this long after the pin's mid point (the standing current creeps)
 # Per-edge windows. DCVS family: long enough for the x1 latch to settle into the W load (about 2.3 ns at typ);
 # DSL family: the Liberty's DSL energy window, 6 ns + 0.5 ns/fF of load (views/README.md, views/dsl_arcs.py).
-WINDOW = {"S": 1.5e-9, "W": 3.0e-9}
+WINDOW = {"S": 1.5e-9, "W": 3.0e-9, "H": 8.0e-9}
 CORNER_STRETCH = {"typ": 1.0, "slow": 1.7, "fast": 0.8}
 DSL_WINDOW, DSL_WINDOW_PER_F = 6e-9, 0.5e-9 / 1e-15
 RETRY = (1, 3)         # window factors: an edge that has not settled is re-run once 3x longer

@@ -186,7 +186,7 @@ def test_coverage_every_cell_vector_and_two_points(measured):
     specs, rows = C.cells_to_check(lib, "typ")
     assert not rows, [r.msg for r in rows]
     want = {(s.name, x, bench.vec_text(v), p) for s in specs for x in s.inputs for v in bench.sensitising(s, x)
-            for p in bench.POINTS}
+            for p in bench.points_for(s.style)}
     got = {(r["meta"]["cell"], r["meta"]["x"], bench.vec_text(r["meta"]["vec"]), r["meta"]["point"])
            for r in measured["typ"].events if "edges" in r}
     assert want == got, sorted(want ^ got)[:10]

@@ -40,8 +40,14 @@ from views.cellspec import ViewError, read_cell  # noqa: E402
 from extraction import pex  # noqa: E402
 from views.gdsshapes import read_shapes  # noqa: E402
 
-SLEWS_NS = [0.02, 0.08, 0.32]       # 20-80 % input slew
-LOADS_PF = [0.001, 0.004, 0.016]    # on each output
+SLEWS_NS = [0.02, 0.08, 0.32]       # 20-80 % input slew of the DSL cells' CMOS side (views/dsl_arcs.py: cmos2diff)
+LOADS_PF = [0.001, 0.004, 0.016]    # the DSL tables' loads beyond one dsl_load (views/dsl_arcs.py, untimed_char.py)
+# The static cells' tables (this file): wider than the DSL ones, because the block timing's limits hold a
+# cell to its tables: an x1 carry chain reaches 0.49 ns slews at slow (block_add8_io), dcvs_maj3_x4's B pin
+# is 24 fF (block_maj3_x4); both were past the old 0.32 ns / 16 fF tops.
+STATIC_SLEWS_NS = [0.02, 0.08, 0.32, 1.28]
+STATIC_LOADS_PF = [0.001, 0.004, 0.016, 0.064]
+CAP_POINT = (0.08, 0.004)           # (slew ns, load pF) at which the input charge is read, as before the wider tables
 TD = 0.3e-9
 SETTLE = 2.5e-9                     # plus SETTLE_PER_PF x load: the slow x1 latch needs ~2.3 ns at 16 fF
 SETTLE_PER_PF = 400e-9
@@ -185,7 +191,7 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
     run_root = Path(run_root or spice.run_dir_for("views"))
     tasks, meta = [], []
     subs = {}
-    ci, cj = len(SLEWS_NS) // 2, len(LOADS_PF) // 2     # the input charge is read at the centre point
+    ci, cj = STATIC_SLEWS_NS.index(CAP_POINT[0]), STATIC_LOADS_PF.index(CAP_POINT[1])   # the input charge's point
     for spec, cdl, gds in items:
         subs[spec.name] = ngspice_subckt(Path(cdl).read_text())
         for cn in corners:
@@ -194,8 +200,8 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
             for x in spec.inputs:
                 vectors = sensitising_vectors(spec, x)
                 for k, vector in enumerate(vectors):
-                    for i, s in enumerate(SLEWS_NS):
-                        for j, c in enumerate(LOADS_PF):
+                    for i, s in enumerate(STATIC_SLEWS_NS):
+                        for j, c in enumerate(STATIC_LOADS_PF):
                             tasks.append(("arc", spec.name, cn, (spec, text, sub, pins, corner, x, s, c, vector),
                                           run_root / cn / spec.name / f"{x}_v{k}_s{i}_c{j}"))
                             meta.append(("arc", spec, cn, x, k, i, j))
@@ -203,8 +209,8 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                 sens = [v[0] for v in vectors]
                 for k, o in enumerate(o for o in other_states(spec, x) if o not in sens):
                     f = int(spec.evaluate(dict(o, **{x: 0})))
-                    tasks.append(("arc", spec.name, cn, (spec, text, sub, pins, corner, x, SLEWS_NS[ci],
-                                                         LOADS_PF[cj], (o, f, f)),
+                    tasks.append(("arc", spec.name, cn, (spec, text, sub, pins, corner, x, STATIC_SLEWS_NS[ci],
+                                                         STATIC_LOADS_PF[cj], (o, f, f)),
                                   run_root / cn / spec.name / f"{x}_quiet{k}"))
                     meta.append(("quiet", spec, cn, x, k, ci, cj))
             for k, (vec, f) in enumerate(spec.truth_table()):
@@ -214,7 +220,7 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
     print(f"[char] {len(tasks)} ngspice runs for {len(items)} cells x {len(corners)} corners", flush=True)
     results = pool.run_all(_run, tasks, jobs, label="char")
     out = {}
-    n1, n2 = len(SLEWS_NS), len(LOADS_PF)
+    n1, n2 = len(STATIC_SLEWS_NS), len(STATIC_LOADS_PF)
     grid = lambda: [[None] * n2 for _ in range(n1)]  # noqa: E731
     for spec, cdl, gds in items:
         shapes = read_shapes(gds, spec.name)
@@ -274,7 +280,7 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
                         t["tyn_f" if y_rises else "tyn_r"][i][j] = me[f"t_yn_{tag}"]
                     # the supply's C V^2 into each loaded output that rises (switching power, booked by the tool)
                     rising = int(y_rises) + int(bool(spec.out_comp) and not y_rises)
-                    c = LOADS_PF[j] * 1e-12
+                    c = STATIC_LOADS_PF[j] * 1e-12
                     e = -me[f"q_{tag}"] * v + me[f"ql_{tag}"] * v * me[f"w_{tag}"] - rising * c * v * v
                     t["e_r" if y_rises else "e_f"][i][j] = e   # event energy, keyed by Y's edge
             ns = lambda g: [[round(val * 1e9, 6) for val in row] for row in g]   # noqa: E731
@@ -293,7 +299,7 @@ def characterise_many(items, corners, jobs=None, run_root=None) -> dict:
             out[(spec.name, cn)] = {
                 "cell": spec.name, "corner": cn, "area": area,
                 "conditions": {"process": corner.lib, "temperature": corner.temp, "voltage": corner.vdd},
-                "thresholds": THRESH, "index_1": SLEWS_NS, "index_2": LOADS_PF,
+                "thresholds": THRESH, "index_1": STATIC_SLEWS_NS, "index_2": STATIC_LOADS_PF,
                 "pins": {p: capsr[p] for p in spec.input_pins}, "leakage": leak, "arcs": arcs,
                 "source": {"netlist_sha256": hashlib.sha256(Path(cdl).read_bytes()).hexdigest(),
                            "netlist": describe(cdl),

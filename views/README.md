@@ -62,8 +62,10 @@ Conventions:
 - Differential inputs: the Verilog model computes Y = f(true inputs), Y_N = !f, and drives both outputs X when
   any X/X_N pair is not complementary. Liberty has arcs from both X and X_N (same tables: one event; opposite
   timing_sense).
-- Characterisation bench: ideal complementary ramps on X/X_N (20-80 % slew = index_1), the same load on Y and
-  Y_N (index_2), the other inputs at EVERY sensitising vector (views/arcs.py). Liberty: one conditional
+- Characterisation bench: ideal complementary ramps on X/X_N (20-80 % slew = index_1: 0.02, 0.08, 0.32, 1.28 ns),
+  the same load on Y and Y_N (index_2: 1, 4, 16, 64 fF), the other inputs at EVERY sensitising vector
+  (views/arcs.py). The tables reach past what blocks showed (0.49 ns carry slews at slow, a 24 fF x4 input
+  pin), because the block timing holds every pin to its tables (default_max_transition, max_capacitance). Liberty: one conditional
   arc per vector (`when`, and `sdf_cond` = the Verilog model's `if` condition) and a default arc, no
   condition, whose every entry is the largest over the vectors (sense: theirs, or non_unate), so a timer
   that ignores conditions is never optimistic; `views.arcs.check_liberty_arcs` checks that structure.
