@@ -41,7 +41,8 @@ PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 
 # values every corner applies (the per-corner ones are corner.<c>.<name>)
 GLOBAL = ("clock.propagated", "output.load", "derate.cell.late", "derate.cell.early", "derate.net.late",
-          "derate.net.early", "limit.max_capacitance", "limit.max_fanout", "slack.setup", "slack.hold")
+          "derate.net.early", "limit.max_capacitance", "limit.max_capacitance.inputs", "limit.max_fanout",
+          "slack.setup", "slack.hold")
 PER_CORNER = ("input.delay.max", "input.delay.min", "output.delay.max", "output.delay.min",
               "input.transition", "max_transition")
 NUMERIC = set(GLOBAL) | set(PER_CORNER)
@@ -179,6 +180,7 @@ def sdc_text(v, top, corner, ports):
           f"set_timing_derate -early -net_delay {v['derate.net.early']:g}",
           f"set_max_transition {v[c + 'max_transition']:g} [current_design]",
           f"set_max_capacitance {v['limit.max_capacitance']:g} [current_design]",
+          f"set_max_capacitance {v['limit.max_capacitance.inputs']:g} {data_in}",
           f"set_max_fanout {v['limit.max_fanout']:g} [current_design]"]
     return "\n".join(L) + "\n"
 
@@ -399,6 +401,10 @@ def applied(out, top, corner, spec_values, ports=()):
                      ("limit.max_fanout", "set_max_fanout")):
         x = re.search(rf"^{cmd} (\S+) \[current_design\]", sdc, re.M)
         a[key] = float(x.group(1)) if x else None
+    caps = dict((p, float(x)) for x, p in re.findall(r"^set_max_capacitance (\S+) \[get_ports \{(\S+)\}\]", sdc, re.M))
+    lost = [n for n, d in ports if d == "input" and n != clk and n not in caps]
+    xs = sorted(set(caps.values()))
+    a["limit.max_capacitance.inputs"] = (f"none on {', '.join(lost[:4])}" if lost else xs[0] if len(xs) == 1 else xs or None)
     libs = re.findall(r"^APPLIED liberty (\S+)", log, re.M)
     a[c + "liberty"] = [Path(p).name for p in libs]
     a[c + "liberty.headers"] = [_liberty_header(p) for p in libs]

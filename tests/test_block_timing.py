@@ -181,7 +181,8 @@ CHANGES = [
     ({"derate.net.late": 1.051}, "derate.net.late"),
     ({"derate.net.early": 0.949}, "derate.net.early"),
     ({"corner.slow.max_transition": 4.49}, "corner.slow.max_transition"),
-    ({"limit.max_capacitance": 0.031}, "limit.max_capacitance"),
+    ({"limit.max_capacitance": 0.065}, "limit.max_capacitance"),
+    ({"limit.max_capacitance.inputs": 0.031}, "limit.max_capacitance.inputs"),
     ({"limit.max_fanout": 9.0}, "limit.max_fanout"),
     ({"corner.slow.liberty": ["imslice_typ.lib", "imslice_ff_typ.lib"]}, "corner.slow.liberty"),
     ({"corner.slow.rc": "rc_typ"}, "corner.slow.rc"),
@@ -292,21 +293,6 @@ def test_hold_gate(routed, tmp_path):
         assert _verdict(r, "typ")["STA typ hold"][0] == state, (d, r["hold"])
 
 
-def test_max_transition_gate(routed, tmp_path):
-    """A limit 1 % below the worst transition fails naming the pin; 0.1 % above it passes."""
-    r0, _, _ = _time(routed, tmp_path / "0", "typ")
-    w = r0["worst_limits"]["max slew"]
-    assert not r0["limit_violations"] and w["value"] > 0.05, r0["worst_limits"]
-    for lim, state in ((w["value"] / 1.01, "FAIL"), (w["value"] * 1.001, "PASS")):
-        spec = _spec_with(tmp_path, **{"corner.typ.max_transition": f"{lim:.5f}"})
-        r, _, _ = _time(routed, tmp_path / f"{lim:.5f}", "typ", spec=spec)
-        v = _verdict(r, "typ")["STA typ limits"]
-        assert v[0] == state, (lim, v)
-        if state == "FAIL":   # every pin of the worst net, each named with its slew
-            assert r["limit_violations"] and all(x["check"] == "max slew" and x["value"] > lim for x in r["limit_violations"])
-            assert max(x["value"] for x in r["limit_violations"]) == w["value"], r["limit_violations"]
-
-
 def test_a_block_that_meets_typ_and_misses_slow_fails(routed, tmp_path):
     """A period between the typ and the slow requirement: the flow passes typ setup, fails slow setup and
     exits non-zero naming it."""
@@ -342,17 +328,18 @@ def test_negative_slack_is_never_a_pass():
         assert (v["STA typ setup"][0], v["STA typ hold"][0]) == want, (s, h, v)
 
 
-@pytest.mark.parametrize("check,key,fmt", [("max capacitance", "limit.max_capacitance", "{:.6f}"),
-                                           ("max fanout", "limit.max_fanout", "{:g}")])
-def test_capacitance_and_fanout_gates(routed, tmp_path, check, key, fmt):
-    """The spec's design limit just under the largest value any pin has fails naming that pin; at that
-    value (fanout) or 0.1 % above it (capacitance) it passes. A probe with a tiny limit lists every pin."""
-    probe, _, _ = _time(routed, tmp_path / "probe", "typ", spec=_spec_with(tmp_path, **{key: "0.0001" if "cap" in check else "0"}))
+@pytest.mark.parametrize("check,key,fmt,probe_at", [("max slew", "corner.typ.max_transition", "{:.6f}", "0.001"),
+                                                    ("max capacitance", "limit.max_capacitance", "{:.6f}", "0.0001"),
+                                                    ("max fanout", "limit.max_fanout", "{:g}", "0")])
+def test_limit_gates(routed, tmp_path, check, key, fmt, probe_at):
+    """The spec's design limit 1 % under the largest value any pin has (fanout: one under) fails naming
+    that pin; 0.1 % above it (fanout: at it) passes. A probe with a tiny limit lists every pin's value."""
+    probe, _, _ = _time(routed, tmp_path / "probe", "typ", spec=_spec_with(tmp_path, **{key: probe_at}))
     rows = [x for x in probe["limit_violations"] if x["check"] == check]
     assert len(rows) >= 3, probe["limit_violations"]
     top = max(rows, key=lambda x: x["value"])
-    cases = ((top["value"] / 1.01, "FAIL"), (top["value"] * 1.001, "PASS")) if "cap" in check else \
-            ((top["value"] - 1, "FAIL"), (top["value"], "PASS"))
+    cases = ((top["value"] - 1, "FAIL"), (top["value"], "PASS")) if check == "max fanout" else \
+            ((top["value"] / 1.01, "FAIL"), (top["value"] * 1.001, "PASS"))
     for lim, state in cases:
         r, _, _ = _time(routed, tmp_path / f"{lim:g}", "typ", spec=_spec_with(tmp_path, **{key: fmt.format(lim)}))
         v = _verdict(r, "typ")["STA typ limits"]

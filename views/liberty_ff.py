@@ -123,7 +123,8 @@ def cell_text(cell: str, d: dict) -> str:
                      + f"{I}  }}\n")
         o.append(inpin(p, body))
     for out, fnc in (("Q", "IQ"), ("Q_N", "IQN")):
-        body = f"{I}  direction : output;\n{I}  function : \"{fnc}\";\n{I}  related_power_pin : VDD;\n{I}  related_ground_pin : VSS;\n"
+        body = (f"{I}  direction : output;\n{I}  function : \"{fnc}\";\n{I}  related_power_pin : VDD;\n{I}  related_ground_pin : VSS;\n"
+                f"{I}  max_capacitance : {num(ld[-1])};\n")   # the tables' largest load: STA flags a net past it
         arcs = [("CLK", "rising_edge", "non_unate")]
         if reset:
             arcs.append((reset, "clear" if out == "Q" else "preset", "positive_unate" if out == "Q" else "negative_unate"))

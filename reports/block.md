@@ -11,19 +11,19 @@
 | antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 4 taps per row in the same columns in all 8 rows |
 | Liberty corners (spec) | PASS | every Liberty file's operating conditions are its corner's in the timing spec |
-| STA typ setup | PASS | WNS 14.0703 ns (required >= 0), TNS 0 ns, cin_n -> flag |
+| STA typ setup | PASS | WNS 14.49 ns (required >= 0), TNS 0 ns, cin_n -> flag |
 | STA typ hold | PASS | WNS 0.0767 ns (required >= 0), TNS 0 ns, cin -> s[0] |
-| STA typ limits | FAIL | max slew: 30 violations, worst u_d2c/A_N 4.0704 > 1.7; max capacitance: 20 violations, worst u_c2d/Y 0.0904 > 0.016 |
+| STA typ limits | FAIL | max slew: 24 violations, worst u_d2c/A_N 4.0704 > 1.7; max capacitance: 12 violations, worst u_c2d/Y 0.0904 > 0.016 |
 | STA typ constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA typ applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA slow setup | PASS | WNS 4.6102 ns (required >= 0), TNS 0 ns, cin_n -> flag |
-| STA slow hold | PASS | WNS 0.1562 ns (required >= 0), TNS 0 ns, cin -> s[0] |
-| STA slow limits | FAIL | max slew: 34 violations, worst u_d2c/A_N 9.4103 > 4.5; max capacitance: 18 violations, worst u_c2d/Y 0.0776 > 0.016 |
+| STA slow setup | PASS | WNS 4.8517 ns (required >= 0), TNS 0 ns, cin_n -> flag |
+| STA slow hold | PASS | WNS 0.1536 ns (required >= 0), TNS 0 ns, b_n[7] -> cout_n |
+| STA slow limits | FAIL | max slew: 10 violations, worst u_d2c/A_N 9.4103 > 4.5; max capacitance: 10 violations, worst u_c2d/Y 0.0776 > 0.016 |
 | STA slow constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA slow applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA fast setup | PASS | WNS 18.3349 ns (required >= 0), TNS 0 ns, cin_n -> flag |
+| STA fast setup | PASS | WNS 18.5928 ns (required >= 0), TNS 0 ns, cin_n -> flag |
 | STA fast hold | PASS | WNS 0.0347 ns (required >= 0), TNS 0 ns, cin -> s[0] |
-| STA fast limits | FAIL | max slew: 26 violations, worst u_d2c/A_N 2.3184 > 1.2; max capacitance: 21 violations, worst u_c2d/Y 0.0995 > 0.016 |
+| STA fast limits | FAIL | max slew: 24 violations, worst u_dl/Y_N 2.3184 > 1.2; max capacitance: 13 violations, worst u_c2d/Y 0.0995 > 0.016 |
 | STA fast constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA fast applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | merged DRC (kit) | PASS | 0 errors |
@@ -44,16 +44,16 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_mixed.spef, block_mixed_rc_max.spef, block_mixed_rc_min.spef, block_mixed_rc_typ.spef |
-| openroad run time | 15.3 s |
+| openroad run time | 21.9 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_mixed.vec (12), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
 
 | corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | limit violations | worst setup path | Liberty | parasitics |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 25 (virtual) | 14.0703 | 0.0000 | 0.0767 | 0.0000 | 50 (max slew 30, max capacitance 20) | cin_n -> flag | imslice_typ.lib, imslice_ff_typ.lib | block_mixed_rc_typ.spef |
-| slow | 25 (virtual) | 4.6102 | 0.0000 | 0.1562 | 0.0000 | 52 (max slew 34, max capacitance 18) | cin_n -> flag | imslice_slow.lib, imslice_ff_slow.lib | block_mixed_rc_max.spef |
-| fast | 25 (virtual) | 18.3349 | 0.0000 | 0.0347 | 0.0000 | 47 (max slew 26, max capacitance 21) | cin_n -> flag | imslice_fast.lib, imslice_ff_fast.lib | block_mixed_rc_min.spef |
+| typ | 25 (virtual) | 14.4900 | 0.0000 | 0.0767 | 0.0000 | 36 (max slew 24, max capacitance 12) | cin_n -> flag | imslice_typ.lib, imslice_ff_typ.lib | block_mixed_rc_typ.spef |
+| slow | 25 (virtual) | 4.8517 | 0.0000 | 0.1536 | 0.0000 | 20 (max slew 10, max capacitance 10) | cin_n -> flag | imslice_slow.lib, imslice_ff_slow.lib | block_mixed_rc_max.spef |
+| fast | 25 (virtual) | 18.5928 | 0.0000 | 0.0347 | 0.0000 | 37 (max slew 24, max capacitance 13) | cin_n -> flag | imslice_fast.lib, imslice_ff_fast.lib | block_mixed_rc_min.spef |
 
 Worst limit violators (three per corner and check; the list of figures not yet met holds each corner that has any: reports/unmet.md):
 
@@ -67,12 +67,12 @@ Worst limit violators (three per corner and check; the list of figures not yet m
 | typ | max capacitance | u_dx/Y | 0.0698 | 0.016 |
 | slow | max slew | u_d2c/A_N | 9.4103 | 4.5 |
 | slow | max slew | u_dl/Y_N | 9.4103 | 4.5 |
-| slow | max slew | mc1/Y | 0.9607 | 0.32 |
+| slow | max slew | u_dm/B | 4.8904 | 4.5 |
 | slow | max capacitance | u_c2d/Y | 0.0776 | 0.016 |
 | slow | max capacitance | u_dn/Y | 0.0605 | 0.016 |
 | slow | max capacitance | u_c2d/Y_N | 0.0542 | 0.016 |
-| fast | max slew | u_d2c/A_N | 2.3184 | 1.2 |
 | fast | max slew | u_dl/Y_N | 2.3184 | 1.2 |
+| fast | max slew | u_d2c/A_N | 2.3184 | 1.28 |
 | fast | max slew | u_dm/B | 2.2027 | 1.2 |
 | fast | max capacitance | u_c2d/Y | 0.0995 | 0.016 |
 | fast | max capacitance | u_dx/Y | 0.0788 | 0.016 |
@@ -82,8 +82,8 @@ Latest output edge after an input change in the post-layout simulation (VDD/2 cr
 
 | corner | post-layout, latest output edge (ns) | STA worst path (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 5.297 | 10.4797 | 1.98 |
-| slow | 8.854 | 19.6998 | 2.22 |
+| typ | 5.297 | 10.06 | 1.90 |
+| slow | 8.854 | 19.4583 | 2.20 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 

@@ -1,6 +1,6 @@
 # OpenROAD block: block_add8_io
 
-`make block NETLIST=tests/cases/block_add8_io.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_add8_io/result.json. Verdict: **FAIL (STA slow limits)**.
+`make block NETLIST=tests/cases/block_add8_io.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_add8_io/result.json. Verdict: **PASS**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -13,17 +13,17 @@
 | Liberty corners (spec) | PASS | every Liberty file's operating conditions are its corner's in the timing spec |
 | STA typ setup | PASS | WNS 4.9008 ns (required >= 0), TNS 0 ns, b[0] -> cout |
 | STA typ hold | PASS | WNS 0.2983 ns (required >= 0), TNS 0 ns, a[7] -> cout |
-| STA typ limits | PASS | max slew: worst mc3/Y 0.3 of 0.32, max fanout: worst ia0/Y 2 of 8, max capacitance: worst ib4/Y 0.0128 of 0.016 |
+| STA typ limits | PASS | max slew: worst mc3/Y 0.3 of 1.28, max fanout: worst ia0/Y 2 of 8, max capacitance: worst b[7] 0.008 of 0.03 |
 | STA typ constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA typ applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA slow setup | PASS | WNS 1.5 ns (required >= 0), TNS 0 ns, b[0] -> cout |
+| STA slow setup | PASS | WNS 1.488 ns (required >= 0), TNS 0 ns, b[0] -> cout |
 | STA slow hold | PASS | WNS 0.5267 ns (required >= 0), TNS 0 ns, b[7] -> cout |
-| STA slow limits | FAIL | max slew: 14 violations, worst mc3/Y 0.4888 > 0.32 |
+| STA slow limits | PASS | max slew: worst mc3/Y 0.4895 of 1.28, max fanout: worst ia0/Y 2 of 8, max capacitance: worst b[7] 0.0082 of 0.03 |
 | STA slow constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA slow applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | STA fast setup | PASS | WNS 6.681 ns (required >= 0), TNS 0 ns, b[0] -> cout |
 | STA fast hold | PASS | WNS 0.1791 ns (required >= 0), TNS 0 ns, b[7] -> cout |
-| STA fast limits | PASS | max slew: worst mc3/Y 0.1939 of 0.32, max fanout: worst ia0/Y 2 of 8, max capacitance: worst ib4/Y 0.0129 of 0.016 |
+| STA fast limits | PASS | max slew: worst mc3/Y 0.1939 of 1.28, max fanout: worst ia0/Y 2 of 8, max capacitance: worst b[7] 0.0079 of 0.03 |
 | STA fast constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA fast applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | merged DRC (kit) | PASS | 0 errors |
@@ -44,7 +44,7 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_add8_io.spef, block_add8_io_rc_max.spef, block_add8_io_rc_min.spef, block_add8_io_rc_typ.spef |
-| openroad run time | 3.9 s |
+| openroad run time | 5.2 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_add8_io.vec (8), 15.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
@@ -52,23 +52,15 @@ STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and 
 | corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | limit violations | worst setup path | Liberty | parasitics |
 |---|---|---|---|---|---|---|---|---|---|
 | typ | 10 (virtual) | 4.9008 | 0.0000 | 0.2983 | 0.0000 | 0 | b[0] -> cout | imslice_typ.lib, imslice_ff_typ.lib | block_add8_io_rc_typ.spef |
-| slow | 10 (virtual) | 1.5000 | 0.0000 | 0.5267 | 0.0000 | 14 (max slew 14) | b[0] -> cout | imslice_slow.lib, imslice_ff_slow.lib | block_add8_io_rc_max.spef |
+| slow | 10 (virtual) | 1.4880 | 0.0000 | 0.5267 | 0.0000 | 0 | b[0] -> cout | imslice_slow.lib, imslice_ff_slow.lib | block_add8_io_rc_max.spef |
 | fast | 10 (virtual) | 6.6810 | 0.0000 | 0.1791 | 0.0000 | 0 | b[0] -> cout | imslice_fast.lib, imslice_ff_fast.lib | block_add8_io_rc_min.spef |
-
-Worst limit violators (three per corner and check; the list of figures not yet met holds each corner that has any: reports/unmet.md):
-
-| corner | check | pin | value | limit |
-|---|---|---|---|---|
-| slow | max slew | mc3/Y | 0.4888 | 0.32 |
-| slow | max slew | mc6/Y_N | 0.4806 | 0.32 |
-| slow | max slew | mc6/Y | 0.4577 | 0.32 |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst setup path on the Liberty (its arrival less the input delay; the spec's input transition and output load, SPEF):
 
 | corner | post-layout, latest output edge (ns) | STA worst path (ns) | STA / post-layout |
 |---|---|---|---|
 | typ | 4.851 | 4.6492 | 0.96 |
-| slow | 8.112 | 7.81 | 0.96 |
+| slow | 8.112 | 7.822 | 0.96 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 

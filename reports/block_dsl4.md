@@ -11,17 +11,17 @@
 | antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 2 taps per row in the same columns in all 3 rows |
 | Liberty corners (spec) | PASS | every Liberty file's operating conditions are its corner's in the timing spec |
-| STA typ setup | PASS | WNS 8.8941 ns (required >= 0), TNS 0 ns, b -> y |
+| STA typ setup | PASS | WNS 9.2634 ns (required >= 0), TNS 0 ns, b -> y |
 | STA typ hold | PASS | WNS 0.5685 ns (required >= 0), TNS 0 ns, e -> y |
 | STA typ limits | FAIL | max slew: 18 violations, worst ld/Y_N 3.8096 > 1.7; max capacitance: 18 violations, worst g4/Y 0.0473 > 0.016 |
 | STA typ constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA typ applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA slow setup | PASS | WNS 3.2978 ns (required >= 0), TNS 0 ns, b -> y |
+| STA slow setup | PASS | WNS 3.4884 ns (required >= 0), TNS 0 ns, b -> y |
 | STA slow hold | PASS | WNS 0.9764 ns (required >= 0), TNS 0 ns, e -> y |
 | STA slow limits | FAIL | max slew: 4 violations, worst ld/Y_N 8.0726 > 4.5; max capacitance: 12 violations, worst g3/Y 0.026 > 0.016 |
 | STA slow constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA slow applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA fast setup | PASS | WNS 11.3299 ns (required >= 0), TNS 0 ns, b -> y |
+| STA fast setup | PASS | WNS 11.5847 ns (required >= 0), TNS 0 ns, b -> y |
 | STA fast hold | PASS | WNS 0.338 ns (required >= 0), TNS 0 ns, e -> y |
 | STA fast limits | FAIL | max slew: 18 violations, worst ld/Y_N 2.3437 > 1.2; max capacitance: 18 violations, worst g4/Y 0.0565 > 0.016 |
 | STA fast constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
@@ -44,16 +44,16 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_dsl4.spef, block_dsl4_rc_max.spef, block_dsl4_rc_min.spef, block_dsl4_rc_typ.spef |
-| openroad run time | 1.3 s |
+| openroad run time | 1.6 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_dsl4.vec (16), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
 
 | corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | limit violations | worst setup path | Liberty | parasitics |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 15 (virtual) | 8.8941 | 0.0000 | 0.5685 | 0.0000 | 36 (max slew 18, max capacitance 18) | b -> y | imslice_typ.lib, imslice_ff_typ.lib | block_dsl4_rc_typ.spef |
-| slow | 15 (virtual) | 3.2978 | 0.0000 | 0.9764 | 0.0000 | 16 (max slew 4, max capacitance 12) | b -> y | imslice_slow.lib, imslice_ff_slow.lib | block_dsl4_rc_max.spef |
-| fast | 15 (virtual) | 11.3299 | 0.0000 | 0.3380 | 0.0000 | 36 (max slew 18, max capacitance 18) | b -> y | imslice_fast.lib, imslice_ff_fast.lib | block_dsl4_rc_min.spef |
+| typ | 15 (virtual) | 9.2634 | 0.0000 | 0.5685 | 0.0000 | 36 (max slew 18, max capacitance 18) | b -> y | imslice_typ.lib, imslice_ff_typ.lib | block_dsl4_rc_typ.spef |
+| slow | 15 (virtual) | 3.4884 | 0.0000 | 0.9764 | 0.0000 | 16 (max slew 4, max capacitance 12) | b -> y | imslice_slow.lib, imslice_ff_slow.lib | block_dsl4_rc_max.spef |
+| fast | 15 (virtual) | 11.5847 | 0.0000 | 0.3380 | 0.0000 | 36 (max slew 18, max capacitance 18) | b -> y | imslice_fast.lib, imslice_ff_fast.lib | block_dsl4_rc_min.spef |
 
 Worst limit violators (three per corner and check; the list of figures not yet met holds each corner that has any: reports/unmet.md):
 
@@ -72,7 +72,7 @@ Worst limit violators (three per corner and check; the list of figures not yet m
 | slow | max capacitance | ie/Y | 0.0259 | 0.016 |
 | slow | max capacitance | ic/Y | 0.0257 | 0.016 |
 | fast | max slew | ld/Y_N | 2.3437 | 1.2 |
-| fast | max slew | oy/A_N | 2.3437 | 1.2 |
+| fast | max slew | oy/A_N | 2.3437 | 1.28 |
 | fast | max slew | g4/Y | 1.8364 | 1.2 |
 | fast | max capacitance | g4/Y | 0.0565 | 0.016 |
 | fast | max capacitance | g3/Y | 0.0377 | 0.016 |
@@ -82,8 +82,8 @@ Latest output edge after an input change in the post-layout simulation (VDD/2 cr
 
 | corner | post-layout, latest output edge (ns) | STA worst path (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 3.008 | 5.6559 | 1.88 |
-| slow | 6.296 | 11.0122 | 1.75 |
+| typ | 3.008 | 5.2866 | 1.76 |
+| slow | 6.296 | 10.8216 | 1.72 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 

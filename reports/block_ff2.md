@@ -13,17 +13,17 @@
 | Liberty corners (spec) | PASS | every Liberty file's operating conditions are its corner's in the timing spec |
 | STA typ setup | PASS | WNS 9.2712 ns (required >= 0), TNS 0 ns, RESET_B -> f1 |
 | STA typ hold | PASS | WNS 0.0603 ns (required >= 0), TNS 0 ns, f0 -> f1 |
-| STA typ limits | PASS | max slew: worst oq/Y 0.1216 of 0.32, max fanout: worst d 1 of 8, max capacitance: worst oq/Y 0.0062 of 0.016 |
+| STA typ limits | PASS | max slew: worst f0/Q_N 0.0957 of 0.32, max fanout: worst d 1 of 8, max capacitance: worst RESET_B 0.008 of 0.03 |
 | STA typ constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA typ applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | STA slow setup | PASS | WNS 8.836 ns (required >= 0), TNS 0 ns, RESET_B -> f1 |
 | STA slow hold | PASS | WNS 0.0819 ns (required >= 0), TNS 0 ns, f0 -> f1 |
-| STA slow limits | PASS | max slew: worst oq/Y 0.1982 of 0.32, max fanout: worst d 1 of 8, max capacitance: worst oq/Y 0.0063 of 0.016 |
+| STA slow limits | PASS | max slew: worst f0/Q_N 0.1522 of 0.32, max fanout: worst d 1 of 8, max capacitance: worst RESET_B 0.0081 of 0.03 |
 | STA slow constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA slow applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | STA fast setup | PASS | WNS 9.5291 ns (required >= 0), TNS 0 ns, RESET_B -> f1 |
 | STA fast hold | PASS | WNS 0.0388 ns (required >= 0), TNS 0 ns, f0 -> f1 |
-| STA fast limits | PASS | max slew: worst oq/Y 0.0729 of 0.32, max fanout: worst d 1 of 8, max capacitance: worst oq/Y 0.0061 of 0.016 |
+| STA fast limits | PASS | max slew: worst f0/Q_N 0.0653 of 0.32, max fanout: worst d 1 of 8, max capacitance: worst RESET_B 0.0078 of 0.03 |
 | STA fast constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA fast applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | merged DRC (kit) | PASS | 0 errors |
@@ -42,7 +42,7 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_ff2.spef, block_ff2_rc_max.spef, block_ff2_rc_min.spef, block_ff2_rc_typ.spef |
-| openroad run time | 3.2 s |
+| openroad run time | 5.2 s |
 
 STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
 

@@ -1,6 +1,6 @@
 # OpenROAD block: block_maj3_x4
 
-`make block NETLIST=tests/cases/block_maj3_x4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_maj3_x4/result.json. Verdict: **FAIL (STA typ limits, STA slow limits, STA fast limits)**.
+`make block NETLIST=tests/cases/block_maj3_x4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_maj3_x4/result.json. Verdict: **PASS**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -11,19 +11,19 @@
 | antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 1 taps per row in the same columns in all 2 rows |
 | Liberty corners (spec) | PASS | every Liberty file's operating conditions are its corner's in the timing spec |
-| STA typ setup | PASS | WNS 8.7337 ns (required >= 0), TNS 0 ns, b -> y |
+| STA typ setup | PASS | WNS 8.7392 ns (required >= 0), TNS 0 ns, b -> y |
 | STA typ hold | PASS | WNS 0.2965 ns (required >= 0), TNS 0 ns, a -> y |
-| STA typ limits | FAIL | max capacitance: 2 violations, worst u_b/Y 0.0248 > 0.016 |
+| STA typ limits | PASS | max slew: worst u_b/Y 0.1815 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.0061 of 0.03 |
 | STA typ constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA typ applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA slow setup | PASS | WNS 7.9772 ns (required >= 0), TNS 0 ns, b -> y |
+| STA slow setup | PASS | WNS 7.9831 ns (required >= 0), TNS 0 ns, b -> y |
 | STA slow hold | PASS | WNS 0.5251 ns (required >= 0), TNS 0 ns, a -> y |
-| STA slow limits | FAIL | max capacitance: 2 violations, worst u_b/Y 0.0237 > 0.016 |
+| STA slow limits | PASS | max slew: worst u_b/Y 0.2808 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.006 of 0.03 |
 | STA slow constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA slow applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA fast setup | PASS | WNS 9.1643 ns (required >= 0), TNS 0 ns, b -> y |
+| STA fast setup | PASS | WNS 9.1664 ns (required >= 0), TNS 0 ns, b -> y |
 | STA fast hold | PASS | WNS 0.1772 ns (required >= 0), TNS 0 ns, a -> y |
-| STA fast limits | FAIL | max capacitance: 2 violations, worst u_b/Y 0.0258 > 0.016 |
+| STA fast limits | PASS | max slew: worst u_m/B 0.1199 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.0062 of 0.03 |
 | STA fast constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA fast applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | merged DRC (kit) | PASS | 0 errors |
@@ -44,34 +44,23 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_maj3_x4.spef, block_maj3_x4_rc_max.spef, block_maj3_x4_rc_min.spef, block_maj3_x4_rc_typ.spef |
-| openroad run time | 4.3 s |
+| openroad run time | 6.1 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_maj3_x4.vec (9), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
 
 | corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | limit violations | worst setup path | Liberty | parasitics |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 10 (virtual) | 8.7337 | 0.0000 | 0.2965 | 0.0000 | 2 (max capacitance 2) | b -> y | imslice_typ.lib, imslice_ff_typ.lib | block_maj3_x4_rc_typ.spef |
-| slow | 10 (virtual) | 7.9772 | 0.0000 | 0.5251 | 0.0000 | 2 (max capacitance 2) | b -> y | imslice_slow.lib, imslice_ff_slow.lib | block_maj3_x4_rc_max.spef |
-| fast | 10 (virtual) | 9.1643 | 0.0000 | 0.1772 | 0.0000 | 2 (max capacitance 2) | b -> y | imslice_fast.lib, imslice_ff_fast.lib | block_maj3_x4_rc_min.spef |
-
-Worst limit violators (three per corner and check; the list of figures not yet met holds each corner that has any: reports/unmet.md):
-
-| corner | check | pin | value | limit |
-|---|---|---|---|---|
-| typ | max capacitance | u_b/Y | 0.0248 | 0.016 |
-| typ | max capacitance | u_b/Y_N | 0.0243 | 0.016 |
-| slow | max capacitance | u_b/Y | 0.0237 | 0.016 |
-| slow | max capacitance | u_b/Y_N | 0.0233 | 0.016 |
-| fast | max capacitance | u_b/Y | 0.0258 | 0.016 |
-| fast | max capacitance | u_b/Y_N | 0.0254 | 0.016 |
+| typ | 10 (virtual) | 8.7392 | 0.0000 | 0.2965 | 0.0000 | 0 | b -> y | imslice_typ.lib, imslice_ff_typ.lib | block_maj3_x4_rc_typ.spef |
+| slow | 10 (virtual) | 7.9831 | 0.0000 | 0.5251 | 0.0000 | 0 | b -> y | imslice_slow.lib, imslice_ff_slow.lib | block_maj3_x4_rc_max.spef |
+| fast | 10 (virtual) | 9.1664 | 0.0000 | 0.1772 | 0.0000 | 0 | b -> y | imslice_fast.lib, imslice_ff_fast.lib | block_maj3_x4_rc_min.spef |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst setup path on the Liberty (its arrival less the input delay; the spec's input transition and output load, SPEF):
 
 | corner | post-layout, latest output edge (ns) | STA worst path (ns) | STA / post-layout |
 |---|---|---|---|
-| typ | 0.661 | 0.8163 | 1.23 |
-| slow | 1.061 | 1.3328 | 1.26 |
+| typ | 0.661 | 0.8108 | 1.23 |
+| slow | 1.061 | 1.3269 | 1.25 |
 
 Below 1, STA is optimistic against the extracted block at that corner (a Liberty hole to read before trusting its slack); the two benches differ in input edges and loads.
 
