@@ -397,7 +397,8 @@ def test_planted_point_outside_the_table(measured):
     sp = groups(lines, "dcvs_nand2_x1", "Y", related="B", when="A&!A_N")[0]
     t = next(k for k in range(*sp) if lines[k].strip().startswith("cell_fall ("))
     i1 = next(k for k in range(t, sp[1]) if "index_1" in lines[k])
-    lines[i1] = re.sub(r'"[^"]*"', '"0.5, 0.6, 0.7"', lines[i1])
+    n = len(re.search(r'"([^"]*)"', lines[i1]).group(1).split(","))   # as many points as the table has rows
+    lines[i1] = re.sub(r'"[^"]*"', '"' + ", ".join(f"{5 + k}" for k in range(n)) + '"', lines[i1])   # 5 ns and up
     bad = _fails_naming(run(lines, measured, "typ"), "dcvs_nand2_x1", "B->Y", "cell_fall [when A&!A_N]", "typ")
     assert any("outside index_1" in r.msg and "slew" in r.msg for r in bad)
 
