@@ -5,6 +5,7 @@ the gates (setup, hold, max transition, a corner that misses) just inside and ju
 One routed block (tests/cases/block_ff2.v: two dff_r, CLK as the clock; about 10 s without sign-off);
 every other run re-times it with OpenSTA (about 0.3 s each).
 """
+import json
 import re
 import shutil
 import sys
@@ -32,7 +33,6 @@ def routed():
     assert (REPO / "build/fflib/dff_r.gds").is_file(), "run make ff-cells"
     shutil.rmtree(OUT, ignore_errors=True)
     block.main(["--netlist", str(REPO / f"tests/cases/{TOP}.v"), "--out", str(OUT), "--skip-signoff", "--sim-corners"])
-    import json
     res = json.loads((OUT / "result.json").read_text())
     assert "error" not in res, res.get("error")
     _, ports, _ = block.parse_netlist(OUT / f"{TOP}.routed.v")
@@ -255,10 +255,6 @@ def test_liberty_headers_are_the_spec_corners(tmp_path):
 # ------------------------------------------------------------------------------------------------
 # gates, just inside and just past
 
-def _verdict(r, corner):
-    return block_sta.verdict(corner, r)
-
-
 def test_setup_gate(routed, tmp_path):
     """The period at which setup slack is -1 ps fails, +1 ps passes."""
     r0, _, _ = _time(routed, tmp_path / "0", "typ")
@@ -267,7 +263,7 @@ def test_setup_gate(routed, tmp_path):
         spec = _spec_with(tmp_path, **{"clock.period": f"{need + d:.4f}"})
         r, _, _ = _time(routed, tmp_path / str(d), "typ", spec=spec)
         assert r["setup"]["wns"] == pytest.approx(d, abs=2e-4), r["setup"]
-        assert _verdict(r, "typ")["STA typ setup"][0] == state, (d, r["setup"])
+        assert block_sta.verdict("typ", r)["STA typ setup"][0] == state, (d, r["setup"])
 
 
 def _slack_from(d, port, corner="typ"):
@@ -290,7 +286,7 @@ def test_hold_gate(routed, tmp_path):
         spec = _spec_with(tmp_path, **{"corner.typ.input.delay.min": f"{base + d:.4f}"})
         r, _, _ = _time(routed, tmp_path / str(d), "typ", spec=spec)
         assert r["hold"]["wns"] == pytest.approx(d, abs=2e-4) and r["hold"]["start"] == "d", r["hold"]
-        assert _verdict(r, "typ")["STA typ hold"][0] == state, (d, r["hold"])
+        assert block_sta.verdict("typ", r)["STA typ hold"][0] == state, (d, r["hold"])
 
 
 def test_a_block_that_meets_typ_and_misses_slow_fails(routed, tmp_path):
@@ -302,7 +298,6 @@ def test_a_block_that_meets_typ_and_misses_slow_fails(routed, tmp_path):
     p = _spec_with(tmp_path, **{"clock.period": f"{(need['typ'] + need['slow']) / 2:.4f}"})
     rc = block.main(["--netlist", str(REPO / f"tests/cases/{TOP}.v"), "--out", str(out), "--reuse",
                      "--skip-signoff", "--sim-corners", "--spec", str(Path(p["corners"].file))])
-    import json
     ck = json.loads((out / "result.json").read_text())["checks"]
     assert ck["STA typ setup"][0] == "PASS" and ck["STA fast setup"][0] == "PASS", ck
     assert ck["STA slow setup"][0] == "FAIL" and "WNS -" in ck["STA slow setup"][1], ck["STA slow setup"]
@@ -313,7 +308,7 @@ def test_unclocked_register_pins_fail(routed, tmp_path):
     """The flow timing the flip-flops against a virtual clock (not on CLK): their clock pins are
     unclocked, and the constraints check names them."""
     r, _, bad = _time(routed, tmp_path, "typ", tamper={"clock.port": block_sta.VIRTUAL})
-    v = _verdict(r, "typ")["STA typ constraints"]
+    v = block_sta.verdict("typ", r)["STA typ constraints"]
     assert v[0] == "FAIL" and "unclocked" in v[1], v
     assert any(m.startswith("clock.port (") for m in bad), bad
 
@@ -342,7 +337,7 @@ def test_limit_gates(routed, tmp_path, check, key, fmt, probe_at):
             ((top["value"] / 1.01, "FAIL"), (top["value"] * 1.001, "PASS"))
     for lim, state in cases:
         r, _, _ = _time(routed, tmp_path / f"{lim:g}", "typ", spec=_spec_with(tmp_path, **{key: fmt.format(lim)}))
-        v = _verdict(r, "typ")["STA typ limits"]
+        v = block_sta.verdict("typ", r)["STA typ limits"]
         mine = [x for x in r["limit_violations"] if x["check"] == check]
         assert v[0] == state, (lim, v)
         if state == "FAIL":
