@@ -53,7 +53,7 @@ Entries and gates (gate(): one pure function of Liberty value, independent value
   less C_load VDD^2 per rising full-swing output (C measured). A negative event moves its deficit to the
   other event of its input cycle. The Liberty's event = the sum over the outputs of each one's
   rise/fall_power. Gated: the cycle (worst Y-up + worst Y-down event over the vectors) and each event.
-Windows per edge: DCVS family 1.5 ns (S) / 3 ns (W) / 8 ns (H) (x1.7 slow, x0.8 fast), an output not within 10 %
+Windows per edge: DCVS family 1.5 ns (S) / 3 ns (W) / 5 ns (H) (x1.7 slow, x0.8 fast), an output not within 10 %
 of its rail is re-run 3x longer once; DSL family the Liberty's DSL window, 6 ns + 0.5 ns per fF.
 
 Tolerances (TOL) and why: the spread of this real-driver bench against the characterisers' ideal-ramp

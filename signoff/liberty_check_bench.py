@@ -93,7 +93,7 @@ STATIC = 0.2e-9        # a state's standing current: its mean over this long (be
 DSL_PIN_WINDOW = 2e-9  # DSL input charge: up to this long after the pin's mid point (the standing current creeps)
 # Per-edge windows. DCVS family: long enough for the x1 latch to settle into the W load (about 2.3 ns at typ);
 # DSL family: the Liberty's DSL energy window, 6 ns + 0.5 ns/fF of load (views/README.md, views/dsl_arcs.py).
-WINDOW = {"S": 1.5e-9, "W": 3.0e-9, "H": 8.0e-9}
+WINDOW = {"S": 1.5e-9, "W": 3.0e-9, "H": 5.0e-9}
 CORNER_STRETCH = {"typ": 1.0, "slow": 1.7, "fast": 0.8}
 DSL_WINDOW, DSL_WINDOW_PER_F = 6e-9, 0.5e-9 / 1e-15
 RETRY = (1, 3)         # window factors: an edge that has not settled is re-run once 3x longer

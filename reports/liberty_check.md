@@ -2,7 +2,7 @@
 
 Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C extraction: real drivers (S: dcvs_buf_x4 / sg13g2_buf_1 / cmos2diff, one fanout; W: dcvs_buf_x2 + 11 fF / buf_1 + 3 cmos2dcvs / dsl_nand2_x2 (slow: cmos2diff), four fanouts plus wire; H, full-swing cells: dcvs_buf_x2 + 3 fanouts + 30 fF / buf_1 + 6 cmos2dcvs + 20 fF, four fanouts + 30 fF, about 42 fF), every sensitising vector, lookup at the measured (input slew, load); DSL pin capacitance at its one definition (cmos2diff alone, X up from rest and down one DSL window later, outputs at the largest table load, every state). Why each tolerance is what it is, and every convention: the docstring of signoff/liberty_check.py. Ratio = Liberty / independent.
 
-334 ngspice runs in 58 s (typ 246, slow 44, fast 44).
+334 ngspice runs in 45 s (typ 246, slow 44, fast 44).
 
 | entry kind | tolerance | why |
 |---|---|---|
@@ -198,12 +198,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_buf_x4 | state !A&A_N | leakage_power |  | DC | 0.2014 nW | 0.2014 nW | 1.000 | pass |
 | dcvs_buf_x4 | state A&!A_N | leakage_power |  | DC | 0.2014 nW | 0.2014 nW | 1.000 | pass |
 | dcvs_maj3_x1 | A | capacitance |  | larger of rise and fall | 3.452 fF | 3.451 fF | 1.000 | pass |
-| dcvs_maj3_x1 | A | fall_capacitance |  | largest over every state and point | 3.281 fF | 3.206 fF | 1.024 | pass |
+| dcvs_maj3_x1 | A | fall_capacitance |  | largest over every state and point | 3.281 fF | 3.205 fF | 1.024 | pass |
 | dcvs_maj3_x1 | A | rise_capacitance |  | largest over every state and point | 3.452 fF | 3.451 fF | 1.000 | pass |
-| dcvs_maj3_x1 | A, A_N->Y | cell_fall | default | worst; H: 0.3353 ns, 42.36 fF, B0C1 | 0.4117 ns | 0.4555 ns | 0.904 | pass |
+| dcvs_maj3_x1 | A, A_N->Y | cell_fall | default | worst; H: 0.3353 ns, 42.36 fF, B0C1 | 0.4117 ns | 0.4553 ns | 0.904 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.0399 ns, 3.09 fF, B0C1 | 0.05839 ns | 0.067 ns | 0.872 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.1345 ns, 13.36 fF, B0C1 | 0.1603 ns | 0.1678 ns | 0.955 | pass |
-| dcvs_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.3353 ns, 42.36 fF, B0C1 | 0.4117 ns | 0.4555 ns | 0.904 | pass |
+| dcvs_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.3353 ns, 42.36 fF, B0C1 | 0.4117 ns | 0.4553 ns | 0.904 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | S: 0.0399 ns, 3.09 fF, B0C1 | 0.05839 ns | 0.067 ns | 0.872 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | W: 0.1345 ns, 13.36 fF, B0C1 | 0.1603 ns | 0.1678 ns | 0.955 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | H: 0.3353 ns, 42.36 fF, B1C0 | 0.4088 ns | 0.4511 ns | 0.906 | pass |
@@ -218,10 +218,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | H: 0.3452 ns, 42.36 fF, B1C0 | 1.268 ns | 1.281 ns | 0.990 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | S: 0.0407 ns, 3.09 fF, B1C0 | 0.28 ns | 0.2826 ns | 0.991 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | W: 0.1371 ns, 13.36 fF, B1C0 | 0.5435 ns | 0.4963 ns | 1.095 | pass |
-| dcvs_maj3_x1 | A, A_N->Y | fall_transition | default | worst; H: 0.3353 ns, 42.36 fF, B0C1 | 0.525 ns | 0.5573 ns | 0.942 | pass |
+| dcvs_maj3_x1 | A, A_N->Y | fall_transition | default | worst; H: 0.3353 ns, 42.36 fF, B0C1 | 0.525 ns | 0.5564 ns | 0.944 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.0399 ns, 3.09 fF, B0C1 | 0.1469 ns | 0.1549 ns | 0.949 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.1345 ns, 13.36 fF, B0C1 | 0.2459 ns | 0.242 ns | 1.016 | pass |
-| dcvs_maj3_x1 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.3353 ns, 42.36 fF, B0C1 | 0.525 ns | 0.5573 ns | 0.942 | pass |
+| dcvs_maj3_x1 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.3353 ns, 42.36 fF, B0C1 | 0.525 ns | 0.5564 ns | 0.944 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | S: 0.0399 ns, 3.09 fF, B0C1 | 0.1469 ns | 0.1549 ns | 0.949 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | W: 0.1345 ns, 13.36 fF, B0C1 | 0.2459 ns | 0.242 ns | 1.016 | pass |
 | dcvs_maj3_x1 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | H: 0.3353 ns, 42.36 fF, B1C0 | 0.489 ns | 0.5196 ns | 0.941 | pass |
@@ -239,13 +239,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | A->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | A->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | A->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3353 ns, 42.36 fF, B1C0 | 62.25 fJ | 67.15 fJ | 0.927 | pass |
+| dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3353 ns, 42.36 fF, B1C0 | 62.25 fJ | 66.99 fJ | 0.929 | pass |
 | dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0399 ns, 3.09 fF, B1C0 | 24.63 fJ | 26.8 fJ | 0.919 | pass |
 | dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1346 ns, 13.36 fF, B1C0 | 34.35 fJ | 35.72 fJ | 0.962 | pass |
-| dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3452 ns, 42.36 fF, B0C1 | 62.24 fJ | 68.51 fJ | 0.908 | pass |
+| dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3452 ns, 42.36 fF, B0C1 | 62.24 fJ | 68.37 fJ | 0.910 | pass |
 | dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0407 ns, 3.09 fF, B0C1 | 25.33 fJ | 27.74 fJ | 0.913 | pass |
 | dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1371 ns, 13.36 fF, B0C1 | 34.22 fJ | 36.61 fJ | 0.935 | pass |
-| dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 124.5 fJ | 135.7 fJ | 0.918 | pass |
+| dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 124.5 fJ | 135.4 fJ | 0.920 | pass |
 | dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 49.96 fJ | 54.55 fJ | 0.916 | pass |
 | dcvs_maj3_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 68.57 fJ | 72.33 fJ | 0.948 | pass |
 | dcvs_maj3_x1 | A, A_N->Y_N | cell_fall | default | worst; H: 0.3452 ns, 40.97 fF, B1C0 | 0.4081 ns | 0.4624 ns | 0.883 | pass |
@@ -260,7 +260,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | A, A_N->Y_N | cell_rise | default | worst; H: 0.3353 ns, 40.97 fF, B1C0 | 1.248 ns | 1.28 ns | 0.975 | pass |
 | dcvs_maj3_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.0399 ns, 2.74 fF, B1C0 | 0.2784 ns | 0.282 ns | 0.988 | pass |
 | dcvs_maj3_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.1346 ns, 11.97 fF, B1C0 | 0.5244 ns | 0.4984 ns | 1.052 | pass |
-| dcvs_maj3_x1 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.3353 ns, 40.97 fF, B0C1 | 1.223 ns | 1.256 ns | 0.974 | pass |
+| dcvs_maj3_x1 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.3353 ns, 40.97 fF, B0C1 | 1.223 ns | 1.255 ns | 0.974 | pass |
 | dcvs_maj3_x1 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | S: 0.0399 ns, 2.74 fF, B0C1 | 0.258 ns | 0.264 ns | 0.977 | pass |
 | dcvs_maj3_x1 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | W: 0.1345 ns, 11.97 fF, B0C1 | 0.5002 ns | 0.4782 ns | 1.046 | pass |
 | dcvs_maj3_x1 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | H: 0.3353 ns, 40.97 fF, B1C0 | 1.248 ns | 1.28 ns | 0.975 | pass |
@@ -297,12 +297,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | A_N->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | A_N->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | B | capacitance |  | larger of rise and fall | 7.681 fF | 7.681 fF | 1.000 | pass |
-| dcvs_maj3_x1 | B | fall_capacitance |  | largest over every state and point | 7.343 fF | 7.306 fF | 1.005 | pass |
+| dcvs_maj3_x1 | B | fall_capacitance |  | largest over every state and point | 7.343 fF | 7.255 fF | 1.012 | pass |
 | dcvs_maj3_x1 | B | rise_capacitance |  | largest over every state and point | 7.681 fF | 7.681 fF | 1.000 | pass |
-| dcvs_maj3_x1 | B, B_N->Y | cell_fall | default | worst; H: 0.3546 ns, 42.36 fF, A0C1 | 0.4312 ns | 0.46 ns | 0.937 | pass |
+| dcvs_maj3_x1 | B, B_N->Y | cell_fall | default | worst; H: 0.3546 ns, 42.37 fF, A0C1 | 0.4312 ns | 0.4597 ns | 0.938 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.0478 ns, 3.09 fF, A0C1 | 0.08558 ns | 0.09459 ns | 0.905 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.1529 ns, 13.37 fF, A0C1 | 0.1866 ns | 0.1925 ns | 0.970 | pass |
-| dcvs_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.3546 ns, 42.36 fF, A0C1 | 0.4312 ns | 0.46 ns | 0.937 | pass |
+| dcvs_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.3546 ns, 42.37 fF, A0C1 | 0.4312 ns | 0.4597 ns | 0.938 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | S: 0.0478 ns, 3.09 fF, A0C1 | 0.08558 ns | 0.09459 ns | 0.905 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | W: 0.1529 ns, 13.37 fF, A0C1 | 0.1866 ns | 0.1925 ns | 0.970 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | H: 0.3551 ns, 42.36 fF, A1C0 | 0.3188 ns | 0.354 ns | 0.900 | pass |
@@ -311,25 +311,25 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | B, B_N->Y | cell_rise | default | worst; H: 0.3766 ns, 42.36 fF, A1C0 | 1.287 ns | 1.264 ns | 1.018 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_rise | default | worst; S: 0.0530 ns, 3.09 fF, A1C0 | 0.2927 ns | 0.2735 ns | 1.070 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_rise | default | worst; W: 0.1682 ns, 13.36 fF, A1C0 | 0.5647 ns | 0.4978 ns | 1.135 | pass |
-| dcvs_maj3_x1 | B, B_N->Y | cell_rise | !A&A_N&C&!C_N | H: 0.3730 ns, 42.36 fF, A0C1 | 1.12 ns | 1.109 ns | 1.010 | pass |
+| dcvs_maj3_x1 | B, B_N->Y | cell_rise | !A&A_N&C&!C_N | H: 0.3730 ns, 42.37 fF, A0C1 | 1.12 ns | 1.109 ns | 1.010 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_rise | !A&A_N&C&!C_N | S: 0.0532 ns, 3.09 fF, A0C1 | 0.2818 ns | 0.2599 ns | 1.084 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_rise | !A&A_N&C&!C_N | W: 0.1644 ns, 13.37 fF, A0C1 | 0.5165 ns | 0.4506 ns | 1.146 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | H: 0.3766 ns, 42.36 fF, A1C0 | 1.287 ns | 1.264 ns | 1.018 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | S: 0.0530 ns, 3.09 fF, A1C0 | 0.2927 ns | 0.2735 ns | 1.070 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | W: 0.1682 ns, 13.36 fF, A1C0 | 0.5647 ns | 0.4978 ns | 1.135 | pass |
-| dcvs_maj3_x1 | B, B_N->Y | fall_transition | default | worst; H: 0.3546 ns, 42.36 fF, A0C1 | 0.5264 ns | 0.5386 ns | 0.977 | pass |
+| dcvs_maj3_x1 | B, B_N->Y | fall_transition | default | worst; H: 0.3546 ns, 42.37 fF, A0C1 | 0.5264 ns | 0.5376 ns | 0.979 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.0478 ns, 3.09 fF, A0C1 | 0.1565 ns | 0.161 ns | 0.972 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.1529 ns, 13.37 fF, A0C1 | 0.2488 ns | 0.2414 ns | 1.030 | pass |
-| dcvs_maj3_x1 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.3546 ns, 42.36 fF, A0C1 | 0.5264 ns | 0.5386 ns | 0.977 | pass |
+| dcvs_maj3_x1 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.3546 ns, 42.37 fF, A0C1 | 0.5264 ns | 0.5376 ns | 0.979 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | S: 0.0478 ns, 3.09 fF, A0C1 | 0.1565 ns | 0.161 ns | 0.972 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | W: 0.1529 ns, 13.37 fF, A0C1 | 0.2488 ns | 0.2414 ns | 1.030 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | H: 0.3551 ns, 42.36 fF, A1C0 | 0.2988 ns | 0.3315 ns | 0.901 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | S: 0.0494 ns, 3.09 fF, A1C0 | 0.05209 ns | 0.05346 ns | 0.974 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | W: 0.1542 ns, 13.36 fF, A1C0 | 0.1241 ns | 0.1212 ns | 1.024 | pass |
-| dcvs_maj3_x1 | B, B_N->Y | rise_transition | default | worst; H: 0.3730 ns, 42.36 fF, A0C1 | 0.7871 ns | 0.7514 ns | 1.047 | pass |
+| dcvs_maj3_x1 | B, B_N->Y | rise_transition | default | worst; H: 0.3730 ns, 42.37 fF, A0C1 | 0.7871 ns | 0.7514 ns | 1.047 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | rise_transition | default | worst; S: 0.0532 ns, 3.09 fF, A0C1 | 0.195 ns | 0.1849 ns | 1.055 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | rise_transition | default | worst; W: 0.1644 ns, 13.37 fF, A0C1 | 0.3527 ns | 0.3138 ns | 1.124 | pass |
-| dcvs_maj3_x1 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | H: 0.3730 ns, 42.36 fF, A0C1 | 0.7871 ns | 0.7514 ns | 1.047 | pass |
+| dcvs_maj3_x1 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | H: 0.3730 ns, 42.37 fF, A0C1 | 0.7871 ns | 0.7514 ns | 1.047 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | S: 0.0532 ns, 3.09 fF, A0C1 | 0.195 ns | 0.1849 ns | 1.055 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | W: 0.1644 ns, 13.37 fF, A0C1 | 0.3527 ns | 0.3138 ns | 1.124 | pass |
 | dcvs_maj3_x1 | B, B_N->Y | rise_transition | A&!A_N&!C&C_N | H: 0.3766 ns, 42.36 fF, A1C0 | 0.7325 ns | 0.6938 ns | 1.056 | pass |
@@ -338,13 +338,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | B->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | B->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | B->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3551 ns, 42.36 fF, A1C0 | 63.9 fJ | 64.17 fJ | 0.996 | pass |
+| dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3551 ns, 42.36 fF, A1C0 | 63.9 fJ | 63.79 fJ | 1.002 | pass |
 | dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0494 ns, 3.09 fF, A1C0 | 29.48 fJ | 30.54 fJ | 0.966 | pass |
 | dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1542 ns, 13.36 fF, A1C0 | 37.73 fJ | 38.08 fJ | 0.991 | pass |
-| dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3730 ns, 42.36 fF, A0C1 | 61.67 fJ | 60.15 fJ | 1.025 | pass |
+| dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3730 ns, 42.37 fF, A0C1 | 61.67 fJ | 59.8 fJ | 1.031 | pass |
 | dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0532 ns, 3.09 fF, A0C1 | 26.13 fJ | 26.21 fJ | 0.997 | pass |
 | dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1644 ns, 13.37 fF, A0C1 | 34.88 fJ | 33.86 fJ | 1.030 | pass |
-| dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 125.6 fJ | 124.3 fJ | 1.010 | pass |
+| dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 125.6 fJ | 123.6 fJ | 1.016 | pass |
 | dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 55.62 fJ | 56.74 fJ | 0.980 | pass |
 | dcvs_maj3_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 72.61 fJ | 71.94 fJ | 1.009 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_fall | default | worst; H: 0.3766 ns, 40.97 fF, A1C0 | 0.4384 ns | 0.4712 ns | 0.930 | pass |
@@ -356,10 +356,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | H: 0.3766 ns, 40.97 fF, A1C0 | 0.4384 ns | 0.4712 ns | 0.930 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | S: 0.0530 ns, 2.74 fF, A1C0 | 0.09213 ns | 0.0973 ns | 0.947 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | W: 0.1682 ns, 11.97 fF, A1C0 | 0.1912 ns | 0.1955 ns | 0.978 | pass |
-| dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | default | worst; H: 0.3546 ns, 40.97 fF, A0C1 | 1.251 ns | 1.261 ns | 0.992 | pass |
+| dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | default | worst; H: 0.3546 ns, 40.97 fF, A0C1 | 1.251 ns | 1.26 ns | 0.993 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.0478 ns, 2.74 fF, A0C1 | 0.295 ns | 0.2955 ns | 0.998 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.1529 ns, 11.97 fF, A0C1 | 0.5332 ns | 0.5066 ns | 1.053 | pass |
-| dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.3546 ns, 40.97 fF, A0C1 | 1.251 ns | 1.261 ns | 0.992 | pass |
+| dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.3546 ns, 40.97 fF, A0C1 | 1.251 ns | 1.26 ns | 0.993 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | S: 0.0478 ns, 2.74 fF, A0C1 | 0.2924 ns | 0.2955 ns | 0.990 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | W: 0.1529 ns, 11.97 fF, A0C1 | 0.5323 ns | 0.5066 ns | 1.051 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | H: 0.3551 ns, 40.97 fF, A1C0 | 1.104 ns | 1.119 ns | 0.987 | pass |
@@ -386,9 +386,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | B->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x1 | B->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x1 | B->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x1 | B_N | capacitance |  | larger of rise and fall | 6.428 fF | 6.454 fF | 0.996 | pass |
-| dcvs_maj3_x1 | B_N | fall_capacitance |  | largest over every state and point | 6.425 fF | 6.395 fF | 1.005 | pass |
-| dcvs_maj3_x1 | B_N | rise_capacitance |  | largest over every state and point | 6.428 fF | 6.454 fF | 0.996 | pass |
+| dcvs_maj3_x1 | B_N | capacitance |  | larger of rise and fall | 6.428 fF | 6.433 fF | 0.999 | pass |
+| dcvs_maj3_x1 | B_N | fall_capacitance |  | largest over every state and point | 6.425 fF | 6.353 fF | 1.011 | pass |
+| dcvs_maj3_x1 | B_N | rise_capacitance |  | largest over every state and point | 6.428 fF | 6.433 fF | 0.999 | pass |
 | dcvs_maj3_x1 | B_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x1 | B_N->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x1 | B_N->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
@@ -396,39 +396,39 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | B_N->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | B_N->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | C | capacitance |  | larger of rise and fall | 2.8 fF | 2.808 fF | 0.997 | pass |
-| dcvs_maj3_x1 | C | fall_capacitance |  | largest over every state and point | 2.712 fF | 2.698 fF | 1.005 | pass |
+| dcvs_maj3_x1 | C | fall_capacitance |  | largest over every state and point | 2.712 fF | 2.685 fF | 1.010 | pass |
 | dcvs_maj3_x1 | C | rise_capacitance |  | largest over every state and point | 2.8 fF | 2.808 fF | 0.997 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | cell_fall | default | worst; H: 0.3395 ns, 42.36 fF, A0B1 | 0.4252 ns | 0.4315 ns | 0.985 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | cell_fall | default | worst; H: 0.3394 ns, 42.37 fF, A0B1 | 0.4252 ns | 0.4305 ns | 0.988 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_fall | default | worst; S: 0.0409 ns, 3.09 fF, A0B1 | 0.09299 ns | 0.09134 ns | 1.018 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_fall | default | worst; W: 0.1380 ns, 13.37 fF, A0B1 | 0.1891 ns | 0.1802 ns | 1.050 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.3395 ns, 42.36 fF, A0B1 | 0.4252 ns | 0.4315 ns | 0.985 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.3394 ns, 42.37 fF, A0B1 | 0.4252 ns | 0.4305 ns | 0.988 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | S: 0.0409 ns, 3.09 fF, A0B1 | 0.09299 ns | 0.09134 ns | 1.018 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | W: 0.1380 ns, 13.37 fF, A0B1 | 0.1891 ns | 0.1802 ns | 1.050 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.3389 ns, 42.36 fF, A1B0 | 0.3112 ns | 0.3273 ns | 0.951 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.3388 ns, 42.36 fF, A1B0 | 0.3111 ns | 0.327 ns | 0.951 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | S: 0.0410 ns, 3.09 fF, A1B0 | 0.05548 ns | 0.05643 ns | 0.983 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | W: 0.1377 ns, 13.36 fF, A1B0 | 0.1302 ns | 0.1283 ns | 1.015 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_rise | default | worst; H: 0.3508 ns, 42.36 fF, A1B0 | 1.318 ns | 1.268 ns | 1.039 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_rise | default | worst; S: 0.0421 ns, 3.09 fF, A1B0 | 0.3364 ns | 0.3193 ns | 1.054 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_rise | default | worst; W: 0.1421 ns, 13.36 fF, A1B0 | 0.6015 ns | 0.5262 ns | 1.143 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | cell_rise | !A&A_N&B&!B_N | H: 0.3500 ns, 42.36 fF, A0B1 | 1.137 ns | 1.112 ns | 1.023 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | cell_rise | !A&A_N&B&!B_N | H: 0.3500 ns, 42.37 fF, A0B1 | 1.137 ns | 1.112 ns | 1.023 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_rise | !A&A_N&B&!B_N | S: 0.0421 ns, 3.09 fF, A0B1 | 0.314 ns | 0.3006 ns | 1.045 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_rise | !A&A_N&B&!B_N | W: 0.1418 ns, 13.37 fF, A0B1 | 0.5408 ns | 0.4822 ns | 1.122 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | H: 0.3508 ns, 42.36 fF, A1B0 | 1.318 ns | 1.268 ns | 1.039 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | S: 0.0421 ns, 3.09 fF, A1B0 | 0.3364 ns | 0.3193 ns | 1.054 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | W: 0.1421 ns, 13.36 fF, A1B0 | 0.6015 ns | 0.5262 ns | 1.143 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | fall_transition | default | worst; H: 0.3395 ns, 42.36 fF, A0B1 | 0.4896 ns | 0.4802 ns | 1.019 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | fall_transition | default | worst; H: 0.3394 ns, 42.37 fF, A0B1 | 0.4896 ns | 0.4803 ns | 1.019 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | fall_transition | default | worst; S: 0.0409 ns, 3.09 fF, A0B1 | 0.1102 ns | 0.1042 ns | 1.057 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | fall_transition | default | worst; W: 0.1380 ns, 13.37 fF, A0B1 | 0.2095 ns | 0.1828 ns | 1.146 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.3395 ns, 42.36 fF, A0B1 | 0.4896 ns | 0.4802 ns | 1.019 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.3394 ns, 42.37 fF, A0B1 | 0.4896 ns | 0.4803 ns | 1.019 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | S: 0.0409 ns, 3.09 fF, A0B1 | 0.1102 ns | 0.1042 ns | 1.057 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | W: 0.1380 ns, 13.37 fF, A0B1 | 0.2095 ns | 0.1828 ns | 1.146 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.3389 ns, 42.36 fF, A1B0 | 0.2851 ns | 0.2945 ns | 0.968 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.3388 ns, 42.36 fF, A1B0 | 0.2851 ns | 0.2946 ns | 0.968 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | S: 0.0410 ns, 3.09 fF, A1B0 | 0.04848 ns | 0.04573 ns | 1.060 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | W: 0.1377 ns, 13.36 fF, A1B0 | 0.1145 ns | 0.1017 ns | 1.126 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | rise_transition | default | worst; H: 0.3500 ns, 42.36 fF, A0B1 | 0.7868 ns | 0.7515 ns | 1.047 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | rise_transition | default | worst; H: 0.3500 ns, 42.37 fF, A0B1 | 0.7869 ns | 0.7515 ns | 1.047 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | rise_transition | default | worst; S: 0.0421 ns, 3.09 fF, A0B1 | 0.195 ns | 0.1845 ns | 1.057 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | rise_transition | default | worst; W: 0.1418 ns, 13.37 fF, A0B1 | 0.3526 ns | 0.3141 ns | 1.123 | pass |
-| dcvs_maj3_x1 | C, C_N->Y | rise_transition | !A&A_N&B&!B_N | H: 0.3500 ns, 42.36 fF, A0B1 | 0.7868 ns | 0.7515 ns | 1.047 | pass |
+| dcvs_maj3_x1 | C, C_N->Y | rise_transition | !A&A_N&B&!B_N | H: 0.3500 ns, 42.37 fF, A0B1 | 0.7869 ns | 0.7515 ns | 1.047 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | rise_transition | !A&A_N&B&!B_N | S: 0.0421 ns, 3.09 fF, A0B1 | 0.195 ns | 0.1845 ns | 1.057 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | rise_transition | !A&A_N&B&!B_N | W: 0.1418 ns, 13.37 fF, A0B1 | 0.3526 ns | 0.3141 ns | 1.123 | pass |
 | dcvs_maj3_x1 | C, C_N->Y | rise_transition | A&!A_N&!B&B_N | H: 0.3508 ns, 42.36 fF, A1B0 | 0.7665 ns | 0.7278 ns | 1.053 | pass |
@@ -437,13 +437,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | C->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | C->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x1 | C->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3395 ns, 42.36 fF, A0B1 | 68.46 fJ | 64.28 fJ | 1.065 | pass |
+| dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3394 ns, 42.37 fF, A0B1 | 68.46 fJ | 64.06 fJ | 1.069 | pass |
 | dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0410 ns, 3.09 fF, A1B0 | 31.39 fJ | 29.77 fJ | 1.055 | pass |
 | dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1377 ns, 13.36 fF, A1B0 | 40.56 fJ | 37.03 fJ | 1.095 | pass |
-| dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3508 ns, 42.36 fF, A1B0 | 67.66 fJ | 63.92 fJ | 1.058 | pass |
+| dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3508 ns, 42.36 fF, A1B0 | 67.66 fJ | 63.79 fJ | 1.061 | pass |
 | dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0421 ns, 3.09 fF, A0B1 | 30.88 fJ | 31.37 fJ | 0.985 | pass |
 | dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1418 ns, 13.37 fF, A0B1 | 39.92 fJ | 38.61 fJ | 1.034 | pass |
-| dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 136.1 fJ | 128.2 fJ | 1.062 | pass |
+| dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 136.1 fJ | 127.8 fJ | 1.065 | pass |
 | dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 62.27 fJ | 61.14 fJ | 1.019 | pass |
 | dcvs_maj3_x1 | C, C_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 80.48 fJ | 75.63 fJ | 1.064 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_fall | default | worst; H: 0.3508 ns, 40.97 fF, A1B0 | 0.4253 ns | 0.4408 ns | 0.965 | pass |
@@ -455,13 +455,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | H: 0.3508 ns, 40.97 fF, A1B0 | 0.4253 ns | 0.4408 ns | 0.965 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | S: 0.0421 ns, 2.74 fF, A1B0 | 0.097 ns | 0.09884 ns | 0.981 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | W: 0.1421 ns, 11.97 fF, A1B0 | 0.1873 ns | 0.1856 ns | 1.009 | pass |
-| dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | default | worst; H: 0.3395 ns, 40.97 fF, A0B1 | 1.281 ns | 1.255 ns | 1.021 | pass |
+| dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | default | worst; H: 0.3394 ns, 40.97 fF, A0B1 | 1.281 ns | 1.254 ns | 1.022 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | default | worst; S: 0.0409 ns, 2.74 fF, A0B1 | 0.3248 ns | 0.3132 ns | 1.037 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | default | worst; W: 0.1380 ns, 11.97 fF, A0B1 | 0.5659 ns | 0.5174 ns | 1.094 | pass |
-| dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.3395 ns, 40.97 fF, A0B1 | 1.281 ns | 1.255 ns | 1.021 | pass |
+| dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.3394 ns, 40.97 fF, A0B1 | 1.281 ns | 1.254 ns | 1.022 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | S: 0.0409 ns, 2.74 fF, A0B1 | 0.3248 ns | 0.3132 ns | 1.037 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | W: 0.1380 ns, 11.97 fF, A0B1 | 0.5659 ns | 0.5174 ns | 1.094 | pass |
-| dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.3389 ns, 40.97 fF, A1B0 | 1.097 ns | 1.088 ns | 1.008 | pass |
+| dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.3388 ns, 40.97 fF, A1B0 | 1.097 ns | 1.087 ns | 1.009 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | S: 0.0410 ns, 2.74 fF, A1B0 | 0.2944 ns | 0.2857 ns | 1.030 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | W: 0.1377 ns, 11.97 fF, A1B0 | 0.5012 ns | 0.4627 ns | 1.083 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | fall_transition | default | worst; H: 0.3508 ns, 40.97 fF, A1B0 | 0.4708 ns | 0.4716 ns | 0.998 | pass |
@@ -473,21 +473,21 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | H: 0.3508 ns, 40.97 fF, A1B0 | 0.4708 ns | 0.4716 ns | 0.998 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | S: 0.0421 ns, 2.74 fF, A1B0 | 0.09976 ns | 0.09467 ns | 1.054 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | W: 0.1421 ns, 11.97 fF, A1B0 | 0.1894 ns | 0.1696 ns | 1.117 | pass |
-| dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | default | worst; H: 0.3389 ns, 40.97 fF, A1B0 | 0.7574 ns | 0.7238 ns | 1.046 | pass |
+| dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | default | worst; H: 0.3388 ns, 40.97 fF, A1B0 | 0.7574 ns | 0.7238 ns | 1.046 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | default | worst; S: 0.0410 ns, 2.74 fF, A1B0 | 0.1808 ns | 0.171 ns | 1.057 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | default | worst; W: 0.1377 ns, 11.97 fF, A1B0 | 0.3227 ns | 0.2864 ns | 1.127 | pass |
-| dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.3395 ns, 40.97 fF, A0B1 | 0.7418 ns | 0.7057 ns | 1.051 | pass |
+| dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.3394 ns, 40.97 fF, A0B1 | 0.7418 ns | 0.7057 ns | 1.051 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | S: 0.0409 ns, 2.74 fF, A0B1 | 0.1487 ns | 0.1386 ns | 1.073 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | W: 0.1380 ns, 11.97 fF, A0B1 | 0.2928 ns | 0.2545 ns | 1.150 | pass |
-| dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.3389 ns, 40.97 fF, A1B0 | 0.7574 ns | 0.7238 ns | 1.046 | pass |
+| dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.3388 ns, 40.97 fF, A1B0 | 0.7574 ns | 0.7238 ns | 1.046 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | S: 0.0410 ns, 2.74 fF, A1B0 | 0.1808 ns | 0.171 ns | 1.057 | pass |
 | dcvs_maj3_x1 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | W: 0.1377 ns, 11.97 fF, A1B0 | 0.3227 ns | 0.2864 ns | 1.127 | pass |
 | dcvs_maj3_x1 | C->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x1 | C->Y_N | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x1 | C->Y_N | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x1 | C_N | capacitance |  | larger of rise and fall | 2.702 fF | 2.711 fF | 0.997 | pass |
-| dcvs_maj3_x1 | C_N | fall_capacitance |  | largest over every state and point | 2.7 fF | 2.687 fF | 1.005 | pass |
-| dcvs_maj3_x1 | C_N | rise_capacitance |  | largest over every state and point | 2.702 fF | 2.711 fF | 0.997 | pass |
+| dcvs_maj3_x1 | C_N | capacitance |  | larger of rise and fall | 2.702 fF | 2.703 fF | 1.000 | pass |
+| dcvs_maj3_x1 | C_N | fall_capacitance |  | largest over every state and point | 2.7 fF | 2.67 fF | 1.011 | pass |
+| dcvs_maj3_x1 | C_N | rise_capacitance |  | largest over every state and point | 2.702 fF | 2.703 fF | 1.000 | pass |
 | dcvs_maj3_x1 | C_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x1 | C_N->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x1 | C_N->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
@@ -503,12 +503,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | state A&!A_N&B&!B_N&!C&C_N | leakage_power |  | DC | 0.2277 nW | 0.2277 nW | 1.000 | pass |
 | dcvs_maj3_x1 | state A&!A_N&B&!B_N&C&!C_N | leakage_power |  | DC | 0.2277 nW | 0.2277 nW | 1.000 | pass |
 | dcvs_maj3_x2 | A | capacitance |  | larger of rise and fall | 5.434 fF | 5.433 fF | 1.000 | pass |
-| dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.431 fF | 5.431 fF | 1.000 | pass |
+| dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.431 fF | 5.43 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | rise_capacitance |  | largest over every state and point | 5.434 fF | 5.433 fF | 1.000 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; H: 0.3516 ns, 42.36 fF, B0C1 | 0.2733 ns | 0.306 ns | 0.893 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; H: 0.3516 ns, 42.36 fF, B0C1 | 0.2733 ns | 0.3059 ns | 0.894 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.0470 ns, 3.09 fF, B0C1 | 0.04721 ns | 0.05635 ns | 0.838 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.1507 ns, 13.36 fF, B0C1 | 0.1167 ns | 0.1295 ns | 0.901 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.3516 ns, 42.36 fF, B0C1 | 0.2733 ns | 0.306 ns | 0.893 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.3516 ns, 42.36 fF, B0C1 | 0.2733 ns | 0.3059 ns | 0.894 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | S: 0.0470 ns, 3.09 fF, B0C1 | 0.04721 ns | 0.05635 ns | 0.838 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | W: 0.1507 ns, 13.36 fF, B0C1 | 0.1167 ns | 0.1295 ns | 0.901 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | H: 0.3516 ns, 42.36 fF, B1C0 | 0.2707 ns | 0.3018 ns | 0.897 | pass |
@@ -523,10 +523,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | H: 0.3600 ns, 42.36 fF, B1C0 | 0.7308 ns | 0.7682 ns | 0.951 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | S: 0.0471 ns, 3.09 fF, B1C0 | 0.1975 ns | 0.2069 ns | 0.954 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | W: 0.1519 ns, 13.36 fF, B1C0 | 0.3456 ns | 0.34 ns | 1.016 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; H: 0.3516 ns, 42.36 fF, B0C1 | 0.2981 ns | 0.3435 ns | 0.868 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; H: 0.3516 ns, 42.36 fF, B0C1 | 0.2981 ns | 0.3429 ns | 0.870 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; S: 0.0470 ns, 3.09 fF, B0C1 | 0.1015 ns | 0.1125 ns | 0.902 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; W: 0.1507 ns, 13.36 fF, B0C1 | 0.1568 ns | 0.1736 ns | 0.903 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.3516 ns, 42.36 fF, B0C1 | 0.2981 ns | 0.3435 ns | 0.868 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.3516 ns, 42.36 fF, B0C1 | 0.2981 ns | 0.3429 ns | 0.870 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | S: 0.0470 ns, 3.09 fF, B0C1 | 0.1015 ns | 0.1125 ns | 0.902 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | W: 0.1507 ns, 13.36 fF, B0C1 | 0.1568 ns | 0.1736 ns | 0.903 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | H: 0.3516 ns, 42.36 fF, B1C0 | 0.2677 ns | 0.308 ns | 0.869 | pass |
@@ -544,13 +544,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3516 ns, 42.36 fF, B1C0 | 75.29 fJ | 85.99 fJ | 0.876 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3516 ns, 42.36 fF, B1C0 | 75.29 fJ | 85.8 fJ | 0.878 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0470 ns, 3.09 fF, B1C0 | 37 fJ | 42.48 fJ | 0.871 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1509 ns, 13.36 fF, B1C0 | 47.17 fJ | 52.77 fJ | 0.894 | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3600 ns, 42.36 fF, B0C1 | 75.87 fJ | 88.3 fJ | 0.859 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3600 ns, 42.36 fF, B0C1 | 75.87 fJ | 88.13 fJ | 0.861 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0472 ns, 3.09 fF, B0C1 | 38.04 fJ | 43.9 fJ | 0.866 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1521 ns, 13.36 fF, B0C1 | 47.51 fJ | 54.26 fJ | 0.876 | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 151.2 fJ | 174.3 fJ | 0.867 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 151.2 fJ | 173.9 fJ | 0.869 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 75.04 fJ | 86.37 fJ | 0.869 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 94.68 fJ | 107 fJ | 0.885 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_fall | default | worst; H: 0.3600 ns, 40.97 fF, B1C0 | 0.2714 ns | 0.3078 ns | 0.882 | pass |
@@ -565,7 +565,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; H: 0.3516 ns, 40.97 fF, B1C0 | 0.7306 ns | 0.7713 ns | 0.947 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; S: 0.0470 ns, 2.74 fF, B1C0 | 0.208 ns | 0.2187 ns | 0.951 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; W: 0.1509 ns, 11.97 fF, B1C0 | 0.3467 ns | 0.3487 ns | 0.994 | pass |
-| dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.3516 ns, 40.97 fF, B0C1 | 0.7063 ns | 0.7496 ns | 0.942 | pass |
+| dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.3516 ns, 40.97 fF, B0C1 | 0.7063 ns | 0.749 ns | 0.943 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | S: 0.0470 ns, 2.74 fF, B0C1 | 0.1852 ns | 0.1965 ns | 0.943 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | W: 0.1507 ns, 11.97 fF, B0C1 | 0.3227 ns | 0.3289 ns | 0.981 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | H: 0.3516 ns, 40.97 fF, B1C0 | 0.7306 ns | 0.7713 ns | 0.947 | pass |
@@ -602,12 +602,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A_N->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A_N->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B | capacitance |  | larger of rise and fall | 11.78 fF | 11.78 fF | 1.000 | pass |
-| dcvs_maj3_x2 | B | fall_capacitance |  | largest over every state and point | 11.4 fF | 11.36 fF | 1.003 | pass |
+| dcvs_maj3_x2 | B | fall_capacitance |  | largest over every state and point | 11.4 fF | 11.31 fF | 1.008 | pass |
 | dcvs_maj3_x2 | B | rise_capacitance |  | largest over every state and point | 11.78 fF | 11.78 fF | 1.000 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; H: 0.3806 ns, 42.36 fF, A0C1 | 0.2845 ns | 0.3075 ns | 0.925 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; H: 0.3806 ns, 42.36 fF, A0C1 | 0.2845 ns | 0.3074 ns | 0.925 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.0599 ns, 3.09 fF, A0C1 | 0.06726 ns | 0.07525 ns | 0.894 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.1793 ns, 13.37 fF, A0C1 | 0.137 ns | 0.1459 ns | 0.939 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.3806 ns, 42.36 fF, A0C1 | 0.2845 ns | 0.3075 ns | 0.925 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.3806 ns, 42.36 fF, A0C1 | 0.2845 ns | 0.3074 ns | 0.925 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | S: 0.0599 ns, 3.09 fF, A0C1 | 0.06726 ns | 0.07525 ns | 0.894 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | W: 0.1793 ns, 13.37 fF, A0C1 | 0.137 ns | 0.1459 ns | 0.939 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | H: 0.3847 ns, 42.36 fF, A1C0 | 0.2325 ns | 0.2534 ns | 0.917 | pass |
@@ -622,19 +622,19 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | H: 0.3995 ns, 42.36 fF, A1C0 | 0.7442 ns | 0.7547 ns | 0.986 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | S: 0.0645 ns, 3.09 fF, A1C0 | 0.2123 ns | 0.2101 ns | 1.010 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | W: 0.1916 ns, 13.36 fF, A1C0 | 0.3659 ns | 0.3452 ns | 1.060 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; H: 0.3806 ns, 42.36 fF, A0C1 | 0.2935 ns | 0.3217 ns | 0.912 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; H: 0.3806 ns, 42.36 fF, A0C1 | 0.2935 ns | 0.3209 ns | 0.915 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; S: 0.0599 ns, 3.09 fF, A0C1 | 0.1013 ns | 0.111 ns | 0.913 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; W: 0.1793 ns, 13.37 fF, A0C1 | 0.1566 ns | 0.1687 ns | 0.928 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.3806 ns, 42.36 fF, A0C1 | 0.2935 ns | 0.3217 ns | 0.912 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.3806 ns, 42.36 fF, A0C1 | 0.2935 ns | 0.3209 ns | 0.915 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | S: 0.0599 ns, 3.09 fF, A0C1 | 0.1013 ns | 0.111 ns | 0.913 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | W: 0.1793 ns, 13.37 fF, A0C1 | 0.1566 ns | 0.1687 ns | 0.928 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | H: 0.3847 ns, 42.36 fF, A1C0 | 0.1938 ns | 0.222 ns | 0.873 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | S: 0.0634 ns, 3.09 fF, A1C0 | 0.03905 ns | 0.0453 ns | 0.862 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | W: 0.1850 ns, 13.36 fF, A1C0 | 0.09138 ns | 0.0974 ns | 0.938 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | rise_transition | default | worst; H: 0.4020 ns, 42.36 fF, A0C1 | 0.4548 ns | 0.4348 ns | 1.046 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | rise_transition | default | worst; H: 0.4020 ns, 42.36 fF, A0C1 | 0.4549 ns | 0.4348 ns | 1.046 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | rise_transition | default | worst; S: 0.0677 ns, 3.09 fF, A0C1 | 0.1478 ns | 0.1424 ns | 1.038 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | rise_transition | default | worst; W: 0.1952 ns, 13.37 fF, A0C1 | 0.2298 ns | 0.2076 ns | 1.107 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | H: 0.4020 ns, 42.36 fF, A0C1 | 0.4548 ns | 0.4348 ns | 1.046 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | H: 0.4020 ns, 42.36 fF, A0C1 | 0.4549 ns | 0.4348 ns | 1.046 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | S: 0.0677 ns, 3.09 fF, A0C1 | 0.1478 ns | 0.1424 ns | 1.038 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | rise_transition | !A&A_N&C&!C_N | W: 0.1952 ns, 13.37 fF, A0C1 | 0.2298 ns | 0.2076 ns | 1.107 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | rise_transition | A&!A_N&!C&C_N | H: 0.3995 ns, 42.36 fF, A1C0 | 0.4008 ns | 0.3825 ns | 1.048 | pass |
@@ -643,13 +643,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3847 ns, 42.36 fF, A1C0 | 79.14 fJ | 85.52 fJ | 0.925 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3847 ns, 42.36 fF, A1C0 | 79.14 fJ | 85.08 fJ | 0.930 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0634 ns, 3.09 fF, A1C0 | 44.39 fJ | 47.07 fJ | 0.943 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1850 ns, 13.36 fF, A1C0 | 54.46 fJ | 56.49 fJ | 0.964 | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.4020 ns, 42.36 fF, A0C1 | 77.91 fJ | 84.04 fJ | 0.927 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.4020 ns, 42.36 fF, A0C1 | 77.91 fJ | 83.63 fJ | 0.932 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0677 ns, 3.09 fF, A0C1 | 42.4 fJ | 45.16 fJ | 0.939 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1952 ns, 13.37 fF, A0C1 | 52.88 fJ | 54.74 fJ | 0.966 | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 157.1 fJ | 169.6 fJ | 0.926 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 157.1 fJ | 168.7 fJ | 0.931 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 86.79 fJ | 92.24 fJ | 0.941 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 107.3 fJ | 111.2 fJ | 0.965 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | default | worst; H: 0.3995 ns, 40.97 fF, A1C0 | 0.2879 ns | 0.3122 ns | 0.922 | pass |
@@ -661,10 +661,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | H: 0.3995 ns, 40.97 fF, A1C0 | 0.2879 ns | 0.3122 ns | 0.922 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | S: 0.0645 ns, 2.74 fF, A1C0 | 0.07041 ns | 0.07632 ns | 0.923 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | W: 0.1916 ns, 11.97 fF, A1C0 | 0.139 ns | 0.1468 ns | 0.947 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; H: 0.3806 ns, 40.97 fF, A0C1 | 0.7227 ns | 0.7464 ns | 0.968 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; H: 0.3806 ns, 40.97 fF, A0C1 | 0.7226 ns | 0.7457 ns | 0.969 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.0634 ns, 2.74 fF, A1C0 | 0.2226 ns | 0.2203 ns | 1.011 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.1793 ns, 11.97 fF, A0C1 | 0.3503 ns | 0.3433 ns | 1.021 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.3806 ns, 40.97 fF, A0C1 | 0.7209 ns | 0.7464 ns | 0.966 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.3806 ns, 40.97 fF, A0C1 | 0.7209 ns | 0.7457 ns | 0.967 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | S: 0.0599 ns, 2.74 fF, A0C1 | 0.2043 ns | 0.2126 ns | 0.961 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | W: 0.1793 ns, 11.97 fF, A0C1 | 0.3436 ns | 0.3433 ns | 1.001 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | H: 0.3847 ns, 40.97 fF, A1C0 | 0.6823 ns | 0.7005 ns | 0.974 | pass |
@@ -691,9 +691,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x2 | B_N | capacitance |  | larger of rise and fall | 11.12 fF | 11.17 fF | 0.996 | pass |
-| dcvs_maj3_x2 | B_N | fall_capacitance |  | largest over every state and point | 11.12 fF | 11.08 fF | 1.003 | pass |
-| dcvs_maj3_x2 | B_N | rise_capacitance |  | largest over every state and point | 11.12 fF | 11.17 fF | 0.996 | pass |
+| dcvs_maj3_x2 | B_N | capacitance |  | larger of rise and fall | 11.12 fF | 11.14 fF | 0.999 | pass |
+| dcvs_maj3_x2 | B_N | fall_capacitance |  | largest over every state and point | 11.12 fF | 11.03 fF | 1.008 | pass |
+| dcvs_maj3_x2 | B_N | rise_capacitance |  | largest over every state and point | 11.12 fF | 11.14 fF | 0.999 | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
@@ -701,15 +701,15 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B_N->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C | capacitance |  | larger of rise and fall | 5.117 fF | 5.118 fF | 1.000 | pass |
-| dcvs_maj3_x2 | C | fall_capacitance |  | largest over every state and point | 4.95 fF | 4.933 fF | 1.004 | pass |
+| dcvs_maj3_x2 | C | fall_capacitance |  | largest over every state and point | 4.95 fF | 4.911 fF | 1.008 | pass |
 | dcvs_maj3_x2 | C | rise_capacitance |  | largest over every state and point | 5.117 fF | 5.118 fF | 1.000 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; H: 0.3584 ns, 42.36 fF, A0B1 | 0.27 ns | 0.2784 ns | 0.970 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; H: 0.3582 ns, 42.36 fF, A0B1 | 0.27 ns | 0.2777 ns | 0.972 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; S: 0.0500 ns, 3.09 fF, A0B1 | 0.0701 ns | 0.07225 ns | 0.970 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; W: 0.1570 ns, 13.37 fF, A0B1 | 0.1321 ns | 0.1324 ns | 0.997 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.3584 ns, 42.36 fF, A0B1 | 0.27 ns | 0.2784 ns | 0.970 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.3582 ns, 42.36 fF, A0B1 | 0.27 ns | 0.2777 ns | 0.972 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | S: 0.0500 ns, 3.09 fF, A0B1 | 0.0701 ns | 0.07225 ns | 0.970 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | W: 0.1570 ns, 13.37 fF, A0B1 | 0.1321 ns | 0.1324 ns | 0.997 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.3574 ns, 42.36 fF, A1B0 | 0.2189 ns | 0.229 ns | 0.956 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.3572 ns, 42.36 fF, A1B0 | 0.2188 ns | 0.2287 ns | 0.957 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | S: 0.0501 ns, 3.09 fF, A1B0 | 0.04707 ns | 0.04981 ns | 0.945 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | W: 0.1560 ns, 13.36 fF, A1B0 | 0.09991 ns | 0.1024 ns | 0.976 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | default | worst; H: 0.3699 ns, 42.36 fF, A1B0 | 0.7644 ns | 0.7535 ns | 1.014 | pass |
@@ -721,13 +721,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | H: 0.3699 ns, 42.36 fF, A1B0 | 0.7644 ns | 0.7535 ns | 1.014 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | S: 0.0517 ns, 3.09 fF, A1B0 | 0.2478 ns | 0.2448 ns | 1.012 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | W: 0.1617 ns, 13.36 fF, A1B0 | 0.3929 ns | 0.3649 ns | 1.077 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; H: 0.3584 ns, 42.36 fF, A0B1 | 0.2518 ns | 0.2581 ns | 0.976 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; H: 0.3582 ns, 42.36 fF, A0B1 | 0.2517 ns | 0.2583 ns | 0.975 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; S: 0.0500 ns, 3.09 fF, A0B1 | 0.06422 ns | 0.06393 ns | 1.004 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; W: 0.1570 ns, 13.37 fF, A0B1 | 0.1164 ns | 0.1095 ns | 1.063 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.3584 ns, 42.36 fF, A0B1 | 0.2518 ns | 0.2581 ns | 0.976 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.3582 ns, 42.36 fF, A0B1 | 0.2517 ns | 0.2583 ns | 0.975 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | S: 0.0500 ns, 3.09 fF, A0B1 | 0.06422 ns | 0.06393 ns | 1.004 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | W: 0.1570 ns, 13.37 fF, A0B1 | 0.1164 ns | 0.1095 ns | 1.063 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.3574 ns, 42.36 fF, A1B0 | 0.1695 ns | 0.1819 ns | 0.932 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.3572 ns, 42.36 fF, A1B0 | 0.1695 ns | 0.182 ns | 0.931 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | S: 0.0501 ns, 3.09 fF, A1B0 | 0.03249 ns | 0.03471 ns | 0.936 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | W: 0.1560 ns, 13.36 fF, A1B0 | 0.07377 ns | 0.07296 ns | 1.011 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | rise_transition | default | worst; H: 0.3686 ns, 42.36 fF, A0B1 | 0.4548 ns | 0.4372 ns | 1.040 | pass |
@@ -742,13 +742,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3574 ns, 42.36 fF, A1B0 | 83.05 fJ | 82.88 fJ | 1.002 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3572 ns, 42.36 fF, A1B0 | 83.05 fJ | 82.46 fJ | 1.007 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0501 ns, 3.09 fF, A1B0 | 45.99 fJ | 47.96 fJ | 0.959 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1560 ns, 13.36 fF, A1B0 | 55.52 fJ | 56.39 fJ | 0.985 | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3686 ns, 42.36 fF, A0B1 | 83.17 fJ | 84.17 fJ | 0.988 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3686 ns, 42.36 fF, A0B1 | 83.17 fJ | 83.77 fJ | 0.993 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0517 ns, 3.09 fF, A0B1 | 46.72 fJ | 49.07 fJ | 0.952 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1604 ns, 13.37 fF, A0B1 | 55.87 fJ | 57.4 fJ | 0.973 | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 166.2 fJ | 167.1 fJ | 0.995 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 166.2 fJ | 166.2 fJ | 1.000 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 92.71 fJ | 97.03 fJ | 0.955 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 111.4 fJ | 113.8 fJ | 0.979 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | default | worst; H: 0.3699 ns, 40.97 fF, A1B0 | 0.2725 ns | 0.2857 ns | 0.954 | pass |
@@ -760,13 +760,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | H: 0.3699 ns, 40.97 fF, A1B0 | 0.2725 ns | 0.2857 ns | 0.954 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | S: 0.0517 ns, 2.74 fF, A1B0 | 0.07398 ns | 0.07831 ns | 0.945 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | W: 0.1617 ns, 11.97 fF, A1B0 | 0.1335 ns | 0.1385 ns | 0.964 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; H: 0.3584 ns, 40.97 fF, A0B1 | 0.7399 ns | 0.738 ns | 1.002 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; H: 0.3582 ns, 40.97 fF, A0B1 | 0.7398 ns | 0.7373 ns | 1.003 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; S: 0.0500 ns, 2.74 fF, A0B1 | 0.2354 ns | 0.2338 ns | 1.007 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; W: 0.1570 ns, 11.97 fF, A0B1 | 0.3689 ns | 0.352 ns | 1.048 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.3584 ns, 40.97 fF, A0B1 | 0.7399 ns | 0.738 ns | 1.002 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.3582 ns, 40.97 fF, A0B1 | 0.7398 ns | 0.7373 ns | 1.003 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | S: 0.0500 ns, 2.74 fF, A0B1 | 0.2354 ns | 0.2338 ns | 1.007 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | W: 0.1570 ns, 11.97 fF, A0B1 | 0.3689 ns | 0.352 ns | 1.048 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.3574 ns, 40.97 fF, A1B0 | 0.6758 ns | 0.6801 ns | 0.994 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.3572 ns, 40.97 fF, A1B0 | 0.6758 ns | 0.6798 ns | 0.994 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | S: 0.0501 ns, 2.74 fF, A1B0 | 0.229 ns | 0.2287 ns | 1.001 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | W: 0.1560 ns, 11.97 fF, A1B0 | 0.3495 ns | 0.3368 ns | 1.038 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | default | worst; H: 0.3699 ns, 40.97 fF, A1B0 | 0.2441 ns | 0.2554 ns | 0.956 | pass |
@@ -778,21 +778,21 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | H: 0.3699 ns, 40.97 fF, A1B0 | 0.2441 ns | 0.2554 ns | 0.956 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | S: 0.0517 ns, 2.74 fF, A1B0 | 0.06003 ns | 0.05978 ns | 1.004 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | W: 0.1617 ns, 11.97 fF, A1B0 | 0.1076 ns | 0.1032 ns | 1.042 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; H: 0.3574 ns, 40.97 fF, A1B0 | 0.4395 ns | 0.4229 ns | 1.039 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; H: 0.3572 ns, 40.97 fF, A1B0 | 0.4395 ns | 0.4229 ns | 1.039 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; S: 0.0501 ns, 2.74 fF, A1B0 | 0.1401 ns | 0.1349 ns | 1.038 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; W: 0.1560 ns, 11.97 fF, A1B0 | 0.2141 ns | 0.1949 ns | 1.099 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.3584 ns, 40.97 fF, A0B1 | 0.4171 ns | 0.3993 ns | 1.045 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.3582 ns, 40.97 fF, A0B1 | 0.4171 ns | 0.3993 ns | 1.045 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | S: 0.0500 ns, 2.74 fF, A0B1 | 0.112 ns | 0.1068 ns | 1.049 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | W: 0.1570 ns, 11.97 fF, A0B1 | 0.1863 ns | 0.1661 ns | 1.122 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.3574 ns, 40.97 fF, A1B0 | 0.4395 ns | 0.4229 ns | 1.039 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.3572 ns, 40.97 fF, A1B0 | 0.4395 ns | 0.4229 ns | 1.039 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | S: 0.0501 ns, 2.74 fF, A1B0 | 0.1401 ns | 0.1349 ns | 1.038 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | W: 0.1560 ns, 11.97 fF, A1B0 | 0.2141 ns | 0.1949 ns | 1.099 | pass |
 | dcvs_maj3_x2 | C->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C->Y_N | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C->Y_N | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x2 | C_N | capacitance |  | larger of rise and fall | 4.989 fF | 5.008 fF | 0.996 | pass |
-| dcvs_maj3_x2 | C_N | fall_capacitance |  | largest over every state and point | 4.986 fF | 4.969 fF | 1.004 | pass |
-| dcvs_maj3_x2 | C_N | rise_capacitance |  | largest over every state and point | 4.989 fF | 5.008 fF | 0.996 | pass |
+| dcvs_maj3_x2 | C_N | capacitance |  | larger of rise and fall | 4.989 fF | 4.994 fF | 0.999 | pass |
+| dcvs_maj3_x2 | C_N | fall_capacitance |  | largest over every state and point | 4.986 fF | 4.945 fF | 1.008 | pass |
+| dcvs_maj3_x2 | C_N | rise_capacitance |  | largest over every state and point | 4.989 fF | 4.994 fF | 0.999 | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
@@ -810,10 +810,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | A | capacitance |  | larger of rise and fall | 10.07 fF | 10.07 fF | 1.000 | pass |
 | dcvs_maj3_x4 | A | fall_capacitance |  | largest over every state and point | 10.06 fF | 10.06 fF | 1.000 | pass |
 | dcvs_maj3_x4 | A | rise_capacitance |  | largest over every state and point | 10.07 fF | 10.07 fF | 1.000 | pass |
-| dcvs_maj3_x4 | A, A_N->Y | cell_fall | default | worst; H: 0.3956 ns, 42.36 fF, B0C1 | 0.2295 ns | 0.2568 ns | 0.894 | pass |
+| dcvs_maj3_x4 | A, A_N->Y | cell_fall | default | worst; H: 0.3956 ns, 42.36 fF, B0C1 | 0.2295 ns | 0.2567 ns | 0.894 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | cell_fall | default | worst; S: 0.0672 ns, 3.09 fF, B0C1 | 0.04962 ns | 0.06013 ns | 0.825 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | cell_fall | default | worst; W: 0.1946 ns, 13.36 fF, B0C1 | 0.1122 ns | 0.1287 ns | 0.872 | pass |
-| dcvs_maj3_x4 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.3956 ns, 42.36 fF, B0C1 | 0.2295 ns | 0.2568 ns | 0.894 | pass |
+| dcvs_maj3_x4 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.3956 ns, 42.36 fF, B0C1 | 0.2295 ns | 0.2567 ns | 0.894 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | S: 0.0672 ns, 3.09 fF, B0C1 | 0.04962 ns | 0.06013 ns | 0.825 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | W: 0.1946 ns, 13.36 fF, B0C1 | 0.1122 ns | 0.1287 ns | 0.872 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | H: 0.3960 ns, 42.36 fF, B1C0 | 0.226 ns | 0.2506 ns | 0.902 | pass |
@@ -828,10 +828,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | H: 0.3932 ns, 42.36 fF, B1C0 | 0.5179 ns | 0.568 ns | 0.912 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | S: 0.0610 ns, 3.09 fF, B1C0 | 0.1786 ns | 0.1987 ns | 0.899 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | W: 0.1833 ns, 13.36 fF, B1C0 | 0.2824 ns | 0.304 ns | 0.929 | pass |
-| dcvs_maj3_x4 | A, A_N->Y | fall_transition | default | worst; H: 0.3956 ns, 42.36 fF, B0C1 | 0.2454 ns | 0.2953 ns | 0.831 | pass |
+| dcvs_maj3_x4 | A, A_N->Y | fall_transition | default | worst; H: 0.3956 ns, 42.36 fF, B0C1 | 0.2454 ns | 0.2945 ns | 0.833 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | fall_transition | default | worst; S: 0.0672 ns, 3.09 fF, B0C1 | 0.09711 ns | 0.1158 ns | 0.839 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | fall_transition | default | worst; W: 0.1946 ns, 13.36 fF, B0C1 | 0.1494 ns | 0.1781 ns | 0.839 | pass |
-| dcvs_maj3_x4 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.3956 ns, 42.36 fF, B0C1 | 0.2454 ns | 0.2953 ns | 0.831 | pass |
+| dcvs_maj3_x4 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.3956 ns, 42.36 fF, B0C1 | 0.2454 ns | 0.2945 ns | 0.833 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | S: 0.0672 ns, 3.09 fF, B0C1 | 0.09711 ns | 0.1158 ns | 0.839 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | W: 0.1946 ns, 13.36 fF, B0C1 | 0.1494 ns | 0.1781 ns | 0.839 | pass |
 | dcvs_maj3_x4 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | H: 0.3960 ns, 42.36 fF, B1C0 | 0.2063 ns | 0.2489 ns | 0.829 | pass |
@@ -849,13 +849,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | A->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | A->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | A->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3960 ns, 42.36 fF, B1C0 | 121.1 fJ | 143.3 fJ | 0.846 | pass |
+| dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3960 ns, 42.36 fF, B1C0 | 121.1 fJ | 142.9 fJ | 0.847 | pass |
 | dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0675 ns, 3.09 fF, B1C0 | 72.28 fJ | 84.82 fJ | 0.852 | pass |
 | dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1961 ns, 13.36 fF, B1C0 | 87.15 fJ | 101.5 fJ | 0.858 | pass |
-| dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3935 ns, 42.36 fF, B0C1 | 126.5 fJ | 150.4 fJ | 0.841 | pass |
+| dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3935 ns, 42.36 fF, B0C1 | 126.5 fJ | 150 fJ | 0.843 | pass |
 | dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0612 ns, 3.09 fF, B0C1 | 77.4 fJ | 90.85 fJ | 0.852 | pass |
 | dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1844 ns, 13.36 fF, B0C1 | 91.76 fJ | 107.4 fJ | 0.854 | pass |
-| dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 247.6 fJ | 293.6 fJ | 0.843 | pass |
+| dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 247.6 fJ | 292.9 fJ | 0.845 | pass |
 | dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 149.7 fJ | 175.7 fJ | 0.852 | pass |
 | dcvs_maj3_x4 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 178.9 fJ | 208.9 fJ | 0.856 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | cell_fall | default | worst; H: 0.3932 ns, 40.97 fF, B1C0 | 0.2329 ns | 0.2649 ns | 0.879 | pass |
@@ -870,7 +870,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | A, A_N->Y_N | cell_rise | default | worst; H: 0.3960 ns, 40.97 fF, B1C0 | 0.5314 ns | 0.5754 ns | 0.924 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | cell_rise | default | worst; S: 0.0675 ns, 2.74 fF, B1C0 | 0.1996 ns | 0.218 ns | 0.915 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | cell_rise | default | worst; W: 0.1961 ns, 11.97 fF, B1C0 | 0.2994 ns | 0.3178 ns | 0.942 | pass |
-| dcvs_maj3_x4 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.3956 ns, 40.97 fF, B0C1 | 0.5201 ns | 0.57 ns | 0.913 | pass |
+| dcvs_maj3_x4 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.3956 ns, 40.97 fF, B0C1 | 0.5201 ns | 0.5692 ns | 0.914 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | S: 0.0672 ns, 2.74 fF, B0C1 | 0.1853 ns | 0.2056 ns | 0.901 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | W: 0.1946 ns, 11.97 fF, B0C1 | 0.2872 ns | 0.3115 ns | 0.922 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | H: 0.3960 ns, 40.97 fF, B1C0 | 0.5311 ns | 0.5754 ns | 0.923 | pass |
@@ -888,7 +888,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | A, A_N->Y_N | rise_transition | default | worst; H: 0.3960 ns, 40.97 fF, B1C0 | 0.2666 ns | 0.2581 ns | 1.033 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | rise_transition | default | worst; S: 0.0675 ns, 2.74 fF, B1C0 | 0.1125 ns | 0.1103 ns | 1.020 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | rise_transition | default | worst; W: 0.1961 ns, 11.97 fF, B1C0 | 0.1502 ns | 0.1407 ns | 1.068 | pass |
-| dcvs_maj3_x4 | A, A_N->Y_N | rise_transition | !B&B_N&C&!C_N | H: 0.3956 ns, 40.97 fF, B0C1 | 0.2381 ns | 0.2296 ns | 1.037 | pass |
+| dcvs_maj3_x4 | A, A_N->Y_N | rise_transition | !B&B_N&C&!C_N | H: 0.3956 ns, 40.97 fF, B0C1 | 0.2381 ns | 0.2295 ns | 1.037 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | rise_transition | !B&B_N&C&!C_N | S: 0.0672 ns, 2.74 fF, B0C1 | 0.08536 ns | 0.08322 ns | 1.026 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | rise_transition | !B&B_N&C&!C_N | W: 0.1946 ns, 11.97 fF, B0C1 | 0.1227 ns | 0.1132 ns | 1.084 | pass |
 | dcvs_maj3_x4 | A, A_N->Y_N | rise_transition | B&!B_N&!C&C_N | H: 0.3960 ns, 40.97 fF, B1C0 | 0.2666 ns | 0.2581 ns | 1.033 | pass |
@@ -898,7 +898,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | A->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | A->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | A_N | capacitance |  | larger of rise and fall | 11.35 fF | 11.35 fF | 1.000 | pass |
-| dcvs_maj3_x4 | A_N | fall_capacitance |  | largest over every state and point | 11.35 fF | 11.35 fF | 1.000 | pass |
+| dcvs_maj3_x4 | A_N | fall_capacitance |  | largest over every state and point | 11.35 fF | 11.34 fF | 1.000 | pass |
 | dcvs_maj3_x4 | A_N | rise_capacitance |  | largest over every state and point | 11.35 fF | 11.35 fF | 1.000 | pass |
 | dcvs_maj3_x4 | A_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | A_N->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | negative_unate | negative_unate | - | pass |
@@ -907,12 +907,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | A_N->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | A_N->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | B | capacitance |  | larger of rise and fall | 24.42 fF | 24.42 fF | 1.000 | pass |
-| dcvs_maj3_x4 | B | fall_capacitance |  | largest over every state and point | 23.66 fF | 23.58 fF | 1.003 | pass |
+| dcvs_maj3_x4 | B | fall_capacitance |  | largest over every state and point | 23.66 fF | 23.49 fF | 1.007 | pass |
 | dcvs_maj3_x4 | B | rise_capacitance |  | largest over every state and point | 24.42 fF | 24.42 fF | 1.000 | pass |
-| dcvs_maj3_x4 | B, B_N->Y | cell_fall | default | worst; H: 0.4782 ns, 42.36 fF, A0C1 | 0.2531 ns | 0.2733 ns | 0.926 | pass |
+| dcvs_maj3_x4 | B, B_N->Y | cell_fall | default | worst; H: 0.4781 ns, 42.36 fF, A0C1 | 0.2531 ns | 0.2732 ns | 0.926 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | cell_fall | default | worst; S: 0.1057 ns, 3.09 fF, A0C1 | 0.07761 ns | 0.08531 ns | 0.910 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | cell_fall | default | worst; W: 0.2792 ns, 13.37 fF, A0C1 | 0.1496 ns | 0.1579 ns | 0.947 | pass |
-| dcvs_maj3_x4 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.4782 ns, 42.36 fF, A0C1 | 0.2531 ns | 0.2733 ns | 0.926 | pass |
+| dcvs_maj3_x4 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.4781 ns, 42.36 fF, A0C1 | 0.2531 ns | 0.2732 ns | 0.926 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | S: 0.1057 ns, 3.09 fF, A0C1 | 0.07761 ns | 0.08531 ns | 0.910 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | W: 0.2792 ns, 13.37 fF, A0C1 | 0.1496 ns | 0.1579 ns | 0.947 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | H: 0.4840 ns, 42.36 fF, A1C0 | 0.2123 ns | 0.2264 ns | 0.938 | pass |
@@ -927,10 +927,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | H: 0.4771 ns, 42.36 fF, A1C0 | 0.5475 ns | 0.5843 ns | 0.937 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | S: 0.1001 ns, 3.09 fF, A1C0 | 0.2108 ns | 0.2296 ns | 0.918 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | W: 0.2678 ns, 13.36 fF, A1C0 | 0.324 ns | 0.3403 ns | 0.952 | pass |
-| dcvs_maj3_x4 | B, B_N->Y | fall_transition | default | worst; H: 0.4782 ns, 42.36 fF, A0C1 | 0.2404 ns | 0.2763 ns | 0.870 | pass |
+| dcvs_maj3_x4 | B, B_N->Y | fall_transition | default | worst; H: 0.4781 ns, 42.36 fF, A0C1 | 0.2404 ns | 0.2751 ns | 0.874 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | fall_transition | default | worst; S: 0.1057 ns, 3.09 fF, A0C1 | 0.0953 ns | 0.1075 ns | 0.887 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | fall_transition | default | worst; W: 0.2792 ns, 13.37 fF, A0C1 | 0.154 ns | 0.1713 ns | 0.899 | pass |
-| dcvs_maj3_x4 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.4782 ns, 42.36 fF, A0C1 | 0.2404 ns | 0.2763 ns | 0.870 | pass |
+| dcvs_maj3_x4 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.4781 ns, 42.36 fF, A0C1 | 0.2404 ns | 0.2751 ns | 0.874 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | S: 0.1057 ns, 3.09 fF, A0C1 | 0.0953 ns | 0.1075 ns | 0.887 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | W: 0.2792 ns, 13.37 fF, A0C1 | 0.154 ns | 0.1713 ns | 0.899 | pass |
 | dcvs_maj3_x4 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | H: 0.4840 ns, 42.36 fF, A1C0 | 0.1793 ns | 0.2032 ns | 0.883 | pass |
@@ -948,13 +948,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | B->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | B->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | B->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.4840 ns, 42.36 fF, A1C0 | 136.6 fJ | 146.4 fJ | 0.933 | pass |
+| dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.4840 ns, 42.36 fF, A1C0 | 136.6 fJ | 145.6 fJ | 0.938 | pass |
 | dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.1124 ns, 3.09 fF, A1C0 | 87.01 fJ | 92.64 fJ | 0.939 | pass |
 | dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2858 ns, 13.36 fF, A1C0 | 104.7 fJ | 109.6 fJ | 0.955 | pass |
-| dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.4837 ns, 42.36 fF, A0C1 | 141.8 fJ | 154.9 fJ | 0.915 | pass |
+| dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.4837 ns, 42.36 fF, A0C1 | 141.8 fJ | 154.1 fJ | 0.920 | pass |
 | dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1065 ns, 3.09 fF, A0C1 | 91.77 fJ | 98.94 fJ | 0.928 | pass |
 | dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2783 ns, 13.37 fF, A0C1 | 109.3 fJ | 116.8 fJ | 0.936 | pass |
-| dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 278.3 fJ | 301.3 fJ | 0.924 | pass |
+| dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 278.3 fJ | 299.7 fJ | 0.929 | pass |
 | dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 178.8 fJ | 191.6 fJ | 0.933 | pass |
 | dcvs_maj3_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 214 fJ | 226.4 fJ | 0.945 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_fall | default | worst; H: 0.4771 ns, 40.97 fF, A1C0 | 0.2585 ns | 0.2861 ns | 0.904 | pass |
@@ -966,10 +966,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | H: 0.4771 ns, 40.97 fF, A1C0 | 0.2585 ns | 0.2861 ns | 0.904 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | S: 0.1001 ns, 2.74 fF, A1C0 | 0.08425 ns | 0.09725 ns | 0.866 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | W: 0.2678 ns, 11.97 fF, A1C0 | 0.1527 ns | 0.171 ns | 0.893 | pass |
-| dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | default | worst; H: 0.4782 ns, 40.97 fF, A0C1 | 0.545 ns | 0.5716 ns | 0.954 | pass |
+| dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | default | worst; H: 0.4781 ns, 40.97 fF, A0C1 | 0.545 ns | 0.5708 ns | 0.955 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1124 ns, 2.74 fF, A1C0 | 0.2268 ns | 0.2266 ns | 1.001 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2792 ns, 11.97 fF, A0C1 | 0.3287 ns | 0.3265 ns | 1.007 | pass |
-| dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.4782 ns, 40.97 fF, A0C1 | 0.5426 ns | 0.5716 ns | 0.949 | pass |
+| dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.4781 ns, 40.97 fF, A0C1 | 0.5426 ns | 0.5708 ns | 0.950 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | S: 0.1057 ns, 2.74 fF, A0C1 | 0.2079 ns | 0.2148 ns | 0.968 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | W: 0.2792 ns, 11.97 fF, A0C1 | 0.3204 ns | 0.3265 ns | 0.982 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | H: 0.4840 ns, 40.97 fF, A1C0 | 0.531 ns | 0.5458 ns | 0.973 | pass |
@@ -987,7 +987,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | B, B_N->Y_N | rise_transition | default | worst; H: 0.4840 ns, 40.97 fF, A1C0 | 0.293 ns | 0.2804 ns | 1.045 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | rise_transition | default | worst; S: 0.1124 ns, 2.74 fF, A1C0 | 0.1415 ns | 0.1375 ns | 1.029 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2858 ns, 11.97 fF, A1C0 | 0.1789 ns | 0.1646 ns | 1.087 | pass |
-| dcvs_maj3_x4 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | H: 0.4782 ns, 40.97 fF, A0C1 | 0.241 ns | 0.2339 ns | 1.030 | pass |
+| dcvs_maj3_x4 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | H: 0.4781 ns, 40.97 fF, A0C1 | 0.241 ns | 0.2338 ns | 1.031 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | S: 0.1057 ns, 2.74 fF, A0C1 | 0.08625 ns | 0.08647 ns | 0.997 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | W: 0.2792 ns, 11.97 fF, A0C1 | 0.125 ns | 0.1199 ns | 1.042 | pass |
 | dcvs_maj3_x4 | B, B_N->Y_N | rise_transition | A&!A_N&!C&C_N | H: 0.4840 ns, 40.97 fF, A1C0 | 0.293 ns | 0.2804 ns | 1.045 | pass |
@@ -996,9 +996,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | B->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | B->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | B->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x4 | B_N | capacitance |  | larger of rise and fall | 23.93 fF | 24.02 fF | 0.996 | pass |
-| dcvs_maj3_x4 | B_N | fall_capacitance |  | largest over every state and point | 23.92 fF | 23.85 fF | 1.003 | pass |
-| dcvs_maj3_x4 | B_N | rise_capacitance |  | largest over every state and point | 23.93 fF | 24.02 fF | 0.996 | pass |
+| dcvs_maj3_x4 | B_N | capacitance |  | larger of rise and fall | 23.93 fF | 23.96 fF | 0.999 | pass |
+| dcvs_maj3_x4 | B_N | fall_capacitance |  | largest over every state and point | 23.92 fF | 23.74 fF | 1.007 | pass |
+| dcvs_maj3_x4 | B_N | rise_capacitance |  | largest over every state and point | 23.93 fF | 23.96 fF | 0.999 | pass |
 | dcvs_maj3_x4 | B_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | B_N->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | B_N->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
@@ -1006,15 +1006,15 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | B_N->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | B_N->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | C | capacitance |  | larger of rise and fall | 10.33 fF | 10.33 fF | 1.000 | pass |
-| dcvs_maj3_x4 | C | fall_capacitance |  | largest over every state and point | 9.978 fF | 9.946 fF | 1.003 | pass |
+| dcvs_maj3_x4 | C | fall_capacitance |  | largest over every state and point | 9.978 fF | 9.904 fF | 1.008 | pass |
 | dcvs_maj3_x4 | C | rise_capacitance |  | largest over every state and point | 10.33 fF | 10.33 fF | 1.000 | pass |
-| dcvs_maj3_x4 | C, C_N->Y | cell_fall | default | worst; H: 0.4038 ns, 42.36 fF, A0B1 | 0.2242 ns | 0.234 ns | 0.958 | pass |
+| dcvs_maj3_x4 | C, C_N->Y | cell_fall | default | worst; H: 0.4034 ns, 42.36 fF, A0B1 | 0.2241 ns | 0.2332 ns | 0.961 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_fall | default | worst; S: 0.0720 ns, 3.09 fF, A0B1 | 0.07387 ns | 0.07785 ns | 0.949 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_fall | default | worst; W: 0.2019 ns, 13.37 fF, A0B1 | 0.1263 ns | 0.1325 ns | 0.953 | pass |
-| dcvs_maj3_x4 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.4038 ns, 42.36 fF, A0B1 | 0.2242 ns | 0.234 ns | 0.958 | pass |
+| dcvs_maj3_x4 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.4034 ns, 42.36 fF, A0B1 | 0.2241 ns | 0.2332 ns | 0.961 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | S: 0.0720 ns, 3.09 fF, A0B1 | 0.07387 ns | 0.07785 ns | 0.949 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | W: 0.2019 ns, 13.37 fF, A0B1 | 0.1263 ns | 0.1325 ns | 0.953 | pass |
-| dcvs_maj3_x4 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.4038 ns, 42.36 fF, A1B0 | 0.1875 ns | 0.1964 ns | 0.955 | pass |
+| dcvs_maj3_x4 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.4034 ns, 42.36 fF, A1B0 | 0.1874 ns | 0.196 ns | 0.956 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | S: 0.0720 ns, 3.09 fF, A1B0 | 0.0527 ns | 0.05605 ns | 0.940 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | W: 0.2014 ns, 13.36 fF, A1B0 | 0.0994 ns | 0.1048 ns | 0.949 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_rise | default | worst; H: 0.4129 ns, 42.36 fF, A1B0 | 0.5671 ns | 0.5771 ns | 0.983 | pass |
@@ -1026,13 +1026,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | H: 0.4129 ns, 42.36 fF, A1B0 | 0.5671 ns | 0.5771 ns | 0.983 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | S: 0.0734 ns, 3.09 fF, A1B0 | 0.2529 ns | 0.2598 ns | 0.973 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | W: 0.2048 ns, 13.36 fF, A1B0 | 0.3499 ns | 0.3493 ns | 1.002 | pass |
-| dcvs_maj3_x4 | C, C_N->Y | fall_transition | default | worst; H: 0.4038 ns, 42.36 fF, A0B1 | 0.1799 ns | 0.1941 ns | 0.927 | pass |
+| dcvs_maj3_x4 | C, C_N->Y | fall_transition | default | worst; H: 0.4034 ns, 42.36 fF, A0B1 | 0.1798 ns | 0.1945 ns | 0.925 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | fall_transition | default | worst; S: 0.0720 ns, 3.09 fF, A0B1 | 0.05549 ns | 0.06122 ns | 0.906 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | fall_transition | default | worst; W: 0.2019 ns, 13.37 fF, A0B1 | 0.09554 ns | 0.1003 ns | 0.953 | pass |
-| dcvs_maj3_x4 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.4038 ns, 42.36 fF, A0B1 | 0.1799 ns | 0.1941 ns | 0.927 | pass |
+| dcvs_maj3_x4 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.4034 ns, 42.36 fF, A0B1 | 0.1798 ns | 0.1945 ns | 0.925 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | S: 0.0720 ns, 3.09 fF, A0B1 | 0.05549 ns | 0.06122 ns | 0.906 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | W: 0.2019 ns, 13.37 fF, A0B1 | 0.09554 ns | 0.1003 ns | 0.953 | pass |
-| dcvs_maj3_x4 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.4038 ns, 42.36 fF, A1B0 | 0.1369 ns | 0.1493 ns | 0.917 | pass |
+| dcvs_maj3_x4 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.4034 ns, 42.36 fF, A1B0 | 0.1369 ns | 0.1495 ns | 0.916 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | S: 0.0720 ns, 3.09 fF, A1B0 | 0.02952 ns | 0.03587 ns | 0.823 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | W: 0.2014 ns, 13.36 fF, A1B0 | 0.06761 ns | 0.07265 ns | 0.931 | pass |
 | dcvs_maj3_x4 | C, C_N->Y | rise_transition | default | worst; H: 0.4121 ns, 42.36 fF, A0B1 | 0.2902 ns | 0.2815 ns | 1.031 | pass |
@@ -1047,13 +1047,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | C->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | C->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x4 | C->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.4038 ns, 42.36 fF, A1B0 | 138.9 fJ | 149.2 fJ | 0.931 | pass |
+| dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.4034 ns, 42.36 fF, A1B0 | 138.9 fJ | 148.3 fJ | 0.936 | pass |
 | dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0720 ns, 3.09 fF, A1B0 | 93.67 fJ | 102.2 fJ | 0.916 | pass |
 | dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2014 ns, 13.36 fF, A1B0 | 107.2 fJ | 115.7 fJ | 0.926 | pass |
-| dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.4121 ns, 42.36 fF, A0B1 | 141.7 fJ | 149.3 fJ | 0.949 | pass |
+| dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.4121 ns, 42.36 fF, A0B1 | 141.7 fJ | 148.5 fJ | 0.954 | pass |
 | dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0733 ns, 3.09 fF, A0B1 | 98.02 fJ | 102 fJ | 0.961 | pass |
 | dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2029 ns, 13.37 fF, A0B1 | 110.2 fJ | 115.3 fJ | 0.955 | pass |
-| dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 280.6 fJ | 298.5 fJ | 0.940 | pass |
+| dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 280.6 fJ | 296.8 fJ | 0.945 | pass |
 | dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 191.7 fJ | 204.2 fJ | 0.938 | pass |
 | dcvs_maj3_x4 | C, C_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 217.3 fJ | 231 fJ | 0.941 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_fall | default | worst; H: 0.4129 ns, 40.97 fF, A1B0 | 0.2323 ns | 0.2465 ns | 0.942 | pass |
@@ -1065,13 +1065,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | H: 0.4129 ns, 40.97 fF, A1B0 | 0.2323 ns | 0.2465 ns | 0.942 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | S: 0.0734 ns, 2.74 fF, A1B0 | 0.0832 ns | 0.09068 ns | 0.917 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | W: 0.2048 ns, 11.97 fF, A1B0 | 0.1343 ns | 0.146 ns | 0.920 | pass |
-| dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | default | worst; H: 0.4038 ns, 40.97 fF, A0B1 | 0.5462 ns | 0.5588 ns | 0.977 | pass |
+| dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | default | worst; H: 0.4034 ns, 40.97 fF, A0B1 | 0.5461 ns | 0.5578 ns | 0.979 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | default | worst; S: 0.0720 ns, 2.74 fF, A0B1 | 0.2381 ns | 0.243 ns | 0.980 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | default | worst; W: 0.2019 ns, 11.97 fF, A0B1 | 0.3293 ns | 0.3315 ns | 0.993 | pass |
-| dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.4038 ns, 40.97 fF, A0B1 | 0.5462 ns | 0.5588 ns | 0.977 | pass |
+| dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.4034 ns, 40.97 fF, A0B1 | 0.5461 ns | 0.5578 ns | 0.979 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | S: 0.0720 ns, 2.74 fF, A0B1 | 0.2379 ns | 0.243 ns | 0.979 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | W: 0.2019 ns, 11.97 fF, A0B1 | 0.3293 ns | 0.3315 ns | 0.993 | pass |
-| dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.4038 ns, 40.97 fF, A1B0 | 0.5194 ns | 0.532 ns | 0.976 | pass |
+| dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.4034 ns, 40.97 fF, A1B0 | 0.5193 ns | 0.5315 ns | 0.977 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | S: 0.0720 ns, 2.74 fF, A1B0 | 0.2362 ns | 0.2415 ns | 0.978 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | W: 0.2014 ns, 11.97 fF, A1B0 | 0.3218 ns | 0.3243 ns | 0.992 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | fall_transition | default | worst; H: 0.4129 ns, 40.97 fF, A1B0 | 0.1841 ns | 0.2 ns | 0.921 | pass |
@@ -1083,21 +1083,21 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x4 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | H: 0.4129 ns, 40.97 fF, A1B0 | 0.1841 ns | 0.2 ns | 0.921 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | S: 0.0734 ns, 2.74 fF, A1B0 | 0.06367 ns | 0.06873 ns | 0.926 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | W: 0.2048 ns, 11.97 fF, A1B0 | 0.09911 ns | 0.1045 ns | 0.948 | pass |
-| dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | default | worst; H: 0.4038 ns, 40.97 fF, A1B0 | 0.2934 ns | 0.2849 ns | 1.030 | pass |
+| dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | default | worst; H: 0.4034 ns, 40.97 fF, A1B0 | 0.2934 ns | 0.2849 ns | 1.030 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | default | worst; S: 0.0720 ns, 2.74 fF, A1B0 | 0.1415 ns | 0.1391 ns | 1.017 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | default | worst; W: 0.2014 ns, 11.97 fF, A1B0 | 0.179 ns | 0.1693 ns | 1.058 | pass |
-| dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.4038 ns, 40.97 fF, A0B1 | 0.2665 ns | 0.2575 ns | 1.035 | pass |
+| dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.4034 ns, 40.97 fF, A0B1 | 0.2664 ns | 0.2575 ns | 1.035 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | S: 0.0720 ns, 2.74 fF, A0B1 | 0.1124 ns | 0.1101 ns | 1.021 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | W: 0.2019 ns, 11.97 fF, A0B1 | 0.1499 ns | 0.1401 ns | 1.071 | pass |
-| dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.4038 ns, 40.97 fF, A1B0 | 0.2934 ns | 0.2849 ns | 1.030 | pass |
+| dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.4034 ns, 40.97 fF, A1B0 | 0.2934 ns | 0.2849 ns | 1.030 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | S: 0.0720 ns, 2.74 fF, A1B0 | 0.1415 ns | 0.1391 ns | 1.017 | pass |
 | dcvs_maj3_x4 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | W: 0.2014 ns, 11.97 fF, A1B0 | 0.179 ns | 0.1693 ns | 1.058 | pass |
 | dcvs_maj3_x4 | C->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | C->Y_N | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | C->Y_N | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x4 | C_N | capacitance |  | larger of rise and fall | 10.6 fF | 10.64 fF | 0.996 | pass |
-| dcvs_maj3_x4 | C_N | fall_capacitance |  | largest over every state and point | 10.58 fF | 10.55 fF | 1.003 | pass |
-| dcvs_maj3_x4 | C_N | rise_capacitance |  | largest over every state and point | 10.6 fF | 10.64 fF | 0.996 | pass |
+| dcvs_maj3_x4 | C_N | capacitance |  | larger of rise and fall | 10.6 fF | 10.62 fF | 0.998 | pass |
+| dcvs_maj3_x4 | C_N | fall_capacitance |  | largest over every state and point | 10.58 fF | 10.51 fF | 1.007 | pass |
+| dcvs_maj3_x4 | C_N | rise_capacitance |  | largest over every state and point | 10.6 fF | 10.62 fF | 0.998 | pass |
 | dcvs_maj3_x4 | C_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | C_N->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x4 | C_N->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
@@ -1184,7 +1184,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x1 | B | capacitance |  | larger of rise and fall | 2.848 fF | 2.848 fF | 1.000 | pass |
-| dcvs_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 2.72 fF | 2.707 fF | 1.005 | pass |
+| dcvs_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 2.72 fF | 2.691 fF | 1.011 | pass |
 | dcvs_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 2.848 fF | 2.848 fF | 1.000 | pass |
 | dcvs_nand2_x1 | B, B_N->Y | cell_fall | default | worst; H: 0.3508 ns, 42.36 fF, A1 | 0.4762 ns | 0.5201 ns | 0.916 | pass |
 | dcvs_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.0418 ns, 3.09 fF, A1 | 0.08493 ns | 0.09034 ns | 0.940 | pass |
@@ -1215,7 +1215,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3508 ns, 42.36 fF, A1 | 73.39 fJ | 73 fJ | 1.005 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0418 ns, 3.09 fF, A1 | 26.49 fJ | 25.11 fJ | 1.055 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1428 ns, 13.36 fF, A1 | 37.46 fJ | 34.84 fJ | 1.075 | pass |
-| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3351 ns, 42.36 fF, A1 | 51.57 fJ | 56.94 fJ | 0.906 | pass |
+| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3351 ns, 42.36 fF, A1 | 51.57 fJ | 56.85 fJ | 0.907 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0397 ns, 3.09 fF, A1 | 18.98 fJ | 21.28 fJ | 0.892 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1341 ns, 13.36 fF, A1 | 27.52 fJ | 29.85 fJ | 0.922 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 125 fJ | 129.9 fJ | 0.962 | pass |
@@ -1330,7 +1330,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x2 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x2 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x2 | B | capacitance |  | larger of rise and fall | 4.065 fF | 4.065 fF | 1.000 | pass |
-| dcvs_nand2_x2 | B | fall_capacitance |  | largest over every state and point | 3.934 fF | 3.921 fF | 1.003 | pass |
+| dcvs_nand2_x2 | B | fall_capacitance |  | largest over every state and point | 3.934 fF | 3.905 fF | 1.007 | pass |
 | dcvs_nand2_x2 | B | rise_capacitance |  | largest over every state and point | 4.065 fF | 4.065 fF | 1.000 | pass |
 | dcvs_nand2_x2 | B, B_N->Y | cell_fall | default | worst; H: 0.3597 ns, 42.36 fF, A1 | 0.2875 ns | 0.3124 ns | 0.920 | pass |
 | dcvs_nand2_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.0472 ns, 3.09 fF, A1 | 0.05556 ns | 0.06077 ns | 0.914 | pass |
@@ -1361,10 +1361,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3597 ns, 42.36 fF, A1 | 79.21 fJ | 79.86 fJ | 0.992 | pass |
 | dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0472 ns, 3.09 fF, A1 | 33.55 fJ | 31.41 fJ | 1.068 | pass |
 | dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1514 ns, 13.36 fF, A1 | 44.82 fJ | 42.57 fJ | 1.053 | pass |
-| dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3482 ns, 42.36 fF, A1 | 64.65 fJ | 72.75 fJ | 0.889 | pass |
+| dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3482 ns, 42.36 fF, A1 | 64.65 fJ | 72.63 fJ | 0.890 | pass |
 | dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0456 ns, 3.09 fF, A1 | 26.39 fJ | 30.71 fJ | 0.859 | pass |
 | dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1476 ns, 13.36 fF, A1 | 37.14 fJ | 42.08 fJ | 0.883 | pass |
-| dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 143.9 fJ | 152.6 fJ | 0.943 | pass |
+| dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 143.9 fJ | 152.5 fJ | 0.943 | pass |
 | dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 59.94 fJ | 62.13 fJ | 0.965 | pass |
 | dcvs_nand2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 81.96 fJ | 84.65 fJ | 0.968 | pass |
 | dcvs_nand2_x2 | B, B_N->Y_N | cell_fall | default | worst; H: 0.3482 ns, 40.97 fF, A1 | 0.2176 ns | 0.2372 ns | 0.917 | pass |
@@ -1476,7 +1476,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x4 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x4 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x4 | B | capacitance |  | larger of rise and fall | 8.231 fF | 8.231 fF | 1.000 | pass |
-| dcvs_nand2_x4 | B | fall_capacitance |  | largest over every state and point | 7.977 fF | 7.954 fF | 1.003 | pass |
+| dcvs_nand2_x4 | B | fall_capacitance |  | largest over every state and point | 7.977 fF | 7.925 fF | 1.007 | pass |
 | dcvs_nand2_x4 | B | rise_capacitance |  | largest over every state and point | 8.231 fF | 8.231 fF | 1.000 | pass |
 | dcvs_nand2_x4 | B, B_N->Y | cell_fall | default | worst; H: 0.3944 ns, 42.36 fF, A1 | 0.2457 ns | 0.269 ns | 0.913 | pass |
 | dcvs_nand2_x4 | B, B_N->Y | cell_fall | default | worst; S: 0.0651 ns, 3.09 fF, A1 | 0.05798 ns | 0.06628 ns | 0.875 | pass |
@@ -1507,10 +1507,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3944 ns, 42.36 fF, A1 | 121.9 fJ | 125.3 fJ | 0.972 | pass |
 | dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0651 ns, 3.09 fF, A1 | 62.62 fJ | 60.25 fJ | 1.039 | pass |
 | dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1861 ns, 13.36 fF, A1 | 79.49 fJ | 79.19 fJ | 1.004 | pass |
-| dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3853 ns, 42.36 fF, A1 | 106 fJ | 122.6 fJ | 0.864 | pass |
+| dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3853 ns, 42.36 fF, A1 | 106 fJ | 122.4 fJ | 0.866 | pass |
 | dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0616 ns, 3.09 fF, A1 | 50.64 fJ | 61.4 fJ | 0.825 | pass |
 | dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1843 ns, 13.36 fF, A1 | 68.46 fJ | 81.49 fJ | 0.840 | pass |
-| dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 227.8 fJ | 248 fJ | 0.919 | pass |
+| dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 227.8 fJ | 247.8 fJ | 0.919 | pass |
 | dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 113.3 fJ | 121.7 fJ | 0.931 | pass |
 | dcvs_nand2_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 148 fJ | 160.7 fJ | 0.921 | pass |
 | dcvs_nand2_x4 | B, B_N->Y_N | cell_fall | default | worst; H: 0.3853 ns, 40.97 fF, A1 | 0.1991 ns | 0.2138 ns | 0.931 | pass |
@@ -1551,12 +1551,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x4 | state A&!A_N&!B&B_N | leakage_power |  | DC | 0.4172 nW | 0.4172 nW | 1.000 | pass |
 | dcvs_nand2_x4 | state A&!A_N&B&!B_N | leakage_power |  | DC | 0.5575 nW | 0.5575 nW | 1.000 | pass |
 | dcvs_xor2_x1 | A | capacitance |  | larger of rise and fall | 3.763 fF | 3.806 fF | 0.989 | pass |
-| dcvs_xor2_x1 | A | fall_capacitance |  | largest over every state and point | 3.658 fF | 3.634 fF | 1.007 | pass |
+| dcvs_xor2_x1 | A | fall_capacitance |  | largest over every state and point | 3.658 fF | 3.633 fF | 1.007 | pass |
 | dcvs_xor2_x1 | A | rise_capacitance |  | largest over every state and point | 3.763 fF | 3.806 fF | 0.989 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_fall | default | worst; H: 0.3595 ns, 42.36 fF, B1 | 0.4413 ns | 0.4983 ns | 0.886 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_fall | default | worst; S: 0.0444 ns, 3.09 fF, B0 | 0.06046 ns | 0.06515 ns | 0.928 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_fall | default | worst; W: 0.1463 ns, 13.36 fF, B0 | 0.1674 ns | 0.1715 ns | 0.977 | pass |
-| dcvs_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | H: 0.3488 ns, 42.36 fF, B0 | 0.436 ns | 0.4924 ns | 0.885 | pass |
+| dcvs_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | H: 0.3487 ns, 42.36 fF, B0 | 0.436 ns | 0.4928 ns | 0.885 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | S: 0.0444 ns, 3.09 fF, B0 | 0.06046 ns | 0.06515 ns | 0.928 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_fall | !B&B_N | W: 0.1463 ns, 13.36 fF, B0 | 0.1674 ns | 0.1715 ns | 0.977 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_fall | B&!B_N | H: 0.3595 ns, 42.36 fF, B1 | 0.436 ns | 0.4983 ns | 0.875 | pass |
@@ -1568,37 +1568,37 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | A, A_N->Y | cell_rise | !B&B_N | H: 0.3615 ns, 42.36 fF, B0 | 1.084 ns | 1.101 ns | 0.985 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_rise | !B&B_N | S: 0.0460 ns, 3.09 fF, B0 | 0.1513 ns | 0.1395 ns | 1.084 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_rise | !B&B_N | W: 0.1519 ns, 13.36 fF, B0 | 0.4026 ns | 0.346 ns | 1.163 | pass |
-| dcvs_xor2_x1 | A, A_N->Y | cell_rise | B&!B_N | H: 0.3488 ns, 42.36 fF, B1 | 1.085 ns | 1.095 ns | 0.991 | pass |
+| dcvs_xor2_x1 | A, A_N->Y | cell_rise | B&!B_N | H: 0.3487 ns, 42.36 fF, B1 | 1.085 ns | 1.097 ns | 0.990 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.0445 ns, 3.09 fF, B1 | 0.1582 ns | 0.1461 ns | 1.083 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.1465 ns, 13.36 fF, B1 | 0.4083 ns | 0.3523 ns | 1.159 | pass |
-| dcvs_xor2_x1 | A, A_N->Y | fall_transition | default | worst; H: 0.3488 ns, 42.36 fF, B0 | 0.4995 ns | 0.5278 ns | 0.946 | pass |
+| dcvs_xor2_x1 | A, A_N->Y | fall_transition | default | worst; H: 0.3487 ns, 42.36 fF, B0 | 0.4994 ns | 0.5288 ns | 0.944 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | fall_transition | default | worst; S: 0.0444 ns, 3.09 fF, B0 | 0.06897 ns | 0.06281 ns | 1.098 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | fall_transition | default | worst; W: 0.1463 ns, 13.36 fF, B0 | 0.1833 ns | 0.1603 ns | 1.143 | pass |
-| dcvs_xor2_x1 | A, A_N->Y | fall_transition | !B&B_N | H: 0.3488 ns, 42.36 fF, B0 | 0.4995 ns | 0.5278 ns | 0.946 | pass |
+| dcvs_xor2_x1 | A, A_N->Y | fall_transition | !B&B_N | H: 0.3487 ns, 42.36 fF, B0 | 0.4994 ns | 0.5288 ns | 0.944 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | fall_transition | !B&B_N | S: 0.0444 ns, 3.09 fF, B0 | 0.06897 ns | 0.06281 ns | 1.098 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | fall_transition | !B&B_N | W: 0.1463 ns, 13.36 fF, B0 | 0.1833 ns | 0.1603 ns | 1.143 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | fall_transition | B&!B_N | H: 0.3595 ns, 42.36 fF, B1 | 0.4895 ns | 0.5182 ns | 0.945 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | fall_transition | B&!B_N | S: 0.0449 ns, 3.09 fF, B1 | 0.06171 ns | 0.05577 ns | 1.107 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | fall_transition | B&!B_N | W: 0.1490 ns, 13.36 fF, B1 | 0.1726 ns | 0.1466 ns | 1.177 | pass |
-| dcvs_xor2_x1 | A, A_N->Y | rise_transition | default | worst; H: 0.3488 ns, 42.36 fF, B1 | 0.6081 ns | 0.5766 ns | 1.055 | pass |
+| dcvs_xor2_x1 | A, A_N->Y | rise_transition | default | worst; H: 0.3487 ns, 42.36 fF, B1 | 0.6081 ns | 0.5765 ns | 1.055 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | rise_transition | default | worst; S: 0.0460 ns, 3.09 fF, B0 | 0.1324 ns | 0.1475 ns | 0.897 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | rise_transition | default | worst; W: 0.1465 ns, 13.36 fF, B1 | 0.2524 ns | 0.217 ns | 1.163 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | rise_transition | !B&B_N | H: 0.3615 ns, 42.36 fF, B0 | 0.6069 ns | 0.5752 ns | 1.055 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | rise_transition | !B&B_N | S: 0.0460 ns, 3.09 fF, B0 | 0.1324 ns | 0.1475 ns | 0.897 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | rise_transition | !B&B_N | W: 0.1519 ns, 13.36 fF, B0 | 0.2517 ns | 0.2166 ns | 1.162 | pass |
-| dcvs_xor2_x1 | A, A_N->Y | rise_transition | B&!B_N | H: 0.3488 ns, 42.36 fF, B1 | 0.6081 ns | 0.5766 ns | 1.055 | pass |
+| dcvs_xor2_x1 | A, A_N->Y | rise_transition | B&!B_N | H: 0.3487 ns, 42.36 fF, B1 | 0.6081 ns | 0.5765 ns | 1.055 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | rise_transition | B&!B_N | S: 0.0445 ns, 3.09 fF, B1 | 0.127 ns | 0.12 ns | 1.058 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | rise_transition | B&!B_N | W: 0.1465 ns, 13.36 fF, B1 | 0.2518 ns | 0.217 ns | 1.160 | pass |
 | dcvs_xor2_x1 | A, A_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x1 | A->Y | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x1 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3488 ns, 42.36 fF, B0 | 59.49 fJ | 61.22 fJ | 0.972 | pass |
+| dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3487 ns, 42.36 fF, B0 | 59.49 fJ | 61.38 fJ | 0.969 | pass |
 | dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0444 ns, 3.09 fF, B0 | 13.52 fJ | 12.45 fJ | 1.085 | pass |
 | dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1463 ns, 13.36 fF, B0 | 24.99 fJ | 22.08 fJ | 1.132 | pass |
-| dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3488 ns, 42.36 fF, B1 | 58.04 fJ | 59.58 fJ | 0.974 | pass |
+| dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3487 ns, 42.36 fF, B1 | 58.04 fJ | 59.75 fJ | 0.971 | pass |
 | dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0445 ns, 3.09 fF, B1 | 12.83 fJ | 12 fJ | 1.069 | pass |
 | dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1465 ns, 13.36 fF, B1 | 23.91 fJ | 21.28 fJ | 1.123 | pass |
-| dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 117.5 fJ | 120.8 fJ | 0.973 | pass |
+| dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 117.5 fJ | 121.1 fJ | 0.970 | pass |
 | dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 26.35 fJ | 24.45 fJ | 1.078 | pass |
 | dcvs_xor2_x1 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 48.9 fJ | 43.36 fJ | 1.128 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_fall | default | worst; H: 0.3615 ns, 40.97 fF, B0 | 0.4271 ns | 0.4939 ns | 0.865 | pass |
@@ -1607,13 +1607,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_fall | !B&B_N | H: 0.3615 ns, 40.97 fF, B0 | 0.4258 ns | 0.4939 ns | 0.862 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_fall | !B&B_N | S: 0.0460 ns, 2.74 fF, B0 | 0.05409 ns | 0.06072 ns | 0.891 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_fall | !B&B_N | W: 0.1519 ns, 11.97 fF, B0 | 0.1545 ns | 0.1639 ns | 0.942 | pass |
-| dcvs_xor2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | H: 0.3488 ns, 40.97 fF, B1 | 0.4209 ns | 0.4805 ns | 0.876 | pass |
+| dcvs_xor2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | H: 0.3487 ns, 40.97 fF, B1 | 0.4208 ns | 0.4809 ns | 0.875 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.0445 ns, 2.74 fF, B1 | 0.0535 ns | 0.05976 ns | 0.895 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.1465 ns, 11.97 fF, B1 | 0.153 ns | 0.1625 ns | 0.942 | pass |
-| dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | default | worst; H: 0.3488 ns, 40.97 fF, B0 | 1.072 ns | 1.108 ns | 0.967 | pass |
+| dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | default | worst; H: 0.3487 ns, 40.97 fF, B0 | 1.072 ns | 1.11 ns | 0.966 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | default | worst; S: 0.0444 ns, 2.74 fF, B0 | 0.161 ns | 0.1525 ns | 1.055 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | default | worst; W: 0.1463 ns, 11.97 fF, B0 | 0.3927 ns | 0.3601 ns | 1.091 | pass |
-| dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | !B&B_N | H: 0.3488 ns, 40.97 fF, B0 | 1.072 ns | 1.108 ns | 0.967 | pass |
+| dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | !B&B_N | H: 0.3487 ns, 40.97 fF, B0 | 1.072 ns | 1.11 ns | 0.966 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | !B&B_N | S: 0.0444 ns, 2.74 fF, B0 | 0.161 ns | 0.1525 ns | 1.055 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | !B&B_N | W: 0.1463 ns, 11.97 fF, B0 | 0.3927 ns | 0.3601 ns | 1.091 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | cell_rise | B&!B_N | H: 0.3595 ns, 40.97 fF, B1 | 1.054 ns | 1.092 ns | 0.965 | pass |
@@ -1625,13 +1625,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | A, A_N->Y_N | fall_transition | !B&B_N | H: 0.3615 ns, 40.97 fF, B0 | 0.4714 ns | 0.5143 ns | 0.917 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | fall_transition | !B&B_N | S: 0.0460 ns, 2.74 fF, B0 | 0.05495 ns | 0.05312 ns | 1.034 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | fall_transition | !B&B_N | W: 0.1519 ns, 11.97 fF, B0 | 0.156 ns | 0.1444 ns | 1.080 | pass |
-| dcvs_xor2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | H: 0.3488 ns, 40.97 fF, B1 | 0.4716 ns | 0.5102 ns | 0.924 | pass |
+| dcvs_xor2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | H: 0.3487 ns, 40.97 fF, B1 | 0.4716 ns | 0.5112 ns | 0.922 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.0445 ns, 2.74 fF, B1 | 0.05649 ns | 0.0543 ns | 1.040 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.1465 ns, 11.97 fF, B1 | 0.1583 ns | 0.1472 ns | 1.075 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | rise_transition | default | worst; H: 0.3595 ns, 40.97 fF, B1 | 0.5835 ns | 0.5546 ns | 1.052 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | rise_transition | default | worst; S: 0.0449 ns, 2.74 fF, B1 | 0.1577 ns | 0.1443 ns | 1.093 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | rise_transition | default | worst; W: 0.1490 ns, 11.97 fF, B1 | 0.2408 ns | 0.1992 ns | 1.209 | pass |
-| dcvs_xor2_x1 | A, A_N->Y_N | rise_transition | !B&B_N | H: 0.3488 ns, 40.97 fF, B0 | 0.5825 ns | 0.5539 ns | 1.052 | pass |
+| dcvs_xor2_x1 | A, A_N->Y_N | rise_transition | !B&B_N | H: 0.3487 ns, 40.97 fF, B0 | 0.5825 ns | 0.5538 ns | 1.052 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | rise_transition | !B&B_N | S: 0.0444 ns, 2.74 fF, B0 | 0.1221 ns | 0.1076 ns | 1.134 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | rise_transition | !B&B_N | W: 0.1463 ns, 11.97 fF, B0 | 0.2259 ns | 0.1947 ns | 1.160 | pass |
 | dcvs_xor2_x1 | A, A_N->Y_N | rise_transition | B&!B_N | H: 0.3595 ns, 40.97 fF, B1 | 0.5835 ns | 0.5546 ns | 1.052 | pass |
@@ -1640,20 +1640,20 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | A, A_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x1 | A->Y_N | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x1 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
-| dcvs_xor2_x1 | A_N | capacitance |  | larger of rise and fall | 3.389 fF | 3.412 fF | 0.993 | pass |
-| dcvs_xor2_x1 | A_N | fall_capacitance |  | largest over every state and point | 3.296 fF | 3.288 fF | 1.002 | pass |
-| dcvs_xor2_x1 | A_N | rise_capacitance |  | largest over every state and point | 3.389 fF | 3.412 fF | 0.993 | pass |
+| dcvs_xor2_x1 | A_N | capacitance |  | larger of rise and fall | 3.389 fF | 3.414 fF | 0.992 | pass |
+| dcvs_xor2_x1 | A_N | fall_capacitance |  | largest over every state and point | 3.296 fF | 3.278 fF | 1.006 | pass |
+| dcvs_xor2_x1 | A_N | rise_capacitance |  | largest over every state and point | 3.389 fF | 3.414 fF | 0.992 | pass |
 | dcvs_xor2_x1 | A_N->Y | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x1 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x1 | A_N->Y_N | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x1 | B | capacitance |  | larger of rise and fall | 2.251 fF | 2.26 fF | 0.996 | pass |
-| dcvs_xor2_x1 | B | fall_capacitance |  | largest over every state and point | 2.182 fF | 2.173 fF | 1.004 | pass |
+| dcvs_xor2_x1 | B | fall_capacitance |  | largest over every state and point | 2.182 fF | 2.166 fF | 1.007 | pass |
 | dcvs_xor2_x1 | B | rise_capacitance |  | largest over every state and point | 2.251 fF | 2.26 fF | 0.996 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_fall | default | worst; H: 0.3464 ns, 42.36 fF, A1 | 0.4539 ns | 0.4906 ns | 0.925 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.0403 ns, 3.09 fF, A1 | 0.08326 ns | 0.08512 ns | 0.978 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_fall | default | worst; W: 0.1381 ns, 13.36 fF, A1 | 0.1896 ns | 0.1887 ns | 1.004 | pass |
-| dcvs_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | H: 0.3353 ns, 42.36 fF, A0 | 0.4483 ns | 0.4791 ns | 0.936 | pass |
+| dcvs_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | H: 0.3352 ns, 42.36 fF, A0 | 0.4483 ns | 0.4789 ns | 0.936 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | S: 0.0393 ns, 3.09 fF, A0 | 0.08147 ns | 0.08302 ns | 0.981 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_fall | !A&A_N | W: 0.1341 ns, 13.36 fF, A0 | 0.1867 ns | 0.1858 ns | 1.005 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_fall | A&!A_N | H: 0.3464 ns, 42.36 fF, A1 | 0.4539 ns | 0.4906 ns | 0.925 | pass |
@@ -1665,13 +1665,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | B, B_N->Y | cell_rise | !A&A_N | H: 0.3463 ns, 42.36 fF, A0 | 1.2 ns | 1.186 ns | 1.012 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_rise | !A&A_N | S: 0.0403 ns, 3.09 fF, A0 | 0.2713 ns | 0.2563 ns | 1.058 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_rise | !A&A_N | W: 0.1380 ns, 13.36 fF, A0 | 0.5229 ns | 0.4622 ns | 1.131 | pass |
-| dcvs_xor2_x1 | B, B_N->Y | cell_rise | A&!A_N | H: 0.3353 ns, 42.36 fF, A1 | 1.188 ns | 1.169 ns | 1.016 | pass |
+| dcvs_xor2_x1 | B, B_N->Y | cell_rise | A&!A_N | H: 0.3352 ns, 42.36 fF, A1 | 1.188 ns | 1.169 ns | 1.017 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_rise | A&!A_N | S: 0.0392 ns, 3.09 fF, A1 | 0.2627 ns | 0.249 ns | 1.055 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | cell_rise | A&!A_N | W: 0.1340 ns, 13.36 fF, A1 | 0.5135 ns | 0.4536 ns | 1.132 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | fall_transition | default | worst; H: 0.3464 ns, 42.36 fF, A1 | 0.5621 ns | 0.5692 ns | 0.988 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | fall_transition | default | worst; S: 0.0393 ns, 3.09 fF, A0 | 0.1326 ns | 0.1296 ns | 1.023 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | fall_transition | default | worst; W: 0.1341 ns, 13.36 fF, A0 | 0.244 ns | 0.2246 ns | 1.087 | pass |
-| dcvs_xor2_x1 | B, B_N->Y | fall_transition | !A&A_N | H: 0.3353 ns, 42.36 fF, A0 | 0.5601 ns | 0.5681 ns | 0.986 | pass |
+| dcvs_xor2_x1 | B, B_N->Y | fall_transition | !A&A_N | H: 0.3352 ns, 42.36 fF, A0 | 0.5601 ns | 0.5682 ns | 0.986 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | fall_transition | !A&A_N | S: 0.0393 ns, 3.09 fF, A0 | 0.1326 ns | 0.1296 ns | 1.023 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | fall_transition | !A&A_N | W: 0.1341 ns, 13.36 fF, A0 | 0.244 ns | 0.2246 ns | 1.087 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | fall_transition | A&!A_N | H: 0.3464 ns, 42.36 fF, A1 | 0.5588 ns | 0.5692 ns | 0.982 | pass |
@@ -1683,19 +1683,19 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | B, B_N->Y | rise_transition | !A&A_N | H: 0.3463 ns, 42.36 fF, A0 | 0.6027 ns | 0.5709 ns | 1.056 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | rise_transition | !A&A_N | S: 0.0403 ns, 3.09 fF, A0 | 0.1201 ns | 0.111 ns | 1.082 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | rise_transition | !A&A_N | W: 0.1380 ns, 13.36 fF, A0 | 0.2465 ns | 0.2125 ns | 1.160 | pass |
-| dcvs_xor2_x1 | B, B_N->Y | rise_transition | A&!A_N | H: 0.3353 ns, 42.36 fF, A1 | 0.6009 ns | 0.5692 ns | 1.056 | pass |
+| dcvs_xor2_x1 | B, B_N->Y | rise_transition | A&!A_N | H: 0.3352 ns, 42.36 fF, A1 | 0.6009 ns | 0.5692 ns | 1.056 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | rise_transition | A&!A_N | S: 0.0392 ns, 3.09 fF, A1 | 0.1183 ns | 0.1092 ns | 1.083 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.1340 ns, 13.36 fF, A1 | 0.2447 ns | 0.2106 ns | 1.162 | pass |
 | dcvs_xor2_x1 | B, B_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x1 | B->Y | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x1 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3353 ns, 42.36 fF, A0 | 75.57 fJ | 76.5 fJ | 0.988 | pass |
+| dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3352 ns, 42.36 fF, A0 | 75.57 fJ | 76.4 fJ | 0.989 | pass |
 | dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0393 ns, 3.09 fF, A0 | 29.35 fJ | 29.3 fJ | 1.002 | pass |
 | dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1341 ns, 13.36 fF, A0 | 40.89 fJ | 39.72 fJ | 1.030 | pass |
-| dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3463 ns, 42.36 fF, A0 | 75.58 fJ | 76.41 fJ | 0.989 | pass |
+| dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3463 ns, 42.36 fF, A0 | 75.58 fJ | 76.33 fJ | 0.990 | pass |
 | dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0403 ns, 3.09 fF, A0 | 28.97 fJ | 28.1 fJ | 1.031 | pass |
 | dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1380 ns, 13.36 fF, A0 | 40.72 fJ | 38.72 fJ | 1.052 | pass |
-| dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 151.2 fJ | 152.9 fJ | 0.989 | pass |
+| dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 151.1 fJ | 152.7 fJ | 0.990 | pass |
 | dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 58.32 fJ | 57.4 fJ | 1.016 | pass |
 | dcvs_xor2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 81.61 fJ | 78.43 fJ | 1.041 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_fall | default | worst; H: 0.3463 ns, 40.97 fF, A0 | 0.4417 ns | 0.4824 ns | 0.916 | pass |
@@ -1704,13 +1704,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_fall | !A&A_N | H: 0.3463 ns, 40.97 fF, A0 | 0.4417 ns | 0.4824 ns | 0.916 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_fall | !A&A_N | S: 0.0403 ns, 2.74 fF, A0 | 0.07601 ns | 0.07851 ns | 0.968 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_fall | !A&A_N | W: 0.1380 ns, 11.97 fF, A0 | 0.1766 ns | 0.1798 ns | 0.982 | pass |
-| dcvs_xor2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | H: 0.3353 ns, 40.97 fF, A1 | 0.4346 ns | 0.4687 ns | 0.927 | pass |
+| dcvs_xor2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | H: 0.3352 ns, 40.97 fF, A1 | 0.4346 ns | 0.4684 ns | 0.928 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.0392 ns, 2.74 fF, A1 | 0.07295 ns | 0.07517 ns | 0.970 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.1340 ns, 11.97 fF, A1 | 0.1723 ns | 0.1751 ns | 0.984 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_rise | default | worst; H: 0.3464 ns, 40.97 fF, A1 | 1.174 ns | 1.182 ns | 0.993 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_rise | default | worst; S: 0.0393 ns, 2.74 fF, A0 | 0.266 ns | 0.2609 ns | 1.019 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_rise | default | worst; W: 0.1341 ns, 11.97 fF, A0 | 0.4943 ns | 0.4637 ns | 1.066 | pass |
-| dcvs_xor2_x1 | B, B_N->Y_N | cell_rise | !A&A_N | H: 0.3353 ns, 40.97 fF, A0 | 1.169 ns | 1.177 ns | 0.993 | pass |
+| dcvs_xor2_x1 | B, B_N->Y_N | cell_rise | !A&A_N | H: 0.3352 ns, 40.97 fF, A0 | 1.168 ns | 1.177 ns | 0.993 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.0393 ns, 2.74 fF, A0 | 0.266 ns | 0.2609 ns | 1.019 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_rise | !A&A_N | W: 0.1341 ns, 11.97 fF, A0 | 0.4943 ns | 0.4637 ns | 1.066 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | cell_rise | A&!A_N | H: 0.3464 ns, 40.97 fF, A1 | 1.17 ns | 1.182 ns | 0.990 | pass |
@@ -1722,13 +1722,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | B, B_N->Y_N | fall_transition | !A&A_N | H: 0.3463 ns, 40.97 fF, A0 | 0.5378 ns | 0.5592 ns | 0.962 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | fall_transition | !A&A_N | S: 0.0403 ns, 2.74 fF, A0 | 0.1157 ns | 0.1115 ns | 1.038 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | fall_transition | !A&A_N | W: 0.1380 ns, 11.97 fF, A0 | 0.2193 ns | 0.2065 ns | 1.062 | pass |
-| dcvs_xor2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | H: 0.3353 ns, 40.97 fF, A1 | 0.5337 ns | 0.5525 ns | 0.966 | pass |
+| dcvs_xor2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | H: 0.3352 ns, 40.97 fF, A1 | 0.5337 ns | 0.5525 ns | 0.966 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.0392 ns, 2.74 fF, A1 | 0.1125 ns | 0.11 ns | 1.023 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.1340 ns, 11.97 fF, A1 | 0.2163 ns | 0.205 ns | 1.055 | pass |
-| dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | default | worst; H: 0.3353 ns, 40.97 fF, A0 | 0.5775 ns | 0.5485 ns | 1.053 | pass |
+| dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | default | worst; H: 0.3352 ns, 40.97 fF, A0 | 0.5775 ns | 0.5485 ns | 1.053 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | default | worst; S: 0.0393 ns, 2.74 fF, A0 | 0.1065 ns | 0.09817 ns | 1.085 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | default | worst; W: 0.1341 ns, 11.97 fF, A0 | 0.2207 ns | 0.1897 ns | 1.163 | pass |
-| dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | !A&A_N | H: 0.3353 ns, 40.97 fF, A0 | 0.5775 ns | 0.5485 ns | 1.053 | pass |
+| dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | !A&A_N | H: 0.3352 ns, 40.97 fF, A0 | 0.5775 ns | 0.5485 ns | 1.053 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | !A&A_N | S: 0.0393 ns, 2.74 fF, A0 | 0.1065 ns | 0.09817 ns | 1.085 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | !A&A_N | W: 0.1341 ns, 11.97 fF, A0 | 0.2207 ns | 0.1897 ns | 1.163 | pass |
 | dcvs_xor2_x1 | B, B_N->Y_N | rise_transition | A&!A_N | H: 0.3464 ns, 40.97 fF, A1 | 0.5766 ns | 0.5476 ns | 1.053 | pass |
@@ -1737,9 +1737,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x1 | B, B_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x1 | B->Y_N | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x1 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dcvs_xor2_x1 | B_N | capacitance |  | larger of rise and fall | 2.149 fF | 2.158 fF | 0.996 | pass |
-| dcvs_xor2_x1 | B_N | fall_capacitance |  | largest over every state and point | 2.146 fF | 2.136 fF | 1.005 | pass |
-| dcvs_xor2_x1 | B_N | rise_capacitance |  | largest over every state and point | 2.149 fF | 2.158 fF | 0.996 | pass |
+| dcvs_xor2_x1 | B_N | capacitance |  | larger of rise and fall | 2.149 fF | 2.151 fF | 0.999 | pass |
+| dcvs_xor2_x1 | B_N | fall_capacitance |  | largest over every state and point | 2.146 fF | 2.122 fF | 1.011 | pass |
+| dcvs_xor2_x1 | B_N | rise_capacitance |  | largest over every state and point | 2.149 fF | 2.151 fF | 0.999 | pass |
 | dcvs_xor2_x1 | B_N->Y | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x1 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x1 | B_N->Y_N | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
@@ -1754,49 +1754,49 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | A, A_N->Y | cell_fall | default | worst; H: 0.3886 ns, 42.36 fF, B1 | 0.2972 ns | 0.3296 ns | 0.902 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.0548 ns, 3.09 fF, B0 | 0.04576 ns | 0.05072 ns | 0.902 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.1698 ns, 13.36 fF, B0 | 0.1209 ns | 0.1255 ns | 0.963 | pass |
-| dcvs_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | H: 0.3731 ns, 42.36 fF, B0 | 0.2905 ns | 0.3281 ns | 0.885 | pass |
+| dcvs_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | H: 0.3730 ns, 42.36 fF, B0 | 0.2904 ns | 0.3284 ns | 0.884 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | S: 0.0548 ns, 3.09 fF, B0 | 0.04576 ns | 0.05072 ns | 0.902 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_fall | !B&B_N | W: 0.1698 ns, 13.36 fF, B0 | 0.1209 ns | 0.1255 ns | 0.963 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_fall | B&!B_N | H: 0.3886 ns, 42.36 fF, B1 | 0.2917 ns | 0.3296 ns | 0.885 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_fall | B&!B_N | S: 0.0560 ns, 3.09 fF, B1 | 0.0456 ns | 0.05049 ns | 0.903 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_fall | B&!B_N | W: 0.1755 ns, 13.36 fF, B1 | 0.12 ns | 0.1238 ns | 0.969 | pass |
-| dcvs_xor2_x2 | A, A_N->Y | cell_rise | default | worst; H: 0.3729 ns, 42.36 fF, B1 | 0.6204 ns | 0.6425 ns | 0.966 | pass |
+| dcvs_xor2_x2 | A, A_N->Y | cell_rise | default | worst; H: 0.3728 ns, 42.36 fF, B1 | 0.6203 ns | 0.644 ns | 0.963 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_rise | default | worst; S: 0.0547 ns, 3.09 fF, B1 | 0.108 ns | 0.1043 ns | 1.035 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_rise | default | worst; W: 0.1697 ns, 13.36 fF, B1 | 0.2546 ns | 0.2325 ns | 1.095 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_rise | !B&B_N | H: 0.3847 ns, 42.36 fF, B0 | 0.6169 ns | 0.6412 ns | 0.962 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_rise | !B&B_N | S: 0.0559 ns, 3.09 fF, B0 | 0.09907 ns | 0.09475 ns | 1.046 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_rise | !B&B_N | W: 0.1740 ns, 13.36 fF, B0 | 0.2467 ns | 0.222 ns | 1.111 | pass |
-| dcvs_xor2_x2 | A, A_N->Y | cell_rise | B&!B_N | H: 0.3729 ns, 42.36 fF, B1 | 0.6204 ns | 0.6425 ns | 0.966 | pass |
+| dcvs_xor2_x2 | A, A_N->Y | cell_rise | B&!B_N | H: 0.3728 ns, 42.36 fF, B1 | 0.6203 ns | 0.644 ns | 0.963 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_rise | B&!B_N | S: 0.0547 ns, 3.09 fF, B1 | 0.108 ns | 0.1043 ns | 1.035 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | cell_rise | B&!B_N | W: 0.1697 ns, 13.36 fF, B1 | 0.2546 ns | 0.2325 ns | 1.095 | pass |
-| dcvs_xor2_x2 | A, A_N->Y | fall_transition | default | worst; H: 0.3731 ns, 42.36 fF, B0 | 0.256 ns | 0.2924 ns | 0.875 | pass |
+| dcvs_xor2_x2 | A, A_N->Y | fall_transition | default | worst; H: 0.3730 ns, 42.36 fF, B0 | 0.2559 ns | 0.2931 ns | 0.873 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | fall_transition | default | worst; S: 0.0548 ns, 3.09 fF, B0 | 0.03816 ns | 0.04151 ns | 0.919 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | fall_transition | default | worst; W: 0.1698 ns, 13.36 fF, B0 | 0.1007 ns | 0.0999 ns | 1.008 | pass |
-| dcvs_xor2_x2 | A, A_N->Y | fall_transition | !B&B_N | H: 0.3731 ns, 42.36 fF, B0 | 0.256 ns | 0.2924 ns | 0.875 | pass |
+| dcvs_xor2_x2 | A, A_N->Y | fall_transition | !B&B_N | H: 0.3730 ns, 42.36 fF, B0 | 0.2559 ns | 0.2931 ns | 0.873 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | fall_transition | !B&B_N | S: 0.0548 ns, 3.09 fF, B0 | 0.03816 ns | 0.04151 ns | 0.919 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | fall_transition | !B&B_N | W: 0.1698 ns, 13.36 fF, B0 | 0.1007 ns | 0.0999 ns | 1.008 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | fall_transition | B&!B_N | H: 0.3886 ns, 42.36 fF, B1 | 0.2515 ns | 0.2878 ns | 0.874 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | fall_transition | B&!B_N | S: 0.0560 ns, 3.09 fF, B1 | 0.03637 ns | 0.03993 ns | 0.911 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | fall_transition | B&!B_N | W: 0.1755 ns, 13.36 fF, B1 | 0.09586 ns | 0.09293 ns | 1.032 | pass |
-| dcvs_xor2_x2 | A, A_N->Y | rise_transition | default | worst; H: 0.3729 ns, 42.36 fF, B1 | 0.3306 ns | 0.3166 ns | 1.044 | pass |
+| dcvs_xor2_x2 | A, A_N->Y | rise_transition | default | worst; H: 0.3728 ns, 42.36 fF, B1 | 0.3306 ns | 0.3164 ns | 1.045 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | rise_transition | default | worst; S: 0.0547 ns, 3.09 fF, B1 | 0.1085 ns | 0.1055 ns | 1.029 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | rise_transition | default | worst; W: 0.1740 ns, 13.36 fF, B0 | 0.1574 ns | 0.1434 ns | 1.098 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | rise_transition | !B&B_N | H: 0.3847 ns, 42.36 fF, B0 | 0.3292 ns | 0.3157 ns | 1.043 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | rise_transition | !B&B_N | S: 0.0559 ns, 3.09 fF, B0 | 0.1014 ns | 0.09664 ns | 1.050 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | rise_transition | !B&B_N | W: 0.1740 ns, 13.36 fF, B0 | 0.1564 ns | 0.1434 ns | 1.091 | pass |
-| dcvs_xor2_x2 | A, A_N->Y | rise_transition | B&!B_N | H: 0.3729 ns, 42.36 fF, B1 | 0.3305 ns | 0.3166 ns | 1.044 | pass |
+| dcvs_xor2_x2 | A, A_N->Y | rise_transition | B&!B_N | H: 0.3728 ns, 42.36 fF, B1 | 0.3305 ns | 0.3164 ns | 1.045 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | rise_transition | B&!B_N | S: 0.0547 ns, 3.09 fF, B1 | 0.1085 ns | 0.1055 ns | 1.029 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | rise_transition | B&!B_N | W: 0.1697 ns, 13.36 fF, B1 | 0.1553 ns | 0.1362 ns | 1.141 | pass |
 | dcvs_xor2_x2 | A, A_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x2 | A->Y | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x2 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3731 ns, 42.36 fF, B0 | 64.21 fJ | 66.45 fJ | 0.966 | pass |
+| dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3730 ns, 42.36 fF, B0 | 64.21 fJ | 66.72 fJ | 0.962 | pass |
 | dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0548 ns, 3.09 fF, B0 | 17.38 fJ | 16.43 fJ | 1.058 | pass |
 | dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1698 ns, 13.36 fF, B0 | 29.41 fJ | 26.42 fJ | 1.113 | pass |
-| dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3729 ns, 42.36 fF, B1 | 65.07 fJ | 67.67 fJ | 0.962 | pass |
+| dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3728 ns, 42.36 fF, B1 | 65.07 fJ | 67.97 fJ | 0.957 | pass |
 | dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0547 ns, 3.09 fF, B1 | 18.2 fJ | 17.38 fJ | 1.047 | pass |
 | dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1697 ns, 13.36 fF, B1 | 30.24 fJ | 27.82 fJ | 1.087 | pass |
-| dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 129.3 fJ | 134.1 fJ | 0.964 | pass |
+| dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 129.3 fJ | 134.7 fJ | 0.960 | pass |
 | dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 35.58 fJ | 33.8 fJ | 1.052 | pass |
 | dcvs_xor2_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 59.65 fJ | 54.24 fJ | 1.100 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_fall | default | worst; H: 0.3847 ns, 40.97 fF, B0 | 0.292 ns | 0.3322 ns | 0.879 | pass |
@@ -1805,13 +1805,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_fall | !B&B_N | H: 0.3847 ns, 40.97 fF, B0 | 0.2911 ns | 0.3322 ns | 0.876 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_fall | !B&B_N | S: 0.0559 ns, 2.74 fF, B0 | 0.04629 ns | 0.05182 ns | 0.893 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_fall | !B&B_N | W: 0.1740 ns, 11.97 fF, B0 | 0.1183 ns | 0.1251 ns | 0.946 | pass |
-| dcvs_xor2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | H: 0.3729 ns, 40.97 fF, B1 | 0.2869 ns | 0.327 ns | 0.877 | pass |
+| dcvs_xor2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | H: 0.3728 ns, 40.97 fF, B1 | 0.2868 ns | 0.3274 ns | 0.876 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.0547 ns, 2.74 fF, B1 | 0.04544 ns | 0.0513 ns | 0.886 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.1697 ns, 11.97 fF, B1 | 0.117 ns | 0.1251 ns | 0.935 | pass |
-| dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | default | worst; H: 0.3731 ns, 40.97 fF, B0 | 0.6055 ns | 0.6387 ns | 0.948 | pass |
+| dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | default | worst; H: 0.3730 ns, 40.97 fF, B0 | 0.6055 ns | 0.64 ns | 0.946 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | default | worst; S: 0.0548 ns, 2.74 fF, B0 | 0.1032 ns | 0.102 ns | 1.012 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | default | worst; W: 0.1698 ns, 11.97 fF, B0 | 0.2397 ns | 0.2282 ns | 1.050 | pass |
-| dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | !B&B_N | H: 0.3731 ns, 40.97 fF, B0 | 0.6055 ns | 0.6387 ns | 0.948 | pass |
+| dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | !B&B_N | H: 0.3730 ns, 40.97 fF, B0 | 0.6055 ns | 0.64 ns | 0.946 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | !B&B_N | S: 0.0548 ns, 2.74 fF, B0 | 0.1032 ns | 0.102 ns | 1.012 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | !B&B_N | W: 0.1698 ns, 11.97 fF, B0 | 0.2397 ns | 0.2282 ns | 1.050 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | cell_rise | B&!B_N | H: 0.3886 ns, 40.97 fF, B1 | 0.5931 ns | 0.6253 ns | 0.948 | pass |
@@ -1823,13 +1823,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | A, A_N->Y_N | fall_transition | !B&B_N | H: 0.3847 ns, 40.97 fF, B0 | 0.2523 ns | 0.2974 ns | 0.848 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | fall_transition | !B&B_N | S: 0.0559 ns, 2.74 fF, B0 | 0.03684 ns | 0.04091 ns | 0.901 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | fall_transition | !B&B_N | W: 0.1740 ns, 11.97 fF, B0 | 0.09478 ns | 0.09757 ns | 0.971 | pass |
-| dcvs_xor2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | H: 0.3729 ns, 40.97 fF, B1 | 0.253 ns | 0.294 ns | 0.861 | pass |
+| dcvs_xor2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | H: 0.3728 ns, 40.97 fF, B1 | 0.253 ns | 0.2948 ns | 0.858 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.0547 ns, 2.74 fF, B1 | 0.03869 ns | 0.04287 ns | 0.902 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.1697 ns, 11.97 fF, B1 | 0.09757 ns | 0.1022 ns | 0.955 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | rise_transition | default | worst; H: 0.3886 ns, 40.97 fF, B1 | 0.3271 ns | 0.3137 ns | 1.043 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | rise_transition | default | worst; S: 0.0548 ns, 2.74 fF, B0 | 0.1013 ns | 0.1022 ns | 0.991 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | rise_transition | default | worst; W: 0.1755 ns, 11.97 fF, B1 | 0.1552 ns | 0.1781 ns | 0.871 | pass |
-| dcvs_xor2_x2 | A, A_N->Y_N | rise_transition | !B&B_N | H: 0.3731 ns, 40.97 fF, B0 | 0.322 ns | 0.3095 ns | 1.040 | pass |
+| dcvs_xor2_x2 | A, A_N->Y_N | rise_transition | !B&B_N | H: 0.3730 ns, 40.97 fF, B0 | 0.322 ns | 0.3093 ns | 1.041 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | rise_transition | !B&B_N | S: 0.0548 ns, 2.74 fF, B0 | 0.1013 ns | 0.1022 ns | 0.991 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | rise_transition | !B&B_N | W: 0.1698 ns, 11.97 fF, B0 | 0.147 ns | 0.1303 ns | 1.128 | pass |
 | dcvs_xor2_x2 | A, A_N->Y_N | rise_transition | B&!B_N | H: 0.3886 ns, 40.97 fF, B1 | 0.3271 ns | 0.3137 ns | 1.043 | pass |
@@ -1839,19 +1839,19 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | A->Y_N | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x2 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x2 | A_N | capacitance |  | larger of rise and fall | 6.026 fF | 6.066 fF | 0.994 | pass |
-| dcvs_xor2_x2 | A_N | fall_capacitance |  | largest over every state and point | 5.874 fF | 5.861 fF | 1.002 | pass |
+| dcvs_xor2_x2 | A_N | fall_capacitance |  | largest over every state and point | 5.874 fF | 5.844 fF | 1.005 | pass |
 | dcvs_xor2_x2 | A_N | rise_capacitance |  | largest over every state and point | 6.026 fF | 6.066 fF | 0.994 | pass |
 | dcvs_xor2_x2 | A_N->Y | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x2 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x2 | A_N->Y_N | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x2 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x2 | B | capacitance |  | larger of rise and fall | 4.216 fF | 4.216 fF | 1.000 | pass |
-| dcvs_xor2_x2 | B | fall_capacitance |  | largest over every state and point | 4.087 fF | 4.074 fF | 1.003 | pass |
+| dcvs_xor2_x2 | B | fall_capacitance |  | largest over every state and point | 4.087 fF | 4.057 fF | 1.007 | pass |
 | dcvs_xor2_x2 | B | rise_capacitance |  | largest over every state and point | 4.216 fF | 4.216 fF | 1.000 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_fall | default | worst; H: 0.3600 ns, 42.36 fF, A1 | 0.2958 ns | 0.3204 ns | 0.923 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.0473 ns, 3.09 fF, A1 | 0.05906 ns | 0.06373 ns | 0.927 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.1518 ns, 13.36 fF, A1 | 0.1314 ns | 0.1372 ns | 0.958 | pass |
-| dcvs_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | H: 0.3504 ns, 42.36 fF, A0 | 0.292 ns | 0.3153 ns | 0.926 | pass |
+| dcvs_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | H: 0.3502 ns, 42.36 fF, A0 | 0.2919 ns | 0.315 ns | 0.927 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | S: 0.0465 ns, 3.09 fF, A0 | 0.05848 ns | 0.06257 ns | 0.935 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_fall | !A&A_N | W: 0.1491 ns, 13.36 fF, A0 | 0.1303 ns | 0.1358 ns | 0.959 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_fall | A&!A_N | H: 0.3600 ns, 42.36 fF, A1 | 0.295 ns | 0.3204 ns | 0.920 | pass |
@@ -1863,13 +1863,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | B, B_N->Y | cell_rise | !A&A_N | H: 0.3601 ns, 42.36 fF, A0 | 0.6966 ns | 0.7114 ns | 0.979 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_rise | !A&A_N | S: 0.0473 ns, 3.09 fF, A0 | 0.1935 ns | 0.193 ns | 1.002 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_rise | !A&A_N | W: 0.1519 ns, 13.36 fF, A0 | 0.3357 ns | 0.3188 ns | 1.053 | pass |
-| dcvs_xor2_x2 | B, B_N->Y | cell_rise | A&!A_N | H: 0.3504 ns, 42.36 fF, A1 | 0.6832 ns | 0.6925 ns | 0.986 | pass |
+| dcvs_xor2_x2 | B, B_N->Y | cell_rise | A&!A_N | H: 0.3503 ns, 42.36 fF, A1 | 0.6831 ns | 0.6922 ns | 0.987 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_rise | A&!A_N | S: 0.0465 ns, 3.09 fF, A1 | 0.1835 ns | 0.1818 ns | 1.010 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | cell_rise | A&!A_N | W: 0.1492 ns, 13.36 fF, A1 | 0.3252 ns | 0.3067 ns | 1.060 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | fall_transition | default | worst; H: 0.3600 ns, 42.36 fF, A1 | 0.2848 ns | 0.3155 ns | 0.903 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | fall_transition | default | worst; S: 0.0465 ns, 3.09 fF, A0 | 0.07028 ns | 0.0718 ns | 0.979 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | fall_transition | default | worst; W: 0.1491 ns, 13.36 fF, A0 | 0.13 ns | 0.1318 ns | 0.986 | pass |
-| dcvs_xor2_x2 | B, B_N->Y | fall_transition | !A&A_N | H: 0.3504 ns, 42.36 fF, A0 | 0.2826 ns | 0.31 ns | 0.912 | pass |
+| dcvs_xor2_x2 | B, B_N->Y | fall_transition | !A&A_N | H: 0.3502 ns, 42.36 fF, A0 | 0.2826 ns | 0.31 ns | 0.912 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | fall_transition | !A&A_N | S: 0.0465 ns, 3.09 fF, A0 | 0.07028 ns | 0.0718 ns | 0.979 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | fall_transition | !A&A_N | W: 0.1491 ns, 13.36 fF, A0 | 0.13 ns | 0.1318 ns | 0.986 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | fall_transition | A&!A_N | H: 0.3600 ns, 42.36 fF, A1 | 0.2837 ns | 0.3155 ns | 0.899 | pass |
@@ -1881,19 +1881,19 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | B, B_N->Y | rise_transition | !A&A_N | H: 0.3601 ns, 42.36 fF, A0 | 0.3248 ns | 0.3103 ns | 1.047 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | rise_transition | !A&A_N | S: 0.0473 ns, 3.09 fF, A0 | 0.08073 ns | 0.07614 ns | 1.060 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | rise_transition | !A&A_N | W: 0.1519 ns, 13.36 fF, A0 | 0.145 ns | 0.1276 ns | 1.136 | pass |
-| dcvs_xor2_x2 | B, B_N->Y | rise_transition | A&!A_N | H: 0.3504 ns, 42.36 fF, A1 | 0.3221 ns | 0.3075 ns | 1.047 | pass |
+| dcvs_xor2_x2 | B, B_N->Y | rise_transition | A&!A_N | H: 0.3503 ns, 42.36 fF, A1 | 0.3221 ns | 0.3075 ns | 1.047 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | rise_transition | A&!A_N | S: 0.0465 ns, 3.09 fF, A1 | 0.07835 ns | 0.07385 ns | 1.061 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | rise_transition | A&!A_N | W: 0.1492 ns, 13.36 fF, A1 | 0.1425 ns | 0.125 ns | 1.140 | pass |
 | dcvs_xor2_x2 | B, B_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x2 | B->Y | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x2 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3600 ns, 42.36 fF, A1 | 89.47 fJ | 92.76 fJ | 0.964 | pass |
+| dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3600 ns, 42.36 fF, A1 | 89.47 fJ | 92.62 fJ | 0.966 | pass |
 | dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0465 ns, 3.09 fF, A0 | 41.53 fJ | 41.6 fJ | 0.998 | pass |
 | dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1491 ns, 13.36 fF, A0 | 54.05 fJ | 53.95 fJ | 1.002 | pass |
-| dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3601 ns, 42.36 fF, A0 | 90.83 fJ | 94.95 fJ | 0.957 | pass |
+| dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3601 ns, 42.36 fF, A0 | 90.83 fJ | 94.8 fJ | 0.958 | pass |
 | dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0473 ns, 3.09 fF, A0 | 43.08 fJ | 43.41 fJ | 0.992 | pass |
 | dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1519 ns, 13.36 fF, A0 | 55.54 fJ | 55.53 fJ | 1.000 | pass |
-| dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 180.3 fJ | 187.7 fJ | 0.960 | pass |
+| dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 180.3 fJ | 187.4 fJ | 0.962 | pass |
 | dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 84.6 fJ | 85.01 fJ | 0.995 | pass |
 | dcvs_xor2_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 109.6 fJ | 109.5 fJ | 1.001 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_fall | default | worst; H: 0.3601 ns, 40.97 fF, A0 | 0.2931 ns | 0.3208 ns | 0.914 | pass |
@@ -1902,13 +1902,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_fall | !A&A_N | H: 0.3601 ns, 40.97 fF, A0 | 0.2931 ns | 0.3208 ns | 0.914 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_fall | !A&A_N | S: 0.0473 ns, 2.74 fF, A0 | 0.05961 ns | 0.06512 ns | 0.915 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_fall | !A&A_N | W: 0.1519 ns, 11.97 fF, A0 | 0.1289 ns | 0.1375 ns | 0.937 | pass |
-| dcvs_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | H: 0.3504 ns, 40.97 fF, A1 | 0.2884 ns | 0.3135 ns | 0.920 | pass |
+| dcvs_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | H: 0.3503 ns, 40.97 fF, A1 | 0.2883 ns | 0.3133 ns | 0.920 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.0465 ns, 2.74 fF, A1 | 0.058 ns | 0.06281 ns | 0.923 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.1492 ns, 11.97 fF, A1 | 0.1266 ns | 0.1343 ns | 0.943 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; H: 0.3600 ns, 40.97 fF, A1 | 0.6786 ns | 0.7035 ns | 0.965 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.0473 ns, 2.74 fF, A1 | 0.1846 ns | 0.1862 ns | 0.992 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.1518 ns, 11.97 fF, A1 | 0.3172 ns | 0.3112 ns | 1.020 | pass |
-| dcvs_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | H: 0.3504 ns, 40.97 fF, A0 | 0.6744 ns | 0.6961 ns | 0.969 | pass |
+| dcvs_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | H: 0.3502 ns, 40.97 fF, A0 | 0.6743 ns | 0.6958 ns | 0.969 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.0465 ns, 2.74 fF, A0 | 0.1843 ns | 0.1855 ns | 0.993 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | W: 0.1491 ns, 11.97 fF, A0 | 0.3161 ns | 0.3103 ns | 1.019 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | H: 0.3600 ns, 40.97 fF, A1 | 0.6774 ns | 0.7035 ns | 0.963 | pass |
@@ -1920,13 +1920,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | B, B_N->Y_N | fall_transition | !A&A_N | H: 0.3601 ns, 40.97 fF, A0 | 0.2822 ns | 0.3191 ns | 0.884 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | fall_transition | !A&A_N | S: 0.0473 ns, 2.74 fF, A0 | 0.0723 ns | 0.07527 ns | 0.961 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | fall_transition | !A&A_N | W: 0.1519 ns, 11.97 fF, A0 | 0.128 ns | 0.1339 ns | 0.956 | pass |
-| dcvs_xor2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | H: 0.3504 ns, 40.97 fF, A1 | 0.2768 ns | 0.3078 ns | 0.899 | pass |
+| dcvs_xor2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | H: 0.3503 ns, 40.97 fF, A1 | 0.2767 ns | 0.3079 ns | 0.899 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.0465 ns, 2.74 fF, A1 | 0.06854 ns | 0.07095 ns | 0.966 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.1492 ns, 11.97 fF, A1 | 0.1241 ns | 0.1294 ns | 0.959 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | rise_transition | default | worst; H: 0.3600 ns, 40.97 fF, A1 | 0.3166 ns | 0.3033 ns | 1.044 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | rise_transition | default | worst; S: 0.0465 ns, 2.74 fF, A0 | 0.07929 ns | 0.07528 ns | 1.053 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | rise_transition | default | worst; W: 0.1491 ns, 11.97 fF, A0 | 0.1368 ns | 0.1209 ns | 1.132 | pass |
-| dcvs_xor2_x2 | B, B_N->Y_N | rise_transition | !A&A_N | H: 0.3504 ns, 40.97 fF, A0 | 0.3164 ns | 0.3032 ns | 1.044 | pass |
+| dcvs_xor2_x2 | B, B_N->Y_N | rise_transition | !A&A_N | H: 0.3502 ns, 40.97 fF, A0 | 0.3164 ns | 0.3032 ns | 1.044 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | rise_transition | !A&A_N | S: 0.0465 ns, 2.74 fF, A0 | 0.07929 ns | 0.07528 ns | 1.053 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | rise_transition | !A&A_N | W: 0.1491 ns, 11.97 fF, A0 | 0.1368 ns | 0.1209 ns | 1.132 | pass |
 | dcvs_xor2_x2 | B, B_N->Y_N | rise_transition | A&!A_N | H: 0.3600 ns, 40.97 fF, A1 | 0.3165 ns | 0.3033 ns | 1.044 | pass |
@@ -1935,9 +1935,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | B, B_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x2 | B->Y_N | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x2 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dcvs_xor2_x2 | B_N | capacitance |  | larger of rise and fall | 4.219 fF | 4.235 fF | 0.996 | pass |
-| dcvs_xor2_x2 | B_N | fall_capacitance |  | largest over every state and point | 4.213 fF | 4.2 fF | 1.003 | pass |
-| dcvs_xor2_x2 | B_N | rise_capacitance |  | largest over every state and point | 4.219 fF | 4.235 fF | 0.996 | pass |
+| dcvs_xor2_x2 | B_N | capacitance |  | larger of rise and fall | 4.219 fF | 4.225 fF | 0.999 | pass |
+| dcvs_xor2_x2 | B_N | fall_capacitance |  | largest over every state and point | 4.213 fF | 4.183 fF | 1.007 | pass |
+| dcvs_xor2_x2 | B_N | rise_capacitance |  | largest over every state and point | 4.219 fF | 4.225 fF | 0.999 | pass |
 | dcvs_xor2_x2 | B_N->Y | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x2 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x2 | B_N->Y_N | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
@@ -1947,30 +1947,30 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x2 | state A&!A_N&!B&B_N | leakage_power |  | DC | 0.3174 nW | 0.3174 nW | 1.000 | pass |
 | dcvs_xor2_x2 | state A&!A_N&B&!B_N | leakage_power |  | DC | 0.3174 nW | 0.3174 nW | 1.000 | pass |
 | dcvs_xor2_x4 | A | capacitance |  | larger of rise and fall | 13.37 fF | 13.5 fF | 0.991 | pass |
-| dcvs_xor2_x4 | A | fall_capacitance |  | largest over every state and point | 13.11 fF | 13.06 fF | 1.004 | pass |
+| dcvs_xor2_x4 | A | fall_capacitance |  | largest over every state and point | 13.11 fF | 13.06 fF | 1.005 | pass |
 | dcvs_xor2_x4 | A | rise_capacitance |  | largest over every state and point | 13.37 fF | 13.5 fF | 0.991 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_fall | default | worst; H: 0.4479 ns, 42.36 fF, B1 | 0.2594 ns | 0.2755 ns | 0.941 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_fall | default | worst; S: 0.0838 ns, 3.09 fF, B1 | 0.05481 ns | 0.05866 ns | 0.934 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_fall | default | worst; W: 0.2383 ns, 13.36 fF, B1 | 0.1262 ns | 0.1248 ns | 1.012 | pass |
-| dcvs_xor2_x4 | A, A_N->Y | cell_fall | !B&B_N | H: 0.4308 ns, 42.36 fF, B0 | 0.2525 ns | 0.2731 ns | 0.925 | pass |
+| dcvs_xor2_x4 | A, A_N->Y | cell_fall | !B&B_N | H: 0.4306 ns, 42.36 fF, B0 | 0.2525 ns | 0.2737 ns | 0.922 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_fall | !B&B_N | S: 0.0808 ns, 3.09 fF, B0 | 0.0534 ns | 0.05757 ns | 0.928 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_fall | !B&B_N | W: 0.2277 ns, 13.36 fF, B0 | 0.1221 ns | 0.1236 ns | 0.988 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_fall | B&!B_N | H: 0.4479 ns, 42.36 fF, B1 | 0.2575 ns | 0.2755 ns | 0.934 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_fall | B&!B_N | S: 0.0838 ns, 3.09 fF, B1 | 0.0548 ns | 0.05866 ns | 0.934 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_fall | B&!B_N | W: 0.2383 ns, 13.36 fF, B1 | 0.1251 ns | 0.1248 ns | 1.003 | pass |
-| dcvs_xor2_x4 | A, A_N->Y | cell_rise | default | worst; H: 0.4317 ns, 42.36 fF, B1 | 0.4485 ns | 0.4645 ns | 0.966 | pass |
+| dcvs_xor2_x4 | A, A_N->Y | cell_rise | default | worst; H: 0.4315 ns, 42.36 fF, B1 | 0.4484 ns | 0.466 ns | 0.962 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_rise | default | worst; S: 0.0816 ns, 3.09 fF, B1 | 0.1046 ns | 0.1045 ns | 1.001 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_rise | default | worst; W: 0.2293 ns, 13.36 fF, B1 | 0.2166 ns | 0.2029 ns | 1.067 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_rise | !B&B_N | H: 0.4448 ns, 42.36 fF, B0 | 0.439 ns | 0.4471 ns | 0.982 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_rise | !B&B_N | S: 0.0819 ns, 3.09 fF, B0 | 0.09277 ns | 0.09113 ns | 1.018 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_rise | !B&B_N | W: 0.2331 ns, 13.36 fF, B0 | 0.2037 ns | 0.1849 ns | 1.102 | pass |
-| dcvs_xor2_x4 | A, A_N->Y | cell_rise | B&!B_N | H: 0.4317 ns, 42.36 fF, B1 | 0.4485 ns | 0.4645 ns | 0.966 | pass |
+| dcvs_xor2_x4 | A, A_N->Y | cell_rise | B&!B_N | H: 0.4315 ns, 42.36 fF, B1 | 0.4484 ns | 0.466 ns | 0.962 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_rise | B&!B_N | S: 0.0816 ns, 3.09 fF, B1 | 0.1046 ns | 0.1045 ns | 1.001 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | cell_rise | B&!B_N | W: 0.2293 ns, 13.36 fF, B1 | 0.2166 ns | 0.2029 ns | 1.067 | pass |
-| dcvs_xor2_x4 | A, A_N->Y | fall_transition | default | worst; H: 0.4479 ns, 42.36 fF, B1 | 0.197 ns | 0.2221 ns | 0.887 | pass |
+| dcvs_xor2_x4 | A, A_N->Y | fall_transition | default | worst; H: 0.4306 ns, 42.36 fF, B0 | 0.1922 ns | 0.2226 ns | 0.864 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | fall_transition | default | worst; S: 0.0808 ns, 3.09 fF, B0 | 0.038 ns | 0.04541 ns | 0.837 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | fall_transition | default | worst; W: 0.2277 ns, 13.36 fF, B0 | 0.09031 ns | 0.09433 ns | 0.957 | pass |
-| dcvs_xor2_x4 | A, A_N->Y | fall_transition | !B&B_N | H: 0.4308 ns, 42.36 fF, B0 | 0.1923 ns | 0.2218 ns | 0.867 | pass |
+| dcvs_xor2_x4 | A, A_N->Y | fall_transition | !B&B_N | H: 0.4306 ns, 42.36 fF, B0 | 0.1922 ns | 0.2226 ns | 0.864 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | fall_transition | !B&B_N | S: 0.0808 ns, 3.09 fF, B0 | 0.038 ns | 0.04541 ns | 0.837 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | fall_transition | !B&B_N | W: 0.2277 ns, 13.36 fF, B0 | 0.09031 ns | 0.09433 ns | 0.957 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | fall_transition | B&!B_N | H: 0.4479 ns, 42.36 fF, B1 | 0.1936 ns | 0.2221 ns | 0.872 | pass |
@@ -1982,52 +1982,52 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x4 | A, A_N->Y | rise_transition | !B&B_N | H: 0.4448 ns, 42.36 fF, B0 | 0.2079 ns | 0.2007 ns | 1.036 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | rise_transition | !B&B_N | S: 0.0819 ns, 3.09 fF, B0 | 0.08186 ns | 0.08098 ns | 1.011 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | rise_transition | !B&B_N | W: 0.2331 ns, 13.36 fF, B0 | 0.1323 ns | 0.1366 ns | 0.969 | pass |
-| dcvs_xor2_x4 | A, A_N->Y | rise_transition | B&!B_N | H: 0.4317 ns, 42.36 fF, B1 | 0.2 ns | 0.1932 ns | 1.035 | pass |
+| dcvs_xor2_x4 | A, A_N->Y | rise_transition | B&!B_N | H: 0.4315 ns, 42.36 fF, B1 | 0.2 ns | 0.1929 ns | 1.037 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | rise_transition | B&!B_N | S: 0.0816 ns, 3.09 fF, B1 | 0.08917 ns | 0.0909 ns | 0.981 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | rise_transition | B&!B_N | W: 0.2293 ns, 13.36 fF, B1 | 0.1139 ns | 0.1127 ns | 1.011 | pass |
 | dcvs_xor2_x4 | A, A_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x4 | A->Y | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x4 | A->Y | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
-| dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.4308 ns, 42.36 fF, B0 | 93.93 fJ | 93.2 fJ | 1.008 | pass |
+| dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.4306 ns, 42.36 fF, B0 | 93.91 fJ | 93.77 fJ | 1.002 | pass |
 | dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0808 ns, 3.09 fF, B0 | 32.97 fJ | 32.1 fJ | 1.027 | pass |
 | dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2277 ns, 13.36 fF, B0 | 50.6 fJ | 46.03 fJ | 1.099 | pass |
-| dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.4317 ns, 42.36 fF, B1 | 96.94 fJ | 96.92 fJ | 1.000 | pass |
+| dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.4315 ns, 42.36 fF, B1 | 96.92 fJ | 97.51 fJ | 0.994 | pass |
 | dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0816 ns, 3.09 fF, B1 | 34.77 fJ | 33.71 fJ | 1.031 | pass |
 | dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2293 ns, 13.36 fF, B1 | 52.99 fJ | 48.68 fJ | 1.089 | pass |
-| dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 190.9 fJ | 190.1 fJ | 1.004 | pass |
+| dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 190.8 fJ | 191.3 fJ | 0.998 | pass |
 | dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 67.74 fJ | 65.81 fJ | 1.029 | pass |
 | dcvs_xor2_x4 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 103.6 fJ | 94.72 fJ | 1.094 | pass |
-| dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | default | worst; H: 0.4317 ns, 40.97 fF, B1 | 0.2515 ns | 0.2746 ns | 0.916 | pass |
+| dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | default | worst; H: 0.4315 ns, 40.97 fF, B1 | 0.2515 ns | 0.2752 ns | 0.914 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | default | worst; S: 0.0816 ns, 2.74 fF, B1 | 0.05341 ns | 0.0578 ns | 0.924 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | default | worst; W: 0.2293 ns, 11.97 fF, B1 | 0.1205 ns | 0.1243 ns | 0.970 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | !B&B_N | H: 0.4448 ns, 40.97 fF, B0 | 0.2526 ns | 0.2711 ns | 0.932 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | !B&B_N | S: 0.0819 ns, 2.74 fF, B0 | 0.0535 ns | 0.05731 ns | 0.934 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | !B&B_N | W: 0.2331 ns, 11.97 fF, B0 | 0.12 ns | 0.1219 ns | 0.985 | pass |
-| dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | B&!B_N | H: 0.4317 ns, 40.97 fF, B1 | 0.2515 ns | 0.2746 ns | 0.916 | pass |
+| dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | B&!B_N | H: 0.4315 ns, 40.97 fF, B1 | 0.2515 ns | 0.2752 ns | 0.914 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | B&!B_N | S: 0.0816 ns, 2.74 fF, B1 | 0.05325 ns | 0.0578 ns | 0.921 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_fall | B&!B_N | W: 0.2293 ns, 11.97 fF, B1 | 0.1205 ns | 0.1243 ns | 0.969 | pass |
-| dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | default | worst; H: 0.4308 ns, 40.97 fF, B0 | 0.4365 ns | 0.4574 ns | 0.954 | pass |
+| dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | default | worst; H: 0.4306 ns, 40.97 fF, B0 | 0.4365 ns | 0.4588 ns | 0.951 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | default | worst; S: 0.0808 ns, 2.74 fF, B0 | 0.09972 ns | 0.101 ns | 0.988 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2277 ns, 11.97 fF, B0 | 0.2046 ns | 0.197 ns | 1.039 | pass |
-| dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | !B&B_N | H: 0.4308 ns, 40.97 fF, B0 | 0.4365 ns | 0.4574 ns | 0.954 | pass |
+| dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | !B&B_N | H: 0.4306 ns, 40.97 fF, B0 | 0.4365 ns | 0.4588 ns | 0.951 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | !B&B_N | S: 0.0808 ns, 2.74 fF, B0 | 0.09972 ns | 0.101 ns | 0.988 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | !B&B_N | W: 0.2277 ns, 11.97 fF, B0 | 0.2046 ns | 0.197 ns | 1.039 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | B&!B_N | H: 0.4479 ns, 40.97 fF, B1 | 0.4364 ns | 0.4532 ns | 0.963 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | B&!B_N | S: 0.0838 ns, 2.74 fF, B1 | 0.09387 ns | 0.09417 ns | 0.997 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | cell_rise | B&!B_N | W: 0.2383 ns, 11.97 fF, B1 | 0.2009 ns | 0.189 ns | 1.063 | pass |
-| dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | default | worst; H: 0.4317 ns, 40.97 fF, B1 | 0.1933 ns | 0.2263 ns | 0.854 | pass |
+| dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | default | worst; H: 0.4315 ns, 40.97 fF, B1 | 0.1932 ns | 0.2271 ns | 0.851 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | default | worst; S: 0.0816 ns, 2.74 fF, B1 | 0.03861 ns | 0.04655 ns | 0.829 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | default | worst; W: 0.2293 ns, 11.97 fF, B1 | 0.09019 ns | 0.09754 ns | 0.925 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | !B&B_N | H: 0.4448 ns, 40.97 fF, B0 | 0.1885 ns | 0.2173 ns | 0.867 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | !B&B_N | S: 0.0819 ns, 2.74 fF, B0 | 0.03649 ns | 0.04404 ns | 0.828 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | !B&B_N | W: 0.2331 ns, 11.97 fF, B0 | 0.08494 ns | 0.08969 ns | 0.947 | pass |
-| dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | B&!B_N | H: 0.4317 ns, 40.97 fF, B1 | 0.1933 ns | 0.2263 ns | 0.854 | pass |
+| dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | B&!B_N | H: 0.4315 ns, 40.97 fF, B1 | 0.1932 ns | 0.2271 ns | 0.851 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | B&!B_N | S: 0.0816 ns, 2.74 fF, B1 | 0.03861 ns | 0.04655 ns | 0.829 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | fall_transition | B&!B_N | W: 0.2293 ns, 11.97 fF, B1 | 0.09019 ns | 0.09754 ns | 0.925 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | rise_transition | default | worst; H: 0.4479 ns, 40.97 fF, B1 | 0.201 ns | 0.1946 ns | 1.033 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | rise_transition | default | worst; S: 0.0808 ns, 2.74 fF, B0 | 0.0862 ns | 0.08865 ns | 0.972 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | rise_transition | default | worst; W: 0.2383 ns, 11.97 fF, B1 | 0.1242 ns | 0.1337 ns | 0.929 | pass |
-| dcvs_xor2_x4 | A, A_N->Y_N | rise_transition | !B&B_N | H: 0.4308 ns, 40.97 fF, B0 | 0.1975 ns | 0.1917 ns | 1.030 | pass |
+| dcvs_xor2_x4 | A, A_N->Y_N | rise_transition | !B&B_N | H: 0.4306 ns, 40.97 fF, B0 | 0.1975 ns | 0.1913 ns | 1.032 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | rise_transition | !B&B_N | S: 0.0808 ns, 2.74 fF, B0 | 0.0862 ns | 0.08865 ns | 0.972 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | rise_transition | !B&B_N | W: 0.2277 ns, 11.97 fF, B0 | 0.1137 ns | 0.1286 ns | 0.885 | pass |
 | dcvs_xor2_x4 | A, A_N->Y_N | rise_transition | B&!B_N | H: 0.4479 ns, 40.97 fF, B1 | 0.2004 ns | 0.1946 ns | 1.030 | pass |
@@ -2037,19 +2037,19 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x4 | A->Y_N | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x4 | A->Y_N | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x4 | A_N | capacitance |  | larger of rise and fall | 12.48 fF | 12.56 fF | 0.993 | pass |
-| dcvs_xor2_x4 | A_N | fall_capacitance |  | largest over every state and point | 12.16 fF | 12.13 fF | 1.002 | pass |
+| dcvs_xor2_x4 | A_N | fall_capacitance |  | largest over every state and point | 12.16 fF | 12.1 fF | 1.005 | pass |
 | dcvs_xor2_x4 | A_N | rise_capacitance |  | largest over every state and point | 12.48 fF | 12.56 fF | 0.993 | pass |
 | dcvs_xor2_x4 | A_N->Y | timing_sense | !B&B_N | vector B0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x4 | A_N->Y | timing_sense | B&!B_N | vector B1 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x4 | A_N->Y_N | timing_sense | !B&B_N | vector B0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x4 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x4 | B | capacitance |  | larger of rise and fall | 7.745 fF | 7.76 fF | 0.998 | pass |
-| dcvs_xor2_x4 | B | fall_capacitance |  | largest over every state and point | 7.484 fF | 7.457 fF | 1.004 | pass |
+| dcvs_xor2_x4 | B | fall_capacitance |  | largest over every state and point | 7.484 fF | 7.429 fF | 1.007 | pass |
 | dcvs_xor2_x4 | B | rise_capacitance |  | largest over every state and point | 7.745 fF | 7.76 fF | 0.998 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_fall | default | worst; H: 0.3908 ns, 42.36 fF, A1 | 0.2506 ns | 0.2738 ns | 0.915 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_fall | default | worst; S: 0.0633 ns, 3.09 fF, A1 | 0.06223 ns | 0.06991 ns | 0.890 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_fall | default | worst; W: 0.1825 ns, 13.36 fF, A1 | 0.1254 ns | 0.1386 ns | 0.904 | pass |
-| dcvs_xor2_x4 | B, B_N->Y | cell_fall | !A&A_N | H: 0.3751 ns, 42.36 fF, A0 | 0.2442 ns | 0.2651 ns | 0.921 | pass |
+| dcvs_xor2_x4 | B, B_N->Y | cell_fall | !A&A_N | H: 0.3748 ns, 42.36 fF, A0 | 0.2441 ns | 0.2648 ns | 0.922 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_fall | !A&A_N | S: 0.0589 ns, 3.09 fF, A0 | 0.05856 ns | 0.06528 ns | 0.897 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_fall | !A&A_N | W: 0.1734 ns, 13.36 fF, A0 | 0.1205 ns | 0.132 ns | 0.913 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_fall | A&!A_N | H: 0.3908 ns, 42.36 fF, A1 | 0.2506 ns | 0.2738 ns | 0.915 | pass |
@@ -2061,13 +2061,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x4 | B, B_N->Y | cell_rise | !A&A_N | H: 0.3909 ns, 42.36 fF, A0 | 0.5059 ns | 0.533 ns | 0.949 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_rise | !A&A_N | S: 0.0633 ns, 3.09 fF, A0 | 0.1793 ns | 0.1868 ns | 0.960 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_rise | !A&A_N | W: 0.1826 ns, 13.36 fF, A0 | 0.2804 ns | 0.2869 ns | 0.978 | pass |
-| dcvs_xor2_x4 | B, B_N->Y | cell_rise | A&!A_N | H: 0.3751 ns, 42.36 fF, A1 | 0.4944 ns | 0.5176 ns | 0.955 | pass |
+| dcvs_xor2_x4 | B, B_N->Y | cell_rise | A&!A_N | H: 0.3749 ns, 42.36 fF, A1 | 0.4943 ns | 0.5173 ns | 0.956 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_rise | A&!A_N | S: 0.0590 ns, 3.09 fF, A1 | 0.1719 ns | 0.1784 ns | 0.964 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | cell_rise | A&!A_N | W: 0.1735 ns, 13.36 fF, A1 | 0.271 ns | 0.2754 ns | 0.984 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | fall_transition | default | worst; H: 0.3908 ns, 42.36 fF, A1 | 0.2095 ns | 0.2422 ns | 0.865 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | fall_transition | default | worst; S: 0.0589 ns, 3.09 fF, A0 | 0.06489 ns | 0.07277 ns | 0.892 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | fall_transition | default | worst; W: 0.1734 ns, 13.36 fF, A0 | 0.1095 ns | 0.1245 ns | 0.880 | pass |
-| dcvs_xor2_x4 | B, B_N->Y | fall_transition | !A&A_N | H: 0.3751 ns, 42.36 fF, A0 | 0.2059 ns | 0.2404 ns | 0.856 | pass |
+| dcvs_xor2_x4 | B, B_N->Y | fall_transition | !A&A_N | H: 0.3748 ns, 42.36 fF, A0 | 0.2058 ns | 0.2404 ns | 0.856 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | fall_transition | !A&A_N | S: 0.0589 ns, 3.09 fF, A0 | 0.06489 ns | 0.07277 ns | 0.892 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | fall_transition | !A&A_N | W: 0.1734 ns, 13.36 fF, A0 | 0.1095 ns | 0.1245 ns | 0.880 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | fall_transition | A&!A_N | H: 0.3908 ns, 42.36 fF, A1 | 0.207 ns | 0.2422 ns | 0.855 | pass |
@@ -2079,19 +2079,19 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x4 | B, B_N->Y | rise_transition | !A&A_N | H: 0.3909 ns, 42.36 fF, A0 | 0.1924 ns | 0.1861 ns | 1.034 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | rise_transition | !A&A_N | S: 0.0633 ns, 3.09 fF, A0 | 0.06904 ns | 0.06698 ns | 1.031 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | rise_transition | !A&A_N | W: 0.1826 ns, 13.36 fF, A0 | 0.1016 ns | 0.09297 ns | 1.093 | pass |
-| dcvs_xor2_x4 | B, B_N->Y | rise_transition | A&!A_N | H: 0.3751 ns, 42.36 fF, A1 | 0.1918 ns | 0.1852 ns | 1.036 | pass |
+| dcvs_xor2_x4 | B, B_N->Y | rise_transition | A&!A_N | H: 0.3749 ns, 42.36 fF, A1 | 0.1918 ns | 0.1852 ns | 1.036 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | rise_transition | A&!A_N | S: 0.0590 ns, 3.09 fF, A1 | 0.06882 ns | 0.06678 ns | 1.030 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | rise_transition | A&!A_N | W: 0.1735 ns, 13.36 fF, A1 | 0.1013 ns | 0.09274 ns | 1.092 | pass |
 | dcvs_xor2_x4 | B, B_N->Y | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x4 | B->Y | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x4 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3751 ns, 42.36 fF, A0 | 139.9 fJ | 150.1 fJ | 0.932 | pass |
+| dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.3748 ns, 42.36 fF, A0 | 139.8 fJ | 149.8 fJ | 0.933 | pass |
 | dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0589 ns, 3.09 fF, A0 | 79.79 fJ | 82.33 fJ | 0.969 | pass |
 | dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1734 ns, 13.36 fF, A0 | 97.18 fJ | 101.9 fJ | 0.954 | pass |
-| dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3909 ns, 42.36 fF, A0 | 140.4 fJ | 150 fJ | 0.936 | pass |
+| dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.3909 ns, 42.36 fF, A0 | 140.4 fJ | 149.8 fJ | 0.937 | pass |
 | dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0633 ns, 3.09 fF, A0 | 79.56 fJ | 81.68 fJ | 0.974 | pass |
 | dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1826 ns, 13.36 fF, A0 | 97.34 fJ | 100.9 fJ | 0.965 | pass |
-| dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 280.2 fJ | 300.1 fJ | 0.934 | pass |
+| dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 280.2 fJ | 299.6 fJ | 0.935 | pass |
 | dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 159.4 fJ | 164 fJ | 0.972 | pass |
 | dcvs_xor2_x4 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 194.5 fJ | 202.8 fJ | 0.959 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_fall | default | worst; H: 0.3909 ns, 40.97 fF, A0 | 0.2492 ns | 0.2735 ns | 0.911 | pass |
@@ -2100,13 +2100,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_fall | !A&A_N | H: 0.3909 ns, 40.97 fF, A0 | 0.2492 ns | 0.2735 ns | 0.911 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_fall | !A&A_N | S: 0.0633 ns, 2.74 fF, A0 | 0.06199 ns | 0.07003 ns | 0.885 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_fall | !A&A_N | W: 0.1826 ns, 11.97 fF, A0 | 0.1238 ns | 0.1381 ns | 0.896 | pass |
-| dcvs_xor2_x4 | B, B_N->Y_N | cell_fall | A&!A_N | H: 0.3751 ns, 40.97 fF, A1 | 0.2412 ns | 0.2628 ns | 0.918 | pass |
+| dcvs_xor2_x4 | B, B_N->Y_N | cell_fall | A&!A_N | H: 0.3749 ns, 40.97 fF, A1 | 0.2411 ns | 0.2625 ns | 0.918 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_fall | A&!A_N | S: 0.0590 ns, 2.74 fF, A1 | 0.05756 ns | 0.06451 ns | 0.892 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.1735 ns, 11.97 fF, A1 | 0.1177 ns | 0.1299 ns | 0.906 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_rise | default | worst; H: 0.3908 ns, 40.97 fF, A1 | 0.4979 ns | 0.5269 ns | 0.945 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_rise | default | worst; S: 0.0633 ns, 2.74 fF, A1 | 0.1754 ns | 0.1818 ns | 0.965 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_rise | default | worst; W: 0.1825 ns, 11.97 fF, A1 | 0.2718 ns | 0.2812 ns | 0.967 | pass |
-| dcvs_xor2_x4 | B, B_N->Y_N | cell_rise | !A&A_N | H: 0.3751 ns, 40.97 fF, A0 | 0.4913 ns | 0.5214 ns | 0.942 | pass |
+| dcvs_xor2_x4 | B, B_N->Y_N | cell_rise | !A&A_N | H: 0.3748 ns, 40.97 fF, A0 | 0.4912 ns | 0.521 ns | 0.943 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.0589 ns, 2.74 fF, A0 | 0.1737 ns | 0.1817 ns | 0.956 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_rise | !A&A_N | W: 0.1734 ns, 11.97 fF, A0 | 0.2678 ns | 0.2792 ns | 0.959 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | cell_rise | A&!A_N | H: 0.3908 ns, 40.97 fF, A1 | 0.4942 ns | 0.5269 ns | 0.938 | pass |
@@ -2118,13 +2118,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x4 | B, B_N->Y_N | fall_transition | !A&A_N | H: 0.3909 ns, 40.97 fF, A0 | 0.2068 ns | 0.2445 ns | 0.846 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | fall_transition | !A&A_N | S: 0.0633 ns, 2.74 fF, A0 | 0.06425 ns | 0.07273 ns | 0.883 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | fall_transition | !A&A_N | W: 0.1826 ns, 11.97 fF, A0 | 0.1089 ns | 0.1244 ns | 0.876 | pass |
-| dcvs_xor2_x4 | B, B_N->Y_N | fall_transition | A&!A_N | H: 0.3751 ns, 40.97 fF, A1 | 0.202 ns | 0.2376 ns | 0.850 | pass |
+| dcvs_xor2_x4 | B, B_N->Y_N | fall_transition | A&!A_N | H: 0.3749 ns, 40.97 fF, A1 | 0.2019 ns | 0.2376 ns | 0.850 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | fall_transition | A&!A_N | S: 0.0590 ns, 2.74 fF, A1 | 0.06209 ns | 0.07038 ns | 0.882 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | fall_transition | A&!A_N | W: 0.1735 ns, 11.97 fF, A1 | 0.1053 ns | 0.1212 ns | 0.868 | pass |
-| dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | default | worst; H: 0.3751 ns, 40.97 fF, A0 | 0.1884 ns | 0.1825 ns | 1.033 | pass |
+| dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | default | worst; H: 0.3748 ns, 40.97 fF, A0 | 0.1884 ns | 0.1825 ns | 1.032 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | default | worst; S: 0.0589 ns, 2.74 fF, A0 | 0.06855 ns | 0.067 ns | 1.023 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | default | worst; W: 0.1734 ns, 11.97 fF, A0 | 0.09781 ns | 0.09016 ns | 1.085 | pass |
-| dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | !A&A_N | H: 0.3751 ns, 40.97 fF, A0 | 0.1884 ns | 0.1825 ns | 1.033 | pass |
+| dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | !A&A_N | H: 0.3748 ns, 40.97 fF, A0 | 0.1884 ns | 0.1825 ns | 1.032 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | !A&A_N | S: 0.0589 ns, 2.74 fF, A0 | 0.06855 ns | 0.067 ns | 1.023 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | !A&A_N | W: 0.1734 ns, 11.97 fF, A0 | 0.09781 ns | 0.09016 ns | 1.085 | pass |
 | dcvs_xor2_x4 | B, B_N->Y_N | rise_transition | A&!A_N | H: 0.3908 ns, 40.97 fF, A1 | 0.1865 ns | 0.1811 ns | 1.030 | pass |
@@ -2133,9 +2133,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_xor2_x4 | B, B_N->Y_N | timing_sense | default | every vector | non_unate | non_unate | - | pass |
 | dcvs_xor2_x4 | B->Y_N | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x4 | B->Y_N | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
-| dcvs_xor2_x4 | B_N | capacitance |  | larger of rise and fall | 7.29 fF | 7.319 fF | 0.996 | pass |
-| dcvs_xor2_x4 | B_N | fall_capacitance |  | largest over every state and point | 7.285 fF | 7.263 fF | 1.003 | pass |
-| dcvs_xor2_x4 | B_N | rise_capacitance |  | largest over every state and point | 7.29 fF | 7.319 fF | 0.996 | pass |
+| dcvs_xor2_x4 | B_N | capacitance |  | larger of rise and fall | 7.29 fF | 7.3 fF | 0.999 | pass |
+| dcvs_xor2_x4 | B_N | fall_capacitance |  | largest over every state and point | 7.285 fF | 7.234 fF | 1.007 | pass |
+| dcvs_xor2_x4 | B_N | rise_capacitance |  | largest over every state and point | 7.29 fF | 7.3 fF | 0.999 | pass |
 | dcvs_xor2_x4 | B_N->Y | timing_sense | !A&A_N | vector A0 | negative_unate | negative_unate | - | pass |
 | dcvs_xor2_x4 | B_N->Y | timing_sense | A&!A_N | vector A1 | positive_unate | positive_unate | - | pass |
 | dcvs_xor2_x4 | B_N->Y_N | timing_sense | !A&A_N | vector A0 | positive_unate | positive_unate | - | pass |
@@ -2950,7 +2950,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 42 | 0 | 0.990 |
+| capacitance | 42 | 0 | 1.008 |
 | delay | 376 | 0 | 0.817 |
 | energy_cycle | 38 | 0 | 0.870 |
 | energy_event | 76 | 0 | 0.868 |
@@ -2963,12 +2963,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | cell | arc / pin / state | entry | when | point | Liberty | independent | ratio | verdict |
 |---|---|---|---|---|---|---|---|---|
 | dcvs_maj3_x2 | A | capacitance |  | larger of rise and fall | 5.205 fF | 5.205 fF | 1.000 | pass |
-| dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.202 fF | 5.202 fF | 1.000 | pass |
+| dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.202 fF | 5.201 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | rise_capacitance |  | largest over every state and point | 5.205 fF | 5.205 fF | 1.000 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; H: 0.5384 ns, 42.01 fF, B0C1 | 0.4408 ns | 0.4951 ns | 0.890 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; H: 0.5384 ns, 42.01 fF, B0C1 | 0.4408 ns | 0.4949 ns | 0.891 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.0718 ns, 3.00 fF, B0C1 | 0.07584 ns | 0.09165 ns | 0.827 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.2313 ns, 13.01 fF, B0C1 | 0.1914 ns | 0.2104 ns | 0.910 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.5384 ns, 42.01 fF, B0C1 | 0.4408 ns | 0.4951 ns | 0.890 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.5384 ns, 42.01 fF, B0C1 | 0.4408 ns | 0.4949 ns | 0.891 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | S: 0.0718 ns, 3.00 fF, B0C1 | 0.07584 ns | 0.09165 ns | 0.827 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | W: 0.2313 ns, 13.01 fF, B0C1 | 0.1914 ns | 0.2104 ns | 0.910 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | H: 0.5384 ns, 42.01 fF, B1C0 | 0.437 ns | 0.4892 ns | 0.893 | pass |
@@ -2983,10 +2983,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | H: 0.5504 ns, 42.01 fF, B1C0 | 1.186 ns | 1.241 ns | 0.956 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | S: 0.0718 ns, 3.00 fF, B1C0 | 0.3241 ns | 0.3428 ns | 0.945 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | W: 0.2331 ns, 13.01 fF, B1C0 | 0.5595 ns | 0.5566 ns | 1.005 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; H: 0.5384 ns, 42.01 fF, B0C1 | 0.4904 ns | 0.5477 ns | 0.895 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; H: 0.5384 ns, 42.01 fF, B0C1 | 0.4904 ns | 0.5463 ns | 0.898 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; S: 0.0718 ns, 3.00 fF, B0C1 | 0.1644 ns | 0.1875 ns | 0.877 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; W: 0.2313 ns, 13.01 fF, B0C1 | 0.2508 ns | 0.2836 ns | 0.884 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.5384 ns, 42.01 fF, B0C1 | 0.4904 ns | 0.5477 ns | 0.895 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.5384 ns, 42.01 fF, B0C1 | 0.4904 ns | 0.5463 ns | 0.898 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | S: 0.0718 ns, 3.00 fF, B0C1 | 0.1644 ns | 0.1875 ns | 0.877 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | W: 0.2313 ns, 13.01 fF, B0C1 | 0.2508 ns | 0.2836 ns | 0.884 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | H: 0.5384 ns, 42.01 fF, B1C0 | 0.4375 ns | 0.4892 ns | 0.894 | pass |
@@ -3004,13 +3004,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.5384 ns, 42.01 fF, B1C0 | 63.37 fJ | 71.4 fJ | 0.888 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.5384 ns, 42.01 fF, B1C0 | 63.37 fJ | 71.2 fJ | 0.890 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0719 ns, 3.00 fF, B1C0 | 30.5 fJ | 35.08 fJ | 0.869 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2316 ns, 13.01 fF, B1C0 | 38.98 fJ | 44.06 fJ | 0.885 | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.5504 ns, 42.01 fF, B0C1 | 63.83 fJ | 73.26 fJ | 0.871 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.5504 ns, 42.01 fF, B0C1 | 63.83 fJ | 73.08 fJ | 0.873 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0719 ns, 3.00 fF, B0C1 | 31.59 fJ | 36.24 fJ | 0.872 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2335 ns, 13.01 fF, B0C1 | 39.33 fJ | 45.28 fJ | 0.869 | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 127.2 fJ | 144.7 fJ | 0.879 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 127.2 fJ | 144.3 fJ | 0.882 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 62.09 fJ | 71.32 fJ | 0.871 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 78.31 fJ | 89.34 fJ | 0.877 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_fall | default | worst; H: 0.5504 ns, 40.61 fF, B1C0 | 0.4375 ns | 0.4976 ns | 0.879 | pass |
@@ -3025,7 +3025,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; H: 0.5384 ns, 40.62 fF, B1C0 | 1.181 ns | 1.243 ns | 0.950 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; S: 0.0719 ns, 2.65 fF, B1C0 | 0.3338 ns | 0.3526 ns | 0.947 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; W: 0.2316 ns, 11.62 fF, B1C0 | 0.5562 ns | 0.5635 ns | 0.987 | pass |
-| dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.5384 ns, 40.61 fF, B0C1 | 1.147 ns | 1.214 ns | 0.945 | pass |
+| dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.5384 ns, 40.61 fF, B0C1 | 1.147 ns | 1.212 ns | 0.946 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | S: 0.0718 ns, 2.65 fF, B0C1 | 0.3039 ns | 0.326 ns | 0.932 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | W: 0.2313 ns, 11.61 fF, B0C1 | 0.523 ns | 0.5394 ns | 0.970 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | H: 0.5384 ns, 40.62 fF, B1C0 | 1.181 ns | 1.243 ns | 0.950 | pass |
@@ -3052,9 +3052,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | A->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | A->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x2 | A_N | capacitance |  | larger of rise and fall | 5.441 fF | 5.441 fF | 1.000 | pass |
+| dcvs_maj3_x2 | A_N | capacitance |  | larger of rise and fall | 5.441 fF | 5.44 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A_N | fall_capacitance |  | largest over every state and point | 5.439 fF | 5.44 fF | 1.000 | pass |
-| dcvs_maj3_x2 | A_N | rise_capacitance |  | largest over every state and point | 5.441 fF | 5.441 fF | 1.000 | pass |
+| dcvs_maj3_x2 | A_N | rise_capacitance |  | largest over every state and point | 5.441 fF | 5.44 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | A_N->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | A_N->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | negative_unate | negative_unate | - | pass |
@@ -3062,12 +3062,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A_N->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A_N->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B | capacitance |  | larger of rise and fall | 11.25 fF | 11.25 fF | 1.000 | pass |
-| dcvs_maj3_x2 | B | fall_capacitance |  | largest over every state and point | 10.89 fF | 10.89 fF | 1.000 | pass |
+| dcvs_maj3_x2 | B | fall_capacitance |  | largest over every state and point | 10.89 fF | 10.83 fF | 1.005 | pass |
 | dcvs_maj3_x2 | B | rise_capacitance |  | largest over every state and point | 11.25 fF | 11.25 fF | 1.000 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; H: 0.5816 ns, 42.01 fF, A0C1 | 0.4685 ns | 0.5098 ns | 0.919 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; H: 0.5815 ns, 42.01 fF, A0C1 | 0.4685 ns | 0.5095 ns | 0.919 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.0906 ns, 3.00 fF, A0C1 | 0.1096 ns | 0.1241 ns | 0.883 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.2735 ns, 13.01 fF, A0C1 | 0.2275 ns | 0.2422 ns | 0.940 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.5816 ns, 42.01 fF, A0C1 | 0.4685 ns | 0.5098 ns | 0.919 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.5815 ns, 42.01 fF, A0C1 | 0.4685 ns | 0.5095 ns | 0.919 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | S: 0.0906 ns, 3.00 fF, A0C1 | 0.1096 ns | 0.1241 ns | 0.883 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | W: 0.2735 ns, 13.01 fF, A0C1 | 0.2275 ns | 0.2422 ns | 0.940 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | H: 0.5859 ns, 42.01 fF, A1C0 | 0.3706 ns | 0.412 ns | 0.899 | pass |
@@ -3082,10 +3082,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | H: 0.6090 ns, 42.01 fF, A1C0 | 1.213 ns | 1.23 ns | 0.986 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | S: 0.0975 ns, 3.00 fF, A1C0 | 0.347 ns | 0.3443 ns | 1.008 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | W: 0.2919 ns, 13.01 fF, A1C0 | 0.5915 ns | 0.5648 ns | 1.047 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; H: 0.5816 ns, 42.01 fF, A0C1 | 0.4807 ns | 0.5168 ns | 0.930 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; H: 0.5815 ns, 42.01 fF, A0C1 | 0.4807 ns | 0.5152 ns | 0.933 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; S: 0.0906 ns, 3.00 fF, A0C1 | 0.1656 ns | 0.1835 ns | 0.902 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; W: 0.2735 ns, 13.01 fF, A0C1 | 0.2449 ns | 0.2738 ns | 0.894 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.5816 ns, 42.01 fF, A0C1 | 0.4807 ns | 0.5168 ns | 0.930 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.5815 ns, 42.01 fF, A0C1 | 0.4807 ns | 0.5152 ns | 0.933 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | S: 0.0906 ns, 3.00 fF, A0C1 | 0.1656 ns | 0.1835 ns | 0.902 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | W: 0.2735 ns, 13.01 fF, A0C1 | 0.2449 ns | 0.2738 ns | 0.894 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | H: 0.5859 ns, 42.01 fF, A1C0 | 0.3098 ns | 0.3511 ns | 0.882 | pass |
@@ -3103,13 +3103,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.5859 ns, 42.01 fF, A1C0 | 65.68 fJ | 70.57 fJ | 0.931 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.5859 ns, 42.01 fF, A1C0 | 65.68 fJ | 70.13 fJ | 0.936 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0954 ns, 3.00 fF, A1C0 | 35.88 fJ | 38.38 fJ | 0.935 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2803 ns, 13.01 fF, A1C0 | 44.06 fJ | 46.71 fJ | 0.943 | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.6113 ns, 42.01 fF, A0C1 | 64.43 fJ | 69.26 fJ | 0.930 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.6113 ns, 42.01 fF, A0C1 | 64.43 fJ | 68.86 fJ | 0.936 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.1018 ns, 3.00 fF, A0C1 | 34.23 fJ | 36.8 fJ | 0.930 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2959 ns, 13.01 fF, A0C1 | 42.64 fJ | 45.25 fJ | 0.942 | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 130.1 fJ | 139.8 fJ | 0.930 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 130.1 fJ | 139 fJ | 0.936 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 70.11 fJ | 75.18 fJ | 0.933 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 86.71 fJ | 91.96 fJ | 0.943 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | default | worst; H: 0.6090 ns, 40.61 fF, A1C0 | 0.4736 ns | 0.5162 ns | 0.918 | pass |
@@ -3121,10 +3121,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | H: 0.6090 ns, 40.61 fF, A1C0 | 0.4736 ns | 0.5162 ns | 0.918 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | S: 0.0975 ns, 2.65 fF, A1C0 | 0.1135 ns | 0.1245 ns | 0.911 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | W: 0.2919 ns, 11.61 fF, A1C0 | 0.2303 ns | 0.2421 ns | 0.951 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; H: 0.5816 ns, 40.61 fF, A0C1 | 1.178 ns | 1.22 ns | 0.965 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; H: 0.5815 ns, 40.61 fF, A0C1 | 1.178 ns | 1.219 ns | 0.966 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.0906 ns, 2.65 fF, A0C1 | 0.3499 ns | 0.3529 ns | 0.992 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2735 ns, 11.61 fF, A0C1 | 0.5641 ns | 0.566 ns | 0.997 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.5816 ns, 40.61 fF, A0C1 | 1.178 ns | 1.22 ns | 0.965 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.5815 ns, 40.61 fF, A0C1 | 1.178 ns | 1.219 ns | 0.966 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | S: 0.0906 ns, 2.65 fF, A0C1 | 0.3355 ns | 0.3529 ns | 0.951 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | W: 0.2735 ns, 11.61 fF, A0C1 | 0.5587 ns | 0.566 ns | 0.987 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | H: 0.5859 ns, 40.62 fF, A1C0 | 1.091 ns | 1.125 ns | 0.969 | pass |
@@ -3142,7 +3142,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | default | worst; H: 0.5859 ns, 40.62 fF, A1C0 | 0.6748 ns | 0.6443 ns | 1.047 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | default | worst; S: 0.0954 ns, 2.65 fF, A1C0 | 0.2135 ns | 0.2052 ns | 1.040 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | default | worst; W: 0.2803 ns, 11.62 fF, A1C0 | 0.3248 ns | 0.2918 ns | 1.113 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | H: 0.5816 ns, 40.61 fF, A0C1 | 0.5935 ns | 0.5644 ns | 1.052 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | H: 0.5815 ns, 40.61 fF, A0C1 | 0.5935 ns | 0.5643 ns | 1.052 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | S: 0.0906 ns, 2.65 fF, A0C1 | 0.1285 ns | 0.121 ns | 1.063 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | !A&A_N&C&!C_N | W: 0.2735 ns, 11.61 fF, A0C1 | 0.238 ns | 0.2081 ns | 1.144 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | A&!A_N&!C&C_N | H: 0.5859 ns, 40.62 fF, A1C0 | 0.6748 ns | 0.6443 ns | 1.047 | pass |
@@ -3151,9 +3151,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x2 | B_N | capacitance |  | larger of rise and fall | 10.61 fF | 10.71 fF | 0.990 | pass |
-| dcvs_maj3_x2 | B_N | fall_capacitance |  | largest over every state and point | 10.6 fF | 10.61 fF | 1.000 | pass |
-| dcvs_maj3_x2 | B_N | rise_capacitance |  | largest over every state and point | 10.61 fF | 10.71 fF | 0.990 | pass |
+| dcvs_maj3_x2 | B_N | capacitance |  | larger of rise and fall | 10.61 fF | 10.67 fF | 0.994 | pass |
+| dcvs_maj3_x2 | B_N | fall_capacitance |  | largest over every state and point | 10.6 fF | 10.54 fF | 1.006 | pass |
+| dcvs_maj3_x2 | B_N | rise_capacitance |  | largest over every state and point | 10.61 fF | 10.67 fF | 0.994 | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
@@ -3161,15 +3161,15 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B_N->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C | capacitance |  | larger of rise and fall | 4.871 fF | 4.873 fF | 1.000 | pass |
-| dcvs_maj3_x2 | C | fall_capacitance |  | largest over every state and point | 4.715 fF | 4.714 fF | 1.000 | pass |
+| dcvs_maj3_x2 | C | fall_capacitance |  | largest over every state and point | 4.715 fF | 4.687 fF | 1.006 | pass |
 | dcvs_maj3_x2 | C | rise_capacitance |  | largest over every state and point | 4.871 fF | 4.873 fF | 1.000 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; H: 0.5486 ns, 42.01 fF, A0B1 | 0.4488 ns | 0.4685 ns | 0.958 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; H: 0.5481 ns, 42.01 fF, A0B1 | 0.4487 ns | 0.4671 ns | 0.961 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; S: 0.0756 ns, 3.00 fF, A0B1 | 0.1155 ns | 0.1195 ns | 0.967 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; W: 0.2402 ns, 13.01 fF, A0B1 | 0.2206 ns | 0.2214 ns | 0.997 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.5486 ns, 42.01 fF, A0B1 | 0.4488 ns | 0.4685 ns | 0.958 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.5481 ns, 42.01 fF, A0B1 | 0.4487 ns | 0.4671 ns | 0.961 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | S: 0.0756 ns, 3.00 fF, A0B1 | 0.1155 ns | 0.1195 ns | 0.967 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | W: 0.2402 ns, 13.01 fF, A0B1 | 0.2206 ns | 0.2214 ns | 0.997 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.5473 ns, 42.01 fF, A1B0 | 0.3572 ns | 0.3835 ns | 0.931 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.5469 ns, 42.01 fF, A1B0 | 0.3571 ns | 0.3829 ns | 0.933 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | S: 0.0759 ns, 3.00 fF, A1B0 | 0.07734 ns | 0.08182 ns | 0.945 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | W: 0.2392 ns, 13.01 fF, A1B0 | 0.1679 ns | 0.1709 ns | 0.982 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | default | worst; H: 0.5646 ns, 42.01 fF, A1B0 | 1.244 ns | 1.23 ns | 1.011 | pass |
@@ -3181,13 +3181,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | H: 0.5646 ns, 42.01 fF, A1B0 | 1.244 ns | 1.23 ns | 1.011 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | S: 0.0779 ns, 3.00 fF, A1B0 | 0.4 ns | 0.3966 ns | 1.009 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | W: 0.2469 ns, 13.01 fF, A1B0 | 0.6337 ns | 0.5925 ns | 1.070 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; H: 0.5486 ns, 42.01 fF, A0B1 | 0.4147 ns | 0.4166 ns | 0.995 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; H: 0.5481 ns, 42.01 fF, A0B1 | 0.4147 ns | 0.4171 ns | 0.994 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; S: 0.0756 ns, 3.00 fF, A0B1 | 0.104 ns | 0.1042 ns | 0.997 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; W: 0.2402 ns, 13.01 fF, A0B1 | 0.1828 ns | 0.176 ns | 1.039 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.5486 ns, 42.01 fF, A0B1 | 0.4147 ns | 0.4166 ns | 0.995 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.5481 ns, 42.01 fF, A0B1 | 0.4147 ns | 0.4171 ns | 0.994 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | S: 0.0756 ns, 3.00 fF, A0B1 | 0.104 ns | 0.1042 ns | 0.997 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | W: 0.2402 ns, 13.01 fF, A0B1 | 0.1828 ns | 0.176 ns | 1.039 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.5473 ns, 42.01 fF, A1B0 | 0.2742 ns | 0.2901 ns | 0.945 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.5469 ns, 42.01 fF, A1B0 | 0.2741 ns | 0.2904 ns | 0.944 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | S: 0.0759 ns, 3.00 fF, A1B0 | 0.0499 ns | 0.0545 ns | 0.916 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | W: 0.2392 ns, 13.01 fF, A1B0 | 0.1151 ns | 0.1147 ns | 1.003 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | rise_transition | default | worst; H: 0.5628 ns, 42.01 fF, A0B1 | 0.6986 ns | 0.667 ns | 1.047 | pass |
@@ -3202,13 +3202,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.5473 ns, 42.01 fF, A1B0 | 68.87 fJ | 67.93 fJ | 1.014 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.5469 ns, 42.01 fF, A1B0 | 68.87 fJ | 67.51 fJ | 1.020 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0759 ns, 3.00 fF, A1B0 | 37.28 fJ | 38.91 fJ | 0.958 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2392 ns, 13.01 fF, A1B0 | 45.1 fJ | 46.06 fJ | 0.979 | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.5628 ns, 42.01 fF, A0B1 | 69 fJ | 68.98 fJ | 1.000 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.5628 ns, 42.01 fF, A0B1 | 69 fJ | 68.58 fJ | 1.006 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0780 ns, 3.00 fF, A0B1 | 37.88 fJ | 39.78 fJ | 0.952 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2454 ns, 13.01 fF, A0B1 | 45.25 fJ | 46.85 fJ | 0.966 | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 137.9 fJ | 136.9 fJ | 1.007 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 137.9 fJ | 136.1 fJ | 1.013 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 75.16 fJ | 78.7 fJ | 0.955 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 90.36 fJ | 92.91 fJ | 0.973 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | default | worst; H: 0.5646 ns, 40.61 fF, A1B0 | 0.4514 ns | 0.4779 ns | 0.945 | pass |
@@ -3220,13 +3220,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | H: 0.5646 ns, 40.61 fF, A1B0 | 0.4514 ns | 0.4779 ns | 0.945 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | S: 0.0779 ns, 2.65 fF, A1B0 | 0.1218 ns | 0.1284 ns | 0.948 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | W: 0.2469 ns, 11.61 fF, A1B0 | 0.2226 ns | 0.2292 ns | 0.971 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; H: 0.5486 ns, 40.62 fF, A0B1 | 1.205 ns | 1.208 ns | 0.998 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; H: 0.5481 ns, 40.62 fF, A0B1 | 1.205 ns | 1.206 ns | 0.999 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; S: 0.0756 ns, 2.65 fF, A0B1 | 0.3801 ns | 0.3803 ns | 1.000 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; W: 0.2402 ns, 11.62 fF, A0B1 | 0.596 ns | 0.5743 ns | 1.038 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.5486 ns, 40.62 fF, A0B1 | 1.205 ns | 1.208 ns | 0.998 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.5481 ns, 40.62 fF, A0B1 | 1.205 ns | 1.206 ns | 0.999 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | S: 0.0756 ns, 2.65 fF, A0B1 | 0.3801 ns | 0.3803 ns | 1.000 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | W: 0.2402 ns, 11.62 fF, A0B1 | 0.596 ns | 0.5743 ns | 1.038 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.5473 ns, 40.62 fF, A1B0 | 1.085 ns | 1.1 ns | 0.986 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.5469 ns, 40.62 fF, A1B0 | 1.084 ns | 1.099 ns | 0.986 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | S: 0.0759 ns, 2.65 fF, A1B0 | 0.3629 ns | 0.3641 ns | 0.997 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | W: 0.2392 ns, 11.62 fF, A1B0 | 0.5581 ns | 0.5411 ns | 1.032 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | default | worst; H: 0.5646 ns, 40.61 fF, A1B0 | 0.4026 ns | 0.4124 ns | 0.976 | pass |
@@ -3238,21 +3238,21 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | H: 0.5646 ns, 40.61 fF, A1B0 | 0.4026 ns | 0.4124 ns | 0.976 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | S: 0.0779 ns, 2.65 fF, A1B0 | 0.09758 ns | 0.0984 ns | 0.992 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | A&!A_N&!B&B_N | W: 0.2469 ns, 11.61 fF, A1B0 | 0.168 ns | 0.1664 ns | 1.010 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; H: 0.5473 ns, 40.62 fF, A1B0 | 0.6748 ns | 0.6459 ns | 1.045 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; H: 0.5469 ns, 40.62 fF, A1B0 | 0.6748 ns | 0.6459 ns | 1.045 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; S: 0.0759 ns, 2.65 fF, A1B0 | 0.2134 ns | 0.2049 ns | 1.041 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; W: 0.2392 ns, 11.62 fF, A1B0 | 0.3248 ns | 0.293 ns | 1.108 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.5486 ns, 40.62 fF, A0B1 | 0.6419 ns | 0.6119 ns | 1.049 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.5481 ns, 40.62 fF, A0B1 | 0.6419 ns | 0.6119 ns | 1.049 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | S: 0.0756 ns, 2.65 fF, A0B1 | 0.172 ns | 0.1633 ns | 1.053 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | W: 0.2402 ns, 11.62 fF, A0B1 | 0.2839 ns | 0.251 ns | 1.131 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.5473 ns, 40.62 fF, A1B0 | 0.6748 ns | 0.6459 ns | 1.045 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.5469 ns, 40.62 fF, A1B0 | 0.6748 ns | 0.6459 ns | 1.045 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | S: 0.0759 ns, 2.65 fF, A1B0 | 0.2134 ns | 0.2049 ns | 1.041 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | W: 0.2392 ns, 11.62 fF, A1B0 | 0.3248 ns | 0.293 ns | 1.108 | pass |
 | dcvs_maj3_x2 | C->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C->Y_N | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C->Y_N | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x2 | C_N | capacitance |  | larger of rise and fall | 4.752 fF | 4.797 fF | 0.991 | pass |
-| dcvs_maj3_x2 | C_N | fall_capacitance |  | largest over every state and point | 4.75 fF | 4.751 fF | 1.000 | pass |
-| dcvs_maj3_x2 | C_N | rise_capacitance |  | largest over every state and point | 4.752 fF | 4.797 fF | 0.991 | pass |
+| dcvs_maj3_x2 | C_N | capacitance |  | larger of rise and fall | 4.752 fF | 4.779 fF | 0.994 | pass |
+| dcvs_maj3_x2 | C_N | fall_capacitance |  | largest over every state and point | 4.75 fF | 4.722 fF | 1.006 | pass |
+| dcvs_maj3_x2 | C_N | rise_capacitance |  | largest over every state and point | 4.752 fF | 4.779 fF | 0.994 | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
@@ -3339,7 +3339,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x1 | B | capacitance |  | larger of rise and fall | 2.745 fF | 2.745 fF | 1.000 | pass |
-| dcvs_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 2.618 fF | 2.616 fF | 1.001 | pass |
+| dcvs_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 2.618 fF | 2.596 fF | 1.008 | pass |
 | dcvs_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 2.745 fF | 2.745 fF | 1.000 | pass |
 | dcvs_nand2_x1 | B, B_N->Y | cell_fall | default | worst; H: 0.5374 ns, 42.01 fF, A1 | 0.8387 ns | 0.9119 ns | 0.920 | pass |
 | dcvs_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.0630 ns, 3.00 fF, A1 | 0.156 ns | 0.1709 ns | 0.913 | pass |
@@ -3370,10 +3370,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.5374 ns, 42.01 fF, A1 | 65 fJ | 64.81 fJ | 1.003 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0630 ns, 3.00 fF, A1 | 24.3 fJ | 24.36 fJ | 0.997 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.2201 ns, 13.01 fF, A1 | 32.78 fJ | 31.94 fJ | 1.026 | pass |
-| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.5139 ns, 42.01 fF, A1 | 42.94 fJ | 47.14 fJ | 0.911 | pass |
+| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.5139 ns, 42.01 fF, A1 | 42.94 fJ | 47.04 fJ | 0.913 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0603 ns, 3.00 fF, A1 | 15.68 fJ | 17.72 fJ | 0.885 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.2068 ns, 13.01 fF, A1 | 22.63 fJ | 24.95 fJ | 0.907 | pass |
-| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 107.9 fJ | 111.9 fJ | 0.964 | pass |
+| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 107.9 fJ | 111.9 fJ | 0.965 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 39.98 fJ | 42.08 fJ | 0.950 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 55.41 fJ | 56.89 fJ | 0.974 | pass |
 | dcvs_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; H: 0.5139 ns, 40.61 fF, A1 | 0.4857 ns | 0.5598 ns | 0.868 | pass |
@@ -3528,7 +3528,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
-| capacitance | 42 | 0 | 1.005 |
+| capacitance | 42 | 0 | 1.009 |
 | delay | 376 | 0 | 0.795 |
 | energy_cycle | 38 | 0 | 0.864 |
 | energy_event | 76 | 0 | 0.860 |
@@ -3543,10 +3543,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A | capacitance |  | larger of rise and fall | 5.684 fF | 5.683 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | fall_capacitance |  | largest over every state and point | 5.681 fF | 5.682 fF | 1.000 | pass |
 | dcvs_maj3_x2 | A | rise_capacitance |  | largest over every state and point | 5.684 fF | 5.683 fF | 1.000 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; H: 0.2297 ns, 42.75 fF, B0C1 | 0.1866 ns | 0.2091 ns | 0.893 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; H: 0.2297 ns, 42.75 fF, B0C1 | 0.1866 ns | 0.209 ns | 0.893 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; S: 0.0311 ns, 3.19 fF, B0C1 | 0.03229 ns | 0.03998 ns | 0.808 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | default | worst; W: 0.0986 ns, 13.75 fF, B0C1 | 0.07956 ns | 0.08914 ns | 0.892 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.2297 ns, 42.75 fF, B0C1 | 0.1866 ns | 0.2091 ns | 0.893 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | H: 0.2297 ns, 42.75 fF, B0C1 | 0.1866 ns | 0.209 ns | 0.893 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | S: 0.0311 ns, 3.19 fF, B0C1 | 0.03229 ns | 0.03998 ns | 0.808 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | !B&B_N&C&!C_N | W: 0.0986 ns, 13.75 fF, B0C1 | 0.07956 ns | 0.08914 ns | 0.892 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_fall | B&!B_N&!C&C_N | H: 0.2297 ns, 42.75 fF, B1C0 | 0.1832 ns | 0.204 ns | 0.898 | pass |
@@ -3561,10 +3561,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | H: 0.2352 ns, 42.75 fF, B1C0 | 0.4882 ns | 0.5124 ns | 0.953 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | S: 0.0313 ns, 3.19 fF, B1C0 | 0.1328 ns | 0.1384 ns | 0.959 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | cell_rise | B&!B_N&!C&C_N | W: 0.0993 ns, 13.75 fF, B1C0 | 0.2306 ns | 0.2269 ns | 1.017 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; H: 0.2297 ns, 42.75 fF, B0C1 | 0.2318 ns | 0.2586 ns | 0.896 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; H: 0.2297 ns, 42.75 fF, B0C1 | 0.2318 ns | 0.2583 ns | 0.898 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; S: 0.0311 ns, 3.19 fF, B0C1 | 0.07897 ns | 0.0854 ns | 0.925 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | default | worst; W: 0.0986 ns, 13.75 fF, B0C1 | 0.1186 ns | 0.1297 ns | 0.914 | pass |
-| dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.2297 ns, 42.75 fF, B0C1 | 0.2318 ns | 0.2586 ns | 0.896 | pass |
+| dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | H: 0.2297 ns, 42.75 fF, B0C1 | 0.2318 ns | 0.2583 ns | 0.898 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | S: 0.0311 ns, 3.19 fF, B0C1 | 0.07897 ns | 0.0854 ns | 0.925 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | !B&B_N&C&!C_N | W: 0.0986 ns, 13.75 fF, B0C1 | 0.1186 ns | 0.1297 ns | 0.914 | pass |
 | dcvs_maj3_x2 | A, A_N->Y | fall_transition | B&!B_N&!C&C_N | H: 0.2297 ns, 42.75 fF, B1C0 | 0.2101 ns | 0.2349 ns | 0.895 | pass |
@@ -3582,13 +3582,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A->Y | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A->Y | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.2297 ns, 42.75 fF, B1C0 | 96.56 fJ | 109.7 fJ | 0.880 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.2297 ns, 42.75 fF, B1C0 | 96.56 fJ | 109.5 fJ | 0.882 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0315 ns, 3.19 fF, B1C0 | 46.51 fJ | 53.58 fJ | 0.868 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.0988 ns, 13.75 fF, B1C0 | 58.96 fJ | 66.36 fJ | 0.888 | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.2352 ns, 42.75 fF, B0C1 | 97.11 fJ | 112.5 fJ | 0.863 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.2352 ns, 42.75 fF, B0C1 | 97.11 fJ | 112.3 fJ | 0.864 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0315 ns, 3.19 fF, B0C1 | 47.54 fJ | 55.29 fJ | 0.860 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.0995 ns, 13.75 fF, B0C1 | 59.37 fJ | 68.16 fJ | 0.871 | pass |
-| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 193.7 fJ | 222.2 fJ | 0.872 | pass |
+| dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 193.7 fJ | 221.9 fJ | 0.873 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 94.05 fJ | 108.9 fJ | 0.864 | pass |
 | dcvs_maj3_x2 | A, A_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 118.3 fJ | 134.5 fJ | 0.880 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_fall | default | worst; H: 0.2352 ns, 41.36 fF, B1C0 | 0.1852 ns | 0.2105 ns | 0.880 | pass |
@@ -3603,7 +3603,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; H: 0.2297 ns, 41.36 fF, B1C0 | 0.487 ns | 0.5143 ns | 0.947 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; S: 0.0315 ns, 2.84 fF, B1C0 | 0.14 ns | 0.1471 ns | 0.952 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | default | worst; W: 0.0988 ns, 12.36 fF, B1C0 | 0.2313 ns | 0.2331 ns | 0.992 | pass |
-| dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.2297 ns, 41.36 fF, B0C1 | 0.4719 ns | 0.5006 ns | 0.943 | pass |
+| dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | H: 0.2297 ns, 41.36 fF, B0C1 | 0.4719 ns | 0.5003 ns | 0.943 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | S: 0.0311 ns, 2.84 fF, B0C1 | 0.1247 ns | 0.1317 ns | 0.946 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | !B&B_N&C&!C_N | W: 0.0986 ns, 12.36 fF, B0C1 | 0.2155 ns | 0.2196 ns | 0.981 | pass |
 | dcvs_maj3_x2 | A, A_N->Y_N | cell_rise | B&!B_N&!C&C_N | H: 0.2297 ns, 41.36 fF, B1C0 | 0.487 ns | 0.5143 ns | 0.947 | pass |
@@ -3640,12 +3640,12 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | A_N->Y_N | timing_sense | !B&B_N&C&!C_N | vector B0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | A_N->Y_N | timing_sense | B&!B_N&!C&C_N | vector B1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B | capacitance |  | larger of rise and fall | 12.32 fF | 12.32 fF | 1.000 | pass |
-| dcvs_maj3_x2 | B | fall_capacitance |  | largest over every state and point | 11.98 fF | 11.94 fF | 1.003 | pass |
+| dcvs_maj3_x2 | B | fall_capacitance |  | largest over every state and point | 11.98 fF | 11.9 fF | 1.006 | pass |
 | dcvs_maj3_x2 | B | rise_capacitance |  | largest over every state and point | 12.32 fF | 12.32 fF | 1.000 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; H: 0.2494 ns, 42.75 fF, A0C1 | 0.191 ns | 0.2028 ns | 0.941 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; H: 0.2494 ns, 42.75 fF, A0C1 | 0.191 ns | 0.2028 ns | 0.942 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; S: 0.0402 ns, 3.19 fF, A0C1 | 0.04675 ns | 0.05226 ns | 0.894 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | default | worst; W: 0.1179 ns, 13.75 fF, A0C1 | 0.09187 ns | 0.0971 ns | 0.946 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.2494 ns, 42.75 fF, A0C1 | 0.191 ns | 0.2028 ns | 0.941 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | H: 0.2494 ns, 42.75 fF, A0C1 | 0.191 ns | 0.2028 ns | 0.942 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | S: 0.0402 ns, 3.19 fF, A0C1 | 0.04675 ns | 0.05226 ns | 0.894 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | !A&A_N&C&!C_N | W: 0.1179 ns, 13.75 fF, A0C1 | 0.09187 ns | 0.0971 ns | 0.946 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_fall | A&!A_N&!C&C_N | H: 0.2528 ns, 42.75 fF, A1C0 | 0.1532 ns | 0.1652 ns | 0.927 | pass |
@@ -3660,10 +3660,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | H: 0.2614 ns, 42.75 fF, A1C0 | 0.4942 ns | 0.4976 ns | 0.993 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | S: 0.0430 ns, 3.19 fF, A1C0 | 0.144 ns | 0.1403 ns | 1.027 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | cell_rise | A&!A_N&!C&C_N | W: 0.1256 ns, 13.75 fF, A1C0 | 0.2437 ns | 0.2283 ns | 1.068 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; H: 0.2494 ns, 42.75 fF, A0C1 | 0.2282 ns | 0.2438 ns | 0.936 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; H: 0.2494 ns, 42.75 fF, A0C1 | 0.2282 ns | 0.2433 ns | 0.938 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; S: 0.0402 ns, 3.19 fF, A0C1 | 0.08093 ns | 0.0846 ns | 0.957 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | default | worst; W: 0.1179 ns, 13.75 fF, A0C1 | 0.1204 ns | 0.127 ns | 0.948 | pass |
-| dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.2494 ns, 42.75 fF, A0C1 | 0.2282 ns | 0.2438 ns | 0.936 | pass |
+| dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | H: 0.2494 ns, 42.75 fF, A0C1 | 0.2282 ns | 0.2433 ns | 0.938 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | S: 0.0402 ns, 3.19 fF, A0C1 | 0.08093 ns | 0.0846 ns | 0.957 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | !A&A_N&C&!C_N | W: 0.1179 ns, 13.75 fF, A0C1 | 0.1204 ns | 0.127 ns | 0.948 | pass |
 | dcvs_maj3_x2 | B, B_N->Y | fall_transition | A&!A_N&!C&C_N | H: 0.2528 ns, 42.75 fF, A1C0 | 0.1439 ns | 0.1586 ns | 0.907 | pass |
@@ -3681,13 +3681,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.2528 ns, 42.75 fF, A1C0 | 101 fJ | 106.8 fJ | 0.946 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.2528 ns, 42.75 fF, A1C0 | 101 fJ | 106.4 fJ | 0.949 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0425 ns, 3.19 fF, A1C0 | 56.22 fJ | 58.44 fJ | 0.962 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1223 ns, 13.75 fF, A1C0 | 68.31 fJ | 69.7 fJ | 0.980 | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.2639 ns, 42.75 fF, A0C1 | 99.36 fJ | 105 fJ | 0.946 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.2639 ns, 42.75 fF, A0C1 | 99.36 fJ | 104.6 fJ | 0.950 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0454 ns, 3.19 fF, A0C1 | 53.89 fJ | 56.12 fJ | 0.960 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1287 ns, 13.75 fF, A0C1 | 66.52 fJ | 67.6 fJ | 0.984 | pass |
-| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 200.4 fJ | 211.8 fJ | 0.946 | pass |
+| dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 200.4 fJ | 211 fJ | 0.950 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 110.1 fJ | 114.6 fJ | 0.961 | pass |
 | dcvs_maj3_x2 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 134.8 fJ | 137.3 fJ | 0.982 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | default | worst; H: 0.2614 ns, 41.36 fF, A1C0 | 0.1929 ns | 0.205 ns | 0.941 | pass |
@@ -3699,10 +3699,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | H: 0.2614 ns, 41.36 fF, A1C0 | 0.1929 ns | 0.205 ns | 0.941 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | S: 0.0430 ns, 2.84 fF, A1C0 | 0.04831 ns | 0.0523 ns | 0.924 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_fall | A&!A_N&!C&C_N | W: 0.1256 ns, 12.36 fF, A1C0 | 0.09253 ns | 0.09686 ns | 0.955 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; H: 0.2494 ns, 41.36 fF, A0C1 | 0.4792 ns | 0.4933 ns | 0.971 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; H: 0.2494 ns, 41.36 fF, A0C1 | 0.4792 ns | 0.493 ns | 0.972 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.0425 ns, 2.84 fF, A1C0 | 0.1468 ns | 0.143 ns | 1.027 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.1179 ns, 12.36 fF, A0C1 | 0.2319 ns | 0.2278 ns | 1.018 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.2494 ns, 41.36 fF, A0C1 | 0.4792 ns | 0.4933 ns | 0.971 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | H: 0.2494 ns, 41.36 fF, A0C1 | 0.4792 ns | 0.493 ns | 0.972 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | S: 0.0402 ns, 2.84 fF, A0C1 | 0.1389 ns | 0.1426 ns | 0.974 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | W: 0.1179 ns, 12.36 fF, A0C1 | 0.2291 ns | 0.2278 ns | 1.006 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | H: 0.2528 ns, 41.36 fF, A1C0 | 0.4464 ns | 0.4537 ns | 0.984 | pass |
@@ -3729,9 +3729,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x2 | B_N | capacitance |  | larger of rise and fall | 11.71 fF | 11.73 fF | 0.998 | pass |
-| dcvs_maj3_x2 | B_N | fall_capacitance |  | largest over every state and point | 11.7 fF | 11.66 fF | 1.003 | pass |
-| dcvs_maj3_x2 | B_N | rise_capacitance |  | largest over every state and point | 11.71 fF | 11.73 fF | 0.998 | pass |
+| dcvs_maj3_x2 | B_N | capacitance |  | larger of rise and fall | 11.71 fF | 11.71 fF | 1.000 | pass |
+| dcvs_maj3_x2 | B_N | fall_capacitance |  | largest over every state and point | 11.7 fF | 11.62 fF | 1.007 | pass |
+| dcvs_maj3_x2 | B_N | rise_capacitance |  | largest over every state and point | 11.71 fF | 11.71 fF | 1.000 | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | !A&A_N&C&!C_N | vector A0C1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y | timing_sense | A&!A_N&!C&C_N | vector A1C0 | negative_unate | negative_unate | - | pass |
@@ -3739,15 +3739,15 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B_N->Y_N | timing_sense | !A&A_N&C&!C_N | vector A0C1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | B_N->Y_N | timing_sense | A&!A_N&!C&C_N | vector A1C0 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C | capacitance |  | larger of rise and fall | 5.378 fF | 5.378 fF | 1.000 | pass |
-| dcvs_maj3_x2 | C | fall_capacitance |  | largest over every state and point | 5.223 fF | 5.205 fF | 1.003 | pass |
+| dcvs_maj3_x2 | C | fall_capacitance |  | largest over every state and point | 5.223 fF | 5.189 fF | 1.006 | pass |
 | dcvs_maj3_x2 | C | rise_capacitance |  | largest over every state and point | 5.378 fF | 5.378 fF | 1.000 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; H: 0.2351 ns, 42.75 fF, A0B1 | 0.1784 ns | 0.1811 ns | 0.985 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; H: 0.2350 ns, 42.75 fF, A0B1 | 0.1784 ns | 0.1808 ns | 0.987 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; S: 0.0338 ns, 3.19 fF, A0B1 | 0.04867 ns | 0.04948 ns | 0.984 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | default | worst; W: 0.1036 ns, 13.75 fF, A0B1 | 0.08887 ns | 0.0876 ns | 1.014 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.2351 ns, 42.75 fF, A0B1 | 0.1784 ns | 0.1811 ns | 0.985 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | H: 0.2350 ns, 42.75 fF, A0B1 | 0.1784 ns | 0.1808 ns | 0.987 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | S: 0.0338 ns, 3.19 fF, A0B1 | 0.04867 ns | 0.04948 ns | 0.984 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | !A&A_N&B&!B_N | W: 0.1036 ns, 13.75 fF, A0B1 | 0.08887 ns | 0.0876 ns | 1.014 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.2343 ns, 42.75 fF, A1B0 | 0.1388 ns | 0.1437 ns | 0.966 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | H: 0.2343 ns, 42.75 fF, A1B0 | 0.1388 ns | 0.1436 ns | 0.967 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | S: 0.0338 ns, 3.19 fF, A1B0 | 0.03128 ns | 0.0328 ns | 0.954 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_fall | A&!A_N&!B&B_N | W: 0.1028 ns, 13.75 fF, A1B0 | 0.06545 ns | 0.06515 ns | 1.005 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | default | worst; H: 0.2425 ns, 42.75 fF, A1B0 | 0.5074 ns | 0.4947 ns | 1.026 | pass |
@@ -3759,13 +3759,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | H: 0.2425 ns, 42.75 fF, A1B0 | 0.5074 ns | 0.4947 ns | 1.026 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | S: 0.0348 ns, 3.19 fF, A1B0 | 0.1677 ns | 0.1641 ns | 1.022 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | cell_rise | A&!A_N&!B&B_N | W: 0.1066 ns, 13.75 fF, A1B0 | 0.2632 ns | 0.2421 ns | 1.087 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; H: 0.2351 ns, 42.75 fF, A0B1 | 0.2003 ns | 0.1994 ns | 1.005 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; H: 0.2350 ns, 42.75 fF, A0B1 | 0.2003 ns | 0.1995 ns | 1.004 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; S: 0.0338 ns, 3.19 fF, A0B1 | 0.05549 ns | 0.05423 ns | 1.023 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | default | worst; W: 0.1036 ns, 13.75 fF, A0B1 | 0.09309 ns | 0.08826 ns | 1.055 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.2351 ns, 42.75 fF, A0B1 | 0.2003 ns | 0.1994 ns | 1.005 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | H: 0.2350 ns, 42.75 fF, A0B1 | 0.2003 ns | 0.1995 ns | 1.004 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | S: 0.0338 ns, 3.19 fF, A0B1 | 0.05549 ns | 0.05423 ns | 1.023 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | !A&A_N&B&!B_N | W: 0.1036 ns, 13.75 fF, A0B1 | 0.09309 ns | 0.08826 ns | 1.055 | pass |
-| dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.2343 ns, 42.75 fF, A1B0 | 0.1282 ns | 0.1315 ns | 0.975 | pass |
+| dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | H: 0.2343 ns, 42.75 fF, A1B0 | 0.1282 ns | 0.1316 ns | 0.974 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | S: 0.0338 ns, 3.19 fF, A1B0 | 0.02564 ns | 0.02708 ns | 0.947 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | fall_transition | A&!A_N&!B&B_N | W: 0.1028 ns, 13.75 fF, A1B0 | 0.0543 ns | 0.05455 ns | 0.995 | pass |
 | dcvs_maj3_x2 | C, C_N->Y | rise_transition | default | worst; H: 0.2417 ns, 42.75 fF, A0B1 | 0.2993 ns | 0.2877 ns | 1.040 | pass |
@@ -3780,13 +3780,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C->Y | timing_sense | default | every vector | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | positive_unate | positive_unate | - | pass |
 | dcvs_maj3_x2 | C->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | positive_unate | positive_unate | - | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.2343 ns, 42.75 fF, A1B0 | 107.8 fJ | 104.8 fJ | 1.029 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.2343 ns, 42.75 fF, A1B0 | 107.8 fJ | 104.4 fJ | 1.033 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0338 ns, 3.19 fF, A1B0 | 58.73 fJ | 60.56 fJ | 0.970 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.1028 ns, 13.75 fF, A1B0 | 70.65 fJ | 70.99 fJ | 0.995 | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.2417 ns, 42.75 fF, A0B1 | 107.9 fJ | 106.3 fJ | 1.015 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.2417 ns, 42.75 fF, A0B1 | 107.9 fJ | 106 fJ | 1.018 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0348 ns, 3.19 fF, A0B1 | 59.61 fJ | 61.88 fJ | 0.963 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.1055 ns, 13.75 fF, A0B1 | 71.2 fJ | 72.25 fJ | 0.985 | pass |
-| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 215.8 fJ | 211.1 fJ | 1.022 | pass |
+| dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 215.8 fJ | 210.4 fJ | 1.025 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 118.3 fJ | 122.4 fJ | 0.966 | pass |
 | dcvs_maj3_x2 | C, C_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 141.8 fJ | 143.2 fJ | 0.990 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | default | worst; H: 0.2425 ns, 41.36 fF, A1B0 | 0.1794 ns | 0.185 ns | 0.970 | pass |
@@ -3798,13 +3798,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | H: 0.2425 ns, 41.36 fF, A1B0 | 0.1794 ns | 0.185 ns | 0.970 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | S: 0.0348 ns, 2.84 fF, A1B0 | 0.05067 ns | 0.05283 ns | 0.959 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_fall | A&!A_N&!B&B_N | W: 0.1066 ns, 12.36 fF, A1B0 | 0.08917 ns | 0.09074 ns | 0.983 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; H: 0.2351 ns, 41.36 fF, A0B1 | 0.4915 ns | 0.4855 ns | 1.012 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; H: 0.2350 ns, 41.36 fF, A0B1 | 0.4915 ns | 0.4852 ns | 1.013 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; S: 0.0338 ns, 2.84 fF, A0B1 | 0.16 ns | 0.1575 ns | 1.016 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | default | worst; W: 0.1036 ns, 12.36 fF, A0B1 | 0.2476 ns | 0.2342 ns | 1.057 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.2351 ns, 41.36 fF, A0B1 | 0.4915 ns | 0.4855 ns | 1.012 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | H: 0.2350 ns, 41.36 fF, A0B1 | 0.4915 ns | 0.4852 ns | 1.013 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | S: 0.0338 ns, 2.84 fF, A0B1 | 0.16 ns | 0.1575 ns | 1.016 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | !A&A_N&B&!B_N | W: 0.1036 ns, 12.36 fF, A0B1 | 0.2476 ns | 0.2342 ns | 1.057 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.2343 ns, 41.36 fF, A1B0 | 0.4394 ns | 0.4379 ns | 1.003 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | H: 0.2343 ns, 41.36 fF, A1B0 | 0.4394 ns | 0.4378 ns | 1.004 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | S: 0.0338 ns, 2.84 fF, A1B0 | 0.1514 ns | 0.1501 ns | 1.009 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | cell_rise | A&!A_N&!B&B_N | W: 0.1028 ns, 12.36 fF, A1B0 | 0.2293 ns | 0.2189 ns | 1.048 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | fall_transition | default | worst; H: 0.2425 ns, 41.36 fF, A1B0 | 0.194 ns | 0.1976 ns | 0.982 | pass |
@@ -3819,7 +3819,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; H: 0.2343 ns, 41.36 fF, A1B0 | 0.2895 ns | 0.2784 ns | 1.040 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; S: 0.0338 ns, 2.84 fF, A1B0 | 0.09418 ns | 0.09101 ns | 1.035 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | default | worst; W: 0.1028 ns, 12.36 fF, A1B0 | 0.1436 ns | 0.131 ns | 1.096 | pass |
-| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.2351 ns, 41.36 fF, A0B1 | 0.2776 ns | 0.2656 ns | 1.045 | pass |
+| dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | H: 0.2350 ns, 41.36 fF, A0B1 | 0.2776 ns | 0.2656 ns | 1.045 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | S: 0.0338 ns, 2.84 fF, A0B1 | 0.07573 ns | 0.07231 ns | 1.047 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | !A&A_N&B&!B_N | W: 0.1036 ns, 12.36 fF, A0B1 | 0.1262 ns | 0.1126 ns | 1.121 | pass |
 | dcvs_maj3_x2 | C, C_N->Y_N | rise_transition | A&!A_N&!B&B_N | H: 0.2343 ns, 41.36 fF, A1B0 | 0.2895 ns | 0.2784 ns | 1.040 | pass |
@@ -3828,9 +3828,9 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | C->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C->Y_N | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C->Y_N | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
-| dcvs_maj3_x2 | C_N | capacitance |  | larger of rise and fall | 5.263 fF | 5.272 fF | 0.998 | pass |
-| dcvs_maj3_x2 | C_N | fall_capacitance |  | largest over every state and point | 5.26 fF | 5.243 fF | 1.003 | pass |
-| dcvs_maj3_x2 | C_N | rise_capacitance |  | largest over every state and point | 5.263 fF | 5.272 fF | 0.998 | pass |
+| dcvs_maj3_x2 | C_N | capacitance |  | larger of rise and fall | 5.263 fF | 5.262 fF | 1.000 | pass |
+| dcvs_maj3_x2 | C_N | fall_capacitance |  | largest over every state and point | 5.26 fF | 5.226 fF | 1.007 | pass |
+| dcvs_maj3_x2 | C_N | rise_capacitance |  | largest over every state and point | 5.263 fF | 5.262 fF | 1.000 | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | !A&A_N&B&!B_N | vector A0B1 | negative_unate | negative_unate | - | pass |
 | dcvs_maj3_x2 | C_N->Y | timing_sense | A&!A_N&!B&B_N | vector A1B0 | negative_unate | negative_unate | - | pass |
@@ -3854,10 +3854,10 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | H: 0.2251 ns, 42.75 fF, B1 | 0.317 ns | 0.3643 ns | 0.870 | pass |
 | dcvs_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | S: 0.0267 ns, 3.19 fF, B1 | 0.04762 ns | 0.0538 ns | 0.885 | pass |
 | dcvs_nand2_x1 | A, A_N->Y | cell_fall | B&!B_N | W: 0.0892 ns, 13.75 fF, B1 | 0.1229 ns | 0.133 ns | 0.924 | pass |
-| dcvs_nand2_x1 | A, A_N->Y | cell_rise | default | worst; H: 0.2179 ns, 42.75 fF, B1 | 0.7818 ns | 0.795 ns | 0.983 | pass |
+| dcvs_nand2_x1 | A, A_N->Y | cell_rise | default | worst; H: 0.2179 ns, 42.75 fF, B1 | 0.7817 ns | 0.795 ns | 0.983 | pass |
 | dcvs_nand2_x1 | A, A_N->Y | cell_rise | default | worst; S: 0.0259 ns, 3.19 fF, B1 | 0.1563 ns | 0.1552 ns | 1.007 | pass |
 | dcvs_nand2_x1 | A, A_N->Y | cell_rise | default | worst; W: 0.0867 ns, 13.75 fF, B1 | 0.3202 ns | 0.2942 ns | 1.088 | pass |
-| dcvs_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | H: 0.2179 ns, 42.75 fF, B1 | 0.7818 ns | 0.795 ns | 0.983 | pass |
+| dcvs_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | H: 0.2179 ns, 42.75 fF, B1 | 0.7817 ns | 0.795 ns | 0.983 | pass |
 | dcvs_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | S: 0.0259 ns, 3.19 fF, B1 | 0.1563 ns | 0.1552 ns | 1.007 | pass |
 | dcvs_nand2_x1 | A, A_N->Y | cell_rise | B&!B_N | W: 0.0867 ns, 13.75 fF, B1 | 0.3202 ns | 0.2942 ns | 1.088 | pass |
 | dcvs_nand2_x1 | A, A_N->Y | fall_transition | default | worst; H: 0.2251 ns, 42.75 fF, B1 | 0.432 ns | 0.4596 ns | 0.940 | pass |
@@ -3917,7 +3917,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x1 | A_N->Y_N | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x1 | A_N->Y_N | timing_sense | B&!B_N | vector B1 | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x1 | B | capacitance |  | larger of rise and fall | 2.952 fF | 2.951 fF | 1.000 | pass |
-| dcvs_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 2.84 fF | 2.827 fF | 1.005 | pass |
+| dcvs_nand2_x1 | B | fall_capacitance |  | largest over every state and point | 2.84 fF | 2.815 fF | 1.009 | pass |
 | dcvs_nand2_x1 | B | rise_capacitance |  | largest over every state and point | 2.952 fF | 2.951 fF | 1.000 | pass |
 | dcvs_nand2_x1 | B, B_N->Y | cell_fall | default | worst; H: 0.2292 ns, 42.75 fF, A1 | 0.3173 ns | 0.3383 ns | 0.938 | pass |
 | dcvs_nand2_x1 | B, B_N->Y | cell_fall | default | worst; S: 0.0277 ns, 3.19 fF, A1 | 0.05768 ns | 0.06032 ns | 0.956 | pass |
@@ -3945,13 +3945,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_nand2_x1 | B, B_N->Y | rise_transition | A&!A_N | W: 0.0880 ns, 13.75 fF, A1 | 0.1389 ns | 0.1193 ns | 1.164 | pass |
 | dcvs_nand2_x1 | B->Y | timing_sense | default | every vector | negative_unate | negative_unate | - | pass |
 | dcvs_nand2_x1 | B->Y | timing_sense | A&!A_N | vector A1 | negative_unate | negative_unate | - | pass |
-| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.2292 ns, 42.75 fF, A1 | 94.31 fJ | 91.55 fJ | 1.030 | pass |
+| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; H: 0.2292 ns, 42.75 fF, A1 | 94.31 fJ | 91.56 fJ | 1.030 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; S: 0.0277 ns, 3.19 fF, A1 | 32.5 fJ | 29.84 fJ | 1.089 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y falls | default | worst; W: 0.0932 ns, 13.75 fF, A1 | 46.98 fJ | 42.7 fJ | 1.100 | pass |
-| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.2191 ns, 42.75 fF, A1 | 66.37 fJ | 71.38 fJ | 0.930 | pass |
+| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; H: 0.2191 ns, 42.75 fF, A1 | 66.37 fJ | 71.3 fJ | 0.931 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; S: 0.0264 ns, 3.19 fF, A1 | 23.57 fJ | 26.23 fJ | 0.899 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, Y rises | default | worst; W: 0.0880 ns, 13.75 fF, A1 | 34.53 fJ | 36.95 fJ | 0.934 | pass |
-| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 160.7 fJ | 162.9 fJ | 0.986 | pass |
+| dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | H, worst vectors | 160.7 fJ | 162.9 fJ | 0.987 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | S, worst vectors | 56.07 fJ | 56.07 fJ | 1.000 | pass |
 | dcvs_nand2_x1 | B, B_N->Y+Y_N | internal energy, cycle | default | W, worst vectors | 81.51 fJ | 79.65 fJ | 1.023 | pass |
 | dcvs_nand2_x1 | B, B_N->Y_N | cell_fall | default | worst; H: 0.2191 ns, 41.36 fF, A1 | 0.1861 ns | 0.2091 ns | 0.890 | pass |
