@@ -488,7 +488,7 @@ def main(argv=None):
             log(f"views: {v} (committed LEF, site LEF, Liberty)")
         res["views"] = _rel(v)
         spec = block_sta.load(a.spec)
-        res["spec"] = _rel(Path(next(iter(spec.values())).file))
+        res["spec"] = _rel(Path(spec["corners"].file))
         res["liberty_headers"] = block_sta.header_mismatches(spec, v)
         cd = Path(a.cells).resolve()
         res["cells"] = _rel(cd)
@@ -548,7 +548,7 @@ def main(argv=None):
                 + (f", {len(res['sta_applied'][c])} values not as the spec" if res["sta_applied"][c] else ""))
         lib_text = (v / "imslice_typ.lib").read_text()
         res["dsl_vref"] = {}
-        for c in CORNERS:
+        for c in spec["corners"].values:   # the corners this run timed (--spec may name others)
             m = re.search(r"voltage_map \(VREF, ([-+0-9.eE]+)\)", (v / f"imslice_{c}.lib").read_text())
             if m and res.get("vref_pin_cells"):
                 res["dsl_vref"][c] = float(m.group(1))

@@ -129,8 +129,8 @@ def _untimed(spec: CellSpec, d: dict) -> str:
 
 
 def _dsl_max_transition(d, limit):
-    """A DSL cell's pins hold slews far past the library's default_max_transition (the static cells'
-    0.32 ns), which would otherwise be their limit: an input up to its own tables' last index_1; a DSL
+    """A DSL cell's pins hold other slews than the library's default_max_transition (the static cells'
+    tables' top), which would otherwise be their limit: an input up to its own tables' last index_1; a DSL
     output (a pair that DSL inputs take) up to the DSL inputs' range, `limit` (1.7 / 4.5 / 1.2 ns typ /
     slow / fast: DSL pairs swing slowly)."""
     return f"      max_transition : {num(limit)};\n" if "dsl" in d else ""
@@ -275,8 +275,9 @@ def library(corner: str, pairs: list) -> str:
                      f"    variable_2 : total_output_net_capacitance;\n"
                      f'    index_1 ("' + ", ".join(str(k + 1) for k in range(n1)) + '");\n'
                      f'    index_2 ("' + ", ".join(str(k + 1) for k in range(n2)) + '");\n  }\n')
+    dsl_top = dsl_slew_top(pairs)
     for spec, d in sorted(pairs, key=lambda p: p[0].name):
-        o.append(cell_liberty(spec, d, dsl_slew_top(pairs)))
+        o.append(cell_liberty(spec, d, dsl_top))
     o.append("}\n")
     return "".join(o)
 
