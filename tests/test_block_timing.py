@@ -323,15 +323,19 @@ def test_negative_slack_is_never_a_pass():
         assert (v["STA typ setup"][0], v["STA typ hold"][0]) == want, (s, h, v)
 
 
-@pytest.mark.parametrize("check,key,fmt,probe_at", [("max slew", "corner.typ.max_transition", "{:.6f}", "0.001"),
-                                                    ("max capacitance", "limit.max_capacitance", "{:.6f}", "0.0001"),
-                                                    ("max fanout", "limit.max_fanout", "{:g}", "0")])
-def test_limit_gates(routed, tmp_path, check, key, fmt, probe_at):
-    """The spec's design limit 1 % under the largest value any pin has (fanout: one under) fails naming
-    that pin; 0.1 % above it (fanout: at it) passes. A probe with a tiny limit lists every pin's value."""
+@pytest.mark.parametrize("check,key,fmt,probe_at,least", [
+    ("max slew", "corner.typ.max_transition", "{:.6f}", "0.001", 3),
+    ("max capacitance", "limit.max_capacitance", "{:.6f}", "0.0001", 3),
+    ("max capacitance", "limit.max_capacitance.inputs", "{:.6f}", "0.0001", 1),   # the data input ports alone
+    ("max fanout", "limit.max_fanout", "{:g}", "0", 3)])
+def test_limit_gates(routed, tmp_path, check, key, fmt, probe_at, least):
+    """The spec's limit 1 % under the largest value any pin it covers has (fanout: one under) fails naming
+    that pin; 0.1 % above it (fanout: at it) passes. A probe with a tiny limit lists the pins' values."""
     probe, _, _ = _time(routed, tmp_path / "probe", "typ", spec=_spec_with(tmp_path, **{key: probe_at}))
     rows = [x for x in probe["limit_violations"] if x["check"] == check]
-    assert len(rows) >= 3, probe["limit_violations"]
+    assert len(rows) >= least, probe["limit_violations"]
+    if key.endswith(".inputs"):
+        assert {x["pin"] for x in rows} <= {"d", "RESET_B"}, rows
     top = max(rows, key=lambda x: x["value"])
     cases = ((top["value"] - 1, "FAIL"), (top["value"], "PASS")) if check == "max fanout" else \
             ((top["value"] / 1.01, "FAIL"), (top["value"] * 1.001, "PASS"))
