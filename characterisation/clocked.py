@@ -233,6 +233,12 @@ def internal_nodes(cn: CellNet):
     return sorted({w for w in re.findall(r"\b(n_n\d+|n_foot)\b", m.group(0))})
 
 
+def precharge_done(f1: float, d9: float) -> float:
+    """When the precharge is over (s): the output back below 10 % (f1) and the fallen dynamic node back
+    at 90 % VDD (d9), whichever comes later; min_pulse_width_low must cover both."""
+    return max(f1, d9)
+
+
 def run_cell(cn: CellNet, corner, tm: Timing = Timing(), late=False, pairs=True, fanout=2, tag="",
              cload_f=0.0, static_in=None, seq=None) -> BenchResult:
     vecs = vectors(cn.inputs)
@@ -284,7 +290,7 @@ def run_cell(cn: CellNet, corner, tm: Timing = Timing(), late=False, pairs=True,
         d9 = cross(t, w[dyn], 0.9 * v, tf, t_nx, True)
         cr.fall = None if f5 is None else f5 - tf
         cr.fall_slew = None if f8 is None or f2 is None else f2 - f8
-        cr.t_pre = None if f1 is None or d9 is None else max(f1, d9) - tf
+        cr.t_pre = None if f1 is None or d9 is None else precharge_done(f1, d9) - tf
         res.cycles.append(cr)
         if k % 2 == 1 and droop < worst[0]:
             i = int(np.argmin(np.where(m, w[stay], 9)))
@@ -376,6 +382,20 @@ def setup_time(cn: CellNet, corner, pin: str, lo=-300e-12, hi=400e-12, steps=8) 
     return hi
 
 
+def worst_over_vectors(cycles: list, key: str) -> float:
+    """The largest `key` (delay, slew, fall, t90, t_pre; s) over the bench's cycles, one per input
+    vector: a clocked cell's arcs and pulse widths carry no condition, so they must hold for the
+    slowest vector."""
+    return max(getattr(c, key) for c in cycles)
+
+
+def min_pulse_widths(t_pre: list, t90: list) -> tuple[float, float]:
+    """CLK's min_pulse_width_low / high (s) from the precharge (t_pre) and evaluate (t90) times per
+    table load: one width for every load, so the longest (a pulse that suffices at the light load
+    leaves the heavy one unfinished)."""
+    return max(t_pre), max(t90)
+
+
 def characterise(cn: CellNet, corner, loads_f=(2.0, 8.0), footed=True) -> dict:
     """Liberty numbers of one clocked cell at one corner (worst over the input vectors), per load."""
     d = {"cell": cn.name, "corner": corner.name, "loads_ff": list(loads_f), "footed": footed,
@@ -389,7 +409,7 @@ def characterise(cn: CellNet, corner, loads_f=(2.0, 8.0), footed=True) -> dict:
                          cload_f=cl, tag=f"_c{cl:g}")
             if not r.ok:
                 raise RuntimeError(f"{cn.name} {corner.name} load {cl} fF: fails {r.failures()[:3]}")
-            mx = lambda k: max(getattr(c, k) for c in r.cycles)  # noqa: E731
+            mx = lambda k: worst_over_vectors(r.cycles, k)  # noqa: E731
             if late:
                 d["in_rise"].append(mx("delay"))
                 d["in_rise_slew"].append(mx("slew"))
@@ -400,8 +420,8 @@ def characterise(cn: CellNet, corner, loads_f=(2.0, 8.0), footed=True) -> dict:
                 d["clk_fall_slew"].append(mx("fall_slew"))
                 d["t90"].append(mx("t90"))
                 d["t_pre"].append(mx("t_pre"))
-    d["min_pulse_low"] = max(d["t_pre"])     # precharge: the dynamic node back up, outputs reset
-    d["min_pulse_high"] = max(d["t90"])      # evaluate: the output up at 90 % at the larger load
+    # precharge: the dynamic node back up, outputs reset; evaluate: the output up at 90 %
+    d["min_pulse_low"], d["min_pulse_high"] = min_pulse_widths(d["t_pre"], d["t90"])
     d["cap"] = {p: input_cap(cn, corner, p) for p in cn.pins if p not in ("VDD", "VSS") and
                 (p == "CLK" or any(p in (x, x + "_N") for x in cn.inputs))}
     d["setup"] = {x: setup_time(cn, corner, x) for x in cn.inputs} if footed else {}

@@ -91,7 +91,7 @@ def write_report(data, cells, corners, lib):
                 "|---|---|---|---|---|---|---|\n"]
         for c in cells:
             e = data[c][cn]
-            mx = lambda a, b: None if a is None or b is None else max(a, b)  # noqa: E731
+            mx = lambda a, b: None if a is None or b is None else ffbench.worst_edge(a, b)  # noqa: E731
             cq, su, ho = mx(e["clkq_rise"], e["clkq_fall"]), mx(e["setup_rise"], e["setup_fall"]), mx(e["hold_rise"], e["hold_fall"])
             area = summ[c]["width_um"] * HEIGHT_UM
             out.append(f"| {c} | extracted | {ps(e['clkq_rise'])} / {ps(e['clkq_fall'])} | {ps(su)} | {ps(ho)} | "
@@ -105,9 +105,9 @@ def write_report(data, cells, corners, lib):
                 s = study.get(name, {}).get(cn) if name else None
                 if not s:
                     continue
-                scq = max(s["clkq_rise"], s["clkq_fall"])
-                ssu = max(s["setup_rise"], s["setup_fall"])
-                sho = max(s["hold_rise"], s["hold_fall"])
+                scq = ffbench.worst_edge(s["clkq_rise"], s["clkq_fall"])
+                ssu = ffbench.worst_edge(s["setup_rise"], s["setup_fall"])
+                sho = ffbench.worst_edge(s["hold_rise"], s["hold_fall"])
                 ar = study[name].get("area_um2")
                 out.append(f"| {name} | {kind} | {ps(s['clkq_rise'])} / {ps(s['clkq_fall'])} | {ps(ssu)} | {ps(sho)} | "
                            f"{ps(scq + ssu)} | {'' if ar is None else f'{ar:.2f}'} |\n")

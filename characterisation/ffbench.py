@@ -312,6 +312,14 @@ def leakage(model: FFModel, corner: spice.Corner) -> dict[str, float]:
     return out
 
 
+def worst_edge(rise: float, fall: float) -> float:
+    """One figure for a flip-flop time measured for Q rising and for Q falling (clk->Q, setup, hold,
+    the CLK high time): the larger. Each is a time the user must allow for (Q later, D set up earlier
+    or held longer, CLK high longer; a hold less negative is the longer hold), so the smaller would be
+    optimistic for the other edge."""
+    return max(rise, fall)
+
+
 @dataclass
 class FFResult:
     cell: str
@@ -328,15 +336,15 @@ class FFResult:
 
     @property
     def clkq(self):
-        return max(self.clkq_rise, self.clkq_fall)
+        return worst_edge(self.clkq_rise, self.clkq_fall)
 
     @property
     def setup(self):
-        return max(self.setup_rise, self.setup_fall)
+        return worst_edge(self.setup_rise, self.setup_fall)
 
     @property
     def hold(self):
-        return max(self.hold_rise, self.hold_fall)
+        return worst_edge(self.hold_rise, self.hold_fall)
 
 
 def measure_task(task) -> dict:

@@ -4,6 +4,8 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+from .ffbench import worst_edge
+
 REPO = Path(__file__).resolve().parents[1]
 
 
@@ -19,9 +21,9 @@ def row(name, d, cn):
     r = d.get(cn)
     if not r:
         return None
-    cq = None if r["clkq_rise"] is None or r["clkq_fall"] is None else max(r["clkq_rise"], r["clkq_fall"])
-    su = None if r["setup_rise"] is None or r["setup_fall"] is None else max(r["setup_rise"], r["setup_fall"])
-    ho = None if r["hold_rise"] is None or r["hold_fall"] is None else max(r["hold_rise"], r["hold_fall"])
+    cq = None if r["clkq_rise"] is None or r["clkq_fall"] is None else worst_edge(r["clkq_rise"], r["clkq_fall"])
+    su = None if r["setup_rise"] is None or r["setup_fall"] is None else worst_edge(r["setup_rise"], r["setup_fall"])
+    ho = None if r["hold_rise"] is None or r["hold_fall"] is None else worst_edge(r["hold_rise"], r["hold_fall"])
     tot = None if cq is None or su is None else cq + su
     leak = r.get("leak") or {}
     lk = " / ".join(f"{v * 1e9:.2f}" for _, v in sorted(leak.items())) if leak else "–"
@@ -62,7 +64,7 @@ def _sum(data, cell, cn="typ"):
     r = data.get(cell, {}).get(cn)
     if not r or None in (r["clkq_rise"], r["clkq_fall"], r["setup_rise"], r["setup_fall"]):
         return None
-    return max(r["clkq_rise"], r["clkq_fall"]) + max(r["setup_rise"], r["setup_fall"])
+    return worst_edge(r["clkq_rise"], r["clkq_fall"]) + worst_edge(r["setup_rise"], r["setup_fall"])
 
 
 def targets(data: dict) -> str:

@@ -11,6 +11,13 @@ signoff/liberty_check_lib.py (over views/libparse.py). Shared: characterisation/
 header, run: one thread per ngspice), characterisation/pool.py, extraction/pex.py (the Magic C
 extraction the characteriser simulates too), views/cellspec.py (functions).
 
+What this layer proves: the tables hold where real drivers and receivers put a cell in use (two or
+three lookups between the index points, every vector), and every entry kind besides the tables (sense,
+pin capacitance, leakage, internal energy, VREF). Its tolerances (below) are wide: a swapped table or a
+best vector in a default can hide inside them. The exact layer (signoff/liberty_exact.py) holds every
+timing-table point of the full-swing cells to an ideal-ramp bench at the table's own index points,
+tightly enough to see those; signoff/liberty_xcheck.py runs both into reports/liberty_check.md.
+
 Coverage: typ: every cell with arcs (and every arc-style cell file), every input, EVERY sensitising
 vector of the other inputs, two table points (three for the full-swing cells); slow and fast: dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1.
 Leakage: every state. Pin capacitance: every state of the other inputs (full-swing pins: the

@@ -12,7 +12,7 @@ same subckt name and pins. The data file records which, with the netlist's sha25
 Bench (one transient per input X, sensitising vector of the other inputs, slew s, load c): the other
 inputs hold EVERY vector that makes the output depend on X (views/arcs.py); X and X_N are ideal
 complementary ramps (0-100 % time = s / 0.6, so s is the 20-80 % slew); Y and Y_N each carry c. X
-rises, settles, falls. Measured per edge: delay 50 % X -> 50 % output, output 20-80 % transition,
+rises in one copy of the cell and falls in another, each from rest (its DC state). Measured per edge: delay 50 % X -> 50 % output, output 20-80 % transition,
 supply energy over the edge less static leakage and less c V^2 for each loaded output that rises
 (internal energy; views/arcs.py carries a negative event's deficit and shares it over the outputs),
 and the charge the X source delivers (input capacitance at the centre point of the grid, the largest
@@ -51,6 +51,11 @@ CAP_POINT = (0.08, 0.004)           # (slew ns, load pF) at which the input char
 TD = 0.3e-9
 SETTLE = 2.5e-9                     # plus SETTLE_PER_PF x load: the slow x1 latch needs ~2.3 ns at 16 fF
 SETTLE_PER_PF = 400e-9
+# ngspice's largest time step. Without it the step was the print step, tr / 50 (43 ps at a 1.28 ns ramp),
+# and a 1 fF output edge of 60-70 ps came out 20-40 % slow (dcvs_nand2_x1 at (1.28 ns, 1 fF): Y_N rise
+# 85.7 ps against 71.6 ps). Measured on that deck and on (0.02 ns, 64 fF) and dcvs_buf_x4 at (0.02 ns, 1 fF):
+# 1 ps moves no delay or transition by more than 0.05 % from 0.25 ps (4 ps: up to 0.5 %).
+TMAX = 1e-12
 THRESH = {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80}
 
 
@@ -96,50 +101,55 @@ def _inst(pins, conn, sub):
 
 
 def arc_deck(spec, sub_text, sub, pins, corner, x, slew_ns, load_pf, vector, settle_factor=1):
-    """X rises and falls with the other inputs at `vector` = (others, f0, f1), one of
+    """X rises and X falls with the other inputs at `vector` = (others, f0, f1), one of
     views.arcs.sensitising_vectors; with f0 == f1 (a state where X does not reach the output) only
-    the input charge is measured."""
+    the input charge is measured. Each edge starts from rest: two copies of the cell in the deck, each
+    on its own supply and input sources, X rising in copy r and falling in copy f from their DC states.
+    (A falling edge a few ns after a rising one is another edge: a DCVS tree's floating inner nodes
+    settle for tens of ns, and dcvs_xor2_x1's Y_N rise at (0.02 ns, 1 fF) took 91 ps with 1.5 ns since
+    the last edge, 130 ps with 3 ns and 122 ps from rest.)"""
     v = corner.vdd
     others, f0, f1 = vector
     tr = slew_ns * 1e-9 / 0.6
     pw = (SETTLE + SETTLE_PER_PF * load_pf) * settle_factor
-    t_r, t_f = TD, TD + tr + pw
-    tstop = t_f + tr + pw
-    conn = {"VDD": "vdd", "VSS": "0", **_outs(spec), x: "x"}
-    if not spec.single_ended_inputs:
-        conn[x + "_N"] = "xn"
-    src = [f"Vdd vdd 0 {v:g}",
-           f"Vx x 0 pulse(0 {v:g} {TD:.5g} {tr:.5g} {tr:.5g} {pw:.5g} 1)",
-           f"Vxn xn 0 pulse({v:g} 0 {TD:.5g} {tr:.5g} {tr:.5g} {pw:.5g} 1)"]
-    for o, val in others.items():
-        conn[o] = "vdd" if val else "0"
-        if not spec.single_ended_inputs:
-            conn[o + "_N"] = "0" if val else "vdd"
-    missing = [p for p in pins if p not in conn]
-    if missing:
-        raise ViewError(f"{spec.where()}: netlist pins {missing} are not cell pins")
+    tstop = TD + tr + pw
     lo, hi, mid = 0.2 * v, 0.8 * v, 0.5 * v
-    meas = []
-    for tag, t0, xd in (("r", t_r, "rise"), ("f", t_f, "fall")):
+    src, insts, meas = [], [], []
+    for tag, xd in (("r", "rise"), ("f", "fall")):
+        a, b = (0, v) if tag == "r" else (v, 0)
+        conn = {"VDD": f"vdd_{tag}", "VSS": "0", **{p: f"{n}_{tag}" for p, n in _outs(spec).items()}, x: f"x_{tag}"}
+        src += [f"Vdd_{tag} vdd_{tag} 0 {v:g}",
+                f"Vx_{tag} x_{tag} 0 pwl(0 {a:g} {TD:.5g} {a:g} {TD + tr:.5g} {b:g})",
+                f"Vxn_{tag} xn_{tag} 0 pwl(0 {b:g} {TD:.5g} {b:g} {TD + tr:.5g} {a:g})"]
+        if not spec.single_ended_inputs:
+            conn[x + "_N"] = f"xn_{tag}"
+        for o, val in others.items():
+            conn[o] = f"vdd_{tag}" if val else "0"
+            if not spec.single_ended_inputs:
+                conn[o + "_N"] = "0" if val else f"vdd_{tag}"
+        missing = [q for q in pins if q not in conn]
+        if missing:
+            raise ViewError(f"{spec.where()}: netlist pins {missing} are not cell pins")
+        insts.append(f"Xdut_{tag} " + " ".join(conn[q] for q in pins) + f" {sub}")
+        insts += [f"Cy_{tag} y_{tag} 0 {load_pf}p", f"Cyn_{tag} yn_{tag} 0 {load_pf}p"]
         y_rises = (f1 > f0) if tag == "r" else (f0 > f1)
         for node, rises in (("y", y_rises), ("yn", not y_rises))[:len(_outs(spec)) if f0 != f1 else 0]:
             d = "rise" if rises else "fall"
-            a, b = (lo, hi) if rises else (hi, lo)
-            meas.append(f".meas tran d_{node}_{tag} trig v(x) val={mid:g} {xd}=1 td={t0:.5g} "
-                        f"targ v({node}) val={mid:g} {d}=1 td={t0:.5g}")
-            meas.append(f".meas tran t_{node}_{tag} trig v({node}) val={a:g} {d}=1 td={t0:.5g} "
-                        f"targ v({node}) val={b:g} {d}=1 td={t0:.5g}")
-        w_end = t0 + tr + pw - 0.1e-9
-        meas.append(f".meas tran q_{tag} integ i(vdd) from={t0:.5g} to={w_end:.5g}")
-        meas.append(f".meas tran ql_{tag} avg i(vdd) from={w_end - 0.3e-9:.5g} to={w_end:.5g}")
-        meas.append(f".meas tran qx_{tag} integ i(vx) from={t0:.5g} to={w_end:.5g}")
-        meas.append(f".meas tran qxn_{tag} integ i(vxn) from={t0:.5g} to={w_end:.5g}")
-        meas.append(f".meas tran y_{tag} find v(y) at={w_end:.5g}")
-        meas.append(f".meas tran w_{tag} param='{w_end - t0:.5g}'")
+            lv, hv = (lo, hi) if rises else (hi, lo)
+            meas.append(f".meas tran d_{node}_{tag} trig v(x_{tag}) val={mid:g} {xd}=1 td={TD:.5g} "
+                        f"targ v({node}_{tag}) val={mid:g} {d}=1 td={TD:.5g}")
+            meas.append(f".meas tran t_{node}_{tag} trig v({node}_{tag}) val={lv:g} {d}=1 td={TD:.5g} "
+                        f"targ v({node}_{tag}) val={hv:g} {d}=1 td={TD:.5g}")
+        w_end = tstop - 0.1e-9
+        meas.append(f".meas tran q_{tag} integ i(vdd_{tag}) from={TD:.5g} to={w_end:.5g}")
+        meas.append(f".meas tran ql_{tag} avg i(vdd_{tag}) from={w_end - 0.3e-9:.5g} to={w_end:.5g}")
+        meas.append(f".meas tran qx_{tag} integ i(vx_{tag}) from={TD:.5g} to={w_end:.5g}")
+        meas.append(f".meas tran qxn_{tag} integ i(vxn_{tag}) from={TD:.5g} to={w_end:.5g}")
+        meas.append(f".meas tran y_{tag} find v(y_{tag}) at={w_end:.5g}")
+        meas.append(f".meas tran w_{tag} param='{w_end - TD:.5g}'")
     deck = (spice.header(corner, f"NLDM arc {spec.name} {x} slew {slew_ns}n load {load_pf}p")
-            + sub_text + "\n".join(src) + "\n" + _inst(pins, conn, sub)
-            + f"Cy y 0 {load_pf}p\nCyn yn 0 {load_pf}p\n"
-            + f".tran {max(0.5e-12, tr / 50):.4g} {tstop:.5g}\n" + "\n".join(meas) + "\n.end\n")
+            + sub_text + "\n".join(src) + "\n" + "\n".join(insts) + "\n"
+            + f".tran {max(0.5e-12, tr / 50):.4g} {tstop:.5g} 0 {TMAX:g}\n" + "\n".join(meas) + "\n.end\n")
     return deck, f0, f1
 
 

@@ -153,8 +153,16 @@ def dsl_levels(subs, gates, corner, vref, run_dir) -> tuple[float, float]:
             if r["y"] is None or r["swing"] is None or r["swing"] < MIN_SWING:
                 raise ViewError(f"cells/{g}.cell:0: {g}: DC levels fail at Vref {vref:.3f} V, {corner.name} "
                                 f"(swing {r['swing']}) in {run_dir}")
-            lo, hi = max(lo, min(r["y"], r["y_n"])), min(hi, max(r["y"], r["y_n"]))
+            lo, hi = narrower_levels(lo, hi, r["y"], r["y_n"])
     return lo, hi
+
+
+def narrower_levels(lo: float, hi: float, y: float, y_n: float) -> tuple[float, float]:
+    """The pair levels (low, high) held so far, narrowed by one DC point's outputs: the higher low
+    and the lower high. The library states one pair of levels (each DSL cell's Liberty comment, and
+    untimed_char's leakage_at_pair_levels holds pairs there), so it is the narrowest any gate gives:
+    its weakest 0 and 1."""
+    return max(lo, min(y, y_n)), min(hi, max(y, y_n))
 
 
 def operating_point(subs, gates, corner, run_dir) -> tuple[float, tuple[float, float]]:

@@ -235,7 +235,9 @@ def library(corner: str, pairs: list) -> str:
          "   event's energy from VDD over its settling window, less the static power and less C_load VDD^2 for each\n"
          "   full-swing output that rises, shared equally by the cell's outputs (the outputs' entries sum to the\n"
          "   event); a negative event's deficit is carried by the other event of the same input cycle, so no entry\n"
-         "   is negative; the largest over the vectors. Method: views/arcs.py. */\n",
+         "   is negative; the largest over the vectors. Method: views/arcs.py. Full-swing cells (DCVS, dcvs_buf,\n"
+         "   cmos2dcvs, diff2cmos): every edge from rest (the cell's DC state at the vector), an ideal ramp on the\n"
+         "   input (and its complement), the index_2 load lumped on each output (views/characterise.py). */\n",
          f"library ({LIB_PREFIX}_{corner}) {{\n",
          "  technology (cmos);\n  delay_model : table_lookup;\n",
          '  time_unit : "1ns";\n  voltage_unit : "1V";\n  current_unit : "1mA";\n',

@@ -22,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from views.liberty import num  # noqa: E402
+from characterisation.ffbench import worst_edge  # noqa: E402
 from characterisation.ffcheck import cell_keys  # noqa: E402
 
 CELLS = ["dff_r", "dff_s", "dff_rs", "edff", "sdff", "sdff_rs"]
@@ -109,7 +110,7 @@ def cell_text(cell: str, d: dict) -> str:
     mh = d["constraints"].get("CLK", {})
     if mh:   # the SR latch drives Q only while CLK is high
         check_table(cell, "CLK min_pulse_width_high", [[mh["min_high/rise"], mh["min_high/fall"]]])
-        clk_body += f"{I}  min_pulse_width_high : {num(max(mh['min_high/rise'], mh['min_high/fall']))};\n"
+        clk_body += f"{I}  min_pulse_width_high : {num(worst_edge(mh['min_high/rise'], mh['min_high/fall']))};\n"
     o.append(inpin("CLK", clk_body))
     for p in (reset, setp):
         if not p:

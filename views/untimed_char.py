@@ -270,6 +270,23 @@ def vectors(spec):
     return [dict(zip(spec.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(spec.inputs))]
 
 
+def largest_over_states(held: dict | None, c: dict) -> dict:
+    """A pin's rise/fall capacitance (pF) after one more state of the other inputs, c = {"rise", "fall"}:
+    each edge the larger of what was held and c. Liberty gives a pin one capacitance for every state,
+    so it is the state that loads the driver most; a smaller one makes the driving arc optimistic."""
+    held = held or {"rise_capacitance": 0.0, "fall_capacitance": 0.0}
+    return {"rise_capacitance": max(held["rise_capacitance"], c["rise"]),
+            "fall_capacitance": max(held["fall_capacitance"], c["fall"])}
+
+
+def liberty_pins(pins: dict) -> dict:
+    """{pin: {"rise_capacitance", "fall_capacitance"}} (pF) -> the data's pin entries, rounded, with
+    "capacitance" the larger of rise and fall: a timer that reads only `capacitance` must not see the
+    lighter edge's load."""
+    return {p: {"capacitance": round(max(c.values()), 7), **{k: round(val, 7) for k, val in c.items()}}
+            for p, c in pins.items()}
+
+
 def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=None) -> dict:
     """specs: [CellSpec] -> {(cell, corner): {"pins", "leakage", "leakage_at_pair_levels", "vref",
     "levels", "netlists_sha256"}}."""
@@ -319,19 +336,14 @@ def measure(specs, corners, gds_dir, source="extracted", jobs=None, run_root=Non
                 if min(c.values()) <= 0:
                     raise ViewError(f"{spec.file}:0: {spec.name}: pin {x}{suffix} takes no charge "
                                     f"({c} pF) in {r['dir']}")
-                p = d["pins"].setdefault(x + suffix, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
-                p["rise_capacitance"] = max(p["rise_capacitance"], c["rise"])
-                p["fall_capacitance"] = max(p["fall_capacitance"], c["fall"])
+                d["pins"][x + suffix] = largest_over_states(d["pins"].get(x + suffix), c)
         else:
             if r["rc"] != 0 or r["i_vdd"] is None:
                 raise ViewError(f"{spec.file}:0: {spec.name}: leakage operating point failed in {r['dir']}")
             p = r["i_vdd"] * v + (r["i_vref"] or 0.0) * vref
             d["leakage" if kind == "leak" else "leakage_at_pair_levels"].append({"when": x, "value": round(p * 1e9, 6)})
-    def rounded(pins):
-        return {p: {"capacitance": round(max(c.values()), 7), **{k: round(val, 7) for k, val in c.items()}}
-                for p, c in pins.items()}
     for d in out.values():
-        d["pins"] = rounded(d["pins"])
+        d["pins"] = liberty_pins(d["pins"])
     return out
 
 

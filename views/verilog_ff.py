@@ -18,6 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from characterisation.ffbench import worst_edge  # noqa: E402
 from views.liberty_ff import CELLS, keys  # noqa: E402
 
 LOAD_INDEX = 1   # 10 fF column of the delay tables
@@ -74,13 +75,13 @@ def module(cell: str, d: dict | None) -> str:
             sp.append(f"    $removal(posedge {p}, posedge CLK, {vc(cons['removal'])});\n")
         mh = d["constraints"].get("CLK")
         if mh:
-            sp.append(f"    $width(posedge CLK, {vc(max(mh['min_high/rise'], mh['min_high/fall']))});\n")
+            sp.append(f"    $width(posedge CLK, {vc(worst_edge(mh['min_high/rise'], mh['min_high/fall']))});\n")
         for p in ins:
             cons = d["constraints"].get(p)
             if not cons:
                 continue
-            su = max(cons["setup/rise"][0], cons["setup/fall"][0])
-            ho = max(cons["hold/rise"][0], cons["hold/fall"][0])
+            su = worst_edge(cons["setup/rise"][0], cons["setup/fall"][0])
+            ho = worst_edge(cons["hold/rise"][0], cons["hold/fall"][0])
             for q in (p, p + "_N"):
                 sp.append(f"    $setup({q}, posedge CLK, {vc(su)});\n    $hold(posedge CLK, {q}, {vc(ho)});\n")
         sp.append("  endspecify\n")

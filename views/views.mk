@@ -19,4 +19,4 @@ dsl-arcs: cells ## Liberty arcs of the DSL cells (dsl gates, dsl_load, cmos2diff
 
 views-check: cells ## LEF pins on their GDS shapes; every Liberty entry against an independent simulation (signoff/liberty_check.py)
 	$(PY) -m views.check_lef --lef views/lib/imslice.lef --gds-dir $(BUILD)/cells
-	$(PY) -m signoff.liberty_check --corners typ slow fast --gds-dir $(BUILD)/cells --jobs $(JOBS)
+	$(PY) -m signoff.liberty_xcheck --corners typ slow fast --gds-dir $(BUILD)/cells --jobs $(JOBS)

@@ -12,7 +12,9 @@ Commands:
 - `python views/untimed_char.py [--only CELL..] [--corners typ slow fast]` -> pins and leakage of the DSL cells,
   vref_bias and vref_trim in `views/chardata`, at vref_bias's Vref and the measured DSL levels (about 1 min a corner).
 - `python views/characterise.py [--only CELL..] [--corners typ slow fast] [--netlist CELL=file]` -> `views/chardata`
-  (process pool, progress lines; every sensitising vector: 1320 runs, about 4 min for 13 cells x three corners on 5 cores). An edge that has
+  (process pool, progress lines; every sensitising vector and point of the 4x4 tables: 2160 runs, about 17 min
+  for 13 cells x three corners on 6 cores). ngspice's step is at most TMAX = 1 ps: before, it was the print step
+  (43 ps at a 1.28 ns ramp) and 1 fF transitions came out 10-40 % slow. An edge that has
   not settled to within 10 % of its rail is re-run with a 3x, then 9x longer window; then it is an error.
 - `python views/dsl_arcs.py [--corners typ slow fast] [--jobs N]` (`make dsl-arcs`) -> the arcs of the DSL cells
   (dsl gates, dsl_load, cmos2diff) at the library's nominal Vref on every sensitising vector, merged into their
@@ -22,9 +24,12 @@ Commands:
 - Tests: `tests/test_views.py` (toy cells in tests/cases/views_tiny, planted faults) and
   `tests/test_views_lib.py` (committed views; `VIEWS_BUILT_CELLS=dir` points at another build).
 - `python -m views.check_lef --lef views/lib/imslice.lef --gds-dir build/cells` -> every LEF pin on its GDS shape.
-- `python -m signoff.liberty_check --corners typ slow fast` (`make views-check`) -> every Liberty entry
-  against an independent simulation (real drivers and loads, its own benches and measurements;
-  `reports/liberty_check.md`).
+- `python -m signoff.liberty_xcheck --corners typ slow fast` (`make views-check`, `make liberty-check`) -> every
+  Liberty entry against independent simulations, in two layers (`reports/liberty_check.md`): real drivers and
+  loads, its own benches and measurements (signoff/liberty_check.py: the tables hold in use, and every other
+  entry kind); and the exact layer (signoff/liberty_exact.py: every point of every timing and internal_power
+  table of the full-swing cells at typ, slow and fast, ideal ramps at the tables' own index points, tight
+  enough to see a swapped table or the best vector in a default; cached by digest in signoff/exact_cache).
 - `views.liberty.compare_liberty(lib, chardata, rel_tol)` -> list of differences (tolerance is the caller's).
 
 Conventions:
