@@ -409,8 +409,9 @@ def report_section(rows_by_corner: dict, meas: dict, res_by_corner: dict, study:
     L = ["## Exact layer (signoff/liberty_exact.py)", "",
          "Every point of every cell_rise / cell_fall / rise_transition / fall_transition and rise_power / fall_power "
          "table of the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos; default and conditional groups) against an ideal-ramp bench "
-         "at the table's own index points: the cell alone (Magic C), an ideal linear ramp of the index_1 20-80 % "
-         "time, the other inputs at their vector's rails, a lumped index_2 capacitor on each output, ngspice step "
+         "at the table's own index points: the cell alone (Magic C), each edge from rest (its DC state), an ideal "
+         "linear ramp of the index_1 20-80 % time, the other inputs at their vector's rails, a lumped index_2 "
+         "capacitor on each output, ngspice step "
          f"at most {xb.TMAX * 1e12:g} ps; a default group against the largest value over every sensitising vector. "
          "What each layer proves, and what this one does not cover: the docstring of signoff/liberty_exact.py."
          + (f" Made by {made_by}." if made_by else ""), ""]

@@ -510,8 +510,8 @@ def run_commit() -> str:
     try:
         h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True,
                            timeout=30).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "signoff"], cwd=REPO, capture_output=True,
-                               text=True, timeout=30).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "signoff", ":!signoff/exact_cache"], cwd=REPO,
+                               capture_output=True, text=True, timeout=30).stdout.strip()
         return h + ("+work tree" if dirty else "")
     except (OSError, subprocess.SubprocessError):
         return "?"
