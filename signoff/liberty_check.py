@@ -72,7 +72,10 @@ slow, fast: 1376 delays and transitions at S and W), which includes the bilinear
   transition 40 %   measured 0.65 .. 1.23 (0.82 .. 1.17): dcvs_buf_x4's fall copies the shape of its real
                     input (a -0.26 V undershoot, then a fast rise) that a linear ramp of the same 20-80 %
                     time does not have. Catches x2, /2 and dcvs_maj3_x2's best-vector fall (2.4x).
-  capacitance 5 %   measured 0.99 .. 1.02 (the same charge from a real edge; DSL pins 0.997 .. 1.001).
+  capacitance 5 %   measured 0.98 .. 1.04 (the same charge from a real edge; DSL pins 0.997 .. 1.001). The
+                    Liberty's full-swing edges start from rest, this bench's a window after the last edge:
+                    a DCVS tree's floating inner nodes make X_N's rise from rest take up to 4 % more
+                    (dcvs_maj3_x1 B_N 6.69 fF against 6.43 fF).
   leakage 10 %      measured 1.000 .. 1.003 (the same DC point; DSL: cmos2diff drives, as the Liberty's).
   energy_cycle 25 % measured 0.83 .. 1.13; energy_event 30 % or 2 fJ: 0.82 .. 1.13. The split between an
                     input's two events is bookkeeping (the Miller charge from the driver lands on
@@ -135,7 +138,8 @@ UNIT = {"delay": (1e9, "ns"), "transition": (1e9, "ns"), "capacitance": (1e15, "
 WHY = {"delay": "measured 0.78-1.16: real pairs are skewed 60-180 ps; x2, /2, rise/fall swap (1.8x), "
                 "best vector (0.6x) fail",
        "transition": "measured 0.65-1.23: a fast buffer copies its real input's shape; x2, /2, best vector (2.4x) fail",
-       "capacitance": "measured 0.99-1.02 (DSL pins 0.997-1.001): the same charge from a real edge",
+       "capacitance": "measured 0.98-1.04 (DSL pins 0.997-1.001): the same charge from a real edge; the Liberty's "
+                      "edges start from rest, this bench's a window after the last one (up to 4 % on X_N of maj3)",
        "leakage": "measured 1.000-1.003: the same DC operating point",
        "energy_cycle": "measured 0.83-1.13: the cycle total does not depend on the edge bookkeeping",
        "energy_event": "measured 0.82-1.13: the Miller charge lands on either event, by driver",
