@@ -2,13 +2,13 @@
 
 Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C extraction: real drivers (S: dcvs_buf_x4 / sg13g2_buf_1 / cmos2diff, one fanout; W: dcvs_buf_x2 + 11 fF / buf_1 + 3 cmos2dcvs / dsl_nand2_x2 (slow: cmos2diff), four fanouts plus wire; H, full-swing cells: dcvs_buf_x2 + 3 fanouts + 30 fF / buf_1 + 6 cmos2dcvs + 20 fF, four fanouts + 30 fF, about 42 fF), every sensitising vector, lookup at the measured (input slew, load); DSL pin capacitance at its one definition (cmos2diff alone, X up from rest and down one DSL window later, outputs at the largest table load, every state). Why each tolerance is what it is, and every convention: the docstring of signoff/liberty_check.py. Ratio = Liberty / independent.
 
-334 ngspice runs in 53 s (typ 246, slow 44, fast 44).
+334 ngspice runs in 68 s (typ 246, slow 44, fast 44).
 
 | entry kind | tolerance | why |
 |---|---|---|
 | delay | 30 % | measured 0.78-1.16: real pairs are skewed 60-180 ps; x2, /2, rise/fall swap (1.8x), best vector (0.6x) fail |
 | transition | 40 % | measured 0.65-1.23: a fast buffer copies its real input's shape; x2, /2, best vector (2.4x) fail |
-| capacitance | 5 % | measured 0.99-1.02 (DSL pins 0.997-1.001): the same charge from a real edge |
+| capacitance | 5 % | measured 0.98-1.04 (DSL pins 0.997-1.001): the same charge from a real edge; the Liberty's edges start from rest, this bench's a window after the last one (up to 4 % on X_N of maj3) |
 | leakage | 10 % | measured 1.000-1.003: the same DC operating point |
 | energy_cycle | 25 % | measured 0.83-1.13: the cycle total does not depend on the edge bookkeeping |
 | energy_event | 30 % or 2 fJ | measured 0.82-1.13: the Miller charge lands on either event, by driver |
@@ -4105,7 +4105,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 
 ## Exact layer (signoff/liberty_exact.py)
 
-Every point of every cell_rise / cell_fall / rise_transition / fall_transition and rise_power / fall_power table of the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos; default and conditional groups) against an ideal-ramp bench at the table's own index points: the cell alone (Magic C), each edge from rest (its DC state), an ideal linear ramp of the index_1 20-80 % time, the other inputs at their vector's rails, a lumped index_2 capacitor on each output, ngspice step at most 2 ps; a default group against the largest value over every sensitising vector. What each layer proves, and what this one does not cover: the docstring of signoff/liberty_exact.py. Made by `make liberty-check` at commit 87bfe5c.
+Every point of every cell_rise / cell_fall / rise_transition / fall_transition and rise_power / fall_power table of the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos; default and conditional groups) against an ideal-ramp bench at the table's own index points: the cell alone (Magic C), each edge from rest (its DC state), an ideal linear ramp of the index_1 20-80 % time, the other inputs at their vector's rails, a lumped index_2 capacitor on each output, ngspice step at most 2 ps; a default group against the largest value over every sensitising vector. What each layer proves, and what this one does not cover: the docstring of signoff/liberty_exact.py. Made by `make liberty-check` at commit fbf76d6.
 
 Step: halving the largest step (2 -> 1 ps) on dcvs_nand2_x1 at typ, 256 values (every point, vector, edge and output): largest change 0.097 % (B A1 index (0.08 ns, 1 fF) edge f Y_N tran).
 
@@ -4125,7 +4125,7 @@ Ratio = Liberty / exact bench, lowest-highest over every entry of the corner.
 
 ### Calibration on kit cells
 
-`make liberty-check` (or `python -m signoff.liberty_exact_kit --write-cache`; signoff/liberty_exact_kit.py) at commit 87bfe5c. Four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1, sg13g2_a21oi_1), each extracted alone from the kit's GDS by Magic, C only (magic C only [Magic 8.3.629]), through this bench at the kit Liberty's typ corner (mos_tt, 25 C, 1.2 V; thresholds from its header: delay 50 % -> 50 %, transition 20-80 %), 7 points of each 7x7 table (the four corners, the centre, (1,1), (5,5)) of every timing group (15 groups, 420 entries; 84 bench points: 0 simulated, 84 from the cache, 2 s).
+`make liberty-check` (or `python -m signoff.liberty_exact_kit --write-cache`; signoff/liberty_exact_kit.py) at commit fbf76d6. Four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1, sg13g2_a21oi_1), each extracted alone from the kit's GDS by Magic, C only (magic C only [Magic 8.3.629]), through this bench at the kit Liberty's typ corner (mos_tt, 25 C, 1.2 V; thresholds from its header: delay 50 % -> 50 %, transition 20-80 %), 7 points of each 7x7 table (the four corners, the centre, (1,1), (5,5)) of every timing group (15 groups, 420 entries; 84 bench points: 0 simulated, 84 from the cache, 2 s).
 
 Kit side: sg13g2_stdcell_typ_1p20V_25C.lib rev 0.1.4, made by the kit's own (commercial) characteriser with its own input driver and RC extraction. Bench side: this bench on the Magic-C cell alone: an ideal linear ramp, a lumped load, the other inputs at rails. A conditional (`when`) group is held to its own vector; a default group to the largest value over the sensitising vectors. Ratio = kit / bench.
 
