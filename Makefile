@@ -73,7 +73,7 @@ test: all kpex-setup tools ## run every test: C++ unit tests (ctest), then the f
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 	$(PY) -m pytest -q -ra -n $(TEST_WORKERS) --dist loadfile --durations=30 tests
 
-liberty-check: setup ## every Liberty entry against independent benches: real drivers (typ: every cell; slow/fast: three) and the exact layer (every timing-table point of the full-swing cells, typ/slow/fast; its cache signoff/exact_cache) -> reports/liberty_check.md; exit 1 on a failing entry (needs build/cells)
+liberty-check: setup ## every Liberty entry against independent benches: real drivers (typ: every cell; slow/fast: three) and the exact layer (every timing-table point of the full-swing cells, typ/slow/fast; its cache signoff/sim_cache) -> reports/liberty_check.md; exit 1 on a failing entry (needs build/cells)
 	$(PY) -m signoff.liberty_xcheck --corners typ slow fast --gds-dir $(BUILD)/cells --jobs $(JOBS) --write-cache --report reports/liberty_check.md
 
 # ---- sign-off on any GDS: make drc GDS=file.gds CELL=top  (default: every built cell) -----

@@ -17,6 +17,9 @@ pin capacitance, leakage, internal energy, VREF). Its tolerances (below) are wid
 best vector in a default can hide inside them. The exact layer (signoff/liberty_exact.py) holds every
 timing-table point of the full-swing cells to an ideal-ramp bench at the table's own index points,
 tightly enough to see those; signoff/liberty_xcheck.py runs both into reports/liberty_check.md.
+Both layers cache their benches by the digest of everything that feeds them (signoff/simcache.py:
+the bench's arguments, every netlist, the tools, the bench file) in signoff/sim_cache; `make
+liberty-check` writes it, the tests read it, a changed input misses it and is simulated.
 
 Coverage: typ: every cell with arcs (and every arc-style cell file), every input, EVERY sensitising
 vector of the other inputs, two table points (three for the full-swing cells); slow and fast: dcvs_nand2_x1, dcvs_maj3_x2, dsl_nand2_x1.
@@ -114,6 +117,7 @@ from __future__ import annotations
 
 import argparse
 import itertools
+import json
 import re
 import shutil
 import sys
@@ -127,6 +131,7 @@ from characterisation import pool, spice  # noqa: E402
 from extraction import pex  # noqa: E402
 from signoff import liberty_check_bench as bench  # noqa: E402
 from signoff import liberty_check_lib as libm  # noqa: E402
+from signoff import simcache  # noqa: E402
 from views.cellspec import read_cell  # noqa: E402
 
 TOL = {"delay": 0.30, "transition": 0.40, "capacitance": 0.05, "leakage": 0.10, "energy_cycle": 0.25,
@@ -147,6 +152,7 @@ WHY = {"delay": "measured 0.78-1.16: real pairs are skewed 60-180 ps; x2, /2, ri
 SMALL_SET = ("dcvs_nand2_x1", "dcvs_maj3_x2", "dsl_nand2_x1")   # checked at slow and fast
 ARC_STYLES = tuple(bench.OUT_KIND)
 RUN_ROOT = spice.run_dir_for("liberty_check")
+CACHE_DIR = REPO / "signoff" / "sim_cache"
 FLIP = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
 
 
@@ -243,7 +249,8 @@ class Measured:
     leak: list = field(default_factory=list)       # run_leak results
     vref: dict = field(default_factory=dict)       # run_vref result
     trim: list = field(default_factory=list)       # run_trim_cap results
-    sims: int = 0
+    sims: int = 0          # ngspice benches run this time (cache misses)
+    hits: int = 0          # benches read from the cache
     seconds: float = 0.0
 
 
@@ -265,8 +272,11 @@ def _cond_text(cond) -> str:
             f"later, outputs {cond['load'] * 1e15:.3g} fF, largest over every state")
 
 
-def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, only=None) -> dict:
-    """Every bench of every corner -> {corner: Measured}. run_root is emptied first (nothing cached)."""
+def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, only=None, cache_dir=CACHE_DIR,
+             write_cache=False) -> dict:
+    """Every bench of every corner -> {corner: Measured}: from the cache (signoff/simcache.py) where a run's
+    digest is there, else simulated; run_root is emptied first. write_cache: each corner's cache file
+    then holds what this run used."""
     run_root = Path(run_root or RUN_ROOT / "cli")
     if run_root.exists():
         shutil.rmtree(run_root)
@@ -315,20 +325,52 @@ def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, onl
                     tasks.append((bench.run_trim_cap, (trim, subs, corner, x, st,
                                                        run_root / c / "vref_trim" / f"{x}_{bench.vec_text(st)}")))
                     kinds.append((c, "trim"))
-    log(f"[liberty-check] {len(tasks)} ngspice runs: " + ", ".join(
-        f"{c} {sum(1 for k in kinds if k[0] == c)}" for c in corners))
-    res = pool.run_all(_call, tasks, jobs, "liberty-check")
+    caches = {c: simcache.Cache(Path(cache_dir) / f"real_{c}.json" if cache_dir else None) for c in corners}
+    fp = simcache.digest(simcache.tools_digest(), Path(bench.__file__).read_text(), _subs_digest(subs))
+    keys = [simcache.digest(fp, _canon(t)) for t in tasks]
+    res = [caches[c].get(k) for (c, _), k in zip(kinds, keys)]
+    todo = [i for i, r in enumerate(res) if r is None]
+    log(f"[liberty-check] {len(tasks)} benches ({', '.join(f'{c} {sum(1 for k in kinds if k[0] == c)}' for c in corners)}): "
+        f"{len(tasks) - len(todo)} from the cache, {len(todo)} ngspice runs")
+    for i, r in zip(todo, pool.run_all(_call, [tasks[i] for i in todo], jobs, "liberty-check") if todo else []):
+        res[i] = r
+        if "error" not in r:
+            caches[kinds[i][0]].put(keys[i], {k: v for k, v in r.items() if k != "dir"})
     out = {c: Measured(c) for c in corners}
-    for (c, k), r in zip(kinds, res):
+    for i, ((c, k), r) in enumerate(zip(kinds, res)):
         m = out[c]
-        m.sims += 1
+        m.sims += i in todo
+        m.hits += i not in todo
         if k == "vref":
             m.vref = r
         else:
             getattr(m, k).append(r)
-    for m in out.values():
+    for c, m in out.items():
         m.seconds = time.time() - t0
+        if write_cache and caches[c].path:
+            caches[c].save(keep_unused=bool(only))
     return out
+
+
+def _subs_digest(subs) -> str:
+    """Every netlist a bench may instantiate (the cells', the kit buffer's), in one digest."""
+    return simcache.digest(*(f"{n}\n{t}\n{' '.join(p)}" for n, (t, p) in sorted(subs.items())))
+
+
+def _canon(task) -> str:
+    """A bench task as text for its digest: the function, and every argument but the run folder and the
+    netlists (those are in _subs_digest); a cell by its description, a corner by its fields."""
+    fn, args = task
+    parts = [fn.__name__]
+    for a in args:
+        if isinstance(a, Path) or (isinstance(a, dict) and a and all(isinstance(v, tuple) for v in a.values())):
+            continue
+        if hasattr(a, "style") and hasattr(a, "function"):
+            a = {"cell": a.name, "style": a.style, "function": a.function, "inputs": a.inputs, "outputs": a.outputs}
+        elif isinstance(a, spice.Corner):
+            a = vars(a)
+        parts.append(json.dumps(a, sort_keys=True, default=str))
+    return "\n".join(parts)
 
 
 def _call(task):
@@ -656,8 +698,11 @@ def report(rows_by_corner: dict, meas: dict, path, note: str = "") -> str:
              "its one definition (cmos2diff alone, X up from rest and down one DSL window later, outputs at the "
              "largest table load, every state). Why each tolerance is what it is, and every convention: the "
              "docstring of signoff/liberty_check.py. Ratio = Liberty / independent.",
-             "", f"{sum(m.sims for m in meas.values())} ngspice runs in {max(m.seconds for m in meas.values()):.0f} s "
-             f"({', '.join(f'{c} {m.sims}' for c, m in meas.items())}).{' ' + note if note else ''}",
+             "", f"{sum(m.sims + m.hits for m in meas.values())} benches "
+             f"({', '.join(f'{c} {m.sims + m.hits}' for c, m in meas.items())}): {sum(m.sims for m in meas.values())} "
+             f"ngspice runs this time, {sum(m.hits for m in meas.values())} from the cache (signoff/sim_cache, keyed by "
+             f"the digest of everything that feeds a bench), {max(m.seconds for m in meas.values()):.0f} s."
+             f"{' ' + note if note else ''}",
              "", "| entry kind | tolerance | why |", "|---|---|---|"]
     for k, t in TOL.items():
         fl = f" or {FLOOR[k] * UNIT[k][0]:g} {UNIT[k][1]}" if k in FLOOR else ""
@@ -674,7 +719,7 @@ def report(rows_by_corner: dict, meas: dict, path, note: str = "") -> str:
         groups = sorted(_merged(rows), key=lambda g: (g[0].ok, g[0].where.cell, g[0].where.pin, g[0].where.entry,
                                                         g[0].where.group, g[0].where.point))
         lines += [f"## {c}: {len(rows) - len(bad)} of {len(rows)} entries pass, {len(bad)} fail "
-                  f"({m.sims} ngspice runs; {len(groups)} rows below)", ""]
+                  f"({m.sims + m.hits} benches; {len(groups)} rows below)", ""]
         lines += ["| kind | entries | fail | worst ratio |", "|---|---|---|---|"]
         for k in sorted({r.kind for r in rows}):
             rs = [r for r in rows if r.kind == k]
@@ -741,7 +786,7 @@ def main(argv=None):
     for c, rs in rows.items():
         bad = [r for r in rs if not r.ok]
         nbad += len(bad)
-        print(f"[liberty-check] {c}: {len(rs) - len(bad)} of {len(rs)} entries pass ({meas[c].sims} ngspice runs)")
+        print(f"[liberty-check] {c}: {len(rs) - len(bad)} of {len(rs)} entries pass ({meas[c].sims + meas[c].hits} benches, {meas[c].sims} ngspice runs)")
         for r in bad[:40]:
             print(f"  {r.msg}")
         if len(bad) > 40:

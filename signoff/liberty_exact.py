@@ -2,14 +2,14 @@
 at the table's own index points (issue "2b of 12").
 
     python -m signoff.liberty_exact --corners typ slow fast [--gds-dir build/cells] [--lib-dir views/lib]
-        [--jobs N] [--cache-dir signoff/exact_cache] [--write-cache] [--only CELL ...]
+        [--jobs N] [--cache-dir signoff/sim_cache] [--write-cache] [--only CELL ...]
     python -m signoff.liberty_exact --step-study [--jobs N]     # TMAX against TMAX / 2 on one cell, every point
 
 What it proves, and what the real-driver layer (signoff/liberty_check.py) proves:
 - exact (this file): each value of each cell_rise, cell_fall, rise_transition and fall_transition
   table of the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos), default and conditional
   groups, at EVERY index point (index_1 x index_2) at typ, slow and fast, is what an ideal ramp of
-  that 20-80 % time into the cell alone gives with that lumped load on each output, within TOL: the
+  that 20-80 % time into the cell alone, from rest, gives with that lumped load on each output, within TOL: the
   table means what its header says, point by point, with no interpolation in between. A conditional
   group holds its vector's value; a default group the worst (largest) over every sensitising vector.
   So a swapped rise/fall table, a swapped transition table, the best vector written as the default
@@ -30,7 +30,7 @@ shared with the characteriser: the Magic C extraction (extraction/pex.py) and th
 header (characterisation/spice.py). The Liberty is read by signoff/liberty_check_lib.py.
 
 Simulations are cached by the digest of everything that feeds them (liberty_exact_bench.cache_key),
-one file per corner in signoff/exact_cache/; `make liberty-check` writes the cache, tests read it; a
+one file per corner in signoff/sim_cache/; `make liberty-check` writes the cache, tests read it; a
 point whose deck, netlist, corner, models, ngspice or bench code changed misses and is simulated.
 """
 from __future__ import annotations
@@ -49,6 +49,7 @@ from characterisation import pool, spice  # noqa: E402
 from extraction import pex  # noqa: E402
 from signoff import liberty_check_lib as libm  # noqa: E402
 from signoff import liberty_exact_bench as xb  # noqa: E402
+from signoff import simcache  # noqa: E402
 from signoff.liberty_check import Row, Where, fail  # noqa: E402
 from views.cellspec import read_cell  # noqa: E402
 
@@ -61,7 +62,7 @@ TABLE_KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "tr
 # tolerance is about twice the largest deviation or more. A damage is resolved where the two values it
 # exchanges differ by more than twice the tolerance.
 TOL = {"delay": 0.01, "transition": 0.015, "energy": 0.04}
-CACHE_DIR = REPO / "signoff" / "exact_cache"
+CACHE_DIR = REPO / "signoff" / "sim_cache"
 RUN_ROOT = spice.run_dir_for("liberty_exact")
 STUDY_CELL = "dcvs_nand2_x1"
 
@@ -141,7 +142,7 @@ def simulate(corners, gds_dir, lib_dir, jobs=None, cache_dir=CACHE_DIR, write_ca
     out = {}
     for c in corners:
         corner, lib = spice.CORNERS[c], libs[c]
-        cache = xb.Cache(Path(cache_dir) / f"{c}.json" if cache_dir else None)
+        cache = simcache.Cache(Path(cache_dir) / f"{c}.json" if cache_dir else None)
         m = out[c] = Measured(c)
         duts = [(dut_of(s, nets[s.name]), lambda x, pts=table_points(lib.cells[s.name]): pts) for s in plan[c]]
         measure_points(m, duts, corner, lib.thresholds, cache, Path(run_root) / c, jobs, f"exact {c}", tmax, log)

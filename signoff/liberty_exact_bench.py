@@ -16,23 +16,21 @@ real-driver layer's bench (signoff/liberty_check_bench.py): deck, ramp, windows,
 are this file's own, so that an error in one is not repeated in the other. Shared:
 characterisation/spice.py (the corner's model header and the ngspice run, one thread a run).
 
-Results are cached by the digest of everything that feeds them (cache_key): the deck text (netlist,
-corner, ramp, load, windows, step), ngspice's version, the kit's model files and .spiceinit, and this
-file's own text. A changed input misses the cache and is simulated.
+Results are cached by the digest of everything that feeds them (cache_key, signoff/simcache.py): the
+deck text (netlist, corner, ramp, load, windows, step), the tools (ngspice's version, the kit's
+ngspice files, characterisation/spice.py) and this file's own text. A changed input misses the cache
+and is simulated.
 """
 from __future__ import annotations
 
-import functools
-import hashlib
 import itertools
-import json
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from characterisation import spice
+from signoff import simcache
 
 # ngspice's largest time step. Halving it (1 ps) moves no delay or transition of the step study by more
 # than the figure reports/liberty_check.md states (python -m signoff.liberty_exact --step-study).
@@ -45,7 +43,6 @@ STRETCH = {"typ": 1.0, "slow": 2.0, "fast": 0.8}
 RETRIES = (1, 3)                              # window factors: an unsettled edge is re-run once, 3x longer
 SETTLED = 0.05                                # an output ends within this fraction of VDD of its rail
 STANDING = 0.2e-9                             # a state's standing current: the supply's mean over this long
-FMT = 7                                       # significant digits kept in the cache
 
 
 class BenchError(RuntimeError):
@@ -211,63 +208,13 @@ def read_wave(path) -> dict:
 
 # ---------------------------------------------------------------------------------------------- cache
 
-@functools.lru_cache(maxsize=1)
 def fingerprint() -> str:
-    """ngspice's version, the kit's model files and .spiceinit, and this file: what feeds every run
-    besides its deck. A missing ngspice raises (a check that cannot run fails)."""
-    h = hashlib.sha256()
-    p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    ver = [ln for ln in (p.stdout + p.stderr).splitlines() if "ngspice-" in ln.lower()]
-    if not ver:
-        raise BenchError(f"ngspice -v gave no version (exit {p.returncode})")
-    h.update(ver[0].encode())
-    kit = spice.KIT / "libs.tech/ngspice"     # models/, osdi/ and .spiceinit (2.6 MB)
-    files = sorted(f for f in kit.rglob("*") if f.is_file())
-    if not files:
-        raise BenchError(f"no model files under {kit}")
-    for f in files:
-        h.update(str(f.relative_to(kit)).encode())
-        h.update(hashlib.sha256(f.read_bytes()).digest())
-    h.update(Path(__file__).read_bytes())
-    return h.hexdigest()
+    """What feeds every run besides its deck: the tools (signoff/simcache.py) and this file."""
+    return simcache.digest(simcache.tools_digest(), Path(__file__).read_text())
 
 
 def cache_key(deck_text: str) -> str:
-    return hashlib.sha256((fingerprint() + "\n" + deck_text).encode()).hexdigest()
-
-
-def rounded(res: dict) -> dict:
-    """A result with every number to FMT significant digits (what the cache keeps)."""
-    if isinstance(res, dict):
-        return {k: rounded(v) for k, v in res.items()}
-    if isinstance(res, float):
-        return float(f"{res:.{FMT}g}")
-    return res
-
-
-class Cache:
-    """digest -> result, one JSON file; `used` collects the digests a run asked for."""
-
-    def __init__(self, path=None):
-        self.path = Path(path) if path else None
-        self.data = json.loads(self.path.read_text()) if self.path and self.path.is_file() else {}
-        self.used, self.hits, self.misses = set(), 0, 0
-
-    def get(self, key):
-        self.used.add(key)
-        if key in self.data:
-            self.hits += 1
-            return self.data[key]
-        self.misses += 1
-        return None
-
-    def put(self, key, res):
-        self.data[key] = rounded(res)
-
-    def save(self, keep_unused=False):
-        keep = self.data if keep_unused else {k: v for k, v in self.data.items() if k in self.used}
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        self.path.write_text(json.dumps(dict(sorted(keep.items())), separators=(",", ":")) + "\n")
+    return simcache.digest(fingerprint(), deck_text)
 
 
 # ---------------------------------------------------------------------------------------------- one point

@@ -18,8 +18,8 @@ The two sides differ by design: the kit's numbers come from a commercial charact
 driver and RC extraction); the bench's from an ideal ramp into the Magic-C cell with a lumped load.
 The spread says how far an independent bench lands from a characteriser that is not ours.
 
-Simulations are cached in signoff/exact_cache/kit_typ.json (liberty_exact_bench.Cache, keyed by
-liberty_exact_bench.cache_key); the result, as JSON, in signoff/exact_cache/kit_typ_result.json so a
+Simulations are cached in signoff/sim_cache/kit_typ.json (signoff/simcache.py Cache, keyed by
+liberty_exact_bench.cache_key); the result, as JSON, in signoff/sim_cache/kit_typ_result.json so a
 report can be written without simulating. Both are written only with --write-cache.
 """
 from __future__ import annotations
@@ -43,6 +43,7 @@ from characterisation import pool, spice  # noqa: E402
 from extraction import pex  # noqa: E402
 from signoff import liberty_exact as lx  # noqa: E402
 from signoff import liberty_exact_bench as xb  # noqa: E402
+from signoff import simcache  # noqa: E402
 from signoff.liberty_check_lib import TABLES, Table  # noqa: E402
 from views import libparse  # noqa: E402
 
@@ -55,7 +56,7 @@ CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_a21oi_1")
 CORNER = spice.Corner("kit_typ", "mos_tt", 25.0, 1.2)
 # (index_1, index_2) positions taken from every 7x7 table: corners, centre, two inner points
 POINTS = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3), (1, 1), (5, 5))
-CACHE_DIR = REPO / "signoff" / "exact_cache"
+CACHE_DIR = REPO / "signoff" / "sim_cache"
 CACHE_NAME = "kit_typ.json"
 RESULT_NAME = "kit_typ_result.json"
 RUN_ROOT = spice.run_dir_for("liberty_exact_kit")
@@ -305,7 +306,7 @@ def measure(jobs=None, cache_dir=CACHE_DIR, write_cache=False, lib_path=KIT_LIB,
     got = pool.run_all(_extract_one, [(c, str(run_root / "pex")) for c in kit.cells], jobs, "kit pex")
     nets = {c: (text, ver, caps) for c, text, ver, caps in got}
     meas = lx.Measured(CORNER.name)
-    cache = xb.Cache(Path(cache_dir) / CACHE_NAME if cache_dir else None)
+    cache = simcache.Cache(Path(cache_dir) / CACHE_NAME if cache_dir else None)
     duts = [(dut_of(kc, nets[name][0]), lambda x, kc=kc: points_of(kc, x)) for name, kc in kit.cells.items()]
     lx.measure_points(meas, duts, CORNER, kit.thresholds, cache, run_root, jobs, "kit exact", None, log)
     if write_cache and cache.path:
@@ -510,7 +511,7 @@ def run_commit() -> str:
     try:
         h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True,
                            timeout=30).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "signoff", ":!signoff/exact_cache"], cwd=REPO,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "signoff", ":!signoff/sim_cache"], cwd=REPO,
                                capture_output=True, text=True, timeout=30).stdout.strip()
         return h + ("+work tree" if dirty else "")
     except (OSError, subprocess.SubprocessError):

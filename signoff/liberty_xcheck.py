@@ -31,14 +31,15 @@ def main(argv=None):
     ap.add_argument("--gds-dir", default=str(REPO / "build/cells"))
     ap.add_argument("--lib-dir", default=str(REPO / "views/lib"))
     ap.add_argument("--cache-dir", default=str(exact.CACHE_DIR))
-    ap.add_argument("--write-cache", action="store_true", help="the exact layer's cache then holds this run's points")
+    ap.add_argument("--write-cache", action="store_true", help="the cache files then hold this run's benches")
     ap.add_argument("--report")
     ap.add_argument("--jobs", type=int)
     a = ap.parse_args(argv)
     t0 = time.time()
     try:
         libs = {c: libm.read((Path(a.lib_dir) / f"imslice_{c}.lib").read_text()) for c in a.corners}
-        meas = real.simulate(a.corners, a.gds_dir, a.lib_dir, jobs=a.jobs)
+        meas = real.simulate(a.corners, a.gds_dir, a.lib_dir, jobs=a.jobs, cache_dir=a.cache_dir,
+                             write_cache=a.write_cache)
         rows = {c: real.compare(libs[c], meas[c]) for c in a.corners}
         xmeas = exact.simulate(a.corners, a.gds_dir, a.lib_dir, a.jobs, a.cache_dir, a.write_cache)
         xrows = {c: exact.compare(libs[c], xmeas[c]) for c in a.corners}

@@ -1,8 +1,10 @@
 """The independent Liberty cross-check (signoff/liberty_check.py), issue 17 part 1 of 12.
 
-One session fixture simulates every bench once (typ: every cell; slow/fast: dcvs_nand2_x1,
-dcvs_maj3_x2, dsl_nand2_x1) into build/char/liberty_check/pytest_<worker>; every other test re-runs
-only the comparison, on the committed Liberty or on a planted copy of its text:
+One session fixture reads every bench (typ: every cell; slow/fast: dcvs_nand2_x1, dcvs_maj3_x2,
+dsl_nand2_x1) from the committed cache (signoff/sim_cache/real_<corner>.json, written by `make
+liberty-check`; a bench whose inputs changed is simulated into build/char/liberty_check/pytest_<worker>);
+every other test re-runs only the comparison, on the committed Liberty or on a planted copy of its text:
+- the cache is current, and a changed input (netlist, corner, vector, point, bench code) misses it;
 - the committed Liberty passes at typ, slow and fast: every full-swing entry and every DSL entry, the
   DSL pin capacitances at their one definition (signoff/liberty_check.py) included; the committed
   reports/liberty_check.md and the figures liberty.xcheck.<corner> say so;
@@ -37,7 +39,8 @@ DSL_FAMILY = ("dsl_", "cmos2diff")
 
 @pytest.fixture(scope="session")
 def measured():
-    """Every bench once, into this worker's own run folder (emptied first: nothing cached)."""
+    """Every bench, from the committed cache where its digest is there, else simulated into this
+    worker's own run folder (emptied first)."""
     assert (CELLS / "dcvs_nand2_x1.gds").is_file(), "build/cells is missing: run `make cells`"
     worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
     return C.simulate(CORNERS, CELLS, LIB, run_root=C.RUN_ROOT / f"pytest_{worker}", jobs=2)
@@ -53,6 +56,36 @@ def failing(rows):
 
 def run(lines, measured, corner):
     return C.check_text("\n".join(lines) + "\n", measured[corner])
+
+
+# ---------------------------------------------------------------------------------------------- the cache
+
+def test_cache_is_current(measured):
+    for c, m in measured.items():
+        assert m.sims == 0 and m.hits > 40, f"{c}: {m.sims} benches simulated (cache stale: run `make liberty-check`)"
+
+
+def test_a_changed_input_misses_the_cache():
+    """The digest of a bench: its function and arguments but the run folder, the netlists, the tools and
+    the bench file; each changed alone gives another key."""
+    from characterisation import spice
+    from signoff import liberty_check_bench as bench
+    from signoff import simcache
+    from views.cellspec import read_cell
+    spec = read_cell(REPO / "cells/dcvs_nand2_x1.cell")
+    subs = {"dcvs_nand2_x1": (".subckt dcvs_nand2_x1 A A_N B B_N Y Y_N VDD VSS\n.ends\n", ["A", "A_N"])}
+    th = {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80}
+
+    def key(spec=spec, subs=subs, corner="typ", x="A", vec=None, point="S", run_dir="/a", bench_text="b"):
+        task = (bench.run_event, (spec, subs, spice.CORNERS[corner], 0.8, x, vec or {"B": 1}, point, Path(run_dir), th))
+        return simcache.digest(simcache.tools_digest(), bench_text, C._subs_digest(subs), C._canon(task))
+    k0 = key()
+    assert key(run_dir="/elsewhere") == k0
+    other = {"dcvs_nand2_x1": (subs["dcvs_nand2_x1"][0].replace("VSS", "VSS \n* one more line"), ["A", "A_N"])}
+    for what, k in {"corner": key(corner="slow"), "input": key(x="B", vec={"A": 1}), "vector": key(vec={"B": 0}),
+                    "point": key(point="W"), "netlist": key(subs=other), "bench code": key(bench_text="b2"),
+                    "cell": key(spec=read_cell(REPO / "cells/dcvs_nand2_x2.cell"))}.items():
+        assert k != k0, what
 
 
 # ---------------------------------------------------------------------------------------------- the committed Liberty

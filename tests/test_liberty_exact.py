@@ -1,7 +1,7 @@
 """The exact layer of the Liberty cross-check (signoff/liberty_exact.py), issue "2b of 12": rung views.
 
 One session fixture reads every point of every full-swing timing table at typ, slow and fast from the
-committed cache (signoff/exact_cache, written by `make liberty-check`; a point whose inputs changed
+committed cache (signoff/sim_cache, written by `make liberty-check`; a point whose inputs changed
 is simulated); every other test re-runs only the comparison, on the committed Liberty or a copy:
 - the cache is current, the committed Liberty passes at every point, every table point has its gate,
   and (1.28 ns, 1 fF) transitions agree (the characteriser's step is bounded);
@@ -28,6 +28,7 @@ from characterisation import spice  # noqa: E402
 from signoff import liberty_check_lib as libm  # noqa: E402
 from signoff import liberty_exact as E  # noqa: E402
 from signoff import liberty_exact_bench as xb  # noqa: E402
+from signoff import simcache  # noqa: E402
 from _libtext import _attr, _values, copy_table, groups, scale_point  # noqa: E402
 from _patches import load_copy, patched_module  # noqa: E402
 
@@ -356,14 +357,14 @@ def test_a_changed_input_misses_the_cache(tmp_path):
     }
     for what, d in changed.items():
         assert d != d0 and xb.cache_key(d) != k0, what
-    cache = xb.Cache(tmp_path / "typ.json")
+    cache = simcache.Cache(tmp_path / "typ.json")
     assert cache.get(k0) is None and cache.misses == 1
     r = xb.run_point((dut, typ, "A", {"B": 1}, 0.08e-9, 4e-15, th, str(tmp_path / "run"), None))
     assert "edges" in r, r
     cache.put(k0, r)
     cache.save()
-    again = xb.Cache(tmp_path / "typ.json")
-    assert again.get(k0) == xb.rounded(r) and again.hits == 1
+    again = simcache.Cache(tmp_path / "typ.json")
+    assert again.get(k0) == simcache.rounded(r) and again.hits == 1
     for what, d in changed.items():
         assert again.get(xb.cache_key(d)) is None, what
     assert again.misses == len(changed)
@@ -383,7 +384,7 @@ def test_garbled_or_missing_inputs_fail(tmp_path, exact, libs):
     bad = tmp_path / "typ.json"
     bad.write_text('{"abc": [1, 2')
     with pytest.raises(ValueError):
-        xb.Cache(bad)
+        simcache.Cache(bad)
     with pytest.raises(OSError):
         E.simulate(["typ"], CELLS, tmp_path / "nolib", jobs=1, cache_dir=tmp_path)
     # a table missing from the Liberty, and a point the bench has no value for, each fail
@@ -405,7 +406,7 @@ def test_step_study_halving_moves_nothing_past_half_a_percent():
 
 
 def test_without_ngspice_the_check_cannot_pass(monkeypatch):
-    """No ngspice on PATH: the fingerprint (and so every cache key) cannot be made; it raises."""
+    """No ngspice on PATH: the tools' digest (and so every cache key) cannot be made; it raises."""
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(OSError):
-        xb.fingerprint.__wrapped__()
+        simcache.tools_digest.__wrapped__()

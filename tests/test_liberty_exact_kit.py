@@ -1,10 +1,10 @@
 """Calibration of the exact layer's bench on kit cells (signoff/liberty_exact_kit.py), issue "2b of 12".
 
-Reads the committed cache (signoff/exact_cache/kit_typ.json): nothing is simulated while it is
+Reads the committed cache (signoff/sim_cache/kit_typ.json): nothing is simulated while it is
 current; only the four kit cells are extracted (Magic C, about 2 s), since the cache key holds the
 netlist. What it proves:
 - the committed cache is current: run() asks the cache for every point and misses none, and the spread
-  and swap figures it reports are the stored result's (signoff/exact_cache/kit_typ_result.json);
+  and swap figures it reports are the stored result's (signoff/sim_cache/kit_typ_result.json);
 - the kit's cell_rise and cell_fall (and its two transition tables) exchanged in memory are flagged by
   the rise/fall-ratio comparison on every group whose two kit tables differ by more than the unswapped
   spread, with defaults held to the largest vector and to the vector they repeat;

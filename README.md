@@ -37,7 +37,7 @@ names is served).
 | not yet met | | `reports/unmet.md` (CI prints it) |
 | sizing | `make sizing` | pMOS latch / nMOS tree sweep at typ, slow, sf (`reports/sizing.md`) |
 | extraction | `make pex` | Magic C, R+C and klayout-pex 2.5D, pin order of the CDL (`reports/extraction.md`) |
-| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; arcs for the DSL cells, dsl_load and cmos2diff at the library's nominal Vref (vref_bias's level: 0.814 / 0.738 / 0.894 V at typ / slow / fast, in each Liberty header; `make dsl-arcs`), the DSL datasheet for any other Vref; input capacitance and leakage for all (vref_bias: its standing current). Every arc on every sensitising vector of the other inputs: conditional arcs (`when`, `sdf_cond`, the Verilog model's `if` paths) and a default arc that is the worst over them, pin capacitance the largest over states, internal energy never negative (views/arcs.py). `make liberty-check` (part of `make test`): every entry against independent simulations in two layers (`reports/liberty_check.md`): real drivers and loads (signoff/liberty_check.py: every entry kind where a cell is used; every entry passes at typ/slow/fast, DSL pin capacitance at its one definition: cmos2diff driving, X up from rest and down one DSL window later, outputs at the largest table load) and the exact layer (signoff/liberty_exact.py: every point of every timing and internal_power table of the full-swing cells at typ/slow/fast against ideal ramps at the tables' own index points, each edge from rest, lumped loads; every one of 18,432 entries a corner passes at typ/slow/fast, Liberty / exact 0.998-1.001 on delays, 0.993-1.002 on transitions, 0.995-1.018 on energies against tolerances of 1 / 1.5 / 4 %; a swapped rise/fall or transition table fails on every group at typ, the best vector in a default on 108 of 120 (the rest listed below resolution); cached by digest in signoff/exact_cache; calibrated on four kit cells against the kit's own Liberty). The characteriser's ngspice step is at most 1 ps (it was 43 ps at 1.28 ns ramps: 1 fF transitions 10-40 % slow) and every full-swing edge starts from rest |
+| views | `make views`, `make char` | LEF (with antenna areas), site LEF, Verilog with specify, Liberty typ/slow/fast (fast = mos_ff, -40 C, 1.32 V) from ngspice on Magic-extracted netlists (`views/lib`): arcs for the DCVS cells, dcvs_buf, cmos2dcvs and diff2cmos; arcs for the DSL cells, dsl_load and cmos2diff at the library's nominal Vref (vref_bias's level: 0.814 / 0.738 / 0.894 V at typ / slow / fast, in each Liberty header; `make dsl-arcs`), the DSL datasheet for any other Vref; input capacitance and leakage for all (vref_bias: its standing current). Every arc on every sensitising vector of the other inputs: conditional arcs (`when`, `sdf_cond`, the Verilog model's `if` paths) and a default arc that is the worst over them, pin capacitance the largest over states, internal energy never negative (views/arcs.py). `make liberty-check` (part of `make test`): every entry against independent simulations in two layers (`reports/liberty_check.md`): real drivers and loads (signoff/liberty_check.py: every entry kind where a cell is used; every entry passes at typ/slow/fast, DSL pin capacitance at its one definition: cmos2diff driving, X up from rest and down one DSL window later, outputs at the largest table load) and the exact layer (signoff/liberty_exact.py: every point of every timing and internal_power table of the full-swing cells at typ/slow/fast against ideal ramps at the tables' own index points, each edge from rest, lumped loads; every one of 18,432 entries a corner passes at typ/slow/fast, Liberty / exact 0.998-1.001 on delays, 0.993-1.002 on transitions, 0.995-1.018 on energies against tolerances of 1 / 1.5 / 4 %; a swapped rise/fall or transition table fails on every group at typ, the best vector in a default on 108 of 120 (the rest listed below resolution); both layers cached by the digest of everything that feeds a bench in signoff/sim_cache (a changed input misses and is simulated); calibrated on four kit cells against the kit's own Liberty). The characteriser's ngspice step is at most 1 ps (it was 43 ps at 1.28 ns ramps: 1 fF transitions 10-40 % slow) and every full-swing edge starts from rest |
 | chains | `make char` | ten-stage NAND chains, schematic (`reports/chains.md`) and extracted DCVS (`reports/chains_extracted.md`) |
 | DSL datasheet | `make datasheet` | dsl_nand2_x1, dsl_xor2_x1 Magic-extracted at typ/slow/fast, Vref VDD/2..VDD in 0.05 V: swing, levels, current at DC and 5/25 ns after an edge, delay, max toggle rate; where each cell stops working (`reports/dsl_datasheet.md`) |
 | trimmable Vref | `make vref-trim` | vref_trim every code at typ/slow/fast (extracted), output resistance, settling in a 32-gate row, kit DRC/LVS; standing current as Liberty leakage (`reports/vref_trim.md`) |

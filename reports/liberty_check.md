@@ -2,7 +2,7 @@
 
 Every entry of views/lib/imslice_<corner>.lib against an independent ngspice bench on the Magic C extraction: real drivers (S: dcvs_buf_x4 / sg13g2_buf_1 / cmos2diff, one fanout; W: dcvs_buf_x2 + 11 fF / buf_1 + 3 cmos2dcvs / dsl_nand2_x2 (slow: cmos2diff), four fanouts plus wire; H, full-swing cells: dcvs_buf_x2 + 3 fanouts + 30 fF / buf_1 + 6 cmos2dcvs + 20 fF, four fanouts + 30 fF, about 42 fF), every sensitising vector, lookup at the measured (input slew, load); DSL pin capacitance at its one definition (cmos2diff alone, X up from rest and down one DSL window later, outputs at the largest table load, every state). Why each tolerance is what it is, and every convention: the docstring of signoff/liberty_check.py. Ratio = Liberty / independent.
 
-334 ngspice runs in 68 s (typ 246, slow 44, fast 44).
+334 benches (typ 246, slow 44, fast 44): 0 ngspice runs this time, 334 from the cache (signoff/sim_cache, keyed by the digest of everything that feeds a bench), 2 s.
 
 | entry kind | tolerance | why |
 |---|---|---|
@@ -22,7 +22,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | slow | 5 | 994 | 0 |
 | fast | 5 | 994 | 0 |
 
-## typ: 5123 of 5123 entries pass, 0 fail (246 ngspice runs; 2907 rows below)
+## typ: 5123 of 5123 entries pass, 0 fail (246 benches; 2907 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
@@ -364,7 +364,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | !A&A_N&C&!C_N | W: 0.1529 ns, 11.97 fF, A0C1 | 0.547 ns | 0.5066 ns | 1.080 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | H: 0.3551 ns, 40.97 fF, A1C0 | 1.104 ns | 1.119 ns | 0.987 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | S: 0.0494 ns, 2.74 fF, A1C0 | 0.2932 ns | 0.2828 ns | 1.037 | pass |
-| dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | W: 0.1542 ns, 11.97 fF, A1C0 | 0.5039 ns | 0.4672 ns | 1.078 | pass |
+| dcvs_maj3_x1 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | W: 0.1542 ns, 11.97 fF, A1C0 | 0.5038 ns | 0.4672 ns | 1.078 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | fall_transition | default | worst; H: 0.3766 ns, 40.97 fF, A1C0 | 0.5108 ns | 0.5323 ns | 0.960 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | fall_transition | default | worst; S: 0.0530 ns, 2.74 fF, A1C0 | 0.1379 ns | 0.1347 ns | 1.024 | pass |
 | dcvs_maj3_x1 | B, B_N->Y_N | fall_transition | default | worst; W: 0.1682 ns, 11.97 fF, A1C0 | 0.2293 ns | 0.2236 ns | 1.025 | pass |
@@ -2907,7 +2907,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dsl_xor2_x2 | B, B_N->Y_N | cell_fall | A&!A_N | W: 0.3384 ns, 6.00 fF, A1 | 0.2088 ns | 0.2148 ns | 0.972 | pass |
 | dsl_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; S: 0.1747 ns, 1.50 fF, A1 | 0.2445 ns | 0.2446 ns | 1.000 | pass |
 | dsl_xor2_x2 | B, B_N->Y_N | cell_rise | default | worst; W: 0.2349 ns, 6.00 fF, A1 | 0.2764 ns | 0.2897 ns | 0.954 | pass |
-| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.1918 ns | 0.1889 ns | 1.015 | pass |
+| dsl_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | S: 0.3050 ns, 1.50 fF, A0 | 0.1918 ns | 0.1889 ns | 1.016 | pass |
 | dsl_xor2_x2 | B, B_N->Y_N | cell_rise | !A&A_N | W: 0.3384 ns, 6.00 fF, A0 | 0.2127 ns | 0.2193 ns | 0.970 | pass |
 | dsl_xor2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | S: 0.1747 ns, 1.50 fF, A1 | 0.2445 ns | 0.2446 ns | 1.000 | pass |
 | dsl_xor2_x2 | B, B_N->Y_N | cell_rise | A&!A_N | W: 0.2349 ns, 6.00 fF, A1 | 0.2764 ns | 0.2897 ns | 0.954 | pass |
@@ -2946,7 +2946,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | vref_trim | T2 | fall_capacitance |  | largest over the other bits' states, VREF 20 fF | 12.66 fF | 12.66 fF | 1.000 | pass |
 | vref_trim | T2 | rise_capacitance |  | largest over the other bits' states, VREF 20 fF | 12.92 fF | 12.92 fF | 0.999 | pass |
 
-## slow: 994 of 994 entries pass, 0 fail (44 ngspice runs; 561 rows below)
+## slow: 994 of 994 entries pass, 0 fail (44 benches; 561 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
@@ -3524,7 +3524,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | library | VREF | voltage_map |  | vref_bias DC operating point | 0.7381 V | 0.7381 V | 1.000 | pass |
 | vref_bias | - | cell_leakage_power |  | DC, VREF unloaded | 48.76 nW | 48.76 nW | 1.000 | pass |
 
-## fast: 994 of 994 entries pass, 0 fail (44 ngspice runs; 561 rows below)
+## fast: 994 of 994 entries pass, 0 fail (44 benches; 561 rows below)
 
 | kind | entries | fail | worst ratio |
 |---|---|---|---|
@@ -3708,13 +3708,13 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | H: 0.2528 ns, 41.36 fF, A1C0 | 0.4465 ns | 0.4537 ns | 0.984 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | S: 0.0425 ns, 2.84 fF, A1C0 | 0.1468 ns | 0.143 ns | 1.027 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | cell_rise | A&!A_N&!C&C_N | W: 0.1223 ns, 12.36 fF, A1C0 | 0.2295 ns | 0.2173 ns | 1.056 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | default | worst; H: 0.2614 ns, 41.36 fF, A1C0 | 0.2247 ns | 0.2454 ns | 0.916 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | default | worst; H: 0.2614 ns, 41.36 fF, A1C0 | 0.2248 ns | 0.2454 ns | 0.916 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | default | worst; S: 0.0430 ns, 2.84 fF, A1C0 | 0.07798 ns | 0.08004 ns | 0.974 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | default | worst; W: 0.1256 ns, 12.36 fF, A1C0 | 0.1168 ns | 0.1242 ns | 0.941 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | !A&A_N&C&!C_N | H: 0.2639 ns, 41.36 fF, A0C1 | 0.143 ns | 0.16 ns | 0.894 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | !A&A_N&C&!C_N | S: 0.0454 ns, 2.84 fF, A0C1 | 0.02905 ns | 0.03334 ns | 0.871 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | !A&A_N&C&!C_N | W: 0.1287 ns, 12.36 fF, A0C1 | 0.0647 ns | 0.07001 ns | 0.924 | pass |
-| dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | A&!A_N&!C&C_N | H: 0.2614 ns, 41.36 fF, A1C0 | 0.2247 ns | 0.2454 ns | 0.916 | pass |
+| dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | A&!A_N&!C&C_N | H: 0.2614 ns, 41.36 fF, A1C0 | 0.2248 ns | 0.2454 ns | 0.916 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | A&!A_N&!C&C_N | S: 0.0430 ns, 2.84 fF, A1C0 | 0.07798 ns | 0.08004 ns | 0.974 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | fall_transition | A&!A_N&!C&C_N | W: 0.1256 ns, 12.36 fF, A1C0 | 0.1168 ns | 0.1242 ns | 0.941 | pass |
 | dcvs_maj3_x2 | B, B_N->Y_N | rise_transition | default | worst; H: 0.2528 ns, 41.36 fF, A1C0 | 0.2893 ns | 0.2773 ns | 1.043 | pass |
@@ -4105,7 +4105,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 
 ## Exact layer (signoff/liberty_exact.py)
 
-Every point of every cell_rise / cell_fall / rise_transition / fall_transition and rise_power / fall_power table of the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos; default and conditional groups) against an ideal-ramp bench at the table's own index points: the cell alone (Magic C), each edge from rest (its DC state), an ideal linear ramp of the index_1 20-80 % time, the other inputs at their vector's rails, a lumped index_2 capacitor on each output, ngspice step at most 2 ps; a default group against the largest value over every sensitising vector. What each layer proves, and what this one does not cover: the docstring of signoff/liberty_exact.py. Made by `make liberty-check` at commit fbf76d6.
+Every point of every cell_rise / cell_fall / rise_transition / fall_transition and rise_power / fall_power table of the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos; default and conditional groups) against an ideal-ramp bench at the table's own index points: the cell alone (Magic C), each edge from rest (its DC state), an ideal linear ramp of the index_1 20-80 % time, the other inputs at their vector's rails, a lumped index_2 capacitor on each output, ngspice step at most 2 ps; a default group against the largest value over every sensitising vector. What each layer proves, and what this one does not cover: the docstring of signoff/liberty_exact.py. Made by `make liberty-check` at commit 5f9b4c9+work tree.
 
 Step: halving the largest step (2 -> 1 ps) on dcvs_nand2_x1 at typ, 256 values (every point, vector, edge and output): largest change 0.097 % (B A1 index (0.08 ns, 1 fF) edge f Y_N tran).
 
@@ -4125,7 +4125,7 @@ Ratio = Liberty / exact bench, lowest-highest over every entry of the corner.
 
 ### Calibration on kit cells
 
-`make liberty-check` (or `python -m signoff.liberty_exact_kit --write-cache`; signoff/liberty_exact_kit.py) at commit fbf76d6. Four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1, sg13g2_a21oi_1), each extracted alone from the kit's GDS by Magic, C only (magic C only [Magic 8.3.629]), through this bench at the kit Liberty's typ corner (mos_tt, 25 C, 1.2 V; thresholds from its header: delay 50 % -> 50 %, transition 20-80 %), 7 points of each 7x7 table (the four corners, the centre, (1,1), (5,5)) of every timing group (15 groups, 420 entries; 84 bench points: 0 simulated, 84 from the cache, 2 s).
+`make liberty-check` (or `python -m signoff.liberty_exact_kit --write-cache`; signoff/liberty_exact_kit.py) at commit 5f9b4c9+work tree. Four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1, sg13g2_a21oi_1), each extracted alone from the kit's GDS by Magic, C only (magic C only [Magic 8.3.629]), through this bench at the kit Liberty's typ corner (mos_tt, 25 C, 1.2 V; thresholds from its header: delay 50 % -> 50 %, transition 20-80 %), 7 points of each 7x7 table (the four corners, the centre, (1,1), (5,5)) of every timing group (15 groups, 420 entries; 84 bench points: 0 simulated, 84 from the cache, 2 s).
 
 Kit side: sg13g2_stdcell_typ_1p20V_25C.lib rev 0.1.4, made by the kit's own (commercial) characteriser with its own input driver and RC extraction. Bench side: this bench on the Magic-C cell alone: an ideal linear ramp, a lumped load, the other inputs at rails. A conditional (`when`) group is held to its own vector; a default group to the largest value over the sensitising vectors. Ratio = kit / bench.
 

@@ -29,7 +29,7 @@ Commands:
   loads, its own benches and measurements (signoff/liberty_check.py: the tables hold in use, and every other
   entry kind); and the exact layer (signoff/liberty_exact.py: every point of every timing and internal_power
   table of the full-swing cells at typ, slow and fast, ideal ramps at the tables' own index points, tight
-  enough to see a swapped table or the best vector in a default; cached by digest in signoff/exact_cache).
+  enough to see a swapped table or the best vector in a default; cached by digest in signoff/sim_cache).
 - `views.liberty.compare_liberty(lib, chardata, rel_tol)` -> list of differences (tolerance is the caller's).
 
 Conventions:
