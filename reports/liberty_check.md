@@ -4105,7 +4105,7 @@ Every entry of views/lib/imslice_<corner>.lib against an independent ngspice ben
 
 ## Exact layer (signoff/liberty_exact.py)
 
-Every point of every cell_rise / cell_fall / rise_transition / fall_transition and rise_power / fall_power table of the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos; default and conditional groups) against an ideal-ramp bench at the table's own index points: the cell alone (Magic C), each edge from rest (its DC state), an ideal linear ramp of the index_1 20-80 % time, the other inputs at their vector's rails, a lumped index_2 capacitor on each output, ngspice step at most 2 ps; a default group against the largest value over every sensitising vector. What each layer proves, and what this one does not cover: the docstring of signoff/liberty_exact.py. Made by `make liberty-check` at commit 5f9b4c9+work tree.
+Every point of every cell_rise / cell_fall / rise_transition / fall_transition and rise_power / fall_power table of the full-swing cells (DCVS, dcvs_buf, cmos2dcvs, diff2cmos; default and conditional groups) against an ideal-ramp bench at the table's own index points: the cell alone (Magic C), each edge from rest (its DC state), an ideal linear ramp of the index_1 20-80 % time, the other inputs at their vector's rails, a lumped index_2 capacitor on each output, ngspice step at most 2 ps; a default group against the largest value over every sensitising vector. What each layer proves, and what this one does not cover: the docstring of signoff/liberty_exact.py. Made by `make liberty-check` at commit 52bfbb2.
 
 Step: halving the largest step (2 -> 1 ps) on dcvs_nand2_x1 at typ, 256 values (every point, vector, edge and output): largest change 0.097 % (B A1 index (0.08 ns, 1 fF) edge f Y_N tran).
 
@@ -4125,7 +4125,7 @@ Ratio = Liberty / exact bench, lowest-highest over every entry of the corner.
 
 ### Calibration on kit cells
 
-`make liberty-check` (or `python -m signoff.liberty_exact_kit --write-cache`; signoff/liberty_exact_kit.py) at commit 5f9b4c9+work tree. Four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1, sg13g2_a21oi_1), each extracted alone from the kit's GDS by Magic, C only (magic C only [Magic 8.3.629]), through this bench at the kit Liberty's typ corner (mos_tt, 25 C, 1.2 V; thresholds from its header: delay 50 % -> 50 %, transition 20-80 %), 7 points of each 7x7 table (the four corners, the centre, (1,1), (5,5)) of every timing group (15 groups, 420 entries; 84 bench points: 0 simulated, 84 from the cache, 2 s).
+`make liberty-check` (or `python -m signoff.liberty_exact_kit --write-cache`; signoff/liberty_exact_kit.py) at commit 52bfbb2. Four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1, sg13g2_a21oi_1), each extracted alone from the kit's GDS by Magic, C only (magic C only [Magic 8.3.629]), through this bench at the kit Liberty's typ corner (mos_tt, 25 C, 1.2 V; thresholds from its header: delay 50 % -> 50 %, transition 20-80 %), 7 points of each 7x7 table (the four corners, the centre, (1,1), (5,5)) of every timing group (15 groups, 420 entries; 84 bench points: 0 simulated, 84 from the cache, 2 s).
 
 Kit side: sg13g2_stdcell_typ_1p20V_25C.lib rev 0.1.4, made by the kit's own (commercial) characteriser with its own input driver and RC extraction. Bench side: this bench on the Magic-C cell alone: an ideal linear ramp, a lumped load, the other inputs at rails. A conditional (`when`) group is held to its own vector; a default group to the largest value over the sensitising vectors. Ratio = kit / bench.
 
