@@ -106,7 +106,9 @@ pytest; two cores of a machine shared with other jobs, its load given per row):
 
 | run | minutes | tests | note |
 |---|---|---|---|
-| clean clone, 2 cores | 28.0 | 480 passed, 0 skipped | 2026-12-16 20:09 (commit da8c7e2): every clocked cell built and signed off, all six flip-flops, every ordered pair of cells abutted; pytest 22.0 min; machine otherwise quiet (load under 1 on 8 cores at the start) |
+| clean clone, 2 cores | 28.1 | 675 passed, 0 skipped | 2026-12-17 13:49 (commit 0f5ce81): the exact layer of the Liberty cross-check and the min/max order tests in, both cross-check layers read from their digest cache (the real-driver fixture 8 s, was 329 s on 2 busy cores); pytest 23.5 min; machine otherwise quiet (load about 2 on 8 cores at the start) |
+| same issue, machine loaded | 35.5 | 673 passed, 0 skipped | 2026-12-17 12:59 (commit 47438c8, before the real-driver cache): a 5-worker pytest and the cross-check ran on the other 6 cores; pytest 30.0 min |
+| previous clean clone, 2 cores | 28.0 | 480 passed, 0 skipped | 2026-12-16 20:09 (commit da8c7e2): every clocked cell built and signed off, all six flip-flops, every ordered pair of cells abutted; pytest 22.0 min; machine otherwise quiet (load under 1 on 8 cores at the start) |
 | same, machine loaded | 40.5 | 472 passed, 0 skipped | same day (commit fbf758c), three other jobs on the other cores (load about 10): pytest 32.6 min |
 | earlier, 2 cores | 31.0 | 379 passed, 0 skipped | 2026-12-16, kit DRC in batches, cells built once (reports/ci_time.md); pytest 24.2 min on 2 xdist workers finishing together, machine shared (load 10-17 on 8 cores) |
 | same, before the batches | 70.8 | 373 passed, 0 skipped | same day, same command, load 13-18 (pytest 66.8 min); 34.3 min earlier at load 5-7 |
