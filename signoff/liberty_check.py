@@ -330,6 +330,7 @@ def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, onl
     keys = [simcache.digest(fp, _canon(t)) for t in tasks]
     res = [caches[c].get(k) for (c, _), k in zip(kinds, keys)]
     todo = [i for i, r in enumerate(res) if r is None]
+    simulated = set(todo)
     log(f"[liberty-check] {len(tasks)} benches ({', '.join(f'{c} {sum(1 for k in kinds if k[0] == c)}' for c in corners)}): "
         f"{len(tasks) - len(todo)} from the cache, {len(todo)} ngspice runs")
     for i, r in zip(todo, pool.run_all(_call, [tasks[i] for i in todo], jobs, "liberty-check") if todo else []):
@@ -339,8 +340,8 @@ def simulate(corners, gds_dir, lib_dir, run_root=None, jobs=None, log=print, onl
     out = {c: Measured(c) for c in corners}
     for i, ((c, k), r) in enumerate(zip(kinds, res)):
         m = out[c]
-        m.sims += i in todo
-        m.hits += i not in todo
+        m.sims += i in simulated
+        m.hits += i not in simulated
         if k == "vref":
             m.vref = r
         else:
