@@ -463,7 +463,7 @@ def gate_model(path, cell):
 
 
 def functional(path, cell, corner="typ", run_dir=None):
-    """Helper-4's functional bench (every input vector after one of the opposite output; Q, QB
+    """characterisation/benches.py's functional bench (every input vector after one of the opposite output; Q, QB
     within 10 % of the rails) on the extracted netlist. Returns (ok, rows)."""
     from characterisation import benches, spice
     c = spice.CORNERS[corner]

@@ -73,7 +73,7 @@ def schematic(gds: str, cell: str) -> dict:
 
 
 def timing(gds: str, cell: str, engine: str, mode: str) -> dict:
-    """FO4 delay trend at typ (helper-4's dcvs_fo4: every stage, driver and loads is the same netlist)."""
+    """FO4 delay trend at typ (characterisation/benches.py's dcvs_fo4: every stage, driver and loads is the same netlist)."""
     from characterisation import benches, spice
     t0 = time.time()
     r = {"cell": cell, "engine": engine, "mode": mode, "kind": "fo4", "status": "ok", "why": ""}

@@ -289,7 +289,7 @@ def _klayout_that_dies_on(deck, tmp_path, times):
 
 
 def test_drc_deck_crash_is_a_tool_error_and_a_single_crash_is_rerun(cases, monkeypatch, tmp_path):
-    """The CI failure of session 2: the maximal deck's KLayout died, run_drc.py exit 1, only the
+    """An earlier CI failure: the maximal deck's KLayout died, run_drc.py exit 1, only the
     main report left. Every deck dying every time -> tool error naming the crash, never PASS (no
     real deck runs: cheap); the maximal deck dying once, after a real main deck -> rerun, PASS
     with the crash stated."""

@@ -6,7 +6,7 @@
 The netlist (--source) is by default the Magic extraction of the cell's GDS with parasitic
 capacitance (extraction/pex.py, written to build/char/pex/<cell>_pex.spice); --source schematic uses
 the schematic CDL (build/cells/<cell>.cdl); --netlist CELL=file names any other netlist with the
-same subckt name and pins. The data file records which, with the netlist's sha256. Decks go through characterisation/spice.py (helper-4's corners, model library and
+same subckt name and pins. The data file records which, with the netlist's sha256. Decks go through characterisation/spice.py (the corners, model library and
 .spiceinit); every simulation runs on a process pool with progress lines.
 
 Bench (one transient per input X, sensitising vector of the other inputs, slew s, load c): the other

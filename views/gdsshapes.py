@@ -1,6 +1,6 @@
 """Pin and obstruction shapes of one cell GDS (klayout.db), shared by the LEF writer and checker.
 
-Conventions (helper-3's layout writer): signal pins are Metal2.pin rectangles labelled on
+Conventions (the cell layout generator's, layout/): signal pins are Metal2.pin rectangles labelled on
 Metal2.text (or Metal2.pin); the rails VDD/VSS are Metal1, labelled on Metal1.text/.pin; VREF is
 Metal3. A pin is the set of <layer>.pin shapes that contain its label; where no .pin shape
 contains the label, it is the merged drawing polygon under the label. Layer numbers come from

@@ -11,7 +11,7 @@ ngspice subckt that stands in for the schematic CDL in any bench. `run_all.py` i
     pex.devices(p, cell)              # [(model, d, g, s, b, w_um, l_um)]
     pex.extractor_of(p)               # "magic C only [Magic 8.3.629]" -- name it beside every number
     pex.gate_model(p, cell)           # characterisation.cells.GateModel, logical pins (Y->Q, Y_N->QB)
-    pex.functional(p, cell, "typ"|"slow")          # helper-4's benches.functional on it: (ok, rows)
+    pex.functional(p, cell, "typ"|"slow")          # characterisation/benches.py's functional bench on it: (ok, rows)
     pex.schematic_model(cdl, cell) / pex.functional_schematic(cdl, cell, corner)   # CDL, no parasitics
     pex.kpex_available(), pex.magic_available()    # (bool, reason)
     # errors: pex.PexError (bad result: e.g. "CDL pin(s) Y have no extracted port"),
