@@ -34,6 +34,7 @@ sys.path.insert(0, str(REPO / "flow"))
 import block_checks as checks  # noqa: E402
 import block_sim  # noqa: E402
 import block_sta  # noqa: E402
+import spec_check  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
@@ -311,11 +312,11 @@ def openroad(out, reuse=False):
 # ------------------------------------------------------------------------------------------------
 # OpenSTA
 
-def sta(out, top, v, corner, spef=None, spec=None, tamper=None):
+def sta(out, top, v, corner, spef=None, spec=None):
     """OpenSTA of <out>/<top>.routed.v at one corner of the timing spec (flow/block_sta.py): the
     corner's Liberty files from the views directory v, spef {rc set: path} or None."""
     _, ports, _ = parse_netlist(Path(out) / f"{top}.routed.v")
-    return block_sta.run_corner(out, top, v, corner, spec or block_sta.load(), ports, spef, run=run, tamper=tamper)
+    return block_sta.run_corner(out, top, v, corner, spec or block_sta.load(), ports, spef, run=run)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -487,7 +488,10 @@ def main(argv=None):
             v = Path(a.views).resolve()
             log(f"views: {v} (committed LEF, site LEF, Liberty)")
         res["views"] = _rel(v)
-        spec = block_sta.load(a.spec)
+        try:
+            spec = block_sta.load(a.spec)
+        except (block_sta.SpecError, tech.TechError) as e:
+            raise FlowError(f"timing spec: {e}") from None
         res["spec"] = _rel(Path(spec["corners"].file))
         res["liberty_headers"] = block_sta.header_mismatches(spec, v)
         cd = Path(a.cells).resolve()
@@ -541,7 +545,10 @@ def main(argv=None):
         for c in spec["corners"].values:
             s = block_sta.run_corner(out, a.top, v, c, spec, ports, spefs, run=run)
             res["sta"][c] = s
-            res["sta_applied"][c] = block_sta.compare(spec, a.top, c, block_sta.applied(out, a.top, c, s["values"], ports), ports)
+            try:
+                res["sta_applied"][c] = spec_check.check(out, a.top, c, spec["corners"].file)
+            except spec_check.CheckError as e:
+                res["sta_applied"][c] = [f"the spec check cannot run: {e}"]
             log(f"STA {c}: " + ("NO TIMED PATH" if s["setup"]["no_paths"] else
                                 f"setup WNS {s['setup']['wns']} ns ({s['path']}), hold WNS {s['hold']['wns']} ns")
                 + f", {len(s['limit_violations'])} limit violations, {len(s['warnings'])} warnings"
@@ -612,7 +619,7 @@ def main(argv=None):
     failed = [k for k, (s, _) in ok.items() if s == "FAIL"]
     log(("PASS" if not failed else "FAIL: " + ", ".join(failed)) + (f" (result {out / 'result.json'})" if out else ""))
     if res.get("sta"):   # the run ends with the STA section, one row per corner
-        print(block_sta.section(res.get("top"), res["sta"]), flush=True)
+        print(block_sta.section(res.get("top"), res["sta"], res.get("spec")), flush=True)
     return 0 if not failed else 1
 
 

@@ -13,11 +13,11 @@ Per corner (values(spec, top, corner) -> {spec name: value}, nothing else is app
   report_clock_properties; then setup (max) and hold (min) paths, WNS and TNS, every limit violator
   (report_check_types: max slew, capacitance, fanout; the Liberty's own pin limits and the spec's) and
   check_setup (unclocked register pins, unconstrained endpoints).
-- applied(out, top, corner) reads those records back; compare(spec values, applied) names every value
-  that differs; verdict() gives four checks per corner (setup, hold, limits, constraints).
+- flow/spec_check.py (its own reader of the spec, nothing of this module) compares everything OpenSTA
+  holds with the spec; verdict() gives the checks per corner (setup, hold, pulse width, limits, table
+  range, constraints).
 
-`tamper` (tests only) changes one value after it was read from the spec: a flow that applies anything
-but the spec, which compare() must name.
+A planted bug in this flow is a patch under tests/patches/ applied to a copy (tests/test_block_timing.py).
 """
 from __future__ import annotations
 
@@ -40,8 +40,8 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 
 # values every corner applies (the per-corner ones are corner.<c>.<name>)
-GLOBAL = ("clock.propagated", "output.load", "derate.cell.late", "derate.cell.early", "derate.net.late",
-          "derate.net.early", "limit.max_capacitance", "limit.max_capacitance.inputs", "limit.max_fanout",
+GLOBAL = ("clock.propagated", "clock.uncertainty.setup", "clock.uncertainty.hold", "output.load", "derate.cell.late",
+          "derate.cell.early", "derate.net.late", "derate.net.early", "limit.max_capacitance", "limit.max_capacitance.inputs", "limit.max_fanout",
           "slack.setup", "slack.hold")
 PER_CORNER = ("input.delay.max", "input.delay.min", "output.delay.max", "output.delay.min",
               "input.transition", "max_transition")
@@ -56,15 +56,17 @@ class SpecError(ValueError):
 # the spec
 
 def load(path=None):
-    """The spec, checked: every name the flow applies is there, numbers are numbers, every corner has
-    its Liberty, conditions, RC set and I/O values, every RC set has two factors."""
+    """The spec, checked: every name is one the flow applies (a per-block period names a block netlist
+    of the project, tests/cases/*.v; a corner's names a corner of 'corners'; an RC set one a corner
+    names), every name the flow applies is there, numbers are numbers, every corner has its Liberty,
+    conditions, RC set and I/O values, every RC set has two factors."""
     spec = tech.timing_spec(path)
     first = next(iter(spec.values()), None)
     where = first.file if first else str(path)
 
     def need(name):
         if name not in spec:
-            raise SpecError(f"{where}:0: the timing spec has no '{name}'")
+            raise SpecError(f"{where}: the timing spec has no '{name}'")
         return spec[name]
 
     for k in ("clock.port", "clock.period", "rc.rules", "corners", *GLOBAL):
@@ -78,6 +80,18 @@ def load(path=None):
         rc = spec[f"corner.{c}.rc"].values[0]
         if len(need(f"rc.{rc}").values) != 2:
             raise SpecError(f"{spec[f'rc.{rc}'].where()}: rc.{rc} needs two factors (resistance, capacitance)")
+    corners = need("corners").values
+    known = {"clock.port", "clock.period", "rc.rules", "corners", *GLOBAL}
+    known |= {f"corner.{c}.{k}" for c in corners for k in ("liberty", "conditions", "rc", *PER_CORNER)}
+    known |= {f"rc.{spec[f'corner.{c}.rc'].values[0]}" for c in corners if f"corner.{c}.rc" in spec}
+    blocks = {m for f in sorted((REPO / "tests" / "cases").glob("*.v"))
+              for m in re.findall(r"^\s*module\s+(\w+)", f.read_text(), re.M)}
+    for k, e in spec.items():
+        if k.startswith("clock.period.") and k.count(".") == 2:
+            if k.split(".")[2] not in blocks:
+                raise SpecError(f"{e.where()}: '{k}' names no block of the project (a module of tests/cases/*.v)")
+        elif k not in known:
+            raise SpecError(f"{e.where()}: '{k}' is not a name the timing spec defines")
     for k, e in spec.items():
         base = k if not k.startswith("corner.") else k.split(".", 2)[2]
         if base in NUMERIC or k.startswith("clock.period") or k.startswith("rc.rc"):
@@ -144,21 +158,11 @@ def extract_rc(out, top, spec, run):
     return paths
 
 
-def spef_totals(path):
-    """(sum of *RES values in ohm, sum of *D_NET total capacitances in pF) of a SPEF."""
-    text = Path(path).read_text()
-    cap = sum(float(x) for x in re.findall(r"^\*D_NET \S+ (\S+)", text, re.M))
-    res = 0.0
-    for sec in re.findall(r"^\*RES\n(.*?)^\*END", text, re.S | re.M):
-        res += sum(float(ln.split()[-1]) for ln in sec.strip().splitlines() if ln.strip())
-    return res, cap
-
-
 # ------------------------------------------------------------------------------------------------
 # SDC and the STA run
 
 def sdc_text(v, top, corner, ports):
-    """The SDC of the values v (from values(), possibly tampered). ports: [(name, direction)]."""
+    """The SDC of the values v (from values()). ports: [(name, direction)]."""
     pk = next(k for k in v if k.startswith("clock.period"))
     clk = v["clock.port"]
     has_clk = clk != VIRTUAL
@@ -167,6 +171,8 @@ def sdc_text(v, top, corner, ports):
          f"create_clock -name clk -period {v[pk]:g}" + (f" [get_ports {{{clk}}}]" if has_clk else "")]
     if v["clock.propagated"]:
         L.append("set_propagated_clock [all_clocks]")
+    L += [f"set_clock_uncertainty -setup {v['clock.uncertainty.setup']:g} [all_clocks]",
+          f"set_clock_uncertainty -hold {v['clock.uncertainty.hold']:g} [all_clocks]"]
     data_in = f"[delete_from_list [all_inputs] [get_ports {{{clk}}}]]" if has_clk else "[all_inputs]"
     L += [f"set_input_delay -max {v[c + 'input.delay.max']:g} -clock clk {data_in}",
           f"set_input_delay -min {v[c + 'input.delay.min']:g} -clock clk {data_in}",
@@ -192,6 +198,8 @@ link_design {top}
 {read_spef}
 read_sdc {sdc}
 foreach lib [get_libs *] {{ puts "APPLIED liberty [get_property $lib filename]" }}
+foreach p [get_ports *] {{ puts "APPLIED port [get_full_name $p] [get_property $p direction]" }}
+foreach p [get_pins -hierarchical -filter "is_clock==1" *] {{ puts "APPLIED clock_pin [get_full_name $p]" }}
 write_sdc -no_timestamp -digits 6 {applied}
 puts "REPORT clock_properties"
 report_clock_properties
@@ -206,24 +214,22 @@ report_worst_slack -min -digits 4
 report_tns -max -digits 4
 report_tns -min -digits 4
 puts "REPORT limits"
-report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 6
 puts "REPORT worst_limits"
-report_check_types -max_slew -max_capacitance -max_fanout -digits 4
+report_check_types -max_slew -max_capacitance -max_fanout -digits 6
+puts "REPORT pulse_width"
+report_check_types -min_pulse_width -max_count 100000 -digits 4
 puts "REPORT check_setup"
 check_setup -verbose -no_clock -unconstrained_endpoints -loops
 puts "REPORT end"
 """
 
 
-def run_corner(out, top, views, corner, spec, ports, spef=None, run=None, tamper=None):
+def run_corner(out, top, views, corner, spec, ports, spef=None, run=None):
     """STA of the routed block at one corner. spef: {rc: path} from extract_rc (None: no parasitics).
-    -> the parsed result (parse()) with "values" (applied, i.e. tampered) and the files used."""
+    -> the parsed result (parse()) with the values applied and the files used."""
     out, views = Path(out), Path(views)
     v = values(spec, top, corner, ports)
-    for k, x in (tamper or {}).items():   # tests only: a flow that applies something else
-        if k not in v:
-            raise SpecError(f"tamper: '{k}' is not a value the flow applies at {corner}")
-        v[k] = x
     libs = [views / n for n in v[f"corner.{corner}.liberty"]]
     missing = [str(p) for p in libs if not p.is_file()]
     if missing:
@@ -301,6 +307,24 @@ def _limit_rows(sec, violated):
     return rows
 
 
+def _pulse_rows(sec):
+    """Rows of report_check_types -min_pulse_width: one per clock pin and phase (pin, side high|low,
+    required, actual, slack, violated) -> (rows, unread lines). A line of the section that is neither a
+    row nor the table's header is kept as unread: the verdict fails on it (never a pass)."""
+    rows, unread = [], []
+    for ln in sec.splitlines():
+        s = ln.strip()
+        if not s or set(s) <= {"-"} or re.match(r"^(Required\s+Actual|Pin\s+Width\s+Width\s+Slack)", s):
+            continue
+        m = re.match(r"^(\S+) \((high|low)\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)$", s)
+        if not m:
+            unread.append(s)
+            continue
+        rows.append({"pin": m.group(1), "side": m.group(2), "required": float(m.group(3)), "actual": float(m.group(4)),
+                     "slack": float(m.group(5)), "violated": m.group(6) == "VIOLATED"})
+    return rows, unread
+
+
 def parse(text):
     """OpenSTA's log of STA_TCL -> setup/hold WNS, TNS and worst paths, limit violators, check_setup."""
     before = text.split("REPORT check_setup")[0]   # check_setup's own warnings are its findings, kept below
@@ -327,6 +351,9 @@ def parse(text):
             r["limit_violations"].insert(0, x)
     cs = [ln.strip() for ln in _section(text, "check_setup").splitlines() if ln.strip()]
     r["check_setup"] = cs
+    rows, unread = _pulse_rows(_section(text, "pulse_width"))
+    r["pulse_width"] = {"reported": bool(re.search(r"^REPORT pulse_width$", text, re.M)), "rows": rows,
+                        "unread": unread, "clock_pins": re.findall(r"^APPLIED clock_pin (\S+)", text, re.M)}
     # back-compatible summary (reports, older callers): the setup side
     r.update(wns=r["setup"]["wns"], arrival=r["setup"]["arrival"], no_paths=r["setup"]["no_paths"],
              path=f"{r['setup']['start']} -> {r['setup']['end']}" if r["setup"]["start"] else None)
@@ -334,7 +361,7 @@ def parse(text):
 
 
 # ------------------------------------------------------------------------------------------------
-# what OpenSTA applied, against the spec
+# the Liberty headers against the spec's corners (before STA: the views directory)
 
 def _liberty_header(path):
     t = Path(path).read_text()
@@ -345,119 +372,10 @@ def _liberty_header(path):
     return oc.group(1), get("process"), get("voltage"), get("temperature")
 
 
-def applied(out, top, corner, spec_values, ports=()):
-    """What OpenSTA holds at `corner`, keyed as values(): read from its write_sdc, its clock report, the
-    Liberty files it read (their names and headers) and the SPEF it read (its R and C totals over the raw
-    extraction's: the RC set it really is). Where one setting differs between ports, every distinct
-    value is kept, so that compare() names it."""
-    out = Path(out)
-    log = (out / f"sta_{corner}.log").read_text()
-    sdc = (out / f"applied_{corner}.sdc").read_text()
-    c = f"corner.{corner}."
-    a = {}
-    m = re.search(r"^create_clock -name (\S+) -period (\S+)(?: -waveform \{[^}]*\})?(.*)$", sdc, re.M)
-    props = re.search(r"^(\S+)\s+([\d.]+)\s+[\d.]+\s+[\d.]+\s*$", _section(log, "clock_properties"), re.M)
-    pk = next(k for k in spec_values if k.startswith("clock.period"))
-    a[pk] = float(m.group(2)) if m else None      # write_sdc's 6 digits (report_clock_properties rounds to 2)
-    a["clock.report"] = float(props.group(2)) if props else None
-    port = re.search(r"get_ports \{(\S+)\}", m.group(3)) if m else None
-    a["clock.port"] = port.group(1) if port else VIRTUAL if m else None
-    a["clock.propagated"] = 1.0 if re.search(r"^set_propagated_clock", sdc, re.M) else 0.0
-
-    def per_port(cmd, kind):
-        xs = {float(x) for x in re.findall(rf"^{cmd} (\S+) -clock \[get_clocks \{{\S+\}}\] -{kind} .*$", sdc, re.M)}
-        return xs.pop() if len(xs) == 1 else sorted(xs) or None
-    a[c + "input.delay.max"] = per_port("set_input_delay", "max")
-    a[c + "input.delay.min"] = per_port("set_input_delay", "min")
-    a[c + "output.delay.max"] = per_port("set_output_delay", "max")
-    a[c + "output.delay.min"] = per_port("set_output_delay", "min")
-    # a port the SDC left out is named: every data input has both input delays, every output both
-    clk = a["clock.port"]
-    for key, cmd, d in (("input.delay", "set_input_delay", "input"), ("output.delay", "set_output_delay", "output")):
-        for kind in ("max", "min"):
-            got = set(re.findall(rf"^{cmd} \S+ -clock \S+ \S+ -{kind} .*\[get_ports \{{(\S+)\}}\]", sdc, re.M))
-            lost = [n for n, dd in ports if dd == d and n != clk and n.replace("[", "\\[").replace("]", "\\]") not in got
-                    and n not in got]
-            if lost:
-                a[c + f"{key}.{kind}"] = f"none on {', '.join(lost[:4])}"
-    loads = {float(x) for x in re.findall(r"^set_load -pin_load (\S+)", sdc, re.M)}
-    a["output.load"] = loads.pop() if len(loads) == 1 else sorted(loads) or None
-    tr = {float(x) for x in re.findall(r"^set_input_transition (\S+)", sdc, re.M)}
-    a[c + "input.transition"] = tr.pop() if len(tr) == 1 else sorted(tr) or None
-    for key, cmd, d in (("output.load", "set_load -pin_load", "output"), (c + "input.transition", "set_input_transition", "input")):
-        got = set(re.findall(rf"^{cmd} \S+ .*\[get_ports \{{(\S+)\}}\]", sdc, re.M))
-        lost = [n for n, dd in ports if dd == d and n not in got]
-        if lost:
-            a[key] = f"none on {', '.join(lost[:4])}"
-    for side in ("late", "early"):
-        for kind in ("cell", "net"):
-            a[f"derate.{kind}.{side}"] = 1.0   # OpenSTA's default when no derate was set
-        for m2 in re.finditer(rf"^set_timing_derate((?: -\w+)*) -{side}((?: -\w+)*) (\S+)\s*$", sdc, re.M):
-            flags = (m2.group(1) + m2.group(2)).split()
-            kinds = [k for k in ("cell", "net") if f"-{k}_delay" in flags] or ["cell", "net"]
-            for k in kinds:
-                a[f"derate.{k}.{side}"] = float(m2.group(3))
-    for key, cmd in ((c + "max_transition", "set_max_transition"), ("limit.max_capacitance", "set_max_capacitance"),
-                     ("limit.max_fanout", "set_max_fanout")):
-        x = re.search(rf"^{cmd} (\S+) \[current_design\]", sdc, re.M)
-        a[key] = float(x.group(1)) if x else None
-    caps = dict((p, float(x)) for x, p in re.findall(r"^set_max_capacitance (\S+) \[get_ports \{(\S+)\}\]", sdc, re.M))
-    lost = [n for n, d in ports if d == "input" and n != clk and n not in caps]
-    xs = sorted(set(caps.values()))
-    a["limit.max_capacitance.inputs"] = (f"none on {', '.join(lost[:4])}" if lost else xs[0] if len(xs) == 1 else xs or None)
-    libs = re.findall(r"^APPLIED liberty (\S+)", log, re.M)
-    a[c + "liberty"] = [Path(p).name for p in libs]
-    a[c + "liberty.headers"] = [_liberty_header(p) for p in libs]
-    sp = (re.findall(r"^APPLIED spef (\S+)", log, re.M) or ["none"])[0]
-    a[c + "rc.spef"] = sp
-    raw = out / f"{top}.spef"
-    if sp != "none" and raw.is_file() and Path(sp).is_file():
-        (r0, c0), (r1, c1) = spef_totals(raw), spef_totals(sp)
-        a[c + "rc.factors"] = (round(r1 / r0, 4) if r0 else None, round(c1 / c0, 4) if c0 else None)
-    else:
-        a[c + "rc.factors"] = None
-    return a
-
-
 def _eq(x, y, tol=1e-6):
     if isinstance(x, (int, float)) and isinstance(y, (int, float)):
         return abs(x - y) <= tol * max(1.0, abs(x), abs(y))
     return x == y
-
-
-def compare(spec, top, corner, a, ports):
-    """Every value of the spec that OpenSTA did not apply at `corner` -> ["name (file:line): spec X,
-    applied Y", ...]; empty when OpenSTA holds exactly the spec."""
-    v = values(spec, top, corner, ports)
-    c = f"corner.{corner}."
-    bad = []
-
-    def miss(key, want, got, entry=None):
-        e = spec.get(entry or key)
-        bad.append(f"{key} ({e.where() if e else 'spec'}): spec {want}, applied {got}")
-
-    for k, want in v.items():
-        if k in (c + "liberty", c + "rc") or k.startswith("rc.") or k.startswith("slack."):
-            continue
-        if not _eq(a.get(k), want):
-            miss(k, want, a.get(k))
-    pk = period_key(spec, top)
-    if a.get("clock.report") is None or abs(a["clock.report"] - v[pk]) > 0.005:   # the report prints 2 decimals
-        miss(pk, v[pk], f"report_clock_properties: {a.get('clock.report')}")
-    if a.get(c + "liberty") != v[c + "liberty"]:
-        miss(c + "liberty", v[c + "liberty"], a.get(c + "liberty"))
-    want_cond = conditions(spec, corner)
-    for name, h in zip(a.get(c + "liberty", []), a.get(c + "liberty.headers", [])):
-        if h is None or h[0] != want_cond[0] or not all(_eq(x, y) for x, y in zip(h[1:], want_cond[1:])):
-            miss(c + "conditions", want_cond, f"{name}: {h}")
-    rc = v[c + "rc"]
-    f = a.get(c + "rc.factors")
-    want_f = v[f"rc.{rc}"]
-    if not str(a.get(c + "rc.spef", "")).endswith(f"_{rc}.spef"):
-        miss(c + "rc", rc, a.get(c + "rc.spef"))
-    if f is None or not all(x is not None and abs(x - y) <= 0.005 for x, y in zip(f, want_f)):
-        miss(f"rc.{rc}", f"R x{want_f[0]:g}, C x{want_f[1]:g}", f"R, C over the raw extraction: {f}")
-    return bad
 
 
 def header_mismatches(spec, views):
@@ -479,8 +397,10 @@ def header_mismatches(spec, views):
 # verdict
 
 def verdict(corner, r, untimed=()):
-    """{check: (PASS|FAIL, reason)}: setup and hold against the spec's required slack, limits (any
-    violator), constraints (warnings, unclocked register pins, unconstrained endpoints)."""
+    """{check: (PASS|FAIL, reason)}: setup and hold against the spec's required slack; pulse width (the
+    clock's high and low time at every clock pin against its Liberty minimum) and pulse-width limits
+    (a clock pin and phase without a Liberty minimum cannot be checked); limits (any violator);
+    constraints (warnings, unclocked register pins, unconstrained endpoints)."""
     v = {}
     for kind, need in (("setup", r["slack_setup"]), ("hold", r["slack_hold"])):
         s = r[kind]
@@ -493,6 +413,7 @@ def verdict(corner, r, untimed=()):
             ok = s["wns"] >= need - 1e-9
             v[name] = ("PASS" if ok else "FAIL",
                        f"WNS {s['wns']:g} ns (required >= {need:g}), TNS {s['tns']:g} ns, {s['start']} -> {s['end']}")
+    v.update(pulse_verdict(corner, r.get("pulse_width")))
     lv = r["limit_violations"]
     if lv:
         kinds = {}
@@ -516,9 +437,37 @@ def verdict(corner, r, untimed=()):
     return v
 
 
-def section(top, res):
-    """The STA section a run ends with: one row per corner."""
-    L = [f"STA per corner ({top}; spec tech/timing.tech):",
+def pulse_verdict(corner, pw):
+    """'STA <corner> pulse width' and 'STA <corner> pulse width limits' of parse()'s pulse_width record."""
+    a, b = f"STA {corner} pulse width", f"STA {corner} pulse width limits"
+    if not pw or not pw["reported"]:
+        why = "no pulse width report in the STA log (report_check_types -min_pulse_width did not run)"
+        return {a: ("FAIL", why), b: ("FAIL", why)}
+    if pw["unread"]:
+        why = f"{len(pw['unread'])} lines of the pulse width report not understood: {pw['unread'][:2]}"
+        return {a: ("FAIL", why), b: ("FAIL", why)}
+    rows, pins = pw["rows"], pw["clock_pins"]
+    bad = [x for x in rows if x["violated"] or x["actual"] < x["required"]]
+    if bad:
+        va = ("FAIL", f"{len(bad)} clock pin phases shorter than their minimum: " + "; ".join(
+            f"{x['pin']} ({x['side']}) {x['actual']:g} < {x['required']:g} ns" for x in sorted(bad, key=lambda x: x["slack"])[:6]))
+    elif rows:
+        w = min(rows, key=lambda x: x["slack"])
+        va = ("PASS", f"{len(rows)} clock pin phases checked, least slack {w['pin']} ({w['side']}) {w['actual']:g} "
+                      f"against {w['required']:g} ns")
+    else:
+        va = ("PASS", "no clock pin with a pulse-width minimum" + (f" (clock pins: {len(pins)})" if pins else ""))
+    have = {(x["pin"], x["side"]) for x in rows}
+    lost = [f"{p} ({s})" for p in pins for s in ("high", "low") if (p, s) not in have]
+    vb = ("FAIL", f"{len(lost)} clock pin phases without a Liberty minimum pulse width, not checked: "
+                  + ", ".join(lost[:8])) if lost else (
+          "PASS", f"every clock pin's high and low phase has a Liberty minimum ({len(pins)} pins)" if pins else "no clock pin")
+    return {a: va, b: vb}
+
+
+def section(top, res, spec_file):
+    """The STA section a run ends with: one row per corner, headed by the spec it read."""
+    L = [f"STA per corner ({top}; spec {spec_file}):",
          f"  {'corner':<6} {'period':>7} {'setup WNS':>10} {'TNS':>8} {'hold WNS':>9} {'TNS':>8} {'limits':>7}  Liberty / parasitics"]
     for c, r in res.items():
         f = lambda x: "-" if x is None else f"{x:.4f}"  # noqa: E731
@@ -538,11 +487,21 @@ def main(argv=None):
     a = ap.parse_args(argv)
     out = Path(a.out).resolve()
     top = a.top or out.name
+    try:
+        spec = load(a.spec)
+    except (SpecError, tech.TechError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    netlist = out / f"{top}.routed.v"
+    if not netlist.is_file():
+        print(f"error: no routed netlist {netlist} (route the block with flow/block.py first, or give --top)", file=sys.stderr)
+        return 2
     sys.path.insert(0, str(REPO / "flow"))
     import block
-    _, ports, _ = block.parse_netlist(out / f"{top}.routed.v")
+    import spec_check
+    _, ports, _ = block.parse_netlist(netlist)
     views = Path(a.views) if a.views else out / "views" if (out / "views" / "imslice.lef").is_file() else REPO / "views/lib"
-    spec = load(a.spec)
+    spec_file = spec["corners"].file
     spef = extract_rc(out, top, spec, _run)
     res = {c: run_corner(out, top, views, c, spec, ports, spef) for c in spec["corners"].values}
     failed = []
@@ -550,8 +509,11 @@ def main(argv=None):
         for k, (s, why) in verdict(c, r).items():
             print(f"{k:<24} {s}  {why}")
             failed += [k] if s == "FAIL" else []
-        failed += [f"applied {c}: {m}" for m in compare(spec, top, c, applied(out, top, c, r["values"], ports), ports)]
-    print(section(top, res))
+        try:
+            failed += [f"applied {c}: {m}" for m in spec_check.check(out, top, c, spec_file)]
+        except spec_check.CheckError as e:
+            failed.append(f"applied {c}: the spec check cannot run: {e}")
+    print(section(top, res, spec_file))
     for m in failed:
         print("FAIL", m)
     return 1 if failed else 0
