@@ -698,6 +698,49 @@ def path_delay(s):
     return round(st["arrival"] - d, 4)
 
 
+def _pulse_cells(s):
+    pw = s.get("pulse_width") or {}
+    if not pw.get("reported") or pw.get("unread"):
+        return "not read | not read"
+    rows = pw["rows"]
+    have = {(x["pin"], x["side"]) for x in rows}
+    lost = sum((p, side) not in have for p in pw["clock_pins"] for side in ("high", "low"))
+    return (f"{min(x['slack'] for x in rows):.4f}" if rows else "no clock pin") + f" | {lost}"
+
+
+def _range_cell(s):
+    rg = s.get("ranges") or {}
+    if "error" in rg or "outside" not in rg:
+        return "not read"
+    return f"{len({x['at'] for x in rg['outside']})} of {rg['lookups']}"
+
+
+def range_rows(res):
+    """Markdown: every table lookup outside its Liberty table's range, one row per instance pin pair,
+    cell, arc, variable and side (its edges and max/min analyses merged), the value at each corner."""
+    corners = list(res.get("sta", {}))
+    groups = {}
+    for c, s in res.get("sta", {}).items():
+        for x in (s.get("ranges") or {}).get("outside", []):
+            k = (x["from"], x["to"], x["cell"], x["arc"], x["variable"], x["side"], x["end"])
+            g = groups.setdefault(k, {})
+            pick = max if x["side"] == "above" else min
+            g[c] = pick(g.get(c, x["value"]), x["value"])
+    if not groups:
+        return []
+    L = ["Table lookups outside their Liberty table's range (OpenSTA extrapolates them; flow/sta_ranges.py reads "
+         "report_dcalc of every timing arc, late and early): one row per pin pair, arc, table variable and side, "
+         "the furthest value at each corner ('-': inside there). Each corner with any is on the list of figures "
+         "not yet met (reports/unmet.md).", "",
+         "| from | to | cell | arc | variable | side | table end | " + " | ".join(corners) + " |",
+         "|---|---|---|---|---|---|---|" + "---|" * len(corners)]
+    for k in sorted(groups):
+        g = groups[k]
+        L.append(f"| {k[0]} | {k[1]} | {k[2]} | {k[3]} | {k[4]} | {k[5]} | {k[6]:g} | "
+                 + " | ".join(f"{g[c]:g}" if c in g else "-" for c in corners) + " |")
+    return L + [""]
+
+
 def sta_table(res):
     """Markdown: one row per corner of the timing spec."""
     f = lambda x: "-" if x is None else f"{x:.4f}"  # noqa: E731
@@ -705,7 +748,8 @@ def sta_table(res):
          "(min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), "
          "the Liberty files and parasitics OpenSTA read.", "",
          "| corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | "
-         "limit violations | worst setup path | Liberty | parasitics |", "|---|---|---|---|---|---|---|---|---|---|"]
+         "limit violations | pulse width least slack (ns) | clock pin phases without a minimum | lookups outside tables | "
+         "worst setup path | Liberty | parasitics |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, s in res.get("sta", {}).items():
         lv = s["limit_violations"]
         kinds = {}
@@ -715,6 +759,7 @@ def sta_table(res):
         L.append(f"| {c} | {s['period']:g} ({'virtual' if clk == block_sta.VIRTUAL else clk}) | {f(s['setup']['wns'])} | "
                  f"{f(s['setup']['tns'])} | {f(s['hold']['wns'])} | {f(s['hold']['tns'])} | {len(lv)}"
                  + (f" ({', '.join(f'{k} {n}' for k, n in kinds.items())})" if kinds else "") + " | "
+                 + _pulse_cells(s) + " | " + _range_cell(s) + " | "
                  + (f"{s['setup']['start']} -> {s['setup']['end']}" if s['setup']['start'] else "none") + " | "
                  + ", ".join(Path(p).name for p in s["liberty"]) + f" | {Path(s['spef']).name if s['spef'] else 'none'} |")
     L.append("")
@@ -733,6 +778,14 @@ def sta_table(res):
     return L
 
 
+def _commit():
+    """The commit the run is made from, '+ changes' when the work tree differs from it."""
+    h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPO, capture_output=True,
+                           text=True).stdout.strip()
+    return (h or "unknown") + (" + changes" if dirty else "")
+
+
 def write_report(res, path, gds, top):
     png = path.with_suffix(".png")
     render_png(gds, top, png)
@@ -746,7 +799,7 @@ def write_report(res, path, gds, top):
     ok = verdict(res)
     failed = [k for k, (s, _) in ok.items() if s == "FAIL"]
     L = [f"# OpenROAD block: {top}", "",
-         f"`make block NETLIST={res['netlist']}` (flow/block.py, flow/block.tcl). Generated; numbers from "
+         f"`make block NETLIST={res['netlist']}` (flow/block.py, flow/block.tcl) at commit {_commit()}. Generated; numbers from "
          f"build/block/{top}/result.json. Verdict: **{'PASS' if not failed else 'FAIL (' + ', '.join(failed) + ')'}**.", "",
          "| check | verdict | detail |", "|---|---|---|"]
     L += [f"| {k} | {s} | {why.replace('|', '/')[:240]} |" for k, (s, why) in ok.items()]
@@ -770,6 +823,7 @@ def write_report(res, path, gds, top):
                  f"{sim['period_ns']} ns each; reference: {sim['reference']['tool']} on the Verilog netlist |")
     L.append("")
     L += sta_table(res)
+    L += range_rows(res)
     if sim:
         st = [(c, s.get("settle_ns")) for c, s in sim["corners"].items() if s.get("settle_ns") is not None]
         if st:

@@ -33,6 +33,8 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from tech import tech  # noqa: E402
+sys.path.insert(0, str(REPO / "flow"))
+import sta_ranges  # noqa: E402
 
 STA = shutil.which("sta") or "/usr/local/bin/sta"
 OPENROAD = shutil.which("openroad") or "/usr/local/bin/openroad"
@@ -221,7 +223,7 @@ puts "REPORT pulse_width"
 report_check_types -min_pulse_width -max_count 100000 -digits 4
 puts "REPORT check_setup"
 check_setup -verbose -no_clock -unconstrained_endpoints -loops
-puts "REPORT end"
+{ranges}puts "REPORT end"
 """
 
 
@@ -242,7 +244,7 @@ def run_corner(out, top, views, corner, spec, ports, spef=None, run=None):
     tcl.write_text(STA_TCL.format(
         read_libs="\n".join(f"read_liberty {p}" for p in libs), verilog=out / f"{top}.routed.v", top=top,
         read_spef=(f'puts "APPLIED spef {spef_path}"\nread_spef {spef_path}' if spef_path else 'puts "APPLIED spef none"'),
-        sdc=sdc, applied=applied_sdc))
+        sdc=sdc, applied=applied_sdc, ranges=sta_ranges.TCL))
     run = run or _run
     rc, text = run([STA, "-no_init", "-no_splash", "-exit", tcl], out / f"sta_{corner}.log")
     r = parse(text)
@@ -325,6 +327,22 @@ def _pulse_rows(sec):
     return rows, unread
 
 
+def ranges_record(text):
+    """The table lookups outside their table's range (flow/sta_ranges.py) as a JSON-able record: count of
+    lookups, every one outside (kind, pins, cell, arc, edge, analysis, variable, value, side, end), the
+    summary; or the error when the report cannot be read (the verdict fails on it)."""
+    try:
+        lookups = sta_ranges.parse(text)
+    except sta_ranges.RangesError as e:
+        return {"error": str(e)}
+    found = sta_ranges.outside(lookups)
+    return {"lookups": len(lookups), "summary": sta_ranges.summary(found, lookups=lookups),
+            "outside": [{"kind": o.lookup.kind, "from": o.lookup.from_pin, "to": o.lookup.to_pin, "cell": o.lookup.cell,
+                         "arc": o.lookup.arc_type, "edge": o.lookup.edge, "analysis": o.lookup.analysis,
+                         "quantity": o.lookup.quantity, "variable": o.axis.name, "value": o.axis.value,
+                         "side": o.side, "end": o.end, "by": o.by, "at": o.lookup.line} for o in found]}
+
+
 def parse(text):
     """OpenSTA's log of STA_TCL -> setup/hold WNS, TNS and worst paths, limit violators, check_setup."""
     before = text.split("REPORT check_setup")[0]   # check_setup's own warnings are its findings, kept below
@@ -351,6 +369,7 @@ def parse(text):
             r["limit_violations"].insert(0, x)
     cs = [ln.strip() for ln in _section(text, "check_setup").splitlines() if ln.strip()]
     r["check_setup"] = cs
+    r["ranges"] = ranges_record(text)
     rows, unread = _pulse_rows(_section(text, "pulse_width"))
     r["pulse_width"] = {"reported": bool(re.search(r"^REPORT pulse_width$", text, re.M)), "rows": rows,
                         "unread": unread, "clock_pins": re.findall(r"^APPLIED clock_pin (\S+)", text, re.M)}
@@ -414,6 +433,7 @@ def verdict(corner, r, untimed=()):
             v[name] = ("PASS" if ok else "FAIL",
                        f"WNS {s['wns']:g} ns (required >= {need:g}), TNS {s['tns']:g} ns, {s['start']} -> {s['end']}")
     v.update(pulse_verdict(corner, r.get("pulse_width")))
+    v[f"STA {corner} table range"] = range_verdict(r.get("ranges"))
     lv = r["limit_violations"]
     if lv:
         kinds = {}
@@ -435,6 +455,26 @@ def verdict(corner, r, untimed=()):
     v[f"STA {corner} constraints"] = ("FAIL", "; ".join(problems)) if problems else (
         "PASS", "every register pin clocked, every endpoint constrained, no warning")
     return v
+
+
+def range_verdict(rg):
+    """'STA <corner> table range': every delay, slew and constraint looked up inside its Liberty table's
+    index range, or the lookups outside named (flow/sta_ranges.py); a report that cannot be read fails."""
+    if not rg or "error" in rg:
+        return ("FAIL", f"the table-range report cannot be read: {(rg or {}).get('error', 'no report')}")
+    out = rg["outside"]
+    if not out:
+        return ("PASS", f"every table lookup inside its table's range ({rg['lookups']} lookups)")
+    kinds = {}
+    for x in out:
+        k = f"{x['kind']} {x['variable']} {x['side']}"
+        kinds[k] = kinds.get(k, 0) + 1
+    worst = max(out, key=lambda x: x["by"] / max(abs(x["end"]), 1e-9))
+    n = len({x["at"] for x in out})
+    return ("FAIL", f"{n} of {rg['lookups']} lookups outside their table (variables past an end: "
+            + ", ".join(f"{k}: {n}" for k, n in sorted(kinds.items())) + f"); furthest past its end (relative): "
+            f"{worst['from']} -> {worst['to']} {worst['cell']} {worst['arc']} ({worst['analysis']}) {worst['variable']} "
+            f"{worst['value']:g} {worst['side']} {worst['end']:g}")
 
 
 def pulse_verdict(corner, pw):
