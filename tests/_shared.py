@@ -38,9 +38,14 @@ def signoff(out):
 
 
 def listed_limit_failures(top):
-    """{"STA <corner> limits"} for each corner at which reports/targets.json lists block `top`'s limit
-    violations as a figure not yet met (sta.limits.<top>.<corner>): the block tests expect exactly those
-    checks to fail, so a block that fails unlisted, or passes while listed, fails its test."""
+    """{"STA <corner> <check>"} for each corner at which reports/targets.json lists block `top`'s STA check
+    as a figure not yet met: limit violations (sta.limits.<top>.<corner>), table lookups outside their
+    Liberty table's range (sta.table_range.<top>.<corner>) and clock pin phases without a Liberty minimum
+    pulse width (sta.pulse_width_limits.<top>.<corner>). The block tests expect exactly those checks to
+    fail, so a block that fails unlisted, or passes while listed, fails its test."""
     figs = json.loads((ROOT / "reports" / "targets.json").read_text())["figures"]
-    pre = f"sta.limits.{top}."
-    return {f"STA {f['id'][len(pre):]} limits" for f in figs if f["id"].startswith(pre) and f["unmet"]}
+    out = set()
+    for family, check in (("limits", "limits"), ("table_range", "table range"), ("pulse_width_limits", "pulse width limits")):
+        pre = f"sta.{family}.{top}."
+        out |= {f"STA {f['id'][len(pre):]} {check}" for f in figs if f["id"].startswith(pre) and f["unmet"]}
+    return out

@@ -1,7 +1,7 @@
 """Laid-out flip-flops in an OpenROAD block (flow/block.py): the library LEF views/lib/imslice_ff.lef
 joins imslice.lef, a flip-flop wider than the end segment of a row (dff_r, 17.76 um) is floorplanned
 between two taps, and tests/cases/block_ff2.v (two dff_r in a shift chain) goes through the whole flow with every check
-passing (about 45 s; `make block-ff` writes reports/block_ff2.md).
+passing but those on the list of figures not yet met (about 45 s; `make block-ff` writes reports/block_ff2.md).
 Planted faults: the flip-flop LEF left out of the views names the missing cell; a cell wider than two
 tap segments stops the floorplan with its width."""
 import json
@@ -15,6 +15,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(REPO / "flow"))
 import block  # noqa: E402
+from _shared import listed_limit_failures  # noqa: E402
 
 NETLIST = REPO / "tests/cases/block_ff2.v"
 VIEWS = REPO / "views/lib"
@@ -46,13 +47,18 @@ def test_fault_cell_wider_than_a_tap_segment_is_named():
 
 def test_block_of_two_flipflops_passes_every_check(tmp_path):
     """`make block-ff` as CI runs it (about 45 s): place, route, power grid, antenna, taps, STA typ/slow/fast
-    with the flip-flop Liberty, merged kit DRC, kit and netgen LVS: every verdict PASS, exit 0."""
+    with the flip-flop Liberty, merged kit DRC, kit and netgen LVS: every verdict PASS but those the list
+    of figures not yet met holds (dff_r's constraint tables end below the slews the block drives; its
+    Liberty has no min_pulse_width_low: reports/unmet.md), exit 1 while it holds any."""
     assert (FFLIB / "dff_r.gds").is_file(), "run make ff-cells"
     out = tmp_path / "ff2"
     rc = block.main(["--netlist", str(NETLIST), "--out", str(out)])
     res = json.loads((out / "result.json").read_text())
     failed = {k: v for k, v in res["checks"].items() if v[0] == "FAIL"}
-    assert rc == 0 and not failed, failed
+    assert set(failed) == listed_limit_failures("block_ff2"), failed
+    assert rc == (1 if failed else 0)
+    for c in ("typ", "slow", "fast"):
+        assert res["checks"][f"STA {c} pulse width"][0] == "PASS", res["checks"][f"STA {c} pulse width"]
     for c in ("typ", "slow", "fast"):   # the timing spec at every corner: setup, hold (the flops' weak point), limits
         for k in ("setup", "hold", "limits", "constraints", "applied = spec"):
             assert res["checks"][f"STA {c} {k}"][0] == "PASS", res["checks"][f"STA {c} {k}"]

@@ -607,3 +607,41 @@ def test_pulse_width_verdict_fails_when_it_cannot_run():
     text = "REPORT pulse_width\n                   Required    Actual\nf0/CLK (high)  0.4000  5.0000  4.6000 (MET)\nf0/CLK (hgh) 0.4 5 4.6 (MET)\n"
     rows, unread = block_sta._pulse_rows(block_sta._section(text, "pulse_width"))
     assert len(rows) == 1 and unread == ["f0/CLK (hgh) 0.4 5 4.6 (MET)"], (rows, unread)
+
+
+# ------------------------------------------------------------------------------------------------
+# table range: lookups outside their Liberty table
+
+def test_flip_flop_checks_looked_up_past_their_tables_are_named(routed):
+    """dff_r's setup/hold tables end at a 0.1 ns data slew and one clock slew (0.0186 ns); the block drives
+    its clock at the spec's input transition: every corner's table-range check fails naming them."""
+    out, _, res = routed
+    for c in ("typ", "slow", "fast"):
+        v = res["checks"][f"STA {c} table range"]
+        assert v[0] == "FAIL" and "related_pin_transition" in v[1], v
+        setup = [x for x in res["sta"][c]["ranges"]["outside"] if x["arc"] == "setup" and x["to"] == "f0/D"]
+        assert setup and all(x["side"] == "above" and x["end"] == 0.0186 for x in setup), setup
+
+
+def _rg(*rows):
+    return {"lookups": 10, "outside": [dict(kind="constraint", cell="dff_r", arc="setup", edge="CLK ^ -> D ^", analysis="max",
+                                            quantity="Check", side="above", **r) for r in rows]}
+
+
+def test_range_verdict_names_the_lookup_furthest_past_its_end_in_either_order():
+    a = dict(at=1, **{"from": "f0/CLK", "to": "f0/D"}, variable="related_pin_transition", value=0.19, end=0.0186, by=0.1714)
+    b = dict(at=2, **{"from": "f1/CLK", "to": "f1/D"}, variable="constrained_pin_transition", value=0.15, end=0.1, by=0.05)
+    for rows in ((a, b), (b, a)):
+        v = block_sta.range_verdict(_rg(*rows))
+        assert v[0] == "FAIL" and "2 of 10 lookups" in v[1] and "furthest past its end (relative): f0/CLK -> f0/D" in v[1], v
+    c = dict(b, at=3, value=1.15, by=1.05)   # 11.5x past its end: now the furthest
+    for rows in ((a, c), (c, a)):
+        assert "furthest past its end (relative): f1/CLK -> f1/D" in block_sta.range_verdict(_rg(*rows))[1]
+
+
+def test_range_verdict_fails_when_it_cannot_run():
+    assert block_sta.range_verdict({"lookups": 10, "outside": []})[0] == "PASS"
+    for broken in (None, {"error": "no 'REPORT ranges' section"}):
+        v = block_sta.range_verdict(broken)
+        assert v[0] == "FAIL" and "cannot be read" in v[1], v
+    assert "error" in block_sta.ranges_record("REPORT setup\nREPORT end\n")

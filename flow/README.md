@@ -10,11 +10,24 @@
     python -m pytest -q tests/test_block.py      # every-cell block + power-grid/Vref faults
 
 Block timing comes from one spec, `tech/timing.tech` (every value with its reason): clock period (per block
-where a block needs its own), clock port and propagation, input/output delays, input transition, output load,
-derates, limits, and per corner its Liberty files, their operating conditions and its RC set. `python
+where a block needs its own), clock port, propagation and uncertainty (setup, hold), input/output delays,
+input transition, output load, derates, limits, and per corner its Liberty files, their operating conditions
+and its RC set. A name the spec does not define (a misspelt corner, a period for a block that is not in
+tests/cases) or a line without a reason ends the run with one error naming file and line. `python
 flow/block_sta.py --out build/block/<top>` re-times a routed block from it; a run of flow/block.py ends with
-the STA section (setup WNS/TNS, hold WNS/TNS, limit violations, the Liberty and parasitics read, per corner).
-tests/test_block_timing.py compares what OpenSTA applied with the spec and plants a change of each value.
+the STA section (setup WNS/TNS, hold WNS/TNS, limit violations, the Liberty and parasitics read, per corner)
+headed by the spec it read.
+
+flow/spec_check.py checks the set-up: it reads the spec with its own reader (no code of flow/block_sta.py,
+which writes the SDC) and compares it with everything OpenSTA holds after the set-up: its whole write_sdc,
+every command and flag (clock, waveform, uncertainty, propagation, I/O delays per port, clock edge, rise/fall
+and min/max, loads, transitions, derates per kind, path, edge and side, limits), the Liberty files read and
+their operating conditions, the SPEF read (its R and C totals over the raw extraction) and the design's
+ports. A command or flag the spec does not name (a false path, a multicycle, a latency, a per-cell derate)
+fails, named with its line of the write_sdc. tests/test_block_timing.py edits the written SDC or STA
+script of a routed block (each value, each foreign command) and plants flow bugs as patches under
+tests/patches/ (values() damaged, a false path, a negative uncertainty, a data-only derate): the check
+names each.
 
 Any structural Verilog netlist of library cells (one module, named port connections) goes through;
 the report names the netlist given. Exit 0 only when every check passes. One verdict per check,
@@ -28,9 +41,12 @@ printed at the end and written to `result.json` ("checks") and the report:
 | taps aligned | the routed DEF: tap x positions of every row | any row with a tap in another column (LU.a/LU.b/pSD.l follow) |
 | Liberty corners (spec) | each Liberty file the timing spec names against the spec's operating conditions (name, process, voltage, temperature in its header) | a swapped or mislabelled corner |
 | STA <corner> setup / hold | OpenSTA set up from the timing spec only (tech/timing.tech, flow/block_sta.py): its SDC, the corner's Liberty files and RC set; DSL cells timed by their arcs at vref_bias's Vref (views/dsl_arcs.py) | setup (max) or hold (min) WNS below the spec's required slack (0), or **no timed path** ("No paths found": e.g. a Liberty without arcs), naming the worst path |
+| STA <corner> pulse width | report_check_types -min_pulse_width on every clock pin: the clock's high and low time at the pin (its propagated edges) against the Liberty's min_pulse_width_high / _low | any phase shorter, naming pin and phase |
+| STA <corner> pulse width limits | every clock pin (OpenSTA's is_clock pins) has a Liberty minimum for its high and its low phase | a phase without one (it cannot be checked), naming pin and phase |
 | STA <corner> limits | report_check_types: max slew, capacitance, fanout (the spec's design limits and the Liberty's own pin limits) | any violator, naming the worst pin |
+| STA <corner> table range | flow/sta_ranges.py: report_dcalc of every timing arc of every instance, late and early; each table variable (input slew, load, constrained and related pin transition) against its table's index range | any lookup outside its table's range (OpenSTA extrapolates it), named in the report one row per pin pair, arc, variable and side |
 | STA <corner> constraints | warnings, check_setup (unclocked register pins, unconstrained endpoints, loops) | any |
-| STA <corner> applied = spec | what OpenSTA holds (its write_sdc, clock report, the Liberty files and SPEF it read, the SPEF's R and C over the raw extraction) against the spec (block_sta.compare) | any value not the spec's, named with its spec line |
+| STA <corner> applied = spec | flow/spec_check.py: what OpenSTA holds (its whole write_sdc, the Liberty files and SPEF it read, the SPEF's R and C over the raw extraction, its ports) against the spec read by the check's own reader | any value not the spec's, named with its spec line; any command or flag the spec does not name, named with its write_sdc line; a record the check cannot read |
 | merged DRC (kit) | run_drc.py --no_density on the merged GDS | any violation |
 | LVS kit / LVS netgen (hierarchical) | the merged GDS keeps the cells as subcells; reference = the Verilog netlist with each cell's CDL as a .SUBCKT with two bulk pins (NW, SUB) that the block ties to VDD/VSS as the taps do | any mismatch; a symmetric XOR tree cannot be paired the wrong way: instance pins are compared pin by pin |
 | post-layout sim typ / slow | flow/block_sim.py: Magic C extraction of the flattened merged GDS, ngspice with the vectors of `<netlist>.vec` (tests/cases), every output bit beyond 80 % / below 20 % of VDD | any bit wrong or between the rails |
