@@ -465,7 +465,7 @@ def main(argv=None):
     ap.add_argument("--place-tcl", help="Tcl that places the instances instead of global placement "
                     "(e.g. flow/slice_rows.tcl: one bit per row)")
     a = ap.parse_args(argv)
-    res = {"fault": a.fault, "note": a.note, "netlist": _rel(Path(a.netlist).resolve())}
+    res = {"fault": a.fault, "note": a.note, "netlist": _rel(Path(a.netlist).resolve()), "commit": _commit()}
     out = None
     try:
         top, ports, insts = parse_netlist(a.netlist)
@@ -779,7 +779,8 @@ def sta_table(res):
 
 
 def _commit():
-    """The commit the run is made from, '+ changes' when the work tree differs from it."""
+    """The commit the run is made from (read when the run starts), '+ changes' when the work tree's
+    tracked files differ from it."""
     h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPO, capture_output=True,
                            text=True).stdout.strip()
@@ -799,7 +800,7 @@ def write_report(res, path, gds, top):
     ok = verdict(res)
     failed = [k for k, (s, _) in ok.items() if s == "FAIL"]
     L = [f"# OpenROAD block: {top}", "",
-         f"`make block NETLIST={res['netlist']}` (flow/block.py, flow/block.tcl) at commit {_commit()}. Generated; numbers from "
+         f"`make block NETLIST={res['netlist']}` (flow/block.py, flow/block.tcl) at commit {res.get('commit', 'unknown')}. Generated; numbers from "
          f"build/block/{top}/result.json. Verdict: **{'PASS' if not failed else 'FAIL (' + ', '.join(failed) + ')'}**.", "",
          "| check | verdict | detail |", "|---|---|---|"]
     L += [f"| {k} | {s} | {why.replace('|', '/')[:240]} |" for k, (s, why) in ok.items()]

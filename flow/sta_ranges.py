@@ -359,10 +359,13 @@ def summary(found, limit=5, lookups=None):
 
 
 def script(sta_tcl):
-    """A block's sta_<corner>.tcl (flow/block_sta.py) with TCL before its 'puts "REPORT end"'; its
-    write_sdc lines are dropped so that a rerun leaves the block run's applied_<corner>.sdc alone."""
+    """A block's sta_<corner>.tcl (flow/block_sta.py) with TCL before its 'puts "REPORT end"' (unless it
+    has it already); its write_sdc lines are dropped so that a rerun leaves the block run's
+    applied_<corner>.sdc alone."""
     end = 'puts "REPORT end"'
     lines = sta_tcl.splitlines()
+    if 'puts "REPORT ranges"' in lines:   # flow/block_sta.py's scripts carry TCL already
+        return "\n".join(ln for ln in lines if not ln.startswith("write_sdc ")) + "\n"
     if end not in lines:
         raise RangesError(f"no line {end!r} in the STA script: TCL has no place to go")
     i = lines.index(end)

@@ -1,6 +1,6 @@
 # OpenROAD block: block_maj3_x4
 
-`make block NETLIST=tests/cases/block_maj3_x4.v` (flow/block.py, flow/block.tcl). Generated; numbers from build/block/block_maj3_x4/result.json. Verdict: **PASS**.
+`make block NETLIST=tests/cases/block_maj3_x4.v` (flow/block.py, flow/block.tcl) at commit 593a961 + changes. Generated; numbers from build/block/block_maj3_x4/result.json. Verdict: **PASS**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -11,19 +11,28 @@
 | antenna (check_antennas) | PASS | 0 net violations (221 antenna values in the LEF) |
 | taps aligned | PASS | 1 taps per row in the same columns in all 2 rows |
 | Liberty corners (spec) | PASS | every Liberty file's operating conditions are its corner's in the timing spec |
-| STA typ setup | PASS | WNS 8.7392 ns (required >= 0), TNS 0 ns, b -> y |
-| STA typ hold | PASS | WNS 0.2965 ns (required >= 0), TNS 0 ns, a -> y |
-| STA typ limits | PASS | max slew: worst u_b/Y 0.1815 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.0061 of 0.03 |
+| STA typ setup | PASS | WNS 8.6892 ns (required >= 0), TNS 0 ns, b -> y |
+| STA typ hold | PASS | WNS 0.2765 ns (required >= 0), TNS 0 ns, a -> y |
+| STA typ pulse width | PASS | no clock pin with a pulse-width minimum |
+| STA typ pulse width limits | PASS | no clock pin |
+| STA typ table range | PASS | every table lookup inside its table's range (352 lookups) |
+| STA typ limits | PASS | max slew: worst u_b/Y 0.181489 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.006072 of 0.03 |
 | STA typ constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA typ applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA slow setup | PASS | WNS 7.9831 ns (required >= 0), TNS 0 ns, b -> y |
-| STA slow hold | PASS | WNS 0.5251 ns (required >= 0), TNS 0 ns, a -> y |
-| STA slow limits | PASS | max slew: worst u_b/Y 0.2808 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.006 of 0.03 |
+| STA slow setup | PASS | WNS 7.9331 ns (required >= 0), TNS 0 ns, b -> y |
+| STA slow hold | PASS | WNS 0.505 ns (required >= 0), TNS 0 ns, a -> y |
+| STA slow pulse width | PASS | no clock pin with a pulse-width minimum |
+| STA slow pulse width limits | PASS | no clock pin |
+| STA slow table range | PASS | every table lookup inside its table's range (352 lookups) |
+| STA slow limits | PASS | max slew: worst u_b/Y 0.280781 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.006002 of 0.03 |
 | STA slow constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA slow applied = spec | PASS | OpenSTA holds every value of the timing spec |
-| STA fast setup | PASS | WNS 9.1664 ns (required >= 0), TNS 0 ns, b -> y |
-| STA fast hold | PASS | WNS 0.1772 ns (required >= 0), TNS 0 ns, a -> y |
-| STA fast limits | PASS | max slew: worst u_m/B 0.1199 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.0062 of 0.03 |
+| STA fast setup | PASS | WNS 9.1164 ns (required >= 0), TNS 0 ns, b -> y |
+| STA fast hold | PASS | WNS 0.1571 ns (required >= 0), TNS 0 ns, a -> y |
+| STA fast pulse width | PASS | no clock pin with a pulse-width minimum |
+| STA fast pulse width limits | PASS | no clock pin |
+| STA fast table range | PASS | every table lookup inside its table's range (352 lookups) |
+| STA fast limits | PASS | max slew: worst u_m/B 0.119883 of 1.28, max fanout: worst a 1 of 8, max capacitance: worst a 0.006157 of 0.03 |
 | STA fast constraints | PASS | every register pin clocked, every endpoint constrained, no warning |
 | STA fast applied = spec | PASS | OpenSTA holds every value of the timing spec |
 | merged DRC (kit) | PASS | 0 errors |
@@ -44,16 +53,16 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_maj3_x4.spef, block_maj3_x4_rc_max.spef, block_maj3_x4_rc_min.spef, block_maj3_x4_rc_typ.spef |
-| openroad run time | 6.1 s |
+| openroad run time | 5.9 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_maj3_x4.vec (9), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
 
-| corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | limit violations | worst setup path | Liberty | parasitics |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 10 (virtual) | 8.7392 | 0.0000 | 0.2965 | 0.0000 | 0 | b -> y | imslice_typ.lib, imslice_ff_typ.lib | block_maj3_x4_rc_typ.spef |
-| slow | 10 (virtual) | 7.9831 | 0.0000 | 0.5251 | 0.0000 | 0 | b -> y | imslice_slow.lib, imslice_ff_slow.lib | block_maj3_x4_rc_max.spef |
-| fast | 10 (virtual) | 9.1664 | 0.0000 | 0.1772 | 0.0000 | 0 | b -> y | imslice_fast.lib, imslice_ff_fast.lib | block_maj3_x4_rc_min.spef |
+| corner | clock period (ns) | setup WNS (ns) | setup TNS (ns) | hold WNS (ns) | hold TNS (ns) | limit violations | pulse width least slack (ns) | clock pin phases without a minimum | lookups outside tables | worst setup path | Liberty | parasitics |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 10 (virtual) | 8.6892 | 0.0000 | 0.2765 | 0.0000 | 0 | no clock pin | 0 | 0 of 352 | b -> y | imslice_typ.lib, imslice_ff_typ.lib | block_maj3_x4_rc_typ.spef |
+| slow | 10 (virtual) | 7.9331 | 0.0000 | 0.5050 | 0.0000 | 0 | no clock pin | 0 | 0 of 352 | b -> y | imslice_slow.lib, imslice_ff_slow.lib | block_maj3_x4_rc_max.spef |
+| fast | 10 (virtual) | 9.1164 | 0.0000 | 0.1571 | 0.0000 | 0 | no clock pin | 0 | 0 of 352 | b -> y | imslice_fast.lib, imslice_ff_fast.lib | block_maj3_x4_rc_min.spef |
 
 Latest output edge after an input change in the post-layout simulation (VDD/2 crossing, from the vector's input edge), beside OpenSTA's worst setup path on the Liberty (its arrival less the input delay; the spec's input transition and output load, SPEF):
 
