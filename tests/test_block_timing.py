@@ -645,3 +645,20 @@ def test_range_verdict_fails_when_it_cannot_run():
         v = block_sta.range_verdict(broken)
         assert v[0] == "FAIL" and "cannot be read" in v[1], v
     assert "error" in block_sta.ranges_record("REPORT setup\nREPORT end\n")
+
+
+def test_report_rows_give_the_furthest_value_and_the_least_pulse_slack_in_either_order():
+    """flow/block.py's report: per pin pair, arc, variable and side the value furthest past the table's end
+    (the largest above it, the least below it); the pulse-width column the least slack."""
+    def out(value, side, end):
+        return {"from": "u/A", "to": "u/Y", "cell": "c", "arc": "combinational", "variable": "input_net_transition",
+                "side": side, "end": end, "value": value, "at": value}
+    for side, end, vals, want in (("above", 1.28, (3.8, 8.1), "8.1"), ("below", 0.14, (0.12, 0.07), "0.07")):
+        for order in (vals, vals[::-1]):
+            res = {"sta": {"typ": {"ranges": {"lookups": 2, "outside": [out(v, side, end) for v in order]}}}}
+            row = [ln for ln in block.range_rows(res) if ln.startswith("| u/A ")]
+            assert len(row) == 1 and row[0].endswith(f"| {want} |"), row
+    for rows in ((("f0/CLK", 4.7), ("f1/CLK", 0.3)), (("f1/CLK", 0.3), ("f0/CLK", 4.7))):
+        s = {"pulse_width": {"reported": True, "unread": [], "clock_pins": ["f0/CLK", "f1/CLK"],
+                             "rows": [{"pin": p, "side": "high", "slack": k} for p, k in rows]}}
+        assert block._pulse_cells(s) == "0.3000 | 2", block._pulse_cells(s)
