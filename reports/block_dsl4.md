@@ -1,6 +1,6 @@
 # OpenROAD block: block_dsl4
 
-`make block NETLIST=tests/cases/block_dsl4.v` (flow/block.py, flow/block.tcl) at commit 593a961 + changes. Generated; numbers from build/block/block_dsl4/result.json. Verdict: **FAIL (STA typ table range, STA typ limits, STA slow table range, STA slow limits, STA fast table range, STA fast limits)**.
+`make block NETLIST=tests/cases/block_dsl4.v` (flow/block.py, flow/block.tcl) at commit 005fdd0. Generated; numbers from build/block/block_dsl4/result.json. Verdict: **FAIL (STA typ table range, STA typ limits, STA slow table range, STA slow limits, STA fast table range, STA fast limits)**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -53,7 +53,7 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_dsl4.spef, block_dsl4_rc_max.spef, block_dsl4_rc_min.spef, block_dsl4_rc_typ.spef |
-| openroad run time | 2.2 s |
+| openroad run time | 2.1 s |
 | post-layout simulation | Magic C (extraction/pex.py) of the flattened merged GDS; vectors tests/cases/block_dsl4.vec (16), 10.0 ns each; reference: iverilog (views/lib/imslice.v models) on the Verilog netlist |
 
 STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.

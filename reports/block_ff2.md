@@ -1,6 +1,6 @@
 # OpenROAD block: block_ff2
 
-`make block NETLIST=tests/cases/block_ff2.v` (flow/block.py, flow/block.tcl) at commit 05e1974 + changes. Generated; numbers from build/block/block_ff2/result.json. Verdict: **FAIL (STA typ pulse width limits, STA typ table range, STA slow pulse width limits, STA slow table range, STA fast pulse width limits, STA fast table range)**.
+`make block NETLIST=tests/cases/block_ff2.v` (flow/block.py, flow/block.tcl) at commit 005fdd0. Generated; numbers from build/block/block_ff2/result.json. Verdict: **FAIL (STA typ pulse width limits, STA typ table range, STA slow pulse width limits, STA slow table range, STA fast pulse width limits, STA fast table range)**.
 
 | check | verdict | detail |
 |---|---|---|
@@ -51,7 +51,7 @@
 | routing DRC / antenna (OpenROAD check_antennas) | 0 / 0 |
 | views (LEF/Liberty) / cell GDS+CDL | views/lib / build/cells |
 | parasitics for STA | OpenROAD extract_parasitics with the kit's one RC set (rcx patterns), scaled per RC set by adjust_rc as the timing spec says: block_ff2.spef, block_ff2_rc_max.spef, block_ff2_rc_min.spef, block_ff2_rc_typ.spef |
-| openroad run time | 5.3 s |
+| openroad run time | 4.2 s |
 
 STA per corner, set up from the timing spec (tech/timing.tech): setup (max) and hold (min) slack, every limit violator (max slew / capacitance / fanout: the spec's and the Liberty's own pin limits), the Liberty files and parasitics OpenSTA read.
 
