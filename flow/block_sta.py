@@ -9,10 +9,11 @@ Per corner (values(spec, top, corner) -> {spec name: value}, nothing else is app
   set the corners name, <top>_<rc>.spef scaled by OpenROAD's adjust_rc with that set's factors;
 - sta_<corner>.sdc from the spec; sta_<corner>.tcl reads the corner's Liberty files and its RC set's
   SPEF, sources the SDC, then records what OpenSTA holds: the Liberty files read (get_property
-  filename), the SPEF read, write_sdc of its own constraints (applied_<corner>.sdc) and
-  report_clock_properties; then setup (max) and hold (min) paths, WNS and TNS, every limit violator
-  (report_check_types: max slew, capacitance, fanout; the Liberty's own pin limits and the spec's) and
-  check_setup (unclocked register pins, unconstrained endpoints).
+  filename), the SPEF read, the design's ports and clock pins, write_sdc of its own constraints
+  (applied_<corner>.sdc); then setup (max) and hold (min) paths, WNS and TNS, every limit violator
+  (report_check_types: max slew, capacitance, fanout; the Liberty's own pin limits and the spec's),
+  every clock pin's pulse widths, check_setup (unclocked register pins, unconstrained endpoints) and
+  every table lookup (flow/sta_ranges.py: report_dcalc of every timing arc).
 - flow/spec_check.py (its own reader of the spec, nothing of this module) compares everything OpenSTA
   holds with the spec; verdict() gives the checks per corner (setup, hold, pulse width, limits, table
   range, constraints).
@@ -42,9 +43,9 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 
 # values every corner applies (the per-corner ones are corner.<c>.<name>)
-GLOBAL = ("clock.propagated", "clock.uncertainty.setup", "clock.uncertainty.hold", "output.load", "derate.cell.late",
-          "derate.cell.early", "derate.net.late", "derate.net.early", "limit.max_capacitance", "limit.max_capacitance.inputs", "limit.max_fanout",
-          "slack.setup", "slack.hold")
+GLOBAL = ("clock.propagated", "clock.uncertainty.setup", "clock.uncertainty.hold", "output.load",
+          "derate.cell.late", "derate.cell.early", "derate.net.late", "derate.net.early", "limit.max_capacitance",
+          "limit.max_capacitance.inputs", "limit.max_fanout", "slack.setup", "slack.hold")
 PER_CORNER = ("input.delay.max", "input.delay.min", "output.delay.max", "output.delay.min",
               "input.transition", "max_transition")
 NUMERIC = set(GLOBAL) | set(PER_CORNER)
@@ -203,8 +204,6 @@ foreach lib [get_libs *] {{ puts "APPLIED liberty [get_property $lib filename]" 
 foreach p [get_ports *] {{ puts "APPLIED port [get_full_name $p] [get_property $p direction]" }}
 foreach p [get_pins -hierarchical -filter "is_clock==1" *] {{ puts "APPLIED clock_pin [get_full_name $p]" }}
 write_sdc -no_timestamp -digits 6 {applied}
-puts "REPORT clock_properties"
-report_clock_properties
 puts "REPORT parasitic_annotation"
 report_parasitic_annotation
 puts "REPORT setup"
