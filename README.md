@@ -106,13 +106,14 @@ pytest; two cores of a machine shared with other jobs, its load given per row):
 
 | run | minutes | tests | note |
 |---|---|---|---|
-| clean clone, 2 cores | 28.1 | 675 passed, 0 skipped | 2026-12-17 13:49 (commit 0f5ce81): the exact layer of the Liberty cross-check and the min/max order tests in, both cross-check layers read from their digest cache (the real-driver fixture 8 s, was 329 s on 2 busy cores); pytest 23.5 min; machine otherwise quiet (load about 2 on 8 cores at the start) |
+| clean clone, 2 cores | 23.4 | 904 passed, 0 skipped | 2026-12-17 15:10 (commit 4d72691): the spec check, pulse width and table-range checks, the spec's reasons as test rows (tests/test_timing_spec.py, 151 cases) and the one-corner gates in; pytest 19.4 min; machine otherwise quiet (load about 1 on 8 cores at the start, a 2-worker test run on other cores for a minute) |
+| previous clean clone, 2 cores | 28.1 | 675 passed, 0 skipped | 2026-12-17 13:49 (commit 0f5ce81): the exact layer of the Liberty cross-check and the min/max order tests in, both cross-check layers read from their digest cache (the real-driver fixture 8 s, was 329 s on 2 busy cores); pytest 23.5 min; machine otherwise quiet (load about 2 on 8 cores at the start) |
 | same issue, machine loaded | 35.5 | 673 passed, 0 skipped | 2026-12-17 12:59 (commit 47438c8, before the real-driver cache): a 5-worker pytest and the cross-check ran on the other 6 cores; pytest 30.0 min |
-| previous clean clone, 2 cores | 28.0 | 480 passed, 0 skipped | 2026-12-16 20:09 (commit da8c7e2): every clocked cell built and signed off, all six flip-flops, every ordered pair of cells abutted; pytest 22.0 min; machine otherwise quiet (load under 1 on 8 cores at the start) |
+| earlier clean clone, 2 cores | 28.0 | 480 passed, 0 skipped | 2026-12-16 20:09 (commit da8c7e2): every clocked cell built and signed off, all six flip-flops, every ordered pair of cells abutted; pytest 22.0 min; machine otherwise quiet (load under 1 on 8 cores at the start) |
 | same, machine loaded | 40.5 | 472 passed, 0 skipped | same day (commit fbf758c), three other jobs on the other cores (load about 10): pytest 32.6 min |
 | earlier, 2 cores | 31.0 | 379 passed, 0 skipped | 2026-12-16, kit DRC in batches, cells built once (reports/ci_time.md); pytest 24.2 min on 2 xdist workers finishing together, machine shared (load 10-17 on 8 cores) |
 | same, before the batches | 70.8 | 373 passed, 0 skipped | same day, same command, load 13-18 (pytest 66.8 min); 34.3 min earlier at load 5-7 |
-| earlier clean clone, 2 cores | 18.5 | 271 passed, 0 skipped | pytest 16.0 min on 2 xdist workers (one file per worker, longest first) |
+| first clean clone, 2 cores | 18.5 | 271 passed, 0 skipped | pytest 16.0 min on 2 xdist workers (one file per worker, longest first) |
 | before (make test, 2 cores, serial pytest) | 30.8 | 189 passed | pytest 28.6 min |
 
 The kit DRC of many cells is one `run_drc.py` run (`signoff/drc_batch.py`: the cells 50 um apart,
