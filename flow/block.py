@@ -781,10 +781,8 @@ def sta_table(res):
 def _commit():
     """The commit the run is made from (read when the run starts), '+ changes' when the work tree's
     tracked files differ from it."""
-    h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPO, capture_output=True,
-                           text=True).stdout.strip()
-    return (h or "unknown") + (" + changes" if dirty else "")
+    from signoff import common as so
+    return so.run_commit(untracked=False)
 
 
 def write_report(res, path, gds, top):

@@ -68,6 +68,19 @@ class Result:
         return f"{self.tool} {word} {self.cell}: {self.reason}"
 
 
+def run_commit(pathspec=(), mark=" + changes", untracked=True) -> str:
+    """The short commit a run is made from, with `mark` appended when the work tree under pathspec (all of
+    it when empty; untracked files too unless untracked=False) differs from it; '?' without git."""
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                           timeout=30).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", *([] if untracked else ["--untracked-files=no"]),
+                                "--", *pathspec], cwd=ROOT, capture_output=True, text=True, timeout=30).stdout.strip()
+        return (h or "?") + (mark if dirty else "")
+    except (OSError, subprocess.SubprocessError):
+        return "?"
+
+
 # ---------------------------------------------------------------------------------------------
 # input checks and run dirs
 

@@ -29,7 +29,6 @@ import hashlib
 import json
 import math
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -43,7 +42,7 @@ from characterisation import pool, spice  # noqa: E402
 from extraction import pex  # noqa: E402
 from signoff import liberty_exact as lx  # noqa: E402
 from signoff import liberty_exact_bench as xb  # noqa: E402
-from signoff import simcache  # noqa: E402
+from signoff import common, simcache  # noqa: E402
 from signoff.liberty_check_lib import TABLES, Table  # noqa: E402
 from views import libparse  # noqa: E402
 
@@ -508,14 +507,7 @@ def _copies(kit: Kit, meas) -> dict:
 
 def run_commit() -> str:
     """The commit a run was made at (+work tree when signoff/ has changes), for the report."""
-    try:
-        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True,
-                           timeout=30).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "signoff", ":!signoff/sim_cache"], cwd=REPO,
-                               capture_output=True, text=True, timeout=30).stdout.strip()
-        return h + ("+work tree" if dirty else "")
-    except (OSError, subprocess.SubprocessError):
-        return "?"
+    return common.run_commit(("signoff", ":!signoff/sim_cache"), mark="+work tree")
 
 
 def run(jobs=None, cache_dir=CACHE_DIR, write_cache=False, lib_path=KIT_LIB, run_root=RUN_ROOT, log=print) -> dict:
